@@ -1,0 +1,214 @@
+import numpy as np
+
+import measure
+import sim
+
+PERIOD = 4e-9
+EDGE = 20e-12
+START = 1e-9
+DESIGN_CURRENT = 15e-6
+LEVELS = (0.2, 0.35, 0.5)
+FORCE_LEVEL = 0.35
+SEEDS = range(1, 11)
+SLOPE_RANGE = (25e-12, 200e-12)
+WARMUP = 2
+FORCE_CYCLES = 8
+FB_RATIO = 1.1
+MAX_STEP = 20e-12
+
+# every deck holds the cells, a real edge on each clock input and the pump output held by a source
+FIXTURE = """
+.options method=trap
+.subckt drive in out vdd
+Nfirst_p mid in vdd vdd pmos_rvt nfin=4 l=21n
+Nfirst_n mid in 0 0 nmos_rvt nfin=4 l=21n
+Nsecond_p out mid vdd vdd pmos_rvt nfin=4 l=21n
+Nsecond_n out mid 0 0 nmos_rvt nfin=4 l=21n
+Cmid mid 0 {wire_cap}
+.ends drive
+Vsupply vdd 0 {vdd}
+Xref_drive ref_source ref vdd drive
+Xfb_drive fb_source fb vdd drive
+Xpfd vdd 0 ref fb up upb dn dnb pfd
+Xcp vdd 0 upb dn vctrl iref vdd 0 0 0 vdd force_up cp
+Xlpf vctrl vint 0 lpf
+Xbias vdd 0 iref vbn vbp 0 vdd 0 vref vlo vhi bias
+Cpreset vref 0 {11p*cap_scale}
+"""
+
+
+# STIMULUS
+
+def sweep_errors():
+    """Phase errors of the nominal sweep: 1 ps steps within 30 ps, 5 ps steps out to 200 ps."""
+    outer = np.arange(35, 201, 5)
+    return np.concatenate((-outer[::-1], np.arange(-30, 31), outer)) * 1e-12
+
+
+def fine_errors():
+    return np.arange(-30, 31) * 1e-12
+
+
+def clock_pwl(rises, high, vdd):
+    """PWL points of a clock with the given rising edges, each held high for HIGH seconds."""
+    points = [(0.0, 0.0)]
+    for edge in rises:
+        points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd), (edge + high - EDGE / 2, vdd), (edge + high + EDGE / 2, 0.0)]
+    return points
+
+
+def level_pwl(starts, levels, ramp=0.5e-9):
+    """PWL points of the held control voltage: each level reached by a ramp that begins at its start time."""
+    points = [(0.0, levels[0])]
+    for start, level in zip(starts[1:], levels[1:]):
+        points += [(start, points[-1][1]), (start + ramp, level)]
+    return points
+
+
+def pwl(name, node, points):
+    pairs = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+    return f"{name} {node} 0 PWL({pairs})"
+
+
+def schedule(levels, errors):
+    """Cycles of one transient: for each level, WARMUP cycles at zero error, then one cycle per error.
+    Returns (ref edges, fb edges, [(level, error or None)])."""
+    cycles = []
+    for level in levels:
+        cycles += [(level, None)] * WARMUP + [(level, float(error)) for error in errors]
+    ref = START + PERIOD * np.arange(len(cycles))
+    fb = ref + np.array([0.0 if error is None else error for _, error in cycles])
+    return ref, fb, cycles
+
+
+def sweep_deck(point, levels, errors):
+    ref, fb, cycles = schedule(levels, errors)
+    level_starts = [ref[index] - PERIOD / 4 for index in range(0, len(cycles), len(cycles) // len(levels))]
+    stop = ref[-1] + 3 * PERIOD / 4
+    body = "\n".join([
+        FIXTURE,
+        "Vforce force_up 0 0",
+        pwl("Vref_source", "ref_source", clock_pwl(ref, PERIOD / 2, point.vdd)),
+        pwl("Vfb_source", "fb_source", clock_pwl(fb, PERIOD / 2, point.vdd)),
+        pwl("Vhold", "vctrl", level_pwl(level_starts, levels)),
+        pwl("Vfilter", "vint", level_pwl(level_starts, levels)),
+        f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
+    ])
+    return body, ref, cycles
+
+
+def force_deck(point):
+    """force_up high, fb at FB_RATIO times the reference, so the PFD alone would pump down."""
+    ref = START + PERIOD * np.arange(WARMUP + FORCE_CYCLES + 1)
+    fb_period = PERIOD / FB_RATIO
+    fb = START + fb_period * np.arange(int((ref[-1] - START) / fb_period) + 1)
+    body = "\n".join([
+        FIXTURE,
+        "Vforce force_up 0 {vdd}",
+        pwl("Vref_source", "ref_source", clock_pwl(ref, PERIOD / 2, point.vdd)),
+        pwl("Vfb_source", "fb_source", clock_pwl(fb, fb_period / 2, point.vdd)),
+        f"Vhold vctrl 0 {FORCE_LEVEL}",
+        f"Vfilter vint 0 {FORCE_LEVEL}",
+        f".tran 1p {ref[-1] + PERIOD / 4:.6e} 0 {MAX_STEP:.3e}",
+    ])
+    return body, ref
+
+
+# MEASUREMENTS
+
+def cycle_charges(t, current, ref, cycles):
+    """Net charge into the held node over each counted reference cycle, grouped as {level: (errors, charges)}."""
+    edges = np.append(ref - PERIOD / 4, ref[-1] + 3 * PERIOD / 4)
+    charge = measure.charges(t, current, edges)
+    groups = {}
+    for (level, error), value in zip(cycles, charge):
+        if error is not None:
+            groups.setdefault(level, ([], []))
+            groups[level][0].append(error)
+            groups[level][1].append(value)
+    return {level: (np.array(errors), np.array(values)) for level, (errors, values) in groups.items()}
+
+
+def pump_current(errors, charge):
+    """Large-signal pump gain: the charge difference between the widest errors of either sign over their span."""
+    errors, charge = np.asarray(errors, float), np.asarray(charge, float)
+    if errors.size != charge.size or errors.size < 2 or not (errors.min() < 0 < errors.max()):
+        raise measure.MeasureError("the sweep must hold errors of both signs")
+    low, high = np.argmin(errors), np.argmax(errors)
+    return float((charge[high] - charge[low]) / (errors[high] - errors[low]))
+
+
+def force_error_pct(charge, current, period):
+    """Deviation of the mean charge per cycle from +current * period, in percent of it."""
+    charge = np.asarray(charge, float)
+    if charge.size < 1 or current <= 0 or period <= 0:
+        raise measure.MeasureError("need one cycle or more and a positive current and period")
+    return float(abs(np.mean(charge) / (current * period) - 1) * 100)
+
+
+def pulse_widths(t, v, level, start, stop):
+    """Widths of the high pulses of v that both begin and end inside [start, stop]."""
+    rises = measure.crossings(t, v, level, "rise", start)
+    falls = measure.crossings(t, v, level, "fall", start)
+    widths = []
+    for rise in rises[rises < stop]:
+        later = falls[(falls > rise) & (falls <= stop)]
+        if later.size:
+            widths.append(later[0] - rise)
+    return np.array(widths)
+
+
+def current_of(table):
+    if "i(vhold)" not in table:
+        raise sim.SimulationError("the held node's current is missing from the results")
+    return table["i(vhold)"]
+
+
+def main(point, name):
+    # nominal sweep at every level
+    body, ref, cycles = sweep_deck(point, LEVELS, sweep_errors())
+    table, seconds = sim.simulate(point, "pfdcp_sweep", body, ["i(vhold)", "v(up)", "v(dn)"])
+    sim.note(f"nominal sweep: {seconds:.1f} s")
+    groups = cycle_charges(table["time"], current_of(table), ref, cycles)
+    zeros = [measure.zero_crossing(*groups[level]) for level in LEVELS]
+    rising = min(measure.monotonic(*groups[level]) for level in LEVELS)
+    slope = max(measure.slope_error_pct(*groups[level], DESIGN_CURRENT, *SLOPE_RANGE) for level in LEVELS)
+    icp = pump_current(*groups[FORCE_LEVEL])
+    for level, zero in zip(LEVELS, zeros):
+        sim.note(f"{level} V: zero at {zero * 1e12:.2f} ps, gain {pump_current(*groups[level]) * 1e6:.2f} uA")
+
+    # narrowest pulse at zero error
+    middle = LEVELS.index(FORCE_LEVEL)
+    zero_cycles = [index for index, (level, error) in enumerate(cycles) if level == FORCE_LEVEL and error == 0.0]
+    widths = []
+    for index in zero_cycles:
+        for node in ("v(up)", "v(dn)"):
+            widths += list(pulse_widths(table["time"], table[node], point.vdd / 2, ref[index] - PERIOD / 4,
+                                        ref[index] + PERIOD / 2))
+    if len(widths) < 2 or middle < 0:
+        raise measure.MeasureError("no UP and DN pulse at zero error")
+    min_pulse = min(widths)
+
+    # seeded sweeps near zero
+    worst = max(abs(zero) for zero in zeros)
+    for seed in SEEDS:
+        body, ref, cycles = sweep_deck(point, LEVELS, fine_errors())
+        table, seconds = sim.simulate(point, f"pfdcp_seed{seed}", body, ["i(vhold)"], seed=seed)
+        groups = cycle_charges(table["time"], current_of(table), ref, cycles)
+        seeded = [measure.zero_crossing(*groups[level]) for level in LEVELS]
+        sim.note(f"seed {seed}: zeros {', '.join(f'{zero * 1e12:.2f}' for zero in seeded)} ps, {seconds:.1f} s")
+        worst = max(worst, max(abs(zero) for zero in seeded))
+
+    # force_up against the PFD pumping down
+    body, ref = force_deck(point)
+    table, seconds = sim.simulate(point, "pfdcp_force", body, ["i(vhold)"])
+    edges = np.append(ref[WARMUP:-1] - PERIOD / 4, ref[-1] - PERIOD / 4)
+    forced = measure.charges(table["time"], current_of(table), edges)
+    force = force_error_pct(forced, icp, PERIOD)
+
+    sim.figure("static_error_ps", worst * 1e12)
+    sim.figure("monotonic", rising)
+    sim.figure("slope_error_pct", slope)
+    sim.figure("force_up_error_pct", force)
+    sim.figure("icp_ua", icp * 1e6)
+    sim.figure("min_pulse_ps", min_pulse * 1e12)

@@ -1,0 +1,114 @@
+"""ngspice runs for the benches, in the folder and at the corner that signoff gives."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "spice" / "pll_core.spice"
+BEHAVIOURAL = ROOT / "bench" / "behavioural.spice"
+
+# ngspice keeps going after many of these, and can exit 0 after an aborted run
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
+                     r"unknown (parameter|subckt|model)|could not find|unable to open|no such command|"
+                     r"undefined parameter|measure .* failed|doAnalyses: iteration limit", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    folder: Path
+    header: Path
+    netlist: Path
+    seed: int | None
+    params: dict = field(default_factory=dict)
+
+
+def corner():
+    """The point that signoff runs, from its SIGNOFF_* variables."""
+    env = os.environ
+    missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+               if not env.get(key)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    params = {name: float(env[f"SIGNOFF_{name.upper()}"]) for name in ("res_scale", "cap_scale", "wire_cap", "vth_sigma")}
+    return Corner(env["SIGNOFF_CORNER"], env.get("SIGNOFF_PROCESS", env["SIGNOFF_CORNER"]), float(env["SIGNOFF_TEMP"]),
+                  float(env["SIGNOFF_VDD"]), Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]),
+                  Path(env["SIGNOFF_NETLIST"]), int(env["SIGNOFF_SEED"]) if env.get("SIGNOFF_SEED") else None, params)
+
+
+def deck(point, name, body, probes, includes=(), seed=None, temp=None, vdd=None):
+    """Write NAME.sp: header, cells, the body and a control block that saves PROBES to NAME.dat."""
+    lines = [f"* {name}", f'.include "{point.header}"', f'.include "{point.netlist}"']
+    lines += [f'.include "{path}"' for path in includes]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    lines.append(f".param mismatch={0 if seed is None else 1}")
+    lines.append(body.strip())
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    if seed is not None:
+        control.insert(1, f"set rndseed={seed}")
+    control += ["run", f"wrdata {name}.dat {' '.join(probes)}", ".endc", ".end"]
+    path = point.folder / f"{name}.sp"
+    path.write_text("\n".join(lines + control) + "\n")
+    return path
+
+
+def run(path):
+    """Run one deck on one thread; fail on any error that the log shows. Returns CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = path.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT,
+                              env=os.environ | {"OMP_NUM_THREADS": "1"})
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace")
+    bad = FAILURE.search(text)
+    if done.returncode or bad:
+        raise SimulationError(f"{path.name}: {bad[0].strip() if bad else f'exit {done.returncode}'}; see {log}")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def read(path):
+    """The table that wrdata wrote, as {vector name: array}."""
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = np.loadtxt(handle, ndmin=2)
+    if not names or rows.size == 0 or rows.shape[1] != len(names):
+        raise SimulationError(f"{path}: no data, or columns unlike its header")
+    if not np.all(np.isfinite(rows)):
+        raise SimulationError(f"{path}: a value is not a number")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def simulate(point, name, body, probes, **options):
+    """Write, run and read one deck. Returns (table, cpu seconds)."""
+    path = deck(point, name, body, probes, **options)
+    seconds = run(path)
+    return read(path.with_suffix(".dat")), seconds
+
+
+def figure(name, value):
+    """One figure as signoff reads it."""
+    print(f"{name} = {value:.6g}")
+
+
+def note(text):
+    print(text, file=sys.stderr)
