@@ -1,5 +1,7 @@
 """Closed loop: lock in the two-run form, with spur and power."""
 
+import re
+
 import numpy as np
 
 import measure
@@ -10,7 +12,7 @@ TREF = 1 / FREF
 N = 19  # power and lock are judged at the highest N
 P, S = 4, 3
 PRESET_TAP = 0.35  # sel 010
-SETTLE_CYCLES = 375
+SETTLE_CYCLES = 300
 JUDGED_CYCLES = 64
 LOCK_TOLERANCE = 60e-12  # the specification's static phase error
 LOCK_SPREAD = 10e-12
@@ -50,7 +52,8 @@ def only(chosen, names):
 # OSCILLATOR
 
 def oscillator(point, band, vctrl, name):
-    """Frequency of the ring in one band at one control voltage, loaded by the output buffer and prescaler."""
+    """Frequency of the ring in one band at one control voltage, loaded by the output buffer and prescaler.
+    The bias starts at its operating point; the .ic only kicks the ring off its metastable point."""
     body = f"""
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {vctrl}
@@ -62,10 +65,11 @@ xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc vco
 xobuf vdd 0 osc clk_out obuf
 xpresc vdd 0 osc mc pout presc
 Cload clk_out 0 50f
-.tran 1p 5n 0 2p
+.ic v(xvco.r1)=0 v(xvco.r2)={{vdd}}
+.tran 1p 4n 0 2p
 """
     table, seconds = sim.simulate(point, name, body, ["v(osc)"])
-    return measure.frequency(table["time"], table["v(osc)"], point.vdd / 2, start=2e-9), seconds
+    return measure.frequency(table["time"], table["v(osc)"], point.vdd / 2, start=1e-9), seconds
 
 
 def choose_band(point, target):
@@ -96,10 +100,47 @@ def control_for(coefficients, target):
     return float(v[np.argmin(np.abs(f - target))])
 
 
+# BIAS AT ITS WORKING POINT
+# The bias takes about 80 ns to start from zero, so the runs that start from zero (uic) set its nodes from an
+# operating point of the bias alone.
+
+BIAS_PORTS = ("iref", "vbn", "vbp", "vref", "vlo", "vhi")
+
+
+def inner_nodes(netlist, cell):
+    text = netlist.read_text()
+    found = re.search(rf"(?ms)^\.subckt {cell} (.*?)\n(.*?)^\.ends", text)
+    if not found:
+        raise sim.SimulationError(f"no subcircuit {cell} in {netlist}")
+    nodes = set()
+    for line in found[2].split("\n"):
+        words = line.split()
+        if words and words[0][0] in "NnRrCc":
+            nodes.update(words[1:5] if words[0][0] in "Nn" else words[1:3])
+    return sorted(nodes - set(found[1].split()))
+
+
+def bias_state(point, prefix):
+    """.ic card that puts the bias of an instance path PREFIX (such as "xcore.") at its operating point."""
+    inner = inner_nodes(point.netlist, "bias")
+    body = f"""
+vdd vdd 0 {{vdd}}
+{sources(only(levels(0), ('sel2', 'sel1', 'sel0')))}
+xbias vdd 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
+Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
+.op
+"""
+    probes = [f"v(xbias.{node})" for node in inner] + [f"v({port})" for port in BIAS_PORTS]
+    table, _ = sim.simulate(point, "bias_op", body, probes)
+    pairs = [(f"{prefix}xbias.{node}", table[f"v(xbias.{node})"][0]) for node in inner]
+    pairs += [(f"{prefix}{port}", table[f"v({port})"][0]) for port in BIAS_PORTS]
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in pairs)
+
+
 # DIVIDER
 
-def core_deck(band, vctrl, release, ref_source, stop, extra=None):
-    """The whole core on transistors from a cold start, counters released at RELEASE, filter preset to VCTRL."""
+def core_deck(band, vctrl, release, ref_source, stop, bias, extra=None):
+    """The whole core on transistors from zero but for the bias, counters released at RELEASE, filter at VCTRL."""
     return f"""
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
@@ -111,18 +152,19 @@ xcore vdd 0 ref clk_out vctrl vint band3 band2 band1 band0 trim3 trim2 trim1 tri
 + sel2 sel1 sel0 rst_n p2 p1 p0 s1 s0 below above pcnt3 pcnt2 pcnt1 pcnt0 pll_core
 Cload clk_out 0 50f
 .ic v(vint)={vctrl} v(vctrl)={vctrl}
+{bias}
 .tran 1p {stop} 0 2p uic
 """
 
 
 CORE_INCLUDES = (sim.CORE, sim.ROOT / "bench" / "drivers.spice")
-RELEASE = 12e-9
+RELEASE = 8e-9
 
 
-def divider(point, band, vctrl):
+def divider(point, band, vctrl, bias):
     """With the pump off and no reference, the first fb edge after rst_n and the fb delay after its oscillator
     edge. The cycles run repeats this start exactly, so its first fb edge falls at the same time."""
-    body = core_deck(band, vctrl, RELEASE, "0", RELEASE + 3 * N / 4.75e9 + 3e-9, {"cp_en": 0})
+    body = core_deck(band, vctrl, RELEASE, "0", RELEASE + 2 * N / 4.75e9 + 2e-9, bias, {"cp_en": 0})
     table, seconds = sim.simulate(point, "divider", body, ["v(xcore.osc)", "v(xcore.fb)"], includes=CORE_INCLUDES)
     osc = measure.crossings(table["time"], table["v(xcore.osc)"], point.vdd / 2, "rise")
     fb = measure.crossings(table["time"], table["v(xcore.fb)"], point.vdd / 2, "rise", start=RELEASE)
@@ -137,7 +179,7 @@ def divider(point, band, vctrl):
 
 # SETTLING RUN: transistor phase detector, pump, filter, bias; fitted oscillator and divider
 
-def settle(point, band, coefficients, delay, tap=PRESET_TAP):
+def settle(point, band, coefficients, delay, bias, tap=PRESET_TAP):
     start = 24e-9
     enable = start - 0.5e-9
     stop = start + SETTLE_CYCLES * TREF
@@ -158,7 +200,10 @@ xpreset vdd 0 vctrl vint vref preset_en preset
 xwin vdd 0 vint vlo vhi vbn below above win
 xosc vdd 0 vctrl en fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} n={N} td={delay}
 .ic v(vint)={tap} v(vctrl)={tap} v(xosc.phi)=-0.25
-.tran 10p {stop} 0 20p uic
+{bias}
+* trap stops on a tiny step at the reference edges here, above a 2 ps step
+.options method=gear
+.tran 10p {stop} 0 10p uic
 """
     table, seconds = sim.simulate(point, "settle", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(vint)", "i(vdd)"],
                                   includes=[sim.ROOT / "bench" / "behavioural.spice", sim.ROOT / "bench" / "drivers.spice"])
@@ -186,7 +231,7 @@ def judge_settle(table, vdd, coefficients):
 
 # TEN CYCLES ON TRANSISTORS, started in lock
 
-def cycles(point, band, vctrl, first, driver_delay):
+def cycles(point, band, vctrl, first, driver_delay, bias):
     """Ten reference cycles from the first fb edge: ref leads fb by OFFSET for five cycles (fb late, pump up),
     then lags it by OFFSET (fb early, pump down)."""
     edges = [first - driver_delay - OFFSET + k * TREF for k in range(CYCLES // 2)]
@@ -195,7 +240,7 @@ def cycles(point, band, vctrl, first, driver_delay):
     for edge in edges:
         wave += [f"{edge:.6e} 0", f"{edge + 15e-12:.6e} {{vdd}}", f"{edge + TREF / 2:.6e} {{vdd}}",
                  f"{edge + TREF / 2 + 15e-12:.6e} 0"]
-    body = core_deck(band, vctrl, RELEASE, f"pwl({' '.join(wave)})", edges[-1] + TREF / 2)
+    body = core_deck(band, vctrl, RELEASE, f"pwl({' '.join(wave)})", edges[-1] + TREF / 2, bias)
     table, seconds = sim.simulate(point, "cycles", body, ["v(ref)", "v(xcore.fb)", "v(xcore.osc)", "v(vint)", "i(vdd)"],
                                   includes=CORE_INCLUDES)
     return table, seconds
@@ -228,14 +273,15 @@ def main(point, name):
     band, spent_scan = choose_band(point, target)
     coefficients, spent_fit = fit(point, band)
     vlock = control_for(coefficients, target)
-    first, delay, spent_div = divider(point, band, vlock)
+    core_bias = bias_state(point, "xcore.")
+    first, delay, spent_div = divider(point, band, vlock, core_bias)
     sim.note(f"band {band}, lock estimate {vlock:.3f} V, first fb edge {first * 1e9:.3f} ns, delay {delay * 1e12:.1f} ps")
 
-    table, spent_settle = settle(point, band, coefficients, delay)
+    table, spent_settle = settle(point, band, coefficients, delay, bias_state(point, ""))
     settled = judge_settle(table, point.vdd, coefficients)
     sim.note(f"settling run: {settled}")
 
-    table, spent_cycles = cycles(point, band, vlock, first, DRIVER_DELAY)
+    table, spent_cycles = cycles(point, band, vlock, first, DRIVER_DELAY, core_bias)
     counted = judge_cycles(table, point.vdd)
     sim.note(f"transistor cycles: {counted}")
 

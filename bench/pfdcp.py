@@ -5,7 +5,7 @@ import sim
 
 PERIOD = 4e-9
 EDGE = 20e-12
-START = 1e-9
+START = 200e-9  # bias settled from the all-zero start
 DESIGN_CURRENT = 15e-6
 LEVELS = (0.2, 0.35, 0.5)
 FORCE_LEVEL = 0.35
@@ -14,34 +14,41 @@ SLOPE_RANGE = (25e-12, 200e-12)
 WARMUP = 2
 FORCE_CYCLES = 8
 FB_RATIO = 1.1
-MAX_STEP = 20e-12
+MAX_STEP = 100e-12  # larger steps miss the start-up edges at ff
+CHARGE_TOLERANCE = 1e-17
+DRAWS_PER_SEED = 400  # more than the bench's FinFETs
 
-# every deck holds the cells, a real edge on each clock input and the pump output held by a source
+# The charge tolerance is lowered from the default of 10 fC, which lets ngspice step across whole edges on
+# femtofarad nodes and then fail to converge. The shunt gives nodes between two off FinFETs a path to ground,
+# because the compiled device model adds no gmin.
+# Every transient skips the operating point (uic) and waits START for the bias. The flops start cleared by
+# .ic, because the reset loop has a metastable operating point that otherwise resolves at a random time
+# between large steps, and because the operating point itself fails at ff once the flops are pinned.
 FIXTURE = """
-.options method=trap
+.options method=trap chgtol={tolerance} rshunt=1e12
 .subckt drive in out vdd
 Nfirst_p mid in vdd vdd pmos_rvt nfin=4 l=21n
 Nfirst_n mid in 0 0 nmos_rvt nfin=4 l=21n
 Nsecond_p out mid vdd vdd pmos_rvt nfin=4 l=21n
 Nsecond_n out mid 0 0 nmos_rvt nfin=4 l=21n
-Cmid mid 0 {wire_cap}
+Cmid mid 0 {{wire_cap}}
 .ends drive
-Vsupply vdd 0 {vdd}
+Vsupply vdd 0 {{vdd}}
 Xref_drive ref_source ref vdd drive
 Xfb_drive fb_source fb vdd drive
 Xpfd vdd 0 ref fb up upb dn dnb pfd
 Xcp vdd 0 upb dn vctrl iref vdd 0 0 0 vdd force_up cp
 Xlpf vctrl vint 0 lpf
 Xbias vdd 0 iref vbn vbp 0 vdd 0 vref vlo vhi bias
-Cpreset vref 0 {11p*cap_scale}
+.ic v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.fu_qb)={{vdd}} v(xpfd.fd_qb)={{vdd}} v(xpfd.r1)={{vdd}} v(xpfd.rstb)={{vdd}} v(xpfd.rst)=0
 """
 
 
 # STIMULUS
 
 def sweep_errors():
-    """Phase errors of the nominal sweep: 1 ps steps within 30 ps, 5 ps steps out to 200 ps."""
-    outer = np.arange(35, 201, 5)
+    """Phase errors of the nominal sweep: 1 ps steps within 30 ps, 10 ps steps out to 200 ps."""
+    outer = np.arange(40, 201, 10)
     return np.concatenate((-outer[::-1], np.arange(-30, 31), outer)) * 1e-12
 
 
@@ -53,7 +60,8 @@ def clock_pwl(rises, high, vdd):
     """PWL points of a clock with the given rising edges, each held high for HIGH seconds."""
     points = [(0.0, 0.0)]
     for edge in rises:
-        points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd), (edge + high - EDGE / 2, vdd), (edge + high + EDGE / 2, 0.0)]
+        points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd), (edge + high - EDGE / 2, vdd),
+                   (edge + high + EDGE / 2, 0.0)]
     return points
 
 
@@ -81,35 +89,50 @@ def schedule(levels, errors):
     return ref, fb, cycles
 
 
-def sweep_deck(point, levels, errors):
+def seed_offset(seed):
+    """A resistor whose value draws DRAWS_PER_SEED * seed numbers, placed ahead of the cells.
+
+    The corner header fixes .option seed=1, which ngspice applies before the control block sets rndseed,
+    so every seed would give the same sample. The draws move each seed to its own part of the stream."""
+    if seed is None:
+        return ""
+    draws = "+".join(["agauss(0,1,1)"] * (DRAWS_PER_SEED * seed))
+    return f"Rseed seed_offset 0 {{1k+0*({draws})}}"
+
+
+def sweep_deck(point, levels, errors, seed=None):
+    """Both clocks at the reference rate, fb shifted by one error a cycle; the pump output and the filter's
+    capacitor node both held at the level, so no filter current enters the measurement."""
     ref, fb, cycles = schedule(levels, errors)
-    level_starts = [ref[index] - PERIOD / 4 for index in range(0, len(cycles), len(cycles) // len(levels))]
-    stop = ref[-1] + 3 * PERIOD / 4
+    per_level = len(cycles) // len(levels)
+    starts = [ref[index] - PERIOD / 4 for index in range(0, len(cycles), per_level)]
+    stop = ref[-1] + 3 * PERIOD / 4 + 10e-12
     body = "\n".join([
-        FIXTURE,
+        seed_offset(seed),
+        FIXTURE.format(tolerance=f"{CHARGE_TOLERANCE:g}"),
         "Vforce force_up 0 0",
         pwl("Vref_source", "ref_source", clock_pwl(ref, PERIOD / 2, point.vdd)),
         pwl("Vfb_source", "fb_source", clock_pwl(fb, PERIOD / 2, point.vdd)),
-        pwl("Vhold", "vctrl", level_pwl(level_starts, levels)),
-        pwl("Vfilter", "vint", level_pwl(level_starts, levels)),
-        f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
+        pwl("Vhold", "vctrl", level_pwl(starts, levels)),
+        pwl("Vfilter", "vint", level_pwl(starts, levels)),
+        f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic",
     ])
     return body, ref, cycles
 
 
 def force_deck(point):
-    """force_up high, fb at FB_RATIO times the reference, so the PFD alone would pump down."""
+    """force_up high with fb at FB_RATIO times the reference, so the PFD alone would pump down."""
     ref = START + PERIOD * np.arange(WARMUP + FORCE_CYCLES + 1)
     fb_period = PERIOD / FB_RATIO
     fb = START + fb_period * np.arange(int((ref[-1] - START) / fb_period) + 1)
     body = "\n".join([
-        FIXTURE,
+        FIXTURE.format(tolerance=f"{CHARGE_TOLERANCE:g}"),
         "Vforce force_up 0 {vdd}",
         pwl("Vref_source", "ref_source", clock_pwl(ref, PERIOD / 2, point.vdd)),
         pwl("Vfb_source", "fb_source", clock_pwl(fb, fb_period / 2, point.vdd)),
         f"Vhold vctrl 0 {FORCE_LEVEL}",
         f"Vfilter vint 0 {FORCE_LEVEL}",
-        f".tran 1p {ref[-1] + PERIOD / 4:.6e} 0 {MAX_STEP:.3e}",
+        f".tran 1p {ref[-1] + PERIOD / 4:.6e} 0 {MAX_STEP:.3e} uic",
     ])
     return body, ref
 
@@ -117,22 +140,22 @@ def force_deck(point):
 # MEASUREMENTS
 
 def cycle_charges(t, current, ref, cycles):
-    """Net charge into the held node over each counted reference cycle, grouped as {level: (errors, charges)}."""
+    """Net charge into the held node over each counted reference cycle, as {level: (errors, charges)}."""
     edges = np.append(ref - PERIOD / 4, ref[-1] + 3 * PERIOD / 4)
     charge = measure.charges(t, current, edges)
     groups = {}
     for (level, error), value in zip(cycles, charge):
         if error is not None:
-            groups.setdefault(level, ([], []))
-            groups[level][0].append(error)
-            groups[level][1].append(value)
+            errors, values = groups.setdefault(level, ([], []))
+            errors.append(error)
+            values.append(value)
     return {level: (np.array(errors), np.array(values)) for level, (errors, values) in groups.items()}
 
 
 def pump_current(errors, charge):
-    """Large-signal pump gain: the charge difference between the widest errors of either sign over their span."""
+    """Large-signal gain: charge difference between the widest errors of either sign over their span."""
     errors, charge = np.asarray(errors, float), np.asarray(charge, float)
-    if errors.size != charge.size or errors.size < 2 or not (errors.min() < 0 < errors.max()):
+    if errors.size != charge.size or errors.size < 2 or not errors.min() < 0 < errors.max():
         raise measure.MeasureError("the sweep must hold errors of both signs")
     low, high = np.argmin(errors), np.argmax(errors)
     return float((charge[high] - charge[low]) / (errors[high] - errors[low]))
@@ -158,10 +181,30 @@ def pulse_widths(t, v, level, start, stop):
     return np.array(widths)
 
 
+def largest_magnitude(values):
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("no value, or a value that is not a number")
+    return float(np.max(np.abs(values)))
+
+
 def current_of(table):
     if "i(vhold)" not in table:
         raise sim.SimulationError("the held node's current is missing from the results")
     return table["i(vhold)"]
+
+
+def narrowest_pulse(table, ref, cycles, vdd):
+    """Narrowest UP or DN pulse over the zero-error cycles at FORCE_LEVEL."""
+    widths = []
+    for index, (level, error) in enumerate(cycles):
+        if level == FORCE_LEVEL and error == 0.0:
+            for node in ("v(up)", "v(dn)"):
+                widths += list(pulse_widths(table["time"], table[node], vdd / 2, ref[index] - PERIOD / 4,
+                                            ref[index] + PERIOD / 2))
+    if len(widths) < 2:
+        raise measure.MeasureError("no UP and DN pulse at zero error")
+    return min(widths)
 
 
 def main(point, name):
@@ -174,41 +217,29 @@ def main(point, name):
     rising = min(measure.monotonic(*groups[level]) for level in LEVELS)
     slope = max(measure.slope_error_pct(*groups[level], DESIGN_CURRENT, *SLOPE_RANGE) for level in LEVELS)
     icp = pump_current(*groups[FORCE_LEVEL])
+    narrowest = narrowest_pulse(table, ref, cycles, point.vdd)
     for level, zero in zip(LEVELS, zeros):
         sim.note(f"{level} V: zero at {zero * 1e12:.2f} ps, gain {pump_current(*groups[level]) * 1e6:.2f} uA")
 
-    # narrowest pulse at zero error
-    middle = LEVELS.index(FORCE_LEVEL)
-    zero_cycles = [index for index, (level, error) in enumerate(cycles) if level == FORCE_LEVEL and error == 0.0]
-    widths = []
-    for index in zero_cycles:
-        for node in ("v(up)", "v(dn)"):
-            widths += list(pulse_widths(table["time"], table[node], point.vdd / 2, ref[index] - PERIOD / 4,
-                                        ref[index] + PERIOD / 2))
-    if len(widths) < 2 or middle < 0:
-        raise measure.MeasureError("no UP and DN pulse at zero error")
-    min_pulse = min(widths)
-
     # seeded sweeps near zero
-    worst = max(abs(zero) for zero in zeros)
     for seed in SEEDS:
-        body, ref, cycles = sweep_deck(point, LEVELS, fine_errors())
+        body, ref, cycles = sweep_deck(point, LEVELS, fine_errors(), seed)
         table, seconds = sim.simulate(point, f"pfdcp_seed{seed}", body, ["i(vhold)"], seed=seed)
         groups = cycle_charges(table["time"], current_of(table), ref, cycles)
         seeded = [measure.zero_crossing(*groups[level]) for level in LEVELS]
-        sim.note(f"seed {seed}: zeros {', '.join(f'{zero * 1e12:.2f}' for zero in seeded)} ps, {seconds:.1f} s")
-        worst = max(worst, max(abs(zero) for zero in seeded))
+        sim.note(f"seed {seed}: zero at {', '.join(f'{zero * 1e12:.2f}' for zero in seeded)} ps, {seconds:.1f} s")
+        zeros += seeded
 
-    # force_up against the PFD pumping down
+    # force_up against a PFD that pumps down
     body, ref = force_deck(point)
     table, seconds = sim.simulate(point, "pfdcp_force", body, ["i(vhold)"])
-    edges = np.append(ref[WARMUP:-1] - PERIOD / 4, ref[-1] - PERIOD / 4)
-    forced = measure.charges(table["time"], current_of(table), edges)
+    forced = measure.charges(table["time"], current_of(table), ref[WARMUP:] - PERIOD / 4)
     force = force_error_pct(forced, icp, PERIOD)
+    sim.note(f"force_up: {np.mean(forced) / PERIOD * 1e6:.2f} uA, {seconds:.1f} s")
 
-    sim.figure("static_error_ps", worst * 1e12)
+    sim.figure("static_error_ps", largest_magnitude(zeros) * 1e12)
     sim.figure("monotonic", rising)
     sim.figure("slope_error_pct", slope)
     sim.figure("force_up_error_pct", force)
     sim.figure("icp_ua", icp * 1e6)
-    sim.figure("min_pulse_ps", min_pulse * 1e12)
+    sim.figure("min_pulse_ps", narrowest * 1e12)

@@ -59,6 +59,8 @@ def deck(point, name, body, probes, includes=(), seed=None, temp=None, vdd=None)
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
     lines.append(f".param mismatch={0 if seed is None else 1}")
+    # The default charge tolerance is far above a FinFET node's charge, and a PFD run then stops on a tiny step
+    lines.append(".options method=trap chgtol=1e-17")
     lines.append(body.strip())
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     if seed is not None:

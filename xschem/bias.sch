@@ -15,412 +15,436 @@ C {ipin.sym} -200 -90 0 0 {name=p8 lab=sel0}
 C {opin.sym} -200 -60 0 0 {name=p9 lab=vref}
 C {opin.sym} -200 -30 0 0 {name=p10 lab=vlo}
 C {opin.sym} -200 0 0 0 {name=p11 lab=vhi}
-C {sym/nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt nfin=8 l=42n}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vn}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vn}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {8 fins: 0.3 uA/fin keeps it in weak inversion} 40 -60 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 400 0 0 0 {name=N2 model=nmos_lvt nfin=64 l=42n}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=vp}
-C {lab_pin.sym} 420 30 0 0 {name=l6 lab=rs}
-C {lab_pin.sym} 380 0 0 0 {name=l7 lab=vn}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-T {64 fins: K = 8 puts 62 mV on R1} 440 -60 0 0 0.2 0.2 {}
-C {sym/res.sym} 800 0 0 0 {name=R1 value=\{25.5k*res_scale\}}
-C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=rs}
-C {lab_pin.sym} 800 30 0 0 {name=l10 lab=vss}
-T {25.5k: 2.5 uA core at 25 C} 840 -60 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1200 0 0 0 {name=N3 model=pmos_lvt nfin=4 l=42n}
-C {lab_pin.sym} 1220 -30 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 1220 30 0 0 {name=l12 lab=vn}
-C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=vp}
-C {lab_pin.sym} 1220 0 0 0 {name=l14 lab=vdd}
-T {4 fins: 2.5 uA, the density of the 5 uA mirrors} 1240 -60 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1600 0 0 0 {name=N4 model=pmos_lvt nfin=4 l=42n}
-C {lab_pin.sym} 1620 -30 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 1620 30 0 0 {name=l16 lab=vp}
-C {lab_pin.sym} 1580 0 0 0 {name=l17 lab=vp}
-C {lab_pin.sym} 1620 0 0 0 {name=l18 lab=vdd}
-C {sym/pfet.sym} 2000 0 0 0 {name=N5 model=pmos_lvt nfin=8 l=42n}
-C {lab_pin.sym} 2020 -30 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 2020 30 0 0 {name=l20 lab=iref}
-C {lab_pin.sym} 1980 0 0 0 {name=l21 lab=vp}
-C {lab_pin.sym} 2020 0 0 0 {name=l22 lab=vdd}
-T {8 fins: 5 uA to the pump} 2040 -60 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 300 0 0 {name=N6 model=pmos_lvt nfin=8 l=42n}
-C {lab_pin.sym} 20 270 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 20 330 0 0 {name=l24 lab=vbn}
-C {lab_pin.sym} -20 300 0 0 {name=l25 lab=vp}
-C {lab_pin.sym} 20 300 0 0 {name=l26 lab=vdd}
-T {8 fins: 5 uA} 40 240 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 400 300 0 0 {name=N7 model=nmos_lvt nfin=2 l=42n}
-C {lab_pin.sym} 420 270 0 0 {name=l27 lab=vbn}
-C {lab_pin.sym} 420 330 0 0 {name=l28 lab=vss}
-C {lab_pin.sym} 380 300 0 0 {name=l29 lab=vbn}
-C {lab_pin.sym} 420 300 0 0 {name=l30 lab=vss}
-T {2 fins: vbn diode of the contract} 440 240 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 800 300 0 0 {name=N8 model=nmos_lvt nfin=2 l=42n}
-C {lab_pin.sym} 820 270 0 0 {name=l31 lab=vbp}
-C {lab_pin.sym} 820 330 0 0 {name=l32 lab=vss}
-C {lab_pin.sym} 780 300 0 0 {name=l33 lab=vbn}
-C {lab_pin.sym} 820 300 0 0 {name=l34 lab=vss}
-T {2 fins: 5 uA} 840 240 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1200 300 0 0 {name=N9 model=pmos_lvt nfin=2 l=42n}
-C {lab_pin.sym} 1220 270 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 1220 330 0 0 {name=l36 lab=vbp}
-C {lab_pin.sym} 1180 300 0 0 {name=l37 lab=vbp}
-C {lab_pin.sym} 1220 300 0 0 {name=l38 lab=vdd}
-T {2 fins: vbp diode of the contract} 1240 240 0 0 0.2 0.2 {}
-C {sym/res.sym} 1600 300 0 0 {name=R2 value=\{2000k*res_scale\}}
-C {lab_pin.sym} 1600 270 0 0 {name=l39 lab=vdd}
-C {lab_pin.sym} 1600 330 0 0 {name=l40 lab=start}
-T {2 MOhm: weak pull-up of the start-up node} 1640 240 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2000 300 0 0 {name=N10 model=nmos_lvt nfin=2 l=42n}
-C {lab_pin.sym} 2020 270 0 0 {name=l41 lab=start}
-C {lab_pin.sym} 2020 330 0 0 {name=l42 lab=vss}
-C {lab_pin.sym} 1980 300 0 0 {name=l43 lab=vbn}
-C {lab_pin.sym} 2020 300 0 0 {name=l44 lab=vss}
-T {2 fins: 5 uA pulls start low once running} 2040 240 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 600 0 0 {name=N11 model=nmos_lvt nfin=2 l=84n}
-C {lab_pin.sym} 20 570 0 0 {name=l45 lab=vp}
-C {lab_pin.sym} 20 630 0 0 {name=l46 lab=vss}
-C {lab_pin.sym} -20 600 0 0 {name=l47 lab=start}
-C {lab_pin.sym} 20 600 0 0 {name=l48 lab=vss}
-T {84 nm: start-up kick with low leakage} 40 540 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 400 600 0 0 {name=N12 model=pmos_lvt nfin=4 l=42n}
-C {lab_pin.sym} 420 570 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 420 630 0 0 {name=l50 lab=vx}
-C {lab_pin.sym} 380 600 0 0 {name=l51 lab=vp}
-C {lab_pin.sym} 420 600 0 0 {name=l52 lab=vdd}
-T {2.5 uA PTAT} 440 540 0 0 0.2 0.2 {}
-C {sym/res.sym} 800 600 0 0 {name=R3 value=\{30k*res_scale\}}
-C {lab_pin.sym} 800 570 0 0 {name=l53 lab=vx}
-C {lab_pin.sym} 800 630 0 0 {name=l54 lab=vd}
-T {30k: PTAT term sized against N13's fall over the corners} 840 540 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1200 600 0 0 {name=N13 model=nmos_slvt nfin=16 l=42n}
-C {lab_pin.sym} 1220 570 0 0 {name=l55 lab=vd}
-C {lab_pin.sym} 1220 630 0 0 {name=l56 lab=vss}
-C {lab_pin.sym} 1180 600 0 0 {name=l57 lab=vd}
-C {lab_pin.sym} 1220 600 0 0 {name=l58 lab=vss}
-T {16 fins: weak inversion CTAT term} 1240 540 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1600 600 0 0 {name=Na1 model=pmos_lvt nfin=2 l=42n}
-C {lab_pin.sym} 1620 570 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 1620 630 0 0 {name=l60 lab=atail}
-C {lab_pin.sym} 1580 600 0 0 {name=l61 lab=vbp}
-C {lab_pin.sym} 1620 600 0 0 {name=l62 lab=vdd}
-T {5 uA tail} 1640 540 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2000 600 0 0 {name=Na2 model=pmos_lvt nfin=8 l=42n}
-C {lab_pin.sym} 2020 570 0 0 {name=l63 lab=atail}
-C {lab_pin.sym} 2020 630 0 0 {name=l64 lab=amir}
-C {lab_pin.sym} 1980 600 0 0 {name=l65 lab=vfb}
-C {lab_pin.sym} 2020 600 0 0 {name=l66 lab=vdd}
-C {sym/pfet.sym} 0 900 0 0 {name=Na3 model=pmos_lvt nfin=8 l=42n}
-C {lab_pin.sym} 20 870 0 0 {name=l67 lab=atail}
-C {lab_pin.sym} 20 930 0 0 {name=l68 lab=ao1}
-C {lab_pin.sym} -20 900 0 0 {name=l69 lab=vx}
-C {lab_pin.sym} 20 900 0 0 {name=l70 lab=vdd}
-C {sym/nfet.sym} 400 900 0 0 {name=Na4 model=nmos_lvt nfin=4 l=42n}
-C {lab_pin.sym} 420 870 0 0 {name=l71 lab=amir}
-C {lab_pin.sym} 420 930 0 0 {name=l72 lab=vss}
-C {lab_pin.sym} 380 900 0 0 {name=l73 lab=amir}
-C {lab_pin.sym} 420 900 0 0 {name=l74 lab=vss}
-C {sym/nfet.sym} 800 900 0 0 {name=Na5 model=nmos_lvt nfin=4 l=42n}
-C {lab_pin.sym} 820 870 0 0 {name=l75 lab=ao1}
-C {lab_pin.sym} 820 930 0 0 {name=l76 lab=vss}
-C {lab_pin.sym} 780 900 0 0 {name=l77 lab=amir}
-C {lab_pin.sym} 820 900 0 0 {name=l78 lab=vss}
-C {sym/nfet.sym} 1200 900 0 0 {name=Na6 model=nmos_lvt nfin=8 l=42n}
-C {lab_pin.sym} 1220 870 0 0 {name=l79 lab=vhi}
-C {lab_pin.sym} 1220 930 0 0 {name=l80 lab=vss}
-C {lab_pin.sym} 1180 900 0 0 {name=l81 lab=ao1}
-C {lab_pin.sym} 1220 900 0 0 {name=l82 lab=vss}
-T {balanced with the load mirror} 1240 840 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1600 900 0 0 {name=Na7 model=pmos_lvt nfin=2 l=42n}
-C {lab_pin.sym} 1620 870 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 1620 930 0 0 {name=l84 lab=vhi}
-C {lab_pin.sym} 1580 900 0 0 {name=l85 lab=vbp}
-C {lab_pin.sym} 1620 900 0 0 {name=l86 lab=vdd}
-C {sym/cap.sym} 2000 900 0 0 {name=Cac value=\{0.2p*cap_scale\}}
-C {lab_pin.sym} 2000 870 0 0 {name=l87 lab=ao1}
-C {lab_pin.sym} 2000 930 0 0 {name=l88 lab=vhi}
-C {sym/res.sym} 0 1200 0 0 {name=R4 value=\{264k*res_scale\}}
-C {lab_pin.sym} 0 1170 0 0 {name=l89 lab=vhi}
-C {lab_pin.sym} 0 1230 0 0 {name=l90 lab=vfb}
-T {ladder, 1 uA} 40 1140 0 0 0.2 0.2 {}
-C {sym/res.sym} 400 1200 0 0 {name=R5 value=\{36k*res_scale\}}
-C {lab_pin.sym} 400 1170 0 0 {name=l91 lab=vfb}
-C {lab_pin.sym} 400 1230 0 0 {name=l92 lab=vlo}
-C {sym/res.sym} 800 1200 0 0 {name=R6 value=\{200k*res_scale\}}
-C {lab_pin.sym} 800 1170 0 0 {name=l93 lab=vlo}
-C {lab_pin.sym} 800 1230 0 0 {name=l94 lab=vss}
-C {sym/pfet.sym} 1200 1200 0 0 {name=Nb1 model=pmos_lvt nfin=4 l=42n}
-C {lab_pin.sym} 1220 1170 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 1220 1230 0 0 {name=l96 lab=btail}
-C {lab_pin.sym} 1180 1200 0 0 {name=l97 lab=vbp}
-C {lab_pin.sym} 1220 1200 0 0 {name=l98 lab=vdd}
-T {10 uA tail} 1240 1140 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1600 1200 0 0 {name=Nb2 model=pmos_lvt nfin=16 l=42n}
-C {lab_pin.sym} 1620 1170 0 0 {name=l99 lab=btail}
-C {lab_pin.sym} 1620 1230 0 0 {name=l100 lab=bmir}
-C {lab_pin.sym} 1580 1200 0 0 {name=l101 lab=fb}
-C {lab_pin.sym} 1620 1200 0 0 {name=l102 lab=vdd}
-C {sym/pfet.sym} 2000 1200 0 0 {name=Nb3 model=pmos_lvt nfin=16 l=42n}
-C {lab_pin.sym} 2020 1170 0 0 {name=l103 lab=btail}
-C {lab_pin.sym} 2020 1230 0 0 {name=l104 lab=bo1}
-C {lab_pin.sym} 1980 1200 0 0 {name=l105 lab=vlo}
-C {lab_pin.sym} 2020 1200 0 0 {name=l106 lab=vdd}
-C {sym/nfet.sym} 0 1500 0 0 {name=Nb4 model=nmos_lvt nfin=4 l=42n}
-C {lab_pin.sym} 20 1470 0 0 {name=l107 lab=bmir}
-C {lab_pin.sym} 20 1530 0 0 {name=l108 lab=vss}
-C {lab_pin.sym} -20 1500 0 0 {name=l109 lab=bmir}
-C {lab_pin.sym} 20 1500 0 0 {name=l110 lab=vss}
-C {sym/nfet.sym} 400 1500 0 0 {name=Nb5 model=nmos_lvt nfin=4 l=42n}
-C {lab_pin.sym} 420 1470 0 0 {name=l111 lab=bo1}
-C {lab_pin.sym} 420 1530 0 0 {name=l112 lab=vss}
-C {lab_pin.sym} 380 1500 0 0 {name=l113 lab=bmir}
-C {lab_pin.sym} 420 1500 0 0 {name=l114 lab=vss}
-C {sym/nfet.sym} 800 1500 0 0 {name=Nb6 model=nmos_lvt nfin=24 l=42n}
-C {lab_pin.sym} 820 1470 0 0 {name=l115 lab=vref}
-C {lab_pin.sym} 820 1530 0 0 {name=l116 lab=vss}
-C {lab_pin.sym} 780 1500 0 0 {name=l117 lab=bo1}
-C {lab_pin.sym} 820 1500 0 0 {name=l118 lab=vss}
-C {sym/pfet.sym} 1200 1500 0 0 {name=Nb7 model=pmos_lvt nfin=12 l=42n}
-C {lab_pin.sym} 1220 1470 0 0 {name=l119 lab=vdd}
-C {lab_pin.sym} 1220 1530 0 0 {name=l120 lab=vref}
-C {lab_pin.sym} 1180 1500 0 0 {name=l121 lab=vbp}
-C {lab_pin.sym} 1220 1500 0 0 {name=l122 lab=vdd}
-T {30 uA: charges 11 pF by 0.3 V in 0.1 us} 1240 1440 0 0 0.2 0.2 {}
-C {sym/cap.sym} 1600 1500 0 0 {name=Cbc value=\{2p*cap_scale\}}
-C {lab_pin.sym} 1600 1470 0 0 {name=l123 lab=bo1}
-C {lab_pin.sym} 1600 1530 0 0 {name=l124 lab=vref}
-T {sets 5 MHz, below gm/CL of the output} 1640 1440 0 0 0.2 0.2 {}
-C {sym/res.sym} 2000 1500 0 0 {name=R7 value=\{109.1k*res_scale\}}
-C {lab_pin.sym} 2000 1470 0 0 {name=l125 lab=vref}
-C {lab_pin.sym} 2000 1530 0 0 {name=l126 lab=f275}
-T {feedback divider, fractions 0.2/tap} 2040 1440 0 0 0.2 0.2 {}
-C {sym/res.sym} 0 1800 0 0 {name=R8 value=\{62.34k*res_scale\}}
-C {lab_pin.sym} 0 1770 0 0 {name=l127 lab=f275}
-C {lab_pin.sym} 0 1830 0 0 {name=l128 lab=f350}
-C {sym/res.sym} 400 1800 0 0 {name=R9 value=\{40.34k*res_scale\}}
-C {lab_pin.sym} 400 1770 0 0 {name=l129 lab=f350}
-C {lab_pin.sym} 400 1830 0 0 {name=l130 lab=f425}
-C {sym/res.sym} 800 1800 0 0 {name=R10 value=\{28.24k*res_scale\}}
-C {lab_pin.sym} 800 1770 0 0 {name=l131 lab=f425}
-C {lab_pin.sym} 800 1830 0 0 {name=l132 lab=f500}
-C {sym/res.sym} 1200 1800 0 0 {name=R11 value=\{160k*res_scale\}}
-C {lab_pin.sym} 1200 1770 0 0 {name=l133 lab=f500}
-C {lab_pin.sym} 1200 1830 0 0 {name=l134 lab=vss}
-C {sym/pfet.sym} 1600 1800 0 0 {name=Ns0p model=pmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 1620 1770 0 0 {name=l135 lab=vdd}
-C {lab_pin.sym} 1620 1830 0 0 {name=l136 lab=sel0b}
-C {lab_pin.sym} 1580 1800 0 0 {name=l137 lab=sel0}
-C {lab_pin.sym} 1620 1800 0 0 {name=l138 lab=vdd}
-C {sym/nfet.sym} 2000 1800 0 0 {name=Ns0n model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 2020 1770 0 0 {name=l139 lab=sel0b}
-C {lab_pin.sym} 2020 1830 0 0 {name=l140 lab=vss}
-C {lab_pin.sym} 1980 1800 0 0 {name=l141 lab=sel0}
-C {lab_pin.sym} 2020 1800 0 0 {name=l142 lab=vss}
-C {sym/pfet.sym} 0 2100 0 0 {name=Ns1p model=pmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 20 2070 0 0 {name=l143 lab=vdd}
-C {lab_pin.sym} 20 2130 0 0 {name=l144 lab=sel1b}
-C {lab_pin.sym} -20 2100 0 0 {name=l145 lab=sel1}
-C {lab_pin.sym} 20 2100 0 0 {name=l146 lab=vdd}
-C {sym/nfet.sym} 400 2100 0 0 {name=Ns1n model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 420 2070 0 0 {name=l147 lab=sel1b}
-C {lab_pin.sym} 420 2130 0 0 {name=l148 lab=vss}
-C {lab_pin.sym} 380 2100 0 0 {name=l149 lab=sel1}
-C {lab_pin.sym} 420 2100 0 0 {name=l150 lab=vss}
-C {sym/pfet.sym} 800 2100 0 0 {name=Ns2p model=pmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 820 2070 0 0 {name=l151 lab=vdd}
-C {lab_pin.sym} 820 2130 0 0 {name=l152 lab=sel2b}
-C {lab_pin.sym} 780 2100 0 0 {name=l153 lab=sel2}
-C {lab_pin.sym} 820 2100 0 0 {name=l154 lab=vdd}
-C {sym/nfet.sym} 1200 2100 0 0 {name=Ns2n model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 1220 2070 0 0 {name=l155 lab=sel2b}
-C {lab_pin.sym} 1220 2130 0 0 {name=l156 lab=vss}
-C {lab_pin.sym} 1180 2100 0 0 {name=l157 lab=sel2}
-C {lab_pin.sym} 1220 2100 0 0 {name=l158 lab=vss}
-C {sym/nfet.sym} 1600 2100 0 0 {name=Nm1 model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 1620 2070 0 0 {name=l159 lab=vref}
-C {lab_pin.sym} 1620 2130 0 0 {name=l160 lab=ma}
-C {lab_pin.sym} 1580 2100 0 0 {name=l161 lab=sel0b}
-C {lab_pin.sym} 1620 2100 0 0 {name=l162 lab=vss}
-C {sym/nfet.sym} 2000 2100 0 0 {name=Nm2 model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 2020 2070 0 0 {name=l163 lab=f275}
-C {lab_pin.sym} 2020 2130 0 0 {name=l164 lab=ma}
-C {lab_pin.sym} 1980 2100 0 0 {name=l165 lab=sel0}
-C {lab_pin.sym} 2020 2100 0 0 {name=l166 lab=vss}
-C {sym/nfet.sym} 0 2400 0 0 {name=Nm3 model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 20 2370 0 0 {name=l167 lab=f350}
-C {lab_pin.sym} 20 2430 0 0 {name=l168 lab=mb}
-C {lab_pin.sym} -20 2400 0 0 {name=l169 lab=sel0b}
-C {lab_pin.sym} 20 2400 0 0 {name=l170 lab=vss}
-C {sym/nfet.sym} 400 2400 0 0 {name=Nm4 model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 420 2370 0 0 {name=l171 lab=f425}
-C {lab_pin.sym} 420 2430 0 0 {name=l172 lab=mb}
-C {lab_pin.sym} 380 2400 0 0 {name=l173 lab=sel0}
-C {lab_pin.sym} 420 2400 0 0 {name=l174 lab=vss}
-C {sym/nfet.sym} 800 2400 0 0 {name=Nm5 model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 820 2370 0 0 {name=l175 lab=ma}
-C {lab_pin.sym} 820 2430 0 0 {name=l176 lab=mc}
-C {lab_pin.sym} 780 2400 0 0 {name=l177 lab=sel1b}
-C {lab_pin.sym} 820 2400 0 0 {name=l178 lab=vss}
-C {sym/nfet.sym} 1200 2400 0 0 {name=Nm6 model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 1220 2370 0 0 {name=l179 lab=mb}
-C {lab_pin.sym} 1220 2430 0 0 {name=l180 lab=mc}
-C {lab_pin.sym} 1180 2400 0 0 {name=l181 lab=sel1}
-C {lab_pin.sym} 1220 2400 0 0 {name=l182 lab=vss}
-C {sym/pfet.sym} 1600 2400 0 0 {name=Nn1 model=pmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 1620 2370 0 0 {name=l183 lab=vdd}
-C {lab_pin.sym} 1620 2430 0 0 {name=l184 lab=nor}
-C {lab_pin.sym} 1580 2400 0 0 {name=l185 lab=sel1}
-C {lab_pin.sym} 1620 2400 0 0 {name=l186 lab=vdd}
-C {sym/pfet.sym} 2000 2400 0 0 {name=Nn2 model=pmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 2020 2370 0 0 {name=l187 lab=nor}
-C {lab_pin.sym} 2020 2430 0 0 {name=l188 lab=pick500}
-C {lab_pin.sym} 1980 2400 0 0 {name=l189 lab=sel0}
-C {lab_pin.sym} 2020 2400 0 0 {name=l190 lab=vdd}
-C {sym/nfet.sym} 0 2700 0 0 {name=Nn3 model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 20 2670 0 0 {name=l191 lab=pick500}
-C {lab_pin.sym} 20 2730 0 0 {name=l192 lab=vss}
-C {lab_pin.sym} -20 2700 0 0 {name=l193 lab=sel1}
-C {lab_pin.sym} 20 2700 0 0 {name=l194 lab=vss}
-C {sym/nfet.sym} 400 2700 0 0 {name=Nn4 model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 420 2670 0 0 {name=l195 lab=pick500}
-C {lab_pin.sym} 420 2730 0 0 {name=l196 lab=vss}
-C {lab_pin.sym} 380 2700 0 0 {name=l197 lab=sel0}
-C {lab_pin.sym} 420 2700 0 0 {name=l198 lab=vss}
-C {sym/nfet.sym} 800 2700 0 0 {name=Nm7 model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 820 2670 0 0 {name=l199 lab=f500}
-C {lab_pin.sym} 820 2730 0 0 {name=l200 lab=md}
-C {lab_pin.sym} 780 2700 0 0 {name=l201 lab=pick500}
-C {lab_pin.sym} 820 2700 0 0 {name=l202 lab=vss}
-C {sym/nfet.sym} 1200 2700 0 0 {name=Nm9 model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 1220 2670 0 0 {name=l203 lab=f350}
-C {lab_pin.sym} 1220 2730 0 0 {name=l204 lab=md}
-C {lab_pin.sym} 1180 2700 0 0 {name=l205 lab=sel1}
-C {lab_pin.sym} 1220 2700 0 0 {name=l206 lab=vss}
-C {sym/nfet.sym} 1600 2700 0 0 {name=Nm10 model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 1620 2670 0 0 {name=l207 lab=f350}
-C {lab_pin.sym} 1620 2730 0 0 {name=l208 lab=md}
-C {lab_pin.sym} 1580 2700 0 0 {name=l209 lab=sel0}
-C {lab_pin.sym} 1620 2700 0 0 {name=l210 lab=vss}
-C {sym/nfet.sym} 2000 2700 0 0 {name=Nm11 model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 2020 2670 0 0 {name=l211 lab=mc}
-C {lab_pin.sym} 2020 2730 0 0 {name=l212 lab=fb}
-C {lab_pin.sym} 1980 2700 0 0 {name=l213 lab=sel2b}
-C {lab_pin.sym} 2020 2700 0 0 {name=l214 lab=vss}
-C {sym/nfet.sym} 0 3000 0 0 {name=Nm12 model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 20 2970 0 0 {name=l215 lab=md}
-C {lab_pin.sym} 20 3030 0 0 {name=l216 lab=fb}
-C {lab_pin.sym} -20 3000 0 0 {name=l217 lab=sel2}
-C {lab_pin.sym} 20 3000 0 0 {name=l218 lab=vss}
+C {sym/nfet.sym} 0 200 0 0 {name=N1 model=nmos_lvt nfin=32 l=168n}
+C {lab_pin.sym} 20 170 0 0 {name=l1 lab=vn}
+C {lab_pin.sym} 20 230 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} -20 200 0 0 {name=l3 lab=vn}
+C {lab_pin.sym} 20 200 0 0 {name=l4 lab=vss}
+T {32 fins: weak inversion, fins for matching} 40 140 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 400 200 0 0 {name=N2 model=nmos_lvt nfin=256 l=168n}
+C {lab_pin.sym} 420 170 0 0 {name=l5 lab=vp}
+C {lab_pin.sym} 420 230 0 0 {name=l6 lab=rs}
+C {lab_pin.sym} 380 200 0 0 {name=l7 lab=vn}
+C {lab_pin.sym} 420 200 0 0 {name=l8 lab=vss}
+T {256 fins: K = 8 puts 59 mV on R1} 440 140 0 0 0.2 0.2 {}
+C {sym/res.sym} 800 200 0 0 {name=R1 value=\{23.7k*res_scale\}}
+C {lab_pin.sym} 800 170 0 0 {name=l9 lab=rs}
+C {lab_pin.sym} 800 230 0 0 {name=l10 lab=vss}
+T {23.7 kOhm: 2.5 uA core at 25 C} 840 140 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1200 200 0 0 {name=N3 model=pmos_lvt nfin=16 l=840n}
+C {lab_pin.sym} 1220 170 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 1220 230 0 0 {name=l12 lab=vn}
+C {lab_pin.sym} 1180 200 0 0 {name=l13 lab=vp}
+C {lab_pin.sym} 1220 200 0 0 {name=l14 lab=vdd}
+T {16 fins, 840 nm: more overdrive so the mirrors match} 1240 140 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1600 200 0 0 {name=N4 model=pmos_lvt nfin=16 l=840n}
+C {lab_pin.sym} 1620 170 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 1620 230 0 0 {name=l16 lab=vp}
+C {lab_pin.sym} 1580 200 0 0 {name=l17 lab=vp}
+C {lab_pin.sym} 1620 200 0 0 {name=l18 lab=vdd}
+C {sym/pfet.sym} 2000 200 0 0 {name=N5 model=pmos_lvt nfin=32 l=840n}
+C {lab_pin.sym} 2020 170 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 2020 230 0 0 {name=l20 lab=iref}
+C {lab_pin.sym} 1980 200 0 0 {name=l21 lab=vp}
+C {lab_pin.sym} 2020 200 0 0 {name=l22 lab=vdd}
+T {32 fins: 5 uA to the pump} 2040 140 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 0 500 0 0 {name=N6 model=pmos_lvt nfin=32 l=840n}
+C {lab_pin.sym} 20 470 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 20 530 0 0 {name=l24 lab=vbn}
+C {lab_pin.sym} -20 500 0 0 {name=l25 lab=vp}
+C {lab_pin.sym} 20 500 0 0 {name=l26 lab=vdd}
+T {32 fins: 5 uA} 40 440 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 400 500 0 0 {name=N7 model=nmos_lvt nfin=2 l=42n}
+C {lab_pin.sym} 420 470 0 0 {name=l27 lab=vbn}
+C {lab_pin.sym} 420 530 0 0 {name=l28 lab=vss}
+C {lab_pin.sym} 380 500 0 0 {name=l29 lab=vbn}
+C {lab_pin.sym} 420 500 0 0 {name=l30 lab=vss}
+T {2 fins: vbn diode of the contract} 440 440 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 800 500 0 0 {name=N8 model=nmos_lvt nfin=2 l=42n}
+C {lab_pin.sym} 820 470 0 0 {name=l31 lab=vbp}
+C {lab_pin.sym} 820 530 0 0 {name=l32 lab=vss}
+C {lab_pin.sym} 780 500 0 0 {name=l33 lab=vbn}
+C {lab_pin.sym} 820 500 0 0 {name=l34 lab=vss}
+T {2 fins: 5 uA} 840 440 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1200 500 0 0 {name=N9 model=pmos_lvt nfin=2 l=42n}
+C {lab_pin.sym} 1220 470 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 1220 530 0 0 {name=l36 lab=vbp}
+C {lab_pin.sym} 1180 500 0 0 {name=l37 lab=vbp}
+C {lab_pin.sym} 1220 500 0 0 {name=l38 lab=vdd}
+T {2 fins: vbp diode of the contract} 1240 440 0 0 0.2 0.2 {}
+C {sym/res.sym} 1600 500 0 0 {name=R2 value=\{2000k*res_scale\}}
+C {lab_pin.sym} 1600 470 0 0 {name=l39 lab=vdd}
+C {lab_pin.sym} 1600 530 0 0 {name=l40 lab=start}
+T {2 MOhm: weak pull-up of the start-up node} 1640 440 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2000 500 0 0 {name=N10 model=nmos_lvt nfin=2 l=42n}
+C {lab_pin.sym} 2020 470 0 0 {name=l41 lab=start}
+C {lab_pin.sym} 2020 530 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 1980 500 0 0 {name=l43 lab=vbn}
+C {lab_pin.sym} 2020 500 0 0 {name=l44 lab=vss}
+T {2 fins: 5 uA pulls start low once running} 2040 440 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 0 800 0 0 {name=N11 model=nmos_lvt nfin=2 l=84n}
+C {lab_pin.sym} 20 770 0 0 {name=l45 lab=vp}
+C {lab_pin.sym} 20 830 0 0 {name=l46 lab=vss}
+C {lab_pin.sym} -20 800 0 0 {name=l47 lab=start}
+C {lab_pin.sym} 20 800 0 0 {name=l48 lab=vss}
+T {84 nm: start-up kick with low leakage} 40 740 0 0 0.2 0.2 {}
+C {sym/cap.sym} 400 800 0 0 {name=C1 value=\{0.5p*cap_scale\}}
+C {lab_pin.sym} 400 770 0 0 {name=l49 lab=vp}
+C {lab_pin.sym} 400 830 0 0 {name=l50 lab=vdd}
+T {0.5 pF: keeps kick-back off the core loop} 440 740 0 0 0.2 0.2 {}
+C {sym/cap.sym} 800 800 0 0 {name=C2 value=\{1p*cap_scale\}}
+C {lab_pin.sym} 800 770 0 0 {name=l51 lab=vbn}
+C {lab_pin.sym} 800 830 0 0 {name=l52 lab=vss}
+T {1 pF: bias line decoupling} 840 740 0 0 0.2 0.2 {}
+C {sym/cap.sym} 1200 800 0 0 {name=C3 value=\{1p*cap_scale\}}
+C {lab_pin.sym} 1200 770 0 0 {name=l53 lab=vbp}
+C {lab_pin.sym} 1200 830 0 0 {name=l54 lab=vdd}
+T {1 pF: bias line decoupling} 1240 740 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1600 800 0 0 {name=N12 model=pmos_lvt nfin=16 l=840n}
+C {lab_pin.sym} 1620 770 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 1620 830 0 0 {name=l56 lab=vx}
+C {lab_pin.sym} 1580 800 0 0 {name=l57 lab=vp}
+C {lab_pin.sym} 1620 800 0 0 {name=l58 lab=vdd}
+T {16 fins: 2.5 uA PTAT} 1640 740 0 0 0.2 0.2 {}
+C {sym/res.sym} 2000 800 0 0 {name=R3 value=\{54.5k*res_scale\}}
+C {lab_pin.sym} 2000 770 0 0 {name=l59 lab=vx}
+C {lab_pin.sym} 2000 830 0 0 {name=l60 lab=vd}
+T {54.5 kOhm: PTAT term cancels the drift of N13 over corners} 2040 740 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 0 1100 0 0 {name=N13 model=nmos_slvt nfin=64 l=42n}
+C {lab_pin.sym} 20 1070 0 0 {name=l61 lab=vd}
+C {lab_pin.sym} 20 1130 0 0 {name=l62 lab=vss}
+C {lab_pin.sym} -20 1100 0 0 {name=l63 lab=vd}
+C {lab_pin.sym} 20 1100 0 0 {name=l64 lab=vss}
+T {64 fins: weak inversion CTAT term} 40 1040 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 400 1100 0 0 {name=Na1 model=pmos_lvt nfin=2 l=42n}
+C {lab_pin.sym} 420 1070 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} 420 1130 0 0 {name=l66 lab=atail}
+C {lab_pin.sym} 380 1100 0 0 {name=l67 lab=vbp}
+C {lab_pin.sym} 420 1100 0 0 {name=l68 lab=vdd}
+T {5 uA tail} 440 1040 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 800 1100 0 0 {name=Na2 model=pmos_lvt nfin=32 l=168n}
+C {lab_pin.sym} 820 1070 0 0 {name=l69 lab=atail}
+C {lab_pin.sym} 820 1130 0 0 {name=l70 lab=amir}
+C {lab_pin.sym} 780 1100 0 0 {name=l71 lab=vfb}
+C {lab_pin.sym} 820 1100 0 0 {name=l72 lab=vdd}
+T {32 fins, 168 nm: offset, doubled at vhi} 840 1040 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1200 1100 0 0 {name=Na3 model=pmos_lvt nfin=32 l=168n}
+C {lab_pin.sym} 1220 1070 0 0 {name=l73 lab=atail}
+C {lab_pin.sym} 1220 1130 0 0 {name=l74 lab=ao1}
+C {lab_pin.sym} 1180 1100 0 0 {name=l75 lab=vx}
+C {lab_pin.sym} 1220 1100 0 0 {name=l76 lab=vdd}
+C {sym/nfet.sym} 1600 1100 0 0 {name=Na4 model=nmos_lvt nfin=16 l=168n}
+C {lab_pin.sym} 1620 1070 0 0 {name=l77 lab=amir}
+C {lab_pin.sym} 1620 1130 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 1580 1100 0 0 {name=l79 lab=amir}
+C {lab_pin.sym} 1620 1100 0 0 {name=l80 lab=vss}
+C {sym/nfet.sym} 2000 1100 0 0 {name=Na5 model=nmos_lvt nfin=16 l=168n}
+C {lab_pin.sym} 2020 1070 0 0 {name=l81 lab=ao1}
+C {lab_pin.sym} 2020 1130 0 0 {name=l82 lab=vss}
+C {lab_pin.sym} 1980 1100 0 0 {name=l83 lab=amir}
+C {lab_pin.sym} 2020 1100 0 0 {name=l84 lab=vss}
+C {sym/nfet.sym} 0 1400 0 0 {name=Na6 model=nmos_lvt nfin=32 l=168n}
+C {lab_pin.sym} 20 1370 0 0 {name=l85 lab=vhi}
+C {lab_pin.sym} 20 1430 0 0 {name=l86 lab=vss}
+C {lab_pin.sym} -20 1400 0 0 {name=l87 lab=ao1}
+C {lab_pin.sym} 20 1400 0 0 {name=l88 lab=vss}
+T {balanced with the load mirror} 40 1340 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 400 1400 0 0 {name=Na7 model=pmos_lvt nfin=2 l=42n}
+C {lab_pin.sym} 420 1370 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 420 1430 0 0 {name=l90 lab=vhi}
+C {lab_pin.sym} 380 1400 0 0 {name=l91 lab=vbp}
+C {lab_pin.sym} 420 1400 0 0 {name=l92 lab=vdd}
+C {sym/cap.sym} 800 1400 0 0 {name=Cac value=\{0.2p*cap_scale\}}
+C {lab_pin.sym} 800 1370 0 0 {name=l93 lab=ao1}
+C {lab_pin.sym} 800 1430 0 0 {name=l94 lab=vhi}
+C {sym/res.sym} 1200 1400 0 0 {name=R4 value=\{241.3k*res_scale\}}
+C {lab_pin.sym} 1200 1370 0 0 {name=l95 lab=vhi}
+C {lab_pin.sym} 1200 1430 0 0 {name=l96 lab=vfb}
+T {ladder, 1 uA} 1240 1340 0 0 0.2 0.2 {}
+C {sym/res.sym} 1600 1400 0 0 {name=R5 value=\{58.7k*res_scale\}}
+C {lab_pin.sym} 1600 1370 0 0 {name=l97 lab=vfb}
+C {lab_pin.sym} 1600 1430 0 0 {name=l98 lab=vlo}
+C {sym/res.sym} 2000 1400 0 0 {name=R6 value=\{200k*res_scale\}}
+C {lab_pin.sym} 2000 1370 0 0 {name=l99 lab=vlo}
+C {lab_pin.sym} 2000 1430 0 0 {name=l100 lab=vss}
+C {sym/pfet.sym} 0 1700 0 0 {name=Nb1 model=pmos_lvt nfin=4 l=42n}
+C {lab_pin.sym} 20 1670 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 20 1730 0 0 {name=l102 lab=btail}
+C {lab_pin.sym} -20 1700 0 0 {name=l103 lab=vbp}
+C {lab_pin.sym} 20 1700 0 0 {name=l104 lab=vdd}
+T {10 uA tail} 40 1640 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 400 1700 0 0 {name=Nb2 model=pmos_lvt nfin=64 l=168n}
+C {lab_pin.sym} 420 1670 0 0 {name=l105 lab=btail}
+C {lab_pin.sym} 420 1730 0 0 {name=l106 lab=bmir}
+C {lab_pin.sym} 380 1700 0 0 {name=l107 lab=fb}
+C {lab_pin.sym} 420 1700 0 0 {name=l108 lab=vdd}
+T {64 fins, 168 nm: offset, up to 2.5x at vref} 440 1640 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 800 1700 0 0 {name=Nb3 model=pmos_lvt nfin=64 l=168n}
+C {lab_pin.sym} 820 1670 0 0 {name=l109 lab=btail}
+C {lab_pin.sym} 820 1730 0 0 {name=l110 lab=bo1}
+C {lab_pin.sym} 780 1700 0 0 {name=l111 lab=vlo}
+C {lab_pin.sym} 820 1700 0 0 {name=l112 lab=vdd}
+C {sym/nfet.sym} 1200 1700 0 0 {name=Nb4 model=nmos_lvt nfin=16 l=168n}
+C {lab_pin.sym} 1220 1670 0 0 {name=l113 lab=bmir}
+C {lab_pin.sym} 1220 1730 0 0 {name=l114 lab=vss}
+C {lab_pin.sym} 1180 1700 0 0 {name=l115 lab=bmir}
+C {lab_pin.sym} 1220 1700 0 0 {name=l116 lab=vss}
+C {sym/nfet.sym} 1600 1700 0 0 {name=Nb5 model=nmos_lvt nfin=16 l=168n}
+C {lab_pin.sym} 1620 1670 0 0 {name=l117 lab=bo1}
+C {lab_pin.sym} 1620 1730 0 0 {name=l118 lab=vss}
+C {lab_pin.sym} 1580 1700 0 0 {name=l119 lab=bmir}
+C {lab_pin.sym} 1620 1700 0 0 {name=l120 lab=vss}
+C {sym/nfet.sym} 2000 1700 0 0 {name=Nb6 model=nmos_lvt nfin=96 l=168n}
+C {lab_pin.sym} 2020 1670 0 0 {name=l121 lab=vref}
+C {lab_pin.sym} 2020 1730 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} 1980 1700 0 0 {name=l123 lab=bo1}
+C {lab_pin.sym} 2020 1700 0 0 {name=l124 lab=vss}
+C {sym/pfet.sym} 0 2000 0 0 {name=Nb7 model=pmos_lvt nfin=12 l=42n}
+C {lab_pin.sym} 20 1970 0 0 {name=l125 lab=vdd}
+C {lab_pin.sym} 20 2030 0 0 {name=l126 lab=vref}
+C {lab_pin.sym} -20 2000 0 0 {name=l127 lab=bpg}
+C {lab_pin.sym} 20 2000 0 0 {name=l128 lab=vdd}
+T {30 uA: charges 11 pF by 0.3 V in 0.1 us} 40 1940 0 0 0.2 0.2 {}
+C {sym/cap.sym} 400 2000 0 0 {name=Cbb value=\{1p*cap_scale\}}
+C {lab_pin.sym} 400 1970 0 0 {name=l129 lab=bo1}
+C {lab_pin.sym} 400 2030 0 0 {name=l130 lab=bpg}
+T {couples o1 onto the pull-up gate: class AB into 11 pF} 440 1940 0 0 0.2 0.2 {}
+C {sym/res.sym} 800 2000 0 0 {name=Rbb value=\{1000k*res_scale\}}
+C {lab_pin.sym} 800 1970 0 0 {name=l131 lab=vbp}
+C {lab_pin.sym} 800 2030 0 0 {name=l132 lab=bpg}
+C {sym/cap.sym} 1200 2000 0 0 {name=Cbc value=\{0.5p*cap_scale\}}
+C {lab_pin.sym} 1200 1970 0 0 {name=l133 lab=bo1}
+C {lab_pin.sym} 1200 2030 0 0 {name=l134 lab=vref}
+T {0.5 pF: no peaking with 11 pF or unloaded} 1240 1940 0 0 0.2 0.2 {}
+C {sym/res.sym} 1600 2000 0 0 {name=R7 value=\{109.1k*res_scale\}}
+C {lab_pin.sym} 1600 1970 0 0 {name=l135 lab=vref}
+C {lab_pin.sym} 1600 2030 0 0 {name=l136 lab=f275}
+T {feedback divider, fractions 0.2/tap} 1640 1940 0 0 0.2 0.2 {}
+C {sym/res.sym} 2000 2000 0 0 {name=R8 value=\{62.34k*res_scale\}}
+C {lab_pin.sym} 2000 1970 0 0 {name=l137 lab=f275}
+C {lab_pin.sym} 2000 2030 0 0 {name=l138 lab=f350}
+C {sym/res.sym} 0 2300 0 0 {name=R9 value=\{40.34k*res_scale\}}
+C {lab_pin.sym} 0 2270 0 0 {name=l139 lab=f350}
+C {lab_pin.sym} 0 2330 0 0 {name=l140 lab=f425}
+C {sym/res.sym} 400 2300 0 0 {name=R10 value=\{28.24k*res_scale\}}
+C {lab_pin.sym} 400 2270 0 0 {name=l141 lab=f425}
+C {lab_pin.sym} 400 2330 0 0 {name=l142 lab=f500}
+C {sym/res.sym} 800 2300 0 0 {name=R11 value=\{160k*res_scale\}}
+C {lab_pin.sym} 800 2270 0 0 {name=l143 lab=f500}
+C {lab_pin.sym} 800 2330 0 0 {name=l144 lab=vss}
+C {sym/pfet.sym} 1200 2300 0 0 {name=Ns0p model=pmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 1220 2270 0 0 {name=l145 lab=vdd}
+C {lab_pin.sym} 1220 2330 0 0 {name=l146 lab=sel0b}
+C {lab_pin.sym} 1180 2300 0 0 {name=l147 lab=sel0}
+C {lab_pin.sym} 1220 2300 0 0 {name=l148 lab=vdd}
+C {sym/nfet.sym} 1600 2300 0 0 {name=Ns0n model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 1620 2270 0 0 {name=l149 lab=sel0b}
+C {lab_pin.sym} 1620 2330 0 0 {name=l150 lab=vss}
+C {lab_pin.sym} 1580 2300 0 0 {name=l151 lab=sel0}
+C {lab_pin.sym} 1620 2300 0 0 {name=l152 lab=vss}
+C {sym/pfet.sym} 2000 2300 0 0 {name=Ns1p model=pmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 2020 2270 0 0 {name=l153 lab=vdd}
+C {lab_pin.sym} 2020 2330 0 0 {name=l154 lab=sel1b}
+C {lab_pin.sym} 1980 2300 0 0 {name=l155 lab=sel1}
+C {lab_pin.sym} 2020 2300 0 0 {name=l156 lab=vdd}
+C {sym/nfet.sym} 0 2600 0 0 {name=Ns1n model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 20 2570 0 0 {name=l157 lab=sel1b}
+C {lab_pin.sym} 20 2630 0 0 {name=l158 lab=vss}
+C {lab_pin.sym} -20 2600 0 0 {name=l159 lab=sel1}
+C {lab_pin.sym} 20 2600 0 0 {name=l160 lab=vss}
+C {sym/pfet.sym} 400 2600 0 0 {name=Ns2p model=pmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 420 2570 0 0 {name=l161 lab=vdd}
+C {lab_pin.sym} 420 2630 0 0 {name=l162 lab=sel2b}
+C {lab_pin.sym} 380 2600 0 0 {name=l163 lab=sel2}
+C {lab_pin.sym} 420 2600 0 0 {name=l164 lab=vdd}
+C {sym/nfet.sym} 800 2600 0 0 {name=Ns2n model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 820 2570 0 0 {name=l165 lab=sel2b}
+C {lab_pin.sym} 820 2630 0 0 {name=l166 lab=vss}
+C {lab_pin.sym} 780 2600 0 0 {name=l167 lab=sel2}
+C {lab_pin.sym} 820 2600 0 0 {name=l168 lab=vss}
+C {sym/nfet.sym} 1200 2600 0 0 {name=Nm1 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 1220 2570 0 0 {name=l169 lab=vref}
+C {lab_pin.sym} 1220 2630 0 0 {name=l170 lab=ma}
+C {lab_pin.sym} 1180 2600 0 0 {name=l171 lab=sel0b}
+C {lab_pin.sym} 1220 2600 0 0 {name=l172 lab=vss}
+C {sym/nfet.sym} 1600 2600 0 0 {name=Nm2 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 1620 2570 0 0 {name=l173 lab=f275}
+C {lab_pin.sym} 1620 2630 0 0 {name=l174 lab=ma}
+C {lab_pin.sym} 1580 2600 0 0 {name=l175 lab=sel0}
+C {lab_pin.sym} 1620 2600 0 0 {name=l176 lab=vss}
+C {sym/nfet.sym} 2000 2600 0 0 {name=Nm3 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 2020 2570 0 0 {name=l177 lab=f350}
+C {lab_pin.sym} 2020 2630 0 0 {name=l178 lab=mb}
+C {lab_pin.sym} 1980 2600 0 0 {name=l179 lab=sel0b}
+C {lab_pin.sym} 2020 2600 0 0 {name=l180 lab=vss}
+C {sym/nfet.sym} 0 2900 0 0 {name=Nm4 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 20 2870 0 0 {name=l181 lab=f425}
+C {lab_pin.sym} 20 2930 0 0 {name=l182 lab=mb}
+C {lab_pin.sym} -20 2900 0 0 {name=l183 lab=sel0}
+C {lab_pin.sym} 20 2900 0 0 {name=l184 lab=vss}
+C {sym/nfet.sym} 400 2900 0 0 {name=Nm5 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 420 2870 0 0 {name=l185 lab=ma}
+C {lab_pin.sym} 420 2930 0 0 {name=l186 lab=mc}
+C {lab_pin.sym} 380 2900 0 0 {name=l187 lab=sel1b}
+C {lab_pin.sym} 420 2900 0 0 {name=l188 lab=vss}
+C {sym/nfet.sym} 800 2900 0 0 {name=Nm6 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 820 2870 0 0 {name=l189 lab=mb}
+C {lab_pin.sym} 820 2930 0 0 {name=l190 lab=mc}
+C {lab_pin.sym} 780 2900 0 0 {name=l191 lab=sel1}
+C {lab_pin.sym} 820 2900 0 0 {name=l192 lab=vss}
+C {sym/pfet.sym} 1200 2900 0 0 {name=Nn1 model=pmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 1220 2870 0 0 {name=l193 lab=vdd}
+C {lab_pin.sym} 1220 2930 0 0 {name=l194 lab=nor}
+C {lab_pin.sym} 1180 2900 0 0 {name=l195 lab=sel1}
+C {lab_pin.sym} 1220 2900 0 0 {name=l196 lab=vdd}
+C {sym/pfet.sym} 1600 2900 0 0 {name=Nn2 model=pmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 1620 2870 0 0 {name=l197 lab=nor}
+C {lab_pin.sym} 1620 2930 0 0 {name=l198 lab=pick500}
+C {lab_pin.sym} 1580 2900 0 0 {name=l199 lab=sel0}
+C {lab_pin.sym} 1620 2900 0 0 {name=l200 lab=vdd}
+C {sym/nfet.sym} 2000 2900 0 0 {name=Nn3 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 2020 2870 0 0 {name=l201 lab=pick500}
+C {lab_pin.sym} 2020 2930 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} 1980 2900 0 0 {name=l203 lab=sel1}
+C {lab_pin.sym} 2020 2900 0 0 {name=l204 lab=vss}
+C {sym/nfet.sym} 0 3200 0 0 {name=Nn4 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 20 3170 0 0 {name=l205 lab=pick500}
+C {lab_pin.sym} 20 3230 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} -20 3200 0 0 {name=l207 lab=sel0}
+C {lab_pin.sym} 20 3200 0 0 {name=l208 lab=vss}
+C {sym/nfet.sym} 400 3200 0 0 {name=Nm7 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 420 3170 0 0 {name=l209 lab=f500}
+C {lab_pin.sym} 420 3230 0 0 {name=l210 lab=md}
+C {lab_pin.sym} 380 3200 0 0 {name=l211 lab=pick500}
+C {lab_pin.sym} 420 3200 0 0 {name=l212 lab=vss}
+C {sym/nfet.sym} 800 3200 0 0 {name=Nm9 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 820 3170 0 0 {name=l213 lab=f350}
+C {lab_pin.sym} 820 3230 0 0 {name=l214 lab=md}
+C {lab_pin.sym} 780 3200 0 0 {name=l215 lab=sel1}
+C {lab_pin.sym} 820 3200 0 0 {name=l216 lab=vss}
+C {sym/nfet.sym} 1200 3200 0 0 {name=Nm10 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 1220 3170 0 0 {name=l217 lab=f350}
+C {lab_pin.sym} 1220 3230 0 0 {name=l218 lab=md}
+C {lab_pin.sym} 1180 3200 0 0 {name=l219 lab=sel0}
+C {lab_pin.sym} 1220 3200 0 0 {name=l220 lab=vss}
+C {sym/nfet.sym} 1600 3200 0 0 {name=Nm11 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 1620 3170 0 0 {name=l221 lab=mc}
+C {lab_pin.sym} 1620 3230 0 0 {name=l222 lab=fb}
+C {lab_pin.sym} 1580 3200 0 0 {name=l223 lab=sel2b}
+C {lab_pin.sym} 1620 3200 0 0 {name=l224 lab=vss}
+C {sym/nfet.sym} 2000 3200 0 0 {name=Nm12 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 2020 3170 0 0 {name=l225 lab=md}
+C {lab_pin.sym} 2020 3230 0 0 {name=l226 lab=fb}
+C {lab_pin.sym} 1980 3200 0 0 {name=l227 lab=sel2}
+C {lab_pin.sym} 2020 3200 0 0 {name=l228 lab=vss}
 C {sym/cap.sym} 0 3500 0 0 {name=CW1 value=\{wire_cap\}}
-C {lab_pin.sym} 0 3470 0 0 {name=l219 lab=vn}
-C {lab_pin.sym} 0 3530 0 0 {name=l220 lab=vss}
+C {lab_pin.sym} 0 3470 0 0 {name=l229 lab=vn}
+C {lab_pin.sym} 0 3530 0 0 {name=l230 lab=vss}
 C {sym/cap.sym} 200 3500 0 0 {name=CW2 value=\{wire_cap\}}
-C {lab_pin.sym} 200 3470 0 0 {name=l221 lab=vp}
-C {lab_pin.sym} 200 3530 0 0 {name=l222 lab=vss}
+C {lab_pin.sym} 200 3470 0 0 {name=l231 lab=vp}
+C {lab_pin.sym} 200 3530 0 0 {name=l232 lab=vss}
 C {sym/cap.sym} 400 3500 0 0 {name=CW3 value=\{wire_cap\}}
-C {lab_pin.sym} 400 3470 0 0 {name=l223 lab=rs}
-C {lab_pin.sym} 400 3530 0 0 {name=l224 lab=vss}
+C {lab_pin.sym} 400 3470 0 0 {name=l233 lab=rs}
+C {lab_pin.sym} 400 3530 0 0 {name=l234 lab=vss}
 C {sym/cap.sym} 600 3500 0 0 {name=CW4 value=\{wire_cap\}}
-C {lab_pin.sym} 600 3470 0 0 {name=l225 lab=iref}
-C {lab_pin.sym} 600 3530 0 0 {name=l226 lab=vss}
+C {lab_pin.sym} 600 3470 0 0 {name=l235 lab=iref}
+C {lab_pin.sym} 600 3530 0 0 {name=l236 lab=vss}
 C {sym/cap.sym} 800 3500 0 0 {name=CW5 value=\{wire_cap\}}
-C {lab_pin.sym} 800 3470 0 0 {name=l227 lab=vbn}
-C {lab_pin.sym} 800 3530 0 0 {name=l228 lab=vss}
+C {lab_pin.sym} 800 3470 0 0 {name=l237 lab=vbn}
+C {lab_pin.sym} 800 3530 0 0 {name=l238 lab=vss}
 C {sym/cap.sym} 1000 3500 0 0 {name=CW6 value=\{wire_cap\}}
-C {lab_pin.sym} 1000 3470 0 0 {name=l229 lab=vbp}
-C {lab_pin.sym} 1000 3530 0 0 {name=l230 lab=vss}
+C {lab_pin.sym} 1000 3470 0 0 {name=l239 lab=vbp}
+C {lab_pin.sym} 1000 3530 0 0 {name=l240 lab=vss}
 C {sym/cap.sym} 1200 3500 0 0 {name=CW7 value=\{wire_cap\}}
-C {lab_pin.sym} 1200 3470 0 0 {name=l231 lab=start}
-C {lab_pin.sym} 1200 3530 0 0 {name=l232 lab=vss}
+C {lab_pin.sym} 1200 3470 0 0 {name=l241 lab=start}
+C {lab_pin.sym} 1200 3530 0 0 {name=l242 lab=vss}
 C {sym/cap.sym} 1400 3500 0 0 {name=CW8 value=\{wire_cap\}}
-C {lab_pin.sym} 1400 3470 0 0 {name=l233 lab=vx}
-C {lab_pin.sym} 1400 3530 0 0 {name=l234 lab=vss}
+C {lab_pin.sym} 1400 3470 0 0 {name=l243 lab=vx}
+C {lab_pin.sym} 1400 3530 0 0 {name=l244 lab=vss}
 C {sym/cap.sym} 1600 3500 0 0 {name=CW9 value=\{wire_cap\}}
-C {lab_pin.sym} 1600 3470 0 0 {name=l235 lab=vd}
-C {lab_pin.sym} 1600 3530 0 0 {name=l236 lab=vss}
+C {lab_pin.sym} 1600 3470 0 0 {name=l245 lab=vd}
+C {lab_pin.sym} 1600 3530 0 0 {name=l246 lab=vss}
 C {sym/cap.sym} 1800 3500 0 0 {name=CW10 value=\{wire_cap\}}
-C {lab_pin.sym} 1800 3470 0 0 {name=l237 lab=atail}
-C {lab_pin.sym} 1800 3530 0 0 {name=l238 lab=vss}
+C {lab_pin.sym} 1800 3470 0 0 {name=l247 lab=atail}
+C {lab_pin.sym} 1800 3530 0 0 {name=l248 lab=vss}
 C {sym/cap.sym} 0 3650 0 0 {name=CW11 value=\{wire_cap\}}
-C {lab_pin.sym} 0 3620 0 0 {name=l239 lab=amir}
-C {lab_pin.sym} 0 3680 0 0 {name=l240 lab=vss}
+C {lab_pin.sym} 0 3620 0 0 {name=l249 lab=amir}
+C {lab_pin.sym} 0 3680 0 0 {name=l250 lab=vss}
 C {sym/cap.sym} 200 3650 0 0 {name=CW12 value=\{wire_cap\}}
-C {lab_pin.sym} 200 3620 0 0 {name=l241 lab=vfb}
-C {lab_pin.sym} 200 3680 0 0 {name=l242 lab=vss}
+C {lab_pin.sym} 200 3620 0 0 {name=l251 lab=vfb}
+C {lab_pin.sym} 200 3680 0 0 {name=l252 lab=vss}
 C {sym/cap.sym} 400 3650 0 0 {name=CW13 value=\{wire_cap\}}
-C {lab_pin.sym} 400 3620 0 0 {name=l243 lab=ao1}
-C {lab_pin.sym} 400 3680 0 0 {name=l244 lab=vss}
+C {lab_pin.sym} 400 3620 0 0 {name=l253 lab=ao1}
+C {lab_pin.sym} 400 3680 0 0 {name=l254 lab=vss}
 C {sym/cap.sym} 600 3650 0 0 {name=CW14 value=\{wire_cap\}}
-C {lab_pin.sym} 600 3620 0 0 {name=l245 lab=vhi}
-C {lab_pin.sym} 600 3680 0 0 {name=l246 lab=vss}
+C {lab_pin.sym} 600 3620 0 0 {name=l255 lab=vhi}
+C {lab_pin.sym} 600 3680 0 0 {name=l256 lab=vss}
 C {sym/cap.sym} 800 3650 0 0 {name=CW15 value=\{wire_cap\}}
-C {lab_pin.sym} 800 3620 0 0 {name=l247 lab=vlo}
-C {lab_pin.sym} 800 3680 0 0 {name=l248 lab=vss}
+C {lab_pin.sym} 800 3620 0 0 {name=l257 lab=vlo}
+C {lab_pin.sym} 800 3680 0 0 {name=l258 lab=vss}
 C {sym/cap.sym} 1000 3650 0 0 {name=CW16 value=\{wire_cap\}}
-C {lab_pin.sym} 1000 3620 0 0 {name=l249 lab=btail}
-C {lab_pin.sym} 1000 3680 0 0 {name=l250 lab=vss}
+C {lab_pin.sym} 1000 3620 0 0 {name=l259 lab=btail}
+C {lab_pin.sym} 1000 3680 0 0 {name=l260 lab=vss}
 C {sym/cap.sym} 1200 3650 0 0 {name=CW17 value=\{wire_cap\}}
-C {lab_pin.sym} 1200 3620 0 0 {name=l251 lab=bmir}
-C {lab_pin.sym} 1200 3680 0 0 {name=l252 lab=vss}
+C {lab_pin.sym} 1200 3620 0 0 {name=l261 lab=bmir}
+C {lab_pin.sym} 1200 3680 0 0 {name=l262 lab=vss}
 C {sym/cap.sym} 1400 3650 0 0 {name=CW18 value=\{wire_cap\}}
-C {lab_pin.sym} 1400 3620 0 0 {name=l253 lab=fb}
-C {lab_pin.sym} 1400 3680 0 0 {name=l254 lab=vss}
+C {lab_pin.sym} 1400 3620 0 0 {name=l263 lab=fb}
+C {lab_pin.sym} 1400 3680 0 0 {name=l264 lab=vss}
 C {sym/cap.sym} 1600 3650 0 0 {name=CW19 value=\{wire_cap\}}
-C {lab_pin.sym} 1600 3620 0 0 {name=l255 lab=bo1}
-C {lab_pin.sym} 1600 3680 0 0 {name=l256 lab=vss}
+C {lab_pin.sym} 1600 3620 0 0 {name=l265 lab=bo1}
+C {lab_pin.sym} 1600 3680 0 0 {name=l266 lab=vss}
 C {sym/cap.sym} 1800 3650 0 0 {name=CW20 value=\{wire_cap\}}
-C {lab_pin.sym} 1800 3620 0 0 {name=l257 lab=vref}
-C {lab_pin.sym} 1800 3680 0 0 {name=l258 lab=vss}
+C {lab_pin.sym} 1800 3620 0 0 {name=l267 lab=vref}
+C {lab_pin.sym} 1800 3680 0 0 {name=l268 lab=vss}
 C {sym/cap.sym} 0 3800 0 0 {name=CW21 value=\{wire_cap\}}
-C {lab_pin.sym} 0 3770 0 0 {name=l259 lab=f275}
-C {lab_pin.sym} 0 3830 0 0 {name=l260 lab=vss}
+C {lab_pin.sym} 0 3770 0 0 {name=l269 lab=bpg}
+C {lab_pin.sym} 0 3830 0 0 {name=l270 lab=vss}
 C {sym/cap.sym} 200 3800 0 0 {name=CW22 value=\{wire_cap\}}
-C {lab_pin.sym} 200 3770 0 0 {name=l261 lab=f350}
-C {lab_pin.sym} 200 3830 0 0 {name=l262 lab=vss}
+C {lab_pin.sym} 200 3770 0 0 {name=l271 lab=f275}
+C {lab_pin.sym} 200 3830 0 0 {name=l272 lab=vss}
 C {sym/cap.sym} 400 3800 0 0 {name=CW23 value=\{wire_cap\}}
-C {lab_pin.sym} 400 3770 0 0 {name=l263 lab=f425}
-C {lab_pin.sym} 400 3830 0 0 {name=l264 lab=vss}
+C {lab_pin.sym} 400 3770 0 0 {name=l273 lab=f350}
+C {lab_pin.sym} 400 3830 0 0 {name=l274 lab=vss}
 C {sym/cap.sym} 600 3800 0 0 {name=CW24 value=\{wire_cap\}}
-C {lab_pin.sym} 600 3770 0 0 {name=l265 lab=f500}
-C {lab_pin.sym} 600 3830 0 0 {name=l266 lab=vss}
+C {lab_pin.sym} 600 3770 0 0 {name=l275 lab=f425}
+C {lab_pin.sym} 600 3830 0 0 {name=l276 lab=vss}
 C {sym/cap.sym} 800 3800 0 0 {name=CW25 value=\{wire_cap\}}
-C {lab_pin.sym} 800 3770 0 0 {name=l267 lab=sel0b}
-C {lab_pin.sym} 800 3830 0 0 {name=l268 lab=vss}
+C {lab_pin.sym} 800 3770 0 0 {name=l277 lab=f500}
+C {lab_pin.sym} 800 3830 0 0 {name=l278 lab=vss}
 C {sym/cap.sym} 1000 3800 0 0 {name=CW26 value=\{wire_cap\}}
-C {lab_pin.sym} 1000 3770 0 0 {name=l269 lab=sel0}
-C {lab_pin.sym} 1000 3830 0 0 {name=l270 lab=vss}
+C {lab_pin.sym} 1000 3770 0 0 {name=l279 lab=sel0b}
+C {lab_pin.sym} 1000 3830 0 0 {name=l280 lab=vss}
 C {sym/cap.sym} 1200 3800 0 0 {name=CW27 value=\{wire_cap\}}
-C {lab_pin.sym} 1200 3770 0 0 {name=l271 lab=sel1b}
-C {lab_pin.sym} 1200 3830 0 0 {name=l272 lab=vss}
+C {lab_pin.sym} 1200 3770 0 0 {name=l281 lab=sel0}
+C {lab_pin.sym} 1200 3830 0 0 {name=l282 lab=vss}
 C {sym/cap.sym} 1400 3800 0 0 {name=CW28 value=\{wire_cap\}}
-C {lab_pin.sym} 1400 3770 0 0 {name=l273 lab=sel1}
-C {lab_pin.sym} 1400 3830 0 0 {name=l274 lab=vss}
+C {lab_pin.sym} 1400 3770 0 0 {name=l283 lab=sel1b}
+C {lab_pin.sym} 1400 3830 0 0 {name=l284 lab=vss}
 C {sym/cap.sym} 1600 3800 0 0 {name=CW29 value=\{wire_cap\}}
-C {lab_pin.sym} 1600 3770 0 0 {name=l275 lab=sel2b}
-C {lab_pin.sym} 1600 3830 0 0 {name=l276 lab=vss}
+C {lab_pin.sym} 1600 3770 0 0 {name=l285 lab=sel1}
+C {lab_pin.sym} 1600 3830 0 0 {name=l286 lab=vss}
 C {sym/cap.sym} 1800 3800 0 0 {name=CW30 value=\{wire_cap\}}
-C {lab_pin.sym} 1800 3770 0 0 {name=l277 lab=sel2}
-C {lab_pin.sym} 1800 3830 0 0 {name=l278 lab=vss}
+C {lab_pin.sym} 1800 3770 0 0 {name=l287 lab=sel2b}
+C {lab_pin.sym} 1800 3830 0 0 {name=l288 lab=vss}
 C {sym/cap.sym} 0 3950 0 0 {name=CW31 value=\{wire_cap\}}
-C {lab_pin.sym} 0 3920 0 0 {name=l279 lab=ma}
-C {lab_pin.sym} 0 3980 0 0 {name=l280 lab=vss}
+C {lab_pin.sym} 0 3920 0 0 {name=l289 lab=sel2}
+C {lab_pin.sym} 0 3980 0 0 {name=l290 lab=vss}
 C {sym/cap.sym} 200 3950 0 0 {name=CW32 value=\{wire_cap\}}
-C {lab_pin.sym} 200 3920 0 0 {name=l281 lab=mb}
-C {lab_pin.sym} 200 3980 0 0 {name=l282 lab=vss}
+C {lab_pin.sym} 200 3920 0 0 {name=l291 lab=ma}
+C {lab_pin.sym} 200 3980 0 0 {name=l292 lab=vss}
 C {sym/cap.sym} 400 3950 0 0 {name=CW33 value=\{wire_cap\}}
-C {lab_pin.sym} 400 3920 0 0 {name=l283 lab=mc}
-C {lab_pin.sym} 400 3980 0 0 {name=l284 lab=vss}
+C {lab_pin.sym} 400 3920 0 0 {name=l293 lab=mb}
+C {lab_pin.sym} 400 3980 0 0 {name=l294 lab=vss}
 C {sym/cap.sym} 600 3950 0 0 {name=CW34 value=\{wire_cap\}}
-C {lab_pin.sym} 600 3920 0 0 {name=l285 lab=nor}
-C {lab_pin.sym} 600 3980 0 0 {name=l286 lab=vss}
+C {lab_pin.sym} 600 3920 0 0 {name=l295 lab=mc}
+C {lab_pin.sym} 600 3980 0 0 {name=l296 lab=vss}
 C {sym/cap.sym} 800 3950 0 0 {name=CW35 value=\{wire_cap\}}
-C {lab_pin.sym} 800 3920 0 0 {name=l287 lab=pick500}
-C {lab_pin.sym} 800 3980 0 0 {name=l288 lab=vss}
+C {lab_pin.sym} 800 3920 0 0 {name=l297 lab=nor}
+C {lab_pin.sym} 800 3980 0 0 {name=l298 lab=vss}
 C {sym/cap.sym} 1000 3950 0 0 {name=CW36 value=\{wire_cap\}}
-C {lab_pin.sym} 1000 3920 0 0 {name=l289 lab=md}
-C {lab_pin.sym} 1000 3980 0 0 {name=l290 lab=vss}
+C {lab_pin.sym} 1000 3920 0 0 {name=l299 lab=pick500}
+C {lab_pin.sym} 1000 3980 0 0 {name=l300 lab=vss}
+C {sym/cap.sym} 1200 3950 0 0 {name=CW37 value=\{wire_cap\}}
+C {lab_pin.sym} 1200 3920 0 0 {name=l301 lab=md}
+C {lab_pin.sym} 1200 3980 0 0 {name=l302 lab=vss}

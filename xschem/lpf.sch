@@ -7,10 +7,10 @@ E {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vctrl}
 C {iopin.sym} -200 -270 0 0 {name=p2 lab=vint}
 C {iopin.sym} -200 -240 0 0 {name=p3 lab=vss}
-C {sym/res.sym} 0 -100 0 0 {name=R1 value=\{12k*res_scale\}}
+C {sym/res.sym} 0 -100 0 0 {name=R1 value=\{8.6k*res_scale\}}
 C {lab_pin.sym} 0 -130 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 0 -70 0 0 {name=l2 lab=vint}
-T {12 kOhm: Icp*R sets the loop gain} 20 -110 0 0 0.2 0.2 {}
+T {8.6 kOhm: 10 MHz at the measured Kvco/f of 1.25 /V} 20 -110 0 0 0.2 0.2 {}
 C {sym/cap.sym} 200 -100 0 0 {name=C1 value=\{11p*cap_scale\}}
 C {lab_pin.sym} 200 -130 0 0 {name=l3 lab=vint}
 C {lab_pin.sym} 200 -70 0 0 {name=l4 lab=vss}

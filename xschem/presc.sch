@@ -67,6 +67,7 @@ C {lab_pin.sym} 420 130 0 0 {name=l41 lab=y1}
 C {lab_pin.sym} 420 190 0 0 {name=l42 lab=y1_n}
 C {lab_pin.sym} 380 160 0 0 {name=l43 lab=x1}
 C {lab_pin.sym} 420 160 0 0 {name=l44 lab=vss}
+T {precharged while ck is low} 360 100 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 600 160 0 0 {name=N12 model=nmos_slvt nfin=2 l=21n}
 C {lab_pin.sym} 620 130 0 0 {name=l45 lab=y1_n}
 C {lab_pin.sym} 620 190 0 0 {name=l46 lab=vss}
@@ -77,6 +78,7 @@ C {lab_pin.sym} 820 130 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 820 190 0 0 {name=l50 lab=q1}
 C {lab_pin.sym} 780 160 0 0 {name=l51 lab=y1}
 C {lab_pin.sym} 820 160 0 0 {name=l52 lab=vdd}
+T {held while ck is low} 760 100 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1000 160 0 0 {name=N14 model=nmos_slvt nfin=2 l=21n}
 C {lab_pin.sym} 1020 130 0 0 {name=l53 lab=q1}
 C {lab_pin.sym} 1020 190 0 0 {name=l54 lab=q1_n}
@@ -113,6 +115,7 @@ C {lab_pin.sym} 620 290 0 0 {name=l77 lab=y2}
 C {lab_pin.sym} 620 350 0 0 {name=l78 lab=y2_n}
 C {lab_pin.sym} 580 320 0 0 {name=l79 lab=x2}
 C {lab_pin.sym} 620 320 0 0 {name=l80 lab=vss}
+T {precharged while ck is low} 560 260 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 800 320 0 0 {name=N21 model=nmos_slvt nfin=2 l=21n}
 C {lab_pin.sym} 820 290 0 0 {name=l81 lab=y2_n}
 C {lab_pin.sym} 820 350 0 0 {name=l82 lab=vss}
@@ -123,6 +126,7 @@ C {lab_pin.sym} 1020 290 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1020 350 0 0 {name=l86 lab=q2b}
 C {lab_pin.sym} 980 320 0 0 {name=l87 lab=y2}
 C {lab_pin.sym} 1020 320 0 0 {name=l88 lab=vdd}
+T {held while ck is low} 960 260 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1200 320 0 0 {name=N23 model=nmos_slvt nfin=2 l=21n}
 C {lab_pin.sym} 1220 290 0 0 {name=l89 lab=q2b}
 C {lab_pin.sym} 1220 350 0 0 {name=l90 lab=q2b_n}
@@ -169,6 +173,7 @@ C {lab_pin.sym} 1220 450 0 0 {name=l121 lab=y3}
 C {lab_pin.sym} 1220 510 0 0 {name=l122 lab=y3_n}
 C {lab_pin.sym} 1180 480 0 0 {name=l123 lab=x3}
 C {lab_pin.sym} 1220 480 0 0 {name=l124 lab=vss}
+T {precharged while ck is low} 1160 420 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1400 480 0 0 {name=N32 model=nmos_slvt nfin=2 l=21n}
 C {lab_pin.sym} 1420 450 0 0 {name=l125 lab=y3_n}
 C {lab_pin.sym} 1420 510 0 0 {name=l126 lab=vss}
@@ -179,6 +184,7 @@ C {lab_pin.sym} 20 610 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 20 670 0 0 {name=l130 lab=q3}
 C {lab_pin.sym} -20 640 0 0 {name=l131 lab=y3}
 C {lab_pin.sym} 20 640 0 0 {name=l132 lab=vdd}
+T {held while ck is low} -40 580 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 200 640 0 0 {name=N34 model=nmos_slvt nfin=2 l=21n}
 C {lab_pin.sym} 220 610 0 0 {name=l133 lab=q3}
 C {lab_pin.sym} 220 670 0 0 {name=l134 lab=q3_n}
@@ -222,6 +228,8 @@ C {lab_pin.sym} 20 770 0 0 {name=l161 lab=out}
 C {lab_pin.sym} 20 830 0 0 {name=l162 lab=vss}
 C {lab_pin.sym} -20 800 0 0 {name=l163 lab=q2}
 C {lab_pin.sym} 20 800 0 0 {name=l164 lab=vss}
+T {Divides by 5 while mc is high, else by 4. Only mc at the rising edge of out decides the next cycle.} 0 -400 0 0 0.3 0.3 {}
+T {Flip-flops are TSPC: 2 fins slvt pass about 3 times the ring's top frequency at tt.} 0 -440 0 0 0.3 0.3 {}
 C {sym/cap.sym} 0 1060 0 0 {name=C1 value=\{wire_cap\}}
 C {lab_pin.sym} 0 1030 0 0 {name=l165 lab=clkb}
 C {lab_pin.sym} 0 1090 0 0 {name=l166 lab=vss}

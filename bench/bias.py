@@ -1,0 +1,166 @@
+import numpy as np
+
+import measure
+import sim
+
+TAPS = {0: 0.200, 1: 0.275, 2: 0.350, 3: 0.425, 4: 0.500, 5: 0.350, 6: 0.350, 7: 0.350}  # sel2..0 to volts
+VLO, VHI = 0.200, 0.500
+TOLERANCE = 0.020  # taps and thresholds, over corners
+IREF_BAND = 0.10  # share of the settled value
+IREF_LEAST = 1e-6  # below this the operating point is the dead state
+SEQUENCE = [0, 4, 1, 3, 2, 5, 6, 7]  # the 0.2 to 0.5 V step comes first, for the settling figure
+FIRST = 1.0e-6  # first code, covering start-up
+HOLD = 0.4e-6  # every later code
+RAMP = 1.0e-6
+SNAP = 10e-12
+SETTLE_BAND = 0.005
+HELD = 0.9
+MAX_STEP = 0.1e-9  # longer steps end in "timestep too small" on the kit models
+EDGE = 20e-9
+DEAD_CHECK = 3e-9  # the held core carries no current yet here
+
+LOADS = """
+Npump iref_load iref_load 0 0 nmos_lvt nfin=2 l=42n
+Nmirror_n vdd vbn 0 0 nmos_lvt nfin=2 l=42n
+Nmirror_p 0 vbp vdd vdd pmos_lvt nfin=2 l=42n
+Ngate_lo vdd vlo 0 0 nmos_lvt nfin=32 l=42n
+Ngate_hi vdd vhi 0 0 nmos_lvt nfin=32 l=42n
+Rswitch vref vint {1.5k}
+Cfilter vint 0 {11p*cap_scale}
+"""
+
+
+# MEASUREMENTS
+
+def sample(t, v, time):
+    """Value of v at TIME by linear interpolation; TIME must lie inside the waveform."""
+    t, v = measure._waveform(t, v)
+    if not t[0] <= time <= t[-1]:
+        raise measure.MeasureError(f"time {time:g} s lies outside the waveform")
+    return float(np.interp(time, t, v))
+
+
+def settle_time(t, v, start, stop, band):
+    """Time from START until v stays within BAND of its value at STOP. It must then hold there for at least
+    the last tenth of the window, or it has not settled."""
+    t, v = measure._waveform(t, v)
+    if band <= 0 or not t[0] <= start < stop <= t[-1]:
+        raise measure.MeasureError("settling window outside the waveform, or no band")
+    final = sample(t, v, stop)
+    inside = (t >= start) & (t <= stop)
+    outside = np.nonzero(inside & (np.abs(v - final) > band))[0]
+    if not outside.size:
+        return 0.0
+    settled = float(t[outside[-1] + 1] - start)
+    if settled > HELD * (stop - start):
+        raise measure.MeasureError("v does not hold inside the band over the last tenth of the window")
+    return settled
+
+
+def worst_error(measured, nominal):
+    """Largest distance of measured values from their nominal ones, over matching keys."""
+    if not measured or set(measured) != set(nominal):
+        raise measure.MeasureError("measured and nominal values do not name the same taps")
+    values = [abs(measured[key] - nominal[key]) for key in measured]
+    if not all(np.isfinite(values)):
+        raise measure.MeasureError("a tap value is not a number")
+    return float(max(values))
+
+
+def within(value, settled, share):
+    if settled <= 0:
+        raise measure.MeasureError("the settled value must be positive")
+    return abs(value - settled) <= share * settled
+
+
+# BENCH
+
+def select_sources(start, sequence=SEQUENCE):
+    """PWL sources for sel2..sel0 that step through the codes of SEQUENCE, each bit through 1 kOhm."""
+    times = [0.0] + [start + FIRST + HOLD * index for index in range(len(sequence) - 1)]
+    lines = []
+    for bit, name in ((2, "sel2"), (1, "sel1"), (0, "sel0")):
+        points = []
+        for index, (time, code) in enumerate(zip(times, sequence)):
+            level = "{vdd}" if code >> bit & 1 else "0"
+            if index:
+                previous = "{vdd}" if sequence[index - 1] >> bit & 1 else "0"
+                points.append(f"{time:.4g} {previous}")
+                points.append(f"{time + EDGE:.4g} {level}")
+            else:
+                points.append(f"0 {level}")
+        lines.append(f"V{name} {name}_source 0 pwl({' '.join(points)})")
+        lines.append(f"R{name} {name}_source {name} 1k")
+    return "\n".join(lines), times
+
+
+def run(point, mode):
+    """One start-up transient: 'cold' (supply on, every node at 0 V), 'ramp' (1 us supply ramp) or 'dead'
+    (supply on, the core held in its zero-current state, which only the start-up circuit can leave)."""
+    start = RAMP if mode == "ramp" else 0.0
+    sequence = SEQUENCE if mode != "dead" else SEQUENCE[:1]
+    sources, times = select_sources(start, sequence)
+    # A supply that is simply on at t = 0 under uic fails on the first step, so it rises in 10 ps instead,
+    # far faster than any node of the cell can follow.
+    supply = "pwl(0 0 {:.4g} {{vdd}})".format(RAMP if mode == "ramp" else SNAP)
+    held = ".ic v(xbias.vp)={vdd} v(xbias.vn)=0 v(vbp)={vdd} v(vbn)=0" if mode == "dead" else ""
+    stop = times[-1] + (HOLD if len(sequence) > 1 else FIRST)
+    body = f"""
+Vdd vdd 0 {supply}
+Xbias vdd 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
+Viref iref iref_load 0
+{sources}
+{LOADS}
+{held}
+.tran 1n {stop:.4g} 0 {MAX_STEP:g} uic
+"""
+    table, _ = sim.simulate(point, f"bias_{mode}", body, ["i(viref)", "v(vref)", "v(vlo)", "v(vhi)", "v(vint)"])
+    t = table["time"]
+    ends = [time - 1e-9 for time in times[1:]] + [stop - 1e-9]
+    taps = {code: sample(t, table["v(vint)"], end) for code, end in zip(sequence, ends)}
+    return t, table, ends, taps
+
+
+def settled_current(point):
+    body = """
+Vdd vdd 0 {vdd}
+Xbias vdd 0 iref vbn vbp 0 0 0 vref vlo vhi bias
+Viref iref iref_load 0
+""" + LOADS + ".op\n"
+    table, _ = sim.simulate(point, "bias_op", body, ["i(viref)"])
+    return float(table["i(viref)"][0])
+
+
+def main(point, name):
+    settled = settled_current(point)
+    if settled < IREF_LEAST:
+        sim.note(f"the operating point carries {settled:.3g} A: dead state")
+    started = settled >= IREF_LEAST
+    worst = 0.0
+    results = {}
+    for mode in ("cold", "ramp", "dead"):
+        t, table, ends, taps = run(point, mode)
+        checks = [sample(t, table["i(viref)"], end) for end in ends]
+        if mode == "dead" and abs(sample(t, table["i(viref)"], DEAD_CHECK)) > IREF_BAND * settled:
+            raise measure.MeasureError("the dead-state run did not begin without current; check the .ic node names")
+        current_ok = settled >= IREF_LEAST and all(within(value, settled, IREF_BAND) for value in checks)
+        error = worst_error(taps, {code: TAPS[code] for code in taps})
+        thresholds = worst_error({"lo": sample(t, table["v(vlo)"], ends[-1]), "hi": sample(t, table["v(vhi)"], ends[-1])},
+                                 {"lo": VLO, "hi": VHI})
+        worst = max(worst, error)
+        ok = current_ok and error <= TOLERANCE and thresholds <= TOLERANCE
+        sim.note(f"{mode}: iref {', '.join(f'{value * 1e6:.3f}' for value in checks)} uA against {settled * 1e6:.3f} uA, "
+                 f"tap error {error * 1e3:.1f} mV, threshold error {thresholds * 1e3:.1f} mV, {'ok' if ok else 'NOT STARTED'}")
+        started = started and ok
+        results[mode] = (t, table, taps)
+
+    t, table, taps = results["cold"]
+    for code, label in ((0, "200"), (1, "275"), (2, "350"), (3, "425"), (4, "500")):
+        sim.figure(f"vref_{label}_mv", taps[code] * 1e3)
+    sim.figure("iref_ua", sample(t, table["i(viref)"], t[-1]) * 1e6)
+    sim.figure("vlo_mv", sample(t, table["v(vlo)"], t[-1]) * 1e3)
+    sim.figure("vhi_mv", sample(t, table["v(vhi)"], t[-1]) * 1e3)
+    sim.figure("tap_error_mv", worst * 1e3)
+    sim.figure("start_us", settle_time(t, table["i(viref)"], float(t[0]), FIRST - 1e-9, IREF_BAND * settled) * 1e6)
+    sim.figure("vref_settle_us", settle_time(t, table["v(vint)"], FIRST, FIRST + HOLD - 1e-9, SETTLE_BAND) * 1e6)
+    sim.figure("started", int(started))

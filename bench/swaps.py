@@ -1,0 +1,79 @@
+"""The loop at tt closed on behavioural blocks, then with blocks swapped for transistors one group at a time:
+python3 bench/swaps.py FOLDER [STEP ...]. The last step, every block on transistors, is bench/lock_full.py."""
+
+import sys
+from pathlib import Path
+
+import lock_full
+import loop
+import measure
+import sim
+
+# block: (transistor instance, behavioural instance)
+BLOCKS = {
+    "pfd": ("xpfd vdd 0 ref fb up upb dn dnb pfd", "xpfd vdd 0 ref fb up upb dn dnb bpfd"),
+    "cp": ("xbias vdd 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias\n"
+           "xcp vdd 0 upb dn vctrl iref trim3 trim2 trim1 trim0 cp_en force_up cp\n"
+           "xpreset vdd 0 vctrl vint vref preset_en preset\n"
+           "xwin vdd 0 vint vlo vhi vbn below above win",
+           "xcp vdd 0 upb dn vctrl iref trim3 trim2 trim1 trim0 cp_en force_up bcp"),
+    "vco": ("xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc vco\nxobuf vdd 0 osc clk_out obuf\nCload clk_out 0 50f\n"
+            "xdiv vdd 0 osc fb bdiv n={n}", None),
+}
+STEPS = {
+    1: {"pfd": False, "cp": False, "vco": None},
+    2: {"pfd": True, "cp": False, "vco": None},
+    3: {"pfd": True, "cp": True, "vco": None},
+    4: {"pfd": True, "cp": True, "vco": True},
+}
+
+
+def deck(band, coefficients, delay, chosen, bias):
+    start = 24e-9
+    c0, c1, c2, c3 = coefficients
+    lines = [BLOCKS[name][0 if transistor else 1] for name, transistor in chosen.items() if transistor is not None]
+    if chosen["vco"] is None:
+        lines.append(f"xosc vdd 0 vctrl en fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} n={loop.N} td={delay}")
+        lines.append(f"ven en 0 pwl(0 0 {start - 0.5e-9} 0 {start - 0.49e-9} {{vdd}})")
+    control = loop.levels(band, {"cp_en": "pwl(0 0 20n 0 20.01n {vdd})", "preset_en": "pwl(0 {vdd} 20n {vdd} 20.01n 0)"})
+    body = f"""
+vdd vdd 0 {{vdd}}
+vdrv vdrv 0 {{vdd}}
+vrefin refin 0 pulse(0 {{vdd}} {start} 15p 15p {loop.TREF / 2 - 15e-12} {loop.TREF})
+xrefdrv vdrv 0 refin ref clkdrv
+{loop.sources(control)}
+xlpf vctrl vint 0 lpf
+{chr(10).join(lines).format(n=loop.N)}
+.ic v(vint)={loop.PRESET_TAP} v(vctrl)={loop.PRESET_TAP}{' v(xosc.phi)=-0.25' if chosen['vco'] is None else ''}
+{bias if chosen['cp'] else ''}
+.tran 10p {start + loop.SETTLE_CYCLES * loop.TREF} 0 {'2p' if chosen['vco'] else '10p'} uic
+"""
+    return body
+
+
+def main(folder, steps):
+    point = lock_full.typical(Path(folder).resolve())
+    band, _ = loop.choose_band(point, loop.N * loop.FREF)
+    coefficients, _ = loop.fit(point, band)
+    _, delay, _ = loop.divider(point, band, loop.control_for(coefficients, loop.N * loop.FREF), loop.bias_state(point, "xcore."))
+    bias = loop.bias_state(point, "")
+    for step in steps:
+        table, seconds = sim.simulate(point, f"step{step}", deck(band, coefficients, delay, STEPS[step], bias),
+                                      ["v(ref)", "v(fb)", "v(vctrl)", "v(vint)"],
+                                      includes=[sim.ROOT / "bench" / "behavioural.spice", sim.ROOT / "bench" / "drivers.spice"])
+        found = loop.judge_settle(table, point.vdd, coefficients)
+        transistors = ", ".join(name for name, transistor in STEPS[step].items() if transistor) or "none"
+        print(f"step {step} (transistors: {transistors}): locked {found['locked']}, lock time {found['lock_time_us']:.3f} us, "
+              f"phase error {found['phase_error_ps']:.1f} ps, vctrl {found['vctrl_v']:.4f} V, cpu {seconds:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 2:
+        print("usage: swaps.py FOLDER [STEP ...]", file=sys.stderr)
+        sys.exit(2)
+    try:
+        sys.exit(main(sys.argv[1], [int(step) for step in sys.argv[2:]] or sorted(STEPS)))
+    except (sim.SimulationError, measure.MeasureError) as error:
+        print(f"swaps failed: {error}", file=sys.stderr)
+        sys.exit(1)

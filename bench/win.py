@@ -1,0 +1,100 @@
+import numpy as np
+
+import measure
+import sim
+
+LOW, HIGH = 0.2, 0.5  # thresholds of below and above
+BOTTOM, TOP = 0.1, 0.6  # ramp ends
+STEP = 0.1e-3  # sweep step, V
+
+LOADS = """
+.subckt gate in vdd
+Nload_p out in vdd vdd pmos_lvt nfin=2 l=21n
+Nload_n out in 0 0 nmos_lvt nfin=2 l=21n
+Cout out 0 {wire_cap}
+.ends gate
+Xload_below below vdd gate
+Xload_above above vdd gate
+"""
+
+
+# MEASUREMENTS
+
+def trip_levels(t, vin, out, edge, start, stop):
+    """Input level at every crossing of OUT through half its swing, on the given edge, from START to STOP."""
+    t, vin = measure._waveform(t, vin)
+    t_out, out = measure._waveform(t, out)
+    if not np.array_equal(t, t_out):
+        raise measure.MeasureError("input and output are on different time points")
+    if not t[0] <= start < stop <= t[-1]:
+        raise measure.MeasureError("trip window outside the waveform")
+    swing = out.max() - out.min()
+    if swing <= 0:
+        raise measure.MeasureError("the output never moves")
+    middle = out.min() + swing / 2
+    times = measure.crossings(t, out, middle, edge, start)
+    times = times[times <= stop]
+    if not times.size:
+        raise measure.MeasureError(f"no {edge} of the output from {start:g} to {stop:g} s")
+    return np.interp(times, t, vin)
+
+
+def trip_error(trips, nominal):
+    """Largest distance of any trip level from its nominal threshold; trips maps a name to levels."""
+    if not trips or set(trips) != set(nominal):
+        raise measure.MeasureError("trip points and thresholds do not name the same crossings")
+    worst = 0.0
+    for name, levels in trips.items():
+        levels = np.asarray(levels, float)
+        if not levels.size or not np.all(np.isfinite(levels)):
+            raise measure.MeasureError(f"{name}: no trip level")
+        worst = max(worst, float(np.max(np.abs(levels - nominal[name]))))
+    return worst
+
+
+# BENCH
+
+def sweep(point, name, first, last):
+    """Slow ramp of the source from FIRST to LAST, swept in DC. Every point starts from the one before, so
+    hysteresis would show as on a real ramp. A transient ramp with steps long enough to cover microseconds
+    stops at the first trip with 'timestep too small' on the kit models, so the bench uses the DC limit."""
+    step = STEP if last > first else -STEP
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Xbias vdd 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
+Rsel2 sel2 0 1k
+Rsel1 sel1 0 1k
+Rsel0 sel0 0 1k
+Npump iref iref 0 0 nmos_lvt nfin=2 l=42n
+Rvref vref vref_load 1.5k
+Cvref vref_load 0 {{11p*cap_scale}}
+Vramp ramp 0 {first}
+Rsource ramp vint {{12k*res_scale}}
+Cfilter vint 0 {{11p*cap_scale}}
+Xwin vdd 0 vint vlo vhi vbn below above win
+{LOADS}
+* The default limit of 50 iterations a point gives up at the trip and falls back on gmin and source
+* stepping, which fails there with the bias attached; 500 lets the continuation cross the trip.
+.option itl2=500
+.dc Vramp {first} {last} {step:g}
+"""
+    table, _ = sim.simulate(point, name, body, ["v(vint)", "v(below)", "v(above)", "v(vlo)", "v(vhi)"])
+    return table
+
+
+def main(point, name):
+    up = sweep(point, "win_up", BOTTOM, TOP)
+    down = sweep(point, "win_down", TOP, BOTTOM)
+    trips = {}
+    for label, table, below_edge, above_edge in (("rising", up, "fall", "rise"), ("falling", down, "rise", "fall")):
+        vint = table["v(vint)"]
+        order = np.arange(vint.size) * 1.0  # sweep index stands in for time
+        trips[f"below_{label}"] = trip_levels(order, vint, table["v(below)"], below_edge, order[0], order[-1])
+        trips[f"above_{label}"] = trip_levels(order, vint, table["v(above)"], above_edge, order[0], order[-1])
+    nominal = {key: LOW if key.startswith("below") else HIGH for key in trips}
+    for key, levels in trips.items():
+        sim.note(f"{key}: {', '.join(f'{level * 1e3:.2f}' for level in levels)} mV")
+    sim.note(f"vlo {up['v(vlo)'][0] * 1e3:.1f} mV, vhi {up['v(vhi)'][0] * 1e3:.1f} mV")
+    for key in ("below_rising", "below_falling", "above_rising", "above_falling"):
+        sim.figure(f"trip_{key}_mv", trips[key][0] * 1e3)
+    sim.figure("trip_error_mv", trip_error(trips, nominal) * 1e3)

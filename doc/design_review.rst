@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut, by reading it against the specification and working
+concrete cases by hand. The findings below are the ones that held. Each names the case that fails, how bad it is,
+what was changed, and the test, bench or row that covers it. Where the part that covers a finding is not built yet,
+the row that will cover it is named and the part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Icp 20 uA, R 15 kOhm, C1 7 pF, C2 0.3 pF and Kvco/f 0.65 /V cross over at 7.4 MHz, but with the PFD's
+       half-period sampling delay the closed-loop -3 dB point is 12.2 MHz, above the limit before any error.
+     - High
+     - Bandwidth is taken as the closed-loop -3 dB point with the delay. The loop is centred at 10.2 MHz
+       (Kvco/f 0.9 /V, Icp 15 uA, R 12 kOhm, C1 11 pF, C2 0.44 pF) and the calibrated gain must stay within +-12%.
+     - Row ``bandwidth`` (model, pending) and a unit test of the bandwidth calculation on a loop with a closed-form
+       answer, both with the model.
+   * - R2
+     - A pump current of VDD/R reaches 26.3 uA at ff (R -20%, 0.735 V), 31% above design, against +-25% in the
+       slope row.
+     - High
+     - The pump reference comes from the constant-gm bias in weak inversion (current follows T/R). Calibration
+       measures the whole product Icp*R*Kvco/f.
+     - Row ``pfdcp_slope`` at every corner (``pfdcp`` bench). The crossing runs are listed as pending.
+   * - R3
+     - With the reset overlap fully cancelled, pulses under about 10 ps never open the pump's source switch, so
+       the transfer is flat near zero and the loop has no gain at lock.
+     - High
+     - The PFD's matching path is shorter than its reset path by a designed skew, so UP and DN always carry equal
+       minimum pulses. The skew is never negative and the XOR arcs are symmetric.
+     - Rows ``pfdcp_monotonic`` and ``pfdcp_slope``, with the ``pfdcp`` sweep stepping 1 ps within +-30 ps.
+   * - R4
+     - 20% tuning per band, a 10% top step and 5% drift need 160 mV from the 0.35 V search point against 150 mV
+       available, and a VDD-ratioed tap sits at 0.3325 V at ss.
+     - High
+     - At least 27% tuning per band, graded band cells with steps of at most 7%, preset taps from a
+       supply-independent reference, and a band check at 0.2 and 0.5 V.
+     - Rows ``band_hold`` (``hold`` bench), ``band_overlap`` (``ring`` bench); ``ramp_window`` and ``ramp_lock``
+       with the model (pending).
+   * - R5
+     - A chord-measured Kvco/f on a curved starved ring is 1.44 times the local gain at 0.275 V and 0.54 times at
+       0.47 V, so the trimmed loop spans 5.4 to 15.6 MHz.
+     - High
+     - A linearised V-I converter (fixed current plus gm times vctrl), and a gain calibration taken around the
+       expected lock point.
+     - The ``ring`` bench's printed local-gain spread (``kvco_spread_pct``); row ``bandwidth`` at each N's lock
+       point (model, pending).
+   * - R6
+     - During the preset from 0 V the sticky ``below`` flag latches, and lock needed both flags clear, so the
+       sequencer waits forever after every cold start. Ratioed trip points also miss 0.2 and 0.5 V at the corners.
+     - High
+     - Lock is qualified on counts only. Window flags are live levels plus sticky copies, cleared when the loop
+       closes. Thresholds come from the supply-independent reference.
+     - Row ``window_trip`` (``win`` bench); the logic bench's cold start from 0 V (pending).
+   * - R7
+     - The band search accepts a target 8.5% above the fastest band's centre where that band reaches only 7.5%.
+       The loop settles at 0.52 V, lock never comes and no flag is raised.
+     - High
+     - The band check at 0.2 and 0.5 V decides reachability with a drift guard, and every wait ends in a failure
+       flag with the pump off after a count limit.
+     - Rows ``logic_unreachable`` and ``logic_bench`` (pending).
+   * - R8
+     - Two 64-cycle windows at P = 3 give about 25 counts of difference with +-2 counts of error, +-8% where 4%
+       was budgeted.
+     - Medium
+     - 128-cycle windows on the prescaler count with the pump held on through R, about +-3%.
+     - Row ``bandwidth`` and a logic bench case that checks the trim code against the model's gain (pending).
+   * - R9
+     - One microsecond of the whole transistor loop costs about 32 minutes, and ten transistor cycles end before
+       the step response peaks.
+     - Medium
+     - CI uses the two-run form at every corner: a settling run with a fitted oscillator and divider, then ten
+       reference cycles on transistors started in lock. A 600 ns transistor run per corner serves the model
+       comparison. The whole transistor lock at typical is a recorded make target.
+     - Rows ``lock_typical`` and ``lock`` (``loop`` bench), ``model_phase_step`` and ``model_freq_step``
+       (pending), and the CPU times in the README.
+   * - R10
+     - With the ring fitted only at -40 and 105 C, the model's ramp interpolates linearly and the ramp rows only
+       repeat ``band_hold``.
+     - Medium
+     - The model is fitted at -40, 25 and 105 C at every corner.
+     - Rows ``ramp_lock`` and ``ramp_window`` (pending).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Icp*R follows absolute temperature, since the pump current follows T/R and R is ideal. Trimmed at -40 C and
+       warmed to 105 C with band and trim held, the loop gain is 1.62 times its target and the bandwidth about
+       18 MHz. Trimmed hot and cooled, it is about 6 MHz. The bandwidth and margin rows trim and measure at one
+       temperature, and the ramp rows look only at lock and the control voltage.
+     - High
+     - Not fixed yet. Icp*R must be made flat with temperature (a reference voltage over R, centred so that the
+       slope row still holds), and bandwidth, margin and jitter computed at each temperature end with the trim
+       held from the other.
+     - Pending as ``gain_temperature`` until the bias is changed and the model is built.
+   * - S2
+     - At N = 19 with the ring topped out at 4.72 GHz, each 32-cycle window counts 127 or 128 against P*32 = 128,
+       so lock is held while the loop slips a reference cycle every 158 cycles.
+     - High
+     - The lock detector keeps a running sum of the count error per reference cycle across windows, never
+       restarted per window, and needs it within two counts to gain and to keep lock.
+     - Rule placed in the ``pll_lock_detect`` description; the logic bench case is pending as ``lock_detect_slip``.
+   * - S3
+     - During gain calibration the PFD still drives DN. With vint held below the lock voltage and UP forced, the
+       ring runs fast, DN is asserted for half the time or more, and the logic reads half the true gain.
+     - High
+     - ``force_up`` holds UP on and DN off whatever the PFD does, in the pump cell.
+     - Row ``force_up`` (``pfdcp`` bench, fb 10% fast with ``force_up`` high, net charge against Icp*Tref).
+   * - S4
+     - The band plan holds no supply term. Calibrated at 0.735 V and run at 0.665 V, a ring that follows its supply
+       moves about 5% and its control voltage leaves the window. The hold rows change temperature only.
+     - High
+     - The ``hold`` bench also chooses the band at one supply end and checks it at the other, at the corner's
+       temperature.
+     - Row ``band_hold_supply`` (``hold`` bench).

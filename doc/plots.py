@@ -1,0 +1,72 @@
+"""Makes doc/tuning.png and doc/lock.png: python3 doc/plots.py SETTLE_DAT."""
+
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import lock_full  # noqa: E402
+import loop  # noqa: E402
+import sim  # noqa: E402
+
+CONTROL = np.linspace(0.2, 0.5, 7)
+FOLDER = ROOT / "build" / "plots"
+
+
+def point_for(band):
+    return lock_full.typical(FOLDER / f"band{band}")
+
+
+def curve(band):
+    point = point_for(band)
+    return [loop.oscillator(point, band, vctrl, f"v{int(vctrl * 1000)}")[0] for vctrl in CONTROL]
+
+
+def tuning():
+    with ProcessPoolExecutor(max_workers=8) as pool:
+        curves = list(pool.map(curve, range(16)))
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for band, frequencies in enumerate(curves):
+        axes.plot(CONTROL, np.array(frequencies) / 1e9, marker=".", label=str(band) if band % 3 == 0 else None)
+    axes.axhspan(3.0, 4.75, color="0.9", zorder=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("Ring tuning by band, tt 0.7 V 25 C, schematic")
+    axes.legend(title="band", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "tuning.png")
+
+
+def lock(settle_dat):
+    table = sim.read(Path(settle_dat))
+    t = table["time"]
+    ref = loop.measure.crossings(t, table["v(ref)"], 0.35, "rise")
+    fb = loop.measure.crossings(t, table["v(fb)"], 0.35, "rise")
+    nearest = np.array([fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref])
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
+    top.plot(t * 1e6, table["v(vctrl)"], linewidth=0.6, label="vctrl")
+    top.plot(t * 1e6, table["v(vint)"], linewidth=0.8, label="vint")
+    top.set_ylabel("V")
+    top.legend(fontsize=7)
+    top.set_title("Lock at tt, N = 19: settling run (transistor PFD, pump, bias; fitted ring and divider)", fontsize=8)
+    bottom.plot(ref * 1e6, nearest * 1e12, marker=".", markersize=2, linewidth=0.5)
+    bottom.set_ylabel("fb - ref (ps)")
+    bottom.set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "lock.png")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        print("usage: plots.py SETTLE_DAT", file=sys.stderr)
+        sys.exit(2)
+    lock(sys.argv[1])
+    tuning()

@@ -1,0 +1,178 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import measure  # noqa: E402
+import pfdcp  # noqa: E402
+
+
+# SWEEP PLAN
+
+def test_sweep_steps_finely_only_near_zero():
+    errors = pfdcp.sweep_errors() * 1e12
+    assert errors[0] == pytest.approx(-200) and errors[-1] == pytest.approx(200)
+    steps = np.diff(errors)
+    near = (np.abs(errors[:-1]) <= 30) & (np.abs(errors[1:]) <= 30)
+    assert np.allclose(steps[near], 1)
+    assert np.all(steps[~near] >= 5 - 1e-9)
+    assert np.all(steps > 0)
+
+
+def test_schedule_shifts_fb_by_the_error():
+    errors = np.array([-3e-12, 5e-12])
+    ref, fb, cycles = pfdcp.schedule((0.2, 0.5), errors)
+    assert len(cycles) == 2 * (pfdcp.WARMUP + 2)
+    counted = [index for index, (_, error) in enumerate(cycles) if error is not None]
+    assert np.allclose(fb[counted] - ref[counted], [-3e-12, 5e-12, -3e-12, 5e-12])
+    assert [cycles[index][0] for index in counted] == [0.2, 0.2, 0.5, 0.5]
+    assert np.allclose(np.diff(ref), pfdcp.PERIOD)
+
+
+# CHARGE PER CYCLE
+
+def pulse_train(ref, widths, current):
+    """Current pulses of the given widths (negative width: a DN pulse) starting 50 ps after each edge."""
+    t = np.arange(0, ref[-1] + pfdcp.PERIOD, 1e-12)
+    i = np.zeros_like(t)
+    for edge, width in zip(ref, widths):
+        start = edge + 50e-12
+        inside = (t >= start) & (t < start + abs(width))
+        i[inside] = current if width > 0 else -current
+    return t, i
+
+
+def test_cycle_charges_known_pulses():
+    errors = np.array([-20e-12, 10e-12, 40e-12])
+    ref, fb, cycles = pfdcp.schedule((0.35,), errors)
+    widths = [0.0] * pfdcp.WARMUP + list(errors)
+    t, i = pulse_train(ref, widths, 15e-6)
+    groups = pfdcp.cycle_charges(t, i, ref, cycles)
+    got_errors, charge = groups[0.35]
+    assert np.allclose(got_errors, errors)
+    assert np.allclose(charge, 15e-6 * errors, rtol=0.03)
+
+
+def test_cycle_charges_fails_on_a_short_waveform():
+    ref, fb, cycles = pfdcp.schedule((0.35,), np.array([0.0, 1e-12]))
+    t = np.linspace(0, ref[-1], 100)
+    with pytest.raises(measure.MeasureError):
+        pfdcp.cycle_charges(t, np.zeros_like(t), ref, cycles)
+
+
+# PUMP GAIN
+
+def test_pump_current_is_the_slope_between_the_widest_errors():
+    errors = np.array([-200e-12, -10e-12, 0.0, 10e-12, 200e-12])
+    charge = 14e-6 * errors + 1e-16
+    charge[-1] = 16e-6 * 200e-12 + 1e-16
+    assert pfdcp.pump_current(errors, charge) == pytest.approx(15e-6, rel=1e-9)
+    assert pfdcp.pump_current(errors[::-1], charge[::-1]) == pytest.approx(15e-6, rel=1e-9)
+
+
+def test_pump_current_keeps_its_sign():
+    errors = np.array([-100e-12, 100e-12])
+    assert pfdcp.pump_current(errors, -15e-6 * errors) == pytest.approx(-15e-6)
+
+
+def test_pump_current_needs_both_signs():
+    with pytest.raises(measure.MeasureError):
+        pfdcp.pump_current([10e-12, 20e-12], [1e-16, 2e-16])
+    with pytest.raises(measure.MeasureError):
+        pfdcp.pump_current([-10e-12, 20e-12], [1e-16])
+
+
+# FORCE_UP
+
+def test_force_error_known_answer():
+    period = 4e-9
+    charge = np.full(4, 15e-6 * period * 0.9)
+    assert pfdcp.force_error_pct(charge, 15e-6, period) == pytest.approx(10)
+
+
+def test_force_error_catches_half_gain_and_wrong_sign():
+    period = 4e-9
+    assert pfdcp.force_error_pct([7.5e-6 * period], 15e-6, period) == pytest.approx(50)
+    assert pfdcp.force_error_pct([-15e-6 * period], 15e-6, period) == pytest.approx(200)
+
+
+def test_force_error_rejects_bad_input():
+    with pytest.raises(measure.MeasureError):
+        pfdcp.force_error_pct([], 15e-6, 4e-9)
+    with pytest.raises(measure.MeasureError):
+        pfdcp.force_error_pct([1e-15], 0.0, 4e-9)
+
+
+# PULSES
+
+def square(t, pulses, high=0.7):
+    v = np.zeros_like(t)
+    for start, width in pulses:
+        v[(t >= start) & (t < start + width)] = high
+    return v
+
+
+def test_pulse_widths_known_pulses():
+    t = np.arange(0, 1e-9, 0.1e-12)
+    v = square(t, [(100e-12, 12e-12), (400e-12, 30e-12)])
+    widths = pfdcp.pulse_widths(t, v, 0.35, 0.0, 1e-9)
+    assert np.allclose(widths, [12e-12, 30e-12], atol=0.2e-12)
+
+
+def test_pulse_widths_skips_pulses_cut_by_the_window():
+    t = np.arange(0, 1e-9, 0.1e-12)
+    v = square(t, [(100e-12, 12e-12), (400e-12, 30e-12)])
+    widths = pfdcp.pulse_widths(t, v, 0.35, 105e-12, 420e-12)
+    assert widths.size == 0
+
+
+def test_pulse_widths_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        pfdcp.pulse_widths([0.0, 1.0, 0.5], [0.0, 1.0, 0.0], 0.5, 0.0, 1.0)
+
+
+def test_narrowest_pulse_over_zero_error_cycles():
+    ref, fb, cycles = pfdcp.schedule((pfdcp.FORCE_LEVEL,), np.array([0.0, 20e-12]))
+    t = np.arange(0, ref[-1] + pfdcp.PERIOD, 0.1e-12)
+    up = square(t, [(ref[2] + 60e-12, 31e-12), (ref[3] + 60e-12, 12e-12)])
+    dn = square(t, [(ref[2] + 60e-12, 27e-12), (ref[3] + 60e-12, 9e-12)])
+    table = {"time": t, "v(up)": up, "v(dn)": dn}
+    assert pfdcp.narrowest_pulse(table, ref, cycles, 0.7) == pytest.approx(27e-12, abs=0.2e-12)
+    table = {"time": t, "v(up)": dn, "v(dn)": up}
+    assert pfdcp.narrowest_pulse(table, ref, cycles, 0.7) == pytest.approx(27e-12, abs=0.2e-12)
+
+
+def test_narrowest_pulse_fails_without_pulses():
+    ref, fb, cycles = pfdcp.schedule((pfdcp.FORCE_LEVEL,), np.array([0.0]))
+    t = np.arange(0, ref[-1] + pfdcp.PERIOD, 1e-12)
+    table = {"time": t, "v(up)": np.zeros_like(t), "v(dn)": np.zeros_like(t)}
+    with pytest.raises(measure.MeasureError):
+        pfdcp.narrowest_pulse(table, ref, cycles, 0.7)
+
+
+# WORST CASE
+
+def test_largest_magnitude_in_either_order():
+    assert pfdcp.largest_magnitude([3e-12, -7e-12, 5e-12]) == pytest.approx(7e-12)
+    assert pfdcp.largest_magnitude([5e-12, -7e-12, 3e-12][::-1]) == pytest.approx(7e-12)
+    assert pfdcp.largest_magnitude([8e-12, -7e-12]) == pytest.approx(8e-12)
+    assert pfdcp.largest_magnitude([-7e-12, 8e-12]) == pytest.approx(8e-12)
+
+
+def test_largest_magnitude_rejects_nothing_or_nan():
+    with pytest.raises(measure.MeasureError):
+        pfdcp.largest_magnitude([])
+    with pytest.raises(measure.MeasureError):
+        pfdcp.largest_magnitude([1e-12, float("nan")])
+
+
+# SEEDS
+
+def test_seed_offset_draws_a_block_per_seed():
+    assert pfdcp.seed_offset(None) == ""
+    assert pfdcp.seed_offset(1).count("agauss(") == pfdcp.DRAWS_PER_SEED
+    assert pfdcp.seed_offset(3).count("agauss(") == 3 * pfdcp.DRAWS_PER_SEED
+    assert pfdcp.seed_offset(2).startswith("Rseed ")
