@@ -36,12 +36,12 @@ def main(folder):
     start = time.time()
     band, _ = loop.choose_band(point, loop.N * loop.FREF)
     coefficients, _ = loop.fit(point, band)
-    bias = loop.bias_state(point, "xcore.")
-    first, _, _ = loop.divider(point, band, loop.PRESET_TAP, bias)
+    state = loop.start_state(point, band, loop.PRESET_TAP, "xcore.", ("xbias", "xcp", "xpreset", "xwin", "xvco", "xpfd"))
+    first, _, _ = loop.divider(point, band, state)
     edge = first - loop.DRIVER_DELAY - PHASE_ERROR
     stop = edge + CYCLES * loop.TREF
     source = f"pulse(0 {{vdd}} {edge} 15p 15p {loop.TREF / 2 - 15e-12} {loop.TREF})"
-    body = loop.core_deck(band, loop.PRESET_TAP, loop.RELEASE, source, stop, bias)
+    body = loop.core_deck(band, loop.RELEASE, source, stop, state)
     table, seconds = sim.simulate(point, "lock_full", body, ["v(ref)", "v(xcore.fb)", "v(vctrl)", "v(vint)", "i(vdd)"],
                                   includes=loop.CORE_INCLUDES)
     table["v(fb)"] = table.pop("v(xcore.fb)")

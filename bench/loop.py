@@ -100,11 +100,15 @@ def control_for(coefficients, target):
     return float(v[np.argmin(np.abs(f - target))])
 
 
-# BIAS AT ITS WORKING POINT
-# The bias takes about 80 ns to start from zero, so the runs that start from zero (uic) set its nodes from an
-# operating point of the bias alone.
+# STARTING STATE
+# The bias takes about 80 ns to start from zero and the pump's decoupled gates several more, while the divider and
+# the PFD have no usable operating point. The runs that start from zero (uic) therefore set the analog cells' nodes
+# from an operating point of those cells alone, with the ring held at a kick and the pump off.
 
-BIAS_PORTS = ("iref", "vbn", "vbp", "vref", "vlo", "vhi")
+ANALOG = {"xbias": "bias", "xcp": "cp", "xpreset": "preset", "xwin": "win", "xvco": "vco"}
+BIAS_NETS = ("iref", "vbn", "vbp", "vref", "vlo", "vhi")
+# the PFD's flops cleared: its reset loop also has a metastable operating point
+PFD_CLEARED = {"qu": 0, "qd": 0, "fu_qb": 1, "fd_qb": 1, "r1": 1, "rstb": 1, "rst": 0}
 
 
 def inner_nodes(netlist, cell):
@@ -120,27 +124,40 @@ def inner_nodes(netlist, cell):
     return sorted(nodes - set(found[1].split()))
 
 
-def bias_state(point, prefix):
-    """.ic card that puts the bias of an instance path PREFIX (such as "xcore.") at its operating point."""
-    inner = inner_nodes(point.netlist, "bias")
+def start_state(point, band, vctrl, prefix, instances):
+    """.ic card that puts the listed analog instances under PREFIX (such as "xcore.") at their operating point,
+    with the filter at VCTRL, and clears the PFD's flops when "xpfd" is listed."""
     body = f"""
 vdd vdd 0 {{vdd}}
-{sources(only(levels(0), ('sel2', 'sel1', 'sel0')))}
+{sources(only(levels(band, {"cp_en": 0}), DIGITAL))}
+vupb upb 0 {{vdd}}
+vdn dn 0 0
 xbias vdd 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
-Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
+xcp vdd 0 upb dn vctrl iref trim3 trim2 trim1 trim0 cp_en force_up cp
+xlpf vctrl vint 0 lpf
+xpreset vdd 0 vctrl vint vref preset_en preset
+xwin vdd 0 vint vlo vhi vbn below above win
+xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc vco
+.ic v(vctrl)={vctrl} v(vint)={vctrl} v(xvco.r1)=0 v(xvco.r2)={{vdd}}
+* nodes between two off FinFETs have no other path to ground in the operating point
+.options rshunt=1e12
 .op
 """
-    probes = [f"v(xbias.{node})" for node in inner] + [f"v({port})" for port in BIAS_PORTS]
-    table, _ = sim.simulate(point, "bias_op", body, probes)
-    pairs = [(f"{prefix}xbias.{node}", table[f"v(xbias.{node})"][0]) for node in inner]
-    pairs += [(f"{prefix}{port}", table[f"v({port})"][0]) for port in BIAS_PORTS]
-    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in pairs)
+    nodes = [f"{instance}.{node}" for instance in instances if instance in ANALOG
+             for node in inner_nodes(point.netlist, ANALOG[instance])]
+    nodes += list(BIAS_NETS) * ("xbias" in instances) + ["vctrl", "vint"]
+    table, _ = sim.simulate(point, "start_op", body, [f"v({node})" for node in nodes])
+    # the filter nodes are brought out of the core to the bench's own vctrl and vint
+    pairs = [(node if node in ("vctrl", "vint") else f"{prefix}{node}", f"{table[f'v({node})'][0]:.6g}") for node in nodes]
+    if "xpfd" in instances:
+        pairs += [(f"{prefix}xpfd.{node}", "{vdd}" if high else "0") for node, high in PFD_CLEARED.items()]
+    return ".ic " + " ".join(f"v({node})={value}" for node, value in pairs)
 
 
 # DIVIDER
 
-def core_deck(band, vctrl, release, ref_source, stop, bias, extra=None):
-    """The whole core on transistors from zero but for the bias, counters released at RELEASE, filter at VCTRL."""
+def core_deck(band, release, ref_source, stop, state, extra=None):
+    """The whole core on transistors from STATE (start_state), counters released at RELEASE."""
     return f"""
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
@@ -151,8 +168,7 @@ vrst rst_n 0 pwl(0 0 {release} 0 {release + 10e-12} {{vdd}})
 xcore vdd 0 ref clk_out vctrl vint band3 band2 band1 band0 trim3 trim2 trim1 trim0 cp_en force_up preset_en
 + sel2 sel1 sel0 rst_n p2 p1 p0 s1 s0 below above pcnt3 pcnt2 pcnt1 pcnt0 pll_core
 Cload clk_out 0 50f
-.ic v(vint)={vctrl} v(vctrl)={vctrl}
-{bias}
+{state}
 .tran 1p {stop} 0 2p uic
 """
 
@@ -161,10 +177,10 @@ CORE_INCLUDES = (sim.CORE, sim.ROOT / "bench" / "drivers.spice")
 RELEASE = 8e-9
 
 
-def divider(point, band, vctrl, bias):
+def divider(point, band, state):
     """With the pump off and no reference, the first fb edge after rst_n and the fb delay after its oscillator
     edge. The cycles run repeats this start exactly, so its first fb edge falls at the same time."""
-    body = core_deck(band, vctrl, RELEASE, "0", RELEASE + 2 * N / 4.75e9 + 2e-9, bias, {"cp_en": 0})
+    body = core_deck(band, RELEASE, "0", RELEASE + 2 * N / 4.75e9 + 2e-9, state, {"cp_en": 0})
     table, seconds = sim.simulate(point, "divider", body, ["v(xcore.osc)", "v(xcore.fb)"], includes=CORE_INCLUDES)
     osc = measure.crossings(table["time"], table["v(xcore.osc)"], point.vdd / 2, "rise")
     fb = measure.crossings(table["time"], table["v(xcore.fb)"], point.vdd / 2, "rise", start=RELEASE)
@@ -179,7 +195,7 @@ def divider(point, band, vctrl, bias):
 
 # SETTLING RUN: transistor phase detector, pump, filter, bias; fitted oscillator and divider
 
-def settle(point, band, coefficients, delay, bias, tap=PRESET_TAP):
+def settle(point, band, coefficients, delay, state, tap=PRESET_TAP):
     start = 24e-9
     enable = start - 0.5e-9
     stop = start + SETTLE_CYCLES * TREF
@@ -199,8 +215,8 @@ xlpf vctrl vint 0 lpf
 xpreset vdd 0 vctrl vint vref preset_en preset
 xwin vdd 0 vint vlo vhi vbn below above win
 xosc vdd 0 vctrl en fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} n={N} td={delay}
-.ic v(vint)={tap} v(vctrl)={tap} v(xosc.phi)=-0.25
-{bias}
+.ic v(xosc.phi)=-0.25
+{state}
 * trap stops on a tiny step at the reference edges here, above a 2 ps step
 .options method=gear
 .tran 10p {stop} 0 10p uic
@@ -231,7 +247,7 @@ def judge_settle(table, vdd, coefficients):
 
 # TEN CYCLES ON TRANSISTORS, started in lock
 
-def cycles(point, band, vctrl, first, driver_delay, bias):
+def cycles(point, band, first, driver_delay, state):
     """Ten reference cycles from the first fb edge: ref leads fb by OFFSET for five cycles (fb late, pump up),
     then lags it by OFFSET (fb early, pump down)."""
     edges = [first - driver_delay - OFFSET + k * TREF for k in range(CYCLES // 2)]
@@ -240,7 +256,7 @@ def cycles(point, band, vctrl, first, driver_delay, bias):
     for edge in edges:
         wave += [f"{edge:.6e} 0", f"{edge + 15e-12:.6e} {{vdd}}", f"{edge + TREF / 2:.6e} {{vdd}}",
                  f"{edge + TREF / 2 + 15e-12:.6e} 0"]
-    body = core_deck(band, vctrl, RELEASE, f"pwl({' '.join(wave)})", edges[-1] + TREF / 2, bias)
+    body = core_deck(band, RELEASE, f"pwl({' '.join(wave)})", edges[-1] + TREF / 2, state)
     table, seconds = sim.simulate(point, "cycles", body, ["v(ref)", "v(xcore.fb)", "v(xcore.osc)", "v(vint)", "i(vdd)"],
                                   includes=CORE_INCLUDES)
     return table, seconds
@@ -273,15 +289,16 @@ def main(point, name):
     band, spent_scan = choose_band(point, target)
     coefficients, spent_fit = fit(point, band)
     vlock = control_for(coefficients, target)
-    core_bias = bias_state(point, "xcore.")
-    first, delay, spent_div = divider(point, band, vlock, core_bias)
+    core = start_state(point, band, vlock, "xcore.", ("xbias", "xcp", "xpreset", "xwin", "xvco", "xpfd"))
+    first, delay, spent_div = divider(point, band, core)
     sim.note(f"band {band}, lock estimate {vlock:.3f} V, first fb edge {first * 1e9:.3f} ns, delay {delay * 1e12:.1f} ps")
 
-    table, spent_settle = settle(point, band, coefficients, delay, bias_state(point, ""))
+    flat = start_state(point, band, PRESET_TAP, "", ("xbias", "xcp", "xpreset", "xwin", "xpfd"))
+    table, spent_settle = settle(point, band, coefficients, delay, flat)
     settled = judge_settle(table, point.vdd, coefficients)
     sim.note(f"settling run: {settled}")
 
-    table, spent_cycles = cycles(point, band, vlock, first, DRIVER_DELAY, core_bias)
+    table, spent_cycles = cycles(point, band, first, DRIVER_DELAY, core)
     counted = judge_cycles(table, point.vdd)
     sim.note(f"transistor cycles: {counted}")
 

@@ -16,7 +16,6 @@ FORCE_CYCLES = 8
 FB_RATIO = 1.1
 MAX_STEP = 100e-12  # larger steps miss the start-up edges at ff
 CHARGE_TOLERANCE = 1e-17
-DRAWS_PER_SEED = 400  # more than the bench's FinFETs
 
 # The charge tolerance is lowered from the default of 10 fC, which lets ngspice step across whole edges on
 # femtofarad nodes and then fail to converge. The shunt gives nodes between two off FinFETs a path to ground,
@@ -89,18 +88,7 @@ def schedule(levels, errors):
     return ref, fb, cycles
 
 
-def seed_offset(seed):
-    """A resistor whose value draws DRAWS_PER_SEED * seed numbers, placed ahead of the cells.
-
-    The corner header fixes .option seed=1, which ngspice applies before the control block sets rndseed,
-    so every seed would give the same sample. The draws move each seed to its own part of the stream."""
-    if seed is None:
-        return ""
-    draws = "+".join(["agauss(0,1,1)"] * (DRAWS_PER_SEED * seed))
-    return f"Rseed seed_offset 0 {{1k+0*({draws})}}"
-
-
-def sweep_deck(point, levels, errors, seed=None):
+def sweep_deck(point, levels, errors):
     """Both clocks at the reference rate, fb shifted by one error a cycle; the pump output and the filter's
     capacitor node both held at the level, so no filter current enters the measurement."""
     ref, fb, cycles = schedule(levels, errors)
@@ -108,7 +96,6 @@ def sweep_deck(point, levels, errors, seed=None):
     starts = [ref[index] - PERIOD / 4 for index in range(0, len(cycles), per_level)]
     stop = ref[-1] + 3 * PERIOD / 4 + 10e-12
     body = "\n".join([
-        seed_offset(seed),
         FIXTURE.format(tolerance=f"{CHARGE_TOLERANCE:g}"),
         "Vforce force_up 0 0",
         pwl("Vref_source", "ref_source", clock_pwl(ref, PERIOD / 2, point.vdd)),
@@ -223,7 +210,7 @@ def main(point, name):
 
     # seeded sweeps near zero
     for seed in SEEDS:
-        body, ref, cycles = sweep_deck(point, LEVELS, fine_errors(), seed)
+        body, ref, cycles = sweep_deck(point, LEVELS, fine_errors())
         table, seconds = sim.simulate(point, f"pfdcp_seed{seed}", body, ["i(vhold)"], seed=seed)
         groups = cycle_charges(table["time"], current_of(table), ref, cycles)
         seeded = [measure.zero_crossing(*groups[level]) for level in LEVELS]

@@ -50,9 +50,21 @@ def corner():
                   Path(env["SIGNOFF_NETLIST"]), int(env["SIGNOFF_SEED"]) if env.get("SIGNOFF_SEED") else None, params)
 
 
+def seeded_header(point, seed):
+    """A copy of the corner's header that draws mismatch sample SEED. ngspice keeps the first .option seed that it
+    reads, which is the header's, and evaluates agauss while it reads the netlist, so a later seed has no effect."""
+    text = point.header.read_text()
+    if not re.search(r"(?m)^\.option seed=\S+", text):
+        raise SimulationError(f"{point.header} sets no seed to replace")
+    path = point.folder / f"header_seed{seed}.spice"
+    path.write_text(re.sub(r"(?m)^\.option seed=\S+", f".option seed={seed}", text))
+    return path
+
+
 def deck(point, name, body, probes, includes=(), seed=None, temp=None, vdd=None):
     """Write NAME.sp: header, cells, the body and a control block that saves PROBES to NAME.dat."""
-    lines = [f"* {name}", f'.include "{point.header}"', f'.include "{point.netlist}"']
+    header = point.header if seed is None else seeded_header(point, seed)
+    lines = [f"* {name}", f'.include "{header}"', f'.include "{point.netlist}"']
     lines += [f'.include "{path}"' for path in includes]
     if temp is not None:
         lines.append(f".temp {temp}")
@@ -63,8 +75,6 @@ def deck(point, name, body, probes, includes=(), seed=None, temp=None, vdd=None)
     lines.append(".options method=trap chgtol=1e-17")
     lines.append(body.strip())
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
-    if seed is not None:
-        control.insert(1, f"set rndseed={seed}")
     control += ["run", f"wrdata {name}.dat {' '.join(probes)}", ".endc", ".end"]
     path = point.folder / f"{name}.sp"
     path.write_text("\n".join(lines + control) + "\n")

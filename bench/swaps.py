@@ -28,7 +28,7 @@ STEPS = {
 }
 
 
-def deck(band, coefficients, delay, chosen, bias):
+def deck(band, coefficients, delay, chosen, state):
     start = 24e-9
     c0, c1, c2, c3 = coefficients
     lines = [BLOCKS[name][0 if transistor else 1] for name, transistor in chosen.items() if transistor is not None]
@@ -43,22 +43,30 @@ vrefin refin 0 pulse(0 {{vdd}} {start} 15p 15p {loop.TREF / 2 - 15e-12} {loop.TR
 xrefdrv vdrv 0 refin ref clkdrv
 {loop.sources(control)}
 xlpf vctrl vint 0 lpf
-{chr(10).join(lines).format(n=loop.N)}
+{chr(10).join(lines).replace("{n}", str(loop.N))}
 .ic v(vint)={loop.PRESET_TAP} v(vctrl)={loop.PRESET_TAP}{' v(xosc.phi)=-0.25' if chosen['vco'] is None else ''}
-{bias if chosen['cp'] else ''}
+{state}
 .tran 10p {start + loop.SETTLE_CYCLES * loop.TREF} 0 {'2p' if chosen['vco'] else '10p'} uic
 """
     return body
+
+
+def state(point, band, chosen):
+    """Starting state of the transistor blocks of a step."""
+    present = ["xpfd"] * bool(chosen["pfd"]) + ["xbias", "xcp", "xpreset", "xwin"] * bool(chosen["cp"])
+    present += ["xvco"] * bool(chosen["vco"])
+    return loop.start_state(point, band, loop.PRESET_TAP, "", tuple(present))
 
 
 def main(folder, steps):
     point = lock_full.typical(Path(folder).resolve())
     band, _ = loop.choose_band(point, loop.N * loop.FREF)
     coefficients, _ = loop.fit(point, band)
-    _, delay, _ = loop.divider(point, band, loop.control_for(coefficients, loop.N * loop.FREF), loop.bias_state(point, "xcore."))
-    bias = loop.bias_state(point, "")
+    vlock = loop.control_for(coefficients, loop.N * loop.FREF)
+    _, delay, _ = loop.divider(point, band, loop.start_state(point, band, vlock, "xcore.", tuple(loop.ANALOG) + ("xpfd",)))
+
     for step in steps:
-        table, seconds = sim.simulate(point, f"step{step}", deck(band, coefficients, delay, STEPS[step], bias),
+        table, seconds = sim.simulate(point, f"step{step}", deck(band, coefficients, delay, STEPS[step], state(point, band, STEPS[step])),
                                       ["v(ref)", "v(fb)", "v(vctrl)", "v(vint)"],
                                       includes=[sim.ROOT / "bench" / "behavioural.spice", sim.ROOT / "bench" / "drivers.spice"])
         found = loop.judge_settle(table, point.vdd, coefficients)

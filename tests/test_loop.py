@@ -120,3 +120,13 @@ def test_band_bits_and_levels():
     assert [chosen[f"band{bit}"] for bit in (3, 2, 1, 0)] == [0, 1, 0, 1]
     assert [chosen["p2"], chosen["p1"], chosen["p0"], chosen["s1"], chosen["s0"]] == [1, 0, 0, 1, 1]
     assert 4 * loop.P + loop.S == loop.N
+
+
+def test_inner_nodes_of_a_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\nR1 a mid 1k\n.ends\n"
+                       ".subckt bias vdd vss vbn\nN1 vbn vbn vss vss nmos_lvt nfin=2 l=42n\n"
+                       "N2 core vbn tail vss nmos_lvt nfin=2 l=42n\nR1 tail vss {10k*res_scale}\nC1 core vss {wire_cap}\n.ends\n")
+    assert loop.inner_nodes(netlist, "bias") == ["core", "tail"]
+    with pytest.raises(loop.sim.SimulationError):
+        loop.inner_nodes(netlist, "vco")

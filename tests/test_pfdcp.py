@@ -167,12 +167,3 @@ def test_largest_magnitude_rejects_nothing_or_nan():
         pfdcp.largest_magnitude([])
     with pytest.raises(measure.MeasureError):
         pfdcp.largest_magnitude([1e-12, float("nan")])
-
-
-# SEEDS
-
-def test_seed_offset_draws_a_block_per_seed():
-    assert pfdcp.seed_offset(None) == ""
-    assert pfdcp.seed_offset(1).count("agauss(") == pfdcp.DRAWS_PER_SEED
-    assert pfdcp.seed_offset(3).count("agauss(") == 3 * pfdcp.DRAWS_PER_SEED
-    assert pfdcp.seed_offset(2).startswith("Rseed ")

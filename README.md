@@ -41,9 +41,63 @@ tt, ss and ff corners of the specification and holds each figure to its row. Its
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which
 `make test` prints.
 
-PORTS
+## Core ports
 
-BLOCKS
+`spice/pll_core.spice` wires the ten leaf cells. Digital pins are 0 or vdd, active high unless the name ends in
+`b` or `_n`.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 0.7 V +-5% |
+| ref | in | 250 MHz reference |
+| clk_out | out | fabric clock, N times ref, into 50 fF |
+| band3..band0 | in | ring band, 0 fastest and 15 slowest |
+| trim3..trim0 | in | pump current, code 8 gives 15 uA, about 3% a step |
+| cp_en | in | pump enable |
+| force_up | in | holds UP on and DN off for the gain calibration, whatever the PFD does |
+| preset_en, sel2..sel0 | in | connects vint and vctrl to the tap that sel picks: 0.200, 0.275, 0.350, 0.425 or 0.500 V |
+| rst_n | in | holds the counters in reset with fb low |
+| p2..p0, s1..s0 | in | N = 4P + S, P = 3 or 4 (p2 alone selects 4), S = 0 to 3 |
+| below, above | out | vint below 0.2 V or above 0.5 V, continuous-time |
+| pcnt3..pcnt0 | out | Gray count of the prescaler output, for the logic's frequency counts |
+| vctrl, vint | test | filter nodes, brought out for the benches only |
+
+## Blocks
+
+| Cell | Ports | Design |
+|---|---|---|
+| `pfd` | vdd vss ref fb up upb dn dnb | Static set-reset flip-flops with D high and an AND reset through a delay. The reset drives two symmetric XOR gates whose other inputs come through matching buffers, so the reset overlap is cancelled on UP and DN. The matching path is shorter than the reset path by a designed skew (29 ps at tt, 38 ps at ss), so UP and DN always carry equal minimum pulses and the transfer has gain through zero. |
+| `cp` | vdd vss upb dn vctrl iref trim3..0 cp_en force_up | Source-switched pump with the switch at the source of each current device, low-Vt devices for headroom at 0.2 and 0.5 V, a binary trim of 11.4 to 18.2 uA, and replica switches that keep both sides at the same density. |
+| `lpf` | vctrl vint vss | R 8.6 kOhm in series with C1 11 pF, C2 0.44 pF across both, scaled by the corner. R was lowered from the plan's 12 kOhm because the ring's measured Kvco/f is about 1.25 /V, not 0.9. |
+| `preset` | vdd vss vctrl vint vref preset_en | Transmission gate from vref to vint and a small one to vctrl, about 1 kOhm on. |
+| `vco` | vdd vss vctrl vbn band3..0 out | Three current-starved inverters with equal loads. A two-branch degenerated V-I converter plus a temperature-flat fixed current from the bias sets the starving current. Four graded switched capacitors per stage give 16 bands with steps of about 6%. |
+| `presc` | vdd vss clk mc out | TSPC 4/5 prescaler; mc high divides by 5, sampled on the rising output edge. |
+| `cnt` | vdd vss clk rst_n p2..0 s1..0 mc fb pcnt3..0 | Swallow and program counters of resettable flip-flops, fb from a flip-flop so it cannot glitch, and a 4-bit Gray counter of the prescaler output. |
+| `obuf` | vdd vss in out | Four inverters tapered by 3 into 50 fF, 27 ps edges at 4.75 GHz. |
+| `bias` | vdd vss iref vbn vbp sel2..0 vref vlo vhi | Weak-inversion constant-gm core with a start-up device, current following T/R. A PTAT current into a diode gives a temperature-flat level that two amplifiers scale into the window thresholds and the buffered preset taps. |
+| `win` | vdd vss vint vlo vhi vbn below above | Two continuous-time comparators with gate-only inputs on vint, 5 uA tails from vbn. |
+
+The V-I converter of `vco` and the comparator tails take `vbn` from the bias, so `vco` and `win` have a `vbn` port
+beyond the plan's port list.
+
+## Benches
+
+Every bench is a command bench, `python3 bench/run.py NAME`, that writes plain ngspice decks around the cells that
+signoff netlists for it, runs them on one thread each and prints its figures. The decks feed clocks through two
+FinFET inverters and load each block with its next stage. Behavioural stand-ins live in `bench/behavioural.spice`
+and appear only in the settling run of the loop bench and in `bench/swaps.py`.
+
+| Bench | Cells | Figures |
+|---|---|---|
+| `ring` | vco, bias | cover_low_ghz, cover_high_ghz, overlap_min_pct at -40 and 105 C, local Kvco/f and its spread |
+| `hold` | vco, bias | margin_mv (band chosen at one temperature end, checked at the other), supply_margin_mv (band chosen at one supply end, checked at the other) |
+| `pfdcp` | pfd, cp, lpf, bias | static_error_ps over three control voltages and ten seeds, monotonic, slope_error_pct, force_up_error_pct, min_pulse_ps |
+| `div` | presc, cnt, vco, bias | speed_ratio, ring_max_ghz, div_max_ghz, gray_ok |
+| `bias` | bias | started, the preset taps, iref_ua, tap_error_mv |
+| `win` | win, bias | trip_error_mv and the four trip points |
+| `loop` | all ten | locked, spur_dbc, power_mw and the figures of its two runs (below) |
+
+Each bench prints `cpu_s`, its CPU time with that of its simulations.
 
 LOCK
 
