@@ -35,9 +35,9 @@ def main(folder):
     point = typical(Path(folder).resolve())
     start = time.time()
     band, _ = loop.choose_band(point, loop.N * loop.FREF)
-    coefficients, _ = loop.fit(point, band)
+    coefficients, _, _ = loop.fit(point, band)
     state = loop.start_state(point, band, loop.PRESET_TAP, "xcore.", ("xbias", "xcp", "xpreset", "xwin", "xvco", "xpfd"))
-    first, _, _ = loop.divider(point, band, state)
+    first, _, _, _ = loop.divider(point, band, state)
     edge = first - loop.DRIVER_DELAY - PHASE_ERROR
     stop = edge + CYCLES * loop.TREF
     source = f"pulse(0 {{vdd}} {edge} 15p 15p {loop.TREF / 2 - 15e-12} {loop.TREF})"

@@ -91,23 +91,20 @@ def fit(point, band):
         frequencies.append(frequency)
         seconds += spent
     coefficients = np.polynomial.polynomial.polyfit(FIT_POINTS, frequencies, 3)
-    return coefficients, seconds
-
-
-def control_for(coefficients, target):
-    v = np.linspace(0, 0.7, 7001)
-    f = np.polynomial.polynomial.polyval(v, coefficients)
-    return float(v[np.argmin(np.abs(f - target))])
+    return coefficients, frequencies, seconds
 
 
 # STARTING STATE
-# The bias takes about 80 ns to start from zero and the pump's decoupled gates several more, while the divider and
-# the PFD have no usable operating point. The runs that start from zero (uic) therefore set the analog cells' nodes
-# from an operating point of those cells alone, with the ring held at a kick and the pump off.
+# The bias takes about 80 ns to start from zero, while the divider and the PFD have no usable operating point and
+# neither has the pump at ff. The runs that start from zero (uic) therefore set the bias and the ring's converter
+# from an operating point of those two cells alone, with the ring held at a kick, and give the pump and comparators
+# WARMUP to settle before the counters or the reference start.
 
-ANALOG = {"xbias": "bias", "xcp": "cp", "xpreset": "preset", "xwin": "win", "xvco": "vco"}
+ANALOG = {"xbias": "bias", "xvco": "vco"}
 BIAS_NETS = ("iref", "vbn", "vbp", "vref", "vlo", "vhi")
+WARMUP = 8e-9
 # the PFD's flops cleared: its reset loop also has a metastable operating point
+RING_KICK = {("xvco", "r1"), ("xvco", "r2")}
 PFD_CLEARED = {"qu": 0, "qd": 0, "fu_qb": 1, "fd_qb": 1, "r1": 1, "rstb": 1, "rst": 0}
 
 
@@ -125,30 +122,27 @@ def inner_nodes(netlist, cell):
 
 
 def start_state(point, band, vctrl, prefix, instances):
-    """.ic card that puts the listed analog instances under PREFIX (such as "xcore.") at their operating point,
-    with the filter at VCTRL, and clears the PFD's flops when "xpfd" is listed."""
+    """.ic card that puts the bias (and the ring's converter when "xvco" is listed) of the instances under PREFIX
+    (such as "xcore.") at their operating point, with the filter at VCTRL, and clears the PFD's flops when "xpfd"
+    is listed."""
+    nodes = [f"{instance}.{node}" for instance in instances if instance in ANALOG
+             for node in inner_nodes(point.netlist, ANALOG[instance]) if (instance, node) not in RING_KICK]
+    nodes += list(BIAS_NETS) * ("xbias" in instances)
     body = f"""
 vdd vdd 0 {{vdd}}
-{sources(only(levels(band, {"cp_en": 0}), DIGITAL))}
-vupb upb 0 {{vdd}}
-vdn dn 0 0
+{sources(only(levels(band), ('band3', 'band2', 'band1', 'band0', 'sel2', 'sel1', 'sel0')))}
+vctrl vctrl 0 {vctrl}
 xbias vdd 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
-xcp vdd 0 upb dn vctrl iref trim3 trim2 trim1 trim0 cp_en force_up cp
-xlpf vctrl vint 0 lpf
-xpreset vdd 0 vctrl vint vref preset_en preset
-xwin vdd 0 vint vlo vhi vbn below above win
+Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
 xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc vco
-.ic v(vctrl)={vctrl} v(vint)={vctrl} v(xvco.r1)=0 v(xvco.r2)={{vdd}}
-* nodes between two off FinFETs have no other path to ground in the operating point
-.options rshunt=1e12
+.ic v(xvco.r1)=0 v(xvco.r2)={{vdd}}
 .op
 """
-    nodes = [f"{instance}.{node}" for instance in instances if instance in ANALOG
-             for node in inner_nodes(point.netlist, ANALOG[instance])]
-    nodes += list(BIAS_NETS) * ("xbias" in instances) + ["vctrl", "vint"]
     table, _ = sim.simulate(point, "start_op", body, [f"v({node})" for node in nodes])
-    # the filter nodes are brought out of the core to the bench's own vctrl and vint
-    pairs = [(node if node in ("vctrl", "vint") else f"{prefix}{node}", f"{table[f'v({node})'][0]:.6g}") for node in nodes]
+    pairs = [(f"{prefix}{node}", f"{table[f'v({node})'][0]:.6g}") for node in nodes]
+    pairs += [(node, f"{vctrl:.6g}") for node in ("vctrl", "vint")]  # brought out of the core to the bench
+    # under uic a capacitor to a supply that is not listed starts as if the supply were at 0 V
+    pairs.append(("vdd", "{vdd}"))
     if "xpfd" in instances:
         pairs += [(f"{prefix}xpfd.{node}", "{vdd}" if high else "0") for node, high in PFD_CLEARED.items()]
     return ".ic " + " ".join(f"v({node})={value}" for node, value in pairs)
@@ -174,12 +168,13 @@ Cload clk_out 0 50f
 
 
 CORE_INCLUDES = (sim.CORE, sim.ROOT / "bench" / "drivers.spice")
-RELEASE = 8e-9
+RELEASE = WARMUP
 
 
 def divider(point, band, state):
-    """With the pump off and no reference, the first fb edge after rst_n and the fb delay after its oscillator
-    edge. The cycles run repeats this start exactly, so its first fb edge falls at the same time."""
+    """With the pump off and no reference, the first fb edge after rst_n, the fb delay after its oscillator edge
+    and the ring's frequency in the whole core. The cycles run repeats this start exactly, so its first fb edge
+    falls at the same time."""
     body = core_deck(band, RELEASE, "0", RELEASE + 2 * N / 4.75e9 + 2e-9, state, {"cp_en": 0})
     table, seconds = sim.simulate(point, "divider", body, ["v(xcore.osc)", "v(xcore.fb)"], includes=CORE_INCLUDES)
     osc = measure.crossings(table["time"], table["v(xcore.osc)"], point.vdd / 2, "rise")
@@ -190,17 +185,19 @@ def divider(point, band, state):
     if counted != N:
         raise measure.MeasureError(f"the divider counts {counted} oscillator cycles per fb cycle, not {N}")
     delay = fb[0] - osc[osc < fb[0]][-1]
-    return fb[0], delay, seconds
+    ring = (np.count_nonzero(osc > RELEASE) - 1) / (osc[-1] - osc[osc > RELEASE][0])
+    return fb[0], delay, ring, seconds
 
 
 # SETTLING RUN: transistor phase detector, pump, filter, bias; fitted oscillator and divider
 
 def settle(point, band, coefficients, delay, state, tap=PRESET_TAP):
-    start = 24e-9
+    start = WARMUP + 4e-9
     enable = start - 0.5e-9
     stop = start + SETTLE_CYCLES * TREF
     c0, c1, c2, c3 = coefficients
-    chosen = levels(band, {"cp_en": f"pwl(0 0 20n 0 20.01n {{vdd}})", "preset_en": f"pwl(0 {{vdd}} 20n {{vdd}} 20.01n 0)"})
+    chosen = levels(band, {"cp_en": f"pwl(0 0 {WARMUP} 0 {WARMUP + 10e-12} {{vdd}})",
+                                 "preset_en": f"pwl(0 {{vdd}} {WARMUP} {{vdd}} {WARMUP + 10e-12} 0)"})
     body = f"""
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
@@ -287,11 +284,22 @@ def judge_cycles(table, vdd):
 def main(point, name):
     target = N * FREF
     band, spent_scan = choose_band(point, target)
-    coefficients, spent_fit = fit(point, band)
-    vlock = control_for(coefficients, target)
-    core = start_state(point, band, vlock, "xcore.", ("xbias", "xcp", "xpreset", "xwin", "xvco", "xpfd"))
-    first, delay, spent_div = divider(point, band, core)
-    sim.note(f"band {band}, lock estimate {vlock:.3f} V, first fb edge {first * 1e9:.3f} ns, delay {delay * 1e12:.1f} ps")
+    coefficients, frequencies, spent_fit = fit(point, band)
+    vlock = measure.control_for(FIT_POINTS, frequencies, target)
+    if vlock is None:
+        raise measure.MeasureError(f"band {band} does not reach {target / 1e9:.3f} GHz over the fit points")
+    # The ring runs a little slower in the whole core than in the fit's deck; one correction step fixes the
+    # lock estimate and moves the fitted curve onto the core's ring.
+    analog = ("xbias", "xcp", "xpreset", "xwin", "xvco", "xpfd")
+    first, delay, ring, spent_div = divider(point, band, start_state(point, band, vlock, "xcore.", analog))
+    slope = np.polynomial.polynomial.polyval(vlock, np.polynomial.polynomial.polyder(coefficients))
+    coefficients[0] += ring - np.polynomial.polynomial.polyval(vlock, coefficients)
+    vlock += (target - ring) / slope
+    core = start_state(point, band, vlock, "xcore.", analog)
+    first, delay, ring, spent = divider(point, band, core)
+    spent_div += spent
+    sim.note(f"band {band}, lock estimate {vlock:.4f} V, ring in the core {ring / 1e9:.4f} GHz, first fb edge "
+             f"{first * 1e9:.3f} ns, delay {delay * 1e12:.1f} ps")
 
     flat = start_state(point, band, PRESET_TAP, "", ("xbias", "xcp", "xpreset", "xwin", "xpfd"))
     table, spent_settle = settle(point, band, coefficients, delay, flat)

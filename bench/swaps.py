@@ -29,13 +29,14 @@ STEPS = {
 
 
 def deck(band, coefficients, delay, chosen, state):
-    start = 24e-9
+    start = loop.WARMUP + 4e-9
     c0, c1, c2, c3 = coefficients
     lines = [BLOCKS[name][0 if transistor else 1] for name, transistor in chosen.items() if transistor is not None]
     if chosen["vco"] is None:
         lines.append(f"xosc vdd 0 vctrl en fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} n={loop.N} td={delay}")
         lines.append(f"ven en 0 pwl(0 0 {start - 0.5e-9} 0 {start - 0.49e-9} {{vdd}})")
-    control = loop.levels(band, {"cp_en": "pwl(0 0 20n 0 20.01n {vdd})", "preset_en": "pwl(0 {vdd} 20n {vdd} 20.01n 0)"})
+    control = loop.levels(band, {"cp_en": f"pwl(0 0 {loop.WARMUP} 0 {loop.WARMUP + 10e-12} {{vdd}})",
+                                 "preset_en": f"pwl(0 {{vdd}} {loop.WARMUP} {{vdd}} {loop.WARMUP + 10e-12} 0)"})
     body = f"""
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
@@ -61,9 +62,9 @@ def state(point, band, chosen):
 def main(folder, steps):
     point = lock_full.typical(Path(folder).resolve())
     band, _ = loop.choose_band(point, loop.N * loop.FREF)
-    coefficients, _ = loop.fit(point, band)
-    vlock = loop.control_for(coefficients, loop.N * loop.FREF)
-    _, delay, _ = loop.divider(point, band, loop.start_state(point, band, vlock, "xcore.", tuple(loop.ANALOG) + ("xpfd",)))
+    coefficients, frequencies, _ = loop.fit(point, band)
+    vlock = measure.control_for(loop.FIT_POINTS, frequencies, loop.N * loop.FREF)
+    _, delay, _, _ = loop.divider(point, band, loop.start_state(point, band, vlock, "xcore.", tuple(loop.ANALOG) + ("xpfd",)))
 
     for step in steps:
         table, seconds = sim.simulate(point, f"step{step}", deck(band, coefficients, delay, STEPS[step], state(point, band, STEPS[step])),

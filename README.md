@@ -99,7 +99,42 @@ and appear only in the settling run of the loop bench and in `bench/swaps.py`.
 
 Each bench prints `cpu_s`, its CPU time with that of its simulations.
 
-LOCK
+## Lock on transistors
+
+The whole core holds 526 FinFETs. At tt it costs about 9 CPU seconds for each simulated nanosecond at the 2 ps step
+that its decks need, so a lock from a preset takes well over an hour. CI therefore uses the two runs of the
+specification at every corner, in the `loop` bench, at N = 19:
+
+1. **Settling run.** The PFD, pump, filter, preset switch, comparators and bias are transistors. The ring and
+   divider are replaced by a phase model (`bvcodiv` in `bench/behavioural.spice`) whose f(vctrl) is a cubic fitted
+   to five runs of the transistor ring at that corner, in the chosen band and loaded by the buffer and prescaler, and
+   whose delay is the divider's, measured on transistors. The run starts at the 0.35 V preset tap, in the band whose
+   frequency there is nearest the target, with fb 0.5 ns late, and lasts 300 reference cycles. It counts as locked
+   when each of the last 64 reference edges pairs with one fb edge within 60 ps and the error moves less than 10 ps
+   over them.
+2. **Ten transistor cycles.** The whole `pll_core` starts at the fitted lock voltage, with the bias and the ring's
+   converter at their operating point and the first reference edge placed on the first fb edge (found by the same
+   start with the pump off). The reference leads fb by 40 ps for five cycles and lags it by 40 ps for five more. The
+   run passes when every fb period holds exactly 19 ring cycles and vint rises over the first five cycles and falls
+   over the last five.
+
+`locked` is 1 only when both runs pass. `spur_dbc` comes from the settling run: the reference tone on vctrl over its
+last 16 cycles, taken through the fitted Kvco as narrow-band FM sidebands. With nominal devices the UP and DN pulses
+cancel, so this figure holds no mismatch. `power_mw` is the supply power over the last five transistor cycles, with
+the output buffer driving 50 fF.
+
+LOCKTABLE
+
+## Logic and model (not built yet)
+
+The logic will run from the reference in SystemVerilog, and the real-number model will carry the same ports as
+`pll_core`. Both stand in `signoff/pending`. These rules from the design review bind them:
+
+| Part | Rule |
+|---|---|
+| `pll_lock_detect` | Lock needs four consecutive 32-cycle windows within one count of P*32, and also a running sum of (count - P) per reference cycle that is never restarted per window and stays within two counts, both to gain and to keep lock. A loop that slips one reference cycle in 158 must read unlocked. Window flags never gate lock. |
+| `pll_trim` and the model | `force_up` means UP on and DN off whatever the PFD does, as the `cp` cell implements it. |
+| model | Bandwidth, phase margin and jitter are computed at each temperature end with the trim held from the other end, and the ramp also moves the supply between 0.665 and 0.735 V with the band held. |
 
 ## Repository
 
@@ -110,4 +145,4 @@ LOCK
 | `bench/` | bench scripts and decks; `behavioural.spice` holds the stand-ins used only in benches |
 | `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
 | `doc/` | design review, failure notes and plots |
-| `tests/` | unit tests of the measurements; `cases/`, `fixtures/` and `faults/` are still empty |
+| `tests/` | unit tests of the project's measurements and bench code |

@@ -1,9 +1,73 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix.
+Each entry is a failure met during the first cut, with its cause and the fix. All were seen in schematic
+simulations.
 
-## Loop settling run stopped at the first reference edge
-The settling run aborted with "Timestep too small" at the node inside the reference driver, the first time the
-reference rose into the PFD, with and without an initial operating point. The cause was ngspice's default charge
-tolerance (1e-14 C), which is far above the charge on a FinFET node, so the step control misjudged the PFD's
-internal edges. Every deck now sets `.options method=trap chgtol=1e-17` (bench/sim.py).
+## Simulation set-up
+
+- **PFD runs stopped on a tiny time step.** The settling run and the PFD-pump sweep aborted with "Timestep too
+  small" at the first reference edge. ngspice's default charge tolerance (1e-14 C) is far above the charge on a
+  FinFET node, so its step control misjudged the PFD's edges. Every deck now sets `chgtol=1e-17`.
+- **The settling run still stopped above a 2 ps step with trapezoidal integration.** The fault always named the
+  reference driver's inner node. The settling run uses Gear integration with a 10 ps maximum step, and the
+  transistor decks keep trapezoidal integration with a 2 ps step.
+- **Every seed drew the same mismatch sample.** The corner header sets `.option seed=1`, ngspice keeps the first seed
+  that it reads, and it draws `agauss` while it reads the netlist, so a seed set later in the control block had no
+  effect. Seeded decks now include a copy of the header with their own seed (bench/sim.py).
+- **The PFD started half-way.** Its reset loop has a metastable operating point with the flops at about 0.38 V. The
+  decks skip the operating point and start the flops cleared.
+- **No operating point at ff.** Nodes between two off FinFETs had no path to ground, since the compiled device model
+  adds no gmin. The operating points that the benches need use `rshunt=1e12`.
+- **The ring ran 15% fast in the first transistor cycles.** The whole core started from zero, and the bias took about
+  80 ns to reach its working point while the ring's fixed current was still wrong. At ff the pump's mirrors also
+  pulled the bias down for tens of nanoseconds. The transistor runs now start every analog cell at an operating point
+  of those cells alone, with the ring kicked and the pump off, and only the divider and PFD start from zero.
+
+## Bias and reference
+
+- **No operating point at ff for one preset code.** A node between two series pass switches floated. The pair was
+  replaced by one switch driven by a NOR gate.
+- **vref overshot 60 mV and took 364 ns into the filter capacitor.** The class-A output stage slewed and recovered
+  slowly. A class-AB pull-up and 0.5 pF of compensation settle it in 80 ns at tt and 166 ns at ss.
+- **The fast-hot crossing put the taps 29 mV low.** The reference had been balanced over the three CI corners only.
+  It was rebalanced for zero temperature coefficient, and all five points now lie within 12.7 mV.
+- **Reference mismatch.** Over 20 seeds at tt the first cut gave an iref sigma of 31% and a vhi sigma of 77 mV,
+  because the PMOS mirrors ran in weak inversion. Longer, wider mirrors bring them to 7.7% and 36 mV. The vhi figure
+  is still over the 20 mV budget and stays listed in `signoff/pending`.
+
+## Oscillator
+
+- **The first cut drifted 40% with temperature at 0.2 V.** Its fixed current was a copy of the PTAT bias current.
+  The fixed current is now an slvt copy less an lvt copy, which is nearly flat.
+- **Four binary cells could not cover the corner spread at 7% steps.** The spread of frequency over corners and
+  temperature was 2.1 times, about the whole range that a 4-bit graded bank gives at 7% steps. Larger inverters and
+  a two-branch V-I converter cut the spread to 1.52 times.
+- **Kvco/f fell when hot.** The inverters' own delay grew 16% from -40 to 105 C. The stages are now 64 fins, so
+  the starving current sets the delay.
+- **A PMOS level shifter in the V-I converter ran out of headroom at 0.7 V** and was dropped.
+- **Doubled wire load moved the top band by 8%.** The cell was scaled up three times, which brings it to 2 to 3.5%.
+- **The measured Kvco/f is about 1.25 /V, not the plan's 0.9.** With the plan's filter the loop would cross over
+  at 8.7 MHz and reach 15 MHz of bandwidth before trim. R was lowered from 12 to 8.6 kOhm, which recentres the loop at
+  9.8 MHz and 62 degrees for the measured gain (hand calculation of the loop with the half-period delay).
+
+## PFD and pump
+
+- **A skew of about 15 ps at ss left the gain near zero 1.6 times the large-error gain.** The XOR and output stages
+  compress pulses shorter than about 35 ps at ss, so the slope error was 31% there. The reset path was lengthened
+  to a skew of 29 ps at tt and 38 ps at ss. A trial with 12 ps of skew produced no pulses at all, the dead zone of R3.
+- **Gates between the PFD and the pump switches distorted the pulses.** NAND and NOR gating for cp_en and force_up
+  shortened DN by 7 ps, about 12 ps of static error. They were replaced by pass gates with static overrides.
+- **2-fin XORs and output stages gave runt pulses** of about 0.5 V. They are now 4 fins.
+- **Charge on the pump's source nodes decays over nanoseconds,** so the pump has some memory from cycle to cycle.
+  This is not fixed. The sweep steps the error slowly, so it adds little to the measured transfer.
+
+## Divider
+
+- **fb glitched to 21% of the supply during its low phase.** The counter's clock edge was slow (15 ps), so the
+  output stage of a flip-flop pulled before its middle stage had fallen. A stronger middle-stage pull-down and a larger
+  clock buffer keep it below 0.033 V at every corner.
+- **A false miss at 19 GHz.** The fb delay equalled a whole number of input periods, so an fb edge sat 0.01 ps from
+  a clock edge and the count was ambiguous. The bench counts with every fb edge moved half a period away from the
+  clock edges.
+- **No operating point at ss and -40 C.** The prescaler's dynamic nodes float while the clock is low. Divider runs
+  start from zero with the counters in reset.
