@@ -14,7 +14,7 @@ RESET_CYCLES = 3
 STEPS_PER_CYCLE = 25
 MAX_STEP = 2e-12  # longer steps end in 'timestep too small' on the kit's models
 EDGE_SHARE = 0.2  # source rise and fall, as a share of the period
-RING_START = 1.5e-9
+RING_START = 0.5e-9
 RING_STOP = 2.5e-9
 RING_STEP = 1e-12
 GRAY_LEAST = 8  # pcnt changes that the Gray check needs
@@ -127,8 +127,11 @@ Xvco vdd 0 vdd vbn 0 0 0 0 ring vco
 Xpresc vdd 0 ring 0 ring_div presc
 Xbuffer ring vdd gate
 Xdivload ring_div vdd gate
-.options method=trap
-.tran {RING_STEP} {RING_STOP} uic
+* the bias starts at its operating point (it takes about 80 ns from zero); the .ic kicks the ring, and rshunt
+* gives the prescaler's floating nodes a path in the operating point
+.ic v(xvco.r1)=0 v(xvco.r2)={{vdd}}
+.options method=trap rshunt=1e12
+.tran {RING_STEP} {RING_STOP}
 """
     table, seconds = sim.simulate(point, "div_ring", body, ["v(ring)"])
     frequency = measure.frequency(table["time"], table["v(ring)"], point.vdd / 2, RING_START, least=4)

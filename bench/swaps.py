@@ -47,6 +47,7 @@ xlpf vctrl vint 0 lpf
 {chr(10).join(lines).replace("{n}", str(loop.N))}
 .ic v(vint)={loop.PRESET_TAP} v(vctrl)={loop.PRESET_TAP}{' v(xosc.phi)=-0.25' if chosen['vco'] is None else ''}
 {state}
+.options method=gear
 .tran 10p {start + loop.SETTLE_CYCLES * loop.TREF} 0 {'2p' if chosen['vco'] else '10p'} uic
 """
     return body

@@ -31,7 +31,7 @@ def curve(band):
 
 
 def tuning():
-    with ProcessPoolExecutor(max_workers=8) as pool:
+    with ProcessPoolExecutor(max_workers=4) as pool:
         curves = list(pool.map(curve, range(16)))
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for band, frequencies in enumerate(curves):
