@@ -70,7 +70,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `cp` | vdd vss upb dn vctrl iref trim3..0 cp_en force_up | Source-switched pump with the switch at the source of each current device, low-Vt devices for headroom at 0.2 and 0.5 V, a binary trim of 11.4 to 18.2 uA, and replica switches that keep both sides at the same density. |
 | `lpf` | vctrl vint vss | R 8.6 kOhm in series with C1 11 pF, C2 0.44 pF across both, scaled by the corner. R was lowered from the plan's 12 kOhm because the ring's measured Kvco/f is about 1.25 /V, not 0.9. |
 | `preset` | vdd vss vctrl vint vref preset_en | Transmission gate from vref to vint and a small one to vctrl, about 1 kOhm on. |
-| `vco` | vdd vss vctrl vbn band3..0 out | Three current-starved inverters with equal loads. A two-branch degenerated V-I converter plus a temperature-flat fixed current from the bias sets the starving current. Four graded switched capacitors per stage give 16 bands with steps of about 6%. |
+| `vco` | vdd vss vctrl vbn band3..0 out | Three current-starved inverters with equal loads. A two-branch degenerated V-I converter plus a temperature-flat fixed current from the bias sets the starving current. Four graded switched capacitors per stage give 16 bands, with steps of at most 6% at tt and 8% at ss. |
 | `presc` | vdd vss clk mc out | TSPC 4/5 prescaler; mc high divides by 5, sampled on the rising output edge. |
 | `cnt` | vdd vss clk rst_n p2..0 s1..0 mc fb pcnt3..0 | Swallow and program counters of resettable flip-flops, fb from a flip-flop so it cannot glitch, and a 4-bit Gray counter of the prescaler output. |
 | `obuf` | vdd vss in out | Four inverters tapered by 3 into 50 fF, 27 ps edges at 4.75 GHz. |
@@ -124,6 +124,22 @@ cancel, so this figure holds no mismatch. `power_mw` is the supply power over th
 the output buffer driving 50 fF.
 
 LOCKTABLE
+
+The loop was first closed on behavioural blocks and then rerun at tt with blocks on transistors, using
+`bench/swaps.py` (fitted ring and divider throughout):
+
+| Step | Transistor blocks | Result |
+|---|---|---|
+| 1 | none | locked, lock after 0.15 us, -1.2 ps static error |
+| 2 | PFD | stopped on a tiny step with trapezoidal integration; not rerun with Gear integration yet |
+| 3 | PFD, pump, bias, preset, comparators | the `loop` bench's settling run, in the table above |
+| 4 | the ring as well, with a behavioural divider | not run yet |
+| 5 | everything | `make lock-full`, below |
+
+`make lock-full` runs the whole core on transistors from the 0.35 V tap, with the reference 0.25 ns ahead of fb,
+for 150 reference cycles. The divider runs of the `loop` bench put its cost at about 9 CPU seconds per simulated
+nanosecond at tt (18 ns of the whole core in 161 CPU seconds), so the run needs about 1.5 CPU hours. It was started
+but not completed in this session, so it has no recorded result yet and stays in `signoff/pending`.
 
 ## Logic and model (not built yet)
 
