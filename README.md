@@ -20,7 +20,44 @@ models unless it says otherwise.
 
 ## Results
 
-RESULTS
+Every figure in this table comes from one run of `make test` (`signoff run signoff/pll.toml`) in a clean clone of
+commit 523aeb1, on the schematic netlists. The worst corner is named, and the bench's own figures at each corner
+are in `build/signoff/pll/spec/`. The model and the logic are not built yet, so their rows are not measured and stand
+in `signoff/pending`.
+
+| Row | Limit | Value | Corner | Bench |
+|---|---|---|---|---|
+| range_low | at most 3.0 GHz | 2.776 GHz | ff, 105 C | ring |
+| range_high | at least 4.75 GHz | 5.059 GHz | ss, 105 C | ring |
+| band_overlap | at least 30% | 75.5% | ss, 105 C | ring |
+| band_hold | at least 0 mV | 60.0 mV | ff | hold |
+| band_hold_supply (project) | at least 0 mV | 84.5 mV | ff | hold |
+| lock_typical | 1 | 1 | tt | loop, both runs |
+| lock | 1 | 0 at ff (tt and ss: 1), pending | ff | loop, both runs |
+| ref_spur | at most -35 dBc | -82.7 dBc | ss | loop, settling run |
+| power | at most 12.5 mW | 0.665 mW | tt | loop, transistor cycles |
+| static_phase_error | at most 60 ps | STATIC | STATICC | pfdcp, nominal and ten seeds |
+| pfdcp_monotonic | 1 | MONO | MONOC | pfdcp |
+| pfdcp_slope | at most 25% | SLOPE | SLOPEC | pfdcp |
+| force_up (project) | at most 3% | FORCE | FORCEC | pfdcp |
+| divider_speed | at least 1.1 | 6.17 | ss | div |
+| bias_startup | 1 | 1 | every corner | bias |
+| window_trip | at most 25 mV | 11.3 mV | ss | win |
+| model_phase_step, model_freq_step | at most 20% | not measured | | model not built |
+| bandwidth, phase_margin, jitter | 8 to 12 MHz, at least 55 deg, at most 5 ps | not measured | | model not built |
+| ramp_lock, ramp_window | 0 drops, at least 0 mV | not measured | | model not built |
+| logic rows | | not measured | | logic not built |
+
+The stretch rows at doubled wire load move little on the ring: the top of the range falls from 5.06 to 4.92 GHz and
+the bottom from 2.78 to 2.77 GHz at the worst corners, and the least overlap stays at 75.5%. The PFD-pump rows at
+doubled wire load are in the same run's report. The reference spur is far below the stretch row too.
+
+Three targets of the plan are missed without failing a row. The ring's Kvco/f is 1.03 to 1.47 /V against 0.9, so
+the loop filter was re-centred on it. Its local gain varies by 13 to 43% over the window against +-10%, worst at ss
+and 105 C where the converter saturates near 0.5 V. Its band steps reach 8% at ss against 7%.
+
+CPU time of one point of each bench in that run, on a loaded 8-core machine: ring 150 to 190 s, hold 330 to 620 s,
+pfdcp about 2,300 s (most of it the ten seeds), div 170 to 270 s, bias 70 to 80 s, win 17 to 21 s, loop 1,650 to 2,110 s (settling run 730 to 850 s, transistor cycles 430 to 630 s).
 
 ## Use
 
@@ -123,7 +160,16 @@ last 16 cycles, taken through the fitted Kvco as narrow-band FM sidebands. With 
 cancel, so this figure holds no mismatch. `power_mw` is the supply power over the last five transistor cycles, with
 the output buffer driving 50 fF.
 
-LOCKTABLE
+| Corner | Band | Settling run: lock time, static error, vctrl | Transistor cycles: count, correction | Spur | Power |
+|---|---|---|---|---|---|
+| tt | 1 | 0.29 us, -3.6 ps, 0.382 V | 19 every cycle, right sign | -94.5 dBc | 0.665 mW |
+| ss | 0 | 0.51 us, -2.1 ps, 0.415 V | 19 every cycle, right sign | -82.7 dBc | 0.565 mW |
+| ff | 3 | 0.21 us, -3.7 ps, 0.375 V | 19 every cycle, check failed (see below) | -105.1 dBc | 0.837 mW |
+
+At ff the ring in the running loop is about 1.2% faster than in the pump-off run that placed the reference edges,
+so fb drifts 50 ps earlier every cycle and the planned fb-late half never forms. The pump answers with the right
+sign (vint falls while fb is early), but the bench's check needs vint to rise over the first five cycles, so `locked`
+is 0 there and the row stays pending.
 
 The loop was first closed on behavioural blocks and then rerun at tt with blocks on transistors, using
 `bench/swaps.py` (fitted ring and divider throughout):

@@ -71,3 +71,16 @@ simulations.
   clock edges.
 - **No operating point at ss and -40 C.** The prescaler's dynamic nodes float while the clock is low. Divider runs
   start from zero with the counters in reset.
+
+## Loop bench
+
+- **The ten transistor cycles failed their correction check at ff.** The reference edges are placed from a run of
+  the same start with the pump off, and at ff the ring runs about 1.2% faster once the pump and PFD are running, so
+  fb drifts 50 ps earlier every cycle and the half of the run meant to have fb late never forms. The count is right
+  and the pump corrects with the right sign, but the check fails. Not fixed yet: the pump-off run should measure the
+  ring with the PFD running, or the check should judge each cycle's correction against that cycle's error.
+- **The ring ran 2.5% slower in the whole core than in the fit's deck at tt,** so the first transistor cycles drifted
+  by 100 ps a cycle. The bench now measures the ring in the whole core with the pump off, moves the fitted curve onto
+  it and corrects the lock estimate once.
+- **The div bench measured the ring's top frequency during the bias's start-up** and found 4.0 GHz at tt and no
+  oscillation at ss. It now starts the bias at its operating point.
