@@ -21,8 +21,8 @@ models unless it says otherwise.
 ## Results
 
 Every figure in this table comes from one run of `make test` (`signoff run signoff/pll.toml`) in a clean clone of
-commit 523aeb1, on the schematic netlists. The worst corner is named, and the bench's own figures at each corner
-are in `build/signoff/pll/spec/`. The model and the logic are not built yet, so their rows are not measured and stand
+commit 523aeb1, on the schematic netlists, read from each bench's log. That run had not finished when this was
+written, so its verdict line is not quoted here. The worst corner is named. The model and the logic are not built yet, so their rows are not measured and stand
 in `signoff/pending`.
 
 | Row | Limit | Value | Corner | Bench |
@@ -36,10 +36,10 @@ in `signoff/pending`.
 | lock | 1 | 0 at ff (tt and ss: 1), pending | ff | loop, both runs |
 | ref_spur | at most -35 dBc | -82.7 dBc | ss | loop, settling run |
 | power | at most 12.5 mW | 0.665 mW | tt | loop, transistor cycles |
-| static_phase_error | at most 60 ps | STATIC | STATICC | pfdcp, nominal and ten seeds |
-| pfdcp_monotonic | 1 | MONO | MONOC | pfdcp |
-| pfdcp_slope | at most 25% | SLOPE | SLOPEC | pfdcp |
-| force_up (project) | at most 3% | FORCE | FORCEC | pfdcp |
+| static_phase_error | at most 60 ps | 17.2 ps (tt 9.6) | ss | pfdcp, nominal and ten seeds |
+| pfdcp_monotonic | 1 | 1 | tt, ss | pfdcp |
+| pfdcp_slope | at most 25% | 13.8% (tt 6.9%) | ss | pfdcp |
+| force_up (project) | at most 3% | 1.24% (tt 0.20%) | ss | pfdcp |
 | divider_speed | at least 1.1 | 6.17 | ss | div |
 | bias_startup | 1 | 1 | every corner | bias |
 | window_trip | at most 25 mV | 11.3 mV | ss | win |
@@ -48,9 +48,13 @@ in `signoff/pending`.
 | ramp_lock, ramp_window | 0 drops, at least 0 mV | not measured | | model not built |
 | logic rows | | not measured | | logic not built |
 
+The PFD-pump bench at ff and at doubled wire load had not finished by then. An earlier `signoff sim` run of the
+same bench and cells at ff, before the seeded runs drew distinct samples, gave a monotonic transfer and a slope error
+of 7.5%.
+
 The stretch rows at doubled wire load move little on the ring: the top of the range falls from 5.06 to 4.92 GHz and
-the bottom from 2.78 to 2.77 GHz at the worst corners, and the least overlap stays at 75.5%. The PFD-pump rows at
-doubled wire load are in the same run's report. The reference spur is far below the stretch row too.
+the bottom from 2.78 to 2.77 GHz at the worst corners, and the least overlap stays at 75.5%. The reference spur is far
+below the stretch row too.
 
 Three targets of the plan are missed without failing a row. The ring's Kvco/f is 1.03 to 1.47 /V against 0.9, so
 the loop filter was re-centred on it. Its local gain varies by 13 to 43% over the window against +-10%, worst at ss
