@@ -36,10 +36,10 @@ in `signoff/pending`.
 | lock | 1 | 0 at ff (tt and ss: 1), pending | ff | loop, both runs |
 | ref_spur | at most -35 dBc | -82.7 dBc | ss | loop, settling run |
 | power | at most 12.5 mW | 0.665 mW | tt | loop, transistor cycles |
-| static_phase_error | at most 60 ps | 17.2 ps (tt 9.6) | ss | pfdcp, nominal and ten seeds |
-| pfdcp_monotonic | 1 | 1 | tt, ss | pfdcp |
-| pfdcp_slope | at most 25% | 13.8% (tt 6.9%) | ss | pfdcp |
-| force_up (project) | at most 3% | 1.24% (tt 0.20%) | ss | pfdcp |
+| static_phase_error | at most 60 ps | 17.2 ps (tt 9.6, ff 6.6) | ss | pfdcp, nominal and ten seeds |
+| pfdcp_monotonic | 1 | 1 | every corner | pfdcp |
+| pfdcp_slope | at most 25% | 13.8% (tt 6.9%, ff 8.1%) | ss | pfdcp |
+| force_up (project) | at most 3% | 1.24% (tt 0.20%, ff 0.79%) | ss | pfdcp |
 | divider_speed | at least 1.1 | 6.17 | ss | div |
 | bias_startup | 1 | 1 | every corner | bias |
 | window_trip | at most 25 mV | 11.3 mV | ss | win |
@@ -48,9 +48,7 @@ in `signoff/pending`.
 | ramp_lock, ramp_window | 0 drops, at least 0 mV | not measured | | model not built |
 | logic rows | | not measured | | logic not built |
 
-The PFD-pump bench at ff and at doubled wire load had not finished by then. An earlier `signoff sim` run of the
-same bench and cells at ff, before the seeded runs drew distinct samples, gave a monotonic transfer and a slope error
-of 7.5%.
+The PFD-pump points at doubled wire load had not finished by then.
 
 The stretch rows at doubled wire load move little on the ring: the top of the range falls from 5.06 to 4.92 GHz and
 the bottom from 2.78 to 2.77 GHz at the worst corners, and the least overlap stays at 75.5%. The reference spur is far
@@ -61,7 +59,7 @@ the loop filter was re-centred on it. Its local gain varies by 13 to 43% over th
 and 105 C where the converter saturates near 0.5 V. Its band steps reach 8% at ss against 7%.
 
 CPU time of one point of each bench in that run, on a loaded 8-core machine: ring 150 to 190 s, hold 330 to 620 s,
-pfdcp about 2,300 s (most of it the ten seeds), div 170 to 270 s, bias 70 to 80 s, win 17 to 21 s, loop 1,650 to 2,110 s (settling run 730 to 850 s, transistor cycles 430 to 630 s).
+pfdcp 2,300 to 2,900 s (most of it the ten seeds), div 170 to 270 s, bias 70 to 80 s, win 17 to 21 s, loop 1,650 to 2,110 s (settling run 730 to 850 s, transistor cycles 430 to 630 s).
 
 ## Use
 
