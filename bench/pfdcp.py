@@ -10,6 +10,9 @@ DESIGN_CURRENT = 15e-6
 LEVELS = (0.2, 0.35, 0.5)
 FORCE_LEVEL = 0.35
 SEEDS = range(1, 11)
+BRACKET = 6e-12  # seeded runs: first two points either side of the nominal zero
+FINE_POINTS = 4  # then 1 ps steps around the estimate
+FINE_TRIES = 3
 SLOPE_RANGE = (25e-12, 200e-12)
 WARMUP = 2
 FORCE_CYCLES = 8
@@ -51,8 +54,29 @@ def sweep_errors():
     return np.concatenate((-outer[::-1], np.arange(-30, 31), outer)) * 1e-12
 
 
-def fine_errors():
-    return np.arange(-30, 31) * 1e-12
+def bracket_errors(zero):
+    """Two errors either side of a zero, on the 1 ps grid."""
+    centre = np.round(zero * 1e12)
+    return (centre + np.array([-1, 1]) * BRACKET * 1e12) * 1e-12
+
+
+def fine_errors(estimate):
+    """FINE_POINTS errors at 1 ps steps with the estimate between the second and third."""
+    base = np.floor(estimate * 1e12)
+    return (base + np.arange(-1, FINE_POINTS - 1)) * 1e-12
+
+
+def linear_zero(errors, charge):
+    """Zero of the least-squares line through the points; fails unless the charge rises with the error."""
+    errors, charge = np.asarray(errors, float), np.asarray(charge, float)
+    if errors.size < 2 or errors.size != charge.size or np.ptp(errors) <= 0:
+        raise measure.MeasureError("a line needs two points or more at different errors")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charge))):
+        raise measure.MeasureError("a point is not a number")
+    slope, offset = np.polyfit(errors, charge, 1)
+    if slope <= 0:
+        raise measure.MeasureError("the charge does not rise with the error")
+    return float(-offset / slope)
 
 
 def clock_pwl(rises, high, vdd):
@@ -78,11 +102,12 @@ def pwl(name, node, points):
 
 
 def schedule(levels, errors):
-    """Cycles of one transient: for each level, WARMUP cycles at zero error, then one cycle per error.
-    Returns (ref edges, fb edges, [(level, error or None)])."""
+    """Cycles of one transient: for each level, WARMUP cycles at zero error, then one cycle per error. ERRORS
+    serves every level, or maps each level to its own. Returns (ref edges, fb edges, [(level, error or None)])."""
+    plan = errors if isinstance(errors, dict) else dict.fromkeys(levels, errors)
     cycles = []
     for level in levels:
-        cycles += [(level, None)] * WARMUP + [(level, float(error)) for error in errors]
+        cycles += [(level, None)] * WARMUP + [(level, float(error)) for error in plan[level]]
     ref = START + PERIOD * np.arange(len(cycles))
     fb = ref + np.array([0.0 if error is None else error for _, error in cycles])
     return ref, fb, cycles
@@ -92,8 +117,8 @@ def sweep_deck(point, levels, errors):
     """Both clocks at the reference rate, fb shifted by one error a cycle; the pump output and the filter's
     capacitor node both held at the level, so no filter current enters the measurement."""
     ref, fb, cycles = schedule(levels, errors)
-    per_level = len(cycles) // len(levels)
-    starts = [ref[index] - PERIOD / 4 for index in range(0, len(cycles), per_level)]
+    firsts = [index for index in range(len(cycles)) if index == 0 or cycles[index][0] != cycles[index - 1][0]]
+    starts = [ref[index] - PERIOD / 4 for index in firsts]
     stop = ref[-1] + 3 * PERIOD / 4 + 10e-12
     body = "\n".join([
         FIXTURE.format(tolerance=f"{CHARGE_TOLERANCE:g}"),
@@ -194,6 +219,33 @@ def narrowest_pulse(table, ref, cycles, vdd):
     return min(widths)
 
 
+def seeded_zeros(point, seed, nominal):
+    """Zero crossings of one mismatch sample at every level. Two points around the nominal zero give a first
+    estimate, and 1 ps steps around the estimate find the crossing; a fine run that misses it moves on to its own
+    estimate, up to FINE_TRIES times."""
+    body, ref, cycles = sweep_deck(point, LEVELS, {level: bracket_errors(nominal[level]) for level in LEVELS})
+    table, spent = sim.simulate(point, f"pfdcp_seed{seed}", body, ["i(vhold)"], seed=seed)
+    groups = cycle_charges(table["time"], current_of(table), ref, cycles)
+    estimates = {level: linear_zero(*groups[level]) for level in LEVELS}
+    found = {}
+    for attempt in range(FINE_TRIES):
+        waiting = [level for level in LEVELS if level not in found]
+        body, ref, cycles = sweep_deck(point, waiting, {level: fine_errors(estimates[level]) for level in waiting})
+        table, seconds = sim.simulate(point, f"pfdcp_seed{seed}_fine{attempt}", body, ["i(vhold)"], seed=seed)
+        spent += seconds
+        groups = cycle_charges(table["time"], current_of(table), ref, cycles)
+        for level in waiting:
+            errors, charge = groups[level]
+            if charge.min() <= 0 <= charge.max():
+                found[level] = measure.zero_crossing(errors, charge)
+            else:
+                estimates[level] = linear_zero(errors, charge)
+        if len(found) == len(LEVELS):
+            return [found[level] for level in LEVELS], spent
+    raise measure.MeasureError(f"seed {seed}: no zero crossing found at {sorted(set(LEVELS) - set(found))} V "
+                               f"in {FINE_TRIES} fine runs")
+
+
 def main(point, name):
     # nominal sweep at every level
     body, ref, cycles = sweep_deck(point, LEVELS, sweep_errors())
@@ -208,12 +260,10 @@ def main(point, name):
     for level, zero in zip(LEVELS, zeros):
         sim.note(f"{level} V: zero at {zero * 1e12:.2f} ps, gain {pump_current(*groups[level]) * 1e6:.2f} uA")
 
-    # seeded sweeps near zero
+    # seeded runs around zero
+    nominal = dict(zip(LEVELS, zeros))
     for seed in SEEDS:
-        body, ref, cycles = sweep_deck(point, LEVELS, fine_errors())
-        table, seconds = sim.simulate(point, f"pfdcp_seed{seed}", body, ["i(vhold)"], seed=seed)
-        groups = cycle_charges(table["time"], current_of(table), ref, cycles)
-        seeded = [measure.zero_crossing(*groups[level]) for level in LEVELS]
+        seeded, seconds = seeded_zeros(point, seed, nominal)
         sim.note(f"seed {seed}: zero at {', '.join(f'{zero * 1e12:.2f}' for zero in seeded)} ps, {seconds:.1f} s")
         zeros += seeded
 

@@ -32,6 +32,61 @@ def test_schedule_shifts_fb_by_the_error():
     assert np.allclose(np.diff(ref), pfdcp.PERIOD)
 
 
+def test_schedule_gives_each_level_its_own_errors():
+    plan = {0.2: np.array([-2e-12]), 0.5: np.array([1e-12, 2e-12, 3e-12])}
+    ref, fb, cycles = pfdcp.schedule((0.2, 0.5), plan)
+    assert len(cycles) == 2 * pfdcp.WARMUP + 4
+    counted = [index for index, (_, error) in enumerate(cycles) if error is not None]
+    assert np.allclose(fb[counted] - ref[counted], [-2e-12, 1e-12, 2e-12, 3e-12])
+    assert [cycles[index][0] for index in counted] == [0.2, 0.5, 0.5, 0.5]
+
+
+def test_seeded_deck_holds_each_level_from_its_own_first_cycle():
+    point = type("Point", (), {"vdd": 0.7})()
+    plan = {0.2: np.array([0.0]), 0.5: np.array([1e-12, 2e-12, 3e-12])}
+    body, ref, cycles = pfdcp.sweep_deck(point, (0.2, 0.5), plan)
+    hold = next(line for line in body.splitlines() if line.startswith("Vhold"))
+    times = [float(word) for word in hold.split("(")[1].rstrip(")").split()[::2]]
+    second = ref[pfdcp.WARMUP + 1] - pfdcp.PERIOD / 4
+    assert times[1] == pytest.approx(second, abs=1e-15)
+
+
+# SEEDED SEARCH
+
+def test_bracket_is_on_the_grid_around_the_zero():
+    assert np.allclose(pfdcp.bracket_errors(4.3e-12) * 1e12, [4 - pfdcp.BRACKET * 1e12, 4 + pfdcp.BRACKET * 1e12])
+    assert np.allclose(pfdcp.bracket_errors(-4.7e-12) * 1e12, [-5 - pfdcp.BRACKET * 1e12, -5 + pfdcp.BRACKET * 1e12])
+
+
+def test_fine_errors_step_1_ps_around_the_estimate():
+    errors = pfdcp.fine_errors(3.4e-12) * 1e12
+    assert np.allclose(errors, [2, 3, 4, 5])
+    errors = pfdcp.fine_errors(-3.4e-12) * 1e12
+    assert np.allclose(errors, [-5, -4, -3, -2])
+    assert errors[1] < -3.4 < errors[2]
+
+
+def test_linear_zero_known_line_in_either_order():
+    errors = np.array([-6e-12, 6e-12])
+    charge = 15e-6 * (errors - 2.5e-12)
+    assert pfdcp.linear_zero(errors, charge) == pytest.approx(2.5e-12, abs=1e-15)
+    assert pfdcp.linear_zero(errors[::-1], charge[::-1]) == pytest.approx(2.5e-12, abs=1e-15)
+    # outside the two points too
+    assert pfdcp.linear_zero(errors, 15e-6 * (errors + 9e-12)) == pytest.approx(-9e-12, abs=1e-15)
+
+
+def test_linear_zero_rejects_a_falling_or_garbled_line():
+    errors = np.array([-6e-12, 6e-12])
+    with pytest.raises(measure.MeasureError):
+        pfdcp.linear_zero(errors, -15e-6 * errors)
+    with pytest.raises(measure.MeasureError):
+        pfdcp.linear_zero([1e-12], [1e-17])
+    with pytest.raises(measure.MeasureError):
+        pfdcp.linear_zero(errors, [1e-17, float("nan")])
+    with pytest.raises(measure.MeasureError):
+        pfdcp.linear_zero([2e-12, 2e-12], [1e-17, 2e-17])
+
+
 # CHARGE PER CYCLE
 
 def pulse_train(ref, widths, current):
@@ -167,3 +222,43 @@ def test_largest_magnitude_rejects_nothing_or_nan():
         pfdcp.largest_magnitude([])
     with pytest.raises(measure.MeasureError):
         pfdcp.largest_magnitude([1e-12, float("nan")])
+
+
+def fake_seeded_runs(monkeypatch, zeros, gain=15e-6):
+    """Runs whose net charge is gain * (error - zero at the level), with a record of the errors asked for."""
+    asked = []
+    real_deck = pfdcp.sweep_deck
+
+    def deck(point, levels, errors):
+        body, ref, cycles = real_deck(point, levels, errors)
+        asked.append(cycles)
+        return body, ref, cycles
+
+    def simulate(point, name, body, probes, **options):
+        cycles = asked[-1]
+        ref = pfdcp.START + pfdcp.PERIOD * np.arange(len(cycles))
+        widths = [0.0 if error is None else error - zeros[level] for level, error in cycles]
+        t, i = pulse_train(ref, widths, gain)
+        return {"time": t, "i(vhold)": i}, 1.0
+
+    monkeypatch.setattr(pfdcp, "sweep_deck", deck)
+    monkeypatch.setattr(pfdcp.sim, "simulate", simulate)
+    return asked
+
+
+def test_seeded_zeros_find_a_known_crossing_with_1_ps_steps(monkeypatch):
+    zeros = {0.2: 2.4e-12, 0.35: -12.6e-12, 0.5: 9.3e-12}
+    asked = fake_seeded_runs(monkeypatch, zeros)
+    point = type("Point", (), {"vdd": 0.7})()
+    found, _ = pfdcp.seeded_zeros(point, 1, dict.fromkeys(pfdcp.LEVELS, 0.0))
+    assert np.allclose(found, [zeros[level] for level in pfdcp.LEVELS], atol=0.3e-12)
+    fine = [error for level, error in asked[1] if error is not None]
+    assert np.allclose(np.diff(fine[:pfdcp.FINE_POINTS]), 1e-12)
+    assert len(asked) <= 1 + pfdcp.FINE_TRIES
+
+
+def test_seeded_zeros_fail_when_the_charge_never_crosses(monkeypatch):
+    fake_seeded_runs(monkeypatch, dict.fromkeys(pfdcp.LEVELS, 0.0), gain=-15e-6)
+    point = type("Point", (), {"vdd": 0.7})()
+    with pytest.raises(measure.MeasureError):
+        pfdcp.seeded_zeros(point, 1, dict.fromkeys(pfdcp.LEVELS, 0.0))
