@@ -9,6 +9,9 @@ import loop
 import measure
 import sim
 
+# a step with the transistor ring needs the 2 ps step and takes hours, so every step runs 150 cycles
+CYCLES = 150
+
 # block: (transistor instance, behavioural instance)
 BLOCKS = {
     "pfd": ("xpfd vdd 0 ref fb up upb dn dnb pfd", "xpfd vdd 0 ref fb up upb dn dnb bpfd"),
@@ -48,7 +51,7 @@ xlpf vctrl vint 0 lpf
 .ic v(vint)={loop.PRESET_TAP} v(vctrl)={loop.PRESET_TAP}{' v(xosc.phi)=-0.25' if chosen['vco'] is None else ''}
 {state}
 .options method=gear
-.tran 10p {start + loop.SETTLE_CYCLES * loop.TREF} 0 {'2p' if chosen['vco'] else '10p'} uic
+.tran 10p {start + CYCLES * loop.TREF} 0 {'2p' if chosen['vco'] else '10p'} uic
 """
     return body
 
