@@ -1,5 +1,6 @@
 """Closed loop: lock in the two-run form, with spur and power."""
 
+import itertools
 import re
 
 import numpy as np
@@ -12,14 +13,18 @@ TREF = 1 / FREF
 N = 19  # power and lock are judged at the highest N
 P, S = 4, 3
 PRESET_TAP = 0.35  # sel 010
-SETTLE_CYCLES = 300
+SETTLE_CYCLES = 300  # the most the settling run simulates
 JUDGED_CYCLES = 64
 LOCK_TOLERANCE = 60e-12  # the specification's static phase error
 LOCK_SPREAD = 10e-12
+PAUSE_CYCLES = 8
+HOLD_CYCLES = 32  # simulated past the first edge at which the lock test holds
 FIT_POINTS = (0.15, 0.25, 0.35, 0.45, 0.55)
 OFFSET = 40e-12  # fb late, then early, in the transistor cycles
 DRIVER_DELAY = 8e-12  # reference driver, source to ref
 CYCLES = 10
+JUDGED_ERROR = 20e-12  # least error at which a transistor cycle's correction is judged
+LEAST_JUDGED = 5
 
 DIGITAL = ("band3", "band2", "band1", "band0", "trim3", "trim2", "trim1", "trim0", "cp_en", "force_up", "preset_en",
            "sel2", "sel1", "sel0", "p2", "p1", "p0", "s1", "s0")
@@ -72,14 +77,41 @@ Cload clk_out 0 50f
     return measure.frequency(table["time"], table["v(osc)"], point.vdd / 2, start=1e-9), seconds
 
 
+def search_band(probe, target, bands=16):
+    """The band whose frequency is nearest the target, by bisection on codes whose frequency falls as the code
+    rises. PROBE(code) gives (frequency, cpu seconds). Returns (band, {code: frequency} as probed, cpu seconds)."""
+    found, seconds = {}, 0.0
+
+    def frequency(code):
+        nonlocal seconds
+        if code not in found:
+            found[code], spent = probe(code)
+            seconds += spent
+        return found[code]
+
+    low, high = 0, bands - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(middle) >= target:
+            low = middle
+        else:
+            high = middle
+    band = low if abs(frequency(low) - target) <= abs(frequency(high) - target) else high
+
+    codes = sorted(found)
+    wrong = [(lower, higher) for lower, higher in zip(codes, codes[1:]) if found[higher] > found[lower]]
+    if wrong:
+        lower, higher = wrong[0]
+        raise measure.MeasureError(f"band {higher} runs faster than band {lower} "
+                                   f"({found[higher] / 1e9:.3f} against {found[lower] / 1e9:.3f} GHz)")
+    return band, found, seconds
+
+
 def choose_band(point, target):
     """The band that centres the target at the preset tap."""
-    found, seconds = {}, 0.0
-    for band in range(16):
-        found[band], spent = oscillator(point, band, PRESET_TAP, f"band{band}")
-        seconds += spent
-    band = min(found, key=lambda code: abs(found[code] - target))
-    sim.note("band scan at 0.35 V: " + ", ".join(f"{code}:{found[code] / 1e9:.3f}" for code in sorted(found)))
+    band, found, seconds = search_band(lambda code: oscillator(point, code, PRESET_TAP, f"band{code}"), target)
+    sim.note(f"band search at 0.35 V, {len(found)} of 16 bands: "
+             + ", ".join(f"{code}:{found[code] / 1e9:.3f}" for code in sorted(found)))
     return band, seconds
 
 
@@ -173,8 +205,8 @@ RELEASE = WARMUP
 
 def divider(point, band, state):
     """With the pump off and no reference, the first fb edge after rst_n, the fb delay after its oscillator edge
-    and the ring's frequency in the whole core. The cycles run repeats this start exactly, so its first fb edge
-    falls at the same time."""
+    and the ring's frequency in the whole core. The cycles run starts the same way at the corrected lock voltage,
+    so its first fb edge falls near this one."""
     body = core_deck(band, RELEASE, "0", RELEASE + 2 * N / 4.75e9 + 2e-9, state, {"cp_en": 0})
     table, seconds = sim.simulate(point, "divider", body, ["v(xcore.osc)", "v(xcore.fb)"], includes=CORE_INCLUDES)
     osc = measure.crossings(table["time"], table["v(xcore.osc)"], point.vdd / 2, "rise")
@@ -191,7 +223,31 @@ def divider(point, band, state):
 
 # SETTLING RUN: transistor phase detector, pump, filter, bias; fitted oscillator and divider
 
+def holds(ref, fb):
+    """The lock test over the last JUDGED_CYCLES reference edges: each pairs with one fb edge within
+    LOCK_TOLERANCE, and the errors over them move less than LOCK_SPREAD."""
+    return (measure.settled(ref, fb, JUDGED_CYCLES, LOCK_TOLERANCE)
+            and np.ptp(measure.phase_errors(ref[-JUDGED_CYCLES:], fb)) < LOCK_SPREAD)
+
+
+def first_hold(ref, fb):
+    """Index of the first reference edge at which the lock test holds over the edges ending there, or None."""
+    edges = []
+    for name, values in (("reference", ref), ("fb", fb)):
+        values = np.asarray(values, float)
+        if values.ndim != 1 or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+            raise measure.MeasureError(f"{name} edges must be finite and rising in time")
+        edges.append(values)
+    ref, fb = edges
+    for index in range(JUDGED_CYCLES, ref.size):
+        if holds(ref[:index + 1], fb):
+            return index
+    return None
+
+
 def settle(point, band, coefficients, delay, state, tap=PRESET_TAP):
+    """The settling run, paused every PAUSE_CYCLES reference cycles to look for lock; it stops HOLD_CYCLES after
+    the first edge at which the lock test holds, or at SETTLE_CYCLES."""
     start = WARMUP + 4e-9
     enable = start - 0.5e-9
     stop = start + SETTLE_CYCLES * TREF
@@ -218,8 +274,26 @@ xosc vdd 0 vctrl en fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} n={N} td={delay}
 .options method=gear
 .tran 10p {stop} 0 10p uic
 """
-    table, seconds = sim.simulate(point, "settle", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(vint)", "i(vdd)"],
-                                  includes=[sim.ROOT / "bench" / "behavioural.spice", sim.ROOT / "bench" / "drivers.spice"])
+
+    # pauses fall mid-cycle, clear of the reference edges
+    pauses = (start + (PAUSE_CYCLES * count + 0.5) * TREF for count in itertools.count(1))
+    ending = []
+
+    def next_pause(table):
+        now = table["time"][-1]
+        if not ending:
+            ref = measure.crossings(table["time"], table["v(ref)"], point.vdd / 2, "rise")
+            fb = measure.crossings(table["time"], table["v(fb)"], point.vdd / 2, "rise")
+            found = first_hold(ref, fb)
+            if found is None:
+                return next(pauses)
+            # Stop half a cycle past the last held edge, so that its fb edge is in the run whether early or late
+            ending.append(ref[found] + (HOLD_CYCLES + 0.5) * TREF)
+        return ending[0] if ending[0] > now else None
+
+    table, seconds = sim.simulate_paused(point, "settle", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(vint)", "i(vdd)"],
+                                         ["v(ref)", "v(fb)"], next(pauses), next_pause,
+                                         includes=[sim.ROOT / "bench" / "behavioural.spice", sim.ROOT / "bench" / "drivers.spice"])
     return table, seconds
 
 
@@ -227,9 +301,8 @@ def judge_settle(table, vdd, coefficients):
     t = table["time"]
     ref = measure.crossings(t, table["v(ref)"], vdd / 2, "rise")
     fb = measure.crossings(t, table["v(fb)"], vdd / 2, "rise")
-    errors = measure.phase_errors(ref[-JUDGED_CYCLES:], fb)
-    locked = measure.settled(ref, fb, JUDGED_CYCLES, LOCK_TOLERANCE) and np.ptp(errors) < LOCK_SPREAD
-    final = float(np.mean(errors[-16:]))
+    locked = holds(ref, fb)
+    final = float(np.mean(measure.phase_errors(ref[-JUDGED_CYCLES:], fb)[-16:]))
     all_errors = measure.phase_errors(ref, fb)
     # last reference edge still away from the final error by more than the spread
     away = np.nonzero(np.abs(all_errors - final) > LOCK_SPREAD)[0]
@@ -238,11 +311,15 @@ def judge_settle(table, vdd, coefficients):
     vctrl = float(np.mean(table["v(vctrl)"][t > window]))
     ripple = measure.tone(t, table["v(vctrl)"], FREF, window - 1e-12, 16)
     kvco = float(np.polynomial.polynomial.polyval(vctrl, np.polynomial.polynomial.polyder(coefficients)))
-    return {"locked": int(locked), "phase_error_ps": final * 1e12, "lock_time_us": lock_time * 1e6, "vctrl_v": vctrl,
-            "ripple_uv": ripple * 1e6, "kvco_ghz_per_v": kvco / 1e9, "spur_dbc": measure.spur_dbc(ripple, kvco, FREF)}
+    return {"locked": int(locked), "cycles": int(ref.size), "phase_error_ps": final * 1e12,
+            "lock_time_us": lock_time * 1e6, "vctrl_v": vctrl, "ripple_uv": ripple * 1e6, "kvco_ghz_per_v": kvco / 1e9, "spur_dbc": measure.spur_dbc(ripple, kvco, FREF)}
 
 
 # TEN CYCLES ON TRANSISTORS, started in lock
+
+CYCLE_PROBES = ("v(ref)", "v(xcore.fb)", "v(xcore.osc)", "v(vint)", "v(vctrl)", "i(vdd)")
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
 
 def cycles(point, band, first, driver_delay, state):
     """Ten reference cycles from the first fb edge: ref leads fb by OFFSET for five cycles (fb late, pump up),
@@ -254,12 +331,31 @@ def cycles(point, band, first, driver_delay, state):
         wave += [f"{edge:.6e} 0", f"{edge + 15e-12:.6e} {{vdd}}", f"{edge + TREF / 2:.6e} {{vdd}}",
                  f"{edge + TREF / 2 + 15e-12:.6e} 0"]
     body = core_deck(band, RELEASE, f"pwl({' '.join(wave)})", edges[-1] + TREF / 2, state)
-    table, seconds = sim.simulate(point, "cycles", body, ["v(ref)", "v(xcore.fb)", "v(xcore.osc)", "v(vint)", "i(vdd)"],
-                                  includes=CORE_INCLUDES)
+    table, seconds = sim.simulate(point, "cycles", body, list(CYCLE_PROBES), includes=CORE_INCLUDES)
     return table, seconds
 
 
-def judge_cycles(table, vdd):
+def filter_capacitors(netlist, cap_scale):
+    """C1 and C2 of the lpf cell in farads, at the corner's cap_scale."""
+    found = re.search(r"(?ms)^\.subckt lpf .*?^\.ends", netlist.read_text())
+    if not found:
+        raise sim.SimulationError(f"no subcircuit lpf in {netlist}")
+    values = []
+    for name in ("C1", "C2"):
+        card = re.search(rf"(?mi)^{name}\s+\S+\s+\S+\s+\{{([0-9.]+(?:e[+-]?[0-9]+)?)([fpnu]?)\*cap_scale\}}\s*$", found[0])
+        if not card:
+            raise sim.SimulationError(f"no {name} of the form value*cap_scale in the lpf cell of {netlist}")
+        values.append(float(card[1]) * SCALES[card[2].lower()] * cap_scale)
+    return tuple(values)
+
+
+def judge_cycles(table, vdd, capacitors):
+    """Count, per-cycle correction and power of the transistor cycles. Each cycle's error is fb minus ref, and
+    its correction the charge into the filter (C1, C2 = CAPACITORS) from a quarter period before its reference
+    edge to a quarter period before the next."""
+    missing = [name for name in CYCLE_PROBES if name not in table]
+    if missing:
+        raise measure.MeasureError(f"the cycles run lacks {', '.join(missing)}")
     t = table["time"]
     ref = measure.crossings(t, table["v(ref)"], vdd / 2, "rise")
     fb = measure.crossings(t, table["v(xcore.fb)"], vdd / 2, "rise")
@@ -267,18 +363,26 @@ def judge_cycles(table, vdd):
     if fb.size < CYCLES + 1 or ref.size < CYCLES + 1:
         raise measure.MeasureError(f"{fb.size} fb and {ref.size} reference edges, fewer than {CYCLES + 1}")
     counts = [np.count_nonzero((osc > a) & (osc <= b)) for a, b in zip(fb[:CYCLES], fb[1:CYCLES + 1])]
-    errors = measure.phase_errors(ref, fb)
-    vint = np.interp(ref, t, table["v(vint)"])
+
+    # error and charge of each cycle
+    errors = measure.phase_errors(ref[:CYCLES], fb)
+    if errors.size != CYCLES:
+        raise measure.MeasureError(f"only {errors.size} of {CYCLES} reference edges pair with an fb edge")
+    marks = ref[:CYCLES + 1] - TREF / 4
+    if marks[0] < t[0]:
+        raise measure.MeasureError("the first cycle starts before the run")
+    c1, c2 = capacitors
+    charges = (c1 * np.diff(np.interp(marks, t, table["v(vint)"]))
+               + c2 * np.diff(np.interp(marks, t, table["v(vctrl)"])))
+    judged = np.abs(errors) >= JUDGED_ERROR
+    sign_ok = np.count_nonzero(judged) >= LEAST_JUDGED and np.all(errors[judged] * charges[judged] > 0)
+
     half = CYCLES // 2
-    rise = vint[half] - vint[0]
-    fall = vint[-1] - vint[half]
-    late, early = np.mean(errors[:half]), np.mean(errors[half:])
-    sign_ok = late > 0 and early < 0 and rise > 0 and fall < 0
     window = (ref[half], ref[-1])
     power = measure.mean_power(t, table["i(vdd)"], vdd, *window)
     return {"count_ok": int(all(count == N for count in counts)), "counts": counts, "sign_ok": int(sign_ok),
-            "rise_mv": rise * 1e3, "fall_mv": fall * 1e3, "late_ps": late * 1e12, "early_ps": early * 1e12,
-            "power_mw": power * 1e3}
+            "judged": int(np.count_nonzero(judged)), "errors_ps": [round(e * 1e12, 1) for e in errors],
+            "charges_fc": [round(q * 1e15, 2) for q in charges], "power_mw": power * 1e3}
 
 
 def main(point, name):
@@ -289,29 +393,31 @@ def main(point, name):
     if vlock is None:
         raise measure.MeasureError(f"band {band} does not reach {target / 1e9:.3f} GHz over the fit points")
     # The ring runs a little slower in the whole core than in the fit's deck; one correction step fixes the
-    # lock estimate and moves the fitted curve onto the core's ring.
+    # lock estimate and moves the fitted curve onto the core's ring. The cycles run takes its reference edges from
+    # this run's first fb edge, before the correction: its check is per cycle and needs no exact start.
     analog = ("xbias", "xcp", "xpreset", "xwin", "xvco", "xpfd")
-    first, delay, ring, spent_div = divider(point, band, start_state(point, band, vlock, "xcore.", analog))
+    first, delay, ring, _ = divider(point, band, start_state(point, band, vlock, "xcore.", analog))
+    estimate = vlock
     slope = np.polynomial.polynomial.polyval(vlock, np.polynomial.polynomial.polyder(coefficients))
     coefficients[0] += ring - np.polynomial.polynomial.polyval(vlock, coefficients)
     vlock += (target - ring) / slope
     core = start_state(point, band, vlock, "xcore.", analog)
-    first, delay, ring, spent = divider(point, band, core)
-    spent_div += spent
-    sim.note(f"band {band}, lock estimate {vlock:.4f} V, ring in the core {ring / 1e9:.4f} GHz, first fb edge "
-             f"{first * 1e9:.3f} ns, delay {delay * 1e12:.1f} ps")
+    sim.note(f"band {band}, ring in the core {ring / 1e9:.4f} GHz at {estimate:.4f} V, lock estimate {vlock:.4f} V, "
+             f"first fb edge {first * 1e9:.3f} ns, delay {delay * 1e12:.1f} ps")
 
     flat = start_state(point, band, PRESET_TAP, "", ("xbias", "xcp", "xpreset", "xwin", "xpfd"))
     table, spent_settle = settle(point, band, coefficients, delay, flat)
     settled = judge_settle(table, point.vdd, coefficients)
     sim.note(f"settling run: {settled}")
 
+    capacitors = filter_capacitors(point.netlist, point.params["cap_scale"])
     table, spent_cycles = cycles(point, band, first, DRIVER_DELAY, core)
-    counted = judge_cycles(table, point.vdd)
+    counted = judge_cycles(table, point.vdd, capacitors)
     sim.note(f"transistor cycles: {counted}")
 
     sim.figure("band", band)
     sim.figure("settle_locked", settled["locked"])
+    sim.figure("settle_cycles", settled["cycles"])
     sim.figure("settle_lock_time_us", settled["lock_time_us"])
     sim.figure("settle_phase_error_ps", settled["phase_error_ps"])
     sim.figure("settle_vctrl_v", settled["vctrl_v"])

@@ -20,6 +20,10 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too 
                      r"undefined parameter|measure .* failed|doAnalyses: iteration limit", re.I | re.M)
 
 
+WRDATA_SETTINGS = ("set wr_singlescale", "set wr_vecnames", "option numdgt=12")
+MARK = "@@DONE"
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -62,7 +66,8 @@ def seeded_header(point, seed):
 
 
 def deck(point, name, body, probes, includes=(), seed=None, temp=None, vdd=None):
-    """Write NAME.sp: header, cells, the body and a control block that saves PROBES to NAME.dat."""
+    """Write NAME.sp: header, cells, the body and a control block that saves PROBES to NAME.dat. With PROBES None
+    the deck has no control block, for a run in pipe mode (run_paused)."""
     header = point.header if seed is None else seeded_header(point, seed)
     lines = [f"* {name}", f'.include "{header}"', f'.include "{point.netlist}"']
     lines += [f'.include "{path}"' for path in includes]
@@ -74,8 +79,9 @@ def deck(point, name, body, probes, includes=(), seed=None, temp=None, vdd=None)
     # The default charge tolerance is far above a FinFET node's charge, and a PFD run then stops on a tiny step
     lines.append(".options method=trap chgtol=1e-17")
     lines.append(body.strip())
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
-    control += ["run", f"wrdata {name}.dat {' '.join(probes)}", ".endc", ".end"]
+    control = [".end"]
+    if probes is not None:
+        control = [".control", *WRDATA_SETTINGS, "run", f"wrdata {name}.dat {' '.join(probes)}", ".endc", ".end"]
     path = point.folder / f"{name}.sp"
     path.write_text("\n".join(lines + control) + "\n")
     return path
@@ -93,6 +99,74 @@ def run(path):
     bad = FAILURE.search(text)
     if done.returncode or bad:
         raise SimulationError(f"{path.name}: {bad[0].strip() if bad else f'exit {done.returncode}'}; see {log}")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def run_paused(path, probes, watch, first, decide):
+    """Run a deck without a control block in pipe mode, on one thread. ngspice pauses at the first time point past
+    FIRST; at each pause the WATCH vectors go to NAME_watch.dat and DECIDE(table) gives the next pause, or None to
+    stop there. The run also stops where its .tran ends. PROBES then go to NAME.dat. Fails on any error that the
+    output shows, as run does, and returns CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = path.with_suffix(".log")
+    watched = path.with_name(f"{path.stem}_watch.dat")
+    with open(log, "w") as out:
+        ngspice = subprocess.Popen(["ngspice", "-p", path.name], cwd=path.parent, stdin=subprocess.PIPE,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   env=os.environ | {"OMP_NUM_THREADS": "1"})
+
+        def command(text):
+            # ngspice prints no end to a command's output, so each command is followed by an echo of MARK
+            try:
+                ngspice.stdin.write(f"{text}\necho {MARK}\n")
+                ngspice.stdin.flush()
+            except BrokenPipeError:
+                raise SimulationError(f"{path.name}: ngspice ended before '{text}'; see {log}") from None
+            lines = []
+            for line in ngspice.stdout:
+                out.write(line)
+                if line.strip() == MARK:
+                    break
+                lines.append(line)
+            else:
+                raise SimulationError(f"{path.name}: ngspice ended during '{text}'; see {log}")
+            bad = FAILURE.search("".join(lines))
+            if bad:
+                raise SimulationError(f"{path.name}: {bad[0].strip()} after '{text}'; see {log}")
+
+        try:
+            for setting in WRDATA_SETTINGS:
+                command(setting)
+
+            pause, start = first, "run"
+            while pause is not None:
+                command(f"stop when time > {pause:.12g}")
+                command(start)
+                start = "resume"
+                command(f"wrdata {watched.name} {' '.join(watch)}")
+                command("delete all")
+                table = read(watched)
+                now = table["time"][-1]
+                if now <= pause:
+                    break
+                pause = decide(table)
+                if pause is not None and pause <= now:
+                    raise SimulationError(f"{path.name}: next pause {pause:.6g} s is not after {now:.6g} s")
+
+            command(f"wrdata {path.stem}.dat {' '.join(probes)}")
+            ngspice.stdin.write("quit\n")
+            ngspice.stdin.close()
+            out.write(ngspice.stdout.read())
+            code = ngspice.wait()
+        finally:
+            if ngspice.poll() is None:
+                ngspice.kill()
+                ngspice.wait()
+            ngspice.stdout.close()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bad = FAILURE.search(log.read_text(errors="replace"))
+    if code or bad:
+        raise SimulationError(f"{path.name}: {bad[0].strip() if bad else f'exit {code}'}; see {log}")
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
@@ -114,6 +188,13 @@ def simulate(point, name, body, probes, **options):
     """Write, run and read one deck. Returns (table, cpu seconds)."""
     path = deck(point, name, body, probes, **options)
     seconds = run(path)
+    return read(path.with_suffix(".dat")), seconds
+
+
+def simulate_paused(point, name, body, probes, watch, first, decide, **options):
+    """Write and run one deck in pipe mode (run_paused) and read its probes. Returns (table, cpu seconds)."""
+    path = deck(point, name, body, None, **options)
+    seconds = run_paused(path, probes, watch, first, decide)
     return read(path.with_suffix(".dat")), seconds
 
 

@@ -79,39 +79,181 @@ def test_settle_missing_input_fails():
         loop.judge_settle(table, VDD, LINE)
 
 
-def cycles_table(per_fb=19, late=40e-12, vint_sign=1.0):
+CAPACITORS = (11e-12, 0.44e-12)
+STEP_CHARGE = 11e-12 * 1e-3 + 0.44e-12 * 2e-3  # a 1 mV step on vint and 2 mV on vctrl
+PLANNED = [40e-12] * 5 + [-40e-12] * 5
+
+
+def cycles_table(per_fb=19, errors=PLANNED, steps=None):
+    """Ten cycles with fb minus ref given by ERRORS, and in each cycle a step of the filter (1 mV on vint, 2 mV on
+    vctrl) times STEPS, by default the sign of the error, from the earlier of the two edges."""
+    steps = np.sign(errors) if steps is None else np.asarray(steps, float)
     osc_period = TREF / 19
     first = 12e-9
-    ref_edges = [first - late + k * TREF for k in range(5)] + [first + late + k * TREF for k in range(5, 11)]
+    ref_edges = [first + k * TREF - error for k, error in enumerate(errors)] + [first + 10 * TREF + 40e-12]
     stop = ref_edges[-1] + TREF / 2
     fb_edges = first + np.arange(11) * per_fb * osc_period
     osc_edges = np.arange(0.2e-9, stop, osc_period)
     ref, fb, osc = clock(ref_edges, stop, TREF / 2), clock(fb_edges, stop, TREF / 2), clock(osc_edges, stop, osc_period / 2)
     grid = np.union1d(np.union1d(ref[0], fb[0]), np.union1d(osc[0], np.linspace(0, stop, 4000)))
-    middle = ref_edges[5]
-    vint = 0.35 + vint_sign * 1e-3 * np.where(grid < middle, (grid - first) / (middle - first), 1 - (grid - middle) / (middle - first))
+    ramp = sum(step * np.clip((grid - min(r, f)) / 100e-12, 0, 1) for step, r, f in zip(steps, ref_edges, fb_edges))
     return {"time": grid, "v(ref)": on_grid(grid, ref), "v(xcore.fb)": on_grid(grid, fb), "v(xcore.osc)": on_grid(grid, osc),
-            "v(vint)": vint, "i(vdd)": np.full_like(grid, -2e-3)}
+            "v(vint)": 0.35 + 1e-3 * ramp, "v(vctrl)": 0.36 + 2e-3 * ramp, "i(vdd)": np.full_like(grid, -2e-3)}
 
 
 def test_cycles_right_count_and_sign_and_power():
-    found = loop.judge_cycles(cycles_table(), VDD)
-    assert found["count_ok"] == 1 and found["sign_ok"] == 1
-    assert found["late_ps"] == pytest.approx(40, abs=0.5)
-    assert found["early_ps"] == pytest.approx(-40, abs=0.5)
+    found = loop.judge_cycles(cycles_table(), VDD, CAPACITORS)
+    assert found["count_ok"] == 1 and found["sign_ok"] == 1 and found["judged"] == 10
+    assert found["errors_ps"] == pytest.approx([40] * 5 + [-40] * 5, abs=0.5)
+    assert found["charges_fc"] == pytest.approx([STEP_CHARGE * 1e15] * 5 + [-STEP_CHARGE * 1e15] * 5, rel=1e-3)
     assert found["power_mw"] == pytest.approx(1.4, rel=1e-3)
 
 
-def test_cycles_wrong_count_and_wrong_sign():
-    assert loop.judge_cycles(cycles_table(per_fb=18), VDD)["count_ok"] == 0
-    assert loop.judge_cycles(cycles_table(vint_sign=-1.0), VDD)["sign_ok"] == 0
+def test_cycles_wrong_count():
+    assert loop.judge_cycles(cycles_table(per_fb=18), VDD, CAPACITORS)["count_ok"] == 0
+
+
+def test_cycles_one_wrong_sign_fails():
+    steps = np.sign(PLANNED)
+    steps[7] = 1.0
+    found = loop.judge_cycles(cycles_table(steps=steps), VDD, CAPACITORS)
+    assert found["charges_fc"][7] == pytest.approx(STEP_CHARGE * 1e15, rel=1e-3)
+    assert found["sign_ok"] == 0
+
+
+def test_cycles_swapped_signs_fail():
+    assert loop.judge_cycles(cycles_table(steps=-np.sign(PLANNED)), VDD, CAPACITORS)["sign_ok"] == 0
+
+
+def test_cycles_small_errors_are_not_judged_and_five_are_needed():
+    # the 15 ps cycles carry a charge of the wrong sign, which counts only if they are judged
+    wrong = [1.0] * 10
+    five = loop.judge_cycles(cycles_table(errors=[40e-12] * 4 + [25e-12] + [-15e-12] * 5, steps=wrong), VDD, CAPACITORS)
+    assert five["judged"] == 5 and five["sign_ok"] == 1
+    four = loop.judge_cycles(cycles_table(errors=[40e-12] * 4 + [15e-12] + [-15e-12] * 5, steps=wrong), VDD, CAPACITORS)
+    assert four["judged"] == 4 and four["sign_ok"] == 0
+
+
+def test_cycles_missing_filter_node_fails():
+    for name in ("v(vctrl)", "v(vint)"):
+        table = cycles_table()
+        del table[name]
+        with pytest.raises(measure.MeasureError):
+            loop.judge_cycles(table, VDD, CAPACITORS)
 
 
 def test_cycles_too_short_fails():
     table = cycles_table()
     keep = table["time"] < 20e-9
     with pytest.raises(measure.MeasureError):
-        loop.judge_cycles({key: value[keep] for key, value in table.items()}, VDD)
+        loop.judge_cycles({key: value[keep] for key, value in table.items()}, VDD, CAPACITORS)
+
+
+LPF = """.subckt lpf vctrl vint vss
+R1 vctrl vint {8.6k*res_scale}
+C1 vint vss {11p*cap_scale}
+C2 vctrl vss {0.44p*cap_scale}
+C3 vctrl vss {wire_cap}
+.ends
+"""
+
+
+def test_filter_capacitors_from_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\nC1 a b {5p*cap_scale}\n.ends\n" + LPF)
+    assert loop.filter_capacitors(netlist, 1.1) == pytest.approx((12.1e-12, 0.484e-12), rel=1e-9)
+    netlist.write_text(LPF.replace("C2 vctrl vss {0.44p*cap_scale}\n", ""))
+    with pytest.raises(loop.sim.SimulationError):
+        loop.filter_capacitors(netlist, 1.0)
+    netlist.write_text(LPF.replace("lpf", "filter"))
+    with pytest.raises(loop.sim.SimulationError):
+        loop.filter_capacitors(netlist, 1.0)
+
+
+# LOCK TEST DURING THE SETTLING RUN
+
+def edges(errors):
+    ref = 1e-9 + np.arange(len(errors)) * TREF
+    return ref, ref + np.asarray(errors)
+
+
+def test_first_hold_waits_for_the_spread():
+    # errors move 25 ps until edge 30, so the first 64 edges that hold run from 30 to 93
+    ref, fb = edges([30e-12] * 30 + [5e-12] * 90)
+    assert loop.first_hold(ref, fb) == 93
+    # the lock test takes the period from one edge before its 64
+    assert loop.first_hold(*edges([5e-12] * 100)) == 64
+
+
+def test_first_hold_needs_the_fb_edge_of_its_last_reference_edge():
+    ref, fb = edges([30e-12] * 36 + [5e-12] * 64)
+    assert loop.first_hold(ref, fb) == 99
+    assert loop.first_hold(ref, fb[:-1]) is None
+
+
+def test_first_hold_never_holds():
+    assert loop.first_hold(*edges([70e-12] * 120)) is None
+    assert loop.first_hold(*edges(np.linspace(0, 200e-12, 120))) is None
+
+
+def test_first_hold_garbled_edges_fail():
+    ref, fb = edges([5e-12] * 100)
+    for bad in (np.where(np.arange(100) == 50, np.nan, ref), ref[::-1], ref.reshape(10, 10)):
+        with pytest.raises(measure.MeasureError):
+            loop.first_hold(bad, fb)
+    with pytest.raises(measure.MeasureError):
+        loop.first_hold(ref, np.concatenate((fb[:50], fb[:50])))
+
+
+def test_settle_counts_its_reference_cycles():
+    assert loop.judge_settle(settle_table(np.full(120, 5e-12)), VDD, LINE)["cycles"] == 120
+
+
+# BAND SEARCH
+
+BANDS = {code: 5.0e9 * 0.94 ** code for code in range(16)}
+
+
+def fake_probe(frequencies, probed):
+    def probe(code):
+        probed.append(code)
+        return frequencies[code], 2.0
+    return probe
+
+
+def test_band_search_matches_the_full_scan():
+    for code in range(15):
+        upper, lower = BANDS[code], BANDS[code + 1]
+        for target, expected in ((upper - 0.3 * (upper - lower), code), (upper - 0.7 * (upper - lower), code + 1)):
+            probed = []
+            band, found, seconds = loop.search_band(fake_probe(BANDS, probed), target)
+            assert band == expected == min(BANDS, key=lambda c: abs(BANDS[c] - target))
+            assert len(probed) == len(set(probed)) <= 6
+            assert found == {c: BANDS[c] for c in probed} and seconds == 2.0 * len(probed)
+    assert loop.search_band(fake_probe(BANDS, []), 6e9)[0] == 0
+    assert loop.search_band(fake_probe(BANDS, []), 1e9)[0] == 15
+
+
+def test_band_search_fails_out_of_order():
+    rising = {code: 2.0e9 * 1.06 ** code for code in range(16)}
+    with pytest.raises(measure.MeasureError):
+        loop.search_band(fake_probe(rising, []), 3.5e9)
+    swapped = BANDS | {11: BANDS[5]}
+    with pytest.raises(measure.MeasureError):
+        loop.search_band(fake_probe(swapped, []), BANDS[9])
+
+
+def test_choose_band_runs_the_oscillator_at_the_tap(monkeypatch):
+    calls = []
+
+    def oscillator(point, band, vctrl, name):
+        calls.append((band, vctrl, name))
+        return BANDS[band], 3.0
+
+    monkeypatch.setattr(loop, "oscillator", oscillator)
+    band, seconds = loop.choose_band(None, BANDS[9] * 0.99)
+    assert band == 9 and seconds == 3.0 * len(calls)
+    assert all(vctrl == loop.PRESET_TAP and name == f"band{code}" for code, vctrl, name in calls)
 
 
 def test_band_bits_and_levels():

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -42,3 +43,48 @@ def test_read_rejects_a_garbled_table(tmp_path):
         sim.read(path)
     with pytest.raises(sim.SimulationError):
         sim.read(tmp_path / "missing.dat")
+
+
+# PIPE MODE
+
+RC = "V1 a 0 1\nR1 a b 1k\nC1 b 0 10p\n.ic v(b)=0\n.tran 10p 30n 0 10p uic"
+
+
+def rc_corner(tmp_path):
+    point = corner(tmp_path, "* header\n")
+    point.netlist.write_text("* no cells\n")
+    return point
+
+
+def test_paused_run_stops_where_it_is_asked(tmp_path):
+    pauses = []
+
+    def decide(table):
+        pauses.append(table["time"][-1])
+        return 12e-9 if len(pauses) == 1 else None
+
+    table, seconds = sim.simulate_paused(rc_corner(tmp_path), "rc", RC, ["v(b)"], ["v(b)"], 5e-9, decide)
+    assert len(pauses) == 2
+    assert 5e-9 < pauses[0] <= 5.011e-9 and 12e-9 < pauses[1] <= 12.011e-9
+    assert table["time"][-1] == pauses[1]
+    # RC of 10 ns charging from zero towards 1 V
+    assert table["v(b)"][-1] == pytest.approx(1 - math.exp(-table["time"][-1] / 10e-9), abs=1e-4)
+    assert seconds >= 0
+    assert ".control" not in (tmp_path / "rc.sp").read_text()
+
+
+def test_paused_run_ends_with_its_tran(tmp_path):
+    table, _ = sim.simulate_paused(rc_corner(tmp_path), "rc", RC, ["v(b)"], ["v(b)"], 5e-9, lambda table: 40e-9)
+    assert table["time"][-1] == pytest.approx(30e-9, rel=1e-9)
+    assert table["v(b)"][-1] == pytest.approx(1 - math.exp(-3), abs=1e-4)
+
+
+def test_paused_run_fails_on_a_deck_error(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        sim.simulate_paused(rc_corner(tmp_path), "bad", RC + "\nX1 b 0 nosuch", ["v(b)"], ["v(b)"], 5e-9,
+                            lambda table: None)
+
+
+def test_paused_run_fails_on_a_pause_in_the_past(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        sim.simulate_paused(rc_corner(tmp_path), "rc", RC, ["v(b)"], ["v(b)"], 5e-9, lambda table: 2e-9)
