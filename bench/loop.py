@@ -306,7 +306,7 @@ def judge_settle(table, vdd, coefficients):
     all_errors = measure.phase_errors(ref, fb)
     # last reference edge still away from the final error by more than the spread
     away = np.nonzero(np.abs(all_errors - final) > LOCK_SPREAD)[0]
-    lock_time = ref[min(away[-1] + 1, ref.size - 1)] - ref[0] if away.size else 0.0
+    lock_time = float(ref[min(away[-1] + 1, ref.size - 1)] - ref[0]) if away.size else 0.0
     window = t[-1] - 16 * TREF
     vctrl = float(np.mean(table["v(vctrl)"][t > window]))
     ripple = measure.tone(t, table["v(vctrl)"], FREF, window - 1e-12, 16)
@@ -362,7 +362,7 @@ def judge_cycles(table, vdd, capacitors):
     osc = measure.crossings(t, table["v(xcore.osc)"], vdd / 2, "rise")
     if fb.size < CYCLES + 1 or ref.size < CYCLES + 1:
         raise measure.MeasureError(f"{fb.size} fb and {ref.size} reference edges, fewer than {CYCLES + 1}")
-    counts = [np.count_nonzero((osc > a) & (osc <= b)) for a, b in zip(fb[:CYCLES], fb[1:CYCLES + 1])]
+    counts = [int(np.count_nonzero((osc > a) & (osc <= b))) for a, b in zip(fb[:CYCLES], fb[1:CYCLES + 1])]
 
     # error and charge of each cycle
     errors = measure.phase_errors(ref[:CYCLES], fb)
@@ -381,8 +381,8 @@ def judge_cycles(table, vdd, capacitors):
     window = (ref[half], ref[-1])
     power = measure.mean_power(t, table["i(vdd)"], vdd, *window)
     return {"count_ok": int(all(count == N for count in counts)), "counts": counts, "sign_ok": int(sign_ok),
-            "judged": int(np.count_nonzero(judged)), "errors_ps": [round(e * 1e12, 1) for e in errors],
-            "charges_fc": [round(q * 1e15, 2) for q in charges], "power_mw": power * 1e3}
+            "judged": int(np.count_nonzero(judged)), "errors_ps": [round(float(e) * 1e12, 1) for e in errors],
+            "charges_fc": [round(float(q) * 1e15, 2) for q in charges], "power_mw": float(power) * 1e3}
 
 
 def main(point, name):
