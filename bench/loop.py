@@ -381,7 +381,8 @@ def judge_cycles(table, vdd, capacitors):
     window = (ref[half], ref[-1])
     power = measure.mean_power(t, table["i(vdd)"], vdd, *window)
     return {"count_ok": int(all(count == N for count in counts)), "counts": counts, "sign_ok": int(sign_ok),
-            "judged": int(np.count_nonzero(judged)), "errors_ps": [round(float(e) * 1e12, 1) for e in errors],
+            "judged": int(np.count_nonzero(judged)), "late": int(np.count_nonzero(judged & (errors > 0))),
+            "early": int(np.count_nonzero(judged & (errors < 0))), "errors_ps": [round(float(e) * 1e12, 1) for e in errors],
             "charges_fc": [round(float(q) * 1e15, 2) for q in charges], "power_mw": float(power) * 1e3}
 
 
@@ -393,17 +394,19 @@ def main(point, name):
     if vlock is None:
         raise measure.MeasureError(f"band {band} does not reach {target / 1e9:.3f} GHz over the fit points")
     # The ring runs a little slower in the whole core than in the fit's deck; one correction step fixes the
-    # lock estimate and moves the fitted curve onto the core's ring. The cycles run takes its reference edges from
-    # this run's first fb edge, before the correction: its check is per cycle and needs no exact start.
+    # lock estimate and moves the fitted curve onto the core's ring. The cycles run places its reference from this
+    # run's first fb edge, scaled to the corrected frequency since the ring runs from t = 0. Its check is per
+    # cycle and needs no exact start.
     analog = ("xbias", "xcp", "xpreset", "xwin", "xvco", "xpfd")
     first, delay, ring, _ = divider(point, band, start_state(point, band, vlock, "xcore.", analog))
     estimate = vlock
     slope = np.polynomial.polynomial.polyval(vlock, np.polynomial.polynomial.polyder(coefficients))
     coefficients[0] += ring - np.polynomial.polynomial.polyval(vlock, coefficients)
     vlock += (target - ring) / slope
+    first *= ring / target
     core = start_state(point, band, vlock, "xcore.", analog)
     sim.note(f"band {band}, ring in the core {ring / 1e9:.4f} GHz at {estimate:.4f} V, lock estimate {vlock:.4f} V, "
-             f"first fb edge {first * 1e9:.3f} ns, delay {delay * 1e12:.1f} ps")
+             f"first fb edge there {first * 1e9:.3f} ns, delay {delay * 1e12:.1f} ps")
 
     flat = start_state(point, band, PRESET_TAP, "", ("xbias", "xcp", "xpreset", "xwin", "xpfd"))
     table, spent_settle = settle(point, band, coefficients, delay, flat)
@@ -424,6 +427,8 @@ def main(point, name):
     sim.figure("settle_cpu_s", spent_settle)
     sim.figure("cycles_count_ok", counted["count_ok"])
     sim.figure("cycles_sign_ok", counted["sign_ok"])
+    sim.figure("cycles_late_judged", counted["late"])
+    sim.figure("cycles_early_judged", counted["early"])
     sim.figure("cycles_cpu_s", spent_cycles)
     sim.figure("locked", int(settled["locked"] and counted["count_ok"] and counted["sign_ok"]))
     sim.figure("spur_dbc", settled["spur_dbc"])

@@ -104,6 +104,7 @@ def cycles_table(per_fb=19, errors=PLANNED, steps=None):
 def test_cycles_right_count_and_sign_and_power():
     found = loop.judge_cycles(cycles_table(), VDD, CAPACITORS)
     assert found["count_ok"] == 1 and found["sign_ok"] == 1 and found["judged"] == 10
+    assert found["late"] == 5 and found["early"] == 5
     assert found["errors_ps"] == pytest.approx([40] * 5 + [-40] * 5, abs=0.5)
     assert found["charges_fc"] == pytest.approx([STEP_CHARGE * 1e15] * 5 + [-STEP_CHARGE * 1e15] * 5, rel=1e-3)
     assert found["power_mw"] == pytest.approx(1.4, rel=1e-3)
@@ -130,6 +131,7 @@ def test_cycles_small_errors_are_not_judged_and_five_are_needed():
     wrong = [1.0] * 10
     five = loop.judge_cycles(cycles_table(errors=[40e-12] * 4 + [25e-12] + [-15e-12] * 5, steps=wrong), VDD, CAPACITORS)
     assert five["judged"] == 5 and five["sign_ok"] == 1
+    assert five["late"] == 5 and five["early"] == 0
     four = loop.judge_cycles(cycles_table(errors=[40e-12] * 4 + [15e-12] + [-15e-12] * 5, steps=wrong), VDD, CAPACITORS)
     assert four["judged"] == 4 and four["sign_ok"] == 0
 
