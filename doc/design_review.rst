@@ -134,3 +134,83 @@ Second review
      - The ``hold`` bench also chooses the band at one supply end and checks it at the other, at the corner's
        temperature.
      - Row ``band_hold_supply`` (``hold`` bench).
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read from its netlists, the logs of one whole clean-clone run and a few runs outside CI.
+Where a finding is not fixed yet its row or project key stays in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The three CI corners pair temperature with the resistor spread that cancels T/R, so the pump reads 15.0,
+       15.0 and 15.5 uA there, but 11.7 uA at tt and -40 C and 19.3 uA at tt and 105 C.
+     - High
+     - Not fixed yet. The pump current at the default code is to be made flat with temperature and nearly
+       independent of the resistor and capacitor spreads, with the drift of Icp*R printed by the pump bench.
+     - Pending as ``gain_temperature``; row ``bandwidth`` at both temperature ends with the model.
+   * - F2
+     - The ring draws about 0.32 mW, and with a figure of merit of -150 to -155 dBc/Hz it alone gives 4 to 7.5 ps
+       rms in this loop against 5 ps.
+     - High
+     - Not fixed yet. The noise estimate comes first, then the ring is scaled until its share is under 2.5 ps.
+     - Row ``jitter`` (pending).
+   * - F3
+     - At ff fb drifts 50 ps earlier a cycle in the transistor cycles, so the planned fb-late half never forms and
+       the rise-then-fall check fails although the pump corrects with the right sign.
+     - Medium
+     - Each cycle's charge into the filter is judged against that cycle's own measured error, and the pump-off
+       run that placed the reference edges is dropped.
+     - Rows ``lock_typical`` and ``lock`` (``loop`` bench).
+   * - F4
+     - The settling run uses nominal devices, so the spur reads -83 to -105 dBc and holds no pump mismatch.
+     - Medium
+     - Not fixed yet. The settling run is to run also with one fixed seed of the PFD-pump bench.
+     - Rows ``ref_spur`` and ``ref_spur_stretch``; pending as ``spur_mismatch``.
+   * - F5
+     - Clean-clone runs took 400 to 600 CPU minutes and 75 to 145 minutes on 8 cores, past the 120 minutes of CI
+       on a shared or 2-core machine.
+     - High
+     - A CPU budget of 240 CPU minutes for the whole run, with a per-bench table in the README.
+     - The README's CPU table of the last whole run.
+   * - F6
+     - A temperature-flat voltage across R gives 12.0 uA at ss with R +20%, and with pulse compression the slope
+       error reaches about 31%.
+     - High
+     - Not fixed yet. Half the reference from a flat voltage across R and half across a switched capacitor, and a
+       5-bit trim.
+     - Row ``pfdcp_slope``; pending as ``gain_temperature``.
+   * - F7
+     - Cutting only the seeded sweeps and the settling run still leaves about 208 CPU minutes before the model,
+       which then runs twice.
+     - High
+     - Seeded runs step finely only around their zero crossing, the settling run stops a fixed count of cycles
+       after its lock test first holds, the pump-off placement run is dropped, and the band is found by
+       bisection. The model's own cuts come with the model.
+     - The README's CPU table of the last whole run.
+   * - F8
+     - A running count sum that starts at loop close keeps the pull-in phase, so a quarter to a half of cold
+       starts at N = 16 to 19 never lock.
+     - High
+     - Not fixed yet. The sum is zeroed at the start of each run of good windows and never restarted once locked.
+     - Pending as ``lock_detect_slip`` with the logic.
+   * - F9
+     - With vint held by the preset switch the calibration step is Icp*(R + Rswitch), 11.6% high, and
+       ``preset_en`` also shorts vctrl.
+     - High
+     - Not fixed yet. The tap buffer senses vint inside its feedback and the vctrl switch gets its own enable.
+     - Pending as ``preset_calibration``.
+   * - F10
+     - The ring runs 1.2% faster at ff (about 2% at tt) once the pump and PFD run, against a pump-off run at the
+       same vint.
+     - Medium
+     - Not fixed yet. The path is to be found at ff and removed in the circuit.
+     - Pending as ``ring_pump_shift``.

@@ -74,13 +74,29 @@ simulations.
 
 ## Loop bench
 
-- **The ten transistor cycles failed their correction check at ff.** The reference edges are placed from a run of
+- **The ten transistor cycles failed their correction check at ff.** The reference edges were placed from a run of
   the same start with the pump off, and at ff the ring runs about 1.2% faster once the pump and PFD are running, so
-  fb drifts 50 ps earlier every cycle and the half of the run meant to have fb late never forms. The count is right
-  and the pump corrects with the right sign, but the check fails. Not fixed yet: the pump-off run should measure the
-  ring with the PFD running, or the check should judge each cycle's correction against that cycle's error.
+  fb drifted 50 ps earlier every cycle and the half of the run meant to have fb late never formed. The count was
+  right and the pump corrected with the right sign, but the check wanted vint to rise over the first five cycles.
+  Each cycle's charge into the filter is now judged against that cycle's own error, and the placement run is gone.
+  The ring's shift itself is not found yet.
+- **With the placement run gone, every transistor cycle at tt had fb early.** The reference was placed from the
+  divider run at the uncorrected lock estimate, 2.3% slow, and since the ring runs from t = 0 the first fb edge of
+  the corrected run came about 290 ps earlier. Only the pump-down direction was judged. The edge is now scaled by
+  the ratio of the two frequencies.
 - **The ring ran 2.5% slower in the whole core than in the fit's deck at tt,** so the first transistor cycles drifted
   by 100 ps a cycle. The bench now measures the ring in the whole core with the pump off, moves the fitted curve onto
   it and corrects the lock estimate once.
 - **The div bench measured the ring's top frequency during the bias's start-up** and found 4.0 GHz at tt and no
   oscillation at ss. It now starts the bias at its operating point.
+
+## Simulation cost
+
+- **One whole sign-off run spent 400 to 600 CPU minutes,** past what CI can run on two cores in its 120 minutes.
+  Each of the ten seeds of the PFD-pump bench swept 61 errors at three levels, the settling run always ran 300
+  cycles, the band was found by running all 16 bands, and the divider was run a second time to place the reference.
+  Seeds now bracket the nominal zero and step 1 ps around their own estimate (about 40 CPU s a seed against 200),
+  the settling run stops 32 cycles after its lock test first holds, the band is found by bisection and the divider
+  runs once.
+- **The swap step with the transistor ring would have taken about five hours** for its 300 cycles at the 2 ps step.
+  Every swap step now runs 150 cycles, as `make lock-full` does.
