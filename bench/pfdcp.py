@@ -11,10 +11,11 @@ LEVELS = (0.2, 0.35, 0.5)
 FORCE_LEVEL = 0.35
 SEEDS = range(1, 11)
 BRACKET = 6e-12  # seeded runs: first two points either side of the nominal zero
-FINE_POINTS = 4  # then 1 ps steps around the estimate
+FINE_POINTS = 3  # then 1 ps steps around the estimate
 FINE_TRIES = 3
 SLOPE_RANGE = (25e-12, 200e-12)
 WARMUP = 2
+SEED_WARMUP = 1  # near zero one cycle after a level change is enough: seed 3 at tt moved 0.0004 ps
 FORCE_CYCLES = 8
 FB_RATIO = 1.1
 MAX_STEP = 100e-12  # larger steps miss the start-up edges at ff
@@ -49,8 +50,8 @@ Xbias vdd 0 iref vbn vbp 0 vdd 0 vref vlo vhi bias
 # STIMULUS
 
 def sweep_errors():
-    """Phase errors of the nominal sweep: 1 ps steps within 30 ps, 10 ps steps out to 200 ps."""
-    outer = np.arange(40, 201, 10)
+    """Phase errors of the nominal sweep: 1 ps steps within 30 ps, 20 ps steps out to 200 ps."""
+    outer = np.arange(40, 201, 20)
     return np.concatenate((-outer[::-1], np.arange(-30, 31), outer)) * 1e-12
 
 
@@ -61,9 +62,9 @@ def bracket_errors(zero):
 
 
 def fine_errors(estimate):
-    """FINE_POINTS errors at 1 ps steps with the estimate between the second and third."""
-    base = np.floor(estimate * 1e12)
-    return (base + np.arange(-1, FINE_POINTS - 1)) * 1e-12
+    """FINE_POINTS errors at 1 ps steps, centred on the estimate rounded to the 1 ps grid."""
+    centre = np.round(estimate * 1e12)
+    return (centre + np.arange(FINE_POINTS) - (FINE_POINTS - 1) // 2) * 1e-12
 
 
 def linear_zero(errors, charge):
@@ -101,22 +102,22 @@ def pwl(name, node, points):
     return f"{name} {node} 0 PWL({pairs})"
 
 
-def schedule(levels, errors):
+def schedule(levels, errors, warmup=WARMUP):
     """Cycles of one transient: for each level, WARMUP cycles at zero error, then one cycle per error. ERRORS
     serves every level, or maps each level to its own. Returns (ref edges, fb edges, [(level, error or None)])."""
     plan = errors if isinstance(errors, dict) else dict.fromkeys(levels, errors)
     cycles = []
     for level in levels:
-        cycles += [(level, None)] * WARMUP + [(level, float(error)) for error in plan[level]]
+        cycles += [(level, None)] * warmup + [(level, float(error)) for error in plan[level]]
     ref = START + PERIOD * np.arange(len(cycles))
     fb = ref + np.array([0.0 if error is None else error for _, error in cycles])
     return ref, fb, cycles
 
 
-def sweep_deck(point, levels, errors):
+def sweep_deck(point, levels, errors, warmup=WARMUP):
     """Both clocks at the reference rate, fb shifted by one error a cycle; the pump output and the filter's
     capacitor node both held at the level, so no filter current enters the measurement."""
-    ref, fb, cycles = schedule(levels, errors)
+    ref, fb, cycles = schedule(levels, errors, warmup)
     firsts = [index for index in range(len(cycles)) if index == 0 or cycles[index][0] != cycles[index - 1][0]]
     starts = [ref[index] - PERIOD / 4 for index in firsts]
     stop = ref[-1] + 3 * PERIOD / 4 + 10e-12
@@ -223,14 +224,16 @@ def seeded_zeros(point, seed, nominal):
     """Zero crossings of one mismatch sample at every level. Two points around the nominal zero give a first
     estimate, and 1 ps steps around the estimate find the crossing; a fine run that misses it moves on to its own
     estimate, up to FINE_TRIES times."""
-    body, ref, cycles = sweep_deck(point, LEVELS, {level: bracket_errors(nominal[level]) for level in LEVELS})
+    body, ref, cycles = sweep_deck(point, LEVELS, {level: bracket_errors(nominal[level]) for level in LEVELS},
+                                   SEED_WARMUP)
     table, spent = sim.simulate(point, f"pfdcp_seed{seed}", body, ["i(vhold)"], seed=seed)
     groups = cycle_charges(table["time"], current_of(table), ref, cycles)
     estimates = {level: linear_zero(*groups[level]) for level in LEVELS}
     found = {}
     for attempt in range(FINE_TRIES):
         waiting = [level for level in LEVELS if level not in found]
-        body, ref, cycles = sweep_deck(point, waiting, {level: fine_errors(estimates[level]) for level in waiting})
+        body, ref, cycles = sweep_deck(point, waiting, {level: fine_errors(estimates[level]) for level in waiting},
+                                       SEED_WARMUP)
         table, seconds = sim.simulate(point, f"pfdcp_seed{seed}_fine{attempt}", body, ["i(vhold)"], seed=seed)
         spent += seconds
         groups = cycle_charges(table["time"], current_of(table), ref, cycles)

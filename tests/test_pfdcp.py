@@ -59,11 +59,12 @@ def test_bracket_is_on_the_grid_around_the_zero():
 
 
 def test_fine_errors_step_1_ps_around_the_estimate():
-    errors = pfdcp.fine_errors(3.4e-12) * 1e12
-    assert np.allclose(errors, [2, 3, 4, 5])
+    assert pfdcp.FINE_POINTS == 3
+    assert np.allclose(pfdcp.fine_errors(3.4e-12) * 1e12, [2, 3, 4])
+    assert np.allclose(pfdcp.fine_errors(3.6e-12) * 1e12, [3, 4, 5])
     errors = pfdcp.fine_errors(-3.4e-12) * 1e12
-    assert np.allclose(errors, [-5, -4, -3, -2])
-    assert errors[1] < -3.4 < errors[2]
+    assert np.allclose(errors, [-4, -3, -2])
+    assert errors[0] < -3.4 < errors[-1]
 
 
 def test_linear_zero_known_line_in_either_order():
@@ -229,8 +230,8 @@ def fake_seeded_runs(monkeypatch, zeros, gain=15e-6):
     asked = []
     real_deck = pfdcp.sweep_deck
 
-    def deck(point, levels, errors):
-        body, ref, cycles = real_deck(point, levels, errors)
+    def deck(point, levels, errors, warmup=pfdcp.WARMUP):
+        body, ref, cycles = real_deck(point, levels, errors, warmup)
         asked.append(cycles)
         return body, ref, cycles
 
@@ -255,6 +256,7 @@ def test_seeded_zeros_find_a_known_crossing_with_1_ps_steps(monkeypatch):
     fine = [error for level, error in asked[1] if error is not None]
     assert np.allclose(np.diff(fine[:pfdcp.FINE_POINTS]), 1e-12)
     assert len(asked) <= 1 + pfdcp.FINE_TRIES
+    assert sum(error is None for _, error in asked[0]) == len(pfdcp.LEVELS) * pfdcp.SEED_WARMUP
 
 
 def test_seeded_zeros_fail_when_the_charge_never_crosses(monkeypatch):
