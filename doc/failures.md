@@ -96,7 +96,7 @@ simulations.
   Each of the ten seeds of the PFD-pump bench swept 61 errors at three levels, the settling run always ran 300
   cycles, the band was found by running all 16 bands, and the divider was run a second time to place the reference.
   Seeds now bracket the nominal zero and step 1 ps around their own estimate (about 40 CPU s a seed against 200),
-  the settling run stops 32 cycles after its lock test first holds, the band is found by bisection and the divider
+  the settling run stops 16 cycles after its lock test first holds, the band is found by bisection and the divider
   runs once.
 - **The swap step with the transistor ring would have taken about five hours** for its 300 cycles at the 2 ps step.
   Every swap step now runs 150 cycles, as `make lock-full` does.
