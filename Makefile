@@ -30,8 +30,10 @@ test: netlists unit
 	signoff run signoff/pll.toml -j $$(nproc); status=$$?; \
 	echo "PENDING (signoff/pending)"; cat signoff/pending; exit $$status
 
+# the lock plot reads the settling run that `make lock` leaves
 plots: netlists
-	python3 doc/plots.py
+	test -f build/signoff/pll.sim.loop/spec/loop/tt/settle.dat || $(MAKE) lock
+	python3 doc/plots.py build/signoff/pll.sim.loop/spec/loop/tt/settle.dat
 
 clean:
 	rm -rf build

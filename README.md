@@ -20,10 +20,10 @@ models unless it says otherwise.
 
 ## Results
 
-Every figure in this table comes from one run of `make test` (`signoff run signoff/pll.toml`) in a clean clone of
-commit 523aeb1, on the schematic netlists, read from each bench's log. That run had not finished when this was
-written, so its verdict line is not quoted here. The worst corner is named. The model and the logic are not built yet, so their rows are not measured and stand
-in `signoff/pending`.
+Every figure in this table comes from one run of `.ci/run` (`make test`, which runs `signoff run
+signoff/pll.toml`) in a clean clone of commit 3452952, on the schematic netlists, read from the run's value table and
+each bench's log. Its verdict was SIGNOFF OPEN, with every failing row listed in `signoff/pending`. The worst corner
+is named. The model and the logic are not built yet, so their rows are not measured and stand in `signoff/pending`.
 
 | Row | Limit | Value | Corner | Bench |
 |---|---|---|---|---|
@@ -33,13 +33,13 @@ in `signoff/pending`.
 | band_hold | at least 0 mV | 60.0 mV | ff | hold |
 | band_hold_supply (project) | at least 0 mV | 84.5 mV | ff | hold |
 | lock_typical | 1 | 1 | tt | loop, both runs |
-| lock | 1 | 0 at ff (tt and ss: 1), pending | ff | loop, both runs |
-| ref_spur | at most -35 dBc | -82.7 dBc | ss | loop, settling run |
+| lock | 1 | 1 | every corner | loop, both runs |
+| ref_spur | at most -35 dBc | -84.8 dBc (nominal devices) | ss | loop, settling run |
 | power | at most 12.5 mW | 0.665 mW | tt | loop, transistor cycles |
 | static_phase_error | at most 60 ps | 17.2 ps (tt 9.6, ff 6.6) | ss | pfdcp, nominal and ten seeds |
 | pfdcp_monotonic | 1 | 1 | every corner | pfdcp |
-| pfdcp_slope | at most 25% | 13.8% (tt 6.9%, ff 8.1%) | ss | pfdcp |
-| force_up (project) | at most 3% | 1.24% (tt 0.20%, ff 0.79%) | ss | pfdcp |
+| pfdcp_slope | at most 25% | 13.7% (tt 6.5%, ff 8.3%) | ss | pfdcp |
+| force_up (project) | at most 3% | 1.24% (tt 0.25%, ff 0.77%) | ss | pfdcp |
 | divider_speed | at least 1.1 | 6.17 | ss | div |
 | bias_startup | 1 | 1 | every corner | bias |
 | window_trip | at most 25 mV | 11.3 mV | ss | win |
@@ -48,18 +48,36 @@ in `signoff/pending`.
 | ramp_lock, ramp_window | 0 drops, at least 0 mV | not measured | | model not built |
 | logic rows | | not measured | | logic not built |
 
-The PFD-pump points at doubled wire load had not finished by then.
+The stretch rows at doubled wire load all hold. On the ring the top of the range falls from 5.06 to 4.92 GHz at ss
+and 105 C, the bottom moves from 2.78 to 2.77 GHz at ff and 105 C, and the least overlap stays at 75.5%. On the
+PFD-pump the static error grows from 17.2 to 20.3 ps and the slope error from 13.7 to 13.9% at ss, and the transfer
+stays monotonic at every corner. The reference spur is far below its stretch row, but it holds no pump mismatch yet.
 
-The stretch rows at doubled wire load move little on the ring: the top of the range falls from 5.06 to 4.92 GHz and
-the bottom from 2.78 to 2.77 GHz at the worst corners, and the least overlap stays at 75.5%. The reference spur is far
-below the stretch row too.
+Three targets of the plan are missed without failing a row. The ring's Kvco/f at 0.35 V is 1.03 to 1.47 /V against
+0.9, so the loop filter was re-centred on it. Its local gain varies by 13 to 43% over the window against +-10%, worst
+at ss and 105 C where the converter saturates near 0.5 V. Its band steps reached 8% at ss against 7% in the first
+cut's clean-clone run (commit 523aeb1), and the ring bench has not changed since.
 
-Three targets of the plan are missed without failing a row. The ring's Kvco/f is 1.03 to 1.47 /V against 0.9, so
-the loop filter was re-centred on it. Its local gain varies by 13 to 43% over the window against +-10%, worst at ss
-and 105 C where the converter saturates near 0.5 V. Its band steps reach 8% at ss against 7%.
+### Simulation cost
 
-CPU time of one point of each bench in that run, on a loaded 8-core machine: ring 150 to 190 s, hold 330 to 620 s,
-pfdcp 2,300 to 2,900 s (most of it the ten seeds), div 170 to 270 s, bias 70 to 80 s, win 17 to 21 s, loop 1,650 to 2,110 s (settling run 730 to 850 s, transistor cycles 430 to 630 s).
+One whole `signoff run` must fit CI's 120 minutes on a machine of two cores, so its bench CPU, the sum of every
+point's `cpu_s`, is held under 240 CPU minutes. The run above spent 208 CPU minutes, and its benches took 32 minutes
+of wall time on eight cores.
+
+| Bench | Points | CPU s per point | CPU minutes |
+|---|---|---|---|
+| ring | 12 (three corners, two temperatures, two wire loads) | 106 to 203 | 30.4 |
+| hold | 3 | 386 to 659 | 28.2 |
+| pfdcp | 6 (three corners, two wire loads) | 570 to 764 | 65.9 |
+| div | 3 | 220 to 290 | 12.3 |
+| bias | 3 | 64 to 69 | 3.3 |
+| win | 3 | 19 to 29 | 1.2 |
+| loop | 3 | 1,303 to 1,376 (settling run 443 to 593, transistor cycles 453 to 617) | 67.0 |
+| all | 33 | | 208.3 |
+
+The first cut's runs spent 400 to 600 CPU minutes. The PFD-pump seeds now look only for their zero crossing, the
+settling run stops once it has shown lock, the band is found by bisection and the divider runs once (see the
+failure notes, under simulation cost).
 
 ## Use
 
@@ -70,9 +88,10 @@ Two commands do all the set-up from a clean clone:
 | `make` | netlists the xschem cells and runs the closed loop at the typical corner (`loop` bench) |
 | `make test` | unit tests of the project's own measurements, then `signoff run signoff/pll.toml`, then prints `signoff/pending` |
 
-Other targets: `make lock-full` runs the whole loop on transistors at typical until it settles (about an hour of CPU
-time), `make plots` redraws the plots in `doc/` (needs matplotlib), and `python3 bench/swaps.py build/swaps` repeats
-the loop at typical with blocks swapped from behavioural to transistors one group at a time.
+Other targets: `make lock-full` runs the whole loop on transistors at typical for 150 reference cycles (2 CPU hours),
+`make plots` redraws the plots in `doc/` from the settling run that `make` leaves (needs matplotlib), and
+`python3 bench/swaps.py build/swaps` repeats the loop at typical with blocks swapped from behavioural to transistors
+one group at a time.
 
 The project needs these tools, which come with the machine and which `.ci/run` checks for: ngspice 45 with OSDI,
 xschem, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` runs every bench at the
@@ -130,13 +149,19 @@ and appear only in the settling run of the loop bench and in `bench/swaps.py`.
 |---|---|---|
 | `ring` | vco, bias | cover_low_ghz, cover_high_ghz, overlap_min_pct at -40 and 105 C, local Kvco/f and its spread |
 | `hold` | vco, bias | margin_mv (band chosen at one temperature end, checked at the other), supply_margin_mv (band chosen at one supply end, checked at the other) |
-| `pfdcp` | pfd, cp, lpf, bias | static_error_ps over three control voltages and ten seeds, monotonic, slope_error_pct, force_up_error_pct, min_pulse_ps |
+| `pfdcp` | pfd, cp, lpf, bias | static_error_ps over three control voltages, nominal and ten seeds, monotonic, slope_error_pct, force_up_error_pct, min_pulse_ps |
 | `div` | presc, cnt, vco, bias | speed_ratio, ring_max_ghz, div_max_ghz, gray_ok |
 | `bias` | bias | started, the preset taps, iref_ua, tap_error_mv |
 | `win` | win, bias | trip_error_mv and the four trip points |
 | `loop` | all ten | locked, spur_dbc, power_mw and the figures of its two runs (below) |
 
 Each bench prints `cpu_s`, its CPU time with that of its simulations.
+
+The nominal PFD-pump sweep steps the phase error by 1 ps within +-30 ps and by 20 ps out to +-200 ps, at 0.2, 0.35
+and 0.5 V, with two settling cycles after each change of level. Each seeded run looks only for its zero crossing. It
+first runs two errors 6 ps either side of the nominal zero, then three errors 1 ps apart around the straight-line
+estimate, and if those miss the crossing it moves to their own estimate, three times at most. One settling cycle is
+enough there. At tt, seed 3 found the same zeros as a whole 1 ps sweep with two settling cycles within 0.0004 ps.
 
 ## Lock on transistors
 
@@ -147,47 +172,54 @@ specification at every corner, in the `loop` bench, at N = 19:
 1. **Settling run.** The PFD, pump, filter, preset switch, comparators and bias are transistors. The ring and
    divider are replaced by a phase model (`bvcodiv` in `bench/behavioural.spice`) whose f(vctrl) is a cubic fitted
    to five runs of the transistor ring at that corner, in the chosen band and loaded by the buffer and prescaler, and
-   whose delay is the divider's, measured on transistors. The run starts at the 0.35 V preset tap, in the band whose
-   frequency there is nearest the target, with fb 0.5 ns late, and lasts 300 reference cycles. It counts as locked
-   when each of the last 64 reference edges pairs with one fb edge within 60 ps and the error moves less than 10 ps
-   over them.
+   whose delay is the divider's, measured on transistors. The band is the one whose frequency at the 0.35 V tap is
+   nearest the target, found by bisection over the 16 codes. The run starts at that tap with fb 0.5 ns late. It
+   counts as locked when each of the last 64 reference edges pairs with one fb edge within 60 ps and the error moves
+   less than 10 ps over them. ngspice runs the deck in pipe mode and pauses every 8 reference cycles, and once this
+   test first holds the run goes on for 16 more cycles, the spur's window, and stops. It never runs past 300 cycles.
 2. **Ten transistor cycles.** The whole `pll_core` starts at the fitted lock voltage, with the bias and the ring's
-   converter at their operating point and the first reference edge placed on the first fb edge (found by the same
-   start with the pump off). The reference leads fb by 40 ps for five cycles and lags it by 40 ps for five more. The
-   run passes when every fb period holds exactly 19 ring cycles and vint rises over the first five cycles and falls
-   over the last five.
+   converter at their operating point. One run of the same start with the pump off gives the fb delay, moves the
+   fitted curve onto the core's ring and gives the first fb edge, which is scaled to the corrected frequency to
+   place the reference. The reference leads fb by 40 ps for five cycles and lags it by 40 ps for five more. Each
+   cycle's error (fb minus ref) is set against the charge that the pump put into the filter over that cycle, C1
+   times the change of vint plus C2 times that of vctrl, taken from a quarter period before its reference edge to a
+   quarter period before the next. A cycle whose error is 20 ps or more is judged and must carry charge of the
+   error's sign, and at least five cycles must be judged. Every fb period must also hold exactly 19 ring cycles.
 
 `locked` is 1 only when both runs pass. `spur_dbc` comes from the settling run: the reference tone on vctrl over its
 last 16 cycles, taken through the fitted Kvco as narrow-band FM sidebands. With nominal devices the UP and DN pulses
-cancel, so this figure holds no mismatch. `power_mw` is the supply power over the last five transistor cycles, with
-the output buffer driving 50 fF.
+cancel, so this figure holds no mismatch yet (`spur_mismatch` in `signoff/pending`). `power_mw` is the supply power
+over the last five transistor cycles, with the output buffer driving 50 fF.
 
-| Corner | Band | Settling run: lock time, static error, vctrl | Transistor cycles: count, correction | Spur | Power |
+| Corner | Band | Settling run: cycles, lock time, static error, vctrl | Transistor cycles: count, cycles judged late and early, correction | Spur | Power |
 |---|---|---|---|---|---|
-| tt | 1 | 0.29 us, -3.6 ps, 0.382 V | 19 every cycle, right sign | -94.5 dBc | 0.665 mW |
-| ss | 0 | 0.51 us, -2.1 ps, 0.415 V | 19 every cycle, right sign | -82.7 dBc | 0.565 mW |
-| ff | 3 | 0.21 us, -3.7 ps, 0.375 V | 19 every cycle, check failed (see below) | -105.1 dBc | 0.837 mW |
+| tt | 1 | 153, 0.29 us, -3.6 ps, 0.382 V | 19 every cycle, 4 and 5, right sign | -91.1 dBc | 0.665 mW |
+| ss | 0 | 207, 0.51 us, -1.6 ps, 0.415 V | 19 every cycle, 5 and 5, right sign | -84.8 dBc | 0.565 mW |
+| ff | 3 | 134, 0.21 us, -3.7 ps, 0.375 V | 19 every cycle, 2 and 7, right sign | -108.1 dBc | 0.837 mW |
 
-At ff the ring in the running loop is about 1.2% faster than in the pump-off run that placed the reference edges,
-so fb drifts 50 ps earlier every cycle and the planned fb-late half never forms. The pump answers with the right
-sign (vint falls while fb is early), but the bench's check needs vint to rise over the first five cycles, so `locked`
-is 0 there and the row stays pending.
+These figures are from the clean-clone run of commit 3452952 named under Results.
+
+At tt and ff the error keeps drifting earlier while the pump pulls down, by 12 to 21 ps a cycle at tt and about
+50 ps at ff, so the ring runs faster with the pump running than in the pump-off run at the same vint. At ss the
+error moves back toward zero as it should. The path is not found yet and is listed as `ring_pump_shift`.
 
 The loop was first closed on behavioural blocks and then rerun at tt with blocks on transistors, using
-`bench/swaps.py` (fitted ring and divider throughout):
+`bench/swaps.py`. Its fitted ring is not moved onto the whole core's ring, so it settles about 18 mV lower than the
+`loop` bench's settling run.
 
-| Step | Transistor blocks | Result |
-|---|---|---|
-| 1 | none | locked, lock after 0.15 us, -1.2 ps static error |
-| 2 | PFD | stopped on a tiny step with trapezoidal integration; not rerun with Gear integration yet |
-| 3 | PFD, pump, bias, preset, comparators | the `loop` bench's settling run, in the table above |
-| 4 | the ring as well, with a behavioural divider | not run yet |
-| 5 | everything | `make lock-full`, below |
+| Step | Transistor blocks | Run | Result |
+|---|---|---|---|
+| 1 | none | first cut, 300 cycles | locked, lock after 0.15 us, -1.2 ps static error |
+| 2 | PFD | commit a025480, 300 cycles, Gear | locked, lock after 0.25 us, -3.7 ps static error, vctrl 0.364 V, 440 CPU s |
+| 3 | PFD, pump, bias, preset, comparators | the `loop` bench | the settling run, in the table above |
+| 4 | the ring as well, with a behavioural divider | commit 231d344, 150 cycles | not finished when this was written, so no result is recorded |
+| 5 | everything | `make lock-full` | below |
 
 `make lock-full` runs the whole core on transistors from the 0.35 V tap, with the reference 0.25 ns ahead of fb,
-for 150 reference cycles. The divider runs of the `loop` bench put its cost at about 9 CPU seconds per simulated
-nanosecond at tt (18 ns of the whole core in 161 CPU seconds), so the run needs about 1.5 CPU hours. It was started
-but not completed in this session, so it has no recorded result yet and stays in `signoff/pending`.
+for 150 reference cycles, and judges it as the settling run is judged. Its one run at tt (commit a025480, cells as
+they are now) locked after 0.31 us with a static error of -1.7 ps and a spur of -95.2 dBc. It settled at vctrl
+0.364 V, 18 mV below the settling run, which is the ring's shift with the pump running. The lock run took 6,853 CPU
+seconds and the whole target 7,245 (2.0 CPU hours), on a loaded 8-core machine.
 
 ## Logic and model (not built yet)
 
@@ -196,7 +228,7 @@ The logic will run from the reference in SystemVerilog, and the real-number mode
 
 | Part | Rule |
 |---|---|
-| `pll_lock_detect` | Lock needs four consecutive 32-cycle windows within one count of P*32, and also a running sum of (count - P) per reference cycle that is never restarted per window and stays within two counts, both to gain and to keep lock. A loop that slips one reference cycle in 158 must read unlocked. Window flags never gate lock. |
+| `pll_lock_detect` | A running sum of (count - P) per reference cycle is zeroed at the start of each run of good 32-cycle windows (count within one of P*32). Lock is gained after four such windows with the sum within one count, and once locked the sum is never restarted and lock drops when it leaves two counts or a window misses by more than one. A loop that slips one reference cycle in 158 must read unlocked, and a cold start that pulled in phase must still lock. Window flags never gate lock. |
 | `pll_trim` and the model | `force_up` means UP on and DN off whatever the PFD does, as the `cp` cell implements it. |
 | model | Bandwidth, phase margin and jitter are computed at each temperature end with the trim held from the other end, and the ramp also moves the supply between 0.665 and 0.735 V with the band held. |
 
