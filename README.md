@@ -197,7 +197,9 @@ over the last five transistor cycles, with the output buffer driving 50 fF.
 | ss | 0 | 207, 0.51 us, -1.6 ps, 0.415 V | 19 every cycle, 5 and 5, right sign | -84.8 dBc | 0.565 mW |
 | ff | 3 | 134, 0.21 us, -3.7 ps, 0.375 V | 19 every cycle, 2 and 7, right sign | -108.1 dBc | 0.837 mW |
 
-These figures are from the clean-clone run of commit 3452952 named under Results.
+These figures are from the clean-clone run of commit 3452952 named under Results. The lock plot in `doc/` shows
+that run's settling run at tt, on the schematic. The tuning plot beside it was drawn from the first cut's ring,
+which has not changed since, at tt.
 
 At tt and ff the error keeps drifting earlier while the pump pulls down, by 12 to 21 ps a cycle at tt and about
 50 ps at ff, so the ring runs faster with the pump running than in the pump-off run at the same vint. At ss the
