@@ -214,8 +214,11 @@ The loop was first closed on behavioural blocks and then rerun at tt with blocks
 | 1 | none | first cut, 300 cycles | locked, lock after 0.15 us, -1.2 ps static error |
 | 2 | PFD | commit a025480, 300 cycles, Gear | locked, lock after 0.25 us, -3.7 ps static error, vctrl 0.364 V, 440 CPU s |
 | 3 | PFD, pump, bias, preset, comparators | the `loop` bench | the settling run, in the table above |
-| 4 | the ring as well, with a behavioural divider | commit 231d344, 150 cycles | not finished when this was written, so no result is recorded |
+| 4 | the ring as well, with a behavioural divider | commit 231d344, 150 cycles | locked, lock after 0.31 us, -1.9 ps static error, vctrl 0.364 V, 8,997 CPU s |
 | 5 | everything | `make lock-full` | below |
+
+Step 4 settles at the same vctrl as the whole transistor core below, so the transistor ring, not the divider, sets
+the 18 mV difference from the settling run.
 
 `make lock-full` runs the whole core on transistors from the 0.35 V tap, with the reference 0.25 ns ahead of fb,
 for 150 reference cycles, and judges it as the settling run is judged. Its one run at tt (commit a025480, cells as
