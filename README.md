@@ -62,7 +62,8 @@ cut's clean-clone run (commit 523aeb1), and the ring bench has not changed since
 
 One whole `signoff run` must fit CI's 120 minutes on a machine of two cores, so its bench CPU, the sum of every
 point's `cpu_s`, is held under 240 CPU minutes. The run above spent 208 CPU minutes, and its benches took 32 minutes
-of wall time on eight cores.
+of wall time on eight cores. A later clean-clone run of commit de8ae39, which changes no bench, gave the same
+figures with nothing else running on the machine and spent 193.8 CPU minutes, so the sum moves with the load.
 
 | Bench | Points | CPU s per point | CPU minutes |
 |---|---|---|---|
