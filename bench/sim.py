@@ -87,6 +87,17 @@ def deck(point, name, body, probes, includes=(), seed=None, temp=None, vdd=None)
     return path
 
 
+def checked(path, code, before):
+    """CPU seconds of the ngspice run of PATH since BEFORE (getrusage of the children); fails on a non-zero exit
+    CODE or on any error that its log shows."""
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = path.with_suffix(".log")
+    bad = FAILURE.search(log.read_text(errors="replace"))
+    if code or bad:
+        raise SimulationError(f"{path.name}: {bad[0].strip() if bad else f'exit {code}'}; see {log}")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
 def run(path):
     """Run one deck on one thread; fail on any error that the log shows. Returns CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -94,12 +105,7 @@ def run(path):
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT,
                               env=os.environ | {"OMP_NUM_THREADS": "1"})
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
-    bad = FAILURE.search(text)
-    if done.returncode or bad:
-        raise SimulationError(f"{path.name}: {bad[0].strip() if bad else f'exit {done.returncode}'}; see {log}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return checked(path, done.returncode, before)
 
 
 def run_paused(path, probes, watch, first, decide):
@@ -163,11 +169,7 @@ def run_paused(path, probes, watch, first, decide):
                 ngspice.kill()
                 ngspice.wait()
             ngspice.stdout.close()
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    bad = FAILURE.search(log.read_text(errors="replace"))
-    if code or bad:
-        raise SimulationError(f"{path.name}: {bad[0].strip() if bad else f'exit {code}'}; see {log}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return checked(path, code, before)
 
 
 def read(path):
