@@ -1,0 +1,583 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import pfdcp
+import sim
+
+BOLTZMANN = 1.380649e-23
+BAND = (10e3, 125e6)  # integration band of the jitter row
+GRID_POINTS = 400
+NOISE_GRID = np.logspace(3, 9, 25)  # .noise frequencies, 4 a decade
+LOOP_KEYS = ("icp_a", "r_ohm", "c1_f", "c2_f", "kvco_hz_per_v", "n", "fref_hz", "band", "vctrl_v")
+STAGES = 3  # the ring's stages carry equal loads, so each adds the noise of stage 1
+
+# ISF run
+KICKS = 30
+KICK_SPACING = 3  # cycles between kicks
+KICK_CHARGE = 0.3e-15  # about 2% of a ring node's charge swing
+KICK_WIDTH = 2e-12
+SETTLE = 1.5e-9  # bias and amplitude settled after the .op start
+MAX_STEP = 1e-12
+GUARD = 1.0  # cycles after a kick whose edges are not used
+
+# pump
+PULSE_CYCLES = 3
+PULSE_START = 4e-9
+
+
+class NoiseError(measure.MeasureError):
+    pass
+
+
+# LOOP
+
+def checked_loop(loop):
+    """The loop's parameters as floats; fails on a missing, unknown or non-physical entry."""
+    if not isinstance(loop, dict):
+        raise NoiseError("loop parameters must be a dict")
+    missing = [key for key in LOOP_KEYS if key not in loop]
+    unknown = [key for key in loop if key not in LOOP_KEYS]
+    if missing or unknown:
+        raise NoiseError(f"loop parameters: missing {missing}, unknown {unknown}")
+    values = {}
+    for key in LOOP_KEYS:
+        try:
+            values[key] = float(loop[key])
+        except (TypeError, ValueError):
+            raise NoiseError(f"loop parameter {key} is not a number: {loop[key]!r}") from None
+        if not math.isfinite(values[key]):
+            raise NoiseError(f"loop parameter {key} is not finite")
+    if any(values[key] <= 0 for key in LOOP_KEYS if key not in ("band", "c2_f")) or values["c2_f"] < 0:
+        raise NoiseError("loop parameters must be positive")
+    if values["band"] != int(values["band"]) or not 0 <= values["band"] <= 15:
+        raise NoiseError(f"band {loop['band']!r} is not a code from 0 to 15")
+    return values
+
+
+def filter_impedance(f, loop):
+    """Pump output to vctrl: R in series with C1, C2 across both."""
+    s = 2j * np.pi * np.asarray(f, float)
+    r, c1, c2 = loop["r_ohm"], loop["c1_f"], loop["c2_f"]
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+
+def open_loop(f, loop):
+    """Open-loop phase gain with the PFD's half-period sampling delay."""
+    s = 2j * np.pi * np.asarray(f, float)
+    vco = 2 * np.pi * loop["kvco_hz_per_v"] / s
+    delay = np.exp(-s / (2 * loop["fref_hz"]))
+    return loop["icp_a"] / (2 * np.pi) * filter_impedance(f, loop) * vco * delay / loop["n"]
+
+
+def transfers(f, loop):
+    """Magnitudes from each source to the output phase: the ring's own phase (high-pass), the pump's current
+    in rad/A and the resistor's series voltage in rad/V (both low-pass)."""
+    s = 2j * np.pi * np.asarray(f, float)
+    closed = 1 / (1 + open_loop(f, loop))
+    vco = 2 * np.pi * loop["kvco_hz_per_v"] / s
+    r, c1, c2 = loop["r_ohm"], loop["c1_f"], loop["c2_f"]
+    divider = c1 / (c1 + c2 + s * r * c1 * c2)
+    return {"ring": np.abs(closed), "pump": np.abs(filter_impedance(f, loop) * vco * closed),
+            "resistor": np.abs(divider * vco * closed)}
+
+
+def bandwidth_hz(loop, f=np.logspace(5, 9, 4001)):
+    """Closed-loop -3 dB point of the output-to-reference phase transfer."""
+    gain = open_loop(f, loop)
+    closed = np.abs(gain / (1 + gain))
+    below = np.nonzero(closed < 1 / math.sqrt(2))[0]
+    if not below.size:
+        raise NoiseError("the closed loop stays above -3 dB up to 1 GHz")
+    return float(f[below[0]])
+
+
+# SPECTRA
+
+def integrate(f, psd):
+    """Integral of a one-sided spectrum over its grid, exact for a power law between grid points."""
+    f, psd = np.asarray(f, float), np.asarray(psd, float)
+    if f.ndim != 1 or f.shape != psd.shape or f.size < 2:
+        raise NoiseError("a spectrum needs equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(psd))) or np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise NoiseError("frequencies must be positive and rising, and every value a number")
+    if np.any(psd <= 0):
+        raise NoiseError("a spectral density must be positive")
+    ratio = f[1:] / f[:-1]
+    slope = np.log(psd[1:] / psd[:-1]) / np.log(ratio)
+    ordinary = np.abs(slope + 1) > 1e-9
+    exponent = np.where(ordinary, slope + 1, 1.0)
+    power = np.where(ordinary, psd[:-1] * f[:-1] / exponent * (ratio ** exponent - 1),
+                     psd[:-1] * f[:-1] * np.log(ratio))
+    return float(np.sum(power))
+
+
+def jitter_ps(f, phase_psd, carrier_hz):
+    """RMS jitter of a one-sided phase spectrum (rad^2/Hz) over its grid."""
+    return math.sqrt(integrate(f, phase_psd)) / (2 * math.pi * carrier_hz) * 1e12
+
+
+def dbc(phase_psd):
+    """Single-sideband phase noise in dBc/Hz of a one-sided phase spectrum."""
+    return 10 * np.log10(np.asarray(phase_psd, float) / 2)
+
+
+def log_interp(f, grid, values):
+    """Spectrum on GRID interpolated in log-log onto F."""
+    return np.exp(np.interp(np.log(f), np.log(grid), np.log(values)))
+
+
+# IMPULSE SENSITIVITY
+
+def phase_steps(edges, kicks, guard=GUARD):
+    """For each kick, the time step that it leaves on the edges and its phase in the cycle (0 to 1 after an
+    edge). The edges between two kicks, GUARD cycles clear of the first, are fitted on a line in the edge count
+    together with those after the next kick, with a step between them."""
+    edges, kicks = np.asarray(edges, float), np.asarray(kicks, float)
+    if edges.ndim != 1 or edges.size < 4 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise NoiseError("edges must be four or more finite times, rising")
+    if kicks.ndim != 1 or kicks.size < 3 or not np.all(np.isfinite(kicks)) or np.any(np.diff(kicks) <= 0):
+        raise NoiseError("kicks must be three or more finite times, rising")
+    period = np.median(np.diff(edges))
+    bounds = np.concatenate(([edges[0] - (guard + 1) * period], kicks, [edges[-1] + period]))
+    count = np.arange(edges.size)
+    steps, phases = [], []
+    for index, kick in enumerate(kicks):
+        before = (edges > bounds[index] + guard * period) & (edges < kick)
+        after = (edges > kick + guard * period) & (edges < bounds[index + 2])
+        if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+            raise NoiseError(f"kick {index} at {kick * 1e9:.4f} ns has fewer than two clean edges on a side")
+        chosen = before | after
+        basis = np.column_stack([np.ones(chosen.sum()), count[chosen], after[chosen]])
+        (offset, local, step), *_ = np.linalg.lstsq(basis, edges[chosen], rcond=None)
+        last = count[before][-1]
+        phase = (kick - (offset + local * last)) / local
+        if not 0 <= phase < 1 + GUARD:
+            raise NoiseError(f"kick {index} lies {phase:.2f} cycles after the edge before it")
+        steps.append(step)
+        phases.append(phase % 1)
+    return np.array(steps), np.array(phases), float(period)
+
+
+def sensitivity(steps, phases, period, charge):
+    """Phase advance per injected charge (rad/C) at each phase, sorted by phase. In the terms of the ISF
+    method this is the ISF over the node's charge swing, so no charge swing is needed."""
+    steps, phases = np.asarray(steps, float), np.asarray(phases, float)
+    if steps.shape != phases.shape or steps.size < 3 or charge == 0 or period <= 0:
+        raise NoiseError("sensitivity needs three or more steps, a period and a charge")
+    order = np.argsort(phases)
+    return phases[order], -2 * np.pi * steps[order] / period / charge
+
+
+def cycle_weights(phases):
+    """Weights of a periodic trapezoid average over sorted phases in 0 to 1."""
+    phases = np.asarray(phases, float)
+    if phases.size < 3 or np.any(np.diff(phases) <= 0) or phases[0] < 0 or phases[-1] >= 1:
+        raise NoiseError("phases must be three or more, distinct, sorted and in 0 to 1")
+    following = np.roll(phases, -1) + np.append(np.zeros(phases.size - 1), 1)
+    preceding = np.roll(phases, 1) - np.append(1, np.zeros(phases.size - 1))
+    return (following - preceding) / 2
+
+
+def stage_phase_noise(f, phases, sens, white, flicker):
+    """Free-running phase spectrum (rad^2/Hz, one-sided) of the ring from one stage's devices, repeated over
+    STAGES. WHITE and FLICKER map each device to its noise current density (A^2/Hz) into the node, an array of
+    phases by frequencies. White noise enters through the rms of sensitivity times its modulation, flicker
+    through the mean of that product, which is the part of the ISF method that upconverts 1/f noise."""
+    weights = cycle_weights(phases)
+    sens = np.asarray(sens, float)
+    white_sum = np.zeros(len(f))
+    flicker_sum = np.zeros(len(f))
+    for device in white:
+        white_sum += weights @ (sens[:, None] ** 2 * white[device])
+        flicker_sum += (weights @ (sens[:, None] * np.sqrt(flicker[device]))) ** 2
+    omega = 2 * np.pi * np.asarray(f, float)
+    return STAGES * white_sum / omega ** 2, STAGES * flicker_sum / omega ** 2
+
+
+# DECKS
+
+def subckt(netlist, cell):
+    found = re.search(rf"(?ms)^\.subckt {cell} ([^\n]*)\n(.*?)^\.ends", Path(netlist).read_text())
+    if not found:
+        raise sim.SimulationError(f"no subcircuit {cell} in {netlist}")
+    return found[1].split(), found[2]
+
+
+def exposed(netlist, cell, nodes):
+    """A copy of CELL named CELL_probe with inner NODES brought out as extra ports, for holding and kicking."""
+    ports, body = subckt(netlist, cell)
+    inner = set(re.findall(r"\S+", body))
+    missing = [node for node in nodes if node not in inner]
+    if missing:
+        raise sim.SimulationError(f"{cell} has no node {', '.join(missing)}")
+    return f".subckt {cell}_probe {' '.join(ports + list(nodes))}\n{body}.ends\n"
+
+
+def instance(netlist, cell, name, connections):
+    """An instance line with every port of CELL connected by name; fails on a port that is not given."""
+    ports, _ = subckt(netlist, cell)
+    missing = [port for port in ports if port not in connections]
+    if missing:
+        raise sim.SimulationError(f"no connection given for port {', '.join(missing)} of {cell}")
+    return f"{name} " + " ".join(connections[port] for port in ports) + f" {cell}"
+
+
+def code_levels(prefix, ports, code):
+    """Connections of a binary bus PREFIX3..PREFIX0 found in PORTS to the bits of CODE."""
+    bits = sorted((int(port[len(prefix):]) for port in ports if re.fullmatch(rf"{prefix}\d+", port)), reverse=True)
+    return {f"{prefix}{bit}": ("vdd" if code >> bit & 1 else "0") for bit in bits}
+
+
+def bias_line(point):
+    ports, _ = subckt(point.netlist, "bias")
+    connections = {"vdd": "vdd", "vss": "0", "iref": "iref", "vbn": "vbn", "vbp": "vbp", "vref": "vref",
+                   "vlo": "vlo", "vhi": "vhi"}
+    connections.update(code_levels("sel", ports, 2))
+    return instance(point.netlist, "bias", "xbias", connections)
+
+
+def band_sources(band):
+    return "\n".join(f"vband{bit} band{bit} 0 {'{vdd}' if band >> bit & 1 else '0'}" for bit in range(4))
+
+
+RING_NODES = ("r1", "r2", "r3", "vbpr", "vbnr")
+PROBE = "xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc r1 r2 r3 vbpr vbnr vco_probe"
+
+
+def ring_deck(point, loop, stop, kicks=()):
+    """The ring in its band at the lock voltage, loaded by the output buffer and prescaler, started from its
+    bias operating point, with charge kicks into r1."""
+    wave = ["0 0"]
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    for kick in kicks:
+        wave += [f"{kick:.9e} 0", f"{kick + KICK_WIDTH / 2:.9e} {peak:.6e}", f"{kick + KICK_WIDTH:.9e} 0"]
+    kick_line = f"ikick 0 r1 pwl({' '.join(wave)})" if len(kicks) else ""
+    return f"""
+vdd vdd 0 {{vdd}}
+vctrl vctrl 0 {loop['vctrl_v']:.6g}
+{band_sources(int(loop['band']))}
+vmc mc 0 0
+{bias_line(point)}
+Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
+{PROBE}
+xobuf vdd 0 osc clk_out obuf
+xpresc vdd 0 osc mc pout presc
+Cload clk_out 0 50f
+{kick_line}
+.ic v(r1)=0 v(r2)={{vdd}}
+.tran 1p {stop:.9e} 0 {MAX_STEP:.3g}
+"""
+
+
+def probe_file(point):
+    path = point.folder / "vco_probe.spice"
+    path.write_text(exposed(point.netlist, "vco", RING_NODES))
+    return path
+
+
+def ring_edges(table, vdd, start):
+    return measure.crossings(table["time"], table["v(r2)"], vdd / 2, "rise", start)
+
+
+def kick_run(point, loop):
+    """A short run for the period and one clean cycle of the bias points, then one run with KICKS kicks that
+    step through the cycle."""
+    probes = [f"v({node})" for node in RING_NODES]
+    includes = [probe_file(point)]
+    guess = 1 / (loop["n"] * loop["fref_hz"])
+    table, spent = sim.simulate(point, "isf_free", ring_deck(point, loop, SETTLE + 4.5 * guess), probes,
+                                includes=includes)
+    edges = ring_edges(table, point.vdd, SETTLE - guess)
+    if edges.size < 4:
+        raise NoiseError(f"the free ring gave {edges.size} edges after settling, fewer than 4")
+    period = float(np.mean(np.diff(edges[-3:])))
+    cycle = (edges[-2], edges[-1])
+
+    kicks = SETTLE + period * (3.5 + (KICK_SPACING + 1 / KICKS) * np.arange(KICKS))
+    stop = kicks[-1] + (KICK_SPACING + 0.5) * period
+    kicked, seconds = sim.simulate(point, "isf_kicks", ring_deck(point, loop, stop, kicks), ["v(r2)"],
+                                   includes=includes)
+    steps, phases, _ = phase_steps(ring_edges(kicked, point.vdd, SETTLE), kicks)
+    return table, cycle, period, steps, phases, spent + seconds
+
+
+def noise_control(analyses, name):
+    """A control block that runs each (alterations, output, source) and writes each device's total and flicker
+    output noise to NAME_INDEX.dat."""
+    lines = [".control", *sim.WRDATA_SETTINGS]
+    for index, (alterations, output, source) in enumerate(analyses):
+        lines += [f"alter {target} = {value:.9g}" for target, value in alterations]
+        lines += [f"noise {output} {source} dec 4 {NOISE_GRID[0]:.6g} {NOISE_GRID[-1]:.6g} 1",
+                  "setplot noise1", f"wrdata {name}_{index}.dat all", "destroy all"]
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+def noise_tables(point, name, body, analyses, includes=()):
+    """Run the analyses of one deck and return, for each, {vector: array} over the noise frequencies."""
+    path = sim.deck(point, name, body + "\n" + noise_control(analyses, name), None, includes=includes)
+    seconds = sim.run(path)
+    tables = []
+    for index in range(len(analyses)):
+        table = sim.read(point.folder / f"{name}_{index}.dat")
+        frequency = table.get("frequency")
+        if frequency is None or frequency.size != NOISE_GRID.size or not np.allclose(frequency, NOISE_GRID, rtol=1e-6):
+            raise NoiseError(f"{name}_{index}.dat does not hold the noise frequencies")
+        tables.append(table)
+    return tables, seconds
+
+
+def device_noise(table, prefix):
+    """Total and flicker output noise density squared of each device under PREFIX (such as n.xvco.)."""
+    totals, flickers = {}, {}
+    for vector, values in table.items():
+        found = re.fullmatch(rf"onoise_({re.escape(prefix)}[^_]+)(_1overf)?", vector)
+        if found:
+            (flickers if found[2] else totals)[found[1]] = values ** 2
+    if not totals or set(flickers) - set(totals):
+        raise NoiseError(f"no device noise under {prefix} in the noise output")
+    return totals, flickers
+
+
+# NOISE SOURCES
+
+def held_noise(point, loop, table, times):
+    """Noise current into r1 from each device at each of TIMES in the running ring, with r1 to r3 and both
+    starving lines held at their values there. The held lines carry no bias noise, which enters separately
+    through the control gain (bias_noise)."""
+    values = {node: np.interp(times, table["time"], table[f"v({node})"]) for node in RING_NODES}
+    body = f"""
+.options sparse
+vdd vdd 0 {{vdd}}
+vctrl vctrl 0 {loop['vctrl_v']:.6g}
+{band_sources(int(loop['band']))}
+{bias_line(point)}
+Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
+{PROBE}
+""" + "\n".join(f"vhold_{node} {node} 0 dc {values[node][0]:.9g}" + (" ac 1" if node == "r3" else "")
+                for node in RING_NODES) + "\nhsense sense 0 vhold_r1 1\n"
+    analyses = [([(f"vhold_{node}", values[node][index]) for node in RING_NODES], "v(sense)", "vhold_r3")
+                for index in range(len(times))]
+    tables, seconds = noise_tables(point, "noise_stage", body, analyses, [probe_file(point)])
+    white, flicker = {}, {}
+    for index, found in enumerate(tables):
+        totals, flickers = device_noise(found, "n.xvco.")
+        for device, total in totals.items():
+            part = flickers.get(device, np.zeros_like(total))
+            white.setdefault(device, np.zeros((len(times), NOISE_GRID.size)))[index] = np.maximum(total - part, 0)
+            flicker.setdefault(device, np.zeros((len(times), NOISE_GRID.size)))[index] = part
+    active = [device for device in white if white[device].max() > 0 or flicker[device].max() > 0]
+    return {device: white[device] for device in active}, {device: flicker[device] for device in active}, seconds
+
+
+def bias_noise(point, loop, table, cycle):
+    """Noise of the V-I converter, its mirrors and the bias cell, referred to vctrl (V^2/Hz). Each starving
+    line is taken to carry half of the control gain, and the correlation of the two lines comes from the
+    noise of their difference."""
+    values = {node: float(np.interp(cycle[0], table["time"], table[f"v({node})"])) for node in RING_NODES[:3]}
+    body = f"""
+.options sparse
+vdd vdd 0 {{vdd}}
+vctrl vctrl 0 dc {loop['vctrl_v']:.6g} ac 1
+{band_sources(int(loop['band']))}
+{bias_line(point)}
+Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
+{PROBE}
+""" + "\n".join(f"vhold_{node} {node} 0 {value:.9g}" for node, value in values.items())
+    analyses = [([], "v(vbpr)", "vctrl"), ([], "v(vbnr)", "vctrl"), ([], "v(vbpr,vbnr)", "vctrl")]
+    tables, seconds = noise_tables(point, "noise_bias", body, analyses, [probe_file(point)])
+    (p, n, difference) = (found["onoise_spectrum"] ** 2 for found in tables)
+    gain_p = np.sqrt(p / tables[0]["inoise_spectrum"] ** 2)
+    gain_n = np.sqrt(n / tables[1]["inoise_spectrum"] ** 2)
+    # vbpr falls and vbnr rises with vctrl
+    gain_p = -gain_p
+    correlation = (p + n - difference) / 2
+    referred = (p / gain_p ** 2 + n / gain_n ** 2 + 2 * correlation / (gain_p * gain_n)) / 4
+    return np.maximum(referred, 0), seconds
+
+
+def pump_noise(point, loop):
+    """Output current noise of the pump (A^2/Hz) with UP and DN both on and its output held at the lock
+    voltage, and the narrowest pulse of the PFD at zero error."""
+    ports, _ = subckt(point.netlist, "cp")
+    connections = {"vdd": "vdd", "vss": "0", "upb": "0", "dn": "vdd", "vctrl": "out", "iref": "iref",
+                   "cp_en": "vdd", "force_up": "0"}
+    trims = [port for port in ports if re.fullmatch(r"trim\d+", port)]
+    connections.update(code_levels("trim", ports, 1 << (len(trims) - 1)))
+    body = f"""
+.options sparse
+vdd vdd 0 {{vdd}}
+{bias_line(point)}
+{instance(point.netlist, 'cp', 'xcp', connections)}
+vhold out 0 dc {loop['vctrl_v']:.6g} ac 1
+hsense sense 0 vhold 1
+"""
+    tables, seconds = noise_tables(point, "noise_pump", body, [([], "v(sense)", "vhold")])
+    _, flickers = device_noise(tables[0], "")
+    flicker = sum(flickers.values())
+    white = np.maximum(tables[0]["onoise_spectrum"] ** 2 - flicker, 0)
+    width, spent = narrowest_pulse(point, loop)
+    return white, flicker, width, seconds + spent
+
+
+def narrowest_pulse(point, loop):
+    """Narrowest UP or DN pulse with ref and fb together, on the PFD-pump fixture."""
+    period = 1 / loop["fref_hz"]
+    edges = PULSE_START + period * np.arange(PULSE_CYCLES)
+    clock = pfdcp.clock_pwl(edges, period / 2, point.vdd)
+    body = "\n".join([pfdcp.FIXTURE.format(tolerance=f"{pfdcp.CHARGE_TOLERANCE:g}"), "Vforce force_up 0 0",
+                      pfdcp.pwl("Vref_source", "ref_source", clock), pfdcp.pwl("Vfb_source", "fb_source", clock),
+                      f"Vhold vctrl 0 {loop['vctrl_v']:.6g}", f"Vfilter vint 0 {loop['vctrl_v']:.6g}",
+                      f".tran 1p {edges[-1] + period / 2:.6e} 0 {pfdcp.MAX_STEP:.3e} uic"])
+    table, seconds = sim.simulate(point, "noise_pulse", body, ["v(up)", "v(dn)"])
+    widths = []
+    for edge in edges[1:]:
+        for node in ("v(up)", "v(dn)"):
+            widths += list(pfdcp.pulse_widths(table["time"], table[node], point.vdd / 2, edge - period / 4,
+                                              edge + period / 2))
+    if len(widths) < 2:
+        raise NoiseError("no UP and DN pulse with ref and fb together")
+    return min(widths), seconds
+
+
+# ESTIMATE
+
+def estimate(point, loop):
+    """Integrated jitter from 10 kHz to 125 MHz, the share of each source and the phase noise by source. Every
+    figure is an estimate from simulated sensitivities and device noise; ngspice's transient is noiseless."""
+    loop = checked_loop(loop)
+    seconds = 0.0
+
+    table, cycle, period, steps, phases, spent = kick_run(point, loop)
+    seconds += spent
+    phases, sens = sensitivity(steps, phases, period, KICK_CHARGE)
+    if np.any(np.diff(phases) <= 0):
+        raise NoiseError("two kicks fell at the same phase")
+    white, flicker, spent = held_noise(point, loop, table, cycle[0] + phases * (cycle[1] - cycle[0]))
+    seconds += spent
+    referred, spent = bias_noise(point, loop, table, cycle)
+    seconds += spent
+    pump_white, pump_flicker, width, spent = pump_noise(point, loop)
+    seconds += spent
+
+    f = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), GRID_POINTS)
+    on_grid = {device: np.array([log_interp(f, NOISE_GRID, np.maximum(row, 1e-60)) for row in values])
+               for device, values in white.items()}
+    flicker_grid = {device: np.array([log_interp(f, NOISE_GRID, np.maximum(row, 1e-60)) for row in values])
+                    for device, values in flicker.items()}
+    ring_white, ring_flicker = stage_phase_noise(f, phases, sens, on_grid, flicker_grid)
+    ring_bias = loop["kvco_hz_per_v"] ** 2 * log_interp(f, NOISE_GRID, np.maximum(referred, 1e-60)) / f ** 2
+    ring_free = ring_white + ring_flicker + ring_bias
+
+    duty = width * loop["fref_hz"]
+    pump = duty * log_interp(f, NOISE_GRID, np.maximum(pump_white, 1e-60))
+    pump += duty ** 2 * log_interp(f, NOISE_GRID, np.maximum(pump_flicker, 1e-60))
+    resistor = 4 * BOLTZMANN * (point.temp + 273.15) * loop["r_ohm"]
+
+    gains = transfers(f, loop)
+    output = {"ring": ring_free * gains["ring"] ** 2, "pump": pump * gains["pump"] ** 2,
+              "resistor": resistor * gains["resistor"] ** 2}
+    carrier = loop["n"] * loop["fref_hz"]
+    shares = {source: jitter_ps(f, psd, carrier) for source, psd in output.items()}
+    total = sum(output.values())
+    result = {
+        "jitter_ps": jitter_ps(f, total, carrier),
+        "shares_ps": shares,
+        "ring_parts_ps": {part: jitter_ps(f, psd * gains["ring"] ** 2, carrier)
+                          for part, psd in (("white", ring_white), ("flicker", ring_flicker), ("bias", ring_bias))},
+        "ring_free_dbc_1mhz": float(dbc(log_interp(np.array([1e6]), f, ring_free))[0]),
+        "bandwidth_mhz": bandwidth_hz(loop) / 1e6,
+        "min_pulse_ps": width * 1e12,
+        "ring_hz": 1 / period,
+        "kicks": int(phases.size),
+        "bias_points": int(phases.size),
+        "cpu_s": seconds,
+        "frequency_hz": f,
+        "curves": {"ring_free": ring_free, **output, "total": total},
+        "isf": (phases, sens),
+    }
+    write_curves(point.folder / "phase_noise.dat", result, point)
+    return result
+
+
+def write_curves(path, result, point):
+    names = ["frequency", "ring_free", "ring", "resistor", "pump", "total"]
+    rows = np.column_stack([result["frequency_hz"]] + [dbc(result["curves"][name]) for name in names[1:]])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        handle.write(f"# phase noise in dBc/Hz at the output, {point.name}, schematic; an estimate from simulated "
+                     f"ISF and device noise, not a noise simulation; jitter {result['jitter_ps']:.3f} ps rms "
+                     f"from 10 kHz to 125 MHz\n")
+        np.savetxt(handle, rows, fmt="%.6e")
+
+
+# RUN AT ONE CORNER
+
+def corner_point(name, folder):
+    """The corner NAME of the locked limits as signoff sets it up: models, temperature, parameters and the
+    cells' netlists."""
+    import os
+    import tomllib
+
+    limits = tomllib.loads((sim.ROOT / "signoff" / "pll.limits.toml").read_text())
+    found = [entry for entry in limits.get("corner", []) if entry.get("name") == name]
+    if len(found) != 1:
+        raise NoiseError(f"no single corner {name!r} in the limits")
+    entry = found[0]
+    folder.mkdir(parents=True, exist_ok=True)
+    root = os.environ["PDK_ROOT"]
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {root}/asap7/models/osdi/bsimcmg.osdi\n")
+    params = entry["params"]
+    header = folder / "header.spice"
+    header.write_text(f".include {root}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm\n.option seed=1\n"
+                      f".temp {entry['temp']}\n.param vdd={entry['vdd']}\n"
+                      + "".join(f".param {key}={value}\n" for key, value in params.items()))
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((sim.ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
+                               for cell in ("pfd", "cp", "lpf", "preset", "vco", "presc", "cnt", "obuf", "bias", "win")))
+    return sim.Corner(name, entry["process"], float(entry["temp"]), float(entry["vdd"]), folder, header, netlist,
+                      None, dict(params))
+
+
+def main(argv):
+    import loop as loop_bench
+
+    if len(argv) != 3:
+        print("usage: noise.py CORNER FOLDER", file=sys.stderr)
+        return 2
+    point = corner_point(argv[1], Path(argv[2]).resolve())
+    target = loop_bench.N * loop_bench.FREF
+    band, _ = loop_bench.choose_band(point, target)
+    coefficients, frequencies, _ = loop_bench.fit(point, band)
+    vlock = measure.control_for(loop_bench.FIT_POINTS, frequencies, target)
+    if vlock is None:
+        raise NoiseError(f"band {band} does not reach {target / 1e9:.3f} GHz over the fit points")
+    kvco = float(np.polynomial.polynomial.polyval(vlock, np.polynomial.polynomial.polyder(coefficients)))
+    c1, c2 = loop_bench.filter_capacitors(point.netlist, point.params["cap_scale"])
+    parameters = {"icp_a": 15e-6, "r_ohm": 8.6e3 * point.params["res_scale"], "c1_f": c1, "c2_f": c2,
+                  "kvco_hz_per_v": kvco, "n": loop_bench.N, "fref_hz": loop_bench.FREF, "band": band, "vctrl_v": vlock}
+    sim.note(f"{point.name}: band {band}, lock at {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V "
+             f"(Kvco/f {kvco / target:.3f} /V), untrimmed pump 15 uA")
+    found = estimate(point, parameters)
+    sim.note("estimate from simulated sensitivities (kick ISF, .noise at the cycle's bias points), not a noise run")
+    sim.figure("jitter_ps", found["jitter_ps"])
+    for source, value in found["shares_ps"].items():
+        sim.figure(f"{source}_ps", value)
+    for part, value in found["ring_parts_ps"].items():
+        sim.figure(f"ring_{part}_ps", value)
+    for key in ("ring_free_dbc_1mhz", "bandwidth_mhz", "min_pulse_ps", "ring_hz", "cpu_s"):
+        sim.figure(key, found[key])
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (sim.SimulationError, measure.MeasureError) as error:
+        print(f"noise estimate failed: {error}", file=sys.stderr)
+        sys.exit(1)
