@@ -2,7 +2,7 @@ CELLS := pfd cp lpf preset vco presc cnt obuf bias win
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists lock lock-full test unit signoff plots clean
+.PHONY: all netlists lock lock-full test unit signoff plots noise-plot clean
 
 all: netlists lock
 
@@ -34,6 +34,11 @@ test: netlists unit
 plots: netlists
 	test -f build/signoff/pll.sim.loop/spec/loop/tt/settle.dat || $(MAKE) lock
 	python3 doc/plots.py build/signoff/pll.sim.loop/spec/loop/tt/settle.dat
+
+# the estimate at tt writes the curves that the plot reads
+noise-plot: netlists
+	python3 bench/noise.py tt build/noise/tt
+	python3 doc/plots.py --noise build/noise/tt/phase_noise.dat
 
 clean:
 	rm -rf build

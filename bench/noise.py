@@ -1,5 +1,8 @@
 import math
+import os
 import re
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -208,14 +211,15 @@ def subckt(netlist, cell):
     return found[1].split(), found[2]
 
 
-def exposed(netlist, cell, nodes):
-    """A copy of CELL named CELL_probe with inner NODES brought out as extra ports, for holding and kicking."""
+def exposed(netlist, cell, name, nodes, lines=()):
+    """A copy of CELL named NAME with inner NODES brought out as extra ports and LINES added inside."""
     ports, body = subckt(netlist, cell)
     inner = set(re.findall(r"\S+", body))
     missing = [node for node in nodes if node not in inner]
     if missing:
         raise sim.SimulationError(f"{cell} has no node {', '.join(missing)}")
-    return f".subckt {cell}_probe {' '.join(ports + list(nodes))}\n{body}.ends\n"
+    extra = "".join(f"{line}\n" for line in lines)
+    return f".subckt {name} {' '.join(ports + list(nodes))}\n{body}{extra}.ends\n"
 
 
 def instance(netlist, cell, name, connections):
@@ -249,14 +253,9 @@ RING_NODES = ("r1", "r2", "r3", "vbpr", "vbnr")
 PROBE = "xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc r1 r2 r3 vbpr vbnr vco_probe"
 
 
-def ring_deck(point, loop, stop, kicks=()):
+def ring_deck(point, loop, stop, kicked):
     """The ring in its band at the lock voltage, loaded by the output buffer and prescaler, started from its
-    bias operating point, with charge kicks into r1."""
-    wave = ["0 0"]
-    peak = 2 * KICK_CHARGE / KICK_WIDTH
-    for kick in kicks:
-        wave += [f"{kick:.9e} 0", f"{kick + KICK_WIDTH / 2:.9e} {peak:.6e}", f"{kick + KICK_WIDTH:.9e} 0"]
-    kick_line = f"ikick 0 r1 pwl({' '.join(wave)})" if len(kicks) else ""
+    bias operating point as the loop bench starts it, and with charge kicks into r1 when KICKED."""
     return f"""
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {loop['vctrl_v']:.6g}
@@ -264,34 +263,44 @@ vctrl vctrl 0 {loop['vctrl_v']:.6g}
 vmc mc 0 0
 {bias_line(point)}
 Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
-{PROBE}
+xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc {'vco_kick' if kicked else 'vco'}
 xobuf vdd 0 osc clk_out obuf
 xpresc vdd 0 osc mc pout presc
 Cload clk_out 0 50f
-{kick_line}
-.ic v(r1)=0 v(r2)={{vdd}}
+.ic v(xvco.r1)=0 v(xvco.r2)={{vdd}}
 .tran 1p {stop:.9e} 0 {MAX_STEP:.3g}
 """
 
 
+def kick_file(point, kicks):
+    """The ring cell with a source inside that puts KICK_CHARGE into r1 at each kick. It sits inside the copy
+    because ngspice connects no top-level element to an inner node, and bringing r1 out as a port upsets the
+    start from .ic at ss."""
+    wave = ["0 0"]
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    for kick in kicks:
+        wave += [f"{kick:.9e} 0", f"{kick + KICK_WIDTH / 2:.9e} {peak:.6e}", f"{kick + KICK_WIDTH:.9e} 0"]
+    path = point.folder / "vco_kick.spice"
+    path.write_text(exposed(point.netlist, "vco", "vco_kick", (), [f"ikick vss r1 pwl({' '.join(wave)})"]))
+    return path
+
+
 def probe_file(point):
     path = point.folder / "vco_probe.spice"
-    path.write_text(exposed(point.netlist, "vco", RING_NODES))
+    path.write_text(exposed(point.netlist, "vco", "vco_probe", RING_NODES))
     return path
 
 
 def ring_edges(table, vdd, start):
-    return measure.crossings(table["time"], table["v(r2)"], vdd / 2, "rise", start)
+    return measure.crossings(table["time"], table["v(xvco.r2)"], vdd / 2, "rise", start)
 
 
 def kick_run(point, loop):
     """A short run for the period and one clean cycle of the bias points, then one run with KICKS kicks that
     step through the cycle."""
-    probes = [f"v({node})" for node in RING_NODES]
-    includes = [probe_file(point)]
+    probes = [f"v(xvco.{node})" for node in RING_NODES]
     guess = 1 / (loop["n"] * loop["fref_hz"])
-    table, spent = sim.simulate(point, "isf_free", ring_deck(point, loop, SETTLE + 4.5 * guess), probes,
-                                includes=includes)
+    table, spent = simulate(point, "isf_free", ring_deck(point, loop, SETTLE + 4.5 * guess, False), probes)
     edges = ring_edges(table, point.vdd, SETTLE - guess)
     if edges.size < 4:
         raise NoiseError(f"the free ring gave {edges.size} edges after settling, fewer than 4")
@@ -300,8 +309,8 @@ def kick_run(point, loop):
 
     kicks = SETTLE + period * (3.5 + (KICK_SPACING + 1 / KICKS) * np.arange(KICKS))
     stop = kicks[-1] + (KICK_SPACING + 0.5) * period
-    kicked, seconds = sim.simulate(point, "isf_kicks", ring_deck(point, loop, stop, kicks), ["v(r2)"],
-                                   includes=includes)
+    kicked, seconds = simulate(point, "isf_kicks", ring_deck(point, loop, stop, True), ["v(xvco.r2)"],
+                                   includes=[kick_file(point, kicks)])
     steps, phases, _ = phase_steps(ring_edges(kicked, point.vdd, SETTLE), kicks)
     return table, cycle, period, steps, phases, spent + seconds
 
@@ -318,10 +327,41 @@ def noise_control(analyses, name):
     return "\n".join(lines)
 
 
+# Newton passes through a singular matrix at some operating points here (the FinFETs' thermal nodes float, and
+# the ring's nodes are held or set by .ic), and gmin stepping then converges. That warning alone is dropped
+# before the log check. An operating point that does not converge still fails on its own message, and every
+# run must write its table.
+PASSED_SINGULAR = re.compile(r"^Warning: singular matrix:.*$", re.M)
+
+
+def run_deck(path):
+    """Run a deck on one thread as sim.run does, accepting a singular matrix that gmin stepping resolved.
+    Returns CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = path.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT,
+                              env=os.environ | {"OMP_NUM_THREADS": "1"})
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace")
+    if PASSED_SINGULAR.search(text) and "Dynamic gmin stepping completed" not in text:
+        raise sim.SimulationError(f"{path.name}: singular matrix without gmin stepping; see {log}")
+    bad = sim.FAILURE.search(PASSED_SINGULAR.sub("", text))
+    if done.returncode or bad:
+        raise sim.SimulationError(f"{path.name}: {bad[0].strip() if bad else f'exit {done.returncode}'}; see {log}")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def simulate(point, name, body, probes, includes=()):
+    path = sim.deck(point, name, body, probes, includes=includes)
+    seconds = run_deck(path)
+    return sim.read(path.with_suffix(".dat")), seconds
+
+
 def noise_tables(point, name, body, analyses, includes=()):
     """Run the analyses of one deck and return, for each, {vector: array} over the noise frequencies."""
     path = sim.deck(point, name, body + "\n" + noise_control(analyses, name), None, includes=includes)
-    seconds = sim.run(path)
+    seconds = run_deck(path)
     tables = []
     for index in range(len(analyses)):
         table = sim.read(point.folder / f"{name}_{index}.dat")
@@ -350,7 +390,7 @@ def held_noise(point, loop, table, times):
     """Noise current into r1 from each device at each of TIMES in the running ring, with r1 to r3 and both
     starving lines held at their values there. The held lines carry no bias noise, which enters separately
     through the control gain (bias_noise)."""
-    values = {node: np.interp(times, table["time"], table[f"v({node})"]) for node in RING_NODES}
+    values = {node: np.interp(times, table["time"], table[f"v(xvco.{node})"]) for node in RING_NODES}
     body = f"""
 .options sparse
 vdd vdd 0 {{vdd}}
@@ -379,7 +419,7 @@ def bias_noise(point, loop, table, cycle):
     """Noise of the V-I converter, its mirrors and the bias cell, referred to vctrl (V^2/Hz). Each starving
     line is taken to carry half of the control gain, and the correlation of the two lines comes from the
     noise of their difference."""
-    values = {node: float(np.interp(cycle[0], table["time"], table[f"v({node})"])) for node in RING_NODES[:3]}
+    values = {node: float(np.interp(cycle[0], table["time"], table[f"v(xvco.{node})"])) for node in RING_NODES[:3]}
     body = f"""
 .options sparse
 vdd vdd 0 {{vdd}}
@@ -521,7 +561,6 @@ def write_curves(path, result, point):
 def corner_point(name, folder):
     """The corner NAME of the locked limits as signoff sets it up: models, temperature, parameters and the
     cells' netlists."""
-    import os
     import tomllib
 
     limits = tomllib.loads((sim.ROOT / "signoff" / "pll.limits.toml").read_text())

@@ -1,4 +1,5 @@
-"""Makes doc/tuning.png and doc/lock.png: python3 doc/plots.py SETTLE_DAT."""
+"""Makes doc/tuning.png and doc/lock.png (python3 doc/plots.py SETTLE_DAT), or doc/phase_noise.png
+(python3 doc/plots.py --noise PHASE_NOISE_DAT)."""
 
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -15,6 +16,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import lock_full  # noqa: E402
 import loop  # noqa: E402
+import noise  # noqa: E402
 import sim  # noqa: E402
 
 CONTROL = np.linspace(0.2, 0.5, 7)
@@ -64,9 +66,37 @@ def lock(settle_dat):
     figure.savefig(ROOT / "doc" / "lock.png")
 
 
+def phase_noise(data):
+    table = sim.read(Path(data))
+    title = Path(data).read_text().split("\n")[1]
+    corner = title.split(",")[1].strip() if title.startswith("#") else "?"
+    f = table["frequency"]
+    carrier = loop.N * loop.FREF
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=90)
+    for name, label, style in (("total", "total", "k-"), ("ring", "ring", "C0-"), ("resistor", "filter R", "C1-"),
+                               ("pump", "pump", "C2-"), ("ring_free", "ring, free-running", "C0:")):
+        level = table[name]
+        psd = 2 * 10 ** (level / 10)
+        text = label if name == "ring_free" else f"{label}, {noise.jitter_ps(f, psd, carrier):.2f} ps"
+        axes.semilogx(f, level, style, linewidth=1.2 if name == "total" else 0.9, label=text)
+    axes.set_xlim(f[0], f[-1])
+    axes.set_ylim(-150, -50)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise at clk_out (dBc/Hz)")
+    axes.set_title(f"Phase noise by source, {corner}, N = 19, schematic\n"
+                   "estimate from kick ISF and .noise, jitter 10 kHz to 125 MHz", fontsize=8)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "phase_noise.png")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        print("usage: plots.py SETTLE_DAT", file=sys.stderr)
+    if len(sys.argv) == 3 and sys.argv[1] == "--noise":
+        phase_noise(sys.argv[2])
+    elif len(sys.argv) == 2:
+        lock(sys.argv[1])
+        tuning()
+    else:
+        print("usage: plots.py SETTLE_DAT | plots.py --noise PHASE_NOISE_DAT", file=sys.stderr)
         sys.exit(2)
-    lock(sys.argv[1])
-    tuning()

@@ -203,10 +203,11 @@ def test_cycle_weights_need_sorted_phases():
 def test_exposed_copy_brings_out_inner_nodes(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt vco vdd vss out\nN1 r1 r3 vss vss nmos_lvt nfin=2 l=42n\n.ends\n")
-    text = noise.exposed(netlist, "vco", ("r1", "r3"))
+    text = noise.exposed(netlist, "vco", "vco_probe", ("r1", "r3"), ["ikick vss r1 0"])
     assert text.startswith(".subckt vco_probe vdd vss out r1 r3\n")
+    assert text.endswith("ikick vss r1 0\n.ends\n")
     with pytest.raises(sim.SimulationError):
-        noise.exposed(netlist, "vco", ("r9",))
+        noise.exposed(netlist, "vco", "vco_probe", ("r9",))
 
 
 def test_instance_connects_by_port_name_and_fails_on_a_missing_one(tmp_path):
@@ -226,3 +227,30 @@ def test_device_noise_needs_device_vectors():
     assert totals["n.xvco.npi1"] == pytest.approx([4.0] * 3) and flickers["n.xvco.npi1"] == pytest.approx([1.0] * 3)
     with pytest.raises(noise.NoiseError):
         noise.device_noise({"frequency": np.ones(3), "onoise_spectrum": np.ones(3)}, "n.xvco.")
+
+
+# NGSPICE LOG
+
+def fake_ngspice(monkeypatch, text, code=0):
+    def run(command, cwd, stdout, **options):
+        stdout.write(text)
+        return noise.subprocess.CompletedProcess(command, code)
+    monkeypatch.setattr(noise.subprocess, "run", run)
+
+
+def test_singular_matrix_resolved_by_gmin_stepping_passes(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "Warning: singular matrix:  check node n.xvco.nop#t\n\n"
+                              "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert noise.run_deck(tmp_path / "a.sp") >= 0
+
+
+@pytest.mark.parametrize("text, code", [
+    ("Warning: singular matrix:  check node n.xvco.nop#t\n", 0),
+    ("Note: Dynamic gmin stepping completed\nError: gmin stepping failed\n", 0),
+    ("Note: Dynamic gmin stepping completed\nsimulation(s) aborted\n", 0),
+    ("", 1),
+])
+def test_noise_run_fails_on_an_unresolved_error(monkeypatch, tmp_path, text, code):
+    fake_ngspice(monkeypatch, text, code)
+    with pytest.raises(sim.SimulationError):
+        noise.run_deck(tmp_path / "a.sp")
