@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+import loop as loop_bench
 import measure
 import pfdcp
 import sim
@@ -27,6 +28,7 @@ KICK_WIDTH = 2e-12
 SETTLE = 1.5e-9  # bias and amplitude settled after the .op start
 MAX_STEP = 1e-12
 GUARD = 1.0  # cycles after a kick whose edges are not used
+HELD_LIMIT = 20e-3  # the most a held ring node or bias line may carry
 
 # pump
 PULSE_CYCLES = 3
@@ -298,7 +300,7 @@ def ring_edges(table, vdd, start):
 def kick_run(point, loop):
     """A short run for the period and one clean cycle of the bias points, then one run with KICKS kicks that
     step through the cycle."""
-    probes = [f"v(xvco.{node})" for node in RING_NODES]
+    probes = [f"v(xvco.{node})" for node in loop_bench.inner_nodes(point.netlist, "vco")]
     guess = 1 / (loop["n"] * loop["fref_hz"])
     table, spent = simulate(point, "isf_free", ring_deck(point, loop, SETTLE + 4.5 * guess, False), probes)
     edges = ring_edges(table, point.vdd, SETTLE - guess)
@@ -315,10 +317,13 @@ def kick_run(point, loop):
     return table, cycle, period, steps, phases, spent + seconds
 
 
-def noise_control(analyses, name):
+def noise_control(analyses, name, held=()):
     """A control block that runs each (alterations, output, source) and writes each device's total and flicker
-    output noise to NAME_INDEX.dat."""
+    output noise to NAME_INDEX.dat. The currents of the HELD sources at the operating point go to
+    NAME_op.dat first."""
     lines = [".control", *sim.WRDATA_SETTINGS]
+    if held:
+        lines += ["op", f"wrdata {name}_op.dat {' '.join(f'i({source})' for source in held)}", "destroy all"]
     for index, (alterations, output, source) in enumerate(analyses):
         lines += [f"alter {target} = {value:.9g}" for target, value in alterations]
         lines += [f"noise {output} {source} dec 4 {NOISE_GRID[0]:.6g} {NOISE_GRID[-1]:.6g} 1",
@@ -328,14 +333,15 @@ def noise_control(analyses, name):
 
 
 # Newton passes through a singular matrix at some operating points here (the FinFETs' thermal nodes float, and
-# the ring's nodes are held or set by .ic), and gmin stepping then converges. That warning alone is dropped
-# before the log check. An operating point that does not converge still fails on its own message, and every
-# run must write its table.
+# the ring's nodes are held or set by .ic), and gmin or source stepping then converges. That warning alone is
+# dropped before the log check. An operating point that does not converge still fails on its own message, and
+# every run must write its table.
 PASSED_SINGULAR = re.compile(r"^Warning: singular matrix:.*$", re.M)
+STEPPING_DONE = re.compile(r"Dynamic gmin stepping completed|Source stepping completed")
 
 
 def run_deck(path):
-    """Run a deck on one thread as sim.run does, accepting a singular matrix that gmin stepping resolved.
+    """Run a deck on one thread as sim.run does, accepting a singular matrix that stepping resolved.
     Returns CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = path.with_suffix(".log")
@@ -344,8 +350,8 @@ def run_deck(path):
                               env=os.environ | {"OMP_NUM_THREADS": "1"})
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log.read_text(errors="replace")
-    if PASSED_SINGULAR.search(text) and "Dynamic gmin stepping completed" not in text:
-        raise sim.SimulationError(f"{path.name}: singular matrix without gmin stepping; see {log}")
+    if PASSED_SINGULAR.search(text) and not STEPPING_DONE.search(text):
+        raise sim.SimulationError(f"{path.name}: singular matrix without stepping; see {log}")
     bad = sim.FAILURE.search(PASSED_SINGULAR.sub("", text))
     if done.returncode or bad:
         raise sim.SimulationError(f"{path.name}: {bad[0].strip() if bad else f'exit {done.returncode}'}; see {log}")
@@ -358,10 +364,14 @@ def simulate(point, name, body, probes, includes=()):
     return sim.read(path.with_suffix(".dat")), seconds
 
 
-def noise_tables(point, name, body, analyses, includes=()):
-    """Run the analyses of one deck and return, for each, {vector: array} over the noise frequencies."""
-    path = sim.deck(point, name, body + "\n" + noise_control(analyses, name), None, includes=includes)
+def noise_tables(point, name, body, analyses, includes=(), held=()):
+    """Run the analyses of one deck and return, for each, {vector: array} over the noise frequencies. With HELD
+    sources, their operating point currents must be plausible."""
+    path = sim.deck(point, name, body + "\n" + noise_control(analyses, name, held), None, includes=includes)
     seconds = run_deck(path)
+    if held:
+        currents = sim.read(point.folder / f"{name}_op.dat")
+        check_currents({source: currents[f"i({source})"][0] for source in held}, name)
     tables = []
     for index in range(len(analyses)):
         table = sim.read(point.folder / f"{name}_{index}.dat")
@@ -370,6 +380,14 @@ def noise_tables(point, name, body, analyses, includes=()):
             raise NoiseError(f"{name}_{index}.dat does not hold the noise frequencies")
         tables.append(table)
     return tables, seconds
+
+
+def check_currents(currents, name):
+    """Gmin stepping can end on a false solution of a held ring (tens of amperes through a stage), so every held
+    source must carry less than HELD_LIMIT."""
+    for source, current in currents.items():
+        if not math.isfinite(current) or abs(current) > HELD_LIMIT:
+            raise NoiseError(f"{name}: {source} carries {current:.3g} A at the operating point, a false solution")
 
 
 def device_noise(table, prefix):
@@ -389,24 +407,29 @@ def device_noise(table, prefix):
 def held_noise(point, loop, table, times):
     """Noise current into r1 from each device at each of TIMES in the running ring, with r1 to r3 and both
     starving lines held at their values there. The held lines carry no bias noise, which enters separately
-    through the control gain (bias_noise)."""
-    values = {node: np.interp(times, table["time"], table[f"v(xvco.{node})"]) for node in RING_NODES}
-    body = f"""
-.options sparse
+    through the control gain (bias_noise). Each bias point is a deck of its own, with every other inner node
+    of the ring set near its value in the run, since a held ring has false operating points."""
+    inner = [node for node in loop_bench.inner_nodes(point.netlist, "vco") if node not in RING_NODES]
+    held = [f"vhold_{node}" for node in RING_NODES]
+    white, flicker, seconds = {}, {}, 0.0
+    for index, time in enumerate(times):
+        level = {node: float(np.interp(time, table["time"], table[f"v(xvco.{node})"])) for node in RING_NODES + tuple(inner)}
+        # gmin stepping can end on a false solution here, and source stepping has not
+        body = f"""
+.options sparse gminsteps=0
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {loop['vctrl_v']:.6g}
 {band_sources(int(loop['band']))}
 {bias_line(point)}
 Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
 {PROBE}
-""" + "\n".join(f"vhold_{node} {node} 0 dc {values[node][0]:.9g}" + (" ac 1" if node == "r3" else "")
+""" + "\n".join(f"vhold_{node} {node} 0 dc {level[node]:.9g}" + (" ac 1" if node == "r3" else "")
                 for node in RING_NODES) + "\nhsense sense 0 vhold_r1 1\n"
-    analyses = [([(f"vhold_{node}", values[node][index]) for node in RING_NODES], "v(sense)", "vhold_r3")
-                for index in range(len(times))]
-    tables, seconds = noise_tables(point, "noise_stage", body, analyses, [probe_file(point)])
-    white, flicker = {}, {}
-    for index, found in enumerate(tables):
-        totals, flickers = device_noise(found, "n.xvco.")
+        body += ".nodeset " + " ".join(f"v(xvco.{node})={level[node]:.6g}" for node in inner) + "\n"
+        tables, spent = noise_tables(point, f"noise_stage{index}", body, [([], "v(sense)", "vhold_r3")],
+                                     [probe_file(point)], held)
+        seconds += spent
+        totals, flickers = device_noise(tables[0], "n.xvco.")
         for device, total in totals.items():
             part = flickers.get(device, np.zeros_like(total))
             white.setdefault(device, np.zeros((len(times), NOISE_GRID.size)))[index] = np.maximum(total - part, 0)
@@ -584,8 +607,6 @@ def corner_point(name, folder):
 
 
 def main(argv):
-    import loop as loop_bench
-
     if len(argv) != 3:
         print("usage: noise.py CORNER FOLDER", file=sys.stderr)
         return 2

@@ -35,36 +35,36 @@ C {lab_pin.sym} 780 230 0 0 {name=l12 lab=vss}
 T {1.23k, as Rdeg} 800 190 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1040 200 0 0 {name=Nfix0 model=nmos_slvt nfin=26 l=42n}
 C {lab_pin.sym} 1060 170 0 0 {name=l13 lab=vbpr}
-C {lab_pin.sym} 1020 200 0 0 {name=l14 lab=vbn}
+C {lab_pin.sym} 1020 200 0 0 {name=l14 lab=vbnf}
 C {lab_pin.sym} 1060 230 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1060 200 0 0 {name=l16 lab=vss}
-T {slvt copies of vbn, about 0.7 mA in all, rise 16% from -40 to 105 C} 1080 180 0 0 0.2 0.2 {}
+T {slvt copies of vbnf, about 0.7 mA in all, rise 16% from -40 to 105 C} 1080 180 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1300 200 0 0 {name=Nfix1 model=nmos_slvt nfin=26 l=42n}
 C {lab_pin.sym} 1320 170 0 0 {name=l17 lab=vbpr}
-C {lab_pin.sym} 1280 200 0 0 {name=l18 lab=vbn}
+C {lab_pin.sym} 1280 200 0 0 {name=l18 lab=vbnf}
 C {lab_pin.sym} 1320 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1320 200 0 0 {name=l20 lab=vss}
 C {sym/nfet.sym} 1560 200 0 0 {name=Nfix2 model=nmos_slvt nfin=26 l=42n}
 C {lab_pin.sym} 1580 170 0 0 {name=l21 lab=vbpr}
-C {lab_pin.sym} 1540 200 0 0 {name=l22 lab=vbn}
+C {lab_pin.sym} 1540 200 0 0 {name=l22 lab=vbnf}
 C {lab_pin.sym} 1580 230 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1580 200 0 0 {name=l24 lab=vss}
 C {sym/nfet.sym} 1820 200 0 0 {name=Nfix3 model=nmos_slvt nfin=26 l=42n}
 C {lab_pin.sym} 1840 170 0 0 {name=l25 lab=vbpr}
-C {lab_pin.sym} 1800 200 0 0 {name=l26 lab=vbn}
+C {lab_pin.sym} 1800 200 0 0 {name=l26 lab=vbnf}
 C {lab_pin.sym} 1840 230 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 1840 200 0 0 {name=l28 lab=vss}
 C {sym/nfet.sym} 0 420 0 0 {name=Nfix4 model=nmos_slvt nfin=13 l=42n}
 C {lab_pin.sym} 20 390 0 0 {name=l29 lab=vbpr}
-C {lab_pin.sym} -20 420 0 0 {name=l30 lab=vbn}
+C {lab_pin.sym} -20 420 0 0 {name=l30 lab=vbnf}
 C {lab_pin.sym} 20 450 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 20 420 0 0 {name=l32 lab=vss}
 C {sym/nfet.sym} 260 420 0 0 {name=Nsub model=nmos_lvt nfin=104 l=42n}
 C {lab_pin.sym} 280 390 0 0 {name=l33 lab=vsub}
-C {lab_pin.sym} 240 420 0 0 {name=l34 lab=vbn}
+C {lab_pin.sym} 240 420 0 0 {name=l34 lab=vbnf}
 C {lab_pin.sym} 280 450 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 280 420 0 0 {name=l36 lab=vss}
-T {lvt copy of vbn, about 0.26 mA, rises 68% and is taken back out through Nsubd and Nsubm} 300 400 0 0 0.2 0.2 {}
+T {lvt copy of vbnf, about 0.26 mA, rises 68% and is taken back out through Nsubd and Nsubm} 300 400 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 520 420 0 0 {name=Nsubd model=pmos_lvt nfin=52 l=42n}
 C {lab_pin.sym} 540 390 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 500 420 0 0 {name=l38 lab=vsub}
@@ -389,3 +389,13 @@ C {lab_pin.sym} 1820 2430 0 0 {name=l266 lab=vss}
 C {sym/cap.sym} 0 2620 0 0 {name=Cw30 value=\{wire_cap\}}
 C {lab_pin.sym} 0 2590 0 0 {name=l267 lab=out}
 C {lab_pin.sym} 0 2650 0 0 {name=l268 lab=vss}
+C {sym/res.sym} 260 2620 0 0 {name=Rvbn value=\{10k*res_scale\}}
+C {lab_pin.sym} 260 2590 0 0 {name=l269 lab=vbn}
+C {lab_pin.sym} 260 2650 0 0 {name=l270 lab=vbnf}
+T {10k with Cvbn: a 0.5 MHz low-pass on vbn, so the bias cell's noise is cut before the 13x fixed current copies it into every stage. vbnf settles about 1.7 us after vbn} 280 2610 0 0 0.2 0.2 {}
+C {sym/cap.sym} 520 2620 0 0 {name=Cvbn value=\{32p*cap_scale\}}
+C {lab_pin.sym} 520 2590 0 0 {name=l271 lab=vbnf}
+C {lab_pin.sym} 520 2650 0 0 {name=l272 lab=vss}
+C {sym/cap.sym} 780 2620 0 0 {name=Cw31 value=\{wire_cap\}}
+C {lab_pin.sym} 780 2590 0 0 {name=l273 lab=vbnf}
+C {lab_pin.sym} 780 2650 0 0 {name=l274 lab=vss}
