@@ -318,14 +318,13 @@ def kick_run(point, loop):
 
 
 def noise_control(analyses, name, held=()):
-    """A control block that runs each (alterations, output, source) and writes each device's total and flicker
-    output noise to NAME_INDEX.dat. The currents of the HELD sources at the operating point go to
-    NAME_op.dat first."""
+    """A control block that runs each (output, source) noise analysis and writes each device's total and flicker
+    output noise to NAME_INDEX.dat. The currents of the HELD sources at the operating point go to NAME_op.dat
+    first."""
     lines = [".control", *sim.WRDATA_SETTINGS]
     if held:
         lines += ["op", f"wrdata {name}_op.dat {' '.join(f'i({source})' for source in held)}", "destroy all"]
-    for index, (alterations, output, source) in enumerate(analyses):
-        lines += [f"alter {target} = {value:.9g}" for target, value in alterations]
+    for index, (output, source) in enumerate(analyses):
         lines += [f"noise {output} {source} dec 4 {NOISE_GRID[0]:.6g} {NOISE_GRID[-1]:.6g} 1",
                   "setplot noise1", f"wrdata {name}_{index}.dat all", "destroy all"]
     lines += [".endc"]
@@ -426,7 +425,7 @@ Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
 """ + "\n".join(f"vhold_{node} {node} 0 dc {level[node]:.9g}" + (" ac 1" if node == "r3" else "")
                 for node in RING_NODES) + "\nhsense sense 0 vhold_r1 1\n"
         body += ".nodeset " + " ".join(f"v(xvco.{node})={level[node]:.6g}" for node in inner) + "\n"
-        tables, spent = noise_tables(point, f"noise_stage{index}", body, [([], "v(sense)", "vhold_r3")],
+        tables, spent = noise_tables(point, f"noise_stage{index}", body, [("v(sense)", "vhold_r3")],
                                      [probe_file(point)], held)
         seconds += spent
         totals, flickers = device_noise(tables[0], "n.xvco.")
@@ -452,7 +451,7 @@ vctrl vctrl 0 dc {loop['vctrl_v']:.6g} ac 1
 Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
 {PROBE}
 """ + "\n".join(f"vhold_{node} {node} 0 {value:.9g}" for node, value in values.items())
-    analyses = [([], "v(vbpr)", "vctrl"), ([], "v(vbnr)", "vctrl"), ([], "v(vbpr,vbnr)", "vctrl")]
+    analyses = [("v(vbpr)", "vctrl"), ("v(vbnr)", "vctrl"), ("v(vbpr,vbnr)", "vctrl")]
     tables, seconds = noise_tables(point, "noise_bias", body, analyses, [probe_file(point)])
     (p, n, difference) = (found["onoise_spectrum"] ** 2 for found in tables)
     gain_p = np.sqrt(p / tables[0]["inoise_spectrum"] ** 2)
@@ -480,7 +479,7 @@ vdd vdd 0 {{vdd}}
 vhold out 0 dc {loop['vctrl_v']:.6g} ac 1
 hsense sense 0 vhold 1
 """
-    tables, seconds = noise_tables(point, "noise_pump", body, [([], "v(sense)", "vhold")])
+    tables, seconds = noise_tables(point, "noise_pump", body, [("v(sense)", "vhold")])
     _, flickers = device_noise(tables[0], "")
     flicker = sum(flickers.values())
     white = np.maximum(tables[0]["onoise_spectrum"] ** 2 - flicker, 0)
@@ -581,9 +580,9 @@ def write_curves(path, result, point):
 
 # RUN AT ONE CORNER
 
-def corner_point(name, folder):
+def corner_point(name, folder, netlists):
     """The corner NAME of the locked limits as signoff sets it up: models, temperature, parameters and the
-    cells' netlists."""
+    cells' netlists from NETLISTS."""
     import tomllib
 
     limits = tomllib.loads((sim.ROOT / "signoff" / "pll.limits.toml").read_text())
@@ -600,17 +599,18 @@ def corner_point(name, folder):
                       f".temp {entry['temp']}\n.param vdd={entry['vdd']}\n"
                       + "".join(f".param {key}={value}\n" for key, value in params.items()))
     netlist = folder / "cells.spice"
-    netlist.write_text("".join((sim.ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
+    netlist.write_text("".join((netlists / f"{cell}.spice").read_text()
                                for cell in ("pfd", "cp", "lpf", "preset", "vco", "presc", "cnt", "obuf", "bias", "win")))
     return sim.Corner(name, entry["process"], float(entry["temp"]), float(entry["vdd"]), folder, header, netlist,
                       None, dict(params))
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: noise.py CORNER FOLDER", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: noise.py CORNER FOLDER [NETLISTS]", file=sys.stderr)
         return 2
-    point = corner_point(argv[1], Path(argv[2]).resolve())
+    netlists = Path(argv[3]) if len(argv) == 4 else sim.ROOT / "build" / "netlist"
+    point = corner_point(argv[1], Path(argv[2]).resolve(), netlists)
     target = loop_bench.N * loop_bench.FREF
     band, _ = loop_bench.choose_band(point, target)
     coefficients, frequencies, _ = loop_bench.fit(point, band)

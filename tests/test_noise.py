@@ -238,9 +238,9 @@ def fake_ngspice(monkeypatch, text, code=0):
     monkeypatch.setattr(noise.subprocess, "run", run)
 
 
-def test_singular_matrix_resolved_by_gmin_stepping_passes(monkeypatch, tmp_path):
-    fake_ngspice(monkeypatch, "Warning: singular matrix:  check node n.xvco.nop#t\n\n"
-                              "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+@pytest.mark.parametrize("stepping", ["Note: Dynamic gmin stepping completed", "Note: Source stepping completed"])
+def test_singular_matrix_resolved_by_stepping_passes(monkeypatch, tmp_path, stepping):
+    fake_ngspice(monkeypatch, f"Warning: singular matrix:  check node n.xvco.nop#t\n\n{stepping}\n")
     assert noise.run_deck(tmp_path / "a.sp") >= 0
 
 
@@ -254,3 +254,15 @@ def test_noise_run_fails_on_an_unresolved_error(monkeypatch, tmp_path, text, cod
     fake_ngspice(monkeypatch, text, code)
     with pytest.raises(sim.SimulationError):
         noise.run_deck(tmp_path / "a.sp")
+
+
+def test_a_false_operating_point_fails():
+    noise.check_currents({"vhold_r1": -3.5e-4, "vhold_vbpr": 1e-6}, "deck")
+    for current in (-2.8e7, float("nan")):
+        with pytest.raises(noise.NoiseError):
+            noise.check_currents({"vhold_r1": current}, "deck")
+
+
+def test_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.corner_point("nokit", tmp_path / "point", tmp_path)
