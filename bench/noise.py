@@ -161,7 +161,7 @@ def phase_steps(edges, kicks, guard=GUARD):
         (offset, local, step), *_ = np.linalg.lstsq(basis, edges[chosen], rcond=None)
         last = count[before][-1]
         phase = (kick - (offset + local * last)) / local
-        if not 0 <= phase < 1 + GUARD:
+        if not 0 <= phase < 1 + guard:
             raise NoiseError(f"kick {index} lies {phase:.2f} cycles after the edge before it")
         steps.append(step)
         phases.append(phase % 1)
@@ -275,9 +275,8 @@ Cload clk_out 0 50f
 
 
 def kick_file(point, kicks):
-    """The ring cell with a source inside that puts KICK_CHARGE into r1 at each kick. It sits inside the copy
-    because ngspice connects no top-level element to an inner node, and bringing r1 out as a port upsets the
-    start from .ic at ss."""
+    """The ring cell with a source inside that puts KICK_CHARGE into r1 at each kick. The source sits inside a
+    copy of the cell, so the run starts from .ic exactly as the loop bench's ring does."""
     wave = ["0 0"]
     peak = 2 * KICK_CHARGE / KICK_WIDTH
     for kick in kicks:
@@ -312,7 +311,7 @@ def kick_run(point, loop):
     kicks = SETTLE + period * (3.5 + (KICK_SPACING + 1 / KICKS) * np.arange(KICKS))
     stop = kicks[-1] + (KICK_SPACING + 0.5) * period
     kicked, seconds = simulate(point, "isf_kicks", ring_deck(point, loop, stop, True), ["v(xvco.r2)"],
-                                   includes=[kick_file(point, kicks)])
+                               includes=[kick_file(point, kicks)])
     steps, phases, _ = phase_steps(ring_edges(kicked, point.vdd, SETTLE), kicks)
     return table, cycle, period, steps, phases, spent + seconds
 
@@ -382,8 +381,8 @@ def noise_tables(point, name, body, analyses, includes=(), held=()):
 
 
 def check_currents(currents, name):
-    """Gmin stepping can end on a false solution of a held ring (tens of amperes through a stage), so every held
-    source must carry less than HELD_LIMIT."""
+    """A false operating point of a held ring drives tens of amperes through a stage, so every held source must
+    carry less than HELD_LIMIT."""
     for source, current in currents.items():
         if not math.isfinite(current) or abs(current) > HELD_LIMIT:
             raise NoiseError(f"{name}: {source} carries {current:.3g} A at the operating point, a false solution")
@@ -402,20 +401,27 @@ def device_noise(table, prefix):
 
 
 # NOISE SOURCES
+# A held ring has false operating points, which gmin stepping can reach and source stepping has not, so the
+# held decks step the sources and start every free node of the ring near its value in the run.
+
+HELD_OPTIONS = ".options sparse gminsteps=0"
+
+
+def nodeset(level, nodes):
+    return ".nodeset " + " ".join(f"v(xvco.{node})={level[node]:.6g}" for node in nodes) + "\n"
+
 
 def held_noise(point, loop, table, times):
     """Noise current into r1 from each device at each of TIMES in the running ring, with r1 to r3 and both
     starving lines held at their values there. The held lines carry no bias noise, which enters separately
-    through the control gain (bias_noise). Each bias point is a deck of its own, with every other inner node
-    of the ring set near its value in the run, since a held ring has false operating points."""
+    through the control gain (bias_noise). Each bias point is a deck of its own."""
     inner = [node for node in loop_bench.inner_nodes(point.netlist, "vco") if node not in RING_NODES]
     held = [f"vhold_{node}" for node in RING_NODES]
     white, flicker, seconds = {}, {}, 0.0
     for index, time in enumerate(times):
         level = {node: float(np.interp(time, table["time"], table[f"v(xvco.{node})"])) for node in RING_NODES + tuple(inner)}
-        # gmin stepping can end on a false solution here, and source stepping has not
         body = f"""
-.options sparse gminsteps=0
+{HELD_OPTIONS}
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {loop['vctrl_v']:.6g}
 {band_sources(int(loop['band']))}
@@ -424,7 +430,7 @@ Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
 {PROBE}
 """ + "\n".join(f"vhold_{node} {node} 0 dc {level[node]:.9g}" + (" ac 1" if node == "r3" else "")
                 for node in RING_NODES) + "\nhsense sense 0 vhold_r1 1\n"
-        body += ".nodeset " + " ".join(f"v(xvco.{node})={level[node]:.6g}" for node in inner) + "\n"
+        body += nodeset(level, inner)
         tables, spent = noise_tables(point, f"noise_stage{index}", body, [("v(sense)", "vhold_r3")],
                                      [probe_file(point)], held)
         seconds += spent
@@ -441,18 +447,20 @@ def bias_noise(point, loop, table, cycle):
     """Noise of the V-I converter, its mirrors and the bias cell, referred to vctrl (V^2/Hz). Each starving
     line is taken to carry half of the control gain, and the correlation of the two lines comes from the
     noise of their difference."""
-    values = {node: float(np.interp(cycle[0], table["time"], table[f"v(xvco.{node})"])) for node in RING_NODES[:3]}
+    free = [node for node in loop_bench.inner_nodes(point.netlist, "vco") if node not in RING_NODES[:3]]
+    level = {node: float(np.interp(cycle[0], table["time"], table[f"v(xvco.{node})"])) for node in RING_NODES[:3] + tuple(free)}
     body = f"""
-.options sparse
+{HELD_OPTIONS}
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 dc {loop['vctrl_v']:.6g} ac 1
 {band_sources(int(loop['band']))}
 {bias_line(point)}
 Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
 {PROBE}
-""" + "\n".join(f"vhold_{node} {node} 0 {value:.9g}" for node, value in values.items())
+""" + "".join(f"vhold_{node} {node} 0 {level[node]:.9g}\n" for node in RING_NODES[:3]) + nodeset(level, free)
     analyses = [("v(vbpr)", "vctrl"), ("v(vbnr)", "vctrl"), ("v(vbpr,vbnr)", "vctrl")]
-    tables, seconds = noise_tables(point, "noise_bias", body, analyses, [probe_file(point)])
+    tables, seconds = noise_tables(point, "noise_bias", body, analyses, [probe_file(point)],
+                                   [f"vhold_{node}" for node in RING_NODES[:3]])
     (p, n, difference) = (found["onoise_spectrum"] ** 2 for found in tables)
     gain_p = np.sqrt(p / tables[0]["inoise_spectrum"] ** 2)
     gain_n = np.sqrt(n / tables[1]["inoise_spectrum"] ** 2)
@@ -479,7 +487,7 @@ vdd vdd 0 {{vdd}}
 vhold out 0 dc {loop['vctrl_v']:.6g} ac 1
 hsense sense 0 vhold 1
 """
-    tables, seconds = noise_tables(point, "noise_pump", body, [("v(sense)", "vhold")])
+    tables, seconds = noise_tables(point, "noise_pump", body, [("v(sense)", "vhold")], held=["vhold"])
     _, flickers = device_noise(tables[0], "")
     flicker = sum(flickers.values())
     white = np.maximum(tables[0]["onoise_spectrum"] ** 2 - flicker, 0)
