@@ -19,6 +19,7 @@ GRID_POINTS = 400
 NOISE_GRID = np.logspace(3, 9, 25)  # .noise frequencies, 4 a decade
 LOOP_KEYS = ("icp_a", "r_ohm", "c1_f", "c2_f", "kvco_hz_per_v", "n", "fref_hz", "band", "vctrl_v")
 STAGES = 3  # the ring's stages carry equal loads, so each adds the noise of stage 1
+PLAN_LOOP_GAIN = 15e-6 * 8.6e3 * 1.25  # Icp*R*Kvco/f at the plan's centre, A*Ohm/V
 
 # ISF run
 KICKS = 30
@@ -517,12 +518,11 @@ def narrowest_pulse(point, loop):
 
 # ESTIMATE
 
-def estimate(point, loop):
-    """Integrated jitter from 10 kHz to 125 MHz, the share of each source and the phase noise by source. Every
-    figure is an estimate from simulated sensitivities and device noise; ngspice's transient is noiseless."""
-    loop = checked_loop(loop)
+def sources(point, loop):
+    """The simulated noise sources at the loop's band and lock voltage: the ring's free-running phase spectra
+    (rad^2/Hz) and the pump's output current noise in lock (A^2/Hz, at the pump current of the run), on the
+    integration grid."""
     seconds = 0.0
-
     table, cycle, period, steps, phases, spent = kick_run(point, loop)
     seconds += spent
     phases, sens = sensitivity(steps, phases, period, KICK_CHARGE)
@@ -536,41 +536,53 @@ def estimate(point, loop):
     seconds += spent
 
     f = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), GRID_POINTS)
-    on_grid = {device: np.array([log_interp(f, NOISE_GRID, np.maximum(row, 1e-60)) for row in values])
-               for device, values in white.items()}
-    flicker_grid = {device: np.array([log_interp(f, NOISE_GRID, np.maximum(row, 1e-60)) for row in values])
-                    for device, values in flicker.items()}
-    ring_white, ring_flicker = stage_phase_noise(f, phases, sens, on_grid, flicker_grid)
-    ring_bias = loop["kvco_hz_per_v"] ** 2 * log_interp(f, NOISE_GRID, np.maximum(referred, 1e-60)) / f ** 2
-    ring_free = ring_white + ring_flicker + ring_bias
 
+    def on_grid(values):
+        return log_interp(f, NOISE_GRID, np.maximum(values, 1e-60))
+
+    ring_white, ring_flicker = stage_phase_noise(
+        f, phases, sens, {device: np.array([on_grid(row) for row in rows]) for device, rows in white.items()},
+        {device: np.array([on_grid(row) for row in rows]) for device, rows in flicker.items()})
     duty = width * loop["fref_hz"]
-    pump = duty * log_interp(f, NOISE_GRID, np.maximum(pump_white, 1e-60))
-    pump += duty ** 2 * log_interp(f, NOISE_GRID, np.maximum(pump_flicker, 1e-60))
-    resistor = 4 * BOLTZMANN * (point.temp + 273.15) * loop["r_ohm"]
+    return {"frequency_hz": f, "ring_white": ring_white, "ring_flicker": ring_flicker,
+            "ring_bias": loop["kvco_hz_per_v"] ** 2 * on_grid(referred) / f ** 2,
+            "pump": duty * on_grid(pump_white) + duty ** 2 * on_grid(pump_flicker), "pump_current_a": loop["icp_a"],
+            "temp_k": point.temp + 273.15, "min_pulse_ps": width * 1e12, "ring_hz": 1 / period,
+            "isf": (phases, sens), "cpu_s": seconds}
 
+
+def combine(found, loop):
+    """Jitter from 10 kHz to 125 MHz, the share of each source and the output phase noise by source, with the
+    sources of one run applied to LOOP. The pump's noise is scaled with its current when LOOP trims it."""
+    loop = checked_loop(loop)
+    f = found["frequency_hz"]
+    ring_free = found["ring_white"] + found["ring_flicker"] + found["ring_bias"]
+    pump = found["pump"] * loop["icp_a"] / found["pump_current_a"]
+    resistor = 4 * BOLTZMANN * found["temp_k"] * loop["r_ohm"]
     gains = transfers(f, loop)
     output = {"ring": ring_free * gains["ring"] ** 2, "pump": pump * gains["pump"] ** 2,
               "resistor": resistor * gains["resistor"] ** 2}
     carrier = loop["n"] * loop["fref_hz"]
-    shares = {source: jitter_ps(f, psd, carrier) for source, psd in output.items()}
     total = sum(output.values())
-    result = {
+    return {
         "jitter_ps": jitter_ps(f, total, carrier),
-        "shares_ps": shares,
-        "ring_parts_ps": {part: jitter_ps(f, psd * gains["ring"] ** 2, carrier)
-                          for part, psd in (("white", ring_white), ("flicker", ring_flicker), ("bias", ring_bias))},
+        "shares_ps": {source: jitter_ps(f, psd, carrier) for source, psd in output.items()},
+        "ring_parts_ps": {part: jitter_ps(f, found[f"ring_{part}"] * gains["ring"] ** 2, carrier)
+                          for part in ("white", "flicker", "bias")},
         "ring_free_dbc_1mhz": float(dbc(log_interp(np.array([1e6]), f, ring_free))[0]),
         "bandwidth_mhz": bandwidth_hz(loop) / 1e6,
-        "min_pulse_ps": width * 1e12,
-        "ring_hz": 1 / period,
-        "kicks": int(phases.size),
-        "bias_points": int(phases.size),
-        "cpu_s": seconds,
         "frequency_hz": f,
         "curves": {"ring_free": ring_free, **output, "total": total},
-        "isf": (phases, sens),
     }
+
+
+def estimate(point, loop):
+    """Integrated jitter from 10 kHz to 125 MHz, the share of each source and the phase noise by source. Every
+    figure is an estimate from simulated sensitivities and device noise; ngspice's transient is noiseless."""
+    loop = checked_loop(loop)
+    found = sources(point, loop)
+    result = combine(found, loop)
+    result.update({key: found[key] for key in ("min_pulse_ps", "ring_hz", "isf", "cpu_s")})
     write_curves(point.folder / "phase_noise.dat", result, point)
     return result
 
@@ -630,15 +642,24 @@ def main(argv):
     parameters = {"icp_a": 15e-6, "r_ohm": 8.6e3 * point.params["res_scale"], "c1_f": c1, "c2_f": c2,
                   "kvco_hz_per_v": kvco, "n": loop_bench.N, "fref_hz": loop_bench.FREF, "band": band, "vctrl_v": vlock}
     sim.note(f"{point.name}: band {band}, lock at {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V "
-             f"(Kvco/f {kvco / target:.3f} /V), untrimmed pump 15 uA")
-    found = estimate(point, parameters)
+             f"(Kvco/f {kvco / target:.3f} /V)")
     sim.note("estimate from simulated sensitivities (kick ISF, .noise at the cycle's bias points), not a noise run")
-    sim.figure("jitter_ps", found["jitter_ps"])
-    for source, value in found["shares_ps"].items():
-        sim.figure(f"{source}_ps", value)
-    for part, value in found["ring_parts_ps"].items():
-        sim.figure(f"ring_{part}_ps", value)
-    for key in ("ring_free_dbc_1mhz", "bandwidth_mhz", "min_pulse_ps", "ring_hz", "cpu_s"):
+    found = sources(point, checked_loop(parameters))
+    plain = combine(found, parameters)
+    write_curves(point.folder / "phase_noise.dat", plain, point)
+
+    # the gain calibration brings Icp*R*Kvco/f to the plan's centre
+    trimmed = dict(parameters, icp_a=PLAN_LOOP_GAIN / (parameters["r_ohm"] * kvco / target))
+    for prefix, result in (("", plain), ("trimmed_", combine(found, trimmed))):
+        sim.figure(f"{prefix}jitter_ps", result["jitter_ps"])
+        for source, value in result["shares_ps"].items():
+            sim.figure(f"{prefix}{source}_ps", value)
+        for part, value in result["ring_parts_ps"].items():
+            sim.figure(f"{prefix}ring_{part}_ps", value)
+        sim.figure(f"{prefix}bandwidth_mhz", result["bandwidth_mhz"])
+    sim.figure("trimmed_icp_ua", trimmed["icp_a"] * 1e6)
+    sim.figure("ring_free_dbc_1mhz", plain["ring_free_dbc_1mhz"])
+    for key in ("min_pulse_ps", "ring_hz", "cpu_s"):
         sim.figure(key, found[key])
     return 0
 

@@ -84,7 +84,7 @@ def phase_noise(data):
     axes.grid(True, which="both", linewidth=0.3)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise at clk_out (dBc/Hz)")
-    axes.set_title(f"Phase noise by source, {corner}, N = 19, schematic\n"
+    axes.set_title(f"Phase noise by source, bench/noise.py at {corner}, N = 19, schematic\n"
                    "estimate from kick ISF and .noise, jitter 10 kHz to 125 MHz", fontsize=8)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()

@@ -266,3 +266,13 @@ def test_a_false_operating_point_fails():
 def test_an_unknown_corner_fails(tmp_path):
     with pytest.raises(noise.NoiseError):
         noise.corner_point("nokit", tmp_path / "point", tmp_path)
+
+
+def test_pump_noise_follows_the_trimmed_current():
+    f = np.logspace(4, math.log10(125e6), 50)
+    found = {"frequency_hz": f, "ring_white": 1e-2 / f ** 2, "ring_flicker": 1e3 / f ** 3, "ring_bias": 1e-2 / f ** 2,
+             "pump": np.full(f.size, 1e-26), "pump_current_a": 15e-6, "temp_k": 300.0}
+    plain = noise.combine(found, LOOP)["curves"]["pump"]
+    doubled = noise.combine(found, dict(LOOP, icp_a=30e-6))["curves"]["pump"]
+    # twice the noise current, through half the in-band gain from pump current to output phase
+    assert doubled[0] / plain[0] == pytest.approx(0.5, rel=1e-3)
