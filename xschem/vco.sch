@@ -119,17 +119,17 @@ C {lab_pin.sym} 500 640 0 0 {name=l70 lab=vbnr}
 C {lab_pin.sym} 540 670 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 540 640 0 0 {name=l72 lab=vss}
 T {144 fins: starving device, 12/13 of the diode} 560 620 0 0 0.2 0.2 {}
-C {sym/cap.sym} 780 640 0 0 {name=Cb10 value=\{3.18f*cap_scale\}}
+C {sym/cap.sym} 780 640 0 0 {name=Cb10 value=\{3.02f*cap_scale\}}
 C {lab_pin.sym} 780 610 0 0 {name=l73 lab=r1}
 C {lab_pin.sym} 780 670 0 0 {name=l74 lab=x10}
-T {graded cells 3.18/6.24/12.6/25.62 fF, 2x with the stages: band steps under 6%} 800 630 0 0 0.2 0.2 {}
+T {graded cells 3.02/5.93/11.97/24.34 fF, 1.9x the first cut while the stages are 2x, because the 0.15 fF wire on each switch node stays the same; this keeps the band steps of the first cut} 800 630 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1040 640 0 0 {name=Nsw10 model=nmos_lvt nfin=12 l=21n}
 C {lab_pin.sym} 1060 610 0 0 {name=l75 lab=x10}
 C {lab_pin.sym} 1020 640 0 0 {name=l76 lab=band0}
 C {lab_pin.sym} 1060 670 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 1060 640 0 0 {name=l78 lab=vss}
 T {switch fins scale with their cell, Ron*C far below a stage delay} 1080 620 0 0 0.2 0.2 {}
-C {sym/cap.sym} 1300 640 0 0 {name=Cb11 value=\{6.24f*cap_scale\}}
+C {sym/cap.sym} 1300 640 0 0 {name=Cb11 value=\{5.93f*cap_scale\}}
 C {lab_pin.sym} 1300 610 0 0 {name=l79 lab=r1}
 C {lab_pin.sym} 1300 670 0 0 {name=l80 lab=x11}
 C {sym/nfet.sym} 1560 640 0 0 {name=Nsw11 model=nmos_lvt nfin=24 l=21n}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 1580 610 0 0 {name=l81 lab=x11}
 C {lab_pin.sym} 1540 640 0 0 {name=l82 lab=band1}
 C {lab_pin.sym} 1580 670 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 1580 640 0 0 {name=l84 lab=vss}
-C {sym/cap.sym} 1820 640 0 0 {name=Cb12 value=\{12.6f*cap_scale\}}
+C {sym/cap.sym} 1820 640 0 0 {name=Cb12 value=\{11.97f*cap_scale\}}
 C {lab_pin.sym} 1820 610 0 0 {name=l85 lab=r1}
 C {lab_pin.sym} 1820 670 0 0 {name=l86 lab=x12}
 C {sym/nfet.sym} 0 860 0 0 {name=Nsw12 model=nmos_lvt nfin=48 l=21n}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 20 830 0 0 {name=l87 lab=x12}
 C {lab_pin.sym} -20 860 0 0 {name=l88 lab=band2}
 C {lab_pin.sym} 20 890 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 20 860 0 0 {name=l90 lab=vss}
-C {sym/cap.sym} 260 860 0 0 {name=Cb13 value=\{25.62f*cap_scale\}}
+C {sym/cap.sym} 260 860 0 0 {name=Cb13 value=\{24.34f*cap_scale\}}
 C {lab_pin.sym} 260 830 0 0 {name=l91 lab=r1}
 C {lab_pin.sym} 260 890 0 0 {name=l92 lab=x13}
 C {sym/nfet.sym} 520 860 0 0 {name=Nsw13 model=nmos_lvt nfin=96 l=21n}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 20 1050 0 0 {name=l117 lab=ns2}
 C {lab_pin.sym} -20 1080 0 0 {name=l118 lab=vbnr}
 C {lab_pin.sym} 20 1110 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 20 1080 0 0 {name=l120 lab=vss}
-C {sym/cap.sym} 260 1080 0 0 {name=Cb20 value=\{3.18f*cap_scale\}}
+C {sym/cap.sym} 260 1080 0 0 {name=Cb20 value=\{3.02f*cap_scale\}}
 C {lab_pin.sym} 260 1050 0 0 {name=l121 lab=r2}
 C {lab_pin.sym} 260 1110 0 0 {name=l122 lab=x20}
 C {sym/nfet.sym} 520 1080 0 0 {name=Nsw20 model=nmos_lvt nfin=12 l=21n}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 540 1050 0 0 {name=l123 lab=x20}
 C {lab_pin.sym} 500 1080 0 0 {name=l124 lab=band0}
 C {lab_pin.sym} 540 1110 0 0 {name=l125 lab=vss}
 C {lab_pin.sym} 540 1080 0 0 {name=l126 lab=vss}
-C {sym/cap.sym} 780 1080 0 0 {name=Cb21 value=\{6.24f*cap_scale\}}
+C {sym/cap.sym} 780 1080 0 0 {name=Cb21 value=\{5.93f*cap_scale\}}
 C {lab_pin.sym} 780 1050 0 0 {name=l127 lab=r2}
 C {lab_pin.sym} 780 1110 0 0 {name=l128 lab=x21}
 C {sym/nfet.sym} 1040 1080 0 0 {name=Nsw21 model=nmos_lvt nfin=24 l=21n}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 1060 1050 0 0 {name=l129 lab=x21}
 C {lab_pin.sym} 1020 1080 0 0 {name=l130 lab=band1}
 C {lab_pin.sym} 1060 1110 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 1060 1080 0 0 {name=l132 lab=vss}
-C {sym/cap.sym} 1300 1080 0 0 {name=Cb22 value=\{12.6f*cap_scale\}}
+C {sym/cap.sym} 1300 1080 0 0 {name=Cb22 value=\{11.97f*cap_scale\}}
 C {lab_pin.sym} 1300 1050 0 0 {name=l133 lab=r2}
 C {lab_pin.sym} 1300 1110 0 0 {name=l134 lab=x22}
 C {sym/nfet.sym} 1560 1080 0 0 {name=Nsw22 model=nmos_lvt nfin=48 l=21n}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 1580 1050 0 0 {name=l135 lab=x22}
 C {lab_pin.sym} 1540 1080 0 0 {name=l136 lab=band2}
 C {lab_pin.sym} 1580 1110 0 0 {name=l137 lab=vss}
 C {lab_pin.sym} 1580 1080 0 0 {name=l138 lab=vss}
-C {sym/cap.sym} 1820 1080 0 0 {name=Cb23 value=\{25.62f*cap_scale\}}
+C {sym/cap.sym} 1820 1080 0 0 {name=Cb23 value=\{24.34f*cap_scale\}}
 C {lab_pin.sym} 1820 1050 0 0 {name=l139 lab=r2}
 C {lab_pin.sym} 1820 1110 0 0 {name=l140 lab=x23}
 C {sym/nfet.sym} 0 1300 0 0 {name=Nsw23 model=nmos_lvt nfin=96 l=21n}
@@ -246,7 +246,7 @@ C {lab_pin.sym} 1580 1270 0 0 {name=l165 lab=ns3}
 C {lab_pin.sym} 1540 1300 0 0 {name=l166 lab=vbnr}
 C {lab_pin.sym} 1580 1330 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 1580 1300 0 0 {name=l168 lab=vss}
-C {sym/cap.sym} 1820 1300 0 0 {name=Cb30 value=\{3.18f*cap_scale\}}
+C {sym/cap.sym} 1820 1300 0 0 {name=Cb30 value=\{3.02f*cap_scale\}}
 C {lab_pin.sym} 1820 1270 0 0 {name=l169 lab=r3}
 C {lab_pin.sym} 1820 1330 0 0 {name=l170 lab=x30}
 C {sym/nfet.sym} 0 1520 0 0 {name=Nsw30 model=nmos_lvt nfin=12 l=21n}
@@ -254,7 +254,7 @@ C {lab_pin.sym} 20 1490 0 0 {name=l171 lab=x30}
 C {lab_pin.sym} -20 1520 0 0 {name=l172 lab=band0}
 C {lab_pin.sym} 20 1550 0 0 {name=l173 lab=vss}
 C {lab_pin.sym} 20 1520 0 0 {name=l174 lab=vss}
-C {sym/cap.sym} 260 1520 0 0 {name=Cb31 value=\{6.24f*cap_scale\}}
+C {sym/cap.sym} 260 1520 0 0 {name=Cb31 value=\{5.93f*cap_scale\}}
 C {lab_pin.sym} 260 1490 0 0 {name=l175 lab=r3}
 C {lab_pin.sym} 260 1550 0 0 {name=l176 lab=x31}
 C {sym/nfet.sym} 520 1520 0 0 {name=Nsw31 model=nmos_lvt nfin=24 l=21n}
@@ -262,7 +262,7 @@ C {lab_pin.sym} 540 1490 0 0 {name=l177 lab=x31}
 C {lab_pin.sym} 500 1520 0 0 {name=l178 lab=band1}
 C {lab_pin.sym} 540 1550 0 0 {name=l179 lab=vss}
 C {lab_pin.sym} 540 1520 0 0 {name=l180 lab=vss}
-C {sym/cap.sym} 780 1520 0 0 {name=Cb32 value=\{12.6f*cap_scale\}}
+C {sym/cap.sym} 780 1520 0 0 {name=Cb32 value=\{11.97f*cap_scale\}}
 C {lab_pin.sym} 780 1490 0 0 {name=l181 lab=r3}
 C {lab_pin.sym} 780 1550 0 0 {name=l182 lab=x32}
 C {sym/nfet.sym} 1040 1520 0 0 {name=Nsw32 model=nmos_lvt nfin=48 l=21n}
@@ -270,7 +270,7 @@ C {lab_pin.sym} 1060 1490 0 0 {name=l183 lab=x32}
 C {lab_pin.sym} 1020 1520 0 0 {name=l184 lab=band2}
 C {lab_pin.sym} 1060 1550 0 0 {name=l185 lab=vss}
 C {lab_pin.sym} 1060 1520 0 0 {name=l186 lab=vss}
-C {sym/cap.sym} 1300 1520 0 0 {name=Cb33 value=\{25.62f*cap_scale\}}
+C {sym/cap.sym} 1300 1520 0 0 {name=Cb33 value=\{24.34f*cap_scale\}}
 C {lab_pin.sym} 1300 1490 0 0 {name=l187 lab=r3}
 C {lab_pin.sym} 1300 1550 0 0 {name=l188 lab=x33}
 C {sym/nfet.sym} 1560 1520 0 0 {name=Nsw33 model=nmos_lvt nfin=96 l=21n}
