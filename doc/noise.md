@@ -1,0 +1,115 @@
+# Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so we estimate the PLL's random
+jitter from simulated sensitivities and device noise. Every jitter and phase noise figure in this note is such an
+estimate, made on the schematic. None of them is the jitter of a noiseless run.
+
+`bench/noise.py` holds the estimate. Its entry `estimate(point, loop)` takes a corner and the loop's parameters
+(`icp_a`, `r_ohm`, `c1_f`, `c2_f`, `kvco_hz_per_v`, `n`, `fref_hz`, `band`, `vctrl_v`). It returns the rms jitter
+from 10 kHz to 125 MHz, the share of each source and the output phase noise by source, and it writes the curves
+to `phase_noise.dat` in the corner's folder. `sources` runs the simulations and `combine` applies them to a loop,
+so one set of runs can serve several loops (for example before and after trim).
+
+## Method
+
+The ring follows the impulse sensitivity function (ISF) method of "A General Theory of Phase Noise in Electrical
+Oscillators" (Hajimiri and Lee, IEEE Journal of Solid-State Circuits, 1998), in particular its sections on the
+ISF and on the upconversion of 1/f noise.
+
+- **ISF.** The ring runs in its band at the lock voltage, loaded by the output buffer and the prescaler as in the
+  loop bench. A short free run gives the period and one clean cycle. One transient then puts 30 kicks of 0.3 fC
+  (2 ps wide) into r1, spaced 3 1/30 periods apart, so that they step once through the cycle. The phase step of
+  each kick comes from a line fitted to the r2 edges on both sides of it, with a step between them. The result is
+  the phase advance per injected charge (rad/C), which is the ISF divided by the node's charge swing.
+- **Stage noise.** At the phase of each kick, r1, r2, r3 and both starving lines (vbpr, vbnr) are held at their
+  values in the running cycle, and `.noise` with the sparse solver gives the noise current of every device into
+  r1. White noise enters as the cycle mean of the squared ISF times the noise density. Flicker noise enters as
+  the squared cycle mean of the ISF times the noise amplitude, device by device, so that a pull-up and a
+  pull-down that conduct in opposite halves of the cycle do not cancel. The three stages carry equal loads, so
+  the ring's figure is three times that of stage 1.
+- **Converter and bias noise.** The starving lines move every stage together, so their noise is frequency noise
+  through Kvco. `.noise` refers the noise of vbpr and of vbnr to vctrl. Each line is taken to carry half of the
+  control gain, and their correlation comes from the noise of their difference.
+- **Pump.** `.noise` of the pump with UP and DN both on and its output held at the lock voltage gives its output
+  current noise. In lock both are on only for the narrowest pulse of the PFD, which a short run of the PFD-pump
+  fixture measures with ref and fb together. The white part is scaled by that duty and the flicker part by its
+  square.
+- **Filter resistor.** 4kTR at the corner's temperature, in series with R.
+- **Loop.** Type II, third order, with the PFD's half-period sampling delay in the open loop. The ring's own phase
+  noise is high-passed, and the pump and resistor noise are low-passed to the output. The integral is exact for
+  a power law between grid points.
+
+Held ring nodes give the operating point more than one solution. Gmin stepping reached false ones with tens of
+amperes through a stage, so the held decks use source stepping, start each free node of the ring at its value in
+the run, and fail on any held source that carries more than 20 mA.
+
+Not included: the divider, the PFD's own delay noise, the output buffer, the reference and the supply. The kit's
+model cards carry no noise parameters, so the device noise is the BSIM-CMG default, and the flicker figures in
+particular are only as good as those defaults.
+
+The estimate costs 66 to 115 CPU seconds a corner on a loaded machine, against an allowance of 180. It runs the free and kicked transients of
+the ring, 30 small noise decks for the stage, one deck of three analyses for the bias lines, one for the pump and
+one short PFD run.
+
+## Results
+
+The runs used `python3 bench/noise.py CORNER FOLDER` on the schematic netlists. It finds the band and the lock
+voltage at N = 19 as the loop bench does (bisection at the 0.35 V tap, then a cubic fit over five control points)
+and takes Kvco from the fit at the lock voltage. The loop is the plan's (Icp 15 uA, R 8.6 kOhm, C1 11 pF,
+C2 0.44 pF) with R and C at the corner's spread. The trimmed columns bring Icp R Kvco/f to the plan's centre
+(15 uA, 8.6 kOhm, 1.25 /V), as the gain calibration would, and scale the pump's noise with its current.
+
+Before scaling (the first cut's `vco`, as at commit c2ce1c6):
+
+| Corner | Band, lock | Kvco/f | Bandwidth | Ring (white, flicker, bias lines) | R | Pump | Total | Trimmed total, ring | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1, 0.365 V | 1.30 /V | 10.3 MHz | 10.42 (2.13, 0.20, 10.20) ps | 1.26 ps | 0.26 ps | 10.50 ps | 10.77, 10.69 ps | 93 s |
+| ss | 0, 0.405 V | 0.85 /V | 7.9 MHz | 9.56 (2.69, 0.27, 9.17) ps | 1.13 ps | 0.26 ps | 9.63 ps | 8.57, 8.50 ps | 66 s |
+| ff | 3, 0.351 V | 1.50 /V | 9.8 MHz | 12.17 (1.91, 0.17, 12.01) ps | 1.20 ps | 0.24 ps | 12.23 ps | 11.92, 11.86 ps | 94 s |
+
+After scaling (the `vco` of commit 1ad49b7, estimate code of commit d0c2017):
+
+| Corner | Band, lock | Kvco/f | Bandwidth | Ring (white, flicker, bias lines) | R | Pump | Total | Trimmed total, ring | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1, 0.370 V | 1.31 /V | 10.4 MHz | 2.56 (1.61, 0.15, 1.98) ps | 1.27 ps | 0.26 ps | 2.87 ps | 2.94, 2.62 ps | 88 s |
+| ss | 0, 0.402 V | 0.88 /V | 8.1 MHz | 2.78 (1.99, 0.19, 1.93) ps | 1.15 ps | 0.27 ps | 3.02 ps | 2.80, 2.58 ps | 83 s |
+| ff | 3, 0.359 V | 1.52 /V | 10.0 MHz | 2.54 (1.42, 0.12, 2.11) ps | 1.21 ps | 0.24 ps | 2.82 ps | 2.78, 2.50 ps | 79 s |
+
+The worst total is 3.02 ps at ss with the plan's loop and 2.94 ps at tt after trim, against the specification's
+5 ps. The ring's share is 2.50 to 2.78 ps, at or a little over its 2.5 ps allocation.
+
+`doc/phase_noise.png` shows the output phase noise by source at tt after scaling, from the `phase_noise.dat` of
+that run.
+
+## Ring scaling
+
+In the first cut the V-I converter, not the ring's stages, set the jitter. The converter's current is copied six
+times into every stage, so its white noise and the bias cell's noise on vbn reach all three stages together as
+frequency noise, and Kvco is about 6 GHz/V. The stages' own noise gave about 2 ps.
+
+We changed the ring as follows:
+
+- The converter (V-I branches, fixed current, subtraction path and mirrors) is 13 times the first cut, with the
+  degeneration resistors at 1/13 (1.23 kOhm).
+- The stages, dummy buffers and band switches are twice the first cut, and the starving devices are 144 fins
+  against 156 in the diodes, so each stage carries 12/13 of the converter's current, twice its first-cut value.
+- The band cells are 1.9 times the first cut, not twice. The 0.15 fF wire on each switch node did not scale, and
+  with twice the cells the steps grew by about 0.4 points at ss.
+- The gates of the fixed current copies take vbn through 10 kOhm and 32 pF (0.5 MHz). Scaling alone left 7.9 ps
+  at tt from the bias cell's noise on vbn, which does not fall as the converter grows.
+
+Every ratio of current to capacitance is kept, so the tuning curves stay as they were. The `vco` cell draws
+1.89 mW at tt and 4.75 GHz (0.41 mW before), inside the plan's 2.0 mW ring allocation.
+
+The ring's share stays near 2.5 ps. What remains is mostly the white noise of the fixed current copies and the
+mirrors, which falls only with more current. The pump's share is far under its 1.0 ps allocation, so with the
+plan's 1.0 ps for the divider and PFD the sum of squares stays under the 3.3 ps of the budget.
+
+Note that vbnf settles with a 0.32 us time constant after the bias starts, about 1.7 us to 0.5%. The sequencer's
+bias wait must cover that before the band search counts, which adds about 1.5 us to a cold start.
+
+## Use
+
+`make noise-plot` runs the estimate at tt into `build/noise/tt` and draws `doc/phase_noise.png` from its
+`phase_noise.dat`. The model bench is meant to call `estimate` with its own fitted loop, and the jitter row stays
+in `signoff/pending` until it does.
