@@ -19,6 +19,8 @@ LOCK_TOLERANCE = 60e-12  # the specification's static phase error
 LOCK_SPREAD = 10e-12
 PAUSE_CYCLES = 8
 HOLD_CYCLES = 16  # simulated past the first edge at which the lock test holds; the spur window
+SPUR_SEED = 4  # the PFD-pump bench's seed whose zero moved furthest from the nominal one at tt
+SPUR_CYCLES = 48
 FIT_POINTS = (0.15, 0.25, 0.35, 0.45, 0.55)
 OFFSET = 40e-12  # fb late, then early, in the transistor cycles
 DRIVER_DELAY = 8e-12  # reference driver, source to ref
@@ -245,16 +247,14 @@ def first_hold(ref, fb):
     return None
 
 
-def settle(point, band, coefficients, delay, state, tap=PRESET_TAP):
-    """The settling run, paused every PAUSE_CYCLES reference cycles to look for lock; it stops HOLD_CYCLES after
-    the first edge at which the lock test holds, or at SETTLE_CYCLES."""
-    start = WARMUP + 4e-9
+def settle_deck(band, coefficients, delay, state, start, stop, preset=True, phase=-0.25):
+    """Deck of the settling run: the reference from START, the pump on and the preset released after WARMUP (the
+    preset stays off when PRESET is false), and the fitted oscillator's phase starting at PHASE."""
     enable = start - 0.5e-9
-    stop = start + SETTLE_CYCLES * TREF
     c0, c1, c2, c3 = coefficients
     chosen = levels(band, {"cp_en": f"pwl(0 0 {WARMUP} 0 {WARMUP + 10e-12} {{vdd}})",
-                                 "preset_en": f"pwl(0 {{vdd}} {WARMUP} {{vdd}} {WARMUP + 10e-12} 0)"})
-    body = f"""
+                           "preset_en": f"pwl(0 {{vdd}} {WARMUP} {{vdd}} {WARMUP + 10e-12} 0)" if preset else 0})
+    return f"""
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
 vrefin refin 0 pulse(0 {{vdd}} {start} 15p 15p {TREF / 2 - 15e-12} {TREF})
@@ -268,12 +268,23 @@ xlpf vctrl vint 0 lpf
 xpreset vdd 0 vctrl vint vref preset_en preset
 xwin vdd 0 vint vlo vhi vbn below above win
 xosc vdd 0 vctrl en fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} n={N} td={delay}
-.ic v(xosc.phi)=-0.25
+.ic v(xosc.phi)={phase:.6g}
 {state}
 * trap stops on a tiny step at the reference edges here, above a 2 ps step
 .options method=gear
 .tran 10p {stop} 0 10p uic
 """
+
+
+SETTLE_START = WARMUP + 4e-9
+SETTLE_INCLUDES = (sim.ROOT / "bench" / "behavioural.spice", sim.ROOT / "bench" / "drivers.spice")
+
+
+def settle(point, band, coefficients, delay, state):
+    """The settling run, paused every PAUSE_CYCLES reference cycles to look for lock; it stops HOLD_CYCLES after
+    the first edge at which the lock test holds, or at SETTLE_CYCLES."""
+    start = SETTLE_START
+    body = settle_deck(band, coefficients, delay, state, start, start + SETTLE_CYCLES * TREF)
 
     # pauses fall mid-cycle, clear of the reference edges
     pauses = (start + (PAUSE_CYCLES * count + 0.5) * TREF for count in itertools.count(1))
@@ -292,9 +303,27 @@ xosc vdd 0 vctrl en fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} n={N} td={delay}
         return ending[0] if ending[0] > now else None
 
     table, seconds = sim.simulate_paused(point, "settle", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(vint)", "i(vdd)"],
-                                         ["v(ref)", "v(fb)"], next(pauses), next_pause,
-                                         includes=[sim.ROOT / "bench" / "behavioural.spice", sim.ROOT / "bench" / "drivers.spice"])
+                                         ["v(ref)", "v(fb)"], next(pauses), next_pause, includes=SETTLE_INCLUDES)
     return table, seconds
+
+
+def starting_phase(error, delay, coefficients):
+    """Phase of the fitted oscillator at t = 0 that puts its first fb edge ERROR after the settling run's first
+    reference edge, with the loop at lock (the oscillator at N times the reference from its enable)."""
+    enable = SETTLE_START - 0.5e-9
+    edge = SETTLE_START + DRIVER_DELAY + error
+    return delay * coefficients[0] / N - (edge - enable) / TREF
+
+
+def seeded_settle(point, band, coefficients, delay, state, error):
+    """The settling run again with the pump's mismatch of SPUR_SEED, started where the nominal run ended (STATE at
+    its control voltage, fb ERROR after ref) and run for SPUR_CYCLES, so that the pump's mismatch sets the ripple
+    of the last HOLD_CYCLES."""
+    start = SETTLE_START
+    body = settle_deck(band, coefficients, delay, state, start, start + SPUR_CYCLES * TREF, preset=False,
+                       phase=starting_phase(error, delay, coefficients))
+    return sim.simulate(point, f"settle_seed{SPUR_SEED}", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(vint)"],
+                        includes=SETTLE_INCLUDES, seed=SPUR_SEED)
 
 
 def judge_settle(table, vdd, coefficients):
@@ -307,12 +336,33 @@ def judge_settle(table, vdd, coefficients):
     # last reference edge still away from the final error by more than the spread
     away = np.nonzero(np.abs(all_errors - final) > LOCK_SPREAD)[0]
     lock_time = float(ref[min(away[-1] + 1, ref.size - 1)] - ref[0]) if away.size else 0.0
-    window = t[-1] - 16 * TREF
-    vctrl = float(np.mean(table["v(vctrl)"][t > window]))
-    ripple = measure.tone(t, table["v(vctrl)"], FREF, window - 1e-12, 16)
-    kvco = float(np.polynomial.polynomial.polyval(vctrl, np.polynomial.polynomial.polyder(coefficients)))
     return {"locked": int(locked), "cycles": int(ref.size), "phase_error_ps": final * 1e12,
-            "lock_time_us": lock_time * 1e6, "vctrl_v": vctrl, "ripple_uv": ripple * 1e6, "kvco_ghz_per_v": kvco / 1e9, "spur_dbc": measure.spur_dbc(ripple, kvco, FREF)}
+            "lock_time_us": lock_time * 1e6, **spur(table, coefficients)}
+
+
+def spur(table, coefficients):
+    """Mean control voltage, its ripple at the reference frequency and the reference spur over the last
+    HOLD_CYCLES reference periods of a settling run."""
+    t = table["time"]
+    window = t[-1] - HOLD_CYCLES * TREF
+    vctrl = float(np.mean(table["v(vctrl)"][t > window]))
+    ripple = measure.tone(t, table["v(vctrl)"], FREF, window - 1e-12, HOLD_CYCLES)
+    kvco = float(np.polynomial.polynomial.polyval(vctrl, np.polynomial.polynomial.polyder(coefficients)))
+    return {"vctrl_v": vctrl, "ripple_uv": ripple * 1e6, "kvco_ghz_per_v": kvco / 1e9,
+            "spur_dbc": measure.spur_dbc(ripple, kvco, FREF)}
+
+
+def judge_seeded(table, vdd, coefficients):
+    """Phase error over the last HOLD_CYCLES and the spur of the seeded run."""
+    missing = [name for name in ("v(ref)", "v(fb)", "v(vctrl)") if name not in table]
+    if missing:
+        raise measure.MeasureError(f"the seeded settling run lacks {', '.join(missing)}")
+    ref = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(table["time"], table["v(fb)"], vdd / 2, "rise")
+    errors = measure.phase_errors(ref[-HOLD_CYCLES:], fb)
+    if errors.size < HOLD_CYCLES:
+        raise measure.MeasureError(f"only {errors.size} of the last {HOLD_CYCLES} reference edges pair with an fb edge")
+    return {"phase_error_ps": float(np.mean(errors)) * 1e12, **spur(table, coefficients)}
 
 
 # TEN CYCLES ON TRANSISTORS, started in lock
@@ -412,6 +462,12 @@ def main(point, name):
     table, spent_settle = settle(point, band, coefficients, delay, flat)
     settled = judge_settle(table, point.vdd, coefficients)
     sim.note(f"settling run: {settled}")
+    vfinal = settled["vctrl_v"]
+    table, spent_seeded = seeded_settle(point, band, coefficients, delay,
+                                        start_state(point, band, vfinal, "", ("xbias", "xcp", "xpreset", "xwin", "xpfd")),
+                                        settled["phase_error_ps"] * 1e-12)
+    seeded = judge_seeded(table, point.vdd, coefficients)
+    sim.note(f"settling run with seed {SPUR_SEED} from its end state: {seeded}")
 
     capacitors = filter_capacitors(point.netlist, point.params["cap_scale"])
     table, spent_cycles = cycles(point, band, first, DRIVER_DELAY, core)
@@ -431,5 +487,8 @@ def main(point, name):
     sim.figure("cycles_early_judged", counted["early"])
     sim.figure("cycles_cpu_s", spent_cycles)
     sim.figure("locked", int(settled["locked"] and counted["count_ok"] and counted["sign_ok"]))
-    sim.figure("spur_dbc", settled["spur_dbc"])
+    sim.figure("spur_nominal_dbc", settled["spur_dbc"])
+    sim.figure(f"spur_seed{SPUR_SEED}_dbc", seeded["spur_dbc"])
+    sim.figure("seeded_cpu_s", spent_seeded)
+    sim.figure("spur_dbc", max(settled["spur_dbc"], seeded["spur_dbc"]))
     sim.figure("power_mw", counted["power_mw"])

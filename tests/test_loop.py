@@ -274,3 +274,36 @@ def test_inner_nodes_of_a_cell(tmp_path):
     assert loop.inner_nodes(netlist, "bias") == ["core", "tail"]
     with pytest.raises(loop.sim.SimulationError):
         loop.inner_nodes(netlist, "vco")
+
+
+# SEEDED SETTLING RUN
+
+@pytest.mark.parametrize("error", [30e-12, -30e-12])
+def test_starting_phase_puts_the_first_fb_edge_at_the_error(error):
+    delay, coefficients = 55e-12, (4.6e9, 4e9, 0.0, 0.0)
+    phase = loop.starting_phase(error, delay, coefficients)
+    enable = loop.SETTLE_START - 0.5e-9
+    # the fitted divider's edge: phase minus delay*c0/n crossing an integer, at N times the reference
+    offset = phase - delay * coefficients[0] / loop.N
+    edge = enable + (math.ceil(offset) - offset) * TREF
+    assert edge == pytest.approx(loop.SETTLE_START + loop.DRIVER_DELAY + error, abs=1e-15)
+
+
+def test_seeded_run_gives_its_error_and_spur():
+    found = loop.judge_seeded(settle_table(np.full(48, -7e-12), ripple=2e-3), VDD, LINE)
+    assert found["phase_error_ps"] == pytest.approx(-7, abs=0.1)
+    assert found["spur_dbc"] == pytest.approx(20 * math.log10(4.3e9 * 2e-3 / 250e6 / 2), abs=0.1)
+
+
+def test_seeded_run_missing_input_fails():
+    table = settle_table(np.full(48, 5e-12))
+    del table["v(fb)"]
+    with pytest.raises(measure.MeasureError):
+        loop.judge_seeded(table, VDD, LINE)
+
+
+def test_seeded_run_without_fb_edges_at_the_end_fails():
+    table = settle_table(np.full(48, 5e-12))
+    table["v(fb)"] = np.where(table["time"] < 20 * TREF, table["v(fb)"], 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.judge_seeded(table, VDD, LINE)
