@@ -1,0 +1,77 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model" / "pll_core.sv"
+SMOKE = ROOT / "model" / "smoke_tb.sv"
+HAND = ROOT / "tests" / "cases" / "model_hand_tt.params"
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed")
+    return path
+
+
+def icarus(folder, parameters, top="smoke_tb"):
+    """Compile and run a bench in Icarus; returns the finished process."""
+    binary = folder / "bench.vvp"
+    defines = [f"-P{top}.{name}={value}" for name, value in parameters.items()]
+    subprocess.run([tool("iverilog"), "-g2012", "-o", str(binary), "-s", top, *defines, str(MODEL), str(SMOKE)],
+                   check=True, cwd=folder)
+    return subprocess.run([tool("vvp"), "-n", str(binary)], cwd=folder, capture_output=True, text=True, timeout=300)
+
+
+def verilator(folder, parameters, top="smoke_tb"):
+    defines = [f"-G{name}={value}" for name, value in parameters.items()]
+    subprocess.run([tool("verilator"), "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                    "--top-module", top, "--Mdir", str(folder / "obj_dir"), "-o", "bench", *defines,
+                    str(MODEL), str(SMOKE)], check=True, cwd=folder, capture_output=True)
+    return subprocess.run([str(folder / "obj_dir" / "bench")], cwd=folder, capture_output=True, text=True, timeout=300)
+
+
+def quoted(path):
+    return f'"{path}"'
+
+
+@pytest.mark.parametrize("simulator", [icarus, verilator])
+def test_closed_loop_locks_at_n19(tmp_path, simulator):
+    done = simulator(tmp_path, {"PARAMETER_FILE": quoted(HAND)})
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "smoke: PASS" in done.stdout
+    line = next(text for text in done.stdout.splitlines() if text.startswith("smoke: fb edges"))
+    vctrl = float(line.split("vctrl ")[1].split()[0])
+    # band 1 of the hand set reaches 4.75 GHz at 0.364 V
+    assert vctrl == pytest.approx(0.364, abs=0.003)
+
+
+def edited(tmp_path, change):
+    lines = HAND.read_text().splitlines()
+    path = tmp_path / "edited.params"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [line for line in lines if not line.startswith("filter_c2_pf")], "lacks parameter filter_c2_pf"),
+    (lambda lines: lines + ["filter_c3_pf 1.0"], "unknown parameter filter_c3_pf"),
+    (lambda lines: lines + ["filter_r_ohm 9000"], "filter_r_ohm is given twice"),
+    (lambda lines: [line.replace("8600", "8.6k") for line in lines], "is not one name and one number"),
+    (lambda lines: [line.replace("pfd_error_ps_07     5", "pfd_error_ps_07  -5") for line in lines],
+     "must rise strictly"),
+])
+def test_bad_parameter_file_stops_the_model(tmp_path, change, message):
+    done = icarus(tmp_path, {"PARAMETER_FILE": quoted(edited(tmp_path, change))})
+    assert done.returncode != 0
+    assert message in done.stdout + done.stderr
+    assert "smoke: PASS" not in done.stdout
+
+
+def test_missing_parameter_file_stops_the_model(tmp_path):
+    done = icarus(tmp_path, {"PARAMETER_FILE": quoted(tmp_path / "none.params")})
+    assert done.returncode != 0
+    assert "cannot open parameter file" in done.stdout + done.stderr
