@@ -26,7 +26,7 @@ module pll_core #(
 );
 
   localparam int PFD_POINTS = 13;
-  localparam int SCALARS = 31;
+  localparam int SCALARS = 41;
   localparam int COUNT = SCALARS + 2 * PFD_POINTS;
   localparam real VCENTRE = 0.35;  // expansion point of the ring polynomials
   localparam real TCENTRE = 25.0;
@@ -61,10 +61,13 @@ module pll_core #(
 
   task automatic list_names();
     string scalar [0:SCALARS-1] = '{
-      "ring_fixed_0", "ring_fixed_1", "ring_fixed_2",
-      "ring_bit0_ps", "ring_bit1_ps", "ring_bit2_ps", "ring_bit3_ps", "ring_shape_1", "ring_shape_2",
-      "ring_temp_1", "ring_temp_2", "ring_temp_v", "ring_supply_1", "ring_supply_v", "ring_vlow", "ring_vhigh",
-      "pfd_reset_ps", "pump_current_ua", "pump_trim_step",
+      "ring_fixed_0", "ring_fixed_1", "ring_fixed_2", "ring_fixed_3",
+      "ring_bit0_ps", "ring_bit1_ps", "ring_bit2_ps", "ring_bit3_ps", "ring_shape_1", "ring_shape_2", "ring_shape_3",
+      "ring_temp_1", "ring_temp_v", "ring_temp_vv", "ring_temp_2",
+      "ring_band_temp_1", "ring_band_temp_v", "ring_band_temp_vv", "ring_band_temp_2",
+      "ring_supply_1", "ring_supply_v", "ring_supply_vv",
+      "ring_vlow", "ring_vhigh",
+      "pfd_reset_ps", "pump_current_ua", "pump_trim_step", "pump_temp_1", "pump_temp_2",
       "filter_r_ohm", "filter_c1_pf", "filter_c2_pf",
       "preset_tap_0", "preset_tap_1", "preset_tap_2", "preset_tap_3", "preset_tap_4", "preset_switch_ohm",
       "window_low", "window_high", "divider_delay_ps"};
@@ -126,16 +129,20 @@ module pll_core #(
 
   // FITTED VALUES
 
-  real ring_fixed [0:2];      // ps, ps/V, ps/V^2
+  real ring_fixed [0:3];      // ps, ps/V, ps/V^2, ps/V^3
   real ring_bit [0:3];        // ps of period added by each band bit at the centre
-  real ring_shape_1, ring_shape_2;
-  real ring_temp_1, ring_temp_2, ring_temp_v;
-  real ring_supply_1, ring_supply_v;
+  real ring_shape [1:3];      // band part against vctrl
+  real ring_temp [0:2];       // linear temperature term of the fixed part, 1/C, against vctrl
+  real ring_temp_2;           // 1/C^2
+  real ring_band_temp [0:2];  // the same for the band part
+  real ring_band_temp_2;
+  real ring_supply [0:2];     // supply term, 1/V, against vctrl
   real ring_vlow, ring_vhigh;
   real pfd_error [0:PFD_POINTS-1];   // ps
   real pfd_charge [0:PFD_POINTS-1];  // C
   real pfd_reset;                    // ps
-  real pump_current, pump_trim_step;
+  real pump_current, pump_trim_step;  // A at code 16 and 25 C, share of it per code
+  real pump_temp_1, pump_temp_2;       // 1/C, 1/C^2
   real filter_r, filter_c1, filter_c2;
   real preset_tap [0:4];
   real preset_switch;
@@ -143,15 +150,20 @@ module pll_core #(
   real divider_delay;                // ps
 
   task automatic unpack_parameters();
-    for (int i = 0; i < 3; i++) ring_fixed[i] = value_of($sformatf("ring_fixed_%0d", i));
+    for (int i = 0; i < 4; i++) ring_fixed[i] = value_of($sformatf("ring_fixed_%0d", i));
     for (int i = 0; i < 4; i++) ring_bit[i] = value_of($sformatf("ring_bit%0d_ps", i));
-    ring_shape_1 = value_of("ring_shape_1");
-    ring_shape_2 = value_of("ring_shape_2");
-    ring_temp_1 = value_of("ring_temp_1");
+    for (int i = 1; i < 4; i++) ring_shape[i] = value_of($sformatf("ring_shape_%0d", i));
+    ring_temp[0] = value_of("ring_temp_1");
+    ring_temp[1] = value_of("ring_temp_v");
+    ring_temp[2] = value_of("ring_temp_vv");
     ring_temp_2 = value_of("ring_temp_2");
-    ring_temp_v = value_of("ring_temp_v");
-    ring_supply_1 = value_of("ring_supply_1");
-    ring_supply_v = value_of("ring_supply_v");
+    ring_band_temp[0] = value_of("ring_band_temp_1");
+    ring_band_temp[1] = value_of("ring_band_temp_v");
+    ring_band_temp[2] = value_of("ring_band_temp_vv");
+    ring_band_temp_2 = value_of("ring_band_temp_2");
+    ring_supply[0] = value_of("ring_supply_1");
+    ring_supply[1] = value_of("ring_supply_v");
+    ring_supply[2] = value_of("ring_supply_vv");
     ring_vlow = value_of("ring_vlow");
     ring_vhigh = value_of("ring_vhigh");
     for (int i = 0; i < PFD_POINTS; i++) begin
@@ -163,6 +175,8 @@ module pll_core #(
     pfd_reset = value_of("pfd_reset_ps");
     pump_current = value_of("pump_current_ua") * 1e-6;
     pump_trim_step = value_of("pump_trim_step");
+    pump_temp_1 = value_of("pump_temp_1");
+    pump_temp_2 = value_of("pump_temp_2");
     filter_r = value_of("filter_r_ohm");
     filter_c1 = value_of("filter_c1_pf") * 1e-12;
     filter_c2 = value_of("filter_c2_pf") * 1e-12;
@@ -180,18 +194,19 @@ module pll_core #(
   // RING
 
   function automatic real ring_period(real v);
-    real x, dt, dv, fixed, banded, factor;
+    real x, dt, dv, fixed, banded;
     x = ((v < ring_vlow) ? ring_vlow : (v > ring_vhigh) ? ring_vhigh : v) - VCENTRE;
     dt = temp_c - TCENTRE;
     dv = vdd - VDDCENTRE;
-    fixed = ring_fixed[0] + ring_fixed[1] * x + ring_fixed[2] * x * x;
+    fixed = (ring_fixed[0] + x * (ring_fixed[1] + x * (ring_fixed[2] + x * ring_fixed[3])))
+          * (1.0 + (ring_temp[0] + x * (ring_temp[1] + x * ring_temp[2])) * dt + ring_temp_2 * dt * dt);
     banded = 0.0;
     for (int i = 0; i < 4; i++)
       if (band[i]) banded += ring_bit[i];
-    banded *= 1.0 + ring_shape_1 * x + ring_shape_2 * x * x;
-    factor = (1.0 + (ring_temp_1 + ring_temp_v * x) * dt + ring_temp_2 * dt * dt)
-           * (1.0 + (ring_supply_1 + ring_supply_v * x) * dv);
-    return (fixed + banded) * factor;
+    banded *= (1.0 + x * (ring_shape[1] + x * (ring_shape[2] + x * ring_shape[3])))
+            * (1.0 + (ring_band_temp[0] + x * (ring_band_temp[1] + x * ring_band_temp[2])) * dt
+               + ring_band_temp_2 * dt * dt);
+    return (fixed + banded) * (1.0 + (ring_supply[0] + x * (ring_supply[1] + x * ring_supply[2])) * dv);
   endfunction
 
   // cycles per ps
@@ -286,7 +301,8 @@ module pll_core #(
   real pfd_current;        // A, what the PFD asks of the pump
 
   function automatic real trimmed_current();
-    return pump_current * (1.0 + pump_trim_step * ($itor(trim) - 16.0));
+    real dt = temp_c - TCENTRE;
+    return pump_current * (1.0 + pump_trim_step * ($itor(trim) - 16.0)) * (1.0 + pump_temp_1 * dt + pump_temp_2 * dt * dt);
   endfunction
 
   task automatic set_pump();
@@ -312,7 +328,7 @@ module pll_core #(
   event reset_pulse;
   logic fb;
 
-  // net charge of one cycle at ERROR ps (fb minus ref), at trim code 16
+  // net charge of one cycle at ERROR ps (fb minus ref), at trim code 16 and 25 C
   function automatic real table_charge(real error);
     int last_point = PFD_POINTS - 1;
     real slope;
