@@ -33,6 +33,7 @@ VDDCENTRE = 0.7
 LEVELS = (0.15, 0.25, 0.35, 0.45, 0.55)
 HELD_OUT_LEVELS = (0.2, 0.3, 0.4, 0.5)
 HOLD = 1.0e-9
+SLOW_HOLD = 1.75e-9  # bands 8 to 15, whose period reaches 620 ps at ss
 SETTLE = 0.25e-9
 STEP_EDGE = 20e-12
 WORKERS = 2  # ngspice runs at once
@@ -47,11 +48,16 @@ class Sample:
     frequency: float
 
 
+def hold_of(band):
+    return SLOW_HOLD if band >= 8 else HOLD
+
+
 def ring_body(band, levels):
+    hold = hold_of(band)
     points = []
     for index, level in enumerate(levels):
-        start = index * HOLD
-        points += [f"{start + (STEP_EDGE if index else 0):.4e} {level}", f"{start + HOLD:.4e} {level}"]
+        start = index * hold
+        points += [f"{start + (STEP_EDGE if index else 0):.4e} {level}", f"{start + hold:.4e} {level}"]
     controls = loop.only(loop.levels(band), ("band3", "band2", "band1", "band0", "sel2", "sel1", "sel0"))
     return f"""
 vdd vdd 0 {{vdd}}
@@ -65,16 +71,16 @@ xobuf vdd 0 osc clk_out obuf
 xpresc vdd 0 osc mc pout presc
 Cload clk_out 0 50f
 .ic v(xvco.r1)=0 v(xvco.r2)={{vdd}}
-.tran 1p {len(levels) * HOLD:.4e} 0 2p
+.tran 1p {len(levels) * hold:.4e} 0 2p
 """
 
 
-def level_frequencies(t, osc, vdd, levels):
+def level_frequencies(t, osc, vdd, levels, hold):
     """Frequency in each level's window, from the rising edges after SETTLE."""
     edges = measure.crossings(t, osc, vdd / 2, "rise")
     found = []
     for index in range(len(levels)):
-        inside = edges[(edges > index * HOLD + SETTLE) & (edges < (index + 1) * HOLD)]
+        inside = edges[(edges > index * hold + SETTLE) & (edges < (index + 1) * hold)]
         if inside.size < 2:
             raise measure.MeasureError(f"fewer than two ring edges at {levels[index]} V")
         found.append((inside.size - 1) / (inside[-1] - inside[0]))
@@ -84,7 +90,7 @@ def level_frequencies(t, osc, vdd, levels):
 def ring_run(point, band, temp, vdd, levels=LEVELS):
     name = f"ring_b{band}_t{temp:g}_v{vdd * 1000:.0f}_{len(levels)}"
     table, _ = sim.simulate(point, name, ring_body(band, levels), ["v(osc)"], temp=temp, vdd=vdd)
-    frequencies = level_frequencies(table["time"], table["v(osc)"], vdd, levels)
+    frequencies = level_frequencies(table["time"], table["v(osc)"], vdd, levels, hold_of(band))
     return [Sample(band, level, temp, vdd, frequency) for level, frequency in zip(levels, frequencies)]
 
 

@@ -287,6 +287,10 @@ module pll_core #(
     filter_after(dt / 2.0, vc_mid, vi_mid);
     phase += ring_rate(vc_mid) * dt;
     filter_after(dt, vc_next, vi_next);
+
+    // the pump has no headroom beyond the rails
+    if (vc_next > vdd) vc_next = vdd;
+    if (vc_next < 0.0) vc_next = 0.0;
     vc = vc_next;
     vi = vi_next;
     last = now;

@@ -49,6 +49,24 @@ def test_closed_loop_locks_at_n19(tmp_path, simulator):
     assert vctrl == pytest.approx(0.364, abs=0.003)
 
 
+@pytest.mark.parametrize("p, s, band", [(3, 0, 10), (3, 2, 7), (4, 1, 4)])
+def test_every_fb_cycle_holds_n_ring_cycles(tmp_path, p, s, band):
+    # the smoke bench fails unless each judged fb period holds exactly 4P + S ring cycles
+    done = icarus(tmp_path, {"PARAMETER_FILE": quoted(HAND), "P": p, "S": s, "BAND": band})
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "smoke: PASS" in done.stdout
+
+
+def test_unreachable_ring_does_not_lock(tmp_path):
+    done = icarus(tmp_path, {"PARAMETER_FILE": quoted(ROOT / "tests" / "cases" / "model_hand_unreachable.params"),
+                             "BAND": 0})
+    assert done.returncode != 0
+    assert "smoke: PASS" not in done.stdout
+    line = next(text for text in done.stdout.splitlines() if text.startswith("smoke: fb edges"))
+    # the pump drives vctrl to the rail and no further
+    assert float(line.split("vctrl ")[1].split()[0]) == pytest.approx(0.7, abs=1e-6)
+
+
 def edited(tmp_path, change):
     lines = HAND.read_text().splitlines()
     path = tmp_path / "edited.params"

@@ -155,6 +155,7 @@ and appear only in the settling run of the loop bench and in `bench/swaps.py`.
 | `bias` | bias | started, the preset taps, iref_ua, tap_error_mv |
 | `win` | win, bias | trip_error_mv and the four trip points |
 | `loop` | all ten | locked, spur_dbc, power_mw and the figures of its two runs (below) |
+| `model` | all ten | bw_mhz, pm_deg, model_locked and fit_error_pct of the real-number model fitted at the corner (see "Real-number model" in `doc/`) |
 
 Each bench prints `cpu_s`, its CPU time with that of its simulations.
 
