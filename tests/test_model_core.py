@@ -67,6 +67,15 @@ def test_unreachable_ring_does_not_lock(tmp_path):
     assert float(line.split("vctrl ")[1].split()[0]) == pytest.approx(0.7, abs=1e-6)
 
 
+@pytest.mark.parametrize("corner, band, temp, vdd", [("tt", 1, 25.0, 0.7), ("ss", 0, 105.0, 0.665),
+                                                     ("ff", 3, -40.0, 0.735)])
+def test_fitted_files_lock_at_n19(tmp_path, corner, band, temp, vdd):
+    path = ROOT / "tests" / "cases" / f"model_{corner}.params"
+    done = icarus(tmp_path, {"PARAMETER_FILE": quoted(path), "BAND": band, "TEMP": temp, "VDD": vdd})
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "smoke: PASS" in done.stdout
+
+
 def edited(tmp_path, change):
     lines = HAND.read_text().splitlines()
     path = tmp_path / "edited.params"

@@ -118,3 +118,21 @@ loop's crossover.
 
 jitter_ps, ramp_lock_drops, ramp_margin_mv and cold_start_us are not printed yet. They need the noise estimate,
 the lock detector and the sequencer.
+
+## Results
+
+Each row is one run of `signoff sim signoff/pll.toml model --corner CORNER` on the schematic netlists of this
+branch, and every figure is a model figure. The parameter files in `tests/cases/` come from these runs.
+
+| Corner | Bandwidth (MHz) | Least margin | Held-out error | Largest fitted error | Model lock at N = 19 | Fit CPU s |
+|---|---|---|---|---|---|---|
+| tt | 7.48 to 17.86 | 60.1 deg | 0.56% | 0.91% | band 1, 0.369 V | 313 |
+| ss | 7.94 to 17.18 | 58.4 deg | 0.73% | 1.40% | band 0, 0.398 V | 240 |
+| ff | 7.64 to 18.67 | 54.5 deg | 0.68% | 1.08% | band 3, 0.354 V | 373 |
+
+The bandwidth row fails at every corner. The pump current follows T/R (at tt it reads 11.7, 15.0 and 19.4 uA
+at -40, 25 and 105 C), so a trim chosen at one temperature end leaves the loop gain about 0.6 or 1.6 times its
+target at the other. The gain calibration's chord also depends on the tap, because the force_up step (130 to
+170 mV) reaches into the bend of the tuning curve. At 105 C the same band calibrates to code 9 from the 0.275 V
+tap and to 17 to 20 from the 0.35 V tap. The least margin, 54.5 deg at ff, is at N = 12 trimmed at 105 C and
+run at -40 C, where the low loop gain puts the crossover below the filter's zero.
