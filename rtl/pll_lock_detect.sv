@@ -11,6 +11,8 @@ module pll_lock_detect #(
   output logic       locked
 );
 
+  logic held;   // lock as registered, dropped combinationally with run so a restart never reads locked
+
   logic        [4:0] cycle;
   logic        [8:0] total;
   logic        [8:0] total_next;
@@ -47,14 +49,14 @@ module pll_lock_detect #(
       total     <= '0;
       phase     <= '0;
       good_runs <= '0;
-      locked    <= 1'b0;
+      held      <= 1'b0;
     end else if (!run) begin
       cycle     <= '0;
       total     <= '0;
       phase     <= '0;
       good_runs <= '0;
-      locked    <= 1'b0;
-    end else if (!locked) begin
+      held      <= 1'b0;
+    end else if (!held) begin
       if (phase_next > 8'sd1 || phase_next < -8'sd1 || (window_end && !window_good)) begin
         cycle     <= '0;
         total     <= '0;
@@ -66,7 +68,7 @@ module pll_lock_detect #(
         phase <= phase_next;
         if (good_runs == 3'(RUNS - 1)) begin
           good_runs <= '0;
-          locked    <= 1'b1;
+          held      <= 1'b1;
         end else begin
           good_runs <= good_runs + 3'd1;
         end
@@ -81,7 +83,7 @@ module pll_lock_detect #(
         cycle  <= '0;
         total  <= '0;
         phase  <= '0;
-        locked <= 1'b0;
+        held   <= 1'b0;
       end else begin
         cycle <= window_end ? 5'd0 : cycle + 5'd1;
         total <= window_end ? 9'd0 : total_next;
@@ -89,5 +91,7 @@ module pll_lock_detect #(
       end
     end
   end
+
+  assign locked = held & run;
 
 endmodule
