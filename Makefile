@@ -37,3 +37,26 @@ plots: netlists
 
 clean:
 	rm -rf build
+
+# LOGIC
+LOGIC_RTL := rtl/pll_sync.sv rtl/pll_regs.sv rtl/pll_seq.sv rtl/pll_band_search.sv rtl/pll_trim.sv \
+             rtl/pll_lock_detect.sv rtl/pll_window_mon.sv rtl/pll_logic.sv
+LOGIC_BENCH := tb/logic_tb_pkg.sv tb/pll_case.sv tb/logic_tb.sv
+
+.PHONY: logic logic-build
+
+logic:
+	python3 tb/run.py
+
+logic-build: build/logic/logic_tb build/logic/reset.vvp
+
+# The C++ is built at -O0 because its compile, not the cases, sets the bench's CPU time.
+build/logic/logic_tb: $(LOGIC_BENCH) $(LOGIC_RTL) rtl/pll_top.sv model/pll_core.sv
+	@mkdir -p build/logic
+	verilator --binary --timing --assert -Wno-fatal -Wno-lint -Wno-style --timescale 1ps/1fs --build-jobs 2 \
+	  --top-module logic_tb --Mdir build/logic/obj -o ../logic_tb -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
+	  $(LOGIC_BENCH) model/pll_core.sv $(LOGIC_RTL) rtl/pll_top.sv
+
+build/logic/reset.vvp: tb/reset_tb.sv $(LOGIC_RTL)
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ tb/reset_tb.sv $(LOGIC_RTL)

@@ -1,0 +1,38 @@
+package logic_tb_pkg;
+
+  // CASE KINDS
+  localparam int LOCK        = 0;   // cold start to lock, then hold
+  localparam int UNREACHABLE = 1;   // must end in the calibration-failure flag
+  localparam int TIMEOUT     = 2;   // band forced out of reach, must time out
+  localparam int SLIP_NEVER  = 3;   // slipping count from the start, must never lock
+  localparam int SLIP_DROP   = 4;   // locks on an exact count, then must drop on a slip
+  localparam int REGISTERS   = 5;   // register writes, no core
+  localparam int RESTART     = 6;   // lock, new N and a restart, lock again
+
+  // REGISTER MAP
+  localparam logic [7:0] CTRL   = 8'h00;
+  localparam logic [7:0] DIV    = 8'h04;
+  localparam logic [7:0] BAND   = 8'h08;
+  localparam logic [7:0] TRIM   = 8'h0C;
+  localparam logic [7:0] STATUS = 8'h10;
+  localparam logic [7:0] FLAGS  = 8'h14;
+  localparam logic [7:0] GAIN   = 8'h18;
+
+  localparam int FLAG_LOCKED    = 0;
+  localparam int FLAG_LOST_LOCK = 1;
+  localparam int FLAG_CAL_FAIL  = 2;
+  localparam int FLAG_TIMEOUT   = 3;
+  localparam int FLAG_N_REFUSED = 4;
+  localparam int FLAG_BELOW     = 5;
+  localparam int FLAG_ABOVE     = 6;
+
+  localparam logic [3:0] STATE_LOCKED = 4'd7;
+  localparam logic [3:0] STATE_FAILED = 4'd8;
+
+  // LOOP VALUES
+  // Icp*R*Kvco/f that the trim aims at: 15 uA, 8.6 kOhm and 1.25 /V.
+  localparam real GAIN_TARGET = 15e-6 * 8.6e3 * 1.25;
+  localparam real F_REF       = 250e6;
+  localparam real T_REF       = 4000.0;   // ps
+
+endpackage
