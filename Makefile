@@ -46,7 +46,7 @@ LOGIC_BENCH := tb/logic_tb_pkg.sv tb/pll_case.sv tb/logic_tb.sv
 .PHONY: logic logic-build
 
 logic:
-	python3 tb/run.py
+	python3 tb/logic_bench.py
 
 logic-build: build/logic/logic_tb build/logic/reset.vvp
 
