@@ -24,6 +24,7 @@ CASES = [
     ("timeout_band15_n19", HAND, "timeout", 19, {"band": 15}),
     ("unreachable_n19_slow_ring", SLOW_RING, "unreachable", 19, {}),
     ("edge_outside_n18_slow_ring", SLOW_RING, "unreachable", 18, {}),
+    ("edge_guard_n18_slow_ring_0v735", SLOW_RING, "unreachable", 18, {"vdd": 0.735}),
     ("edge_inside_n17_slow_ring", SLOW_RING, "lock", 17, {}),
     ("slip_never_locks", HAND, "slip_never", 16, {}),
     ("slip_drops_lock", HAND, "slip_drop", 16, {}),

@@ -8,7 +8,7 @@ module logic_tb;
   // CASE FROM THE COMMAND LINE
   string name = "unnamed", kind_name = "";
   int    kind = -1, divide = 16, band_set = 0;
-  real   fb_delay = 0.0;
+  real   fb_delay = 0.0, vdd = 0.7, temp_c = 25.0;
   bit    with_model;
 
   initial begin
@@ -27,6 +27,8 @@ module logic_tb;
     void'($value$plusargs("divide=%d", divide));
     void'($value$plusargs("band=%d", band_set));
     void'($value$plusargs("fb_delay=%f", fb_delay));
+    void'($value$plusargs("vdd=%f", vdd));
+    void'($value$plusargs("temp=%f", temp_c));
   end
 
   assign with_model = kind != SLIP_NEVER && kind != SLIP_DROP && kind != REGISTERS;
@@ -37,7 +39,7 @@ module logic_tb;
 
   always #(T_REF / 2.0) ref_clk = ~ref_clk;
 
-  real        vdd = 0.7, temp_c = 25.0, vctrl, vint;
+  real        vctrl, vint;
   logic [3:0] band, pcnt;
   logic [4:0] trim;
   logic [2:0] sel, p;
