@@ -4,7 +4,7 @@ module pll_trim #(
   parameter int TAP_SETTLE   = 24,
   parameter int FORCE_SETTLE = 6,    // R*C2 and the synchroniser latency
   parameter int TARGET_Q4    = 330,  // count step per unit of P at code 16, in 1/16 counts
-  parameter int TRIM_BASE    = 32    // gain(k) / gain(16) = (k + TRIM_BASE - 16) / TRIM_BASE
+  parameter int TRIM_BASE    = 33    // gain(k) / gain(16) = (k + TRIM_BASE - 16) / TRIM_BASE, about 3% a code
 ) (
   input  logic        clk,
   input  logic        rst_n,
