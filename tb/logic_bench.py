@@ -8,12 +8,14 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "logic"
 SETS = ROOT / "tests" / "cases"
 HAND = "model_hand_tt"
-SLOW_RING = "logic_slow_ring"
+SLOW_RING = "model_hand_unreachable"
 
 # name, parameter set, kind, N, further plusargs
 CASES = [
     ("lock_n12_hand_tt", HAND, "lock", 12, {}),
     ("lock_n19_hand_tt", HAND, "lock", 19, {}),
+    ("lock_n19_hand_tt_105c_0v665", HAND, "lock", 19, {"temp": 105, "vdd": 0.665}),
+    ("lock_n12_hand_tt_m40c_0v735", HAND, "lock", 12, {"temp": -40, "vdd": 0.735}),
     ("cold_n19_fb_1ns", HAND, "lock", 19, {"fb_delay": 1000}),
     ("cold_n19_fb_2ns", HAND, "lock", 19, {"fb_delay": 2000}),
     ("cold_n19_fb_2p5ns", HAND, "lock", 19, {"fb_delay": 2500}),
@@ -24,8 +26,8 @@ CASES = [
     ("timeout_band15_n19", HAND, "timeout", 19, {"band": 15}),
     ("unreachable_n19_slow_ring", SLOW_RING, "unreachable", 19, {}),
     ("edge_outside_n18_slow_ring", SLOW_RING, "unreachable", 18, {}),
-    ("edge_guard_n18_slow_ring_0v735", SLOW_RING, "unreachable", 18, {"vdd": 0.735}),
-    ("edge_inside_n17_slow_ring", SLOW_RING, "lock", 17, {}),
+    ("edge_guard_n17_slow_ring", SLOW_RING, "unreachable", 17, {}),
+    ("edge_inside_n16_slow_ring", SLOW_RING, "lock", 16, {}),
     ("slip_never_locks", HAND, "slip_never", 16, {}),
     ("slip_drops_lock", HAND, "slip_drop", 16, {}),
     ("registers", HAND, "registers", 16, {}),
