@@ -14,7 +14,7 @@ models unless it says otherwise.
                        ^                       trim, force_up          |  preset <- vref        |
                        |                                               |  window comparators    |
                        +------ fb <----- counters P, S <----- TSPC 4/5 prescaler <--------------+
-                                         pcnt (Gray) --> logic (not built yet)
+                                         pcnt (Gray) --> logic (rtl/)
  constant-gm bias --> pump reference, ring V-I, comparator tails, preset taps and window thresholds
 ```
 
@@ -88,6 +88,7 @@ Two commands do all the set-up from a clean clone:
 |---|---|
 | `make` | netlists the xschem cells and runs the closed loop at the typical corner (`loop` bench) |
 | `make test` | unit tests of the project's own measurements, then `signoff run signoff/pll.toml`, then prints `signoff/pending` |
+| `make logic` | builds and runs the logic bench and the reset test (`logic` bench), about 30 CPU seconds |
 
 Other targets: `make lock-full` runs the whole loop on transistors at typical for 150 reference cycles (2 CPU hours),
 `make plots` redraws the plots in `doc/` from the settling run that `make` leaves (needs matplotlib), and
@@ -95,7 +96,8 @@ Other targets: `make lock-full` runs the whole loop on transistors at typical fo
 one group at a time.
 
 The project needs these tools, which come with the machine and which `.ci/run` checks for: ngspice 45 with OSDI,
-xschem, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` runs every bench at the
+xschem, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. The logic bench also needs Verilator 5
+and Icarus Verilog 13, which come with the machine but which `.ci/run` does not check for yet. `signoff run` runs every bench at the
 tt, ss and ff corners of the specification and holds each figure to its row. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which
 `make test` prints.
@@ -228,16 +230,201 @@ they are now) locked after 0.31 us with a static error of -1.7 ps and a spur of 
 0.364 V, 18 mV below the settling run, which is the ring's shift with the pump running. The lock run took 6,853 CPU
 seconds and the whole target 7,245 (2.0 CPU hours), on a loaded 8-core machine.
 
-## Logic and model (not built yet)
+## Logic
 
-The logic will run from the reference in SystemVerilog, and the real-number model will carry the same ports as
-`pll_core`. Both stand in `signoff/pending`. These rules from the design review bind them:
+The control logic is synthesisable SystemVerilog in `rtl/`, clocked by the 250 MHz reference alone. The divider's
+4-bit Gray count `pcnt` and the comparator levels `below` and `above` pass through two-flop synchronisers, and the
+Gray count is differenced every reference cycle into the number of prescaler edges in that cycle (at most seven at
+the ring's top frequency, P in lock). Every frequency measurement is a sum of these steps over a window, so no
+divider clock enters the logic. The reset is asserted asynchronously and released on the reference.
 
-| Part | Rule |
+| Module | Function |
 |---|---|
-| `pll_lock_detect` | A running sum of (count - P) per reference cycle is zeroed at the start of each run of good 32-cycle windows (count within one of P*32). Lock is gained after four such windows with the sum within one count, and once locked the sum is never restarted and lock drops when it leaves two counts or a window misses by more than one. A loop that slips one reference cycle in 158 must read unlocked, and a cold start that pulled in phase must still lock. Window flags never gate lock. |
-| `pll_trim` and the model | `force_up` means UP on and DN off whatever the PFD does, as the `cp` cell implements it. |
-| model | Bandwidth, phase margin and jitter are computed at each temperature end with the trim held from the other end, and the ramp also moves the supply between 0.665 and 0.735 V with the band held. |
+| `pll_sync` | Gray count and comparator synchronisers, prescaler edges per reference cycle |
+| `pll_seq` | start-up sequence, count limits and failure flags, registered core controls |
+| `pll_band_search` | binary band search at 0.35 V and band check at 0.2 and 0.5 V |
+| `pll_trim` | gain calibration with `force_up` and the 5-bit pump trim |
+| `pll_lock_detect` | lock and loss of lock from the count alone |
+| `pll_window_mon` | live and sticky window flags |
+| `pll_regs` | APB register block |
+| `pll_logic` | the parts above, wired to the core's pins |
+| `pll_top` | `pll_logic` wired to `pll_core` for simulation, left out under `SYNTHESIS` |
+
+### Start-up sequence
+
+A START write runs the sequence below from idle, and a RESTART write runs it again from any state. Nothing else
+restarts it, so a loss of lock only clears `locked` and sets the lost-lock flag while the loop keeps running. N is
+taken from the DIV register at START or RESTART, and the divider pins do not move in between. Every output to the
+core comes from a flip-flop, so the divider reset in particular cannot glitch.
+
+| State | Core controls | Leaves after | Failure |
+|---|---|---|---|
+| IDLE (0) | all off, divider in reset | START | |
+| BIAS (1) | all off, divider in reset | 64 cycles | |
+| PRESET (2) | `preset_en` and `vctrl_en` at the 0.35 V tap, divider running | 64 cycles | |
+| SEARCH (3) | preset at the search and check taps, trial bands | band check, about 610 cycles | band check fails, or 1024 cycles |
+| CALIBRATE (4) | `preset_en`, `vctrl_en` low, pump off, then `cp_en` and `force_up` | trim chosen, about 330 cycles | no count step, code out of range, or 512 cycles |
+| CLOSE (5) | preset released, divider held in reset | 2 cycles | |
+| ACQUIRE (6) | pump on | lock | 1024 cycles (timeout) |
+| LOCKED (7) | pump on | RESTART | |
+| FAILED (8) | pump off (`cp_en` low) | RESTART | |
+
+A failure in SEARCH or CALIBRATE sets the calibration-failure flag and one in ACQUIRE the timeout flag. With the
+band override set, SEARCH is skipped and calibration uses the 0.275 V tap. With the trim override set, CALIBRATE is
+skipped.
+
+### Band search and check
+
+Each count is 64 reference cycles long, so the target is 64·P counts. The search sets the bits from the MSB at the
+0.35 V tap, and a trial band whose count reaches the target keeps its bit. The result c runs at or above the target
+at 0.35 V, and c + 1 runs below it. The check then counts c and its neighbour (c + 1, or 14 when c is 15) at the
+0.2 and 0.5 V taps. A band's margin is the smaller of the target less its 0.2 V count and its 0.5 V count less the
+target, and the band with the larger margin is kept. If that margin is below target/32 (about 3%), calibration
+fails with the pump off. The guard covers the ±20 mV tap error, which is about 2.5% of frequency at a Kvco/f of
+1.25 /V, and one count. The expected lock voltage is interpolated between the kept band's two counts, and
+calibration uses the tap nearest below it.
+
+### Gain calibration
+
+vint is held at the calibration tap with the vctrl switch open, so a `force_up` step on vctrl is Icp·R. The
+prescaler is counted over 128 cycles with the pump off and then over 128 cycles with `force_up` on, each after six
+settling cycles. The difference is 128·P·Δf/(N·fref), which is 128·P·Icp·R·Kvco/f over a chord of Icp·R above
+the tap. The target follows from the loop values of the plan: Icp = 15 µA, R = 8.6 kΩ and Kvco/f = 1.25 /V give
+Icp·R·Kvco/f = 0.161, and so a difference of 20.6·P counts (82.5 at P = 4, 61.9 at P = 3). `TARGET_Q4` holds it in
+sixteenths of a count (330). The logic takes the gain at code k as (k + 17)/33 of the gain at code 16, the pump's
+design step of about 3%, and scans the 32 codes for the one whose predicted difference is nearest the target. A
+difference of zero or less, or a code outside 0 to 31, fails calibration. The GAIN register keeps the measured
+difference. Two counts of ±1 in 62 to 83 give the plan's 3% of count resolution.
+
+### Lock detector
+
+The detector uses counts only, and the window flags never gate lock.
+
+- A running sum of (count − P) per reference cycle is zeroed at the start of each run of good 32-cycle windows,
+  where a good window counts within one of P·32.
+- Lock is gained after four good windows with the sum within one count. We check the sum every cycle, and a sum
+  outside one count restarts the run.
+- Once locked the sum runs on and is never zeroed. Lock drops when the sum leaves ±2 counts or a window misses
+  by more than one, and acquisition then starts again.
+- A loop that slips one reference cycle in 158 builds about 3 counts in 128 cycles, so it never gains lock.
+
+`locked` is also dropped as soon as the loop is opened, so a restart never reads as locked.
+
+### Window flags
+
+`below` and `above` are the synchronised comparator levels. Their sticky copies are set by the level, cleared when
+the loop closes (the CLOSE state) and by writing 1 to their FLAGS bits, and set again at once while the level is
+still present. The preset from 0 V sets the sticky `below` at every cold start, and the close clears it. The flags
+never move the band.
+
+### Registers
+
+The block is an APB3 slave on the reference clock with `pready` tied high and `pslverr` tied low. Addresses are
+byte addresses of 32-bit registers, and unused bits read 0.
+
+| Address | Register | Bits | Access | Reset | Function |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 START | W | 0 | runs the sequence from idle |
+| | | 1 RESTART | W | 0 | runs the sequence again from any state |
+| | | 4 BAND_OVR | RW | 0 | band from BAND_SET, search skipped |
+| | | 5 TRIM_OVR | RW | 0 | trim from TRIM_SET, calibration skipped |
+| 0x04 | DIV | 4:0 N | RW | 16 | divide ratio; a value outside 12 to 19 is refused, N is kept and N_REFUSED is set |
+| | | 10:8 P, 13:12 S | R | 4, 0 | P and S of N (N = 4P + S) |
+| 0x08 | BAND | 3:0 BAND | R | 8 | band driven to the core |
+| | | 11:8 BAND_SET | RW | 8 | override band |
+| 0x0C | TRIM | 4:0 TRIM | R | 16 | trim code driven to the core |
+| | | 12:8 TRIM_SET | RW | 16 | override code |
+| 0x10 | STATUS | 0 LOCKED, 1 BELOW, 2 ABOVE | R | 0 | live lock and window levels |
+| | | 3 BUSY, 4 FAILED, 11:8 STATE | R | 0 | sequence running, failed, state number |
+| 0x14 | FLAGS | 0 LOCKED, 1 LOST_LOCK, 2 CAL_FAIL, 3 TIMEOUT | W1C | 0 | lock gained, lock lost, calibration failed, lock timeout |
+| | | 4 N_REFUSED, 5 BELOW, 6 ABOVE | W1C | 0 | N write refused, window flags since the loop closed |
+| 0x18 | GAIN | 10:0 | R | 0 | count difference of the last gain calibration, at code 16 |
+
+### Logic bench
+
+`make logic` is the command bench `logic` (no corners). It builds the closed-loop bench with Verilator and the reset
+test with Icarus into `build/logic`, runs every case as its own Verilator run, and prints `failures` (failed checks,
+with every crashed or unfinished run counted as one), `unreachable_flagged` (1 when every case of an unreachable N
+ends in the calibration-failure flag, unlocked, with the pump off and within its cycle limit),
+`reset_unknown_outputs` and `cpu_s`. A failed case stays in the list and is named in the output. The model reads
+`case.params` from the run's folder, and the runner copies the case's parameter set there. We do this because
+Verilator compiles the model again for every parameter file named in the source, at about a CPU minute each, while
+one build and seventeen runs take about 30 CPU seconds. The C++ is built at -O0 for the same reason.
+
+Every parameter set under `tests/cases` whose name neither contains `hand` nor begins with `logic_` is taken as a
+fitted corner set and gets a lock case at N = 12 and at N = 19. None is committed yet, so the bench runs on the
+hand-written sets alone.
+
+Assertions run on every cycle of every case: `force_up` only with the pump enabled, the pump never running against
+the preset except under `force_up`, the pump off while the divider is held in reset and after a failure, `locked`
+only with the loop closed, the band fixed while the loop is closed, and no unknown output. A lock case must then
+reach lock within 3000 cycles with no failure flag and clear window flags, hold vint inside 0.2 to 0.5 V, count N
+ring cycles per reference cycle (within one over 100 cycles) and hold lock for 200 more cycles with no restart.
+Its trim is checked against the gain that the bench measures itself, from the model's output edges over the two
+calibration windows and the pump step of the parameter set. The code must lie within one of the code nearest the
+target, the trimmed gain within 6% of the target, and the GAIN register within three counts of the bench's figure.
+
+| Case | Set | What must happen |
+|---|---|---|
+| lock_n12_hand_tt, lock_n19_hand_tt | typical | lock at N = 12 and 19 from 0 V |
+| lock_n19_hand_tt_105c_0v665, lock_n12_hand_tt_m40c_0v735 | typical | lock at the temperature and supply ends |
+| cold_n19_fb_1ns to cold_n19_fb_3p5ns, cold_n17_fb_1p5ns | typical | lock from 0 V with the divider's release delayed, so fb starts at other phases (R6, F8) |
+| restart_n12_to_n19 | typical | lock at 12, a new N that does not reach the pins before RESTART, lock again at 19 |
+| timeout_band15_n19 | typical | band 15 forced at N = 19: timeout flag, never locked, pump off |
+| unreachable_n19_slow_ring | slow ring | calibration-failure flag, never locked, pump off (R7) |
+| edge_outside_n18_slow_ring | slow ring | the same for a target that the band reaches only above 0.5 V |
+| edge_guard_n17_slow_ring | slow ring | the same for a target 0.1% inside the window, under the drift guard |
+| edge_inside_n16_slow_ring | slow ring | lock, with the target 6% inside band 0 |
+| slip_never_locks | count source | a count one reference cycle in 158 slow never locks and times out (S2) |
+| slip_drops_lock | count source | lock on an exact count, then a loss of lock once it slips, with the loop left running |
+| registers | count source | N outside 12 to 19 refused and flagged, W1C, P and S read-back, overrides |
+
+The typical set is `model_hand_tt` and the slow ring is `model_hand_unreachable`, both hand-written. The count
+source replaces the model with a Gray counter of exact rate.
+
+The reset test (`tb/reset_tb.sv`, Icarus) holds `pll_logic` in reset for six cycles with every input known and the
+Gray count moving, then counts the output ports that hold an x or z bit eight cycles after release, while every
+register is read, and 64 cycles later.
+
+We checked that the bench catches these slips, each made in a copy of the RTL and then discarded: a sum that is not
+zeroed while acquiring (three lock cases fail, as F8 predicts), a sum that is ignored (both slip cases fail), no
+drift guard (the guard case locks), a trim target twice too high (calibration fails in every lock case) and window
+flags not cleared at loop close (every lock case fails its window check).
+
+### Results
+
+From `signoff sim signoff/pll.toml logic --corner tt` at commit d44abc7, on the model with the hand-written sets,
+from a clean `build/logic`:
+
+| Figure | Row | Value |
+|---|---|---|
+| failures | at most 0 | 0 (17 cases) |
+| unreachable_flagged | at least 1 | 1 |
+| reset_unknown_outputs | at most 0 | 0 |
+| cpu_s | | 28.8 |
+
+| Case | Lock after start | Band | Trim (bench) | vctrl |
+|---|---|---|---|---|
+| lock_n12_hand_tt | 4.80 µs | 11 | 15 (15) | 0.358 V |
+| lock_n19_hand_tt | 4.72 µs | 1 | 13 (13) | 0.364 V |
+| lock_n19_hand_tt_105c_0v665 | 5.25 µs | 0 | 15 (15) | 0.347 V |
+| lock_n12_hand_tt_m40c_0v735 | 4.75 µs | 12 | 13 (14) | 0.366 V |
+| cold starts at N = 19 (fb 61 to 2927 ps after ref) | 4.72 to 4.89 µs | 1 | 13 (13) | 0.364 V |
+| edge_inside_n16_slow_ring | 4.83 µs | 0 | 28 (28) | 0.431 V |
+
+The failing cases end in the FAILED state after 2.97 µs (band check) and 4.65 µs (timeout). On a slipping count the
+lock dropped 111 cycles after the slip began. These are model figures. The cold start to lock exceeds the 5 µs of
+the stretch row at 105 °C and 0.665 V in this set.
+
+Yosys (`read_slang rtl/*.sv; synth -top pll_logic`) maps the logic to 2177 generic cells, 281 of them flip-flops,
+with no latch.
+
+Two points are open:
+
+- The calibration windows differ in `cp_en` as well as in `force_up`, since the pump must be off while the first
+  window counts. The fix of F10 asks for windows that differ only in `force_up`, which the core's pins cannot give
+  today, because with `cp_en` high and `force_up` low the PFD drives the pump.
+- The bench has not run on fitted corner sets, because none is committed under `tests/cases` yet.
 
 ## Repository
 
@@ -245,6 +432,8 @@ The logic will run from the reference in SystemVerilog, and the real-number mode
 |---|---|
 | `xschem/` | leaf cells and the project's device symbols |
 | `spice/` | `pll_core.spice`, the hand-written level above the cells |
+| `rtl/` | the control logic in SystemVerilog |
+| `tb/` | the logic bench, its runner and the reset test |
 | `bench/` | bench scripts and decks; `behavioural.spice` holds the stand-ins used only in benches |
 | `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
 | `doc/` | design review, failure notes and plots |
