@@ -24,6 +24,7 @@ CASES = [
     ("cold_n17_fb_1p5ns", HAND, "lock", 17, {"fb_delay": 1500}),
     ("restart_n12_to_n19", HAND, "restart", 19, {}),
     ("timeout_band15_n19", HAND, "timeout", 19, {"band": 15}),
+    ("slip_loop_band7_n19", HAND, "slip_loop", 19, {"band": 7}),
     ("unreachable_n19_slow_ring", SLOW_RING, "unreachable", 19, {}),
     ("edge_outside_n18_slow_ring", SLOW_RING, "unreachable", 18, {}),
     ("edge_guard_n17_slow_ring", SLOW_RING, "unreachable", 17, {}),

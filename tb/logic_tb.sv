@@ -22,6 +22,7 @@ module logic_tb;
       "slip_drop":   kind = SLIP_DROP;
       "registers":   kind = REGISTERS;
       "restart":     kind = RESTART;
+      "slip_loop":   kind = SLIP_LOOP;
       default:       $fatal(1, "logic_tb: unknown case kind %s", kind_name);
     endcase
     void'($value$plusargs("divide=%d", divide));

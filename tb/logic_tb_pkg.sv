@@ -8,6 +8,7 @@ package logic_tb_pkg;
   localparam int SLIP_DROP   = 4;   // locks on an exact count, then must drop on a slip
   localparam int REGISTERS   = 5;   // register writes, no core
   localparam int RESTART     = 6;   // lock, new N and a restart, lock again
+  localparam int SLIP_LOOP   = 7;   // band forced just too slow, the closed loop slips and must never lock
 
   // REGISTER MAP
   localparam logic [7:0] CTRL   = 8'h00;
@@ -26,6 +27,7 @@ package logic_tb_pkg;
   localparam int FLAG_BELOW     = 5;
   localparam int FLAG_ABOVE     = 6;
 
+  localparam logic [3:0] STATE_ACQUIRE = 4'd6;
   localparam logic [3:0] STATE_LOCKED = 4'd7;
   localparam logic [3:0] STATE_FAILED = 4'd8;
 

@@ -395,6 +395,34 @@ module pll_case (
                  dut.state_code, ($realtime - start_time) * 1e-6, data[6:0], vctrl);
       end
 
+      // With vctrl at the rail the ring tops out just below the target, as in S2.
+      SLIP_LOOP: begin
+        int  first, count;
+        real interval;
+        apb_write(DIV, divide);
+        apb_write(BAND, {20'd0, band_set[3:0], 8'd0});
+        apb_write(TRIM, {19'd0, 5'd16, 8'd0});
+        apb_write(CTRL, 32'h31);
+        start_time = $realtime;
+        while (dut.state_code != STATE_ACQUIRE && $realtime - start_time < 2000 * T_REF)
+          @(posedge ref_clk);
+        cycles(300);
+        first = ring_edges;
+        cycles(500);
+        count    = ring_edges - first;
+        interval = count < 500 * divide ? 500.0 * divide / (500.0 * divide - count) : 0.0;
+        check(interval > 100.0 && interval < 400.0,
+              $sformatf("the loop slips one reference cycle in %0.0f, not a slow slip", interval));
+        wait_lock_or_fail(4000);
+        cycles(4);
+        apb_read(FLAGS, data);
+        check(!ever_locked, "lock asserted on a slipping loop");
+        check(dut.state_code == STATE_FAILED && data[FLAG_TIMEOUT], "no timeout on a slipping loop");
+        check(!cp_en, "pump left on");
+        $display("logic: %s: slips one reference cycle in %0.0f, vctrl %0.3f V, ended in state %0d", name, interval,
+                 vctrl, dut.state_code);
+      end
+
       // A count one reference cycle in 158 slow reads within one of P*32 in every window.
       SLIP_NEVER: begin
         edge_period = 1000.0 * 158.0 / 157.0;
