@@ -349,7 +349,7 @@ ends in the calibration-failure flag, unlocked, with the pump off and within its
 `reset_unknown_outputs` and `cpu_s`. A failed case stays in the list and is named in the output. The model reads
 `case.params` from the run's folder, and the runner copies the case's parameter set there. We do this because
 Verilator compiles the model again for every parameter file named in the source, at about a CPU minute each, while
-one build and seventeen runs take about 30 CPU seconds. The C++ is built at -O0 for the same reason.
+one build and twenty runs take about 30 CPU seconds. The C++ is built at -O0 for the same reason.
 
 Every parameter set under `tests/cases` whose name neither contains `hand` nor begins with `logic_` is taken as a
 fitted corner set and gets a lock case at N = 12 and at N = 19. None is committed yet, so the bench runs on the
@@ -371,6 +371,7 @@ target, the trimmed gain within 6% of the target, and the GAIN register within t
 | cold_n19_fb_1ns to cold_n19_fb_3p5ns, cold_n17_fb_1p5ns | typical | lock from 0 V with the divider's release delayed, so fb starts at other phases (R6, F8) |
 | restart_n12_to_n19 | typical | lock at 12, a new N that does not reach the pins before RESTART, lock again at 19 |
 | timeout_band15_n19 | typical | band 15 forced at N = 19: timeout flag, never locked, pump off |
+| slip_loop_band7_n19 | typical | band 7 forced at N = 19, so that the ring tops out with vctrl at the rail and the loop slips one reference cycle in 100 to 400: never locked, timeout (S2) |
 | unreachable_n19_slow_ring | slow ring | calibration-failure flag, never locked, pump off (R7) |
 | edge_outside_n18_slow_ring | slow ring | the same for a target that the band reaches only above 0.5 V |
 | edge_guard_n17_slow_ring | slow ring | the same for a target 0.1% inside the window, under the drift guard |
@@ -387,21 +388,21 @@ Gray count moving, then counts the output ports that hold an x or z bit eight cy
 register is read, and 64 cycles later.
 
 We checked that the bench catches these slips, each made in a copy of the RTL and then discarded: a sum that is not
-zeroed while acquiring (three lock cases fail, as F8 predicts), a sum that is ignored (both slip cases fail), no
+zeroed while acquiring (three lock cases fail, as F8 predicts), a sum that is ignored (all three slip cases fail), no
 drift guard (the guard case locks), a trim target twice too high (calibration fails in every lock case) and window
 flags not cleared at loop close (every lock case fails its window check).
 
 ### Results
 
-From `signoff sim signoff/pll.toml logic --corner tt` at commit d44abc7, on the model with the hand-written sets,
+From `signoff sim signoff/pll.toml logic --corner tt` at commit 43ee4d2, on the model with the hand-written sets,
 from a clean `build/logic`:
 
 | Figure | Row | Value |
 |---|---|---|
-| failures | at most 0 | 0 (17 cases) |
+| failures | at most 0 | 0 (20 cases) |
 | unreachable_flagged | at least 1 | 1 |
 | reset_unknown_outputs | at most 0 | 0 |
-| cpu_s | | 28.8 |
+| cpu_s | | 31.0 |
 
 | Case | Lock after start | Band | Trim (bench) | vctrl |
 |---|---|---|---|---|
@@ -412,8 +413,9 @@ from a clean `build/logic`:
 | cold starts at N = 19 (fb 61 to 2927 ps after ref) | 4.72 to 4.89 µs | 1 | 13 (13) | 0.364 V |
 | edge_inside_n16_slow_ring | 4.83 µs | 0 | 28 (28) | 0.431 V |
 
-The failing cases end in the FAILED state after 2.97 µs (band check) and 4.65 µs (timeout). On a slipping count the
-lock dropped 111 cycles after the slip began. These are model figures. The cold start to lock exceeds the 5 µs of
+The failing cases end in the FAILED state after 2.97 µs (band check) and 4.65 µs (timeout). The loop forced into band
+7 slipped one reference cycle in 148 and never locked, and on a slipping count the lock dropped 111 cycles after the
+slip began. These are model figures. The cold start to lock exceeds the 5 µs of
 the stretch row at 105 °C and 0.665 V in this set.
 
 Yosys (`read_slang rtl/*.sv; synth -top pll_logic`) maps the logic to 2177 generic cells, 281 of them flip-flops,
