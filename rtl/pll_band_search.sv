@@ -27,7 +27,7 @@ module pll_band_search #(
   logic        [2:0]  measurement;  // 0 to 3 search the bits, 4 to 7 check two bands
   logic        [3:0]  code;
   logic        [3:0]  code_next;
-  logic        [3:0]  neighbour;
+  logic        [3:0]  neighbour, next_neighbour;
   logic        [7:0]  timer;
   logic        [10:0] total;
   logic        [10:0] low_chosen, high_chosen, low_neighbour, high_neighbour;
@@ -52,7 +52,6 @@ module pll_band_search #(
 
   // NEXT TRIAL
   // The check runs chosen-low, neighbour-low, neighbour-high, chosen-high to move the tap only twice.
-  logic [3:0] next_neighbour;
   assign next_neighbour = (code_next == 4'd15) ? 4'd14 : code_next + 4'd1;
 
   always_comb begin
