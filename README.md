@@ -349,11 +349,11 @@ ends in the calibration-failure flag, unlocked, with the pump off and within its
 `reset_unknown_outputs` and `cpu_s`. A failed case stays in the list and is named in the output. The model reads
 `case.params` from the run's folder, and the runner copies the case's parameter set there. We do this because
 Verilator compiles the model again for every parameter file named in the source, at about a CPU minute each, while
-one build and twenty runs take about 30 CPU seconds. The C++ is built at -O0 for the same reason.
+one build and 26 runs take about 30 CPU seconds. The C++ is built at -O0 for the same reason.
 
 Every parameter set under `tests/cases` whose name neither contains `hand` nor begins with `logic_` is taken as a
-fitted corner set and gets a lock case at N = 12 and at N = 19. None is committed yet, so the bench runs on the
-hand-written sets alone.
+fitted corner set and gets a lock case at N = 12 and at N = 19. These are `model_tt`, `model_ss` and `model_ff`
+now.
 
 Assertions run on every cycle of every case: `force_up` only with the pump enabled, the pump never running against
 the preset except under `force_up`, the pump off while the divider is held in reset and after a failure, `locked`
@@ -394,18 +394,24 @@ flags not cleared at loop close (every lock case fails its window check).
 
 ### Results
 
-From `signoff sim signoff/pll.toml logic --corner tt` at commit 43ee4d2, on the model with the hand-written sets,
-from a clean `build/logic`:
+From `signoff sim signoff/pll.toml logic --corner tt` at commit a90d2b8, on the model with the fitted and hand-written
+sets, from a clean `build/logic`:
 
 | Figure | Row | Value |
 |---|---|---|
-| failures | at most 0 | 0 (20 cases) |
+| failures | at most 0 | 0 (26 cases) |
 | unreachable_flagged | at least 1 | 1 |
 | reset_unknown_outputs | at most 0 | 0 |
-| cpu_s | | 31.0 |
+| cpu_s | | 28.1 |
 
 | Case | Lock after start | Band | Trim (bench) | vctrl |
 |---|---|---|---|---|
+| lock_n12_model_tt | 4.78 µs | 10 | 14 (14) | 0.341 V |
+| lock_n19_model_tt | 4.79 µs | 1 | 17 (17) | 0.369 V |
+| lock_n12_model_ss | 4.77 µs | 6 | 18 (18) | 0.364 V |
+| lock_n19_model_ss | 4.78 µs | 0 | 21 (21) | 0.404 V |
+| lock_n12_model_ff | 4.78 µs | 15 | 15 (15) | 0.276 V |
+| lock_n19_model_ff | 4.84 µs | 3 | 13 (13) | 0.347 V |
 | lock_n12_hand_tt | 4.80 µs | 11 | 15 (15) | 0.358 V |
 | lock_n19_hand_tt | 4.72 µs | 1 | 13 (13) | 0.364 V |
 | lock_n19_hand_tt_105c_0v665 | 5.25 µs | 0 | 15 (15) | 0.347 V |
@@ -421,12 +427,9 @@ the stretch row at 105 °C and 0.665 V in this set.
 Yosys (`read_slang rtl/*.sv; synth -top pll_logic`) maps the logic to 2177 generic cells, 281 of them flip-flops,
 with no latch.
 
-Two points are open:
-
-- The calibration windows differ in `cp_en` as well as in `force_up`, since the pump must be off while the first
-  window counts. The fix of F10 asks for windows that differ only in `force_up`, which the core's pins cannot give
-  today, because with `cp_en` high and `force_up` low the PFD drives the pump.
-- The bench has not run on fitted corner sets, because none is committed under `tests/cases` yet.
+One point is open. The calibration windows differ in `cp_en` as well as in `force_up`, since the pump must be off
+while the first window counts. The fix of F10 asks for windows that differ only in `force_up`, which the core's pins
+cannot give today, because with `cp_en` high and `force_up` low the PFD drives the pump.
 
 ## Repository
 
