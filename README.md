@@ -424,7 +424,7 @@ The failing cases end in the FAILED state after 2.97 µs (band check) and 4.65 �
 slip began. These are model figures. The cold start to lock exceeds the 5 µs of
 the stretch row at 105 °C and 0.665 V in this set.
 
-Yosys (`read_slang rtl/*.sv; synth -top pll_logic`) maps the logic to 2177 generic cells, 281 of them flip-flops,
+Yosys (`read_slang rtl/*.sv; synth -top pll_logic`) maps the logic to 2294 generic cells, 282 of them flip-flops,
 with no latch.
 
 One point is open. The calibration windows differ in `cp_en` as well as in `force_up`, since the pump must be off
