@@ -131,10 +131,16 @@ def fit(point, band):
 # neither has the pump at ff. The runs that start from zero (uic) therefore set the bias and the ring's converter
 # from an operating point of those two cells alone, with the ring held at a kick, and give the pump and comparators
 # WARMUP to settle before the counters or the reference start.
+# Under uic the FinFETs' own internal nodes start at 0 V whatever the .ic says, and the charge that they take on the
+# first step throws the bias's vp about 17 mV high at ff. The constant-gm core then needs some 50 ns to recover, and
+# the ring runs up to 4% slow meanwhile. Clamps therefore hold every node of the operating point, and the filter,
+# for the first HOLD seconds and then let go.
 
 ANALOG = {"xbias": "bias", "xvco": "vco"}
 BIAS_NETS = ("iref", "vbn", "vbp", "vref", "vlo", "vhi")
 WARMUP = 8e-9
+HOLD = 1e-9
+HOLD_CONDUCTANCE = 0.01
 # the PFD's flops cleared: its reset loop also has a metastable operating point
 RING_KICK = {("xvco", "r1"), ("xvco", "r2")}
 PFD_CLEARED = {"qu": 0, "qd": 0, "fu_qb": 1, "fd_qb": 1, "r1": 1, "rstb": 1, "rst": 0}
@@ -153,10 +159,22 @@ def inner_nodes(netlist, cell):
     return sorted(nodes - set(found[1].split()))
 
 
+def clamps(pairs, until=HOLD):
+    """Bench clamps that pull each (node, volts) to its value until UNTIL and then let go."""
+    lines = []
+    for index, (node, value) in enumerate(pairs):
+        try:
+            volts = float(value)
+        except ValueError:
+            raise sim.SimulationError(f"start value {value!r} of {node} is not a number") from None
+        lines.append(f"bhold{index} {node} 0 i='time < {until:.6g} ? (v({node}) - {volts:.6g}) * {HOLD_CONDUCTANCE:g} : 0'")
+    return "\n".join(lines)
+
+
 def start_state(point, band, vctrl, prefix, instances):
     """.ic card that puts the bias (and the ring's converter when "xvco" is listed) of the instances under PREFIX
     (such as "xcore.") at their operating point, with the filter at VCTRL, and clears the PFD's flops when "xpfd"
-    is listed."""
+    is listed; the clamps that hold those analog nodes through the first HOLD follow it."""
     nodes = [f"{instance}.{node}" for instance in instances if instance in ANALOG
              for node in inner_nodes(point.netlist, ANALOG[instance]) if (instance, node) not in RING_KICK]
     nodes += list(BIAS_NETS) * ("xbias" in instances)
@@ -173,11 +191,12 @@ xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc vco
     table, _ = sim.simulate(point, "start_op", body, [f"v({node})" for node in nodes])
     pairs = [(f"{prefix}{node}", f"{table[f'v({node})'][0]:.6g}") for node in nodes]
     pairs += [(node, f"{vctrl:.6g}") for node in ("vctrl", "vint")]  # brought out of the core to the bench
+    held = clamps(pairs)
     # under uic a capacitor to a supply that is not listed starts as if the supply were at 0 V
     pairs.append(("vdd", "{vdd}"))
     if "xpfd" in instances:
         pairs += [(f"{prefix}xpfd.{node}", "{vdd}" if high else "0") for node, high in PFD_CLEARED.items()]
-    return ".ic " + " ".join(f"v({node})={value}" for node, value in pairs)
+    return ".ic " + " ".join(f"v({node})={value}" for node, value in pairs) + "\n" + held
 
 
 # DIVIDER
@@ -393,8 +412,8 @@ def main(point, name):
     vlock = measure.control_for(FIT_POINTS, frequencies, target)
     if vlock is None:
         raise measure.MeasureError(f"band {band} does not reach {target / 1e9:.3f} GHz over the fit points")
-    # The ring runs a little slower in the whole core than in the fit's deck; one correction step fixes the
-    # lock estimate and moves the fitted curve onto the core's ring. The cycles run places its reference from this
+    # One correction step moves the lock estimate and the fitted curve onto the ring as it runs in the whole core,
+    # which its loads can shift a little from the fit's deck. The cycles run places its reference from this
     # run's first fb edge, scaled to the corrected frequency since the ring runs from t = 0. Its check is per
     # cycle and needs no exact start.
     analog = ("xbias", "xcp", "xpreset", "xwin", "xvco", "xpfd")

@@ -274,3 +274,48 @@ def test_inner_nodes_of_a_cell(tmp_path):
     assert loop.inner_nodes(netlist, "bias") == ["core", "tail"]
     with pytest.raises(loop.sim.SimulationError):
         loop.inner_nodes(netlist, "vco")
+
+
+# START-STATE CLAMPS
+
+def rc_point(folder):
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* no cells\n")
+    return loop.sim.Corner("tt", "tt", 25.0, VDD, folder, header, netlist, None, {})
+
+
+# b starts at 0.2 V and charges towards 1 V (10 kOhm, 2 pF in all); a step through 1 pF kicks it by 0.3 V at once
+KICKED_RC = """
+V1 a 0 1
+R1 a b 10k
+C1 b 0 1p
+Ckick b k 1p
+Vkick k 0 pwl(0 0 10p 0.6)
+.ic v(b)=0.2
+.tran 1p 21n 0 10p uic
+"""
+
+
+def test_clamps_hold_a_kicked_node_and_let_go(tmp_path):
+    point = rc_point(tmp_path)
+    table, _ = loop.sim.simulate(point, "free", KICKED_RC, ["v(b)"])
+    assert np.interp(1e-9, table["time"], table["v(b)"]) > 0.45
+    table, _ = loop.sim.simulate(point, "held", KICKED_RC + loop.clamps([("b", "0.2")]), ["v(b)"])
+    # 80 uA through R1 leaves 8 mV across the clamp
+    held = np.interp(loop.HOLD, table["time"], table["v(b)"])
+    assert held == pytest.approx(0.208, abs=4e-3)
+    expected = 1 - (1 - held) * math.exp(-(21e-9 - loop.HOLD) / 20e-9)
+    assert table["v(b)"][-1] == pytest.approx(expected, abs=5e-3)
+
+
+def test_clamps_name_each_node_and_release_before_the_warmup():
+    lines = loop.clamps([("xcore.xbias.vp", "0.378439"), ("vctrl", "0.35")]).splitlines()
+    assert lines == ["bhold0 xcore.xbias.vp 0 i='time < 1e-09 ? (v(xcore.xbias.vp) - 0.378439) * 0.01 : 0'",
+                     "bhold1 vctrl 0 i='time < 1e-09 ? (v(vctrl) - 0.35) * 0.01 : 0'"]
+    assert loop.HOLD < loop.WARMUP
+
+
+def test_clamps_reject_a_value_that_is_not_a_number():
+    with pytest.raises(loop.sim.SimulationError):
+        loop.clamps([("vdd", "{vdd}")])
