@@ -48,7 +48,7 @@ aout [qup qupb qdn qdnb] [up upb dn dnb] bpfd_out
 .ends
 
 * CHARGE PUMP, same ports as cp; 15 uA with the output limited at the rails
-.subckt bcp vdd vss upb dn vctrl iref trim3 trim2 trim1 trim0 cp_en force_up icp=15u
+.subckt bcp vdd vss upb dn vctrl iref trim4 trim3 trim2 trim1 trim0 cp_en force_up icp=15u
 Bcp vss vctrl I = icp*(0.5 - 0.5*tanh(40*(v(upb, vss)/v(vdd, vss) - 0.5)))*tanh(20*v(vdd, vctrl))
 + - icp*(0.5 + 0.5*tanh(40*(v(dn, vss)/v(vdd, vss) - 0.5)))*tanh(20*v(vctrl, vss))
 Riref iref vss 60k

@@ -107,7 +107,8 @@ def run(point, mode):
     stop = times[-1] + (HOLD if len(sequence) > 1 else FIRST)
     body = f"""
 Vdd vdd 0 {supply}
-Xbias vdd 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
+* the bias clock is held low, so iref carries only the resistor half of the pump reference
+Xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
 Viref iref iref_load 0
 {sources}
 {LOADS}
@@ -124,7 +125,7 @@ Viref iref iref_load 0
 def settled_current(point):
     body = """
 Vdd vdd 0 {vdd}
-Xbias vdd 0 iref vbn vbp 0 0 0 vref vlo vhi bias
+Xbias vdd 0 0 iref vbn vbp 0 0 0 vref vlo vhi bias
 Viref iref iref_load 0
 """ + LOADS + ".op\n"
     table, _ = sim.simulate(point, "bias_op", body, ["i(viref)"])

@@ -26,8 +26,9 @@ CYCLES = 10
 JUDGED_ERROR = 20e-12  # least error at which a transistor cycle's correction is judged
 LEAST_JUDGED = 5
 
-DIGITAL = ("band3", "band2", "band1", "band0", "trim3", "trim2", "trim1", "trim0", "cp_en", "force_up", "preset_en",
-           "sel2", "sel1", "sel0", "p2", "p1", "p0", "s1", "s0")
+DIGITAL = ("band3", "band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1", "trim0", "cp_en", "force_up",
+           "preset_en", "vctrl_en", "sel2", "sel1", "sel0", "p2", "p1", "p0", "s1", "s0")
+TRIM = 16  # the default code
 
 
 def bits(value, width):
@@ -35,8 +36,8 @@ def bits(value, width):
 
 
 def levels(band, extra=None):
-    """DC levels of the core's control pins: the band, default trim, pump on, preset tap 0.35 V, N = 19."""
-    chosen = dict(zip(DIGITAL, bits(band, 4) + bits(8, 4) + [1, 0, 0] + bits(2, 3) + bits(P, 3) + bits(S, 2)))
+    """DC levels of the core's control pins: the band, default trim, pump on, preset off, tap 0.35 V, N = 19."""
+    chosen = dict(zip(DIGITAL, bits(band, 4) + bits(TRIM, 5) + [1, 0, 0, 0] + bits(2, 3) + bits(P, 3) + bits(S, 2)))
     chosen.update(extra or {})
     return chosen
 
@@ -64,7 +65,7 @@ vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {vctrl}
 {sources(only(levels(band), ('band3', 'band2', 'band1', 'band0', 'sel2', 'sel1', 'sel0')))}
 vmc mc 0 0
-xbias vdd 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
+xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
 Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
 xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc vco
 xobuf vdd 0 osc clk_out obuf
@@ -133,6 +134,7 @@ def fit(point, band):
 # WARMUP to settle before the counters or the reference start.
 
 ANALOG = {"xbias": "bias", "xvco": "vco"}
+SWITCHED = re.compile(r"(?m)^(Cs) (\S+) (\S+) \{([0-9.]+)([fp])\*cap_scale\}$")
 BIAS_NETS = ("iref", "vbn", "vbp", "vref", "vlo", "vhi")
 WARMUP = 8e-9
 # the PFD's flops cleared: its reset loop also has a metastable operating point
@@ -153,6 +155,28 @@ def inner_nodes(netlist, cell):
     return sorted(nodes - set(found[1].split()))
 
 
+def bias_at_dc(netlist):
+    """The bias cell as subcircuit bias_dc, with its switched capacitor replaced by the resistor that it averages
+    to at the reference rate. An operating point has no clock, so this copy alone gives the pump reference its
+    running current, for the states that start the transient runs."""
+    text = netlist.read_text()
+    found = re.search(r"(?ms)^\.subckt bias .*?^\.ends", text)
+    if not found:
+        raise sim.SimulationError(f"no subcircuit bias in {netlist}")
+    cell = found[0]
+    switched = SWITCHED.findall(cell)
+    if len(switched) != 1:
+        raise sim.SimulationError(f"the bias cell of {netlist} has no single switched capacitor Cs of the form value*cap_scale")
+    name, node, ground, value, unit = switched[0]
+    capacitance = float(value) * SCALES[unit]
+    # the switch between the capacitor and its node is off at DC, so the resistor goes on the node it serves
+    serves = re.search(rf"(?m)^N\S+ (\S+) \S+ {node} ", cell)
+    if not serves:
+        raise sim.SimulationError(f"no switch onto {node} in the bias cell of {netlist}")
+    cell = SWITCHED.sub(f"Rswitched {serves[1]} {ground} {{{1 / (capacitance * FREF):.6g}/cap_scale}}", cell)
+    return cell.replace(".subckt bias ", ".subckt bias_dc ", 1)
+
+
 def start_state(point, band, vctrl, prefix, instances):
     """.ic card that puts the bias (and the ring's converter when "xvco" is listed) of the instances under PREFIX
     (such as "xcore.") at their operating point, with the filter at VCTRL, and clears the PFD's flops when "xpfd"
@@ -164,8 +188,9 @@ def start_state(point, band, vctrl, prefix, instances):
 vdd vdd 0 {{vdd}}
 {sources(only(levels(band), ('band3', 'band2', 'band1', 'band0', 'sel2', 'sel1', 'sel0')))}
 vctrl vctrl 0 {vctrl}
-xbias vdd 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
-Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
+{bias_at_dc(point.netlist)}
+xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias_dc
+Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
 xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc vco
 .ic v(xvco.r1)=0 v(xvco.r2)={{vdd}}
 .op
@@ -191,8 +216,8 @@ vrefin refin 0 {ref_source}
 xrefdrv vdrv 0 refin ref clkdrv
 vrst rst_n 0 pwl(0 0 {release} 0 {release + 10e-12} {{vdd}})
 {sources(levels(band, extra))}
-xcore vdd 0 ref clk_out vctrl vint band3 band2 band1 band0 trim3 trim2 trim1 trim0 cp_en force_up preset_en
-+ sel2 sel1 sel0 rst_n p2 p1 p0 s1 s0 below above pcnt3 pcnt2 pcnt1 pcnt0 pll_core
+xcore vdd 0 ref clk_out vctrl vint band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 cp_en force_up
++ preset_en vctrl_en sel2 sel1 sel0 rst_n p2 p1 p0 s1 s0 below above pcnt3 pcnt2 pcnt1 pcnt0 pll_core
 Cload clk_out 0 50f
 {state}
 .tran 1p {stop} 0 2p uic
@@ -245,6 +270,12 @@ def first_hold(ref, fb):
     return None
 
 
+def release():
+    """Pump enabled and both preset switches opened at WARMUP."""
+    opened = f"pwl(0 {{vdd}} {WARMUP} {{vdd}} {WARMUP + 10e-12} 0)"
+    return {"cp_en": f"pwl(0 0 {WARMUP} 0 {WARMUP + 10e-12} {{vdd}})", "preset_en": opened, "vctrl_en": opened}
+
+
 def settle(point, band, coefficients, delay, state, tap=PRESET_TAP):
     """The settling run, paused every PAUSE_CYCLES reference cycles to look for lock; it stops HOLD_CYCLES after
     the first edge at which the lock test holds, or at SETTLE_CYCLES."""
@@ -252,8 +283,7 @@ def settle(point, band, coefficients, delay, state, tap=PRESET_TAP):
     enable = start - 0.5e-9
     stop = start + SETTLE_CYCLES * TREF
     c0, c1, c2, c3 = coefficients
-    chosen = levels(band, {"cp_en": f"pwl(0 0 {WARMUP} 0 {WARMUP + 10e-12} {{vdd}})",
-                                 "preset_en": f"pwl(0 {{vdd}} {WARMUP} {{vdd}} {WARMUP + 10e-12} 0)"})
+    chosen = levels(band, release())
     body = f"""
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
@@ -261,11 +291,11 @@ vrefin refin 0 pulse(0 {{vdd}} {start} 15p 15p {TREF / 2 - 15e-12} {TREF})
 xrefdrv vdrv 0 refin ref clkdrv
 ven en 0 pwl(0 0 {enable} 0 {enable + 10e-12} {{vdd}})
 {sources(chosen)}
-xbias vdd 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
+xbias vdd 0 ref iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
 xpfd vdd 0 ref fb up upb dn dnb pfd
-xcp vdd 0 upb dn vctrl iref trim3 trim2 trim1 trim0 cp_en force_up cp
+xcp vdd 0 upb dn vctrl iref trim4 trim3 trim2 trim1 trim0 cp_en force_up cp
 xlpf vctrl vint 0 lpf
-xpreset vdd 0 vctrl vint vref preset_en preset
+xpreset vdd 0 vctrl vint vref preset_en vctrl_en preset
 xwin vdd 0 vint vlo vhi vbn below above win
 xosc vdd 0 vctrl en fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} n={N} td={delay}
 .ic v(xosc.phi)=-0.25

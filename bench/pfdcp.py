@@ -2,10 +2,11 @@ import numpy as np
 
 import measure
 import sim
+from loop import BIAS_NETS, bias_at_dc, inner_nodes
 
 PERIOD = 4e-9
 EDGE = 20e-12
-START = 200e-9  # bias settled from the all-zero start
+START = 41e-9  # 1 ns after a rising edge of the bias clock, modulo PERIOD
 DESIGN_CURRENT = 15e-6
 LEVELS = (0.2, 0.35, 0.5)
 FORCE_LEVEL = 0.35
@@ -20,13 +21,19 @@ FORCE_CYCLES = 8
 FB_RATIO = 1.1
 MAX_STEP = 100e-12  # larger steps miss the start-up edges at ff
 CHARGE_TOLERANCE = 1e-17
+TRIM = 16  # the default code
+DRIFT_TEMPS = (-40, 105)
+DRIFT_CYCLES = 10
 
 # The charge tolerance is lowered from the default of 10 fC, which lets ngspice step across whole edges on
 # femtofarad nodes and then fail to converge. The shunt gives nodes between two off FinFETs a path to ground,
 # because the compiled device model adds no gmin.
-# Every transient skips the operating point (uic) and waits START for the bias. The flops start cleared by
-# .ic, because the reset loop has a metastable operating point that otherwise resolves at a random time
-# between large steps, and because the operating point itself fails at ff once the flops are pinned.
+# Every transient skips the operating point (uic). The flops start cleared by .ic, because the reset loop has a
+# metastable operating point that otherwise resolves at a random time between large steps, and because the
+# operating point itself fails at ff once the flops are pinned.
+# The bias starts at its operating point, with the pump reference's switched capacitor standing in as the resistor
+# that it averages to, because it takes about 150 ns to settle from a wrong start. The bias has its own copy of the
+# reference clock from 1 ns on, while the PFD sees edges only from START.
 FIXTURE = """
 .options method=trap chgtol={tolerance} rshunt=1e12
 .subckt drive in out vdd
@@ -39,12 +46,18 @@ Cmid mid 0 {{wire_cap}}
 Vsupply vdd 0 {{vdd}}
 Xref_drive ref_source ref vdd drive
 Xfb_drive fb_source fb vdd drive
+Xclock_drive clock_source clock vdd drive
 Xpfd vdd 0 ref fb up upb dn dnb pfd
-Xcp vdd 0 upb dn vctrl iref vdd 0 0 0 vdd force_up cp
+Xcp vdd 0 upb dn vctrl iref {trim} vdd force_up cp
 Xlpf vctrl vint 0 lpf
-Xbias vdd 0 iref vbn vbp 0 vdd 0 vref vlo vhi bias
+Xbias vdd 0 clock iref vbn vbp 0 vdd 0 vref vlo vhi bias
 .ic v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.fu_qb)={{vdd}} v(xpfd.fd_qb)={{vdd}} v(xpfd.r1)={{vdd}} v(xpfd.rstb)={{vdd}} v(xpfd.rst)=0
 """
+
+
+def fixture(state=""):
+    trim = " ".join("{vdd}" if TRIM >> bit & 1 else "0" for bit in reversed(range(5)))
+    return FIXTURE.format(tolerance=f"{CHARGE_TOLERANCE:g}", trim=trim) + state
 
 
 # STIMULUS
@@ -102,6 +115,13 @@ def pwl(name, node, points):
     return f"{name} {node} 0 PWL({pairs})"
 
 
+def bias_clock():
+    """The bias's own reference clock: rising edges 1 ns after t = 0 and every PERIOD after, in step with ref
+    from START on."""
+    return f"Vclock_source clock_source 0 PULSE(0 {{vdd}} {1e-9 - EDGE / 2:.6e} {EDGE:g} {EDGE:g} " \
+           f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})"
+
+
 def schedule(levels, errors, warmup=WARMUP):
     """Cycles of one transient: for each level, WARMUP cycles at zero error, then one cycle per error. ERRORS
     serves every level, or maps each level to its own. Returns (ref edges, fb edges, [(level, error or None)])."""
@@ -114,7 +134,7 @@ def schedule(levels, errors, warmup=WARMUP):
     return ref, fb, cycles
 
 
-def sweep_deck(point, levels, errors, warmup=WARMUP):
+def sweep_deck(point, levels, errors, warmup=WARMUP, state=""):
     """Both clocks at the reference rate, fb shifted by one error a cycle; the pump output and the filter's
     capacitor node both held at the level, so no filter current enters the measurement."""
     ref, fb, cycles = schedule(levels, errors, warmup)
@@ -122,8 +142,9 @@ def sweep_deck(point, levels, errors, warmup=WARMUP):
     starts = [ref[index] - PERIOD / 4 for index in firsts]
     stop = ref[-1] + 3 * PERIOD / 4 + 10e-12
     body = "\n".join([
-        FIXTURE.format(tolerance=f"{CHARGE_TOLERANCE:g}"),
+        fixture(state),
         "Vforce force_up 0 0",
+        bias_clock(),
         pwl("Vref_source", "ref_source", clock_pwl(ref, PERIOD / 2, point.vdd)),
         pwl("Vfb_source", "fb_source", clock_pwl(fb, PERIOD / 2, point.vdd)),
         pwl("Vhold", "vctrl", level_pwl(starts, levels)),
@@ -133,14 +154,15 @@ def sweep_deck(point, levels, errors, warmup=WARMUP):
     return body, ref, cycles
 
 
-def force_deck(point):
+def force_deck(point, state):
     """force_up high with fb at FB_RATIO times the reference, so the PFD alone would pump down."""
     ref = START + PERIOD * np.arange(WARMUP + FORCE_CYCLES + 1)
     fb_period = PERIOD / FB_RATIO
     fb = START + fb_period * np.arange(int((ref[-1] - START) / fb_period) + 1)
     body = "\n".join([
-        FIXTURE.format(tolerance=f"{CHARGE_TOLERANCE:g}"),
+        fixture(state),
         "Vforce force_up 0 {vdd}",
+        bias_clock(),
         pwl("Vref_source", "ref_source", clock_pwl(ref, PERIOD / 2, point.vdd)),
         pwl("Vfb_source", "fb_source", clock_pwl(fb, fb_period / 2, point.vdd)),
         f"Vhold vctrl 0 {FORCE_LEVEL}",
@@ -148,6 +170,41 @@ def force_deck(point):
         f".tran 1p {ref[-1] + PERIOD / 4:.6e} 0 {MAX_STEP:.3e} uic",
     ])
     return body, ref
+
+
+def bias_state(point, temp=None):
+    """.ic card of the bias nodes at their operating point, the switched capacitor standing in as its resistor."""
+    nodes = [f"xbias.{node}" for node in inner_nodes(point.netlist, "bias")] + list(BIAS_NETS)
+    body = f"""
+Vsupply vdd 0 {{vdd}}
+{bias_at_dc(point.netlist)}
+Xbias vdd 0 0 iref vbn vbp 0 vdd 0 vref vlo vhi bias_dc
+Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
+.op
+"""
+    table, seconds = sim.simulate(point, f"pfdcp_bias{'' if temp is None else temp}", body,
+                                  [f"v({node})" for node in nodes], temp=temp)
+    return ".ic " + " ".join(f"v({node})={table[f'v({node})'][0]:.6g}" for node in nodes), seconds
+
+
+def held_current(point, temp):
+    """Mean pump current with force_up high into the held node over the last DRIFT_CYCLES reference cycles of a
+    short run at TEMP."""
+    state, spent = bias_state(point, temp)
+    stop = START + DRIFT_CYCLES * PERIOD
+    body = "\n".join([
+        fixture(state),
+        "Vforce force_up 0 {vdd}",
+        bias_clock(),
+        "Vref_source ref_source 0 0",
+        "Vfb_source fb_source 0 0",
+        f"Vhold vctrl 0 {FORCE_LEVEL}",
+        f"Vfilter vint 0 {FORCE_LEVEL}",
+        f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic",
+    ])
+    table, seconds = sim.simulate(point, f"pfdcp_drift{temp}", body, ["i(vhold)"], temp=temp)
+    charge = measure.charges(table["time"], current_of(table), np.array([START, stop]))
+    return float(charge[0] / (stop - START)), spent + seconds
 
 
 # MEASUREMENTS
@@ -172,6 +229,13 @@ def pump_current(errors, charge):
         raise measure.MeasureError("the sweep must hold errors of both signs")
     low, high = np.argmin(errors), np.argmax(errors)
     return float((charge[high] - charge[low]) / (errors[high] - errors[low]))
+
+
+def drift_pct(cold, hot):
+    """Change from the value at -40 C to the value at 105 C, in percent of the cold value, as a magnitude."""
+    if not (np.isfinite(cold) and np.isfinite(hot)) or cold <= 0 or hot <= 0:
+        raise measure.MeasureError("the pump current must be positive at both temperatures")
+    return float(abs(hot / cold - 1) * 100)
 
 
 def force_error_pct(charge, current, period):
@@ -220,12 +284,12 @@ def narrowest_pulse(table, ref, cycles, vdd):
     return min(widths)
 
 
-def seeded_zeros(point, seed, nominal):
+def seeded_zeros(point, seed, nominal, state):
     """Zero crossings of one mismatch sample at every level. Two points around the nominal zero give a first
     estimate, and 1 ps steps around the estimate find the crossing; a fine run that misses it moves on to its own
     estimate, up to FINE_TRIES times."""
     body, ref, cycles = sweep_deck(point, LEVELS, {level: bracket_errors(nominal[level]) for level in LEVELS},
-                                   SEED_WARMUP)
+                                   SEED_WARMUP, state)
     table, spent = sim.simulate(point, f"pfdcp_seed{seed}", body, ["i(vhold)"], seed=seed)
     groups = cycle_charges(table["time"], current_of(table), ref, cycles)
     estimates = {level: linear_zero(*groups[level]) for level in LEVELS}
@@ -233,7 +297,7 @@ def seeded_zeros(point, seed, nominal):
     for attempt in range(FINE_TRIES):
         waiting = [level for level in LEVELS if level not in found]
         body, ref, cycles = sweep_deck(point, waiting, {level: fine_errors(estimates[level]) for level in waiting},
-                                       SEED_WARMUP)
+                                       SEED_WARMUP, state)
         table, seconds = sim.simulate(point, f"pfdcp_seed{seed}_fine{attempt}", body, ["i(vhold)"], seed=seed)
         spent += seconds
         groups = cycle_charges(table["time"], current_of(table), ref, cycles)
@@ -250,8 +314,10 @@ def seeded_zeros(point, seed, nominal):
 
 
 def main(point, name):
+    state, seconds = bias_state(point)
+
     # nominal sweep at every level
-    body, ref, cycles = sweep_deck(point, LEVELS, sweep_errors())
+    body, ref, cycles = sweep_deck(point, LEVELS, sweep_errors(), state=state)
     table, seconds = sim.simulate(point, "pfdcp_sweep", body, ["i(vhold)", "v(up)", "v(dn)"])
     sim.note(f"nominal sweep: {seconds:.1f} s")
     groups = cycle_charges(table["time"], current_of(table), ref, cycles)
@@ -266,16 +332,23 @@ def main(point, name):
     # seeded runs around zero
     nominal = dict(zip(LEVELS, zeros))
     for seed in SEEDS:
-        seeded, seconds = seeded_zeros(point, seed, nominal)
+        seeded, seconds = seeded_zeros(point, seed, nominal, state)
         sim.note(f"seed {seed}: zero at {', '.join(f'{zero * 1e12:.2f}' for zero in seeded)} ps, {seconds:.1f} s")
         zeros += seeded
 
     # force_up against a PFD that pumps down
-    body, ref = force_deck(point)
+    body, ref = force_deck(point, state)
     table, seconds = sim.simulate(point, "pfdcp_force", body, ["i(vhold)"])
     forced = measure.charges(table["time"], current_of(table), ref[WARMUP:] - PERIOD / 4)
     force = force_error_pct(forced, icp, PERIOD)
     sim.note(f"force_up: {np.mean(forced) / PERIOD * 1e6:.2f} uA, {seconds:.1f} s")
+
+    # Icp*R from -40 to 105 C; R does not move with temperature
+    held = {}
+    for temp in DRIFT_TEMPS:
+        held[temp], seconds = held_current(point, temp)
+        sim.note(f"held current at {temp} C: {held[temp] * 1e6:.3f} uA, {seconds:.1f} s")
+    drift = drift_pct(*(held[temp] for temp in DRIFT_TEMPS))
 
     sim.figure("static_error_ps", largest_magnitude(zeros) * 1e12)
     sim.figure("monotonic", rising)
@@ -283,3 +356,4 @@ def main(point, name):
     sim.figure("force_up_error_pct", force)
     sim.figure("icp_ua", icp * 1e6)
     sim.figure("min_pulse_ps", narrowest * 1e12)
+    sim.figure("icpr_drift_pct", drift)

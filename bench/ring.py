@@ -115,7 +115,7 @@ def worst_gain(gains, design=DESIGN_GAIN):
 def body(band, vdd, stop):
     """One band at every control point: a VCO per point, one shared bias, and the next stages as loads."""
     lines = ["Vdd vdd 0 {vdd}", "Vload load 0 {vdd}",
-             "Xbias vdd 0 iref vbn vbp 0 0 0 vref vlo vhi bias",
+             "Xbias vdd 0 0 iref vbn vbp 0 0 0 vref vlo vhi bias",
              "Npump iref iref 0 0 nmos_lvt nfin=2 l=42n"]
     for bit in range(4):
         level = "{vdd}" if band >> bit & 1 else "0"

@@ -15,11 +15,11 @@ CYCLES = 150
 # block: (transistor instance, behavioural instance)
 BLOCKS = {
     "pfd": ("xpfd vdd 0 ref fb up upb dn dnb pfd", "xpfd vdd 0 ref fb up upb dn dnb bpfd"),
-    "cp": ("xbias vdd 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias\n"
-           "xcp vdd 0 upb dn vctrl iref trim3 trim2 trim1 trim0 cp_en force_up cp\n"
-           "xpreset vdd 0 vctrl vint vref preset_en preset\n"
+    "cp": ("xbias vdd 0 ref iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias\n"
+           "xcp vdd 0 upb dn vctrl iref trim4 trim3 trim2 trim1 trim0 cp_en force_up cp\n"
+           "xpreset vdd 0 vctrl vint vref preset_en vctrl_en preset\n"
            "xwin vdd 0 vint vlo vhi vbn below above win",
-           "xcp vdd 0 upb dn vctrl iref trim3 trim2 trim1 trim0 cp_en force_up bcp"),
+           "xcp vdd 0 upb dn vctrl iref trim4 trim3 trim2 trim1 trim0 cp_en force_up bcp"),
     "vco": ("xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc vco\nxobuf vdd 0 osc clk_out obuf\nCload clk_out 0 50f\n"
             "xdiv vdd 0 osc fb bdiv n={n}", None),
 }
@@ -38,8 +38,7 @@ def deck(band, coefficients, delay, chosen, state):
     if chosen["vco"] is None:
         lines.append(f"xosc vdd 0 vctrl en fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} n={loop.N} td={delay}")
         lines.append(f"ven en 0 pwl(0 0 {start - 0.5e-9} 0 {start - 0.49e-9} {{vdd}})")
-    control = loop.levels(band, {"cp_en": f"pwl(0 0 {loop.WARMUP} 0 {loop.WARMUP + 10e-12} {{vdd}})",
-                                 "preset_en": f"pwl(0 {{vdd}} {loop.WARMUP} {{vdd}} {loop.WARMUP + 10e-12} 0)"})
+    control = loop.levels(band, loop.release())
     body = f"""
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}

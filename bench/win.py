@@ -61,7 +61,7 @@ def sweep(point, name, first, last):
     step = STEP if last > first else -STEP
     body = f"""
 Vdd vdd 0 {{vdd}}
-Xbias vdd 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
+Xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
 Rsel2 sel2 0 1k
 Rsel1 sel1 0 1k
 Rsel0 sel0 0 1k

@@ -92,13 +92,17 @@ def test_linear_zero_rejects_a_falling_or_garbled_line():
 
 def pulse_train(ref, widths, current):
     """Current pulses of the given widths (negative width: a DN pulse) starting 50 ps after each edge."""
-    t = np.arange(0, ref[-1] + pfdcp.PERIOD, 1e-12)
-    i = np.zeros_like(t)
+    # corners placed exactly, so no width depends on where a time grid happens to fall
+    times, values = [0.0], [0.0]
     for edge, width in zip(ref, widths):
         start = edge + 50e-12
-        inside = (t >= start) & (t < start + abs(width))
-        i[inside] = current if width > 0 else -current
-    return t, i
+        if width:
+            level = current if width > 0 else -current
+            times += [start - 1e-16, start, start + abs(width), start + abs(width) + 1e-16]
+            values += [0.0, level, level, 0.0]
+    times.append(ref[-1] + pfdcp.PERIOD)
+    values.append(0.0)
+    return np.array(times), np.array(values)
 
 
 def test_cycle_charges_known_pulses():
@@ -230,8 +234,8 @@ def fake_seeded_runs(monkeypatch, zeros, gain=15e-6):
     asked = []
     real_deck = pfdcp.sweep_deck
 
-    def deck(point, levels, errors, warmup=pfdcp.WARMUP):
-        body, ref, cycles = real_deck(point, levels, errors, warmup)
+    def deck(point, levels, errors, warmup=pfdcp.WARMUP, state=""):
+        body, ref, cycles = real_deck(point, levels, errors, warmup, state)
         asked.append(cycles)
         return body, ref, cycles
 
@@ -251,7 +255,7 @@ def test_seeded_zeros_find_a_known_crossing_with_1_ps_steps(monkeypatch):
     zeros = {0.2: 2.4e-12, 0.35: -12.6e-12, 0.5: 9.3e-12}
     asked = fake_seeded_runs(monkeypatch, zeros)
     point = type("Point", (), {"vdd": 0.7})()
-    found, _ = pfdcp.seeded_zeros(point, 1, dict.fromkeys(pfdcp.LEVELS, 0.0))
+    found, _ = pfdcp.seeded_zeros(point, 1, dict.fromkeys(pfdcp.LEVELS, 0.0), "")
     assert np.allclose(found, [zeros[level] for level in pfdcp.LEVELS], atol=0.3e-12)
     fine = [error for level, error in asked[1] if error is not None]
     assert np.allclose(np.diff(fine[:pfdcp.FINE_POINTS]), 1e-12)
@@ -263,4 +267,26 @@ def test_seeded_zeros_fail_when_the_charge_never_crosses(monkeypatch):
     fake_seeded_runs(monkeypatch, dict.fromkeys(pfdcp.LEVELS, 0.0), gain=-15e-6)
     point = type("Point", (), {"vdd": 0.7})()
     with pytest.raises(measure.MeasureError):
-        pfdcp.seeded_zeros(point, 1, dict.fromkeys(pfdcp.LEVELS, 0.0))
+        pfdcp.seeded_zeros(point, 1, dict.fromkeys(pfdcp.LEVELS, 0.0), "")
+
+
+# DRIFT OF ICP*R
+
+def test_drift_is_the_change_from_cold_to_hot_in_percent_of_cold():
+    assert pfdcp.drift_pct(10e-6, 11e-6) == pytest.approx(10.0)
+    assert pfdcp.drift_pct(11e-6, 10e-6) == pytest.approx(100 / 11)
+    assert pfdcp.drift_pct(15e-6, 15e-6) == pytest.approx(0.0)
+
+
+def test_drift_rejects_a_dead_or_garbled_current():
+    for cold, hot in ((0.0, 15e-6), (15e-6, -1e-6), (float("nan"), 15e-6)):
+        with pytest.raises(measure.MeasureError):
+            pfdcp.drift_pct(cold, hot)
+
+
+def test_bias_clock_is_in_step_with_the_reference_from_start():
+    words = pfdcp.bias_clock().split("(")[1].rstrip(")").split()
+    delay, period = float(words[2]), float(words[6])
+    first = delay + pfdcp.EDGE / 2
+    assert first == pytest.approx(1e-9)
+    assert (pfdcp.START - first) / period == pytest.approx(round((pfdcp.START - first) / period))

@@ -6,6 +6,7 @@ S {}
 E {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -270 0 0 {name=p2 lab=vss}
+C {ipin.sym} -260 -240 0 0 {name=p12 lab=ref}
 C {opin.sym} -200 -240 0 0 {name=p3 lab=iref}
 C {opin.sym} -200 -210 0 0 {name=p4 lab=vbn}
 C {opin.sym} -200 -180 0 0 {name=p5 lab=vbp}
@@ -42,12 +43,6 @@ C {lab_pin.sym} 1620 170 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1620 230 0 0 {name=l16 lab=vp}
 C {lab_pin.sym} 1580 200 0 0 {name=l17 lab=vp}
 C {lab_pin.sym} 1620 200 0 0 {name=l18 lab=vdd}
-C {sym/pfet.sym} 2000 200 0 0 {name=N5 model=pmos_lvt nfin=32 l=840n}
-C {lab_pin.sym} 2020 170 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 2020 230 0 0 {name=l20 lab=iref}
-C {lab_pin.sym} 1980 200 0 0 {name=l21 lab=vp}
-C {lab_pin.sym} 2020 200 0 0 {name=l22 lab=vdd}
-T {32 fins: 5 uA to the pump} 2040 140 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 500 0 0 {name=N6 model=pmos_lvt nfin=32 l=840n}
 C {lab_pin.sym} 20 470 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 20 530 0 0 {name=l24 lab=vbn}
@@ -448,3 +443,217 @@ C {lab_pin.sym} 1000 3980 0 0 {name=l300 lab=vss}
 C {sym/cap.sym} 1200 3950 0 0 {name=CW37 value=\{wire_cap\}}
 C {lab_pin.sym} 1200 3920 0 0 {name=l301 lab=md}
 C {lab_pin.sym} 1200 3980 0 0 {name=l302 lab=vss}
+C {sym/pfet.sym} 0 4400 0 0 {name=Nk1 model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 20 4370 0 0 {name=l303 lab=vdd}
+C {lab_pin.sym} 20 4430 0 0 {name=l304 lab=refb1}
+C {lab_pin.sym} -20 4400 0 0 {name=l305 lab=ref}
+C {lab_pin.sym} 20 4400 0 0 {name=l306 lab=vdd}
+T {reference clock in: one small load on ref} 40 4340 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 400 4400 0 0 {name=Nk2 model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 420 4370 0 0 {name=l307 lab=refb1}
+C {lab_pin.sym} 420 4430 0 0 {name=l308 lab=vss}
+C {lab_pin.sym} 380 4400 0 0 {name=l309 lab=ref}
+C {lab_pin.sym} 420 4400 0 0 {name=l310 lab=vss}
+C {sym/pfet.sym} 800 4400 0 0 {name=Nk3 model=pmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 820 4370 0 0 {name=l311 lab=vdd}
+C {lab_pin.sym} 820 4430 0 0 {name=l312 lab=refd1}
+C {lab_pin.sym} 780 4400 0 0 {name=l313 lab=refb1}
+C {lab_pin.sym} 820 4400 0 0 {name=l314 lab=vdd}
+T {1 fin: slow stages for the non-overlap delay} 840 4340 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1200 4400 0 0 {name=Nk4 model=nmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 1220 4370 0 0 {name=l315 lab=refd1}
+C {lab_pin.sym} 1220 4430 0 0 {name=l316 lab=vss}
+C {lab_pin.sym} 1180 4400 0 0 {name=l317 lab=refb1}
+C {lab_pin.sym} 1220 4400 0 0 {name=l318 lab=vss}
+C {sym/pfet.sym} 1600 4400 0 0 {name=Nk5 model=pmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 1620 4370 0 0 {name=l319 lab=vdd}
+C {lab_pin.sym} 1620 4430 0 0 {name=l320 lab=refb2}
+C {lab_pin.sym} 1580 4400 0 0 {name=l321 lab=refd1}
+C {lab_pin.sym} 1620 4400 0 0 {name=l322 lab=vdd}
+C {sym/nfet.sym} 2000 4400 0 0 {name=Nk6 model=nmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 2020 4370 0 0 {name=l323 lab=refb2}
+C {lab_pin.sym} 2020 4430 0 0 {name=l324 lab=vss}
+C {lab_pin.sym} 1980 4400 0 0 {name=l325 lab=refd1}
+C {lab_pin.sym} 2020 4400 0 0 {name=l326 lab=vss}
+C {sym/pfet.sym} 0 4700 0 0 {name=Nk7 model=pmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 20 4670 0 0 {name=l327 lab=vdd}
+C {lab_pin.sym} 20 4730 0 0 {name=l328 lab=refd}
+C {lab_pin.sym} -20 4700 0 0 {name=l329 lab=refb2}
+C {lab_pin.sym} 20 4700 0 0 {name=l330 lab=vdd}
+C {sym/nfet.sym} 400 4700 0 0 {name=Nk8 model=nmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 420 4670 0 0 {name=l331 lab=refd}
+C {lab_pin.sym} 420 4730 0 0 {name=l332 lab=vss}
+C {lab_pin.sym} 380 4700 0 0 {name=l333 lab=refb2}
+C {lab_pin.sym} 420 4700 0 0 {name=l334 lab=vss}
+C {sym/pfet.sym} 800 4700 0 0 {name=Nk9 model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 820 4670 0 0 {name=l335 lab=vdd}
+C {lab_pin.sym} 820 4730 0 0 {name=l336 lab=nandx}
+C {lab_pin.sym} 780 4700 0 0 {name=l337 lab=ref}
+C {lab_pin.sym} 820 4700 0 0 {name=l338 lab=vdd}
+T {phx = ref and refd} 840 4640 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1200 4700 0 0 {name=Nk10 model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 1220 4670 0 0 {name=l339 lab=vdd}
+C {lab_pin.sym} 1220 4730 0 0 {name=l340 lab=nandx}
+C {lab_pin.sym} 1180 4700 0 0 {name=l341 lab=refd}
+C {lab_pin.sym} 1220 4700 0 0 {name=l342 lab=vdd}
+C {sym/nfet.sym} 1600 4700 0 0 {name=Nk11 model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 1620 4670 0 0 {name=l343 lab=nandx}
+C {lab_pin.sym} 1620 4730 0 0 {name=l344 lab=nandm}
+C {lab_pin.sym} 1580 4700 0 0 {name=l345 lab=ref}
+C {lab_pin.sym} 1620 4700 0 0 {name=l346 lab=vss}
+C {sym/nfet.sym} 2000 4700 0 0 {name=Nk12 model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 2020 4670 0 0 {name=l347 lab=nandm}
+C {lab_pin.sym} 2020 4730 0 0 {name=l348 lab=vss}
+C {lab_pin.sym} 1980 4700 0 0 {name=l349 lab=refd}
+C {lab_pin.sym} 2020 4700 0 0 {name=l350 lab=vss}
+C {sym/pfet.sym} 0 5000 0 0 {name=Nk13 model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 20 4970 0 0 {name=l351 lab=vdd}
+C {lab_pin.sym} 20 5030 0 0 {name=l352 lab=phx}
+C {lab_pin.sym} -20 5000 0 0 {name=l353 lab=nandx}
+C {lab_pin.sym} 20 5000 0 0 {name=l354 lab=vdd}
+C {sym/nfet.sym} 400 5000 0 0 {name=Nk14 model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 420 4970 0 0 {name=l355 lab=phx}
+C {lab_pin.sym} 420 5030 0 0 {name=l356 lab=vss}
+C {lab_pin.sym} 380 5000 0 0 {name=l357 lab=nandx}
+C {lab_pin.sym} 420 5000 0 0 {name=l358 lab=vss}
+C {sym/pfet.sym} 800 5000 0 0 {name=Nk15 model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 820 4970 0 0 {name=l359 lab=vdd}
+C {lab_pin.sym} 820 5030 0 0 {name=l360 lab=norm}
+C {lab_pin.sym} 780 5000 0 0 {name=l361 lab=ref}
+C {lab_pin.sym} 820 5000 0 0 {name=l362 lab=vdd}
+T {phg = neither ref nor refd} 840 4940 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1200 5000 0 0 {name=Nk16 model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 1220 4970 0 0 {name=l363 lab=norm}
+C {lab_pin.sym} 1220 5030 0 0 {name=l364 lab=phg}
+C {lab_pin.sym} 1180 5000 0 0 {name=l365 lab=refd}
+C {lab_pin.sym} 1220 5000 0 0 {name=l366 lab=vdd}
+C {sym/nfet.sym} 1600 5000 0 0 {name=Nk17 model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 1620 4970 0 0 {name=l367 lab=phg}
+C {lab_pin.sym} 1620 5030 0 0 {name=l368 lab=vss}
+C {lab_pin.sym} 1580 5000 0 0 {name=l369 lab=ref}
+C {lab_pin.sym} 1620 5000 0 0 {name=l370 lab=vss}
+C {sym/nfet.sym} 2000 5000 0 0 {name=Nk18 model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 2020 4970 0 0 {name=l371 lab=phg}
+C {lab_pin.sym} 2020 5030 0 0 {name=l372 lab=vss}
+C {lab_pin.sym} 1980 5000 0 0 {name=l373 lab=refd}
+C {lab_pin.sym} 2020 5000 0 0 {name=l374 lab=vss}
+C {sym/nfet.sym} 0 5300 0 0 {name=Nk19 model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 20 5270 0 0 {name=l375 lab=vx2}
+C {lab_pin.sym} 20 5330 0 0 {name=l376 lab=sc}
+C {lab_pin.sym} -20 5300 0 0 {name=l377 lab=phx}
+C {lab_pin.sym} 20 5300 0 0 {name=l378 lab=vss}
+T {rvt: low leakage from vx2 at 105 C} 40 5240 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 400 5300 0 0 {name=Nk20 model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 420 5270 0 0 {name=l379 lab=sc}
+C {lab_pin.sym} 420 5330 0 0 {name=l380 lab=vss}
+C {lab_pin.sym} 380 5300 0 0 {name=l381 lab=phg}
+C {lab_pin.sym} 420 5300 0 0 {name=l382 lab=vss}
+T {settles 110 fF in a few ps} 440 5240 0 0 0.2 0.2 {}
+C {sym/cap.sym} 800 5300 0 0 {name=Cs value=\{110f*cap_scale\}}
+C {lab_pin.sym} 800 5270 0 0 {name=l383 lab=sc}
+C {lab_pin.sym} 800 5330 0 0 {name=l384 lab=vss}
+T {110 fF at 250 MHz: 56% of the current, spreads with C} 840 5240 0 0 0.2 0.2 {}
+C {sym/res.sym} 1200 5300 0 0 {name=Rv value=\{45k*res_scale\}}
+C {lab_pin.sym} 1200 5270 0 0 {name=l385 lab=vx2}
+C {lab_pin.sym} 1200 5330 0 0 {name=l386 lab=vss}
+T {45 kOhm: 44% of the current, spreads with 1/R} 1240 5240 0 0 0.2 0.2 {}
+C {sym/cap.sym} 1600 5300 0 0 {name=Cv value=\{20p*cap_scale\}}
+C {lab_pin.sym} 1600 5270 0 0 {name=l387 lab=vx2}
+C {lab_pin.sym} 1600 5330 0 0 {name=l388 lab=vss}
+T {20 pF: dominant pole, 1 mV dip per switched charge} 1640 5240 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2000 5300 0 0 {name=Nv1 model=pmos_lvt nfin=2 l=42n}
+C {lab_pin.sym} 2020 5270 0 0 {name=l389 lab=vdd}
+C {lab_pin.sym} 2020 5330 0 0 {name=l390 lab=vtail}
+C {lab_pin.sym} 1980 5300 0 0 {name=l391 lab=vbp}
+C {lab_pin.sym} 2020 5300 0 0 {name=l392 lab=vdd}
+T {5 uA tail from vbp} 2040 5240 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 0 5600 0 0 {name=Nv2 model=pmos_lvt nfin=16 l=672n}
+C {lab_pin.sym} 20 5570 0 0 {name=l393 lab=vtail}
+C {lab_pin.sym} 20 5630 0 0 {name=l394 lab=vmir}
+C {lab_pin.sym} -20 5600 0 0 {name=l395 lab=vlo}
+C {lab_pin.sym} 20 5600 0 0 {name=l396 lab=vdd}
+T {672 nm: gain holds at 105 C} 40 5540 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 400 5600 0 0 {name=Nv3 model=pmos_lvt nfin=16 l=672n}
+C {lab_pin.sym} 420 5570 0 0 {name=l397 lab=vtail}
+C {lab_pin.sym} 420 5630 0 0 {name=l398 lab=vo}
+C {lab_pin.sym} 380 5600 0 0 {name=l399 lab=vx2}
+C {lab_pin.sym} 420 5600 0 0 {name=l400 lab=vdd}
+C {sym/nfet.sym} 800 5600 0 0 {name=Nv4 model=nmos_lvt nfin=16 l=672n}
+C {lab_pin.sym} 820 5570 0 0 {name=l401 lab=vmir}
+C {lab_pin.sym} 820 5630 0 0 {name=l402 lab=vss}
+C {lab_pin.sym} 780 5600 0 0 {name=l403 lab=vmir}
+C {lab_pin.sym} 820 5600 0 0 {name=l404 lab=vss}
+C {sym/nfet.sym} 1200 5600 0 0 {name=Nv5 model=nmos_lvt nfin=16 l=672n}
+C {lab_pin.sym} 1220 5570 0 0 {name=l405 lab=vo}
+C {lab_pin.sym} 1220 5630 0 0 {name=l406 lab=vss}
+C {lab_pin.sym} 1180 5600 0 0 {name=l407 lab=vmir}
+C {lab_pin.sym} 1220 5600 0 0 {name=l408 lab=vss}
+C {sym/nfet.sym} 1600 5600 0 0 {name=Nv8 model=nmos_lvt nfin=16 l=672n}
+C {lab_pin.sym} 1620 5570 0 0 {name=l409 lab=vg}
+C {lab_pin.sym} 1620 5630 0 0 {name=l410 lab=vss}
+C {lab_pin.sym} 1580 5600 0 0 {name=l411 lab=vo}
+C {lab_pin.sym} 1620 5600 0 0 {name=l412 lab=vss}
+T {same density as Nv4, so vo sits at vmir and the pair has no systematic offset} 1640 5540 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2000 5600 0 0 {name=Nv9 model=pmos_lvt nfin=3 l=336n}
+C {lab_pin.sym} 2020 5570 0 0 {name=l413 lab=vdd}
+C {lab_pin.sym} 2020 5630 0 0 {name=l414 lab=vg}
+C {lab_pin.sym} 1980 5600 0 0 {name=l415 lab=vg}
+C {lab_pin.sym} 2020 5600 0 0 {name=l416 lab=vdd}
+T {2.5 uA} 2040 5540 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 0 5900 0 0 {name=Nv6 model=pmos_lvt nfin=12 l=336n}
+C {lab_pin.sym} 20 5870 0 0 {name=l417 lab=vdd}
+C {lab_pin.sym} 20 5930 0 0 {name=l418 lab=vx2}
+C {lab_pin.sym} -20 5900 0 0 {name=l419 lab=vg}
+C {lab_pin.sym} 20 5900 0 0 {name=l420 lab=vdd}
+T {10 uA into Rv and Cs} 40 5840 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 400 5900 0 0 {name=Nv7 model=pmos_lvt nfin=6 l=336n}
+C {lab_pin.sym} 420 5870 0 0 {name=l421 lab=vdd}
+C {lab_pin.sym} 420 5930 0 0 {name=l422 lab=iref}
+C {lab_pin.sym} 380 5900 0 0 {name=l423 lab=vg}
+C {lab_pin.sym} 420 5900 0 0 {name=l424 lab=vdd}
+T {5 uA to the pump, flat with temperature} 440 5840 0 0 0.2 0.2 {}
+C {sym/cap.sym} 800 5900 0 0 {name=CW38 value=\{wire_cap\}}
+C {lab_pin.sym} 800 5870 0 0 {name=l425 lab=refb1}
+C {lab_pin.sym} 800 5930 0 0 {name=l426 lab=vss}
+C {sym/cap.sym} 1200 5900 0 0 {name=CW39 value=\{wire_cap\}}
+C {lab_pin.sym} 1200 5870 0 0 {name=l427 lab=refd1}
+C {lab_pin.sym} 1200 5930 0 0 {name=l428 lab=vss}
+C {sym/cap.sym} 1600 5900 0 0 {name=CW40 value=\{wire_cap\}}
+C {lab_pin.sym} 1600 5870 0 0 {name=l429 lab=refb2}
+C {lab_pin.sym} 1600 5930 0 0 {name=l430 lab=vss}
+C {sym/cap.sym} 2000 5900 0 0 {name=CW41 value=\{wire_cap\}}
+C {lab_pin.sym} 2000 5870 0 0 {name=l431 lab=refd}
+C {lab_pin.sym} 2000 5930 0 0 {name=l432 lab=vss}
+C {sym/cap.sym} 0 6200 0 0 {name=CW42 value=\{wire_cap\}}
+C {lab_pin.sym} 0 6170 0 0 {name=l433 lab=nandx}
+C {lab_pin.sym} 0 6230 0 0 {name=l434 lab=vss}
+C {sym/cap.sym} 400 6200 0 0 {name=CW43 value=\{wire_cap\}}
+C {lab_pin.sym} 400 6170 0 0 {name=l435 lab=nandm}
+C {lab_pin.sym} 400 6230 0 0 {name=l436 lab=vss}
+C {sym/cap.sym} 800 6200 0 0 {name=CW44 value=\{wire_cap\}}
+C {lab_pin.sym} 800 6170 0 0 {name=l437 lab=phx}
+C {lab_pin.sym} 800 6230 0 0 {name=l438 lab=vss}
+C {sym/cap.sym} 1200 6200 0 0 {name=CW45 value=\{wire_cap\}}
+C {lab_pin.sym} 1200 6170 0 0 {name=l439 lab=norm}
+C {lab_pin.sym} 1200 6230 0 0 {name=l440 lab=vss}
+C {sym/cap.sym} 1600 6200 0 0 {name=CW46 value=\{wire_cap\}}
+C {lab_pin.sym} 1600 6170 0 0 {name=l441 lab=phg}
+C {lab_pin.sym} 1600 6230 0 0 {name=l442 lab=vss}
+C {sym/cap.sym} 2000 6200 0 0 {name=CW47 value=\{wire_cap\}}
+C {lab_pin.sym} 2000 6170 0 0 {name=l443 lab=sc}
+C {lab_pin.sym} 2000 6230 0 0 {name=l444 lab=vss}
+C {sym/cap.sym} 0 6500 0 0 {name=CW48 value=\{wire_cap\}}
+C {lab_pin.sym} 0 6470 0 0 {name=l445 lab=vx2}
+C {lab_pin.sym} 0 6530 0 0 {name=l446 lab=vss}
+C {sym/cap.sym} 400 6500 0 0 {name=CW49 value=\{wire_cap\}}
+C {lab_pin.sym} 400 6470 0 0 {name=l447 lab=vtail}
+C {lab_pin.sym} 400 6530 0 0 {name=l448 lab=vss}
+C {sym/cap.sym} 800 6500 0 0 {name=CW50 value=\{wire_cap\}}
+C {lab_pin.sym} 800 6470 0 0 {name=l449 lab=vmir}
+C {lab_pin.sym} 800 6530 0 0 {name=l450 lab=vss}
+C {sym/cap.sym} 1200 6500 0 0 {name=CW51 value=\{wire_cap\}}
+C {lab_pin.sym} 1200 6470 0 0 {name=l451 lab=vo}
+C {lab_pin.sym} 1200 6530 0 0 {name=l452 lab=vss}
+C {sym/cap.sym} 1600 6500 0 0 {name=CW52 value=\{wire_cap\}}
+C {lab_pin.sym} 1600 6470 0 0 {name=l453 lab=vg}
+C {lab_pin.sym} 1600 6530 0 0 {name=l454 lab=vss}

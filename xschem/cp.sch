@@ -10,6 +10,7 @@ C {ipin.sym} -400 -540 0 0 {name=p3 lab=upb}
 C {ipin.sym} -400 -510 0 0 {name=p4 lab=dn}
 C {iopin.sym} -400 -480 0 0 {name=p5 lab=vctrl}
 C {iopin.sym} -400 -450 0 0 {name=p6 lab=iref}
+C {ipin.sym} -460 -420 0 0 {name=p13 lab=trim4}
 C {ipin.sym} -400 -420 0 0 {name=p7 lab=trim3}
 C {ipin.sym} -400 -390 0 0 {name=p8 lab=trim2}
 C {ipin.sym} -400 -360 0 0 {name=p9 lab=trim1}
@@ -132,113 +133,6 @@ C {lab_pin.sym} 2020 530 0 0 {name=l86 lab=swd}
 C {lab_pin.sym} 1980 500 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 2020 500 0 0 {name=l88 lab=vdd}
 T {dummy: same load as UP} 2040 440 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2400 500 0 0 {name=N23 model=nmos_lvt nfin=2 l=42n}
-C {lab_pin.sym} 2420 470 0 0 {name=l89 lab=iref}
-C {lab_pin.sym} 2420 530 0 0 {name=l90 lab=vss}
-C {lab_pin.sym} 2380 500 0 0 {name=l91 lab=iref}
-C {lab_pin.sym} 2420 500 0 0 {name=l92 lab=vss}
-T {iref input, as the bias diode: 5 uA} 2440 440 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2800 500 0 0 {name=N24 model=nmos_lvt nfin=2 l=42n}
-C {lab_pin.sym} 2820 470 0 0 {name=l93 lab=pt}
-C {lab_pin.sym} 2820 530 0 0 {name=l94 lab=vss}
-C {lab_pin.sym} 2780 500 0 0 {name=l95 lab=iref}
-C {lab_pin.sym} 2820 500 0 0 {name=l96 lab=vss}
-C {sym/pfet.sym} 0 750 0 0 {name=N25 model=pmos_lvt nfin=11 l=42n}
-C {lab_pin.sym} 20 720 0 0 {name=l97 lab=vdd}
-C {lab_pin.sym} 20 780 0 0 {name=l98 lab=pt}
-C {lab_pin.sym} -20 750 0 0 {name=l99 lab=pt}
-C {lab_pin.sym} 20 750 0 0 {name=l100 lab=vdd}
-T {11 fins: 0.45 uA a fin, one trim step of 3%} 40 690 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 400 750 0 0 {name=N26 model=pmos_lvt nfin=25 l=42n}
-C {lab_pin.sym} 420 720 0 0 {name=l101 lab=vdd}
-C {lab_pin.sym} 420 780 0 0 {name=l102 lab=itrim}
-C {lab_pin.sym} 380 750 0 0 {name=l103 lab=pt}
-C {lab_pin.sym} 420 750 0 0 {name=l104 lab=vdd}
-T {25 units: 11.4 uA at code 0, 15 uA at code 8} 440 690 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 800 750 0 0 {name=N27 model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 820 720 0 0 {name=l105 lab=vdd}
-C {lab_pin.sym} 820 780 0 0 {name=l106 lab=trimb0}
-C {lab_pin.sym} 780 750 0 0 {name=l107 lab=trim0}
-C {lab_pin.sym} 820 750 0 0 {name=l108 lab=vdd}
-C {sym/nfet.sym} 1200 750 0 0 {name=N28 model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 1220 720 0 0 {name=l109 lab=trimb0}
-C {lab_pin.sym} 1220 780 0 0 {name=l110 lab=vss}
-C {lab_pin.sym} 1180 750 0 0 {name=l111 lab=trim0}
-C {lab_pin.sym} 1220 750 0 0 {name=l112 lab=vss}
-C {sym/pfet.sym} 1600 750 0 0 {name=N29 model=pmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 1620 720 0 0 {name=l113 lab=vdd}
-C {lab_pin.sym} 1620 780 0 0 {name=l114 lab=ts0}
-C {lab_pin.sym} 1580 750 0 0 {name=l115 lab=trimb0}
-C {lab_pin.sym} 1620 750 0 0 {name=l116 lab=vdd}
-C {sym/pfet.sym} 2000 750 0 0 {name=N30 model=pmos_lvt nfin=1 l=42n}
-C {lab_pin.sym} 2020 720 0 0 {name=l117 lab=ts0}
-C {lab_pin.sym} 2020 780 0 0 {name=l118 lab=itrim}
-C {lab_pin.sym} 1980 750 0 0 {name=l119 lab=pt}
-C {lab_pin.sym} 2020 750 0 0 {name=l120 lab=vdd}
-T {trim bit 0: 1 units} 2040 690 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2400 750 0 0 {name=N31 model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 2420 720 0 0 {name=l121 lab=vdd}
-C {lab_pin.sym} 2420 780 0 0 {name=l122 lab=trimb1}
-C {lab_pin.sym} 2380 750 0 0 {name=l123 lab=trim1}
-C {lab_pin.sym} 2420 750 0 0 {name=l124 lab=vdd}
-C {sym/nfet.sym} 2800 750 0 0 {name=N32 model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 2820 720 0 0 {name=l125 lab=trimb1}
-C {lab_pin.sym} 2820 780 0 0 {name=l126 lab=vss}
-C {lab_pin.sym} 2780 750 0 0 {name=l127 lab=trim1}
-C {lab_pin.sym} 2820 750 0 0 {name=l128 lab=vss}
-C {sym/pfet.sym} 0 1000 0 0 {name=N33 model=pmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 20 970 0 0 {name=l129 lab=vdd}
-C {lab_pin.sym} 20 1030 0 0 {name=l130 lab=ts1}
-C {lab_pin.sym} -20 1000 0 0 {name=l131 lab=trimb1}
-C {lab_pin.sym} 20 1000 0 0 {name=l132 lab=vdd}
-C {sym/pfet.sym} 400 1000 0 0 {name=N34 model=pmos_lvt nfin=2 l=42n}
-C {lab_pin.sym} 420 970 0 0 {name=l133 lab=ts1}
-C {lab_pin.sym} 420 1030 0 0 {name=l134 lab=itrim}
-C {lab_pin.sym} 380 1000 0 0 {name=l135 lab=pt}
-C {lab_pin.sym} 420 1000 0 0 {name=l136 lab=vdd}
-T {trim bit 1: 2 units} 440 940 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 800 1000 0 0 {name=N35 model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 820 970 0 0 {name=l137 lab=vdd}
-C {lab_pin.sym} 820 1030 0 0 {name=l138 lab=trimb2}
-C {lab_pin.sym} 780 1000 0 0 {name=l139 lab=trim2}
-C {lab_pin.sym} 820 1000 0 0 {name=l140 lab=vdd}
-C {sym/nfet.sym} 1200 1000 0 0 {name=N36 model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 1220 970 0 0 {name=l141 lab=trimb2}
-C {lab_pin.sym} 1220 1030 0 0 {name=l142 lab=vss}
-C {lab_pin.sym} 1180 1000 0 0 {name=l143 lab=trim2}
-C {lab_pin.sym} 1220 1000 0 0 {name=l144 lab=vss}
-C {sym/pfet.sym} 1600 1000 0 0 {name=N37 model=pmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 1620 970 0 0 {name=l145 lab=vdd}
-C {lab_pin.sym} 1620 1030 0 0 {name=l146 lab=ts2}
-C {lab_pin.sym} 1580 1000 0 0 {name=l147 lab=trimb2}
-C {lab_pin.sym} 1620 1000 0 0 {name=l148 lab=vdd}
-C {sym/pfet.sym} 2000 1000 0 0 {name=N38 model=pmos_lvt nfin=4 l=42n}
-C {lab_pin.sym} 2020 970 0 0 {name=l149 lab=ts2}
-C {lab_pin.sym} 2020 1030 0 0 {name=l150 lab=itrim}
-C {lab_pin.sym} 1980 1000 0 0 {name=l151 lab=pt}
-C {lab_pin.sym} 2020 1000 0 0 {name=l152 lab=vdd}
-T {trim bit 2: 4 units} 2040 940 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2400 1000 0 0 {name=N39 model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 2420 970 0 0 {name=l153 lab=vdd}
-C {lab_pin.sym} 2420 1030 0 0 {name=l154 lab=trimb3}
-C {lab_pin.sym} 2380 1000 0 0 {name=l155 lab=trim3}
-C {lab_pin.sym} 2420 1000 0 0 {name=l156 lab=vdd}
-C {sym/nfet.sym} 2800 1000 0 0 {name=N40 model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 2820 970 0 0 {name=l157 lab=trimb3}
-C {lab_pin.sym} 2820 1030 0 0 {name=l158 lab=vss}
-C {lab_pin.sym} 2780 1000 0 0 {name=l159 lab=trim3}
-C {lab_pin.sym} 2820 1000 0 0 {name=l160 lab=vss}
-C {sym/pfet.sym} 0 1250 0 0 {name=N41 model=pmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 20 1220 0 0 {name=l161 lab=vdd}
-C {lab_pin.sym} 20 1280 0 0 {name=l162 lab=ts3}
-C {lab_pin.sym} -20 1250 0 0 {name=l163 lab=trimb3}
-C {lab_pin.sym} 20 1250 0 0 {name=l164 lab=vdd}
-C {sym/pfet.sym} 400 1250 0 0 {name=N42 model=pmos_lvt nfin=8 l=42n}
-C {lab_pin.sym} 420 1220 0 0 {name=l165 lab=ts3}
-C {lab_pin.sym} 420 1280 0 0 {name=l166 lab=itrim}
-C {lab_pin.sym} 380 1250 0 0 {name=l167 lab=pt}
-C {lab_pin.sym} 420 1250 0 0 {name=l168 lab=vdd}
-T {trim bit 3: 8 units} 440 1190 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 800 1250 0 0 {name=N43 model=nmos_lvt nfin=8 l=42n}
 C {lab_pin.sym} 820 1220 0 0 {name=l169 lab=itrim}
 C {lab_pin.sym} 820 1280 0 0 {name=l170 lab=nr1}
@@ -368,15 +262,162 @@ C {lab_pin.sym} 400 2280 0 0 {name=l252 lab=vss}
 C {sym/cap.sym} 800 2250 0 0 {name=C23 value=\{wire_cap\}}
 C {lab_pin.sym} 800 2220 0 0 {name=l253 lab=trimb3}
 C {lab_pin.sym} 800 2280 0 0 {name=l254 lab=vss}
-C {sym/cap.sym} 1200 2250 0 0 {name=C24 value=\{wire_cap\}}
-C {lab_pin.sym} 1200 2220 0 0 {name=l255 lab=ts0}
-C {lab_pin.sym} 1200 2280 0 0 {name=l256 lab=vss}
-C {sym/cap.sym} 1600 2250 0 0 {name=C25 value=\{wire_cap\}}
-C {lab_pin.sym} 1600 2220 0 0 {name=l257 lab=ts1}
-C {lab_pin.sym} 1600 2280 0 0 {name=l258 lab=vss}
-C {sym/cap.sym} 2000 2250 0 0 {name=C26 value=\{wire_cap\}}
-C {lab_pin.sym} 2000 2220 0 0 {name=l259 lab=ts2}
-C {lab_pin.sym} 2000 2280 0 0 {name=l260 lab=vss}
-C {sym/cap.sym} 2400 2250 0 0 {name=C27 value=\{wire_cap\}}
-C {lab_pin.sym} 2400 2220 0 0 {name=l261 lab=ts3}
-C {lab_pin.sym} 2400 2280 0 0 {name=l262 lab=vss}
+C {sym/nfet.sym} 0 2600 0 0 {name=Nt0 model=nmos_lvt nfin=15 l=84n}
+C {lab_pin.sym} 20 2570 0 0 {name=l255 lab=iref}
+C {lab_pin.sym} 20 2630 0 0 {name=l256 lab=sb0}
+C {lab_pin.sym} -20 2600 0 0 {name=l257 lab=iref}
+C {lab_pin.sym} 20 2600 0 0 {name=l258 lab=vss}
+T {15 fins always on: code 31 gives 2x the design current} 40 2540 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 400 2600 0 0 {name=Nw0 model=nmos_lvt nfin=15 l=21n}
+C {lab_pin.sym} 420 2570 0 0 {name=l259 lab=sb0}
+C {lab_pin.sym} 420 2630 0 0 {name=l260 lab=vss}
+C {lab_pin.sym} 380 2600 0 0 {name=l261 lab=vdd}
+C {lab_pin.sym} 420 2600 0 0 {name=l262 lab=vss}
+T {one switch fin per mirror fin in every group, so the drops match} 440 2540 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 800 2600 0 0 {name=Nt1 model=nmos_lvt nfin=1 l=84n}
+C {lab_pin.sym} 820 2570 0 0 {name=l263 lab=iref}
+C {lab_pin.sym} 820 2630 0 0 {name=l264 lab=sb1}
+C {lab_pin.sym} 780 2600 0 0 {name=l265 lab=iref}
+C {lab_pin.sym} 820 2600 0 0 {name=l266 lab=vss}
+T {trim0 high takes 1 fin off the input side} 840 2540 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1200 2600 0 0 {name=Nw1 model=nmos_lvt nfin=1 l=21n}
+C {lab_pin.sym} 1220 2570 0 0 {name=l267 lab=sb1}
+C {lab_pin.sym} 1220 2630 0 0 {name=l268 lab=vss}
+C {lab_pin.sym} 1180 2600 0 0 {name=l269 lab=trimb0}
+C {lab_pin.sym} 1220 2600 0 0 {name=l270 lab=vss}
+C {sym/nfet.sym} 1600 2600 0 0 {name=Nt2 model=nmos_lvt nfin=2 l=84n}
+C {lab_pin.sym} 1620 2570 0 0 {name=l271 lab=iref}
+C {lab_pin.sym} 1620 2630 0 0 {name=l272 lab=sb2}
+C {lab_pin.sym} 1580 2600 0 0 {name=l273 lab=iref}
+C {lab_pin.sym} 1620 2600 0 0 {name=l274 lab=vss}
+C {sym/nfet.sym} 2000 2600 0 0 {name=Nw2 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 2020 2570 0 0 {name=l275 lab=sb2}
+C {lab_pin.sym} 2020 2630 0 0 {name=l276 lab=vss}
+C {lab_pin.sym} 1980 2600 0 0 {name=l277 lab=trimb1}
+C {lab_pin.sym} 2020 2600 0 0 {name=l278 lab=vss}
+C {sym/nfet.sym} 0 2900 0 0 {name=Nt3 model=nmos_lvt nfin=4 l=84n}
+C {lab_pin.sym} 20 2870 0 0 {name=l279 lab=iref}
+C {lab_pin.sym} 20 2930 0 0 {name=l280 lab=sb3}
+C {lab_pin.sym} -20 2900 0 0 {name=l281 lab=iref}
+C {lab_pin.sym} 20 2900 0 0 {name=l282 lab=vss}
+C {sym/nfet.sym} 400 2900 0 0 {name=Nw3 model=nmos_lvt nfin=4 l=21n}
+C {lab_pin.sym} 420 2870 0 0 {name=l283 lab=sb3}
+C {lab_pin.sym} 420 2930 0 0 {name=l284 lab=vss}
+C {lab_pin.sym} 380 2900 0 0 {name=l285 lab=trimb2}
+C {lab_pin.sym} 420 2900 0 0 {name=l286 lab=vss}
+C {sym/nfet.sym} 800 2900 0 0 {name=Nt4 model=nmos_lvt nfin=8 l=84n}
+C {lab_pin.sym} 820 2870 0 0 {name=l287 lab=iref}
+C {lab_pin.sym} 820 2930 0 0 {name=l288 lab=sb4}
+C {lab_pin.sym} 780 2900 0 0 {name=l289 lab=iref}
+C {lab_pin.sym} 820 2900 0 0 {name=l290 lab=vss}
+C {sym/nfet.sym} 1200 2900 0 0 {name=Nw4 model=nmos_lvt nfin=8 l=21n}
+C {lab_pin.sym} 1220 2870 0 0 {name=l291 lab=sb4}
+C {lab_pin.sym} 1220 2930 0 0 {name=l292 lab=vss}
+C {lab_pin.sym} 1180 2900 0 0 {name=l293 lab=trimb3}
+C {lab_pin.sym} 1220 2900 0 0 {name=l294 lab=vss}
+C {sym/nfet.sym} 1600 2900 0 0 {name=Nt5 model=nmos_lvt nfin=16 l=84n}
+C {lab_pin.sym} 1620 2870 0 0 {name=l295 lab=iref}
+C {lab_pin.sym} 1620 2930 0 0 {name=l296 lab=sb5}
+C {lab_pin.sym} 1580 2900 0 0 {name=l297 lab=iref}
+C {lab_pin.sym} 1620 2900 0 0 {name=l298 lab=vss}
+C {sym/nfet.sym} 2000 2900 0 0 {name=Nw5 model=nmos_lvt nfin=16 l=21n}
+C {lab_pin.sym} 2020 2870 0 0 {name=l299 lab=sb5}
+C {lab_pin.sym} 2020 2930 0 0 {name=l300 lab=vss}
+C {lab_pin.sym} 1980 2900 0 0 {name=l301 lab=trimb4}
+C {lab_pin.sym} 2020 2900 0 0 {name=l302 lab=vss}
+C {sym/nfet.sym} 0 3200 0 0 {name=Nt6 model=nmos_lvt nfin=30 l=84n}
+C {lab_pin.sym} 20 3170 0 0 {name=l303 lab=pt}
+C {lab_pin.sym} 20 3230 0 0 {name=l304 lab=so}
+C {lab_pin.sym} -20 3200 0 0 {name=l305 lab=iref}
+C {lab_pin.sym} 20 3200 0 0 {name=l306 lab=vss}
+T {30 fins: 5 uA out at code 16, 46 - code fins in} 40 3140 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 400 3200 0 0 {name=Nw6 model=nmos_lvt nfin=30 l=21n}
+C {lab_pin.sym} 420 3170 0 0 {name=l307 lab=so}
+C {lab_pin.sym} 420 3230 0 0 {name=l308 lab=vss}
+C {lab_pin.sym} 380 3200 0 0 {name=l309 lab=vdd}
+C {lab_pin.sym} 420 3200 0 0 {name=l310 lab=vss}
+C {sym/pfet.sym} 800 3200 0 0 {name=N25 model=pmos_lvt nfin=11 l=42n}
+C {lab_pin.sym} 820 3170 0 0 {name=l311 lab=vdd}
+C {lab_pin.sym} 820 3230 0 0 {name=l312 lab=pt}
+C {lab_pin.sym} 780 3200 0 0 {name=l313 lab=pt}
+C {lab_pin.sym} 820 3200 0 0 {name=l314 lab=vdd}
+C {sym/pfet.sym} 1200 3200 0 0 {name=N26 model=pmos_lvt nfin=31 l=42n}
+C {lab_pin.sym} 1220 3170 0 0 {name=l315 lab=vdd}
+C {lab_pin.sym} 1220 3230 0 0 {name=l316 lab=itrim}
+C {lab_pin.sym} 1180 3200 0 0 {name=l317 lab=pt}
+C {lab_pin.sym} 1220 3200 0 0 {name=l318 lab=vdd}
+T {31 fins: 15 uA at code 16, with the input mirror running 6% high} 1240 3140 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1600 3200 0 0 {name=N27 model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 1620 3170 0 0 {name=l319 lab=vdd}
+C {lab_pin.sym} 1620 3230 0 0 {name=l320 lab=trimb0}
+C {lab_pin.sym} 1580 3200 0 0 {name=l321 lab=trim0}
+C {lab_pin.sym} 1620 3200 0 0 {name=l322 lab=vdd}
+C {sym/nfet.sym} 2000 3200 0 0 {name=N28 model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 2020 3170 0 0 {name=l323 lab=trimb0}
+C {lab_pin.sym} 2020 3230 0 0 {name=l324 lab=vss}
+C {lab_pin.sym} 1980 3200 0 0 {name=l325 lab=trim0}
+C {lab_pin.sym} 2020 3200 0 0 {name=l326 lab=vss}
+C {sym/pfet.sym} 0 3500 0 0 {name=N31 model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 20 3470 0 0 {name=l327 lab=vdd}
+C {lab_pin.sym} 20 3530 0 0 {name=l328 lab=trimb1}
+C {lab_pin.sym} -20 3500 0 0 {name=l329 lab=trim1}
+C {lab_pin.sym} 20 3500 0 0 {name=l330 lab=vdd}
+C {sym/nfet.sym} 400 3500 0 0 {name=N32 model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 420 3470 0 0 {name=l331 lab=trimb1}
+C {lab_pin.sym} 420 3530 0 0 {name=l332 lab=vss}
+C {lab_pin.sym} 380 3500 0 0 {name=l333 lab=trim1}
+C {lab_pin.sym} 420 3500 0 0 {name=l334 lab=vss}
+C {sym/pfet.sym} 800 3500 0 0 {name=N35 model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 820 3470 0 0 {name=l335 lab=vdd}
+C {lab_pin.sym} 820 3530 0 0 {name=l336 lab=trimb2}
+C {lab_pin.sym} 780 3500 0 0 {name=l337 lab=trim2}
+C {lab_pin.sym} 820 3500 0 0 {name=l338 lab=vdd}
+C {sym/nfet.sym} 1200 3500 0 0 {name=N36 model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 1220 3470 0 0 {name=l339 lab=trimb2}
+C {lab_pin.sym} 1220 3530 0 0 {name=l340 lab=vss}
+C {lab_pin.sym} 1180 3500 0 0 {name=l341 lab=trim2}
+C {lab_pin.sym} 1220 3500 0 0 {name=l342 lab=vss}
+C {sym/pfet.sym} 1600 3500 0 0 {name=N39 model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 1620 3470 0 0 {name=l343 lab=vdd}
+C {lab_pin.sym} 1620 3530 0 0 {name=l344 lab=trimb3}
+C {lab_pin.sym} 1580 3500 0 0 {name=l345 lab=trim3}
+C {lab_pin.sym} 1620 3500 0 0 {name=l346 lab=vdd}
+C {sym/nfet.sym} 2000 3500 0 0 {name=N40 model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 2020 3470 0 0 {name=l347 lab=trimb3}
+C {lab_pin.sym} 2020 3530 0 0 {name=l348 lab=vss}
+C {lab_pin.sym} 1980 3500 0 0 {name=l349 lab=trim3}
+C {lab_pin.sym} 2020 3500 0 0 {name=l350 lab=vss}
+C {sym/pfet.sym} 0 3800 0 0 {name=N29 model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 20 3770 0 0 {name=l351 lab=vdd}
+C {lab_pin.sym} 20 3830 0 0 {name=l352 lab=trimb4}
+C {lab_pin.sym} -20 3800 0 0 {name=l353 lab=trim4}
+C {lab_pin.sym} 20 3800 0 0 {name=l354 lab=vdd}
+C {sym/nfet.sym} 400 3800 0 0 {name=N30 model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 420 3770 0 0 {name=l355 lab=trimb4}
+C {lab_pin.sym} 420 3830 0 0 {name=l356 lab=vss}
+C {lab_pin.sym} 380 3800 0 0 {name=l357 lab=trim4}
+C {lab_pin.sym} 420 3800 0 0 {name=l358 lab=vss}
+C {sym/cap.sym} 800 3800 0 0 {name=C24 value=\{wire_cap\}}
+C {lab_pin.sym} 800 3770 0 0 {name=l359 lab=sb0}
+C {lab_pin.sym} 800 3830 0 0 {name=l360 lab=vss}
+C {sym/cap.sym} 1200 3800 0 0 {name=C25 value=\{wire_cap\}}
+C {lab_pin.sym} 1200 3770 0 0 {name=l361 lab=sb1}
+C {lab_pin.sym} 1200 3830 0 0 {name=l362 lab=vss}
+C {sym/cap.sym} 1600 3800 0 0 {name=C26 value=\{wire_cap\}}
+C {lab_pin.sym} 1600 3770 0 0 {name=l363 lab=sb2}
+C {lab_pin.sym} 1600 3830 0 0 {name=l364 lab=vss}
+C {sym/cap.sym} 2000 3800 0 0 {name=C27 value=\{wire_cap\}}
+C {lab_pin.sym} 2000 3770 0 0 {name=l365 lab=sb3}
+C {lab_pin.sym} 2000 3830 0 0 {name=l366 lab=vss}
+C {sym/cap.sym} 0 4100 0 0 {name=C28 value=\{wire_cap\}}
+C {lab_pin.sym} 0 4070 0 0 {name=l367 lab=sb4}
+C {lab_pin.sym} 0 4130 0 0 {name=l368 lab=vss}
+C {sym/cap.sym} 400 4100 0 0 {name=C29 value=\{wire_cap\}}
+C {lab_pin.sym} 400 4070 0 0 {name=l369 lab=sb5}
+C {lab_pin.sym} 400 4130 0 0 {name=l370 lab=vss}
+C {sym/cap.sym} 800 4100 0 0 {name=C30 value=\{wire_cap\}}
+C {lab_pin.sym} 800 4070 0 0 {name=l371 lab=so}
+C {lab_pin.sym} 800 4130 0 0 {name=l372 lab=vss}
+C {sym/cap.sym} 1200 4100 0 0 {name=C31 value=\{wire_cap\}}
+C {lab_pin.sym} 1200 4070 0 0 {name=l373 lab=trimb4}
+C {lab_pin.sym} 1200 4130 0 0 {name=l374 lab=vss}
