@@ -9,7 +9,7 @@ import measure
 import sim
 
 MODULES = {"ring": "ring", "hold": "ring", "pfdcp": "pfdcp", "div": "div", "bias": "bias", "win": "win",
-           "loop": "loop"}
+           "loop": "loop", "cal": "cal"}
 
 
 def main(argv):

@@ -262,6 +262,9 @@ def test_band_bits_and_levels():
     assert loop.bits(8, 4) == [1, 0, 0, 0]
     chosen = loop.levels(5)
     assert [chosen[f"band{bit}"] for bit in (3, 2, 1, 0)] == [0, 1, 0, 1]
+    assert [chosen[f"trim{bit}"] for bit in (4, 3, 2, 1, 0)] == [1, 0, 0, 0, 0]
+    assert [chosen["cp_en"], chosen["force_up"], chosen["preset_en"], chosen["vctrl_en"]] == [1, 0, 0, 0]
+    assert [chosen["sel2"], chosen["sel1"], chosen["sel0"]] == [0, 1, 0]
     assert [chosen["p2"], chosen["p1"], chosen["p0"], chosen["s1"], chosen["s0"]] == [1, 0, 0, 1, 1]
     assert 4 * loop.P + loop.S == loop.N
 
@@ -274,3 +277,30 @@ def test_inner_nodes_of_a_cell(tmp_path):
     assert loop.inner_nodes(netlist, "bias") == ["core", "tail"]
     with pytest.raises(loop.sim.SimulationError):
         loop.inner_nodes(netlist, "vco")
+
+
+# OPERATING POINT OF THE BIAS
+
+BIAS = (".subckt bias vdd vss ref iref\nNk19 vx2 phx sc vss nmos_rvt nfin=2 l=21n\n"
+        "Nk20 sc phg vss vss nmos_rvt nfin=2 l=21n\nCs sc vss {110f*cap_scale}\nRv vx2 vss {45k*res_scale}\n.ends\n")
+
+
+def test_bias_at_dc_puts_the_switched_resistor_on_the_served_node(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LPF + BIAS)
+    cell = loop.bias_at_dc(netlist)
+    assert cell.startswith(".subckt bias_dc vdd vss ref iref")
+    card = next(line for line in cell.splitlines() if line.startswith("Rswitched"))
+    node, ground, value = card.split()[1:]
+    assert (node, ground) == ("vx2", "vss")
+    assert float(value.strip("{}").split("/")[0]) == pytest.approx(1 / (110e-15 * 250e6), rel=1e-5)
+    assert "Cs sc" not in cell
+
+
+def test_bias_at_dc_fails_without_one_switched_capacitor(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    for text in (BIAS.replace("Cs sc vss {110f*cap_scale}\n", ""), BIAS.replace("{110f*cap_scale}", "{110f}"),
+                 BIAS.replace("Nk19 vx2 phx sc", "Nk19 vx2 phx other"), LPF):
+        netlist.write_text(text)
+        with pytest.raises(loop.sim.SimulationError):
+            loop.bias_at_dc(netlist)

@@ -1,0 +1,63 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import cal  # noqa: E402
+import measure  # noqa: E402
+
+LPF = """.subckt lpf vctrl vint vss
+R1 vctrl vint {8.6k*res_scale}
+C1 vint vss {11p*cap_scale}
+.ends
+"""
+
+
+def test_filter_resistor_from_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\nR1 a b {5k*res_scale}\n.ends\n" + LPF)
+    assert cal.filter_resistor(netlist, 1.2) == pytest.approx(10.32e3, rel=1e-9)
+    assert cal.filter_resistor(netlist, 0.8) == pytest.approx(6.88e3, rel=1e-9)
+
+
+def test_filter_resistor_fails_on_a_missing_or_garbled_card(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    for text in (LPF.replace("R1 vctrl vint {8.6k*res_scale}\n", ""), LPF.replace("{8.6k*res_scale}", "{8.6k}"),
+                 LPF.replace("lpf", "filter")):
+        netlist.write_text(text)
+        with pytest.raises(cal.sim.SimulationError):
+            cal.filter_resistor(netlist, 1.0)
+
+
+def test_window_mean_of_a_step():
+    t = np.array([0.0, 1e-9, 1e-9 + 1e-15, 3e-9])
+    v = np.array([0.35, 0.35, 0.48, 0.48])
+    assert cal.window_mean(t, v, 0.0, 1e-9) == pytest.approx(0.35)
+    assert cal.window_mean(t, v, 2e-9, 3e-9) == pytest.approx(0.48)
+    assert cal.window_mean(t, v, 0.0, 2e-9) == pytest.approx(0.415, abs=1e-6)
+
+
+def test_window_mean_fails_outside_the_waveform():
+    t, v = np.array([0.0, 1e-9]), np.array([0.1, 0.1])
+    with pytest.raises(measure.MeasureError):
+        cal.window_mean(t, v, 0.0, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        cal.window_mean(t, np.array([0.1, np.nan]), 0.0, 1e-9)
+
+
+def test_step_error_against_icp_times_r():
+    # 15 uA into 8.6 kOhm is 129 mV
+    assert cal.step_error_pct(0.35, 0.479, 15e-6, 8.6e3) == pytest.approx(0.0, abs=1e-9)
+    assert cal.step_error_pct(0.35, 0.35 + 0.129 * 1.116, 15e-6, 8.6e3) == pytest.approx(11.6, rel=1e-6)
+    assert cal.step_error_pct(0.35, 0.35 + 0.129 * 0.5, 15e-6, 8.6e3) == pytest.approx(50.0, rel=1e-6)
+    # a step the wrong way is a large error, never a small one
+    assert cal.step_error_pct(0.479, 0.35, 15e-6, 8.6e3) == pytest.approx(200.0, rel=1e-6)
+
+
+def test_step_error_rejects_no_current_or_a_garbled_level():
+    for args in ((0.35, 0.48, 0.0, 8.6e3), (0.35, 0.48, 15e-6, -1.0), (0.35, float("nan"), 15e-6, 8.6e3)):
+        with pytest.raises(measure.MeasureError):
+            cal.step_error_pct(*args)
