@@ -11,8 +11,8 @@ EDGE = 20e-12
 TAP = 0.35  # sel 010
 TRIM = 16
 OPEN = 40e-9  # vctrl switch opens
-FORCE = 100e-9  # force_up rises
-STOP = 300e-9
+FORCE = 250e-9  # force_up rises; the buffer takes about 200 ns to settle from the start and from the step
+STOP = 500e-9
 WINDOW = 20e-9  # each level is the mean over the last WINDOW before FORCE and before STOP
 MAX_STEP = 100e-12
 
@@ -56,8 +56,9 @@ Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
 .op
 """
     table, spent = sim.simulate(point, "cal_bias", body, [f"v({node})" for node in nodes])
-    state = " ".join(f"v({node})={table[f'v({node})'][0]:.6g}" for node in nodes)
-    trim = " ".join("{vdd}" if TRIM >> bit & 1 else "0" for bit in reversed(range(5)))
+    # under uic a capacitor to a supply that is not listed starts as if the supply were at 0 V
+    state = " ".join(f"v({node})={table[f'v({node})'][0]:.6g}" for node in nodes) + " v(vdd)={vdd}"
+    trim = " ".join("vdd" if TRIM >> bit & 1 else "0" for bit in reversed(range(5)))
 
     body = f"""
 .options rshunt=1e12

@@ -23,6 +23,7 @@ MAX_STEP = 100e-12  # larger steps miss the start-up edges at ff
 CHARGE_TOLERANCE = 1e-17
 TRIM = 16  # the default code
 DRIFT_TEMPS = (-40, 105)
+DRIFT_SETTLE = 15  # the reference rings for about 60 ns after its clock starts
 DRIFT_CYCLES = 10
 
 # The charge tolerance is lowered from the default of 10 fC, which lets ngspice step across whole edges on
@@ -56,7 +57,7 @@ Xbias vdd 0 clock iref vbn vbp 0 vdd 0 vref vlo vhi bias
 
 
 def fixture(state=""):
-    trim = " ".join("{vdd}" if TRIM >> bit & 1 else "0" for bit in reversed(range(5)))
+    trim = " ".join("vdd" if TRIM >> bit & 1 else "0" for bit in reversed(range(5)))
     return FIXTURE.format(tolerance=f"{CHARGE_TOLERANCE:g}", trim=trim) + state
 
 
@@ -184,27 +185,34 @@ Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
 """
     table, seconds = sim.simulate(point, f"pfdcp_bias{'' if temp is None else temp}", body,
                                   [f"v({node})" for node in nodes], temp=temp)
-    return ".ic " + " ".join(f"v({node})={table[f'v({node})'][0]:.6g}" for node in nodes), seconds
+    # under uic a capacitor to a supply that is not listed starts as if the supply were at 0 V
+    pairs = [f"v({node})={table[f'v({node})'][0]:.6g}" for node in nodes] + ["v(vdd)={vdd}"]
+    return ".ic " + " ".join(pairs), seconds
 
 
 def held_current(point, temp):
-    """Mean pump current with force_up high into the held node over the last DRIFT_CYCLES reference cycles of a
-    short run at TEMP."""
+    """Mean pump current with force_up high into the held node over DRIFT_CYCLES reference cycles at TEMP, after
+    DRIFT_SETTLE cycles. The PFD is left out so that the run can start from an operating point held at the bias
+    state, which uic does not hold."""
     state, spent = bias_state(point, temp)
-    stop = START + DRIFT_CYCLES * PERIOD
-    body = "\n".join([
-        fixture(state),
-        "Vforce force_up 0 {vdd}",
-        bias_clock(),
-        "Vref_source ref_source 0 0",
-        "Vfb_source fb_source 0 0",
-        f"Vhold vctrl 0 {FORCE_LEVEL}",
-        f"Vfilter vint 0 {FORCE_LEVEL}",
-        f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic",
-    ])
-    table, seconds = sim.simulate(point, f"pfdcp_drift{temp}", body, ["i(vhold)"], temp=temp)
-    charge = measure.charges(table["time"], current_of(table), np.array([START, stop]))
-    return float(charge[0] / (stop - START)), spent + seconds
+    start = 1e-9 + DRIFT_SETTLE * PERIOD
+    stop = start + DRIFT_CYCLES * PERIOD
+    trim = " ".join("vdd" if TRIM >> bit & 1 else "0" for bit in reversed(range(5)))
+    body = f"""
+.options method=trap chgtol={CHARGE_TOLERANCE:g} rshunt=1e12
+Vsupply vdd 0 {{vdd}}
+Xclock_drive vdd 0 clock_source clock clkdrv
+Xbias vdd 0 clock iref vbn vbp 0 vdd 0 vref vlo vhi bias
+Xcp vdd 0 vdd 0 vctrl iref {trim} vdd vdd cp
+{bias_clock()}
+Vhold vctrl 0 {FORCE_LEVEL}
+{state}
+.tran 1p {stop:.6e} 0 {MAX_STEP:.3e}
+"""
+    table, seconds = sim.simulate(point, f"pfdcp_drift{temp}", body, ["i(vhold)"], temp=temp,
+                                  includes=[sim.ROOT / "bench" / "drivers.spice"])
+    charge = measure.charges(table["time"], current_of(table), np.array([start, stop]))
+    return float(charge[0] / (stop - start)), spent + seconds
 
 
 # MEASUREMENTS

@@ -537,18 +537,18 @@ C {lab_pin.sym} 2020 4970 0 0 {name=l371 lab=phg}
 C {lab_pin.sym} 2020 5030 0 0 {name=l372 lab=vss}
 C {lab_pin.sym} 1980 5000 0 0 {name=l373 lab=refd}
 C {lab_pin.sym} 2020 5000 0 0 {name=l374 lab=vss}
-C {sym/nfet.sym} 0 5300 0 0 {name=Nk19 model=nmos_rvt nfin=2 l=21n}
+C {sym/nfet.sym} 0 5300 0 0 {name=Nk19 model=nmos_rvt nfin=8 l=21n}
 C {lab_pin.sym} 20 5270 0 0 {name=l375 lab=vx2}
 C {lab_pin.sym} 20 5330 0 0 {name=l376 lab=sc}
 C {lab_pin.sym} -20 5300 0 0 {name=l377 lab=phx}
 C {lab_pin.sym} 20 5300 0 0 {name=l378 lab=vss}
 T {rvt: low leakage from vx2 at 105 C} 40 5240 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 400 5300 0 0 {name=Nk20 model=nmos_rvt nfin=2 l=21n}
+C {sym/nfet.sym} 400 5300 0 0 {name=Nk20 model=nmos_rvt nfin=8 l=21n}
 C {lab_pin.sym} 420 5270 0 0 {name=l379 lab=sc}
 C {lab_pin.sym} 420 5330 0 0 {name=l380 lab=vss}
 C {lab_pin.sym} 380 5300 0 0 {name=l381 lab=phg}
 C {lab_pin.sym} 420 5300 0 0 {name=l382 lab=vss}
-T {settles 110 fF in a few ps} 440 5240 0 0 0.2 0.2 {}
+T {8 fins: 110 fF settles in 0.1 ns, 20 time constants a phase} 440 5240 0 0 0.2 0.2 {}
 C {sym/cap.sym} 800 5300 0 0 {name=Cs value=\{110f*cap_scale\}}
 C {lab_pin.sym} 800 5270 0 0 {name=l383 lab=sc}
 C {lab_pin.sym} 800 5330 0 0 {name=l384 lab=vss}

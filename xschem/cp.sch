@@ -262,7 +262,7 @@ C {lab_pin.sym} 400 2280 0 0 {name=l252 lab=vss}
 C {sym/cap.sym} 800 2250 0 0 {name=C23 value=\{wire_cap\}}
 C {lab_pin.sym} 800 2220 0 0 {name=l253 lab=trimb3}
 C {lab_pin.sym} 800 2280 0 0 {name=l254 lab=vss}
-C {sym/nfet.sym} 0 2600 0 0 {name=Nt0 model=nmos_lvt nfin=15 l=84n}
+C {sym/nfet.sym} 0 2600 0 0 {name=Nt0 model=nmos_lvt nfin=15 l=336n}
 C {lab_pin.sym} 20 2570 0 0 {name=l255 lab=iref}
 C {lab_pin.sym} 20 2630 0 0 {name=l256 lab=sb0}
 C {lab_pin.sym} -20 2600 0 0 {name=l257 lab=iref}
@@ -274,7 +274,7 @@ C {lab_pin.sym} 420 2630 0 0 {name=l260 lab=vss}
 C {lab_pin.sym} 380 2600 0 0 {name=l261 lab=vdd}
 C {lab_pin.sym} 420 2600 0 0 {name=l262 lab=vss}
 T {one switch fin per mirror fin in every group, so the drops match} 440 2540 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 800 2600 0 0 {name=Nt1 model=nmos_lvt nfin=1 l=84n}
+C {sym/nfet.sym} 800 2600 0 0 {name=Nt1 model=nmos_lvt nfin=1 l=336n}
 C {lab_pin.sym} 820 2570 0 0 {name=l263 lab=iref}
 C {lab_pin.sym} 820 2630 0 0 {name=l264 lab=sb1}
 C {lab_pin.sym} 780 2600 0 0 {name=l265 lab=iref}
@@ -285,7 +285,7 @@ C {lab_pin.sym} 1220 2570 0 0 {name=l267 lab=sb1}
 C {lab_pin.sym} 1220 2630 0 0 {name=l268 lab=vss}
 C {lab_pin.sym} 1180 2600 0 0 {name=l269 lab=trimb0}
 C {lab_pin.sym} 1220 2600 0 0 {name=l270 lab=vss}
-C {sym/nfet.sym} 1600 2600 0 0 {name=Nt2 model=nmos_lvt nfin=2 l=84n}
+C {sym/nfet.sym} 1600 2600 0 0 {name=Nt2 model=nmos_lvt nfin=2 l=336n}
 C {lab_pin.sym} 1620 2570 0 0 {name=l271 lab=iref}
 C {lab_pin.sym} 1620 2630 0 0 {name=l272 lab=sb2}
 C {lab_pin.sym} 1580 2600 0 0 {name=l273 lab=iref}
@@ -295,7 +295,7 @@ C {lab_pin.sym} 2020 2570 0 0 {name=l275 lab=sb2}
 C {lab_pin.sym} 2020 2630 0 0 {name=l276 lab=vss}
 C {lab_pin.sym} 1980 2600 0 0 {name=l277 lab=trimb1}
 C {lab_pin.sym} 2020 2600 0 0 {name=l278 lab=vss}
-C {sym/nfet.sym} 0 2900 0 0 {name=Nt3 model=nmos_lvt nfin=4 l=84n}
+C {sym/nfet.sym} 0 2900 0 0 {name=Nt3 model=nmos_lvt nfin=4 l=336n}
 C {lab_pin.sym} 20 2870 0 0 {name=l279 lab=iref}
 C {lab_pin.sym} 20 2930 0 0 {name=l280 lab=sb3}
 C {lab_pin.sym} -20 2900 0 0 {name=l281 lab=iref}
@@ -305,7 +305,7 @@ C {lab_pin.sym} 420 2870 0 0 {name=l283 lab=sb3}
 C {lab_pin.sym} 420 2930 0 0 {name=l284 lab=vss}
 C {lab_pin.sym} 380 2900 0 0 {name=l285 lab=trimb2}
 C {lab_pin.sym} 420 2900 0 0 {name=l286 lab=vss}
-C {sym/nfet.sym} 800 2900 0 0 {name=Nt4 model=nmos_lvt nfin=8 l=84n}
+C {sym/nfet.sym} 800 2900 0 0 {name=Nt4 model=nmos_lvt nfin=8 l=336n}
 C {lab_pin.sym} 820 2870 0 0 {name=l287 lab=iref}
 C {lab_pin.sym} 820 2930 0 0 {name=l288 lab=sb4}
 C {lab_pin.sym} 780 2900 0 0 {name=l289 lab=iref}
@@ -315,7 +315,7 @@ C {lab_pin.sym} 1220 2870 0 0 {name=l291 lab=sb4}
 C {lab_pin.sym} 1220 2930 0 0 {name=l292 lab=vss}
 C {lab_pin.sym} 1180 2900 0 0 {name=l293 lab=trimb3}
 C {lab_pin.sym} 1220 2900 0 0 {name=l294 lab=vss}
-C {sym/nfet.sym} 1600 2900 0 0 {name=Nt5 model=nmos_lvt nfin=16 l=84n}
+C {sym/nfet.sym} 1600 2900 0 0 {name=Nt5 model=nmos_lvt nfin=16 l=336n}
 C {lab_pin.sym} 1620 2870 0 0 {name=l295 lab=iref}
 C {lab_pin.sym} 1620 2930 0 0 {name=l296 lab=sb5}
 C {lab_pin.sym} 1580 2900 0 0 {name=l297 lab=iref}
@@ -325,7 +325,7 @@ C {lab_pin.sym} 2020 2870 0 0 {name=l299 lab=sb5}
 C {lab_pin.sym} 2020 2930 0 0 {name=l300 lab=vss}
 C {lab_pin.sym} 1980 2900 0 0 {name=l301 lab=trimb4}
 C {lab_pin.sym} 2020 2900 0 0 {name=l302 lab=vss}
-C {sym/nfet.sym} 0 3200 0 0 {name=Nt6 model=nmos_lvt nfin=30 l=84n}
+C {sym/nfet.sym} 0 3200 0 0 {name=Nt6 model=nmos_lvt nfin=30 l=336n}
 C {lab_pin.sym} 20 3170 0 0 {name=l303 lab=pt}
 C {lab_pin.sym} 20 3230 0 0 {name=l304 lab=so}
 C {lab_pin.sym} -20 3200 0 0 {name=l305 lab=iref}
@@ -336,17 +336,17 @@ C {lab_pin.sym} 420 3170 0 0 {name=l307 lab=so}
 C {lab_pin.sym} 420 3230 0 0 {name=l308 lab=vss}
 C {lab_pin.sym} 380 3200 0 0 {name=l309 lab=vdd}
 C {lab_pin.sym} 420 3200 0 0 {name=l310 lab=vss}
-C {sym/pfet.sym} 800 3200 0 0 {name=N25 model=pmos_lvt nfin=11 l=42n}
+C {sym/pfet.sym} 800 3200 0 0 {name=N25 model=pmos_lvt nfin=5 l=168n}
 C {lab_pin.sym} 820 3170 0 0 {name=l311 lab=vdd}
 C {lab_pin.sym} 820 3230 0 0 {name=l312 lab=pt}
 C {lab_pin.sym} 780 3200 0 0 {name=l313 lab=pt}
 C {lab_pin.sym} 820 3200 0 0 {name=l314 lab=vdd}
-C {sym/pfet.sym} 1200 3200 0 0 {name=N26 model=pmos_lvt nfin=31 l=42n}
+C {sym/pfet.sym} 1200 3200 0 0 {name=N26 model=pmos_lvt nfin=15 l=168n}
 C {lab_pin.sym} 1220 3170 0 0 {name=l315 lab=vdd}
 C {lab_pin.sym} 1220 3230 0 0 {name=l316 lab=itrim}
 C {lab_pin.sym} 1180 3200 0 0 {name=l317 lab=pt}
 C {lab_pin.sym} 1220 3200 0 0 {name=l318 lab=vdd}
-T {31 fins: 15 uA at code 16, with the input mirror running 6% high} 1240 3140 0 0 0.2 0.2 {}
+T {15 fins: 15 uA at code 16} 1240 3140 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1600 3200 0 0 {name=N27 model=pmos_rvt nfin=2 l=21n}
 C {lab_pin.sym} 1620 3170 0 0 {name=l319 lab=vdd}
 C {lab_pin.sym} 1620 3230 0 0 {name=l320 lab=trimb0}

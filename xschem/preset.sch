@@ -136,7 +136,7 @@ C {sym/res.sym} 2000 1100 0 0 {name=Rz value=\{1.5k*res_scale\}}
 C {lab_pin.sym} 2000 1070 0 0 {name=l91 lab=o1}
 C {lab_pin.sym} 2000 1130 0 0 {name=l92 lab=oz}
 T {cancels the right-half-plane zero} 2040 1040 0 0 0.2 0.2 {}
-C {sym/cap.sym} 0 1400 0 0 {name=Cc value=\{2p*cap_scale\}}
+C {sym/cap.sym} 0 1400 0 0 {name=Cc value=\{6p*cap_scale\}}
 C {lab_pin.sym} 0 1370 0 0 {name=l93 lab=oz}
 C {lab_pin.sym} 0 1430 0 0 {name=l94 lab=bo}
 C {sym/nfet.sym} 400 1400 0 0 {name=Ns1 model=nmos_lvt nfin=8 l=21n}

@@ -111,10 +111,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | ref | in | 250 MHz reference |
 | clk_out | out | fabric clock, N times ref, into 50 fF |
 | band3..band0 | in | ring band, 0 fastest and 15 slowest |
-| trim3..trim0 | in | pump current, code 8 gives 15 uA, about 3% a step |
+| trim4..trim0 | in | pump current, code 16 gives 15 uA, from 0.65 to 2.0 times that over the 32 codes, about 3% a step near code 16 |
 | cp_en | in | pump enable |
 | force_up | in | holds UP on and DN off for the gain calibration, whatever the PFD does |
-| preset_en, sel2..sel0 | in | connects vint and vctrl to the tap that sel picks: 0.200, 0.275, 0.350, 0.425 or 0.500 V |
+| preset_en, sel2..sel0 | in | the tap buffer holds vint at the tap that sel picks: 0.200, 0.275, 0.350, 0.425 or 0.500 V |
+| vctrl_en | in | closes the switch from the tap buffer onto vctrl, with preset_en at start-up only; held low during gain calibration |
 | rst_n | in | holds the counters in reset with fb low |
 | p2..p0, s1..s0 | in | N = 4P + S, P = 3 or 4 (p2 alone selects 4), S = 0 to 3 |
 | below, above | out | vint below 0.2 V or above 0.5 V, continuous-time |
@@ -126,14 +127,14 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | Cell | Ports | Design |
 |---|---|---|
 | `pfd` | vdd vss ref fb up upb dn dnb | Static set-reset flip-flops with D high and an AND reset through a delay. The reset drives two symmetric XOR gates whose other inputs come through matching buffers, so the reset overlap is cancelled on UP and DN. The matching path is shorter than the reset path by a designed skew (29 ps at tt, 38 ps at ss), so UP and DN always carry equal minimum pulses and the transfer has gain through zero. |
-| `cp` | vdd vss upb dn vctrl iref trim3..0 cp_en force_up | Source-switched pump with the switch at the source of each current device, low-Vt devices for headroom at 0.2 and 0.5 V, a binary trim of 11.4 to 18.2 uA, and replica switches that keep both sides at the same density. |
+| `cp` | vdd vss upb dn vctrl iref trim4..0 cp_en force_up | Source-switched pump with the switch at the source of each current device, low-Vt devices for headroom at 0.2 and 0.5 V, and replica switches that keep both sides at the same density. The trim switches fins off the diode side of the input mirror (46 minus the code, against 30 fins out), so the current is 15 uA at code 16 and runs from 0.65 to 2.0 times that, in steps of 2.2% at code 0, 3.3% near code 16 and 6.7% at code 31. Every fin group has a source switch of its own size, so the switch drops match. |
 | `lpf` | vctrl vint vss | R 8.6 kOhm in series with C1 11 pF, C2 0.44 pF across both, scaled by the corner. R was lowered from the plan's 12 kOhm because the ring's measured Kvco/f is about 1.25 /V, not 0.9. |
-| `preset` | vdd vss vctrl vint vref preset_en | Transmission gate from vref to vint and a small one to vctrl, about 1 kOhm on. |
+| `preset` | vdd vss vctrl vint vref preset_en vctrl_en | Two-stage tap buffer with n and p input pairs, so it works from the 0.2 V tap to the 0.5 V tap. It senses vint itself and drives it through a switch that lies inside its feedback, so the switch carries no error into the held level. A second switch from the buffer's output onto vctrl has its own enable, which the gain calibration keeps open. The buffer draws current only while preset_en is high, and its output then floats, so nothing leaks into vint. |
 | `vco` | vdd vss vctrl vbn band3..0 out | Three current-starved inverters with equal loads. A two-branch degenerated V-I converter plus a temperature-flat fixed current from the bias sets the starving current. Four graded switched capacitors per stage give 16 bands, with steps of at most 6% at tt and 8% at ss. |
 | `presc` | vdd vss clk mc out | TSPC 4/5 prescaler; mc high divides by 5, sampled on the rising output edge. |
 | `cnt` | vdd vss clk rst_n p2..0 s1..0 mc fb pcnt3..0 | Swallow and program counters of resettable flip-flops, fb from a flip-flop so it cannot glitch, and a 4-bit Gray counter of the prescaler output. |
 | `obuf` | vdd vss in out | Four inverters tapered by 3 into 50 fF, 27 ps edges at 4.75 GHz. |
-| `bias` | vdd vss iref vbn vbp sel2..0 vref vlo vhi | Weak-inversion constant-gm core with a start-up device, current following T/R. A PTAT current into a diode gives a temperature-flat level that two amplifiers scale into the window thresholds and the buffered preset taps. |
+| `bias` | vdd vss ref iref vbn vbp sel2..0 vref vlo vhi | Weak-inversion constant-gm core with a start-up device, current following T/R, for the ring's converter and the comparator tails. A PTAT current into a diode gives a temperature-flat level that two amplifiers scale into the window thresholds and the buffered preset taps. The pump reference holds vlo (0.2 V) on a node loaded by 45 kOhm and by 110 fF switched at the reference rate from non-overlapping phases of `ref`, so 44% of its current follows 1/R and 56% follows C. The split is uneven because vlo itself moves against R by about 2%. iref is half of that current, 5 uA, flat with temperature. |
 | `win` | vdd vss vint vlo vhi vbn below above | Two continuous-time comparators with gate-only inputs on vint, 5 uA tails from vbn. |
 
 The V-I converter of `vco` and the comparator tails take `vbn` from the bias, so `vco` and `win` have a `vbn` port
