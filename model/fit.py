@@ -64,7 +64,7 @@ vdd vdd 0 {{vdd}}
 vctrl vctrl 0 pwl({' '.join(points)})
 {loop.sources(controls)}
 vmc mc 0 0
-xbias vdd 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
+xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
 Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
 xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc vco
 xobuf vdd 0 osc clk_out obuf
@@ -252,7 +252,7 @@ def bias_levels(point):
     cells = []
     for code in TAP_CODES:
         bits = " ".join("{vdd}" if code >> bit & 1 else "0" for bit in (2, 1, 0))
-        cells.append(f"xbias{code} vdd 0 iref{code} vbn{code} vbp{code} {bits} vref{code} vlo{code} vhi{code} bias\n"
+        cells.append(f"xbias{code} vdd 0 0 iref{code} vbn{code} vbp{code} {bits} vref{code} vlo{code} vhi{code} bias\n"
                      f"Nload{code} iref{code} iref{code} 0 0 nmos_lvt nfin=2 l=42n")
     body = "vdd vdd 0 {vdd}\n" + "\n".join(cells) + "\n.op\n"
     probes = [f"v(vref{code})" for code in TAP_CODES] + ["v(vlo0)", "v(vhi0)"]
