@@ -239,12 +239,17 @@ def code_levels(prefix, ports, code):
     return {f"{prefix}{bit}": ("vdd" if code >> bit & 1 else "0") for bit in bits}
 
 
-def bias_line(point):
+def bias_line(point, running=False):
+    """The bias with its reference clock pin at 0 V, or, when RUNNING, its copy whose switched capacitor is the
+    resistor that it averages to at the reference rate, so that the pump reference has its running current."""
     ports, _ = subckt(point.netlist, "bias")
-    connections = {"vdd": "vdd", "vss": "0", "iref": "iref", "vbn": "vbn", "vbp": "vbp", "vref": "vref",
-                   "vlo": "vlo", "vhi": "vhi"}
+    connections = {"vdd": "vdd", "vss": "0", "ref": "0", "iref": "iref", "vbn": "vbn", "vbp": "vbp",
+                   "vref": "vref", "vlo": "vlo", "vhi": "vhi"}
     connections.update(code_levels("sel", ports, 2))
-    return instance(point.netlist, "bias", "xbias", connections)
+    line = instance(point.netlist, "bias", "xbias", connections)
+    if not running:
+        return line
+    return loop_bench.bias_at_dc(point.netlist) + "\n" + line[:-len(" bias")] + " bias_dc"
 
 
 def band_sources(band):
@@ -482,7 +487,7 @@ def pump_noise(point, loop):
     body = f"""
 .options sparse
 vdd vdd 0 {{vdd}}
-{bias_line(point)}
+{bias_line(point, running=True)}
 {instance(point.netlist, 'cp', 'xcp', connections)}
 vhold out 0 dc {loop['vctrl_v']:.6g} ac 1
 hsense sense 0 vhold 1
