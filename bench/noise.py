@@ -32,7 +32,6 @@ HELD_LIMIT = 20e-3  # the most a held ring node or bias line may carry
 
 # pump
 PULSE_CYCLES = 3
-PULSE_START = 4e-9
 
 
 class NoiseError(measure.MeasureError):
@@ -503,13 +502,15 @@ hsense sense 0 vhold 1
 def narrowest_pulse(point, loop):
     """Narrowest UP or DN pulse with ref and fb together, on the PFD-pump fixture."""
     period = 1 / loop["fref_hz"]
-    edges = PULSE_START + period * np.arange(PULSE_CYCLES)
+    edges = pfdcp.START + period * np.arange(PULSE_CYCLES)
     clock = pfdcp.clock_pwl(edges, period / 2, point.vdd)
-    body = "\n".join([pfdcp.FIXTURE.format(tolerance=f"{pfdcp.CHARGE_TOLERANCE:g}"), "Vforce force_up 0 0",
+    state, spent = pfdcp.bias_state(point)
+    body = "\n".join([pfdcp.fixture(state), "Vforce force_up 0 0", pfdcp.bias_clock(),
                       pfdcp.pwl("Vref_source", "ref_source", clock), pfdcp.pwl("Vfb_source", "fb_source", clock),
                       f"Vhold vctrl 0 {loop['vctrl_v']:.6g}", f"Vfilter vint 0 {loop['vctrl_v']:.6g}",
                       f".tran 1p {edges[-1] + period / 2:.6e} 0 {pfdcp.MAX_STEP:.3e} uic"])
     table, seconds = sim.simulate(point, "noise_pulse", body, ["v(up)", "v(dn)"])
+    seconds += spent
     widths = []
     for edge in edges[1:]:
         for node in ("v(up)", "v(dn)"):
