@@ -96,8 +96,8 @@ Other targets: `make lock-full` runs the whole loop on transistors at typical fo
 one group at a time.
 
 The project needs these tools, which come with the machine and which `.ci/run` checks for: ngspice 45 with OSDI,
-xschem, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. The logic bench also needs Verilator 5
-and Icarus Verilog 13, which come with the machine but which `.ci/run` does not check for yet. `signoff run` runs every bench at the
+xschem, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. The logic bench and the model also need
+Verilator 5 and Icarus Verilog 13, which come with the machine and which `.ci/run` checks for too. `signoff run` runs every bench at the
 tt, ss and ff corners of the specification and holds each figure to its row. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which
 `make test` prints.
