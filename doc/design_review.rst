@@ -168,13 +168,15 @@ Where a finding is not fixed yet its row or project key stays in ``signoff/pendi
        the rise-then-fall check fails although the pump corrects with the right sign.
      - Medium
      - Each cycle's charge into the filter is judged against that cycle's own measured error, and the pump-off
-       run that placed the reference edges is dropped.
+       run that placed the reference edges is dropped. The drift itself came from the start-up fault of F10.
      - Rows ``lock_typical`` and ``lock`` (``loop`` bench).
    * - F4
      - The settling run uses nominal devices, so the spur reads -83 to -105 dBc and holds no pump mismatch.
      - Medium
-     - Not fixed yet. The settling run is to run also with one fixed seed of the PFD-pump bench.
-     - Rows ``ref_spur`` and ``ref_spur_stretch``; pending as ``spur_mismatch``.
+     - The settling run continues from its end state for 48 cycles with the mismatch of the PFD-pump bench's
+       seed 4, and ``spur_dbc`` is the worse of the two runs. At tt the seeded run gave -76.4 dBc against -91.1
+       nominal.
+     - Rows ``ref_spur`` and ``ref_spur_stretch`` (``loop`` bench, seeded settling run).
    * - F5
      - Clean-clone runs took 400 to 600 CPU minutes and 75 to 145 minutes on 8 cores, past the 120 minutes of CI
        on a shared or 2-core machine.
@@ -200,8 +202,10 @@ Where a finding is not fixed yet its row or project key stays in ``signoff/pendi
      - A running count sum that starts at loop close keeps the pull-in phase, so a quarter to a half of cold
        starts at N = 16 to 19 never lock.
      - High
-     - Not fixed yet. The sum is zeroed at the start of each run of good windows and never restarted once locked.
-     - Pending as ``lock_detect_slip`` with the logic.
+     - ``pll_lock_detect`` zeroes its sum at the start of each run of good windows and never restarts it once
+       locked.
+     - The logic bench's cold starts from 0 V at six fb phases and its slip cases (``slip_loop_band7_n19``,
+       ``slip_never_locks``, ``slip_drops_lock``), row ``logic_bench``.
    * - F9
      - With vint held by the preset switch the calibration step is Icp*(R + Rswitch), 11.6% high, and
        ``preset_en`` also shorts vctrl.
@@ -212,5 +216,8 @@ Where a finding is not fixed yet its row or project key stays in ``signoff/pendi
      - The ring runs 1.2% faster at ff (about 2% at tt) once the pump and PFD run, against a pump-off run at the
        same vint.
      - Medium
-     - Not fixed yet. The path is to be found at ff and removed in the circuit.
-     - Pending as ``ring_pump_shift``.
+     - No circuit path. Under uic the FinFETs' internal nodes start at 0 V whatever the .ic says, which threw
+       the bias's vp 17 mV high at ff, and the pump-off run measured the ring during the recovery. With the
+       pump on or off the bias nodes agree within 10 uV and the ring within 0.01%. The loop bench now clamps
+       its start state for the first nanosecond, after which the ring in the core matches its fit within 0.1%.
+     - Rows ``lock_typical`` and ``lock`` (transistor cycles without drift), the clamp tests of the loop bench.

@@ -90,6 +90,13 @@ simulations.
 - **The div bench measured the ring's top frequency during the bias's start-up** and found 4.0 GHz at tt and no
   oscillation at ss. It now starts the bias at its operating point.
 
+- **The ring seemed to run 1 to 2% fast once the pump and PFD ran.** Under uic the FinFETs' internal nodes start at
+  0 V whatever the .ic card says. The charge that they took on the first step threw the bias's vp 17 mV high at ff,
+  and the constant-gm core took tens of nanoseconds to recover. The pump-off divider run measured the ring during
+  that recovery (3.7% slow at ff, 2.3% at tt), so the lock estimate moved 25 mV and 18 mV too high, and the
+  transistor cycles then saw the ring speed up. The pump's load and switching move neither the bias nor the ring.
+  The start state is now held by clamps for the first nanosecond.
+
 ## Simulation cost
 
 - **One whole sign-off run spent 400 to 600 CPU minutes,** past what CI can run on two cores in its 120 minutes.
@@ -100,3 +107,29 @@ simulations.
   runs once.
 - **The swap step with the transistor ring would have taken about five hours** for its 300 cycles at the 2 ps step.
   Every swap step now runs 150 cycles, as `make lock-full` does.
+
+## Model
+
+- **The fit of the ring through three control levels missed by 2.1% between them.** A quadratic in vctrl through
+  0.15, 0.35 and 0.55 V cannot follow the converter's bend. Five levels and cubic terms bring the largest fitted
+  error to 0.9 to 1.4%.
+- **One temperature factor for the whole period misfit by 1.4%,** because the band capacitors and the stages' own
+  delay move differently with temperature. The band part has temperature terms of its own.
+- **The ring fit failed at ss in band 15.** A 1 ns hold held only one edge of a 620 ps period. Each hold is now
+  sized from band 0's measured period.
+- **Icarus 13 could not bind a string-typed parameter to a parent's parameter.** `PARAMS` is declared untyped.
+- **The unreachable case drove the model's vctrl to 1.48 V,** since nothing limited the filter. vctrl is held inside
+  the rails, as the pump has no headroom beyond them.
+
+## Logic
+
+- **Lock read high for one cycle after a restart.** The lock detector's registered output cleared a cycle after the
+  loop opened. Lock is now the registered state and the closed-loop state together. The bench assertion "lock
+  outside the closed loop" found it.
+- **The logic bench cost 141 CPU s to build,** because Verilator specialises the model for every parameter-file
+  name in the source. One build reads `case.params`, each case copies its set into its own folder, and the C++ is
+  compiled at -O0. The bench now takes about 28 CPU s.
+- **Verilator 5.046 stops with an internal error on `int'(trim)` inside a task,** so the value is assigned to an
+  int first. **Icarus 13 reports false unknowns from `assert (!$isunknown(...))`,** so the reset test uses a plain
+  `if`.
+
