@@ -19,6 +19,8 @@ LOCK_TOLERANCE = 60e-12  # the specification's static phase error
 LOCK_SPREAD = 10e-12
 PAUSE_CYCLES = 8
 HOLD_CYCLES = 16  # simulated past the first edge at which the lock test holds; the spur window
+SPUR_SEED = 4  # the PFD-pump bench's seed whose zero moved furthest from the nominal one at tt
+SPUR_CYCLES = 48
 FIT_POINTS = (0.15, 0.25, 0.35, 0.45, 0.55)
 OFFSET = 40e-12  # fb late, then early, in the transistor cycles
 DRIVER_DELAY = 8e-12  # reference driver, source to ref
@@ -26,8 +28,9 @@ CYCLES = 10
 JUDGED_ERROR = 20e-12  # least error at which a transistor cycle's correction is judged
 LEAST_JUDGED = 5
 
-DIGITAL = ("band3", "band2", "band1", "band0", "trim3", "trim2", "trim1", "trim0", "cp_en", "force_up", "preset_en",
-           "sel2", "sel1", "sel0", "p2", "p1", "p0", "s1", "s0")
+DIGITAL = ("band3", "band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1", "trim0", "cp_en", "force_up",
+           "preset_en", "vctrl_en", "sel2", "sel1", "sel0", "p2", "p1", "p0", "s1", "s0")
+TRIM = 16  # the default code
 
 
 def bits(value, width):
@@ -35,8 +38,8 @@ def bits(value, width):
 
 
 def levels(band, extra=None):
-    """DC levels of the core's control pins: the band, default trim, pump on, preset tap 0.35 V, N = 19."""
-    chosen = dict(zip(DIGITAL, bits(band, 4) + bits(8, 4) + [1, 0, 0] + bits(2, 3) + bits(P, 3) + bits(S, 2)))
+    """DC levels of the core's control pins: the band, default trim, pump on, preset off, tap 0.35 V, N = 19."""
+    chosen = dict(zip(DIGITAL, bits(band, 4) + bits(TRIM, 5) + [1, 0, 0, 0] + bits(2, 3) + bits(P, 3) + bits(S, 2)))
     chosen.update(extra or {})
     return chosen
 
@@ -64,7 +67,7 @@ vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {vctrl}
 {sources(only(levels(band), ('band3', 'band2', 'band1', 'band0', 'sel2', 'sel1', 'sel0')))}
 vmc mc 0 0
-xbias vdd 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
+xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
 Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
 xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc vco
 xobuf vdd 0 osc clk_out obuf
@@ -131,10 +134,17 @@ def fit(point, band):
 # neither has the pump at ff. The runs that start from zero (uic) therefore set the bias and the ring's converter
 # from an operating point of those two cells alone, with the ring held at a kick, and give the pump and comparators
 # WARMUP to settle before the counters or the reference start.
+# Under uic the FinFETs' own internal nodes start at 0 V whatever the .ic says, and the charge that they take on the
+# first step throws the bias's vp about 17 mV high at ff. The constant-gm core then needs some 50 ns to recover, and
+# the ring runs up to 4% slow meanwhile. Clamps therefore hold every node of the operating point, and the filter,
+# for the first HOLD seconds and then let go.
 
 ANALOG = {"xbias": "bias", "xvco": "vco"}
+SWITCHED = re.compile(r"(?m)^(Cs) (\S+) (\S+) \{([0-9.]+)([fp])\*cap_scale\}$")
 BIAS_NETS = ("iref", "vbn", "vbp", "vref", "vlo", "vhi")
 WARMUP = 8e-9
+HOLD = 1e-9
+HOLD_CONDUCTANCE = 0.01
 # the PFD's flops cleared: its reset loop also has a metastable operating point
 RING_KICK = {("xvco", "r1"), ("xvco", "r2")}
 PFD_CLEARED = {"qu": 0, "qd": 0, "fu_qb": 1, "fd_qb": 1, "r1": 1, "rstb": 1, "rst": 0}
@@ -153,10 +163,44 @@ def inner_nodes(netlist, cell):
     return sorted(nodes - set(found[1].split()))
 
 
+def clamps(pairs, until=HOLD):
+    """Bench clamps that pull each (node, volts) to its value until UNTIL and then let go."""
+    lines = []
+    for index, (node, value) in enumerate(pairs):
+        try:
+            volts = float(value)
+        except ValueError:
+            raise sim.SimulationError(f"start value {value!r} of {node} is not a number") from None
+        lines.append(f"bhold{index} {node} 0 i='time < {until:.6g} ? (v({node}) - {volts:.6g}) * {HOLD_CONDUCTANCE:g} : 0'")
+    return "\n".join(lines)
+
+
+def bias_at_dc(netlist):
+    """The bias cell as subcircuit bias_dc, with its switched capacitor replaced by the resistor that it averages
+    to at the reference rate. An operating point has no clock, so this copy alone gives the pump reference its
+    running current, for the states that start the transient runs."""
+    text = netlist.read_text()
+    found = re.search(r"(?ms)^\.subckt bias .*?^\.ends", text)
+    if not found:
+        raise sim.SimulationError(f"no subcircuit bias in {netlist}")
+    cell = found[0]
+    switched = SWITCHED.findall(cell)
+    if len(switched) != 1:
+        raise sim.SimulationError(f"the bias cell of {netlist} has no single switched capacitor Cs of the form value*cap_scale")
+    name, node, ground, value, unit = switched[0]
+    capacitance = float(value) * SCALES[unit]
+    # the switch between the capacitor and its node is off at DC, so the resistor goes on the node it serves
+    serves = re.search(rf"(?m)^N\S+ (\S+) \S+ {node} ", cell)
+    if not serves:
+        raise sim.SimulationError(f"no switch onto {node} in the bias cell of {netlist}")
+    cell = SWITCHED.sub(f"Rswitched {serves[1]} {ground} {{{1 / (capacitance * FREF):.6g}/cap_scale}}", cell)
+    return cell.replace(".subckt bias ", ".subckt bias_dc ", 1)
+
+
 def start_state(point, band, vctrl, prefix, instances):
     """.ic card that puts the bias (and the ring's converter when "xvco" is listed) of the instances under PREFIX
     (such as "xcore.") at their operating point, with the filter at VCTRL, and clears the PFD's flops when "xpfd"
-    is listed."""
+    is listed; the clamps that hold those analog nodes through the first HOLD follow it."""
     nodes = [f"{instance}.{node}" for instance in instances if instance in ANALOG
              for node in inner_nodes(point.netlist, ANALOG[instance]) if (instance, node) not in RING_KICK]
     nodes += list(BIAS_NETS) * ("xbias" in instances)
@@ -164,8 +208,9 @@ def start_state(point, band, vctrl, prefix, instances):
 vdd vdd 0 {{vdd}}
 {sources(only(levels(band), ('band3', 'band2', 'band1', 'band0', 'sel2', 'sel1', 'sel0')))}
 vctrl vctrl 0 {vctrl}
-xbias vdd 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
-Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
+{bias_at_dc(point.netlist)}
+xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias_dc
+Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
 xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc vco
 .ic v(xvco.r1)=0 v(xvco.r2)={{vdd}}
 .op
@@ -173,11 +218,12 @@ xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc vco
     table, _ = sim.simulate(point, "start_op", body, [f"v({node})" for node in nodes])
     pairs = [(f"{prefix}{node}", f"{table[f'v({node})'][0]:.6g}") for node in nodes]
     pairs += [(node, f"{vctrl:.6g}") for node in ("vctrl", "vint")]  # brought out of the core to the bench
+    held = clamps(pairs)
     # under uic a capacitor to a supply that is not listed starts as if the supply were at 0 V
     pairs.append(("vdd", "{vdd}"))
     if "xpfd" in instances:
         pairs += [(f"{prefix}xpfd.{node}", "{vdd}" if high else "0") for node, high in PFD_CLEARED.items()]
-    return ".ic " + " ".join(f"v({node})={value}" for node, value in pairs)
+    return ".ic " + " ".join(f"v({node})={value}" for node, value in pairs) + "\n" + held
 
 
 # DIVIDER
@@ -191,8 +237,8 @@ vrefin refin 0 {ref_source}
 xrefdrv vdrv 0 refin ref clkdrv
 vrst rst_n 0 pwl(0 0 {release} 0 {release + 10e-12} {{vdd}})
 {sources(levels(band, extra))}
-xcore vdd 0 ref clk_out vctrl vint band3 band2 band1 band0 trim3 trim2 trim1 trim0 cp_en force_up preset_en
-+ sel2 sel1 sel0 rst_n p2 p1 p0 s1 s0 below above pcnt3 pcnt2 pcnt1 pcnt0 pll_core
+xcore vdd 0 ref clk_out vctrl vint band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 cp_en force_up
++ preset_en vctrl_en sel2 sel1 sel0 rst_n p2 p1 p0 s1 s0 below above pcnt3 pcnt2 pcnt1 pcnt0 pll_core
 Cload clk_out 0 50f
 {state}
 .tran 1p {stop} 0 2p uic
@@ -245,35 +291,49 @@ def first_hold(ref, fb):
     return None
 
 
-def settle(point, band, coefficients, delay, state, tap=PRESET_TAP):
-    """The settling run, paused every PAUSE_CYCLES reference cycles to look for lock; it stops HOLD_CYCLES after
-    the first edge at which the lock test holds, or at SETTLE_CYCLES."""
-    start = WARMUP + 4e-9
+def release():
+    """Pump enabled and both preset switches opened at WARMUP."""
+    opened = f"pwl(0 {{vdd}} {WARMUP} {{vdd}} {WARMUP + 10e-12} 0)"
+    return {"cp_en": f"pwl(0 0 {WARMUP} 0 {WARMUP + 10e-12} {{vdd}})", "preset_en": opened, "vctrl_en": opened}
+
+
+def settle_deck(band, coefficients, delay, state, start, stop, preset=True, phase=-0.25):
+    """Deck of the settling run: the reference from START, the pump on and the preset released after WARMUP (the
+    preset stays off when PRESET is false), and the fitted oscillator's phase starting at PHASE."""
     enable = start - 0.5e-9
-    stop = start + SETTLE_CYCLES * TREF
     c0, c1, c2, c3 = coefficients
-    chosen = levels(band, {"cp_en": f"pwl(0 0 {WARMUP} 0 {WARMUP + 10e-12} {{vdd}})",
-                                 "preset_en": f"pwl(0 {{vdd}} {WARMUP} {{vdd}} {WARMUP + 10e-12} 0)"})
-    body = f"""
+    chosen = levels(band, release() if preset else {**release(), "preset_en": 0, "vctrl_en": 0})
+    return f"""
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
 vrefin refin 0 pulse(0 {{vdd}} {start} 15p 15p {TREF / 2 - 15e-12} {TREF})
 xrefdrv vdrv 0 refin ref clkdrv
 ven en 0 pwl(0 0 {enable} 0 {enable + 10e-12} {{vdd}})
 {sources(chosen)}
-xbias vdd 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
+xbias vdd 0 ref iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
 xpfd vdd 0 ref fb up upb dn dnb pfd
-xcp vdd 0 upb dn vctrl iref trim3 trim2 trim1 trim0 cp_en force_up cp
+xcp vdd 0 upb dn vctrl iref trim4 trim3 trim2 trim1 trim0 cp_en force_up cp
 xlpf vctrl vint 0 lpf
-xpreset vdd 0 vctrl vint vref preset_en preset
+xpreset vdd 0 vctrl vint vref preset_en vctrl_en preset
 xwin vdd 0 vint vlo vhi vbn below above win
 xosc vdd 0 vctrl en fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} n={N} td={delay}
-.ic v(xosc.phi)=-0.25
+.ic v(xosc.phi)={phase:.6g}
 {state}
 * trap stops on a tiny step at the reference edges here, above a 2 ps step
 .options method=gear
 .tran 10p {stop} 0 10p uic
 """
+
+
+SETTLE_START = WARMUP + 4e-9
+SETTLE_INCLUDES = (sim.ROOT / "bench" / "behavioural.spice", sim.ROOT / "bench" / "drivers.spice")
+
+
+def settle(point, band, coefficients, delay, state):
+    """The settling run, paused every PAUSE_CYCLES reference cycles to look for lock; it stops HOLD_CYCLES after
+    the first edge at which the lock test holds, or at SETTLE_CYCLES."""
+    start = SETTLE_START
+    body = settle_deck(band, coefficients, delay, state, start, start + SETTLE_CYCLES * TREF)
 
     # pauses fall mid-cycle, clear of the reference edges
     pauses = (start + (PAUSE_CYCLES * count + 0.5) * TREF for count in itertools.count(1))
@@ -292,9 +352,27 @@ xosc vdd 0 vctrl en fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} n={N} td={delay}
         return ending[0] if ending[0] > now else None
 
     table, seconds = sim.simulate_paused(point, "settle", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(vint)", "i(vdd)"],
-                                         ["v(ref)", "v(fb)"], next(pauses), next_pause,
-                                         includes=[sim.ROOT / "bench" / "behavioural.spice", sim.ROOT / "bench" / "drivers.spice"])
+                                         ["v(ref)", "v(fb)"], next(pauses), next_pause, includes=SETTLE_INCLUDES)
     return table, seconds
+
+
+def starting_phase(error, delay, coefficients):
+    """Phase of the fitted oscillator at t = 0 that puts its first fb edge ERROR after the settling run's first
+    reference edge, with the loop at lock (the oscillator at N times the reference from its enable)."""
+    enable = SETTLE_START - 0.5e-9
+    edge = SETTLE_START + DRIVER_DELAY + error
+    return delay * coefficients[0] / N - (edge - enable) / TREF
+
+
+def seeded_settle(point, band, coefficients, delay, state, error):
+    """The settling run again with the pump's mismatch of SPUR_SEED, started where the nominal run ended (STATE at
+    its control voltage, fb ERROR after ref) and run for SPUR_CYCLES, so that the pump's mismatch sets the ripple
+    of the last HOLD_CYCLES."""
+    start = SETTLE_START
+    body = settle_deck(band, coefficients, delay, state, start, start + SPUR_CYCLES * TREF, preset=False,
+                       phase=starting_phase(error, delay, coefficients))
+    return sim.simulate(point, f"settle_seed{SPUR_SEED}", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(vint)"],
+                        includes=SETTLE_INCLUDES, seed=SPUR_SEED)
 
 
 def judge_settle(table, vdd, coefficients):
@@ -307,12 +385,33 @@ def judge_settle(table, vdd, coefficients):
     # last reference edge still away from the final error by more than the spread
     away = np.nonzero(np.abs(all_errors - final) > LOCK_SPREAD)[0]
     lock_time = float(ref[min(away[-1] + 1, ref.size - 1)] - ref[0]) if away.size else 0.0
-    window = t[-1] - 16 * TREF
-    vctrl = float(np.mean(table["v(vctrl)"][t > window]))
-    ripple = measure.tone(t, table["v(vctrl)"], FREF, window - 1e-12, 16)
-    kvco = float(np.polynomial.polynomial.polyval(vctrl, np.polynomial.polynomial.polyder(coefficients)))
     return {"locked": int(locked), "cycles": int(ref.size), "phase_error_ps": final * 1e12,
-            "lock_time_us": lock_time * 1e6, "vctrl_v": vctrl, "ripple_uv": ripple * 1e6, "kvco_ghz_per_v": kvco / 1e9, "spur_dbc": measure.spur_dbc(ripple, kvco, FREF)}
+            "lock_time_us": lock_time * 1e6, **spur(table, coefficients)}
+
+
+def spur(table, coefficients):
+    """Mean control voltage, its ripple at the reference frequency and the reference spur over the last
+    HOLD_CYCLES reference periods of a settling run."""
+    t = table["time"]
+    window = t[-1] - HOLD_CYCLES * TREF
+    vctrl = float(np.mean(table["v(vctrl)"][t > window]))
+    ripple = measure.tone(t, table["v(vctrl)"], FREF, window - 1e-12, HOLD_CYCLES)
+    kvco = float(np.polynomial.polynomial.polyval(vctrl, np.polynomial.polynomial.polyder(coefficients)))
+    return {"vctrl_v": vctrl, "ripple_uv": ripple * 1e6, "kvco_ghz_per_v": kvco / 1e9,
+            "spur_dbc": measure.spur_dbc(ripple, kvco, FREF)}
+
+
+def judge_seeded(table, vdd, coefficients):
+    """Phase error over the last HOLD_CYCLES and the spur of the seeded run."""
+    missing = [name for name in ("v(ref)", "v(fb)", "v(vctrl)") if name not in table]
+    if missing:
+        raise measure.MeasureError(f"the seeded settling run lacks {', '.join(missing)}")
+    ref = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(table["time"], table["v(fb)"], vdd / 2, "rise")
+    errors = measure.phase_errors(ref[-HOLD_CYCLES:], fb)
+    if errors.size < HOLD_CYCLES:
+        raise measure.MeasureError(f"only {errors.size} of the last {HOLD_CYCLES} reference edges pair with an fb edge")
+    return {"phase_error_ps": float(np.mean(errors)) * 1e12, **spur(table, coefficients)}
 
 
 # TEN CYCLES ON TRANSISTORS, started in lock
@@ -393,8 +492,8 @@ def main(point, name):
     vlock = measure.control_for(FIT_POINTS, frequencies, target)
     if vlock is None:
         raise measure.MeasureError(f"band {band} does not reach {target / 1e9:.3f} GHz over the fit points")
-    # The ring runs a little slower in the whole core than in the fit's deck; one correction step fixes the
-    # lock estimate and moves the fitted curve onto the core's ring. The cycles run places its reference from this
+    # One correction step moves the lock estimate and the fitted curve onto the ring as it runs in the whole core,
+    # which its loads can shift a little from the fit's deck. The cycles run places its reference from this
     # run's first fb edge, scaled to the corrected frequency since the ring runs from t = 0. Its check is per
     # cycle and needs no exact start.
     analog = ("xbias", "xcp", "xpreset", "xwin", "xvco", "xpfd")
@@ -412,6 +511,12 @@ def main(point, name):
     table, spent_settle = settle(point, band, coefficients, delay, flat)
     settled = judge_settle(table, point.vdd, coefficients)
     sim.note(f"settling run: {settled}")
+    vfinal = settled["vctrl_v"]
+    table, spent_seeded = seeded_settle(point, band, coefficients, delay,
+                                        start_state(point, band, vfinal, "", ("xbias", "xcp", "xpreset", "xwin", "xpfd")),
+                                        settled["phase_error_ps"] * 1e-12)
+    seeded = judge_seeded(table, point.vdd, coefficients)
+    sim.note(f"settling run with seed {SPUR_SEED} from its end state: {seeded}")
 
     capacitors = filter_capacitors(point.netlist, point.params["cap_scale"])
     table, spent_cycles = cycles(point, band, first, DRIVER_DELAY, core)
@@ -431,5 +536,8 @@ def main(point, name):
     sim.figure("cycles_early_judged", counted["early"])
     sim.figure("cycles_cpu_s", spent_cycles)
     sim.figure("locked", int(settled["locked"] and counted["count_ok"] and counted["sign_ok"]))
-    sim.figure("spur_dbc", settled["spur_dbc"])
+    sim.figure("spur_nominal_dbc", settled["spur_dbc"])
+    sim.figure(f"spur_seed{SPUR_SEED}_dbc", seeded["spur_dbc"])
+    sim.figure("seeded_cpu_s", spent_seeded)
+    sim.figure("spur_dbc", max(settled["spur_dbc"], seeded["spur_dbc"]))
     sim.figure("power_mw", counted["power_mw"])

@@ -33,7 +33,6 @@ HELD_LIMIT = 20e-3  # the most a held ring node or bias line may carry
 
 # pump
 PULSE_CYCLES = 3
-PULSE_START = 4e-9
 
 
 class NoiseError(measure.MeasureError):
@@ -240,12 +239,17 @@ def code_levels(prefix, ports, code):
     return {f"{prefix}{bit}": ("vdd" if code >> bit & 1 else "0") for bit in bits}
 
 
-def bias_line(point):
+def bias_line(point, running=False):
+    """The bias with its reference clock pin at 0 V, or, when RUNNING, its copy whose switched capacitor is the
+    resistor that it averages to at the reference rate, so that the pump reference has its running current."""
     ports, _ = subckt(point.netlist, "bias")
-    connections = {"vdd": "vdd", "vss": "0", "iref": "iref", "vbn": "vbn", "vbp": "vbp", "vref": "vref",
-                   "vlo": "vlo", "vhi": "vhi"}
+    connections = {"vdd": "vdd", "vss": "0", "ref": "0", "iref": "iref", "vbn": "vbn", "vbp": "vbp",
+                   "vref": "vref", "vlo": "vlo", "vhi": "vhi"}
     connections.update(code_levels("sel", ports, 2))
-    return instance(point.netlist, "bias", "xbias", connections)
+    line = instance(point.netlist, "bias", "xbias", connections)
+    if not running:
+        return line
+    return loop_bench.bias_at_dc(point.netlist) + "\n" + line[:-len(" bias")] + " bias_dc"
 
 
 def band_sources(band):
@@ -483,7 +487,7 @@ def pump_noise(point, loop):
     body = f"""
 .options sparse
 vdd vdd 0 {{vdd}}
-{bias_line(point)}
+{bias_line(point, running=True)}
 {instance(point.netlist, 'cp', 'xcp', connections)}
 vhold out 0 dc {loop['vctrl_v']:.6g} ac 1
 hsense sense 0 vhold 1
@@ -499,13 +503,15 @@ hsense sense 0 vhold 1
 def narrowest_pulse(point, loop):
     """Narrowest UP or DN pulse with ref and fb together, on the PFD-pump fixture."""
     period = 1 / loop["fref_hz"]
-    edges = PULSE_START + period * np.arange(PULSE_CYCLES)
+    edges = pfdcp.START + period * np.arange(PULSE_CYCLES)
     clock = pfdcp.clock_pwl(edges, period / 2, point.vdd)
-    body = "\n".join([pfdcp.FIXTURE.format(tolerance=f"{pfdcp.CHARGE_TOLERANCE:g}"), "Vforce force_up 0 0",
+    state, spent = pfdcp.bias_state(point)
+    body = "\n".join([pfdcp.fixture(state), "Vforce force_up 0 0", pfdcp.bias_clock(),
                       pfdcp.pwl("Vref_source", "ref_source", clock), pfdcp.pwl("Vfb_source", "fb_source", clock),
                       f"Vhold vctrl 0 {loop['vctrl_v']:.6g}", f"Vfilter vint 0 {loop['vctrl_v']:.6g}",
                       f".tran 1p {edges[-1] + period / 2:.6e} 0 {pfdcp.MAX_STEP:.3e} uic"])
     table, seconds = sim.simulate(point, "noise_pulse", body, ["v(up)", "v(dn)"])
+    seconds += spent
     widths = []
     for edge in edges[1:]:
         for node in ("v(up)", "v(dn)"):

@@ -262,6 +262,9 @@ def test_band_bits_and_levels():
     assert loop.bits(8, 4) == [1, 0, 0, 0]
     chosen = loop.levels(5)
     assert [chosen[f"band{bit}"] for bit in (3, 2, 1, 0)] == [0, 1, 0, 1]
+    assert [chosen[f"trim{bit}"] for bit in (4, 3, 2, 1, 0)] == [1, 0, 0, 0, 0]
+    assert [chosen["cp_en"], chosen["force_up"], chosen["preset_en"], chosen["vctrl_en"]] == [1, 0, 0, 0]
+    assert [chosen["sel2"], chosen["sel1"], chosen["sel0"]] == [0, 1, 0]
     assert [chosen["p2"], chosen["p1"], chosen["p0"], chosen["s1"], chosen["s0"]] == [1, 0, 0, 1, 1]
     assert 4 * loop.P + loop.S == loop.N
 
@@ -274,3 +277,107 @@ def test_inner_nodes_of_a_cell(tmp_path):
     assert loop.inner_nodes(netlist, "bias") == ["core", "tail"]
     with pytest.raises(loop.sim.SimulationError):
         loop.inner_nodes(netlist, "vco")
+
+
+# SEEDED SETTLING RUN
+
+@pytest.mark.parametrize("error", [30e-12, -30e-12])
+def test_starting_phase_puts_the_first_fb_edge_at_the_error(error):
+    delay, coefficients = 55e-12, (4.6e9, 4e9, 0.0, 0.0)
+    phase = loop.starting_phase(error, delay, coefficients)
+    enable = loop.SETTLE_START - 0.5e-9
+    # the fitted divider's edge: phase minus delay*c0/n crossing an integer, at N times the reference
+    offset = phase - delay * coefficients[0] / loop.N
+    edge = enable + (math.ceil(offset) - offset) * TREF
+    assert edge == pytest.approx(loop.SETTLE_START + loop.DRIVER_DELAY + error, abs=1e-15)
+
+
+def test_seeded_run_gives_its_error_and_spur():
+    found = loop.judge_seeded(settle_table(np.full(48, -7e-12), ripple=2e-3), VDD, LINE)
+    assert found["phase_error_ps"] == pytest.approx(-7, abs=0.1)
+    assert found["spur_dbc"] == pytest.approx(20 * math.log10(4.3e9 * 2e-3 / 250e6 / 2), abs=0.1)
+
+
+def test_seeded_run_missing_input_fails():
+    table = settle_table(np.full(48, 5e-12))
+    del table["v(fb)"]
+    with pytest.raises(measure.MeasureError):
+        loop.judge_seeded(table, VDD, LINE)
+
+
+def test_seeded_run_without_fb_edges_at_the_end_fails():
+    table = settle_table(np.full(48, 5e-12))
+    table["v(fb)"] = np.where(table["time"] < 20 * TREF, table["v(fb)"], 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.judge_seeded(table, VDD, LINE)
+
+
+# START-STATE CLAMPS
+
+def rc_point(folder):
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* no cells\n")
+    return loop.sim.Corner("tt", "tt", 25.0, VDD, folder, header, netlist, None, {})
+
+
+# b starts at 0.2 V and charges towards 1 V (10 kOhm, 2 pF in all); a step through 1 pF kicks it by 0.3 V at once
+KICKED_RC = """
+V1 a 0 1
+R1 a b 10k
+C1 b 0 1p
+Ckick b k 1p
+Vkick k 0 pwl(0 0 10p 0.6)
+.ic v(b)=0.2
+.tran 1p 21n 0 10p uic
+"""
+
+
+def test_clamps_hold_a_kicked_node_and_let_go(tmp_path):
+    point = rc_point(tmp_path)
+    table, _ = loop.sim.simulate(point, "free", KICKED_RC, ["v(b)"])
+    assert np.interp(1e-9, table["time"], table["v(b)"]) > 0.45
+    table, _ = loop.sim.simulate(point, "held", KICKED_RC + loop.clamps([("b", "0.2")]), ["v(b)"])
+    # 80 uA through R1 leaves 8 mV across the clamp
+    held = np.interp(loop.HOLD, table["time"], table["v(b)"])
+    assert held == pytest.approx(0.208, abs=4e-3)
+    expected = 1 - (1 - held) * math.exp(-(21e-9 - loop.HOLD) / 20e-9)
+    assert table["v(b)"][-1] == pytest.approx(expected, abs=5e-3)
+
+
+def test_clamps_name_each_node_and_release_before_the_warmup():
+    lines = loop.clamps([("xcore.xbias.vp", "0.378439"), ("vctrl", "0.35")]).splitlines()
+    assert lines == ["bhold0 xcore.xbias.vp 0 i='time < 1e-09 ? (v(xcore.xbias.vp) - 0.378439) * 0.01 : 0'",
+                     "bhold1 vctrl 0 i='time < 1e-09 ? (v(vctrl) - 0.35) * 0.01 : 0'"]
+    assert loop.HOLD < loop.WARMUP
+
+
+def test_clamps_reject_a_value_that_is_not_a_number():
+    with pytest.raises(loop.sim.SimulationError):
+        loop.clamps([("vdd", "{vdd}")])
+
+# OPERATING POINT OF THE BIAS
+
+BIAS = (".subckt bias vdd vss ref iref\nNk19 vx2 phx sc vss nmos_rvt nfin=2 l=21n\n"
+        "Nk20 sc phg vss vss nmos_rvt nfin=2 l=21n\nCs sc vss {110f*cap_scale}\nRv vx2 vss {45k*res_scale}\n.ends\n")
+
+
+def test_bias_at_dc_puts_the_switched_resistor_on_the_served_node(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LPF + BIAS)
+    cell = loop.bias_at_dc(netlist)
+    assert cell.startswith(".subckt bias_dc vdd vss ref iref")
+    card = next(line for line in cell.splitlines() if line.startswith("Rswitched"))
+    node, ground, value = card.split()[1:]
+    assert (node, ground) == ("vx2", "vss")
+    assert float(value.strip("{}").split("/")[0]) == pytest.approx(1 / (110e-15 * 250e6), rel=1e-5)
+    assert "Cs sc" not in cell
+
+
+def test_bias_at_dc_fails_without_one_switched_capacitor(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    for text in (BIAS.replace("Cs sc vss {110f*cap_scale}\n", ""), BIAS.replace("{110f*cap_scale}", "{110f}"),
+                 BIAS.replace("Nk19 vx2 phx sc", "Nk19 vx2 phx other"), LPF):
+        netlist.write_text(text)
+        with pytest.raises(loop.sim.SimulationError):
+            loop.bias_at_dc(netlist)
