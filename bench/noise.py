@@ -304,7 +304,7 @@ def ring_edges(table, vdd, start):
 def kick_run(point, loop):
     """A short run for the period and one clean cycle of the bias points, then one run with KICKS kicks that
     step through the cycle."""
-    probes = [f"v(xvco.{node})" for node in loop_bench.inner_nodes(point.netlist, "vco")]
+    probes = ["v(vbn)"] + [f"v(xvco.{node})" for node in loop_bench.inner_nodes(point.netlist, "vco")]
     guess = 1 / (loop["n"] * loop["fref_hz"])
     table, spent = simulate(point, "isf_free", ring_deck(point, loop, SETTLE + 4.5 * guess, False), probes)
     edges = ring_edges(table, point.vdd, SETTLE - guess)
@@ -419,19 +419,20 @@ def nodeset(level, nodes):
 def held_noise(point, loop, table, times):
     """Noise current into r1 from each device at each of TIMES in the running ring, with r1 to r3 and both
     starving lines held at their values there. The held lines carry no bias noise, which enters separately
-    through the control gain (bias_noise). Each bias point is a deck of its own."""
+    through the control gain (bias_noise), so vbn is a source at its value in the run and the bias cell is left
+    out. Each bias point is a deck of its own."""
     inner = [node for node in loop_bench.inner_nodes(point.netlist, "vco") if node not in RING_NODES]
     held = [f"vhold_{node}" for node in RING_NODES]
     white, flicker, seconds = {}, {}, 0.0
     for index, time in enumerate(times):
         level = {node: float(np.interp(time, table["time"], table[f"v(xvco.{node})"])) for node in RING_NODES + tuple(inner)}
+        vbn = float(np.interp(time, table["time"], table["v(vbn)"]))
         body = f"""
 {HELD_OPTIONS}
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {loop['vctrl_v']:.6g}
+vbias vbn 0 {vbn:.9g}
 {band_sources(int(loop['band']))}
-{bias_line(point)}
-Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
 {PROBE}
 """ + "\n".join(f"vhold_{node} {node} 0 dc {level[node]:.9g}" + (" ac 1" if node == "r3" else "")
                 for node in RING_NODES) + "\nhsense sense 0 vhold_r1 1\n"
@@ -454,8 +455,10 @@ def bias_noise(point, loop, table, cycle):
     noise of their difference."""
     free = [node for node in loop_bench.inner_nodes(point.netlist, "vco") if node not in RING_NODES[:3]]
     level = {node: float(np.interp(cycle[0], table["time"], table[f"v(xvco.{node})"])) for node in RING_NODES[:3] + tuple(free)}
+    # source stepping fails here at ff with the switched-capacitor bias, so gmin stepping is left on and the
+    # held currents are checked
     body = f"""
-{HELD_OPTIONS}
+.options sparse
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 dc {loop['vctrl_v']:.6g} ac 1
 {band_sources(int(loop['band']))}

@@ -76,8 +76,10 @@ def deck(point, name, body, probes, includes=(), seed=None, temp=None, vdd=None)
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
     lines.append(f".param mismatch={0 if seed is None else 1}")
-    # The default charge tolerance is far above a FinFET node's charge, and a PFD run then stops on a tiny step
-    lines.append(".options method=trap chgtol=1e-17")
+    # The default charge tolerance is far above a FinFET node's charge, and a PFD run then stops on a tiny step.
+    # The scaled ring with the switched-capacitor bias needs more than the default 100 Newton steps for its first
+    # operating point at ff, and every stepping method fails once those run out.
+    lines.append(".options method=trap chgtol=1e-17 itl1=500")
     lines.append(body.strip())
     control = [".end"]
     if probes is not None:
