@@ -91,7 +91,8 @@ Two commands do all the set-up from a clean clone:
 | `make logic` | builds and runs the logic bench and the reset test (`logic` bench), about 30 CPU seconds |
 
 Other targets: `make lock-full` runs the whole loop on transistors at typical for 150 reference cycles (2 CPU hours),
-`make plots` redraws the plots in `doc/` from the settling run that `make` leaves (needs matplotlib), and
+`make plots` redraws the plots in `doc/` from the settling run that `make` leaves (needs matplotlib),
+`make noise-plot` runs the jitter estimate at typical and redraws `doc/phase_noise.png` (about 3 CPU minutes), and
 `python3 bench/swaps.py build/swaps` repeats the loop at typical with blocks swapped from behavioural to transistors
 one group at a time.
 
@@ -132,7 +133,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `cp` | vdd vss upb dn vctrl iref trim4..0 cp_en force_up | Source-switched pump with the switch at the source of each current device, low-Vt devices for headroom at 0.2 and 0.5 V, and replica switches that keep both sides at the same density. The trim switches fins off the diode side of the input mirror (46 minus the code, against 30 fins out), so the current is 15 uA at code 16 and runs from 0.65 to 2.0 times that, in steps of 2.2% at code 0, 3.3% near code 16 and 6.7% at code 31. Every fin group has a source switch of its own size, so the switch drops match. |
 | `lpf` | vctrl vint vss | R 8.6 kOhm in series with C1 11 pF, C2 0.44 pF across both, scaled by the corner. R was lowered from the plan's 12 kOhm because the ring's measured Kvco/f is about 1.25 /V, not 0.9. |
 | `preset` | vdd vss vctrl vint vref preset_en vctrl_en | Two-stage tap buffer with n and p input pairs, so it works from the 0.2 V tap to the 0.5 V tap. It senses vint itself and drives it through a switch that lies inside its feedback, so the switch carries no error into the held level. A second switch from the buffer's output onto vctrl has its own enable, which the gain calibration keeps open. The buffer draws current only while preset_en is high, and its output then floats, so nothing leaks into vint. |
-| `vco` | vdd vss vctrl vbn band3..0 out | Three current-starved inverters with equal loads. A two-branch degenerated V-I converter plus a temperature-flat fixed current from the bias sets the starving current. Four graded switched capacitors per stage give 16 bands, with steps of at most 6% at tt and 8% at ss. |
+| `vco` | vdd vss vctrl vbn band3..0 out | Three current-starved inverters with equal loads. A two-branch degenerated V-I converter plus a temperature-flat fixed current from the bias sets the starving current. Four graded switched capacitors per stage give 16 bands, with steps of at most 6% at tt and 8% at ss. For jitter the converter is 13 times and the stages twice the first cut, and the fixed current's gates take vbn through a 0.5 MHz low-pass. |
 | `presc` | vdd vss clk mc out | TSPC 4/5 prescaler; mc high divides by 5, sampled on the rising output edge. |
 | `cnt` | vdd vss clk rst_n p2..0 s1..0 mc fb pcnt3..0 | Swallow and program counters of resettable flip-flops, fb from a flip-flop so it cannot glitch, and a 4-bit Gray counter of the prescaler output. |
 | `obuf` | vdd vss in out | Four inverters tapered by 3 into 50 fF, 27 ps edges at 4.75 GHz. |
@@ -230,6 +231,31 @@ for 150 reference cycles, and judges it as the settling run is judged. Its one r
 they are now) locked after 0.31 us with a static error of -1.7 ps and a spur of -95.2 dBc. It settled at vctrl
 0.364 V, 18 mV below the settling run, which is the ring's shift with the pump running. The lock run took 6,853 CPU
 seconds and the whole target 7,245 (2.0 CPU hours), on a loaded 8-core machine.
+
+## Jitter estimate
+
+ngspice's devices are silent in transient, so the jitter is an estimate from simulated sensitivities, made by
+`bench/noise.py`: the ring's impulse sensitivity from 30 charge kicks in one transient, `.noise` of every device at
+the kicks' bias points, the pump's and the filter resistor's noise, all taken through the loop with its
+half-period delay and integrated from 10 kHz to 125 MHz. `doc/noise.md` gives the method and every run. The model
+bench does not call it yet, so the jitter row stays in `signoff/pending`.
+
+The first cut's ring gave 10.5 ps at tt, nearly all from its V-I converter, whose noise is copied into every stage.
+The scaled ring (1.9 mW at 4.75 GHz) gives these figures at N = 19 with the plan's loop, on the schematic:
+
+| Corner | Ring | Filter R | Pump | Total | Run |
+|---|---|---|---|---|---|
+| tt | 2.56 ps | 1.27 ps | 0.26 ps | 2.87 ps | commit 1ad49b7, first-cut pump reference |
+| ss | 2.78 ps | 1.15 ps | 0.27 ps | 3.02 ps | commit 1ad49b7, first-cut pump reference |
+| ff | 2.54 ps | 1.21 ps | 0.24 ps | 2.82 ps | commit 1ad49b7, first-cut pump reference |
+| tt | 2.56 ps | 1.27 ps | 1.70 ps | 3.33 ps | commit 5294c18, switched-capacitor pump reference |
+| ss | 2.79 ps | 1.15 ps | 1.71 ps | 3.47 ps | commit 5294c18, switched-capacitor pump reference |
+| ff | 2.55 ps | 1.21 ps | 1.00 ps | 3.00 ps | commit 5294c18, switched-capacitor pump reference |
+
+With the switched-capacitor pump reference, taken in `.noise` as the bias copy whose capacitor is the resistor that
+it averages to, the pump's output noise peaks near 30 MHz (80 pA/rtHz against a 3 pA/rtHz floor), and its share
+rises over its 1.0 ps allocation. Whether the peak belongs to the reference or to that copy is not found yet. The
+divider and PFD are not in the estimate.
 
 ## Logic
 

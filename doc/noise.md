@@ -21,8 +21,8 @@ ISF and on the upconversion of 1/f noise.
   (2 ps wide) into r1, spaced 3 1/30 periods apart, so that they step once through the cycle. The phase step of
   each kick comes from a line fitted to the r2 edges on both sides of it, with a step between them. The result is
   the phase advance per injected charge (rad/C), which is the ISF divided by the node's charge swing.
-- **Stage noise.** At the phase of each kick, r1, r2, r3 and both starving lines (vbpr, vbnr) are held at their
-  values in the running cycle, and `.noise` with the sparse solver gives the noise current of every device into
+- **Stage noise.** At the phase of each kick, r1, r2, r3, both starving lines (vbpr, vbnr) and vbn are held at
+  their values in the running cycle, and `.noise` with the sparse solver gives the noise current of every device into
   r1. White noise enters as the cycle mean of the squared ISF times the noise density. Flicker noise enters as
   the squared cycle mean of the ISF times the noise amplitude, device by device, so that a pull-up and a
   pull-down that conduct in opposite halves of the cycle do not cancel. The three stages carry equal loads, so
@@ -40,8 +40,10 @@ ISF and on the upconversion of 1/f noise.
   a power law between grid points.
 
 Held ring nodes give the operating point more than one solution. Gmin stepping reached false ones with tens of
-amperes through a stage, so the held decks use source stepping, start each free node of the ring at its value in
-the run, and fail on any held source that carries more than 20 mA.
+amperes through a stage, so the stage decks use source stepping, with vbn as a source at its value in the run in
+place of the bias cell, and start each free node of the ring at its value in the run. The bias-line deck needs the
+bias cell, where source stepping fails at ff, so it keeps gmin stepping. Every held deck fails on a held source
+that carries more than 20 mA.
 
 Not included: the divider, the PFD's own delay noise, the output buffer, the reference and the supply. The kit's
 model cards carry no noise parameters, so the device noise is the BSIM-CMG default, and the flicker figures in
@@ -78,8 +80,25 @@ After scaling (the `vco` of commit 1ad49b7, estimate code of commit d0c2017):
 The worst total is 3.02 ps at ss with the plan's loop and 2.94 ps at tt after trim, against the specification's
 5 ps. The ring's share is 2.50 to 2.78 ps, at or a little over its 2.5 ps allocation.
 
-`doc/phase_noise.png` shows the output phase noise by source at tt after scaling, from the `phase_noise.dat` of
-that run.
+With the switched-capacitor pump reference merged (the bias copy whose capacitor is the resistor that it averages
+to stands in for it in `.noise`), the ring and resistor shares are unchanged but the pump's output noise peaks near
+30 MHz, at 80 pA/rtHz against a floor of 3 pA/rtHz. Whether the peak belongs to the reference or to that copy is not
+found yet.
+
+Runs at commit 5294c18, after the merge of the switched-capacitor pump reference:
+
+| Corner | Bandwidth | Ring | R | Pump | Total | Trimmed total, pump | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 10.4 MHz | 2.56 ps | 1.27 ps | 1.70 ps | 3.33 ps | 3.36, 1.65 ps | 126 s |
+| ss | 8.1 MHz | 2.79 ps | 1.15 ps | 1.71 ps | 3.47 ps | 3.36, 1.85 ps | 111 s |
+| ff | 10.0 MHz | 2.55 ps | 1.21 ps | 1.00 ps | 3.00 ps | 2.96, 1.02 ps | 128 s |
+
+The worst total is then 3.47 ps at ss, still inside the specification's 5 ps, but the pump's share is over its
+1.0 ps allocation at tt and ss and the sum of squares with the divider and PFD allowance is about 3.6 ps at ss against
+the budget's 3.3 ps.
+
+`doc/phase_noise.png` shows the output phase noise by source at tt, from the `phase_noise.dat` of the run at
+commit 5294c18. The pump's peak near 30 MHz is visible there.
 
 ## Ring scaling
 
@@ -101,9 +120,25 @@ We changed the ring as follows:
 Every ratio of current to capacitance is kept, so the tuning curves stay as they were. The `vco` cell draws
 1.89 mW at tt and 4.75 GHz (0.41 mW before), inside the plan's 2.0 mW ring allocation.
 
+The scaled ring was rerun on its benches at commit 1ad49b7 (`signoff sim signoff/pll.toml BENCH --corner C`):
+
+| Bench | Corner | Figures | CPU |
+|---|---|---|---|
+| `ring` | ss, -40 C | cover 1.595 to 5.272 GHz, overlap 80.5%, Kvco/f 1.42 /V | 180 s |
+| `ring` | ss, 105 C | cover 1.722 to 5.075 GHz, overlap 75.9%, Kvco/f 1.05 /V | 134 s |
+| `ring` | ss, 2x wire | cover to 5.191 GHz (-40 C) and 4.999 GHz (105 C), overlap 76.9% or more | 327 s |
+| `hold` | ss | margin 97.9 mV, supply margin 102.3 mV | 214 s |
+| `div` | ss | speed ratio 6.17, ring top 5.19 GHz, divider top 32.0 GHz | 213 s |
+| `loop` | tt | locked, spur -94.1 dBc, power 2.15 mW (0.67 mW before) | 1,076 s |
+
+The largest band step at ss is 8.4% at -40 C and 7.7% at 105 C, against 8.2% and 7.9% for the first cut in runs of
+its top bands. Both miss the plan's 7%, as the first cut did. The slowest band at ff and 105 C starts at
+2.787 GHz (2.776 GHz before).
+
 The ring's share stays near 2.5 ps. What remains is mostly the white noise of the fixed current copies and the
-mirrors, which falls only with more current. The pump's share is far under its 1.0 ps allocation, so with the
-plan's 1.0 ps for the divider and PFD the sum of squares stays under the 3.3 ps of the budget.
+mirrors, which falls only with more current. With the first-cut pump reference the pump's share was far under its
+1.0 ps allocation, so with the plan's 1.0 ps for the divider and PFD the sum of squares stayed under the 3.3 ps of
+the budget. The switched-capacitor reference changes that (see Results).
 
 Note that vbnf settles with a 0.32 us time constant after the bias starts, about 1.7 us to 0.5%. The sequencer's
 bias wait must cover that before the band search counts, which adds about 1.5 us to a cold start.
