@@ -22,8 +22,8 @@ ISF and on the upconversion of 1/f noise.
   each kick comes from a line fitted to the r2 edges on both sides of it, with a step between them. The result is
   the phase advance per injected charge (rad/C), which is the ISF divided by the node's charge swing.
 - **Stage noise.** At the phase of each kick, r1, r2, r3, both starving lines (vbpr, vbnr) and vbn are held at
-  their values in the running cycle, and `.noise` with the sparse solver gives the noise current of every device into
-  r1. White noise enters as the cycle mean of the squared ISF times the noise density. Flicker noise enters as
+  their values in the running cycle, and `.noise` with the sparse solver gives the noise current of every device
+  into r1. White noise enters as the cycle mean of the squared ISF times the noise density. Flicker noise enters as
   the squared cycle mean of the ISF times the noise amplitude, device by device, so that a pull-up and a
   pull-down that conduct in opposite halves of the cycle do not cancel. The three stages carry equal loads, so
   the ring's figure is three times that of stage 1.
@@ -49,9 +49,9 @@ Not included: the divider, the PFD's own delay noise, the output buffer, the ref
 model cards carry no noise parameters, so the device noise is the BSIM-CMG default, and the flicker figures in
 particular are only as good as those defaults.
 
-The estimate costs 66 to 115 CPU seconds a corner on a loaded machine, against an allowance of 180. It runs the free and kicked transients of
-the ring, 30 small noise decks for the stage, one deck of three analyses for the bias lines, one for the pump and
-one short PFD run.
+The estimate costs 66 to 128 CPU seconds a corner on a loaded machine, against an allowance of 180. It runs the
+free and kicked transients of the ring, 30 small noise decks for the stage, one deck of three analyses for the bias
+lines, one for the pump and one short PFD run.
 
 ## Results
 
@@ -130,6 +130,7 @@ The scaled ring was rerun on its benches at commit 1ad49b7 (`signoff sim signoff
 | `hold` | ss | margin 97.9 mV, supply margin 102.3 mV | 214 s |
 | `div` | ss | speed ratio 6.17, ring top 5.19 GHz, divider top 32.0 GHz | 213 s |
 | `loop` | tt | locked, spur -94.1 dBc, power 2.15 mW (0.67 mW before) | 1,076 s |
+| `ring` | ff, both ends and 2x wire, after the merge (commit 5294c18) | cover 2.649 to 6.371 GHz (-40 C) and 2.787 to 6.212 GHz (105 C), overlap 89.98% or more | 637 s |
 
 The largest band step at ss is 8.4% at -40 C and 7.7% at 105 C, against 8.2% and 7.9% for the first cut in runs of
 its top bands. Both miss the plan's 7%, as the first cut did. The slowest band at ff and 105 C starts at
