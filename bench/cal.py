@@ -49,6 +49,7 @@ def deck(point):
     force_up raised at FORCE. The bias starts at its operating point and its clock runs throughout."""
     nodes = [f"xbias.{node}" for node in inner_nodes(point.netlist, "bias")] + list(BIAS_NETS)
     body = f"""
+.options rshunt=1e12
 Vsupply vdd 0 {{vdd}}
 {bias_at_dc(point.netlist)}
 Xbias vdd 0 0 iref vbn vbp 0 vdd 0 vref vlo vhi bias_dc

@@ -6,7 +6,7 @@ from loop import BIAS_NETS, bias_at_dc, inner_nodes
 
 PERIOD = 4e-9
 EDGE = 20e-12
-START = 41e-9  # 1 ns after a rising edge of the bias clock, modulo PERIOD
+START = 161e-9  # 1 ns after a rising edge of the bias clock, modulo PERIOD
 DESIGN_CURRENT = 15e-6
 LEVELS = (0.2, 0.35, 0.5)
 FORCE_LEVEL = 0.35
@@ -23,7 +23,7 @@ MAX_STEP = 100e-12  # larger steps miss the start-up edges at ff
 CHARGE_TOLERANCE = 1e-17
 TRIM = 16  # the default code
 DRIFT_TEMPS = (-40, 105)
-DRIFT_SETTLE = 15  # the reference rings for about 60 ns after its clock starts
+DRIFT_SETTLE = 40  # as START
 DRIFT_CYCLES = 10
 
 # The charge tolerance is lowered from the default of 10 fC, which lets ngspice step across whole edges on
@@ -33,8 +33,9 @@ DRIFT_CYCLES = 10
 # metastable operating point that otherwise resolves at a random time between large steps, and because the
 # operating point itself fails at ff once the flops are pinned.
 # The bias starts at its operating point, with the pump reference's switched capacitor standing in as the resistor
-# that it averages to, because it takes about 150 ns to settle from a wrong start. The bias has its own copy of the
-# reference clock from 1 ns on, while the PFD sees edges only from START.
+# that it averages to. uic still kicks every node at t = 0, and the pump current is back within 0.5% of its final
+# value only after about 120 ns, so the PFD sees edges from START on. The bias has its own copy of the reference
+# clock from 1 ns on.
 FIXTURE = """
 .options method=trap chgtol={tolerance} rshunt=1e12
 .subckt drive in out vdd
@@ -177,6 +178,7 @@ def bias_state(point, temp=None):
     """.ic card of the bias nodes at their operating point, the switched capacitor standing in as its resistor."""
     nodes = [f"xbias.{node}" for node in inner_nodes(point.netlist, "bias")] + list(BIAS_NETS)
     body = f"""
+.options rshunt=1e12
 Vsupply vdd 0 {{vdd}}
 {bias_at_dc(point.netlist)}
 Xbias vdd 0 0 iref vbn vbp 0 vdd 0 vref vlo vhi bias_dc
@@ -192,8 +194,7 @@ Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
 
 def held_current(point, temp):
     """Mean pump current with force_up high into the held node over DRIFT_CYCLES reference cycles at TEMP, after
-    DRIFT_SETTLE cycles. The PFD is left out so that the run can start from an operating point held at the bias
-    state, which uic does not hold."""
+    DRIFT_SETTLE cycles from the bias state."""
     state, spent = bias_state(point, temp)
     start = 1e-9 + DRIFT_SETTLE * PERIOD
     stop = start + DRIFT_CYCLES * PERIOD
@@ -207,7 +208,7 @@ Xcp vdd 0 vdd 0 vctrl iref {trim} vdd vdd cp
 {bias_clock()}
 Vhold vctrl 0 {FORCE_LEVEL}
 {state}
-.tran 1p {stop:.6e} 0 {MAX_STEP:.3e}
+.tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic
 """
     table, seconds = sim.simulate(point, f"pfdcp_drift{temp}", body, ["i(vhold)"], temp=temp,
                                   includes=[sim.ROOT / "bench" / "drivers.spice"])

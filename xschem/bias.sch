@@ -101,10 +101,14 @@ C {lab_pin.sym} 1620 830 0 0 {name=l56 lab=vx}
 C {lab_pin.sym} 1580 800 0 0 {name=l57 lab=vp}
 C {lab_pin.sym} 1620 800 0 0 {name=l58 lab=vdd}
 T {16 fins: 2.5 uA PTAT} 1640 740 0 0 0.2 0.2 {}
-C {sym/res.sym} 2000 800 0 0 {name=R3 value=\{54.5k*res_scale\}}
+C {sym/res.sym} 2000 800 0 0 {name=R3 value=\{10.9k*res_scale\}}
 C {lab_pin.sym} 2000 770 0 0 {name=l59 lab=vx}
-C {lab_pin.sym} 2000 830 0 0 {name=l60 lab=vd}
-T {54.5 kOhm: PTAT term cancels the drift of N13 over corners} 2040 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 830 0 0 {name=l60 lab=vt}
+T {54.5 kOhm with R3b: PTAT term cancels the drift of N13 over corners} 2040 740 0 0 0.2 0.2 {}
+C {sym/res.sym} 2200 800 0 0 {name=R3b value=\{43.6k*res_scale\}}
+C {lab_pin.sym} 2200 770 0 0 {name=l455 lab=vt}
+C {lab_pin.sym} 2200 830 0 0 {name=l456 lab=vd}
+T {tap at 80%: slightly CTAT, so the pump reference cancels the pump mirrors' rise with temperature} 2240 860 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 0 1100 0 0 {name=N13 model=nmos_slvt nfin=64 l=42n}
 C {lab_pin.sym} 20 1070 0 0 {name=l61 lab=vd}
 C {lab_pin.sym} 20 1130 0 0 {name=l62 lab=vss}
@@ -549,14 +553,14 @@ C {lab_pin.sym} 420 5330 0 0 {name=l380 lab=vss}
 C {lab_pin.sym} 380 5300 0 0 {name=l381 lab=phg}
 C {lab_pin.sym} 420 5300 0 0 {name=l382 lab=vss}
 T {8 fins: 110 fF settles in 0.1 ns, 20 time constants a phase} 440 5240 0 0 0.2 0.2 {}
-C {sym/cap.sym} 800 5300 0 0 {name=Cs value=\{110f*cap_scale\}}
+C {sym/cap.sym} 800 5300 0 0 {name=Cs value=\{95f*cap_scale\}}
 C {lab_pin.sym} 800 5270 0 0 {name=l383 lab=sc}
 C {lab_pin.sym} 800 5330 0 0 {name=l384 lab=vss}
-T {110 fF at 250 MHz: 56% of the current, spreads with C} 840 5240 0 0 0.2 0.2 {}
-C {sym/res.sym} 1200 5300 0 0 {name=Rv value=\{45k*res_scale\}}
+T {95 fF at 250 MHz: 56% of the current, spreads with C} 840 5240 0 0 0.2 0.2 {}
+C {sym/res.sym} 1200 5300 0 0 {name=Rv value=\{52k*res_scale\}}
 C {lab_pin.sym} 1200 5270 0 0 {name=l385 lab=vx2}
 C {lab_pin.sym} 1200 5330 0 0 {name=l386 lab=vss}
-T {45 kOhm: 44% of the current, spreads with 1/R} 1240 5240 0 0 0.2 0.2 {}
+T {52 kOhm: 44% of the current, spreads with 1/R} 1240 5240 0 0 0.2 0.2 {}
 C {sym/cap.sym} 1600 5300 0 0 {name=Cv value=\{20p*cap_scale\}}
 C {lab_pin.sym} 1600 5270 0 0 {name=l387 lab=vx2}
 C {lab_pin.sym} 1600 5330 0 0 {name=l388 lab=vss}
@@ -570,7 +574,7 @@ T {5 uA tail from vbp} 2040 5240 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 5600 0 0 {name=Nv2 model=pmos_lvt nfin=16 l=672n}
 C {lab_pin.sym} 20 5570 0 0 {name=l393 lab=vtail}
 C {lab_pin.sym} 20 5630 0 0 {name=l394 lab=vmir}
-C {lab_pin.sym} -20 5600 0 0 {name=l395 lab=vlo}
+C {lab_pin.sym} -20 5600 0 0 {name=l395 lab=vt}
 C {lab_pin.sym} 20 5600 0 0 {name=l396 lab=vdd}
 T {672 nm: gain holds at 105 C} 40 5540 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 400 5600 0 0 {name=Nv3 model=pmos_lvt nfin=16 l=672n}
@@ -657,3 +661,6 @@ C {lab_pin.sym} 1200 6530 0 0 {name=l452 lab=vss}
 C {sym/cap.sym} 1600 6500 0 0 {name=CW52 value=\{wire_cap\}}
 C {lab_pin.sym} 1600 6470 0 0 {name=l453 lab=vg}
 C {lab_pin.sym} 1600 6530 0 0 {name=l454 lab=vss}
+C {sym/cap.sym} 2400 800 0 0 {name=CW53 value=\{wire_cap\}}
+C {lab_pin.sym} 2400 770 0 0 {name=l457 lab=vt}
+C {lab_pin.sym} 2400 830 0 0 {name=l458 lab=vss}
