@@ -167,7 +167,7 @@ def bias_at_dc(netlist):
     switched = SWITCHED.findall(cell)
     if len(switched) != 1:
         raise sim.SimulationError(f"the bias cell of {netlist} has no single switched capacitor Cs of the form value*cap_scale")
-    name, node, ground, value, unit = switched[0]
+    _, node, ground, value, unit = switched[0]
     capacitance = float(value) * SCALES[unit]
     # the switch between the capacitor and its node is off at DC, so the resistor goes on the node it serves
     serves = re.search(rf"(?m)^N\S+ (\S+) \S+ {node} ", cell)

@@ -7,6 +7,7 @@ from loop import BIAS_NETS, bias_at_dc, inner_nodes
 PERIOD = 4e-9
 EDGE = 20e-12
 START = 161e-9  # 1 ns after a rising edge of the bias clock, modulo PERIOD
+SEED_START = 121e-9
 DESIGN_CURRENT = 15e-6
 LEVELS = (0.2, 0.35, 0.5)
 FORCE_LEVEL = 0.35
@@ -36,6 +37,9 @@ DRIFT_CYCLES = 10
 # that it averages to. uic still kicks every node at t = 0, and the pump current is back within 0.5% of its final
 # value only after about 120 ns, so the PFD sees edges from START on. The bias has its own copy of the reference
 # clock from 1 ns on.
+# The seeded runs keep that stand-in in place of the clocked capacitor, with no clock. They only look for the zero
+# of the net charge, which the pump's mismatch sets and not its absolute current, and the clocked capacitor costs
+# about 0.7 CPU s a cycle, which tripled their CPU.
 FIXTURE = """
 .options method=trap chgtol={tolerance} rshunt=1e12
 .subckt drive in out vdd
@@ -52,14 +56,14 @@ Xclock_drive clock_source clock vdd drive
 Xpfd vdd 0 ref fb up upb dn dnb pfd
 Xcp vdd 0 upb dn vctrl iref {trim} vdd force_up cp
 Xlpf vctrl vint 0 lpf
-Xbias vdd 0 clock iref vbn vbp 0 vdd 0 vref vlo vhi bias
+Xbias vdd 0 clock iref vbn vbp 0 vdd 0 vref vlo vhi {bias}
 .ic v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.fu_qb)={{vdd}} v(xpfd.fd_qb)={{vdd}} v(xpfd.r1)={{vdd}} v(xpfd.rstb)={{vdd}} v(xpfd.rst)=0
 """
 
 
-def fixture(state=""):
+def fixture(state="", bias="bias"):
     trim = " ".join("vdd" if TRIM >> bit & 1 else "0" for bit in reversed(range(5)))
-    return FIXTURE.format(tolerance=f"{CHARGE_TOLERANCE:g}", trim=trim) + state
+    return FIXTURE.format(tolerance=f"{CHARGE_TOLERANCE:g}", trim=trim, bias=bias) + state
 
 
 # STIMULUS
@@ -124,29 +128,30 @@ def bias_clock():
            f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})"
 
 
-def schedule(levels, errors, warmup=WARMUP):
+def schedule(levels, errors, warmup=WARMUP, start=START):
     """Cycles of one transient: for each level, WARMUP cycles at zero error, then one cycle per error. ERRORS
     serves every level, or maps each level to its own. Returns (ref edges, fb edges, [(level, error or None)])."""
     plan = errors if isinstance(errors, dict) else dict.fromkeys(levels, errors)
     cycles = []
     for level in levels:
         cycles += [(level, None)] * warmup + [(level, float(error)) for error in plan[level]]
-    ref = START + PERIOD * np.arange(len(cycles))
+    ref = start + PERIOD * np.arange(len(cycles))
     fb = ref + np.array([0.0 if error is None else error for _, error in cycles])
     return ref, fb, cycles
 
 
-def sweep_deck(point, levels, errors, warmup=WARMUP, state=""):
+def sweep_deck(point, levels, errors, warmup=WARMUP, state="", clocked=True):
     """Both clocks at the reference rate, fb shifted by one error a cycle; the pump output and the filter's
-    capacitor node both held at the level, so no filter current enters the measurement."""
-    ref, fb, cycles = schedule(levels, errors, warmup)
+    capacitor node both held at the level, so no filter current enters the measurement. Unless CLOCKED, the bias
+    is the copy with its switched capacitor's resistor, and its clock is held low."""
+    ref, fb, cycles = schedule(levels, errors, warmup, START if clocked else SEED_START)
     firsts = [index for index in range(len(cycles)) if index == 0 or cycles[index][0] != cycles[index - 1][0]]
     starts = [ref[index] - PERIOD / 4 for index in firsts]
     stop = ref[-1] + 3 * PERIOD / 4 + 10e-12
     body = "\n".join([
-        fixture(state),
+        fixture(state) if clocked else bias_at_dc(point.netlist) + fixture(state, "bias_dc"),
         "Vforce force_up 0 0",
-        bias_clock(),
+        bias_clock() if clocked else "Vclock_source clock_source 0 0",
         pwl("Vref_source", "ref_source", clock_pwl(ref, PERIOD / 2, point.vdd)),
         pwl("Vfb_source", "fb_source", clock_pwl(fb, PERIOD / 2, point.vdd)),
         pwl("Vhold", "vctrl", level_pwl(starts, levels)),
@@ -298,7 +303,7 @@ def seeded_zeros(point, seed, nominal, state):
     estimate, and 1 ps steps around the estimate find the crossing; a fine run that misses it moves on to its own
     estimate, up to FINE_TRIES times."""
     body, ref, cycles = sweep_deck(point, LEVELS, {level: bracket_errors(nominal[level]) for level in LEVELS},
-                                   SEED_WARMUP, state)
+                                   SEED_WARMUP, state, clocked=False)
     table, spent = sim.simulate(point, f"pfdcp_seed{seed}", body, ["i(vhold)"], seed=seed)
     groups = cycle_charges(table["time"], current_of(table), ref, cycles)
     estimates = {level: linear_zero(*groups[level]) for level in LEVELS}
@@ -306,7 +311,7 @@ def seeded_zeros(point, seed, nominal, state):
     for attempt in range(FINE_TRIES):
         waiting = [level for level in LEVELS if level not in found]
         body, ref, cycles = sweep_deck(point, waiting, {level: fine_errors(estimates[level]) for level in waiting},
-                                       SEED_WARMUP, state)
+                                       SEED_WARMUP, state, clocked=False)
         table, seconds = sim.simulate(point, f"pfdcp_seed{seed}_fine{attempt}", body, ["i(vhold)"], seed=seed)
         spent += seconds
         groups = cycle_charges(table["time"], current_of(table), ref, cycles)

@@ -269,6 +269,14 @@ def test_band_bits_and_levels():
     assert 4 * loop.P + loop.S == loop.N
 
 
+def test_release_enables_the_pump_and_opens_both_preset_switches_at_warmup():
+    chosen = loop.levels(3, loop.release())
+    for name, before, after in (("cp_en", "0", "{vdd}"), ("preset_en", "{vdd}", "0"), ("vctrl_en", "{vdd}", "0")):
+        words = chosen[name].removeprefix("pwl(").removesuffix(")").split()
+        assert words[1] == before and words[-1] == after
+        assert float(words[-2]) == pytest.approx(loop.WARMUP + 10e-12)
+
+
 def test_inner_nodes_of_a_cell(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt other a b\nR1 a mid 1k\n.ends\n"

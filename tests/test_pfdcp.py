@@ -234,27 +234,28 @@ def fake_seeded_runs(monkeypatch, zeros, gain=15e-6):
     asked = []
     real_deck = pfdcp.sweep_deck
 
-    def deck(point, levels, errors, warmup=pfdcp.WARMUP, state=""):
-        body, ref, cycles = real_deck(point, levels, errors, warmup, state)
+    def deck(point, levels, errors, warmup=pfdcp.WARMUP, state="", clocked=True):
+        body, ref, cycles = real_deck(point, levels, errors, warmup, state, clocked)
         asked.append(cycles)
         return body, ref, cycles
 
     def simulate(point, name, body, probes, **options):
         cycles = asked[-1]
-        ref = pfdcp.START + pfdcp.PERIOD * np.arange(len(cycles))
+        ref = pfdcp.SEED_START + pfdcp.PERIOD * np.arange(len(cycles))
         widths = [0.0 if error is None else error - zeros[level] for level, error in cycles]
         t, i = pulse_train(ref, widths, gain)
         return {"time": t, "i(vhold)": i}, 1.0
 
     monkeypatch.setattr(pfdcp, "sweep_deck", deck)
     monkeypatch.setattr(pfdcp.sim, "simulate", simulate)
+    monkeypatch.setattr(pfdcp, "bias_at_dc", lambda netlist: "")
     return asked
 
 
 def test_seeded_zeros_find_a_known_crossing_with_1_ps_steps(monkeypatch):
     zeros = {0.2: 2.4e-12, 0.35: -12.6e-12, 0.5: 9.3e-12}
     asked = fake_seeded_runs(monkeypatch, zeros)
-    point = type("Point", (), {"vdd": 0.7})()
+    point = type("Point", (), {"vdd": 0.7, "netlist": None})()
     found, _ = pfdcp.seeded_zeros(point, 1, dict.fromkeys(pfdcp.LEVELS, 0.0), "")
     assert np.allclose(found, [zeros[level] for level in pfdcp.LEVELS], atol=0.3e-12)
     fine = [error for level, error in asked[1] if error is not None]
@@ -265,7 +266,7 @@ def test_seeded_zeros_find_a_known_crossing_with_1_ps_steps(monkeypatch):
 
 def test_seeded_zeros_fail_when_the_charge_never_crosses(monkeypatch):
     fake_seeded_runs(monkeypatch, dict.fromkeys(pfdcp.LEVELS, 0.0), gain=-15e-6)
-    point = type("Point", (), {"vdd": 0.7})()
+    point = type("Point", (), {"vdd": 0.7, "netlist": None})()
     with pytest.raises(measure.MeasureError):
         pfdcp.seeded_zeros(point, 1, dict.fromkeys(pfdcp.LEVELS, 0.0), "")
 
@@ -290,3 +291,14 @@ def test_bias_clock_is_in_step_with_the_reference_from_start():
     first = delay + pfdcp.EDGE / 2
     assert first == pytest.approx(1e-9)
     assert (pfdcp.START - first) / period == pytest.approx(round((pfdcp.START - first) / period))
+
+
+def test_seeded_deck_uses_the_resistor_copy_of_the_bias_and_holds_its_clock(monkeypatch):
+    monkeypatch.setattr(pfdcp, "bias_at_dc", lambda netlist: ".subckt bias_dc\n.ends\n")
+    point = type("Point", (), {"vdd": 0.7, "netlist": None})()
+    body, ref, _ = pfdcp.sweep_deck(point, (0.35,), np.array([0.0]), clocked=False)
+    assert "bias_dc\n.ic" in body and "Vclock_source clock_source 0 0" in body
+    assert ref[0] == pytest.approx(pfdcp.SEED_START)
+    body, ref, _ = pfdcp.sweep_deck(point, (0.35,), np.array([0.0]))
+    assert "bias_dc" not in body and "PULSE" in body
+    assert ref[0] == pytest.approx(pfdcp.START)
