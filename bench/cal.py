@@ -11,8 +11,8 @@ EDGE = 20e-12
 TAP = 0.35  # sel 010
 TRIM = 16
 OPEN = 40e-9  # vctrl switch opens
-FORCE = 250e-9  # force_up rises; the buffer takes about 200 ns to settle from the start and from the step
-STOP = 500e-9
+FORCE = 250e-9  # force_up rises; the buffer takes about 200 ns to settle from the start, and longer after the step at ss
+STOP = 700e-9
 WINDOW = 20e-9  # each level is the mean over the last WINDOW before FORCE and before STOP
 MAX_STEP = 100e-12
 

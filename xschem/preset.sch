@@ -37,10 +37,10 @@ C {lab_pin.sym} 1620 230 0 0 {name=l18 lab=nbr}
 C {lab_pin.sym} 1580 200 0 0 {name=l19 lab=enb}
 C {lab_pin.sym} 1620 200 0 0 {name=l20 lab=vdd}
 T {buffer powered only while preset_en is high} 1640 140 0 0 0.2 0.2 {}
-C {sym/res.sym} 2000 200 0 0 {name=Rb value=\{150k*res_scale\}}
+C {sym/res.sym} 2000 200 0 0 {name=Rb value=\{50k*res_scale\}}
 C {lab_pin.sym} 2000 170 0 0 {name=l21 lab=nbr}
 C {lab_pin.sym} 2000 230 0 0 {name=l22 lab=nb}
-T {about 2.5 uA from the supply} 2040 140 0 0 0.2 0.2 {}
+T {about 8 uA from the supply: the buffer must settle within 0.2 us at ss} 2040 140 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 0 500 0 0 {name=Nb2 model=nmos_lvt nfin=4 l=84n}
 C {lab_pin.sym} 20 470 0 0 {name=l23 lab=nb}
 C {lab_pin.sym} 20 530 0 0 {name=l24 lab=vss}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 1220 1070 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 1220 1130 0 0 {name=l84 lab=bo}
 C {lab_pin.sym} 1180 1100 0 0 {name=l85 lab=pb}
 C {lab_pin.sym} 1220 1100 0 0 {name=l86 lab=vdd}
-T {about 40 uA: charges 11 pF by 0.35 V in 0.1 us} 1240 1040 0 0 0.2 0.2 {}
+T {16 times the bias current, to slew 11 pF} 1240 1040 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1600 1100 0 0 {name=No3 model=nmos_lvt nfin=2 l=21n}
 C {lab_pin.sym} 1620 1070 0 0 {name=l87 lab=o1}
 C {lab_pin.sym} 1620 1130 0 0 {name=l88 lab=vss}
