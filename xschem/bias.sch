@@ -552,7 +552,7 @@ C {lab_pin.sym} 420 5270 0 0 {name=l379 lab=sc}
 C {lab_pin.sym} 420 5330 0 0 {name=l380 lab=vss}
 C {lab_pin.sym} 380 5300 0 0 {name=l381 lab=phg}
 C {lab_pin.sym} 420 5300 0 0 {name=l382 lab=vss}
-T {8 fins: 110 fF settles in 0.1 ns, 20 time constants a phase} 440 5240 0 0 0.2 0.2 {}
+T {8 fins: the capacitor settles fully in each phase} 440 5240 0 0 0.2 0.2 {}
 C {sym/cap.sym} 800 5300 0 0 {name=Cs value=\{95f*cap_scale\}}
 C {lab_pin.sym} 800 5270 0 0 {name=l383 lab=sc}
 C {lab_pin.sym} 800 5330 0 0 {name=l384 lab=vss}

@@ -267,7 +267,7 @@ C {lab_pin.sym} 20 2570 0 0 {name=l255 lab=iref}
 C {lab_pin.sym} 20 2630 0 0 {name=l256 lab=sb0}
 C {lab_pin.sym} -20 2600 0 0 {name=l257 lab=iref}
 C {lab_pin.sym} 20 2600 0 0 {name=l258 lab=vss}
-T {15 fins always on: code 31 gives 2x the design current} 40 2540 0 0 0.2 0.2 {}
+T {15 fins always on: 46 fins in at code 0, 15 at code 31} 40 2540 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 400 2600 0 0 {name=Nw0 model=nmos_lvt nfin=15 l=21n}
 C {lab_pin.sym} 420 2570 0 0 {name=l259 lab=sb0}
 C {lab_pin.sym} 420 2630 0 0 {name=l260 lab=vss}

@@ -111,7 +111,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | ref | in | 250 MHz reference |
 | clk_out | out | fabric clock, N times ref, into 50 fF |
 | band3..band0 | in | ring band, 0 fastest and 15 slowest |
-| trim4..trim0 | in | pump current, code 16 gives 15 uA, from 0.65 to 2.0 times that over the 32 codes, about 3% a step near code 16 |
+| trim4..trim0 | in | pump current, code 16 gives 15 uA, about 3% a step near code 16 |
 | cp_en | in | pump enable |
 | force_up | in | holds UP on and DN off for the gain calibration, whatever the PFD does |
 | preset_en, sel2..sel0 | in | the tap buffer holds vint at the tap that sel picks: 0.200, 0.275, 0.350, 0.425 or 0.500 V |
@@ -127,7 +127,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | Cell | Ports | Design |
 |---|---|---|
 | `pfd` | vdd vss ref fb up upb dn dnb | Static set-reset flip-flops with D high and an AND reset through a delay. The reset drives two symmetric XOR gates whose other inputs come through matching buffers, so the reset overlap is cancelled on UP and DN. The matching path is shorter than the reset path by a designed skew (29 ps at tt, 38 ps at ss), so UP and DN always carry equal minimum pulses and the transfer has gain through zero. |
-| `cp` | vdd vss upb dn vctrl iref trim4..0 cp_en force_up | Source-switched pump with the switch at the source of each current device, low-Vt devices for headroom at 0.2 and 0.5 V, and replica switches that keep both sides at the same density. The trim switches fins off the diode side of the input mirror (46 minus the code, against 30 fins out), so the current is 15 uA at code 16 and runs from 0.65 to 2.0 times that, in steps of 2.2% at code 0, 3.3% near code 16 and 6.7% at code 31. Every fin group has a source switch of its own size, so the switch drops match. |
+| `cp` | vdd vss upb dn vctrl iref trim4..0 cp_en force_up | Source-switched pump with the switch at the source of each current device, low-Vt devices for headroom at 0.2 and 0.5 V, and replica switches that keep both sides at the same density. The trim switches fins off the diode side of the input mirror (46 minus the code, against 30 fins out), so the steps grow with the code. Every fin group has a source switch of its own size, so the switch drops match. At tt, into 0.35 V, the current is 10.2 uA at code 0, 15.0 uA at code 16 and 26.7 uA at code 31 (0.68 to 1.78 times), with steps of 2.0% at code 0, 3% either side of code 16 and 5.2% at code 31 (schematic, short force_up runs of the pfdcp bench's deck). The top falls short of the 2.0 that the fin ratio gives because the mirrors compress at twice the current. |
 | `lpf` | vctrl vint vss | R 8.6 kOhm in series with C1 11 pF, C2 0.44 pF across both, scaled by the corner. R was lowered from the plan's 12 kOhm because the ring's measured Kvco/f is about 1.25 /V, not 0.9. |
 | `preset` | vdd vss vctrl vint vref preset_en vctrl_en | Two-stage tap buffer with n and p input pairs, so it works from the 0.2 V tap to the 0.5 V tap. It senses vint itself and drives it through a switch that lies inside its feedback, so the switch carries no error into the held level. A second switch from the buffer's output onto vctrl has its own enable, which the gain calibration keeps open. The buffer draws current only while preset_en is high, and its output then floats, so nothing leaks into vint. |
 | `vco` | vdd vss vctrl vbn band3..0 out | Three current-starved inverters with equal loads. A two-branch degenerated V-I converter plus a temperature-flat fixed current from the bias sets the starving current. Four graded switched capacitors per stage give 16 bands, with steps of at most 6% at tt and 8% at ss. |
