@@ -2,11 +2,11 @@ import re
 
 import numpy as np
 
+import loop
 import measure
 import sim
-from loop import BIAS_NETS, FREF, SCALES, bias_at_dc, inner_nodes
 
-PERIOD = 1 / FREF
+PERIOD = 1 / loop.FREF
 EDGE = 20e-12
 TAP = 0.35  # sel 010
 TRIM = 16
@@ -47,19 +47,8 @@ def step_error_pct(before, after, current, resistance):
 def deck(point):
     """Preset holding vint at the 0.35 V tap with both switches closed, then the vctrl switch opened at OPEN and
     force_up raised at FORCE. The bias starts at its operating point and its clock runs throughout."""
-    nodes = [f"xbias.{node}" for node in inner_nodes(point.netlist, "bias")] + list(BIAS_NETS)
-    body = f"""
-.options rshunt=1e12
-Vsupply vdd 0 {{vdd}}
-{bias_at_dc(point.netlist)}
-Xbias vdd 0 0 iref vbn vbp 0 vdd 0 vref vlo vhi bias_dc
-Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
-.op
-"""
-    table, spent = sim.simulate(point, "cal_bias", body, [f"v({node})" for node in nodes])
-    # under uic a capacitor to a supply that is not listed starts as if the supply were at 0 V
-    state = " ".join(f"v({node})={table[f'v({node})'][0]:.6g}" for node in nodes) + " v(vdd)={vdd}"
-    trim = " ".join("vdd" if TRIM >> bit & 1 else "0" for bit in reversed(range(5)))
+    state, spent = loop.bias_state(point, "cal_bias")
+    trim = loop.tied(TRIM, 5)
 
     body = f"""
 .options rshunt=1e12
@@ -74,7 +63,7 @@ Xlpf vctrl vint 0 lpf
 Xpreset vdd 0 vctrl vint vref vdd vctrl_en preset
 Vvctrl_en vctrl_en 0 PWL(0 {{vdd}} {OPEN:.6e} {{vdd}} {OPEN + EDGE:.6e} 0)
 Vforce force_up 0 PWL(0 0 {FORCE:.6e} 0 {FORCE + EDGE:.6e} {{vdd}})
-.ic {state} v(vint)={TAP} v(vctrl)={TAP} v(pump)={TAP}
+{state} v(vint)={TAP} v(vctrl)={TAP} v(pump)={TAP}
 .tran 1p {STOP:.6e} 0 {MAX_STEP:.3e} uic
 """
     return body, spent

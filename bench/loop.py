@@ -35,6 +35,11 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
+def tied(value, width):
+    """Pins of a code tied to the vdd node or to ground, MSB first, for an instance line."""
+    return " ".join("vdd" if bit else "0" for bit in bits(value, width))
+
+
 def levels(band, extra=None):
     """DC levels of the core's control pins: the band, default trim, pump on, preset off, tap 0.35 V, N = 19."""
     chosen = dict(zip(DIGITAL, bits(band, 4) + bits(TRIM, 5) + [1, 0, 0, 0] + bits(2, 3) + bits(P, 3) + bits(S, 2)))
@@ -175,6 +180,23 @@ def bias_at_dc(netlist):
         raise sim.SimulationError(f"no switch onto {node} in the bias cell of {netlist}")
     cell = SWITCHED.sub(f"Rswitched {serves[1]} {ground} {{{1 / (capacitance * FREF):.6g}/cap_scale}}", cell)
     return cell.replace(".subckt bias ", ".subckt bias_dc ", 1)
+
+
+def bias_state(point, name, temp=None):
+    """.ic card of the bias nodes at the operating point of bias_at_dc, and its CPU seconds."""
+    nodes = [f"xbias.{node}" for node in inner_nodes(point.netlist, "bias")] + list(BIAS_NETS)
+    body = f"""
+.options rshunt=1e12
+vdd vdd 0 {{vdd}}
+{bias_at_dc(point.netlist)}
+xbias vdd 0 0 iref vbn vbp 0 vdd 0 vref vlo vhi bias_dc
+Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
+.op
+"""
+    table, seconds = sim.simulate(point, name, body, [f"v({node})" for node in nodes], temp=temp)
+    # under uic a capacitor to a supply that is not listed starts as if the supply were at 0 V
+    pairs = [f"v({node})={table[f'v({node})'][0]:.6g}" for node in nodes] + ["v(vdd)={vdd}"]
+    return ".ic " + " ".join(pairs), seconds
 
 
 def start_state(point, band, vctrl, prefix, instances):

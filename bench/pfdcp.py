@@ -1,8 +1,8 @@
 import numpy as np
 
+import loop
 import measure
 import sim
-from loop import BIAS_NETS, bias_at_dc, inner_nodes
 
 PERIOD = 4e-9
 EDGE = 20e-12
@@ -62,7 +62,7 @@ Xbias vdd 0 clock iref vbn vbp 0 vdd 0 vref vlo vhi {bias}
 
 
 def fixture(state="", bias="bias"):
-    trim = " ".join("vdd" if TRIM >> bit & 1 else "0" for bit in reversed(range(5)))
+    trim = loop.tied(TRIM, 5)
     return FIXTURE.format(tolerance=f"{CHARGE_TOLERANCE:g}", trim=trim, bias=bias) + state
 
 
@@ -149,7 +149,7 @@ def sweep_deck(point, levels, errors, warmup=WARMUP, state="", clocked=True):
     starts = [ref[index] - PERIOD / 4 for index in firsts]
     stop = ref[-1] + 3 * PERIOD / 4 + 10e-12
     body = "\n".join([
-        fixture(state) if clocked else bias_at_dc(point.netlist) + fixture(state, "bias_dc"),
+        fixture(state) if clocked else loop.bias_at_dc(point.netlist) + fixture(state, "bias_dc"),
         "Vforce force_up 0 0",
         bias_clock() if clocked else "Vclock_source clock_source 0 0",
         pwl("Vref_source", "ref_source", clock_pwl(ref, PERIOD / 2, point.vdd)),
@@ -180,21 +180,7 @@ def force_deck(point, state):
 
 
 def bias_state(point, temp=None):
-    """.ic card of the bias nodes at their operating point, the switched capacitor standing in as its resistor."""
-    nodes = [f"xbias.{node}" for node in inner_nodes(point.netlist, "bias")] + list(BIAS_NETS)
-    body = f"""
-.options rshunt=1e12
-Vsupply vdd 0 {{vdd}}
-{bias_at_dc(point.netlist)}
-Xbias vdd 0 0 iref vbn vbp 0 vdd 0 vref vlo vhi bias_dc
-Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
-.op
-"""
-    table, seconds = sim.simulate(point, f"pfdcp_bias{'' if temp is None else temp}", body,
-                                  [f"v({node})" for node in nodes], temp=temp)
-    # under uic a capacitor to a supply that is not listed starts as if the supply were at 0 V
-    pairs = [f"v({node})={table[f'v({node})'][0]:.6g}" for node in nodes] + ["v(vdd)={vdd}"]
-    return ".ic " + " ".join(pairs), seconds
+    return loop.bias_state(point, f"pfdcp_bias{'' if temp is None else temp}", temp)
 
 
 def held_current(point, temp):
@@ -203,7 +189,7 @@ def held_current(point, temp):
     state, spent = bias_state(point, temp)
     start = 1e-9 + DRIFT_SETTLE * PERIOD
     stop = start + DRIFT_CYCLES * PERIOD
-    trim = " ".join("vdd" if TRIM >> bit & 1 else "0" for bit in reversed(range(5)))
+    trim = loop.tied(TRIM, 5)
     body = f"""
 .options method=trap chgtol={CHARGE_TOLERANCE:g} rshunt=1e12
 Vsupply vdd 0 {{vdd}}

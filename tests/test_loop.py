@@ -258,6 +258,12 @@ def test_choose_band_runs_the_oscillator_at_the_tap(monkeypatch):
     assert all(vctrl == loop.PRESET_TAP and name == f"band{code}" for code, vctrl, name in calls)
 
 
+def test_tied_pins_of_a_code():
+    assert loop.tied(16, 5) == "vdd 0 0 0 0"
+    assert loop.tied(1, 5) == "0 0 0 0 vdd"
+    assert loop.tied(5, 3) == "vdd 0 vdd"
+
+
 def test_band_bits_and_levels():
     assert loop.bits(8, 4) == [1, 0, 0, 0]
     chosen = loop.levels(5)

@@ -248,7 +248,7 @@ def fake_seeded_runs(monkeypatch, zeros, gain=15e-6):
 
     monkeypatch.setattr(pfdcp, "sweep_deck", deck)
     monkeypatch.setattr(pfdcp.sim, "simulate", simulate)
-    monkeypatch.setattr(pfdcp, "bias_at_dc", lambda netlist: "")
+    monkeypatch.setattr(pfdcp.loop, "bias_at_dc", lambda netlist: "")
     return asked
 
 
@@ -294,7 +294,7 @@ def test_bias_clock_is_in_step_with_the_reference_from_start():
 
 
 def test_seeded_deck_uses_the_resistor_copy_of_the_bias_and_holds_its_clock(monkeypatch):
-    monkeypatch.setattr(pfdcp, "bias_at_dc", lambda netlist: ".subckt bias_dc\n.ends\n")
+    monkeypatch.setattr(pfdcp.loop, "bias_at_dc", lambda netlist: ".subckt bias_dc\n.ends\n")
     point = type("Point", (), {"vdd": 0.7, "netlist": None})()
     body, ref, _ = pfdcp.sweep_deck(point, (0.35,), np.array([0.0]), clocked=False)
     assert "bias_dc\n.ic" in body and "Vclock_source clock_source 0 0" in body
