@@ -1,6 +1,10 @@
+import re
+import resource
 import shutil
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,19 +21,20 @@ TREF = 1 / FREF
 RATIOS = fit.RATIOS
 TEMPERATURE_ENDS = (-40.0, 105.0)
 BANDWIDTH_ROW = (8.0, 12.0)  # MHz, the specification's bandwidth row
+WINDOW = (0.2, 0.5)  # V, the control window
 MODEL = sim.ROOT / "model" / "pll_core.sv"
 SMOKE = sim.ROOT / "model" / "smoke_tb.sv"
-
-# Gain calibration as the plan gives it: vint held at the tap nearest below the expected lock point, the
-# prescaler counted over 128 reference cycles with the pump off and with force_up on. The target count
-# difference is the one that the design loop gain gives.
-CAL_CYCLES = 128
-DESIGN_CURRENT = 15e-6
-DESIGN_RESISTANCE = 8.6e3
-DESIGN_GAIN = 1.25  # Kvco/f, 1/V
-TRIM_CODES = range(32)
+HARNESS = sim.ROOT / "tb" / "model_tb.sv"
 DEFAULT_TRIM = 16
 SLOPE_SPAN = 10e-12  # the PFD gain is the table's slope over this span around zero
+
+# A die's junction moves a few degrees per millisecond at most. The ramp runs about a thousand times faster to
+# bound the run, and still moves the ring by under 10 MHz/us at 4.75 GHz, which a 10 MHz loop tracks within a
+# few ps of phase, far inside the lock detector's two counts.
+RAMP_RATE = 5.0  # C per us of model time
+SUPPLY_PERIOD = 4.0  # us, one triangle between 0.665 and 0.735 V; also the dwell at each temperature end
+LOCK_CYCLES = 3100  # reset release to lock or failure, with the harness's own register accesses
+RUN_WORKERS = 2
 
 
 # LOOP
@@ -150,43 +155,143 @@ class Fitted:
         return float((charge[1] - charge[0]) / SLOPE_SPAN * scale)
 
 
-def counts(fitted, band, vctrl, temp, ratio, prescaler_cycles):
-    """Prescaler output edges over the calibration window with the ring at vctrl."""
-    return int(np.floor(CAL_CYCLES * TREF * fitted.frequency(band, vctrl, temp) * prescaler_cycles / ratio))
-
-
-def calibrate(fitted, band, ratio, temp):
-    """The trim code that gain calibration picks at TEMP, with its count difference and target."""
-    program = ratio // 4
-    resistance = fitted.parameters["filter_r_ohm"]
-    expected = fitted.lock_voltage(band, ratio * FREF, temp)
-    if expected is None:
-        raise measure.MeasureError(f"band {band} does not reach N = {ratio} at {temp:g} C")
-    below = [tap for tap in fitted.taps if tap <= expected]
-    tap = max(below) if below else min(fitted.taps)
-    off = counts(fitted, band, tap, temp, ratio, program)
-    target = CAL_CYCLES * program * DESIGN_CURRENT * DESIGN_RESISTANCE * DESIGN_GAIN
-    found = {code: counts(fitted, band, tap + fitted.pump(code, temp) * resistance, temp, ratio, program) - off
-             for code in TRIM_CODES}
-    code = min(TRIM_CODES, key=lambda c: (abs(found[c] - target), abs(c - DEFAULT_TRIM)))
-    return code, found[code], target, tap
-
-
-def loop_point(fitted, ratio, calibration_temp, temp):
-    """Bandwidth and margin at TEMP for the band and trim chosen at CALIBRATION_TEMP."""
+def loop_point(fitted, ratio, band, code, temp):
+    """Bandwidth and margin at TEMP with the band and trim code held."""
     target = ratio * FREF
-    band = fitted.band(target, calibration_temp)
-    code, difference, wanted, tap = calibrate(fitted, band, ratio, calibration_temp)
     vlock = fitted.lock_voltage(band, target, temp)
     if vlock is None:
-        raise measure.MeasureError(f"band {band}, chosen at {calibration_temp:g} C, does not hold N = {ratio} "
-                                   f"at {temp:g} C inside the fitted span")
-    gain = fitted.pfd_gain(code, temp) * fitted.kvco(band, vlock, temp)
+        raise measure.MeasureError(f"band {band} does not hold N = {ratio} at {temp:g} C inside the fitted span")
+    kvco = fitted.kvco(band, vlock, temp)
     p = fitted.parameters
-    values = (gain, p["filter_r_ohm"], p["filter_c1_pf"] * 1e-12, p["filter_c2_pf"] * 1e-12, ratio)
-    return {"ratio": ratio, "band": band, "trim": code, "tap": tap, "counts": difference, "target": wanted,
-            "vlock": vlock, "kvco_ghz": fitted.kvco(band, vlock, temp) / 1e9,
+    values = (fitted.pfd_gain(code, temp) * kvco, p["filter_r_ohm"], p["filter_c1_pf"] * 1e-12,
+              p["filter_c2_pf"] * 1e-12, ratio)
+    return {"ratio": ratio, "band": band, "trim": code, "vlock": vlock, "kvco": kvco,
             "bw_mhz": bandwidth_hz(*values) / 1e6, "pm_deg": phase_margin_deg(*values)}
+
+
+def noise_loop(fitted, row, temp):
+    """The loop as the noise estimate takes it, at a loop point's lock voltage with its trimmed pump."""
+    p = fitted.parameters
+    return {"icp_a": fitted.pump(row["trim"], temp), "r_ohm": p["filter_r_ohm"], "c1_f": p["filter_c1_pf"] * 1e-12,
+            "c2_f": p["filter_c2_pf"] * 1e-12, "kvco_hz_per_v": row["kvco"], "n": row["ratio"], "fref_hz": FREF,
+            "band": row["band"], "vctrl_v": row["vlock"]}
+
+
+# LOGIC RUNS
+# The harness closes pll_top (the real logic around the model) with the corner's parameter file. Every run is a
+# cold start from reset at one temperature, and a ramp run goes on with the band and trim held.
+
+SUMMARY = re.compile(r"^model_tb: divide (\d+) temp (\S+) vdd (\S+) state (\d+) locked ([01]) band (\d+) "
+                     r"trim (\d+) gain (\d+) flags ([0-9a-f]+)$")
+TRACE_COLUMNS = ("time_ns", "phase", "rst_n", "locked", "state", "temp_c", "vdd", "vctrl_low", "vctrl_high")
+
+
+def build_harness(folder):
+    """Verilator build of the harness, the model and the logic; returns the binary."""
+    if shutil.which("verilator") is None:
+        raise sim.SimulationError("verilator is not installed")
+    sources = [HARNESS, MODEL] + sorted((sim.ROOT / "rtl").glob("*.sv"))
+    folder.mkdir(parents=True, exist_ok=True)
+    # -O0 because the compile, not the runs, is the larger cost
+    built = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                            "--timescale", "1ps/1fs", "--build-jobs", "1", "--top-module", "model_tb",
+                            "--Mdir", str(folder / "obj"), "-o", "../model_tb",
+                            "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", *map(str, sources)],
+                           capture_output=True, text=True)
+    (folder / "build.log").write_text(built.stdout + built.stderr)
+    binary = folder / "model_tb"
+    if built.returncode or not binary.exists():
+        raise sim.SimulationError(f"the harness did not build; see {folder / 'build.log'}")
+    return binary
+
+
+def ramp_cycles():
+    """Reference cycles of a ramp run, cold start included."""
+    leg = (TEMPERATURE_ENDS[1] - TEMPERATURE_ENDS[0]) / RAMP_RATE
+    return LOCK_CYCLES + int((2 * leg + 2 * SUPPLY_PERIOD) * 1e-6 / TREF) + 200
+
+
+def logic_run(binary, folder, parameters, ratio, temp, vdd, ramp):
+    """One harness run; returns its summary and the path of its trace."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(parameters, folder / "case.params")
+    limit = ramp_cycles() if ramp else LOCK_CYCLES + 100
+    arguments = [f"+divide={ratio}", f"+temp={temp:g}", f"+vdd={vdd:.4f}", f"+ramp={int(ramp)}",
+                 f"+rate={RAMP_RATE:g}", f"+supply_period={SUPPLY_PERIOD:g}", f"+cycles={limit}"]
+    done = subprocess.run([str(binary), *arguments], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode or "model_tb: done" not in done.stdout:
+        raise sim.SimulationError(f"the harness run did not finish; see {folder / 'run.log'}")
+    return run_summary(done.stdout), folder / "trace.txt"
+
+
+def run_summary(text):
+    """band, trim, gain, state, locked and flags from the harness's summary line."""
+    found = [SUMMARY.match(line.strip()) for line in text.splitlines() if line.startswith("model_tb: divide")]
+    if len(found) != 1 or found[0] is None:
+        raise measure.MeasureError("the harness printed no single summary line of the expected form")
+    words = found[0].groups()
+    return {"ratio": int(words[0]), "temp": float(words[1]), "vdd": float(words[2]), "state": int(words[3]),
+            "locked": int(words[4]), "band": int(words[5]), "trim": int(words[6]), "gain": int(words[7]),
+            "flags": int(words[8], 16)}
+
+
+def read_trace(path):
+    """The harness's trace as a dict of columns; fails on a missing file, header or column, an unparsed line, or
+    time that does not rise."""
+    path = Path(path)
+    if not path.exists():
+        raise measure.MeasureError(f"no trace {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].lstrip("# ").split() != list(TRACE_COLUMNS):
+        raise measure.MeasureError(f"{path} lacks the trace header")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise measure.MeasureError(f"{path} line {number} is not a row of numbers") from None
+        if len(values) != len(TRACE_COLUMNS) or not all(np.isfinite(values)):
+            raise measure.MeasureError(f"{path} line {number} does not hold {len(TRACE_COLUMNS)} numbers")
+        rows.append(values)
+    if not rows:
+        raise measure.MeasureError(f"{path} holds no rows")
+    table = dict(zip(TRACE_COLUMNS, np.array(rows).T))
+    if np.any(np.diff(table["time_ns"]) <= 0):
+        raise measure.MeasureError(f"time does not rise in {path}")
+    for name in ("rst_n", "locked"):
+        if not np.all(np.isin(table[name], (0, 1))):
+            raise measure.MeasureError(f"{name} is not 0 or 1 in every row of {path}")
+    return table
+
+
+def cold_start_us(trace):
+    """Reset release to the first cycle with lock-detect high, in us."""
+    released = np.nonzero(trace["rst_n"] == 1)[0]
+    if not released.size:
+        raise measure.MeasureError("reset is never released in the trace")
+    locked = np.nonzero((trace["locked"] == 1) & (np.arange(trace["locked"].size) > released[0]))[0]
+    if not locked.size:
+        raise measure.MeasureError("lock-detect never rises after reset release")
+    return float(trace["time_ns"][locked[0]] - trace["time_ns"][released[0]]) / 1e3
+
+
+def ramp_figures(trace, window=WINDOW):
+    """Falls of lock-detect over the ramp, counting a ramp that starts unlocked as one, and the least distance of
+    vctrl inside the window in mV (negative outside)."""
+    ramp = trace["phase"] == 1
+    if not np.any(ramp):
+        raise measure.MeasureError("the trace holds no ramp")
+    locked = np.concatenate(([1.0], trace["locked"][ramp]))
+    drops = int(np.sum((locked[:-1] == 1) & (locked[1:] == 0)))
+    margin = np.minimum(trace["vctrl_low"][ramp] - window[0], window[1] - trace["vctrl_high"][ramp])
+    return drops, float(np.min(margin) * 1e3)
+
+
+def run_all(jobs, workers=RUN_WORKERS):
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(lambda job: job(), jobs))
 
 
 # CLOSED LOOP IN THE MODEL
@@ -216,7 +321,15 @@ def closed_loop(point, path, band):
     raise sim.SimulationError(f"the model's closed loop did not finish; see {point.folder / 'closed_loop.log'}")
 
 
+def cpu_seconds():
+    """CPU of this process and its finished children."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
+
+
 def main(point, name):
+    spent = {}
+    mark = cpu_seconds()
     result = fit.corner_fit(point)
     for line in result.notes:
         sim.note(line)
@@ -225,28 +338,72 @@ def main(point, name):
         f"Generated by model/fit.py through `signoff sim signoff/pll.toml model --corner {point.name}`; do not edit."])
     parameters = fit.read_parameters(path)
     fitted = Fitted(parameters, point.vdd)
+    sim.note(f"ring fit: held-out band error {result.held_out_error_pct:.2f}%, largest fitted error "
+             f"{result.residual_pct:.2f}%, block runs {result.cpu_s:.0f} CPU s")
+    spent["fit"] = cpu_seconds() - mark
 
+    # cold starts of the logic at both temperature ends and the corner's own, ramps from the cold end
+    mark = cpu_seconds()
+    runs = point.folder / "logic"
+    binary = build_harness(runs / "harness")
+    temps = sorted(set(TEMPERATURE_ENDS) | {point.temp})
+    keys = [(ratio, temp) for temp in temps for ratio in RATIOS]
+    jobs = [lambda ratio=ratio, temp=temp: logic_run(binary, runs / f"n{ratio}_t{temp:g}", path, ratio, temp,
+                                                     point.vdd, temp == TEMPERATURE_ENDS[0])
+            for ratio, temp in keys]
+    found = dict(zip(keys, run_all(jobs)))
+    spent["logic"] = cpu_seconds() - mark
+
+    starts, drops, margins = {}, {}, {}
+    for (ratio, temp), (summary, trace_path) in found.items():
+        trace = read_trace(trace_path)
+        sim.note(f"logic at N = {ratio}, {temp:g} C, {point.vdd:g} V: state {summary['state']}, band {summary['band']}, "
+                 f"trim {summary['trim']}, gain count {summary['gain']}, flags {summary['flags']:02x}")
+        if not summary["locked"]:
+            raise measure.MeasureError(f"the logic did not lock the model at N = {ratio} and {temp:g} C")
+        starts[ratio, temp] = cold_start_us(trace)
+        if temp == TEMPERATURE_ENDS[0]:
+            drops[ratio], margins[ratio] = ramp_figures(trace)
+            sim.note(f"ramp at N = {ratio}: {drops[ratio]} falls of lock-detect, least vctrl margin "
+                     f"{margins[ratio]:.1f} mV")
+
+    # loop at each end with the band and trim that the logic chose at the other
     rows = []
     for ratio in RATIOS:
         for calibration_temp, temp in zip(TEMPERATURE_ENDS, TEMPERATURE_ENDS[::-1]):
-            row = loop_point(fitted, ratio, calibration_temp, temp)
+            chosen = found[ratio, calibration_temp][0]
+            row = loop_point(fitted, ratio, chosen["band"], chosen["trim"], temp)
             rows.append(row)
-            sim.note(f"N = {ratio}, trimmed at {calibration_temp:g} C and run at {temp:g} C: band {row['band']}, "
-                     f"tap {row['tap']:.3f} V, count difference {row['counts']} for {row['target']:.1f}, "
-                     f"trim {row['trim']}, lock {row['vlock']:.3f} V, Kvco {row['kvco_ghz']:.2f} GHz/V, "
+            sim.note(f"N = {ratio}, trimmed by the logic at {calibration_temp:g} C and run at {temp:g} C: band "
+                     f"{row['band']}, trim {row['trim']}, lock {row['vlock']:.3f} V, Kvco {row['kvco'] / 1e9:.2f} GHz/V, "
                      f"{row['bw_mhz']:.2f} MHz, {row['pm_deg']:.1f} deg")
     bandwidths = [row["bw_mhz"] for row in rows]
-    sim.note(f"bandwidth {min(bandwidths):.2f} to {max(bandwidths):.2f} MHz (model, fitted at corner {point.name}); "
-             "trim codes from the calibration rule computed in the bench, since the trim logic is not built yet")
-    sim.note(f"ring fit: held-out band error {result.held_out_error_pct:.2f}%, largest fitted error "
-             f"{result.residual_pct:.2f}%, block runs {result.cpu_s:.0f} CPU s")
 
+    # jitter at the corner's temperature, for the N of least bandwidth there
+    mark = cpu_seconds()
+    here = [loop_point(fitted, ratio, found[ratio, point.temp][0]["band"], found[ratio, point.temp][0]["trim"],
+                       point.temp) for ratio in RATIOS]
+    worst = min(here, key=lambda row: (row["bw_mhz"], -row["ratio"]))
+    jitter = noise.estimate(point, noise_loop(fitted, worst, point.temp))
+    sim.note(f"jitter estimate at N = {worst['ratio']} ({worst['bw_mhz']:.2f} MHz, trim {worst['trim']}), from simulated "
+             "sensitivities and device noise applied to the fitted loop: "
+             + ", ".join(f"{source} {value:.2f} ps" for source, value in jitter["shares_ps"].items()))
+    spent["noise"] = cpu_seconds() - mark
+
+    mark = cpu_seconds()
     locked = closed_loop(point, path, fitted.band(RATIOS[-1] * FREF, point.temp))
+    spent["smoke"] = cpu_seconds() - mark
 
     sim.figure("bw_mhz", worst_against(bandwidths, *BANDWIDTH_ROW))
     sim.figure("bw_low_mhz", min(bandwidths))
     sim.figure("bw_high_mhz", max(bandwidths))
     sim.figure("pm_deg", min(row["pm_deg"] for row in rows))
+    sim.figure("jitter_ps", jitter["jitter_ps"])
+    sim.figure("jitter_n", worst["ratio"])
+    sim.figure("ramp_lock_drops", sum(drops.values()))
+    sim.figure("ramp_margin_mv", min(margins.values()))
+    sim.figure("cold_start_us", max(starts.values()))
     sim.figure("model_locked", locked)
     sim.figure("fit_error_pct", result.held_out_error_pct)
-    sim.figure("fit_cpu_s", result.cpu_s)
+    for part, seconds in spent.items():
+        sim.figure(f"{part}_cpu_s", seconds)
