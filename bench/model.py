@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
+import noise
 import sim
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
@@ -144,7 +145,7 @@ class Fitted:
     def pump(self, code, temp):
         dt = temp - fit.TCENTRE
         p = self.parameters
-        return (p["pump_current_ua"] * 1e-6 * (1 + p["pump_trim_step"] * (code - DEFAULT_TRIM))
+        return (p["pump_current_ua"] * 1e-6 / (1 - p["pump_trim_step"] * (code - DEFAULT_TRIM))
                 * (1 + p["pump_temp_1"] * dt + p["pump_temp_2"] * dt * dt))
 
     def pfd_gain(self, code, temp):
@@ -208,7 +209,7 @@ def build_harness(folder):
 def ramp_cycles():
     """Reference cycles of a ramp run, cold start included."""
     leg = (TEMPERATURE_ENDS[1] - TEMPERATURE_ENDS[0]) / RAMP_RATE
-    return LOCK_CYCLES + int((2 * leg + 2 * SUPPLY_PERIOD) * 1e-6 / TREF) + 200
+    return LOCK_CYCLES + round((2 * leg + 2 * SUPPLY_PERIOD) * 1e-6 / TREF) + 200
 
 
 def logic_run(binary, folder, parameters, ratio, temp, vdd, ramp):

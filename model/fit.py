@@ -1,7 +1,8 @@
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -32,9 +33,13 @@ VDDCENTRE = 0.7
 
 LEVELS = (0.15, 0.25, 0.35, 0.45, 0.55)
 HELD_OUT_LEVELS = (0.2, 0.3, 0.4, 0.5)
-HOLD = 1.0e-9
-SLOW_HOLD = 1.75e-9  # bands 8 to 15, whose period reaches 620 ps at ss
-SETTLE = 0.25e-9
+FIRST_HOLD = 1.0e-9  # band 0, the fastest band, before any period is known
+FIRST_STEP = 2e-12
+SETTLE = 0.25e-9  # the ring's start from the operating point
+COUNTED = 2.5  # periods in a level's window, which holds at least two edges
+STEPS_PER_CYCLE = 60
+BAND_SPREAD = 1.4  # band 15 is at most this much slower than band 0, relative (0.6 to 1.3 measured)
+PERIOD_MARGIN = 1.1  # other temperatures and supplies, and the fit between measured bands
 STEP_EDGE = 20e-12
 WORKERS = 2  # ngspice runs at once
 
@@ -48,16 +53,12 @@ class Sample:
     frequency: float
 
 
-def hold_of(band):
-    return SLOW_HOLD if band >= 8 else HOLD
-
-
-def ring_body(band, levels):
-    hold = hold_of(band)
+def ring_body(band, levels, holds, step):
     points = []
-    for index, level in enumerate(levels):
-        start = index * hold
+    start = 0.0
+    for index, (level, hold) in enumerate(zip(levels, holds)):
         points += [f"{start + (STEP_EDGE if index else 0):.4e} {level}", f"{start + hold:.4e} {level}"]
+        start += hold
     controls = loop.only(loop.levels(band), ("band3", "band2", "band1", "band0", "sel2", "sel1", "sel0"))
     return f"""
 vdd vdd 0 {{vdd}}
@@ -71,27 +72,68 @@ xobuf vdd 0 osc clk_out obuf
 xpresc vdd 0 osc mc pout presc
 Cload clk_out 0 50f
 .ic v(xvco.r1)=0 v(xvco.r2)={{vdd}}
-.tran 1p {len(levels) * hold:.4e} 0 2p
+.tran 1p {start:.4e} 0 {step:.3e}
 """
 
 
-def level_frequencies(t, osc, vdd, levels, hold):
-    """Frequency in each level's window, from the rising edges after SETTLE."""
+def level_frequencies(t, osc, vdd, levels, holds, settles):
+    """Frequency in each level's window, from the rising edges after its settling time."""
     edges = measure.crossings(t, osc, vdd / 2, "rise")
     found = []
-    for index in range(len(levels)):
-        inside = edges[(edges > index * hold + SETTLE) & (edges < (index + 1) * hold)]
+    start = 0.0
+    for level, hold, settle in zip(levels, holds, settles):
+        inside = edges[(edges > start + settle) & (edges < start + hold)]
         if inside.size < 2:
-            raise measure.MeasureError(f"fewer than two ring edges at {levels[index]} V")
+            raise measure.MeasureError(f"fewer than two ring edges at {level} V")
         found.append((inside.size - 1) / (inside[-1] - inside[0]))
+        start += hold
     return found
 
 
-def ring_run(point, band, temp, vdd, levels=LEVELS):
+class Timing:
+    """Holds, settling times and the largest time step of a ring run, sized from band 0's measured periods. A
+    ring follows a vctrl step within its next cycle, so every level after the first settles for one period and
+    then counts over COUNTED periods. A band's period is bounded by that of the nearest slower band measured so
+    far, or by BAND_SPREAD where there is none."""
+
+    def __init__(self):
+        self.reference = None  # band 0: (levels, periods)
+        self.ratios = {}       # band: period over band 0's, at the centre level
+
+    def add(self, samples):
+        levels = np.array([s.vctrl for s in samples])
+        periods = np.array([1 / s.frequency for s in samples])
+        band = samples[0].band
+        if band == 0 and self.reference is None and len(samples) == len(LEVELS):
+            self.reference = (levels, periods)
+        if self.reference is not None:
+            self.ratios[band] = float(np.max(periods / self.band_zero(levels)))
+
+    def band_zero(self, levels):
+        order = np.argsort(self.reference[0])
+        return np.interp(levels, self.reference[0][order], self.reference[1][order])
+
+    def of(self, band, levels):
+        """(holds, settles, step) of a run of BAND at LEVELS."""
+        if self.reference is None:
+            return [FIRST_HOLD] * len(levels), [SETTLE] * len(levels), FIRST_STEP
+        slower = [ratio for measured, ratio in self.ratios.items() if measured >= band]
+        ratio = min(slower) if slower else 1 + BAND_SPREAD * band / 15
+        periods = PERIOD_MARGIN * ratio * self.band_zero(np.array(levels, float))
+        settles = [SETTLE] + list(periods[1:])
+        holds = [settle + COUNTED * period for settle, period in zip(settles, periods)]
+        return holds, settles, float(self.reference[1].min()) / STEPS_PER_CYCLE
+
+
+def ring_run(point, band, temp, vdd, timing, levels=LEVELS):
     name = f"ring_b{band}_t{temp:g}_v{vdd * 1000:.0f}_{len(levels)}"
-    table, _ = sim.simulate(point, name, ring_body(band, levels), ["v(osc)"], temp=temp, vdd=vdd)
-    frequencies = level_frequencies(table["time"], table["v(osc)"], vdd, levels, hold_of(band))
-    return [Sample(band, level, temp, vdd, frequency) for level, frequency in zip(levels, frequencies)]
+    holds, settles, step = timing.of(band, levels)
+    table, _ = sim.simulate(point, name, ring_body(band, levels, holds, step), ["v(osc)"], temp=temp, vdd=vdd)
+    frequencies = level_frequencies(table["time"], table["v(osc)"], vdd, levels, holds, settles)
+    samples = [Sample(band, level, temp, vdd, frequency) for level, frequency in zip(levels, frequencies)]
+    if temp == point.temp and vdd == point.vdd:
+        timing.add(samples)
+    return samples
 
 
 # RING FORM
@@ -210,27 +252,58 @@ def search_choice(coefficients, target, temp, vdd):
 # PFD AND PUMP
 
 PFD_ERRORS = np.array([-200, -100, -50, -25, -10, -5, 0, 5, 10, 25, 50, 100, 200]) * 1e-12
-PUMP_ERRORS = np.array([-200, 200]) * 1e-12
 PFD_LEVEL = pfdcp.FORCE_LEVEL
-TRIM_STEP = 0.03  # the pump's trim step near code 16; the pump has no 5-bit trim to measure yet
+DEFAULT_TRIM = 16
+TRIM_CODES = (8, 24)  # either side of the default, for the trim law
 
 
-def pfd_table(point):
-    body, ref, cycles = pfdcp.sweep_deck(point, (PFD_LEVEL,), PFD_ERRORS, 1)
+def pfd_table(point, state):
+    body, ref, cycles = pfdcp.sweep_deck(point, (PFD_LEVEL,), PFD_ERRORS, 1, state)
     table, _ = sim.simulate(point, "pfd_table", body, ["i(vhold)", "v(up)", "v(dn)"])
     errors, charges = pfdcp.cycle_charges(table["time"], pfdcp.current_of(table), ref, cycles)[PFD_LEVEL]
     if not measure.monotonic(errors, charges):
         raise measure.MeasureError("the PFD-pump charge does not rise with the phase error")
     pulse = pfdcp.narrowest_pulse(table, ref, cycles, point.vdd)
-    return errors, charges, pfdcp.pump_current(errors, charges), pulse
+    return errors, charges, pulse
 
 
-def pump_at(point, temp):
-    """Large-signal pump current at another temperature, from the widest errors of either sign."""
-    body, ref, cycles = pfdcp.sweep_deck(point, (PFD_LEVEL,), PUMP_ERRORS, 1)
-    table, _ = sim.simulate(point, f"pump_t{temp:g}", body, ["i(vhold)"], temp=temp)
-    errors, charges = pfdcp.cycle_charges(table["time"], pfdcp.current_of(table), ref, cycles)[PFD_LEVEL]
-    return pfdcp.pump_current(errors, charges)
+def held_pump(point, temp, code, state):
+    """Mean pump current at a trim code with force_up high into vctrl held at the calibration level, as the gain
+    calibration draws it, from the bias's operating point at TEMP."""
+    start = 1e-9 + pfdcp.DRIFT_SETTLE * pfdcp.PERIOD
+    stop = start + pfdcp.DRIFT_CYCLES * pfdcp.PERIOD
+    trim = " ".join("vdd" if code >> bit & 1 else "0" for bit in reversed(range(5)))
+    body = f"""
+.options method=trap chgtol={pfdcp.CHARGE_TOLERANCE:g} rshunt=1e12
+Vsupply vdd 0 {{vdd}}
+Xclock_drive vdd 0 clock_source clock clkdrv
+Xbias vdd 0 clock iref vbn vbp 0 vdd 0 vref vlo vhi bias
+Xcp vdd 0 vdd 0 vctrl iref {trim} vdd vdd cp
+{pfdcp.bias_clock()}
+Vhold vctrl 0 {PFD_LEVEL}
+{state}
+.tran 1p {stop:.6e} 0 {pfdcp.MAX_STEP:.3e}
+"""
+    table, _ = sim.simulate(point, f"pump_t{temp:g}_code{code}", body, ["i(vhold)"], temp=temp,
+                            includes=[sim.ROOT / "bench" / "drivers.spice"])
+    charge = measure.charges(table["time"], pfdcp.current_of(table), np.array([start, stop]))
+    current = float(charge[0] / (stop - start))
+    if not current > 0:
+        raise measure.MeasureError(f"no pump current at code {code} and {temp:g} C")
+    return current
+
+
+def trim_step(codes, currents, default_current):
+    """Relative step at the default code of the law I(k) = I(16) / (1 - step (k - 16)), which a mirror whose
+    diode side loses one fin a code follows; least squares over the codes."""
+    offsets = np.asarray(codes, float) - DEFAULT_TRIM
+    ratios = np.asarray(currents, float) / default_current
+    if offsets.size < 1 or np.any(offsets == 0) or np.any(ratios <= 0) or not default_current > 0:
+        raise measure.MeasureError("the trim law needs positive currents at codes other than the default")
+    step = float(np.sum(offsets * (1 - 1 / ratios)) / np.sum(offsets ** 2))
+    if not 0 < step < 1 / (31 - DEFAULT_TRIM):
+        raise measure.MeasureError(f"trim step {step:.4f} does not give a current that rises with the code")
+    return step
 
 
 def temperature_law(temps, values, centre=TCENTRE):
@@ -334,12 +407,24 @@ def corner_fit(point):
     temp, vdd = point.temp, point.vdd
     notes = []
     runs = {}
+    timing = Timing()
+    pending = {}
+    guard = threading.Lock()
 
+    # both band searches start in the same band, so a run asked for twice is waited for, not repeated
     def ring(band, at_temp=temp, at_vdd=vdd):
         key = (band, at_temp, at_vdd)
-        if key not in runs:
-            runs[key] = ring_run(point, band, at_temp, at_vdd)
-        return runs[key]
+        with guard:
+            owner = key not in pending
+            if owner:
+                pending[key] = Future()
+        if owner:
+            try:
+                runs[key] = ring_run(point, band, at_temp, at_vdd, timing)
+                pending[key].set_result(runs[key])
+            except Exception as error:
+                pending[key].set_exception(error)
+        return pending[key].result()
 
     def at_search_tap(band):
         found = [sample for sample in ring(band) if sample.vctrl == SEARCH_LEVEL][0]
@@ -355,7 +440,9 @@ def corner_fit(point):
         rows = np.array([[1, *band_bits(band)] for band, _, _ in runs])
         if np.linalg.matrix_rank(rows) < 5:
             ring(15)
-        pumped = pool.submit(pfd_table, point)
+        states = {other: pool.submit(pfdcp.bias_state, point, other) for other in TEMPERATURES}
+        states = {other: found.result()[0] for other, found in states.items()}
+        pumped = pool.submit(pfd_table, point, states[temp])
         levels = pool.submit(bias_levels, point)
 
         # bands of every N at the corner, from a fit of the corner's own runs
@@ -365,21 +452,22 @@ def corner_fit(point):
         spare = [band for band in sorted(set(chosen.values()), key=lambda b: abs(b - chosen[16])) if (band, temp, vdd) not in runs]
         spare += [band for band in range(16) if (band, temp, vdd) not in runs and band not in spare]
         held_band = spare[0]
-        held = pool.submit(ring_run, point, held_band, temp, vdd, HELD_OUT_LEVELS)
+        held = pool.submit(ring_run, point, held_band, temp, vdd, timing, HELD_OUT_LEVELS)
 
         # the other temperatures in the bands of the highest and lowest N, the supply ends in the first
         others = [(band, other, vdd) for other in TEMPERATURES if other != temp for band in (fastest, slowest)]
         others += [(fastest, temp, other) for other in SUPPLIES if other != vdd]
         list(pool.map(lambda key: ring(*key), others))
 
-        pumps = {other: pool.submit(pump_at, point, other) for other in TEMPERATURES if other != temp}
+        pumps = {(other, DEFAULT_TRIM): pool.submit(held_pump, point, other, DEFAULT_TRIM, states[other])
+                 for other in TEMPERATURES}
+        pumps.update({(temp, code): pool.submit(held_pump, point, temp, code, states[temp]) for code in TRIM_CODES})
         delay = pool.submit(divider_delay, point, RATIOS[-1] * FREF)
 
-        errors, charges, current, pulse = pumped.result()
+        errors, charges, pulse = pumped.result()
         taps, low, high = levels.result()
         held_out = held.result()
-        currents = {other: found.result() for other, found in pumps.items()}
-        currents[temp] = current
+        pumped_currents = {key: found.result() for key, found in pumps.items()}
         delay_s = delay.result()
 
     samples = [sample for found in runs.values() for sample in found]
@@ -389,15 +477,19 @@ def corner_fit(point):
     notes.append(f"ring runs: {len(runs)} in the fit, band {held_band} held out at {', '.join(map(str, HELD_OUT_LEVELS))} V; "
                  f"bands at the search tap for N = 12 to 19: {', '.join(str(chosen[r]) for r in RATIOS)}")
 
-    # the pump table holds at the corner's temperature; the model scales it by the pump's own temperature law
+    # the pump table holds at the corner's temperature; the model scales it by the pump's own temperature and trim
+    # laws
+    currents = {other: pumped_currents[other, DEFAULT_TRIM] for other in TEMPERATURES}
+    current = currents[temp]
     temps = sorted(currents)
     pump_1, pump_2, _ = temperature_law(temps, [currents[t] for t in temps])
     at_corner = 1 + pump_1 * (temp - TCENTRE) + pump_2 * (temp - TCENTRE) ** 2
+    step = trim_step(TRIM_CODES, [pumped_currents[temp, code] for code in TRIM_CODES], current)
     resistance, c1, c2 = filter_values(point.netlist, point.params["res_scale"], point.params["cap_scale"])
 
     parameters.update({
         "ring_vlow": LEVELS[0], "ring_vhigh": LEVELS[-1],
-        "pfd_reset_ps": pulse * 1e12, "pump_current_ua": current / at_corner * 1e6, "pump_trim_step": TRIM_STEP,
+        "pfd_reset_ps": pulse * 1e12, "pump_current_ua": current / at_corner * 1e6, "pump_trim_step": step,
         "pump_temp_1": pump_1, "pump_temp_2": pump_2,
         "filter_r_ohm": resistance, "filter_c1_pf": c1 * 1e12, "filter_c2_pf": c2 * 1e12,
         "preset_switch_ohm": PRESET_SWITCH, "window_low": low, "window_high": high,
@@ -408,7 +500,9 @@ def corner_fit(point):
     for index, (error, charge) in enumerate(zip(errors, charges)):
         parameters[f"pfd_error_ps_{index:02d}"] = round(float(error) * 1e12, 6)
         parameters[f"pfd_charge_fc_{index:02d}"] = float(charge) / at_corner * 1e15
-    notes.append("pump current " + ", ".join(f"{currents[t] * 1e6:.2f} uA at {t:g} C" for t in temps))
+    notes.append("pump current with force_up at code 16: " + ", ".join(f"{currents[t] * 1e6:.2f} uA at {t:g} C" for t in temps)
+                 + "; at codes " + ", ".join(f"{code} {pumped_currents[temp, code] * 1e6:.2f} uA" for code in TRIM_CODES)
+                 + f", trim step {step * 100:.2f}% at code 16")
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

@@ -141,7 +141,7 @@ module pll_core #(
   real pfd_error [0:PFD_POINTS-1];   // ps
   real pfd_charge [0:PFD_POINTS-1];  // C
   real pfd_reset;                    // ps
-  real pump_current, pump_trim_step;  // A at code 16 and 25 C, share of it per code
+  real pump_current, pump_trim_step;  // A at code 16 and 25 C, relative step at code 16
   real pump_temp_1, pump_temp_2;       // 1/C, 1/C^2
   real filter_r, filter_c1, filter_c2;
   real preset_tap [0:4];
@@ -186,8 +186,9 @@ module pll_core #(
     window_high = value_of("window_high");
     divider_delay = value_of("divider_delay_ps");
     if (filter_r <= 0 || filter_c1 <= 0 || filter_c2 <= 0 || preset_switch <= 0 || pump_current <= 0
+        || pump_trim_step < 0 || pump_trim_step * 15.0 >= 1.0
         || pfd_reset <= 0 || ring_vhigh <= ring_vlow || divider_delay < 0)
-      $fatal(1, "pll_core: %s: a filter value, the pump current, the reset pulse or the ring's span is out of range",
+      $fatal(1, "pll_core: %s: a filter value, the pump current or trim step, the reset pulse or the ring's span is out of range",
              PARAMS);
   endtask
 
@@ -304,9 +305,12 @@ module pll_core #(
 
   real pfd_current;        // A, what the PFD asks of the pump
 
+  // The trim takes fins off the diode side of the pump's input mirror, so the current goes as one over the
+  // remaining fins, with pump_trim_step the relative step at code 16.
   function automatic real trimmed_current();
     real dt = temp_c - TCENTRE;
-    return pump_current * (1.0 + pump_trim_step * ($itor(trim) - 16.0)) * (1.0 + pump_temp_1 * dt + pump_temp_2 * dt * dt);
+    return pump_current / (1.0 - pump_trim_step * ($itor(trim) - 16.0))
+           * (1.0 + pump_temp_1 * dt + pump_temp_2 * dt * dt);
   endfunction
 
   task automatic set_pump();

@@ -306,7 +306,7 @@ module pll_case (
     best = 1e9;
     expected = 0;
     for (int code = 0; code < 32; code++) begin
-      error = gain * (1.0 + step * (code - 16)) - GAIN_TARGET;
+      error = gain / (1.0 - step * (code - 16)) - GAIN_TARGET;
       error = error < 0.0 ? -error : error;
       if (error < best) begin
         best     = error;
@@ -314,7 +314,7 @@ module pll_case (
       end
     end
     chosen  = trim;
-    trimmed = gain * (1.0 + step * (chosen - 16)) / GAIN_TARGET;
+    trimmed = gain / (1.0 - step * (chosen - 16)) / GAIN_TARGET;
     apb_read(GAIN, data);
     pulse = divide / 4;
     check(trim >= expected - 1 && trim <= expected + 1,

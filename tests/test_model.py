@@ -173,15 +173,167 @@ def test_lock_point_of_the_hand_set():
     assert fitted.lock_voltage(1, 19 * 250e6, 25.0) == pytest.approx(0.364, abs=0.002)
     # 15 uA from the table's slope near zero, at code 16 and 25 C
     assert fitted.pfd_gain(16, 25.0) == pytest.approx(15e-6, rel=0.01)
-    assert fitted.pfd_gain(20, 25.0) == pytest.approx(15e-6 * 1.12, rel=0.01)
+    # code 20 at a step of 3% at code 16: 1 / (1 - 4 x 0.03)
+    assert fitted.pfd_gain(20, 25.0) == pytest.approx(15e-6 / 0.88, rel=0.01)
     assert fitted.lock_voltage(1, 3.0e9, 25.0) is None
 
 
-def test_calibration_centres_the_gain():
-    fitted = model.Fitted(fit.read_parameters(HAND), 0.7)
-    code, difference, target, tap = model.calibrate(fitted, 1, 19, 25.0)
-    assert tap == pytest.approx(0.35)
-    assert abs(difference - target) <= 0.03 * target
-    # a weaker pump needs a higher code
-    weaker = model.Fitted({**fit.read_parameters(HAND), "pump_current_ua": 12.0}, 0.7)
-    assert model.calibrate(weaker, 1, 19, 25.0)[0] > code
+# LOGIC RUNS
+
+HEADER = "# " + " ".join(model.TRACE_COLUMNS)
+
+
+def trace_text(rows):
+    """A harness trace from (phase, rst_n, locked, vctrl_low, vctrl_high) a reference cycle, 4 ns apart."""
+    lines = [HEADER]
+    for index, (phase, reset, locked, low, high) in enumerate(rows):
+        lines.append(f"{4.0 * (index + 1):.3f} {phase} {reset} {locked} 7 25.0 0.7 {low:.6f} {high:.6f}")
+    return "\n".join(lines) + "\n"
+
+
+def write_trace(tmp_path, rows, name="trace.txt"):
+    path = tmp_path / name
+    path.write_text(trace_text(rows))
+    return model.read_trace(path)
+
+
+def test_cold_start_from_release_to_lock(tmp_path):
+    # released at the 3rd cycle (12 ns), locked from the 1003rd (4012 ns)
+    rows = [(0, 0, 0, 0.0, 0.0)] * 2 + [(0, 1, 0, 0.3, 0.3)] * 1000 + [(0, 1, 1, 0.35, 0.35)] * 10
+    assert model.cold_start_us(write_trace(tmp_path, rows)) == pytest.approx(4.0)
+
+
+def test_cold_start_without_lock_fails(tmp_path):
+    rows = [(0, 0, 0, 0.0, 0.0)] * 2 + [(0, 1, 0, 0.3, 0.3)] * 100
+    with pytest.raises(measure.MeasureError):
+        model.cold_start_us(write_trace(tmp_path, rows))
+
+
+def test_ramp_counts_a_known_drop(tmp_path):
+    start = [(0, 1, 1, 0.35, 0.35)] * 5
+    ramp = [(1, 1, 1, 0.35, 0.36)] * 10 + [(1, 1, 0, 0.35, 0.36)] * 3 + [(1, 1, 1, 0.35, 0.36)] * 10
+    drops, margin = model.ramp_figures(write_trace(tmp_path, start + ramp))
+    assert drops == 1
+    assert margin == pytest.approx(140.0)
+    twice = ramp + [(1, 1, 0, 0.35, 0.36)] + [(1, 1, 1, 0.35, 0.36)]
+    assert model.ramp_figures(write_trace(tmp_path, start + twice))[0] == 2
+
+
+def test_ramp_that_starts_unlocked_counts_as_a_drop(tmp_path):
+    rows = [(0, 1, 0, 0.35, 0.35)] * 5 + [(1, 1, 0, 0.35, 0.36)] * 10
+    assert model.ramp_figures(write_trace(tmp_path, rows))[0] == 1
+
+
+def test_ramp_margin_takes_the_worse_side_in_both_orders(tmp_path):
+    start = [(0, 1, 1, 0.35, 0.35)] * 3
+    # the low side 30 mV in, then the high side 20 mV in, then the reverse order
+    low_first = [(1, 1, 1, 0.23, 0.30)] * 4 + [(1, 1, 1, 0.40, 0.48)] * 4
+    high_first = low_first[::-1]
+    for ramp in (low_first, high_first):
+        drops, margin = model.ramp_figures(write_trace(tmp_path, start + ramp))
+        assert drops == 0
+        assert margin == pytest.approx(20.0)
+    # outside the window the margin goes negative
+    outside = [(1, 1, 1, 0.19, 0.30)] * 4
+    assert model.ramp_figures(write_trace(tmp_path, start + outside))[1] == pytest.approx(-10.0)
+
+
+def test_ramp_margin_ignores_the_cold_start(tmp_path):
+    rows = [(0, 1, 0, 0.0, 0.1)] * 5 + [(1, 1, 1, 0.30, 0.40)] * 5 + [(2, 1, 1, 0.0, 0.0)]
+    assert model.ramp_figures(write_trace(tmp_path, rows)) == (0, pytest.approx(100.0))
+
+
+def test_trace_without_ramp_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model.ramp_figures(write_trace(tmp_path, [(0, 1, 1, 0.35, 0.35)] * 5))
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(HEADER + "\n", ""),                                   # no header
+    lambda text: text.replace(" 25.0 ", " warm ", 1),                               # not a number
+    lambda text: text.replace("\n8.000 1 1 1", "\n8.000 1 1", 1),                   # a column lost
+    lambda text: text.replace("\n8.000 1 1 1", "\n8.000 1 1 2", 1),                 # locked not a bit
+    lambda text: text.replace("\n8.000", "\n2.000", 1),                             # time runs back
+    lambda text: HEADER + "\n",                                                     # no rows
+    lambda text: text + "4.000e\n",                                                 # an unparsed line
+])
+def test_garbled_trace_fails(tmp_path, change):
+    text = change(trace_text([(1, 1, 1, 0.3, 0.4)] * 3))
+    path = tmp_path / "trace.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        model.read_trace(path)
+
+
+def test_missing_trace_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model.read_trace(tmp_path / "none.txt")
+
+
+def test_summary_line_reads():
+    text = "noise\nmodel_tb: divide 19 temp -40.0 vdd 0.700 state 7 locked 1 band 1 trim 20 gain 73 flags 01\nend\n"
+    found = model.run_summary(text)
+    assert (found["ratio"], found["band"], found["trim"], found["gain"], found["locked"]) == (19, 1, 20, 73, 1)
+    assert found["temp"] == -40.0
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "model_tb: divide 19 temp -40.0 vdd 0.700 state 7 locked 1 band 1 trim 20 gain 73\n",
+    "model_tb: divide 19 temp -40.0 vdd 0.700 state 7 locked 1 band x trim 20 gain 73 flags 01\n",
+    "model_tb: divide 19 temp -40.0 vdd 0.700 state 7 locked 1 band 1 trim 20 gain 73 flags 01\n" * 2,
+])
+def test_bad_summary_fails(text):
+    with pytest.raises(measure.MeasureError):
+        model.run_summary(text)
+
+
+def test_ramp_length_covers_both_legs_and_dwells():
+    legs = 2 * 145.0 / model.RAMP_RATE + 2 * model.SUPPLY_PERIOD  # us
+    assert model.ramp_cycles() * model.TREF * 1e6 == pytest.approx(legs + (model.LOCK_CYCLES + 200) * 0.004)
+
+
+# PUMP TRIM LAW
+
+def test_trim_step_of_a_fin_mirror():
+    # 30 fins out against 46 - k on the diode side: 1/30 at code 16
+    codes = (8, 24)
+    currents = [15e-6 * 30 / (46 - code) for code in codes]
+    assert fit.trim_step(codes, currents, 15e-6) == pytest.approx(1 / 30, rel=1e-6)
+    # half the step reads half, and a swapped pair fails
+    weaker = [15e-6 / (1 - (code - 16) / 60) for code in codes]
+    assert fit.trim_step(codes, weaker, 15e-6) == pytest.approx(1 / 60, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        fit.trim_step(codes, currents[::-1], 15e-6)
+    with pytest.raises(measure.MeasureError):
+        fit.trim_step((16,), [15e-6], 15e-6)
+
+
+def test_model_pump_follows_the_fin_law():
+    fitted = model.Fitted({**fit.read_parameters(HAND), "pump_trim_step": 1 / 30}, 0.7)
+    assert fitted.pump(31, 25.0) == pytest.approx(2 * fitted.pump(16, 25.0))
+    assert fitted.pump(0, 25.0) == pytest.approx(30 / 46 * fitted.pump(16, 25.0))
+
+
+# RING RUN TIMING
+
+def samples_of(band, periods):
+    return [fit.Sample(band, level, 25.0, 0.7, 1 / period) for level, period in zip(fit.LEVELS, periods)]
+
+
+def test_ring_timing_from_band_zero():
+    timing = fit.Timing()
+    holds, settles, step = timing.of(0, fit.LEVELS)
+    assert holds == [fit.FIRST_HOLD] * 5 and step == fit.FIRST_STEP
+    base = [260e-12, 235e-12, 205e-12, 180e-12, 170e-12]
+    timing.add(samples_of(0, base))
+    holds, settles, step = timing.of(0, fit.LEVELS)
+    assert step == pytest.approx(170e-12 / fit.STEPS_PER_CYCLE)
+    assert settles[0] == fit.SETTLE and settles[1] == pytest.approx(fit.PERIOD_MARGIN * 235e-12)
+    # every window after settling holds COUNTED periods of the band
+    for hold, settle, period in zip(holds, settles, base):
+        assert hold - settle == pytest.approx(fit.COUNTED * fit.PERIOD_MARGIN * period)
+    # band 15 with nothing slower measured takes the spread bound, and a measured slower band bounds band 7
+    assert timing.of(15, fit.LEVELS)[0][1] > 2 * holds[1]
+    timing.add(samples_of(8, [1.5 * period for period in base]))
+    assert timing.of(7, fit.LEVELS)[0][2] == pytest.approx(1.5 * holds[2])
