@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import div  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
+import noise  # noqa: E402
 import pfdcp  # noqa: E402
 import sim  # noqa: E402
 
@@ -61,6 +62,7 @@ def ring_body(band, levels, holds, step):
         start += hold
     controls = loop.only(loop.levels(band), ("band3", "band2", "band1", "band0", "sel2", "sel1", "sel0"))
     return f"""
+.options rshunt=1e12
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 pwl({' '.join(points)})
 {loop.sources(controls)}
@@ -99,6 +101,7 @@ class Timing:
     def __init__(self):
         self.reference = None  # band 0: (levels, periods)
         self.ratios = {}       # band: period over band 0's, at the centre level
+        self.cpu_s = 0.0       # of every ring run so far
 
     def add(self, samples):
         levels = np.array([s.vctrl for s in samples])
@@ -128,7 +131,8 @@ class Timing:
 def ring_run(point, band, temp, vdd, timing, levels=LEVELS):
     name = f"ring_b{band}_t{temp:g}_v{vdd * 1000:.0f}_{len(levels)}"
     holds, settles, step = timing.of(band, levels)
-    table, _ = sim.simulate(point, name, ring_body(band, levels, holds, step), ["v(osc)"], temp=temp, vdd=vdd)
+    table, seconds = sim.simulate(point, name, ring_body(band, levels, holds, step), ["v(osc)"], temp=temp, vdd=vdd)
+    timing.cpu_s += seconds
     frequencies = level_frequencies(table["time"], table["v(osc)"], vdd, levels, holds, settles)
     samples = [Sample(band, level, temp, vdd, frequency) for level, frequency in zip(levels, frequencies)]
     if temp == point.temp and vdd == point.vdd:
@@ -284,8 +288,11 @@ Vhold vctrl 0 {PFD_LEVEL}
 {state}
 .tran 1p {stop:.6e} 0 {pfdcp.MAX_STEP:.3e}
 """
-    table, _ = sim.simulate(point, f"pump_t{temp:g}_code{code}", body, ["i(vhold)"], temp=temp,
-                            includes=[sim.ROOT / "bench" / "drivers.spice"])
+    # Newton meets a singular matrix on the way to this operating point at -40 C, which gmin stepping resolves
+    deck = sim.deck(point, f"pump_t{temp:g}_code{code}", body, ["i(vhold)"], temp=temp,
+                    includes=[sim.ROOT / "bench" / "drivers.spice"])
+    noise.run_deck(deck)
+    table = sim.read(deck.with_suffix(".dat"))
     charge = measure.charges(table["time"], pfdcp.current_of(table), np.array([start, stop]))
     current = float(charge[0] / (stop - start))
     if not current > 0:
@@ -474,7 +481,7 @@ def corner_fit(point):
     parameters = fit_ring(samples)
     held_error = error_pct(parameters, held_out)
     residual = error_pct(parameters, samples)
-    notes.append(f"ring runs: {len(runs)} in the fit, band {held_band} held out at {', '.join(map(str, HELD_OUT_LEVELS))} V; "
+    notes.append(f"ring runs: {len(runs) + 1} taking {timing.cpu_s:.0f} CPU s, band {held_band} held out at {', '.join(map(str, HELD_OUT_LEVELS))} V; "
                  f"bands at the search tap for N = 12 to 19: {', '.join(str(chosen[r]) for r in RATIOS)}")
 
     # the pump table holds at the corner's temperature; the model scales it by the pump's own temperature and trim

@@ -62,7 +62,7 @@ a name is unknown, given twice or missing.
 | | ring_vlow, ring_vhigh | fitted vctrl span |
 | PFD and pump | pfd_error_ps_00 to _12, pfd_charge_fc_00 to _12 | net charge per reference cycle against phase error (fb minus ref), at code 16 and 25 C |
 | | pfd_reset_ps | narrowest UP or DN pulse at zero error |
-| | pump_current_ua, pump_trim_step, pump_temp_1, pump_temp_2 | pump current at code 16 and 25 C, its share per code and its temperature law |
+| | pump_current_ua, pump_trim_step, pump_temp_1, pump_temp_2 | pump current at code 16 and 25 C, its relative step at code 16 and its temperature law |
 | Filter | filter_r_ohm, filter_c1_pf, filter_c2_pf | at the corner's scales |
 | Preset and window | preset_tap_0 to _4, preset_switch_ohm, window_low, window_high | bias taps, vctrl switch, comparator thresholds |
 | Divider | divider_delay_ps | ring edge to fb edge |
@@ -77,62 +77,89 @@ corner and copied from its run folder. `model_hand_tt.params` is written by hand
 vctrl through 0.15, 0.25, 0.35, 0.45 and 0.55 V and counts the ring in each step, with the ring loaded by the
 buffer and prescaler as in the core.
 
-- Ring at the corner's temperature and supply: band 0, then the bisections at the 0.35 V tap that reach
-  4.75 GHz and 3.0 GHz, and band 15 only when those bands leave a bit weight open.
+- Ring at the corner's temperature and supply: band 0, then the bands that the two bisections at the 0.35 V tap
+  see on their way to 4.75 GHz and 3.0 GHz, and band 15 only when those bands leave a bit weight open.
 - Ring at the other two of -40, 25 and 105 C in the bands of N = 19 and N = 12, and at the other supply ends
   (0.665 and 0.735 V) in the band of N = 19.
 - One held-out run in a band that the fit does not use, at 0.2, 0.3, 0.4 and 0.5 V. Its largest frequency error
   is printed as `fit_error_pct`.
-- PFD-pump charge per cycle at 13 phase errors with vctrl held at 0.35 V, and the pump current at the other two
-  temperatures from the errors of plus and minus 200 ps.
+- PFD-pump charge per cycle at 13 phase errors with vctrl held at 0.35 V, from the bias's operating point.
+- Pump current with force_up high into vctrl held at 0.35 V, as the gain calibration draws it: at code 16 at all
+  three temperatures, and at codes 8 and 24 at the corner's temperature. The temperature law is the quadratic
+  through the three code-16 currents, and the trim step is the least-squares fit of the law above to codes 8
+  and 24.
 - Bias taps and window thresholds from one operating point of five bias cells, the filter values from the `lpf`
   netlist and the divider delay from one prescaler and counter run at 4.75 GHz.
 
-The ring's form is fitted by damped Gauss-Newton on the log of the period. The pump has no 5-bit trim yet, so
-`pump_trim_step` is the design step of 3%, and the vctrl switch is taken at its design value of 1 kOhm, because
-no bench measures it. The window thresholds are the bias levels, without the comparators' offset.
+Band 0 runs first with 1 ns per level at a 2 ps step. Every later run is sized from its periods. A ring follows a
+vctrl step within its next cycle, so each level after the first waits one period and then counts over 2.5
+periods, which always holds two rising edges. A band's period is taken as that of the nearest slower band already
+measured, or as band 0's scaled by 1 + 1.4 code/15 where none is, and 10% is added for the other temperatures
+and supplies. The largest time step is band 0's shortest period over 60. A window with fewer than two edges stops
+the fit. The ring decks carry `rshunt=1e12`, because the operating point of the bias with its clock stopped
+fails at -40 C without it.
+
+The ring's form is fitted by damped Gauss-Newton on the log of the period. The vctrl switch is taken at its
+design value of 1 kOhm, because no bench measures it. The window thresholds are the bias levels, without the
+comparators' offset.
 
 ## Model bench
 
-The `model` bench fits at its corner, writes the parameter file and reads it back with the model's checks. For
-each N from 12 to 19 it picks the band whose fitted frequency at 0.35 V is nearest the target, and applies the
-gain calibration at one temperature end: vint at the tap nearest below the expected lock point, the prescaler
-counted over 128 reference cycles with the pump off and with force_up on, and the trim code whose count
-difference comes nearest to the one that the design loop gain gives (15 uA, 8.6 kOhm, Kvco/f of 1.25 /V). The
-trim logic is not built yet, so the bench computes this rule itself. The band and trim are then held at the
-other temperature end, where the loop is taken at its lock point.
+The `model` bench fits at its corner, writes the parameter file and reads it back with the model's checks. It
+then closes the real logic around the model and takes every code from it.
 
-The loop is the PFD-pump gain (the table's slope over plus and minus 5 ps, at the trim code and temperature), the
-filter and Kvco from the fitted curve at the lock voltage, with the PFD's half-period sampling delay. Bandwidth is
-the closed-loop -3 dB point of the output-to-reference phase transfer, and phase margin is taken at the open
-loop's crossover.
+### Logic runs
+
+`tb/model_tb.sv` wraps `pll_top` (the logic of `rtl/` with the model as its core) and is built once by Verilator
+per bench run, in the run folder, with the corner's file copied beside each run as `case.params`. Every run
+releases reset, writes N and START over APB, and waits up to 3000 reference cycles for `locked` or the FAILED
+state. The sequencer's band search, band check, gain calibration and lock detector all act as they do on
+silicon. A one-line summary gives the state, band, trim code, GAIN count and flags, and a trace gives, for every
+reference cycle, the phase of the run, `rst_n`, `locked`, the state, the temperature, the supply and the least
+and greatest vctrl over the cycle, sampled at every ring edge.
+
+| Run | Temperature | Supply | Gives |
+|---|---|---|---|
+| cold start and ramp, N = 12 to 19 | -40 C, then ramped | the corner's, then ramped | band and trim at -40 C, cold start, ramp figures |
+| cold start, N = 12 to 19 | 105 C | the corner's | band and trim at 105 C, cold start |
+| cold start, N = 12 to 19 (tt only) | 25 C | 0.7 V | band and trim for the noise estimate |
+
+After lock and 64 more cycles the ramp takes the temperature from -40 to 105 C at 5 C/us, holds it for 4 us,
+brings it back at the same rate and holds it for 4 us more, while the supply runs a triangle between 0.665 and
+0.735 V with a period of 4 us. Both move every reference cycle and the band and trim stay as the logic set them.
+The ramp ends 64 cycles after the return, about 80 us after reset in all, and the run is limited by cycles.
+
+A die's junction moves a few degrees per millisecond at most, so the ramp runs about a thousand times faster than
+any real one to bound the run time. It still moves the ring by under 10 MHz/us at 4.75 GHz, and a type II loop
+of 10 MHz follows that within a few ps of phase, far inside the lock detector's two counts, so the loop tracks the
+ramp as it would a real one. The supply's 35 mV/us is likewise slow for the loop.
+
+### Figures
+
+The loop at each temperature end is the PFD-pump gain (the table's slope over plus and minus 5 ps, at the trim
+code and temperature), the filter and Kvco from the fitted curve at the lock voltage, with the PFD's half-period
+sampling delay. Bandwidth is the closed-loop -3 dB point of the output-to-reference phase transfer, and phase
+margin is taken at the open loop's crossover. The band and trim are the ones that the logic chose at the other
+temperature end.
 
 | Figure | Meaning |
 |---|---|
 | bw_mhz | the bandwidth, over N and both temperature ends, that lies worst against the 8 to 12 MHz row |
 | bw_low_mhz, bw_high_mhz | lowest and highest bandwidth |
 | pm_deg | least phase margin |
+| jitter_ps, jitter_n | integrated jitter from 10 kHz to 125 MHz at the corner's temperature, and its N |
+| ramp_lock_drops | falls of `locked` over every ramp, a ramp that starts unlocked counting as one |
+| ramp_margin_mv | least distance of vctrl inside 0.2 to 0.5 V over every ramp, negative outside |
+| cold_start_us | longest time from reset release to the first cycle with `locked` high, over every run |
 | model_locked | 1 when the model with the fitted file locks at N = 19 in Icarus from the 0.35 V preset |
 | fit_error_pct | largest frequency error of the fitted ring in the held-out band |
-| fit_cpu_s | CPU of the fit's simulations |
+| fit_cpu_s, logic_cpu_s, noise_cpu_s, smoke_cpu_s | CPU of the fit, the harness build and runs, the noise estimate and the Icarus run |
 
-jitter_ps, ramp_lock_drops, ramp_margin_mv and cold_start_us are not printed yet. They need the noise estimate,
-the lock detector and the sequencer.
+The jitter is the estimate of `bench/noise.py` from simulated sensitivities (charge kicks for the ring's impulse
+sensitivity, `.noise` at the cycle's bias points, pump and resistor noise), applied to the fitted loop. It is not
+a noise simulation. It is made once, at the N whose loop has the least bandwidth at the corner's temperature with
+the logic's band and trim there, because the ring's share grows as the bandwidth falls. Its pump current is the
+model's trimmed current at that code and temperature.
 
-## Results
+A run that does not lock stops the bench, since no band, trim or cold start can then be read.
 
-Each row is one run of `signoff sim signoff/pll.toml model --corner CORNER` on the schematic netlists of this
-branch, and every figure is a model figure. The parameter files in `tests/cases/` come from these runs.
-
-| Corner | Bandwidth (MHz) | Least margin | Held-out error | Largest fitted error | Model lock at N = 19 | Fit CPU s |
-|---|---|---|---|---|---|---|
-| tt | 7.48 to 17.86 | 60.1 deg | 0.56% | 0.91% | band 1, 0.369 V | 313 |
-| ss | 7.94 to 17.18 | 58.4 deg | 0.73% | 1.40% | band 0, 0.398 V | 240 |
-| ff | 7.64 to 18.67 | 54.5 deg | 0.68% | 1.08% | band 3, 0.354 V | 373 |
-
-The bandwidth row fails at every corner. The pump current follows T/R (at tt it reads 11.7, 15.0 and 19.4 uA
-at -40, 25 and 105 C), so a trim chosen at one temperature end leaves the loop gain about 0.6 or 1.6 times its
-target at the other. The gain calibration's chord also depends on the tap, because the force_up step (130 to
-170 mV) reaches into the bend of the tuning curve. At 105 C the same band calibrates to code 9 from the 0.275 V
-tap and to 17 to 20 from the 0.35 V tap. The least margin, 54.5 deg at ff, is at N = 12 trimmed at 105 C and
-run at -40 C, where the low loop gain puts the crossover below the filter's zero.
