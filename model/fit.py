@@ -34,6 +34,7 @@ VDDCENTRE = 0.7
 
 LEVELS = (0.15, 0.25, 0.35, 0.45, 0.55)
 HELD_OUT_LEVELS = (0.2, 0.3, 0.4, 0.5)
+OTHER_LEVELS = (0.15, 0.35, 0.55)  # other temperatures and supplies, whose terms are quadratic in vctrl
 FIRST_HOLD = 1.0e-9  # band 0, the fastest band, before any period is known
 FIRST_STEP = 2e-12
 SETTLE = 0.25e-9  # the ring's start from the operating point
@@ -101,7 +102,6 @@ class Timing:
     def __init__(self):
         self.reference = None  # band 0: (levels, periods)
         self.ratios = {}       # band: period over band 0's, at the centre level
-        self.cpu_s = 0.0       # of every ring run so far
 
     def add(self, samples):
         levels = np.array([s.vctrl for s in samples])
@@ -131,8 +131,7 @@ class Timing:
 def ring_run(point, band, temp, vdd, timing, levels=LEVELS):
     name = f"ring_b{band}_t{temp:g}_v{vdd * 1000:.0f}_{len(levels)}"
     holds, settles, step = timing.of(band, levels)
-    table, seconds = sim.simulate(point, name, ring_body(band, levels, holds, step), ["v(osc)"], temp=temp, vdd=vdd)
-    timing.cpu_s += seconds
+    table, _ = sim.simulate(point, name, ring_body(band, levels, holds, step), ["v(osc)"], temp=temp, vdd=vdd)
     frequencies = level_frequencies(table["time"], table["v(osc)"], vdd, levels, holds, settles)
     samples = [Sample(band, level, temp, vdd, frequency) for level, frequency in zip(levels, frequencies)]
     if temp == point.temp and vdd == point.vdd:
@@ -271,33 +270,55 @@ def pfd_table(point, state):
     return errors, charges, pulse
 
 
-def held_pump(point, temp, code, state):
-    """Mean pump current at a trim code with force_up high into vctrl held at the calibration level, as the gain
-    calibration draws it, from the bias's operating point at TEMP."""
-    start = 1e-9 + pfdcp.DRIFT_SETTLE * pfdcp.PERIOD
-    stop = start + pfdcp.DRIFT_CYCLES * pfdcp.PERIOD
-    trim = " ".join("vdd" if code >> bit & 1 else "0" for bit in reversed(range(5)))
+PUMP_CYCLES = 5  # reference cycles counted at each code
+CODE_SETTLE = 2  # reference cycles after a code change
+
+
+def held_pump(point, temp, codes, state):
+    """Mean pump current at each trim code in turn with force_up high into vctrl held at the calibration level, as
+    the gain calibration draws it, from the bias's operating point at TEMP. The first code waits for the bias's
+    reference to settle, and each later one for CODE_SETTLE cycles."""
+    windows, changes = [], []
+    time = 1e-9 + pfdcp.DRIFT_SETTLE * pfdcp.PERIOD
+    for index, code in enumerate(codes):
+        if index:
+            changes.append((time, code))
+            time += CODE_SETTLE * pfdcp.PERIOD
+        windows.append((time, time + PUMP_CYCLES * pfdcp.PERIOD))
+        time += PUMP_CYCLES * pfdcp.PERIOD
+    sources = []
+    for bit in range(5):
+        level = lambda code: "{vdd}" if code >> bit & 1 else "0"  # noqa: E731
+        points = [f"0 {level(codes[0])}"]
+        previous = codes[0]
+        for at, code in changes:
+            points += [f"{at:.6e} {level(previous)}", f"{at + 20e-12:.6e} {level(code)}"]
+            previous = code
+        sources.append(f"Vtrim{bit} trim{bit} 0 PWL({' '.join(points)})")
     body = f"""
 .options method=trap chgtol={pfdcp.CHARGE_TOLERANCE:g} rshunt=1e12
 Vsupply vdd 0 {{vdd}}
 Xclock_drive vdd 0 clock_source clock clkdrv
 Xbias vdd 0 clock iref vbn vbp 0 vdd 0 vref vlo vhi bias
-Xcp vdd 0 vdd 0 vctrl iref {trim} vdd vdd cp
+Xcp vdd 0 vdd 0 vctrl iref trim4 trim3 trim2 trim1 trim0 vdd vdd cp
+{chr(10).join(sources)}
 {pfdcp.bias_clock()}
 Vhold vctrl 0 {PFD_LEVEL}
 {state}
-.tran 1p {stop:.6e} 0 {pfdcp.MAX_STEP:.3e}
+.tran 1p {time + 10e-12:.6e} 0 {pfdcp.MAX_STEP:.3e}
 """
     # Newton meets a singular matrix on the way to this operating point at -40 C, which gmin stepping resolves
-    deck = sim.deck(point, f"pump_t{temp:g}_code{code}", body, ["i(vhold)"], temp=temp,
+    deck = sim.deck(point, f"pump_t{temp:g}", body, ["i(vhold)"], temp=temp,
                     includes=[sim.ROOT / "bench" / "drivers.spice"])
     noise.run_deck(deck)
     table = sim.read(deck.with_suffix(".dat"))
-    charge = measure.charges(table["time"], pfdcp.current_of(table), np.array([start, stop]))
-    current = float(charge[0] / (stop - start))
-    if not current > 0:
-        raise measure.MeasureError(f"no pump current at code {code} and {temp:g} C")
-    return current
+    currents = []
+    for code, (begin, end) in zip(codes, windows):
+        charge = measure.charges(table["time"], pfdcp.current_of(table), np.array([begin, end]))
+        currents.append(float(charge[0] / (end - begin)))
+        if not currents[-1] > 0:
+            raise measure.MeasureError(f"no pump current at code {code} and {temp:g} C")
+    return currents
 
 
 def trim_step(codes, currents, default_current):
@@ -419,7 +440,7 @@ def corner_fit(point):
     guard = threading.Lock()
 
     # both band searches start in the same band, so a run asked for twice is waited for, not repeated
-    def ring(band, at_temp=temp, at_vdd=vdd):
+    def ring(band, at_temp=temp, at_vdd=vdd, levels=LEVELS):
         key = (band, at_temp, at_vdd)
         with guard:
             owner = key not in pending
@@ -427,7 +448,7 @@ def corner_fit(point):
                 pending[key] = Future()
         if owner:
             try:
-                runs[key] = ring_run(point, band, at_temp, at_vdd, timing)
+                runs[key] = ring_run(point, band, at_temp, at_vdd, timing, levels)
                 pending[key].set_result(runs[key])
             except Exception as error:
                 pending[key].set_exception(error)
@@ -464,24 +485,26 @@ def corner_fit(point):
         # the other temperatures in the bands of the highest and lowest N, the supply ends in the first
         others = [(band, other, vdd) for other in TEMPERATURES if other != temp for band in (fastest, slowest)]
         others += [(fastest, temp, other) for other in SUPPLIES if other != vdd]
-        list(pool.map(lambda key: ring(*key), others))
+        list(pool.map(lambda key: ring(*key, OTHER_LEVELS), others))
 
-        pumps = {(other, DEFAULT_TRIM): pool.submit(held_pump, point, other, DEFAULT_TRIM, states[other])
-                 for other in TEMPERATURES}
-        pumps.update({(temp, code): pool.submit(held_pump, point, temp, code, states[temp]) for code in TRIM_CODES})
+        pumps = {other: pool.submit(held_pump, point, other, (DEFAULT_TRIM,) + (TRIM_CODES if other == temp else ()),
+                                    states[other]) for other in TEMPERATURES}
         delay = pool.submit(divider_delay, point, RATIOS[-1] * FREF)
 
         errors, charges, pulse = pumped.result()
         taps, low, high = levels.result()
         held_out = held.result()
-        pumped_currents = {key: found.result() for key, found in pumps.items()}
+        pumped_currents = {}
+        for other, found in pumps.items():
+            currents = found.result()
+            pumped_currents.update({(other, code): current for code, current in zip((DEFAULT_TRIM,) + TRIM_CODES, currents)})
         delay_s = delay.result()
 
     samples = [sample for found in runs.values() for sample in found]
     parameters = fit_ring(samples)
     held_error = error_pct(parameters, held_out)
     residual = error_pct(parameters, samples)
-    notes.append(f"ring runs: {len(runs) + 1} taking {timing.cpu_s:.0f} CPU s, band {held_band} held out at {', '.join(map(str, HELD_OUT_LEVELS))} V; "
+    notes.append(f"ring runs: {len(runs) + 1}, band {held_band} held out at {', '.join(map(str, HELD_OUT_LEVELS))} V; "
                  f"bands at the search tap for N = 12 to 19: {', '.join(str(chosen[r]) for r in RATIOS)}")
 
     # the pump table holds at the corner's temperature; the model scales it by the pump's own temperature and trim
