@@ -358,11 +358,13 @@ def main(point, name):
     starts, drops, margins = {}, {}, {}
     for (ratio, temp), (summary, trace_path) in found.items():
         trace = read_trace(trace_path)
-        sim.note(f"logic at N = {ratio}, {temp:g} C, {point.vdd:g} V: state {summary['state']}, band {summary['band']}, "
-                 f"trim {summary['trim']}, gain count {summary['gain']}, flags {summary['flags']:02x}")
         if not summary["locked"]:
-            raise measure.MeasureError(f"the logic did not lock the model at N = {ratio} and {temp:g} C")
+            raise measure.MeasureError(f"the logic did not lock the model at N = {ratio} and {temp:g} C, state "
+                                       f"{summary['state']}, flags {summary['flags']:02x}")
         starts[ratio, temp] = cold_start_us(trace)
+        sim.note(f"logic at N = {ratio}, {temp:g} C, {point.vdd:g} V: lock {starts[ratio, temp]:.3f} us after reset, "
+                 f"band {summary['band']}, trim {summary['trim']}, gain count {summary['gain']}, flags "
+                 f"{summary['flags']:02x}")
         if temp == TEMPERATURE_ENDS[0]:
             drops[ratio], margins[ratio] = ramp_figures(trace)
             sim.note(f"ramp at N = {ratio}: {drops[ratio]} falls of lock-detect, least vctrl margin "

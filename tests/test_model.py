@@ -337,3 +337,15 @@ def test_ring_timing_from_band_zero():
     assert timing.of(15, fit.LEVELS)[0][1] > 2 * holds[1]
     timing.add(samples_of(8, [1.5 * period for period in base]))
     assert timing.of(7, fit.LEVELS)[0][2] == pytest.approx(1.5 * holds[2])
+
+
+def test_noise_loop_is_what_the_estimate_takes():
+    import noise
+    fitted = model.Fitted(fit.read_parameters(HAND), 0.7)
+    row = model.loop_point(fitted, 19, 1, 18, 25.0)
+    loop = noise.checked_loop(model.noise_loop(fitted, row, 25.0))
+    assert loop["icp_a"] == pytest.approx(fitted.pump(18, 25.0))
+    assert loop["n"] == 19 and loop["band"] == 1
+    assert loop["vctrl_v"] == pytest.approx(row["vlock"])
+    # the estimate's own bandwidth of the same loop agrees with the bench's
+    assert noise.bandwidth_hz(loop) / 1e6 == pytest.approx(row["bw_mhz"], rel=0.02)
