@@ -270,6 +270,23 @@ def pfd_table(point, state):
     return errors, charges, pulse
 
 
+def bias_state(point, temp):
+    """.ic card of the bias nodes at their operating point at TEMP, the switched capacitor standing in as its
+    resistor. The operating point fails at ss and -40 C without the shunt."""
+    nodes = [f"xbias.{node}" for node in loop.inner_nodes(point.netlist, "bias")] + list(loop.BIAS_NETS)
+    body = f"""
+.options rshunt=1e12
+Vsupply vdd 0 {{vdd}}
+{loop.bias_at_dc(point.netlist)}
+Xbias vdd 0 0 iref vbn vbp 0 vdd 0 vref vlo vhi bias_dc
+Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
+.op
+"""
+    table, _ = sim.simulate(point, f"bias_state_t{temp:g}", body, [f"v({node})" for node in nodes], temp=temp)
+    pairs = [f"v({node})={table[f'v({node})'][0]:.6g}" for node in nodes] + ["v(vdd)={vdd}"]
+    return ".ic " + " ".join(pairs)
+
+
 PUMP_CYCLES = 5  # reference cycles counted at each code
 CODE_SETTLE = 2  # reference cycles after a code change
 
@@ -468,8 +485,8 @@ def corner_fit(point):
         rows = np.array([[1, *band_bits(band)] for band, _, _ in runs])
         if np.linalg.matrix_rank(rows) < 5:
             ring(15)
-        states = {other: pool.submit(pfdcp.bias_state, point, other) for other in TEMPERATURES}
-        states = {other: found.result()[0] for other, found in states.items()}
+        states = {other: pool.submit(bias_state, point, other) for other in TEMPERATURES}
+        states = {other: found.result() for other, found in states.items()}
         pumped = pool.submit(pfd_table, point, states[temp])
         levels = pool.submit(bias_levels, point)
 
