@@ -55,7 +55,7 @@ class Sample:
     frequency: float
 
 
-def ring_body(band, levels, holds, step):
+def ring_body(netlist, band, levels, holds, step, state):
     points = []
     start = 0.0
     for index, (level, hold) in enumerate(zip(levels, holds)):
@@ -68,13 +68,15 @@ vdd vdd 0 {{vdd}}
 vctrl vctrl 0 pwl({' '.join(points)})
 {loop.sources(controls)}
 vmc mc 0 0
-xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
+{loop.bias_at_dc(netlist)}
+xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias_dc
 Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
 xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc vco
 xobuf vdd 0 osc clk_out obuf
 xpresc vdd 0 osc mc pout presc
 Cload clk_out 0 50f
 .ic v(xvco.r1)=0 v(xvco.r2)={{vdd}}
+{state}
 .tran 1p {start:.4e} 0 {step:.3e}
 """
 
@@ -128,10 +130,10 @@ class Timing:
         return holds, settles, float(self.reference[1].min()) / STEPS_PER_CYCLE
 
 
-def ring_run(point, band, temp, vdd, timing, levels=LEVELS):
+def ring_run(point, band, temp, vdd, timing, state, levels=LEVELS):
     name = f"ring_b{band}_t{temp:g}_v{vdd * 1000:.0f}_{len(levels)}"
     holds, settles, step = timing.of(band, levels)
-    table, _ = sim.simulate(point, name, ring_body(band, levels, holds, step), ["v(osc)"], temp=temp, vdd=vdd)
+    table, _ = sim.simulate(point, name, ring_body(point.netlist, band, levels, holds, step, state), ["v(osc)"], temp=temp, vdd=vdd)
     frequencies = level_frequencies(table["time"], table["v(osc)"], vdd, levels, holds, settles)
     samples = [Sample(band, level, temp, vdd, frequency) for level, frequency in zip(levels, frequencies)]
     if temp == point.temp and vdd == point.vdd:
@@ -465,7 +467,7 @@ def corner_fit(point):
                 pending[key] = Future()
         if owner:
             try:
-                runs[key] = ring_run(point, band, at_temp, at_vdd, timing, levels)
+                runs[key] = ring_run(point, band, at_temp, at_vdd, timing, states[at_temp], levels)
                 pending[key].set_result(runs[key])
             except Exception as error:
                 pending[key].set_exception(error)
@@ -476,6 +478,10 @@ def corner_fit(point):
         return found.frequency, 0.0
 
     with ThreadPoolExecutor(WORKERS) as pool:
+        # The bias's operating point at -40 C fails at ss from a cold guess, so every ring and pump run starts from
+        # the state of its own temperature.
+        states = dict(zip(TEMPERATURES, pool.map(lambda other: bias_state(point, other), TEMPERATURES)))
+
         # the fastest band, then the bisections that reach the highest and lowest targets; the slowest band
         # only where the bands run so far leave a bit weight open
         ring(0)
@@ -485,8 +491,6 @@ def corner_fit(point):
         rows = np.array([[1, *band_bits(band)] for band, _, _ in runs])
         if np.linalg.matrix_rank(rows) < 5:
             ring(15)
-        states = {other: pool.submit(bias_state, point, other) for other in TEMPERATURES}
-        states = {other: found.result() for other, found in states.items()}
         pumped = pool.submit(pfd_table, point, states[temp])
         levels = pool.submit(bias_levels, point)
 
@@ -497,7 +501,7 @@ def corner_fit(point):
         spare = [band for band in sorted(set(chosen.values()), key=lambda b: abs(b - chosen[16])) if (band, temp, vdd) not in runs]
         spare += [band for band in range(16) if (band, temp, vdd) not in runs and band not in spare]
         held_band = spare[0]
-        held = pool.submit(ring_run, point, held_band, temp, vdd, timing, HELD_OUT_LEVELS)
+        held = pool.submit(ring_run, point, held_band, temp, vdd, timing, states[temp], HELD_OUT_LEVELS)
 
         # the other temperatures in the bands of the highest and lowest N, the supply ends in the first
         others = [(band, other, vdd) for other in TEMPERATURES if other != temp for band in (fastest, slowest)]
