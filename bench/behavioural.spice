@@ -5,10 +5,18 @@
 * f(vctrl) = c0 + c1*v + c2*v^2 + c3*v^3 is fitted to the ring at the corner.
 * phi counts feedback cycles and holds while en is low, as the counters do in reset.
 * The divider's fitted delay td shifts the edge.
-.subckt bvcodiv vdd vss vctrl en fb c0=4.75e9 c1=4e9 c2=0 c3=0 n=19 td=100p
-Bphi vss phi I = 1e-9*v(en, vss)/v(vdd, vss)*(c0 + c1*v(vctrl) + c2*v(vctrl)**2 + c3*v(vctrl)**3)/n
+* N = 4P + S follows the divider pins as the cnt cell reads them, with p2 alone selecting P = 4. A change of N
+* takes effect at once on the rate of phi, so a step just after an fb edge gives the next cycle the new N whole.
+.subckt bvcodiv vdd vss vctrl en p2 p1 p0 s1 s0 fb c0=4.75e9 c1=4e9 c2=0 c3=0 td=100p
+Bp2 q2 vss V = (1 + tanh(40*(v(p2, vss)/v(vdd, vss) - 0.5)))/2
+Bp1 q1 vss V = (1 + tanh(40*(v(p1, vss)/v(vdd, vss) - 0.5)))/2
+Bp0 q0 vss V = (1 + tanh(40*(v(p0, vss)/v(vdd, vss) - 0.5)))/2
+Bs1 r1 vss V = (1 + tanh(40*(v(s1, vss)/v(vdd, vss) - 0.5)))/2
+Bs0 r0 vss V = (1 + tanh(40*(v(s0, vss)/v(vdd, vss) - 0.5)))/2
+Bn n vss V = 4*(4*v(q2, vss) + (1 - v(q2, vss))*(2*v(q1, vss) + v(q0, vss))) + 2*v(r1, vss) + v(r0, vss)
+Bphi vss phi I = 1e-9*v(en, vss)/v(vdd, vss)*(c0 + c1*v(vctrl) + c2*v(vctrl)**2 + c3*v(vctrl)**3)/max(v(n, vss), 1)
 Cphi phi vss 1n
-Bfb edge vss V = v(vdd, vss)*0.5*(1 + tanh(60*sin(2*pi*(v(phi, vss) - td*c0/n))))
+Bfb edge vss V = v(vdd, vss)*0.5*(1 + tanh(60*sin(2*pi*(v(phi, vss) - td*c0/max(v(n, vss), 1)))))
 Rfb edge fb 200
 .ends
 

@@ -2,26 +2,36 @@
 
 import itertools
 import re
+import resource
+import shutil
+import subprocess
+import sys
 
 import numpy as np
 
 import measure
 import sim
 
+sys.path.insert(0, str(sim.ROOT / "model"))
+
+import fit  # noqa: E402
+import model  # noqa: E402
+
 FREF = 250e6
 TREF = 1 / FREF
 N = 19  # power and lock are judged at the highest N
 P, S = 4, 3
 PRESET_TAP = 0.35  # sel 010
-SETTLE_CYCLES = 300  # the most the settling run simulates
+SETTLE_CYCLES = 360  # the most the settling run simulates
+STEP_CYCLE = 100  # reference edge after which N steps from 18 to 19 in the settling run
 JUDGED_CYCLES = 64
 LOCK_TOLERANCE = 60e-12  # the specification's static phase error
 LOCK_SPREAD = 10e-12
 PAUSE_CYCLES = 8
 HOLD_CYCLES = 16  # simulated past the first edge at which the lock test holds; the spur window
+FIT_POINTS = (0.15, 0.25, 0.35, 0.45, 0.55)
 SPUR_SEED = 4  # the PFD-pump bench's seed whose zero moved furthest from the nominal one at tt
 SPUR_CYCLES = 48
-FIT_POINTS = (0.15, 0.25, 0.35, 0.45, 0.55)
 OFFSET = 40e-12  # fb late, then early, in the transistor cycles
 DRIVER_DELAY = 8e-12  # reference driver, source to ref
 CYCLES = 10
@@ -251,8 +261,9 @@ def holds(ref, fb):
             and np.ptp(measure.phase_errors(ref[-JUDGED_CYCLES:], fb)) < LOCK_SPREAD)
 
 
-def first_hold(ref, fb):
-    """Index of the first reference edge at which the lock test holds over the edges ending there, or None."""
+def first_hold(ref, fb, since=0):
+    """Index of the first reference edge at which the lock test holds over the edges ending there, judging only
+    edges after edge SINCE, or None."""
     edges = []
     for name, values in (("reference", ref), ("fb", fb)):
         values = np.asarray(values, float)
@@ -260,19 +271,24 @@ def first_hold(ref, fb):
             raise measure.MeasureError(f"{name} edges must be finite and rising in time")
         edges.append(values)
     ref, fb = edges
-    for index in range(JUDGED_CYCLES, ref.size):
+    for index in range(since + JUDGED_CYCLES, ref.size):
         if holds(ref[:index + 1], fb):
             return index
     return None
 
 
-def settle_deck(band, coefficients, delay, state, start, stop, preset=True, phase=-0.25):
+def settle_deck(band, coefficients, delay, state, start, stop, preset=True, phase=-0.25, step=None):
     """Deck of the settling run: the reference from START, the pump on and the preset released after WARMUP (the
-    preset stays off when PRESET is false), and the fitted oscillator's phase starting at PHASE."""
+    preset stays off when PRESET is false), and the fitted oscillator's phase starting at PHASE. With STEP, N is
+    18 until STEP_DELAY after reference edge STEP and 19 from then on."""
     enable = start - 0.5e-9
     c0, c1, c2, c3 = coefficients
-    chosen = levels(band, {"cp_en": f"pwl(0 0 {WARMUP} 0 {WARMUP + 10e-12} {{vdd}})",
-                           "preset_en": f"pwl(0 {{vdd}} {WARMUP} {{vdd}} {WARMUP + 10e-12} 0)" if preset else 0})
+    extra = {"cp_en": f"pwl(0 0 {WARMUP} 0 {WARMUP + 10e-12} {{vdd}})",
+             "preset_en": f"pwl(0 {{vdd}} {WARMUP} {{vdd}} {WARMUP + 10e-12} 0)" if preset else 0}
+    if step is not None:
+        change = start + DRIVER_DELAY + step * TREF + STEP_DELAY
+        extra["s0"] = f"pwl(0 0 {change:.6e} 0 {change + 10e-12:.6e} {{vdd}})"
+    chosen = levels(band, extra)
     return f"""
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
@@ -286,7 +302,7 @@ xcp vdd 0 upb dn vctrl iref trim3 trim2 trim1 trim0 cp_en force_up cp
 xlpf vctrl vint 0 lpf
 xpreset vdd 0 vctrl vint vref preset_en preset
 xwin vdd 0 vint vlo vhi vbn below above win
-xosc vdd 0 vctrl en fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} n={N} td={delay}
+xosc vdd 0 vctrl en p2 p1 p0 s1 s0 fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} td={delay}
 .ic v(xosc.phi)={phase:.6g}
 {state}
 * trap stops on a tiny step at the reference edges here, above a 2 ps step
@@ -300,10 +316,11 @@ SETTLE_INCLUDES = (sim.ROOT / "bench" / "behavioural.spice", sim.ROOT / "bench" 
 
 
 def settle(point, band, coefficients, delay, state):
-    """The settling run, paused every PAUSE_CYCLES reference cycles to look for lock; it stops HOLD_CYCLES after
-    the first edge at which the lock test holds, or at SETTLE_CYCLES."""
+    """The settling run from the preset at N = 18, with N stepped to 19 after reference edge STEP_CYCLE, paused
+    every PAUSE_CYCLES reference cycles to look for lock; it stops HOLD_CYCLES after the first edge past the step at
+    which the lock test holds, or at SETTLE_CYCLES."""
     start = SETTLE_START
-    body = settle_deck(band, coefficients, delay, state, start, start + SETTLE_CYCLES * TREF)
+    body = settle_deck(band, coefficients, delay, state, start, start + SETTLE_CYCLES * TREF, step=STEP_CYCLE)
 
     # pauses fall mid-cycle, clear of the reference edges
     pauses = (start + (PAUSE_CYCLES * count + 0.5) * TREF for count in itertools.count(1))
@@ -314,7 +331,7 @@ def settle(point, band, coefficients, delay, state):
         if not ending:
             ref = measure.crossings(table["time"], table["v(ref)"], point.vdd / 2, "rise")
             fb = measure.crossings(table["time"], table["v(fb)"], point.vdd / 2, "rise")
-            found = first_hold(ref, fb)
+            found = first_hold(ref, fb, STEP_CYCLE) if ref.size > STEP_CYCLE + JUDGED_CYCLES else None
             if found is None:
                 return next(pauses)
             # Stop half a cycle past the last held edge, so that its fb edge is in the run whether early or late
@@ -345,17 +362,21 @@ def seeded_settle(point, band, coefficients, delay, state, error):
                         includes=SETTLE_INCLUDES, seed=SPUR_SEED)
 
 
-def judge_settle(table, vdd, coefficients):
+def judge_settle(table, vdd, coefficients, since=0):
+    """Lock test, static error and spur at the end of a settling run, and its lock time from reference edge
+    SINCE."""
     t = table["time"]
     ref = measure.crossings(t, table["v(ref)"], vdd / 2, "rise")
     fb = measure.crossings(t, table["v(fb)"], vdd / 2, "rise")
     locked = holds(ref, fb)
     final = float(np.mean(measure.phase_errors(ref[-JUDGED_CYCLES:], fb)[-16:]))
+    cycles = ref.size
+    ref = ref[since:]
     all_errors = measure.phase_errors(ref, fb)
     # last reference edge still away from the final error by more than the spread
     away = np.nonzero(np.abs(all_errors - final) > LOCK_SPREAD)[0]
     lock_time = float(ref[min(away[-1] + 1, ref.size - 1)] - ref[0]) if away.size else 0.0
-    return {"locked": int(locked), "cycles": int(ref.size), "phase_error_ps": final * 1e12,
+    return {"locked": int(locked), "cycles": int(cycles), "phase_error_ps": final * 1e12,
             "lock_time_us": lock_time * 1e6, **spur(table, coefficients)}
 
 
@@ -382,6 +403,120 @@ def judge_seeded(table, vdd, coefficients):
     if errors.size < HOLD_CYCLES:
         raise measure.MeasureError(f"only {errors.size} of the last {HOLD_CYCLES} reference edges pair with an fb edge")
     return {"phase_error_ps": float(np.mean(errors)) * 1e12, **spur(table, coefficients)}
+
+
+# MODEL FROM THE SAME START
+
+STEP_BENCH = sim.ROOT / "model" / "step_tb.sv"
+MODEL = sim.ROOT / "model" / "pll_core.sv"
+PROBE_RELEASE = 40e-9  # rst_n of the model, once its preset has settled vctrl
+STEP_DELAY = 0.1e-9  # after the reference edge, so that the fb cycle just begun takes the new N whole
+
+
+def edges_of(text):
+    """Reference and fb edges in seconds from the step bench's output, with its closing line checked."""
+    found = {"ref": [], "fb": []}
+    finished = False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in found:
+            if len(words) != 2:
+                raise measure.MeasureError(f"step bench line {line!r} is not one name and one time")
+            found[words[0]].append(float(words[1]) * 1e-12)
+        elif line.strip() == "step: done":
+            finished = True
+    if not finished:
+        raise measure.MeasureError("the step bench did not finish")
+    return np.array(found["ref"]), np.array(found["fb"])
+
+
+def model_run(folder, name, settings):
+    """Build and run the step bench in Icarus with SETTINGS as its parameters; returns its output."""
+    tools = [shutil.which(tool) for tool in ("iverilog", "vvp")]
+    if None in tools:
+        raise sim.SimulationError("iverilog or vvp is not installed")
+    binary = folder / f"{name}.vvp"
+    built = subprocess.run([tools[0], "-g2012", "-s", "step_tb", "-o", str(binary),
+                            *[f"-Pstep_tb.{key}={value}" for key, value in settings.items()], str(MODEL), str(STEP_BENCH)],
+                           capture_output=True, text=True)
+    if built.returncode:
+        raise sim.SimulationError(f"iverilog failed: {built.stderr.strip()}")
+    done = subprocess.run([tools[1], "-n", str(binary)], capture_output=True, text=True, cwd=folder, timeout=600)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode or "FATAL" in done.stdout + done.stderr:
+        raise sim.SimulationError(f"the model's step bench failed; see {folder / name}.log")
+    return done.stdout
+
+
+def model_steps(point, path, band, first_error, step_cycle, cycles):
+    """Reference and fb edges of the model from the preset with fb FIRST_ERROR after the first reference edge, N
+    stepped as in the settling run. A first run without a reference finds where fb starts, so that the second
+    can place its reference there."""
+    settings = {"PARAMETER_FILE": f'"{path}"', "BAND": band, "SEL": 2, "P": P, "S_BEFORE": S - 1,
+                "S_AFTER": S, "TEMP": f"{point.temp:.1f}", "VDD": f"{point.vdd:.4f}",
+                "RELEASE": f"{PROBE_RELEASE * 1e12:.1f}", "OPEN": f"{2 * PROBE_RELEASE * 1e12:.1f}",
+                "STOP": f"{(PROBE_RELEASE + 2 * TREF) * 1e12:.1f}"}
+    _, fb = edges_of(model_run(point.folder, "model_probe", settings))
+    if fb.size < 1:
+        raise measure.MeasureError("the model gave no fb edge after rst_n")
+    start = fb[0] - first_error
+    settings.update({"OPEN": f"{(start - (SETTLE_START - WARMUP)) * 1e12:.1f}", "REF_START": f"{start * 1e12:.4f}",
+                     "STEP_AT": f"{(start + step_cycle * TREF + STEP_DELAY) * 1e12:.4f}",
+                     "STOP": f"{(start + (cycles - 0.5) * TREF) * 1e12:.1f}"})
+    return edges_of(model_run(point.folder, "model_steps", settings))
+
+
+# COMPARISON
+# Both responses are the phase error of each reference cycle, fb minus ref, with the edges paired in order from
+# the first of each, so a response can run past half a period.
+
+SETTLED_SHARE = 0.05
+STAY_CYCLES = 8  # the least run of settled cycles that counts as staying
+
+
+def response(ref, fb):
+    """fb minus ref for each reference cycle that has its fb edge."""
+    edges = []
+    for name, values in (("reference", ref), ("fb", fb)):
+        values = np.asarray(values, float)
+        if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+            raise measure.MeasureError(f"{name} edges must be at least two, finite and rising in time")
+        edges.append(values)
+    ref, fb = edges
+    count = min(ref.size, fb.size)
+    errors = fb[:count] - ref[:count]
+    if np.any(np.abs(errors) >= TREF):
+        raise measure.MeasureError("an fb edge lies a whole reference period from its reference edge: a cycle slip")
+    return errors
+
+
+def settled_at(errors, start, stop):
+    """Peak magnitude of ERRORS from START to STOP and the first cycle from which they stay within SETTLED_SHARE of
+    it; fails unless they stay so for STAY_CYCLES before STOP."""
+    errors = np.asarray(errors, float)
+    if stop > errors.size or stop - start <= STAY_CYCLES:
+        raise measure.MeasureError(f"the response holds {errors.size} cycles, not {stop}")
+    part = np.abs(errors[start:stop])
+    peak = float(part.max())
+    if not peak > 0:
+        raise measure.MeasureError("the response has no error to compare")
+    outside = np.nonzero(part > SETTLED_SHARE * peak)[0]
+    settled = start + int(outside[-1]) + 1
+    if stop - settled < STAY_CYCLES:
+        raise measure.MeasureError(f"the response does not stay within {SETTLED_SHARE:.0%} of its peak before cycle {stop}")
+    return peak, settled
+
+
+def step_error_pct(transistor, model, start, stop=None):
+    """Largest difference of the model's response from the transistors' from cycle START until the transistors'
+    stays within SETTLED_SHARE of its peak (sought before STOP), as a percentage of that peak."""
+    transistor, model = np.asarray(transistor, float), np.asarray(model, float)
+    stop = transistor.size if stop is None else stop
+    peak, settled = settled_at(transistor, start, stop)
+    if model.size <= settled or not np.all(np.isfinite(model[start:settled + 1])):
+        raise measure.MeasureError(f"the model's response does not reach cycle {settled}")
+    difference = np.abs(model[start:settled + 1] - transistor[start:settled + 1])
+    return float(100 * difference.max() / peak), settled
 
 
 # TEN CYCLES ON TRANSISTORS, started in lock
@@ -455,32 +590,67 @@ def judge_cycles(table, vdd, capacitors):
             "charges_fc": [round(float(q) * 1e15, 2) for q in charges], "power_mw": float(power) * 1e3}
 
 
+def fitted_oscillator(fitted, band, temp, points=41):
+    """Cubic f(vctrl) of the band in the fitted model over its vctrl span, for the settling run's oscillator,
+    with its largest relative error against the model."""
+    low, high = fitted.span
+    vctrl = np.linspace(low, high, points)
+    frequencies = np.array([fitted.frequency(band, v, temp) for v in vctrl])
+    coefficients = np.polynomial.polynomial.polyfit(vctrl, frequencies, 3)
+    error = np.max(np.abs(np.polynomial.polynomial.polyval(vctrl, coefficients) / frequencies - 1))
+    return coefficients, float(error)
+
+
 def main(point, name):
     target = N * FREF
-    band, spent_scan = choose_band(point, target)
-    coefficients, frequencies, spent_fit = fit(point, band)
-    vlock = measure.control_for(FIT_POINTS, frequencies, target)
+
+    # MODEL FIT AT THE CORNER
+    result = fit.corner_fit(point)
+    for line in result.notes:
+        sim.note(line)
+    path = point.folder / "model.params"
+    fit.write_parameters(path, result.parameters, [
+        f"Generated by model/fit.py through `signoff sim signoff/pll.toml loop --corner {point.name}`; do not edit."])
+    fitted = model.Fitted(fit.read_parameters(path), point.vdd)
+    band = fitted.band(target, point.temp)
+    vlock = fitted.lock_voltage(band, target, point.temp)
     if vlock is None:
-        raise measure.MeasureError(f"band {band} does not reach {target / 1e9:.3f} GHz over the fit points")
-    # One correction step moves the lock estimate and the fitted curve onto the ring as it runs in the whole core,
-    # which its loads can shift a little from the fit's deck. The cycles run places its reference from this
-    # run's first fb edge, scaled to the corrected frequency since the ring runs from t = 0. Its check is per
-    # cycle and needs no exact start.
+        raise measure.MeasureError(f"band {band} does not reach {target / 1e9:.3f} GHz over the fitted span")
+    coefficients, cubic_error = fitted_oscillator(fitted, band, point.temp)
+    delay = fitted.parameters["divider_delay_ps"] * 1e-12
+    sim.note(f"model fit: band {band}, lock estimate {vlock:.4f} V, divider delay {delay * 1e12:.1f} ps, cubic "
+             f"within {cubic_error * 100:.3f}% of the fitted ring, held-out error {result.held_out_error_pct:.2f}%")
+
+    # DIVIDER ON THE WHOLE CORE
+    # One correction step moves the lock estimate onto the ring as it runs in the whole core, which its loads can
+    # shift a little from the fit's deck. The cycles run places its reference from this run's first fb edge,
+    # scaled to the corrected frequency since the ring runs from t = 0. Its check is per cycle and needs no exact
+    # start. The settling run keeps the fitted ring uncorrected, so that it runs the same ring as the model.
     analog = ("xbias", "xcp", "xpreset", "xwin", "xvco", "xpfd")
-    first, delay, ring, _ = divider(point, band, start_state(point, band, vlock, "xcore.", analog))
+    first, core_delay, ring, spent_divider = divider(point, band, start_state(point, band, vlock, "xcore.", analog))
     estimate = vlock
-    slope = np.polynomial.polynomial.polyval(vlock, np.polynomial.polynomial.polyder(coefficients))
-    coefficients[0] += ring - np.polynomial.polynomial.polyval(vlock, coefficients)
+    slope = fitted.kvco(band, vlock, point.temp)
     vlock += (target - ring) / slope
     first *= ring / target
     core = start_state(point, band, vlock, "xcore.", analog)
-    sim.note(f"band {band}, ring in the core {ring / 1e9:.4f} GHz at {estimate:.4f} V, lock estimate {vlock:.4f} V, "
-             f"first fb edge there {first * 1e9:.3f} ns, delay {delay * 1e12:.1f} ps")
+    sim.note(f"ring in the core {ring / 1e9:.4f} GHz at {estimate:.4f} V, {(ring / target - 1) * 100:+.2f}% from the fit, "
+             f"lock estimate {vlock:.4f} V, first fb edge there {first * 1e9:.3f} ns, "
+             f"delay {core_delay * 1e12:.1f} ps against {delay * 1e12:.1f} ps in the fit")
 
+    # SETTLING RUN AND THE MODEL FROM THE SAME START
     flat = start_state(point, band, PRESET_TAP, "", ("xbias", "xcp", "xpreset", "xwin", "xpfd"))
     table, spent_settle = settle(point, band, coefficients, delay, flat)
-    settled = judge_settle(table, point.vdd, coefficients)
+    settled = judge_settle(table, point.vdd, coefficients, STEP_CYCLE)
     sim.note(f"settling run: {settled}")
+    transistor = response(measure.crossings(table["time"], table["v(ref)"], point.vdd / 2, "rise"),
+                          measure.crossings(table["time"], table["v(fb)"], point.vdd / 2, "rise"))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    modelled = response(*model_steps(point, path, band, transistor[0], STEP_CYCLE, transistor.size))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent_model = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    np.savetxt(point.folder / "responses.txt", np.column_stack((transistor[:modelled.size], modelled[:transistor.size])) * 1e12,
+               fmt="%.3f", header="phase error per reference cycle in ps (fb minus ref): settling run, model")
+
     vfinal = settled["vctrl_v"]
     table, spent_seeded = seeded_settle(point, band, coefficients, delay,
                                         start_state(point, band, vfinal, "", ("xbias", "xcp", "xpreset", "xwin", "xpfd")),
@@ -511,3 +681,18 @@ def main(point, name):
     sim.figure("seeded_cpu_s", spent_seeded)
     sim.figure("spur_dbc", max(settled["spur_dbc"], seeded["spur_dbc"]))
     sim.figure("power_mw", counted["power_mw"])
+    sim.figure("fit_cpu_s", result.cpu_s)
+    sim.figure("divider_cpu_s", spent_divider)
+    sim.figure("model_cpu_s", spent_model)
+
+    # COMPARISON WITH THE MODEL
+    phase_pct, phase_settled = step_error_pct(transistor, modelled, 0, STEP_CYCLE + 1)
+    freq_pct, freq_settled = step_error_pct(transistor, modelled, STEP_CYCLE + 1)
+    sim.note(f"phase step: transistor peak {np.max(np.abs(transistor[:STEP_CYCLE + 1])) * 1e12:.0f} ps, model peak "
+             f"{np.max(np.abs(modelled[:STEP_CYCLE + 1])) * 1e12:.0f} ps, within 5% from cycle {phase_settled}; "
+             f"frequency step: transistor peak {np.max(np.abs(transistor[STEP_CYCLE + 1:])) * 1e12:.0f} ps, model peak "
+             f"{np.max(np.abs(modelled[STEP_CYCLE + 1:])) * 1e12:.0f} ps, within 5% from cycle {freq_settled}")
+    sim.figure("phase_step_settled_cycle", phase_settled)
+    sim.figure("freq_step_settled_cycle", freq_settled)
+    sim.figure("phase_step_error_pct", phase_pct)
+    sim.figure("freq_step_error_pct", freq_pct)

@@ -36,7 +36,7 @@ def deck(band, coefficients, delay, chosen, state):
     c0, c1, c2, c3 = coefficients
     lines = [BLOCKS[name][0 if transistor else 1] for name, transistor in chosen.items() if transistor is not None]
     if chosen["vco"] is None:
-        lines.append(f"xosc vdd 0 vctrl en fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} n={loop.N} td={delay}")
+        lines.append(f"xosc vdd 0 vctrl en p2 p1 p0 s1 s0 fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} td={delay}")
         lines.append(f"ven en 0 pwl(0 0 {start - 0.5e-9} 0 {start - 0.49e-9} {{vdd}})")
     control = loop.levels(band, {"cp_en": f"pwl(0 0 {loop.WARMUP} 0 {loop.WARMUP + 10e-12} {{vdd}})",
                                  "preset_en": f"pwl(0 {{vdd}} {loop.WARMUP} {{vdd}} {loop.WARMUP + 10e-12} 0)"})
