@@ -410,6 +410,8 @@ def judge_seeded(table, vdd, coefficients):
 STEP_BENCH = sim.ROOT / "model" / "step_tb.sv"
 MODEL = sim.ROOT / "model" / "pll_core.sv"
 PROBE_RELEASE = 40e-9  # rst_n of the model, once its preset has settled vctrl
+PLACING_RUNS = 4
+PLACING_TOLERANCE = 0.1e-12
 STEP_DELAY = 0.1e-9  # after the reference edge, so that the fb cycle just begun takes the new N whole
 
 
@@ -448,22 +450,32 @@ def model_run(folder, name, settings):
     return done.stdout
 
 
-def model_steps(point, path, band, first_error, step_cycle, cycles):
+def model_steps(point, path, band, first_error, step_cycle, cycles, first_ratio=N - 1):
     """Reference and fb edges of the model from the preset with fb FIRST_ERROR after the first reference edge, N
-    stepped as in the settling run. A first run without a reference finds where fb starts, so that the second
-    can place its reference there."""
-    settings = {"PARAMETER_FILE": f'"{path}"', "BAND": band, "SEL": 2, "P": P, "S_BEFORE": S - 1,
+    at FIRST_RATIO and stepped to 19 after reference edge STEP_CYCLE as in the settling run. A first run without
+    a reference finds where fb starts, so that the next can place its reference there."""
+    settings = {"PARAMETER_FILE": f'"{path}"', "BAND": band, "SEL": 2, "P": P, "S_BEFORE": first_ratio - 4 * P,
                 "S_AFTER": S, "TEMP": f"{point.temp:.1f}", "VDD": f"{point.vdd:.4f}",
                 "RELEASE": f"{PROBE_RELEASE * 1e12:.1f}", "OPEN": f"{2 * PROBE_RELEASE * 1e12:.1f}",
                 "STOP": f"{(PROBE_RELEASE + 2 * TREF) * 1e12:.1f}"}
     _, fb = edges_of(model_run(point.folder, "model_probe", settings))
     if fb.size < 1:
         raise measure.MeasureError("the model gave no fb edge after rst_n")
+    # The pump speeds the ring up before the first fb edge, so the reference is moved until the error that the
+    # run measures at that edge is the one asked for.
     start = fb[0] - first_error
-    settings.update({"OPEN": f"{(start - (SETTLE_START - WARMUP)) * 1e12:.1f}", "REF_START": f"{start * 1e12:.4f}",
-                     "STEP_AT": f"{(start + step_cycle * TREF + STEP_DELAY) * 1e12:.4f}",
-                     "STOP": f"{(start + (cycles - 0.5) * TREF) * 1e12:.1f}"})
-    return edges_of(model_run(point.folder, "model_steps", settings))
+    for _ in range(PLACING_RUNS):
+        settings.update({"OPEN": f"{(start - (SETTLE_START - WARMUP)) * 1e12:.1f}", "REF_START": f"{start * 1e12:.4f}",
+                         "STEP_AT": f"{(start + step_cycle * TREF + STEP_DELAY) * 1e12:.4f}",
+                         "STOP": f"{(start + (cycles - 0.5) * TREF) * 1e12:.1f}"})
+        ref, fb = edges_of(model_run(point.folder, "model_steps", settings))
+        if ref.size < 1 or fb.size < 1:
+            raise measure.MeasureError("the model gave no reference or fb edge")
+        miss = fb[0] - ref[0] - first_error
+        if abs(miss) < PLACING_TOLERANCE:
+            return ref, fb
+        start += miss
+    raise measure.MeasureError(f"the model's first error stays {miss * 1e12:.2f} ps from {first_error * 1e12:.2f} ps")
 
 
 # COMPARISON

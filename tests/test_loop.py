@@ -1,6 +1,8 @@
 import math
+import shutil
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -352,3 +354,122 @@ def test_clamps_name_each_node_and_release_before_the_warmup():
 def test_clamps_reject_a_value_that_is_not_a_number():
     with pytest.raises(loop.sim.SimulationError):
         loop.clamps([("vdd", "{vdd}")])
+
+
+# STEP OF N AND THE MODEL RUN
+
+def test_first_hold_after_the_step_judges_only_later_edges():
+    ref, fb = edges([5e-12] * 100 + [400e-12] * 4 + [5e-12] * 100)
+    assert loop.first_hold(ref, fb) == 64
+    assert loop.first_hold(ref, fb, 100) == 167
+
+
+def test_settle_lock_time_counts_from_the_step():
+    errors = np.concatenate((np.zeros(100), np.linspace(800e-12, 0, 21), np.zeros(80)))
+    found = loop.judge_settle(settle_table(errors), VDD, LINE, 100)
+    assert found["cycles"] == 201
+    # within 10 ps of the final error from edge 120 on, 20 cycles after the step
+    assert found["lock_time_us"] == pytest.approx(20 * TREF * 1e6, abs=TREF * 1e6)
+
+
+def test_settle_deck_steps_s0_after_its_reference_edge():
+    deck = loop.settle_deck(1, LINE, 50e-12, "", loop.SETTLE_START, 1e-6, step=100)
+    change = loop.SETTLE_START + loop.DRIVER_DELAY + 100 * TREF + loop.STEP_DELAY
+    assert f"vs0 s0 0 pwl(0 0 {change:.6e} 0 {change + 10e-12:.6e} {{vdd}})" in deck
+    assert "vs1 s1 0 {vdd}" in deck and "vp2 p2 0 {vdd}" in deck and "vp1 p1 0 0" in deck
+    assert "xosc vdd 0 vctrl en p2 p1 p0 s1 s0 fb bvcodiv" in deck
+    # the seeded run stays at N = 19
+    assert "vs0 s0 0 {vdd}" in loop.settle_deck(1, LINE, 50e-12, "", loop.SETTLE_START, 1e-6, preset=False)
+
+
+def test_step_bench_output_is_read_in_seconds():
+    ref, fb = loop.edges_of("ref 1000.0000\nfb 1540.5000\nref 5000.0000\nvctrl 0.35 vint 0.35\nstep: done\n")
+    assert ref == pytest.approx([1e-9, 5e-9]) and fb == pytest.approx([1.5405e-9])
+
+
+@pytest.mark.parametrize("text", ["ref 1000.0\nfb 1500.0\n", "ref 1000.0 2\nstep: done\n", "fb x\nstep: done\n"])
+def test_step_bench_output_unfinished_or_garbled_fails(text):
+    with pytest.raises((measure.MeasureError, ValueError)):
+        loop.edges_of(text)
+
+
+def decaying(peak=500e-12, cycles=120, rate=0.9):
+    return peak * rate ** np.arange(cycles)
+
+
+def test_response_pairs_edges_in_order_past_half_a_period():
+    ref = 1e-9 + np.arange(6) * TREF
+    fb = ref + np.array([2.5e-9, 1e-9, -2.2e-9, 0, 0, 0])
+    assert loop.response(ref, fb) == pytest.approx([2.5e-9, 1e-9, -2.2e-9, 0, 0, 0])
+    assert loop.response(ref, fb[:4]).size == 4
+
+
+def test_response_fails_on_a_slip_or_garbled_edges():
+    ref = 1e-9 + np.arange(6) * TREF
+    with pytest.raises(measure.MeasureError):
+        loop.response(ref, ref + np.array([0, 0, 4.1e-9, 8.2e-9, 8.2e-9, 8.2e-9]))
+    for bad in (ref[::-1], np.where(np.arange(6) == 3, np.nan, ref), ref[:1], ref.reshape(2, 3)):
+        with pytest.raises(measure.MeasureError):
+            loop.response(bad, ref)
+        with pytest.raises(measure.MeasureError):
+            loop.response(ref, bad)
+
+
+def test_step_error_of_a_scaled_response_in_both_orders():
+    transistor = decaying()
+    pct, settled = loop.step_error_pct(transistor, 1.1 * transistor, 0)
+    assert pct == pytest.approx(10, abs=1e-9)
+    # 0.9^k falls below 5% of its peak at k = 29
+    assert settled == 29
+    assert loop.step_error_pct(1.1 * transistor, transistor, 0)[0] == pytest.approx(100 / 11, abs=1e-9)
+
+
+def test_step_error_of_a_response_shifted_by_one_cycle():
+    transistor = np.concatenate((np.linspace(500e-12, 0, 6), np.zeros(30)))
+    model = np.concatenate(([500e-12], transistor[:-1]))
+    assert loop.step_error_pct(transistor, model, 0)[0] == pytest.approx(20, abs=1e-9)
+    assert loop.step_error_pct(model, transistor, 0)[0] == pytest.approx(20, abs=1e-9)
+
+
+def test_step_error_of_a_swapped_sign():
+    transistor = -decaying()
+    assert loop.step_error_pct(transistor, -transistor, 0)[0] == pytest.approx(200, abs=1e-9)
+
+
+def test_step_error_counts_only_its_window():
+    transistor = np.concatenate((decaying(cycles=60), decaying(-900e-12, 80)))
+    model = np.concatenate((transistor[:60], 1.2 * transistor[60:]))
+    model[40:60] += 100e-12  # after the phase step settled, so outside its window
+    assert loop.step_error_pct(transistor, model, 0, 60)[0] == pytest.approx(0, abs=1e-9)
+    pct, settled = loop.step_error_pct(transistor, model, 60)
+    assert pct == pytest.approx(20, abs=1e-9) and settled == 60 + 29
+
+
+def test_step_error_missing_or_garbled_model_fails():
+    transistor = decaying()
+    for model in (transistor[:20], np.where(np.arange(120) == 10, np.nan, transistor), np.array([])):
+        with pytest.raises(measure.MeasureError):
+            loop.step_error_pct(transistor, model, 0)
+
+
+def test_step_error_fails_unless_the_transistors_settle_before_the_end():
+    with pytest.raises(measure.MeasureError):
+        loop.step_error_pct(decaying(rate=0.99), decaying(rate=0.99), 0)
+    with pytest.raises(measure.MeasureError):
+        loop.step_error_pct(np.zeros(100), np.zeros(100), 0)
+    with pytest.raises(measure.MeasureError):
+        loop.step_error_pct(decaying(), decaying(), 0, 30)
+
+
+def test_model_steps_start_at_the_error_and_step_n_after_the_given_edge(tmp_path):
+    if not (shutil.which("iverilog") and shutil.which("vvp")):
+        pytest.fail("iverilog or vvp is not installed")
+    point = SimpleNamespace(folder=tmp_path, temp=25.0, vdd=0.7)
+    hand = Path(__file__).resolve().parent / "cases" / "model_hand_tt.params"
+    ref, fb = loop.model_steps(point, hand, 1, 540e-12, 60, 70)
+    errors = loop.response(ref, fb)
+    assert ref.size == 70 and errors[0] == pytest.approx(540e-12, abs=0.5e-12)
+    assert np.all(np.diff(ref) == pytest.approx(TREF, abs=1e-15))
+    # the cycle after edge 60 holds 19 ring cycles of a ring locked at 18 times the reference
+    assert errors[61] - errors[60] == pytest.approx(TREF / 18, abs=15e-12)
+    assert abs(errors[60] - errors[59]) < 15e-12
