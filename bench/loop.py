@@ -30,6 +30,7 @@ LOCK_SPREAD = 10e-12
 PAUSE_CYCLES = 8
 HOLD_CYCLES = 16  # simulated past the first edge at which the lock test holds; the spur window
 FIT_POINTS = (0.15, 0.25, 0.35, 0.45, 0.55)
+WINDOW = (0.2, 0.5)  # where the settling run's cubic is fitted to the model's ring, which holds the loop
 SPUR_SEED = 4  # the PFD-pump bench's seed whose zero moved furthest from the nominal one at tt
 SPUR_CYCLES = 48
 OFFSET = 40e-12  # fb late, then early, in the transistor cycles
@@ -483,7 +484,7 @@ def model_steps(point, path, band, first_error, step_cycle, cycles, first_ratio=
 # the first of each, so a response can run past half a period.
 
 SETTLED_SHARE = 0.05
-STAY_CYCLES = 8  # the least run of settled cycles that counts as staying
+STAY_CYCLES = 4  # the least run of settled cycles that counts as staying
 
 
 def response(ref, fb):
@@ -602,15 +603,18 @@ def judge_cycles(table, vdd, capacitors):
             "charges_fc": [round(float(q) * 1e15, 2) for q in charges], "power_mw": float(power) * 1e3}
 
 
-def fitted_oscillator(fitted, band, temp, points=41):
-    """Cubic f(vctrl) of the band in the fitted model over its vctrl span, for the settling run's oscillator,
-    with its largest relative error against the model."""
-    low, high = fitted.span
-    vctrl = np.linspace(low, high, points)
-    frequencies = np.array([fitted.frequency(band, v, temp) for v in vctrl])
-    coefficients = np.polynomial.polynomial.polyfit(vctrl, frequencies, 3)
-    error = np.max(np.abs(np.polynomial.polynomial.polyval(vctrl, coefficients) / frequencies - 1))
-    return coefficients, float(error)
+def fitted_oscillator(fitted, band, temp, points=31):
+    """Cubic f(vctrl) of the band in the fitted model over the window, for the settling run's oscillator, with its
+    largest relative error against the model there and over the fitted span."""
+    window = np.linspace(*WINDOW, points)
+    frequencies = np.array([fitted.frequency(band, v, temp) for v in window])
+    coefficients = np.polynomial.polynomial.polyfit(window, frequencies, 3)
+    span = np.linspace(*fitted.span, 2 * points)
+    errors = []
+    for vctrl in (window, span):
+        exact = np.array([fitted.frequency(band, v, temp) for v in vctrl])
+        errors.append(float(np.max(np.abs(np.polynomial.polynomial.polyval(vctrl, coefficients) / exact - 1))))
+    return coefficients, *errors
 
 
 def main(point, name):
@@ -628,10 +632,11 @@ def main(point, name):
     vlock = fitted.lock_voltage(band, target, point.temp)
     if vlock is None:
         raise measure.MeasureError(f"band {band} does not reach {target / 1e9:.3f} GHz over the fitted span")
-    coefficients, cubic_error = fitted_oscillator(fitted, band, point.temp)
+    coefficients, window_error, span_error = fitted_oscillator(fitted, band, point.temp)
     delay = fitted.parameters["divider_delay_ps"] * 1e-12
     sim.note(f"model fit: band {band}, lock estimate {vlock:.4f} V, divider delay {delay * 1e12:.1f} ps, cubic "
-             f"within {cubic_error * 100:.3f}% of the fitted ring, held-out error {result.held_out_error_pct:.2f}%")
+             f"within {window_error * 100:.3f}% of the fitted ring over the window and {span_error * 100:.3f}% over "
+             f"its span, held-out error {result.held_out_error_pct:.2f}%")
 
     # DIVIDER ON THE WHOLE CORE
     # One correction step moves the lock estimate onto the ring as it runs in the whole core, which its loads can

@@ -473,3 +473,27 @@ def test_model_steps_start_at_the_error_and_step_n_after_the_given_edge(tmp_path
     # the cycle after edge 60 holds 19 ring cycles of a ring locked at 18 times the reference
     assert errors[61] - errors[60] == pytest.approx(TREF / 18, abs=15e-12)
     assert abs(errors[60] - errors[59]) < 15e-12
+
+
+class CubicRing:
+    span = (0.15, 0.55)
+
+    def __init__(self, coefficients):
+        self.coefficients = coefficients
+
+    def frequency(self, band, vctrl, temp):
+        return float(np.polynomial.polynomial.polyval(vctrl, self.coefficients)) * (1 - 0.02 * band)
+
+
+def test_fitted_oscillator_recovers_a_cubic_ring_of_its_band():
+    coefficients, window_error, span_error = loop.fitted_oscillator(CubicRing((3.0e9, 4.0e9, 1.0e9, -2.0e9)), 2, 25.0)
+    assert coefficients == pytest.approx(np.array((3.0e9, 4.0e9, 1.0e9, -2.0e9)) * 0.96, rel=1e-9)
+    assert window_error < 1e-12 and span_error < 1e-12
+
+
+def test_fitted_oscillator_reports_its_error_outside_the_window():
+    ring = CubicRing((3.0e9, 4.0e9, 1.0e9, -2.0e9))
+    quartic = lambda band, vctrl, temp: CubicRing.frequency(ring, band, vctrl, temp) + 2e10 * (vctrl - 0.35) ** 4  # noqa: E731
+    ring.frequency = quartic
+    _, window_error, span_error = loop.fitted_oscillator(ring, 0, 25.0)
+    assert 0 < window_error < span_error
