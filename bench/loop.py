@@ -1,5 +1,6 @@
 """Closed loop: lock in the two-run form, with spur and power."""
 
+import dataclasses
 import itertools
 import re
 import resource
@@ -482,7 +483,7 @@ def model_steps(point, path, band, first_error, step_cycle, cycles, first_ratio=
     """Reference and fb edges of the model from the preset with fb FIRST_ERROR after the first reference edge, N
     at FIRST_RATIO and stepped to 19 after reference edge STEP_CYCLE as in the settling run. A first run without
     a reference finds where fb starts, so that the next can place its reference there."""
-    settings = {"PARAMETER_FILE": f'"{path}"', "BAND": band, "SEL": 2, "P": P, "S_BEFORE": first_ratio - 4 * P,
+    settings = {"PARAMETER_FILE": f'"{path}"', "BAND": band, "TRIM": TRIM, "SEL": 2, "P": P, "S_BEFORE": first_ratio - 4 * P,
                 "S_AFTER": S, "TEMP": f"{point.temp:.1f}", "VDD": f"{point.vdd:.4f}",
                 "RELEASE": f"{PROBE_RELEASE * 1e12:.1f}", "OPEN": f"{2 * PROBE_RELEASE * 1e12:.1f}",
                 "STOP": f"{(PROBE_RELEASE + 2 * TREF) * 1e12:.1f}"}
@@ -652,7 +653,11 @@ def main(point, name):
     target = N * FREF
 
     # MODEL FIT AT THE CORNER
-    result = model_fit.corner_fit(point)
+    # Without rshunt the bias in the fit's ring decks finds no operating point at -40 C (band 10 at tt), so the fit
+    # runs on a copy of the corner's header that adds it.
+    header = point.folder / "header_fit.spice"
+    header.write_text(point.header.read_text() + "\n.options rshunt=1e12\n")
+    result = model_fit.corner_fit(dataclasses.replace(point, header=header))
     for line in result.notes:
         sim.note(line)
     path = point.folder / "model.params"

@@ -175,17 +175,20 @@ that its decks need, so a lock from a preset takes well over an hour. CI therefo
 specification at every corner, in the `loop` bench, at N = 19:
 
 1. **Settling run.** The PFD, pump, filter, preset switch, comparators and bias are transistors. The ring and
-   divider are replaced by a phase model (`bvcodiv` in `bench/behavioural.spice`) whose f(vctrl) is a cubic fitted
-   to five runs of the transistor ring at that corner, in the chosen band and loaded by the buffer and prescaler, and
-   whose delay is the divider's, measured on transistors. The band is the one whose frequency at the 0.35 V tap is
-   nearest the target, found by bisection over the 16 codes. The run starts at that tap with fb 0.5 ns late. It
-   counts as locked when each of the last 64 reference edges pairs with one fb edge within 60 ps and the error moves
-   less than 10 ps over them. ngspice runs the deck in pipe mode and pauses every 8 reference cycles, and once this
-   test first holds the run goes on for 16 more cycles, the spur's window, and stops. It never runs past 300 cycles.
+   divider are replaced by a phase model (`bvcodiv` in `bench/behavioural.spice`) taken from the model's fit at that
+   corner (`model/fit.py`, the same block runs as the `model` bench). The band is the one whose fitted frequency at
+   the 0.35 V tap is nearest 4.75 GHz. f(vctrl) is a cubic fitted to the model's ring in that band at the corner's
+   temperature and supply over the 0.2 to 0.5 V window, and the delay is the fitted divider delay. The run starts at
+   the 0.35 V tap with N = 18 and fb about 0.5 ns late. 0.1 ns after reference edge 100, N steps to 19 through the
+   stand-in's `s0` pin, so the fb cycle that has just begun is the first to hold 19 ring cycles. The run counts as
+   locked when each of the last 64 reference edges pairs with one fb edge within 60 ps and the error moves less
+   than 10 ps over them. ngspice runs the deck in pipe mode and pauses every 8 reference cycles. Once this test first
+   holds on edges after the step, the run goes on for 16 more cycles, the spur's window, and stops. It never runs past
+   360 cycles.
 2. **Ten transistor cycles.** The whole `pll_core` starts at the fitted lock voltage, with the bias and the ring's
-   converter at their operating point. One run of the same start with the pump off gives the fb delay, moves the
-   fitted curve onto the core's ring and gives the first fb edge, which is scaled to the corrected frequency to
-   place the reference. The reference leads fb by 40 ps for five cycles and lags it by 40 ps for five more. Each
+   converter at their operating point. One run of the same start with the pump off moves the lock estimate onto the
+   core's ring and gives the first fb edge, which is scaled to the corrected frequency to place the reference. The
+   settling run keeps the fitted ring uncorrected, so that it runs the same ring as the model. The reference leads fb by 40 ps for five cycles and lags it by 40 ps for five more. Each
    cycle's error (fb minus ref) is set against the charge that the pump put into the filter over that cycle, C1
    times the change of vint plus C2 times that of vctrl, taken from a quarter period before its reference edge to a
    quarter period before the next. A cycle whose error is 20 ps or more is judged and must carry charge of the
