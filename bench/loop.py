@@ -695,8 +695,10 @@ def main(point, name):
     table, spent_settle = settle(point, band, coefficients, delay, flat)
     settled = judge_settle(table, point.vdd, coefficients, STEP_CYCLE)
     sim.note(f"settling run: {settled}")
-    transistor = response(measure.crossings(table["time"], table["v(ref)"], point.vdd / 2, "rise"),
-                          measure.crossings(table["time"], table["v(fb)"], point.vdd / 2, "rise"))
+    # the reference driver can glitch as the uic start settles, long before its first edge
+    begun = SETTLE_START - 1e-9
+    transistor = response(measure.crossings(table["time"], table["v(ref)"], point.vdd / 2, "rise", start=begun),
+                          measure.crossings(table["time"], table["v(fb)"], point.vdd / 2, "rise", start=begun))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     modelled = response(*model_steps(point, path, band, transistor[0], STEP_CYCLE, transistor.size))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
