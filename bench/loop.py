@@ -7,6 +7,7 @@ import resource
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -466,7 +467,7 @@ def model_run(folder, name, settings):
     tools = [shutil.which(tool) for tool in ("iverilog", "vvp")]
     if None in tools:
         raise sim.SimulationError("iverilog or vvp is not installed")
-    binary = folder / f"{name}.vvp"
+    binary = (folder / f"{name}.vvp").resolve()
     built = subprocess.run([tools[0], "-g2012", "-s", "step_tb", "-o", str(binary),
                             *[f"-Pstep_tb.{key}={value}" for key, value in settings.items()], str(MODEL), str(STEP_BENCH)],
                            capture_output=True, text=True)
@@ -483,7 +484,7 @@ def model_steps(point, path, band, first_error, step_cycle, cycles, first_ratio=
     """Reference and fb edges of the model from the preset with fb FIRST_ERROR after the first reference edge, N
     at FIRST_RATIO and stepped to 19 after reference edge STEP_CYCLE as in the settling run. A first run without
     a reference finds where fb starts, so that the next can place its reference there."""
-    settings = {"PARAMETER_FILE": f'"{path}"', "BAND": band, "TRIM": TRIM, "SEL": 2, "P": P, "S_BEFORE": first_ratio - 4 * P,
+    settings = {"PARAMETER_FILE": f'"{Path(path).resolve()}"', "BAND": band, "TRIM": TRIM, "SEL": 2, "P": P, "S_BEFORE": first_ratio - 4 * P,
                 "S_AFTER": S, "TEMP": f"{point.temp:.1f}", "VDD": f"{point.vdd:.4f}",
                 "RELEASE": f"{PROBE_RELEASE * 1e12:.1f}", "OPEN": f"{2 * PROBE_RELEASE * 1e12:.1f}",
                 "STOP": f"{(PROBE_RELEASE + 2 * TREF) * 1e12:.1f}"}
