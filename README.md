@@ -114,7 +114,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | ref | in | 250 MHz reference |
 | clk_out | out | fabric clock, N times ref, into 50 fF |
 | band3..band0 | in | ring band, 0 fastest and 15 slowest |
-| trim4..trim0 | in | pump current, code 16 gives 15 uA, from 0.65 to 2.0 times that over the 32 codes, about 3% a step near code 16 |
+| trim4..trim0 | in | pump current, code 16 gives 15 uA, about 3% a step near code 16 |
 | cp_en | in | pump enable |
 | force_up | in | holds UP on and DN off for the gain calibration, whatever the PFD does |
 | preset_en, sel2..sel0 | in | the tap buffer holds vint at the tap that sel picks: 0.200, 0.275, 0.350, 0.425 or 0.500 V |
@@ -130,14 +130,14 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | Cell | Ports | Design |
 |---|---|---|
 | `pfd` | vdd vss ref fb up upb dn dnb | Static set-reset flip-flops with D high and an AND reset through a delay. The reset drives two symmetric XOR gates whose other inputs come through matching buffers, so the reset overlap is cancelled on UP and DN. The matching path is shorter than the reset path by a designed skew (29 ps at tt, 38 ps at ss), so UP and DN always carry equal minimum pulses and the transfer has gain through zero. |
-| `cp` | vdd vss upb dn vctrl iref trim4..0 cp_en force_up | Source-switched pump with the switch at the source of each current device, low-Vt devices for headroom at 0.2 and 0.5 V, and replica switches that keep both sides at the same density. The trim switches fins off the diode side of the input mirror (46 minus the code, against 30 fins out), so the current is 15 uA at code 16 and runs from 0.65 to 2.0 times that, in steps of 2.2% at code 0, 3.3% near code 16 and 6.7% at code 31. Every fin group has a source switch of its own size, so the switch drops match. |
+| `cp` | vdd vss upb dn vctrl iref trim4..0 cp_en force_up | Source-switched pump with the switch at the source of each current device, low-Vt devices for headroom at 0.2 and 0.5 V, and replica switches that keep both sides at the same density. The trim switches fins off the diode side of the input mirror (46 minus the code, against 30 fins out), so the steps grow with the code. Every fin group has a source switch of its own size, so the switch drops match. At tt, into 0.35 V, the current is 10.2 uA at code 0, 15.0 uA at code 16 and 26.7 uA at code 31 (0.68 to 1.78 times), with steps of 2.0% at code 0, 3% either side of code 16 and 5.2% at code 31 (schematic, short force_up runs of the pfdcp bench's deck). The top falls short of the 2.0 that the fin ratio gives because the mirrors compress at twice the current. |
 | `lpf` | vctrl vint vss | R 8.6 kOhm in series with C1 11 pF, C2 0.44 pF across both, scaled by the corner. R was lowered from the plan's 12 kOhm because the ring's measured Kvco/f is about 1.25 /V, not 0.9. |
 | `preset` | vdd vss vctrl vint vref preset_en vctrl_en | Two-stage tap buffer with n and p input pairs, so it works from the 0.2 V tap to the 0.5 V tap. It senses vint itself and drives it through a switch that lies inside its feedback, so the switch carries no error into the held level. A second switch from the buffer's output onto vctrl has its own enable, which the gain calibration keeps open. The buffer draws current only while preset_en is high, and its output then floats, so nothing leaks into vint. |
 | `vco` | vdd vss vctrl vbn band3..0 out | Three current-starved inverters with equal loads. A two-branch degenerated V-I converter plus a temperature-flat fixed current from the bias sets the starving current. Four graded switched capacitors per stage give 16 bands, with steps of at most 6% at tt and 8% at ss. For jitter the converter is 13 times and the stages twice the first cut, and the fixed current's gates take vbn through a 0.5 MHz low-pass. |
 | `presc` | vdd vss clk mc out | TSPC 4/5 prescaler; mc high divides by 5, sampled on the rising output edge. |
 | `cnt` | vdd vss clk rst_n p2..0 s1..0 mc fb pcnt3..0 | Swallow and program counters of resettable flip-flops, fb from a flip-flop so it cannot glitch, and a 4-bit Gray counter of the prescaler output. |
 | `obuf` | vdd vss in out | Four inverters tapered by 3 into 50 fF, 27 ps edges at 4.75 GHz. |
-| `bias` | vdd vss ref iref vbn vbp sel2..0 vref vlo vhi | Weak-inversion constant-gm core with a start-up device, current following T/R, for the ring's converter and the comparator tails. A PTAT current into a diode gives a temperature-flat level that two amplifiers scale into the window thresholds and the buffered preset taps. The pump reference holds vlo (0.2 V) on a node loaded by 45 kOhm and by 110 fF switched at the reference rate from non-overlapping phases of `ref`, so 44% of its current follows 1/R and 56% follows C. The split is uneven because vlo itself moves against R by about 2%. iref is half of that current, 5 uA, flat with temperature. |
+| `bias` | vdd vss ref iref vbn vbp sel2..0 vref vlo vhi | Weak-inversion constant-gm core with a start-up device, current following T/R, for the ring's converter and the comparator tails. A PTAT current into a diode gives a temperature-flat level that two amplifiers scale into the window thresholds and the buffered preset taps. The pump reference holds a tap of the PTAT resistor (0.24 V) on a node loaded by 52 kOhm and by 95 fF switched at the reference rate from non-overlapping phases of `ref`, so 44% of its current follows 1/R and 56% follows C. The split is uneven because the level itself moves against R by about 2%. The tap sits 80% of the way up from the diode, which leaves the level slightly CTAT and cancels the rise of the pump's mirrors with temperature. iref is half of that current, 5 uA. |
 | `win` | vdd vss vint vlo vhi vbn below above | Two continuous-time comparators with gate-only inputs on vint, 5 uA tails from vbn. |
 
 The V-I converter of `vco` and the comparator tails take `vbn` from the bias, so `vco` and `win` have a `vbn` port
@@ -176,17 +176,20 @@ that its decks need, so a lock from a preset takes well over an hour. CI therefo
 specification at every corner, in the `loop` bench, at N = 19:
 
 1. **Settling run.** The PFD, pump, filter, preset switch, comparators and bias are transistors. The ring and
-   divider are replaced by a phase model (`bvcodiv` in `bench/behavioural.spice`) whose f(vctrl) is a cubic fitted
-   to five runs of the transistor ring at that corner, in the chosen band and loaded by the buffer and prescaler, and
-   whose delay is the divider's, measured on transistors. The band is the one whose frequency at the 0.35 V tap is
-   nearest the target, found by bisection over the 16 codes. The run starts at that tap with fb 0.5 ns late. It
-   counts as locked when each of the last 64 reference edges pairs with one fb edge within 60 ps and the error moves
-   less than 10 ps over them. ngspice runs the deck in pipe mode and pauses every 8 reference cycles, and once this
-   test first holds the run goes on for 16 more cycles, the spur's window, and stops. It never runs past 300 cycles.
+   divider are replaced by a phase model (`bvcodiv` in `bench/behavioural.spice`) taken from the model's fit at that
+   corner (`model/fit.py`, the same block runs as the `model` bench). The band is the one whose fitted frequency at
+   the 0.35 V tap is nearest 4.75 GHz. f(vctrl) is a cubic fitted to the model's ring in that band at the corner's
+   temperature and supply over the 0.2 to 0.5 V window, and the delay is the fitted divider delay. The run starts at
+   the 0.35 V tap with N = 18 and fb about 0.5 ns late. 0.1 ns after reference edge 100, N steps to 19 through the
+   stand-in's `s0` pin, so the fb cycle that has just begun is the first to hold 19 ring cycles. The run counts as
+   locked when each of the last 64 reference edges pairs with one fb edge within 60 ps and the error moves less
+   than 10 ps over them. ngspice runs the deck in pipe mode and pauses every 8 reference cycles. Once this test first
+   holds on edges after the step, the run goes on for 16 more cycles, the spur's window, and stops. It never runs past
+   360 cycles.
 2. **Ten transistor cycles.** The whole `pll_core` starts at the fitted lock voltage, with the bias and the ring's
-   converter at their operating point. One run of the same start with the pump off gives the fb delay, moves the
-   fitted curve onto the core's ring and gives the first fb edge, which is scaled to the corrected frequency to
-   place the reference. The reference leads fb by 40 ps for five cycles and lags it by 40 ps for five more. Each
+   converter at their operating point. One run of the same start with the pump off moves the lock estimate onto the
+   core's ring and gives the first fb edge, which is scaled to the corrected frequency to place the reference. The
+   settling run keeps the fitted ring uncorrected, so that it runs the same ring as the model. The reference leads fb by 40 ps for five cycles and lags it by 40 ps for five more. Each
    cycle's error (fb minus ref) is set against the charge that the pump put into the filter over that cycle, C1
    times the change of vint plus C2 times that of vctrl, taken from a quarter period before its reference edge to a
    quarter period before the next. A cycle whose error is 20 ps or more is judged and must carry charge of the
