@@ -258,12 +258,13 @@ def search_choice(coefficients, target, temp, vdd):
 
 PFD_ERRORS = np.array([-200, -100, -50, -25, -10, -5, 0, 5, 10, 25, 50, 100, 200]) * 1e-12
 PFD_LEVEL = pfdcp.FORCE_LEVEL
+PFD_WARMUP = 12  # the bias's pump reference rings for about 60 ns after its clock starts
 DEFAULT_TRIM = 16
 TRIM_CODES = (8, 24)  # either side of the default, for the trim law
 
 
 def pfd_table(point, state):
-    body, ref, cycles = pfdcp.sweep_deck(point, (PFD_LEVEL,), PFD_ERRORS, 1, state)
+    body, ref, cycles = pfdcp.sweep_deck(point, (PFD_LEVEL,), PFD_ERRORS, PFD_WARMUP, state)
     table, _ = sim.simulate(point, "pfd_table", body, ["i(vhold)", "v(up)", "v(dn)"])
     errors, charges = pfdcp.cycle_charges(table["time"], pfdcp.current_of(table), ref, cycles)[PFD_LEVEL]
     if not measure.monotonic(errors, charges):
