@@ -364,24 +364,36 @@ def temperature_law(temps, values, centre=TCENTRE):
 
 
 # BIAS LEVELS
-# One operating point holds five bias cells, one for each preset code; every cell gives the window thresholds.
+# One operating point for each preset code, on the bias copy without its clock whose switched capacitor is the
+# resistor that it averages to. The clocked cell's operating point fails at ff and -40 C, and so do five copies in
+# one deck.
 
 TAP_CODES = range(5)
 
 
-def bias_levels(point):
-    cells = []
+def bias_levels(point, state):
+    """Preset taps and window thresholds. The operating point of each code starts from the bias state of code 2,
+    because it fails from a cold guess at ff and -40 C."""
+    guess = state.replace(".ic ", ".nodeset ", 1)
+    taps, low, high = [], None, None
     for code in TAP_CODES:
-        bits = " ".join("{vdd}" if code >> bit & 1 else "0" for bit in (2, 1, 0))
-        cells.append(f"xbias{code} vdd 0 0 iref{code} vbn{code} vbp{code} {bits} vref{code} vlo{code} vhi{code} bias\n"
-                     f"Nload{code} iref{code} iref{code} 0 0 nmos_lvt nfin=2 l=42n")
-    body = "vdd vdd 0 {vdd}\n" + "\n".join(cells) + "\n.op\n"
-    probes = [f"v(vref{code})" for code in TAP_CODES] + ["v(vlo0)", "v(vhi0)"]
-    table, _ = sim.simulate(point, "bias_levels", body, probes)
-    taps = [float(table[f"v(vref{code})"][0]) for code in TAP_CODES]
+        bits = " ".join("vdd" if code >> bit & 1 else "0" for bit in (2, 1, 0))
+        body = f"""
+.options rshunt=1e12
+Vsupply vdd 0 {{vdd}}
+{loop.bias_at_dc(point.netlist)}
+xbias vdd 0 0 iref vbn vbp {bits} vref vlo vhi bias_dc
+Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
+{guess}
+.op
+"""
+        table, _ = sim.simulate(point, f"bias_levels_{code}", body, ["v(vref)", "v(vlo)", "v(vhi)"])
+        taps.append(float(table["v(vref)"][0]))
+        if code == 0:
+            low, high = float(table["v(vlo)"][0]), float(table["v(vhi)"][0])
     if any(later <= earlier for earlier, later in zip(taps, taps[1:])):
         raise measure.MeasureError(f"the preset taps do not rise with the code: {taps}")
-    return taps, float(table["v(vlo0)"][0]), float(table["v(vhi0)"][0])
+    return taps, low, high
 
 
 # FILTER
@@ -493,7 +505,7 @@ def corner_fit(point):
         if np.linalg.matrix_rank(rows) < 5:
             ring(15)
         pumped = pool.submit(pfd_table, point, states[temp])
-        levels = pool.submit(bias_levels, point)
+        levels = pool.submit(bias_levels, point, states[temp])
 
         # bands of every N at the corner, from a fit of the corner's own runs
         coefficients = corner_only(runs)
