@@ -302,19 +302,20 @@ def first_hold(ref, fb, since=0):
     return None
 
 
-def release():
-    """Pump enabled and both preset switches opened at WARMUP."""
-    opened = f"pwl(0 {{vdd}} {WARMUP} {{vdd}} {WARMUP + 10e-12} 0)"
-    return {"cp_en": f"pwl(0 0 {WARMUP} 0 {WARMUP + 10e-12} {{vdd}})", "preset_en": opened, "vctrl_en": opened}
+def release(at=WARMUP):
+    """Pump enabled and both preset switches opened at AT."""
+    opened = f"pwl(0 {{vdd}} {at} {{vdd}} {at + 10e-12} 0)"
+    return {"cp_en": f"pwl(0 0 {at} 0 {at + 10e-12} {{vdd}})", "preset_en": opened, "vctrl_en": opened}
 
 
 def settle_deck(band, coefficients, delay, state, start, stop, preset=True, phase=-0.25, step=None):
-    """Deck of the settling run: the reference from START, the pump on and the preset released after WARMUP (the
-    preset stays off when PRESET is false), and the fitted oscillator's phase starting at PHASE. With STEP, N is
-    18 until STEP_DELAY after reference edge STEP and 19 from then on."""
+    """Deck of the settling run: the reference from START, the pump on and the preset released PRESET_LEAD before
+    it (the preset stays off when PRESET is false), and the fitted oscillator's phase starting at PHASE. With STEP,
+    N is 18 until STEP_DELAY after reference edge STEP and 19 from then on."""
     enable = start - 0.5e-9
     c0, c1, c2, c3 = coefficients
-    extra = release() if preset else {**release(), "preset_en": 0, "vctrl_en": 0}
+    opened = release(start - PRESET_LEAD)
+    extra = opened if preset else {**opened, "preset_en": 0, "vctrl_en": 0}
     if step is not None:
         change = start + DRIVER_DELAY + step * TREF + STEP_DELAY
         extra["s0"] = f"pwl(0 0 {change:.6e} 0 {change + 10e-12:.6e} {{vdd}})"
@@ -324,9 +325,11 @@ vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
 vrefin refin 0 pulse(0 {{vdd}} {start} 15p 15p {TREF / 2 - 15e-12} {TREF})
 xrefdrv vdrv 0 refin ref clkdrv
+vclockin clockin 0 pulse(0 {{vdd}} {start - BIAS_CLOCK_CYCLES * TREF} 15p 15p {TREF / 2 - 15e-12} {TREF})
+xclockdrv vdrv 0 clockin clock clkdrv
 ven en 0 pwl(0 0 {enable} 0 {enable + 10e-12} {{vdd}})
 {sources(chosen)}
-xbias vdd 0 ref iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
+xbias vdd 0 clock iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
 xpfd vdd 0 ref fb up upb dn dnb pfd
 xcp vdd 0 upb dn vctrl iref trim4 trim3 trim2 trim1 trim0 cp_en force_up cp
 xlpf vctrl vint 0 lpf
@@ -341,7 +344,13 @@ xosc vdd 0 vctrl en p2 p1 p0 s1 s0 fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} td
 """
 
 
-SETTLE_START = WARMUP + 4e-9
+# The pump reference settles about 45 ns after its switched capacitor's clock starts, through a dip in which the DN
+# side is off, and its operating point from bias_at_dc is some 60 mV off the clocked one on iref. The bias
+# therefore gets the reference on a clock of its own, in step with ref and BIAS_CLOCK_CYCLES earlier, as on the
+# chip, where the reference runs long before the loop closes.
+BIAS_CLOCK_CYCLES = 12
+PRESET_LEAD = 4e-9
+SETTLE_START = (BIAS_CLOCK_CYCLES + 1) * TREF
 SETTLE_INCLUDES = (sim.ROOT / "bench" / "behavioural.spice", sim.ROOT / "bench" / "drivers.spice")
 
 
@@ -495,7 +504,7 @@ def model_steps(point, path, band, first_error, step_cycle, cycles, first_ratio=
     # run measures at that edge is the one asked for.
     start = fb[0] - first_error
     for _ in range(PLACING_RUNS):
-        settings.update({"OPEN": f"{(start - (SETTLE_START - WARMUP)) * 1e12:.1f}", "REF_START": f"{start * 1e12:.4f}",
+        settings.update({"OPEN": f"{(start - PRESET_LEAD) * 1e12:.1f}", "REF_START": f"{start * 1e12:.4f}",
                          "STEP_AT": f"{(start + step_cycle * TREF + STEP_DELAY) * 1e12:.4f}",
                          "STOP": f"{(start + (cycles - 0.5) * TREF) * 1e12:.1f}"})
         ref, fb = edges_of(model_run(point.folder, "model_steps", settings))

@@ -525,3 +525,13 @@ def test_fitted_oscillator_reports_its_error_outside_the_window():
     ring.frequency = quartic
     _, window_error, span_error = loop.fitted_oscillator(ring, 0, 25.0)
     assert 0 < window_error < span_error
+
+
+def test_settle_deck_clocks_the_bias_ahead_of_the_loop():
+    deck = loop.settle_deck(1, LINE, 50e-12, "", loop.SETTLE_START, 1e-6, step=100)
+    first = loop.SETTLE_START - loop.BIAS_CLOCK_CYCLES * TREF
+    assert first > 0
+    assert f"vclockin clockin 0 pulse(0 {{vdd}} {first} 15p 15p" in deck
+    assert "xbias vdd 0 clock iref" in deck and "xpfd vdd 0 ref fb" in deck
+    opened = loop.SETTLE_START - loop.PRESET_LEAD
+    assert f"vcp_en cp_en 0 pwl(0 0 {opened} 0 {opened + 10e-12} {{vdd}})" in deck
