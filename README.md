@@ -234,6 +234,42 @@ they are now) locked after 0.31 us with a static error of -1.7 ps and a spur of 
 0.364 V, 18 mV below the settling run, which is the ring's shift with the pump running. The lock run took 6,853 CPU
 seconds and the whole target 7,245 (2.0 CPU hours), on a loaded 8-core machine.
 
+The model was run once from the same start with `python3 bench/lock_full_model.py FOLDER`, which takes the tt
+parameter file in `tests/cases/` (fitted to the same cells as that run) and places the model's reference so that
+its first error is 0.25 ns. It locked after 0.29 us with a static error of -0.5 ps and settled at vctrl 0.369 V.
+Against the transistor run, the model's lock time is 6% shorter and its vctrl 4.6 mV higher, which is the ring's
+shift with the pump running. These are model figures set against the recorded transistor figures, since the
+whole-transistor run was not repeated.
+
+### Model against transistors
+
+The `loop` bench compares the model with the settling run on the response to the preset's phase error and to the
+step of N. The model is `pll_core` with the parameter file that the bench's own fit writes, run in Icarus by
+`model/step_tb.sv` with the same band, trim code 16 and 0.35 V tap. Its pump is enabled and its preset opened 4 ns
+before its first reference edge, and N steps from 18 to 19 0.1 ns after reference edge 100, as in the settling run.
+A first run without a reference finds the model's first fb edge. The reference is then placed so that the first
+phase error equals the settling run's within 0.1 ps, which takes one or two more runs because the pump speeds the
+ring up before that edge.
+
+Both responses are the phase error of each reference cycle (fb minus ref), with the edges paired in order from the
+first of each. For each step we take the largest difference between the two responses from the step until the
+transistors' error stays within 5% of its peak, as a share of that peak.
+
+| Figure | Window |
+|---|---|
+| `phase_step_error_pct` | reference edges 0 to 100, from the preset |
+| `freq_step_error_pct` | from edge 101 to the end of the run |
+
+The bench fails when the transistors' response does not stay within 5% of its peak for at least four cycles before
+its window closes, when the model's response is shorter than the window, and on a cycle slip. Edge 100 was chosen
+from the model files in `tests/cases/`, in which the response from the preset at N = 18 falls within 5% of its peak
+by edge 69 at tt, 87 at ss and 43 at ff.
+
+The settling run's bias is clocked by its own copy of the reference, twelve cycles ahead of the loop. The pump
+reference's switched capacitor needs about 45 ns after its clock starts, and meanwhile its current dips so far that
+the DN side is off. When the bias took the loop's own reference, the DN side did nothing over edges 2 to 6 of the
+tt run and the phase error ran out to -2.16 ns.
+
 ## Logic
 
 The control logic is synthesisable SystemVerilog in `rtl/`, clocked by the 250 MHz reference alone. The divider's
