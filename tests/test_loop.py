@@ -260,6 +260,12 @@ def test_choose_band_runs_the_oscillator_at_the_tap(monkeypatch):
     assert all(vctrl == loop.PRESET_TAP and name == f"band{code}" for code, vctrl, name in calls)
 
 
+def test_tied_pins_of_a_code():
+    assert loop.tied(16, 5) == "vdd 0 0 0 0"
+    assert loop.tied(1, 5) == "0 0 0 0 vdd"
+    assert loop.tied(5, 3) == "vdd 0 vdd"
+
+
 def test_band_bits_and_levels():
     assert loop.bits(8, 4) == [1, 0, 0, 0]
     chosen = loop.levels(5)
@@ -269,6 +275,14 @@ def test_band_bits_and_levels():
     assert [chosen["sel2"], chosen["sel1"], chosen["sel0"]] == [0, 1, 0]
     assert [chosen["p2"], chosen["p1"], chosen["p0"], chosen["s1"], chosen["s0"]] == [1, 0, 0, 1, 1]
     assert 4 * loop.P + loop.S == loop.N
+
+
+def test_release_enables_the_pump_and_opens_both_preset_switches_at_warmup():
+    chosen = loop.levels(3, loop.release())
+    for name, before, after in (("cp_en", "0", "{vdd}"), ("preset_en", "{vdd}", "0"), ("vctrl_en", "{vdd}", "0")):
+        words = chosen[name].removeprefix("pwl(").removesuffix(")").split()
+        assert words[1] == before and words[-1] == after
+        assert float(words[-2]) == pytest.approx(loop.WARMUP + 10e-12)
 
 
 def test_inner_nodes_of_a_cell(tmp_path):
