@@ -1,6 +1,5 @@
 """Closed loop: lock in the two-run form, with spur and power."""
 
-import dataclasses
 import itertools
 import re
 import resource
@@ -685,11 +684,7 @@ def main(point, name):
     target = N * FREF
 
     # MODEL FIT AT THE CORNER
-    # Without rshunt the bias in the fit's ring decks finds no operating point at -40 C (band 10 at tt), so the fit
-    # runs on a copy of the corner's header that adds it.
-    header = point.folder / "header_fit.spice"
-    header.write_text(point.header.read_text() + "\n.options rshunt=1e12\n")
-    result = model_fit.corner_fit(dataclasses.replace(point, header=header))
+    result = model_fit.corner_fit(point)
     for line in result.notes:
         sim.note(line)
     path = point.folder / "model.params"
