@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import re
@@ -641,8 +642,14 @@ def main(argv):
     netlists = Path(argv[3]) if len(argv) == 4 else sim.ROOT / "build" / "netlist"
     point = corner_point(argv[1], Path(argv[2]).resolve(), netlists)
     target = loop_bench.N * loop_bench.FREF
-    band, _ = loop_bench.choose_band(point, target)
-    coefficients, frequencies, _ = loop_bench.fit(point, band)
+
+    # band and fit on a copy of the header with rshunt, as the loop bench fits, since without it the bias finds
+    # no operating point in some of those decks
+    header = point.folder / "header_fit.spice"
+    header.write_text(point.header.read_text() + "\n.options rshunt=1e12\n")
+    fitting = dataclasses.replace(point, header=header)
+    band, _ = loop_bench.choose_band(fitting, target)
+    coefficients, frequencies, _ = loop_bench.fit(fitting, band)
     vlock = measure.control_for(loop_bench.FIT_POINTS, frequencies, target)
     if vlock is None:
         raise NoiseError(f"band {band} does not reach {target / 1e9:.3f} GHz over the fit points")
