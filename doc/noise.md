@@ -49,7 +49,7 @@ Not included: the divider, the PFD's own delay noise, the output buffer, the ref
 model cards carry no noise parameters, so the device noise is the BSIM-CMG default, and the flicker figures in
 particular are only as good as those defaults.
 
-The estimate costs 66 to 128 CPU seconds a corner on a loaded machine, against an allowance of 180. It runs the
+The estimate costs 66 to 178 CPU seconds a corner on a loaded machine, against an allowance of 180. It runs the
 free and kicked transients of the ring, 30 small noise decks for the stage, one deck of three analyses for the bias
 lines, one for the pump and one short PFD run.
 
@@ -92,6 +92,9 @@ Runs at commit 5294c18, after the merge of the switched-capacitor pump reference
 | tt | 10.4 MHz | 2.56 ps | 1.27 ps | 1.70 ps | 3.33 ps | 3.36, 1.65 ps | 126 s |
 | ss | 8.1 MHz | 2.79 ps | 1.15 ps | 1.71 ps | 3.47 ps | 3.36, 1.85 ps | 111 s |
 | ff | 10.0 MHz | 2.55 ps | 1.21 ps | 1.00 ps | 3.00 ps | 2.96, 1.02 ps | 128 s |
+
+A later run at tt on commit 9049afb, after a second merge of the pump reference, gave 3.20 ps (ring 2.53, R 1.27,
+pump 1.49 ps) in 178 CPU seconds.
 
 The worst total is then 3.47 ps at ss, still inside the specification's 5 ps, but the pump's share is over its
 1.0 ps allocation at tt and ss and the sum of squares with the divider and PFD allowance is about 3.6 ps at ss against
