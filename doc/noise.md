@@ -93,12 +93,10 @@ Runs at commit 5294c18, after the merge of the switched-capacitor pump reference
 | ss | 8.1 MHz | 2.79 ps | 1.15 ps | 1.71 ps | 3.47 ps | 3.36, 1.85 ps | 111 s |
 | ff | 10.0 MHz | 2.55 ps | 1.21 ps | 1.00 ps | 3.00 ps | 2.96, 1.02 ps | 128 s |
 
-A later run at tt on commit 9049afb, after a second merge of the pump reference, gave 3.20 ps (ring 2.53, R 1.27,
-pump 1.49 ps) in 178 CPU seconds.
-
-The worst total is then 3.47 ps at ss, still inside the specification's 5 ps, but the pump's share is over its
-1.0 ps allocation at tt and ss and the sum of squares with the divider and PFD allowance is about 3.6 ps at ss against
-the budget's 3.3 ps.
+The worst total is 3.47 ps at ss, still inside the specification's 5 ps, but the pump's share is over its 1.0 ps
+allocation at tt and ss, and the sum of squares with the divider and PFD allowance is about 3.6 ps at ss against
+the budget's 3.3 ps. A later run at tt on commit 9049afb, after a second merge of the pump reference, gave 3.20 ps
+(ring 2.53, R 1.27, pump 1.49 ps) in 178 CPU seconds.
 
 `doc/phase_noise.png` shows the output phase noise by source at tt, from the `phase_noise.dat` of the run at
 commit 5294c18. The pump's peak near 30 MHz is visible there.
