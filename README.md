@@ -187,7 +187,9 @@ specification at every corner, in the `loop` bench, at N = 19:
    holds on edges after the step, the run goes on for 16 more cycles, the spur's window, and stops. It never runs past
    360 cycles.
 2. **Ten transistor cycles.** The whole `pll_core` starts at the fitted lock voltage, with the bias and the ring's
-   converter at their operating point. One run of the same start with the pump off moves the lock estimate onto the
+   converter at their operating point. Under uic the FinFETs' internal nodes start at 0 V whatever the `.ic` says,
+   and their first charge kicks the bias, so 100 Ohm bench clamps hold every node of the start state for the first
+   nanosecond and then let go, long before the counters are released. One run of the same start with the pump off moves the lock estimate onto the
    core's ring and gives the first fb edge, which is scaled to the corrected frequency to place the reference. The
    settling run keeps the fitted ring uncorrected, so that it runs the same ring as the model. The reference leads fb by 40 ps for five cycles and lags it by 40 ps for five more. Each
    cycle's error (fb minus ref) is set against the charge that the pump put into the filter over that cycle, C1
@@ -195,9 +197,11 @@ specification at every corner, in the `loop` bench, at N = 19:
    quarter period before the next. A cycle whose error is 20 ps or more is judged and must carry charge of the
    error's sign, and at least five cycles must be judged. Every fb period must also hold exactly 19 ring cycles.
 
-`locked` is 1 only when both runs pass. `spur_dbc` comes from the settling run: the reference tone on vctrl over its
-last 16 cycles, taken through the fitted Kvco as narrow-band FM sidebands. With nominal devices the UP and DN pulses
-cancel, so this figure holds no mismatch yet (`spur_mismatch` in `signoff/pending`). `power_mw` is the supply power
+`locked` is 1 only when both runs pass. `spur_dbc` is the reference tone on vctrl over the last 16 cycles of a
+settling run, taken through the fitted Kvco as narrow-band FM sidebands, and the row takes the worse of two runs.
+With nominal devices the UP and DN pulses cancel, so the settling run is continued from its end state (its vctrl and
+its phase error) for 48 cycles with the mismatch of the PFD-pump bench's seed 4, the seed whose zero moved furthest
+from the nominal one at tt. At tt that run gave -76.4 dBc against -91.1 dBc nominal (scratch run of commit d24b69c). `power_mw` is the supply power
 over the last five transistor cycles, with the output buffer driving 50 fF.
 
 | Corner | Band | Settling run: cycles, lock time, static error, vctrl | Transistor cycles: count, cycles judged late and early, correction | Spur | Power |
@@ -210,9 +214,11 @@ These figures are from the clean-clone run of commit 3452952 named under Results
 that run's settling run at tt, on the schematic. The tuning plot beside it was drawn from the first cut's ring,
 which has not changed since, at tt.
 
-At tt and ff the error keeps drifting earlier while the pump pulls down, by 12 to 21 ps a cycle at tt and about
-50 ps at ff, so the ring runs faster with the pump running than in the pump-off run at the same vint. At ss the
-error moves back toward zero as it should. The path is not found yet and is listed as `ring_pump_shift`.
+Before the start-up clamps, the error kept drifting earlier in the transistor cycles at tt and ff, by 12 to 21 ps a
+cycle at tt and about 50 ps at ff, as if the ring ran faster with the pump running. Runs at ff showed no such path:
+with the pump on or off the bias nodes agree within 10 uV and the ring alone within 0.01%. The drift was the bias
+recovering from the uic kick, which also made the pump-off divider run read the ring 2.3% slow at tt and 3.7% slow
+at ff. With the clamps the divider run's correction is under 1 mV and the drift is gone.
 
 The loop was first closed on behavioural blocks and then rerun at tt with blocks on transistors, using
 `bench/swaps.py`. Its fitted ring is not moved onto the whole core's ring, so it settles about 18 mV lower than the
@@ -226,20 +232,20 @@ The loop was first closed on behavioural blocks and then rerun at tt with blocks
 | 4 | the ring as well, with a behavioural divider | commit 231d344, 150 cycles | locked, lock after 0.31 us, -1.9 ps static error, vctrl 0.364 V, 8,997 CPU s |
 | 5 | everything | `make lock-full` | below |
 
-Step 4 settles at the same vctrl as the whole transistor core below, so the transistor ring, not the divider, sets
-the 18 mV difference from the settling run.
+Step 4 settles at the same vctrl as the whole transistor core below. The 18 mV difference from the settling run of
+that time was the divider run's correction, made while the bias recovered from the uic kick.
 
 `make lock-full` runs the whole core on transistors from the 0.35 V tap, with the reference 0.25 ns ahead of fb,
 for 150 reference cycles, and judges it as the settling run is judged. Its one run at tt (commit a025480, cells as
 they are now) locked after 0.31 us with a static error of -1.7 ps and a spur of -95.2 dBc. It settled at vctrl
-0.364 V, 18 mV below the settling run, which is the ring's shift with the pump running. The lock run took 6,853 CPU
+0.364 V, 18 mV below the settling run of that time, whose lock estimate the uic kick had moved. The ring's fit
+without that correction predicts 0.3646 V. The lock run took 6,853 CPU
 seconds and the whole target 7,245 (2.0 CPU hours), on a loaded 8-core machine.
 
 The model was run once from the same start with `python3 bench/lock_full_model.py FOLDER`, which takes the tt
 parameter file in `tests/cases/` (fitted to the same cells as that run) and places the model's reference so that
 its first error is 0.25 ns. It locked after 0.29 us with a static error of -0.5 ps and settled at vctrl 0.369 V.
-Against the transistor run, the model's lock time is 6% shorter and its vctrl 4.6 mV higher, which is the ring's
-shift with the pump running. These are model figures set against the recorded transistor figures, since the
+Against the transistor run, the model's lock time is 6% shorter and its vctrl 4.6 mV higher. These are model figures set against the recorded transistor figures, since the
 whole-transistor run was not repeated.
 
 ### Model against transistors
