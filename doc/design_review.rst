@@ -154,15 +154,20 @@ Where a finding is not fixed yet its row or project key stays in ``signoff/pendi
      - The three CI corners pair temperature with the resistor spread that cancels T/R, so the pump reads 15.0,
        15.0 and 15.5 uA there, but 11.7 uA at tt and -40 C and 19.3 uA at tt and 105 C.
      - High
-     - Not fixed yet. The pump current at the default code is to be made flat with temperature and nearly
-       independent of the resistor and capacitor spreads, with the drift of Icp*R printed by the pump bench.
-     - Pending as ``gain_temperature``; row ``bandwidth`` at both temperature ends with the model.
+     - The pump reference is a temperature-flat level across a resistor and a capacitor switched at the
+       reference rate. At the default code the pump reads 14.7 to 15.1 uA at the crossings (scratch runs), and
+       the pump bench prints the drift of Icp*R between -40 and 105 C.
+     - Project row ``icpr_drift`` (at most 5%, ``pfdcp`` bench); row ``bandwidth`` at both temperature ends with
+       the trim held (``model`` bench).
    * - F2
      - The ring draws about 0.32 mW, and with a figure of merit of -150 to -155 dBc/Hz it alone gives 4 to 7.5 ps
        rms in this loop against 5 ps.
      - High
-     - Not fixed yet. The noise estimate comes first, then the ring is scaled until its share is under 2.5 ps.
-     - Row ``jitter`` (pending).
+     - The noise estimate (``bench/noise.py``) came first. The first cut's ring gave 10.4 ps at tt, nearly all
+       from its V-I converter. The converter is 13 times and the stages twice the first cut, with a 0.5 MHz
+       low-pass on the fixed-current gates, at 1.9 mW. The ring's share is now 2.5 to 2.8 ps, still a little over
+       its allocation.
+     - Row ``jitter`` (``model`` bench, through the estimate); ``ring_jitter_share`` in ``signoff/pending``.
    * - F3
      - At ff fb drifts 50 ps earlier a cycle in the transistor cycles, so the planned fb-late half never forms and
        the rise-then-fall check fails although the pump corrects with the right sign.
@@ -187,9 +192,9 @@ Where a finding is not fixed yet its row or project key stays in ``signoff/pendi
      - A temperature-flat voltage across R gives 12.0 uA at ss with R +20%, and with pulse compression the slope
        error reaches about 31%.
      - High
-     - Not fixed yet. Half the reference from a flat voltage across R and half across a switched capacitor, and a
-       5-bit trim.
-     - Row ``pfdcp_slope``; pending as ``gain_temperature``.
+     - 44% of the reference from a flat level across R and 56% across a switched capacitor, and a 5-bit trim of
+       0.68 to 1.78 times the design current with 2.9% steps near code 16.
+     - Row ``pfdcp_slope`` at every corner; ``trim_range`` in ``signoff/pending`` for the top of the range.
    * - F7
      - Cutting only the seeded sweeps and the settling run still leaves about 208 CPU minutes before the model,
        which then runs twice.
@@ -210,8 +215,9 @@ Where a finding is not fixed yet its row or project key stays in ``signoff/pendi
      - With vint held by the preset switch the calibration step is Icp*(R + Rswitch), 11.6% high, and
        ``preset_en`` also shorts vctrl.
      - High
-     - Not fixed yet. The tap buffer senses vint inside its feedback and the vctrl switch gets its own enable.
-     - Pending as ``preset_calibration``.
+     - The tap buffer senses vint, so its switch lies inside its feedback, and the vctrl switch has its own
+       enable, ``vctrl_en``, which calibration keeps low.
+     - Project row ``calibration_step`` (the ``cal`` bench: the force_up step on vctrl against Icp*R within 3%).
    * - F10
      - The ring runs 1.2% faster at ff (about 2% at tt) once the pump and PFD run, against a pump-off run at the
        same vint.

@@ -50,6 +50,18 @@ simulations.
   at 8.7 MHz and reach 15 MHz of bandwidth before trim. R was lowered from 12 to 8.6 kOhm, which recentres the loop at
   9.8 MHz and 62 degrees for the measured gain (hand calculation of the loop with the half-period delay).
 
+- **The ring's jitter came from its V-I converter.** The first cut's ring gave 10.4 ps at tt in the jitter estimate,
+  10.2 ps of it from the bias lines, because the converter's current is copied into every stage and Kvco is about
+  6 GHz/V. Scaling the converter 13 times and the stages twice left 7.9 ps from the bias cell's noise on vbn. A
+  0.5 MHz low-pass on the fixed-current gates brings the ring to about 2.5 ps, at 1.9 mW.
+- **Doubling the band cells raised the top band step at ss by about 0.4 points,** because the switch node's wire
+  capacitance does not scale. The cells are 1.9 times the first cut, which keeps the first cut's steps.
+- **A held ring's `.noise` operating point was false.** Gmin stepping ended with -5e7 A through a stage node. The
+  stage decks use source stepping, a `.nodeset` from the run and vbn as a fixed source, and every held source is
+  checked against 20 mA.
+- **At ff the scaled ring with the switched-capacitor bias ran out of Newton steps** in the loop bench's fit deck.
+  Every deck allows 500 iterations for its first operating point.
+
 ## PFD and pump
 
 - **A skew of about 15 ps at ss left the gain near zero 1.6 times the large-error gain.** The XOR and output stages
@@ -60,6 +72,24 @@ simulations.
 - **2-fin XORs and output stages gave runt pulses** of about 0.5 V. They are now 4 fins.
 - **Charge on the pump's source nodes decays over nanoseconds,** so the pump has some memory from cycle to cycle.
   This is not fixed. The sweep steps the error slowly, so it adds little to the measured transfer.
+
+- **The pump current followed T/R.** It read 11.7 uA at tt and -40 C and 19.3 uA at 105 C, hidden at the CI corners
+  by their pairing of temperature with resistor spread. The pump reference is now a temperature-flat level held
+  across a resistor and a capacitor switched at the reference rate, and stays within 2% of 15 uA at the crossings.
+- **Icp*R drifted 6.3% at tt and 8.8% at ff over temperature** with a flat reference level, because the pump's four
+  mirrors rise with temperature. The mirrors are longer and the level is taken from an 80% tap of the PTAT
+  resistor, so it falls slightly and cancels the rise.
+- **The trim pins floated.** The instance lines carried `{vdd}` as a node, which ngspice reads as a new node name,
+  so every code read as 0 (10.2 uA). The pins are tied to the vdd node.
+- **The reference OTA's systematic offset grew to about 4 mV at 105 C.** The pass device is now driven through an
+  NMOS at the load mirror's density and a PMOS diode.
+- **Switched-capacitor switches of 2 fins left the capacitor 2.7% short of full charge** in each phase. They are
+  8-fin devices now.
+- **A 41 ns lead-in was too short for the clocked reference.** After the uic kick the pump current stayed near zero
+  for 30 ns, and a seed failed its monotonic check. The PFD-pump lead-in is 161 ns, and the seeded runs use the bias
+  copy whose capacitor is the resistor that it averages to, with its clock held.
+- **The preset buffer was too slow for the calibration step.** With 2 pF compensation and about 2.5 uA it had not
+  settled when read (6.6% at tt, 8.6% at ss). It has 6 pF and about 8 uA, and the step is read 450 ns after force_up.
 
 ## Divider
 
