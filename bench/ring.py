@@ -133,7 +133,8 @@ def body(band, vdd, stop):
                   f"Cpl{i} clkb{i} 0 {{wire_cap}}",
                   f"Cbl{i} bufb{i} 0 {{wire_cap}}",
                   f".ic v(xvco{i}.r1)=0 v(xvco{i}.r2)={vdd}"]  # a balanced ring can rest at its metastable point
-    lines += [".options method=trap", f".tran 3p {stop:.4g} 0 3p"]
+    # without the shunt the bias finds no operating point at ss and -40 C
+    lines += [".options method=trap rshunt=1e12", f".tran 3p {stop:.4g} 0 3p"]
     return "\n".join(lines)
 
 
