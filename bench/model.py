@@ -387,10 +387,15 @@ def main(point, name):
     here = [loop_point(fitted, ratio, found[ratio, point.temp][0]["band"], found[ratio, point.temp][0]["trim"],
                        point.temp) for ratio in RATIOS]
     worst = min(here, key=lambda row: (row["bw_mhz"], -row["ratio"]))
-    jitter = noise.estimate(point, noise_loop(fitted, worst, point.temp))
-    sim.note(f"jitter estimate at N = {worst['ratio']} ({worst['bw_mhz']:.2f} MHz, trim {worst['trim']}), from simulated "
-             "sensitivities and device noise applied to the fitted loop: "
-             + ", ".join(f"{source} {value:.2f} ps" for source, value in jitter["shares_ps"].items()))
+    # a failed estimate leaves jitter_ps unprinted, so its row fails as not measured while the others stand
+    try:
+        jitter = noise.estimate(point, noise_loop(fitted, worst, point.temp))
+        sim.note(f"jitter estimate at N = {worst['ratio']} ({worst['bw_mhz']:.2f} MHz, trim {worst['trim']}), from "
+                 "simulated sensitivities and device noise applied to the fitted loop: "
+                 + ", ".join(f"{source} {value:.2f} ps" for source, value in jitter["shares_ps"].items()))
+    except (sim.SimulationError, measure.MeasureError) as error:
+        jitter = None
+        sim.note(f"jitter estimate at N = {worst['ratio']} FAILED: {error}")
     spent["noise"] = cpu_seconds() - mark
 
     mark = cpu_seconds()
@@ -401,8 +406,9 @@ def main(point, name):
     sim.figure("bw_low_mhz", min(bandwidths))
     sim.figure("bw_high_mhz", max(bandwidths))
     sim.figure("pm_deg", min(row["pm_deg"] for row in rows))
-    sim.figure("jitter_ps", jitter["jitter_ps"])
-    sim.figure("jitter_n", worst["ratio"])
+    if jitter is not None:
+        sim.figure("jitter_ps", jitter["jitter_ps"])
+        sim.figure("jitter_n", worst["ratio"])
     sim.figure("ramp_lock_drops", sum(drops.values()))
     sim.figure("ramp_margin_mv", min(margins.values()))
     sim.figure("cold_start_us", max(starts.values()))

@@ -80,24 +80,32 @@ buffer and prescaler as in the core.
 - Ring at the corner's temperature and supply: band 0, then the bands that the two bisections at the 0.35 V tap
   see on their way to 4.75 GHz and 3.0 GHz, and band 15 only when those bands leave a bit weight open.
 - Ring at the other two of -40, 25 and 105 C in the bands of N = 19 and N = 12, and at the other supply ends
-  (0.665 and 0.735 V) in the band of N = 19.
+  (0.665 and 0.735 V) in the band of N = 19, at 0.15, 0.35 and 0.55 V only, since the temperature and supply
+  terms are quadratic in vctrl.
 - One held-out run in a band that the fit does not use, at 0.2, 0.3, 0.4 and 0.5 V. Its largest frequency error
   is printed as `fit_error_pct`.
-- PFD-pump charge per cycle at 13 phase errors with vctrl held at 0.35 V, from the bias's operating point.
-- Pump current with force_up high into vctrl held at 0.35 V, as the gain calibration draws it: at code 16 at all
-  three temperatures, and at codes 8 and 24 at the corner's temperature. The temperature law is the quadratic
-  through the three code-16 currents, and the trim step is the least-squares fit of the law above to codes 8
-  and 24.
-- Bias taps and window thresholds from one operating point of five bias cells, the filter values from the `lpf`
+- PFD-pump charge per cycle at 13 phase errors with vctrl held at 0.35 V, after 12 cycles at zero error.
+- Pump current with force_up high into vctrl held at 0.35 V, as the gain calibration draws it. One run at each
+  temperature counts five reference cycles at code 16, and at the corner's temperature the same run goes on to
+  codes 8 and 24, two cycles after each change. The temperature law is the quadratic through the three code-16
+  currents, and the trim step is the least-squares fit of the law above to codes 8 and 24.
+- Bias taps and window thresholds from one operating point a preset code, the filter values from the `lpf`
   netlist and the divider delay from one prescaler and counter run at 4.75 GHz.
 
 Band 0 runs first with 1 ns per level at a 2 ps step. Every later run is sized from its periods. A ring follows a
-vctrl step within its next cycle, so each level after the first waits one period and then counts over 2.5
+vctrl step within its next cycle, so each level after the first waits one period and then counts over 2.2
 periods, which always holds two rising edges. A band's period is taken as that of the nearest slower band already
 measured, or as band 0's scaled by 1 + 1.4 code/15 where none is, and 10% is added for the other temperatures
 and supplies. The largest time step is band 0's shortest period over 60. A window with fewer than two edges stops
-the fit. The ring decks carry `rshunt=1e12`, because the operating point of the bias with its clock stopped
-fails at -40 C without it.
+the fit.
+
+The bias cell's operating point with its clock stopped fails at -40 C at ss and ff, so every deck of the fit
+starts from the bias state. An operating point of the unclocked copy (`bias_dc`, whose switched capacitor is the
+resistor it averages to) with `rshunt=1e12` is taken at each temperature. The ring runs use that copy with its
+state as `.ic`, the pump runs use the clocked cell from the same state, and the bias levels use the copy with the
+state as `.nodeset`. Newton passes through a singular matrix on the way to the pump runs' operating point at
+-40 C, which gmin stepping resolves, and the pump runs accept that warning alone. The pump reference still moves
+after six cycles from its state at ff, which bent the PFD-pump table, hence the 12 warm-up cycles.
 
 The ring's form is fitted by damped Gauss-Newton on the log of the period. The vctrl switch is taken at its
 design value of 1 kOhm, because no bench measures it. The window thresholds are the bias levels, without the
