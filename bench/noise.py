@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import re
@@ -19,6 +20,7 @@ GRID_POINTS = 400
 NOISE_GRID = np.logspace(3, 9, 25)  # .noise frequencies, 4 a decade
 LOOP_KEYS = ("icp_a", "r_ohm", "c1_f", "c2_f", "kvco_hz_per_v", "n", "fref_hz", "band", "vctrl_v")
 STAGES = 3  # the ring's stages carry equal loads, so each adds the noise of stage 1
+PLAN_LOOP_GAIN = 15e-6 * 8.6e3 * 1.25  # Icp*R*Kvco/f at the plan's centre, A*Ohm/V
 
 # ISF run
 KICKS = 30
@@ -303,7 +305,7 @@ def ring_edges(table, vdd, start):
 def kick_run(point, loop):
     """A short run for the period and one clean cycle of the bias points, then one run with KICKS kicks that
     step through the cycle."""
-    probes = [f"v(xvco.{node})" for node in loop_bench.inner_nodes(point.netlist, "vco")]
+    probes = ["v(vbn)"] + [f"v(xvco.{node})" for node in loop_bench.inner_nodes(point.netlist, "vco")]
     guess = 1 / (loop["n"] * loop["fref_hz"])
     table, spent = simulate(point, "isf_free", ring_deck(point, loop, SETTLE + 4.5 * guess, False), probes)
     edges = ring_edges(table, point.vdd, SETTLE - guess)
@@ -418,19 +420,20 @@ def nodeset(level, nodes):
 def held_noise(point, loop, table, times):
     """Noise current into r1 from each device at each of TIMES in the running ring, with r1 to r3 and both
     starving lines held at their values there. The held lines carry no bias noise, which enters separately
-    through the control gain (bias_noise). Each bias point is a deck of its own."""
+    through the control gain (bias_noise), so vbn is a source at its value in the run and the bias cell is left
+    out. Each bias point is a deck of its own."""
     inner = [node for node in loop_bench.inner_nodes(point.netlist, "vco") if node not in RING_NODES]
     held = [f"vhold_{node}" for node in RING_NODES]
     white, flicker, seconds = {}, {}, 0.0
     for index, time in enumerate(times):
         level = {node: float(np.interp(time, table["time"], table[f"v(xvco.{node})"])) for node in RING_NODES + tuple(inner)}
+        vbn = float(np.interp(time, table["time"], table["v(vbn)"]))
         body = f"""
 {HELD_OPTIONS}
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {loop['vctrl_v']:.6g}
+vbias vbn 0 {vbn:.9g}
 {band_sources(int(loop['band']))}
-{bias_line(point)}
-Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
 {PROBE}
 """ + "\n".join(f"vhold_{node} {node} 0 dc {level[node]:.9g}" + (" ac 1" if node == "r3" else "")
                 for node in RING_NODES) + "\nhsense sense 0 vhold_r1 1\n"
@@ -453,8 +456,10 @@ def bias_noise(point, loop, table, cycle):
     noise of their difference."""
     free = [node for node in loop_bench.inner_nodes(point.netlist, "vco") if node not in RING_NODES[:3]]
     level = {node: float(np.interp(cycle[0], table["time"], table[f"v(xvco.{node})"])) for node in RING_NODES[:3] + tuple(free)}
+    # source stepping fails here at ff with the switched-capacitor bias, so gmin stepping is left on and the
+    # held currents are checked
     body = f"""
-{HELD_OPTIONS}
+.options sparse
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 dc {loop['vctrl_v']:.6g} ac 1
 {band_sources(int(loop['band']))}
@@ -523,12 +528,11 @@ def narrowest_pulse(point, loop):
 
 # ESTIMATE
 
-def estimate(point, loop):
-    """Integrated jitter from 10 kHz to 125 MHz, the share of each source and the phase noise by source. Every
-    figure is an estimate from simulated sensitivities and device noise; ngspice's transient is noiseless."""
-    loop = checked_loop(loop)
+def sources(point, loop):
+    """The simulated noise sources at the loop's band and lock voltage: the ring's free-running phase spectra
+    (rad^2/Hz) and the pump's output current noise in lock (A^2/Hz, at the pump current of the run), on the
+    integration grid."""
     seconds = 0.0
-
     table, cycle, period, steps, phases, spent = kick_run(point, loop)
     seconds += spent
     phases, sens = sensitivity(steps, phases, period, KICK_CHARGE)
@@ -542,41 +546,53 @@ def estimate(point, loop):
     seconds += spent
 
     f = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), GRID_POINTS)
-    on_grid = {device: np.array([log_interp(f, NOISE_GRID, np.maximum(row, 1e-60)) for row in values])
-               for device, values in white.items()}
-    flicker_grid = {device: np.array([log_interp(f, NOISE_GRID, np.maximum(row, 1e-60)) for row in values])
-                    for device, values in flicker.items()}
-    ring_white, ring_flicker = stage_phase_noise(f, phases, sens, on_grid, flicker_grid)
-    ring_bias = loop["kvco_hz_per_v"] ** 2 * log_interp(f, NOISE_GRID, np.maximum(referred, 1e-60)) / f ** 2
-    ring_free = ring_white + ring_flicker + ring_bias
 
+    def on_grid(values):
+        return log_interp(f, NOISE_GRID, np.maximum(values, 1e-60))
+
+    ring_white, ring_flicker = stage_phase_noise(
+        f, phases, sens, {device: np.array([on_grid(row) for row in rows]) for device, rows in white.items()},
+        {device: np.array([on_grid(row) for row in rows]) for device, rows in flicker.items()})
     duty = width * loop["fref_hz"]
-    pump = duty * log_interp(f, NOISE_GRID, np.maximum(pump_white, 1e-60))
-    pump += duty ** 2 * log_interp(f, NOISE_GRID, np.maximum(pump_flicker, 1e-60))
-    resistor = 4 * BOLTZMANN * (point.temp + 273.15) * loop["r_ohm"]
+    return {"frequency_hz": f, "ring_white": ring_white, "ring_flicker": ring_flicker,
+            "ring_bias": loop["kvco_hz_per_v"] ** 2 * on_grid(referred) / f ** 2,
+            "pump": duty * on_grid(pump_white) + duty ** 2 * on_grid(pump_flicker), "pump_current_a": loop["icp_a"],
+            "temp_k": point.temp + 273.15, "min_pulse_ps": width * 1e12, "ring_hz": 1 / period,
+            "isf": (phases, sens), "cpu_s": seconds}
 
+
+def combine(found, loop):
+    """Jitter from 10 kHz to 125 MHz, the share of each source and the output phase noise by source, with the
+    sources of one run applied to LOOP. The pump's noise is scaled with its current when LOOP trims it."""
+    loop = checked_loop(loop)
+    f = found["frequency_hz"]
+    ring_free = found["ring_white"] + found["ring_flicker"] + found["ring_bias"]
+    pump = found["pump"] * loop["icp_a"] / found["pump_current_a"]
+    resistor = 4 * BOLTZMANN * found["temp_k"] * loop["r_ohm"]
     gains = transfers(f, loop)
     output = {"ring": ring_free * gains["ring"] ** 2, "pump": pump * gains["pump"] ** 2,
               "resistor": resistor * gains["resistor"] ** 2}
     carrier = loop["n"] * loop["fref_hz"]
-    shares = {source: jitter_ps(f, psd, carrier) for source, psd in output.items()}
     total = sum(output.values())
-    result = {
+    return {
         "jitter_ps": jitter_ps(f, total, carrier),
-        "shares_ps": shares,
-        "ring_parts_ps": {part: jitter_ps(f, psd * gains["ring"] ** 2, carrier)
-                          for part, psd in (("white", ring_white), ("flicker", ring_flicker), ("bias", ring_bias))},
+        "shares_ps": {source: jitter_ps(f, psd, carrier) for source, psd in output.items()},
+        "ring_parts_ps": {part: jitter_ps(f, found[f"ring_{part}"] * gains["ring"] ** 2, carrier)
+                          for part in ("white", "flicker", "bias")},
         "ring_free_dbc_1mhz": float(dbc(log_interp(np.array([1e6]), f, ring_free))[0]),
         "bandwidth_mhz": bandwidth_hz(loop) / 1e6,
-        "min_pulse_ps": width * 1e12,
-        "ring_hz": 1 / period,
-        "kicks": int(phases.size),
-        "bias_points": int(phases.size),
-        "cpu_s": seconds,
         "frequency_hz": f,
         "curves": {"ring_free": ring_free, **output, "total": total},
-        "isf": (phases, sens),
     }
+
+
+def estimate(point, loop):
+    """Integrated jitter from 10 kHz to 125 MHz, the share of each source and the phase noise by source. Every
+    figure is an estimate from simulated sensitivities and device noise; ngspice's transient is noiseless."""
+    loop = checked_loop(loop)
+    found = sources(point, loop)
+    result = combine(found, loop)
+    result.update({key: found[key] for key in ("min_pulse_ps", "ring_hz", "isf", "cpu_s")})
     write_curves(point.folder / "phase_noise.dat", result, point)
     return result
 
@@ -626,8 +642,14 @@ def main(argv):
     netlists = Path(argv[3]) if len(argv) == 4 else sim.ROOT / "build" / "netlist"
     point = corner_point(argv[1], Path(argv[2]).resolve(), netlists)
     target = loop_bench.N * loop_bench.FREF
-    band, _ = loop_bench.choose_band(point, target)
-    coefficients, frequencies, _ = loop_bench.fit(point, band)
+
+    # band and fit on a copy of the header with rshunt, as the loop bench fits, since without it the bias finds
+    # no operating point in some of those decks
+    header = point.folder / "header_fit.spice"
+    header.write_text(point.header.read_text() + "\n.options rshunt=1e12\n")
+    fitting = dataclasses.replace(point, header=header)
+    band, _ = loop_bench.choose_band(fitting, target)
+    coefficients, frequencies, _ = loop_bench.fit(fitting, band)
     vlock = measure.control_for(loop_bench.FIT_POINTS, frequencies, target)
     if vlock is None:
         raise NoiseError(f"band {band} does not reach {target / 1e9:.3f} GHz over the fit points")
@@ -636,15 +658,24 @@ def main(argv):
     parameters = {"icp_a": 15e-6, "r_ohm": 8.6e3 * point.params["res_scale"], "c1_f": c1, "c2_f": c2,
                   "kvco_hz_per_v": kvco, "n": loop_bench.N, "fref_hz": loop_bench.FREF, "band": band, "vctrl_v": vlock}
     sim.note(f"{point.name}: band {band}, lock at {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V "
-             f"(Kvco/f {kvco / target:.3f} /V), untrimmed pump 15 uA")
-    found = estimate(point, parameters)
+             f"(Kvco/f {kvco / target:.3f} /V)")
     sim.note("estimate from simulated sensitivities (kick ISF, .noise at the cycle's bias points), not a noise run")
-    sim.figure("jitter_ps", found["jitter_ps"])
-    for source, value in found["shares_ps"].items():
-        sim.figure(f"{source}_ps", value)
-    for part, value in found["ring_parts_ps"].items():
-        sim.figure(f"ring_{part}_ps", value)
-    for key in ("ring_free_dbc_1mhz", "bandwidth_mhz", "min_pulse_ps", "ring_hz", "cpu_s"):
+    found = sources(point, checked_loop(parameters))
+    plain = combine(found, parameters)
+    write_curves(point.folder / "phase_noise.dat", plain, point)
+
+    # the gain calibration brings Icp*R*Kvco/f to the plan's centre
+    trimmed = dict(parameters, icp_a=PLAN_LOOP_GAIN / (parameters["r_ohm"] * kvco / target))
+    for prefix, result in (("", plain), ("trimmed_", combine(found, trimmed))):
+        sim.figure(f"{prefix}jitter_ps", result["jitter_ps"])
+        for source, value in result["shares_ps"].items():
+            sim.figure(f"{prefix}{source}_ps", value)
+        for part, value in result["ring_parts_ps"].items():
+            sim.figure(f"{prefix}ring_{part}_ps", value)
+        sim.figure(f"{prefix}bandwidth_mhz", result["bandwidth_mhz"])
+    sim.figure("trimmed_icp_ua", trimmed["icp_a"] * 1e6)
+    sim.figure("ring_free_dbc_1mhz", plain["ring_free_dbc_1mhz"])
+    for key in ("min_pulse_ps", "ring_hz", "cpu_s"):
         sim.figure(key, found[key])
     return 0
 

@@ -1,12 +1,13 @@
 import numpy as np
 
+import loop
 import measure
 import sim
-from loop import BIAS_NETS, bias_at_dc, inner_nodes
 
 PERIOD = 4e-9
 EDGE = 20e-12
-START = 41e-9  # 1 ns after a rising edge of the bias clock, modulo PERIOD
+START = 161e-9  # 1 ns after a rising edge of the bias clock, modulo PERIOD
+SEED_START = 121e-9
 DESIGN_CURRENT = 15e-6
 LEVELS = (0.2, 0.35, 0.5)
 FORCE_LEVEL = 0.35
@@ -23,7 +24,7 @@ MAX_STEP = 100e-12  # larger steps miss the start-up edges at ff
 CHARGE_TOLERANCE = 1e-17
 TRIM = 16  # the default code
 DRIFT_TEMPS = (-40, 105)
-DRIFT_SETTLE = 15  # the reference rings for about 60 ns after its clock starts
+DRIFT_SETTLE = 40  # as START
 DRIFT_CYCLES = 10
 
 # The charge tolerance is lowered from the default of 10 fC, which lets ngspice step across whole edges on
@@ -33,8 +34,12 @@ DRIFT_CYCLES = 10
 # metastable operating point that otherwise resolves at a random time between large steps, and because the
 # operating point itself fails at ff once the flops are pinned.
 # The bias starts at its operating point, with the pump reference's switched capacitor standing in as the resistor
-# that it averages to, because it takes about 150 ns to settle from a wrong start. The bias has its own copy of the
-# reference clock from 1 ns on, while the PFD sees edges only from START.
+# that it averages to. uic still kicks every node at t = 0, and the pump current is back within 0.5% of its final
+# value only after about 120 ns, so the PFD sees edges from START on. The bias has its own copy of the reference
+# clock from 1 ns on.
+# The seeded runs keep that stand-in in place of the clocked capacitor, with no clock. They only look for the zero
+# of the net charge, which the pump's mismatch sets and not its absolute current, and the clocked capacitor costs
+# about 0.7 CPU s a cycle, which tripled their CPU.
 FIXTURE = """
 .options method=trap chgtol={tolerance} rshunt=1e12
 .subckt drive in out vdd
@@ -51,14 +56,14 @@ Xclock_drive clock_source clock vdd drive
 Xpfd vdd 0 ref fb up upb dn dnb pfd
 Xcp vdd 0 upb dn vctrl iref {trim} vdd force_up cp
 Xlpf vctrl vint 0 lpf
-Xbias vdd 0 clock iref vbn vbp 0 vdd 0 vref vlo vhi bias
+Xbias vdd 0 clock iref vbn vbp 0 vdd 0 vref vlo vhi {bias}
 .ic v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.fu_qb)={{vdd}} v(xpfd.fd_qb)={{vdd}} v(xpfd.r1)={{vdd}} v(xpfd.rstb)={{vdd}} v(xpfd.rst)=0
 """
 
 
-def fixture(state=""):
-    trim = " ".join("vdd" if TRIM >> bit & 1 else "0" for bit in reversed(range(5)))
-    return FIXTURE.format(tolerance=f"{CHARGE_TOLERANCE:g}", trim=trim) + state
+def fixture(state="", bias="bias"):
+    trim = loop.tied(TRIM, 5)
+    return FIXTURE.format(tolerance=f"{CHARGE_TOLERANCE:g}", trim=trim, bias=bias) + state
 
 
 # STIMULUS
@@ -123,29 +128,30 @@ def bias_clock():
            f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})"
 
 
-def schedule(levels, errors, warmup=WARMUP):
+def schedule(levels, errors, warmup=WARMUP, start=START):
     """Cycles of one transient: for each level, WARMUP cycles at zero error, then one cycle per error. ERRORS
     serves every level, or maps each level to its own. Returns (ref edges, fb edges, [(level, error or None)])."""
     plan = errors if isinstance(errors, dict) else dict.fromkeys(levels, errors)
     cycles = []
     for level in levels:
         cycles += [(level, None)] * warmup + [(level, float(error)) for error in plan[level]]
-    ref = START + PERIOD * np.arange(len(cycles))
+    ref = start + PERIOD * np.arange(len(cycles))
     fb = ref + np.array([0.0 if error is None else error for _, error in cycles])
     return ref, fb, cycles
 
 
-def sweep_deck(point, levels, errors, warmup=WARMUP, state=""):
+def sweep_deck(point, levels, errors, warmup=WARMUP, state="", clocked=True):
     """Both clocks at the reference rate, fb shifted by one error a cycle; the pump output and the filter's
-    capacitor node both held at the level, so no filter current enters the measurement."""
-    ref, fb, cycles = schedule(levels, errors, warmup)
+    capacitor node both held at the level, so no filter current enters the measurement. Unless CLOCKED, the bias
+    is the copy with its switched capacitor's resistor, and its clock is held low."""
+    ref, fb, cycles = schedule(levels, errors, warmup, START if clocked else SEED_START)
     firsts = [index for index in range(len(cycles)) if index == 0 or cycles[index][0] != cycles[index - 1][0]]
     starts = [ref[index] - PERIOD / 4 for index in firsts]
     stop = ref[-1] + 3 * PERIOD / 4 + 10e-12
     body = "\n".join([
-        fixture(state),
+        fixture(state) if clocked else loop.bias_at_dc(point.netlist) + fixture(state, "bias_dc"),
         "Vforce force_up 0 0",
-        bias_clock(),
+        bias_clock() if clocked else "Vclock_source clock_source 0 0",
         pwl("Vref_source", "ref_source", clock_pwl(ref, PERIOD / 2, point.vdd)),
         pwl("Vfb_source", "fb_source", clock_pwl(fb, PERIOD / 2, point.vdd)),
         pwl("Vhold", "vctrl", level_pwl(starts, levels)),
@@ -174,30 +180,16 @@ def force_deck(point, state):
 
 
 def bias_state(point, temp=None):
-    """.ic card of the bias nodes at their operating point, the switched capacitor standing in as its resistor."""
-    nodes = [f"xbias.{node}" for node in inner_nodes(point.netlist, "bias")] + list(BIAS_NETS)
-    body = f"""
-Vsupply vdd 0 {{vdd}}
-{bias_at_dc(point.netlist)}
-Xbias vdd 0 0 iref vbn vbp 0 vdd 0 vref vlo vhi bias_dc
-Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
-.op
-"""
-    table, seconds = sim.simulate(point, f"pfdcp_bias{'' if temp is None else temp}", body,
-                                  [f"v({node})" for node in nodes], temp=temp)
-    # under uic a capacitor to a supply that is not listed starts as if the supply were at 0 V
-    pairs = [f"v({node})={table[f'v({node})'][0]:.6g}" for node in nodes] + ["v(vdd)={vdd}"]
-    return ".ic " + " ".join(pairs), seconds
+    return loop.bias_state(point, f"pfdcp_bias{'' if temp is None else temp}", temp)
 
 
 def held_current(point, temp):
     """Mean pump current with force_up high into the held node over DRIFT_CYCLES reference cycles at TEMP, after
-    DRIFT_SETTLE cycles. The PFD is left out so that the run can start from an operating point held at the bias
-    state, which uic does not hold."""
+    DRIFT_SETTLE cycles from the bias state."""
     state, spent = bias_state(point, temp)
     start = 1e-9 + DRIFT_SETTLE * PERIOD
     stop = start + DRIFT_CYCLES * PERIOD
-    trim = " ".join("vdd" if TRIM >> bit & 1 else "0" for bit in reversed(range(5)))
+    trim = loop.tied(TRIM, 5)
     body = f"""
 .options method=trap chgtol={CHARGE_TOLERANCE:g} rshunt=1e12
 Vsupply vdd 0 {{vdd}}
@@ -207,7 +199,7 @@ Xcp vdd 0 vdd 0 vctrl iref {trim} vdd vdd cp
 {bias_clock()}
 Vhold vctrl 0 {FORCE_LEVEL}
 {state}
-.tran 1p {stop:.6e} 0 {MAX_STEP:.3e}
+.tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic
 """
     table, seconds = sim.simulate(point, f"pfdcp_drift{temp}", body, ["i(vhold)"], temp=temp,
                                   includes=[sim.ROOT / "bench" / "drivers.spice"])
@@ -297,7 +289,7 @@ def seeded_zeros(point, seed, nominal, state):
     estimate, and 1 ps steps around the estimate find the crossing; a fine run that misses it moves on to its own
     estimate, up to FINE_TRIES times."""
     body, ref, cycles = sweep_deck(point, LEVELS, {level: bracket_errors(nominal[level]) for level in LEVELS},
-                                   SEED_WARMUP, state)
+                                   SEED_WARMUP, state, clocked=False)
     table, spent = sim.simulate(point, f"pfdcp_seed{seed}", body, ["i(vhold)"], seed=seed)
     groups = cycle_charges(table["time"], current_of(table), ref, cycles)
     estimates = {level: linear_zero(*groups[level]) for level in LEVELS}
@@ -305,7 +297,7 @@ def seeded_zeros(point, seed, nominal, state):
     for attempt in range(FINE_TRIES):
         waiting = [level for level in LEVELS if level not in found]
         body, ref, cycles = sweep_deck(point, waiting, {level: fine_errors(estimates[level]) for level in waiting},
-                                       SEED_WARMUP, state)
+                                       SEED_WARMUP, state, clocked=False)
         table, seconds = sim.simulate(point, f"pfdcp_seed{seed}_fine{attempt}", body, ["i(vhold)"], seed=seed)
         spent += seconds
         groups = cycle_charges(table["time"], current_of(table), ref, cycles)

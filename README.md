@@ -91,7 +91,8 @@ Two commands do all the set-up from a clean clone:
 | `make logic` | builds and runs the logic bench and the reset test (`logic` bench), about 30 CPU seconds |
 
 Other targets: `make lock-full` runs the whole loop on transistors at typical for 150 reference cycles (2 CPU hours),
-`make plots` redraws the plots in `doc/` from the settling run that `make` leaves (needs matplotlib), and
+`make plots` redraws the plots in `doc/` from the settling run that `make` leaves (needs matplotlib),
+`make noise-plot` runs the jitter estimate at typical and redraws `doc/phase_noise.png` (about 3 CPU minutes), and
 `python3 bench/swaps.py build/swaps` repeats the loop at typical with blocks swapped from behavioural to transistors
 one group at a time.
 
@@ -113,7 +114,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | ref | in | 250 MHz reference |
 | clk_out | out | fabric clock, N times ref, into 50 fF |
 | band3..band0 | in | ring band, 0 fastest and 15 slowest |
-| trim4..trim0 | in | pump current, code 16 gives 15 uA, from 0.65 to 2.0 times that over the 32 codes, about 3% a step near code 16 |
+| trim4..trim0 | in | pump current, code 16 gives 15 uA, about 3% a step near code 16 |
 | cp_en | in | pump enable |
 | force_up | in | holds UP on and DN off for the gain calibration, whatever the PFD does |
 | preset_en, sel2..sel0 | in | the tap buffer holds vint at the tap that sel picks: 0.200, 0.275, 0.350, 0.425 or 0.500 V |
@@ -129,14 +130,14 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | Cell | Ports | Design |
 |---|---|---|
 | `pfd` | vdd vss ref fb up upb dn dnb | Static set-reset flip-flops with D high and an AND reset through a delay. The reset drives two symmetric XOR gates whose other inputs come through matching buffers, so the reset overlap is cancelled on UP and DN. The matching path is shorter than the reset path by a designed skew (29 ps at tt, 38 ps at ss), so UP and DN always carry equal minimum pulses and the transfer has gain through zero. |
-| `cp` | vdd vss upb dn vctrl iref trim4..0 cp_en force_up | Source-switched pump with the switch at the source of each current device, low-Vt devices for headroom at 0.2 and 0.5 V, and replica switches that keep both sides at the same density. The trim switches fins off the diode side of the input mirror (46 minus the code, against 30 fins out), so the current is 15 uA at code 16 and runs from 0.65 to 2.0 times that, in steps of 2.2% at code 0, 3.3% near code 16 and 6.7% at code 31. Every fin group has a source switch of its own size, so the switch drops match. |
+| `cp` | vdd vss upb dn vctrl iref trim4..0 cp_en force_up | Source-switched pump with the switch at the source of each current device, low-Vt devices for headroom at 0.2 and 0.5 V, and replica switches that keep both sides at the same density. The trim switches fins off the diode side of the input mirror (46 minus the code, against 30 fins out), so the steps grow with the code. Every fin group has a source switch of its own size, so the switch drops match. At tt, into 0.35 V, the current is 10.2 uA at code 0, 15.0 uA at code 16 and 26.7 uA at code 31 (0.68 to 1.78 times), with steps of 2.0% at code 0, 3% either side of code 16 and 5.2% at code 31 (schematic, short force_up runs of the pfdcp bench's deck). The top falls short of the 2.0 that the fin ratio gives because the mirrors compress at twice the current. |
 | `lpf` | vctrl vint vss | R 8.6 kOhm in series with C1 11 pF, C2 0.44 pF across both, scaled by the corner. R was lowered from the plan's 12 kOhm because the ring's measured Kvco/f is about 1.25 /V, not 0.9. |
 | `preset` | vdd vss vctrl vint vref preset_en vctrl_en | Two-stage tap buffer with n and p input pairs, so it works from the 0.2 V tap to the 0.5 V tap. It senses vint itself and drives it through a switch that lies inside its feedback, so the switch carries no error into the held level. A second switch from the buffer's output onto vctrl has its own enable, which the gain calibration keeps open. The buffer draws current only while preset_en is high, and its output then floats, so nothing leaks into vint. |
-| `vco` | vdd vss vctrl vbn band3..0 out | Three current-starved inverters with equal loads. A two-branch degenerated V-I converter plus a temperature-flat fixed current from the bias sets the starving current. Four graded switched capacitors per stage give 16 bands, with steps of at most 6% at tt and 8% at ss. |
+| `vco` | vdd vss vctrl vbn band3..0 out | Three current-starved inverters with equal loads. A two-branch degenerated V-I converter plus a temperature-flat fixed current from the bias sets the starving current. Four graded switched capacitors per stage give 16 bands, with steps of at most 6% at tt and 8% at ss. For jitter the converter is 13 times and the stages twice the first cut, and the fixed current's gates take vbn through a 0.5 MHz low-pass. |
 | `presc` | vdd vss clk mc out | TSPC 4/5 prescaler; mc high divides by 5, sampled on the rising output edge. |
 | `cnt` | vdd vss clk rst_n p2..0 s1..0 mc fb pcnt3..0 | Swallow and program counters of resettable flip-flops, fb from a flip-flop so it cannot glitch, and a 4-bit Gray counter of the prescaler output. |
 | `obuf` | vdd vss in out | Four inverters tapered by 3 into 50 fF, 27 ps edges at 4.75 GHz. |
-| `bias` | vdd vss ref iref vbn vbp sel2..0 vref vlo vhi | Weak-inversion constant-gm core with a start-up device, current following T/R, for the ring's converter and the comparator tails. A PTAT current into a diode gives a temperature-flat level that two amplifiers scale into the window thresholds and the buffered preset taps. The pump reference holds vlo (0.2 V) on a node loaded by 45 kOhm and by 110 fF switched at the reference rate from non-overlapping phases of `ref`, so 44% of its current follows 1/R and 56% follows C. The split is uneven because vlo itself moves against R by about 2%. iref is half of that current, 5 uA, flat with temperature. |
+| `bias` | vdd vss ref iref vbn vbp sel2..0 vref vlo vhi | Weak-inversion constant-gm core with a start-up device, current following T/R, for the ring's converter and the comparator tails. A PTAT current into a diode gives a temperature-flat level that two amplifiers scale into the window thresholds and the buffered preset taps. The pump reference holds a tap of the PTAT resistor (0.24 V) on a node loaded by 52 kOhm and by 95 fF switched at the reference rate from non-overlapping phases of `ref`, so 44% of its current follows 1/R and 56% follows C. The split is uneven because the level itself moves against R by about 2%. The tap sits 80% of the way up from the diode, which leaves the level slightly CTAT and cancels the rise of the pump's mirrors with temperature. iref is half of that current, 5 uA. |
 | `win` | vdd vss vint vlo vhi vbn below above | Two continuous-time comparators with gate-only inputs on vint, 5 uA tails from vbn. |
 
 The V-I converter of `vco` and the comparator tails take `vbn` from the bias, so `vco` and `win` have a `vbn` port
@@ -175,25 +176,32 @@ that its decks need, so a lock from a preset takes well over an hour. CI therefo
 specification at every corner, in the `loop` bench, at N = 19:
 
 1. **Settling run.** The PFD, pump, filter, preset switch, comparators and bias are transistors. The ring and
-   divider are replaced by a phase model (`bvcodiv` in `bench/behavioural.spice`) whose f(vctrl) is a cubic fitted
-   to five runs of the transistor ring at that corner, in the chosen band and loaded by the buffer and prescaler, and
-   whose delay is the divider's, measured on transistors. The band is the one whose frequency at the 0.35 V tap is
-   nearest the target, found by bisection over the 16 codes. The run starts at that tap with fb 0.5 ns late. It
-   counts as locked when each of the last 64 reference edges pairs with one fb edge within 60 ps and the error moves
-   less than 10 ps over them. ngspice runs the deck in pipe mode and pauses every 8 reference cycles, and once this
-   test first holds the run goes on for 16 more cycles, the spur's window, and stops. It never runs past 300 cycles.
+   divider are replaced by a phase model (`bvcodiv` in `bench/behavioural.spice`) taken from the model's fit at that
+   corner (`model/fit.py`, the same block runs as the `model` bench). The band is the one whose fitted frequency at
+   the 0.35 V tap is nearest 4.75 GHz. f(vctrl) is a cubic fitted to the model's ring in that band at the corner's
+   temperature and supply over the 0.2 to 0.5 V window, and the delay is the fitted divider delay. The run starts at
+   the 0.35 V tap with N = 18 and fb about 0.5 ns late. 0.1 ns after reference edge 100, N steps to 19 through the
+   stand-in's `s0` pin, so the fb cycle that has just begun is the first to hold 19 ring cycles. The run counts as
+   locked when each of the last 64 reference edges pairs with one fb edge within 60 ps and the error moves less
+   than 10 ps over them. ngspice runs the deck in pipe mode and pauses every 8 reference cycles. Once this test first
+   holds on edges after the step, the run goes on for 16 more cycles, the spur's window, and stops. It never runs past
+   360 cycles.
 2. **Ten transistor cycles.** The whole `pll_core` starts at the fitted lock voltage, with the bias and the ring's
-   converter at their operating point. One run of the same start with the pump off gives the fb delay, moves the
-   fitted curve onto the core's ring and gives the first fb edge, which is scaled to the corrected frequency to
-   place the reference. The reference leads fb by 40 ps for five cycles and lags it by 40 ps for five more. Each
+   converter at their operating point. Under uic the FinFETs' internal nodes start at 0 V whatever the `.ic` says,
+   and their first charge kicks the bias, so 100 Ohm bench clamps hold every node of the start state for the first
+   nanosecond and then let go, long before the counters are released. One run of the same start with the pump off moves the lock estimate onto the
+   core's ring and gives the first fb edge, which is scaled to the corrected frequency to place the reference. The
+   settling run keeps the fitted ring uncorrected, so that it runs the same ring as the model. The reference leads fb by 40 ps for five cycles and lags it by 40 ps for five more. Each
    cycle's error (fb minus ref) is set against the charge that the pump put into the filter over that cycle, C1
    times the change of vint plus C2 times that of vctrl, taken from a quarter period before its reference edge to a
    quarter period before the next. A cycle whose error is 20 ps or more is judged and must carry charge of the
    error's sign, and at least five cycles must be judged. Every fb period must also hold exactly 19 ring cycles.
 
-`locked` is 1 only when both runs pass. `spur_dbc` comes from the settling run: the reference tone on vctrl over its
-last 16 cycles, taken through the fitted Kvco as narrow-band FM sidebands. With nominal devices the UP and DN pulses
-cancel, so this figure holds no mismatch yet (`spur_mismatch` in `signoff/pending`). `power_mw` is the supply power
+`locked` is 1 only when both runs pass. `spur_dbc` is the reference tone on vctrl over the last 16 cycles of a
+settling run, taken through the fitted Kvco as narrow-band FM sidebands, and the row takes the worse of two runs.
+With nominal devices the UP and DN pulses cancel, so the settling run is continued from its end state (its vctrl and
+its phase error) for 48 cycles with the mismatch of the PFD-pump bench's seed 4, the seed whose zero moved furthest
+from the nominal one at tt. At tt that run gave -76.4 dBc against -91.1 dBc nominal (scratch run of commit d24b69c). `power_mw` is the supply power
 over the last five transistor cycles, with the output buffer driving 50 fF.
 
 | Corner | Band | Settling run: cycles, lock time, static error, vctrl | Transistor cycles: count, cycles judged late and early, correction | Spur | Power |
@@ -206,9 +214,11 @@ These figures are from the clean-clone run of commit 3452952 named under Results
 that run's settling run at tt, on the schematic. The tuning plot beside it was drawn from the first cut's ring,
 which has not changed since, at tt.
 
-At tt and ff the error keeps drifting earlier while the pump pulls down, by 12 to 21 ps a cycle at tt and about
-50 ps at ff, so the ring runs faster with the pump running than in the pump-off run at the same vint. At ss the
-error moves back toward zero as it should. The path is not found yet and is listed as `ring_pump_shift`.
+Before the start-up clamps, the error kept drifting earlier in the transistor cycles at tt and ff, by 12 to 21 ps a
+cycle at tt and about 50 ps at ff, as if the ring ran faster with the pump running. Runs at ff showed no such path:
+with the pump on or off the bias nodes agree within 10 uV and the ring alone within 0.01%. The drift was the bias
+recovering from the uic kick, which also made the pump-off divider run read the ring 2.3% slow at tt and 3.7% slow
+at ff. With the clamps the divider run's correction is under 1 mV and the drift is gone.
 
 The loop was first closed on behavioural blocks and then rerun at tt with blocks on transistors, using
 `bench/swaps.py`. Its fitted ring is not moved onto the whole core's ring, so it settles about 18 mV lower than the
@@ -222,14 +232,75 @@ The loop was first closed on behavioural blocks and then rerun at tt with blocks
 | 4 | the ring as well, with a behavioural divider | commit 231d344, 150 cycles | locked, lock after 0.31 us, -1.9 ps static error, vctrl 0.364 V, 8,997 CPU s |
 | 5 | everything | `make lock-full` | below |
 
-Step 4 settles at the same vctrl as the whole transistor core below, so the transistor ring, not the divider, sets
-the 18 mV difference from the settling run.
+Step 4 settles at the same vctrl as the whole transistor core below. The 18 mV difference from the settling run of
+that time was the divider run's correction, made while the bias recovered from the uic kick.
 
 `make lock-full` runs the whole core on transistors from the 0.35 V tap, with the reference 0.25 ns ahead of fb,
 for 150 reference cycles, and judges it as the settling run is judged. Its one run at tt (commit a025480, cells as
 they are now) locked after 0.31 us with a static error of -1.7 ps and a spur of -95.2 dBc. It settled at vctrl
-0.364 V, 18 mV below the settling run, which is the ring's shift with the pump running. The lock run took 6,853 CPU
+0.364 V, 18 mV below the settling run of that time, whose lock estimate the uic kick had moved. The ring's fit
+without that correction predicts 0.3646 V. The lock run took 6,853 CPU
 seconds and the whole target 7,245 (2.0 CPU hours), on a loaded 8-core machine.
+
+The model was run once from the same start with `python3 bench/lock_full_model.py FOLDER`, which takes the tt
+parameter file in `tests/cases/` (fitted to the same cells as that run) and places the model's reference so that
+its first error is 0.25 ns. It locked after 0.29 us with a static error of -0.5 ps and settled at vctrl 0.369 V.
+Against the transistor run, the model's lock time is 6% shorter and its vctrl 4.6 mV higher. These are model figures set against the recorded transistor figures, since the
+whole-transistor run was not repeated.
+
+### Model against transistors
+
+The `loop` bench compares the model with the settling run on the response to the preset's phase error and to the
+step of N. The model is `pll_core` with the parameter file that the bench's own fit writes, run in Icarus by
+`model/step_tb.sv` with the same band, trim code 16 and 0.35 V tap. Its pump is enabled and its preset opened 4 ns
+before its first reference edge, and N steps from 18 to 19 0.1 ns after reference edge 100, as in the settling run.
+A first run without a reference finds the model's first fb edge. The reference is then placed so that the first
+phase error equals the settling run's within 0.1 ps, which takes one or two more runs because the pump speeds the
+ring up before that edge.
+
+Both responses are the phase error of each reference cycle (fb minus ref), with the edges paired in order from the
+first of each. For each step we take the largest difference between the two responses from the step until the
+transistors' error stays within 5% of its peak, as a share of that peak.
+
+| Figure | Window |
+|---|---|
+| `phase_step_error_pct` | reference edges 0 to 100, from the preset |
+| `freq_step_error_pct` | from edge 101 to the end of the run |
+
+The bench fails when the transistors' response does not stay within 5% of its peak for at least four cycles before
+its window closes, when the model's response is shorter than the window, and on a cycle slip. Edge 100 was chosen
+from the model files in `tests/cases/`, in which the response from the preset at N = 18 falls within 5% of its peak
+by edge 69 at tt, 87 at ss and 43 at ff.
+
+The settling run's bias is clocked by its own copy of the reference, twelve cycles ahead of the loop. The pump
+reference's switched capacitor needs about 45 ns after its clock starts, and meanwhile its current dips so far that
+the DN side is off. When the bias took the loop's own reference, the DN side did nothing over edges 2 to 6 of the
+tt run and the phase error ran out to -2.16 ns.
+
+## Jitter estimate
+
+ngspice's devices are silent in transient, so the jitter is an estimate from simulated sensitivities, made by
+`bench/noise.py`: the ring's impulse sensitivity from 30 charge kicks in one transient, `.noise` of every device at
+the kicks' bias points, the pump's and the filter resistor's noise, all taken through the loop with its
+half-period delay and integrated from 10 kHz to 125 MHz. `doc/noise.md` gives the method and every run. The model
+bench does not call it yet, so the jitter row stays in `signoff/pending`.
+
+The first cut's ring gave 10.5 ps at tt, nearly all from its V-I converter, whose noise is copied into every stage.
+The scaled ring (1.9 mW at 4.75 GHz) gives these figures at N = 19 with the plan's loop, on the schematic:
+
+| Corner | Ring | Filter R | Pump | Total | Run |
+|---|---|---|---|---|---|
+| tt | 2.56 ps | 1.27 ps | 0.26 ps | 2.87 ps | commit 1ad49b7, first-cut pump reference |
+| ss | 2.78 ps | 1.15 ps | 0.27 ps | 3.02 ps | commit 1ad49b7, first-cut pump reference |
+| ff | 2.54 ps | 1.21 ps | 0.24 ps | 2.82 ps | commit 1ad49b7, first-cut pump reference |
+| tt | 2.56 ps | 1.27 ps | 1.70 ps | 3.33 ps | commit 5294c18, switched-capacitor pump reference |
+| ss | 2.79 ps | 1.15 ps | 1.71 ps | 3.47 ps | commit 5294c18, switched-capacitor pump reference |
+| ff | 2.55 ps | 1.21 ps | 1.00 ps | 3.00 ps | commit 5294c18, switched-capacitor pump reference |
+
+With the switched-capacitor pump reference, taken in `.noise` as the bias copy whose capacitor is the resistor that
+it averages to, the pump's output noise peaks near 30 MHz (80 pA/rtHz against a 3 pA/rtHz floor), and its share
+rises over its 1.0 ps allocation. Whether the peak belongs to the reference or to that copy is not found yet. The
+divider and PFD are not in the estimate.
 
 ## Logic
 
