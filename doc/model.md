@@ -174,9 +174,12 @@ A run that does not lock stops the bench, since no band, trim or cold start can 
 
 ## Results
 
-Each row is one run of `signoff sim signoff/pll.toml model --corner CORNER` on the schematic netlists of this
-branch, after the new pump and the scaled ring had landed, and every figure is a model figure. The parameter files
-in `tests/cases/` come from these runs.
+Each row is one run of `signoff sim signoff/pll.toml model --corner CORNER` on the schematic netlists of commit
+05be252, and every figure is a model figure. The parameter files in `tests/cases/` come from these runs.
+
+One later run at ff, after the pump reference's and the noise estimate's next changes were merged, gave 9.82 to
+12.66 MHz, 57.6 deg, a jitter estimate of 3.07 ps at N = 12, no ramp falls, a ramp margin of 20.9 mV, a cold start
+of 4.97 us and 625 CPU s (fit 367, logic 57, noise 199). Its parameter file is not committed.
 
 | Corner | Bandwidth (MHz) | Least margin | Jitter estimate | Ramp falls | Ramp margin | Cold start | Held-out error |
 |---|---|---|---|---|---|---|---|
