@@ -4,7 +4,7 @@ module pll_trim #(
   parameter int TAP_SETTLE   = 24,
   parameter int FORCE_SETTLE = 6,    // R*C2 and the synchroniser latency
   parameter int TARGET_Q4    = 330,  // count step per unit of P at code 16, in 1/16 counts
-  parameter int TRIM_BASE    = 33    // gain(k) / gain(16) = (k + TRIM_BASE - 16) / TRIM_BASE, about 3% a code
+  parameter int INPUT_FINS   = 46    // pump mirror input fins at code 0: gain(k) / gain(16) = (INPUT_FINS - 16) / (INPUT_FINS - k)
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -33,13 +33,13 @@ module pll_trim #(
   logic [4:0]  candidate;
 
   // GOAL AND PREDICTION
-  // Both sides are kept in 1/16 counts and scaled by TRIM_BASE, so the scan needs no divider.
-  logic [21:0] goal, increment, prediction;
+  // Code k reaches the goal less half a code when 2 (INPUT_FINS - 16) step >= goal (2 INPUT_FINS - 1 - 2k), both
+  // sides in 1/16 counts, so the scan steps the right side down and needs no divider.
+  logic [23:0] reach, need, decrement;
   logic [11:0] difference;
 
-  assign goal       = 22'(TRIM_BASE * TARGET_Q4) * {19'd0, p_value};
   assign difference = {1'b0, total} - {1'b0, count_off};
-  assign increment  = {7'd0, gain_count, 4'd0};
+  assign decrement  = 24'(2 * TARGET_Q4) * {21'd0, p_value};
 
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n) begin
@@ -49,7 +49,8 @@ module pll_trim #(
       total      <= '0;
       count_off  <= '0;
       candidate  <= '0;
-      prediction <= '0;
+      reach      <= '0;
+      need       <= '0;
       sel        <= 3'd1;
       vctrl_en   <= 1'b1;
       cp_en      <= 1'b0;
@@ -132,8 +133,8 @@ module pll_trim #(
         PREPARE: begin
           candidate  <= '0;
           gain_count <= difference[11] ? 11'd0 : difference[10:0];
-          prediction <= 22'(TRIM_BASE - 16) * {7'd0, difference[10:0], 4'd0}
-                        + {8'd0, difference[10:0], 3'd0};
+          reach      <= 24'(2 * (INPUT_FINS - 16)) * {9'd0, difference[10:0], 4'd0};
+          need       <= 24'((2 * INPUT_FINS - 1) * TARGET_Q4) * {21'd0, p_value};
           if (difference[11] || difference == '0) begin
             fail  <= 1'b1;
             state <= FINISHED;
@@ -145,8 +146,8 @@ module pll_trim #(
         // One code a cycle from 0 up, taking the first whose predicted step reaches the goal
         // less half a code.
         SCAN: begin
-          if (prediction >= goal) begin
-            if (candidate == 5'd0 && prediction - increment >= goal) begin
+          if (reach >= need) begin
+            if (candidate == 5'd0 && reach >= need + decrement) begin
               fail <= 1'b1;
             end else begin
               code <= candidate;
@@ -157,8 +158,8 @@ module pll_trim #(
             fail  <= 1'b1;
             state <= FINISHED;
           end else begin
-            candidate  <= candidate + 5'd1;
-            prediction <= prediction + increment;
+            candidate <= candidate + 5'd1;
+            need      <= need - decrement;
           end
         end
 
