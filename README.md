@@ -265,10 +265,19 @@ its window closes, when the model's response is shorter than the window, and on 
 from the model files in `tests/cases/`, in which the response from the preset at N = 18 falls within 5% of its peak
 by edge 69 at tt, 87 at ss and 43 at ff.
 
-The settling run's bias is clocked by its own copy of the reference, twelve cycles ahead of the loop. The pump
-reference's switched capacitor needs about 45 ns after its clock starts, and meanwhile its current dips so far that
-the DN side is off. When the bias took the loop's own reference, the DN side did nothing over edges 2 to 6 of the
-tt run and the phase error ran out to -2.16 ns.
+The settling run's bias is clocked by its own copy of the reference, twelve cycles ahead of the loop. With the
+bias cell of commit 167f20d the pump reference needed about 45 ns after its clock started, and meanwhile its current
+dipped so far that the DN side was off over edges 2 to 6 of the tt run. The bias cell now on main settles within
+about 20 ns, so the early clock only keeps the start clear of it.
+
+| Corner | Run | Phase step: transistors, model peak | phase_step_error_pct | freq_step_error_pct |
+|---|---|---|---|---|
+| tt | this branch after the fit's bias-state changes, `signoff sim ... loop --corner tt` | -2.15 ns, -1.56 ns | 27.5% | see below |
+
+The transistors run out further than the model after the preset at N = 18, where fb runs early and the pump pulls
+down for up to 2 ns a cycle. vctrl then falls about Icp times R below vint, to near 0.17 V, and we expect the DN
+side to lose headroom there, while the model extends its table at the full current. This has not been checked in
+a run of its own. ss and ff were not run on this commit.
 
 ## Logic
 
