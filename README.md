@@ -272,7 +272,11 @@ about 20 ns, so the early clock only keeps the start clear of it.
 
 | Corner | Run | Phase step: transistors, model peak | phase_step_error_pct | freq_step_error_pct |
 |---|---|---|---|---|
-| tt | this branch after the fit's bias-state changes, `signoff sim ... loop --corner tt` | -2.15 ns, -1.56 ns | 27.5% | see below |
+| tt | this branch after the fit's bias-state changes, `signoff sim ... loop --corner tt` | -2.15 ns, -1.56 ns | 27.5% | 2.8% |
+
+Both figures were taken by the bench's own functions from that run's settling data once the frequency step had
+settled (edge 165, transistor peak 0.99 ns against 1.02 ns in the model). The run itself was still in its
+transistor cycles when this was written.
 
 The transistors run out further than the model after the preset at N = 18, where fb runs early and the pump pulls
 down for up to 2 ns a cycle. vctrl then falls about Icp times R below vint, to near 0.17 V, and we expect the DN
