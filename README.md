@@ -295,8 +295,8 @@ a run of its own. ss and ff were not run on this commit.
 ngspice's devices are silent in transient, so the jitter is an estimate from simulated sensitivities, made by
 `bench/noise.py`: the ring's impulse sensitivity from 30 charge kicks in one transient, `.noise` of every device at
 the kicks' bias points, the pump's and the filter resistor's noise, all taken through the loop with its
-half-period delay and integrated from 10 kHz to 125 MHz. `doc/noise.md` gives the method and every run. The model
-bench does not call it yet, so the jitter row stays in `signoff/pending`.
+half-period delay and integrated from 10 kHz to 125 MHz. `doc/noise.md` gives the method and every run. The `model`
+bench calls it at the N of least bandwidth at its corner, with the pump trimmed by the logic.
 
 The first cut's ring gave 10.5 ps at tt, nearly all from its V-I converter, whose noise is copied into every stage.
 The scaled ring (1.9 mW at 4.75 GHz) gives these figures at N = 19 with the plan's loop, on the schematic:

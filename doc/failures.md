@@ -151,6 +151,20 @@ simulations.
 - **The unreachable case drove the model's vctrl to 1.48 V,** since nothing limited the filter. vctrl is held inside
   the rails, as the pump has no headroom beyond them.
 
+- **The bandwidth trimmed hot came out high when cold.** At 105 C the force_up step of about 150 mV reaches into the
+  bend of the tuning curve, so the count step falls 15 to 25% while the local gain falls under 10%. At ss the trim
+  then landed at codes 26 to 29 and gave 19.6 to 20.8 MHz at -40 C. Not fixed yet: a shorter calibration chord (a
+  smaller force_up current, or a tap centred on the lock point) is the next step.
+- **The PFD-pump gain near zero is steeper than the pump current.** At ss the table's slope near zero is 17.8 uA
+  against a force_up current of 14.4 uA, and calibration sees only the force_up current. Not fixed yet.
+- **`pll_trim` scanned the codes with a linear law,** gain(k) = (k + 17)/33 of gain(16), while the pump's
+  fin-switched mirror gives 30/(46 - k). At code 28 the trimmed gain came out 1.15 of target in the logic bench's
+  slow-ring case. The scan now uses the pump's own law.
+- **The bias found no operating point at -40 C at ss and ff** with its clock stopped and no shunt, and five copies in
+  one deck failed at ff. The fit takes one operating point per temperature of the unclocked copy with `rshunt`, and
+  every deck starts from it. The ring and hold benches' decks failed the same way at ss and -40 C in a whole run and
+  now carry `rshunt` too.
+
 ## Logic
 
 - **Lock read high for one cycle after a restart.** The lock detector's registered output cleared a cycle after the
