@@ -127,6 +127,15 @@ simulations.
   transistor cycles then saw the ring speed up. The pump's load and switching move neither the bias nor the ring.
   The start state is now held by clamps for the first nanosecond.
 
+- **The model fit gave a 32 uA pump at tt after the new pump reference came in.** Its PFD runs started the bias from
+  zero under uic, and at ff the charge table was not monotonic. The fit's PFD runs start from the bias state now.
+- **The settling run's phase error ran out to -2.16 ns at tt.** The bias was clocked by the loop's own reference,
+  which starts with the loop, and the switched-capacitor pump reference dipped for about 45 ns, so the DN side was
+  off over edges 2 to 6. The bias is clocked by its own copy of the reference, 12 cycles ahead of the loop.
+- **The frequency step made the settling run about 115 cycles longer,** since the lock test must hold again after
+  the step. At tt the loop bench went from about 1,360 to 2,900 CPU s on a loaded machine, which breaks the CI
+  budget. Not fixed yet.
+
 ## Simulation cost
 
 - **One whole sign-off run spent 400 to 600 CPU minutes,** past what CI can run on two cores in its 120 minutes.
