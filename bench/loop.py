@@ -211,7 +211,7 @@ def bias_at_dc(netlist):
     return cell.replace(".subckt bias ", ".subckt bias_dc ", 1)
 
 
-def bias_state(point, name, temp=None):
+def bias_state(point, name, temp=None, vdd=None):
     """.ic card of the bias nodes at the operating point of bias_at_dc, and its CPU seconds."""
     nodes = [f"xbias.{node}" for node in inner_nodes(point.netlist, "bias")] + list(BIAS_NETS)
     body = f"""
@@ -222,7 +222,7 @@ xbias vdd 0 0 iref vbn vbp 0 vdd 0 vref vlo vhi bias_dc
 Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
 .op
 """
-    table, seconds = sim.simulate(point, name, body, [f"v({node})" for node in nodes], temp=temp)
+    table, seconds = sim.simulate(point, name, body, [f"v({node})" for node in nodes], temp=temp, vdd=vdd)
     # under uic a capacitor to a supply that is not listed starts as if the supply were at 0 V
     pairs = [f"v({node})={table[f'v({node})'][0]:.6g}" for node in nodes] + ["v(vdd)={vdd}"]
     return ".ic " + " ".join(pairs), seconds

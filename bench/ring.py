@@ -1,5 +1,6 @@
 import numpy as np
 
+import loop
 import measure
 import sim
 
@@ -112,8 +113,9 @@ def worst_gain(gains, design=DESIGN_GAIN):
 
 # SIMULATION
 
-def body(band, vdd, stop):
-    """One band at every control point: a VCO per point, one shared bias, and the next stages as loads."""
+def body(band, vdd, stop, guess=""):
+    """One band at every control point: a VCO per point, one shared bias, and the next stages as loads. GUESS is a
+    .nodeset card for the bias."""
     lines = ["Vdd vdd 0 {vdd}", "Vload load 0 {vdd}",
              "Xbias vdd 0 0 iref vbn vbp 0 0 0 vref vlo vhi bias",
              "Npump iref iref 0 0 nmos_lvt nfin=2 l=42n"]
@@ -133,19 +135,26 @@ def body(band, vdd, stop):
                   f"Cpl{i} clkb{i} 0 {{wire_cap}}",
                   f"Cbl{i} bufb{i} 0 {{wire_cap}}",
                   f".ic v(xvco{i}.r1)=0 v(xvco{i}.r2)={vdd}"]  # a balanced ring can rest at its metastable point
-    # without the shunt the bias finds no operating point at ss and -40 C
-    lines += [".options method=trap rshunt=1e12", f".tran 3p {stop:.4g} 0 3p"]
+    # At ss and -40 C the bias finds no operating point of its own, even with the shunt, so the bias-only
+    # operating point of the sweep guides it
+    lines += [guess, ".options method=trap rshunt=1e12", f".tran 3p {stop:.4g} 0 3p"]
     return "\n".join(lines)
 
 
-def sweep_band(point, band, vdd, temp, guess, tag):
+def bias_guess(point, vdd, temp, tag):
+    """.nodeset card of the bias nodes at the operating point of the bias alone."""
+    state, _ = loop.bias_state(point, f"{tag}_bias", temp=temp, vdd=vdd)
+    return ".nodeset " + " ".join(pair for pair in state.split()[1:] if not pair.startswith("v(vdd)="))
+
+
+def sweep_band(point, band, vdd, temp, guess, tag, nodeset=""):
     """Frequencies of one band at every control point, and the ring's supply power at the last."""
     last = len(CONTROLS) - 1
     probes = [f"v(out{i})" for i in range(len(CONTROLS))] + [f"i(vring{last})"]
     stop = START + (EDGES + 0.2) / guess
     for _ in range(TRIES):
         name = f"{tag}_b{band:02d}"
-        table, _ = sim.simulate(point, name, body(band, vdd, stop), probes, temp=temp, vdd=vdd)
+        table, _ = sim.simulate(point, name, body(band, vdd, stop, nodeset), probes, temp=temp, vdd=vdd)
         try:
             frequencies = [measure.frequency(table["time"], table[f"v(out{i})"], vdd / 2, START, EDGES)
                            for i in range(len(CONTROLS))]
@@ -161,8 +170,9 @@ def sweep(point, vdd, temp, tag, floor=None):
     """Tuning curves {band: (controls, frequencies)} from the fastest band down, and the highest ring power.
     With a floor the sweep ends at the first band that stays below it, since every later band is slower."""
     curves, guess, power = {}, FIRST_GUESS, 0.0
+    nodeset = bias_guess(point, vdd, temp, tag)
     for band in BANDS:
-        frequencies, watts = sweep_band(point, band, vdd, temp, guess, tag)
+        frequencies, watts = sweep_band(point, band, vdd, temp, guess, tag, nodeset)
         curves[band] = (np.array(CONTROLS), frequencies)
         sim.note(f"{tag} band {band:2d}: " + " ".join(f"{f / 1e9:.3f}" for f in frequencies) + " GHz")
         guess = 0.95 * frequencies.min()  # the next band is at most about 6% slower; a miss reruns longer
@@ -197,7 +207,8 @@ def hold_ends(point, ends, targets):
             band, _ = band_choice(chosen, target)
             if band not in held:
                 slowest = held[max(held)][1].min()
-                held[band] = (np.array(CONTROLS), sweep_band(point, band, vdd, temp, 0.8 * slowest, tag)[0])
+                held[band] = (np.array(CONTROLS), sweep_band(point, band, vdd, temp, 0.8 * slowest, tag,
+                                                             bias_guess(point, vdd, temp, tag))[0])
     margins = [hold_margin(curves[0], curves[1], targets), hold_margin(curves[1], curves[0], targets)]
     for (margin, where), (first, second) in zip(margins, ((ends[0], ends[1]), (ends[1], ends[0]))):
         target, band, start, end = where
