@@ -166,11 +166,11 @@ def sweep_band(point, band, vdd, temp, guess, tag, nodeset=""):
     raise measure.MeasureError(f"band {band} at {temp} C, {vdd} V: too few edges in {TRIES} runs")
 
 
-def sweep(point, vdd, temp, tag, floor=None):
+def sweep(point, vdd, temp, tag, floor=None, nodeset=None):
     """Tuning curves {band: (controls, frequencies)} from the fastest band down, and the highest ring power.
     With a floor the sweep ends at the first band that stays below it, since every later band is slower."""
     curves, guess, power = {}, FIRST_GUESS, 0.0
-    nodeset = bias_guess(point, vdd, temp, tag)
+    nodeset = nodeset or bias_guess(point, vdd, temp, tag)
     for band in BANDS:
         frequencies, watts = sweep_band(point, band, vdd, temp, guess, tag, nodeset)
         curves[band] = (np.array(CONTROLS), frequencies)
@@ -199,7 +199,8 @@ def ring(point):
 def hold_ends(point, ends, targets):
     """Hold margins both ways between two ends, each given as (supply, temperature, tag)."""
     floor = min(targets)
-    curves = [sweep(point, vdd, temp, tag, floor)[0] for vdd, temp, tag in ends]
+    nodesets = [bias_guess(point, vdd, temp, tag) for vdd, temp, tag in ends]
+    curves = [sweep(point, vdd, temp, tag, floor, nodeset)[0] for (vdd, temp, tag), nodeset in zip(ends, nodesets)]
     for index in (0, 1):
         chosen, held = curves[index], curves[1 - index]
         vdd, temp, tag = ends[1 - index]
@@ -208,7 +209,7 @@ def hold_ends(point, ends, targets):
             if band not in held:
                 slowest = held[max(held)][1].min()
                 held[band] = (np.array(CONTROLS), sweep_band(point, band, vdd, temp, 0.8 * slowest, tag,
-                                                             bias_guess(point, vdd, temp, tag))[0])
+                                                             nodesets[1 - index])[0])
     margins = [hold_margin(curves[0], curves[1], targets), hold_margin(curves[1], curves[0], targets)]
     for (margin, where), (first, second) in zip(margins, ((ends[0], ends[1]), (ends[1], ends[0]))):
         target, band, start, end = where
