@@ -2,8 +2,6 @@ import dataclasses
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -336,35 +334,9 @@ def noise_control(analyses, name, held=()):
     return "\n".join(lines)
 
 
-# Newton passes through a singular matrix at some operating points here (the FinFETs' thermal nodes float, and
-# the ring's nodes are held or set by .ic), and gmin or source stepping then converges. That warning alone is
-# dropped before the log check. An operating point that does not converge still fails on its own message, and
-# every run must write its table.
-PASSED_SINGULAR = re.compile(r"^Warning: singular matrix:.*$", re.M)
-STEPPING_DONE = re.compile(r"Dynamic gmin stepping completed|Source stepping completed")
-
-
-def run_deck(path):
-    """Run a deck on one thread as sim.run does, accepting a singular matrix that stepping resolved.
-    Returns CPU seconds."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = path.with_suffix(".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT,
-                              env=os.environ | {"OMP_NUM_THREADS": "1"})
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
-    if PASSED_SINGULAR.search(text) and not STEPPING_DONE.search(text):
-        raise sim.SimulationError(f"{path.name}: singular matrix without stepping; see {log}")
-    bad = sim.FAILURE.search(PASSED_SINGULAR.sub("", text))
-    if done.returncode or bad:
-        raise sim.SimulationError(f"{path.name}: {bad[0].strip() if bad else f'exit {done.returncode}'}; see {log}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-
 def simulate(point, name, body, probes, includes=()):
     path = sim.deck(point, name, body, probes, includes=includes)
-    seconds = run_deck(path)
+    seconds = sim.run(path)
     return sim.read(path.with_suffix(".dat")), seconds
 
 
@@ -372,7 +344,7 @@ def noise_tables(point, name, body, analyses, includes=(), held=()):
     """Run the analyses of one deck and return, for each, {vector: array} over the noise frequencies. With HELD
     sources, their operating point currents must be plausible."""
     path = sim.deck(point, name, body + "\n" + noise_control(analyses, name, held), None, includes=includes)
-    seconds = run_deck(path)
+    seconds = sim.run(path)
     if held:
         currents = sim.read(point.folder / f"{name}_op.dat")
         check_currents({source: currents[f"i({source})"][0] for source in held}, name)

@@ -20,6 +20,12 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too 
                      r"undefined parameter|measure .* failed|doAnalyses: iteration limit", re.I | re.M)
 
 
+# Newton passes through a singular matrix at some operating points (the FinFETs' thermal nodes float, or nodes are
+# held by .ic), and gmin or source stepping then converges. That warning is dropped before the log check only when
+# stepping completed; an operating point that does not converge still fails on its own message.
+PASSED_SINGULAR = re.compile(r"^Warning: singular matrix:.*$", re.M)
+STEPPING_DONE = re.compile(r"Dynamic gmin stepping completed|Source stepping completed")
+
 WRDATA_SETTINGS = ("set wr_singlescale", "set wr_vecnames", "option numdgt=12")
 MARK = "@@DONE"
 
@@ -94,7 +100,10 @@ def checked(path, code, before):
     CODE or on any error that its log shows."""
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = path.with_suffix(".log")
-    bad = FAILURE.search(log.read_text(errors="replace"))
+    text = log.read_text(errors="replace")
+    if PASSED_SINGULAR.search(text) and not STEPPING_DONE.search(text):
+        raise SimulationError(f"{path.name}: singular matrix without stepping; see {log}")
+    bad = FAILURE.search(PASSED_SINGULAR.sub("", text))
     if code or bad:
         raise SimulationError(f"{path.name}: {bad[0].strip() if bad else f'exit {code}'}; see {log}")
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

@@ -13,7 +13,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import div  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
-import noise  # noqa: E402
 import pfdcp  # noqa: E402
 import sim  # noqa: E402
 
@@ -330,7 +329,7 @@ Vhold vctrl 0 {PFD_LEVEL}
     # Newton meets a singular matrix on the way to this operating point at -40 C, which gmin stepping resolves
     deck = sim.deck(point, f"pump_t{temp:g}", body, ["i(vhold)"], temp=temp,
                     includes=[sim.ROOT / "bench" / "drivers.spice"])
-    noise.run_deck(deck)
+    sim.run(deck)
     table = sim.read(deck.with_suffix(".dat"))
     currents = []
     for code, (begin, end) in zip(codes, windows):

@@ -234,14 +234,14 @@ def test_device_noise_needs_device_vectors():
 def fake_ngspice(monkeypatch, text, code=0):
     def run(command, cwd, stdout, **options):
         stdout.write(text)
-        return noise.subprocess.CompletedProcess(command, code)
-    monkeypatch.setattr(noise.subprocess, "run", run)
+        return sim.subprocess.CompletedProcess(command, code)
+    monkeypatch.setattr(sim.subprocess, "run", run)
 
 
 @pytest.mark.parametrize("stepping", ["Note: Dynamic gmin stepping completed", "Note: Source stepping completed"])
 def test_singular_matrix_resolved_by_stepping_passes(monkeypatch, tmp_path, stepping):
     fake_ngspice(monkeypatch, f"Warning: singular matrix:  check node n.xvco.nop#t\n\n{stepping}\n")
-    assert noise.run_deck(tmp_path / "a.sp") >= 0
+    assert sim.run(tmp_path / "a.sp") >= 0
 
 
 @pytest.mark.parametrize("text, code", [
@@ -253,7 +253,7 @@ def test_singular_matrix_resolved_by_stepping_passes(monkeypatch, tmp_path, step
 def test_noise_run_fails_on_an_unresolved_error(monkeypatch, tmp_path, text, code):
     fake_ngspice(monkeypatch, text, code)
     with pytest.raises(sim.SimulationError):
-        noise.run_deck(tmp_path / "a.sp")
+        sim.run(tmp_path / "a.sp")
 
 
 def test_a_false_operating_point_fails():
