@@ -20,65 +20,63 @@ models unless it says otherwise.
 
 ## Results
 
-Every figure in this table comes from one run of `.ci/run` (`make test`, which runs `signoff run
-signoff/pll.toml`) in a clean clone of commit 3452952, on the schematic netlists, read from the run's value table and
-each bench's log. Its verdict was SIGNOFF OPEN, with every failing row listed in `signoff/pending`. The worst corner
-is named. The model and the logic are not built yet, so their rows are not measured and stand in `signoff/pending`.
+The last whole run is a clean-clone `.ci/run` of commit f13e2b4, on the schematic netlists. It ended SIGNOFF FAIL,
+so this commit is not signed off and CI is not green:
+- The ring and hold benches at ss and -40 C stopped on the bias's operating point, and the window bench at tt on a
+  singular-matrix warning that gmin stepping had resolved. Both are mended in later commits (e3dc42e, e918326 and
+  5e9cc6c). `signoff sim` at ss then gave range_low 1.72 GHz, range_high 5.07 GHz, band_overlap 75.8%, band_hold
+  97.9 mV and band_hold_supply 102.5 mV, all met, and the window bench at tt a trip error of 1.6 mV.
+- The loop bench at ss stopped because the transistors' response to the preset's phase error had not stayed within
+  5% of its peak by the step of N at edge 100, so `lock`, `ref_spur` and both model comparisons have no ss figure.
+- The jitter estimate at ss gave a ring share of 9.6e5 ps, against 2.8 ps in the runs before. The cause is not
+  found yet.
 
-| Row | Limit | Value | Corner | Bench |
+| Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| range_low | at most 3.0 GHz | 2.776 GHz | ff, 105 C | ring |
-| range_high | at least 4.75 GHz | 5.059 GHz | ss, 105 C | ring |
-| band_overlap | at least 30% | 75.5% | ss, 105 C | ring |
-| band_hold | at least 0 mV | 60.0 mV | ff | hold |
-| band_hold_supply (project) | at least 0 mV | 84.5 mV | ff | hold |
-| lock_typical | 1 | 1 | tt | loop, both runs |
-| lock | 1 | 1 | every corner | loop, both runs |
-| ref_spur | at most -35 dBc | -84.8 dBc (nominal devices) | ss | loop, settling run |
-| power | at most 12.5 mW | 0.665 mW | tt | loop, transistor cycles |
-| static_phase_error | at most 60 ps | 17.2 ps (tt 9.6, ff 6.6) | ss | pfdcp, nominal and ten seeds |
+| lock_typical, lock | 1 | 1 at tt and ff, not measured at ss | | loop, both runs |
+| ref_spur | at most -35 dBc | -82.6 dBc (seed 4) | tt | loop, seeded settling run |
+| power | at most 12.5 mW | 2.11 mW | tt | loop, transistor cycles |
+| model_phase_step | at most 20% | 27.6% (ff 7.0%) | tt | loop, model against settling run |
+| model_freq_step | at most 20% | 2.8% (ff 1.9%) | tt | loop, model against settling run |
+| static_phase_error | at most 60 ps | 14.5 ps | ss | pfdcp, nominal and ten seeds |
+| pfdcp_slope | at most 25% | 16.3% | ss | pfdcp |
 | pfdcp_monotonic | 1 | 1 | every corner | pfdcp |
-| pfdcp_slope | at most 25% | 13.7% (tt 6.5%, ff 8.3%) | ss | pfdcp |
-| force_up (project) | at most 3% | 1.24% (tt 0.25%, ff 0.77%) | ss | pfdcp |
+| force_up (project) | at most 3% | 1.10% | ss | pfdcp |
+| icpr_drift (project) | at most 5% | 3.32% | ff | pfdcp |
+| calibration_step (project) | at most 3% | 2.14% | ss | cal |
+| bandwidth | 8 to 12 MHz | 12.6 to 17.4 MHz | ss | model |
+| phase_margin | at least 55 deg | 57.6 deg | ff | model |
+| jitter | at most 5 ps | 3.07 (ff) to 3.36 ps (tt); ss failed | | model, estimate |
+| ramp_lock, ramp_window | 0 drops, at least 0 mV | 0, 20.9 mV | ff | model |
+| cold_start (stretch) | at most 5 us | 5.3 us | tt | model |
 | divider_speed | at least 1.1 | 6.17 | ss | div |
 | bias_startup | 1 | 1 | every corner | bias |
-| window_trip | at most 25 mV | 11.3 mV | ss | win |
-| model_phase_step, model_freq_step | at most 20% | not measured | | model not built |
-| bandwidth, phase_margin, jitter | 8 to 12 MHz, at least 55 deg, at most 5 ps | not measured | | model not built |
-| ramp_lock, ramp_window | 0 drops, at least 0 mV | not measured | | model not built |
-| logic rows | | not measured | | logic not built |
+| logic_bench, logic_unreachable, logic_reset | 0, 1, 0 | 0, 1, 0 | | logic |
 
-The stretch rows at doubled wire load all hold. On the ring the top of the range falls from 5.06 to 4.92 GHz at ss
-and 105 C, the bottom moves from 2.78 to 2.77 GHz at ff and 105 C, and the least overlap stays at 75.5%. On the
-PFD-pump the static error grows from 17.2 to 20.3 ps and the slope error from 13.7 to 13.9% at ss, and the transfer
-stays monotonic at every corner. The reference spur is far below its stretch row, but it holds no pump mismatch yet.
-
-Three targets of the plan are missed without failing a row. The ring's Kvco/f at 0.35 V is 1.03 to 1.47 /V against
-0.9, so the loop filter was re-centred on it. Its local gain varies by 13 to 43% over the window against +-10%, worst
-at ss and 105 C where the converter saturates near 0.5 V. Its band steps reached 8% at ss against 7% in the first
-cut's clean-clone run (commit 523aeb1), and the ring bench has not changed since.
+Rows still open stand in `signoff/pending` with their figures.
 
 ### Simulation cost
 
-One whole `signoff run` must fit CI's 120 minutes on a machine of two cores, so its bench CPU, the sum of every
-point's `cpu_s`, is held under 240 CPU minutes. The run above spent 208 CPU minutes, and its benches took 32 minutes
-of wall time on eight cores. A later clean-clone run of commit de8ae39, which changes no bench, gave the same
-figures with nothing else running on the machine and spent 193.8 CPU minutes, so the sum moves with the load.
+The bench CPU of that run was 280 CPU minutes over the 29 points that finished (ring 31.0 over 10 points, hold 24.3
+over 2, pfdcp 88.1 over 6, div 13.2, bias 4.6, win 2.2 over 2, cal 4.0, model 26.0, loop 86.2 over 2, logic 0.5),
+on a machine with other simulations beside it. With the five points that stopped, a whole run would spend about 345,
+far over the 240 CPU minutes that CI on two cores can afford. The loop bench grew from about 1,360 to 2,500 to 2,700
+CPU s a point with the step of N and the model fit, the PFD-pump bench from about 660 to 770 to 950 with the clocked
+pump reference, and the model bench adds 450 to 560 a point. The cut is the next work.
 
-| Bench | Points | CPU s per point | CPU minutes |
-|---|---|---|---|
-| ring | 12 (three corners, two temperatures, two wire loads) | 106 to 203 | 30.4 |
-| hold | 3 | 386 to 659 | 28.2 |
-| pfdcp | 6 (three corners, two wire loads) | 570 to 764 | 65.9 |
-| div | 3 | 220 to 290 | 12.3 |
-| bias | 3 | 64 to 69 | 3.3 |
-| win | 3 | 19 to 29 | 1.2 |
-| loop | 3 | 1,303 to 1,376 (settling run 443 to 593, transistor cycles 453 to 617) | 67.0 |
-| all | 33 | | 208.3 |
-
-The first cut's runs spent 400 to 600 CPU minutes. The PFD-pump seeds now look only for their zero crossing, the
-settling run stops once it has shown lock, the band is found by bisection and the divider runs once (see the
-failure notes, under simulation cost).
+| Bench | Points | CPU minutes (run of f13e2b4) |
+|---|---|---|
+| ring | 12 (10 finished) | 31.0 |
+| hold | 3 (2 finished) | 24.3 |
+| pfdcp | 6 | 88.1 |
+| div | 3 | 13.2 |
+| bias | 3 | 4.6 |
+| win | 3 (2 finished) | 2.2 |
+| cal | 3 | 4.0 |
+| model | 3 | 26.0 |
+| loop | 3 (2 finished) | 86.2 |
+| logic | 1 | 0.5 |
+| all | 40 (34 finished) | 280.2 |
 
 ## Use
 
