@@ -57,7 +57,7 @@ Rows still open stand in `signoff/pending` with their figures.
 
 ### Simulation cost
 
-The bench CPU of that run was 280 CPU minutes over the 29 points that finished (ring 31.0 over 10 points, hold 24.3
+The bench CPU of that run was 280 CPU minutes over the 35 points that finished (ring 31.0 over 10 points, hold 24.3
 over 2, pfdcp 88.1 over 6, div 13.2, bias 4.6, win 2.2 over 2, cal 4.0, model 26.0, loop 86.2 over 2, logic 0.5),
 on a machine with other simulations beside it. With the five points that stopped, a whole run would spend about 345,
 far over the 240 CPU minutes that CI on two cores can afford. The loop bench grew from about 1,360 to 2,500 to 2,700
@@ -76,7 +76,7 @@ pump reference, and the model bench adds 450 to 560 a point. The cut is the next
 | model | 3 | 26.0 |
 | loop | 3 (2 finished) | 86.2 |
 | logic | 1 | 0.5 |
-| all | 40 (34 finished) | 280.2 |
+| all | 40 (35 finished) | 280.2 |
 
 ## Use
 
