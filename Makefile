@@ -56,10 +56,10 @@ logic:
 logic-build: build/logic/logic_tb build/logic/reset.vvp
 
 # The C++ is built at -O0 because its compile, not the cases, sets the bench's CPU time.
-build/logic/logic_tb: $(LOGIC_BENCH) $(LOGIC_RTL) rtl/pll_top.sv model/pll_core.sv
+build/logic/logic_tb: $(LOGIC_BENCH) tb/apb_tasks.svh $(LOGIC_RTL) rtl/pll_top.sv model/pll_core.sv
 	@mkdir -p build/logic
 	verilator --binary --timing --assert -Wno-fatal -Wno-lint -Wno-style --timescale 1ps/1fs --build-jobs 2 \
-	  --top-module logic_tb --Mdir build/logic/obj -o ../logic_tb -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
+	  --top-module logic_tb -Itb --Mdir build/logic/obj -o ../logic_tb -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
 	  $(LOGIC_BENCH) model/pll_core.sv $(LOGIC_RTL) rtl/pll_top.sv
 
 build/logic/reset.vvp: tb/reset_tb.sv $(LOGIC_RTL)

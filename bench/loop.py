@@ -20,8 +20,11 @@ TREF = 1 / FREF
 N = 19  # power and lock are judged at the highest N
 P, S = 4, 3
 PRESET_TAP = 0.35  # sel 010
-SETTLE_CYCLES = 360  # the most the settling run simulates
-STEP_CYCLE = 100  # reference edge after which N steps from 18 to 19 in the settling run
+SETTLE_CYCLES = 400  # the most the settling run simulates
+LEAST_STEP = 64  # earliest reference edge after which N may step from 18 to 19 in the settling run
+STEP_MARGIN = 1.25  # the step follows the model's settling from the preset by this factor, plus a pause
+PROBE_CYCLES = 200
+PROBE_ERROR = 0.45e-9  # the settling run's first error is near this
 JUDGED_CYCLES = 64
 LOCK_TOLERANCE = 60e-12  # the specification's static phase error
 LOCK_SPREAD = 10e-12
@@ -257,6 +260,92 @@ xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc vco
     return ".ic " + " ".join(f"v({node})={value}" for node, value in pairs) + "\n" + held
 
 
+CLOCKED = {"xbias": "bias", "xcp": "cp", "xpreset": "preset", "xwin": "win", "xlpf": "lpf"}
+
+
+def state_samples(table, nodes, times):
+    """Each node's value at each of TIMES, interpolated, as an array (times by nodes)."""
+    t = table["time"]
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise measure.MeasureError("a sample time lies outside the run")
+    missing = [node for node in nodes if f"v({node})" not in table]
+    if missing:
+        raise measure.MeasureError(f"the state run lacks {', '.join(missing)}")
+    return np.array([[np.interp(time, t, table[f"v({node})"]) for node in nodes] for time in times])
+
+
+def preset_state(point, vref, name):
+    """Operating point of the preset holding the filter at VREF, as {node: volts} for its own nodes, the filter's
+    and vint and vctrl. The state run's clamps on the filter would push its buffer hard against them, and the
+    buffer, compensated for the filter's capacitance, takes tens of nanoseconds to come back."""
+    nodes = [f"{instance}.{node}" for instance in ("xpreset", "xlpf") for node in inner_nodes(point.netlist, CLOCKED[instance])]
+    nodes += ["vctrl", "vint"]
+    body = f"""
+.options rshunt=1e12
+vdd vdd 0 {{vdd}}
+vpreset_en preset_en 0 {{vdd}}
+vvctrl_en vctrl_en 0 {{vdd}}
+vref vref 0 {vref:.6g}
+xlpf vctrl vint 0 lpf
+xpreset vdd 0 vctrl vint vref preset_en vctrl_en preset
+.op
+"""
+    table, seconds = sim.simulate(point, name, body, [f"v({node})" for node in nodes])
+    return {node: float(table[f"v({node})"][0]) for node in nodes}, seconds
+
+
+def clocked_state(point, band, vctrl, preset, name):
+    """.ic card and clamps of the bias, pump, preset, comparators and filter as they run with the bias clock, at
+    the phase that a run whose clock first rises at CLOCK_LEAD has at t = 0. The cells run alone for STATE_CYCLES
+    from the operating point of bias_at_dc, the pump off and the filter held at VCTRL by bench clamps, with the
+    preset buffer on when PRESET, and then takes the preset's own state from preset_state; fails unless the last
+    two samples agree within STATE_DRIFT."""
+    nodes = [f"{instance}.{node}" for instance, cell in CLOCKED.items() for node in inner_nodes(point.netlist, cell)]
+    nodes += list(BIAS_NETS) + ["vctrl", "vint"]
+    stop = STATE_CYCLES * TREF + 10e-12
+    held = "\n".join(f"bkeep{index} {node} 0 i='(v({node}) - {vctrl:.6g}) * {HOLD_CONDUCTANCE:g}'"
+                     for index, node in enumerate(("vctrl", "vint")))
+    chosen = only(levels(band, {"cp_en": 0, "preset_en": int(preset), "vctrl_en": int(preset)}),
+                  ("trim4", "trim3", "trim2", "trim1", "trim0", "cp_en", "force_up", "preset_en", "vctrl_en",
+                   "sel2", "sel1", "sel0"))
+    body = f"""
+vdd vdd 0 {{vdd}}
+vdrv vdrv 0 {{vdd}}
+vclockin clockin 0 pulse(0 {{vdd}} {CLOCK_LEAD} 15p 15p {TREF / 2 - 15e-12} {TREF})
+xclockdrv vdrv 0 clockin clock clkdrv
+{sources(chosen)}
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+xbias vdd 0 clock iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
+xcp vdd 0 upb dn vctrl iref trim4 trim3 trim2 trim1 trim0 cp_en force_up cp
+xlpf vctrl vint 0 lpf
+xpreset vdd 0 vctrl vint vref preset_en vctrl_en preset
+xwin vdd 0 vint vlo vhi vbn below above win
+{start_state(point, band, vctrl, "", ("xbias",))}
+{held}
+.options method=gear
+.tran 10p {stop:.6e} 0 10p uic
+"""
+    table, seconds = sim.simulate(point, name, body, [f"v({node})" for node in nodes],
+                                  includes=[sim.ROOT / "bench" / "drivers.spice"])
+    last, before = state_samples(table, nodes, [STATE_CYCLES * TREF, (STATE_CYCLES - 1) * TREF])
+    moved = np.abs(last - before)
+    if moved.max() > STATE_DRIFT:
+        worst = int(np.argmax(moved))
+        raise measure.MeasureError(f"{nodes[worst]} still moves {moved[worst] * 1e3:.2f} mV a cycle after {STATE_CYCLES} "
+                                   "cycles of the bias clock")
+    found = dict(zip(nodes, last))
+    if preset:
+        held_op, spent = preset_state(point, found["vref"], f"{name}_preset")
+        found.update(held_op)
+        seconds += spent
+    pairs = [(node, f"{value:.6g}") for node, value in found.items()]
+    clamped = clamps(pairs)
+    pairs.append(("vdd", "{vdd}"))
+    pairs += [(f"xpfd.{node}", "{vdd}" if high else "0") for node, high in PFD_CLEARED.items()]
+    return ".ic " + " ".join(f"v({node})={value}" for node, value in pairs) + "\n" + clamped, seconds
+
+
 # DIVIDER
 
 def core_deck(band, release, ref_source, stop, state, extra=None):
@@ -365,22 +454,25 @@ xosc vdd 0 vctrl en p2 p1 p0 s1 s0 fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} td
 """
 
 
-# The pump reference settles about 45 ns after its switched capacitor's clock starts, through a dip in which the DN
-# side is off, and its operating point from bias_at_dc is some 60 mV off the clocked one on iref. The bias
-# therefore gets the reference on a clock of its own, in step with ref and BIAS_CLOCK_CYCLES earlier, as on the
-# chip, where the reference runs long before the loop closes.
-BIAS_CLOCK_CYCLES = 12
+# The pump reference's switched capacitor runs some 60 mV off bias_at_dc's state on iref, and the kick as its clock
+# starts throws the taps by up to 30 mV, which the preset's buffer is slow to take back out of vint. The settling
+# runs therefore start from the running state of the bias, pump, preset and comparators (clocked_state), with the
+# bias clock in the same phase, and give it BIAS_CLOCK_CYCLES before the reference starts.
+CLOCK_LEAD = 1e-9  # first rising edge of the bias clock in the clocked runs
+BIAS_CLOCK_CYCLES = 2
 PRESET_LEAD = 4e-9
-SETTLE_START = (BIAS_CLOCK_CYCLES + 1) * TREF
+SETTLE_START = CLOCK_LEAD + BIAS_CLOCK_CYCLES * TREF
+STATE_CYCLES = 20
+STATE_DRIFT = 1e-3  # most that any node may move between the state run's last two samples
 SETTLE_INCLUDES = (sim.ROOT / "bench" / "behavioural.spice", sim.ROOT / "bench" / "drivers.spice")
 
 
-def settle(point, band, coefficients, delay, state):
-    """The settling run from the preset at N = 18, with N stepped to 19 after reference edge STEP_CYCLE, paused
+def settle(point, band, coefficients, delay, state, step):
+    """The settling run from the preset at N = 18, with N stepped to 19 after reference edge STEP, paused
     every PAUSE_CYCLES reference cycles to look for lock; it stops HOLD_CYCLES after the first edge past the step at
     which the lock test holds, or at SETTLE_CYCLES."""
     start = SETTLE_START
-    body = settle_deck(band, coefficients, delay, state, start, start + SETTLE_CYCLES * TREF, step=STEP_CYCLE)
+    body = settle_deck(band, coefficients, delay, state, start, start + SETTLE_CYCLES * TREF, step=step)
 
     # pauses fall mid-cycle, clear of the reference edges
     pauses = (start + (PAUSE_CYCLES * count + 0.5) * TREF for count in itertools.count(1))
@@ -391,7 +483,7 @@ def settle(point, band, coefficients, delay, state):
         if not ending:
             ref = measure.crossings(table["time"], table["v(ref)"], point.vdd / 2, "rise")
             fb = measure.crossings(table["time"], table["v(fb)"], point.vdd / 2, "rise")
-            found = first_hold(ref, fb, STEP_CYCLE) if ref.size > STEP_CYCLE + JUDGED_CYCLES else None
+            found = first_hold(ref, fb, step) if ref.size > step + JUDGED_CYCLES else None
             if found is None:
                 return next(pauses)
             # Stop half a cycle past the last held edge, so that its fb edge is in the run whether early or late
@@ -591,24 +683,84 @@ def step_error_pct(transistor, model, start, stop=None):
     return float(100 * difference.max() / peak), settled
 
 
+def step_edge(errors):
+    """Reference edge after which N steps, from the model's response to the preset: the cycle from which it stays
+    within SETTLED_SHARE of its peak, times STEP_MARGIN, plus one pause, in whole pauses and no earlier than
+    LEAST_STEP."""
+    _, settled = settled_at(errors, 0, len(errors))
+    return max(LEAST_STEP, PAUSE_CYCLES * int(np.ceil((STEP_MARGIN * settled + PAUSE_CYCLES) / PAUSE_CYCLES)))
+
+
 # TEN CYCLES ON TRANSISTORS, started in lock
 
 CYCLE_PROBES = ("v(ref)", "v(xcore.fb)", "v(xcore.osc)", "v(vint)", "v(vctrl)", "i(vdd)")
 SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 
-def cycles(point, band, first, driver_delay, state):
-    """Ten reference cycles from the first fb edge: ref leads fb by OFFSET for five cycles (fb late, pump up),
-    then lags it by OFFSET (fb early, pump down)."""
-    edges = [first - driver_delay - OFFSET + k * TREF for k in range(CYCLES // 2)]
-    edges += [first - driver_delay + OFFSET + k * TREF for k in range(CYCLES // 2, CYCLES + 1)]
-    wave = ["0 0"]
-    for edge in edges:
-        wave += [f"{edge:.6e} 0", f"{edge + 15e-12:.6e} {{vdd}}", f"{edge + TREF / 2:.6e} {{vdd}}",
-                 f"{edge + TREF / 2 + 15e-12:.6e} 0"]
-    body = core_deck(band, RELEASE, f"pwl({' '.join(wave)})", edges[-1] + TREF / 2, state)
-    table, seconds = sim.simulate(point, "cycles", body, list(CYCLE_PROBES), includes=CORE_INCLUDES)
-    return table, seconds
+FIRST_LOOK = RELEASE + 2e-9  # fb's first edge comes about 3.5 ns after the counters' release
+LOOK_STEP = 0.25e-9
+CLEAR_DELAY = 0.2e-9  # a reference edge this long after the pause clears the PFD, which fb's first edge has set
+PUMP_DELAY = 0.6e-9
+RING_FROM = HOLD + 2e-9  # the ring's frequency is taken from here to fb's first edge
+CYCLES_STOP = RELEASE + 20e-9 + (CYCLES + 2) * TREF  # the run ends at its last pause, long before this
+
+
+def placed_reference(first, frequency, driver_delay=DRIVER_DELAY):
+    """Reference edges of the transistor cycles, from fb's first edge and the ring's frequency in the core. The
+    first five put ref OFFSET ahead of fb (fb late) and the last six OFFSET behind it (fb early), each at the middle
+    of its group, for a ring that keeps its frequency; the edges within a group are one reference period apart."""
+    if not (np.isfinite(first) and np.isfinite(frequency)) or frequency <= 0:
+        raise measure.MeasureError("fb's first edge and the ring's frequency must be finite and positive")
+    period = N / frequency
+    second = first + period
+    edges = []
+    for group, sign in ((range(CYCLES // 2), 1), (range(CYCLES // 2, CYCLES + 1), -1)):
+        middle = (group[0] + group[-1]) / 2
+        anchor = second + middle * (period - TREF) - driver_delay - sign * OFFSET
+        edges += [anchor + k * TREF for k in group]
+    return np.array(edges)
+
+
+def reference_wave(clear, edges):
+    """PWL points of the reference source: the clearing edge, then EDGES, each held high for half a period."""
+    points = [(0.0, 0.0)]
+    for edge, high in [(clear, TREF / 4)] + [(edge, TREF / 2) for edge in edges]:
+        points += [(edge, 0.0), (edge + 15e-12, 1.0), (edge + high, 1.0), (edge + high + 15e-12, 0.0)]
+    return points
+
+
+def cycles(point, band, state):
+    """Ten reference cycles on the whole core. The pump stays off and the reference silent until fb's first edge
+    after the counters' release; then an edge clears the PFD, the pump comes on, and the reference takes the edges
+    that placed_reference gives from that fb edge and the ring's frequency so far."""
+    body = core_deck(band, RELEASE, "pwl(0 0 1 0)", CYCLES_STOP, state, {"cp_en": 0})
+    plan = {}
+
+    def next_pause(table):
+        now = table["time"][-1]
+        if "edges" not in plan:
+            fb = measure.crossings(table["time"], table["v(xcore.fb)"], point.vdd / 2, "rise", start=RELEASE)
+            if fb.size == 0:
+                if now > CYCLES_STOP - (CYCLES + 2) * TREF:
+                    raise measure.MeasureError("fb gave no edge after the counters' release")
+                return now + LOOK_STEP
+            osc = measure.crossings(table["time"], table["v(xcore.osc)"], point.vdd / 2, "rise", start=RING_FROM)
+            if osc.size < N:
+                raise measure.MeasureError(f"only {osc.size} ring edges before fb's first edge")
+            plan["frequency"] = (osc.size - 1) / (osc[-1] - osc[0])
+            plan["edges"] = placed_reference(fb[0], plan["frequency"])
+            plan["first"] = fb[0]
+            wave = reference_wave(now + CLEAR_DELAY, plan["edges"])
+            levels_text = " ".join(f"{time:.6e} {value * point.vdd:.6g}" for time, value in wave)
+            return now + PUMP_DELAY, [f"alter @vrefin[pwl] = [ {levels_text} ]"]
+        if "pump" not in plan:
+            plan["pump"] = now
+            return plan["edges"][-1] + TREF / 2, [f"alter vcp_en dc = {point.vdd:.6g}"]
+        return None
+
+    table, seconds = sim.simulate_paused(point, "cycles", body, list(CYCLE_PROBES), ["v(xcore.fb)", "v(xcore.osc)"],
+                                         FIRST_LOOK, next_pause, includes=CORE_INCLUDES)
+    return table, seconds, plan
 
 
 def filter_capacitors(netlist, cap_scale):
@@ -625,15 +777,15 @@ def filter_capacitors(netlist, cap_scale):
     return tuple(values)
 
 
-def judge_cycles(table, vdd, capacitors):
-    """Count, per-cycle correction and power of the transistor cycles. Each cycle's error is fb minus ref, and
-    its correction the charge into the filter (C1, C2 = CAPACITORS) from a quarter period before its reference
-    edge to a quarter period before the next."""
+def judge_cycles(table, vdd, capacitors, since=0.0):
+    """Count, per-cycle correction and power of the transistor cycles, from the first reference edge after SINCE.
+    Each cycle's error is fb minus ref, and its correction the charge into the filter (C1, C2 = CAPACITORS) from a
+    quarter period before its reference edge to a quarter period before the next."""
     missing = [name for name in CYCLE_PROBES if name not in table]
     if missing:
         raise measure.MeasureError(f"the cycles run lacks {', '.join(missing)}")
     t = table["time"]
-    ref = measure.crossings(t, table["v(ref)"], vdd / 2, "rise")
+    ref = measure.crossings(t, table["v(ref)"], vdd / 2, "rise", start=since)
     fb = measure.crossings(t, table["v(xcore.fb)"], vdd / 2, "rise")
     osc = measure.crossings(t, table["v(xcore.osc)"], vdd / 2, "rise")
     if fb.size < CYCLES + 1 or ref.size < CYCLES + 1:
@@ -701,48 +853,49 @@ def main(point, name):
              f"within {window_error * 100:.3f}% of the fitted ring over the window and {span_error * 100:.3f}% over "
              f"its span, held-out error {result.held_out_error_pct:.2f}%")
 
-    # DIVIDER ON THE WHOLE CORE
-    # One correction step moves the lock estimate onto the ring as it runs in the whole core, which its loads can
-    # shift a little from the fit's deck. The cycles run places its reference from this run's first fb edge,
-    # scaled to the corrected frequency since the ring runs from t = 0. Its check is per cycle and needs no exact
-    # start. The settling run keeps the fitted ring uncorrected, so that it runs the same ring as the model.
-    analog = ("xbias", "xcp", "xpreset", "xwin", "xvco", "xpfd")
-    first, core_delay, ring, spent_divider = divider(point, band, start_state(point, band, vlock, "xcore.", analog))
-    estimate = vlock
-    slope = fitted.kvco(band, vlock, point.temp)
-    vlock += (target - ring) / slope
-    first *= ring / target
-    core = start_state(point, band, vlock, "xcore.", analog)
-    sim.note(f"ring in the core {ring / 1e9:.4f} GHz at {estimate:.4f} V, {(ring / target - 1) * 100:+.2f}% from the fit, "
-             f"lock estimate {vlock:.4f} V, first fb edge there {first * 1e9:.3f} ns, "
-             f"delay {core_delay * 1e12:.1f} ps against {delay * 1e12:.1f} ps in the fit")
+    # WHERE N STEPS
+    # The model's own settling from the preset places the step, so that the transistors' response to the preset
+    # has settled before it at every corner.
+    spent_model = 0.0
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    probe = response(*model_steps(point, path, band, PROBE_ERROR, PROBE_CYCLES + PAUSE_CYCLES, PROBE_CYCLES))
+    step = step_edge(probe)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent_model += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    sim.note(f"model from the preset: within {SETTLED_SHARE:.0%} of its peak from cycle {settled_at(probe, 0, probe.size)[1]}, "
+             f"so N steps after reference edge {step}")
 
     # SETTLING RUN AND THE MODEL FROM THE SAME START
-    flat = start_state(point, band, PRESET_TAP, "", ("xbias", "xcp", "xpreset", "xwin", "xpfd"))
-    table, spent_settle = settle(point, band, coefficients, delay, flat)
-    settled = judge_settle(table, point.vdd, coefficients, STEP_CYCLE)
+    flat, spent_state = clocked_state(point, band, PRESET_TAP, True, "state_preset")
+    table, spent_settle = settle(point, band, coefficients, delay, flat, step)
+    spent_settle += spent_state
+    settled = judge_settle(table, point.vdd, coefficients, step)
     sim.note(f"settling run: {settled}")
     # the reference driver can glitch as the uic start settles, long before its first edge
     begun = SETTLE_START - 1e-9
     transistor = response(measure.crossings(table["time"], table["v(ref)"], point.vdd / 2, "rise", start=begun),
                           measure.crossings(table["time"], table["v(fb)"], point.vdd / 2, "rise", start=begun))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    modelled = response(*model_steps(point, path, band, transistor[0], STEP_CYCLE, transistor.size))
+    modelled = response(*model_steps(point, path, band, transistor[0], step, transistor.size))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spent_model = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    spent_model += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     np.savetxt(point.folder / "responses.txt", np.column_stack((transistor[:modelled.size], modelled[:transistor.size])) * 1e12,
-               fmt="%.3f", header="phase error per reference cycle in ps (fb minus ref): settling run, model")
+               fmt="%.3f", header=f"phase error per reference cycle in ps (fb minus ref): settling run, model; N steps after edge {step}")
 
     vfinal = settled["vctrl_v"]
-    table, spent_seeded = seeded_settle(point, band, coefficients, delay,
-                                        start_state(point, band, vfinal, "", ("xbias", "xcp", "xpreset", "xwin", "xpfd")),
-                                        settled["phase_error_ps"] * 1e-12)
+    held, spent_state = clocked_state(point, band, vfinal, False, "state_final")
+    table, spent_seeded = seeded_settle(point, band, coefficients, delay, held, settled["phase_error_ps"] * 1e-12)
+    spent_seeded += spent_state
     seeded = judge_seeded(table, point.vdd, coefficients)
     sim.note(f"settling run with seed {SPUR_SEED} from its end state: {seeded}")
 
+    # TEN CYCLES ON THE WHOLE CORE
     capacitors = filter_capacitors(point.netlist, point.params["cap_scale"])
-    table, spent_cycles = cycles(point, band, first, DRIVER_DELAY, core)
-    counted = judge_cycles(table, point.vdd, capacitors)
+    core = start_state(point, band, vlock, "xcore.", ("xbias", "xcp", "xpreset", "xwin", "xvco", "xpfd"))
+    table, spent_cycles, plan = cycles(point, band, core)
+    counted = judge_cycles(table, point.vdd, capacitors, plan["pump"])
+    sim.note(f"ring in the core {plan['frequency'] / 1e9:.4f} GHz at {vlock:.4f} V, "
+             f"{(plan['frequency'] / target - 1) * 100:+.2f}% from the fit, fb's first edge at {plan['first'] * 1e9:.3f} ns")
     sim.note(f"transistor cycles: {counted}")
 
     sim.figure("band", band)
@@ -764,16 +917,16 @@ def main(point, name):
     sim.figure("spur_dbc", max(settled["spur_dbc"], seeded["spur_dbc"]))
     sim.figure("power_mw", counted["power_mw"])
     sim.figure("fit_cpu_s", result.cpu_s)
-    sim.figure("divider_cpu_s", spent_divider)
     sim.figure("model_cpu_s", spent_model)
 
     # COMPARISON WITH THE MODEL
-    phase_pct, phase_settled = step_error_pct(transistor, modelled, 0, STEP_CYCLE + 1)
-    freq_pct, freq_settled = step_error_pct(transistor, modelled, STEP_CYCLE + 1)
-    sim.note(f"phase step: transistor peak {np.max(np.abs(transistor[:STEP_CYCLE + 1])) * 1e12:.0f} ps, model peak "
-             f"{np.max(np.abs(modelled[:STEP_CYCLE + 1])) * 1e12:.0f} ps, within 5% from cycle {phase_settled}; "
-             f"frequency step: transistor peak {np.max(np.abs(transistor[STEP_CYCLE + 1:])) * 1e12:.0f} ps, model peak "
-             f"{np.max(np.abs(modelled[STEP_CYCLE + 1:])) * 1e12:.0f} ps, within 5% from cycle {freq_settled}")
+    phase_pct, phase_settled = step_error_pct(transistor, modelled, 0, step + 1)
+    freq_pct, freq_settled = step_error_pct(transistor, modelled, step + 1)
+    sim.note(f"phase step: transistor peak {np.max(np.abs(transistor[:step + 1])) * 1e12:.0f} ps, model peak "
+             f"{np.max(np.abs(modelled[:step + 1])) * 1e12:.0f} ps, within 5% from cycle {phase_settled}; "
+             f"frequency step: transistor peak {np.max(np.abs(transistor[step + 1:])) * 1e12:.0f} ps, model peak "
+             f"{np.max(np.abs(modelled[step + 1:])) * 1e12:.0f} ps, within 5% from cycle {freq_settled}")
+    sim.figure("step_edge", step)
     sim.figure("phase_step_settled_cycle", phase_settled)
     sim.figure("freq_step_settled_cycle", freq_settled)
     sim.figure("phase_step_error_pct", phase_pct)

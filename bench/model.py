@@ -195,7 +195,7 @@ def build_harness(folder):
     folder.mkdir(parents=True, exist_ok=True)
     # -O0 because the compile, not the runs, is the larger cost
     built = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                            "--timescale", "1ps/1fs", "--build-jobs", "1", "--top-module", "model_tb",
+                            "--timescale", "1ps/1fs", "--build-jobs", "1", "--top-module", "model_tb", f"-I{HARNESS.parent}",
                             "--Mdir", str(folder / "obj"), "-o", "../model_tb",
                             "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", *map(str, sources)],
                            capture_output=True, text=True)

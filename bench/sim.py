@@ -122,8 +122,9 @@ def run(path):
 def run_paused(path, probes, watch, first, decide):
     """Run a deck without a control block in pipe mode, on one thread. ngspice pauses at the first time point past
     FIRST; at each pause the WATCH vectors go to NAME_watch.dat and DECIDE(table) gives the next pause, or None to
-    stop there. The run also stops where its .tran ends. PROBES then go to NAME.dat. Fails on any error that the
-    output shows, as run does, and returns CPU seconds."""
+    stop there, or the next pause with a list of commands (such as alter) to give before resuming. The run also
+    stops where its .tran ends. PROBES then go to NAME.dat. Fails on any error that the output shows, as run does,
+    and returns CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = path.with_suffix(".log")
     watched = path.with_name(f"{path.stem}_watch.dat")
@@ -167,6 +168,10 @@ def run_paused(path, probes, watch, first, decide):
                 if now <= pause:
                     break
                 pause = decide(table)
+                if isinstance(pause, tuple):
+                    pause, changes = pause
+                    for change in changes:
+                        command(change)
                 if pause is not None and pause <= now:
                     raise SimulationError(f"{path.name}: next pause {pause:.6g} s is not after {now:.6g} s")
 

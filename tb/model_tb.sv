@@ -61,34 +61,7 @@ module model_tb;
     .vint    (vint)
   );
 
-  // APB
-  task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
-    @(negedge ref_clk);
-    psel    = 1'b1;
-    pwrite  = 1'b1;
-    paddr   = address;
-    pwdata  = data;
-    @(negedge ref_clk);
-    penable = 1'b1;
-    @(negedge ref_clk);
-    psel    = 1'b0;
-    penable = 1'b0;
-    pwrite  = 1'b0;
-  endtask
-
-  task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
-    @(negedge ref_clk);
-    psel    = 1'b1;
-    pwrite  = 1'b0;
-    paddr   = address;
-    @(negedge ref_clk);
-    penable = 1'b1;
-    @(posedge ref_clk);
-    data = prdata;
-    @(negedge ref_clk);
-    psel    = 1'b0;
-    penable = 1'b0;
-  endtask
+  `include "apb_tasks.svh"
 
   // VCTRL EXTREMES PER REFERENCE CYCLE
   // Sampled at every ring edge, so pump ripple inside a cycle is seen.

@@ -549,3 +549,63 @@ def test_settle_deck_clocks_the_bias_ahead_of_the_loop():
     assert "xbias vdd 0 clock iref" in deck and "xpfd vdd 0 ref fb" in deck
     opened = loop.SETTLE_START - loop.PRESET_LEAD
     assert f"vcp_en cp_en 0 pwl(0 0 {opened} 0 {opened + 10e-12} {{vdd}})" in deck
+
+
+def damped(settled_at, length=200, peak=1e-9):
+    """A response that falls from PEAK and stays within 5% of it from cycle SETTLED_AT on."""
+    errors = np.full(length, 0.01 * peak)
+    errors[:settled_at] = np.linspace(peak, 0.2 * peak, settled_at)
+    return errors
+
+
+def test_step_follows_the_model_settling_in_whole_pauses():
+    assert loop.step_edge(damped(66)) == 96  # 1.25 * 66 + 8 = 90.5, up to 96
+    assert loop.step_edge(damped(92)) == 128
+    assert loop.step_edge(damped(20)) == loop.LEAST_STEP
+
+
+def test_step_fails_when_the_model_does_not_settle():
+    with pytest.raises(measure.MeasureError):
+        loop.step_edge(np.linspace(1e-9, 0.5e-9, 200))
+
+
+def test_placed_reference_gives_late_then_early_fb_for_a_steady_ring():
+    frequency = loop.N * loop.FREF * 1.005  # ring 0.5% fast
+    first = 11.6e-9
+    edges = loop.placed_reference(first, frequency, driver_delay=0.0)
+    assert edges.size == loop.CYCLES + 1
+    assert np.allclose(np.diff(edges[:5]), TREF) and np.allclose(np.diff(edges[5:]), TREF)
+    fb = first + np.arange(1, loop.CYCLES + 2) * loop.N / frequency
+    errors = fb - edges
+    assert errors[2] == pytest.approx(loop.OFFSET, abs=1e-15)
+    assert (errors[7] + errors[8]) / 2 == pytest.approx(-loop.OFFSET, abs=1e-15)
+    assert np.all(np.diff(errors[:5]) < 0)  # a fast ring drifts early
+
+
+def test_placed_reference_takes_off_the_driver_delay():
+    plain = loop.placed_reference(11.6e-9, loop.N * loop.FREF, driver_delay=0.0)
+    assert np.allclose(loop.placed_reference(11.6e-9, loop.N * loop.FREF, driver_delay=8e-12), plain - 8e-12)
+
+
+@pytest.mark.parametrize("first, frequency", [(np.nan, 4.75e9), (11.6e-9, 0.0), (11.6e-9, -4.75e9)])
+def test_placed_reference_garbled_input_fails(first, frequency):
+    with pytest.raises(measure.MeasureError):
+        loop.placed_reference(first, frequency)
+
+
+def test_reference_wave_rises_at_the_clearing_edge_and_each_placed_edge():
+    edges = np.array([16e-9, 20e-9])
+    points = loop.reference_wave(12e-9, edges)
+    t, v = np.array(points).T
+    rises = measure.crossings(t, v, 0.5, "rise")
+    assert np.allclose(rises, [12e-9 + 7.5e-12, 16e-9 + 7.5e-12, 20e-9 + 7.5e-12])
+    assert np.all(np.diff(t) >= 0)
+
+
+def test_state_samples_interpolate_each_node():
+    table = {"time": np.array([0.0, 1.0, 2.0]), "v(a)": np.array([0.0, 1.0, 2.0]), "v(b)": np.array([2.0, 2.0, 0.0])}
+    assert np.allclose(loop.state_samples(table, ["a", "b"], [0.5, 1.5]), [[0.5, 2.0], [1.5, 1.0]])
+    with pytest.raises(measure.MeasureError):
+        loop.state_samples(table, ["a", "c"], [0.5])
+    with pytest.raises(measure.MeasureError):
+        loop.state_samples(table, ["a"], [2.5])

@@ -178,18 +178,21 @@ specification at every corner, in the `loop` bench, at N = 19:
    corner (`model/fit.py`, the same block runs as the `model` bench). The band is the one whose fitted frequency at
    the 0.35 V tap is nearest 4.75 GHz. f(vctrl) is a cubic fitted to the model's ring in that band at the corner's
    temperature and supply over the 0.2 to 0.5 V window, and the delay is the fitted divider delay. The run starts at
-   the 0.35 V tap with N = 18 and fb about 0.5 ns late. 0.1 ns after reference edge 100, N steps to 19 through the
-   stand-in's `s0` pin, so the fb cycle that has just begun is the first to hold 19 ring cycles. The run counts as
-   locked when each of the last 64 reference edges pairs with one fb edge within 60 ps and the error moves less
-   than 10 ps over them. ngspice runs the deck in pipe mode and pauses every 8 reference cycles. Once this test first
-   holds on edges after the step, the run goes on for 16 more cycles, the spur's window, and stops. It never runs past
-   360 cycles.
+   the 0.35 V tap with N = 18 and fb about 0.5 ns late. N steps to 19 through the stand-in's `s0` pin 0.1 ns after
+   a reference edge that the model places (below), so the fb cycle that has just begun is the first to hold 19 ring
+   cycles. The run counts as locked when each of the last 64 reference edges pairs with one fb edge within 60 ps and
+   the error moves less than 10 ps over them. ngspice runs the deck in pipe mode and pauses every 8 reference
+   cycles. Once this test first holds on edges after the step, the run goes on for 16 more cycles, the spur's window,
+   and stops. It never runs past 400 cycles.
 2. **Ten transistor cycles.** The whole `pll_core` starts at the fitted lock voltage, with the bias and the ring's
    converter at their operating point. Under uic the FinFETs' internal nodes start at 0 V whatever the `.ic` says,
    and their first charge kicks the bias, so 100 Ohm bench clamps hold every node of the start state for the first
-   nanosecond and then let go, long before the counters are released. One run of the same start with the pump off moves the lock estimate onto the
-   core's ring and gives the first fb edge, which is scaled to the corrected frequency to place the reference. The
-   settling run keeps the fitted ring uncorrected, so that it runs the same ring as the model. The reference leads fb by 40 ps for five cycles and lags it by 40 ps for five more. Each
+   nanosecond and then let go, long before the counters are released at 8 ns. The pump stays off and the reference
+   silent until fb's first edge. ngspice runs the deck in pipe mode and pauses every 0.25 ns from 10 ns. At the pause
+   after fb's first edge the bench places the reference from that edge and the ring's frequency since 3 ns, and
+   alters the reference source: one edge 0.2 ns later clears the PFD, the pump comes on 0.6 ns after the pause, and
+   eleven edges one period apart follow, which put fb 40 ps late at the middle of the first five cycles and 40 ps
+   early at the middle of the last five for a ring that keeps its frequency. There is no separate pump-off run. Each
    cycle's error (fb minus ref) is set against the charge that the pump put into the filter over that cycle, C1
    times the change of vint plus C2 times that of vctrl, taken from a quarter period before its reference edge to a
    quarter period before the next. A cycle whose error is 20 ps or more is judged and must carry charge of the
@@ -251,8 +254,8 @@ whole-transistor run was not repeated.
 The `loop` bench compares the model with the settling run on the response to the preset's phase error and to the
 step of N. The model is `pll_core` with the parameter file that the bench's own fit writes, run in Icarus by
 `model/step_tb.sv` with the same band, trim code 16 and 0.35 V tap. Its pump is enabled and its preset opened 4 ns
-before its first reference edge, and N steps from 18 to 19 0.1 ns after reference edge 100, as in the settling run.
-A first run without a reference finds the model's first fb edge. The reference is then placed so that the first
+before its first reference edge, and N steps from 18 to 19 0.1 ns after the same reference edge as in the settling
+run. A first run without a reference finds the model's first fb edge. The reference is then placed so that the first
 phase error equals the settling run's within 0.1 ps, which takes one or two more runs because the pump speeds the
 ring up before that edge.
 
@@ -262,18 +265,25 @@ transistors' error stays within 5% of its peak, as a share of that peak.
 
 | Figure | Window |
 |---|---|
-| `phase_step_error_pct` | reference edges 0 to 100, from the preset |
-| `freq_step_error_pct` | from edge 101 to the end of the run |
+| `phase_step_error_pct` | from the preset to the edge at which N steps |
+| `freq_step_error_pct` | from the next edge to the end of the run |
 
 The bench fails when the transistors' response does not stay within 5% of its peak for at least four cycles before
-its window closes, when the model's response is shorter than the window, and on a cycle slip. Edge 100 was chosen
-from the model files in `tests/cases/`, in which the response from the preset at N = 18 falls within 5% of its peak
-by edge 69 at tt, 87 at ss and 43 at ff.
+its window closes, when the model's response is shorter than the window, and on a cycle slip. The edge at which N
+steps comes from a model run before the settling run, from the preset with fb 0.45 ns late and no step: the cycle
+from which its error stays within 5% of its peak, times 1.25, plus 8 cycles, rounded up to whole pauses of 8 and
+never before edge 64. A fixed edge 100 was too early at ss, where the transistors' response was still 6% of its
+peak there.
 
-The settling run's bias is clocked by its own copy of the reference, twelve cycles ahead of the loop. With the
-bias cell of commit 167f20d the pump reference needed about 45 ns after its clock started, and meanwhile its current
-dipped so far that the DN side was off over edges 2 to 6 of the tt run. The bias cell now on main settles within
-about 20 ns, so the early clock only keeps the start clear of it.
+The bias, pump, preset, comparators and filter start from their running state with the bias clocked, so that the
+loop's reference can start two clock cycles later. A run of those cells alone, the pump off and the filter held at
+the tap by bench clamps, gives the bias, pump and comparators after 20 clock cycles, sampled at the clock phase that
+the settling run has at t = 0, and it fails if any node still moves 1 mV a cycle. The preset's own nodes come from
+its operating point at that run's tap voltage, since the clamps push its buffer against them. Before this, the run
+started from the bias's operating point with the switched capacitor's resistor in its place, and the kick as the
+clock started threw the tap up by up to 30 mV. The preset's buffer follows a rise quickly but takes a fall back
+slowly, so vint still stood 24 mV above the tap when the preset let go at tt, and the transistors' phase step ran
+out to -2.15 ns against -1.56 ns in the model (27.6%).
 
 | Corner | Run | Phase step: transistors, model peak | phase_step_error_pct | freq_step_error_pct |
 |---|---|---|---|---|

@@ -132,6 +132,15 @@ simulations.
 - **The settling run's phase error ran out to -2.16 ns at tt.** The bias was clocked by the loop's own reference,
   which starts with the loop, and the switched-capacitor pump reference dipped for about 45 ns, so the DN side was
   off over edges 2 to 6. The bias is clocked by its own copy of the reference, 12 cycles ahead of the loop.
+- **Twelve clock cycles still left vint 24 mV above the tap when the preset let go at tt.** The bias started from the
+  operating point of its unclocked copy, 48 mV low on iref, and as the clock took over, the tap rose by up to 30 mV
+  for some 15 ns. The preset's buffer followed it up and brought vint back down only slowly, so the transistors'
+  phase step ran out to -2.15 ns against -1.56 ns in the model (27.6%). The settling runs now start from the
+  running state of the clocked cells, with the preset's nodes from its own operating point, and vint holds at the
+  tap plus the buffer's 2 mV offset from the first nanosecond.
+- **At ss the transistors' response to the preset had not settled by the step of N at edge 100,** so the
+  comparison failed and the whole loop bench at ss gave no figure. A model run before the settling run now places
+  the step.
 - **The frequency step made the settling run about 115 cycles longer,** since the lock test must hold again after
   the step. At tt the loop bench went from about 1,360 to 2,900 CPU s on a loaded machine, which breaks the CI
   budget. Not fixed yet.
