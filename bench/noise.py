@@ -13,6 +13,7 @@ import pfdcp
 import sim
 
 BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
 BAND = (10e3, 125e6)  # integration band of the jitter row
 GRID_POINTS = 400
 NOISE_GRID = np.logspace(3, 9, 25)  # .noise frequencies, 4 a decade
@@ -21,7 +22,7 @@ STAGES = 3  # the ring's stages carry equal loads, so each adds the noise of sta
 PLAN_LOOP_GAIN = 15e-6 * 8.6e3 * 1.25  # Icp*R*Kvco/f at the plan's centre, A*Ohm/V
 
 # ISF run
-KICKS = 30
+KICKS = 20
 KICK_SPACING = 3  # cycles between kicks
 KICK_CHARGE = 0.3e-15  # about 2% of a ring node's charge swing
 KICK_WIDTH = 2e-12
@@ -29,9 +30,11 @@ SETTLE = 1.5e-9  # bias and amplitude settled after the .op start
 MAX_STEP = 1e-12
 GUARD = 1.0  # cycles after a kick whose edges are not used
 HELD_LIMIT = 20e-3  # the most a held ring node or bias line may carry
+SHOT_BOUND = 4  # white noise into r1 against 2qI of the stage deck's current; under 0.1 at sound points
 
 # pump
 PULSE_CYCLES = 3
+PULSE_START = 21e-9  # 1 ns after an edge of the bias clock; the pulse is the PFD's and needs no settled pump
 
 
 class NoiseError(measure.MeasureError):
@@ -320,11 +323,17 @@ def kick_run(point, loop):
     return table, cycle, period, steps, phases, spent + seconds
 
 
+# .noise factors its complex matrix in the pivot order left by the operating point before it, and reorders only
+# on a zero pivot. At some bias points of the stage decks that order gave the devices on b1 a million times their
+# noise, so every noise deck asks for pivots of at least a tenth of their column's largest.
+PIVOT_OPTION = "option pivrel=0.1"
+
+
 def noise_control(analyses, name, held=()):
     """A control block that runs each (output, source) noise analysis and writes each device's total and flicker
     output noise to NAME_INDEX.dat. The currents of the HELD sources at the operating point go to NAME_op.dat
     first."""
-    lines = [".control", *sim.WRDATA_SETTINGS]
+    lines = [".control", *sim.WRDATA_SETTINGS, PIVOT_OPTION]
     if held:
         lines += ["op", f"wrdata {name}_op.dat {' '.join(f'i({source})' for source in held)}", "destroy all"]
     for index, (output, source) in enumerate(analyses):
@@ -341,13 +350,15 @@ def simulate(point, name, body, probes, includes=()):
 
 
 def noise_tables(point, name, body, analyses, includes=(), held=()):
-    """Run the analyses of one deck and return, for each, {vector: array} over the noise frequencies. With HELD
-    sources, their operating point currents must be plausible."""
+    """Run the analyses of one deck and return, for each, {vector: array} over the noise frequencies, and the
+    operating point currents of the HELD sources, which must be plausible."""
     path = sim.deck(point, name, body + "\n" + noise_control(analyses, name, held), None, includes=includes)
     seconds = sim.run(path)
+    currents = {}
     if held:
-        currents = sim.read(point.folder / f"{name}_op.dat")
-        check_currents({source: currents[f"i({source})"][0] for source in held}, name)
+        table = sim.read(point.folder / f"{name}_op.dat")
+        currents = {source: table[f"i({source})"][0] for source in held}
+        check_currents(currents, name)
     tables = []
     for index in range(len(analyses)):
         table = sim.read(point.folder / f"{name}_{index}.dat")
@@ -355,7 +366,7 @@ def noise_tables(point, name, body, analyses, includes=(), held=()):
         if frequency is None or frequency.size != NOISE_GRID.size or not np.allclose(frequency, NOISE_GRID, rtol=1e-6):
             raise NoiseError(f"{name}_{index}.dat does not hold the noise frequencies")
         tables.append(table)
-    return tables, seconds
+    return tables, currents, seconds
 
 
 def check_currents(currents, name):
@@ -364,6 +375,22 @@ def check_currents(currents, name):
     for source, current in currents.items():
         if not math.isfinite(current) or abs(current) > HELD_LIMIT:
             raise NoiseError(f"{name}: {source} carries {current:.3g} A at the operating point, a false solution")
+
+
+def check_density(white, currents, name):
+    """The white channel noise of a FinFET is 4kT gamma gm, and gm is at most qI/kT, so a device adds a few times
+    the shot noise of its own current. The white noise current into r1 (A^2/Hz) must therefore stay under
+    SHOT_BOUND times 2qI of all the current that the deck's sources carry."""
+    white = np.asarray(white, float)
+    current = sum(abs(value) for value in currents.values())
+    if not currents or not math.isfinite(current) or current <= 0:
+        raise NoiseError(f"{name}: no supply current to bound the noise with")
+    if white.size == 0 or not np.all(np.isfinite(white)) or np.any(white < 0):
+        raise NoiseError(f"{name}: the white noise is missing or not a number")
+    ratio = float(white.max()) / (2 * ELECTRON * current)
+    if ratio > SHOT_BOUND:
+        raise NoiseError(f"{name}: white noise {math.sqrt(white.max()):.3g} A/rtHz into r1 is {ratio:.3g} times the "
+                         f"shot noise of the deck's {current * 1e3:.3g} mA, above {SHOT_BOUND}")
 
 
 def device_noise(table, prefix):
@@ -386,7 +413,9 @@ HELD_OPTIONS = ".options sparse gminsteps=0"
 
 
 def nodeset(level, nodes):
-    return ".nodeset " + " ".join(f"v(xvco.{node})={level[node]:.6g}" for node in nodes) + "\n"
+    """Start values of NODES, by their port names where the probe copy brings them out."""
+    names = {node: node if node in RING_NODES else f"xvco.{node}" for node in nodes}
+    return ".nodeset " + " ".join(f"v({names[node]})={level[node]:.6g}" for node in nodes) + "\n"
 
 
 def held_noise(point, loop, table, times):
@@ -410,14 +439,15 @@ vbias vbn 0 {vbn:.9g}
 """ + "\n".join(f"vhold_{node} {node} 0 dc {level[node]:.9g}" + (" ac 1" if node == "r3" else "")
                 for node in RING_NODES) + "\nhsense sense 0 vhold_r1 1\n"
         body += nodeset(level, inner)
-        tables, spent = noise_tables(point, f"noise_stage{index}", body, [("v(sense)", "vhold_r3")],
-                                     [probe_file(point)], held)
+        tables, currents, spent = noise_tables(point, f"noise_stage{index}", body, [("v(sense)", "vhold_r3")],
+                                               [probe_file(point)], held + ["vdd"])
         seconds += spent
         totals, flickers = device_noise(tables[0], "n.xvco.")
         for device, total in totals.items():
             part = flickers.get(device, np.zeros_like(total))
             white.setdefault(device, np.zeros((len(times), NOISE_GRID.size)))[index] = np.maximum(total - part, 0)
             flicker.setdefault(device, np.zeros((len(times), NOISE_GRID.size)))[index] = part
+        check_density(sum(rows[index] for rows in white.values()), currents, f"noise_stage{index}")
     active = [device for device in white if white[device].max() > 0 or flicker[device].max() > 0]
     return {device: white[device] for device in active}, {device: flicker[device] for device in active}, seconds
 
@@ -440,8 +470,8 @@ Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
 {PROBE}
 """ + "".join(f"vhold_{node} {node} 0 {level[node]:.9g}\n" for node in RING_NODES[:3]) + nodeset(level, free)
     analyses = [("v(vbpr)", "vctrl"), ("v(vbnr)", "vctrl"), ("v(vbpr,vbnr)", "vctrl")]
-    tables, seconds = noise_tables(point, "noise_bias", body, analyses, [probe_file(point)],
-                                   [f"vhold_{node}" for node in RING_NODES[:3]])
+    tables, _, seconds = noise_tables(point, "noise_bias", body, analyses, [probe_file(point)],
+                                      [f"vhold_{node}" for node in RING_NODES[:3]])
     (p, n, difference) = (found["onoise_spectrum"] ** 2 for found in tables)
     gain_p = np.sqrt(p / tables[0]["inoise_spectrum"] ** 2)
     gain_n = np.sqrt(n / tables[1]["inoise_spectrum"] ** 2)
@@ -468,7 +498,7 @@ vdd vdd 0 {{vdd}}
 vhold out 0 dc {loop['vctrl_v']:.6g} ac 1
 hsense sense 0 vhold 1
 """
-    tables, seconds = noise_tables(point, "noise_pump", body, [("v(sense)", "vhold")], held=["vhold"])
+    tables, _, seconds = noise_tables(point, "noise_pump", body, [("v(sense)", "vhold")], held=["vhold"])
     _, flickers = device_noise(tables[0], "")
     flicker = sum(flickers.values())
     white = np.maximum(tables[0]["onoise_spectrum"] ** 2 - flicker, 0)
@@ -479,7 +509,7 @@ hsense sense 0 vhold 1
 def narrowest_pulse(point, loop):
     """Narrowest UP or DN pulse with ref and fb together, on the PFD-pump fixture."""
     period = 1 / loop["fref_hz"]
-    edges = pfdcp.START + period * np.arange(PULSE_CYCLES)
+    edges = PULSE_START + period * np.arange(PULSE_CYCLES)
     clock = pfdcp.clock_pwl(edges, period / 2, point.vdd)
     state, spent = pfdcp.bias_state(point)
     body = "\n".join([pfdcp.fixture(state), "Vforce force_up 0 0", pfdcp.bias_clock(),
@@ -546,6 +576,10 @@ def combine(found, loop):
               "resistor": resistor * gains["resistor"] ** 2}
     carrier = loop["n"] * loop["fref_hz"]
     total = sum(output.values())
+    # the phase model is linear, and a radian rms at the output means a source far out of scale
+    phase = math.sqrt(integrate(f, total))
+    if phase >= 1:
+        raise NoiseError(f"the output phase noise integrates to {phase:.3g} rad rms, outside the linear model")
     return {
         "jitter_ps": jitter_ps(f, total, carrier),
         "shares_ps": {source: jitter_ps(f, psd, carrier) for source, psd in output.items()},

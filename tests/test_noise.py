@@ -276,3 +276,106 @@ def test_pump_noise_follows_the_trimmed_current():
     doubled = noise.combine(found, dict(LOOP, icp_a=30e-6))["curves"]["pump"]
     # twice the noise current, through half the in-band gain from pump current to output phase
     assert doubled[0] / plain[0] == pytest.approx(0.5, rel=1e-3)
+
+
+# PHYSICAL BOUNDS
+
+SHOT = 2 * 1.602176634e-19  # 2q
+
+
+@pytest.mark.parametrize("currents", [{"vdd": -2e-3, "vhold_r1": 1e-3}, {"vdd": 1e-3, "vhold_r1": -2e-3}])
+def test_white_noise_is_bounded_by_the_shot_noise_of_every_source(currents):
+    # 3 mA in all, whatever the signs
+    bound = noise.SHOT_BOUND * SHOT * 3e-3
+    noise.check_density(np.array([0.1, 0.8]) * bound, currents, "deck")
+    with pytest.raises(noise.NoiseError):
+        noise.check_density(np.array([0.1, 1.25]) * bound, currents, "deck")
+
+
+def test_the_stage_deck_with_a_false_pivot_order_fails():
+    # stage decks 7 and 8 of the model bench at ss in the run of commit f13e2b4, with 0.68 mA in the held sources
+    currents = {"vhold_r1": 4.08e-4, "vhold_r2": -1.42e-4, "vhold_r3": -1.23e-4, "vhold_vbpr": 6.0e-6,
+                "vhold_vbnr": 1.7e-6}
+    noise.check_density(np.full(25, 7.8e-12 ** 2), currents, "noise_stage7")
+    with pytest.raises(noise.NoiseError):
+        noise.check_density(np.full(25, 1.69e-5 ** 2), currents, "noise_stage8")
+
+
+@pytest.mark.parametrize("white, currents", [
+    (np.full(3, 1e-24), {}),
+    (np.full(3, 1e-24), {"vdd": 0.0}),
+    (np.full(3, 1e-24), {"vdd": float("nan")}),
+    (np.array([1e-24, float("nan"), 1e-24]), {"vdd": 1e-3}),
+    (np.array([]), {"vdd": 1e-3}),
+])
+def test_density_check_fails_on_missing_or_garbled_input(white, currents):
+    with pytest.raises(noise.NoiseError):
+        noise.check_density(white, currents, "deck")
+
+
+VCO = """.subckt vco vdd vss vctrl vbn band3 band2 band1 band0 out
+Nps1 ps1 vbpr vdd vdd pmos_lvt nfin=2 l=42n
+Npi1 r1 r3 ps1 vdd pmos_lvt nfin=2 l=42n
+Nni1 r1 r3 ns1 vss nmos_lvt nfin=2 l=42n
+Nns1 ns1 vbnr vss vss nmos_lvt nfin=2 l=42n
+Nni2 r2 r1 vss vss nmos_lvt nfin=2 l=42n
+.ends
+"""
+
+
+def stage_run(monkeypatch, tmp_path, white_each):
+    """held_noise on a fake ring whose two devices each give WHITE_EACH times the bound into r1, and one of them
+    a flicker part ten times the bound, with 3 mA in the deck's sources."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(VCO)
+    point = sim.Corner("tt", "tt", 25.0, 0.7, tmp_path, tmp_path / "header.spice", netlist, None, {})
+    time = np.linspace(0, 1e-9, 11)
+    table = {"time": time, "v(vbn)": np.full(11, 0.33)}
+    table.update({f"v(xvco.{node})": np.full(11, 0.35) for node in ("ps1", "vbpr", "r1", "r3", "ns1", "vbnr", "r2")})
+    bound = noise.SHOT_BOUND * SHOT * 3e-3
+    flicker = 10 * bound * np.ones(noise.NOISE_GRID.size)
+    white = white_each * bound * np.ones(noise.NOISE_GRID.size)
+    output = {"frequency": noise.NOISE_GRID, "onoise_spectrum": np.sqrt(2 * white + flicker),
+              "onoise_n.xvco.npi1": np.sqrt(white + flicker), "onoise_n.xvco.npi1_1overf": np.sqrt(flicker),
+              "onoise_n.xvco.nni1": np.sqrt(white)}
+    currents = {"vhold_r1": 4e-4, "vhold_r2": -4e-4, "vhold_r3": 2e-4, "vhold_vbpr": 0.0, "vhold_vbnr": 0.0,
+                "vdd": -2e-3}
+    monkeypatch.setattr(noise, "noise_tables", lambda *args, **options: ([output], currents, 0.0))
+    return noise.held_noise(point, LOOP, table, [0.2e-9, 0.5e-9, 0.8e-9])
+
+
+def test_held_noise_bounds_the_white_sum_of_all_devices(monkeypatch, tmp_path):
+    white, flicker, _ = stage_run(monkeypatch, tmp_path, 0.4)
+    assert set(white) == {"n.xvco.npi1", "n.xvco.nni1"} and white["n.xvco.nni1"].shape == (3, noise.NOISE_GRID.size)
+    with pytest.raises(noise.NoiseError):
+        stage_run(monkeypatch, tmp_path, 0.625)
+
+
+def test_an_output_phase_of_a_radian_fails():
+    f = np.logspace(4, math.log10(125e6), 50)
+    found = {"frequency_hz": f, "ring_white": 1e-2 / f ** 2, "ring_flicker": 1e3 / f ** 3, "ring_bias": 1e-2 / f ** 2,
+             "pump": np.full(f.size, 1e-26), "pump_current_a": 15e-6, "temp_k": 300.0}
+    plain = noise.combine(found, LOOP)["jitter_ps"] * 1e-12 * 2 * math.pi * 19 * 250e6  # rad rms
+
+    def scaled(phase):
+        power = (phase / plain) ** 2
+        return dict(found, temp_k=300.0 * power, pump=found["pump"] * power,
+                    **{key: found[key] * power for key in ("ring_white", "ring_flicker", "ring_bias")})
+
+    assert noise.combine(scaled(0.95), LOOP)["jitter_ps"] == pytest.approx(0.95 / (2 * math.pi * 4.75e9) * 1e12)
+    with pytest.raises(noise.NoiseError):
+        noise.combine(scaled(1.05), LOOP)
+
+
+# DECKS
+
+def test_every_noise_deck_asks_for_sturdy_pivots_before_its_first_analysis():
+    for held in ([], ["vhold"]):
+        lines = noise.noise_control([("v(sense)", "vhold")], "deck", held).splitlines()
+        first = min(index for index, line in enumerate(lines) if line.split()[0] in ("op", "noise"))
+        assert lines.index("option pivrel=0.1") < first
+
+
+def test_nodeset_names_the_probe_ports_at_the_top():
+    text = noise.nodeset({"vbpr": 0.28, "ns1": 0.03, "r1": 0.1}, ["vbpr", "ns1", "r1"])
+    assert text == ".nodeset v(vbpr)=0.28 v(xvco.ns1)=0.03 v(r1)=0.1\n"
