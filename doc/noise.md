@@ -17,8 +17,8 @@ Oscillators" (Hajimiri and Lee, IEEE Journal of Solid-State Circuits, 1998), in 
 ISF and on the upconversion of 1/f noise.
 
 - **ISF.** The ring runs in its band at the lock voltage, loaded by the output buffer and the prescaler as in the
-  loop bench. A short free run gives the period and one clean cycle. One transient then puts 30 kicks of 0.3 fC
-  (2 ps wide) into r1, spaced 3 1/30 periods apart, so that they step once through the cycle. The phase step of
+  loop bench. A short free run gives the period and one clean cycle. One transient then puts 20 kicks of 0.3 fC
+  (2 ps wide) into r1, spaced 3 1/20 periods apart, so that they step once through the cycle. The phase step of
   each kick comes from a line fitted to the r2 edges on both sides of it, with a step between them. The result is
   the phase advance per injected charge (rad/C), which is the ISF divided by the node's charge swing.
 - **Stage noise.** At the phase of each kick, r1, r2, r3, both starving lines (vbpr, vbnr) and vbn are held at
@@ -32,8 +32,9 @@ ISF and on the upconversion of 1/f noise.
   control gain, and their correlation comes from the noise of their difference.
 - **Pump.** `.noise` of the pump with UP and DN both on and its output held at the lock voltage gives its output
   current noise. In lock both are on only for the narrowest pulse of the PFD, which a short run of the PFD-pump
-  fixture measures with ref and fb together. The white part is scaled by that duty and the flicker part by its
-  square.
+  fixture measures with ref and fb together. That run starts its edges at 21 ns, because the pulse is set by the
+  PFD and does not wait for the pump current to settle. The white part is scaled by that duty and the flicker part
+  by its square.
 - **Filter resistor.** 4kTR at the corner's temperature, in series with R.
 - **Loop.** Type II, third order, with the PFD's half-period sampling delay in the open loop. The ring's own phase
   noise is high-passed, and the pump and resistor noise are low-passed to the output. The integral is exact for
@@ -45,13 +46,27 @@ place of the bias cell, and start each free node of the ring at its value in the
 bias cell, where source stepping fails at ff, so it keeps gmin stepping. Every held deck fails on a held source
 that carries more than 20 mA.
 
+`.noise` factors its complex matrix in the pivot order that the operating point before it left, and ngspice reorders
+only on a zero pivot. In the model bench at ss (the clean-clone run of commit f13e2b4) that order gave the devices
+on b1 in one stage deck a noise current into r1 of about 17 uA/rtHz, two million times that of the decks beside it,
+and the ring a share of 9.6e5 ps. Every noise deck therefore sets `pivrel=0.1`. We reran the stage decks of that run
+at ss and tt with r1 moved by up to 2 mV either way, 540 decks in all. The default pivots gave two such decks and
+`pivrel=0.1` none, and every other deck's noise agreed to a part in ten million. Two checks stop a figure of that
+kind:
+
+- The white noise current into r1 of each stage deck must stay under four times the shot noise (2qI) of all the
+  current that the deck's sources carry. Sound decks give 0.04 to 0.09 of it.
+- The output phase must integrate to less than a radian rms, since the phase model is linear.
+
 Not included: the divider, the PFD's own delay noise, the output buffer, the reference and the supply. The kit's
 model cards carry no noise parameters, so the device noise is the BSIM-CMG default, and the flicker figures in
 particular are only as good as those defaults.
 
-The estimate costs 66 to 178 CPU seconds a corner on a loaded machine, against an allowance of 180. It runs the
-free and kicked transients of the ring, 30 small noise decks for the stage, one deck of three analyses for the bias
-lines, one for the pump and one short PFD run.
+The estimate runs the free and kicked transients of the ring, 20 small noise decks for the stage, one deck of three
+analyses for the bias lines, one for the pump and one short PFD run. In the model bench it cost 107 to 112 CPU
+seconds at ss and 130 at tt on a loaded machine, against 145 to 160 with 30 kicks and the PFD run from 161 ns. With
+20 kicks in place of 30 the total moved by -0.35% at ss and -0.49% at tt, and the PFD run from 21 ns gave the
+narrowest pulse within 0.1% of the run from 161 ns for a quarter of its CPU.
 
 ## Results
 
@@ -148,5 +163,14 @@ bias wait must cover that before the band search counts, which adds about 1.5 us
 ## Use
 
 `make noise-plot` runs the estimate at tt into `build/noise/tt` and draws `doc/phase_noise.png` from its
-`phase_noise.dat`. The model bench is meant to call `estimate` with its own fitted loop, and the jitter row stays
-in `signoff/pending` until it does.
+`phase_noise.dat`. The model bench calls `estimate` with its own fitted loop, at the N of least bandwidth at the
+corner's temperature, and prints the total as `jitter_ps`. A failed estimate leaves `jitter_ps` unprinted, so the
+jitter row fails as not measured.
+
+The model bench at commit 66191d5 (`signoff sim signoff/pll.toml model --corner C`) gave these estimates, on the
+schematic:
+
+| Corner | N, band, trim | Bandwidth | Ring | R | Pump | Total | CPU |
+|---|---|---|---|---|---|---|---|
+| ss | 15, 2, 16 | 11.61 MHz | 2.87 ps | 1.32 ps | 1.52 ps | 3.51 ps | 107 to 112 s |
+| tt | 15, 5, 14 | 11.36 MHz | 2.64 ps | 1.33 ps | 1.48 ps | 3.31 ps | 130 s |
