@@ -59,6 +59,12 @@ simulations.
 - **A held ring's `.noise` operating point was false.** Gmin stepping ended with -5e7 A through a stage node. The
   stage decks use source stepping, a `.nodeset` from the run and vbn as a fixed source, and every held source is
   checked against 20 mA.
+- **The jitter estimate at ss gave a ring share of 9.6e5 ps.** In one stage deck of the model bench's estimate, the
+  devices on b1 gave 17 uA/rtHz into r1, two million times the decks beside it. `.noise` factors its complex matrix
+  in the pivot order left by the operating point before it and reorders only on a zero pivot, and at that bias point
+  the order was inaccurate. Every noise deck now sets `pivrel=0.1`. The estimate fails on a stage deck whose white
+  noise into r1 is more than four times the shot noise of its sources' current, and on an output phase of a radian
+  rms.
 - **At ff the scaled ring with the switched-capacitor bias ran out of Newton steps** in the loop bench's fit deck.
   Every deck allows 500 iterations for its first operating point.
 
