@@ -19,6 +19,9 @@ START = 0.3e-9  # the ring is started by .ic and the bias comes from the operati
 EDGES = 3
 FIRST_GUESS = 3e9  # sets the stop time of band 0; each later band starts from the one before
 TRIES = 3
+# Each band runs as two decks, so that the slow rings step only at the time points of slow rings. The pair took about
+# a quarter less CPU than one deck of all five.
+GROUPS = {"slow": (0, 1, 2), "fast": (3, 4)}
 
 
 # MEASUREMENTS
@@ -113,18 +116,18 @@ def worst_gain(gains, design=DESIGN_GAIN):
 
 # SIMULATION
 
-def body(band, vdd, stop, guess=""):
-    """One band at every control point: a VCO per point, one shared bias, and the next stages as loads. GUESS is a
-    .nodeset card for the bias."""
+def body(band, vdd, analysis, points, guess=""):
+    """One band at the control points POINTS (indices into CONTROLS): a VCO per point, one shared bias, and the next
+    stages as loads. ANALYSIS is the .tran line and GUESS a .nodeset card."""
     lines = ["Vdd vdd 0 {vdd}", "Vload load 0 {vdd}",
              "Xbias vdd 0 0 iref vbn vbp 0 0 0 vref vlo vhi bias",
              "Npump iref iref 0 0 nmos_lvt nfin=2 l=42n"]
     for bit in range(4):
         level = "{vdd}" if band >> bit & 1 else "0"
         lines += [f"Vband{bit} code{bit} 0 {level}", f"Rband{bit} code{bit} band{bit} 1k"]
-    for i, control in enumerate(CONTROLS):
+    for i in points:
         lines += [f"Vring{i} ring{i} 0 {{vdd}}",
-                  f"Vc{i} drive{i} 0 {control}",
+                  f"Vc{i} drive{i} 0 {CONTROLS[i]}",
                   f"Rc{i} drive{i} vctrl{i} {{12k*res_scale}}",
                   f"Cc{i} vctrl{i} 0 {{0.44p*cap_scale}}",
                   f"Xvco{i} ring{i} 0 vctrl{i} vbn band3 band2 band1 band0 out{i} vco",
@@ -135,10 +138,25 @@ def body(band, vdd, stop, guess=""):
                   f"Cpl{i} clkb{i} 0 {{wire_cap}}",
                   f"Cbl{i} bufb{i} 0 {{wire_cap}}",
                   f".ic v(xvco{i}.r1)=0 v(xvco{i}.r2)={vdd}"]  # a balanced ring can rest at its metastable point
-    # At ss and -40 C the bias finds no operating point of its own, even with the shunt, so the bias-only
-    # operating point of the sweep guides it
-    lines += [guess, ".options method=trap rshunt=1e12", f".tran 3p {stop:.4g} 0 3p"]
+    lines += [guess, ".options method=trap rshunt=1e12", analysis]
     return "\n".join(lines)
+
+
+def free_nodes(netlist, points):
+    """Nodes of a band deck that no source, band code or kick holds."""
+    nodes = ["iref", "vbn", "vbp", "vref", "vlo", "vhi"]
+    nodes += [f"xbias.{node}" for node in loop.inner_nodes(netlist, "bias")]
+    for i in points:
+        nodes += [f"vctrl{i}", f"out{i}", f"clkb{i}", f"bufb{i}"]
+        nodes += [f"xvco{i}.{node}" for node in loop.inner_nodes(netlist, "vco") if node not in ("r1", "r2")]
+    return nodes
+
+
+def nodeset_card(state, nodes):
+    """.nodeset card of NODES at their volts in STATE, eight to a line."""
+    words = [f"v({node})={state[node]:.6g}" for node in nodes]
+    return "\n".join(("+ " if first else ".nodeset ") + " ".join(words[first:first + 8])
+                     for first in range(0, len(words), 8))
 
 
 def bias_guess(point, vdd, temp, tag):
@@ -147,32 +165,59 @@ def bias_guess(point, vdd, temp, tag):
     return ".nodeset " + " ".join(pair for pair in state.split()[1:] if not pair.startswith("v(vdd)="))
 
 
-def sweep_band(point, band, vdd, temp, guess, tag, nodeset=""):
-    """Frequencies of one band at every control point, and the ring's supply power at the last."""
-    last = len(CONTROLS) - 1
-    probes = [f"v(out{i})" for i in range(len(CONTROLS))] + [f"i(vring{last})"]
+def start_state(point, vdd, temp, tag):
+    """Volts of every free node at the start of band 0's transient, {node: volts}. Every band deck takes them as its
+    .nodeset and finds its operating point in a few Newton steps."""
+    # On their own the band decks reached an operating point only by gmin stepping, a fifth to a third of their CPU.
+    # At ss and -40 C the bias finds no operating point of its own, even with the shunt, so the bias-only operating
+    # point guides this run. A plain .op leaves out the kick's .ic, so the state is the first point of a one-step
+    # transient.
+    points = range(len(CONTROLS))
+    nodes = free_nodes(point.netlist, points)
+    table, _ = sim.simulate(point, f"{tag}_op", body(0, vdd, ".tran 3p 3p 0 3p", points,
+                                                      bias_guess(point, vdd, temp, tag)),
+                            [f"v({node})" for node in nodes], temp=temp, vdd=vdd)
+    return {node: table[f"v({node})"][0] for node in nodes}
+
+
+def run_band(point, band, vdd, temp, stop, tag, state):
+    """Frequencies of one band at every control point from runs to STOP, and the ring's supply power at the last
+    point, or None when a point has too few edges."""
+    frequencies, power, last = np.zeros(len(CONTROLS)), None, len(CONTROLS) - 1
+    for name, points in GROUPS.items():
+        probes = [f"v(out{i})" for i in points] + [f"i(vring{last})"] * (last in points)
+        guess = nodeset_card(state, free_nodes(point.netlist, points))
+        deck = body(band, vdd, f".tran 3p {stop:.4g} 0 3p", points, guess)
+        table, _ = sim.simulate(point, f"{tag}_b{band:02d}_{name}", deck, probes, temp=temp, vdd=vdd)
+        try:
+            frequencies[list(points)] = [measure.frequency(table["time"], table[f"v(out{i})"], vdd / 2, START, EDGES)
+                                         for i in points]
+        except measure.MeasureError:
+            return None
+        if last in points:
+            power = measure.mean_power(table["time"], table[f"i(vring{last})"], vdd, START, table["time"][-1])
+    return frequencies, power
+
+
+def sweep_band(point, band, vdd, temp, guess, tag, state):
+    """Frequencies of one band at every control point, and the ring's supply power at the last. GUESS is a frequency
+    at or below the band's slowest, and STATE comes from start_state."""
     stop = START + (EDGES + 0.2) / guess
     for _ in range(TRIES):
-        name = f"{tag}_b{band:02d}"
-        table, _ = sim.simulate(point, name, body(band, vdd, stop, nodeset), probes, temp=temp, vdd=vdd)
-        try:
-            frequencies = [measure.frequency(table["time"], table[f"v(out{i})"], vdd / 2, START, EDGES)
-                           for i in range(len(CONTROLS))]
-        except measure.MeasureError:
-            stop *= 2
-            continue
-        power = measure.mean_power(table["time"], table[f"i(vring{last})"], vdd, START, table["time"][-1])
-        return np.array(frequencies), power
+        found = run_band(point, band, vdd, temp, stop, tag, state)
+        if found is not None:
+            return found
+        stop *= 2
     raise measure.MeasureError(f"band {band} at {temp} C, {vdd} V: too few edges in {TRIES} runs")
 
 
-def sweep(point, vdd, temp, tag, floor=None, nodeset=None):
+def sweep(point, vdd, temp, tag, floor=None, state=None):
     """Tuning curves {band: (controls, frequencies)} from the fastest band down, and the highest ring power.
     With a floor the sweep ends at the first band that stays below it, since every later band is slower."""
     curves, guess, power = {}, FIRST_GUESS, 0.0
-    nodeset = nodeset or bias_guess(point, vdd, temp, tag)
+    state = state or start_state(point, vdd, temp, tag)
     for band in BANDS:
-        frequencies, watts = sweep_band(point, band, vdd, temp, guess, tag, nodeset)
+        frequencies, watts = sweep_band(point, band, vdd, temp, guess, tag, state)
         curves[band] = (np.array(CONTROLS), frequencies)
         sim.note(f"{tag} band {band:2d}: " + " ".join(f"{f / 1e9:.3f}" for f in frequencies) + " GHz")
         guess = 0.95 * frequencies.min()  # the next band is at most about 6% slower; a miss reruns longer
@@ -196,11 +241,18 @@ def ring(point):
     sim.figure("power_mw", power * 1e3)
 
 
-def hold_ends(point, ends, targets):
-    """Hold margins both ways between two ends, each given as (supply, temperature, tag)."""
+def hold_ends(point, ends, targets, swept):
+    """Hold margins both ways between two ends, each given as (supply, temperature, tag). SWEPT maps (supply,
+    temperature) to the curves and start state of an end already swept in this run, since at ss the low supply end
+    is the hot end and at ff the high supply end is the cold end."""
     floor = min(targets)
-    nodesets = [bias_guess(point, vdd, temp, tag) for vdd, temp, tag in ends]
-    curves = [sweep(point, vdd, temp, tag, floor, nodeset)[0] for (vdd, temp, tag), nodeset in zip(ends, nodesets)]
+    for vdd, temp, tag in ends:
+        if (vdd, temp) in swept:
+            sim.note(f"{tag}: the same point as {swept[(vdd, temp)][2]}, whose curves it takes")
+            continue
+        state = start_state(point, vdd, temp, tag)
+        swept[(vdd, temp)] = (sweep(point, vdd, temp, tag, floor, state)[0], state, tag)
+    curves = [swept[(vdd, temp)][0] for vdd, temp, _ in ends]
     for index in (0, 1):
         chosen, held = curves[index], curves[1 - index]
         vdd, temp, tag = ends[1 - index]
@@ -209,7 +261,7 @@ def hold_ends(point, ends, targets):
             if band not in held:
                 slowest = held[max(held)][1].min()
                 held[band] = (np.array(CONTROLS), sweep_band(point, band, vdd, temp, 0.8 * slowest, tag,
-                                                             nodesets[1 - index])[0])
+                                                             swept[(vdd, temp)][1])[0])
     margins = [hold_margin(curves[0], curves[1], targets), hold_margin(curves[1], curves[0], targets)]
     for (margin, where), (first, second) in zip(margins, ((ends[0], ends[1]), (ends[1], ends[0]))):
         target, band, start, end = where
@@ -220,9 +272,10 @@ def hold_ends(point, ends, targets):
 
 def hold(point):
     targets = [n * REFERENCE for n in TARGETS]
-    sim.figure("margin_mv", hold_ends(point, [(point.vdd, COLD, "cold"), (point.vdd, HOT, "hot")], targets))
+    swept = {}
+    sim.figure("margin_mv", hold_ends(point, [(point.vdd, COLD, "cold"), (point.vdd, HOT, "hot")], targets, swept))
     sim.figure("supply_margin_mv", hold_ends(point, [(HIGH_SUPPLY, point.temp, "high"), (LOW_SUPPLY, point.temp, "low")],
-                                             targets))
+                                             targets, swept))
 
 
 def main(point, name):

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -142,3 +143,115 @@ def test_hold_margin_needs_targets_and_curves():
         ring.hold_margin(curves, {1: curves[0]}, [3.2e9])
     with pytest.raises(measure.MeasureError):
         ring.band_choice({}, 3.2e9)
+
+
+# BAND DECKS
+
+NETLIST = """.subckt vco vdd vss vctrl vbn band3 band2 band1 band0 out
+Nvi vbpr vctrl vis vss nmos_lvt nfin=4 l=42n
+Npi1 r1 r3 ps1 vdd pmos_lvt nfin=4 l=42n
+Npi2 r2 r1 ps2 vdd pmos_lvt nfin=4 l=42n
+Npi3 r3 r2 ps3 vdd pmos_lvt nfin=4 l=42n
+Rvbn vbn vbnf 10k
+.ends
+.subckt bias vdd vss ref iref vbn vbp sel2 sel1 sel0 vref vlo vhi
+N1 vn vn vss vss nmos_lvt nfin=2 l=42n
+R1 vn vbn 1k
+.ends
+"""
+
+
+class Point:
+    def __init__(self, folder):
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(NETLIST)
+
+
+def test_free_nodes_hold_only_the_listed_points_and_leave_out_the_kick(tmp_path):
+    nodes = ring.free_nodes(Point(tmp_path).netlist, (3, 4))
+    assert {"vbn", "xbias.vn", "vctrl3", "out4", "bufb4", "xvco3.r3", "xvco4.vbpr", "xvco4.vbnf"} <= set(nodes)
+    assert not [node for node in nodes if node.startswith(("xvco0.", "vctrl0", "out2"))]
+    assert "xvco3.r1" not in nodes and "xvco4.r2" not in nodes
+    assert len(nodes) == len(set(nodes))
+
+
+def test_nodeset_card_gives_every_node_eight_to_a_line():
+    state = {f"n{i}": 0.1 * i for i in range(10)}
+    lines = ring.nodeset_card(state, list(state)).split("\n")
+    assert lines[0].startswith(".nodeset v(n0)=0 v(n1)=0.1 ") and lines[0].count("v(") == 8
+    assert lines[1] == "+ v(n8)=0.8 v(n9)=0.9"
+    with pytest.raises(KeyError):
+        ring.nodeset_card(state, ["n0", "n10"])
+
+
+def test_groups_take_every_control_point_once():
+    points = [i for group in ring.GROUPS.values() for i in group]
+    assert sorted(points) == list(range(len(ring.CONTROLS)))
+
+
+def fake_simulate(frequencies, calls):
+    """sim.simulate for band decks: each ring a sine at its frequency, 1 mA from the last ring's supply."""
+    def simulate(point, name, body, probes, temp=None, vdd=None):
+        stop = float(re.search(r"^\.tran 3p (\S+) 0 3p$", body, re.M)[1])
+        calls.append((name, stop))
+        time = np.linspace(0, stop, 20001)
+        table = {"time": time}
+        for probe in probes:
+            index = int(re.search(r"(\d+)\)$", probe)[1])
+            if probe.startswith("v("):
+                table[probe] = vdd / 2 * (1 + np.sin(2 * np.pi * frequencies[index] * time))
+            else:
+                table[probe] = np.full_like(time, -1e-3)
+        return table, 0.0
+    return simulate
+
+
+def test_band_puts_each_frequency_at_its_control_point(tmp_path, monkeypatch):
+    frequencies = [3.0e9, 3.3e9, 3.7e9, 4.1e9, 4.4e9]
+    calls = []
+    monkeypatch.setattr(ring.sim, "simulate", fake_simulate(frequencies, calls))
+    point = Point(tmp_path)
+    state = dict.fromkeys(ring.free_nodes(point.netlist, range(5)), 0.3)
+    found, power = ring.sweep_band(point, 7, 0.7, 25.0, 2.9e9, "ring", state)
+    assert np.allclose(found, frequencies, rtol=1e-4)
+    assert power == pytest.approx(0.7e-3, rel=1e-6)
+    assert sorted(name for name, _ in calls) == ["ring_b07_fast", "ring_b07_slow"]
+
+
+def test_a_missed_edge_reruns_every_point_to_one_longer_stop(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(ring.sim, "simulate", fake_simulate([3.0e9, 3.3e9, 3.7e9, 4.1e9, 4.4e9], calls))
+    point = Point(tmp_path)
+    state = dict.fromkeys(ring.free_nodes(point.netlist, range(5)), 0.3)
+    found, _ = ring.sweep_band(point, 0, 0.7, 25.0, 10e9, "ring", state)
+    assert found[0] == pytest.approx(3.0e9, rel=1e-4)
+    first = ring.START + 3.2 / 10e9
+    # the slow deck misses at the first stop, and both decks then run to twice that
+    assert [stop for _, stop in calls] == pytest.approx([first, 2 * first, 2 * first], rel=1e-3)
+
+
+def test_a_band_with_too_few_edges_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring.sim, "simulate", fake_simulate([0.1e9] * 5, []))
+    point = Point(tmp_path)
+    state = dict.fromkeys(ring.free_nodes(point.netlist, range(5)), 0.3)
+    with pytest.raises(measure.MeasureError):
+        ring.sweep_band(point, 0, 0.7, 25.0, 10e9, "ring", state)
+
+
+# HOLD ENDS
+
+@pytest.mark.parametrize("vdd, temp, sweeps", [(0.7, 25.0, 4), (0.665, 105.0, 3), (0.735, -40.0, 3)])
+def test_hold_sweeps_a_point_once_when_two_ends_meet(monkeypatch, vdd, temp, sweeps):
+    swept = []
+
+    def sweep(point, vdd, temp, tag, floor=None, state=None):
+        swept.append((vdd, temp))
+        assert state == {"tag": tag}
+        shift = 1 + 0.001 * (temp - 25) + 0.5 * (vdd - 0.7)
+        return {band: (CONTROLS, shift * 5e9 * 0.95 ** band * np.exp(CONTROLS - 0.35)) for band in ring.BANDS}, 1e-3
+
+    monkeypatch.setattr(ring, "sweep", sweep)
+    monkeypatch.setattr(ring, "start_state", lambda point, vdd, temp, tag: {"tag": tag})
+    point = type("Corner", (), {"vdd": vdd, "temp": temp})()
+    ring.hold(point)
+    assert len(swept) == sweeps == len(set(swept))
