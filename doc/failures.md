@@ -161,6 +161,15 @@ simulations.
   runs once.
 - **The swap step with the transistor ring would have taken about five hours** for its 300 cycles at the 2 ps step.
   Every swap step now runs 150 cycles, as `make lock-full` does.
+- **The ring and hold benches spent 135 to 250 CPU s a point and over 700 s at tt.** Every band deck found its own
+  operating point by gmin stepping after 500 failed direct Newton steps, which took a fifth to a third of its CPU.
+  Its five rings also stepped on one time grid, so the slow rings took the fast rings' time points. Each end now
+  runs one operating point of band 0, and its node voltages start every band deck as a .nodeset. Each band runs as
+  a deck of the three slow rings and a deck of the two fast ones, and the hold bench sweeps a point once where two
+  ends are the same point. Frequencies moved by at most 0.06% and the hold margins by 0.1 mV.
+- **The band frequencies are measured before the ring has fully settled.** The window runs from 0.3 ns to about
+  1.4 ns after the kick. A 5 ns run of band 0 at ss and 105 C settles 0.3% lower, and starting the window 50 ps
+  later moves frequencies by up to 0.19%. Not changed, since a longer run would cost the CPU that the budget lacks.
 
 ## Model
 
