@@ -697,12 +697,13 @@ CYCLE_PROBES = ("v(ref)", "v(xcore.fb)", "v(xcore.osc)", "v(vint)", "v(vctrl)", 
 SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 
-FIRST_LOOK = RELEASE + 2e-9  # fb's first edge comes about 3.5 ns after the counters' release
+CYCLES_RELEASE = 4e-9  # the clamps let go at 1 ns, and the pump is off until the reference is placed
+FIRST_LOOK = CYCLES_RELEASE + 2e-9  # fb's first edge comes about 3.5 ns after the counters' release
 LOOK_STEP = 0.25e-9
 CLEAR_DELAY = 0.2e-9  # a reference edge this long after the pause clears the PFD, which fb's first edge has set
 PUMP_DELAY = 0.6e-9
 RING_FROM = HOLD + 2e-9  # the ring's frequency is taken from here to fb's first edge
-CYCLES_STOP = RELEASE + 20e-9 + (CYCLES + 2) * TREF  # the run ends at its last pause, long before this
+CYCLES_STOP = CYCLES_RELEASE + 20e-9 + (CYCLES + 2) * TREF  # the run ends at its last pause, long before this
 
 
 def placed_reference(first, frequency, driver_delay=DRIVER_DELAY):
@@ -733,13 +734,13 @@ def cycles(point, band, state):
     """Ten reference cycles on the whole core. The pump stays off and the reference silent until fb's first edge
     after the counters' release; then an edge clears the PFD, the pump comes on, and the reference takes the edges
     that placed_reference gives from that fb edge and the ring's frequency so far."""
-    body = core_deck(band, RELEASE, "pwl(0 0 1 0)", CYCLES_STOP, state, {"cp_en": 0})
+    body = core_deck(band, CYCLES_RELEASE, "pwl(0 0 1 0)", CYCLES_STOP, state, {"cp_en": 0})
     plan = {}
 
     def next_pause(table):
         now = table["time"][-1]
         if "edges" not in plan:
-            fb = measure.crossings(table["time"], table["v(xcore.fb)"], point.vdd / 2, "rise", start=RELEASE)
+            fb = measure.crossings(table["time"], table["v(xcore.fb)"], point.vdd / 2, "rise", start=CYCLES_RELEASE)
             if fb.size == 0:
                 if now > CYCLES_STOP - (CYCLES + 2) * TREF:
                     raise measure.MeasureError("fb gave no edge after the counters' release")

@@ -187,8 +187,8 @@ specification at every corner, in the `loop` bench, at N = 19:
 2. **Ten transistor cycles.** The whole `pll_core` starts at the fitted lock voltage, with the bias and the ring's
    converter at their operating point. Under uic the FinFETs' internal nodes start at 0 V whatever the `.ic` says,
    and their first charge kicks the bias, so 100 Ohm bench clamps hold every node of the start state for the first
-   nanosecond and then let go, long before the counters are released at 8 ns. The pump stays off and the reference
-   silent until fb's first edge. ngspice runs the deck in pipe mode and pauses every 0.25 ns from 10 ns. At the pause
+   nanosecond and then let go, before the counters are released at 4 ns. The pump stays off and the reference
+   silent until fb's first edge. ngspice runs the deck in pipe mode and pauses every 0.25 ns from 6 ns. At the pause
    after fb's first edge the bench places the reference from that edge and the ring's frequency since 3 ns, and
    alters the reference source: one edge 0.2 ns later clears the PFD, the pump comes on 0.6 ns after the pause, and
    eleven edges one period apart follow, which put fb 40 ps late at the middle of the first five cycles and 40 ps
