@@ -299,7 +299,7 @@ def clocked_state(point, band, vctrl, preset, name):
     the phase that a run whose clock first rises at CLOCK_LEAD has at t = 0. The cells run alone for STATE_CYCLES
     from the operating point of bias_at_dc, the pump off and the filter held at VCTRL by bench clamps, with the
     preset buffer on when PRESET, and then takes the preset's own state from preset_state; fails unless the last
-    two samples agree within STATE_DRIFT."""
+    two samples of every node outside the preset agree within STATE_DRIFT."""
     nodes = [f"{instance}.{node}" for instance, cell in CLOCKED.items() for node in inner_nodes(point.netlist, cell)]
     nodes += list(BIAS_NETS) + ["vctrl", "vint"]
     stop = STATE_CYCLES * TREF + 10e-12
@@ -329,7 +329,8 @@ xwin vdd 0 vint vlo vhi vbn below above win
     table, seconds = sim.simulate(point, name, body, [f"v({node})" for node in nodes],
                                   includes=[sim.ROOT / "bench" / "drivers.spice"])
     last, before = state_samples(table, nodes, [STATE_CYCLES * TREF, (STATE_CYCLES - 1) * TREF])
-    moved = np.abs(last - before)
+    # an idle preset's nodes have no bias and drift; a working one's come from preset_state
+    moved = np.where([node.startswith("xpreset.") for node in nodes], 0.0, np.abs(last - before))
     if moved.max() > STATE_DRIFT:
         worst = int(np.argmax(moved))
         raise measure.MeasureError(f"{nodes[worst]} still moves {moved[worst] * 1e3:.2f} mV a cycle after {STATE_CYCLES} "
