@@ -6,8 +6,9 @@ import sim
 
 PERIOD = 4e-9
 EDGE = 20e-12
-START = 161e-9  # 1 ns after a rising edge of the bias clock, modulo PERIOD
-SEED_START = 121e-9
+CLOCK_START = 2e-9  # first edge of the bias clock, 1 ns after the clamps let go
+START = CLOCK_START + 18 * PERIOD  # first reference edge of the clocked decks, on a bias clock edge
+SEED_START = 5e-9
 DESIGN_CURRENT = 15e-6
 LEVELS = (0.2, 0.35, 0.5)
 FORCE_LEVEL = 0.35
@@ -24,8 +25,13 @@ MAX_STEP = 100e-12  # larger steps miss the start-up edges at ff
 CHARGE_TOLERANCE = 1e-17
 TRIM = 16  # the default code
 DRIFT_TEMPS = (-40, 105)
-DRIFT_SETTLE = 40  # as START
 DRIFT_CYCLES = 10
+
+# The model's fit starts its PFD and pump decks from a bias state without clamps, which uic kicks, and keeps the
+# lead-in that this needs: the bias clock from 1 ns and the reference from 161 ns, DRIFT_SETTLE cycles later.
+UNCLAMPED_CLOCK = 1e-9
+UNCLAMPED_START = 161e-9
+DRIFT_SETTLE = 40
 
 # The charge tolerance is lowered from the default of 10 fC, which lets ngspice step across whole edges on
 # femtofarad nodes and then fail to converge. The shunt gives nodes between two off FinFETs a path to ground,
@@ -33,13 +39,16 @@ DRIFT_CYCLES = 10
 # Every transient skips the operating point (uic). The flops start cleared by .ic, because the reset loop has a
 # metastable operating point that otherwise resolves at a random time between large steps, and because the
 # operating point itself fails at ff once the flops are pinned.
-# The bias starts at its operating point, with the pump reference's switched capacitor standing in as the resistor
-# that it averages to. uic still kicks every node at t = 0, and the pump current is back within 0.5% of its final
-# value only after about 120 ns, so the PFD sees edges from START on. The bias has its own copy of the reference
-# clock from 1 ns on.
-# The seeded runs keep that stand-in in place of the clocked capacitor, with no clock. They only look for the zero
-# of the net charge, which the pump's mismatch sets and not its absolute current, and the clocked capacitor costs
-# about 0.7 CPU s a cycle, which tripled their CPU.
+# The bias and the pump start at their operating point (start_state), with the pump reference's switched capacitor
+# standing in as the resistor that it averages to. Under uic the FinFETs' internal nodes start at 0 V whatever the
+# .ic card says, and the charge that they took on the first step dropped the pump current below 1 uA and left it
+# ringing for over 100 ns, so clamps hold the start through the first nanosecond. The bias has its own copy of the
+# reference clock from CLOCK_START on. The clocked reference then rings from the stand-in's operating point to its
+# own, longest at -40 C, and the pump current is within 0.2% of its final value from the 19th cycle of that clock at
+# every corner and at both temperature ends, so the reference starts WARMUP cycles earlier.
+# The seeded runs keep the stand-in in place of the clocked capacitor, with no clock. They only look for the zero
+# of the net charge, which the pump's mismatch sets and not its absolute current. Their operating point must come
+# from a deck with the same devices in the same order, because ngspice draws the mismatch in netlist order.
 FIXTURE = """
 .options method=trap chgtol={tolerance} rshunt=1e12
 .subckt drive in out vdd
@@ -53,17 +62,23 @@ Vsupply vdd 0 {{vdd}}
 Xref_drive ref_source ref vdd drive
 Xfb_drive fb_source fb vdd drive
 Xclock_drive clock_source clock vdd drive
-Xpfd vdd 0 ref fb up upb dn dnb pfd
+{pfd}
 Xcp vdd 0 upb dn vctrl iref {trim} vdd force_up cp
 Xlpf vctrl vint 0 lpf
 Xbias vdd 0 clock iref vbn vbp 0 vdd 0 vref vlo vhi {bias}
-.ic v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.fu_qb)={{vdd}} v(xpfd.fd_qb)={{vdd}} v(xpfd.r1)={{vdd}} v(xpfd.rstb)={{vdd}} v(xpfd.rst)=0
 """
+PFD = """Xpfd vdd 0 ref fb up upb dn dnb pfd
+.ic v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.fu_qb)={vdd} v(xpfd.fd_qb)={vdd} v(xpfd.r1)={vdd} v(xpfd.rstb)={vdd} v(xpfd.rst)=0"""
+# unpowered, with the pump's inputs held idle; it stays so that the mismatch draws, which ngspice makes in the order of
+# the netlist, fall on the same devices as in the transient runs
+IDLE_PFD = """Xpfd 0 0 0 0 0 0 0 0 pfd
+Vupb upb 0 {vdd}
+Vdn dn 0 0"""
 
 
-def fixture(state="", bias="bias"):
+def fixture(state="", bias="bias", pfd=PFD):
     trim = loop.tied(TRIM, 5)
-    return FIXTURE.format(tolerance=f"{CHARGE_TOLERANCE:g}", trim=trim, bias=bias) + state
+    return FIXTURE.format(tolerance=f"{CHARGE_TOLERANCE:g}", trim=trim, bias=bias, pfd=pfd) + state
 
 
 # STIMULUS
@@ -121,10 +136,10 @@ def pwl(name, node, points):
     return f"{name} {node} 0 PWL({pairs})"
 
 
-def bias_clock():
-    """The bias's own reference clock: rising edges 1 ns after t = 0 and every PERIOD after, in step with ref
-    from START on."""
-    return f"Vclock_source clock_source 0 PULSE(0 {{vdd}} {1e-9 - EDGE / 2:.6e} {EDGE:g} {EDGE:g} " \
+def bias_clock(first=UNCLAMPED_CLOCK):
+    """The bias's own reference clock: rising edges at FIRST and every PERIOD after, in step with a reference that
+    starts on one of them."""
+    return f"Vclock_source clock_source 0 PULSE(0 {{vdd}} {first - EDGE / 2:.6e} {EDGE:g} {EDGE:g} " \
            f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})"
 
 
@@ -140,18 +155,18 @@ def schedule(levels, errors, warmup=WARMUP, start=START):
     return ref, fb, cycles
 
 
-def sweep_deck(point, levels, errors, warmup=WARMUP, state="", clocked=True):
-    """Both clocks at the reference rate, fb shifted by one error a cycle; the pump output and the filter's
-    capacitor node both held at the level, so no filter current enters the measurement. Unless CLOCKED, the bias
-    is the copy with its switched capacitor's resistor, and its clock is held low."""
-    ref, fb, cycles = schedule(levels, errors, warmup, START if clocked else SEED_START)
+def sweep_deck(point, levels, errors, warmup=WARMUP, state="", clocked=True, start=UNCLAMPED_START):
+    """Both clocks at the reference rate from START, fb shifted by one error a cycle; the pump output and the
+    filter's capacitor node both held at the level, so no filter current enters the measurement. Unless CLOCKED,
+    the bias is the copy with its switched capacitor's resistor, and its clock is held low."""
+    ref, fb, cycles = schedule(levels, errors, warmup, start)
     firsts = [index for index in range(len(cycles)) if index == 0 or cycles[index][0] != cycles[index - 1][0]]
     starts = [ref[index] - PERIOD / 4 for index in firsts]
     stop = ref[-1] + 3 * PERIOD / 4 + 10e-12
     body = "\n".join([
         fixture(state) if clocked else loop.bias_at_dc(point.netlist) + fixture(state, "bias_dc"),
         "Vforce force_up 0 0",
-        bias_clock() if clocked else "Vclock_source clock_source 0 0",
+        bias_clock(start % PERIOD) if clocked else "Vclock_source clock_source 0 0",
         pwl("Vref_source", "ref_source", clock_pwl(ref, PERIOD / 2, point.vdd)),
         pwl("Vfb_source", "fb_source", clock_pwl(fb, PERIOD / 2, point.vdd)),
         pwl("Vhold", "vctrl", level_pwl(starts, levels)),
@@ -169,7 +184,7 @@ def force_deck(point, state):
     body = "\n".join([
         fixture(state),
         "Vforce force_up 0 {vdd}",
-        bias_clock(),
+        bias_clock(CLOCK_START),
         pwl("Vref_source", "ref_source", clock_pwl(ref, PERIOD / 2, point.vdd)),
         pwl("Vfb_source", "fb_source", clock_pwl(fb, fb_period / 2, point.vdd)),
         f"Vhold vctrl 0 {FORCE_LEVEL}",
@@ -179,15 +194,40 @@ def force_deck(point, state):
     return body, ref
 
 
-def bias_state(point, temp=None):
-    return loop.bias_state(point, f"pfdcp_bias{'' if temp is None else temp}", temp)
+def start_state(point, name, level, force=False, seed=None, temp=None):
+    """.ic card that puts the bias and the pump at the operating point of the fixture into the held LEVEL (force_up
+    high if FORCE), with the bias copy whose switched capacitor is a resistor and the PFD idle, followed by the clamps
+    that hold those nodes through loop.HOLD; and its CPU seconds."""
+    nodes = [f"xbias.{node}" for node in loop.inner_nodes(point.netlist, "bias")] + list(loop.BIAS_NETS)
+    nodes += [f"xcp.{node}" for node in loop.inner_nodes(point.netlist, "cp")]
+    body = "\n".join([
+        loop.bias_at_dc(point.netlist) + fixture("", "bias_dc", IDLE_PFD),
+        f"Vforce force_up 0 {'{vdd}' if force else 0}",
+        "Vclock_source clock_source 0 0",
+        "Vref_source ref_source 0 0",
+        "Vfb_source fb_source 0 0",
+        f"Vhold vctrl 0 {level}",
+        f"Vfilter vint 0 {level}",
+        # the operating point is the first point of a one-step transient, since ngspice in batch mode ran an .op
+        # card twice
+        ".tran 1p 1p",
+    ])
+    probes = [f"v({node})" for node in nodes]
+    table, seconds = sim.simulate(point, name, body, probes, seed=seed, temp=temp)
+    missing = [probe for probe in probes if probe not in table]
+    if missing:
+        raise sim.SimulationError(f"{name}: no operating point for {', '.join(missing)}")
+    pairs = [(node, f"{table[probe][0]:.6g}") for node, probe in zip(nodes, probes)]
+    # under uic a capacitor to a supply that is not listed starts as if the supply were at 0 V
+    card = ".ic " + " ".join(f"v({node})={value}" for node, value in pairs + [("vdd", "{vdd}")])
+    return card + "\n" + loop.clamps(pairs), seconds
 
 
 def held_current(point, temp):
-    """Mean pump current with force_up high into the held node over DRIFT_CYCLES reference cycles at TEMP, after
-    DRIFT_SETTLE cycles from the bias state."""
-    state, spent = bias_state(point, temp)
-    start = 1e-9 + DRIFT_SETTLE * PERIOD
+    """Mean pump current with force_up high into the held node at TEMP over DRIFT_CYCLES reference cycles, from
+    the cycle at which the other clocked decks begin to count."""
+    state, spent = start_state(point, f"pfdcp_drift{temp}_start", FORCE_LEVEL, force=True, temp=temp)
+    start = START + WARMUP * PERIOD
     stop = start + DRIFT_CYCLES * PERIOD
     trim = loop.tied(TRIM, 5)
     body = f"""
@@ -196,7 +236,7 @@ Vsupply vdd 0 {{vdd}}
 Xclock_drive vdd 0 clock_source clock clkdrv
 Xbias vdd 0 clock iref vbn vbp 0 vdd 0 vref vlo vhi bias
 Xcp vdd 0 vdd 0 vctrl iref {trim} vdd vdd cp
-{bias_clock()}
+{bias_clock(CLOCK_START)}
 Vhold vctrl 0 {FORCE_LEVEL}
 {state}
 .tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic
@@ -284,20 +324,29 @@ def narrowest_pulse(table, ref, cycles, vdd):
     return min(widths)
 
 
-def seeded_zeros(point, seed, nominal, state):
+def seeded_zeros(point, seed, nominal):
     """Zero crossings of one mismatch sample at every level. Two points around the nominal zero give a first
     estimate, and 1 ps steps around the estimate find the crossing; a fine run that misses it moves on to its own
-    estimate, up to FINE_TRIES times."""
-    body, ref, cycles = sweep_deck(point, LEVELS, {level: bracket_errors(nominal[level]) for level in LEVELS},
-                                   SEED_WARMUP, state, clocked=False)
-    table, spent = sim.simulate(point, f"pfdcp_seed{seed}", body, ["i(vhold)"], seed=seed)
+    estimate, up to FINE_TRIES times. Each run starts from the sample's own operating point at its first level."""
+    states, spent = {}, 0.0
+
+    def deck(levels, plan):
+        nonlocal spent
+        if levels[0] not in states:
+            states[levels[0]], seconds = start_state(point, f"pfdcp_seed{seed}_start{len(states)}", levels[0],
+                                                     seed=seed)
+            spent += seconds
+        return sweep_deck(point, levels, plan, SEED_WARMUP, states[levels[0]], False, SEED_START)
+
+    body, ref, cycles = deck(LEVELS, {level: bracket_errors(nominal[level]) for level in LEVELS})
+    table, seconds = sim.simulate(point, f"pfdcp_seed{seed}", body, ["i(vhold)"], seed=seed)
+    spent += seconds
     groups = cycle_charges(table["time"], current_of(table), ref, cycles)
     estimates = {level: linear_zero(*groups[level]) for level in LEVELS}
     found = {}
     for attempt in range(FINE_TRIES):
         waiting = [level for level in LEVELS if level not in found]
-        body, ref, cycles = sweep_deck(point, waiting, {level: fine_errors(estimates[level]) for level in waiting},
-                                       SEED_WARMUP, state, clocked=False)
+        body, ref, cycles = deck(waiting, {level: fine_errors(estimates[level]) for level in waiting})
         table, seconds = sim.simulate(point, f"pfdcp_seed{seed}_fine{attempt}", body, ["i(vhold)"], seed=seed)
         spent += seconds
         groups = cycle_charges(table["time"], current_of(table), ref, cycles)
@@ -314,12 +363,11 @@ def seeded_zeros(point, seed, nominal, state):
 
 
 def main(point, name):
-    state, seconds = bias_state(point)
-
     # nominal sweep at every level
-    body, ref, cycles = sweep_deck(point, LEVELS, sweep_errors(), state=state)
+    state, spent = start_state(point, "pfdcp_start", LEVELS[0])
+    body, ref, cycles = sweep_deck(point, LEVELS, sweep_errors(), state=state, start=START)
     table, seconds = sim.simulate(point, "pfdcp_sweep", body, ["i(vhold)", "v(up)", "v(dn)"])
-    sim.note(f"nominal sweep: {seconds:.1f} s")
+    sim.note(f"nominal sweep: {spent + seconds:.1f} s")
     groups = cycle_charges(table["time"], current_of(table), ref, cycles)
     zeros = [measure.zero_crossing(*groups[level]) for level in LEVELS]
     rising = min(measure.monotonic(*groups[level]) for level in LEVELS)
@@ -332,16 +380,17 @@ def main(point, name):
     # seeded runs around zero
     nominal = dict(zip(LEVELS, zeros))
     for seed in SEEDS:
-        seeded, seconds = seeded_zeros(point, seed, nominal, state)
+        seeded, seconds = seeded_zeros(point, seed, nominal)
         sim.note(f"seed {seed}: zero at {', '.join(f'{zero * 1e12:.2f}' for zero in seeded)} ps, {seconds:.1f} s")
         zeros += seeded
 
     # force_up against a PFD that pumps down
+    state, spent = start_state(point, "pfdcp_force_start", FORCE_LEVEL, force=True)
     body, ref = force_deck(point, state)
     table, seconds = sim.simulate(point, "pfdcp_force", body, ["i(vhold)"])
     forced = measure.charges(table["time"], current_of(table), ref[WARMUP:] - PERIOD / 4)
     force = force_error_pct(forced, icp, PERIOD)
-    sim.note(f"force_up: {np.mean(forced) / PERIOD * 1e6:.2f} uA, {seconds:.1f} s")
+    sim.note(f"force_up: {np.mean(forced) / PERIOD * 1e6:.2f} uA, {spent + seconds:.1f} s")
 
     # Icp*R from -40 to 105 C; R does not move with temperature
     held = {}

@@ -230,45 +230,67 @@ def test_largest_magnitude_rejects_nothing_or_nan():
 
 
 def fake_seeded_runs(monkeypatch, zeros, gain=15e-6):
-    """Runs whose net charge is gain * (error - zero at the level), with a record of the errors asked for."""
-    asked = []
+    """Runs whose net charge is gain * (error - zero at the level), with a record of the errors asked for and of
+    the starting states made."""
+    asked, states = [], []
     real_deck = pfdcp.sweep_deck
 
-    def deck(point, levels, errors, warmup=pfdcp.WARMUP, state="", clocked=True):
-        body, ref, cycles = real_deck(point, levels, errors, warmup, state, clocked)
-        asked.append(cycles)
+    def deck(point, levels, errors, warmup=pfdcp.WARMUP, state="", clocked=True, start=pfdcp.UNCLAMPED_START):
+        body, ref, cycles = real_deck(point, levels, errors, warmup, state, clocked, start)
+        asked.append((cycles, state, start, clocked))
         return body, ref, cycles
 
+    def start_state(point, name, level, force=False, seed=None, temp=None):
+        states.append((level, seed, force))
+        return f"* state {len(states)} at {level}", 0.5
+
     def simulate(point, name, body, probes, **options):
-        cycles = asked[-1]
+        cycles = asked[-1][0]
         ref = pfdcp.SEED_START + pfdcp.PERIOD * np.arange(len(cycles))
         widths = [0.0 if error is None else error - zeros[level] for level, error in cycles]
         t, i = pulse_train(ref, widths, gain)
         return {"time": t, "i(vhold)": i}, 1.0
 
     monkeypatch.setattr(pfdcp, "sweep_deck", deck)
+    monkeypatch.setattr(pfdcp, "start_state", start_state)
     monkeypatch.setattr(pfdcp.sim, "simulate", simulate)
     monkeypatch.setattr(pfdcp.loop, "bias_at_dc", lambda netlist: "")
-    return asked
+    return asked, states
 
 
 def test_seeded_zeros_find_a_known_crossing_with_1_ps_steps(monkeypatch):
     zeros = {0.2: 2.4e-12, 0.35: -12.6e-12, 0.5: 9.3e-12}
-    asked = fake_seeded_runs(monkeypatch, zeros)
+    asked, _ = fake_seeded_runs(monkeypatch, zeros)
     point = type("Point", (), {"vdd": 0.7, "netlist": None})()
-    found, _ = pfdcp.seeded_zeros(point, 1, dict.fromkeys(pfdcp.LEVELS, 0.0), "")
+    found, _ = pfdcp.seeded_zeros(point, 1, dict.fromkeys(pfdcp.LEVELS, 0.0))
     assert np.allclose(found, [zeros[level] for level in pfdcp.LEVELS], atol=0.3e-12)
-    fine = [error for level, error in asked[1] if error is not None]
+    fine = [error for level, error in asked[1][0] if error is not None]
     assert np.allclose(np.diff(fine[:pfdcp.FINE_POINTS]), 1e-12)
     assert len(asked) <= 1 + pfdcp.FINE_TRIES
-    assert sum(error is None for _, error in asked[0]) == len(pfdcp.LEVELS) * pfdcp.SEED_WARMUP
+    assert sum(error is None for _, error in asked[0][0]) == len(pfdcp.LEVELS) * pfdcp.SEED_WARMUP
+
+
+def test_seeded_runs_start_unclocked_from_their_own_seed_at_their_first_level(monkeypatch):
+    # the fine runs miss at 0.2 V only, so the last one starts at 0.35 V and needs a state of its own
+    zeros = {0.2: 2.4e-12, 0.35: 0.0, 0.5: 0.0}
+    asked, states = fake_seeded_runs(monkeypatch, zeros)
+    real_fine = pfdcp.fine_errors
+    monkeypatch.setattr(pfdcp, "fine_errors", lambda estimate: real_fine(estimate) + 10e-12 * (estimate > 1e-12))
+    point = type("Point", (), {"vdd": 0.7, "netlist": None})()
+    with pytest.raises(measure.MeasureError):
+        pfdcp.seeded_zeros(point, 7, dict.fromkeys(pfdcp.LEVELS, 0.0))
+    assert states == [(0.2, 7, False)]
+    assert len(asked) == 1 + pfdcp.FINE_TRIES
+    for cycles, state, start, clocked in asked:
+        assert state == "* state 1 at 0.2" and start == pfdcp.SEED_START and not clocked
+        assert cycles[0][0] == 0.2
 
 
 def test_seeded_zeros_fail_when_the_charge_never_crosses(monkeypatch):
     fake_seeded_runs(monkeypatch, dict.fromkeys(pfdcp.LEVELS, 0.0), gain=-15e-6)
     point = type("Point", (), {"vdd": 0.7, "netlist": None})()
     with pytest.raises(measure.MeasureError):
-        pfdcp.seeded_zeros(point, 1, dict.fromkeys(pfdcp.LEVELS, 0.0), "")
+        pfdcp.seeded_zeros(point, 1, dict.fromkeys(pfdcp.LEVELS, 0.0))
 
 
 # DRIFT OF ICP*R
@@ -285,20 +307,119 @@ def test_drift_rejects_a_dead_or_garbled_current():
             pfdcp.drift_pct(cold, hot)
 
 
+def first_clock_edge(line):
+    words = line.split("(")[1].rstrip(")").split()
+    return float(words[2]) + pfdcp.EDGE / 2, float(words[6])
+
+
 def test_bias_clock_is_in_step_with_the_reference_from_start():
-    words = pfdcp.bias_clock().split("(")[1].rstrip(")").split()
-    delay, period = float(words[2]), float(words[6])
-    first = delay + pfdcp.EDGE / 2
-    assert first == pytest.approx(1e-9)
+    first, period = first_clock_edge(pfdcp.bias_clock(pfdcp.CLOCK_START))
+    assert first == pytest.approx(pfdcp.CLOCK_START) and first > pfdcp.loop.HOLD
+    assert period == pytest.approx(pfdcp.PERIOD)
     assert (pfdcp.START - first) / period == pytest.approx(round((pfdcp.START - first) / period))
+    first, _ = first_clock_edge(pfdcp.bias_clock())
+    assert first == pytest.approx(1e-9)
+    assert (pfdcp.UNCLAMPED_START - first) / period == pytest.approx(round((pfdcp.UNCLAMPED_START - first) / period))
+
+
+def test_sweep_deck_starts_the_bias_clock_on_a_reference_edge():
+    point = type("Point", (), {"vdd": 0.7, "netlist": None})()
+    for start in (pfdcp.START, pfdcp.UNCLAMPED_START):
+        body, ref, _ = pfdcp.sweep_deck(point, (0.35,), np.array([0.0]), start=start)
+        clock = next(line for line in body.splitlines() if line.startswith("Vclock_source"))
+        first, period = first_clock_edge(clock)
+        assert ref[0] == pytest.approx(start)
+        assert first < pfdcp.PERIOD
+        assert (ref[0] - first) / period == pytest.approx(round((ref[0] - first) / period))
 
 
 def test_seeded_deck_uses_the_resistor_copy_of_the_bias_and_holds_its_clock(monkeypatch):
     monkeypatch.setattr(pfdcp.loop, "bias_at_dc", lambda netlist: ".subckt bias_dc\n.ends\n")
     point = type("Point", (), {"vdd": 0.7, "netlist": None})()
-    body, ref, _ = pfdcp.sweep_deck(point, (0.35,), np.array([0.0]), clocked=False)
-    assert "bias_dc\n.ic" in body and "Vclock_source clock_source 0 0" in body
+    body, ref, _ = pfdcp.sweep_deck(point, (0.35,), np.array([0.0]), clocked=False, start=pfdcp.SEED_START)
+    bias = next(line for line in body.splitlines() if line.startswith("Xbias"))
+    assert bias.endswith(" bias_dc") and "Vclock_source clock_source 0 0" in body
     assert ref[0] == pytest.approx(pfdcp.SEED_START)
-    body, ref, _ = pfdcp.sweep_deck(point, (0.35,), np.array([0.0]))
+    body, ref, _ = pfdcp.sweep_deck(point, (0.35,), np.array([0.0]), start=pfdcp.START)
     assert "bias_dc" not in body and "PULSE" in body
     assert ref[0] == pytest.approx(pfdcp.START)
+
+
+# STARTING STATE
+
+NETLIST = """.subckt cp vdd vss upb dn vctrl iref trim4 trim3 trim2 trim1 trim0 cp_en force_up
+N1 ps swu vdd vdd pmos_lvt nfin=4 l=21n
+C1 pr vdd {100f*cap_scale}
+.ends cp
+.subckt bias vdd vss ref iref vbn vbp sel2 sel1 sel0 vref vlo vhi
+N1 vn vn vss vss nmos_lvt nfin=32 l=168n
+Nk19 vx2 phx sc vss nmos_rvt nfin=8 l=21n
+Cs sc vss {95f*cap_scale}
+.ends bias
+"""
+
+
+def fake_operating_point(monkeypatch, tmp_path, drop=None):
+    """An operating point whose node voltages count up from 0.1 V in the order probed; a second, later point
+    differs, so only the first may be read. DROP leaves one probe out."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    decks = []
+
+    def simulate(point, name, body, probes, **options):
+        decks.append((name, body, options))
+        table = {"time": np.array([0.0, 1e-12])}
+        for index, probe in enumerate(probes):
+            if probe != drop:
+                table[probe] = np.array([0.1 + 0.01 * index, 0.7])
+        return table, 0.25
+
+    monkeypatch.setattr(pfdcp.sim, "simulate", simulate)
+    return type("Point", (), {"vdd": 0.7, "netlist": netlist})(), decks
+
+
+def test_start_state_holds_every_bias_and_pump_node_at_the_first_point(monkeypatch, tmp_path):
+    point, decks = fake_operating_point(monkeypatch, tmp_path)
+    state, seconds = pfdcp.start_state(point, "start", 0.5, seed=4, temp=-40)
+    assert seconds == 0.25
+    card, *clamps = state.splitlines()
+    values = dict(pair.split("=") for pair in card.split()[1:])
+    nodes = ["xbias.phx", "xbias.sc", "xbias.vn", "xbias.vx2"] + list(pfdcp.loop.BIAS_NETS)
+    nodes += ["xcp.pr", "xcp.ps", "xcp.swu"]
+    assert list(values) == [f"v({node})" for node in nodes] + ["v(vdd)"]
+    assert values["v(xbias.phx)"] == "0.1" and values["v(xcp.swu)"] == "0.22" and values["v(vdd)"] == "{vdd}"
+    assert len(clamps) == len(nodes)
+    assert "v(xcp.swu) - 0.22" in clamps[-1] and f"time < {pfdcp.loop.HOLD:.6g}" in clamps[-1]
+    _, body, options = decks[0]
+    assert options == {"seed": 4, "temp": -40}
+    assert "Vhold vctrl 0 0.5" in body and "Vforce force_up 0 0" in body
+
+
+def test_start_state_forces_the_pump_up_when_asked(monkeypatch, tmp_path):
+    point, decks = fake_operating_point(monkeypatch, tmp_path)
+    pfdcp.start_state(point, "start", 0.35, force=True)
+    assert "Vforce force_up 0 {vdd}" in decks[0][1]
+
+
+def test_start_state_keeps_the_fixture_devices_in_order_with_the_pfd_idle(monkeypatch, tmp_path):
+    # ngspice draws the mismatch in netlist order, so the operating point must hold the same instances in the same
+    # order as the runs that it starts
+    point, decks = fake_operating_point(monkeypatch, tmp_path)
+    pfdcp.start_state(point, "start", 0.2, seed=3)
+    body = decks[0][1]
+    running = pfdcp.loop.bias_at_dc(point.netlist) + pfdcp.fixture("", "bias_dc")
+
+    def instances(text):
+        return [line.split()[0] for line in text.splitlines() if line and line[0] in "XN"]
+
+    assert instances(body) == instances(running)
+    pfd = next(line for line in body.splitlines() if line.startswith("Xpfd"))
+    assert set(pfd.split()[1:-1]) == {"0"}
+    assert "Vupb upb 0 {vdd}" in body and "Vdn dn 0 0" in body
+    assert ".ic" not in body and "uic" not in body
+
+
+def test_start_state_fails_on_a_missing_node(monkeypatch, tmp_path):
+    point, _ = fake_operating_point(monkeypatch, tmp_path, drop="v(xcp.pr)")
+    with pytest.raises(pfdcp.sim.SimulationError):
+        pfdcp.start_state(point, "start", 0.2)
