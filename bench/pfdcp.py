@@ -44,8 +44,8 @@ DRIFT_SETTLE = 40
 # .ic card says, and the charge that they took on the first step dropped the pump current below 1 uA and left it
 # ringing for over 100 ns, so clamps hold the start through the first nanosecond. The bias has its own copy of the
 # reference clock from CLOCK_START on. The clocked reference then rings from the stand-in's operating point to its
-# own, longest at -40 C, and the pump current is within 0.2% of its final value from the 19th cycle of that clock at
-# every corner and at both temperature ends, so the reference starts WARMUP cycles earlier.
+# own, longest at -40 C. The pump current is within 0.2% of its final value from the 20th cycle of that clock at
+# every corner and at both temperature ends, and the clocked decks count from the 21st.
 # The seeded runs keep the stand-in in place of the clocked capacitor, with no clock. They only look for the zero
 # of the net charge, which the pump's mismatch sets and not its absolute current. Their operating point must come
 # from a deck with the same devices in the same order, because ngspice draws the mismatch in netlist order.
