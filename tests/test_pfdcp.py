@@ -423,3 +423,36 @@ def test_start_state_fails_on_a_missing_node(monkeypatch, tmp_path):
     point, _ = fake_operating_point(monkeypatch, tmp_path, drop="v(xcp.pr)")
     with pytest.raises(pfdcp.sim.SimulationError):
         pfdcp.start_state(point, "start", 0.2)
+
+
+def test_held_current_counts_from_the_first_counted_cycle_of_the_sweep(monkeypatch):
+    first = pfdcp.START + pfdcp.WARMUP * pfdcp.PERIOD
+    calls = []
+
+    def start_state(point, name, level, force=False, seed=None, temp=None):
+        calls.append((level, force, seed, temp))
+        return "* state", 0.5
+
+    def simulate(point, name, body, probes, **options):
+        t = np.linspace(0, first + (pfdcp.DRIFT_CYCLES + 1) * pfdcp.PERIOD, 200001)
+        # still settling before the counted window, and a different current after it
+        current = np.where(t < first, 30e-6, np.where(t < first + pfdcp.DRIFT_CYCLES * pfdcp.PERIOD, 15e-6, 1e-6))
+        return {"time": t, "i(vhold)": current}, 2.0
+
+    monkeypatch.setattr(pfdcp, "start_state", start_state)
+    monkeypatch.setattr(pfdcp.sim, "simulate", simulate)
+    point = type("Point", (), {"vdd": 0.7, "netlist": None})()
+    current, seconds = pfdcp.held_current(point, -40)
+    assert current == pytest.approx(15e-6, rel=1e-3)
+    assert seconds == 2.5
+    assert calls == [(pfdcp.FORCE_LEVEL, True, None, -40)]
+
+
+def test_force_deck_clock_is_in_step_with_its_reference():
+    point = type("Point", (), {"vdd": 0.7, "netlist": None})()
+    body, ref = pfdcp.force_deck(point, "")
+    clock = next(line for line in body.splitlines() if line.startswith("Vclock_source"))
+    first, period = first_clock_edge(clock)
+    assert first == pytest.approx(pfdcp.CLOCK_START) and ref[0] == pytest.approx(pfdcp.START)
+    assert (ref[0] - first) / period == pytest.approx(round((ref[0] - first) / period))
+    assert "Vforce force_up 0 {vdd}" in body
