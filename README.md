@@ -277,7 +277,7 @@ peak there.
 
 The bias, pump, preset, comparators and filter start from their running state with the bias clocked, so that the
 loop's reference can start two clock cycles later. A run of those cells alone, the pump off and the filter held at
-the tap by bench clamps, gives the bias, pump and comparators after 20 clock cycles, sampled at the clock phase that
+the tap by bench clamps, gives the bias, pump and comparators after 40 clock cycles, sampled at the clock phase that
 the settling run has at t = 0, and it fails if any node still moves 1 mV a cycle. The preset's own nodes come from
 its operating point at that run's tap voltage, since the clamps push its buffer against them. Before this, the run
 started from the bias's operating point with the switched capacitor's resistor in its place, and the kick as the
