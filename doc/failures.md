@@ -92,8 +92,18 @@ simulations.
 - **Switched-capacitor switches of 2 fins left the capacitor 2.7% short of full charge** in each phase. They are
   8-fin devices now.
 - **A 41 ns lead-in was too short for the clocked reference.** After the uic kick the pump current stayed near zero
-  for 30 ns, and a seed failed its monotonic check. The PFD-pump lead-in is 161 ns, and the seeded runs use the bias
-  copy whose capacitor is the resistor that it averages to, with its clock held.
+  for 30 ns, and a seed failed its monotonic check. The PFD-pump lead-in became 161 ns, and the seeded runs use the
+  bias copy whose capacitor is the resistor that it averages to, with its clock held.
+- **The 161 ns lead-in left the bias unsettled at ss and at -40 C.** After the uic kick, the clocked pump reference
+  was still decaying at ss and 105 C (0.9% high 40 cycles in) and rang by 1.5% at ff and -40 C. The seeded runs at
+  ss and ff still carried their start in their zeros (0.35 ps at ss, 2 ps at ff), and so did the force_up and
+  Icp*R drift figures of the run of commit f13e2b4. Every PFD-pump run now starts from the operating point of the
+  bias and pump, held by clamps for the first nanosecond, and a seeded run takes its own sample's operating point
+  from a deck with the same devices in the same order, since ngspice draws the mismatch in netlist order. The
+  clocked runs count from the 21st bias clock cycle, by which time the pump current is within 0.2% at every corner.
+- **The pump reference rings at ff and -40 C.** Started from the operating point of its unclocked copy, its loop
+  rings with a period of about seven reference cycles and halves its swing every seven, so iref still moves 4 mV a
+  cycle after 20 cycles. It causes no row to fail. The loop bench's state run takes 40 cycles for it.
 - **The preset buffer was too slow for the calibration step.** With 2 pF compensation and about 2.5 uA it had not
   settled when read (6.6% at tt, 8.6% at ss). It has 6 pF and about 8 uA, and the step is read 450 ns after force_up.
 
@@ -170,6 +180,13 @@ simulations.
 - **The band frequencies are measured before the ring has fully settled.** The window runs from 0.3 ns to about
   1.4 ns after the kick. A 5 ns run of band 0 at ss and 105 C settles 0.3% lower, and starting the window 50 ps
   later moves frequencies by up to 0.19%. Not changed, since a longer run would cost the CPU that the budget lacks.
+- **Cutting the PFD-pump lead-ins saved 11%, not the hoped-for half.** A counted cycle costs 700 to 800 Newton
+  iterations at its edges, and an idle lead-in runs at the 100 ps step, so the lead-in was a quarter of a seeded
+  run's CPU.
+- **A charge tolerance of 1e-16 cut the settling run's CPU by a quarter** at tt and ss with its phase errors within
+  0.4 ps, but stopped on a tiny step at ff and moved the seeded PFD-pump zeros by up to 0.44 ps at tt. 1e-15 stopped
+  at tt. Every deck keeps 1e-17. A 15 ps largest step in the settling run saved 9% and 20 ps stopped at the first
+  reference edge, so it keeps 10 ps, and a 3 ps step in the transistor cycles saved 4%, so they keep 2 ps.
 
 ## Model
 
