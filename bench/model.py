@@ -170,6 +170,19 @@ def loop_point(fitted, ratio, band, code, temp):
             "bw_mhz": bandwidth_hz(*values) / 1e6, "pm_deg": phase_margin_deg(*values)}
 
 
+def trimmed_loops(fitted, chosen, ratios=RATIOS, ends=TEMPERATURE_ENDS):
+    """Loop points at each temperature end with the band and trim that the logic chose at each end, the same end
+    included. CHOSEN maps (N, temperature) to the logic's summary."""
+    rows = []
+    for ratio in ratios:
+        for calibration_temp in ends:
+            for temp in ends:
+                picked = chosen[ratio, calibration_temp]
+                row = loop_point(fitted, ratio, picked["band"], picked["trim"], temp)
+                rows.append({**row, "calibration_temp": calibration_temp, "temp": temp})
+    return rows
+
+
 def noise_loop(fitted, row, temp):
     """The loop as the noise estimate takes it, at a loop point's lock voltage with its trimmed pump."""
     p = fitted.parameters
@@ -370,16 +383,13 @@ def main(point, name):
             sim.note(f"ramp at N = {ratio}: {drops[ratio]} falls of lock-detect, least vctrl margin "
                      f"{margins[ratio]:.1f} mV")
 
-    # loop at each end with the band and trim that the logic chose at the other
-    rows = []
-    for ratio in RATIOS:
-        for calibration_temp, temp in zip(TEMPERATURE_ENDS, TEMPERATURE_ENDS[::-1]):
-            chosen = found[ratio, calibration_temp][0]
-            row = loop_point(fitted, ratio, chosen["band"], chosen["trim"], temp)
-            rows.append(row)
-            sim.note(f"N = {ratio}, trimmed by the logic at {calibration_temp:g} C and run at {temp:g} C: band "
-                     f"{row['band']}, trim {row['trim']}, lock {row['vlock']:.3f} V, Kvco {row['kvco'] / 1e9:.2f} GHz/V, "
-                     f"{row['bw_mhz']:.2f} MHz, {row['pm_deg']:.1f} deg")
+    # The loop trimmed and run at the same end is judged too, because the calibration chord's gain does not move
+    # with temperature as the loop's own gain does.
+    rows = trimmed_loops(fitted, {key: summary for key, (summary, _) in found.items()})
+    for row in rows:
+        sim.note(f"N = {row['ratio']}, trimmed by the logic at {row['calibration_temp']:g} C and run at "
+                 f"{row['temp']:g} C: band {row['band']}, trim {row['trim']}, lock {row['vlock']:.3f} V, Kvco "
+                 f"{row['kvco'] / 1e9:.2f} GHz/V, {row['bw_mhz']:.2f} MHz, {row['pm_deg']:.1f} deg")
     bandwidths = [row["bw_mhz"] for row in rows]
 
     # jitter at the corner's temperature, for the N of least bandwidth there

@@ -6,7 +6,7 @@ module pll_seq #(
   parameter int         TRIM_LIMIT    = 512,
   parameter int         RESET_CYCLES  = 2,     // divider held in reset at loop close
   parameter int         LOCK_LIMIT    = 1024,
-  parameter logic [2:0] DEFAULT_TAP   = 3'd1   // calibration tap when the band is overridden
+  parameter logic [2:0] DEFAULT_TAP   = 3'd1   // tap the loop closes from when the band is overridden
 ) (
   input  logic       clk,
   input  logic       rst_n,

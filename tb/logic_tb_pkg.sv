@@ -32,8 +32,10 @@ package logic_tb_pkg;
   localparam logic [3:0] STATE_FAILED = 4'd8;
 
   // LOOP VALUES
-  // Icp*R*Kvco/f that the trim aims at: 15 uA, 8.6 kOhm and 1.25 /V.
-  localparam real GAIN_TARGET = 15e-6 * 8.6e3 * 1.25;
+  // The trim aims at a force_up step of 18 counts per unit of P in 128 cycles at code 16, that is Icp*R times
+  // the ring's chord gain over f. The step is taken at code 8 and read back to code 16.
+  localparam real GAIN_TARGET = 18.0 / 128.0;
+  localparam int  CHORD_CODE  = 8;
   localparam real F_REF       = 250e6;
   localparam real T_REF       = 4000.0;   // ps
 

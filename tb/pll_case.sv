@@ -266,14 +266,14 @@ module pll_case (
 
   // Trim code against the gain that the bench measured on the ring itself.
   task automatic check_trim(input int divide);
-    real gain, trimmed, best, error, step;
+    real gain, trimmed, best, error, step, count;
     int  expected, pulse, chosen;
     step = trim_step_of(params);
     check(step > 0.0, "pump_trim_step missing from the parameter set");
     check(off_frequency > 0.0 && on_frequency > 0.0, "calibration windows not seen");
     if (step <= 0.0 || off_frequency <= 0.0 || on_frequency <= 0.0)
       return;
-    gain = (on_frequency - off_frequency) / (divide * F_REF);
+    gain = (on_frequency - off_frequency) / (divide * F_REF) * (1.0 - step * (CHORD_CODE - 16));
     best = 1e9;
     expected = 0;
     for (int code = 0; code < 32; code++) begin
@@ -291,8 +291,9 @@ module pll_case (
     check(trim >= expected - 1 && trim <= expected + 1,
           $sformatf("trim %0d, expected %0d from a gain of %0.4f at code 16", trim, expected, gain));
     check(trimmed > 0.94 && trimmed < 1.06, $sformatf("trimmed gain %0.3f of target", trimmed));
-    check(data[10:0] >= gain * 128 * pulse - 3 && data[10:0] <= gain * 128 * pulse + 3,
-          $sformatf("gain count %0d, bench %0.1f", data[10:0], gain * 128 * pulse));
+    count = (on_frequency - off_frequency) / (divide * F_REF) * 128 * pulse;
+    check(data[10:0] >= count - 3 && data[10:0] <= count + 3,
+          $sformatf("gain count %0d, bench %0.1f", data[10:0], count));
     $display("logic: %s: gain %0.4f at code 16, count %0d, trim %0d (bench %0d), trimmed %0.3f",
              name, gain, data[10:0], trim, expected, trimmed);
   endtask

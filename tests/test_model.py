@@ -178,6 +178,26 @@ def test_lock_point_of_the_hand_set():
     assert fitted.lock_voltage(1, 3.0e9, 25.0) is None
 
 
+def test_trimmed_loops_take_the_trim_from_each_end():
+    fitted = model.Fitted(fit.read_parameters(HAND), 0.7)
+    chosen = {(19, -40.0): {"band": 1, "trim": 10}, (19, 105.0): {"band": 1, "trim": 20}}
+    rows = model.trimmed_loops(fitted, chosen, ratios=(19,))
+    pairs = {(row["calibration_temp"], row["temp"]): row for row in rows}
+    assert sorted(pairs) == [(-40.0, -40.0), (-40.0, 105.0), (105.0, -40.0), (105.0, 105.0)]
+    for (calibration_temp, temp), row in pairs.items():
+        assert row["trim"] == chosen[19, calibration_temp]["trim"]
+        assert row["bw_mhz"] == pytest.approx(model.loop_point(fitted, 19, 1, row["trim"], temp)["bw_mhz"])
+    # more pump current, more bandwidth, at either end
+    assert pairs[105.0, -40.0]["bw_mhz"] > pairs[-40.0, -40.0]["bw_mhz"]
+    assert pairs[105.0, 105.0]["bw_mhz"] > pairs[-40.0, 105.0]["bw_mhz"]
+
+
+def test_trimmed_loops_need_both_ends():
+    fitted = model.Fitted(fit.read_parameters(HAND), 0.7)
+    with pytest.raises(KeyError):
+        model.trimmed_loops(fitted, {(19, -40.0): {"band": 1, "trim": 16}}, ratios=(19,))
+
+
 # LOGIC RUNS
 
 HEADER = "# " + " ".join(model.TRACE_COLUMNS)
