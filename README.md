@@ -285,18 +285,16 @@ clock started threw the tap up by up to 30 mV. The preset's buffer follows a ris
 slowly, so vint still stood 24 mV above the tap when the preset let go at tt, and the transistors' phase step ran
 out to -2.15 ns against -1.56 ns in the model (27.6%).
 
-| Corner | Run | Phase step: transistors, model peak | phase_step_error_pct | freq_step_error_pct |
-|---|---|---|---|---|
-| tt | this branch after the fit's bias-state changes, `signoff sim ... loop --corner tt` | -2.15 ns, -1.56 ns | 27.5% | 2.8% |
+| Corner | Step after edge | Phase step: transistors, model peak | phase_step_error_pct | Frequency step: transistors, model peak | freq_step_error_pct |
+|---|---|---|---|---|---|
+| tt | 96 | 1.62 ns, 1.56 ns | 4.0% | 0.99 ns, 1.01 ns | 2.7% |
+| ss | 128 | 0.52 ns, 0.52 ns | 18.3% | 1.22 ns, 1.19 ns | 3.7% |
 
-Both figures were taken by the bench's own functions from that run's settling data once the frequency step had
-settled (edge 165, transistor peak 0.99 ns against 1.02 ns in the model). The run itself was still in its
-transistor cycles when this was written.
-
-The transistors run out further than the model after the preset at N = 18, where fb runs early and the pump pulls
-down for up to 2 ns a cycle. vctrl then falls about Icp times R below vint, to near 0.17 V, and we expect the DN
-side to lose headroom there, while the model extends its table at the full current. This has not been checked in
-a run of its own. ss and ff were not run on this commit.
+These are `signoff sim` runs of the loop bench at commit 12c6d97 (tt, taken from its responses file, since that run
+stopped later in its second state run) and 5652889 (ss), on the schematic against the model. At ss the largest
+phase error is the first, which both runs share, and the difference is largest on the swing that follows (-435 ps
+in the transistors against -342 ps in the model), where the transistors pull about 12% harder each cycle. About
+half of that is the preset buffer's 2 mV offset above the tap, which the model does not carry.
 
 ## Jitter estimate
 
@@ -356,14 +354,14 @@ core comes from a flip-flop, so the divider reset in particular cannot glitch.
 | BIAS (1) | all off, divider in reset | 64 cycles | |
 | PRESET (2) | `preset_en` and `vctrl_en` at the 0.35 V tap, divider running | 64 cycles | |
 | SEARCH (3) | preset at the search and check taps, trial bands | band check, about 610 cycles | band check fails, or 1024 cycles |
-| CALIBRATE (4) | `preset_en`, `vctrl_en` low, pump off, then `cp_en` and `force_up` | trim chosen, about 330 cycles | no count step, code out of range, or 512 cycles |
+| CALIBRATE (4) | `preset_en` at the 0.275 V tap, `vctrl_en` low, pump off, then `cp_en` and `force_up` at code 8, then the preset at the lock tap | trim chosen, about 330 cycles | no count step, code out of range, or 512 cycles |
 | CLOSE (5) | preset released, divider held in reset | 2 cycles | |
 | ACQUIRE (6) | pump on | lock | 1024 cycles (timeout) |
 | LOCKED (7) | pump on | RESTART | |
 | FAILED (8) | pump off (`cp_en` low) | RESTART | |
 
 A failure in SEARCH or CALIBRATE sets the calibration-failure flag and one in ACQUIRE the timeout flag. With the
-band override set, SEARCH is skipped and calibration uses the 0.275 V tap. With the trim override set, CALIBRATE is
+band override set, SEARCH is skipped and the loop closes from the 0.275 V tap. With the trim override set, CALIBRATE is
 skipped.
 
 ### Band search and check
@@ -374,20 +372,23 @@ at 0.35 V, and c + 1 runs below it. The check then counts c and its neighbour (c
 0.2 and 0.5 V taps. A band's margin is the smaller of the target less its 0.2 V count and its 0.5 V count less the
 target, and the band with the larger margin is kept. If that margin is below target/32 (about 3%), calibration
 fails with the pump off. The guard covers the ±20 mV tap error, which is about 2.5% of frequency at a Kvco/f of
-1.25 /V, and one count. The expected lock voltage is interpolated between the kept band's two counts, and
-calibration uses the tap nearest below it.
+1.25 /V, and one count. The expected lock voltage is interpolated between the kept band's two counts, and the
+preset holds vint and vctrl at the tap nearest below it for the last 24 cycles of calibration, so the loop closes
+near its lock point.
 
 ### Gain calibration
 
-vint is held at the calibration tap with the vctrl switch open, so a `force_up` step on vctrl is Icp·R. The
-prescaler is counted over 128 cycles with the pump off and then over 128 cycles with `force_up` on, each after six
-settling cycles. The difference is 128·P·Δf/(N·fref), which is 128·P·Icp·R·Kvco/f over a chord of Icp·R above
-the tap. The target follows from the loop values of the plan: Icp = 15 µA, R = 8.6 kΩ and Kvco/f = 1.25 /V give
-Icp·R·Kvco/f = 0.161, and so a difference of 20.6·P counts (82.5 at P = 4, 61.9 at P = 3). `TARGET_Q4` holds it in
-sixteenths of a count (330). The logic takes the gain at code k as (k + 17)/33 of the gain at code 16, the pump's
-design step of about 3%, and scans the 32 codes for the one whose predicted difference is nearest the target. A
-difference of zero or less, or a code outside 0 to 31, fails calibration. The GAIN register keeps the measured
-difference. Two counts of ±1 in 62 to 83 give the plan's 3% of count resolution.
+vint is held at the 0.275 V tap with the vctrl switch open and the pump at code 8, so a `force_up` step on vctrl is
+Icp·R at that code. The prescaler is counted over 128 cycles with the pump off and then over 128 cycles with
+`force_up` on, each after six settling cycles. The difference is 128·P·Icp·R·K/f, where K is the ring's chord gain
+over Icp·R above the tap. The logic reads it back to code 16 by the pump's fin law, 30/(46 − k), and scans the 32
+codes for the one whose predicted difference is nearest the target. The chord lies below the lock region for every
+N, where the ring's gain moves less with temperature than at the lock. This matters because at a held band and trim
+the loop's own gain moves by up to 31% between -40 and 105 C (ss, N = 19), so a trim that follows the local gain at
+the lock would nearly square that drift across the two temperature ends. The target is 18 counts per unit of P at
+code 16 (`TARGET_Q4` = 288), set with the model bench, and the steps are 46 to 77 counts. A difference of zero or
+less, or a code outside 0 to 31, fails calibration. The GAIN register keeps the measured difference. At P = 3 one
+count in each window is up to 4.3% of the step, more than the plan's 3% for count resolution.
 
 ### Lock detector
 
@@ -431,7 +432,7 @@ byte addresses of 32-bit registers, and unused bits read 0.
 | | | 3 BUSY, 4 FAILED, 11:8 STATE | R | 0 | sequence running, failed, state number |
 | 0x14 | FLAGS | 0 LOCKED, 1 LOST_LOCK, 2 CAL_FAIL, 3 TIMEOUT | W1C | 0 | lock gained, lock lost, calibration failed, lock timeout |
 | | | 4 N_REFUSED, 5 BELOW, 6 ABOVE | W1C | 0 | N write refused, window flags since the loop closed |
-| 0x18 | GAIN | 10:0 | R | 0 | count difference of the last gain calibration, at code 16 |
+| 0x18 | GAIN | 10:0 | R | 0 | count difference of the last gain calibration, at code 8 |
 
 ### Logic bench
 

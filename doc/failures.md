@@ -201,12 +201,19 @@ simulations.
 - **The unreachable case drove the model's vctrl to 1.48 V,** since nothing limited the filter. vctrl is held inside
   the rails, as the pump has no headroom beyond them.
 
-- **The bandwidth trimmed hot came out high when cold.** At 105 C the force_up step of about 150 mV reaches into the
-  bend of the tuning curve, so the count step falls 15 to 25% while the local gain falls under 10%. At ss the trim
-  then landed at codes 26 to 29 and gave 19.6 to 20.8 MHz at -40 C. Not fixed yet: a shorter calibration chord (a
-  smaller force_up current, or a tap centred on the lock point) is the next step.
-- **The PFD-pump gain near zero is steeper than the pump current.** At ss the table's slope near zero is 17.8 uA
-  against a force_up current of 14.4 uA, and calibration sees only the force_up current. Not fixed yet.
+- **The bandwidth trimmed hot came out high when cold.** The force_up chord from the lock tap reached into the bend
+  of the tuning curve when hot, so the count step fell 15 to 35% while the loop gain fell 10 to 31%, and the trim
+  landed at codes 23 to 25 at ss (17.4 MHz at -40 C). The bigger cause is that the ring's gain at a held band moves
+  by up to 31% over temperature (ss, N = 19), so any trim that follows the local gain roughly squares that drift
+  across the two ends. The step is now taken from the 0.275 V tap at code 8 for every N, where the ring's gain moves
+  less with temperature, and the target is 18 counts per unit of P. The model bench gives 8.05 to 11.93 MHz over
+  the corners, with 0.05 MHz to spare at ss. A pump current that rises about 10% from -40 to 105 C would cut the
+  worst drift to about 17% and is the sturdier fix.
+- **The PFD-pump gain near zero is steeper than the pump current** by 1.09 (ff) to 1.15 (ss). The chip cannot
+  measure this, and the target absorbs the mean. The 3% or so left over is part of the spread above.
+- **A code-24 chord from the 0.2 V tap held the bandwidth best (8.25 to 11.7 MHz), but it moved the trim up to 17
+  codes on the fin law.** The model's pump laws (2.6 to 3.0% a step at code 16) then put the trim two codes off in
+  10 to 14 logic-bench cases, so the chord is taken at code 8, close to where the trim lands.
 - **`pll_trim` scanned the codes with a linear law,** gain(k) = (k + 17)/33 of gain(16), while the pump's
   fin-switched mirror gives 30/(46 - k). At code 28 the trimmed gain came out 1.15 of target in the logic bench's
   slow-ring case. The scan now uses the pump's own law.

@@ -148,8 +148,8 @@ ramp as it would a real one. The supply's 35 mV/us is likewise slow for the loop
 The loop at each temperature end is the PFD-pump gain (the table's slope over plus and minus 5 ps, at the trim
 code and temperature), the filter and Kvco from the fitted curve at the lock voltage, with the PFD's half-period
 sampling delay. Bandwidth is the closed-loop -3 dB point of the output-to-reference phase transfer, and phase
-margin is taken at the open loop's crossover. The band and trim are the ones that the logic chose at the other
-temperature end.
+margin is taken at the open loop's crossover. Each N gives four loops: the band and trim that the logic chose at
+either temperature end, run at either end.
 
 | Figure | Meaning |
 |---|---|
