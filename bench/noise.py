@@ -511,7 +511,7 @@ def narrowest_pulse(point, loop):
     period = 1 / loop["fref_hz"]
     edges = PULSE_START + period * np.arange(PULSE_CYCLES)
     clock = pfdcp.clock_pwl(edges, period / 2, point.vdd)
-    state, spent = pfdcp.bias_state(point)
+    state, spent = loop_bench.bias_state(point, "noise_pulse_bias")
     body = "\n".join([pfdcp.fixture(state), "Vforce force_up 0 0", pfdcp.bias_clock(),
                       pfdcp.pwl("Vref_source", "ref_source", clock), pfdcp.pwl("Vfb_source", "fb_source", clock),
                       f"Vhold vctrl 0 {loop['vctrl_v']:.6g}", f"Vfilter vint 0 {loop['vctrl_v']:.6g}",

@@ -225,5 +225,7 @@ Where a finding is not fixed yet its row or project key stays in ``signoff/pendi
      - No circuit path. Under uic the FinFETs' internal nodes start at 0 V whatever the .ic says, which threw
        the bias's vp 17 mV high at ff, and the pump-off run measured the ring during the recovery. With the
        pump on or off the bias nodes agree within 10 uV and the ring within 0.01%. The loop bench now clamps
-       its start state for the first nanosecond, after which the ring in the core matches its fit within 0.1%.
+       its start state for the first nanosecond. The ring in the core then runs 0.1 to 0.6% fast of its fit
+       (clean-clone run of commit f13e2b4), from the core's loads, and the transistor cycles place their
+       reference from the ring's own frequency in the same run.
      - Rows ``lock_typical`` and ``lock`` (transistor cycles without drift), the clamp tests of the loop bench.

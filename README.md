@@ -219,7 +219,8 @@ Before the start-up clamps, the error kept drifting earlier in the transistor cy
 cycle at tt and about 50 ps at ff, as if the ring ran faster with the pump running. Runs at ff showed no such path:
 with the pump on or off the bias nodes agree within 10 uV and the ring alone within 0.01%. The drift was the bias
 recovering from the uic kick, which also made the pump-off divider run read the ring 2.3% slow at tt and 3.7% slow
-at ff. With the clamps the divider run's correction is under 1 mV and the drift is gone.
+at ff. With the clamps that run's correction was under 1 mV and the drift was gone. The transistor cycles now place
+their reference from fb's first edge in the same run, and there is no pump-off run.
 
 The loop was first closed on behavioural blocks and then rerun at tt with blocks on transistors, using
 `bench/swaps.py`. Its fitted ring is not moved onto the whole core's ring, so it settles about 18 mV lower than the
