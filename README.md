@@ -20,63 +20,84 @@ models unless it says otherwise.
 
 ## Results
 
-The last whole run is a clean-clone `.ci/run` of commit f13e2b4, on the schematic netlists. It ended SIGNOFF FAIL,
-so this commit is not signed off and CI is not green:
-- The ring and hold benches at ss and -40 C stopped on the bias's operating point, and the window bench at tt on a
-  singular-matrix warning that gmin stepping had resolved. Both are mended in later commits (e3dc42e, e918326 and
-  5e9cc6c). `signoff sim` at ss then gave range_low 1.72 GHz, range_high 5.07 GHz, band_overlap 75.8%, band_hold
-  97.9 mV and band_hold_supply 102.5 mV, all met, and the window bench at tt a trip error of 1.6 mV.
-- The loop bench at ss stopped because the transistors' response to the preset's phase error had not stayed within
-  5% of its peak by the step of N at edge 100, so `lock`, `ref_spur` and both model comparisons have no ss figure.
-- The jitter estimate at ss gave a ring share of 9.6e5 ps, against 2.8 ps in the runs before. The cause is not
-  found yet.
+The last whole run is a clean-clone `.ci/run` of commit 9a26e88 with an empty HOME, on the schematic netlists. It
+exited 0 and ended SIGNOFF OPEN: spec passed 28 of its 31 items, and the three that failed (the logic's OpenROAD
+flow rows) are in `signoff/pending`. Only SIGNOFF PASS is signed off, so this design is not. Every loop row now has
+a figure at ss, where the run of commit f13e2b4 had stopped, and the jitter, bandwidth and both model comparisons
+are met.
 
-| Row | Limit | Value | Corner | Source |
-|---|---|---|---|---|
-| lock_typical, lock | 1 | 1 at tt and ff, not measured at ss | | loop, both runs |
-| ref_spur | at most -35 dBc | -82.6 dBc (seed 4) | tt | loop, seeded settling run |
-| power | at most 12.5 mW | 2.11 mW | tt | loop, transistor cycles |
-| model_phase_step | at most 20% | 27.6% (ff 7.0%) | tt | loop, model against settling run |
-| model_freq_step | at most 20% | 2.8% (ff 1.9%) | tt | loop, model against settling run |
-| static_phase_error | at most 60 ps | 14.5 ps | ss | pfdcp, nominal and ten seeds |
-| pfdcp_slope | at most 25% | 16.3% | ss | pfdcp |
-| pfdcp_monotonic | 1 | 1 | every corner | pfdcp |
-| force_up (project) | at most 3% | 1.10% | ss | pfdcp |
-| icpr_drift (project) | at most 5% | 3.32% | ff | pfdcp |
-| calibration_step (project) | at most 3% | 2.14% | ss | cal |
-| bandwidth | 8 to 12 MHz | 12.6 to 17.4 MHz | ss | model |
-| phase_margin | at least 55 deg | 57.6 deg | ff | model |
-| jitter | at most 5 ps | 3.07 (ff) to 3.36 ps (tt); ss failed | | model, estimate |
-| ramp_lock, ramp_window | 0 drops, at least 0 mV | 0, 20.9 mV | ff | model |
-| cold_start (stretch) | at most 5 us | 5.3 us | tt | model |
-| divider_speed | at least 1.1 | 6.17 | ss | div |
-| bias_startup | 1 | 1 | every corner | bias |
-| logic_bench, logic_unreachable, logic_reset | 0, 1, 0 | 0, 1, 0 | | logic |
+| Row | Limit | Worst | Corner | Over the corners | Bench, source | Status |
+|---|---|---|---|---|---|---|
+| range_low | at most 3 GHz | 2.787 GHz | ff temp=105 | 1.595 to 2.787 | ring, schematic | met |
+| range_high | at least 4.75 GHz | 5.074 GHz | ss temp=105 | 5.074 to 6.37 | ring, schematic | met |
+| band_overlap | at least 30 % | 75.98 % | ss temp=105 | 75.98 to 91.99 | ring, schematic | met |
+| band_hold | at least 0 mV | 56.24 mV | ff | 56.24 to 108.3 | hold, schematic | met |
+| ramp_lock | at most 0 | 0 | tt |  | model, model | met |
+| ramp_window | at least 0 mV | 20.84 mV | ff | 20.84 to 106.7 | model, model | met |
+| lock_typical | at least 1 | 1 | tt |  | loop, schematic | met |
+| lock | at least 1 | 1 | tt |  | loop, schematic | met |
+| ref_spur | at most -35 dBc | -74.51 dBc | ss | -83.09 to -74.51 | loop, schematic | met |
+| ref_spur_stretch (stretch) | at most -45 dBc | -74.51 dBc | ss | -83.09 to -74.51 | loop, schematic | met |
+| power | at most 12.5 mW | 2.114 mW | tt |  | loop, schematic | met |
+| model_phase_step | at most 20 % | 18.36 % | ss | 3.975 to 18.36 | loop, schematic | met |
+| model_freq_step | at most 20 % | 3.673 % | ss | 1.9 to 3.673 | loop, schematic | met |
+| static_phase_error | at most 60 ps | 14.89 ps | ss | 12.66 to 14.89 | pfdcp, schematic | met |
+| pfdcp_monotonic | at least 1 | 1 | tt |  | pfdcp, schematic | met |
+| pfdcp_slope | at most 25 % | 16.29 % | ss | 6.886 to 16.29 | pfdcp, schematic | met |
+| bandwidth | at least 8 and at most 12 MHz | 8.053 MHz | ss | 8.053 to 11.01 | model, model | met |
+| phase_margin | at least 55 deg | 56.3 deg | ff | 56.3 to 62.23 | model, model | met |
+| jitter | at most 5 ps | 3.678 ps | ss | 3.276 to 3.678 | model, model | met |
+| cold_start (stretch) | at most 5 us | 5.26 us | ss | 4.976 to 5.26 | model, model | missed |
+| divider_speed | at least 1.1 | 6.169 | ss | 6.169 to 7.497 | div, schematic | met |
+| bias_startup | at least 1 | 1 | tt |  | bias, schematic | met |
+| window_trip | at most 25 mV | 11.46 mV | ss | 1.557 to 11.46 | win, schematic | met |
+| logic_bench | at most 0 | 0 | tt |  | logic, logic bench | met |
+| logic_unreachable | at least 1 | 1 | tt |  | logic, logic bench | met |
+| logic_reset | at most 0 | 0 | tt |  | logic, logic bench | met |
+| logic_routing | at most 0 | not measured | | | flow | pending |
+| logic_setup | at least 0 ns | not measured | | | flow | pending |
+| logic_hold | at least 0 ns | not measured | | | flow | pending |
+| range_low_2x (stretch) | at most 3 GHz | 2.784 GHz | ff temp=105 wire_cap=3e-16 | 1.594 to 2.784 | ring, schematic | met |
+| range_high_2x (stretch) | at least 4.75 GHz | 5 GHz | ss temp=105 wire_cap=3e-16 | 5 to 6.308 | ring, schematic | met |
+| band_overlap_2x (stretch) | at least 30 % | 76.88 % | ss temp=105 wire_cap=3e-16 | 76.88 to 91.36 | ring, schematic | met |
+| static_phase_error_2x (stretch) | at most 60 ps | 17.47 ps | ss wire_cap=3e-16 | 14.33 to 17.47 | pfdcp, schematic | met |
+| pfdcp_monotonic_2x (stretch) | at least 1 | 1 | tt wire_cap=3e-16 |  | pfdcp, schematic | met |
+| pfdcp_slope_2x (stretch) | at most 25 % | 16.39 % | ss wire_cap=3e-16 | 7.424 to 16.39 | pfdcp, schematic | met |
+| force_up (project) | at most 3 % | 1.893 % | ss | 0.09365 to 1.893 | pfdcp, schematic | met |
+| band_hold_supply (project) | at least 0 mV | 86.51 mV | ff | 86.51 to 120.6 | hold, schematic | met |
+| icpr_drift (project) | at most 5 % | 2.769 % | ff | 1.017 to 2.769 | pfdcp, schematic | met |
+| calibration_step (project) | at most 3 % | 2.135 % | ss | 0.2116 to 2.135 | cal, schematic | met |
 
-Rows still open stand in `signoff/pending` with their figures.
+Rows still open stand in `signoff/pending` with their figures. Noise figures are estimates from simulated
+sensitivities, not a noiseless run's jitter.
 
 ### Simulation cost
 
-The bench CPU of that run was 280 CPU minutes over the 35 points that finished (ring 31.0 over 10 points, hold 24.3
-over 2, pfdcp 88.1 over 6, div 13.2, bias 4.6, win 2.2 over 2, cal 4.0, model 26.0, loop 86.2 over 2, logic 0.5),
-on a machine with other simulations beside it. With the five points that stopped, a whole run would spend about 345,
-far over the 240 CPU minutes that CI on two cores can afford. The loop bench grew from about 1,360 to 2,500 to 2,700
-CPU s a point with the step of N and the model fit, the PFD-pump bench from about 660 to 770 to 950 with the clocked
-pump reference, and the model bench adds 450 to 560 a point. The cut is the next work.
+The bench CPU of that run was 387 CPU minutes over its 40 points, far over the 240 CPU minutes that CI on two cores
+can afford. The run kept 9 to 13 processes busy on the 8 cores, so every point is inflated against a quieter
+machine (hold at tt took 726 CPU s here and 608 s in a `signoff sim` beside fewer jobs, the PFD-pump bench at tt
+1,043 s against 899 s). The loop bench is the largest part at 3,135 to 3,265 CPU s a point. Its settling run must
+hold its 64-edge lock test again after the step of N, which takes 170 to 210 cycles at 4 to 5 CPU s a cycle, and
+the ten transistor cycles cost about 650 s. The PFD-pump bench's counted cycles each take 700 to 800 Newton
+iterations at their edges. The cuts made since the run of commit f13e2b4 (one operating point per end as a nodeset
+in the ring and hold decks, shared hold ends, clamped starts in the PFD-pump bench, two clock cycles of lead-in in
+the settling run, no pump-off run in the loop, counters released at 4 ns) are outweighed there by the longer
+settling runs and the load. The `model` bench counts once in the table; the loop bench's own fit is shown beside
+its figure.
 
-| Bench | Points | CPU minutes (run of f13e2b4) |
+| Bench | Points | CPU minutes |
 |---|---|---|
-| ring | 12 (10 finished) | 31.0 |
-| hold | 3 (2 finished) | 24.3 |
-| pfdcp | 6 | 88.1 |
-| div | 3 | 13.2 |
-| bias | 3 | 4.6 |
-| win | 3 (2 finished) | 2.2 |
-| cal | 3 | 4.0 |
-| model | 3 | 26.0 |
-| loop | 3 (2 finished) | 86.2 |
-| logic | 1 | 0.5 |
-| all | 40 (35 finished) | 280.2 |
+| ring | 12 | 33.7 |
+| hold | 3 | 27.3 |
+| pfdcp | 6 | 102.1 |
+| div | 3 | 17.0 |
+| bias | 3 | 6.5 |
+| win | 3 | 3.5 |
+| cal | 3 | 5.0 |
+| model | 3 | 32.6 |
+| loop | 3 | 159.0 (of which the model's fit 22.6) |
+| logic | 1 | 0.6 |
+| all | 40 | 387.4 |
 
 ## Use
 
@@ -207,12 +228,12 @@ over the last five transistor cycles, with the output buffer driving 50 fF.
 
 | Corner | Band | Settling run: cycles, lock time, static error, vctrl | Transistor cycles: count, cycles judged late and early, correction | Spur | Power |
 |---|---|---|---|---|---|
-| tt | 1 | 153, 0.29 us, -3.6 ps, 0.382 V | 19 every cycle, 4 and 5, right sign | -91.1 dBc | 0.665 mW |
-| ss | 0 | 207, 0.51 us, -1.6 ps, 0.415 V | 19 every cycle, 5 and 5, right sign | -84.8 dBc | 0.565 mW |
-| ff | 3 | 134, 0.21 us, -3.7 ps, 0.375 V | 19 every cycle, 2 and 7, right sign | -108.1 dBc | 0.837 mW |
+| tt | 0 | 266, 0.36 us, -4.0 ps, 0.330 V | 19 every cycle, 3 and 5, right sign | -89.7 dBc nominal, -82.4 dBc seed 4 | 2.11 mW |
+| ss | 0 | 342, 0.54 us, -1.8 ps, 0.398 V | 19 every cycle, 4 and 5, right sign | -81.5 dBc nominal, -74.5 dBc seed 4 | 1.85 mW |
+| ff | 2 | 213, 0.28 us, -4.0 ps, 0.338 V | 19 every cycle, 3 and 5, right sign | -111.2 dBc nominal, -83.1 dBc seed 4 | 2.71 mW |
 
-These figures are from the clean-clone run of commit 3452952 named under Results. The lock plot in `doc/` shows
-that run's settling run at tt, on the schematic. The tuning plot beside it was drawn from the first cut's ring,
+These figures are from the clean-clone run of commit 9a26e88 named under Results. The lock plot in `doc/` shows
+the settling run at tt of the earlier clean-clone run of commit 3452952, on the schematic. The tuning plot beside it was drawn from the first cut's ring,
 which has not changed since, at tt.
 
 Before the start-up clamps, the error kept drifting earlier in the transistor cycles at tt and ff, by 12 to 21 ps a
@@ -288,13 +309,14 @@ out to -2.15 ns against -1.56 ns in the model (27.6%).
 
 | Corner | Step after edge | Phase step: transistors, model peak | phase_step_error_pct | Frequency step: transistors, model peak | freq_step_error_pct |
 |---|---|---|---|---|---|
-| tt | 96 | 1.62 ns, 1.56 ns | 4.0% | 0.99 ns, 1.01 ns | 2.7% |
-| ss | 128 | 0.52 ns, 0.52 ns | 18.3% | 1.22 ns, 1.19 ns | 3.7% |
+| tt | 96 | 1.62 ns, 1.56 ns | 4.0% | 0.99 ns, 1.02 ns | 2.7% |
+| ss | 128 | 0.52 ns, 0.52 ns | 18.4% | 1.23 ns, 1.21 ns | 3.7% |
+| ff | 64 | 1.30 ns, 1.25 ns | 4.0% | 0.98 ns, 1.00 ns | 1.9% |
 
-These are `signoff sim` runs of the loop bench at commit 12c6d97 (tt, taken from its responses file, since that run
-stopped later in its second state run) and 5652889 (ss), on the schematic against the model. At ss the largest
+These are from the clean-clone run of commit 9a26e88, on the schematic against the model. At ss the largest
 phase error is the first, which both runs share, and the difference is largest on the swing that follows (-435 ps
-in the transistors against -342 ps in the model), where the transistors pull about 12% harder each cycle. About
+in the transistors against -342 ps in the model in a `signoff sim` run of commit 5652889), where the transistors
+pull about 12% harder each cycle. About
 half of that is the preset buffer's 2 mV offset above the tap, which the model does not carry.
 
 ## Jitter estimate
