@@ -257,13 +257,50 @@ def search_choice(coefficients, target, temp, vdd):
 
 PFD_ERRORS = np.array([-200, -100, -50, -25, -10, -5, 0, 5, 10, 25, 50, 100, 200]) * 1e-12
 PFD_LEVEL = pfdcp.FORCE_LEVEL
-PFD_WARMUP = 12  # the bias's pump reference rings for about 60 ns after its clock starts
+PFD_LEAD = 1  # bias clock cycles from the pump run's state to the first reference edge
+PFD_WARMUP = pfdcp.WARMUP
+PFD_REST = 0.5e-9  # from the cleared flops to the PFD's state at rest
 DEFAULT_TRIM = 16
 TRIM_CODES = (8, 24)  # either side of the default, for the trim law
 
 
-def pfd_table(point, state):
-    body, ref, cycles = pfdcp.sweep_deck(point, (PFD_LEVEL,), PFD_ERRORS, PFD_WARMUP, state)
+def pfd_state(point):
+    """{node: volts} of the PFD at rest with both inputs low, from its flops cleared by .ic."""
+    nodes = [f"xpfd.{node}" for node in loop.inner_nodes(point.netlist, "pfd")] + ["up", "upb", "dn", "dnb"]
+    cleared = " ".join(f"v(xpfd.{node})={'{vdd}' if high else 0}" for node, high in loop.PFD_CLEARED.items())
+    body = f"""
+.options rshunt=1e12
+Vsupply vdd 0 {{vdd}}
+Xpfd vdd 0 0 0 up upb dn dnb pfd
+.ic {cleared}
+.tran 1p {PFD_REST:.4e} 0 {pfdcp.MAX_STEP:.3e} uic
+"""
+    table, _ = sim.simulate(point, "pfd_state", body, [f"v({node})" for node in nodes])
+    missing = [node for node in nodes if f"v({node})" not in table]
+    if missing:
+        raise sim.SimulationError(f"pfd_state: no value for {', '.join(missing)}")
+    return {node: float(table[f"v({node})"][-1]) for node in nodes}
+
+
+def pfd_table(point, settled):
+    """Charge of each phase error into the held calibration level, and the narrowest reset pulse. SETTLED is the
+    state of the clocked bias and pump with force_up low that held_pump samples at the corner's temperature,
+    {node: volts}, 1 ns before a rising edge of the bias clock."""
+    # The operating point holds every node of the bias, pump and PFD at its state, in place of uic. Under uic the
+    # FinFETs' internal nodes start at 0 V, and even with the bench clamps that kick left the pump reference ringing
+    # by 2 mV on its servo's gate for 50 ns, which moved the first charges of the table by 1%. With only the flops
+    # held, the operating point fails at ff, and with the flops as a nodeset it lands on their metastable point.
+    ref, fb, cycles = pfdcp.schedule((PFD_LEVEL,), PFD_ERRORS, PFD_WARMUP, 1e-9 + PFD_LEAD * pfdcp.PERIOD)
+    body = "\n".join([
+        pfdcp.fixture(ic_card({**settled, **pfd_state(point)})),
+        "Vforce force_up 0 0",
+        pfdcp.bias_clock(),
+        pfdcp.pwl("Vref_source", "ref_source", pfdcp.clock_pwl(ref, pfdcp.PERIOD / 2, point.vdd)),
+        pfdcp.pwl("Vfb_source", "fb_source", pfdcp.clock_pwl(fb, pfdcp.PERIOD / 2, point.vdd)),
+        f"Vhold vctrl 0 {PFD_LEVEL}",
+        f"Vfilter vint 0 {PFD_LEVEL}",
+        f".tran 1p {ref[-1] + 3 * pfdcp.PERIOD / 4 + 10e-12:.6e} 0 {pfdcp.MAX_STEP:.3e}",
+    ])
     table, _ = sim.simulate(point, "pfd_table", body, ["i(vhold)", "v(up)", "v(dn)"])
     errors, charges = pfdcp.cycle_charges(table["time"], pfdcp.current_of(table), ref, cycles)[PFD_LEVEL]
     if not measure.monotonic(errors, charges):
@@ -272,8 +309,23 @@ def pfd_table(point, state):
     return errors, charges, pulse
 
 
+def operating_point(point, name, body, nodes, **options):
+    """{node: volts} of NODES at the operating point of BODY, which has no analysis card."""
+    # the first point of a one-step transient, since ngspice in batch mode runs an .op card twice
+    table, _ = sim.simulate(point, name, body + "\n.tran 1p 1p\n", [f"v({node})" for node in nodes], **options)
+    missing = [node for node in nodes if f"v({node})" not in table]
+    if missing:
+        raise sim.SimulationError(f"{name}: no operating point for {', '.join(missing)}")
+    return {node: float(table[f"v({node})"][0]) for node in nodes}
+
+
+def ic_card(state):
+    # under uic a capacitor to a supply that is not listed starts as if the supply were at 0 V
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in state.items()) + " v(vdd)={vdd}"
+
+
 def bias_state(point, temp):
-    """.ic card of the bias nodes at their operating point at TEMP, the switched capacitor standing in as its
+    """{node: volts} of the bias nodes at their operating point at TEMP, the switched capacitor standing in as its
     resistor. The operating point fails at ss and -40 C without the shunt."""
     nodes = [f"xbias.{node}" for node in loop.inner_nodes(point.netlist, "bias")] + list(loop.BIAS_NETS)
     body = f"""
@@ -282,29 +334,45 @@ Vsupply vdd 0 {{vdd}}
 {loop.bias_at_dc(point.netlist)}
 Xbias vdd 0 0 iref vbn vbp 0 vdd 0 vref vlo vhi bias_dc
 Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
-.op
 """
-    table, _ = sim.simulate(point, f"bias_state_t{temp:g}", body, [f"v({node})" for node in nodes], temp=temp)
-    pairs = [f"v({node})={table[f'v({node})'][0]:.6g}" for node in nodes] + ["v(vdd)={vdd}"]
-    return ".ic " + " ".join(pairs)
+    return operating_point(point, f"bias_state_t{temp:g}", body, nodes, temp=temp)
 
 
 PUMP_CYCLES = 5  # reference cycles counted at each code
 CODE_SETTLE = 2  # reference cycles after a code change
+# From the bias state, whose switched capacitor is a resistor, the pump reference rings for some 40 cycles towards its
+# clocked state. From the clocked state at the corner's temperature, moved by the bias state's change, the current at
+# the other temperatures is within 0.03% of that after 40 cycles from the bias state from the 6th cycle on.
+SHIFTED_SETTLE = 6  # reference cycles before the window at the other temperatures
+PUMP_IDLE = 3  # reference cycles after force_up falls, before the state that the PFD-pump table starts from
 
 
-def held_pump(point, temp, codes, state):
+def pump_nodes(netlist):
+    return [f"{instance}.{node}" for instance, cell in (("xbias", "bias"), ("xcp", "cp"))
+            for node in loop.inner_nodes(netlist, cell)] + list(loop.BIAS_NETS)
+
+
+def held_pump(point, temp, codes, state, settle, sampled=False, idle=0):
     """Mean pump current at each trim code in turn with force_up high into vctrl held at the calibration level, as
-    the gain calibration draws it, from the bias's operating point at TEMP. The first code waits for the bias's
-    reference to settle, and each later one for CODE_SETTLE cycles."""
+    the gain calibration draws it, from the .ic card STATE of the bias at TEMP. The first code waits SETTLE cycles
+    for the bias's reference to settle, and each later one CODE_SETTLE cycles. When SAMPLED, also {node: volts} of
+    the bias and pump 1 ns before a rising edge of the bias clock: at the end of the first code's window, and IDLE
+    cycles after the last window, where force_up has fallen and the code is back at the default. Each sample fails
+    unless the bias in it agrees within loop.STATE_DRIFT with the same phase a cycle before; a stacked node of the
+    pump's logic drifts by leakage."""
     windows, changes = [], []
-    time = 1e-9 + pfdcp.DRIFT_SETTLE * pfdcp.PERIOD
+    time = 1e-9 + settle * pfdcp.PERIOD
     for index, code in enumerate(codes):
         if index:
             changes.append((time, code))
             time += CODE_SETTLE * pfdcp.PERIOD
         windows.append((time, time + PUMP_CYCLES * pfdcp.PERIOD))
         time += PUMP_CYCLES * pfdcp.PERIOD
+    force = "{vdd}"
+    if idle:
+        changes.append((time, DEFAULT_TRIM))
+        force = f"PWL(0 {{vdd}} {time:.6e} {{vdd}} {time + 20e-12:.6e} 0)"
+        time += idle * pfdcp.PERIOD
     sources = []
     for bit in range(5):
         level = lambda code: "{vdd}" if code >> bit & 1 else "0"  # noqa: E731
@@ -319,15 +387,17 @@ def held_pump(point, temp, codes, state):
 Vsupply vdd 0 {{vdd}}
 Xclock_drive vdd 0 clock_source clock clkdrv
 Xbias vdd 0 clock iref vbn vbp 0 vdd 0 vref vlo vhi bias
-Xcp vdd 0 vdd 0 vctrl iref trim4 trim3 trim2 trim1 trim0 vdd vdd cp
+Xcp vdd 0 vdd 0 vctrl iref trim4 trim3 trim2 trim1 trim0 vdd force_up cp
 {chr(10).join(sources)}
+Vforce force_up 0 {force}
 {pfdcp.bias_clock()}
 Vhold vctrl 0 {PFD_LEVEL}
 {state}
 .tran 1p {time + 10e-12:.6e} 0 {pfdcp.MAX_STEP:.3e}
 """
+    nodes = pump_nodes(point.netlist) if sampled else []
     # Newton meets a singular matrix on the way to this operating point at -40 C, which gmin stepping resolves
-    deck = sim.deck(point, f"pump_t{temp:g}", body, ["i(vhold)"], temp=temp,
+    deck = sim.deck(point, f"pump_t{temp:g}", body, ["i(vhold)"] + [f"v({node})" for node in nodes], temp=temp,
                     includes=[sim.ROOT / "bench" / "drivers.spice"])
     sim.run(deck)
     table = sim.read(deck.with_suffix(".dat"))
@@ -337,7 +407,25 @@ Vhold vctrl 0 {PFD_LEVEL}
         currents.append(float(charge[0] / (end - begin)))
         if not currents[-1] > 0:
             raise measure.MeasureError(f"no pump current at code {code} and {temp:g} C")
-    return currents
+    if not sampled:
+        return currents, []
+    found = []
+    judged = [index for index, node in enumerate(nodes) if not node.startswith("xcp.")]
+    for at in [windows[0][1] - 1e-9] + [time - 1e-9] * bool(idle):
+        last, before = loop.state_samples(table, nodes, [at, at - pfdcp.PERIOD])
+        moved = np.abs(last - before)[judged]
+        if moved.max() > loop.STATE_DRIFT:
+            worst = judged[int(np.argmax(moved))]
+            raise measure.MeasureError(f"{nodes[worst]} still moves {moved.max() * 1e3:.2f} mV a cycle at "
+                                       f"{at * 1e9:.0f} ns in the pump run at {temp:g} C")
+        found.append(dict(zip(nodes, last.tolist())))
+    return currents, found
+
+
+def shifted_state(settled, temp_state, corner_state):
+    """.ic card of the bias at another temperature: the settled clocked state at the corner's temperature, moved
+    by the change of the bias's operating point between the two temperatures."""
+    return ic_card({node: settled[node] + temp_state[node] - corner_state[node] for node in corner_state})
 
 
 def trim_step(codes, currents, default_current):
@@ -373,7 +461,7 @@ TAP_CODES = range(5)
 def bias_levels(point, state):
     """Preset taps and window thresholds. The operating point of each code starts from the bias state of code 2,
     because it fails from a cold guess at ff and -40 C."""
-    guess = state.replace(".ic ", ".nodeset ", 1)
+    guess = ic_card(state).replace(".ic ", ".nodeset ", 1)
     taps, low, high = [], None, None
     for code in TAP_CODES:
         bits = " ".join("vdd" if code >> bit & 1 else "0" for bit in (2, 1, 0))
@@ -384,12 +472,11 @@ Vsupply vdd 0 {{vdd}}
 xbias vdd 0 0 iref vbn vbp {bits} vref vlo vhi bias_dc
 Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
 {guess}
-.op
 """
-        table, _ = sim.simulate(point, f"bias_levels_{code}", body, ["v(vref)", "v(vlo)", "v(vhi)"])
-        taps.append(float(table["v(vref)"][0]))
+        found = operating_point(point, f"bias_levels_{code}", body, ["vref", "vlo", "vhi"])
+        taps.append(found["vref"])
         if code == 0:
-            low, high = float(table["v(vlo)"][0]), float(table["v(vhi)"][0])
+            low, high = found["vlo"], found["vhi"]
     if any(later <= earlier for earlier, later in zip(taps, taps[1:])):
         raise measure.MeasureError(f"the preset taps do not rise with the code: {taps}")
     return taps, low, high
@@ -418,6 +505,9 @@ def filter_values(netlist, res_scale, cap_scale):
 
 # DIVIDER
 
+DELAY_FIRST_PAUSE = 17  # clock cycles from t = 0
+
+
 def divider_delay(point, frequency):
     """Delay from the clock edge that ends an fb count to the fb edge, at N = 19 near FREQUENCY, counters
     released from reset after three cycles."""
@@ -439,7 +529,18 @@ Xpfd fb vdd gate
 .options method=trap
 .tran {min(period / div.STEPS_PER_CYCLE, div.MAX_STEP):.4e} {stop:.4e} uic
 """
-    table, _ = sim.simulate(point, "divider_delay", body, ["v(clk)", "v(fb)"])
+
+    # The run stops at the first pause after fb's edge, which comes some 17 cycles after the release. A pause is a
+    # breakpoint of the transient, so the pauses fall on the clock source's own corners, where they move no time step.
+    cycle = float(f"{period:.4e}")
+    pauses = iter(cycle * count for count in range(DELAY_FIRST_PAUSE, 10 ** 6))
+
+    def until_edge(table):
+        if measure.crossings(table["time"], table["v(fb)"], point.vdd / 2, "rise", release).size:
+            return None
+        return next(pauses)
+
+    table, _ = sim.simulate_paused(point, "divider_delay", body, ["v(clk)", "v(fb)"], ["v(fb)"], next(pauses), until_edge)
     clock = measure.crossings(table["time"], table["v(clk)"], point.vdd / 2, "rise")
     fb = measure.crossings(table["time"], table["v(fb)"], point.vdd / 2, "rise", release)
     if fb.size < 1 or not np.any(clock < fb[0]):
@@ -479,7 +580,7 @@ def corner_fit(point):
                 pending[key] = Future()
         if owner:
             try:
-                runs[key] = ring_run(point, band, at_temp, at_vdd, timing, states[at_temp], levels)
+                runs[key] = ring_run(point, band, at_temp, at_vdd, timing, ic_card(states[at_temp]), levels)
                 pending[key].set_result(runs[key])
             except Exception as error:
                 pending[key].set_exception(error)
@@ -490,8 +591,8 @@ def corner_fit(point):
         return found.frequency, 0.0
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        # The bias's operating point at -40 C fails at ss from a cold guess, so every ring and pump run starts from
-        # the state of its own temperature.
+        # The bias's operating point at -40 C fails at ss from a cold guess, so every run starts from the state of
+        # its own temperature.
         states = dict(zip(TEMPERATURES, pool.map(lambda other: bias_state(point, other), TEMPERATURES)))
 
         # the fastest band, then the bisections that reach the highest and lowest targets; the slowest band
@@ -503,7 +604,18 @@ def corner_fit(point):
         rows = np.array([[1, *band_bits(band)] for band, _, _ in runs])
         if np.linalg.matrix_rank(rows) < 5:
             ring(15)
-        pumped = pool.submit(pfd_table, point, states[temp])
+
+        # The pump run at the corner's temperature gives the settled state of the clocked bias and pump, from which
+        # the PFD-pump table and the pump runs at the other temperatures start.
+        def pump_then_table():
+            currents, (forced, idle) = held_pump(point, temp, (DEFAULT_TRIM,) + TRIM_CODES, ic_card(states[temp]),
+                                                 pfdcp.DRIFT_SETTLE, sampled=True, idle=PUMP_IDLE)
+            others = {other: pool.submit(held_pump, point, other, (DEFAULT_TRIM,),
+                                         shifted_state(forced, states[other], states[temp]), SHIFTED_SETTLE)
+                      for other in TEMPERATURES if other != temp}
+            return currents, pfd_table(point, idle), others
+
+        pumped = pool.submit(pump_then_table)
         levels = pool.submit(bias_levels, point, states[temp])
 
         # bands of every N at the corner, from a fit of the corner's own runs
@@ -513,24 +625,21 @@ def corner_fit(point):
         spare = [band for band in sorted(set(chosen.values()), key=lambda b: abs(b - chosen[16])) if (band, temp, vdd) not in runs]
         spare += [band for band in range(16) if (band, temp, vdd) not in runs and band not in spare]
         held_band = spare[0]
-        held = pool.submit(ring_run, point, held_band, temp, vdd, timing, states[temp], HELD_OUT_LEVELS)
+        held = pool.submit(ring_run, point, held_band, temp, vdd, timing, ic_card(states[temp]), HELD_OUT_LEVELS)
 
         # the other temperatures in the bands of the highest and lowest N, the supply ends in the first
         others = [(band, other, vdd) for other in TEMPERATURES if other != temp for band in (fastest, slowest)]
         others += [(fastest, temp, other) for other in SUPPLIES if other != vdd]
         list(pool.map(lambda key: ring(*key, OTHER_LEVELS), others))
 
-        pumps = {other: pool.submit(held_pump, point, other, (DEFAULT_TRIM,) + (TRIM_CODES if other == temp else ()),
-                                    states[other]) for other in TEMPERATURES}
         delay = pool.submit(divider_delay, point, RATIOS[-1] * FREF)
 
-        errors, charges, pulse = pumped.result()
+        at_temp, (errors, charges, pulse), pumps = pumped.result()
         taps, low, high = levels.result()
         held_out = held.result()
-        pumped_currents = {}
+        pumped_currents = {(temp, code): current for code, current in zip((DEFAULT_TRIM,) + TRIM_CODES, at_temp)}
         for other, found in pumps.items():
-            currents = found.result()
-            pumped_currents.update({(other, code): current for code, current in zip((DEFAULT_TRIM,) + TRIM_CODES, currents)})
+            pumped_currents[other, DEFAULT_TRIM] = found.result()[0][0]
         delay_s = delay.result()
 
     samples = [sample for found in runs.values() for sample in found]

@@ -1,0 +1,219 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import fit  # noqa: E402
+import measure  # noqa: E402
+import pfdcp  # noqa: E402
+import sim  # noqa: E402
+
+NETLIST = """.subckt bias vdd vss ref iref vbn vbp sel2 sel1 sel0 vref vlo vhi
+N1 vg vx vss vss nmos_lvt nfin=2 l=42n
+.ends
+.subckt cp vdd vss upb dn vctrl iref trim4 trim3 trim2 trim1 trim0 cp_en force_up
+N1 pr itrim vss vss nmos_lvt nfin=2 l=42n
+.ends
+.subckt pfd vdd vss ref fb up upb dn dnb
+N1 qu ref vss vss nmos_lvt nfin=2 l=21n
+.ends
+"""
+PERIOD = pfdcp.PERIOD
+PUMP_NODES = ["xbias.vg", "xbias.vx", "xcp.itrim", "xcp.pr", "iref", "vbn", "vbp", "vref", "vlo", "vhi"]
+
+
+class Point:
+    def __init__(self, folder):
+        self.folder = folder
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(NETLIST)
+        self.vdd = 0.7
+        self.temp = 25.0
+
+
+def current_at(code):
+    return 10e-6 + 0.5e-6 * code
+
+
+def pump_table(codes, settle, idle, drift=None):
+    """A pump run: each code's current inside its window and nonsense between; every node rising 0.1 mV/ns, or
+    DRIFT (node: V/ns) for the listed ones."""
+    time = np.arange(0, 1e-9 + (settle + 7 * len(codes) + idle) * PERIOD, 10e-12)
+    current = np.full_like(time, 99e-6)
+    start = 1e-9 + settle * PERIOD
+    for code in codes:
+        current[(time > start - 1e-12) & (time < start + 5 * PERIOD + 1e-12)] = current_at(code)
+        start += 7 * PERIOD
+    table = {"time": time, "i(vhold)": current}
+    for node in PUMP_NODES:
+        table[f"v({node})"] = 0.3 + (drift or {}).get(node, 1e5) * time
+    return table
+
+
+@pytest.fixture
+def pump_run(tmp_path, monkeypatch):
+    decks = []
+
+    def run(codes, settle, idle=0, drift=None, sampled=True):
+        table = pump_table(codes, settle, idle, drift)
+        monkeypatch.setattr(fit.sim, "deck", lambda point, name, body, probes, **options: decks.append((body, probes))
+                            or tmp_path / f"{name}.sp")
+        monkeypatch.setattr(fit.sim, "run", lambda path: 0.0)
+        monkeypatch.setattr(fit.sim, "read", lambda path: table)
+        return fit.held_pump(Point(tmp_path), 25.0, codes, ".ic v(xbias.vg)=0.3", settle, sampled, idle)
+
+    return run, decks
+
+
+# PUMP RUNS
+
+def test_each_code_is_read_in_its_own_window(pump_run):
+    run, decks = pump_run
+    currents, samples = run((16, 8, 24), 30, sampled=False)
+    assert currents == pytest.approx([current_at(16), current_at(8), current_at(24)], rel=1e-3)
+    assert samples == []
+    assert "Vforce force_up 0 {vdd}" in decks[0][0] and decks[0][1] == ["i(vhold)"]
+    currents, _ = run((24, 8), 10, sampled=False)
+    assert currents == pytest.approx([current_at(24), current_at(8)], rel=1e-3)
+
+
+def test_samples_fall_1_ns_before_a_clock_edge(pump_run):
+    run, decks = pump_run
+    _, (forced, idle) = run((16, 8, 24), 30, idle=3)
+    first = 1e-9 + 35 * PERIOD - 1e-9
+    last = 1e-9 + (30 + 19 + 3) * PERIOD - 1e-9
+    assert forced["xbias.vg"] == pytest.approx(0.3 + 1e5 * first, abs=1e-9)
+    assert idle["xcp.pr"] == pytest.approx(0.3 + 1e5 * last, abs=1e-9)
+    assert list(forced) == PUMP_NODES and decks[0][1] == ["i(vhold)"] + [f"v({node})" for node in PUMP_NODES]
+    # force_up falls, and the code goes back to 16 (bit 3 low), at the end of the last window
+    end = 1e-9 + (30 + 19) * PERIOD
+    body = decks[0][0]
+    assert f"Vforce force_up 0 PWL(0 {{vdd}} {end:.6e} {{vdd}} {end + 20e-12:.6e} 0)" in body
+    assert re.search(r"^Vtrim3 trim3 0 PWL\(.* 0\)$", body, re.M)
+    assert re.search(r"^Vtrim4 trim4 0 PWL\(.* \{vdd\}\)$", body, re.M)
+
+
+def test_a_bias_node_still_moving_fails_but_a_pump_node_may(pump_run):
+    run, _ = pump_run
+    run((16,), 10, drift={"xcp.itrim": 5e5})
+    with pytest.raises(measure.MeasureError, match="xbias.vx"):
+        run((16,), 10, drift={"xbias.vx": 5e5})
+
+
+def test_shifted_state_moves_the_bias_by_the_temperature_change():
+    settled = {"xbias.vg": 0.28, "iref": 0.29, "xcp.pr": 0.34}
+    card = fit.shifted_state(settled, {"xbias.vg": 0.31, "iref": 0.25}, {"xbias.vg": 0.30, "iref": 0.24})
+    assert card == ".ic v(xbias.vg)=0.29 v(iref)=0.3 v(vdd)={vdd}"
+
+
+# OPERATING POINTS
+
+def test_operating_point_is_the_first_point_of_a_one_step_transient(tmp_path, monkeypatch):
+    seen = []
+
+    def simulate(point, name, body, probes, **options):
+        seen.append(body)
+        return {"time": np.array([0, 1e-12]), "v(a)": np.array([0.25, 0.3]), "v(b)": np.array([0.5, 0.1])}, 0.0
+
+    monkeypatch.setattr(fit.sim, "simulate", simulate)
+    assert fit.operating_point(Point(tmp_path), "op", "R1 a 0 1k", ["a", "b"]) == {"a": 0.25, "b": 0.5}
+    assert seen[0].rstrip().endswith(".tran 1p 1p") and ".op" not in seen[0]
+    with pytest.raises(sim.SimulationError):
+        fit.operating_point(Point(tmp_path), "op", "R1 a 0 1k", ["a", "c"])
+
+
+# PFD-PUMP TABLE
+
+GAIN = 15e-6  # A, the pump current in each error's pulse
+
+
+def pfd_simulate(calls, sign=1.0, rest=None):
+    """sim.simulate for the PFD's state at rest and for the table: each cycle a pulse of GAIN * error of charge
+    after its reference edge, and 30 ps pulses on up and dn."""
+    def simulate(point, name, body, probes, **options):
+        calls.append((name, body))
+        if name == "pfd_state":
+            table = {"time": np.array([0.0, 0.5e-9])}
+            for probe in probes:
+                table[probe] = np.array([0.2, 0.0 if rest is None else rest])
+            if rest is None:
+                table.pop(probes[0])
+            return table, 0.0
+        ref, _, cycles = pfdcp.schedule((fit.PFD_LEVEL,), fit.PFD_ERRORS, fit.PFD_WARMUP,
+                                        1e-9 + fit.PFD_LEAD * PERIOD)
+        stop = float(re.search(r"^\.tran 1p (\S+) 0 ", body, re.M)[1])
+        time = np.arange(0, stop, 1e-12)
+        current, up = np.zeros_like(time), np.zeros_like(time)
+        for edge, (_, error) in zip(ref, cycles):
+            width = 1e-9
+            current[(time >= edge) & (time < edge + width)] = sign * GAIN * (error or 0.0) / width
+            up[(time > edge + 5e-12) & (time < edge + 35e-12)] = point.vdd
+        return {"time": time, "i(vhold)": current, "v(up)": up, "v(dn)": up}, 0.0
+    return simulate
+
+
+def test_table_reads_each_error_from_the_pump_state(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(fit.sim, "simulate", pfd_simulate(calls, rest=0.0))
+    errors, charges, pulse = fit.pfd_table(Point(tmp_path), {"xbias.vg": 0.28, "xcp.pr": 0.34})
+    assert errors == pytest.approx(fit.PFD_ERRORS)
+    assert charges == pytest.approx(GAIN * fit.PFD_ERRORS, rel=3e-3, abs=1e-20)
+    assert pulse == pytest.approx(30e-12, abs=1.5e-12)
+    name, body = calls[1]
+    assert [name for name, _ in calls] == ["pfd_state", "pfd_table"]
+    # the operating point holds the pump state and the PFD at rest, with force_up low and no uic
+    assert "v(xbias.vg)=0.28" in body and "v(xcp.pr)=0.34" in body and "v(xpfd.qu)=0" in body
+    assert "Vforce force_up 0 0" in body and "uic" not in body
+
+
+def test_table_of_a_falling_charge_or_a_missing_pfd_node_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit.sim, "simulate", pfd_simulate([], sign=-1.0, rest=0.0))
+    with pytest.raises(measure.MeasureError):
+        fit.pfd_table(Point(tmp_path), {"xbias.vg": 0.28})
+    monkeypatch.setattr(fit.sim, "simulate", pfd_simulate([]))
+    with pytest.raises(sim.SimulationError):
+        fit.pfd_table(Point(tmp_path), {"xbias.vg": 0.28})
+
+
+# DIVIDER
+
+def divider_paused(pauses, fb_at):
+    """sim.simulate_paused for the divider: a clock from the deck's own PULSE, fb rising at FB_AT (None for
+    never), and DECIDE asked at each pause as ngspice would, up to the deck's stop."""
+    def simulate_paused(point, name, body, probes, watch, first, decide, **options):
+        period = float(re.search(r"^Vclock .*PULSE\((?:\S+ ){6}(\S+)\)", body, re.M)[1])
+        stop = float(re.search(r"^\.tran \S+ (\S+) uic", body, re.M)[1])
+        time = np.arange(0, stop, 1e-12)
+        clock = np.where((time % period) < period / 2, point.vdd, 0.0)
+        fb = np.zeros_like(time) if fb_at is None else np.where(time > fb_at, point.vdd, 0.0)
+        pause, end = first, time.size
+        while pause is not None:
+            pauses.append(pause)
+            end = int(np.searchsorted(time, pause, side="right")) + 1
+            if end >= time.size:
+                break
+            pause = decide({"time": time[:end], "v(fb)": fb[:end]})
+        return {"time": time[:end], "v(clk)": clock[:end], "v(fb)": fb[:end]}, 0.0
+    return simulate_paused
+
+
+def test_divider_stops_at_the_first_pause_past_fb_and_pauses_on_clock_corners(tmp_path, monkeypatch):
+    pauses = []
+    period = float(f"{1 / 4.75e9:.4e}")
+    fb_at = 20 * period + 54e-12  # 54 ps after the 21st clock rise
+    monkeypatch.setattr(fit.sim, "simulate_paused", divider_paused(pauses, fb_at))
+    assert fit.divider_delay(Point(tmp_path), 4.75e9) == pytest.approx(54e-12, abs=2e-12)
+    counts = np.array(pauses) / period
+    assert np.allclose(counts, np.round(counts), rtol=0, atol=1e-9)
+    assert counts[0] == fit.DELAY_FIRST_PAUSE and pauses[-1] > fb_at and pauses[-2] < fb_at
+
+
+def test_divider_without_an_fb_edge_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit.sim, "simulate_paused", divider_paused([], None))
+    with pytest.raises(measure.MeasureError):
+        fit.divider_delay(Point(tmp_path), 4.75e9)
