@@ -341,9 +341,10 @@ Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
 PUMP_CYCLES = 5  # reference cycles counted at each code
 CODE_SETTLE = 2  # reference cycles after a code change
 # From the bias state, whose switched capacitor is a resistor, the pump reference rings for some 40 cycles towards its
-# clocked state. From the clocked state at the corner's temperature, moved by the bias state's change, the current at
-# the other temperatures is within 0.03% of that after 40 cycles from the bias state from the 6th cycle on.
-SHIFTED_SETTLE = 6  # reference cycles before the window at the other temperatures
+# clocked state. Started from the clocked state at the corner's temperature, moved by the bias state's change, it
+# rings less, but still by 0.3% at ss and -40 C, where the 11th to 15th cycles read 0.08% from the 41st to 45th of a
+# run from the bias state.
+SHIFTED_SETTLE = 10  # reference cycles before the window at the other temperatures
 PUMP_IDLE = 3  # reference cycles after force_up falls, before the state that the PFD-pump table starts from
 
 
