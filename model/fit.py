@@ -1,3 +1,4 @@
+import itertools
 import re
 import resource
 import sys
@@ -534,14 +535,15 @@ Xpfd fb vdd gate
     # The run stops at the first pause after fb's edge, which comes some 17 cycles after the release. A pause is a
     # breakpoint of the transient, so the pauses fall on the clock source's own corners, where they move no time step.
     cycle = float(f"{period:.4e}")
-    pauses = iter(cycle * count for count in range(DELAY_FIRST_PAUSE, 10 ** 6))
+    pauses = (cycle * count for count in itertools.count(DELAY_FIRST_PAUSE))
 
     def until_edge(table):
         if measure.crossings(table["time"], table["v(fb)"], point.vdd / 2, "rise", release).size:
             return None
         return next(pauses)
 
-    table, _ = sim.simulate_paused(point, "divider_delay", body, ["v(clk)", "v(fb)"], ["v(fb)"], next(pauses), until_edge)
+    table, _ = sim.simulate_paused(point, "divider_delay", body, ["v(clk)", "v(fb)"], ["v(fb)"], next(pauses),
+                                   until_edge)
     clock = measure.crossings(table["time"], table["v(clk)"], point.vdd / 2, "rise")
     fb = measure.crossings(table["time"], table["v(fb)"], point.vdd / 2, "rise", release)
     if fb.size < 1 or not np.any(clock < fb[0]):
