@@ -27,10 +27,9 @@ TRIM = 16  # the default code
 DRIFT_TEMPS = (-40, 105)
 DRIFT_CYCLES = 10
 
-# The model's fit starts its PFD and pump decks from a bias state without clamps, which uic kicks, and keeps the
-# lead-in that this needs: the bias clock from 1 ns and the reference from 161 ns, DRIFT_SETTLE cycles later.
+# The model's fit starts its pump runs from the bias state without clamps, with the bias clock from 1 ns, and
+# counts the pump current from DRIFT_SETTLE cycles later.
 UNCLAMPED_CLOCK = 1e-9
-UNCLAMPED_START = 161e-9
 DRIFT_SETTLE = 40
 
 # The charge tolerance is lowered from the default of 10 fC, which lets ngspice step across whole edges on
@@ -155,7 +154,7 @@ def schedule(levels, errors, warmup=WARMUP, start=START):
     return ref, fb, cycles
 
 
-def sweep_deck(point, levels, errors, warmup=WARMUP, state="", clocked=True, start=UNCLAMPED_START):
+def sweep_deck(point, levels, errors, warmup=WARMUP, state="", clocked=True, start=START):
     """Both clocks at the reference rate from START, fb shifted by one error a cycle; the pump output and the
     filter's capacitor node both held at the level, so no filter current enters the measurement. Unless CLOCKED,
     the bias is the copy with its switched capacitor's resistor, and its clock is held low."""

@@ -235,7 +235,7 @@ def fake_seeded_runs(monkeypatch, zeros, gain=15e-6):
     asked, states = [], []
     real_deck = pfdcp.sweep_deck
 
-    def deck(point, levels, errors, warmup=pfdcp.WARMUP, state="", clocked=True, start=pfdcp.UNCLAMPED_START):
+    def deck(point, levels, errors, warmup=pfdcp.WARMUP, state="", clocked=True, start=pfdcp.START):
         body, ref, cycles = real_deck(point, levels, errors, warmup, state, clocked, start)
         asked.append((cycles, state, start, clocked))
         return body, ref, cycles
@@ -318,13 +318,12 @@ def test_bias_clock_is_in_step_with_the_reference_from_start():
     assert period == pytest.approx(pfdcp.PERIOD)
     assert (pfdcp.START - first) / period == pytest.approx(round((pfdcp.START - first) / period))
     first, _ = first_clock_edge(pfdcp.bias_clock())
-    assert first == pytest.approx(1e-9)
-    assert (pfdcp.UNCLAMPED_START - first) / period == pytest.approx(round((pfdcp.UNCLAMPED_START - first) / period))
+    assert first == pytest.approx(pfdcp.UNCLAMPED_CLOCK)
 
 
 def test_sweep_deck_starts_the_bias_clock_on_a_reference_edge():
     point = type("Point", (), {"vdd": 0.7, "netlist": None})()
-    for start in (pfdcp.START, pfdcp.UNCLAMPED_START):
+    for start in (pfdcp.START, pfdcp.SEED_START):
         body, ref, _ = pfdcp.sweep_deck(point, (0.35,), np.array([0.0]), start=start)
         clock = next(line for line in body.splitlines() if line.startswith("Vclock_source"))
         first, period = first_clock_edge(clock)
