@@ -562,6 +562,7 @@ class Fit:
     residual_pct: float = 0.0
     cpu_s: float = 0.0
     notes: list = field(default_factory=list)
+    band: int = -1  # the one band that the loop bench's form describes
 
 
 def corner_fit(point):
@@ -660,21 +661,8 @@ def corner_fit(point):
     pump_1, pump_2, _ = temperature_law(temps, [currents[t] for t in temps])
     at_corner = 1 + pump_1 * (temp - TCENTRE) + pump_2 * (temp - TCENTRE) ** 2
     step = trim_step(TRIM_CODES, [pumped_currents[temp, code] for code in TRIM_CODES], current)
-    resistance, c1, c2 = filter_values(point.netlist, point.params["res_scale"], point.params["cap_scale"])
-
-    parameters.update({
-        "ring_vlow": LEVELS[0], "ring_vhigh": LEVELS[-1],
-        "pfd_reset_ps": pulse * 1e12, "pump_current_ua": current / at_corner * 1e6, "pump_trim_step": step,
-        "pump_temp_1": pump_1, "pump_temp_2": pump_2,
-        "filter_r_ohm": resistance, "filter_c1_pf": c1 * 1e12, "filter_c2_pf": c2 * 1e12,
-        "preset_switch_ohm": PRESET_SWITCH, "window_low": low, "window_high": high,
-        "divider_delay_ps": delay_s * 1e12,
-    })
-    for index, tap in enumerate(taps):
-        parameters[f"preset_tap_{index}"] = tap
-    for index, (error, charge) in enumerate(zip(errors, charges)):
-        parameters[f"pfd_error_ps_{index:02d}"] = round(float(error) * 1e12, 6)
-        parameters[f"pfd_charge_fc_{index:02d}"] = float(charge) / at_corner * 1e15
+    parameters.update(block_parameters(point, (errors, np.asarray(charges) / at_corner, pulse), current / at_corner,
+                                       step, (pump_1, pump_2), (taps, low, high), delay_s))
     notes.append("pump current with force_up at code 16: " + ", ".join(f"{currents[t] * 1e6:.2f} uA at {t:g} C" for t in temps)
                  + "; at codes " + ", ".join(f"{code} {pumped_currents[temp, code] * 1e6:.2f} uA" for code in TRIM_CODES)
                  + f", trim step {step * 100:.2f}% at code 16")
@@ -684,6 +672,29 @@ def corner_fit(point):
     return Fit(parameters, samples, held_out, held_error, residual, spent, notes)
 
 
+def block_parameters(point, table, current, step, laws, levels, delay):
+    """Every parameter but the ring's form, from the PFD-pump TABLE (errors, charges, pulse), the pump CURRENT at
+    code 16 and 25 C with its trim STEP and temperature LAWS, the bias LEVELS (taps, low, high) and the divider
+    DELAY, all in SI units."""
+    errors, charges, pulse = table
+    taps, low, high = levels
+    resistance, c1, c2 = filter_values(point.netlist, point.params["res_scale"], point.params["cap_scale"])
+    parameters = {
+        "ring_vlow": LEVELS[0], "ring_vhigh": LEVELS[-1],
+        "pfd_reset_ps": pulse * 1e12, "pump_current_ua": current * 1e6, "pump_trim_step": step,
+        "pump_temp_1": laws[0], "pump_temp_2": laws[1],
+        "filter_r_ohm": resistance, "filter_c1_pf": c1 * 1e12, "filter_c2_pf": c2 * 1e12,
+        "preset_switch_ohm": PRESET_SWITCH, "window_low": low, "window_high": high,
+        "divider_delay_ps": delay * 1e12,
+    }
+    for index, tap in enumerate(taps):
+        parameters[f"preset_tap_{index}"] = tap
+    for index, (error, charge) in enumerate(zip(errors, charges)):
+        parameters[f"pfd_error_ps_{index:02d}"] = round(float(error) * 1e12, 6)
+        parameters[f"pfd_charge_fc_{index:02d}"] = float(charge) * 1e15
+    return parameters
+
+
 def corner_only(runs):
     """Fixed part, bit weights and shape from the runs at one temperature and supply, which stand at the
     centre with the temperature and supply terms at zero; enough to pick each N's band there."""
@@ -691,6 +702,89 @@ def corner_only(runs):
     temp, vdd = samples[0].temp, samples[0].vdd
     here = [sample for sample in samples if sample.temp == temp and sample.vdd == vdd]
     return coefficients_of(fit_ring(here, free=CORE_TERMS, centre=(temp, vdd)))
+
+
+# FIT FOR THE LOOP BENCH
+# The loop bench runs the model at its own corner's temperature and supply, in the band of N = 19. Its parameter file
+# holds that band's ring as the fixed part of the form, with every bit weight, shape, temperature and supply term at
+# zero, and the pump at the corner's temperature with no temperature law. The model reads it as it reads a full file,
+# and it holds at that corner and in that band alone.
+
+FIXED_TERMS = 4  # ring_fixed_0 to _3
+
+
+def reaching_band(probe, target, bands=16):
+    """The slowest band that reaches TARGET, or band 0 where none does, as the logic's band search finds it at the
+    search tap. PROBE(code) gives the frequency, and bands are probed from band 0 up to the first that runs below
+    the target. Returns (band, {code: frequency} as probed)."""
+    found = {0: probe(0)}
+    while found[len(found) - 1] >= target and len(found) < bands:
+        code = len(found)
+        found[code] = probe(code)
+        if found[code] > found[code - 1]:
+            raise measure.MeasureError(f"band {code} runs faster than band {code - 1} "
+                                       f"({found[code] / 1e9:.3f} against {found[code - 1] / 1e9:.3f} GHz)")
+    last = len(found) - 1
+    return (last if found[last] >= target else max(last - 1, 0)), found
+
+
+def band_ring(samples):
+    """Ring parameters whose fixed part is the one band of SAMPLES, at their temperature and supply."""
+    here = {(sample.band, sample.temp, sample.vdd) for sample in samples}
+    if len(here) != 1:
+        raise measure.MeasureError(f"the loop's ring form takes one band at one temperature and supply, not {sorted(here)}")
+    return fit_ring(samples, free=FIXED_TERMS, centre=(samples[0].temp, samples[0].vdd))
+
+
+def loop_fit(point, target):
+    """The block runs of the loop bench and its parameters, all at the corner's temperature and supply: the band
+    that reaches TARGET at the search tap and its ring, the pump at codes 16, 8 and 24 and the PFD-pump table from
+    its state, the bias levels and the divider delay."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    temp, vdd = point.temp, point.vdd
+    timing = Timing()
+
+    # ring: band 0 sizes every later run, then single-level probes at the search tap
+    def ring():
+        first = ring_run(point, 0, temp, vdd, timing, card)
+        at_tap = {0: next(sample.frequency for sample in first if sample.vctrl == SEARCH_LEVEL)}
+
+        def probe(band):
+            if band not in at_tap:
+                at_tap[band] = ring_run(point, band, temp, vdd, timing, card, (SEARCH_LEVEL,))[0].frequency
+            return at_tap[band]
+
+        band, probed = reaching_band(probe, target)
+        return band, probed, first if band == 0 else ring_run(point, band, temp, vdd, timing, card)
+
+    def pump_then_table():
+        currents, (_, idle) = held_pump(point, temp, (DEFAULT_TRIM,) + TRIM_CODES, card, pfdcp.DRIFT_SETTLE,
+                                        sampled=True, idle=PUMP_IDLE)
+        return currents, pfd_table(point, idle)
+
+    state = bias_state(point, temp)
+    card = ic_card(state)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        ringed = pool.submit(ring)
+        pumped = pool.submit(pump_then_table)
+        levels = pool.submit(bias_levels, point, state)
+        delay = pool.submit(divider_delay, point, RATIOS[-1] * FREF)
+        band, probed, samples = ringed.result()
+        currents, table = pumped.result()
+        current = currents[0]
+        step = trim_step(TRIM_CODES, currents[1:], current)
+        parameters = band_ring(samples)
+        parameters.update(block_parameters(point, table, current, step, (0.0, 0.0), levels.result(), delay.result()))
+
+    notes = [f"ring runs: {len(probed) + (band != 0)}, bands at the search tap: "
+             + ", ".join(f"{code}:{frequency / 1e9:.3f}" for code, frequency in probed.items())
+             + f" GHz; band {band} at {', '.join(map(str, LEVELS))} V",
+             f"pump current with force_up at {temp:g} C: " + ", ".join(f"code {code} {found * 1e6:.2f} uA" for code, found
+                                                                     in zip((DEFAULT_TRIM,) + TRIM_CODES, currents))
+             + f", trim step {step * 100:.2f}% at code 16"]
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return Fit(parameters, samples, residual_pct=error_pct(parameters, samples), cpu_s=spent, notes=notes, band=band)
 
 
 # PARAMETER FILE

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import fit  # noqa: E402
 import measure  # noqa: E402
+import model  # noqa: E402
 import pfdcp  # noqa: E402
 import sim  # noqa: E402
 
@@ -217,3 +218,117 @@ def test_divider_without_an_fb_edge_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(fit.sim, "simulate_paused", divider_paused([], None))
     with pytest.raises(measure.MeasureError):
         fit.divider_delay(Point(tmp_path), 4.75e9)
+
+
+# FIT FOR THE LOOP BENCH
+
+CASES = Path(__file__).resolve().parent / "cases"
+TAPS = ([0.2, 0.275, 0.35, 0.425, 0.5], 0.19, 0.51)
+
+
+def probe_of(frequencies, probed):
+    def probe(band):
+        probed.append(band)
+        return frequencies[band]
+    return probe
+
+
+@pytest.mark.parametrize("target, band", [(4.81e9, 0), (4.79e9, 1), (4.8e9, 1), (4.61e9, 1), (4.59e9, 2)])
+def test_reaching_band_is_the_slowest_that_reaches_the_target(target, band):
+    probed = []
+    frequencies = [5.0e9, 4.8e9, 4.6e9] + [4.0e9 - 0.1e9 * code for code in range(13)]
+    assert fit.reaching_band(probe_of(frequencies, probed), target)[0] == band
+    assert probed == list(range(band + 2))
+
+
+def test_reaching_band_stops_at_either_end():
+    probed = []
+    frequencies = [4.5e9 - 0.1e9 * code for code in range(16)]
+    band, found = fit.reaching_band(probe_of(frequencies, probed), 4.75e9)
+    assert band == 0 and probed == [0] and found == {0: 4.5e9}
+    band, _ = fit.reaching_band(probe_of(frequencies, []), 2.0e9)
+    assert band == 15
+
+
+def test_reaching_band_fails_on_a_band_faster_than_the_one_before():
+    frequencies = [5.0e9, 4.8e9, 4.9e9] + [4.0e9] * 13
+    with pytest.raises(measure.MeasureError, match="band 2 runs faster than band 1"):
+        fit.reaching_band(probe_of(frequencies, []), 4.7e9)
+
+
+def band_samples(parameters, band, temp, vdd):
+    coefficients = fit.coefficients_of(parameters)
+    return [fit.Sample(band, level, temp, vdd, float(fit.ring_frequency(coefficients, band, level, temp, vdd)))
+            for level in fit.LEVELS]
+
+
+@pytest.mark.parametrize("name, temp, vdd, band, tolerance", [("model_tt", 25.0, 0.7, 0, 1e-6),
+                                                              ("model_ss", 105.0, 0.665, 0, 1e-3),
+                                                              ("model_ff", -40.0, 0.735, 2, 1e-3)])
+def test_loop_file_runs_the_band_as_the_full_file_at_the_corner(tmp_path, name, temp, vdd, band, tolerance):
+    full = fit.read_parameters(CASES / f"{name}.params")
+    parameters = dict(full)
+    parameters.update(fit.band_ring(band_samples(full, band, temp, vdd)))
+    fit.write_parameters(tmp_path / "loop.params", parameters, ["loop"])
+    loop = model.Fitted(fit.read_parameters(tmp_path / "loop.params"), vdd)
+    reference = model.Fitted(full, vdd)
+    for vctrl in np.linspace(0.2, 0.5, 13):
+        assert loop.frequency(band, vctrl, temp) == pytest.approx(reference.frequency(band, vctrl, temp), rel=tolerance)
+    # every band and temperature runs as the fitted band at the corner
+    assert loop.frequency(band + 5, 0.35, temp - 60) == pytest.approx(loop.frequency(band, 0.35, temp), rel=1e-12)
+    assert loop.lock_voltage(band, 4.75e9, temp) == pytest.approx(reference.lock_voltage(band, 4.75e9, temp), abs=5e-4)
+
+
+def test_band_ring_needs_one_band_at_four_levels():
+    full = fit.read_parameters(CASES / "model_tt.params")
+    samples = band_samples(full, 0, 25.0, 0.7)
+    with pytest.raises(measure.MeasureError, match="one band"):
+        fit.band_ring(samples + band_samples(full, 1, 25.0, 0.7))
+    with pytest.raises(measure.MeasureError, match="one band"):
+        fit.band_ring(samples + band_samples(full, 0, 105.0, 0.7))
+    with pytest.raises(measure.MeasureError):
+        fit.band_ring(samples[:3])
+    samples[2].frequency = 0.0
+    with pytest.raises(measure.MeasureError):
+        fit.band_ring(samples)
+
+
+def test_loop_fit_runs_the_corner_alone(tmp_path, monkeypatch):
+    full = fit.read_parameters(CASES / "model_tt.params")
+    coefficients = fit.coefficients_of(full)
+    rings, pumps = [], []
+    point = Point(tmp_path)
+    point.temp, point.vdd = 105.0, 0.665
+
+    def ring_run(point, band, temp, vdd, timing, state, levels=fit.LEVELS):
+        rings.append((band, temp, vdd, tuple(levels)))
+        return [fit.Sample(band, level, temp, vdd, float(fit.ring_frequency(coefficients, band, level, 25.0, 0.7)))
+                for level in levels]
+
+    def held_pump(point, temp, codes, state, settle, sampled=False, idle=0):
+        pumps.append((temp, codes, sampled, idle))
+        return [15e-6 / (1 - 0.03 * (code - 16)) for code in codes], [{"xbias.vg": 0.3}, {"xbias.vg": 0.31}]
+
+    table = (fit.PFD_ERRORS, GAIN * fit.PFD_ERRORS, 30e-12)
+    monkeypatch.setattr(fit, "ring_run", ring_run)
+    monkeypatch.setattr(fit, "held_pump", held_pump)
+    monkeypatch.setattr(fit, "pfd_table", lambda point, settled: table if settled == {"xbias.vg": 0.31} else None)
+    monkeypatch.setattr(fit, "bias_state", lambda point, temp: {"xbias.vg": 0.3 + temp / 1e4})
+    monkeypatch.setattr(fit, "bias_levels", lambda point, state: TAPS)
+    monkeypatch.setattr(fit, "divider_delay", lambda point, frequency: 54e-12)
+    monkeypatch.setattr(fit, "filter_values", lambda netlist, res_scale, cap_scale: (30e3, 4e-12, 0.2e-12))
+    point.params = {"res_scale": 1.0, "cap_scale": 1.0}
+
+    result = fit.loop_fit(point, 4.75e9)
+    # model_tt's bands 0 and 1 run at 4.88 and 4.62 GHz at the search tap
+    assert result.band == 0
+    assert rings == [(0, 105.0, 0.665, fit.LEVELS), (1, 105.0, 0.665, (fit.SEARCH_LEVEL,))]
+    assert pumps == [(105.0, (16, 8, 24), True, fit.PUMP_IDLE)]
+    fit.write_parameters(tmp_path / "loop.params", result.parameters, ["loop"])
+    fitted = model.Fitted(fit.read_parameters(tmp_path / "loop.params"), point.vdd)
+    assert fitted.pump(16, point.temp) == pytest.approx(15e-6, rel=1e-6)
+    assert fitted.pump(24, point.temp) == pytest.approx(15e-6 / (1 - 0.03 * 8), rel=1e-3)
+    assert fitted.frequency(0, 0.35, point.temp) == pytest.approx(
+        fit.ring_frequency(coefficients, 0, 0.35, 25.0, 0.7), rel=1e-6)
+    assert fitted.parameters["pfd_charge_fc_12"] == pytest.approx(GAIN * 200e-12 * 1e15)
+    assert fitted.parameters["divider_delay_ps"] == pytest.approx(54.0)

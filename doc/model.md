@@ -85,13 +85,15 @@ buffer and prescaler as in the core.
   terms are quadratic in vctrl.
 - One held-out run in a band that the fit does not use, at 0.2, 0.3, 0.4 and 0.5 V. Its largest frequency error
   is printed as `fit_error_pct`.
-- PFD-pump charge per cycle at 13 phase errors with vctrl held at 0.35 V, after 12 cycles at zero error.
-- Pump current with force_up high into vctrl held at 0.35 V, as the gain calibration draws it. One run at each
-  temperature counts five reference cycles at code 16, and at the corner's temperature the same run goes on to
-  codes 8 and 24, two cycles after each change. The temperature law is the quadratic through the three code-16
-  currents, and the trim step is the least-squares fit of the law above to codes 8 and 24.
+- Pump current with force_up high into vctrl held at 0.35 V, as the gain calibration draws it. The run at the
+  corner's temperature counts five reference cycles at code 16 and goes on to codes 8 and 24, two cycles after
+  each change. The runs at the other two temperatures count code 16 alone. The temperature law is the quadratic
+  through the three code-16 currents, and the trim step is the least-squares fit of the law above to codes 8
+  and 24.
+- PFD-pump charge per cycle at 13 phase errors with vctrl held at 0.35 V, after two cycles at zero error.
 - Bias taps and window thresholds from one operating point a preset code, the filter values from the `lpf`
-  netlist and the divider delay from one prescaler and counter run at 4.75 GHz.
+  netlist and the divider delay from one prescaler and counter run at 4.75 GHz, which stops at the first pause
+  after fb's edge.
 
 Band 0 runs first with 1 ns per level at a 2 ps step. Every later run is sized from its periods. A ring follows a
 vctrl step within its next cycle, so each level after the first waits one period and then counts over 2.2
@@ -102,15 +104,53 @@ the fit.
 
 The bias cell's operating point with its clock stopped fails at -40 C at ss and ff, so every deck of the fit
 starts from the bias state. An operating point of the unclocked copy (`bias_dc`, whose switched capacitor is the
-resistor it averages to) with `rshunt=1e12` is taken at each temperature. The ring runs use that copy with its
-state as `.ic`, the pump runs use the clocked cell from the same state, and the bias levels use the copy with the
-state as `.nodeset`. Newton passes through a singular matrix on the way to the pump runs' operating point at
--40 C, which gmin stepping resolves, and the pump runs accept that warning alone. The pump reference still moves
-after six cycles from its state at ff, which bent the PFD-pump table, hence the 12 warm-up cycles.
+resistor it averages to) with `rshunt=1e12` is taken at each temperature, as the first point of a one-step
+transient because ngspice in batch mode runs an `.op` card twice. The ring runs use that copy with its state as
+`.ic`, and the bias levels use it as `.nodeset`.
+
+The pump runs use the clocked cell. From the bias state its pump reference rings for some 40 cycles towards its
+clocked state, so the run at the corner's temperature counts from the 41st cycle. That run also samples the bias
+and pump 1 ns before a clock edge at two points, at the end of the code-16 window and three cycles after
+force_up falls at the end of the run. It fails if a bias node there still moves by more than 1 mV from the cycle
+before. The pump's stacked logic nodes are left out of that check, because they drift by leakage.
+
+- The runs at the other temperatures start from the first sample, moved by the change of the bias state between
+  the two temperatures. They count from the 11th cycle, since at ss and -40 C the reference still rings by 0.3%
+  at the 7th.
+- The PFD-pump table starts from an operating point that holds the bias and pump at the second sample and the PFD
+  at rest, in place of uic. Under uic the FinFETs' internal nodes start at 0 V, and that kick left the pump
+  reference ringing for 50 ns and moved the table's first charges by 1%.
+
+Newton passes through a singular matrix on the way to the pump runs' operating point at -40 C, which gmin
+stepping resolves, and the pump runs accept that warning alone.
 
 The ring's form is fitted by damped Gauss-Newton on the log of the period. The vctrl switch is taken at its
 design value of 1 kOhm, because no bench measures it. The window thresholds are the bias levels, without the
 comparators' offset.
+
+### Fit of the loop bench
+
+The `loop` bench runs the model at its own corner, in the band of N = 19 and at code 16, so its fit (`loop_fit`)
+runs only what those need, every run at the corner's temperature and supply:
+
+- ring in band 0 at the five levels, then bands 1, 2 and so on at the 0.35 V tap alone, up to the first that
+  runs below 4.75 GHz;
+- a five-level run of the chosen band when it is not band 0;
+- the pump run at the corner's temperature, the PFD-pump table from its state, the bias levels and the divider
+  delay, as above.
+
+The band is the slowest one that reaches 4.75 GHz at the tap, as the logic's search finds it, or band 0 when none
+does. We do not take the nearest band, because at tt band 1 is nearer by measurement (4.643 against 4.897 GHz),
+while the full fit's form, 0.4% low at the tap in band 0, puts band 0 nearer. The slowest reaching band is the
+full fit's band at tt, ss and ff.
+
+Its parameter file takes the band's ring as the fixed part of the form, a cubic fitted to the five levels, and
+sets every bit weight, shape, temperature and supply term to zero. The pump current is the one measured at the
+corner's temperature, with no temperature law. The model reads the file as it reads a full one, but it holds only
+at that corner and in that band, and the file's heading says so. Every other parameter is the full fit's, from
+the same runs. A file
+built in this way from the form of `model_ss.params` or `model_ff.params` runs within 0.1% of that form over
+0.2 to 0.5 V at the corner (within rounding for `model_tt.params`, whose corner is the form's centre).
 
 ## Model bench
 
