@@ -707,8 +707,8 @@ def corner_only(runs):
 # FIT FOR THE LOOP BENCH
 # The loop bench runs the model at its own corner's temperature and supply, in the band of N = 19. Its parameter file
 # holds that band's ring as the fixed part of the form, with every bit weight, shape, temperature and supply term at
-# zero, and the pump at the corner's temperature with no temperature law. The model reads it as it reads a full file,
-# and it holds at that corner and in that band alone.
+# zero, and the pump current at code 16 and the corner's temperature, with no temperature law and no trim step. The
+# model reads it as it reads a full file, and it holds at that corner, band and code alone.
 
 FIXED_TERMS = 4  # ring_fixed_0 to _3
 
@@ -738,8 +738,8 @@ def band_ring(samples):
 
 def loop_fit(point, target):
     """The block runs of the loop bench and its parameters, all at the corner's temperature and supply: the band
-    that reaches TARGET at the search tap and its ring, the pump at codes 16, 8 and 24 and the PFD-pump table from
-    its state, the bias levels and the divider delay."""
+    that reaches TARGET at the search tap and its ring, the pump at code 16 and the PFD-pump table from its state,
+    the bias levels and the divider delay."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     temp, vdd = point.temp, point.vdd
     timing = Timing()
@@ -758,9 +758,9 @@ def loop_fit(point, target):
         return band, probed, first if band == 0 else ring_run(point, band, temp, vdd, timing, card)
 
     def pump_then_table():
-        currents, (_, idle) = held_pump(point, temp, (DEFAULT_TRIM,) + TRIM_CODES, card, pfdcp.DRIFT_SETTLE,
-                                        sampled=True, idle=PUMP_IDLE)
-        return currents, pfd_table(point, idle)
+        (current,), (_, idle) = held_pump(point, temp, (DEFAULT_TRIM,), card, pfdcp.DRIFT_SETTLE, sampled=True,
+                                          idle=PUMP_IDLE)
+        return current, pfd_table(point, idle)
 
     state = bias_state(point, temp)
     card = ic_card(state)
@@ -770,18 +770,14 @@ def loop_fit(point, target):
         levels = pool.submit(bias_levels, point, state)
         delay = pool.submit(divider_delay, point, RATIOS[-1] * FREF)
         band, probed, samples = ringed.result()
-        currents, table = pumped.result()
-        current = currents[0]
-        step = trim_step(TRIM_CODES, currents[1:], current)
+        current, table = pumped.result()
         parameters = band_ring(samples)
-        parameters.update(block_parameters(point, table, current, step, (0.0, 0.0), levels.result(), delay.result()))
+        parameters.update(block_parameters(point, table, current, 0.0, (0.0, 0.0), levels.result(), delay.result()))
 
     notes = [f"ring runs: {len(probed) + (band != 0)}, bands at the search tap: "
              + ", ".join(f"{code}:{frequency / 1e9:.3f}" for code, frequency in probed.items())
              + f" GHz; band {band} at {', '.join(map(str, LEVELS))} V",
-             f"pump current with force_up at {temp:g} C: " + ", ".join(f"code {code} {found * 1e6:.2f} uA" for code, found
-                                                                     in zip((DEFAULT_TRIM,) + TRIM_CODES, currents))
-             + f", trim step {step * 100:.2f}% at code 16"]
+             f"pump current with force_up at code 16: {current * 1e6:.2f} uA at {temp:g} C"]
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return Fit(parameters, samples, residual_pct=error_pct(parameters, samples), cpu_s=spent, notes=notes, band=band)

@@ -323,11 +323,11 @@ def test_loop_fit_runs_the_corner_alone(tmp_path, monkeypatch):
     # model_tt's bands 0 and 1 run at 4.88 and 4.62 GHz at the search tap
     assert result.band == 0
     assert rings == [(0, 105.0, 0.665, fit.LEVELS), (1, 105.0, 0.665, (fit.SEARCH_LEVEL,))]
-    assert pumps == [(105.0, (16, 8, 24), True, fit.PUMP_IDLE)]
+    assert pumps == [(105.0, (16,), True, fit.PUMP_IDLE)]
     fit.write_parameters(tmp_path / "loop.params", result.parameters, ["loop"])
     fitted = model.Fitted(fit.read_parameters(tmp_path / "loop.params"), point.vdd)
     assert fitted.pump(16, point.temp) == pytest.approx(15e-6, rel=1e-6)
-    assert fitted.pump(24, point.temp) == pytest.approx(15e-6 / (1 - 0.03 * 8), rel=1e-3)
+    assert fitted.parameters["pump_trim_step"] == 0.0
     assert fitted.frequency(0, 0.35, point.temp) == pytest.approx(
         fit.ring_frequency(coefficients, 0, 0.35, 25.0, 0.7), rel=1e-6)
     assert fitted.parameters["pfd_charge_fc_12"] == pytest.approx(GAIN * 200e-12 * 1e15)

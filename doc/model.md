@@ -136,8 +136,8 @@ runs only what those need, every run at the corner's temperature and supply:
 - ring in band 0 at the five levels, then bands 1, 2 and so on at the 0.35 V tap alone, up to the first that
   runs below 4.75 GHz;
 - a five-level run of the chosen band when it is not band 0;
-- the pump run at the corner's temperature, the PFD-pump table from its state, the bias levels and the divider
-  delay, as above.
+- the pump run at the corner's temperature at code 16 alone, the PFD-pump table from its state, the bias levels
+  and the divider delay, as above.
 
 The band is the slowest one that reaches 4.75 GHz at the tap, as the logic's search finds it, or band 0 when none
 does. We do not take the nearest band, because at tt band 1 is nearer by measurement (4.643 against 4.897 GHz),
@@ -146,9 +146,10 @@ full fit's band at tt, ss and ff.
 
 Its parameter file takes the band's ring as the fixed part of the form, a cubic fitted to the five levels, and
 sets every bit weight, shape, temperature and supply term to zero. The pump current is the one measured at the
-corner's temperature, with no temperature law. The model reads the file as it reads a full one, but it holds only
-at that corner and in that band, and the file's heading says so. Every other parameter is the full fit's, from
-the same runs. A file
+corner's temperature, with no temperature law and a trim step of zero. The model reads the file as it reads a
+full one, but it holds only at that corner, in that band and at code 16, and the file's heading says so. Its
+PFD-pump table starts from a pump run without the trim codes, so it is not exactly the full fit's. In scratch runs
+of both fits at tt the two tables agreed within 0.05% at every error but 25 ps, where they differed by 0.6%. A file
 built in this way from the form of `model_ss.params` or `model_ff.params` runs within 0.1% of that form over
 0.2 to 0.5 V at the corner (within rounding for `model_tt.params`, whose corner is the form's centre).
 
