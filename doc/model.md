@@ -149,7 +149,7 @@ sets every bit weight, shape, temperature and supply term to zero. The pump curr
 corner's temperature, with no temperature law and a trim step of zero. The model reads the file as it reads a
 full one, but it holds only at that corner, in that band and at code 16, and the file's heading says so. Its
 PFD-pump table starts from a pump run without the trim codes, so it is not exactly the full fit's. In scratch runs
-of both fits at tt the two tables agreed within 0.05% at every error but 25 ps, where they differed by 0.6%. A file
+of both fits at tt the two tables agreed within 0.05% at every error but +25 ps, where they differed by 0.6%. A file
 built in this way from the form of `model_ss.params` or `model_ff.params` runs within 0.1% of that form over
 0.2 to 0.5 V at the corner (within rounding for `model_tt.params`, whose corner is the form's centre).
 
