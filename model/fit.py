@@ -674,8 +674,8 @@ def corner_fit(point):
 
 def block_parameters(point, table, current, step, laws, levels, delay):
     """Every parameter but the ring's form, from the PFD-pump TABLE (errors, charges, pulse), the pump CURRENT at
-    code 16 and 25 C with its trim STEP and temperature LAWS, the bias LEVELS (taps, low, high) and the divider
-    DELAY, all in SI units."""
+    code 16 with its trim STEP and its temperature LAWS about 25 C, the bias LEVELS (taps, low, high) and the
+    divider DELAY, all in SI units."""
     errors, charges, pulse = table
     taps, low, high = levels
     resistance, c1, c2 = filter_values(point.netlist, point.params["res_scale"], point.params["cap_scale"])
@@ -744,7 +744,7 @@ def loop_fit(point, target):
     temp, vdd = point.temp, point.vdd
     timing = Timing()
 
-    # ring: band 0 sizes every later run, then single-level probes at the search tap
+    # band 0 at every level sizes the later runs, which probe the search tap alone
     def ring():
         first = ring_run(point, 0, temp, vdd, timing, card)
         at_tap = {0: next(sample.frequency for sample in first if sample.vctrl == SEARCH_LEVEL)}

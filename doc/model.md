@@ -90,7 +90,8 @@ buffer and prescaler as in the core.
   each change. The runs at the other two temperatures count code 16 alone. The temperature law is the quadratic
   through the three code-16 currents, and the trim step is the least-squares fit of the law above to codes 8
   and 24.
-- PFD-pump charge per cycle at 13 phase errors with vctrl held at 0.35 V, after two cycles at zero error.
+- PFD-pump charge per cycle at 13 phase errors with vctrl held at 0.35 V, after one cycle of lead-in and two at
+  zero error.
 - Bias taps and window thresholds from one operating point a preset code, the filter values from the `lpf`
   netlist and the divider delay from one prescaler and counter run at 4.75 GHz, which stops at the first pause
   after fb's edge.
@@ -119,7 +120,8 @@ before. The pump's stacked logic nodes are left out of that check, because they 
   at the 7th.
 - The PFD-pump table starts from an operating point that holds the bias and pump at the second sample and the PFD
   at rest, in place of uic. Under uic the FinFETs' internal nodes start at 0 V, and that kick left the pump
-  reference ringing for 50 ns and moved the table's first charges by 1%.
+  reference ringing for 50 ns and moved the table's first charges by 1%. In a scratch run at ff, 12 warm-up
+  cycles in place of two moved no charge of the table by more than 0.05%.
 
 Newton passes through a singular matrix on the way to the pump runs' operating point at -40 C, which gmin
 stepping resolves, and the pump runs accept that warning alone.
@@ -140,9 +142,10 @@ runs only what those need, every run at the corner's temperature and supply:
   and the divider delay, as above.
 
 The band is the slowest one that reaches 4.75 GHz at the tap, as the logic's search finds it, or band 0 when none
-does. We do not take the nearest band, because at tt band 1 is nearer by measurement (4.643 against 4.897 GHz),
-while the full fit's form, 0.4% low at the tap in band 0, puts band 0 nearer. The slowest reaching band is the
-full fit's band at tt, ss and ff.
+does. We do not take the nearest band, because at tt band 1 is nearer by measurement (4.643 against 4.897 GHz in
+the scratch runs of this fit), while the full fit's form, 0.4% low at the tap in band 0, puts band 0 nearer. The
+slowest reaching band is the band that the full fit chose at tt, ss and ff in the clean-clone run of commit
+9a26e88 (0, 0 and 2).
 
 Its parameter file takes the band's ring as the fixed part of the form, a cubic fitted to the five levels, and
 sets every bit weight, shape, temperature and supply term to zero. The pump current is the one measured at the
