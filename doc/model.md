@@ -156,6 +156,11 @@ of both fits at tt the two tables agreed within 0.05% at every error but +25 ps,
 built in this way from the form of `model_ss.params` or `model_ff.params` runs within 0.1% of that form over
 0.2 to 0.5 V at the corner (within rounding for `model_tt.params`, whose corner is the form's centre).
 
+In `signoff sim signoff/pll.toml loop --corner tt` at commit 0640b19 the loop's fit took 96.6 CPU s, against 448 s
+for the full fit in the clean-clone run of commit 9a26e88. It chose band 0 and put the lock estimate at 0.3300 V
+against 0.3307 V, and the model's errors against the transistors moved by less than 0.1 percentage point. In scratch
+runs at tt on the loaded machine it took 88 and 109 CPU s, one either side of a full fit of 281 CPU s.
+
 ## Model bench
 
 The `model` bench fits at its corner, writes the parameter file and reads it back with the model's checks. It
