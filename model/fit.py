@@ -1,3 +1,4 @@
+import itertools
 import re
 import resource
 import sys
@@ -257,13 +258,50 @@ def search_choice(coefficients, target, temp, vdd):
 
 PFD_ERRORS = np.array([-200, -100, -50, -25, -10, -5, 0, 5, 10, 25, 50, 100, 200]) * 1e-12
 PFD_LEVEL = pfdcp.FORCE_LEVEL
-PFD_WARMUP = 12  # the bias's pump reference rings for about 60 ns after its clock starts
+PFD_LEAD = 1  # bias clock cycles from the pump run's state to the first reference edge
+PFD_WARMUP = pfdcp.WARMUP
+PFD_REST = 0.5e-9  # from the cleared flops to the PFD's state at rest
 DEFAULT_TRIM = 16
 TRIM_CODES = (8, 24)  # either side of the default, for the trim law
 
 
-def pfd_table(point, state):
-    body, ref, cycles = pfdcp.sweep_deck(point, (PFD_LEVEL,), PFD_ERRORS, PFD_WARMUP, state)
+def pfd_state(point):
+    """{node: volts} of the PFD at rest with both inputs low, from its flops cleared by .ic."""
+    nodes = [f"xpfd.{node}" for node in loop.inner_nodes(point.netlist, "pfd")] + ["up", "upb", "dn", "dnb"]
+    cleared = " ".join(f"v(xpfd.{node})={'{vdd}' if high else 0}" for node, high in loop.PFD_CLEARED.items())
+    body = f"""
+.options rshunt=1e12
+Vsupply vdd 0 {{vdd}}
+Xpfd vdd 0 0 0 up upb dn dnb pfd
+.ic {cleared}
+.tran 1p {PFD_REST:.4e} 0 {pfdcp.MAX_STEP:.3e} uic
+"""
+    table, _ = sim.simulate(point, "pfd_state", body, [f"v({node})" for node in nodes])
+    missing = [node for node in nodes if f"v({node})" not in table]
+    if missing:
+        raise sim.SimulationError(f"pfd_state: no value for {', '.join(missing)}")
+    return {node: float(table[f"v({node})"][-1]) for node in nodes}
+
+
+def pfd_table(point, settled):
+    """Charge of each phase error into the held calibration level, and the narrowest reset pulse. SETTLED is the
+    state of the clocked bias and pump with force_up low that held_pump samples at the corner's temperature,
+    {node: volts}, 1 ns before a rising edge of the bias clock."""
+    # The operating point holds every node of the bias, pump and PFD at its state, in place of uic. Under uic the
+    # FinFETs' internal nodes start at 0 V, and even with the bench clamps that kick left the pump reference ringing
+    # by 2 mV on its servo's gate for 50 ns, which moved the first charges of the table by 1%. With only the flops
+    # held, the operating point fails at ff, and with the flops as a nodeset it lands on their metastable point.
+    ref, fb, cycles = pfdcp.schedule((PFD_LEVEL,), PFD_ERRORS, PFD_WARMUP, 1e-9 + PFD_LEAD * pfdcp.PERIOD)
+    body = "\n".join([
+        pfdcp.fixture(ic_card({**settled, **pfd_state(point)})),
+        "Vforce force_up 0 0",
+        pfdcp.bias_clock(),
+        pfdcp.pwl("Vref_source", "ref_source", pfdcp.clock_pwl(ref, pfdcp.PERIOD / 2, point.vdd)),
+        pfdcp.pwl("Vfb_source", "fb_source", pfdcp.clock_pwl(fb, pfdcp.PERIOD / 2, point.vdd)),
+        f"Vhold vctrl 0 {PFD_LEVEL}",
+        f"Vfilter vint 0 {PFD_LEVEL}",
+        f".tran 1p {ref[-1] + 3 * pfdcp.PERIOD / 4 + 10e-12:.6e} 0 {pfdcp.MAX_STEP:.3e}",
+    ])
     table, _ = sim.simulate(point, "pfd_table", body, ["i(vhold)", "v(up)", "v(dn)"])
     errors, charges = pfdcp.cycle_charges(table["time"], pfdcp.current_of(table), ref, cycles)[PFD_LEVEL]
     if not measure.monotonic(errors, charges):
@@ -272,8 +310,23 @@ def pfd_table(point, state):
     return errors, charges, pulse
 
 
+def operating_point(point, name, body, nodes, **options):
+    """{node: volts} of NODES at the operating point of BODY, which has no analysis card."""
+    # the first point of a one-step transient, since ngspice in batch mode runs an .op card twice
+    table, _ = sim.simulate(point, name, body + "\n.tran 1p 1p\n", [f"v({node})" for node in nodes], **options)
+    missing = [node for node in nodes if f"v({node})" not in table]
+    if missing:
+        raise sim.SimulationError(f"{name}: no operating point for {', '.join(missing)}")
+    return {node: float(table[f"v({node})"][0]) for node in nodes}
+
+
+def ic_card(state):
+    # under uic a capacitor to a supply that is not listed starts as if the supply were at 0 V
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in state.items()) + " v(vdd)={vdd}"
+
+
 def bias_state(point, temp):
-    """.ic card of the bias nodes at their operating point at TEMP, the switched capacitor standing in as its
+    """{node: volts} of the bias nodes at their operating point at TEMP, the switched capacitor standing in as its
     resistor. The operating point fails at ss and -40 C without the shunt."""
     nodes = [f"xbias.{node}" for node in loop.inner_nodes(point.netlist, "bias")] + list(loop.BIAS_NETS)
     body = f"""
@@ -282,29 +335,46 @@ Vsupply vdd 0 {{vdd}}
 {loop.bias_at_dc(point.netlist)}
 Xbias vdd 0 0 iref vbn vbp 0 vdd 0 vref vlo vhi bias_dc
 Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
-.op
 """
-    table, _ = sim.simulate(point, f"bias_state_t{temp:g}", body, [f"v({node})" for node in nodes], temp=temp)
-    pairs = [f"v({node})={table[f'v({node})'][0]:.6g}" for node in nodes] + ["v(vdd)={vdd}"]
-    return ".ic " + " ".join(pairs)
+    return operating_point(point, f"bias_state_t{temp:g}", body, nodes, temp=temp)
 
 
 PUMP_CYCLES = 5  # reference cycles counted at each code
 CODE_SETTLE = 2  # reference cycles after a code change
+# From the bias state, whose switched capacitor is a resistor, the pump reference rings for some 40 cycles towards its
+# clocked state. Started from the clocked state at the corner's temperature, moved by the bias state's change, it
+# rings less, but still by 0.3% at ss and -40 C, where the 11th to 15th cycles read 0.08% from the 41st to 45th of a
+# run from the bias state.
+SHIFTED_SETTLE = 10  # reference cycles before the window at the other temperatures
+PUMP_IDLE = 3  # reference cycles after force_up falls, before the state that the PFD-pump table starts from
 
 
-def held_pump(point, temp, codes, state):
+def pump_nodes(netlist):
+    return [f"{instance}.{node}" for instance, cell in (("xbias", "bias"), ("xcp", "cp"))
+            for node in loop.inner_nodes(netlist, cell)] + list(loop.BIAS_NETS)
+
+
+def held_pump(point, temp, codes, state, settle, sampled=False, idle=0):
     """Mean pump current at each trim code in turn with force_up high into vctrl held at the calibration level, as
-    the gain calibration draws it, from the bias's operating point at TEMP. The first code waits for the bias's
-    reference to settle, and each later one for CODE_SETTLE cycles."""
+    the gain calibration draws it, from the .ic card STATE of the bias at TEMP. The first code waits SETTLE cycles
+    for the bias's reference to settle, and each later one CODE_SETTLE cycles. When SAMPLED, also {node: volts} of
+    the bias and pump 1 ns before a rising edge of the bias clock: at the end of the first code's window, and IDLE
+    cycles after the last window, where force_up has fallen and the code is back at the default. Each sample fails
+    unless the bias in it agrees within loop.STATE_DRIFT with the same phase a cycle before; a stacked node of the
+    pump's logic drifts by leakage."""
     windows, changes = [], []
-    time = 1e-9 + pfdcp.DRIFT_SETTLE * pfdcp.PERIOD
+    time = 1e-9 + settle * pfdcp.PERIOD
     for index, code in enumerate(codes):
         if index:
             changes.append((time, code))
             time += CODE_SETTLE * pfdcp.PERIOD
         windows.append((time, time + PUMP_CYCLES * pfdcp.PERIOD))
         time += PUMP_CYCLES * pfdcp.PERIOD
+    force = "{vdd}"
+    if idle:
+        changes.append((time, DEFAULT_TRIM))
+        force = f"PWL(0 {{vdd}} {time:.6e} {{vdd}} {time + 20e-12:.6e} 0)"
+        time += idle * pfdcp.PERIOD
     sources = []
     for bit in range(5):
         level = lambda code: "{vdd}" if code >> bit & 1 else "0"  # noqa: E731
@@ -319,15 +389,17 @@ def held_pump(point, temp, codes, state):
 Vsupply vdd 0 {{vdd}}
 Xclock_drive vdd 0 clock_source clock clkdrv
 Xbias vdd 0 clock iref vbn vbp 0 vdd 0 vref vlo vhi bias
-Xcp vdd 0 vdd 0 vctrl iref trim4 trim3 trim2 trim1 trim0 vdd vdd cp
+Xcp vdd 0 vdd 0 vctrl iref trim4 trim3 trim2 trim1 trim0 vdd force_up cp
 {chr(10).join(sources)}
+Vforce force_up 0 {force}
 {pfdcp.bias_clock()}
 Vhold vctrl 0 {PFD_LEVEL}
 {state}
 .tran 1p {time + 10e-12:.6e} 0 {pfdcp.MAX_STEP:.3e}
 """
+    nodes = pump_nodes(point.netlist) if sampled else []
     # Newton meets a singular matrix on the way to this operating point at -40 C, which gmin stepping resolves
-    deck = sim.deck(point, f"pump_t{temp:g}", body, ["i(vhold)"], temp=temp,
+    deck = sim.deck(point, f"pump_t{temp:g}", body, ["i(vhold)"] + [f"v({node})" for node in nodes], temp=temp,
                     includes=[sim.ROOT / "bench" / "drivers.spice"])
     sim.run(deck)
     table = sim.read(deck.with_suffix(".dat"))
@@ -337,7 +409,25 @@ Vhold vctrl 0 {PFD_LEVEL}
         currents.append(float(charge[0] / (end - begin)))
         if not currents[-1] > 0:
             raise measure.MeasureError(f"no pump current at code {code} and {temp:g} C")
-    return currents
+    if not sampled:
+        return currents, []
+    found = []
+    judged = [index for index, node in enumerate(nodes) if not node.startswith("xcp.")]
+    for at in [windows[0][1] - 1e-9] + [time - 1e-9] * bool(idle):
+        last, before = loop.state_samples(table, nodes, [at, at - pfdcp.PERIOD])
+        moved = np.abs(last - before)[judged]
+        if moved.max() > loop.STATE_DRIFT:
+            worst = judged[int(np.argmax(moved))]
+            raise measure.MeasureError(f"{nodes[worst]} still moves {moved.max() * 1e3:.2f} mV a cycle at "
+                                       f"{at * 1e9:.0f} ns in the pump run at {temp:g} C")
+        found.append(dict(zip(nodes, last.tolist())))
+    return currents, found
+
+
+def shifted_state(settled, temp_state, corner_state):
+    """.ic card of the bias at another temperature: the settled clocked state at the corner's temperature, moved
+    by the change of the bias's operating point between the two temperatures."""
+    return ic_card({node: settled[node] + temp_state[node] - corner_state[node] for node in corner_state})
 
 
 def trim_step(codes, currents, default_current):
@@ -373,7 +463,7 @@ TAP_CODES = range(5)
 def bias_levels(point, state):
     """Preset taps and window thresholds. The operating point of each code starts from the bias state of code 2,
     because it fails from a cold guess at ff and -40 C."""
-    guess = state.replace(".ic ", ".nodeset ", 1)
+    guess = ic_card(state).replace(".ic ", ".nodeset ", 1)
     taps, low, high = [], None, None
     for code in TAP_CODES:
         bits = " ".join("vdd" if code >> bit & 1 else "0" for bit in (2, 1, 0))
@@ -384,12 +474,11 @@ Vsupply vdd 0 {{vdd}}
 xbias vdd 0 0 iref vbn vbp {bits} vref vlo vhi bias_dc
 Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
 {guess}
-.op
 """
-        table, _ = sim.simulate(point, f"bias_levels_{code}", body, ["v(vref)", "v(vlo)", "v(vhi)"])
-        taps.append(float(table["v(vref)"][0]))
+        found = operating_point(point, f"bias_levels_{code}", body, ["vref", "vlo", "vhi"])
+        taps.append(found["vref"])
         if code == 0:
-            low, high = float(table["v(vlo)"][0]), float(table["v(vhi)"][0])
+            low, high = found["vlo"], found["vhi"]
     if any(later <= earlier for earlier, later in zip(taps, taps[1:])):
         raise measure.MeasureError(f"the preset taps do not rise with the code: {taps}")
     return taps, low, high
@@ -418,6 +507,9 @@ def filter_values(netlist, res_scale, cap_scale):
 
 # DIVIDER
 
+DELAY_FIRST_PAUSE = 17  # clock cycles from t = 0
+
+
 def divider_delay(point, frequency):
     """Delay from the clock edge that ends an fb count to the fb edge, at N = 19 near FREQUENCY, counters
     released from reset after three cycles."""
@@ -439,7 +531,19 @@ Xpfd fb vdd gate
 .options method=trap
 .tran {min(period / div.STEPS_PER_CYCLE, div.MAX_STEP):.4e} {stop:.4e} uic
 """
-    table, _ = sim.simulate(point, "divider_delay", body, ["v(clk)", "v(fb)"])
+
+    # The run stops at the first pause after fb's edge, which comes some 17 cycles after the release. A pause is a
+    # breakpoint of the transient, so the pauses fall on the clock source's own corners, where they move no time step.
+    cycle = float(f"{period:.4e}")
+    pauses = (cycle * count for count in itertools.count(DELAY_FIRST_PAUSE))
+
+    def until_edge(table):
+        if measure.crossings(table["time"], table["v(fb)"], point.vdd / 2, "rise", release).size:
+            return None
+        return next(pauses)
+
+    table, _ = sim.simulate_paused(point, "divider_delay", body, ["v(clk)", "v(fb)"], ["v(fb)"], next(pauses),
+                                   until_edge)
     clock = measure.crossings(table["time"], table["v(clk)"], point.vdd / 2, "rise")
     fb = measure.crossings(table["time"], table["v(fb)"], point.vdd / 2, "rise", release)
     if fb.size < 1 or not np.any(clock < fb[0]):
@@ -458,6 +562,7 @@ class Fit:
     residual_pct: float = 0.0
     cpu_s: float = 0.0
     notes: list = field(default_factory=list)
+    band: int = -1  # the one band that the loop bench's form describes
 
 
 def corner_fit(point):
@@ -479,7 +584,7 @@ def corner_fit(point):
                 pending[key] = Future()
         if owner:
             try:
-                runs[key] = ring_run(point, band, at_temp, at_vdd, timing, states[at_temp], levels)
+                runs[key] = ring_run(point, band, at_temp, at_vdd, timing, ic_card(states[at_temp]), levels)
                 pending[key].set_result(runs[key])
             except Exception as error:
                 pending[key].set_exception(error)
@@ -490,8 +595,8 @@ def corner_fit(point):
         return found.frequency, 0.0
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        # The bias's operating point at -40 C fails at ss from a cold guess, so every ring and pump run starts from
-        # the state of its own temperature.
+        # The bias's operating point at -40 C fails at ss from a cold guess, so every run starts from the state of
+        # its own temperature.
         states = dict(zip(TEMPERATURES, pool.map(lambda other: bias_state(point, other), TEMPERATURES)))
 
         # the fastest band, then the bisections that reach the highest and lowest targets; the slowest band
@@ -503,7 +608,18 @@ def corner_fit(point):
         rows = np.array([[1, *band_bits(band)] for band, _, _ in runs])
         if np.linalg.matrix_rank(rows) < 5:
             ring(15)
-        pumped = pool.submit(pfd_table, point, states[temp])
+
+        # The pump run at the corner's temperature gives the settled state of the clocked bias and pump, from which
+        # the PFD-pump table and the pump runs at the other temperatures start.
+        def pump_then_table():
+            currents, (forced, idle) = held_pump(point, temp, (DEFAULT_TRIM,) + TRIM_CODES, ic_card(states[temp]),
+                                                 pfdcp.DRIFT_SETTLE, sampled=True, idle=PUMP_IDLE)
+            others = {other: pool.submit(held_pump, point, other, (DEFAULT_TRIM,),
+                                         shifted_state(forced, states[other], states[temp]), SHIFTED_SETTLE)
+                      for other in TEMPERATURES if other != temp}
+            return currents, pfd_table(point, idle), others
+
+        pumped = pool.submit(pump_then_table)
         levels = pool.submit(bias_levels, point, states[temp])
 
         # bands of every N at the corner, from a fit of the corner's own runs
@@ -513,24 +629,21 @@ def corner_fit(point):
         spare = [band for band in sorted(set(chosen.values()), key=lambda b: abs(b - chosen[16])) if (band, temp, vdd) not in runs]
         spare += [band for band in range(16) if (band, temp, vdd) not in runs and band not in spare]
         held_band = spare[0]
-        held = pool.submit(ring_run, point, held_band, temp, vdd, timing, states[temp], HELD_OUT_LEVELS)
+        held = pool.submit(ring_run, point, held_band, temp, vdd, timing, ic_card(states[temp]), HELD_OUT_LEVELS)
 
         # the other temperatures in the bands of the highest and lowest N, the supply ends in the first
         others = [(band, other, vdd) for other in TEMPERATURES if other != temp for band in (fastest, slowest)]
         others += [(fastest, temp, other) for other in SUPPLIES if other != vdd]
         list(pool.map(lambda key: ring(*key, OTHER_LEVELS), others))
 
-        pumps = {other: pool.submit(held_pump, point, other, (DEFAULT_TRIM,) + (TRIM_CODES if other == temp else ()),
-                                    states[other]) for other in TEMPERATURES}
         delay = pool.submit(divider_delay, point, RATIOS[-1] * FREF)
 
-        errors, charges, pulse = pumped.result()
+        at_temp, (errors, charges, pulse), pumps = pumped.result()
         taps, low, high = levels.result()
         held_out = held.result()
-        pumped_currents = {}
+        pumped_currents = {(temp, code): current for code, current in zip((DEFAULT_TRIM,) + TRIM_CODES, at_temp)}
         for other, found in pumps.items():
-            currents = found.result()
-            pumped_currents.update({(other, code): current for code, current in zip((DEFAULT_TRIM,) + TRIM_CODES, currents)})
+            pumped_currents[other, DEFAULT_TRIM] = found.result()[0][0]
         delay_s = delay.result()
 
     samples = [sample for found in runs.values() for sample in found]
@@ -548,21 +661,8 @@ def corner_fit(point):
     pump_1, pump_2, _ = temperature_law(temps, [currents[t] for t in temps])
     at_corner = 1 + pump_1 * (temp - TCENTRE) + pump_2 * (temp - TCENTRE) ** 2
     step = trim_step(TRIM_CODES, [pumped_currents[temp, code] for code in TRIM_CODES], current)
-    resistance, c1, c2 = filter_values(point.netlist, point.params["res_scale"], point.params["cap_scale"])
-
-    parameters.update({
-        "ring_vlow": LEVELS[0], "ring_vhigh": LEVELS[-1],
-        "pfd_reset_ps": pulse * 1e12, "pump_current_ua": current / at_corner * 1e6, "pump_trim_step": step,
-        "pump_temp_1": pump_1, "pump_temp_2": pump_2,
-        "filter_r_ohm": resistance, "filter_c1_pf": c1 * 1e12, "filter_c2_pf": c2 * 1e12,
-        "preset_switch_ohm": PRESET_SWITCH, "window_low": low, "window_high": high,
-        "divider_delay_ps": delay_s * 1e12,
-    })
-    for index, tap in enumerate(taps):
-        parameters[f"preset_tap_{index}"] = tap
-    for index, (error, charge) in enumerate(zip(errors, charges)):
-        parameters[f"pfd_error_ps_{index:02d}"] = round(float(error) * 1e12, 6)
-        parameters[f"pfd_charge_fc_{index:02d}"] = float(charge) / at_corner * 1e15
+    parameters.update(block_parameters(point, (errors, np.asarray(charges) / at_corner, pulse), current / at_corner,
+                                       step, (pump_1, pump_2), (taps, low, high), delay_s))
     notes.append("pump current with force_up at code 16: " + ", ".join(f"{currents[t] * 1e6:.2f} uA at {t:g} C" for t in temps)
                  + "; at codes " + ", ".join(f"{code} {pumped_currents[temp, code] * 1e6:.2f} uA" for code in TRIM_CODES)
                  + f", trim step {step * 100:.2f}% at code 16")
@@ -572,6 +672,29 @@ def corner_fit(point):
     return Fit(parameters, samples, held_out, held_error, residual, spent, notes)
 
 
+def block_parameters(point, table, current, step, laws, levels, delay):
+    """Every parameter but the ring's form, from the PFD-pump TABLE (errors, charges, pulse), the pump CURRENT at
+    code 16 with its trim STEP and its temperature LAWS about 25 C, the bias LEVELS (taps, low, high) and the
+    divider DELAY, all in SI units."""
+    errors, charges, pulse = table
+    taps, low, high = levels
+    resistance, c1, c2 = filter_values(point.netlist, point.params["res_scale"], point.params["cap_scale"])
+    parameters = {
+        "ring_vlow": LEVELS[0], "ring_vhigh": LEVELS[-1],
+        "pfd_reset_ps": pulse * 1e12, "pump_current_ua": current * 1e6, "pump_trim_step": step,
+        "pump_temp_1": laws[0], "pump_temp_2": laws[1],
+        "filter_r_ohm": resistance, "filter_c1_pf": c1 * 1e12, "filter_c2_pf": c2 * 1e12,
+        "preset_switch_ohm": PRESET_SWITCH, "window_low": low, "window_high": high,
+        "divider_delay_ps": delay * 1e12,
+    }
+    for index, tap in enumerate(taps):
+        parameters[f"preset_tap_{index}"] = tap
+    for index, (error, charge) in enumerate(zip(errors, charges)):
+        parameters[f"pfd_error_ps_{index:02d}"] = round(float(error) * 1e12, 6)
+        parameters[f"pfd_charge_fc_{index:02d}"] = float(charge) * 1e15
+    return parameters
+
+
 def corner_only(runs):
     """Fixed part, bit weights and shape from the runs at one temperature and supply, which stand at the
     centre with the temperature and supply terms at zero; enough to pick each N's band there."""
@@ -579,6 +702,85 @@ def corner_only(runs):
     temp, vdd = samples[0].temp, samples[0].vdd
     here = [sample for sample in samples if sample.temp == temp and sample.vdd == vdd]
     return coefficients_of(fit_ring(here, free=CORE_TERMS, centre=(temp, vdd)))
+
+
+# FIT FOR THE LOOP BENCH
+# The loop bench runs the model at its own corner's temperature and supply, in the band of N = 19. Its parameter file
+# holds that band's ring as the fixed part of the form, with every bit weight, shape, temperature and supply term at
+# zero, and the pump current at code 16 and the corner's temperature, with no temperature law and no trim step. The
+# model reads it as it reads a full file, and it holds at that corner, band and code alone.
+
+FIXED_TERMS = 4  # ring_fixed_0 to _3
+
+
+def reaching_band(probe, target, bands=16):
+    """The slowest band that reaches TARGET, or band 0 where none does, as the logic's band search finds it at the
+    search tap. PROBE(code) gives the frequency, and bands are probed from band 0 up to the first that runs below
+    the target. Returns (band, {code: frequency} as probed)."""
+    found = {0: probe(0)}
+    while found[len(found) - 1] >= target and len(found) < bands:
+        code = len(found)
+        found[code] = probe(code)
+        if found[code] > found[code - 1]:
+            raise measure.MeasureError(f"band {code} runs faster than band {code - 1} "
+                                       f"({found[code] / 1e9:.3f} against {found[code - 1] / 1e9:.3f} GHz)")
+    last = len(found) - 1
+    return (last if found[last] >= target else max(last - 1, 0)), found
+
+
+def band_ring(samples):
+    """Ring parameters whose fixed part is the one band of SAMPLES, at their temperature and supply."""
+    here = {(sample.band, sample.temp, sample.vdd) for sample in samples}
+    if len(here) != 1:
+        raise measure.MeasureError(f"the loop's ring form takes one band at one temperature and supply, not {sorted(here)}")
+    return fit_ring(samples, free=FIXED_TERMS, centre=(samples[0].temp, samples[0].vdd))
+
+
+def loop_fit(point, target):
+    """The block runs of the loop bench and its parameters, all at the corner's temperature and supply: the band
+    that reaches TARGET at the search tap and its ring, the pump at code 16 and the PFD-pump table from its state,
+    the bias levels and the divider delay."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    temp, vdd = point.temp, point.vdd
+    timing = Timing()
+
+    # band 0 at every level sizes the later runs, which probe the search tap alone
+    def ring():
+        first = ring_run(point, 0, temp, vdd, timing, card)
+        at_tap = {0: next(sample.frequency for sample in first if sample.vctrl == SEARCH_LEVEL)}
+
+        def probe(band):
+            if band not in at_tap:
+                at_tap[band] = ring_run(point, band, temp, vdd, timing, card, (SEARCH_LEVEL,))[0].frequency
+            return at_tap[band]
+
+        band, probed = reaching_band(probe, target)
+        return band, probed, first if band == 0 else ring_run(point, band, temp, vdd, timing, card)
+
+    def pump_then_table():
+        (current,), (_, idle) = held_pump(point, temp, (DEFAULT_TRIM,), card, pfdcp.DRIFT_SETTLE, sampled=True,
+                                          idle=PUMP_IDLE)
+        return current, pfd_table(point, idle)
+
+    state = bias_state(point, temp)
+    card = ic_card(state)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        ringed = pool.submit(ring)
+        pumped = pool.submit(pump_then_table)
+        levels = pool.submit(bias_levels, point, state)
+        delay = pool.submit(divider_delay, point, RATIOS[-1] * FREF)
+        band, probed, samples = ringed.result()
+        current, table = pumped.result()
+        parameters = band_ring(samples)
+        parameters.update(block_parameters(point, table, current, 0.0, (0.0, 0.0), levels.result(), delay.result()))
+
+    notes = [f"ring runs: {len(probed) + (band != 0)}, bands at the search tap: "
+             + ", ".join(f"{code}:{frequency / 1e9:.3f}" for code, frequency in probed.items())
+             + f" GHz; band {band} at {', '.join(map(str, LEVELS))} V",
+             f"pump current with force_up at code 16: {current * 1e6:.2f} uA at {temp:g} C"]
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return Fit(parameters, samples, residual_pct=error_pct(parameters, samples), cpu_s=spent, notes=notes, band=band)
 
 
 # PARAMETER FILE
