@@ -195,10 +195,10 @@ that its decks need, so a lock from a preset takes well over an hour. CI therefo
 specification at every corner, in the `loop` bench, at N = 19:
 
 1. **Settling run.** The PFD, pump, filter, preset switch, comparators and bias are transistors. The ring and
-   divider are replaced by a phase model (`bvcodiv` in `bench/behavioural.spice`) taken from the model's fit at that
-   corner (`model/fit.py`, the same block runs as the `model` bench). The band is the one whose fitted frequency at
-   the 0.35 V tap is nearest 4.75 GHz. f(vctrl) is a cubic fitted to the model's ring in that band at the corner's
-   temperature and supply over the 0.2 to 0.5 V window, and the delay is the fitted divider delay. The run starts at
+   divider are replaced by a phase model (`bvcodiv` in `bench/behavioural.spice`) taken from the bench's own fit at
+   that corner (`loop_fit` in `model/fit.py`, the `model` bench's block runs at the corner's temperature and supply
+   only). The band is the slowest whose measured frequency at the 0.35 V tap reaches 4.75 GHz. f(vctrl) is a cubic
+   fitted to the model's ring in that band over the 0.2 to 0.5 V window, and the delay is the fitted divider delay. The run starts at
    the 0.35 V tap with N = 18 and fb about 0.5 ns late. N steps to 19 through the stand-in's `s0` pin 0.1 ns after
    a reference edge that the model places (below), so the fb cycle that has just begun is the first to hold 19 ring
    cycles. The run counts as locked when each of the last 64 reference edges pairs with one fb edge within 60 ps and

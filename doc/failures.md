@@ -190,6 +190,13 @@ simulations.
 
 ## Model
 
+- **The loop bench's own fit chose a different band from the full fit at tt.** Band 1 measures 4.643 GHz at the
+  0.35 V tap and band 0 4.897 GHz, and the full fit, 0.4% low at the tap, put band 0 nearer 4.75 GHz. The nearest
+  band depends on fit error when the target falls between two bands, so the loop bench takes the slowest band that
+  reaches the target, as the logic's search does (bands 0, 0 and 2 at tt, ss and ff).
+- **The PFD-pump table moved by up to 0.86% at ff** once it started from the pump run's clocked state. The older
+  start from the unclocked bias state still carried the kick's ringing. From the new start, 12 warm-up cycles in
+  place of 2 move no charge by more than 0.05%. The lowest bandwidth at ff went from 8.696 to 8.669 MHz.
 - **The fit of the ring through three control levels missed by 2.1% between them.** A quadratic in vctrl through
   0.15, 0.35 and 0.55 V cannot follow the converter's bend. Five levels and cubic terms bring the largest fitted
   error to 0.9 to 1.4%.
