@@ -2,7 +2,6 @@
 
 import itertools
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -859,12 +858,10 @@ def main(point, name):
     # WHERE N STEPS
     # The model's own settling from the preset places the step, so that the transistors' response to the preset
     # has settled before it at every corner.
-    spent_model = 0.0
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = sim.children_cpu()
     probe = response(*model_steps(point, path, band, PROBE_ERROR, PROBE_CYCLES + PAUSE_CYCLES, PROBE_CYCLES))
     step = step_edge(probe)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spent_model += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    spent_model = sim.children_cpu() - before
     sim.note(f"model from the preset: within {SETTLED_SHARE:.0%} of its peak from cycle {settled_at(probe, 0, probe.size)[1]}, "
              f"so N steps after reference edge {step}")
 
@@ -878,10 +875,9 @@ def main(point, name):
     begun = SETTLE_START - 1e-9
     transistor = response(measure.crossings(table["time"], table["v(ref)"], point.vdd / 2, "rise", start=begun),
                           measure.crossings(table["time"], table["v(fb)"], point.vdd / 2, "rise", start=begun))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = sim.children_cpu()
     modelled = response(*model_steps(point, path, band, transistor[0], step, transistor.size))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spent_model += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    spent_model += sim.children_cpu() - before
     np.savetxt(point.folder / "responses.txt", np.column_stack((transistor[:modelled.size], modelled[:transistor.size])) * 1e12,
                fmt="%.3f", header=f"phase error per reference cycle in ps (fb minus ref): settling run, model; N steps after edge {step}")
 

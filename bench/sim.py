@@ -95,6 +95,12 @@ def deck(point, name, body, probes, includes=(), seed=None, temp=None, vdd=None)
     return path
 
 
+def children_cpu():
+    """User and system CPU seconds of every child process waited for so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def checked(path, code, before):
     """CPU seconds of the ngspice run of PATH since BEFORE (getrusage of the children); fails on a non-zero exit
     CODE or on any error that its log shows."""

@@ -88,3 +88,13 @@ def test_paused_run_fails_on_a_deck_error(tmp_path):
 def test_paused_run_fails_on_a_pause_in_the_past(tmp_path):
     with pytest.raises(sim.SimulationError):
         sim.simulate_paused(rc_corner(tmp_path), "rc", RC, ["v(b)"], ["v(b)"], 5e-9, lambda table: 2e-9)
+
+
+def test_children_cpu_counts_a_finished_child():
+    import subprocess
+    work = "import time\nx = 0\nwhile time.process_time() < 0.4:\n    x += 1\nprint(time.process_time())"
+    before = sim.children_cpu()
+    own = float(subprocess.run([sys.executable, "-c", work], capture_output=True, text=True, check=True).stdout)
+    spent = sim.children_cpu() - before
+    assert own >= 0.4
+    assert own * 0.9 - 0.02 <= spent <= own * 1.1 + 0.2
