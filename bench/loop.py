@@ -450,6 +450,7 @@ xosc vdd 0 vctrl en p2 p1 p0 s1 s0 fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} td
 .ic v(xosc.phi)={phase:.6g}
 {state}
 * trap stops on a tiny step at the reference edges here, above a 2 ps step
+* a larger step than 10 ps can span the PFD's switching at an fb edge, and once Newton fails there every retry fails
 .options method=gear
 .tran 10p {stop} 0 10p uic
 """
