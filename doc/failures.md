@@ -187,6 +187,19 @@ simulations.
   0.4 ps, but stopped on a tiny step at ff and moved the seeded PFD-pump zeros by up to 0.44 ps at tt. 1e-15 stopped
   at tt. Every deck keeps 1e-17. A 15 ps largest step in the settling run saved 9% and 20 ps stopped at the first
   reference edge, so it keeps 10 ps, and a 3 ps step in the transistor cycles saved 4%, so they keep 2 ps.
+- **A largest step above 10 ps stops the settling run at fb's first edge.** At 25, 50 and 100 ps a step that spans
+  the PFD's switching fails Newton, and every retry fails as well, down to the smallest step. A 2 kOhm output or a
+  Norton form of the behavioural edge, rshunt, itl4, KLU, vntol, gmin and maxord=1 changed nothing, and a softer
+  edge only moved the stop to fb's second edge. A source that holds the step down around the edges ran 24 cycles at
+  100 ps but saved only 9% of the Newton iterations and moved the errors by 0.38 ps, because the quiet parts of a
+  cycle take only about a third of them. At 50 ps it stopped at cycle 42. The step stays 10 ps.
+- **trtol=14 saved 18% of the settling run's iterations** but moved its phase errors by 0.8 ps within 24 cycles, so
+  it is not used.
+- **The seeded spur is still falling after 48 cycles.** It follows the loop's slow tail (about 24 cycles for
+  R times C1). At tt it reads -79.1 dBc after 40 cycles and -82.4 dBc after 48, so the row's figure errs high and
+  the run keeps 48 cycles.
+- **The seeded run started from the nominal run's end state gave a spur 2.4 dB lower** (-84.9 dBc at tt and
+  -76.9 dBc at ss, against -82.4 and -74.5 dBc from its 40-cycle state run). The state run is kept.
 
 ## Model
 
