@@ -13,12 +13,14 @@ DESIGN_CURRENT = 15e-6
 LEVELS = (0.2, 0.35, 0.5)
 FORCE_LEVEL = 0.35
 SEEDS = range(1, 11)
-BRACKET = 6e-12  # seeded runs: first two points either side of the nominal zero
+BRACKET = 6e-12  # seeded runs: the first point lies this far from the nominal zero, away from zero error
 FINE_POINTS = 3  # then 1 ps steps around the estimate
 FINE_TRIES = 3
 SLOPE_RANGE = (25e-12, 200e-12)
 WARMUP = 2
 SEED_WARMUP = 1  # near zero one cycle after a level change is enough: seed 3 at tt moved 0.0004 ps
+ANCHOR_DELAY = 0.15e-9  # seeded runs: a flat PWL corner this long after each pause, more than MAX_STEP
+LEVEL_DELAY = 0.2e-9  # and a level ramp begins this long into its cycle, after that corner
 FORCE_CYCLES = 8
 FB_RATIO = 1.1
 MAX_STEP = 100e-12  # larger steps miss the start-up edges at ff
@@ -176,22 +178,30 @@ def sweep_deck(point, levels, errors, warmup=WARMUP, state="", clocked=True, sta
     return body, ref, cycles
 
 
-def force_deck(point, state):
-    """force_up high with fb at FB_RATIO times the reference, so the PFD alone would pump down."""
-    ref = START + PERIOD * np.arange(WARMUP + FORCE_CYCLES + 1)
+def nominal_deck(point, state):
+    """The nominal sweep at every level, then force_up high at FORCE_LEVEL with fb at FB_RATIO times the reference,
+    so the PFD alone would pump down. Returns the body, the sweep's reference edges and cycles, and the reference
+    edges of the force_up part."""
+    ref, fb, cycles = schedule(LEVELS, sweep_errors(), WARMUP, START)
+    forced = ref[-1] + PERIOD * np.arange(1, WARMUP + FORCE_CYCLES + 2)
     fb_period = PERIOD / FB_RATIO
-    fb = START + fb_period * np.arange(int((ref[-1] - START) / fb_period) + 1)
+    fb_forced = forced[0] + fb_period * np.arange(int((forced[-1] - forced[0]) / fb_period) + 1)
+    firsts = [index for index in range(len(cycles)) if index == 0 or cycles[index][0] != cycles[index - 1][0]]
+    starts = [ref[index] - PERIOD / 4 for index in firsts] + [forced[0] - PERIOD / 4]
+    levels = [cycles[index][0] for index in firsts] + [FORCE_LEVEL]
+    force_on = forced[0] - PERIOD / 4
     body = "\n".join([
         fixture(state),
-        "Vforce force_up 0 {vdd}",
-        bias_clock(CLOCK_START),
-        pwl("Vref_source", "ref_source", clock_pwl(ref, PERIOD / 2, point.vdd)),
-        pwl("Vfb_source", "fb_source", clock_pwl(fb, fb_period / 2, point.vdd)),
-        f"Vhold vctrl 0 {FORCE_LEVEL}",
-        f"Vfilter vint 0 {FORCE_LEVEL}",
-        f".tran 1p {ref[-1] + PERIOD / 4:.6e} 0 {MAX_STEP:.3e} uic",
+        pwl("Vforce", "force_up", [(0.0, 0.0), (force_on, 0.0), (force_on + EDGE, point.vdd)]),
+        bias_clock(START % PERIOD),
+        pwl("Vref_source", "ref_source", clock_pwl(np.append(ref, forced), PERIOD / 2, point.vdd)),
+        pwl("Vfb_source", "fb_source",
+            clock_pwl(fb, PERIOD / 2, point.vdd) + clock_pwl(fb_forced, fb_period / 2, point.vdd)[1:]),
+        pwl("Vhold", "vctrl", level_pwl(starts, levels)),
+        pwl("Vfilter", "vint", level_pwl(starts, levels)),
+        f".tran 1p {forced[-1] + PERIOD / 4:.6e} 0 {MAX_STEP:.3e} uic",
     ])
-    return body, ref
+    return body, ref, cycles, forced
 
 
 def start_state(point, name, level, force=False, seed=None, temp=None):
@@ -324,50 +334,137 @@ def narrowest_pulse(table, ref, cycles, vdd):
     return min(widths)
 
 
-def seeded_zeros(point, seed, nominal):
-    """Zero crossings of one mismatch sample at every level. Two points around the nominal zero give a first
-    estimate, and 1 ps steps around the estimate find the crossing; a fine run that misses it moves on to its own
-    estimate, up to FINE_TRIES times. Each run starts from the sample's own operating point at its first level."""
-    states, spent = {}, 0.0
+def anchored(points, anchors):
+    """PWL points with a corner added at each anchor time on the waveform as it stands."""
+    times, values = np.array(points, float).T
+    added = [(time, float(np.interp(time, times, values))) for time in anchors if not np.any(times == time)]
+    return sorted(list(points) + added)
 
-    def deck(levels, plan):
-        nonlocal spent
-        if levels[0] not in states:
-            states[levels[0]], seconds = start_state(point, f"pfdcp_seed{seed}_start{len(states)}", levels[0],
-                                                     seed=seed)
-            spent += seconds
-        return sweep_deck(point, levels, plan, SEED_WARMUP, states[levels[0]], False, SEED_START)
 
-    body, ref, cycles = deck(LEVELS, {level: bracket_errors(nominal[level]) for level in LEVELS})
-    table, seconds = sim.simulate(point, f"pfdcp_seed{seed}", body, ["i(vhold)"], seed=seed)
-    spent += seconds
-    groups = cycle_charges(table["time"], current_of(table), ref, cycles)
-    estimates = {level: linear_zero(*groups[level]) for level in LEVELS}
-    found = {}
-    for attempt in range(FINE_TRIES):
-        waiting = [level for level in LEVELS if level not in found]
-        body, ref, cycles = deck(waiting, {level: fine_errors(estimates[level]) for level in waiting})
-        table, seconds = sim.simulate(point, f"pfdcp_seed{seed}_fine{attempt}", body, ["i(vhold)"], seed=seed)
-        spent += seconds
-        groups = cycle_charges(table["time"], current_of(table), ref, cycles)
-        for level in waiting:
-            errors, charge = groups[level]
-            if charge.min() <= 0 <= charge.max():
-                found[level] = measure.zero_crossing(errors, charge)
+def seeded_deck(point, state, first_level):
+    """Body of a seeded run: the resistor copy of the bias with its clock held, the reference on every cycle that
+    a search can take, and fb and the held level as sources that the search alters while the run is paused.
+    Returns the body, the reference edges and the anchor times."""
+    longest = len(LEVELS) * (SEED_WARMUP + 1 + FINE_TRIES * FINE_POINTS)
+    ref = SEED_START + PERIOD * np.arange(longest + 1)
+    # ngspice sets a PWL source's next breakpoint only when a time point lands on one of its corners, so a corner
+    # added by alter would get none. Each cycle therefore has a flat corner after its pause that is already in the
+    # chain, and every alter keeps it.
+    anchors = ref[1:] - PERIOD / 4 + ANCHOR_DELAY
+    body = "\n".join([
+        loop.bias_at_dc(point.netlist) + fixture(state, "bias_dc"),
+        "Vforce force_up 0 0",
+        "Vclock_source clock_source 0 0",
+        pwl("Vref_source", "ref_source", clock_pwl(ref, PERIOD / 2, point.vdd)),
+        pwl("Vfb_source", "fb_source", anchored(clock_pwl(ref[:1], PERIOD / 2, point.vdd), anchors)),
+        pwl("Vhold", "vctrl", anchored([(0.0, first_level)], anchors)),
+        pwl("Vfilter", "vint", anchored([(0.0, first_level)], anchors)),
+        f".tran 1p {ref[-1]:.6e} 0 {MAX_STEP:.3e} uic",
+    ])
+    return body, ref, anchors
+
+
+class SeededSearch:
+    """The cycles of one seeded run, chosen as it runs. Each level begins with SEED_WARMUP cycles at zero error.
+    At the first level one error of the bracket around the nominal zero follows, and the line through it and the
+    last warmup cycle gives the estimate. A later level takes its estimate from the nominal zero and this sample's
+    offsets at the levels before. Fine steps follow the estimate, at most FINE_TRIES times, until one set of them
+    crosses zero."""
+
+    def __init__(self, nominal):
+        self.nominal = nominal
+        self.cycles = [(LEVELS[0], None)] * SEED_WARMUP  # (level, error or None), in run order
+        self.charges = []
+        self.planned = []
+        self.tries = 0
+        self.zeros = {}
+
+    def predicted(self, level):
+        """Nominal zero plus this sample's offset, carried on by its change between the two levels before."""
+        offsets = [self.zeros[at] - self.nominal[at] for at in LEVELS if at in self.zeros]
+        trend = offsets[-1] - offsets[-2] if len(offsets) > 1 else 0.0
+        return self.nominal[level] + offsets[-1] + trend
+
+    def record(self, charge):
+        """Takes the charge of the cycle just run and gives the next (level, error or None), or None when done."""
+        self.charges.append(charge)
+        level, error = self.cycles[len(self.charges) - 1]
+        if error is None:
+            if self.cycles.count((level, None)) < SEED_WARMUP:
+                return self.next((level, None))
+            if level == LEVELS[0]:
+                bracket = bracket_errors(self.nominal[level])
+                return self.next((level, float(bracket[np.argmax(np.abs(bracket))])))
+            self.planned = list(fine_errors(self.predicted(level)))
+        elif not self.planned:
+            errors, charges = self.points(level, FINE_POINTS)
+            if errors.size == 1:
+                # the last warmup cycle stands at zero error for the first estimate
+                errors, charges = np.append(errors, 0.0), np.append(charges, self.charges[-2])
+            elif charges.min() <= 0 <= charges.max():
+                self.zeros[level] = measure.zero_crossing(errors, charges)
+                self.tries = 0
+                later = LEVELS[LEVELS.index(level) + 1:]
+                return self.next((later[0], None)) if later else None
             else:
-                estimates[level] = linear_zero(errors, charge)
-        if len(found) == len(LEVELS):
-            return [found[level] for level in LEVELS], spent
-    raise measure.MeasureError(f"seed {seed}: no zero crossing found at {sorted(set(LEVELS) - set(found))} V "
-                               f"in {FINE_TRIES} fine runs")
+                self.tries += 1
+                if self.tries == FINE_TRIES:
+                    raise measure.MeasureError(f"no zero crossing at {level} V in {FINE_TRIES} fine sets")
+            self.planned = list(fine_errors(linear_zero(errors, charges)))
+        return self.next((level, float(self.planned.pop(0))))
+
+    def points(self, level, count):
+        """Errors and charges of the last COUNT counted cycles at LEVEL."""
+        pairs = [(error, charge) for (at, error), charge in zip(self.cycles, self.charges)
+                 if at == level and error is not None][-count:]
+        return np.array([error for error, _ in pairs]), np.array([charge for _, charge in pairs])
+
+    def next(self, cycle):
+        self.cycles.append(cycle)
+        return cycle
+
+
+def seeded_zeros(point, seed, nominal):
+    """Zero crossings of one mismatch sample at every level, from one paused run that starts at the sample's own
+    operating point. Each cycle's error is chosen from the charges of the cycles before it (SeededSearch)."""
+    state, spent = start_state(point, f"pfdcp_seed{seed}_start", LEVELS[0], seed=seed)
+    body, ref, anchors = seeded_deck(point, state, LEVELS[0])
+    search = SeededSearch(nominal)
+    fb_points = clock_pwl(ref[:1], PERIOD / 2, point.vdd)
+    held = [(0.0, LEVELS[0])]
+
+    def decide(table):
+        done = len(search.charges)
+        window = np.array([ref[done] - PERIOD / 4, ref[done] + 3 * PERIOD / 4])
+        chosen = search.record(float(measure.charges(table["time"], current_of(table), window)[0]))
+        if chosen is None:
+            return None
+        level, error = chosen
+        edge = ref[done + 1]
+        commands = []
+        if level != held[-1][1]:
+            ramp = edge - PERIOD / 4 + LEVEL_DELAY
+            held.extend([(ramp, held[-1][1]), (ramp + 0.5e-9, level)])
+            values = " ".join(f"{time:.6e} {value:.6g}" for time, value in anchored(held, anchors))
+            commands += [f"alter @vhold[pwl] = [ {values} ]", f"alter @vfilter[pwl] = [ {values} ]"]
+        fb_points.extend(clock_pwl([edge + (error or 0.0)], PERIOD / 2, point.vdd)[1:])
+        values = " ".join(f"{time:.6e} {value:.6g}" for time, value in anchored(fb_points, anchors))
+        commands.append(f"alter @vfb_source[pwl] = [ {values} ]")
+        return edge + 3 * PERIOD / 4, commands
+
+    table, seconds = sim.simulate_paused(point, f"pfdcp_seed{seed}", body, ["i(vhold)"], ["i(vhold)"],
+                                         ref[0] + 3 * PERIOD / 4, decide, seed=seed)
+    if len(search.zeros) != len(LEVELS):
+        raise measure.MeasureError(f"seed {seed}: the run ended before its search at {LEVELS[len(search.zeros)]} V")
+    return [search.zeros[level] for level in LEVELS], spent + seconds
 
 
 def main(point, name):
-    # nominal sweep at every level
+    # nominal sweep at every level, then force_up against a PFD that pumps down
     state, spent = start_state(point, "pfdcp_start", LEVELS[0])
-    body, ref, cycles = sweep_deck(point, LEVELS, sweep_errors(), state=state, start=START)
+    body, ref, cycles, forced = nominal_deck(point, state)
     table, seconds = sim.simulate(point, "pfdcp_sweep", body, ["i(vhold)", "v(up)", "v(dn)"])
-    sim.note(f"nominal sweep: {spent + seconds:.1f} s")
+    sim.note(f"nominal sweep and force_up: {spent + seconds:.1f} s")
     groups = cycle_charges(table["time"], current_of(table), ref, cycles)
     zeros = [measure.zero_crossing(*groups[level]) for level in LEVELS]
     rising = min(measure.monotonic(*groups[level]) for level in LEVELS)
@@ -376,6 +473,9 @@ def main(point, name):
     narrowest = narrowest_pulse(table, ref, cycles, point.vdd)
     for level, zero in zip(LEVELS, zeros):
         sim.note(f"{level} V: zero at {zero * 1e12:.2f} ps, gain {pump_current(*groups[level]) * 1e6:.2f} uA")
+    charge = measure.charges(table["time"], current_of(table), forced[WARMUP:] - PERIOD / 4)
+    force = force_error_pct(charge, icp, PERIOD)
+    sim.note(f"force_up: {np.mean(charge) / PERIOD * 1e6:.2f} uA")
 
     # seeded runs around zero
     nominal = dict(zip(LEVELS, zeros))
@@ -383,14 +483,6 @@ def main(point, name):
         seeded, seconds = seeded_zeros(point, seed, nominal)
         sim.note(f"seed {seed}: zero at {', '.join(f'{zero * 1e12:.2f}' for zero in seeded)} ps, {seconds:.1f} s")
         zeros += seeded
-
-    # force_up against a PFD that pumps down
-    state, spent = start_state(point, "pfdcp_force_start", FORCE_LEVEL, force=True)
-    body, ref = force_deck(point, state)
-    table, seconds = sim.simulate(point, "pfdcp_force", body, ["i(vhold)"])
-    forced = measure.charges(table["time"], current_of(table), ref[WARMUP:] - PERIOD / 4)
-    force = force_error_pct(forced, icp, PERIOD)
-    sim.note(f"force_up: {np.mean(forced) / PERIOD * 1e6:.2f} uA, {spent + seconds:.1f} s")
 
     # Icp*R from -40 to 105 C; R does not move with temperature
     held = {}

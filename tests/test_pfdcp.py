@@ -229,68 +229,191 @@ def test_largest_magnitude_rejects_nothing_or_nan():
         pfdcp.largest_magnitude([1e-12, float("nan")])
 
 
-def fake_seeded_runs(monkeypatch, zeros, gain=15e-6):
-    """Runs whose net charge is gain * (error - zero at the level), with a record of the errors asked for and of
-    the starting states made."""
-    asked, states = [], []
-    real_deck = pfdcp.sweep_deck
+def search_cycles(zeros, gain=15e-6, nominal=None):
+    """Runs a SeededSearch on a pump whose net charge is gain * (error - zero at the level)."""
+    search = pfdcp.SeededSearch(nominal or dict.fromkeys(pfdcp.LEVELS, 0.0))
+    while True:
+        level, error = search.cycles[len(search.charges)]
+        if search.record(gain * ((error or 0.0) - zeros[level])) is None:
+            return search
 
-    def deck(point, levels, errors, warmup=pfdcp.WARMUP, state="", clocked=True, start=pfdcp.UNCLAMPED_START):
-        body, ref, cycles = real_deck(point, levels, errors, warmup, state, clocked, start)
-        asked.append((cycles, state, start, clocked))
-        return body, ref, cycles
+
+def test_seeded_search_finds_known_crossings_on_the_1_ps_grid():
+    zeros = {0.2: -13.0e-12, 0.35: -9.1e-12, 0.5: -4.9e-12}
+    search = search_cycles(zeros, nominal={0.2: -3.4e-12, 0.35: -0.6e-12, 0.5: 2.9e-12})
+    assert [search.zeros[level] for level in pfdcp.LEVELS] == pytest.approx(list(zeros.values()), abs=1e-15)
+    counted = [error for _, error in search.cycles if error is not None]
+    assert np.allclose(np.round(np.array(counted) * 1e12), np.array(counted) * 1e12)
+    # every level opens with its warmup, and the first level with the bracket point away from zero error
+    starts = [index for index, (level, _) in enumerate(search.cycles) if index == 0
+              or level != search.cycles[index - 1][0]]
+    assert [search.cycles[index] for index in starts] == [(level, None) for level in pfdcp.LEVELS]
+    assert search.cycles[1] == (0.2, pytest.approx(-9e-12))
+    # the later levels start from the offsets found before and need no second fine set
+    assert len(search.cycles) == 3 * pfdcp.SEED_WARMUP + 1 + 3 * pfdcp.FINE_POINTS
+
+
+def test_seeded_search_takes_the_bracket_point_away_from_zero_error():
+    search = pfdcp.SeededSearch({0.2: 4.6e-12, 0.35: 0.0, 0.5: 0.0})
+    assert search.record(1e-17) == (0.2, pytest.approx(11e-12))
+    search = pfdcp.SeededSearch({0.2: -4.6e-12, 0.35: 0.0, 0.5: 0.0})
+    assert search.record(1e-17) == (0.2, pytest.approx(-11e-12))
+
+
+def test_seeded_search_carries_the_offset_and_its_trend():
+    search = pfdcp.SeededSearch({0.2: -3e-12, 0.35: 0.0, 0.5: 3e-12})
+    search.zeros = {0.2: -8e-12}
+    assert search.predicted(0.35) == pytest.approx(-5e-12)
+    search.zeros[0.35] = -4e-12
+    assert search.predicted(0.5) == pytest.approx(0.0)
+
+
+def test_seeded_search_crossing_is_found_in_ascending_fine_steps():
+    search = search_cycles({0.2: 3.4e-12, 0.35: 5.2e-12, 0.5: 8.7e-12}, nominal=dict.fromkeys(pfdcp.LEVELS, 1e-12))
+    for level in pfdcp.LEVELS:
+        errors, charges = search.points(level, pfdcp.FINE_POINTS)
+        assert np.allclose(np.diff(errors), 1e-12)
+        assert charges.min() <= 0 <= charges.max()
+
+
+def test_seeded_search_gives_up_after_its_fine_tries():
+    # a charge that rises with the error but never reaches zero
+    search = pfdcp.SeededSearch(dict.fromkeys(pfdcp.LEVELS, 0.0))
+    with pytest.raises(measure.MeasureError):
+        while True:
+            _, error = search.cycles[len(search.charges)]
+            search.record(1e-16 * (1 + np.tanh((error or 0.0) / 10e-12)) + 1e-18)
+    counted = [error for level, error in search.cycles if error is not None]
+    assert len(counted) == 1 + pfdcp.FINE_TRIES * pfdcp.FINE_POINTS
+    assert all(level == pfdcp.LEVELS[0] for level, _ in search.cycles)
+
+
+def test_seeded_search_fails_on_a_falling_charge():
+    with pytest.raises(measure.MeasureError):
+        search_cycles(dict.fromkeys(pfdcp.LEVELS, 0.0), gain=-15e-6)
+
+
+def test_seeded_search_fails_on_a_charge_that_is_not_a_number():
+    search = pfdcp.SeededSearch(dict.fromkeys(pfdcp.LEVELS, 0.0))
+    with pytest.raises(measure.MeasureError):
+        while True:
+            search.record(float("nan") if len(search.charges) == 2 else 1e-17)
+
+
+def pwl_points(text):
+    """Corners of a PWL source line or of an alter command."""
+    words = (text.split("= [")[1] if "= [" in text else text.split("(")[1]).rstrip(")] ").split()
+    return np.array(words, float).reshape(-1, 2)
+
+
+def rises(points, vdd=0.7):
+    """Middles of the rising ramps of a PWL clock."""
+    return np.array([(a[0] + b[0]) / 2 for a, b in zip(points[:-1], points[1:]) if a[1] == 0 and b[1] == vdd])
+
+
+def fake_paused_run(monkeypatch, zeros, gain=15e-6):
+    """A paused run whose net charge per cycle is gain * (error - zero at the held level), read from the deck's
+    fb and hold sources as the search alters them. Records the states made and every pause with its commands."""
+    record = {"states": [], "pauses": []}
 
     def start_state(point, name, level, force=False, seed=None, temp=None):
-        states.append((level, seed, force))
-        return f"* state {len(states)} at {level}", 0.5
+        record["states"].append((level, seed, force))
+        return f"* state at {level}", 0.5
 
-    def simulate(point, name, body, probes, **options):
-        cycles = asked[-1][0]
-        ref = pfdcp.SEED_START + pfdcp.PERIOD * np.arange(len(cycles))
-        widths = [0.0 if error is None else error - zeros[level] for level, error in cycles]
-        t, i = pulse_train(ref, widths, gain)
-        return {"time": t, "i(vhold)": i}, 1.0
+    def simulate_paused(point, name, body, probes, watch, first, decide, **options):
+        record["options"], record["body"] = options, body
+        lines = body.splitlines()
+        sources = {name: pwl_points(next(line for line in lines if line.startswith(name)))
+                   for name in ("Vref_source", "Vfb_source", "Vhold")}
+        pause = first
+        while pause is not None:
+            now = pause + 60e-12
+            ref = rises(sources["Vref_source"])
+            ref = ref[ref < now]
+            fb = rises(sources["Vfb_source"])[:ref.size]
+            levels = np.interp(ref, *sources["Vhold"].T)
+            widths = [fb[k] - ref[k] - zeros[round(levels[k], 3)] for k in range(ref.size)]
+            t, i = pulse_train(ref, widths, gain)
+            answer = decide({"time": t, "i(vhold)": i})
+            if answer is None:
+                break
+            pause, commands = answer
+            record["pauses"].append((now, commands))
+            for command in commands:
+                target = {"@vfb_source": "Vfb_source", "@vhold": "Vhold", "@vfilter": None}[command.split()[1][:-5]]
+                if target:
+                    sources[target] = pwl_points(command)
+        return {"time": t, "i(vhold)": i}, 2.0
 
-    monkeypatch.setattr(pfdcp, "sweep_deck", deck)
     monkeypatch.setattr(pfdcp, "start_state", start_state)
-    monkeypatch.setattr(pfdcp.sim, "simulate", simulate)
-    monkeypatch.setattr(pfdcp.loop, "bias_at_dc", lambda netlist: "")
-    return asked, states
+    monkeypatch.setattr(pfdcp.sim, "simulate_paused", simulate_paused)
+    monkeypatch.setattr(pfdcp.loop, "bias_at_dc", lambda netlist: ".subckt bias_dc\n.ends\n")
+    return type("Point", (), {"vdd": 0.7, "netlist": None})(), record
 
 
-def test_seeded_zeros_find_a_known_crossing_with_1_ps_steps(monkeypatch):
+def test_seeded_zeros_find_known_crossings_in_one_paused_run(monkeypatch):
     zeros = {0.2: 2.4e-12, 0.35: -12.6e-12, 0.5: 9.3e-12}
-    asked, _ = fake_seeded_runs(monkeypatch, zeros)
-    point = type("Point", (), {"vdd": 0.7, "netlist": None})()
-    found, _ = pfdcp.seeded_zeros(point, 1, dict.fromkeys(pfdcp.LEVELS, 0.0))
-    assert np.allclose(found, [zeros[level] for level in pfdcp.LEVELS], atol=0.3e-12)
-    fine = [error for level, error in asked[1][0] if error is not None]
-    assert np.allclose(np.diff(fine[:pfdcp.FINE_POINTS]), 1e-12)
-    assert len(asked) <= 1 + pfdcp.FINE_TRIES
-    assert sum(error is None for _, error in asked[0][0]) == len(pfdcp.LEVELS) * pfdcp.SEED_WARMUP
+    point, record = fake_paused_run(monkeypatch, zeros)
+    found, seconds = pfdcp.seeded_zeros(point, 7, dict.fromkeys(pfdcp.LEVELS, 0.0))
+    assert found == pytest.approx([zeros[level] for level in pfdcp.LEVELS], abs=1e-15)
+    assert seconds == 2.5
+    # one operating point of the sample's own seed, at the first level, unclocked
+    assert record["states"] == [(0.2, 7, False)] and record["options"] == {"seed": 7}
+    assert "* state at 0.2" in record["body"] and "Vclock_source clock_source 0 0" in record["body"]
+    assert next(line for line in record["body"].splitlines() if line.startswith("Xbias")).endswith(" bias_dc")
 
 
-def test_seeded_runs_start_unclocked_from_their_own_seed_at_their_first_level(monkeypatch):
-    # the fine runs miss at 0.2 V only, so the last one starts at 0.35 V and needs a state of its own
-    zeros = {0.2: 2.4e-12, 0.35: 0.0, 0.5: 0.0}
-    asked, states = fake_seeded_runs(monkeypatch, zeros)
-    real_fine = pfdcp.fine_errors
-    monkeypatch.setattr(pfdcp, "fine_errors", lambda estimate: real_fine(estimate) + 10e-12 * (estimate > 1e-12))
-    point = type("Point", (), {"vdd": 0.7, "netlist": None})()
-    with pytest.raises(measure.MeasureError):
-        pfdcp.seeded_zeros(point, 7, dict.fromkeys(pfdcp.LEVELS, 0.0))
-    assert states == [(0.2, 7, False)]
-    assert len(asked) == 1 + pfdcp.FINE_TRIES
-    for cycles, state, start, clocked in asked:
-        assert state == "* state 1 at 0.2" and start == pfdcp.SEED_START and not clocked
-        assert cycles[0][0] == 0.2
+def test_seeded_run_changes_its_sources_only_ahead_of_the_pause(monkeypatch):
+    point, record = fake_paused_run(monkeypatch, {0.2: -3e-12, 0.35: 1e-12, 0.5: 4e-12})
+    pfdcp.seeded_zeros(point, 1, dict.fromkeys(pfdcp.LEVELS, 0.0))
+    _, _, anchors = pfdcp.seeded_deck(point, "", pfdcp.LEVELS[0])
+    anchors = np.array([float(f"{time:.6e}") for time in anchors])  # as the deck prints them
+    ramps = 0
+    for now, commands in record["pauses"]:
+        for command in commands:
+            points = pwl_points(command)
+            # every corner that ngspice has not passed yet lies on the anchored chain or after the next anchor
+            assert set(anchors) <= set(points[:, 0])
+            ahead = anchors[anchors > now][0]
+            assert ahead - now >= pfdcp.ANCHOR_DELAY - 60e-12 - 1e-15
+            new = points[(points[:, 0] > now) & ~np.isin(points[:, 0], anchors)]
+            assert np.all(new[:, 0] > ahead)
+            ramps += "@vhold" in command
+    assert ramps == len(pfdcp.LEVELS) - 1
 
 
 def test_seeded_zeros_fail_when_the_charge_never_crosses(monkeypatch):
-    fake_seeded_runs(monkeypatch, dict.fromkeys(pfdcp.LEVELS, 0.0), gain=-15e-6)
-    point = type("Point", (), {"vdd": 0.7, "netlist": None})()
+    point, _ = fake_paused_run(monkeypatch, dict.fromkeys(pfdcp.LEVELS, 0.0), gain=-15e-6)
     with pytest.raises(measure.MeasureError):
         pfdcp.seeded_zeros(point, 1, dict.fromkeys(pfdcp.LEVELS, 0.0))
+
+
+def test_seeded_zeros_fail_when_the_run_ends_early(monkeypatch):
+    point, _ = fake_paused_run(monkeypatch, dict.fromkeys(pfdcp.LEVELS, 0.0))
+    real = pfdcp.sim.simulate_paused
+
+    def short_run(point, name, body, probes, watch, first, decide, **options):
+        calls = []
+
+        def stop_soon(table):
+            calls.append(table)
+            return decide(table) if len(calls) < 4 else None
+
+        return real(point, name, body, probes, watch, first, stop_soon, **options)
+
+    monkeypatch.setattr(pfdcp.sim, "simulate_paused", short_run)
+    with pytest.raises(measure.MeasureError):
+        pfdcp.seeded_zeros(point, 1, dict.fromkeys(pfdcp.LEVELS, 0.0))
+
+
+def test_anchored_adds_flat_corners_without_moving_the_wave():
+    points = [(0.0, 0.0), (1e-9, 0.0), (1.02e-9, 0.7), (3e-9, 0.7), (3.02e-9, 0.0)]
+    out = pfdcp.anchored(points, [0.5e-9, 2e-9, 1e-9, 5e-9])
+    times, values = np.array(out).T
+    assert np.all(np.diff(times) > 0)
+    assert list(times) == pytest.approx([0.0, 0.5e-9, 1e-9, 1.02e-9, 2e-9, 3e-9, 3.02e-9, 5e-9])
+    probe = np.linspace(0, 6e-9, 601)
+    assert np.allclose(np.interp(probe, times, values), np.interp(probe, *np.array(points).T))
 
 
 # DRIFT OF ICP*R
@@ -448,11 +571,45 @@ def test_held_current_counts_from_the_first_counted_cycle_of_the_sweep(monkeypat
     assert calls == [(pfdcp.FORCE_LEVEL, True, None, -40)]
 
 
-def test_force_deck_clock_is_in_step_with_its_reference():
+def nominal_sources(body):
+    lines = body.splitlines()
+    return {name: pwl_points(next(line for line in lines if line.startswith(name)))
+            for name in ("Vref_source", "Vfb_source", "Vhold", "Vforce")}
+
+
+def test_nominal_deck_follows_the_sweep_with_force_up_at_its_level():
     point = type("Point", (), {"vdd": 0.7, "netlist": None})()
-    body, ref = pfdcp.force_deck(point, "")
+    body, ref, cycles, forced = pfdcp.nominal_deck(point, "* state")
+    sources = nominal_sources(body)
+    assert len(cycles) == len(pfdcp.LEVELS) * (pfdcp.WARMUP + pfdcp.sweep_errors().size)
+    assert forced.size == pfdcp.WARMUP + pfdcp.FORCE_CYCLES + 1
+    assert np.allclose(np.diff(np.append(ref, forced)), pfdcp.PERIOD)
+    assert np.allclose(rises(sources["Vref_source"]), np.append(ref, forced))
+
+    # fb: the sweep's errors, then FB_RATIO times the reference from the first forced edge
+    fb = rises(sources["Vfb_source"])
+    errors = fb[:ref.size] - ref
+    assert np.allclose(errors, [error or 0.0 for _, error in cycles], atol=1e-18)
+    assert fb[ref.size] == pytest.approx(forced[0])
+    assert np.allclose(np.diff(fb[ref.size:]), pfdcp.PERIOD / pfdcp.FB_RATIO)
+
+    # force_up and the force level arrive after the sweep's last counted window
+    last_window = ref[-1] + 3 * pfdcp.PERIOD / 4
+    force = sources["Vforce"]
+    assert np.interp(last_window - 1e-12, *force.T) == 0.0
+    assert np.interp(forced[pfdcp.WARMUP] - pfdcp.PERIOD / 4, *force.T) == pytest.approx(0.7)
+    hold = sources["Vhold"]
+    assert np.interp(last_window - 1e-12, *hold.T) == pytest.approx(pfdcp.LEVELS[-1])
+    assert np.interp(forced[0], *hold.T) == pytest.approx(pfdcp.FORCE_LEVEL)
+    stop = float(body.split(".tran 1p ")[1].split()[0])
+    assert stop >= forced[-1]
+
+
+def test_nominal_deck_clock_is_in_step_with_its_reference():
+    point = type("Point", (), {"vdd": 0.7, "netlist": None})()
+    body, ref, _, _ = pfdcp.nominal_deck(point, "")
     clock = next(line for line in body.splitlines() if line.startswith("Vclock_source"))
     first, period = first_clock_edge(clock)
     assert first == pytest.approx(pfdcp.CLOCK_START) and ref[0] == pytest.approx(pfdcp.START)
     assert (ref[0] - first) / period == pytest.approx(round((ref[0] - first) / period))
-    assert "Vforce force_up 0 {vdd}" in body
+    assert "bias_dc" not in body

@@ -183,10 +183,13 @@ and appear only in the settling run of the loop bench and in `bench/swaps.py`.
 Each bench prints `cpu_s`, its CPU time with that of its simulations.
 
 The nominal PFD-pump sweep steps the phase error by 1 ps within +-30 ps and by 20 ps out to +-200 ps, at 0.2, 0.35
-and 0.5 V, with two settling cycles after each change of level. Each seeded run looks only for its zero crossing. It
-first runs two errors 6 ps either side of the nominal zero, then three errors 1 ps apart around the straight-line
-estimate, and if those miss the crossing it moves to their own estimate, three times at most. One settling cycle is
-enough there. At tt, seed 3 found the same zeros as a whole 1 ps sweep with two settling cycles within 0.0004 ps.
+and 0.5 V, with two settling cycles after each change of level. The force_up cycles follow it in the same run. Each
+seed looks only for its zero crossings, in one run that starts from the sample's own operating point and pauses after
+every cycle to choose the next error from the charges so far. At 0.2 V the estimate is the line through the settling
+cycle and one error 6 ps from the nominal zero, and at 0.35 and 0.5 V it is the nominal zero moved by the sample's
+offsets at the levels before. Three errors 1 ps apart follow around the estimate, and if those miss the crossing the
+search moves to their own estimate, three times at most. One settling cycle after each change of level is enough
+there.
 
 ## Lock on transistors
 
