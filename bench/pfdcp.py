@@ -345,7 +345,7 @@ def seeded_deck(point, state, first_level):
     """Body of a seeded run: the resistor copy of the bias with its clock held, the reference on every cycle that
     a search can take, and fb and the held level as sources that the search alters while the run is paused.
     Returns the body, the reference edges and the anchor times."""
-    longest = len(LEVELS) * (SEED_WARMUP + 1 + FINE_TRIES * FINE_POINTS)
+    longest = len(LEVELS) * (SEED_WARMUP + 2 + FINE_TRIES * FINE_POINTS)
     ref = SEED_START + PERIOD * np.arange(longest + 1)
     # ngspice sets a PWL source's next breakpoint only when a time point lands on one of its corners, so a corner
     # added by alter would get none. Each cycle therefore has a flat corner after its pause that is already in the
@@ -399,8 +399,11 @@ class SeededSearch:
         elif not self.planned:
             errors, charges = self.points(level, FINE_POINTS)
             if errors.size == 1:
-                # the last warmup cycle stands at zero error for the first estimate
+                # The last warmup cycle stands at zero error for the first estimate. A cycle at zero error then
+                # comes before the fine steps, as at the later levels, because the charge of a cycle carries a few
+                # aC of the errors before it.
                 errors, charges = np.append(errors, 0.0), np.append(charges, self.charges[-2])
+                self.planned = [0.0]
             elif charges.min() <= 0 <= charges.max():
                 self.zeros[level] = measure.zero_crossing(errors, charges)
                 self.tries = 0
@@ -410,7 +413,7 @@ class SeededSearch:
                 self.tries += 1
                 if self.tries == FINE_TRIES:
                     raise measure.MeasureError(f"no zero crossing at {level} V in {FINE_TRIES} fine sets")
-            self.planned = list(fine_errors(linear_zero(errors, charges)))
+            self.planned += list(fine_errors(linear_zero(errors, charges)))
         return self.next((level, float(self.planned.pop(0))))
 
     def points(self, level, count):

@@ -250,7 +250,7 @@ def test_seeded_search_finds_known_crossings_on_the_1_ps_grid():
     assert [search.cycles[index] for index in starts] == [(level, None) for level in pfdcp.LEVELS]
     assert search.cycles[1] == (0.2, pytest.approx(-9e-12))
     # the later levels start from the offsets found before and need no second fine set
-    assert len(search.cycles) == 3 * pfdcp.SEED_WARMUP + 1 + 3 * pfdcp.FINE_POINTS
+    assert len(search.cycles) == 3 * pfdcp.SEED_WARMUP + 2 + 3 * pfdcp.FINE_POINTS
 
 
 def test_seeded_search_takes_the_bracket_point_away_from_zero_error():
@@ -284,7 +284,7 @@ def test_seeded_search_gives_up_after_its_fine_tries():
             _, error = search.cycles[len(search.charges)]
             search.record(1e-16 * (1 + np.tanh((error or 0.0) / 10e-12)) + 1e-18)
     counted = [error for level, error in search.cycles if error is not None]
-    assert len(counted) == 1 + pfdcp.FINE_TRIES * pfdcp.FINE_POINTS
+    assert len(counted) == 2 + pfdcp.FINE_TRIES * pfdcp.FINE_POINTS
     assert all(level == pfdcp.LEVELS[0] for level, _ in search.cycles)
 
 
