@@ -248,7 +248,7 @@ def test_seeded_search_finds_known_crossings_on_the_1_ps_grid():
     starts = [index for index, (level, _) in enumerate(search.cycles) if index == 0
               or level != search.cycles[index - 1][0]]
     assert [search.cycles[index] for index in starts] == [(level, None) for level in pfdcp.LEVELS]
-    assert search.cycles[1] == (0.2, pytest.approx(-9e-12))
+    assert search.cycles[1] == (0.2, pytest.approx(-9e-12)) and search.cycles[2] == (0.2, 0.0)
     # the later levels start from the offsets found before and need no second fine set
     assert len(search.cycles) == 3 * pfdcp.SEED_WARMUP + 2 + 3 * pfdcp.FINE_POINTS
 
