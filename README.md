@@ -187,9 +187,11 @@ and 0.5 V, with two settling cycles after each change of level. The force_up cyc
 seed looks only for its zero crossings, in one run that starts from the sample's own operating point and pauses after
 every cycle to choose the next error from the charges so far. At 0.2 V the estimate is the line through the settling
 cycle and one error 6 ps from the nominal zero, and at 0.35 and 0.5 V it is the nominal zero moved by the sample's
-offsets at the levels before. Three errors 1 ps apart follow around the estimate, and if those miss the crossing the
-search moves to their own estimate, three times at most. One settling cycle after each change of level is enough
-there.
+offsets at the levels before. Three errors 1 ps apart follow around the estimate (at 0.2 V after one more cycle at
+zero error), and if those miss the crossing the search moves to their own estimate, three times at most. One settling cycle after each change of level is enough
+there. Against the two-run search of the clean-clone run of commit 9a26e88, the seeded zeros moved by at most
+0.08 ps at tt and 0.23 ps at ff (seed 2 at 0.5 V, where that run's own two fine runs gave charges 3.4 aC apart at the
+same error), which is the size of the integration error in one cycle's charge.
 
 ## Lock on transistors
 
