@@ -187,6 +187,17 @@ simulations.
   0.4 ps, but stopped on a tiny step at ff and moved the seeded PFD-pump zeros by up to 0.44 ps at tt. 1e-15 stopped
   at tt. Every deck keeps 1e-17. A 15 ps largest step in the settling run saved 9% and 20 ps stopped at the first
   reference edge, so it keeps 10 ps, and a 3 ps step in the transistor cycles saved 4%, so they keep 2 ps.
+- **The PFD-pump bench came down to only 0.87 of its CPU at equal load.** Its nominal sweep, over half of it, cannot
+  change its time steps without moving its figures, because each cycle's charge carries a few aC of integration
+  error that changes with the step pattern. Letting fb fall with the reference saved 8% of a cycle's time points
+  but moved slope_error_pct at tt from 6.89 to 6.27% and seeded zeros by up to 0.22 ps. trtol=14 or reltol=2e-3 cut
+  a cycle's time points by a quarter, and trtol=14 moved seed 2's zeros by up to 0.36 ps. A 200 ps largest step,
+  40 ps source edges and B-source stimuli without breakpoints each stopped on a tiny step at tt. None is used.
+  Each seed now searches in one paused run (14 cycles against 21 in two runs), and force_up follows the nominal
+  sweep in its run.
+- **Corners added by alter got no breakpoint.** ngspice sets a PWL source's next breakpoint only when a time point
+  lands on one of its corners, so the first paused seeded run stepped into an fb edge and stopped on a tiny step.
+  Every cycle now has a flat corner just after its pause, and each alter keeps it.
 - **A largest step above 10 ps stops the settling run at fb's first edge.** At 25, 50 and 100 ps a step that spans
   the PFD's switching fails Newton, and every retry fails as well, down to the smallest step. A 2 kOhm output or a
   Norton form of the behavioural edge, rshunt, itl4, KLU, vntol, gmin and maxord=1 changed nothing, and a softer
