@@ -1,3 +1,5 @@
+from dataclasses import dataclass, field
+
 import numpy as np
 
 import loop
@@ -18,10 +20,11 @@ LOW_SUPPLY, HIGH_SUPPLY = 0.665, 0.735
 START = 0.3e-9  # the ring is started by .ic and the bias comes from the operating point
 EDGES = 3
 FIRST_GUESS = 3e9  # sets the stop time of band 0; each later band starts from the one before
+SLOW_RATIO = 0.82  # f(0.2 V) / f(0.35 V), 0.81 to 0.85 over the corners
 TRIES = 3
-# Each band runs as two decks, so that the slow rings step only at the time points of slow rings. The pair took about
-# a quarter less CPU than one deck of all five.
-GROUPS = {"slow": (0, 1, 2), "fast": (3, 4)}
+ENDS = {"ends": (0, len(CONTROLS) - 1)}
+GROUPS = ENDS | {"inner": (1, 2, 3)}
+SAMPLED = (0, 15)  # bands with a whole curve for the gain figures
 
 
 # MEASUREMENTS
@@ -180,18 +183,26 @@ def start_state(point, vdd, temp, tag):
     return {node: table[f"v({node})"][0] for node in nodes}
 
 
-def run_band(point, band, vdd, temp, stop, tag, state):
-    """Frequencies of one band at every control point from runs to STOP, and the ring's supply power at the last
-    point, or None when a point has too few edges."""
-    frequencies, power, last = np.zeros(len(CONTROLS)), None, len(CONTROLS) - 1
-    for name, points in GROUPS.items():
+def run_band(point, band, vdd, temp, stop, tag, state, groups):
+    """Frequencies {control index: frequency} of one band from a deck to STOP for each group of GROUPS, and the
+    ring's supply power at the last control point when a group holds it, or None when a point has too few edges."""
+    frequencies, power, last = {}, None, len(CONTROLS) - 1
+    for name, points in groups.items():
         probes = [f"v(out{i})" for i in points] + [f"i(vring{last})"] * (last in points)
         guess = nodeset_card(state, free_nodes(point.netlist, points))
         deck = body(band, vdd, f".tran 3p {stop:.4g} 0 3p", points, guess)
-        table, _ = sim.simulate(point, f"{tag}_b{band:02d}_{name}", deck, probes, temp=temp, vdd=vdd)
         try:
-            frequencies[list(points)] = [measure.frequency(table["time"], table[f"v(out{i})"], vdd / 2, START, EDGES)
-                                         for i in points]
+            table, _ = sim.simulate(point, f"{tag}_b{band:02d}_{name}", deck, probes, temp=temp, vdd=vdd)
+        except sim.SimulationError as error:
+            # A deck that stops on a tiny step reruns once at a 2 ps largest step. A lone ring at ff, 0.665 V and
+            # -40 C stopped so at the bias core's diode node, and passed at 2 ps.
+            if "timestep too small" not in str(error).lower():
+                raise
+            deck = body(band, vdd, f".tran 2p {stop:.4g} 0 2p", points, guess)
+            table, _ = sim.simulate(point, f"{tag}_b{band:02d}_{name}_fine", deck, probes, temp=temp, vdd=vdd)
+        try:
+            frequencies.update({i: measure.frequency(table["time"], table[f"v(out{i})"], vdd / 2, START, EDGES)
+                                for i in points})
         except measure.MeasureError:
             return None
         if last in points:
@@ -199,32 +210,147 @@ def run_band(point, band, vdd, temp, stop, tag, state):
     return frequencies, power
 
 
-def sweep_band(point, band, vdd, temp, guess, tag, state):
-    """Frequencies of one band at every control point, and the ring's supply power at the last. GUESS is a frequency
-    at or below the band's slowest, and STATE comes from start_state."""
+def sweep_band(point, band, vdd, temp, guess, tag, state, groups=GROUPS):
+    """Frequencies of one band at the control points of GROUPS, and the ring's supply power at the last. GUESS is a
+    frequency at or below the band's slowest, and STATE comes from start_state."""
     stop = START + (EDGES + 0.2) / guess
     for _ in range(TRIES):
-        found = run_band(point, band, vdd, temp, stop, tag, state)
+        found = run_band(point, band, vdd, temp, stop, tag, state, groups)
         if found is not None:
             return found
         stop *= 2
     raise measure.MeasureError(f"band {band} at {temp} C, {vdd} V: too few edges in {TRIES} runs")
 
 
-def sweep(point, vdd, temp, tag, floor=None, state=None):
-    """Tuning curves {band: (controls, frequencies)} from the fastest band down, and the highest ring power.
-    With a floor the sweep ends at the first band that stays below it, since every later band is slower."""
+def curve(found):
+    """(controls, frequencies) of the control points in FOUND, {control index: frequency}."""
+    points = sorted(found)
+    return np.array(CONTROLS)[points], np.array([found[i] for i in points])
+
+
+def band_note(tag, band, found):
+    controls, frequencies = curve(found)
+    return (f"{tag} band {band:2d}: " + " ".join(f"{f / 1e9:.3f}" for f in frequencies) + " GHz at "
+            + " ".join(f"{v:g}" for v in controls) + " V")
+
+
+def sweep(point, vdd, temp, tag):
+    """Tuning curves {band: (controls, frequencies)} from the fastest band down, and the highest ring power. The
+    bands in SAMPLED run at every control point and the others at the window ends alone."""
     curves, guess, power = {}, FIRST_GUESS, 0.0
-    state = state or start_state(point, vdd, temp, tag)
+    state = start_state(point, vdd, temp, tag)
     for band in BANDS:
-        frequencies, watts = sweep_band(point, band, vdd, temp, guess, tag, state)
-        curves[band] = (np.array(CONTROLS), frequencies)
-        sim.note(f"{tag} band {band:2d}: " + " ".join(f"{f / 1e9:.3f}" for f in frequencies) + " GHz")
-        guess = 0.95 * frequencies.min()  # the next band is at most about 6% slower; a miss reruns longer
+        found, watts = sweep_band(point, band, vdd, temp, guess, tag, state, GROUPS if band in SAMPLED else ENDS)
+        curves[band] = curve(found)
+        sim.note(band_note(tag, band, found))
+        guess = 0.95 * min(found.values())  # the next band is at most about 6% slower; a miss reruns longer
         power = max(power, watts)
-        if floor is not None and frequencies.max() < floor:
-            break
     return curves, power
+
+
+# HOLD
+
+@dataclass
+class End:
+    """One end of a hold check, with the frequencies found there so far as {band: {control index: frequency}}."""
+    vdd: float
+    temp: float
+    tag: str
+    state: dict
+    found: dict = field(default_factory=dict)
+
+
+def next_point(found, target):
+    """The control point to run next so that FOUND, {control index: frequency} of one band, holds target between
+    adjacent points, or holds the end segment that control_at extends to it; None when it does."""
+    points = sorted(found)
+    frequencies = [found[i] for i in points]
+    last = len(CONTROLS) - 1
+    if not points:
+        raise measure.MeasureError("a band needs one point before the next is chosen")
+    if target < frequencies[0]:
+        if points[0] > 0:
+            return points[0] - 1
+        return None if points[1:2] == [1] else 1
+    if target > frequencies[-1]:
+        if points[-1] < last:
+            return points[-1] + 1
+        return None if points[-2:-1] == [last - 1] else last - 1
+    if len(points) == 1:
+        return points[0] + 1 if points[0] < last else points[0] - 1
+    above = next(j for j in range(1, len(points)) if frequencies[j] >= target)
+    low, high = points[above - 1], points[above]
+    return None if high - low == 1 else low + 1
+
+
+def run_points(point, end, band, points):
+    """Runs the control points POINTS of BAND at END in one deck and keeps their frequencies."""
+    # The stop time follows the sweep's rule, with the slowest point of the band before estimated from its centre.
+    guess = FIRST_GUESS if band == 0 else 0.95 * SLOW_RATIO * centre(point, end, band - 1)
+    name = "p" + "".join(str(i) for i in points)
+    found, _ = sweep_band(point, band, end.vdd, end.temp, guess, end.tag, end.state, {name: tuple(points)})
+    end.found.setdefault(band, {}).update(found)
+
+
+def centre(point, end, band):
+    """Frequency of BAND at the centre control point, run when not yet found."""
+    middle = CONTROLS.index(CENTRE)
+    if middle not in end.found.get(band, {}):
+        run_points(point, end, band, [middle])
+    return end.found[band][middle]
+
+
+def candidates(point, end, target):
+    """The bands that can be chosen for target: the two whose centre frequencies bracket it. Every other band
+    needs a control voltage farther from the centre, since each band is slower than the one before it at every
+    control voltage."""
+    for band in BANDS:
+        if centre(point, end, band) < target:
+            return [band - 1, band] if band > 0 else [band]
+    return [BANDS[-1]]
+
+
+def resolve(point, needs):
+    """Runs, in rounds of one deck per end and band, the control points that each (end, band, target) of NEEDS
+    lacks for the target's control voltage in that band."""
+    while True:
+        wanted = {}
+        for end, band, target in needs:
+            centre(point, end, band)
+            index = next_point(end.found[band], target)
+            if index is not None:
+                wanted.setdefault((id(end), band), (end, band, set()))[2].add(index)
+        if not wanted:
+            return
+        for end, band, points in wanted.values():
+            run_points(point, end, band, sorted(points))
+
+
+def hold_ends(point, ends, targets):
+    """Least hold margin, in mV, both ways between two ends. Each end runs only the bands and control points that
+    the targets reach, so the margin is the one that whole curves give."""
+    pairs = ((ends[0], ends[1]), (ends[1], ends[0]))
+    resolve(point, [(first, band, target) for first, _ in pairs for target in targets
+                    for band in candidates(point, first, target)])
+    picks = {}
+    for first, _ in pairs:
+        for target in targets:
+            chosen = {band: curve(first.found[band]) for band in candidates(point, first, target)}
+            picks[first.tag, target] = band_choice(chosen, target)[0]
+    resolve(point, [(second, picks[first.tag, target], target) for first, second in pairs for target in targets])
+
+    worst = np.inf
+    for first, second in pairs:
+        margins = []
+        for target in targets:
+            chosen = {band: curve(first.found[band]) for band in candidates(point, first, target)}
+            band = picks[first.tag, target]
+            margins.append(hold_margin(chosen, {band: curve(second.found[band])}, [target]))
+        margin, (target, band, there, back) = min(margins, key=lambda pair: pair[0])
+        sim.note(f"hold {first.tag} to {second.tag}: {margin:.1f} mV, worst at {target / 1e9:.2f} GHz in band {band}, "
+                 f"{there:.3f} V then {back:.3f} V")
+        worst = min(worst, margin)
+    return float(worst)
 
 
 # BENCHES
@@ -236,46 +362,30 @@ def ring(point):
     sim.figure("cover_low_ghz", low / 1e9)
     sim.figure("cover_high_ghz", high / 1e9)
     sim.figure("overlap_min_pct", measure.overlap_min_pct(edges, SPAN))
-    sim.figure("kvco_per_f", worst_gain([gain_at(v, f, CENTRE) for v, f in curves.values()]))
-    sim.figure("kvco_spread_pct", max(gain_spread_pct(v, f) for v, f in curves.values()))
+    sampled = [curves[band] for band in SAMPLED]
+    sim.figure("kvco_per_f", worst_gain([gain_at(v, f, CENTRE) for v, f in sampled]))
+    sim.figure("kvco_spread_pct", max(gain_spread_pct(v, f) for v, f in sampled))
     sim.figure("power_mw", power * 1e3)
-
-
-def hold_ends(point, ends, targets, swept):
-    """Hold margins both ways between two ends, each given as (supply, temperature, tag). SWEPT maps (supply,
-    temperature) to the curves and start state of an end already swept in this run, since at ss the low supply end
-    is the hot end and at ff the high supply end is the cold end."""
-    floor = min(targets)
-    for vdd, temp, tag in ends:
-        if (vdd, temp) in swept:
-            sim.note(f"{tag}: the same point as {swept[(vdd, temp)][2]}, whose curves it takes")
-            continue
-        state = start_state(point, vdd, temp, tag)
-        swept[(vdd, temp)] = (sweep(point, vdd, temp, tag, floor, state)[0], state, tag)
-    curves = [swept[(vdd, temp)][0] for vdd, temp, _ in ends]
-    for index in (0, 1):
-        chosen, held = curves[index], curves[1 - index]
-        vdd, temp, tag = ends[1 - index]
-        for target in targets:
-            band, _ = band_choice(chosen, target)
-            if band not in held:
-                slowest = held[max(held)][1].min()
-                held[band] = (np.array(CONTROLS), sweep_band(point, band, vdd, temp, 0.8 * slowest, tag,
-                                                             swept[(vdd, temp)][1])[0])
-    margins = [hold_margin(curves[0], curves[1], targets), hold_margin(curves[1], curves[0], targets)]
-    for (margin, where), (first, second) in zip(margins, ((ends[0], ends[1]), (ends[1], ends[0]))):
-        target, band, start, end = where
-        sim.note(f"hold {first[2]} to {second[2]}: {margin:.1f} mV, worst at {target / 1e9:.2f} GHz in band {band}, "
-                 f"{start:.3f} V then {end:.3f} V")
-    return min(margin for margin, _ in margins)
 
 
 def hold(point):
     targets = [n * REFERENCE for n in TARGETS]
-    swept = {}
-    sim.figure("margin_mv", hold_ends(point, [(point.vdd, COLD, "cold"), (point.vdd, HOT, "hot")], targets, swept))
-    sim.figure("supply_margin_mv", hold_ends(point, [(HIGH_SUPPLY, point.temp, "high"), (LOW_SUPPLY, point.temp, "low")],
-                                             targets, swept))
+    ends = {}
+
+    # At ss the low supply end is the hot end, and at ff the high supply end is the cold end.
+    def end_at(vdd, temp, tag):
+        if (vdd, temp) not in ends:
+            ends[vdd, temp] = End(vdd, temp, tag, start_state(point, vdd, temp, tag))
+        else:
+            sim.note(f"{tag}: the same point as {ends[vdd, temp].tag}")
+        return ends[vdd, temp]
+
+    sim.figure("margin_mv", hold_ends(point, [end_at(point.vdd, COLD, "cold"), end_at(point.vdd, HOT, "hot")], targets))
+    sim.figure("supply_margin_mv", hold_ends(point, [end_at(HIGH_SUPPLY, point.temp, "high"),
+                                                     end_at(LOW_SUPPLY, point.temp, "low")], targets))
+    for end in ends.values():
+        for band in sorted(end.found):
+            sim.note(band_note(end.tag, band, end.found[band]))
 
 
 def main(point, name):

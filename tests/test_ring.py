@@ -187,13 +187,18 @@ def test_nodeset_card_gives_every_node_eight_to_a_line():
 def test_groups_take_every_control_point_once():
     points = [i for group in ring.GROUPS.values() for i in group]
     assert sorted(points) == list(range(len(ring.CONTROLS)))
+    assert [ring.CONTROLS[i] for i in ring.ENDS["ends"]] == list(ring.WINDOW)
 
 
-def fake_simulate(frequencies, calls):
-    """sim.simulate for band decks: each ring a sine at its frequency, 1 mA from the last ring's supply."""
+def fake_simulate(frequencies, calls, failures=()):
+    """sim.simulate for band decks: each ring a sine at its frequency, 1 mA from the last ring's supply. A deck
+    named in FAILURES stops with its message."""
     def simulate(point, name, body, probes, temp=None, vdd=None):
-        stop = float(re.search(r"^\.tran 3p (\S+) 0 3p$", body, re.M)[1])
+        step, stop = re.search(r"^\.tran (\S+) (\S+) 0 \1$", body, re.M).groups()
+        stop = float(stop)
         calls.append((name, stop))
+        if name in failures:
+            raise ring.sim.SimulationError(f"{name}.sp: {failures[name]}; see {name}.log")
         time = np.linspace(0, stop, 20001)
         table = {"time": time}
         for probe in probes:
@@ -213,9 +218,24 @@ def test_band_puts_each_frequency_at_its_control_point(tmp_path, monkeypatch):
     point = Point(tmp_path)
     state = dict.fromkeys(ring.free_nodes(point.netlist, range(5)), 0.3)
     found, power = ring.sweep_band(point, 7, 0.7, 25.0, 2.9e9, "ring", state)
-    assert np.allclose(found, frequencies, rtol=1e-4)
+    assert sorted(found) == [0, 1, 2, 3, 4]
+    assert np.allclose([found[i] for i in range(5)], frequencies, rtol=1e-4)
     assert power == pytest.approx(0.7e-3, rel=1e-6)
-    assert sorted(name for name, _ in calls) == ["ring_b07_fast", "ring_b07_slow"]
+    assert sorted(name for name, _ in calls) == ["ring_b07_ends", "ring_b07_inner"]
+
+
+def test_window_ends_alone_run_as_one_deck(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(ring.sim, "simulate", fake_simulate([3.0e9, 3.3e9, 3.7e9, 4.1e9, 4.4e9], calls))
+    point = Point(tmp_path)
+    state = dict.fromkeys(ring.free_nodes(point.netlist, range(5)), 0.3)
+    found, power = ring.sweep_band(point, 2, 0.7, 25.0, 2.9e9, "ring", state, ring.ENDS)
+    assert sorted(found) == [0, 4]
+    assert found[0] == pytest.approx(3.0e9, rel=1e-4) and found[4] == pytest.approx(4.4e9, rel=1e-4)
+    assert power == pytest.approx(0.7e-3, rel=1e-6)
+    assert [name for name, _ in calls] == ["ring_b02_ends"]
+    controls, frequencies = ring.curve(found)
+    assert list(controls) == [0.2, 0.5] and frequencies[0] < frequencies[1]
 
 
 def test_a_missed_edge_reruns_every_point_to_one_longer_stop(tmp_path, monkeypatch):
@@ -226,8 +246,33 @@ def test_a_missed_edge_reruns_every_point_to_one_longer_stop(tmp_path, monkeypat
     found, _ = ring.sweep_band(point, 0, 0.7, 25.0, 10e9, "ring", state)
     assert found[0] == pytest.approx(3.0e9, rel=1e-4)
     first = ring.START + 3.2 / 10e9
-    # the slow deck misses at the first stop, and both decks then run to twice that
+    # the ends deck misses at the first stop, and both decks then run to twice that
     assert [stop for _, stop in calls] == pytest.approx([first, 2 * first, 2 * first], rel=1e-3)
+
+
+def test_a_tiny_step_reruns_the_deck_once_at_a_finer_step(tmp_path, monkeypatch):
+    calls = []
+    failures = {"ring_b03_ends": "doAnalyses: TRAN:  Timestep too small"}
+    monkeypatch.setattr(ring.sim, "simulate", fake_simulate([3.0e9, 3.3e9, 3.7e9, 4.1e9, 4.4e9], calls, failures))
+    point = Point(tmp_path)
+    state = dict.fromkeys(ring.free_nodes(point.netlist, range(5)), 0.3)
+    found, _ = ring.sweep_band(point, 3, 0.7, 25.0, 2.9e9, "ring", state, ring.ENDS)
+    assert found[4] == pytest.approx(4.4e9, rel=1e-4)
+    assert [name for name, _ in calls] == ["ring_b03_ends", "ring_b03_ends_fine"]
+
+
+@pytest.mark.parametrize("failures", [
+    {"ring_b03_ends": "Timestep too small", "ring_b03_ends_fine": "Timestep too small"},
+    {"ring_b03_ends": "singular matrix"},
+])
+def test_a_deck_that_stops_again_or_otherwise_fails(tmp_path, monkeypatch, failures):
+    calls = []
+    monkeypatch.setattr(ring.sim, "simulate", fake_simulate([3.0e9, 3.3e9, 3.7e9, 4.1e9, 4.4e9], calls, failures))
+    point = Point(tmp_path)
+    state = dict.fromkeys(ring.free_nodes(point.netlist, range(5)), 0.3)
+    with pytest.raises(ring.sim.SimulationError):
+        ring.sweep_band(point, 3, 0.7, 25.0, 2.9e9, "ring", state, ring.ENDS)
+    assert len(calls) == len(failures)
 
 
 def test_a_band_with_too_few_edges_fails(tmp_path, monkeypatch):
@@ -238,20 +283,102 @@ def test_a_band_with_too_few_edges_fails(tmp_path, monkeypatch):
         ring.sweep_band(point, 0, 0.7, 25.0, 10e9, "ring", state)
 
 
+def test_ring_takes_its_gain_figures_from_the_sampled_bands(monkeypatch, capsys):
+    # every band has a gain of 1.2 /V at the centre except band 15 (1.6 /V), so a swapped band shows
+    def sweep_band(point, band, vdd, temp, guess, tag, state, groups=ring.GROUPS):
+        gain = 1.6 if band == 15 else 1.2
+        points = [i for group in groups.values() for i in group]
+        return {i: 5e9 * 0.95 ** band * np.exp(gain * (CONTROLS[i] - 0.35)) for i in points}, 1e-3
+
+    monkeypatch.setattr(ring, "sweep_band", sweep_band)
+    monkeypatch.setattr(ring, "start_state", lambda point, vdd, temp, tag: {})
+    ring.ring(type("Corner", (), {"vdd": 0.7, "temp": 25.0})())
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    assert float(figures["kvco_per_f"]) == pytest.approx(1.6, rel=1e-4)
+    assert float(figures["kvco_spread_pct"]) == pytest.approx(0.0, abs=1e-6)
+    assert float(figures["cover_low_ghz"]) == pytest.approx(5 * 0.95 ** 15 * np.exp(-1.6 * 0.15), rel=1e-4)
+    assert float(figures["cover_high_ghz"]) == pytest.approx(5 * np.exp(1.2 * 0.15), rel=1e-4)
+
+
 # HOLD ENDS
 
-@pytest.mark.parametrize("vdd, temp, sweeps", [(0.7, 25.0, 4), (0.665, 105.0, 3), (0.735, -40.0, 3)])
-def test_hold_sweeps_a_point_once_when_two_ends_meet(monkeypatch, vdd, temp, sweeps):
-    swept = []
+def test_next_point_walks_to_the_segment_that_holds_the_target():
+    curve = dict(enumerate(exponential(3e9, 1.0)))
+    centre = {2: curve[2]}
+    assert ring.next_point(centre, curve[2] * 0.99) == 1
+    assert ring.next_point(centre, curve[2] * 1.01) == 3
+    assert ring.next_point({1: curve[1], 2: curve[2]}, curve[2] * 0.99) is None
+    assert ring.next_point({1: curve[1], 2: curve[2]}, curve[1] * 0.99) == 0
+    # beyond the curve control_at extends the end segment, so both of its points are needed
+    assert ring.next_point({0: curve[0], 2: curve[2]}, curve[0] * 0.9) == 1
+    assert ring.next_point({0: curve[0], 1: curve[1]}, curve[0] * 0.9) is None
+    assert ring.next_point({4: curve[4]}, curve[4] * 1.1) == 3
+    assert ring.next_point({3: curve[3], 4: curve[4]}, curve[4] * 1.1) is None
+    assert ring.next_point({0: curve[0], 4: curve[4]}, curve[2]) == 1
+    with pytest.raises(measure.MeasureError):
+        ring.next_point({}, 3e9)
 
-    def sweep(point, vdd, temp, tag, floor=None, state=None):
-        swept.append((vdd, temp))
-        assert state == {"tag": tag}
-        shift = 1 + 0.001 * (temp - 25) + 0.5 * (vdd - 0.7)
-        return {band: (CONTROLS, shift * 5e9 * 0.95 ** band * np.exp(CONTROLS - 0.35)) for band in ring.BANDS}, 1e-3
 
-    monkeypatch.setattr(ring, "sweep", sweep)
-    monkeypatch.setattr(ring, "start_state", lambda point, vdd, temp, tag: {"tag": tag})
-    point = type("Corner", (), {"vdd": vdd, "temp": temp})()
-    ring.hold(point)
-    assert len(swept) == sweeps == len(set(swept))
+def end_curve(band, vdd, temp, controls):
+    """A bent tuning curve that drifts with temperature and supply, so that interpolation and band choice matter."""
+    shift = 1 + 0.0004 * (temp - 25) - 0.6 * (vdd - 0.7) - 0.0001 * band * (temp - 25)
+    v = np.asarray(controls, float) - 0.35
+    return shift * 4.9e9 * 0.945 ** band * np.exp(1.3 * v + 2.0 * v ** 2)
+
+
+def whole_margins(vdd, temp):
+    """The hold figures from whole curves of every band at both ends."""
+    targets = [n * ring.REFERENCE for n in ring.TARGETS]
+
+    def margin(first, second):
+        curves = [{band: (CONTROLS, end_curve(band, *end, CONTROLS)) for band in ring.BANDS} for end in (first, second)]
+        return min(ring.hold_margin(curves[0], curves[1], targets)[0], ring.hold_margin(curves[1], curves[0], targets)[0])
+
+    return margin((vdd, ring.COLD), (vdd, ring.HOT)), margin((ring.HIGH_SUPPLY, temp), (ring.LOW_SUPPLY, temp))
+
+
+@pytest.mark.parametrize("vdd, temp, ends", [(0.7, 25.0, 4), (0.665, 105.0, 3), (0.735, -40.0, 3)])
+def test_hold_from_few_points_equals_whole_curves(monkeypatch, capsys, vdd, temp, ends):
+    runs, started = [], []
+
+    def sweep_band(point, band, vdd, temp, guess, tag, state, groups=ring.GROUPS):
+        assert state == {"tag": tag} and guess > 0
+        points = [i for group in groups.values() for i in group]
+        runs.extend((tag, band, i) for i in points)
+        return {i: float(end_curve(band, vdd, temp, [CONTROLS[i]])[0]) for i in points}, None
+
+    def start_state(point, vdd, temp, tag):
+        started.append((vdd, temp))
+        return {"tag": tag}
+
+    monkeypatch.setattr(ring, "sweep_band", sweep_band)
+    monkeypatch.setattr(ring, "start_state", start_state)
+    ring.hold(type("Corner", (), {"vdd": vdd, "temp": temp})())
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    margin, supply_margin = whole_margins(vdd, temp)
+    assert float(figures["margin_mv"]) == pytest.approx(margin, abs=1e-3)
+    assert float(figures["supply_margin_mv"]) == pytest.approx(supply_margin, abs=1e-3)
+    assert len(started) == ends == len(set(started))
+    # no point runs twice, and far fewer run than whole curves of every band would take
+    assert len(runs) == len(set(runs)) < ends * len(ring.BANDS) * len(CONTROLS) / 2
+
+
+def test_hold_counts_a_target_that_no_band_reaches(monkeypatch, capsys):
+    def frequencies(band, tag, controls):
+        slow = 0.7 if tag == "hot" else 1.0  # 4.75 GHz lies beyond band 0 at 0.5 V when hot
+        return slow * end_curve(band, 0.7, 25.0, controls)
+
+    def sweep_band(point, band, vdd, temp, guess, tag, state, groups=ring.GROUPS):
+        points = [i for group in groups.values() for i in group]
+        return {i: float(frequencies(band, tag, [CONTROLS[i]])[0]) for i in points}, None
+
+    monkeypatch.setattr(ring, "sweep_band", sweep_band)
+    monkeypatch.setattr(ring, "start_state", lambda point, vdd, temp, tag: {})
+    ring.hold(type("Corner", (), {"vdd": 0.7, "temp": 25.0})())
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    assert ring.control_at(CONTROLS, frequencies(0, "hot", CONTROLS), 4.75e9) > 0.5
+    targets = [n * ring.REFERENCE for n in ring.TARGETS]
+    cold, hot = [{band: (CONTROLS, frequencies(band, tag, CONTROLS)) for band in ring.BANDS} for tag in ("cold", "hot")]
+    margin = min(ring.hold_margin(cold, hot, targets)[0], ring.hold_margin(hot, cold, targets)[0])
+    assert margin < 0
+    assert float(figures["margin_mv"]) == pytest.approx(margin, abs=1e-3)
