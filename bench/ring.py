@@ -22,8 +22,10 @@ EDGES = 3
 FIRST_GUESS = 3e9  # sets the stop time of band 0; each later band starts from the one before
 SLOW_RATIO = 0.82  # f(0.2 V) / f(0.35 V), 0.81 to 0.85 over the corners
 TRIES = 3
+# A whole curve runs as two decks, so that the slow rings step only at the time points of slow rings. The pair took
+# about a quarter less CPU than one deck of all five.
+GROUPS = {"slow": (0, 1, 2), "fast": (3, 4)}
 ENDS = {"ends": (0, len(CONTROLS) - 1)}
-GROUPS = ENDS | {"inner": (1, 2, 3)}
 SAMPLED = (0, 15)  # bands with a whole curve for the gain figures
 
 

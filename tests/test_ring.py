@@ -221,7 +221,7 @@ def test_band_puts_each_frequency_at_its_control_point(tmp_path, monkeypatch):
     assert sorted(found) == [0, 1, 2, 3, 4]
     assert np.allclose([found[i] for i in range(5)], frequencies, rtol=1e-4)
     assert power == pytest.approx(0.7e-3, rel=1e-6)
-    assert sorted(name for name, _ in calls) == ["ring_b07_ends", "ring_b07_inner"]
+    assert sorted(name for name, _ in calls) == ["ring_b07_fast", "ring_b07_slow"]
 
 
 def test_window_ends_alone_run_as_one_deck(tmp_path, monkeypatch):
@@ -246,7 +246,7 @@ def test_a_missed_edge_reruns_every_point_to_one_longer_stop(tmp_path, monkeypat
     found, _ = ring.sweep_band(point, 0, 0.7, 25.0, 10e9, "ring", state)
     assert found[0] == pytest.approx(3.0e9, rel=1e-4)
     first = ring.START + 3.2 / 10e9
-    # the ends deck misses at the first stop, and both decks then run to twice that
+    # the slow deck misses at the first stop, and both decks then run to twice that
     assert [stop for _, stop in calls] == pytest.approx([first, 2 * first, 2 * first], rel=1e-3)
 
 
