@@ -99,6 +99,12 @@ its figure.
 | logic | 1 | 0.6 |
 | all | 40 | 387.4 |
 
+The ring and hold benches have since been cut to the control points that their figures read (see Benches). Run by
+`signoff sim` on commit 0ae70d2, the ring bench took 63 to 91 CPU s a point, 15.2 CPU minutes for its 12 points,
+and the hold bench took 131, 241 and 210 s at ss, tt and ff, 9.7 minutes in all. Beside them on the same machine the
+benches of the previous commit took 154 s for the ring at tt and -40 C (against 66 s) and 568 s for hold at tt.
+Every range and overlap figure stayed within 0.07% and both hold margins within 0.3 mV at the three corners.
+
 ## Use
 
 Two commands do all the set-up from a clean clone:
@@ -189,8 +195,9 @@ estimate, and if those miss the crossing it moves to their own estimate, three t
 enough there. At tt, seed 3 found the same zeros as a whole 1 ps sweep with two settling cycles within 0.0004 ps.
 
 The ring bench runs each band as one deck of two rings, at 0.2 and 0.5 V, which is all that the range and overlap
-rows read. Bands 0 and 15 also run a deck at 0.275, 0.35 and 0.425 V, and Kvco/f at 0.35 V (the central difference
-over 0.275 to 0.425 V) and its spread come from those two bands alone. Over the twelve points of the run of commit
+rows read. Bands 0 and 15 run all five points as before, in a deck of the three slow rings and a deck of the two
+fast ones, and Kvco/f at 0.35 V (the central difference over 0.275 to 0.425 V) and its spread come from those two
+bands alone. Over the twelve points of the run of commit
 9a26e88 the worst centre gain of all 16 bands lay within 0.2% of the worse of bands 0 and 15. The spread scatters by
 about one point from band to band, so two bands read up to 1.4 points below all 16.
 
