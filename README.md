@@ -188,18 +188,12 @@ and appear only in the settling run of the loop bench and in `bench/swaps.py`.
 
 Each bench prints `cpu_s`, its CPU time with that of its simulations.
 
-The nominal PFD-pump sweep steps the phase error by 1 ps within +-30 ps and by 20 ps out to +-200 ps, at 0.2, 0.35
-and 0.5 V, with two settling cycles after each change of level. Each seeded run looks only for its zero crossing. It
-first runs two errors 6 ps either side of the nominal zero, then three errors 1 ps apart around the straight-line
-estimate, and if those miss the crossing it moves to their own estimate, three times at most. One settling cycle is
-enough there. At tt, seed 3 found the same zeros as a whole 1 ps sweep with two settling cycles within 0.0004 ps.
-
 The ring bench runs each band as one deck of two rings, at 0.2 and 0.5 V, which is all that the range and overlap
 rows read. Bands 0 and 15 run all five points as before, in a deck of the three slow rings and a deck of the two
 fast ones, and Kvco/f at 0.35 V (the central difference over 0.275 to 0.425 V) and its spread come from those two
-bands alone. Over the twelve points of the run of commit
-9a26e88 the worst centre gain of all 16 bands lay within 0.2% of the worse of bands 0 and 15. The spread scatters by
-about one point from band to band, so two bands read up to 1.4 points below all 16.
+bands alone. Over the twelve points of the run of commit 9a26e88, the worst centre gain of all 16 bands lay within
+0.2% of the worse of bands 0 and 15. The spread scatters by about one point from band to band, so two bands read up
+to 1.4 points below all 16.
 
 The hold bench finds each control voltage by interpolating log frequency between adjacent points of the five
 (0.2 to 0.5 V in 75 mV steps), so it runs only the points that its targets fall between. Each end first runs every
@@ -209,6 +203,12 @@ control voltage. Those bands, and the chosen band at the other end, then run the
 target lies between two adjacent points, or until the end segment is known where a band misses the target. The
 margins are therefore those of whole curves. A deck that stops on a tiny step is run once more at a 2 ps largest
 step, which a lone ring at ff, 0.665 V and -40 C needed.
+
+The nominal PFD-pump sweep steps the phase error by 1 ps within +-30 ps and by 20 ps out to +-200 ps, at 0.2, 0.35
+and 0.5 V, with two settling cycles after each change of level. Each seeded run looks only for its zero crossing. It
+first runs two errors 6 ps either side of the nominal zero, then three errors 1 ps apart around the straight-line
+estimate, and if those miss the crossing it moves to their own estimate, three times at most. One settling cycle is
+enough there. At tt, seed 3 found the same zeros as a whole 1 ps sweep with two settling cycles within 0.0004 ps.
 
 ## Lock on transistors
 
