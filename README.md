@@ -102,7 +102,7 @@ its figure.
 The ring and hold benches have since been cut to the control points that their figures read (see Benches). Run by
 `signoff sim` on commit 0ae70d2, the ring bench took 63 to 91 CPU s a point, 15.2 CPU minutes for its 12 points,
 and the hold bench took 131, 241 and 210 s at ss, tt and ff, 9.7 minutes in all. Beside them on the same machine the
-benches of the previous commit took 154 s for the ring at tt and -40 C (against 66 s) and 568 s for hold at tt.
+benches of commit f2e2a4f took 154 s for the ring at tt and -40 C (against 66 s) and 568 s for hold at tt.
 Every range and overlap figure stayed within 0.07% and both hold margins within 0.3 mV at the three corners.
 
 ## Use
