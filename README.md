@@ -99,6 +99,12 @@ its figure.
 | logic | 1 | 0.6 |
 | all | 40 | 387.4 |
 
+The ring and hold benches have since been cut to the control points that their figures read (see Benches). Run by
+`signoff sim` on commit 0ae70d2, the ring bench took 63 to 91 CPU s a point, 15.2 CPU minutes for its 12 points,
+and the hold bench took 131, 241 and 210 s at ss, tt and ff, 9.7 minutes in all. Beside them on the same machine the
+benches of commit f2e2a4f took 154 s for the ring at tt and -40 C (against 66 s) and 568 s for hold at tt.
+Every range and overlap figure stayed within 0.07% and both hold margins within 0.3 mV at the three corners.
+
 ## Use
 
 Two commands do all the set-up from a clean clone:
@@ -171,7 +177,7 @@ and appear only in the settling run of the loop bench and in `bench/swaps.py`.
 
 | Bench | Cells | Figures |
 |---|---|---|
-| `ring` | vco, bias | cover_low_ghz, cover_high_ghz, overlap_min_pct at -40 and 105 C, local Kvco/f and its spread |
+| `ring` | vco, bias | cover_low_ghz, cover_high_ghz, overlap_min_pct at -40 and 105 C, local Kvco/f and its spread in bands 0 and 15 |
 | `hold` | vco, bias | margin_mv (band chosen at one temperature end, checked at the other), supply_margin_mv (band chosen at one supply end, checked at the other) |
 | `pfdcp` | pfd, cp, lpf, bias | static_error_ps over three control voltages, nominal and ten seeds, monotonic, slope_error_pct, force_up_error_pct, min_pulse_ps |
 | `div` | presc, cnt, vco, bias | speed_ratio, ring_max_ghz, div_max_ghz, gray_ok |
@@ -181,6 +187,22 @@ and appear only in the settling run of the loop bench and in `bench/swaps.py`.
 | `model` | all ten | bw_mhz, pm_deg, model_locked and fit_error_pct of the real-number model fitted at the corner (see "Real-number model" in `doc/`) |
 
 Each bench prints `cpu_s`, its CPU time with that of its simulations.
+
+The ring bench runs each band as one deck of two rings, at 0.2 and 0.5 V, which is all that the range and overlap
+rows read. Bands 0 and 15 run all five points as before, in a deck of the three slow rings and a deck of the two
+fast ones, and Kvco/f at 0.35 V (the central difference over 0.275 to 0.425 V) and its spread come from those two
+bands alone. Over the twelve points of the run of commit 9a26e88, the worst centre gain of all 16 bands lay within
+0.2% of the worse of bands 0 and 15. The spread scatters by about one point from band to band, so two bands read up
+to 1.4 points below all 16.
+
+The hold bench finds each control voltage by interpolating log frequency between adjacent points of the five
+(0.2 to 0.5 V in 75 mV steps), so it runs only the points that its targets fall between. Each end first runs every
+band alone at 0.35 V, fastest first, until a band is slower than the lowest target. Only the two bands whose centre
+frequencies bracket a target can be chosen for it, because each band is slower than the one before it at every
+control voltage. Those bands, and the chosen band at the other end, then run the neighbouring points until the
+target lies between two adjacent points, or until the end segment is known where a band misses the target. The
+margins are therefore those of whole curves. A deck that stops on a tiny step is run once more at a 2 ps largest
+step, which a lone ring at ff, 0.665 V and -40 C needed.
 
 The nominal PFD-pump sweep steps the phase error by 1 ps within +-30 ps and by 20 ps out to +-200 ps, at 0.2, 0.35
 and 0.5 V, with two settling cycles after each change of level. The force_up cycles follow it in the same run. Each
