@@ -177,6 +177,20 @@ simulations.
   runs one operating point of band 0, and its node voltages start every band deck as a .nodeset. Each band runs as
   a deck of the three slow rings and a deck of the two fast ones, and the hold bench sweeps a point once where two
   ends are the same point. Frequencies moved by at most 0.06% and the hold margins by 0.1 mV.
+- **The ring and hold benches still spent 145 to 198 CPU s a point and 331 to 726 s** in the clean-clone run of
+  commit 9a26e88. Every band ran five rings, and the hold bench ran whole curves of every band at each end, while
+  the rows read only 0.2 and 0.5 V and the segments that the targets fall in. Bands 1 to 14 now run the window ends
+  as one deck of two rings, and bands 0 and 15 keep their whole curves for the gain figures. The hold bench runs
+  every band at 0.35 V, then only the neighbouring points of the two bands that bracket each target and of the
+  chosen band at the other end. In `signoff sim` the ring bench took 63 to 91 CPU s a point and the hold bench
+  131, 241 and 210 s at ss, tt and ff, with range and overlap within 0.07% and the margins within 0.3 mV.
+- **Deck grouping moves a ring frequency by up to 0.1% at the 3 ps step.** At ss and 105 C, band 0 at 0.2 V reads
+  3.8483 GHz beside the 0.275 and 0.35 V rings, 3.8497 GHz beside the 0.5 V ring and 3.8504 GHz at a 1 ps step, and
+  the ss overlap moved from 75.98 to 75.88%. Bands 0 and 15 keep their slow and fast decks, so the range figures
+  and that overlap stay as before.
+- **A lone ring stopped on a tiny step** at ff, 0.665 V and -40 C (band 5 at 0.35 V, trouble at the bias core's
+  node `vn`). The same deck passed at a 2.5 or 2 ps largest step, with reltol 5e-4 or with rshunt 1e11, so a ring
+  deck that stops this way reruns once at 2 ps.
 - **The band frequencies are measured before the ring has fully settled.** The window runs from 0.3 ns to about
   1.4 ns after the kick. A 5 ns run of band 0 at ss and 105 C settles 0.3% lower, and starting the window 50 ps
   later moves frequencies by up to 0.19%. Not changed, since a longer run would cost the CPU that the budget lacks.
