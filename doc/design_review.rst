@@ -24,8 +24,8 @@ First review
      - High
      - Bandwidth is taken as the closed-loop -3 dB point with the delay. The loop is centred at 10.2 MHz
        (Kvco/f 0.9 /V, Icp 15 uA, R 12 kOhm, C1 11 pF, C2 0.44 pF) and the calibrated gain must stay within +-12%.
-     - Row ``bandwidth`` (model, pending) and a unit test of the bandwidth calculation on a loop with a closed-form
-       answer, both with the model.
+     - Row ``bandwidth`` (``model`` bench) and a unit test of the bandwidth calculation on a loop with a
+       closed-form answer.
    * - R2
      - A pump current of VDD/R reaches 26.3 uA at ff (R -20%, 0.735 V), 31% above design, against +-25% in the
        slope row.
@@ -47,35 +47,36 @@ First review
      - At least 27% tuning per band, graded band cells with steps of at most 7%, preset taps from a
        supply-independent reference, and a band check at 0.2 and 0.5 V.
      - Rows ``band_hold`` (``hold`` bench), ``band_overlap`` (``ring`` bench); ``ramp_window`` and ``ramp_lock``
-       with the model (pending).
+       (``model`` bench).
    * - R5
      - A chord-measured Kvco/f on a curved starved ring is 1.44 times the local gain at 0.275 V and 0.54 times at
        0.47 V, so the trimmed loop spans 5.4 to 15.6 MHz.
      - High
      - A linearised V-I converter (fixed current plus gm times vctrl), and a gain calibration taken around the
        expected lock point.
-     - The ``ring`` bench's printed local-gain spread (``kvco_spread_pct``); row ``bandwidth`` at each N's lock
-       point (model, pending).
+     - The ``ring`` bench's printed local-gain spread (``kvco_spread_pct``, from the whole curves of bands 0 and
+       15); row ``bandwidth`` at each N's lock point (model).
    * - R6
      - During the preset from 0 V the sticky ``below`` flag latches, and lock needed both flags clear, so the
        sequencer waits forever after every cold start. Ratioed trip points also miss 0.2 and 0.5 V at the corners.
      - High
      - Lock is qualified on counts only. Window flags are live levels plus sticky copies, cleared when the loop
        closes. Thresholds come from the supply-independent reference.
-     - Row ``window_trip`` (``win`` bench); the logic bench's cold start from 0 V (pending).
+     - Row ``window_trip`` (``win`` bench); the logic bench's cold starts from 0 V (``cold_n19_fb_*`` cases).
    * - R7
      - The band search accepts a target 8.5% above the fastest band's centre where that band reaches only 7.5%.
        The loop settles at 0.52 V, lock never comes and no flag is raised.
      - High
      - The band check at 0.2 and 0.5 V decides reachability with a drift guard, and every wait ends in a failure
        flag with the pump off after a count limit.
-     - Rows ``logic_unreachable`` and ``logic_bench`` (pending).
+     - Rows ``logic_unreachable`` and ``logic_bench`` (``unreachable_n19_slow_ring`` and the ``edge_*`` cases).
    * - R8
      - Two 64-cycle windows at P = 3 give about 25 counts of difference with +-2 counts of error, +-8% where 4%
        was budgeted.
      - Medium
      - 128-cycle windows on the prescaler count with the pump held on through R, about +-3%.
-     - Row ``bandwidth`` and a logic bench case that checks the trim code against the model's gain (pending).
+     - Row ``bandwidth`` and the logic bench's lock cases, which check the trim code and GAIN register against
+       the gain that the bench measures from the model.
    * - R9
      - One microsecond of the whole transistor loop costs about 32 minutes, and ten transistor cycles end before
        the step response peaks.
@@ -83,14 +84,14 @@ First review
      - CI uses the two-run form at every corner: a settling run with a fitted oscillator and divider, then ten
        reference cycles on transistors started in lock. A 600 ns transistor run per corner serves the model
        comparison. The whole transistor lock at typical is a recorded make target.
-     - Rows ``lock_typical`` and ``lock`` (``loop`` bench), ``model_phase_step`` and ``model_freq_step``
-       (pending), and the CPU times in the README.
+     - Rows ``lock_typical``, ``lock``, ``model_phase_step`` and ``model_freq_step`` (``loop`` bench), and the
+       CPU times in the README.
    * - R10
      - With the ring fitted only at -40 and 105 C, the model's ramp interpolates linearly and the ramp rows only
        repeat ``band_hold``.
      - Medium
      - The model is fitted at -40, 25 and 105 C at every corner.
-     - Rows ``ramp_lock`` and ``ramp_window`` (pending).
+     - Rows ``ramp_lock`` and ``ramp_window`` (``model`` bench).
 
 Second review
 -------------
@@ -110,17 +111,17 @@ Second review
        18 MHz. Trimmed hot and cooled, it is about 6 MHz. The bandwidth and margin rows trim and measure at one
        temperature, and the ramp rows look only at lock and the control voltage.
      - High
-     - Not fixed yet. Icp*R must be made flat with temperature (a reference voltage over R, centred so that the
-       slope row still holds), and bandwidth, margin and jitter computed at each temperature end with the trim
-       held from the other.
-     - Pending as ``gain_temperature`` until the bias is changed and the model is built.
+     - The pump reference is a temperature-flat level across a resistor and a switched capacitor (F1), and
+       bandwidth and margin are computed at each temperature end with the trim held from the other.
+     - Project row ``icpr_drift`` (``pfdcp`` bench); rows ``bandwidth`` and ``phase_margin`` (``model`` bench).
    * - S2
      - At N = 19 with the ring topped out at 4.72 GHz, each 32-cycle window counts 127 or 128 against P*32 = 128,
        so lock is held while the loop slips a reference cycle every 158 cycles.
      - High
      - The lock detector keeps a running sum of the count error per reference cycle across windows, never
        restarted per window, and needs it within two counts to gain and to keep lock.
-     - Rule placed in the ``pll_lock_detect`` description; the logic bench case is pending as ``lock_detect_slip``.
+     - Rule placed in the ``pll_lock_detect`` description; logic bench cases ``slip_never_locks``,
+       ``slip_drops_lock`` and ``slip_loop_band7_n19``.
    * - S3
      - During gain calibration the PFD still drives DN. With vint held below the lock voltage and UP forced, the
        ring runs fast, DN is asserted for half the time or more, and the logic reads half the true gain.
@@ -179,8 +180,8 @@ Where a finding is not fixed yet its row or project key stays in ``signoff/pendi
      - The settling run uses nominal devices, so the spur reads -83 to -105 dBc and holds no pump mismatch.
      - Medium
      - The settling run continues from its end state for 48 cycles with the mismatch of the PFD-pump bench's
-       seed 4, and ``spur_dbc`` is the worse of the two runs. At tt the seeded run gave -76.4 dBc against -91.1
-       nominal.
+       seed 4, and ``spur_dbc`` is the worse of the two runs. At tt the seeded run gave -82.4 dBc against -89.7
+       nominal (clean-clone run of commit 9a26e88, schematic).
      - Rows ``ref_spur`` and ``ref_spur_stretch`` (``loop`` bench, seeded settling run).
    * - F5
      - Clean-clone runs took 400 to 600 CPU minutes and 75 to 145 minutes on 8 cores, past the 120 minutes of CI
