@@ -349,8 +349,10 @@ xwin vdd 0 vint vlo vhi vbn below above win
 
 # DIVIDER
 
-def core_deck(band, release, ref_source, stop, state, extra=None):
-    """The whole core on transistors from STATE (start_state), counters released at RELEASE."""
+def core_deck(band, release, ref_source, stop, state, extra=None, options=None):
+    """The whole core on transistors from STATE (start_state), counters released at RELEASE, with OPTIONS (an
+    .options line's settings) after the deck's own."""
+    settings = f".options {options}\n" if options else ""
     return f"""
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
@@ -362,7 +364,7 @@ xcore vdd 0 ref clk_out vctrl vint band3 band2 band1 band0 trim4 trim3 trim2 tri
 + preset_en vctrl_en sel2 sel1 sel0 rst_n p2 p1 p0 s1 s0 below above pcnt3 pcnt2 pcnt1 pcnt0 pll_core
 Cload clk_out 0 50f
 {state}
-.tran 1p {stop} 0 2p uic
+{settings}.tran 1p {stop} 0 2p uic
 """
 
 
@@ -705,6 +707,11 @@ CLEAR_DELAY = 0.2e-9  # a reference edge this long after the pause clears the PF
 PUMP_DELAY = 0.6e-9
 RING_FROM = HOLD + 2e-9  # the ring's frequency is taken from here to fb's first edge
 CYCLES_STOP = CYCLES_RELEASE + 20e-9 + (CYCLES + 2) * TREF  # the run ends at its last pause, long before this
+# KLU and a looser truncation error save about a third of the run's CPU, with nearly every step then at the 2 ps
+# limit. The ring runs some 0.01% slower, but the reference is placed from the same run, and each cycle's error
+# moves by less than a picosecond.
+CYCLES_OPTIONS = "klu trtol=14 chgtol=3e-17"
+CYCLES_TAIL = 0.1e-9  # simulated past the last reference edge, which the driver passes on within 20 ps
 
 
 def placed_reference(first, frequency, driver_delay=DRIVER_DELAY):
@@ -735,7 +742,7 @@ def cycles(point, band, state):
     """Ten reference cycles on the whole core. The pump stays off and the reference silent until fb's first edge
     after the counters' release; then an edge clears the PFD, the pump comes on, and the reference takes the edges
     that placed_reference gives from that fb edge and the ring's frequency so far."""
-    body = core_deck(band, CYCLES_RELEASE, "pwl(0 0 1 0)", CYCLES_STOP, state, {"cp_en": 0})
+    body = core_deck(band, CYCLES_RELEASE, "pwl(0 0 1 0)", CYCLES_STOP, state, {"cp_en": 0}, CYCLES_OPTIONS)
     plan = {}
 
     def next_pause(table):
@@ -757,7 +764,7 @@ def cycles(point, band, state):
             return now + PUMP_DELAY, [f"alter @vrefin[pwl] = [ {levels_text} ]"]
         if "pump" not in plan:
             plan["pump"] = now
-            return plan["edges"][-1] + TREF / 2, [f"alter vcp_en dc = {point.vdd:.6g}"]
+            return plan["edges"][-1] + CYCLES_TAIL, [f"alter vcp_en dc = {point.vdd:.6g}"]
         return None
 
     table, seconds = sim.simulate_paused(point, "cycles", body, list(CYCLE_PROBES), ["v(xcore.fb)", "v(xcore.osc)"],

@@ -609,3 +609,55 @@ def test_state_samples_interpolate_each_node():
         loop.state_samples(table, ["a", "c"], [0.5])
     with pytest.raises(measure.MeasureError):
         loop.state_samples(table, ["a"], [2.5])
+
+
+# TRANSISTOR CYCLES: PAUSES AND END
+
+def paused_cycles(monkeypatch, fb_edge, ring=loop.N * loop.FREF * 1.005):
+    """Run loop.cycles against a stand-in for the paused run, whose ring is steady at RING and whose fb rises once
+    at FB_EDGE; returns the pauses, the commands given at them and the deck's body."""
+    seen = {"pauses": [], "commands": []}
+    osc_edges = np.arange(0.1e-9, 80e-9, 1 / ring)
+
+    def simulate_paused(point, name, body, probes, watch, first, decide, includes=()):
+        seen["body"] = body
+        now = first
+        while now is not None and now < loop.CYCLES_STOP:
+            seen["pauses"].append(now)
+            t = np.linspace(0.0, now, int(now / 1e-12) + 1)
+            table = {"time": t, "v(xcore.osc)": np.interp(t, *clock(osc_edges, now, 0.5 / ring)),
+                     "v(xcore.fb)": np.interp(t, *clock([fb_edge], now, 2e-9))}
+            answer = decide(table)
+            if isinstance(answer, tuple):
+                answer, commands = answer
+                seen["commands"] += commands
+            now = answer
+        return {}, 0.0
+
+    monkeypatch.setattr(loop.sim, "simulate_paused", simulate_paused)
+    _, _, plan = loop.cycles(SimpleNamespace(vdd=VDD), 0, "")
+    return seen, plan
+
+
+def test_cycles_end_just_past_the_last_reference_edge(monkeypatch):
+    seen, plan = paused_cycles(monkeypatch, 7.34e-9)
+    assert plan["first"] == pytest.approx(7.34e-9, abs=1e-12)
+    assert seen["pauses"][-1] == pytest.approx(plan["edges"][-1] + loop.CYCLES_TAIL)
+    # the driver's delay and half the source's 15 ps rise lie between the edge and its crossing on ref
+    assert loop.DRIVER_DELAY + 7.5e-12 < loop.CYCLES_TAIL < TREF / 4
+    assert seen["commands"][-1] == f"alter vcp_en dc = {VDD:.6g}"
+    assert plan["pump"] < plan["edges"][0] - TREF / 4
+
+
+def test_cycles_look_for_fb_in_steps_and_fail_without_it(monkeypatch):
+    seen, plan = paused_cycles(monkeypatch, 7.34e-9)
+    looks = [pause for pause in seen["pauses"] if pause <= plan["first"] + loop.LOOK_STEP]
+    assert looks[0] == loop.FIRST_LOOK and np.allclose(np.diff(looks), loop.LOOK_STEP)
+    with pytest.raises(measure.MeasureError):
+        paused_cycles(monkeypatch, 90e-9)
+
+
+def test_core_deck_puts_the_cycles_options_before_the_analysis():
+    lines = loop.core_deck(0, 4e-9, "0", 50e-9, "", options=loop.CYCLES_OPTIONS).strip().splitlines()
+    assert lines[-2:] == [f".options {loop.CYCLES_OPTIONS}", ".tran 1p 5e-08 0 2p uic"]
+    assert ".options" not in loop.core_deck(0, 4e-9, "0", 50e-9, "")
