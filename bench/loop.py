@@ -707,9 +707,9 @@ CLEAR_DELAY = 0.2e-9  # a reference edge this long after the pause clears the PF
 PUMP_DELAY = 0.6e-9
 RING_FROM = HOLD + 2e-9  # the ring's frequency is taken from here to fb's first edge
 CYCLES_STOP = CYCLES_RELEASE + 20e-9 + (CYCLES + 2) * TREF  # the run ends at its last pause, long before this
-# KLU and a looser truncation error save about a third of the run's CPU, with nearly every step then at the 2 ps
-# limit. The ring runs some 0.01% slower, but the reference is placed from the same run, and each cycle's error
-# moves by less than a picosecond.
+# KLU and a looser truncation error save about a quarter of the run's CPU, and nearly every step then sits at the
+# 2 ps limit. The ring runs some 0.01% slower, but the reference is placed from the same run, so each cycle's error
+# moves by about a picosecond.
 CYCLES_OPTIONS = "klu trtol=14 chgtol=3e-17"
 CYCLES_TAIL = 0.1e-9  # simulated past the last reference edge, which the driver passes on within 20 ps
 

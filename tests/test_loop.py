@@ -615,7 +615,7 @@ def test_state_samples_interpolate_each_node():
 
 def paused_cycles(monkeypatch, fb_edge, ring=loop.N * loop.FREF * 1.005):
     """Run loop.cycles against a stand-in for the paused run, whose ring is steady at RING and whose fb rises once
-    at FB_EDGE; returns the pauses, the commands given at them and the deck's body."""
+    at FB_EDGE. Returns what the stand-in saw (pauses, the commands given at them, the deck's body) and the plan."""
     seen = {"pauses": [], "commands": []}
     osc_edges = np.arange(0.1e-9, 80e-9, 1 / ring)
 
