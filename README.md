@@ -245,6 +245,8 @@ specification at every corner, in the `loop` bench, at N = 19:
    times the change of vint plus C2 times that of vctrl, taken from a quarter period before its reference edge to a
    quarter period before the next. A cycle whose error is 20 ps or more is judged and must carry charge of the
    error's sign, and at least five cycles must be judged. Every fb period must also hold exactly 19 ring cycles.
+   The cycles run with KLU, trtol=14 and chgtol=3e-17 and end 0.1 ns after the last reference edge, which moved
+   the errors by at most 0.9 ps at tt and 1.4 ps at ff against the default options.
 
 `locked` is 1 only when both runs pass. `spur_dbc` is the reference tone on vctrl over the last 16 cycles of a
 settling run, taken through the fitted Kvco as narrow-band FM sidebands, and the row takes the worse of two runs.

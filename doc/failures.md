@@ -212,6 +212,16 @@ simulations.
 - **Corners added by alter got no breakpoint.** ngspice sets a PWL source's next breakpoint only when a time point
   lands on one of its corners, so the first paused seeded run stepped into an fb edge and stopped on a tiny step.
   Every cycle now has a flat corner just after its pause, and each alter keeps it.
+- **The ten transistor cycles cost 650 to 830 CPU s a point.** Device evaluation took 91% of the run at 4.1 Newton
+  iterations a step, the truncation error rejected 15% of the steps at the ring's edges, and the run went on 2 ns
+  past the last reference edge. The cycles now run with KLU, trtol=14 and chgtol=3e-17 and stop 0.1 ns after the
+  last edge, which brings the iterations to 73% and the rejected steps to 1.3%. The errors moved by at most 0.9 ps
+  at tt and 1.4 ps at ff, and the ring in the core by 0.01%. A 3 ps step on top moved the errors by up to 2.9 ps and
+  left one cycle unjudged, so the step stays 2 ps.
+- **The ring's band nodes start at 0 V and slow the ring through the transistor cycles.** The ring pumps them to
+  about 0.2 V by 8 ns, still rising, so its period grows by 0.13% between 2 and 7 ns. The counters are still
+  released at 4 ns, because an earlier window reads the ring up to 0.07% faster. Starting those nodes at their
+  running level would save about 3 ns of the run. Not done yet.
 - **A largest step above 10 ps stops the settling run at fb's first edge.** At 25, 50 and 100 ps a step that spans
   the PFD's switching fails Newton, and every retry fails as well, down to the smallest step. A 2 kOhm output or a
   Norton form of the behavioural edge, rshunt, itl4, KLU, vntol, gmin and maxord=1 changed nothing, and a softer
