@@ -20,34 +20,33 @@ models unless it says otherwise.
 
 ## Results
 
-The last whole run is a clean-clone `.ci/run` of commit 9a26e88 with an empty HOME, on the schematic netlists. It
+The last whole run is a clean-clone `.ci/run` of commit 1253797 with an empty HOME, on the schematic netlists. It
 exited 0 and ended SIGNOFF OPEN: spec passed 28 of its 31 items, and the three that failed (the logic's OpenROAD
-flow rows) are in `signoff/pending`. Only SIGNOFF PASS is signed off, so this design is not. Every loop row now has
-a figure at ss, where the run of commit f13e2b4 had stopped, and the jitter, bandwidth and both model comparisons
-are met.
+flow rows) are in `signoff/pending`. Only SIGNOFF PASS is signed off, so this design is not. The stretch row
+`cold_start` is missed at ss (5.28 us) and tt (5.24 us), model figures.
 
 | Row | Limit | Worst | Corner | Over the corners | Bench, source | Status |
 |---|---|---|---|---|---|---|
 | range_low | at most 3 GHz | 2.787 GHz | ff temp=105 | 1.595 to 2.787 | ring, schematic | met |
 | range_high | at least 4.75 GHz | 5.074 GHz | ss temp=105 | 5.074 to 6.37 | ring, schematic | met |
-| band_overlap | at least 30 % | 75.98 % | ss temp=105 | 75.98 to 91.99 | ring, schematic | met |
-| band_hold | at least 0 mV | 56.24 mV | ff | 56.24 to 108.3 | hold, schematic | met |
+| band_overlap | at least 30 % | 76.01 % | ss temp=105 | 76.01 to 92 | ring, schematic | met |
+| band_hold | at least 0 mV | 56.23 mV | ff | 56.23 to 108.3 | hold, schematic | met |
 | ramp_lock | at most 0 | 0 | tt |  | model, model | met |
-| ramp_window | at least 0 mV | 20.84 mV | ff | 20.84 to 106.7 | model, model | met |
+| ramp_window | at least 0 mV | 20.85 mV | ff | 20.85 to 106.7 | model, model | met |
 | lock_typical | at least 1 | 1 | tt |  | loop, schematic | met |
 | lock | at least 1 | 1 | tt |  | loop, schematic | met |
-| ref_spur | at most -35 dBc | -74.51 dBc | ss | -83.09 to -74.51 | loop, schematic | met |
-| ref_spur_stretch (stretch) | at most -45 dBc | -74.51 dBc | ss | -83.09 to -74.51 | loop, schematic | met |
-| power | at most 12.5 mW | 2.114 mW | tt |  | loop, schematic | met |
-| model_phase_step | at most 20 % | 18.36 % | ss | 3.975 to 18.36 | loop, schematic | met |
-| model_freq_step | at most 20 % | 3.673 % | ss | 1.9 to 3.673 | loop, schematic | met |
-| static_phase_error | at most 60 ps | 14.89 ps | ss | 12.66 to 14.89 | pfdcp, schematic | met |
+| ref_spur | at most -35 dBc | -74.54 dBc | ss | -83.09 to -74.54 | loop, schematic | met |
+| ref_spur_stretch (stretch) | at most -45 dBc | -74.54 dBc | ss | -83.09 to -74.54 | loop, schematic | met |
+| power | at most 12.5 mW | 2.112 mW | tt |  | loop, schematic | met |
+| model_phase_step | at most 20 % | 18.02 % | ss | 3.903 to 18.02 | loop, schematic | met |
+| model_freq_step | at most 20 % | 3.654 % | ss | 2.102 to 3.654 | loop, schematic | met |
+| static_phase_error | at most 60 ps | 15 ps | ss | 12.61 to 15 | pfdcp, schematic | met |
 | pfdcp_monotonic | at least 1 | 1 | tt |  | pfdcp, schematic | met |
 | pfdcp_slope | at most 25 % | 16.29 % | ss | 6.886 to 16.29 | pfdcp, schematic | met |
-| bandwidth | at least 8 and at most 12 MHz | 8.053 MHz | ss | 8.053 to 11.01 | model, model | met |
-| phase_margin | at least 55 deg | 56.3 deg | ff | 56.3 to 62.23 | model, model | met |
+| bandwidth | at least 8 and at most 12 MHz | 8.033 MHz | ss | 8.033 to 11.01 | model, model | met |
+| phase_margin | at least 55 deg | 56.26 deg | ff | 56.26 to 62.24 | model, model | met |
 | jitter | at most 5 ps | 3.678 ps | ss | 3.276 to 3.678 | model, model | met |
-| cold_start (stretch) | at most 5 us | 5.26 us | ss | 4.976 to 5.26 | model, model | missed |
+| cold_start (stretch) | at most 5 us | 5.28 us | ss | 4.976 to 5.28 | model, model | missed |
 | divider_speed | at least 1.1 | 6.169 | ss | 6.169 to 7.497 | div, schematic | met |
 | bias_startup | at least 1 | 1 | tt |  | bias, schematic | met |
 | window_trip | at most 25 mV | 11.46 mV | ss | 1.557 to 11.46 | win, schematic | met |
@@ -59,12 +58,12 @@ are met.
 | logic_hold | at least 0 ns | not measured | | | flow | pending |
 | range_low_2x (stretch) | at most 3 GHz | 2.784 GHz | ff temp=105 wire_cap=3e-16 | 1.594 to 2.784 | ring, schematic | met |
 | range_high_2x (stretch) | at least 4.75 GHz | 5 GHz | ss temp=105 wire_cap=3e-16 | 5 to 6.308 | ring, schematic | met |
-| band_overlap_2x (stretch) | at least 30 % | 76.88 % | ss temp=105 wire_cap=3e-16 | 76.88 to 91.36 | ring, schematic | met |
-| static_phase_error_2x (stretch) | at most 60 ps | 17.47 ps | ss wire_cap=3e-16 | 14.33 to 17.47 | pfdcp, schematic | met |
+| band_overlap_2x (stretch) | at least 30 % | 76.83 % | ss temp=105 wire_cap=3e-16 | 76.83 to 91.35 | ring, schematic | met |
+| static_phase_error_2x (stretch) | at most 60 ps | 17.49 ps | ss wire_cap=3e-16 | 14.19 to 17.49 | pfdcp, schematic | met |
 | pfdcp_monotonic_2x (stretch) | at least 1 | 1 | tt wire_cap=3e-16 |  | pfdcp, schematic | met |
 | pfdcp_slope_2x (stretch) | at most 25 % | 16.39 % | ss wire_cap=3e-16 | 7.424 to 16.39 | pfdcp, schematic | met |
-| force_up (project) | at most 3 % | 1.893 % | ss | 0.09365 to 1.893 | pfdcp, schematic | met |
-| band_hold_supply (project) | at least 0 mV | 86.51 mV | ff | 86.51 to 120.6 | hold, schematic | met |
+| force_up (project) | at most 3 % | 1.894 % | ss | 0.1156 to 1.894 | pfdcp, schematic | met |
+| band_hold_supply (project) | at least 0 mV | 86.59 mV | ff | 86.59 to 120.9 | hold, schematic | met |
 | icpr_drift (project) | at most 5 % | 2.769 % | ff | 1.017 to 2.769 | pfdcp, schematic | met |
 | calibration_step (project) | at most 3 % | 2.135 % | ss | 0.2116 to 2.135 | cal, schematic | met |
 
@@ -73,37 +72,31 @@ sensitivities, not a noiseless run's jitter.
 
 ### Simulation cost
 
-The bench CPU of that run was 387 CPU minutes over its 40 points, far over the 240 CPU minutes that CI on two cores
-can afford. The run kept 9 to 13 processes busy on the 8 cores, so every point is inflated against a quieter
-machine (hold at tt took 726 CPU s here and 608 s in a `signoff sim` beside fewer jobs, the PFD-pump bench at tt
-1,043 s against 899 s). The loop bench is the largest part at 3,135 to 3,265 CPU s a point. Its settling run must
-hold its 64-edge lock test again after the step of N, which takes 170 to 210 cycles at 4 to 5 CPU s a cycle, and
-the ten transistor cycles cost about 650 s. The PFD-pump bench's counted cycles each take 700 to 800 Newton
-iterations at their edges. The cuts made since the run of commit f13e2b4 (one operating point per end as a nodeset
-in the ring and hold decks, shared hold ends, clamped starts in the PFD-pump bench, two clock cycles of lead-in in
-the settling run, no pump-off run in the loop, counters released at 4 ns) are outweighed there by the longer
-settling runs and the load. The `model` bench counts once in the table; the loop bench's own fit is shown beside
-its figure.
+The bench CPU of that run was 175.0 CPU minutes over its 40 points, under the 240 CPU minutes that CI on two cores
+can afford and under the aim of 200. The `.ci/run` took about 30 minutes on the 8 cores, where the load average read 6 to 8 when sampled. The
+previous whole run (commit 9a26e88) spent 387 CPU minutes at a load of 9 to 13, and a good part of the drop is that
+load: the settling-run deck, which did not change, took 908 CPU s at tt here against 1,645 s there. The cuts,
+measured against main at equal load, are these. The loop bench fits its own corner alone (its fit about a third of
+the full fit's CPU), and the full fit starts its pump table and pump runs from a clocked state (about 0.77). Each
+PFD-pump seed searches in one paused run, with force_up in the nominal sweep's run (0.87 of the bench). The ring
+bench runs only the window ends in bands 1 to 14, and the hold bench only the points that its targets reach (about
+0.43 of each). The transistor cycles run with KLU and a looser truncation error (about 0.7). The settling run is
+the largest part left, at 800 to 1,040 CPU s a point. The `model` bench counts once in the table, and the loop
+bench's own fit is shown beside its figure.
 
 | Bench | Points | CPU minutes |
 |---|---|---|
-| ring | 12 | 33.7 |
-| hold | 3 | 27.3 |
-| pfdcp | 6 | 102.1 |
-| div | 3 | 17.0 |
-| bias | 3 | 6.5 |
-| win | 3 | 3.5 |
-| cal | 3 | 5.0 |
-| model | 3 | 32.6 |
-| loop | 3 | 159.0 (of which the model's fit 22.6) |
-| logic | 1 | 0.6 |
-| all | 40 | 387.4 |
-
-The ring and hold benches have since been cut to the control points that their figures read (see Benches). Run by
-`signoff sim` on commit 0ae70d2, the ring bench took 63 to 91 CPU s a point, 15.2 CPU minutes for its 12 points,
-and the hold bench took 131, 241 and 210 s at ss, tt and ff, 9.7 minutes in all. Beside them on the same machine the
-benches of commit f2e2a4f took 154 s for the ring at tt and -40 C (against 66 s) and 568 s for hold at tt.
-Every range and overlap figure stayed within 0.07% and both hold margins within 0.3 mV at the three corners.
+| ring | 12 | 11.4 |
+| hold | 3 | 8.2 |
+| pfdcp | 6 | 47.5 |
+| div | 3 | 9.7 |
+| bias | 3 | 3.7 |
+| win | 3 | 1.8 |
+| cal | 3 | 2.9 |
+| model | 3 | 18.3 |
+| loop | 3 | 71.2 (of which the model's fit 4.2) |
+| logic | 1 | 0.4 |
+| all | 40 | 175.0 |
 
 ## Use
 
@@ -252,16 +245,17 @@ specification at every corner, in the `loop` bench, at N = 19:
 settling run, taken through the fitted Kvco as narrow-band FM sidebands, and the row takes the worse of two runs.
 With nominal devices the UP and DN pulses cancel, so the settling run is continued from its end state (its vctrl and
 its phase error) for 48 cycles with the mismatch of the PFD-pump bench's seed 4, the seed whose zero moved furthest
-from the nominal one at tt. At tt that run gave -76.4 dBc against -91.1 dBc nominal (scratch run of commit d24b69c). `power_mw` is the supply power
-over the last five transistor cycles, with the output buffer driving 50 fF.
+from the nominal one at tt. The seeded spur is still falling after 48 cycles, since it follows the loop's slow tail
+(about 24 cycles for R times C1), so the row's figure errs high. `power_mw` is the supply power over the last five
+transistor cycles, with the output buffer driving 50 fF.
 
 | Corner | Band | Settling run: cycles, lock time, static error, vctrl | Transistor cycles: count, cycles judged late and early, correction | Spur | Power |
 |---|---|---|---|---|---|
-| tt | 0 | 266, 0.36 us, -4.0 ps, 0.330 V | 19 every cycle, 3 and 5, right sign | -89.7 dBc nominal, -82.4 dBc seed 4 | 2.11 mW |
-| ss | 0 | 342, 0.54 us, -1.8 ps, 0.398 V | 19 every cycle, 4 and 5, right sign | -81.5 dBc nominal, -74.5 dBc seed 4 | 1.85 mW |
-| ff | 2 | 213, 0.28 us, -4.0 ps, 0.338 V | 19 every cycle, 3 and 5, right sign | -111.2 dBc nominal, -83.1 dBc seed 4 | 2.71 mW |
+| tt | 0 | 266, 0.36 us, -4.1 ps, 0.329 V | 19 every cycle, 3 and 4, right sign | -89.8 dBc nominal, -82.4 dBc seed 4 | 2.11 mW |
+| ss | 0 | 342, 0.54 us, -1.7 ps, 0.399 V | 19 every cycle, 3 and 5, right sign | -81.6 dBc nominal, -74.5 dBc seed 4 | 1.85 mW |
+| ff | 2 | 214, 0.28 us, -4.0 ps, 0.339 V | 19 every cycle, 3 and 4, right sign | -115.3 dBc nominal, -83.1 dBc seed 4 | 2.71 mW |
 
-These figures are from the clean-clone run of commit 9a26e88 named under Results. The lock plot in `doc/` shows
+These figures are from the clean-clone run of commit 1253797 named under Results. The lock plot in `doc/` shows
 the settling run at tt of the earlier clean-clone run of commit 3452952, on the schematic. The tuning plot beside it was drawn from the first cut's ring,
 which has not changed since, at tt.
 
@@ -338,11 +332,11 @@ out to -2.15 ns against -1.56 ns in the model (27.6%).
 
 | Corner | Step after edge | Phase step: transistors, model peak | phase_step_error_pct | Frequency step: transistors, model peak | freq_step_error_pct |
 |---|---|---|---|---|---|
-| tt | 96 | 1.62 ns, 1.56 ns | 4.0% | 0.99 ns, 1.02 ns | 2.7% |
-| ss | 128 | 0.52 ns, 0.52 ns | 18.4% | 1.23 ns, 1.21 ns | 3.7% |
-| ff | 64 | 1.30 ns, 1.25 ns | 4.0% | 0.98 ns, 1.00 ns | 1.9% |
+| tt | 96 | 1.64 ns, 1.58 ns | 3.9% | 0.99 ns, 1.02 ns | 2.7% |
+| ss | 128 | 0.52 ns, 0.52 ns | 18.0% | 1.23 ns, 1.21 ns | 3.7% |
+| ff | 64 | 1.28 ns, 1.24 ns | 3.9% | 0.98 ns, 1.00 ns | 2.1% |
 
-These are from the clean-clone run of commit 9a26e88, on the schematic against the model. At ss the largest
+These are from the clean-clone run of commit 1253797, on the schematic against the model. At ss the largest
 phase error is the first, which both runs share, and the difference is largest on the swing that follows (-435 ps
 in the transistors against -342 ps in the model in a `signoff sim` run of commit 5652889), where the transistors
 pull about 12% harder each cycle. About
