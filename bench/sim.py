@@ -104,7 +104,7 @@ def children_cpu():
 def checked(path, code, before):
     """CPU seconds of the ngspice run of PATH since BEFORE (getrusage of the children); fails on a non-zero exit
     CODE or on any error that its log shows."""
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = children_cpu() - before
     log = path.with_suffix(".log")
     text = log.read_text(errors="replace")
     if PASSED_SINGULAR.search(text) and not STEPPING_DONE.search(text):
@@ -112,12 +112,12 @@ def checked(path, code, before):
     bad = FAILURE.search(PASSED_SINGULAR.sub("", text))
     if code or bad:
         raise SimulationError(f"{path.name}: {bad[0].strip() if bad else f'exit {code}'}; see {log}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return spent
 
 
 def run(path):
     """Run one deck on one thread; fail on any error that the log shows. Returns CPU seconds."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = children_cpu()
     log = path.with_suffix(".log")
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT,
@@ -131,7 +131,7 @@ def run_paused(path, probes, watch, first, decide):
     stop there, or the next pause with a list of commands (such as alter) to give before resuming. The run also
     stops where its .tran ends. PROBES then go to NAME.dat. Fails on any error that the output shows, as run does,
     and returns CPU seconds."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = children_cpu()
     log = path.with_suffix(".log")
     watched = path.with_name(f"{path.stem}_watch.dat")
     with open(log, "w") as out:

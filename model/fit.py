@@ -1,6 +1,5 @@
 import itertools
 import re
-import resource
 import sys
 import threading
 from concurrent.futures import Future, ThreadPoolExecutor
@@ -567,7 +566,7 @@ class Fit:
 
 def corner_fit(point):
     """Every block run of the fit at the corner's process, and the parameters."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = sim.children_cpu()
     temp, vdd = point.temp, point.vdd
     notes = []
     runs = {}
@@ -667,8 +666,7 @@ def corner_fit(point):
                  + "; at codes " + ", ".join(f"{code} {pumped_currents[temp, code] * 1e6:.2f} uA" for code in TRIM_CODES)
                  + f", trim step {step * 100:.2f}% at code 16")
 
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    spent = sim.children_cpu() - before
     return Fit(parameters, samples, held_out, held_error, residual, spent, notes)
 
 
@@ -740,7 +738,7 @@ def loop_fit(point, target):
     """The block runs of the loop bench and its parameters, all at the corner's temperature and supply: the band
     that reaches TARGET at the search tap and its ring, the pump at code 16 and the PFD-pump table from its state,
     the bias levels and the divider delay."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = sim.children_cpu()
     temp, vdd = point.temp, point.vdd
     timing = Timing()
 
@@ -778,8 +776,7 @@ def loop_fit(point, target):
              + ", ".join(f"{code}:{frequency / 1e9:.3f}" for code, frequency in probed.items())
              + f" GHz; band {band} at {', '.join(map(str, LEVELS))} V",
              f"pump current with force_up at code 16: {current * 1e6:.2f} uA at {temp:g} C"]
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    spent = sim.children_cpu() - before
     return Fit(parameters, samples, residual_pct=error_pct(parameters, samples), cpu_s=spent, notes=notes, band=band)
 
 
