@@ -185,7 +185,7 @@ The ring bench runs each band as one deck of two rings, at 0.2 and 0.5 V, which 
 rows read. Bands 0 and 15 run all five points as before, in a deck of the three slow rings and a deck of the two
 fast ones, and Kvco/f at 0.35 V (the central difference over 0.275 to 0.425 V) and its spread come from those two
 bands alone. Over the twelve points of the run of commit 9a26e88, the worst centre gain of all 16 bands lay within
-0.2% of the worse of bands 0 and 15. The spread scatters by about one point from band to band, so two bands read up
+0.2% of the worse of bands 0 and 15 (schematic). The spread scatters by about one point from band to band, so two bands read up
 to 1.4 points below all 16.
 
 The hold bench finds each control voltage by interpolating log frequency between adjacent points of the five
@@ -204,7 +204,8 @@ every cycle to choose the next error from the charges so far. At 0.2 V the estim
 cycle and one error 6 ps from the nominal zero, and at 0.35 and 0.5 V it is the nominal zero moved by the sample's
 offsets at the levels before. Three errors 1 ps apart follow around the estimate (at 0.2 V after one more cycle at
 zero error), and if those miss the crossing the search moves to their own estimate, three times at most. One settling cycle after each change of level is enough
-there. Against the two-run search of the clean-clone run of commit 9a26e88, the seeded zeros moved by at most
+there. In `signoff sim` runs of this bench on the schematic, against the two-run search of the clean-clone run of
+commit 9a26e88, the seeded zeros moved by at most
 0.08 ps at tt and 0.23 ps at ff (seed 2 at 0.5 V, where that run's own two fine runs gave charges 3.4 aC apart at the
 same error), which is the size of the integration error in one cycle's charge.
 
