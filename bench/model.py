@@ -145,7 +145,7 @@ class Fitted:
     def pump(self, code, temp):
         dt = temp - fit.TCENTRE
         p = self.parameters
-        return (p["pump_current_ua"] * 1e-6 / (1 - p["pump_trim_step"] * (code - DEFAULT_TRIM))
+        return (p["pump_current_ua"] * 1e-6 * fit.trim_gain(p, code)
                 * (1 + p["pump_temp_1"] * dt + p["pump_temp_2"] * dt * dt))
 
     def pfd_gain(self, code, temp):

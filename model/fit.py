@@ -429,17 +429,32 @@ def shifted_state(settled, temp_state, corner_state):
     return ic_card({node: settled[node] + temp_state[node] - corner_state[node] for node in corner_state})
 
 
-def trim_step(codes, currents, default_current):
-    """Relative step at the default code of the law I(k) = I(16) / (1 - step (k - 16)), which a mirror whose
-    diode side loses one fin a code follows; least squares over the codes."""
-    offsets = np.asarray(codes, float) - DEFAULT_TRIM
-    ratios = np.asarray(currents, float) / default_current
-    if offsets.size < 1 or np.any(offsets == 0) or np.any(ratios <= 0) or not default_current > 0:
-        raise measure.MeasureError("the trim law needs positive currents at codes other than the default")
-    step = float(np.sum(offsets * (1 - 1 / ratios)) / np.sum(offsets ** 2))
-    if not 0 < step < 1 / (31 - DEFAULT_TRIM):
-        raise measure.MeasureError(f"trim step {step:.4f} does not give a current that rises with the code")
-    return step
+def trim_law(codes, currents, default_current):
+    """(low, high) of the pump's two-segment trim law, I(k) = I(16) (1 + (k - 16) low) at and below code 16 and
+    I(16) / (1 - (k - 16) high) at and above it, from the currents at one code below the default and one above
+    (CODES and CURRENTS in either order). Nominally both are 1/28."""
+    found = {}
+    for code, current in zip(codes, currents):
+        offset = code - DEFAULT_TRIM
+        if offset == 0 or not current > 0 or not default_current > 0:
+            raise measure.MeasureError("the trim law needs positive currents at codes either side of the default")
+        ratio = current / default_current
+        found["low" if offset < 0 else "high"] = (ratio - 1) / offset if offset < 0 else (1 - 1 / ratio) / offset
+    if sorted(found) != ["high", "low"] or len(codes) != 2:
+        raise measure.MeasureError(f"the trim law needs one code below and one above {DEFAULT_TRIM}, not {codes}")
+    low, high = found["low"], found["high"]
+    if not 0 < low < 1 / DEFAULT_TRIM or not 0 < high < 1 / (31 - DEFAULT_TRIM):
+        raise measure.MeasureError(f"trim law {low:.4f} below and {high:.4f} above code {DEFAULT_TRIM} does not give "
+                                   "a positive current that rises with the code")
+    return low, high
+
+
+def trim_gain(parameters, code):
+    """Pump current at CODE over that at code 16, by the law of the parameter set."""
+    offset = code - DEFAULT_TRIM
+    if offset <= 0:
+        return 1 + offset * parameters["pump_trim_low"]
+    return 1 / (1 - offset * parameters["pump_trim_high"])
 
 
 def temperature_law(temps, values, centre=TCENTRE):
@@ -491,17 +506,55 @@ PRESET_SWITCH = 1e3  # the vctrl switch's on resistance as the preset cell is de
 
 def filter_values(netlist, res_scale, cap_scale):
     """R, C1 and C2 of the lpf cell at the corner's scales."""
-    found = re.search(r"(?ms)^\.subckt lpf .*?^\.ends", netlist.read_text())
+    return cell_values(netlist, "lpf", (("R1", res_scale), ("C1", cap_scale), ("C2", cap_scale)))
+
+
+def cell_values(netlist, cell, cards):
+    """Values of the named resistors and capacitors of CELL, each times its scale; CARDS holds (name, scale)."""
+    found = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends", netlist.read_text())
     if not found:
-        raise sim.SimulationError(f"no subcircuit lpf in {netlist}")
+        raise sim.SimulationError(f"no subcircuit {cell} in {netlist}")
     values = []
-    for name, scale in (("R1", res_scale), ("C1", cap_scale), ("C2", cap_scale)):
+    for name, scale in cards:
         card = re.search(rf"(?mi)^{name}\s+\S+\s+\S+\s+\{{([0-9.]+(?:e[+-]?[0-9]+)?)(meg|[fpnuk]?)\*(res|cap)_scale\}}\s*$",
                          found[0])
         if not card:
-            raise sim.SimulationError(f"no {name} of the form value*scale in the lpf cell of {netlist}")
+            raise sim.SimulationError(f"no {name} of the form value*scale in the {cell} cell of {netlist}")
         values.append(float(card[1]) * SCALES[card[2].lower()] * scale)
     return tuple(values)
+
+
+# RING START
+# The ring's fixed current takes vbn through the low-pass Rvbn, Cvbn, so after power-up it rises with that time
+# constant. With bias_fast high a switch bypasses Rvbn. No bench measures the bypassed constant yet, so the model
+# takes the design value of 5 ns, set by the switch's on resistance against Cvbn and well inside the 64-cycle wait.
+
+RING_START_FAST_TAU = 5e-9
+
+
+def start_tau(netlist, res_scale, cap_scale):
+    """Rvbn times Cvbn of the vco cell at the corner's scales, in seconds."""
+    resistance, capacitance = cell_values(netlist, "vco", (("Rvbn", res_scale), ("Cvbn", cap_scale)))
+    return resistance * capacitance
+
+
+def start_share(coefficients, band, temp, vdd, level=SEARCH_LEVEL, step=1e-4):
+    """Share of the ring's frequency that the fixed current carries at LEVEL in BAND, taken as 1 - v Kvco / f.
+    This extrapolates the V-I converter linearly to zero current, so it reads the fixed part as what remains."""
+    frequency = float(ring_frequency(coefficients, band, level, temp, vdd))
+    slope = float(ring_frequency(coefficients, band, level + step, temp, vdd)
+                  - ring_frequency(coefficients, band, level - step, temp, vdd)) / (2 * step)
+    share = 1 - level * slope / frequency
+    if not 0 < share < 1:
+        raise measure.MeasureError(f"the ring's fixed share {share:.3f} at {level} V in band {band} is not between 0 "
+                                   "and 1")
+    return share
+
+
+def start_note(parameters, band):
+    return (f"ring start: fixed share {parameters['ring_start_share']:.3f} in band {band} at {SEARCH_LEVEL} V by a "
+            f"linear V-I converter, Rvbn Cvbn {parameters['ring_start_tau_ns']:.1f} ns, bypassed "
+            f"{parameters['ring_start_fast_tau_ns']:g} ns (design value)")
 
 
 # DIVIDER
@@ -659,27 +712,32 @@ def corner_fit(point):
     temps = sorted(currents)
     pump_1, pump_2, _ = temperature_law(temps, [currents[t] for t in temps])
     at_corner = 1 + pump_1 * (temp - TCENTRE) + pump_2 * (temp - TCENTRE) ** 2
-    step = trim_step(TRIM_CODES, [pumped_currents[temp, code] for code in TRIM_CODES], current)
+    law = trim_law(TRIM_CODES, [pumped_currents[temp, code] for code in TRIM_CODES], current)
     parameters.update(block_parameters(point, (errors, np.asarray(charges) / at_corner, pulse), current / at_corner,
-                                       step, (pump_1, pump_2), (taps, low, high), delay_s))
+                                       law, (pump_1, pump_2), (taps, low, high), delay_s))
+    parameters["ring_start_share"] = start_share(coefficients_of(parameters), chosen[RATIOS[-1]], temp, vdd)
     notes.append("pump current with force_up at code 16: " + ", ".join(f"{currents[t] * 1e6:.2f} uA at {t:g} C" for t in temps)
                  + "; at codes " + ", ".join(f"{code} {pumped_currents[temp, code] * 1e6:.2f} uA" for code in TRIM_CODES)
-                 + f", trim step {step * 100:.2f}% at code 16")
+                 + f", trim law {law[0] * 28:.3f}/28 below code 16 and {law[1] * 28:.3f}/28 above")
+    notes.append(start_note(parameters, chosen[RATIOS[-1]]))
 
     spent = sim.children_cpu() - before
     return Fit(parameters, samples, held_out, held_error, residual, spent, notes)
 
 
-def block_parameters(point, table, current, step, laws, levels, delay):
-    """Every parameter but the ring's form, from the PFD-pump TABLE (errors, charges, pulse), the pump CURRENT at
-    code 16 with its trim STEP and its temperature LAWS about 25 C, the bias LEVELS (taps, low, high) and the
-    divider DELAY, all in SI units."""
+def block_parameters(point, table, current, law, laws, levels, delay):
+    """Every parameter but the ring's form and its start share, from the PFD-pump TABLE (errors, charges, pulse),
+    the pump CURRENT at code 16 with its trim LAW (low, high) and its temperature LAWS about 25 C, the bias LEVELS
+    (taps, low, high) and the divider DELAY, all in SI units."""
     errors, charges, pulse = table
     taps, low, high = levels
     resistance, c1, c2 = filter_values(point.netlist, point.params["res_scale"], point.params["cap_scale"])
     parameters = {
         "ring_vlow": LEVELS[0], "ring_vhigh": LEVELS[-1],
-        "pfd_reset_ps": pulse * 1e12, "pump_current_ua": current * 1e6, "pump_trim_step": step,
+        "ring_start_tau_ns": start_tau(point.netlist, point.params["res_scale"], point.params["cap_scale"]) * 1e9,
+        "ring_start_fast_tau_ns": RING_START_FAST_TAU * 1e9,
+        "pfd_reset_ps": pulse * 1e12, "pump_current_ua": current * 1e6,
+        "pump_trim_low": law[0], "pump_trim_high": law[1],
         "pump_temp_1": laws[0], "pump_temp_2": laws[1],
         "filter_r_ohm": resistance, "filter_c1_pf": c1 * 1e12, "filter_c2_pf": c2 * 1e12,
         "preset_switch_ohm": PRESET_SWITCH, "window_low": low, "window_high": high,
@@ -770,12 +828,15 @@ def loop_fit(point, target):
         band, probed, samples = ringed.result()
         current, table = pumped.result()
         parameters = band_ring(samples)
-        parameters.update(block_parameters(point, table, current, 0.0, (0.0, 0.0), levels.result(), delay.result()))
+        parameters.update(block_parameters(point, table, current, (0.0, 0.0), (0.0, 0.0), levels.result(),
+                                           delay.result()))
+        parameters["ring_start_share"] = start_share(coefficients_of(parameters), band, TCENTRE, VDDCENTRE)
 
     notes = [f"ring runs: {len(probed) + (band != 0)}, bands at the search tap: "
              + ", ".join(f"{code}:{frequency / 1e9:.3f}" for code, frequency in probed.items())
              + f" GHz; band {band} at {', '.join(map(str, LEVELS))} V",
-             f"pump current with force_up at code 16: {current * 1e6:.2f} uA at {temp:g} C"]
+             f"pump current with force_up at code 16: {current * 1e6:.2f} uA at {temp:g} C",
+             start_note(parameters, band)]
     spent = sim.children_cpu() - before
     return Fit(parameters, samples, residual_pct=error_pct(parameters, samples), cpu_s=spent, notes=notes, band=band)
 
@@ -783,10 +844,11 @@ def loop_fit(point, target):
 # PARAMETER FILE
 
 ORDER = (
-    ("RING", RING_NAMES + ("ring_vlow", "ring_vhigh")),
+    ("RING", RING_NAMES + ("ring_vlow", "ring_vhigh", "ring_start_tau_ns", "ring_start_fast_tau_ns",
+                           "ring_start_share")),
     ("PFD AND PUMP", tuple(f"pfd_error_ps_{i:02d}" for i in range(len(PFD_ERRORS)))
      + tuple(f"pfd_charge_fc_{i:02d}" for i in range(len(PFD_ERRORS)))
-     + ("pfd_reset_ps", "pump_current_ua", "pump_trim_step", "pump_temp_1", "pump_temp_2")),
+     + ("pfd_reset_ps", "pump_current_ua", "pump_trim_low", "pump_trim_high", "pump_temp_1", "pump_temp_2")),
     ("FILTER", ("filter_r_ohm", "filter_c1_pf", "filter_c2_pf")),
     ("PRESET AND WINDOW", tuple(f"preset_tap_{i}" for i in range(5)) + ("preset_switch_ohm", "window_low", "window_high")),
     ("DIVIDER", ("divider_delay_ps",)),

@@ -11,6 +11,7 @@ module pll_core #(
   output real        vctrl,
   output real        vint,
   input  logic [3:0] band,
+  input  logic       bias_fast,  // bypasses the ring's fixed-current filter
   input  logic [4:0] trim,
   input  logic       cp_en,
   input  logic       force_up,
@@ -26,7 +27,7 @@ module pll_core #(
 );
 
   localparam int PFD_POINTS = 13;
-  localparam int SCALARS = 41;
+  localparam int SCALARS = 45;
   localparam int COUNT = SCALARS + 2 * PFD_POINTS;
   localparam real VCENTRE = 0.35;  // expansion point of the ring polynomials
   localparam real TCENTRE = 25.0;
@@ -66,8 +67,8 @@ module pll_core #(
       "ring_temp_1", "ring_temp_v", "ring_temp_vv", "ring_temp_2",
       "ring_band_temp_1", "ring_band_temp_v", "ring_band_temp_vv", "ring_band_temp_2",
       "ring_supply_1", "ring_supply_v", "ring_supply_vv",
-      "ring_vlow", "ring_vhigh",
-      "pfd_reset_ps", "pump_current_ua", "pump_trim_step", "pump_temp_1", "pump_temp_2",
+      "ring_vlow", "ring_vhigh", "ring_start_tau_ns", "ring_start_fast_tau_ns", "ring_start_share",
+      "pfd_reset_ps", "pump_current_ua", "pump_trim_low", "pump_trim_high", "pump_temp_1", "pump_temp_2",
       "filter_r_ohm", "filter_c1_pf", "filter_c2_pf",
       "preset_tap_0", "preset_tap_1", "preset_tap_2", "preset_tap_3", "preset_tap_4", "preset_switch_ohm",
       "window_low", "window_high", "divider_delay_ps"};
@@ -138,10 +139,13 @@ module pll_core #(
   real ring_band_temp_2;
   real ring_supply [0:2];     // supply term, 1/V, against vctrl
   real ring_vlow, ring_vhigh;
+  real ring_start_tau, ring_start_fast_tau;  // ps, fixed-current filter with bias_fast low and high
+  real ring_start_share;                     // share of the frequency that the fixed current carries
   real pfd_error [0:PFD_POINTS-1];   // ps
   real pfd_charge [0:PFD_POINTS-1];  // C
   real pfd_reset;                    // ps
-  real pump_current, pump_trim_step;  // A at code 16 and 25 C, relative step at code 16
+  real pump_current;                  // A at code 16 and 25 C
+  real pump_trim_low, pump_trim_high; // relative step a code below and above code 16
   real pump_temp_1, pump_temp_2;       // 1/C, 1/C^2
   real filter_r, filter_c1, filter_c2;
   real preset_tap [0:4];
@@ -166,6 +170,9 @@ module pll_core #(
     ring_supply[2] = value_of("ring_supply_vv");
     ring_vlow = value_of("ring_vlow");
     ring_vhigh = value_of("ring_vhigh");
+    ring_start_tau = value_of("ring_start_tau_ns") * 1e3;
+    ring_start_fast_tau = value_of("ring_start_fast_tau_ns") * 1e3;
+    ring_start_share = value_of("ring_start_share");
     for (int i = 0; i < PFD_POINTS; i++) begin
       pfd_error[i] = value_of($sformatf("pfd_error_ps_%02d", i));
       pfd_charge[i] = value_of($sformatf("pfd_charge_fc_%02d", i)) * 1e-15;
@@ -174,7 +181,8 @@ module pll_core #(
     end
     pfd_reset = value_of("pfd_reset_ps");
     pump_current = value_of("pump_current_ua") * 1e-6;
-    pump_trim_step = value_of("pump_trim_step");
+    pump_trim_low = value_of("pump_trim_low");
+    pump_trim_high = value_of("pump_trim_high");
     pump_temp_1 = value_of("pump_temp_1");
     pump_temp_2 = value_of("pump_temp_2");
     filter_r = value_of("filter_r_ohm");
@@ -186,10 +194,12 @@ module pll_core #(
     window_high = value_of("window_high");
     divider_delay = value_of("divider_delay_ps");
     if (filter_r <= 0 || filter_c1 <= 0 || filter_c2 <= 0 || preset_switch <= 0 || pump_current <= 0
-        || pump_trim_step < 0 || pump_trim_step * 15.0 >= 1.0
+        || pump_trim_low < 0 || pump_trim_low * 16.0 >= 1.0 || pump_trim_high < 0 || pump_trim_high * 15.0 >= 1.0
         || pfd_reset <= 0 || ring_vhigh <= ring_vlow || divider_delay < 0)
-      $fatal(1, "pll_core: %s: a filter value, the pump current or trim step, the reset pulse or the ring's span is out of range",
+      $fatal(1, "pll_core: %s: a filter value, the pump current or trim law, the reset pulse or the ring's span is out of range",
              PARAMS);
+    if (ring_start_tau <= 0 || ring_start_fast_tau <= 0 || ring_start_share < 0 || ring_start_share >= 1.0)
+      $fatal(1, "pll_core: %s: a ring start time constant or the fixed share is out of range", PARAMS);
   endtask
 
   // RING
@@ -215,6 +225,22 @@ module pll_core #(
     real period = ring_period(v);
     if (period < 1.0) $fatal(1, "pll_core: ring period of %g ps at %g V is outside the fit", period, v);
     return 1.0 / period;
+  endfunction
+
+  // RING START
+  // The fixed current's filter starts empty at power-up (time 0) and charges with its own time constant, or
+  // with the bypass's while bias_fast is high. The frequency lacks the fixed share times what is still missing.
+
+  real start_missing;      // share of the fixed current still missing at the state's time
+  bit  start_fast;         // bias_fast since the state's time
+
+  function automatic real start_tau();
+    return start_fast ? ring_start_fast_tau : ring_start_tau;
+  endfunction
+
+  // frequency factor DT ps after the state's time
+  function automatic real start_factor(real dt);
+    return 1.0 - ring_start_share * start_missing * $exp(-dt / start_tau());
   endfunction
 
   // FILTER
@@ -286,8 +312,9 @@ module pll_core #(
     dt = now - last;
     if (dt <= 0.0) return;
     filter_after(dt / 2.0, vc_mid, vi_mid);
-    phase += ring_rate(vc_mid) * dt;
+    phase += ring_rate(vc_mid) * start_factor(dt / 2.0) * dt;
     filter_after(dt, vc_next, vi_next);
+    start_missing *= $exp(-dt / start_tau());
 
     // the pump has no headroom beyond the rails
     if (vc_next > vdd) vc_next = vdd;
@@ -305,12 +332,13 @@ module pll_core #(
 
   real pfd_current;        // A, what the PFD asks of the pump
 
-  // The trim takes fins off the diode side of the pump's input mirror, so the current goes as one over the
-  // remaining fins, with pump_trim_step the relative step at code 16.
+  // Below code 16 the trim adds fins on the mirror's output side, so the current rises linearly with the code.
+  // Above it the trim takes fins off the diode side, so the current goes as one over the remaining fins.
   function automatic real trimmed_current();
     real dt = temp_c - TCENTRE;
-    return pump_current / (1.0 - pump_trim_step * ($itor(trim) - 16.0))
-           * (1.0 + pump_temp_1 * dt + pump_temp_2 * dt * dt);
+    real offset = $itor(trim) - 16.0;
+    real gain = (offset <= 0.0) ? 1.0 + pump_trim_low * offset : 1.0 / (1.0 - pump_trim_high * offset);
+    return pump_current * gain * (1.0 + pump_temp_1 * dt + pump_temp_2 * dt * dt);
   endfunction
 
   task automatic set_pump();
@@ -396,6 +424,11 @@ module pll_core #(
     set_pump();
   end
 
+  always @(bias_fast) if (ready) begin
+    advance();
+    start_fast = bias_fast === 1'b1;
+  end
+
   always @(preset_en or vctrl_en or sel) if (ready) begin
     advance();
     set_switches();
@@ -413,10 +446,10 @@ module pll_core #(
     real wait_ps, vc_mid, vi_mid;
     forever begin
       advance();
-      wait_ps = (next_edge - phase) / ring_rate(vc);
+      wait_ps = (next_edge - phase) / (ring_rate(vc) * start_factor(0.0));
       if (wait_ps > 0.002) begin
         filter_after(wait_ps / 2.0, vc_mid, vi_mid);
-        wait_ps = (next_edge - phase) / ring_rate(vc_mid);
+        wait_ps = (next_edge - phase) / (ring_rate(vc_mid) * start_factor(wait_ps / 2.0));
         #(wait_ps);
       end else begin
         clk_out = ~clk_out;
@@ -489,6 +522,8 @@ module pll_core #(
     unpack_parameters();
     last = 0.0;
     phase = 0.0;
+    start_missing = 1.0;
+    start_fast = bias_fast === 1'b1;
     next_edge = 0.5;
     clk_out = 1'b0;
     ring_count = 0;

@@ -24,6 +24,7 @@ module smoke_tb;
   logic [2:0] p = P[2:0];
   logic [1:0] s = S[1:0];
   logic [3:0] pcnt;
+  logic bias_fast = 1'b1;  // the transistor decks start with the ring's bias settled
 
   pll_core #(.PARAMS(PARAMETER_FILE)) dut (.*);
 

@@ -19,6 +19,7 @@ module pll_logic (
   input  logic        above,          // asynchronous
   output logic [3:0]  band,
   output logic [4:0]  trim,
+  output logic        bias_fast,
   output logic        cp_en,
   output logic        force_up,
   output logic        preset_en,
@@ -64,6 +65,7 @@ module pll_logic (
   logic [3:0]  band_set, search_band, state_code;
   logic [10:0] gain_count;
   logic        busy, failed, loop_close, cal_fail_event, timeout_event;
+  logic        trim_saturated, trim_saturated_last, trim_sat_event;
   logic        lock_event, lost_lock_event, locked_last, run_lock;
   logic        below_live, above_live, below_sticky, above_sticky, clear_below, clear_above;
 
@@ -88,6 +90,7 @@ module pll_logic (
     .band            (band),
     .trim            (trim),
     .gain_count      (gain_count),
+    .trim_saturated  (trim_saturated),
     .state           (state_code),
     .busy            (busy),
     .failed          (failed),
@@ -100,6 +103,7 @@ module pll_logic (
     .lost_lock_event (lost_lock_event),
     .cal_fail_event  (cal_fail_event),
     .timeout_event   (timeout_event),
+    .trim_sat_event  (trim_sat_event),
     .clear_below     (clear_below),
     .clear_above     (clear_above)
   );
@@ -132,6 +136,7 @@ module pll_logic (
     .run_trim       (run_trim),
     .run_lock       (run_lock),
     .trim_tap       (trim_tap),
+    .bias_fast      (bias_fast),
     .cp_en          (cp_en),
     .force_up       (force_up),
     .preset_en      (preset_en),
@@ -176,9 +181,19 @@ module pll_logic (
     .force_up   (trim_force_up),
     .code       (trim_code),
     .gain_count (gain_count),
+    .saturated  (trim_saturated),
     .done       (trim_done),
     .fail       (trim_fail)
   );
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      trim_saturated_last <= 1'b0;
+    else
+      trim_saturated_last <= trim_saturated;
+  end
+
+  assign trim_sat_event = trim_saturated & ~trim_saturated_last;
 
   // LOCK DETECT
   pll_lock_detect u_lock_detect (

@@ -26,6 +26,7 @@ module pll_regs (
   input  logic [3:0]  band,
   input  logic [4:0]  trim,
   input  logic [10:0] gain_count,
+  input  logic        trim_saturated,
   input  logic [3:0]  state,
   input  logic        busy,
   input  logic        failed,
@@ -38,6 +39,7 @@ module pll_regs (
   input  logic        lost_lock_event,
   input  logic        cal_fail_event,
   input  logic        timeout_event,
+  input  logic        trim_sat_event,
   output logic        clear_below,
   output logic        clear_above
 );
@@ -55,7 +57,7 @@ module pll_regs (
   localparam logic [4:0] N_RESET = 5'd16;
 
   logic write, n_refused;
-  logic flag_locked, flag_lost_lock, flag_cal_fail, flag_timeout, flag_n_refused;
+  logic flag_locked, flag_lost_lock, flag_cal_fail, flag_timeout, flag_n_refused, flag_trim_sat;
 
   assign pready  = 1'b1;
   assign pslverr = 1'b0;
@@ -90,9 +92,9 @@ module pll_regs (
   end
 
   // STICKY FLAGS
-  logic [6:0] clear;
+  logic [7:0] clear;
 
-  assign clear       = (write && paddr == ADDR_FLAGS) ? pwdata[6:0] : 7'd0;
+  assign clear       = (write && paddr == ADDR_FLAGS) ? pwdata[7:0] : 8'd0;
   assign clear_below = clear[5];
   assign clear_above = clear[6];
 
@@ -103,12 +105,14 @@ module pll_regs (
       flag_cal_fail  <= 1'b0;
       flag_timeout   <= 1'b0;
       flag_n_refused <= 1'b0;
+      flag_trim_sat  <= 1'b0;
     end else begin
       flag_locked    <= lock_event      | (flag_locked    & ~clear[0]);
       flag_lost_lock <= lost_lock_event | (flag_lost_lock & ~clear[1]);
       flag_cal_fail  <= cal_fail_event  | (flag_cal_fail  & ~clear[2]);
       flag_timeout   <= timeout_event   | (flag_timeout   & ~clear[3]);
       flag_n_refused <= n_refused       | (flag_n_refused & ~clear[4]);
+      flag_trim_sat  <= trim_sat_event  | (flag_trim_sat  & ~clear[7]);
     end
   end
 
@@ -121,8 +125,8 @@ module pll_regs (
         ADDR_DIV:    prdata = {18'd0, n_value[1:0], 1'b0, n_value[4:2], 3'd0, n_value};
         ADDR_BAND:   prdata = {20'd0, band_set, 4'd0, band};
         ADDR_TRIM:   prdata = {19'd0, trim_set, 3'd0, trim};
-        ADDR_STATUS: prdata = {20'd0, state, 3'd0, failed, busy, above, below, locked};
-        ADDR_FLAGS:  prdata = {25'd0, above_sticky, below_sticky, flag_n_refused, flag_timeout,
+        ADDR_STATUS: prdata = {20'd0, state, 2'd0, trim_saturated, failed, busy, above, below, locked};
+        ADDR_FLAGS:  prdata = {24'd0, flag_trim_sat, above_sticky, below_sticky, flag_n_refused, flag_timeout,
                                flag_cal_fail, flag_lost_lock, flag_locked};
         ADDR_GAIN:   prdata = {21'd0, gain_count};
         default:     prdata = '0;

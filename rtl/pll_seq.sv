@@ -36,6 +36,7 @@ module pll_seq #(
   output logic [2:0] trim_tap,
 
   // CORE CONTROLS
+  output logic       bias_fast,
   output logic       cp_en,
   output logic       force_up,
   output logic       preset_en,
@@ -182,9 +183,11 @@ module pll_seq #(
   end
 
   // CORE CONTROLS
-  // Registered so that no decode glitch reaches the core, the divider reset above all.
+  // Registered so that no decode glitch reaches the core, the divider reset above all. bias_fast is high from
+  // reset so that the ring's fixed current settles within the BIAS wait, and low before the band search counts.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      bias_fast <= 1'b1;
       cp_en     <= 1'b0;
       force_up  <= 1'b0;
       preset_en <= 1'b0;
@@ -192,6 +195,7 @@ module pll_seq #(
       sel       <= TAP_MID;
       div_rst_n <= 1'b0;
     end else begin
+      bias_fast <= state == IDLE || state == BIAS;
       cp_en     <= (state == CALIBRATE) ? trim_cp_en : (state == ACQUIRE || state == LOCKED);
       force_up  <= state == CALIBRATE && trim_force_up;
       preset_en <= state == PRESET || state == SEARCH || state == CALIBRATE;

@@ -23,6 +23,7 @@ module pll_top #(
 
   output logic        clk_out,
   output logic        locked,
+  output logic        bias_fast,      // the logic's drive to the core
   output real         vctrl,
   output real         vint
 );
@@ -49,6 +50,7 @@ module pll_top #(
     .above     (above),
     .band      (band),
     .trim      (trim),
+    .bias_fast (bias_fast),
     .cp_en     (cp_en),
     .force_up  (force_up),
     .preset_en (preset_en),
@@ -68,6 +70,7 @@ module pll_top #(
     .vctrl     (vctrl),
     .vint      (vint),
     .band      (band),
+    .bias_fast (bias_fast),
     .trim      (trim),
     .cp_en     (cp_en),
     .force_up  (force_up),

@@ -4,9 +4,10 @@ module pll_trim #(
   parameter int         TAP_SETTLE   = 24,
   parameter int         FORCE_SETTLE = 6,    // R*C2 and the synchroniser latency
   parameter int         TARGET_Q4    = 288,  // count step per unit of P at code 16, in 1/16 counts
-  parameter int         INPUT_FINS   = 46,   // pump mirror input fins at code 0: gain(k) / gain(16) = (INPUT_FINS - 16) / (INPUT_FINS - k)
+  parameter int         LOW_OFFSET   = 12,   // gain(k) / gain(16) = (LOW_OFFSET + k) / (LOW_OFFSET + 16) up to code 16
+  parameter int         HIGH_OFFSET  = 44,   // and (HIGH_OFFSET - 16) / (HIGH_OFFSET - k) from code 16
   parameter logic [2:0] CHORD_TAP    = 3'd1, // vint during the two counts
-  parameter int         CHORD_CODE   = 8     // pump trim during the force_up count
+  parameter int         CHORD_CODE   = 8     // pump trim during the force_up count, at most 16
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -20,6 +21,7 @@ module pll_trim #(
   output logic        force_up,
   output logic [4:0]  code,
   output logic [10:0] gain_count,    // count step at CHORD_CODE
+  output logic        saturated,     // the last calibration's gain lay outside the range
   output logic        done,
   output logic        fail
 );
@@ -32,16 +34,35 @@ module pll_trim #(
   logic [7:0]  timer;
   logic [10:0] total;
   logic [10:0] count_off;
-  logic [4:0]  candidate;
+  logic [5:0]  edge_index;
+
+  // PREDICTION TABLE
+  // Entry j is the nominal step at code j - 1/2 over the step at CHORD_CODE, in 1/1024, for j = 0 to 32. The
+  // scan takes the first half-code edge whose predicted step reaches the goal, which is the nearest code.
+  localparam int FRACTION = 10;
+
+  function automatic logic [33*12-1:0] edge_table();
+    int numerator, denominator;
+    for (int j = 0; j <= 32; j++) begin
+      if (j <= 16) begin
+        numerator   = 2 * LOW_OFFSET + 2 * j - 1;
+        denominator = 2 * (LOW_OFFSET + CHORD_CODE);
+      end else begin
+        numerator   = 2 * (HIGH_OFFSET - 16) * (LOW_OFFSET + 16);
+        denominator = (LOW_OFFSET + CHORD_CODE) * (2 * HIGH_OFFSET - 2 * j + 1);
+      end
+      edge_table[j*12 +: 12] = 12'((numerator * (1 << FRACTION) + denominator / 2) / denominator);
+    end
+  endfunction
+
+  localparam logic [33*12-1:0] EDGES = edge_table();
 
   // GOAL AND PREDICTION
-  // Code k reaches the goal less half a code when 2 (INPUT_FINS - CHORD_CODE) step >= goal (2 INPUT_FINS - 1 - 2k),
-  // both sides in 1/16 counts, so the scan steps the right side down and needs no divider.
-  logic [23:0] reach, need, decrement;
+  logic [22:0] reach, goal;
   logic [11:0] difference;
 
   assign difference = {1'b0, total} - {1'b0, count_off};
-  assign decrement  = 24'(2 * TARGET_Q4) * {21'd0, p_value};
+  assign reach      = 23'(gain_count) * 23'(EDGES[edge_index*12 +: 12]);
 
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n) begin
@@ -50,15 +71,15 @@ module pll_trim #(
       timer      <= '0;
       total      <= '0;
       count_off  <= '0;
-      candidate  <= '0;
-      reach      <= '0;
-      need       <= '0;
+      edge_index <= '0;
+      goal       <= '0;
       sel        <= 3'd1;
       vctrl_en   <= 1'b1;
       cp_en      <= 1'b0;
       force_up   <= 1'b0;
       code       <= CODE_DEFAULT;
       gain_count <= '0;
+      saturated  <= 1'b0;
       done       <= 1'b0;
       fail       <= 1'b0;
     end else if (!run) begin
@@ -73,9 +94,10 @@ module pll_trim #(
         // The chord starts at a fixed tap below the lock region, where the ring's gain moves less with
         // temperature than at the lock, so a trim taken at one temperature end still suits the other.
         IDLE: begin
-          sel      <= CHORD_TAP;
-          vctrl_en <= 1'b1;
-          code     <= 5'(CHORD_CODE);
+          sel       <= CHORD_TAP;
+          vctrl_en  <= 1'b1;
+          saturated <= 1'b0;
+          code      <= 5'(CHORD_CODE);
           timer    <= 8'(TAP_SETTLE - 1);
           state    <= MOVE;
         end
@@ -138,12 +160,12 @@ module pll_trim #(
           end
         end
 
+        // Only a count step of zero or less fails. A gain outside the trim's range saturates the code below.
         PREPARE: begin
           timer      <= timer - 8'd1;
-          candidate  <= '0;
+          edge_index <= '0;
           gain_count <= difference[11] ? 11'd0 : difference[10:0];
-          reach      <= 24'(2 * (INPUT_FINS - CHORD_CODE)) * {9'd0, difference[10:0], 4'd0};
-          need       <= 24'((2 * INPUT_FINS - 1) * TARGET_Q4) * {21'd0, p_value};
+          goal       <= 23'(TARGET_Q4 << (FRACTION - 4)) * {20'd0, p_value};
           if (difference[11] || difference == '0) begin
             fail  <= 1'b1;
             state <= FINISHED;
@@ -152,25 +174,20 @@ module pll_trim #(
           end
         end
 
-        // One code a cycle from 0 up, taking the first whose predicted step reaches the goal
-        // less half a code.
+        // One edge a cycle from code -1/2 up. A goal below the first edge or above the last is out of range.
         SCAN: begin
           if (timer != 0)
             timer <= timer - 8'd1;
-          if (reach >= need) begin
-            if (candidate == 5'd0 && reach >= need + decrement) begin
-              fail  <= 1'b1;
-              state <= FINISHED;
-            end else begin
-              code  <= candidate;
-              state <= RETURN;
-            end
-          end else if (candidate == 5'd31) begin
-            fail  <= 1'b1;
-            state <= FINISHED;
+          if (reach >= goal) begin
+            code      <= (edge_index == 6'd0) ? 5'd0 : 5'(edge_index - 6'd1);
+            saturated <= edge_index == 6'd0;
+            state     <= RETURN;
+          end else if (edge_index == 6'd32) begin
+            code      <= 5'd31;
+            saturated <= 1'b1;
+            state     <= RETURN;
           end else begin
-            candidate <= candidate + 5'd1;
-            need      <= need - decrement;
+            edge_index <= edge_index + 6'd1;
           end
         end
 

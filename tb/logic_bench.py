@@ -1,3 +1,4 @@
+import re
 import resource
 import shutil
 import subprocess
@@ -9,6 +10,17 @@ BUILD = ROOT / "build" / "logic"
 SETS = ROOT / "tests" / "cases"
 HAND = "model_hand_tt"
 SLOW_RING = "model_hand_unreachable"
+
+sys.path.insert(0, str(ROOT / "bench"))
+
+import measure  # noqa: E402
+import model  # noqa: E402
+
+BANDWIDTH = model.BANDWIDTH_ROW  # MHz
+CROSSINGS = ("_rc_high", "_rc_low")  # passive spread against the corner's own
+CORNER_ENDS = {"tt": {"temp": 25, "vdd": 0.7}, "ss": {"temp": 105, "vdd": 0.665}, "ff": {"temp": -40, "vdd": 0.735}}
+LOOP_LINE = re.compile(r"^logic: (\S+): loop divide (\d+) band (\d+) trim (\d+) vint (\S+) flags ([0-9a-f]+)$")
+LOCK_VOLTAGE_TOLERANCE = 0.01  # V, vint in lock against the fitted form's lock point
 
 # name, parameter set, kind, N, further plusargs
 CASES = [
@@ -29,10 +41,20 @@ CASES = [
     ("edge_outside_n18_slow_ring", SLOW_RING, "unreachable", 18, {}),
     ("edge_guard_n17_slow_ring", SLOW_RING, "unreachable", 17, {}),
     ("edge_inside_n16_slow_ring", SLOW_RING, "lock", 16, {}),
+    ("saturate_low_n19_gain_high", "model_hand_gain_high", "lock", 19, {"saturate": 0}),
+    ("saturate_high_n19_gain_low", "model_hand_gain_low", "lock", 19, {"saturate": 31}),
+    ("slow_start_n19_hand_tt", HAND, "slow_start", 19, {"bias_slow": 1}),
     ("slip_never_locks", HAND, "slip_never", 16, {}),
     ("slip_drops_lock", HAND, "slip_drop", 16, {}),
     ("registers", HAND, "registers", 16, {}),
 ]
+
+# Cases that must show a hazard which the model cannot show yet. Their failures are printed and counted apart, and
+# one that passes must leave the list.
+LISTED_MISSES = {
+    "slow_start_n19_hand_tt": "the band check recounts both candidate bands with the fixed current settled, so the "
+                              "model's slow start moves neither the band nor the lock",
+}
 
 
 class BenchError(Exception):
@@ -40,15 +62,74 @@ class BenchError(Exception):
 
 
 def fitted_sets(folder):
-    """Parameter sets that the fit script wrote, one per corner: every set that is not hand-written."""
+    """Parameter sets that the fit script wrote, one per corner or crossing: every set that is not hand-written."""
     return sorted(path.stem for path in folder.glob("*.params")
                   if "hand" not in path.stem and not path.stem.startswith("logic_"))
 
 
+def crossing_sets(folder):
+    """Sets at a passive crossing, fitted or derived by hand."""
+    return sorted(path.stem for path in folder.glob("*.params") if path.stem.endswith(CROSSINGS))
+
+
+def crossing_ends(name):
+    """Temperature and supply of the corner that a crossing set's name holds."""
+    corners = [corner for corner in CORNER_ENDS if f"_{corner}_" in f"_{name}_"]
+    if len(corners) != 1:
+        raise BenchError(f"crossing set {name} names no single corner of {', '.join(CORNER_ENDS)}")
+    return CORNER_ENDS[corners[0]]
+
+
 def case_list(folder):
-    fitted = [(f"lock_n{divide}_{name}", name, "lock", divide, {}) for name in fitted_sets(folder)
-              for divide in (12, 19)]
-    return CASES + fitted
+    """Every case: the fixed list, then a lock at N = 12 and 19 for each fitted set and each crossing set, the
+    crossings at their corner's temperature and supply."""
+    names = sorted(set(fitted_sets(folder)) | set(crossing_sets(folder)))
+    generated = [(f"lock_n{divide}_{name}", name, "lock", divide,
+                  dict(crossing_ends(name)) if name.endswith(CROSSINGS) else {})
+                 for name in names for divide in (12, 19)]
+    return CASES + generated
+
+
+def loop_figures(text):
+    """(N, band, trim, vint) of every loop line of a case's output."""
+    found = []
+    for line in text.splitlines():
+        match = LOOP_LINE.match(line)
+        if match:
+            found.append((int(match[2]), int(match[3]), int(match[4]), float(match[5])))
+    return found
+
+
+def trimmed_bandwidth(parameters, vdd, temp, divide, band, trim, vint):
+    """The loop point of the fitted form at the case's band and trim, and its lock voltage against VINT."""
+    fitted = model.Fitted(parameters, vdd)
+    row = model.loop_point(fitted, divide, band, trim, temp)
+    if abs(row["vlock"] - vint) > LOCK_VOLTAGE_TOLERANCE:
+        raise BenchError(f"vint {vint:.3f} V in lock, {row['vlock']:.3f} V by the fitted form")
+    return row
+
+
+def bandwidth_check(name, path, extra, figures):
+    """Failed checks of the trimmed bandwidth of each lock in FIGURES, printed."""
+    failed = 0
+    parameters = model.fit.read_parameters(path)
+    for divide, band, trim, vint in figures:
+        try:
+            row = trimmed_bandwidth(parameters, extra.get("vdd", 0.7), extra.get("temp", 25.0), divide, band, trim,
+                                    vint)
+        except (BenchError, measure.MeasureError) as error:
+            print(f"logic: {name}: FAIL trimmed bandwidth not found ({error})")
+            failed += 1
+            continue
+        # a saturated trim leaves the gain off target by design
+        saturated = "saturate" in extra
+        inside = BANDWIDTH[0] <= row["bw_mhz"] <= BANDWIDTH[1]
+        print(f"logic: {name}: trimmed bandwidth {row['bw_mhz']:.2f} MHz, margin {row['pm_deg']:.1f} deg at N = "
+              f"{divide}, band {band}, trim {trim}, lock {vint:.3f} V"
+              + (", saturated, so not held to the window" if saturated else "" if inside else
+                 f": FAIL outside {BANDWIDTH[0]:g} to {BANDWIDTH[1]:g} MHz"))
+        failed += not (inside or saturated)
+    return failed
 
 
 def figure(text, name):
@@ -73,11 +154,14 @@ def case_result(text, returncode):
     return failures, flagged
 
 
-def summary(results):
-    """failures and unreachable_flagged from {name: (kind, failed checks, flagged)}."""
-    failures = sum(failed for _, failed, _ in results.values())
+def summary(results, listed=()):
+    """failures, unreachable_flagged and listed_misses from {name: (kind, failed checks, flagged)}. A LISTED case
+    counts in listed_misses when it fails and as one failure when it passes."""
+    failures = sum(failed for name, (_, failed, _) in results.items() if name not in listed)
+    failures += sum(1 for name, (_, failed, _) in results.items() if name in listed and not failed)
+    missed = sum(1 for name, (_, failed, _) in results.items() if name in listed and failed)
     unreachable = [flagged for kind, _, flagged in results.values() if kind == "unreachable"]
-    return failures, int(bool(unreachable) and all(unreachable))
+    return failures, int(bool(unreachable) and all(unreachable)), missed
 
 
 def run_case(binary, case):
@@ -90,13 +174,18 @@ def run_case(binary, case):
     done = subprocess.run([str(binary), *arguments], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     for line in done.stdout.splitlines():
-        if line.startswith("logic: "):
+        if line.startswith("logic: ") and not LOOP_LINE.match(line):
             print(line)
     try:
-        return case_result(done.stdout, done.returncode)
+        failed, flagged = case_result(done.stdout, done.returncode)
     except BenchError as error:
         print(f"logic: {name}: FAIL the run did not finish cleanly ({error}), see {folder / 'run.log'}")
         return 1, 0
+    figures = loop_figures(done.stdout)
+    if kind in ("lock", "restart") and not failed and not figures:
+        print(f"logic: {name}: FAIL no loop line to take the bandwidth from")
+        return 1, flagged
+    return failed + bandwidth_check(name, SETS / f"{parameters}.params", extra, figures), flagged
 
 
 def main():
@@ -116,9 +205,17 @@ def main():
     for case in cases:
         failed, flagged = run_case(BUILD / "logic_tb", case)
         results[case[0]] = (case[2], failed, flagged)
-    failures, unreachable_flagged = summary(results)
+    failures, unreachable_flagged, listed_misses = summary(results, LISTED_MISSES)
     missed = [name for name, (_, failed, _) in results.items() if failed]
     print(f"logic: {len(results)} cases, {len(missed)} failed: {', '.join(missed) or 'none'}")
+    for name, reason in LISTED_MISSES.items():
+        if name not in results:
+            print(f"logic: listed miss {name} did not run")
+            failures += 1
+        elif results[name][1]:
+            print(f"logic: listed miss {name}: {reason}")
+        else:
+            print(f"logic: listed miss {name} passed and must leave the list")
 
     reset = subprocess.run(["vvp", "-n", str(BUILD / "reset.vvp")], cwd=BUILD, capture_output=True, text=True)
     (BUILD / "reset.log").write_text(reset.stdout + reset.stderr)
@@ -136,6 +233,7 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"failures = {failures}")
     print(f"unreachable_flagged = {unreachable_flagged}")
+    print(f"listed_misses = {listed_misses}")
     print(f"reset_unknown_outputs = {unknown}")
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
     return 0

@@ -7,7 +7,7 @@ module logic_tb;
 
   // CASE FROM THE COMMAND LINE
   string name = "unnamed", kind_name = "";
-  int    kind = -1, divide = 16, band_set = 0;
+  int    kind = -1, divide = 16, band_set = 0, saturate = -1, bias_slow = 0;
   real   fb_delay = 0.0, vdd = 0.7, temp_c = 25.0;
   bit    with_model;
 
@@ -23,6 +23,7 @@ module logic_tb;
       "registers":   kind = REGISTERS;
       "restart":     kind = RESTART;
       "slip_loop":   kind = SLIP_LOOP;
+      "slow_start":  kind = SLOW_START;
       default:       $fatal(1, "logic_tb: unknown case kind %s", kind_name);
     endcase
     void'($value$plusargs("divide=%d", divide));
@@ -30,6 +31,8 @@ module logic_tb;
     void'($value$plusargs("fb_delay=%f", fb_delay));
     void'($value$plusargs("vdd=%f", vdd));
     void'($value$plusargs("temp=%f", temp_c));
+    void'($value$plusargs("saturate=%d", saturate));
+    void'($value$plusargs("bias_slow=%d", bias_slow));
   end
 
   assign with_model = kind != SLIP_NEVER && kind != SLIP_DROP && kind != REGISTERS;
@@ -45,7 +48,7 @@ module logic_tb;
   logic [4:0] trim;
   logic [2:0] sel, p;
   logic [1:0] s;
-  logic       cp_en, force_up, preset_en, vctrl_en, core_rst_n, clk_out, below, above;
+  logic       cp_en, force_up, preset_en, vctrl_en, core_rst_n, clk_out, below, above, bias_fast;
   bit         done, flagged;
   int         failures;
 
@@ -57,6 +60,7 @@ module logic_tb;
     .vctrl     (vctrl),
     .vint      (vint),
     .band      (band),
+    .bias_fast (bias_fast && bias_slow == 0),   // the slow-start case holds the bypass off
     .trim      (trim),
     .cp_en     (cp_en),
     .force_up  (force_up),
@@ -78,10 +82,12 @@ module logic_tb;
     .divide     (divide),
     .fb_delay   (fb_delay),
     .band_set   (band_set),
+    .saturate   (saturate),
     .with_model (with_model),
     .params     ("case.params"),
     .band       (band),
     .trim       (trim),
+    .bias_fast  (bias_fast),
     .cp_en      (cp_en),
     .force_up   (force_up),
     .preset_en  (preset_en),

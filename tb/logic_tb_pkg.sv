@@ -9,6 +9,7 @@ package logic_tb_pkg;
   localparam int REGISTERS   = 5;   // register writes, no core
   localparam int RESTART     = 6;   // lock, new N and a restart, lock again
   localparam int SLIP_LOOP   = 7;   // band forced just too slow, the closed loop slips and must never lock
+  localparam int SLOW_START  = 8;   // cold start with the ring's fixed current still rising
 
   // REGISTER MAP
   localparam logic [7:0] CTRL   = 8'h00;
@@ -26,6 +27,8 @@ package logic_tb_pkg;
   localparam int FLAG_N_REFUSED = 4;
   localparam int FLAG_BELOW     = 5;
   localparam int FLAG_ABOVE     = 6;
+  localparam int FLAG_TRIM_SAT  = 7;
+  localparam int STATUS_TRIM_SAT = 5;
 
   localparam logic [3:0] STATE_ACQUIRE = 4'd6;
   localparam logic [3:0] STATE_LOCKED = 4'd7;
@@ -33,7 +36,7 @@ package logic_tb_pkg;
 
   // LOOP VALUES
   // The trim aims at a force_up step of 18 counts per unit of P in 128 cycles at code 16, that is Icp*R times
-  // the ring's chord gain over f. The step is taken at code 8 and read back to code 16.
+  // the ring's chord gain over f. The step is taken at code 8 and read back to code 16 by the pump's trim law.
   localparam real GAIN_TARGET = 18.0 / 128.0;
   localparam int  CHORD_CODE  = 8;
   localparam real F_REF       = 250e6;

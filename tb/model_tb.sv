@@ -37,7 +37,7 @@ module model_tb;
   logic [7:0]  paddr = '0;
   logic [31:0] pwdata = '0;
   logic [31:0] prdata;
-  logic        pready, pslverr, clk_out, locked;
+  logic        pready, pslverr, clk_out, locked, bias_fast;
   real         vctrl, vint;
 
   always #(T_REF / 2.0) ref_clk = ~ref_clk;
@@ -57,6 +57,7 @@ module model_tb;
     .pslverr (pslverr),
     .clk_out (clk_out),
     .locked  (locked),
+    .bias_fast (bias_fast),
     .vctrl   (vctrl),
     .vint    (vint)
   );

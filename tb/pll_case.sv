@@ -7,12 +7,14 @@ module pll_case (
   input  int         divide,       // N of the case
   input  real        fb_delay,     // ps added to the divider's reset release
   input  int         band_set,     // band forced in the timeout case
+  input  int         saturate,     // end code that the trim must saturate at, or -1
   input  bit         with_model,   // the core pins below are a model; otherwise a count source drives pcnt
   input  string      params,       // the model's parameter set
 
   // CORE
   output logic [3:0] band,
   output logic [4:0] trim,
+  output logic       bias_fast,
   output logic       cp_en,
   output logic       force_up,
   output logic       preset_en,
@@ -63,6 +65,7 @@ module pll_case (
     .above     (above & with_model),
     .band      (band),
     .trim      (trim),
+    .bias_fast (bias_fast),
     .cp_en     (cp_en),
     .force_up  (force_up),
     .preset_en (preset_en),
@@ -178,21 +181,30 @@ module pll_case (
   end
 
   // MODEL TRIM LAW
-  function automatic real trim_step_of(input string path);
+  // A missing name reads as -1, which no trim law holds.
+  function automatic real parameter_of(input string path, input string wanted);
     int    fd;
     string line, name;
     real   value;
     fd = $fopen(path, "r");
     if (fd == 0)
-      return 0.0;
+      return -1.0;
     while ($fgets(line, fd) > 0) begin
-      if ($sscanf(line, "%s %f", name, value) == 2 && name == "pump_trim_step") begin
+      if ($sscanf(line, "%s %f", name, value) == 2 && name == wanted) begin
         $fclose(fd);
         return value;
       end
     end
     $fclose(fd);
-    return 0.0;
+    return -1.0;
+  endfunction
+
+  real trim_low = -1.0, trim_high = -1.0;
+
+  function automatic real trim_gain(input int code);
+    if (code <= 16)
+      return 1.0 + trim_low * (code - 16);
+    return 1.0 / (1.0 - trim_high * (code - 16));
   endfunction
 
   // FIRST FB EDGE AFTER THE LOOP CLOSES
@@ -264,20 +276,22 @@ module pll_case (
     check(!data[FLAG_LOST_LOCK], "lock lost while holding");
   endtask
 
-  // Trim code against the gain that the bench measured on the ring itself.
+  // Trim code against the gain that the bench measured on the ring itself, read back by the parameter set's
+  // own trim law. A saturating case must end at its code with the flag, and its gain is off target by design.
   task automatic check_trim(input int divide);
-    real gain, trimmed, best, error, step, count;
+    real gain, trimmed, best, error, count;
     int  expected, pulse, chosen;
-    step = trim_step_of(params);
-    check(step > 0.0, "pump_trim_step missing from the parameter set");
+    trim_low  = parameter_of(params, "pump_trim_low");
+    trim_high = parameter_of(params, "pump_trim_high");
+    check(trim_low > 0.0 && trim_high > 0.0, "pump_trim_low or pump_trim_high missing from the parameter set");
     check(off_frequency > 0.0 && on_frequency > 0.0, "calibration windows not seen");
-    if (step <= 0.0 || off_frequency <= 0.0 || on_frequency <= 0.0)
+    if (trim_low <= 0.0 || trim_high <= 0.0 || off_frequency <= 0.0 || on_frequency <= 0.0)
       return;
-    gain = (on_frequency - off_frequency) / (divide * F_REF) * (1.0 - step * (CHORD_CODE - 16));
+    gain = (on_frequency - off_frequency) / (divide * F_REF) / trim_gain(CHORD_CODE);
     best = 1e9;
     expected = 0;
     for (int code = 0; code < 32; code++) begin
-      error = gain / (1.0 - step * (code - 16)) - GAIN_TARGET;
+      error = gain * trim_gain(code) - GAIN_TARGET;
       error = error < 0.0 ? -error : error;
       if (error < best) begin
         best     = error;
@@ -285,17 +299,34 @@ module pll_case (
       end
     end
     chosen  = trim;
-    trimmed = gain / (1.0 - step * (chosen - 16)) / GAIN_TARGET;
-    apb_read(GAIN, data);
-    pulse = divide / 4;
-    check(trim >= expected - 1 && trim <= expected + 1,
+    trimmed = gain * trim_gain(chosen) / GAIN_TARGET;
+    pulse   = divide / 4;
+    check(chosen >= expected - 1 && chosen <= expected + 1,
           $sformatf("trim %0d, expected %0d from a gain of %0.4f at code 16", trim, expected, gain));
-    check(trimmed > 0.94 && trimmed < 1.06, $sformatf("trimmed gain %0.3f of target", trimmed));
+    apb_read(FLAGS, data);
+    if (saturate < 0) begin
+      check(trimmed > 0.94 && trimmed < 1.06, $sformatf("trimmed gain %0.3f of target", trimmed));
+      check(!data[FLAG_TRIM_SAT], "trim saturated");
+    end else begin
+      check(chosen == saturate && expected == saturate,
+            $sformatf("trim %0d (bench %0d), must saturate at %0d", trim, expected, saturate));
+      check(data[FLAG_TRIM_SAT], "trim saturation not flagged");
+      apb_read(STATUS, data);
+      check(data[STATUS_TRIM_SAT], "trim saturation not in STATUS");
+    end
+    apb_read(GAIN, data);
     count = (on_frequency - off_frequency) / (divide * F_REF) * 128 * pulse;
     check(data[10:0] >= count - 3 && data[10:0] <= count + 3,
           $sformatf("gain count %0d, bench %0.1f", data[10:0], count));
     $display("logic: %s: gain %0.4f at code 16, count %0d, trim %0d (bench %0d), trimmed %0.3f",
              name, gain, data[10:0], trim, expected, trimmed);
+  endtask
+
+  // The runner takes the loop's bandwidth from this line.
+  task automatic report_loop(input int divide);
+    apb_read(FLAGS, data);
+    $display("logic: %s: loop divide %0d band %0d trim %0d vint %0.5f flags %02h", name, divide, band, trim, vint,
+             data[7:0]);
   endtask
 
   // SCENARIOS
@@ -312,6 +343,7 @@ module pll_case (
         check_lock(divide);
         if (locked) begin
           check_trim(divide);
+          report_loop(divide);
           $display("logic: %s: lock %0.2f us after start, band %0d, trim %0d, vctrl %0.3f V, first fb %0.0f ps after ref",
                    name, (lock_time - start_time) * 1e-6, band, trim, vctrl, fb_phase);
         end
@@ -330,9 +362,11 @@ module pll_case (
         check(!locked, "lock held through a restart");
         wait_lock_or_fail(3000);
         check_lock(divide);
-        if (locked)
+        if (locked) begin
+          report_loop(divide);
           $display("logic: %s: relock %0.2f us after restart, band %0d, trim %0d",
                    name, (lock_time - start_time) * 1e-6, band, trim);
+        end
       end
 
       UNREACHABLE: begin
@@ -464,6 +498,19 @@ module pll_case (
         apb_read(STATUS, data);
         check(data[11:8] == 4'd0 && !data[3] && !data[0], "STATUS after reset");
         check(pready && !pslverr, "APB response");
+      end
+
+      // The hazard shows as no lock, or a lock later than the 5 us of the cold-start row.
+      SLOW_START: begin
+        real waited;
+        cold_start(divide);
+        wait_lock_or_fail(3000);
+        waited = ($realtime - start_time) * 1e-6;
+        apb_read(FLAGS, data);
+        check(!locked || waited > 5.0, $sformatf("the ring's slow start did not stop or delay the lock (band %0d, lock %0.2f us)",
+                                                 band, waited));
+        $display("logic: %s: state %0d, locked %0d after %0.2f us, band %0d, trim %0d, flags %02h, vint %0.3f V",
+                 name, dut.state_code, locked, waited, band, trim, data[7:0], vint);
       end
 
       default: check(0, "unknown case kind");

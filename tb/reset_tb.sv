@@ -11,7 +11,7 @@ module reset_tb;
   logic [3:0]  gray = '0;
   logic        below = 1'b1, above = 1'b0;
   logic [31:0] prdata;
-  logic        pready, pslverr, cp_en, force_up, preset_en, vctrl_en, div_rst_n, locked;
+  logic        pready, pslverr, cp_en, force_up, preset_en, vctrl_en, div_rst_n, locked, bias_fast;
   logic [3:0]  band;
   logic [4:0]  trim;
   logic [2:0]  sel, p;
@@ -33,6 +33,7 @@ module reset_tb;
     .above     (above),
     .band      (band),
     .trim      (trim),
+    .bias_fast (bias_fast),
     .cp_en     (cp_en),
     .force_up  (force_up),
     .preset_en (preset_en),
@@ -73,6 +74,7 @@ module reset_tb;
     mark("pslverr", pslverr, when);
     mark("band", band, when);
     mark("trim", trim, when);
+    mark("bias_fast", bias_fast, when);
     mark("cp_en", cp_en, when);
     mark("force_up", force_up, when);
     mark("preset_en", preset_en, when);

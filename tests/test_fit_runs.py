@@ -317,6 +317,7 @@ def test_loop_fit_runs_the_corner_alone(tmp_path, monkeypatch):
     monkeypatch.setattr(fit, "bias_levels", lambda point, state: TAPS)
     monkeypatch.setattr(fit, "divider_delay", lambda point, frequency: 54e-12)
     monkeypatch.setattr(fit, "filter_values", lambda netlist, res_scale, cap_scale: (30e3, 4e-12, 0.2e-12))
+    monkeypatch.setattr(fit, "start_tau", lambda netlist, res_scale, cap_scale: 320e-9)
     point.params = {"res_scale": 1.0, "cap_scale": 1.0}
 
     result = fit.loop_fit(point, 4.75e9)
@@ -327,7 +328,10 @@ def test_loop_fit_runs_the_corner_alone(tmp_path, monkeypatch):
     fit.write_parameters(tmp_path / "loop.params", result.parameters, ["loop"])
     fitted = model.Fitted(fit.read_parameters(tmp_path / "loop.params"), point.vdd)
     assert fitted.pump(16, point.temp) == pytest.approx(15e-6, rel=1e-6)
-    assert fitted.parameters["pump_trim_step"] == 0.0
+    assert fitted.parameters["pump_trim_low"] == 0.0 and fitted.parameters["pump_trim_high"] == 0.0
+    assert fitted.parameters["ring_start_tau_ns"] == pytest.approx(320.0)
+    assert fitted.parameters["ring_start_share"] == pytest.approx(
+        fit.start_share(coefficients, 0, 25.0, 0.7), rel=1e-3)
     assert fitted.frequency(0, 0.35, point.temp) == pytest.approx(
         fit.ring_frequency(coefficients, 0, 0.35, 25.0, 0.7), rel=1e-6)
     assert fitted.parameters["pfd_charge_fc_12"] == pytest.approx(GAIN * 200e-12 * 1e15)

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import fit  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
+import sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 HAND = ROOT / "tests" / "cases" / "model_hand_tt.params"
@@ -173,8 +174,9 @@ def test_lock_point_of_the_hand_set():
     assert fitted.lock_voltage(1, 19 * 250e6, 25.0) == pytest.approx(0.364, abs=0.002)
     # 15 uA from the table's slope near zero, at code 16 and 25 C
     assert fitted.pfd_gain(16, 25.0) == pytest.approx(15e-6, rel=0.01)
-    # code 20 at a step of 3% at code 16: 1 / (1 - 4 x 0.03)
-    assert fitted.pfd_gain(20, 25.0) == pytest.approx(15e-6 / 0.88, rel=0.01)
+    # code 20 by the nominal law: 28 / 24, and code 8: 20 / 28
+    assert fitted.pfd_gain(20, 25.0) == pytest.approx(15e-6 * 28 / 24, rel=0.01)
+    assert fitted.pfd_gain(8, 25.0) == pytest.approx(15e-6 * 20 / 28, rel=0.01)
     assert fitted.lock_voltage(1, 3.0e9, 25.0) is None
 
 
@@ -315,24 +317,84 @@ def test_ramp_length_covers_both_legs_and_dwells():
 
 # PUMP TRIM LAW
 
-def test_trim_step_of_a_fin_mirror():
-    # 30 fins out against 46 - k on the diode side: 1/30 at code 16
+def nominal_current(code):
+    return 15e-6 * ((12 + code) / 28 if code <= 16 else 28 / (44 - code))
+
+
+def test_trim_law_of_the_two_segment_pump():
     codes = (8, 24)
-    currents = [15e-6 * 30 / (46 - code) for code in codes]
-    assert fit.trim_step(codes, currents, 15e-6) == pytest.approx(1 / 30, rel=1e-6)
-    # half the step reads half, and a swapped pair fails
-    weaker = [15e-6 / (1 - (code - 16) / 60) for code in codes]
-    assert fit.trim_step(codes, weaker, 15e-6) == pytest.approx(1 / 60, rel=1e-6)
-    with pytest.raises(measure.MeasureError):
-        fit.trim_step(codes, currents[::-1], 15e-6)
-    with pytest.raises(measure.MeasureError):
-        fit.trim_step((16,), [15e-6], 15e-6)
+    currents = [nominal_current(code) for code in codes]
+    assert fit.trim_law(codes, currents, 15e-6) == pytest.approx((1 / 28, 1 / 28), rel=1e-9)
+    assert fit.trim_law(codes[::-1], currents[::-1], 15e-6) == pytest.approx((1 / 28, 1 / 28), rel=1e-9)
+    # unequal segments each read their own, half the upper step reads half
+    unequal = [15e-6 * (1 - 8 / 40), 15e-6 / (1 - 8 / 56)]
+    assert fit.trim_law(codes, unequal, 15e-6) == pytest.approx((1 / 40, 1 / 56), rel=1e-9)
 
 
-def test_model_pump_follows_the_fin_law():
-    fitted = model.Fitted({**fit.read_parameters(HAND), "pump_trim_step": 1 / 30}, 0.7)
-    assert fitted.pump(31, 25.0) == pytest.approx(2 * fitted.pump(16, 25.0))
-    assert fitted.pump(0, 25.0) == pytest.approx(30 / 46 * fitted.pump(16, 25.0))
+@pytest.mark.parametrize("codes, currents", [
+    ((8, 24), [nominal_current(24), nominal_current(8)]),   # currents swapped: falls with the code
+    ((16, 24), [15e-6, nominal_current(24)]),
+    ((20, 24), [nominal_current(20), nominal_current(24)]),  # no code below 16
+    ((8,), [nominal_current(8)]),
+    ((8, 24), [0.0, nominal_current(24)]),
+])
+def test_trim_law_needs_a_rising_current_either_side(codes, currents):
+    with pytest.raises(measure.MeasureError):
+        fit.trim_law(codes, currents, 15e-6)
+
+
+def test_model_pump_follows_the_two_segment_law():
+    fitted = model.Fitted(fit.read_parameters(HAND), 0.7)
+    for code in (0, 8, 16, 24, 31):
+        assert fitted.pump(code, 25.0) == pytest.approx(nominal_current(code), rel=1e-6)
+    assert fitted.pump(31, 25.0) / fitted.pump(0, 25.0) == pytest.approx(28 / 13 * 28 / 12, rel=1e-6)
+
+
+# RING START
+
+VCO = """.subckt other a b
+Rvbn a b {99k*res_scale}
+.ends
+.subckt vco vdd vss vctrl vbn band3 band2 band1 band0 out
+Rdeg vis vss {1.23k*res_scale}
+Rvbn vbn vbnf {10k*res_scale}
+Cvbn vbnf vss {32p*cap_scale}
+.ends
+"""
+
+
+def test_start_tau_reads_the_vco_filter_at_the_scales(tmp_path):
+    path = tmp_path / "vco.spice"
+    path.write_text(VCO)
+    assert fit.start_tau(path, 1.0, 1.0) == pytest.approx(320e-9)
+    assert fit.start_tau(path, 1.2, 0.8) == pytest.approx(10e3 * 1.2 * 32e-12 * 0.8)
+
+
+@pytest.mark.parametrize("text", [VCO.replace("Cvbn vbnf vss {32p*cap_scale}", "Cvbn vbnf vss 32p"),
+                                  VCO.replace("Rvbn vbn", "Rfilter vbn"), VCO.split(".subckt vco")[0]])
+def test_start_tau_without_the_filter_fails(tmp_path, text):
+    path = tmp_path / "vco.spice"
+    path.write_text(text)
+    with pytest.raises(sim.SimulationError):
+        fit.start_tau(path, 1.0, 1.0)
+
+
+def ring_of(fixed):
+    return list(fixed) + [0.0] * (len(fit.RING_NAMES) - len(fixed))
+
+
+def test_start_share_is_one_less_v_kvco_over_f():
+    # period P = 200 - 260 x ps: Kvco/f = -P'/P, so the share at 0.35 V is 1 - 0.35 * 260 / 200
+    assert fit.start_share(ring_of([200.0, -260.0]), 0, 25.0, 0.7) == pytest.approx(0.545, rel=1e-6)
+    # the same at the 0.2 V level, where x = -0.15
+    assert fit.start_share(ring_of([200.0, -260.0]), 0, 25.0, 0.7, level=0.2) == pytest.approx(
+        1 - 0.2 * 260 / (200 + 0.15 * 260), rel=1e-6)
+
+
+@pytest.mark.parametrize("fixed", [[200.0, -600.0], [200.0, 10.0]])
+def test_start_share_outside_zero_to_one_fails(fixed):
+    with pytest.raises(measure.MeasureError):
+        fit.start_share(ring_of(fixed), 0, 25.0, 0.7)
 
 
 # RING RUN TIMING
