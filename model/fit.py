@@ -439,7 +439,10 @@ def trim_law(codes, currents, default_current):
         if offset == 0 or not current > 0 or not default_current > 0:
             raise measure.MeasureError("the trim law needs positive currents at codes either side of the default")
         ratio = current / default_current
-        found["low" if offset < 0 else "high"] = (ratio - 1) / offset if offset < 0 else (1 - 1 / ratio) / offset
+        if offset < 0:
+            found["low"] = (ratio - 1) / offset
+        else:
+            found["high"] = (1 - 1 / ratio) / offset
     if sorted(found) != ["high", "low"] or len(codes) != 2:
         raise measure.MeasureError(f"the trim law needs one code below and one above {DEFAULT_TRIM}, not {codes}")
     low, high = found["low"], found["high"]
@@ -527,7 +530,7 @@ def cell_values(netlist, cell, cards):
 # RING START
 # The ring's fixed current takes vbn through the low-pass Rvbn, Cvbn, so after power-up it rises with that time
 # constant. With bias_fast high a switch bypasses Rvbn. No bench measures the bypassed constant yet, so the model
-# takes the design value of 5 ns, set by the switch's on resistance against Cvbn and well inside the 64-cycle wait.
+# takes a design value of 5 ns, well inside the 37 ns that settles to 0.1% within the 64-cycle BIAS wait.
 
 RING_START_FAST_TAU = 5e-9
 

@@ -153,7 +153,7 @@ module model_tb;
     apb_read(8'h18, data);
     gain = data[10:0];
     apb_read(8'h14, data);
-    flags = data[6:0];
+    flags = data[7:0];
     $display("model_tb: divide %0d temp %0.1f vdd %0.3f state %0d locked %0d band %0d trim %0d gain %0d flags %02h",
              divide, temp_c, vdd, top.u_logic.state_code, locked, band, trim, gain, flags);
 

@@ -311,6 +311,9 @@ module pll_case (
       check(chosen == saturate && expected == saturate,
             $sformatf("trim %0d (bench %0d), must saturate at %0d", trim, expected, saturate));
       check(data[FLAG_TRIM_SAT], "trim saturation not flagged");
+      apb_write(FLAGS, 32'h1 << FLAG_TRIM_SAT);
+      apb_read(FLAGS, data);
+      check(!data[FLAG_TRIM_SAT] && data[FLAG_LOCKED], "trim saturation flag not cleared alone");
       apb_read(STATUS, data);
       check(data[STATUS_TRIM_SAT], "trim saturation not in STATUS");
     end
@@ -381,7 +384,7 @@ module pll_case (
         check(!cp_en && !force_up, "pump left on");
         flagged = dut.state_code == STATE_FAILED && data[FLAG_CAL_FAIL] && !ever_locked && !cp_en;
         $display("logic: %s: ended in state %0d after %0.2f us, flags %02h", name, dut.state_code,
-                 ($realtime - start_time) * 1e-6, data[6:0]);
+                 ($realtime - start_time) * 1e-6, data[7:0]);
       end
 
       TIMEOUT: begin
@@ -398,7 +401,7 @@ module pll_case (
         check(!ever_locked, "lock asserted");
         check(!cp_en, "pump left on");
         $display("logic: %s: ended in state %0d after %0.2f us, flags %02h, vctrl %0.3f V", name,
-                 dut.state_code, ($realtime - start_time) * 1e-6, data[6:0], vctrl);
+                 dut.state_code, ($realtime - start_time) * 1e-6, data[7:0], vctrl);
       end
 
       // With vctrl at the rail the ring tops out just below the target, as in S2.

@@ -1,3 +1,4 @@
+import math
 import shutil
 import subprocess
 from pathlib import Path
@@ -90,6 +91,11 @@ def edited(tmp_path, change):
     (lambda lines: [line.replace("8600", "8.6k") for line in lines], "is not one name and one number"),
     (lambda lines: [line.replace("pfd_error_ps_07     5", "pfd_error_ps_07  -5") for line in lines],
      "must rise strictly"),
+    (lambda lines: [line for line in lines if not line.startswith("pump_trim_")] + ["pump_trim_step 0.03"],
+     "unknown parameter pump_trim_step"),
+    (lambda lines: [line for line in lines if not line.startswith("pump_trim_high")], "lacks parameter pump_trim_high"),
+    (lambda lines: [line.replace("ring_start_share         0.545", "ring_start_share 1.2") for line in lines],
+     "fixed share is out of range"),
 ])
 def test_bad_parameter_file_stops_the_model(tmp_path, change, message):
     done = icarus(tmp_path, {"PARAMETER_FILE": quoted(edited(tmp_path, change))})
@@ -102,3 +108,43 @@ def test_missing_parameter_file_stops_the_model(tmp_path):
     done = icarus(tmp_path, {"PARAMETER_FILE": quoted(tmp_path / "none.params")})
     assert done.returncode != 0
     assert "cannot open parameter file" in done.stdout + done.stderr
+
+
+# RING START
+
+START = ROOT / "model" / "start_tb.sv"
+WINDOW = 50e-9
+
+
+def start_frequencies(folder, fast_until):
+    binary = folder / "start.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", "-o", str(binary), "-s", "start_tb",
+                    f"-Pstart_tb.PARAMETER_FILE={quoted(HAND)}", f"-Pstart_tb.FAST_UNTIL={fast_until}", str(MODEL),
+                    str(START)], check=True, cwd=folder)
+    done = subprocess.run([tool("vvp"), "-n", str(binary)], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = {}
+    for line in done.stdout.splitlines():
+        if line.startswith("start: window"):
+            words = line.split()
+            found[float(words[2]) * 1e-12] = float(words[5])
+    assert len(found) == 4, done.stdout
+    return found
+
+
+def test_ring_starts_with_the_fixed_current_missing(tmp_path):
+    # the hand set's share of 0.545 and Rvbn Cvbn of 320 ns, averaged over each 50 ns window
+    found = start_frequencies(tmp_path, 0.0)
+    settled = found[3e-6]
+    for start, frequency in found.items():
+        tau = 320e-9
+        missing = tau / WINDOW * (math.exp(-start / tau) - math.exp(-(start + WINDOW) / tau))
+        assert frequency / settled == pytest.approx(1 - 0.545 * missing, abs=0.006)
+    assert found[50e-9] / settled == pytest.approx(0.568, abs=0.006)
+
+
+def test_bias_fast_settles_the_ring_within_the_bias_wait(tmp_path):
+    found = start_frequencies(tmp_path, 256000.0)
+    settled = found[3e-6]
+    for frequency in found.values():
+        assert frequency / settled == pytest.approx(1.0, abs=0.006)

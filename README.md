@@ -397,11 +397,11 @@ core comes from a flip-flop, so the divider reset in particular cannot glitch.
 
 | State | Core controls | Leaves after | Failure |
 |---|---|---|---|
-| IDLE (0) | all off, divider in reset | START | |
-| BIAS (1) | all off, divider in reset | 64 cycles | |
+| IDLE (0) | all off, divider in reset, `bias_fast` high | START | |
+| BIAS (1) | all off, divider in reset, `bias_fast` high | 64 cycles | |
 | PRESET (2) | `preset_en` and `vctrl_en` at the 0.35 V tap, divider running | 64 cycles | |
 | SEARCH (3) | preset at the search and check taps, trial bands | band check, about 610 cycles | band check fails, or 1024 cycles |
-| CALIBRATE (4) | `preset_en` at the 0.275 V tap, `vctrl_en` low, pump off, then `cp_en` and `force_up` at code 8, then the preset at the lock tap | trim chosen, about 330 cycles | no count step, code out of range, or 512 cycles |
+| CALIBRATE (4) | `preset_en` at the 0.275 V tap, `vctrl_en` low, pump off, then `cp_en` and `force_up` at code 8, then the preset at the lock tap | trim chosen, about 330 cycles | no count step, or 512 cycles |
 | CLOSE (5) | preset released, divider held in reset | 2 cycles | |
 | ACQUIRE (6) | pump on | lock | 1024 cycles (timeout) |
 | LOCKED (7) | pump on | RESTART | |
@@ -410,6 +410,12 @@ core comes from a flip-flop, so the divider reset in particular cannot glitch.
 A failure in SEARCH or CALIBRATE sets the calibration-failure flag and one in ACQUIRE the timeout flag. With the
 band override set, SEARCH is skipped and the loop closes from the 0.275 V tap. With the trim override set, CALIBRATE is
 skipped.
+
+`bias_fast` is high from reset through IDLE and BIAS and low from PRESET on, so it is low whenever the band search
+counts and whenever the loop runs. While it is high the ring's fixed current follows the bias at once. The filter
+that keeps the bias's noise out of the ring (10 kOhm and 32 pF at the typical scales) would otherwise settle about
+1.7 us after the bias, long after the 64-cycle BIAS wait. Like every other core control it comes from a flip-flop,
+which reset sets.
 
 ### Band search and check
 
@@ -428,14 +434,27 @@ near its lock point.
 vint is held at the 0.275 V tap with the vctrl switch open and the pump at code 8, so a `force_up` step on vctrl is
 Icp·R at that code. The prescaler is counted over 128 cycles with the pump off and then over 128 cycles with
 `force_up` on, each after six settling cycles. The difference is 128·P·Icp·R·K/f, where K is the ring's chord gain
-over Icp·R above the tap. The logic reads it back to code 16 by the pump's fin law, 30/(46 − k), and scans the 32
-codes for the one whose predicted difference is nearest the target. The chord lies below the lock region for every
+over Icp·R above the tap. The pump's nominal trim law is in two segments, with code 16 the design current.
+
+| Codes | Current over code 16 | Range | Step |
+|---|---|---|---|
+| 0 to 16 | (12 + k)/28 | 0.43 to 1 | 3.6% below code 16, 8.3% at code 0 |
+| 16 to 31 | 28/(44 − k) | 1 to 2.15 | 3.6% above code 16, 7.7% at code 31 |
+
+The logic predicts the difference at every code from the one measured at code 8 with this law, through a constant
+table of the current at each half code (k − 1/2, for k = 0 to 32) over that at code 8, in 1/1024. It scans the half
+codes from the bottom, one a cycle, and keeps the code below the first half code whose predicted difference reaches
+the target, which is the nearest code. The product takes one 11 by 12 bit multiplier and no divider. The chord lies below the lock region for every
 N, where the ring's gain moves less with temperature than at the lock. This matters because at a held band and trim
 the loop's own gain moves by up to 31% between -40 and 105 C (ss, N = 19), so a trim that follows the local gain at
 the lock would nearly square that drift across the two temperature ends. The target is 18 counts per unit of P at
-code 16 (`TARGET_Q4` = 288), set with the model bench, and the steps are 46 to 77 counts. A difference of zero or
-less, or a code outside 0 to 31, fails calibration. The GAIN register keeps the measured difference. At P = 3 one
-count in each window is up to 4.3% of the step, more than the plan's 3% for count resolution.
+code 16 (`TARGET_Q4` = 288), set with the model bench, and the steps are 46 to 77 counts at code 8 over the
+fitted corners. A gain outside the trim's range saturates the code. If even the half code below code 0 predicts
+more than the target, code 0 is taken, and if even the half code above code 31 predicts less, code 31. In both
+cases the TRIM_SAT flag is set and the sequence goes on to close the loop, with the bandwidth off its target by the
+shortfall. Only a difference of zero or less fails calibration, with the pump off. The GAIN register keeps the
+measured difference. At P = 3 one count in each window is up to 4.3% of the step, more than the plan's 3% for count
+resolution.
 
 ### Lock detector
 
@@ -477,8 +496,10 @@ byte addresses of 32-bit registers, and unused bits read 0.
 | | | 12:8 TRIM_SET | RW | 16 | override code |
 | 0x10 | STATUS | 0 LOCKED, 1 BELOW, 2 ABOVE | R | 0 | live lock and window levels |
 | | | 3 BUSY, 4 FAILED, 11:8 STATE | R | 0 | sequence running, failed, state number |
+| | | 5 TRIM_SAT | R | 0 | the last gain calibration saturated its code, cleared when the next one starts |
 | 0x14 | FLAGS | 0 LOCKED, 1 LOST_LOCK, 2 CAL_FAIL, 3 TIMEOUT | W1C | 0 | lock gained, lock lost, calibration failed, lock timeout |
 | | | 4 N_REFUSED, 5 BELOW, 6 ABOVE | W1C | 0 | N write refused, window flags since the loop closed |
+| | | 7 TRIM_SAT | W1C | 0 | a gain calibration saturated its code at 0 or 31 |
 | 0x18 | GAIN | 10:0 | R | 0 | count difference of the last gain calibration, at code 8 |
 
 ### Logic bench

@@ -289,3 +289,8 @@ simulations.
   int first. **Icarus 13 reports false unknowns from `assert (!$isunknown(...))`,** so the reset test uses a plain
   `if`.
 
+- **The bench's trim check failed at code 0 although the code was right.** It compared the 5-bit unsigned `trim`
+  with `expected - 1`, so at an expected code of 0 the comparison ran unsigned and -1 became large. No case had
+  landed at code 0 before the saturation cases. The code is now assigned to an int before the comparison.
+- **Icarus 13 does not take unpacked array parameters,** so the ring-start bench (`model/start_tb.sv`) counts its
+  windows through a task called once for each.
