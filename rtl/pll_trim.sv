@@ -98,8 +98,8 @@ module pll_trim #(
           vctrl_en  <= 1'b1;
           saturated <= 1'b0;
           code      <= 5'(CHORD_CODE);
-          timer    <= 8'(TAP_SETTLE - 1);
-          state    <= MOVE;
+          timer     <= 8'(TAP_SETTLE - 1);
+          state     <= MOVE;
         end
 
         MOVE: begin

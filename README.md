@@ -444,17 +444,18 @@ over Icp·R above the tap. The pump's nominal trim law is in two segments, with 
 The logic predicts the difference at every code from the one measured at code 8 with this law, through a constant
 table of the current at each half code (k − 1/2, for k = 0 to 32) over that at code 8, in 1/1024. It scans the half
 codes from the bottom, one a cycle, and keeps the code below the first half code whose predicted difference reaches
-the target, which is the nearest code. The product takes one 11 by 12 bit multiplier and no divider. The chord lies below the lock region for every
-N, where the ring's gain moves less with temperature than at the lock. This matters because at a held band and trim
-the loop's own gain moves by up to 31% between -40 and 105 C (ss, N = 19), so a trim that follows the local gain at
-the lock would nearly square that drift across the two temperature ends. The target is 18 counts per unit of P at
-code 16 (`TARGET_Q4` = 288), set with the model bench, and the steps are 46 to 77 counts at code 8 over the
-fitted corners. A gain outside the trim's range saturates the code. If even the half code below code 0 predicts
-more than the target, code 0 is taken, and if even the half code above code 31 predicts less, code 31. In both
-cases the TRIM_SAT flag is set and the sequence goes on to close the loop, with the bandwidth off its target by the
-shortfall. Only a difference of zero or less fails calibration, with the pump off. The GAIN register keeps the
-measured difference. At P = 3 one count in each window is up to 4.3% of the step, more than the plan's 3% for count
-resolution.
+the target, which is the nearest code. The product takes one 11 by 12 bit multiplier and no divider.
+
+The chord lies below the lock region for every N, where the ring's gain moves less with temperature than at the
+lock. This matters because at a held band and trim the loop's own gain moves by up to 31% between -40 and 105 C (ss,
+N = 19), so a trim that follows the local gain at the lock would nearly square that drift across the two temperature
+ends. The target is 18 counts per unit of P at code 16 (`TARGET_Q4` = 288), set with the model bench, and the steps
+at code 8 are 42 to 62 counts for the fitted sets at N = 12 and 19. A gain outside the trim's range saturates the
+code. If even the half code below code 0 predicts more than the target, code 0 is taken, and if even the half code
+above code 31 predicts less, code 31. In both cases the TRIM_SAT flag is set and the sequence goes on to close the
+loop, with the bandwidth off its target by the shortfall. Only a difference of zero or less fails calibration, with
+the pump off. The GAIN register keeps the measured difference. At P = 3 one count in each window is up to 4.3% of
+the step, more than the plan's 3% for count resolution.
 
 ### Lock detector
 
@@ -507,15 +508,21 @@ byte addresses of 32-bit registers, and unused bits read 0.
 `make logic` is the command bench `logic` (no corners). It builds the closed-loop bench with Verilator and the reset
 test with Icarus into `build/logic`, runs every case as its own Verilator run, and prints `failures` (failed checks,
 with every crashed or unfinished run counted as one), `unreachable_flagged` (1 when every case of an unreachable N
-ends in the calibration-failure flag, unlocked, with the pump off and within its cycle limit),
-`reset_unknown_outputs` and `cpu_s`. A failed case stays in the list and is named in the output. The model reads
-`case.params` from the run's folder, and the runner copies the case's parameter set there. We do this because
-Verilator compiles the model again for every parameter file named in the source, at about a CPU minute each, while
-one build and 26 runs take about 30 CPU seconds. The C++ is built at -O0 for the same reason.
+ends in the calibration-failure flag, unlocked, with the pump off and within its cycle limit), `listed_misses`,
+`reset_unknown_outputs` and `cpu_s`. A failed case stays in the list and is named in the output. A listed miss is a
+case that must show a hazard which the model cannot show yet. It counts in `listed_misses` while it fails, and as a
+failure once it passes, so that it leaves the list. The model reads `case.params` from the run's folder, and the
+runner copies the case's parameter set there. We do this because Verilator compiles the model again for every
+parameter file named in the source, at about a CPU minute each, while one build and 33 runs take about 27 CPU
+seconds. The C++ is built at -O0 for the same reason.
 
 Every parameter set under `tests/cases` whose name neither contains `hand` nor begins with `logic_` is taken as a
-fitted corner set and gets a lock case at N = 12 and at N = 19. These are `model_tt`, `model_ss` and `model_ff`
-now.
+fitted set and gets a lock case at N = 12 and at N = 19. These are `model_tt`, `model_ss` and `model_ff` now. A set
+whose name ends in `_rc_high` or `_rc_low` is a passive crossing, fitted or derived by hand, and gets the same two
+cases at its corner's temperature and supply, which the runner takes from `_tt_`, `_ss_` or `_ff_` in the name.
+These are `model_hand_ff_rc_high` (ff, R and C at +20%) and `model_hand_ss_rc_low` (ss, R and C at −20%) now,
+derived from the corner sets as their comments say. The model bench's fitted sets for the same crossings will be
+`model_ff_rc_high` and `model_ss_rc_low`.
 
 Assertions run on every cycle of every case: `force_up` only with the pump enabled, the pump never running against
 the preset except under `force_up`, the pump off while the divider is held in reset and after a failure, `locked`
@@ -523,8 +530,14 @@ only with the loop closed, the band fixed while the loop is closed, and no unkno
 reach lock within 3000 cycles with no failure flag and clear window flags, hold vint inside 0.2 to 0.5 V, count N
 ring cycles per reference cycle (within one over 100 cycles) and hold lock for 200 more cycles with no restart.
 Its trim is checked against the gain that the bench measures itself, from the model's output edges over the two
-calibration windows and the pump step of the parameter set. The code must lie within one of the code nearest the
-target, the trimmed gain within 6% of the target, and the GAIN register within three counts of the bench's figure.
+calibration windows, read back to code 16 by the parameter set's own trim law. The code must lie within one of the
+code nearest the target, the trimmed gain within 6% of the target, TRIM_SAT must stay clear, and the GAIN register
+must lie within three counts of the bench's figure. A saturating case must instead end at its end code, which must
+also be the bench's nearest code, with TRIM_SAT set in FLAGS and STATUS, and the flag must clear alone on a write of
+1. The runner then takes each lock's band, trim and vint and computes the trimmed bandwidth with the loop functions
+of `bench/model.py` (`loop_point`), at the case's temperature and supply. The fitted form's lock voltage in that
+band must lie within 10 mV of vint, and the bandwidth must lie inside 8 to 12 MHz. The saturating cases are not
+held to that window, since their gain lies outside the trim's range by design.
 
 | Case | Set | What must happen |
 |---|---|---|
@@ -538,12 +551,18 @@ target, the trimmed gain within 6% of the target, and the GAIN register within t
 | edge_outside_n18_slow_ring | slow ring | the same for a target that the band reaches only above 0.5 V |
 | edge_guard_n17_slow_ring | slow ring | the same for a target 0.1% inside the window, under the drift guard |
 | edge_inside_n16_slow_ring | slow ring | lock, with the target 6% inside band 0 |
+| saturate_low_n19_gain_high | strong pump | trim saturates at code 0 with TRIM_SAT, then lock (G1) |
+| saturate_high_n19_gain_low | weak pump | trim saturates at code 31 with TRIM_SAT, then lock (G1) |
+| slow_start_n19_hand_tt | typical | `bias_fast` held low by the bench, so the ring's fixed current rises with 320 ns from time 0: no lock within 3000 cycles, or a lock later than 5 us (G5). A listed miss |
+| lock_n12_, lock_n19_ and the set's name | each fitted set and crossing | lock at N = 12 and 19, trimmed bandwidth inside 8 to 12 MHz |
 | slip_never_locks | count source | a count one reference cycle in 158 slow never locks and times out (S2) |
 | slip_drops_lock | count source | lock on an exact count, then a loss of lock once it slips, with the loop left running |
 | registers | count source | N outside 12 to 19 refused and flagged, W1C, P and S read-back, overrides |
 
-The typical set is `model_hand_tt` and the slow ring is `model_hand_unreachable`, both hand-written. The count
-source replaces the model with a Gray counter of exact rate.
+The typical set is `model_hand_tt` and the slow ring is `model_hand_unreachable`, both hand-written. The strong and
+weak pumps (`model_hand_gain_high` and `model_hand_gain_low`) are the typical set with the pump current and the
+PFD-pump charge table at 2.5 and 0.35 times, which put the gain beyond code 0 and code 31 by the derivation in each
+file. The count source replaces the model with a Gray counter of exact rate.
 
 The reset test (`tb/reset_tb.sv`, Icarus) holds `pll_logic` in reset for six cycles with every input known and the
 Gray count moving, then counts the output ports that hold an x or z bit eight cycles after release, while every
@@ -556,38 +575,63 @@ flags not cleared at loop close (every lock case fails its window check).
 
 ### Results
 
-From `signoff sim signoff/pll.toml logic --corner tt` at commit a90d2b8, on the model with the fitted and hand-written
-sets, from a clean `build/logic`:
+From `signoff sim signoff/pll.toml logic --corner tt -j 2` at commit d0e2f91, on the model with the fitted,
+hand-written and hand-derived sets, from a clean `build/logic`. The fitted sets carry the nominal trim law, not a
+fitted one, until the two-segment pump is refitted.
 
 | Figure | Row | Value |
 |---|---|---|
-| failures | at most 0 | 0 (26 cases) |
+| failures | at most 0 | 0 (33 cases) |
 | unreachable_flagged | at least 1 | 1 |
+| listed_misses | | 1 (slow_start_n19_hand_tt) |
 | reset_unknown_outputs | at most 0 | 0 |
-| cpu_s | | 28.1 |
+| cpu_s | | 26.6 |
 
-| Case | Lock after start | Band | Trim (bench) | vctrl |
-|---|---|---|---|---|
-| lock_n12_model_tt | 4.78 µs | 10 | 14 (14) | 0.341 V |
-| lock_n19_model_tt | 4.79 µs | 1 | 17 (17) | 0.369 V |
-| lock_n12_model_ss | 4.77 µs | 6 | 18 (18) | 0.364 V |
-| lock_n19_model_ss | 4.78 µs | 0 | 21 (21) | 0.404 V |
-| lock_n12_model_ff | 4.78 µs | 15 | 15 (15) | 0.276 V |
-| lock_n19_model_ff | 4.84 µs | 3 | 13 (13) | 0.347 V |
-| lock_n12_hand_tt | 4.80 µs | 11 | 15 (15) | 0.358 V |
-| lock_n19_hand_tt | 4.72 µs | 1 | 13 (13) | 0.364 V |
-| lock_n19_hand_tt_105c_0v665 | 5.25 µs | 0 | 15 (15) | 0.347 V |
-| lock_n12_hand_tt_m40c_0v735 | 4.75 µs | 12 | 13 (14) | 0.366 V |
-| cold starts at N = 19 (fb 61 to 2927 ps after ref) | 4.72 to 4.89 µs | 1 | 13 (13) | 0.364 V |
-| edge_inside_n16_slow_ring | 4.83 µs | 0 | 28 (28) | 0.431 V |
+| Case | Lock after start | Band | Trim (bench) | Flags | vint | Trimmed bandwidth |
+|---|---|---|---|---|---|---|
+| lock_n12_model_tt | 5.24 µs | 10 | 12 (12) | 01 | 0.354 V | 10.45 MHz |
+| lock_n19_model_tt | 5.17 µs | 0 | 11 (11) | 01 | 0.331 V | 9.84 MHz |
+| lock_n12_model_ss | 4.79 µs | 6 | 10 (10) | 01 | 0.378 V | 11.08 MHz |
+| lock_n19_model_ss | 4.79 µs | 0 | 12 (12) | 01 | 0.411 V | 11.26 MHz |
+| lock_n12_model_ff | 4.78 µs | 15 | 14 (14) | 01 | 0.286 V | 8.59 MHz |
+| lock_n19_model_ff | 4.88 µs | 3 | 16 (16) | 01 | 0.350 V | 9.42 MHz |
+| lock_n12_model_hand_ff_rc_high | 4.81 µs | 15 | 4 (4) | 01 | 0.310 V | 8.06 MHz |
+| lock_n19_model_hand_ff_rc_high | 4.85 µs | 3 | 5 (5) | 01 | 0.366 V | 9.07 MHz |
+| lock_n12_model_hand_ss_rc_low | 4.79 µs | 6 | 24 (23) | 01 | 0.346 V | 11.39 MHz |
+| lock_n19_model_hand_ss_rc_low | 4.77 µs | 0 | 25 (25) | 01 | 0.399 V | 10.45 MHz |
+| lock_n12_hand_tt | 4.84 µs | 11 | 13 (13) | 01 | 0.358 V | 9.06 MHz |
+| lock_n19_hand_tt | 4.82 µs | 1 | 12 (13) | 01 | 0.364 V | 8.67 MHz |
+| lock_n19_hand_tt_105c_0v665 | 5.18 µs | 0 | 12 (12) | 01 | 0.347 V | 8.71 MHz |
+| lock_n12_hand_tt_m40c_0v735 | 4.78 µs | 12 | 13 (13) | 01 | 0.366 V | 9.04 MHz |
+| cold starts at N = 19 (fb 544 to 2466 ps after ref) | 4.75 to 4.85 µs | 1 | 12 (13) | 01 | 0.364 V | 8.67 MHz |
+| cold_n17_fb_1p5ns | 5.20 µs | 3 | 13 (13) | 01 | 0.359 V | 9.06 MHz |
+| restart_n12_to_n19 (relock) | 4.75 µs | 1 | 13 | 01 | 0.364 V | 9.04 MHz |
+| edge_inside_n16_slow_ring | 4.81 µs | 0 | 21 (21) | 01 | 0.431 V | 8.79 MHz |
+| saturate_low_n19_gain_high | 4.81 µs | 1 | 0 (0) | 81, cleared to 01 | 0.364 V | 10.98 MHz |
+| saturate_high_n19_gain_low | 4.87 µs | 1 | 31 (31) | 81, cleared to 01 | 0.364 V | 7.63 MHz |
+| slow_start_n19_hand_tt | 4.82 µs | 1 | 13 | 01 | 0.364 V | |
 
-The failing cases end in the FAILED state after 2.97 µs (band check) and 4.65 µs (timeout). The loop forced into band
-7 slipped one reference cycle in 148 and never locked, and on a slipping count the lock dropped 111 cycles after the
-slip began. These are model figures. The cold start to lock exceeds the 5 µs of
-the stretch row at 105 °C and 0.665 V in this set.
+The flags are FLAGS in hex at lock (01 is LOCKED alone, 81 adds TRIM_SAT). The trimmed gain lies within 2.8% of
+the target in every case that does not saturate. The strong pump reads a gain of 0.426 at code 16, so code 0 leaves
+the loop 1.30 times the target gain, and the weak pump reads 0.054, so code 31 leaves it at 0.83 times. Both close
+the loop and lock. The margins of the trimmed loops are 56.2 to 63.9 degrees. The failing cases end in the FAILED
+state after 2.97 µs (band check, flags 24) and 4.65 µs (timeout, flags 48). The loop forced into band 7 slipped one
+reference cycle in 148 and never locked, and on a slipping count the lock dropped 111 cycles after the slip began.
+These are model figures. Four cold starts exceed the 5 µs of the stretch row (lock_n12_model_tt, lock_n19_model_tt,
+lock_n19_hand_tt_105c_0v665 and cold_n17_fb_1p5ns).
 
-Yosys (`read_slang rtl/*.sv; synth -top pll_logic`) maps the logic to 2294 generic cells, 282 of them flip-flops,
-with no latch.
+The slow start shows what the model can show of G5. With the fixed current missing 55% of its share at time 0 and
+rising with 320 ns, the ring runs 9% slow as the search begins and well under that by its last bit, about a
+microsecond later. The band check then counts both candidate bands again with the ring settled, so the search still
+lands in band 1 and locks at 4.82 µs, and the case stays a listed miss. Outside the bench, the same start at N = 12,
+14, 16 and 19 with the typical, tt, ss and ff sets never failed, and it moved the lock time by −0.40 to +0.11 µs
+against the start with `bias_fast`, within the spread that the start phase gives anyway. Only N = 12 with the ss set
+(share 0.63, 461 ns) changed band, from 6 to 5 (vint 0.331 V against 0.378 V). The crossing sets are derived by hand from the corner sets and
+keep the corner's ring, although the ring's band capacitors and converter resistors also move with the scales. They
+are replaced by the model bench's fits at the crossings.
+
+Yosys (`read_slang rtl/*.sv; synth -top pll_logic`) maps the logic to 2741 generic cells, 272 of them flip-flops,
+with no latch. The trim table's multiplier accounts for most of the growth from 2294 cells.
 
 One point is open. The calibration windows differ in `cp_en` as well as in `force_up`, since the pump must be off
 while the first window counts. The fix of F10 asks for windows that differ only in `force_up`, which the core's pins
