@@ -528,16 +528,16 @@ Assertions run on every cycle of every case: `force_up` only with the pump enabl
 the preset except under `force_up`, the pump off while the divider is held in reset and after a failure, `locked`
 only with the loop closed, the band fixed while the loop is closed, and no unknown output. A lock case must then
 reach lock within 3000 cycles with no failure flag and clear window flags, hold vint inside 0.2 to 0.5 V, count N
-ring cycles per reference cycle (within one over 100 cycles) and hold lock for 200 more cycles with no restart.
-Its trim is checked against the gain that the bench measures itself, from the model's output edges over the two
+ring cycles per reference cycle (within one over 100 cycles) and hold lock for 200 more cycles with no restart. Its
+trim is checked against the gain that the bench measures itself, from the model's output edges over the two
 calibration windows, read back to code 16 by the parameter set's own trim law. The code must lie within one of the
 code nearest the target, the trimmed gain within 6% of the target, TRIM_SAT must stay clear, and the GAIN register
 must lie within three counts of the bench's figure. A saturating case must instead end at its end code, which must
-also be the bench's nearest code, with TRIM_SAT set in FLAGS and STATUS, and the flag must clear alone on a write of
-1. The runner then takes each lock's band, trim and vint and computes the trimmed bandwidth with the loop functions
-of `bench/model.py` (`loop_point`), at the case's temperature and supply. The fitted form's lock voltage in that
-band must lie within 10 mV of vint, and the bandwidth must lie inside 8 to 12 MHz. The saturating cases are not
-held to that window, since their gain lies outside the trim's range by design.
+also be the bench's nearest code, with TRIM_SAT set in FLAGS and STATUS, and writing 1 to the flag must clear it
+alone. The runner then takes each lock's band, trim and vint and computes the trimmed bandwidth with the loop
+functions of `bench/model.py` (`loop_point`), at the case's temperature and supply. The fitted form's lock voltage
+in that band must lie within 10 mV of vint, and the bandwidth must lie inside 8 to 12 MHz. The saturating cases are
+not held to that window, since their gain lies outside the trim's range by design.
 
 | Case | Set | What must happen |
 |---|---|---|
