@@ -37,7 +37,7 @@ module model_tb;
   logic [7:0]  paddr = '0;
   logic [31:0] pwdata = '0;
   logic [31:0] prdata;
-  logic        pready, pslverr, clk_out, locked;
+  logic        pready, pslverr, clk_out, locked, bias_fast;
   real         vctrl, vint;
 
   always #(T_REF / 2.0) ref_clk = ~ref_clk;
@@ -57,6 +57,7 @@ module model_tb;
     .pslverr (pslverr),
     .clk_out (clk_out),
     .locked  (locked),
+    .bias_fast (bias_fast),
     .vctrl   (vctrl),
     .vint    (vint)
   );
@@ -152,7 +153,7 @@ module model_tb;
     apb_read(8'h18, data);
     gain = data[10:0];
     apb_read(8'h14, data);
-    flags = data[6:0];
+    flags = data[7:0];
     $display("model_tb: divide %0d temp %0.1f vdd %0.3f state %0d locked %0d band %0d trim %0d gain %0d flags %02h",
              divide, temp_c, vdd, top.u_logic.state_code, locked, band, trim, gain, flags);
 
