@@ -21,6 +21,8 @@ FREF = 250e6
 TREF = 1 / FREF
 RATIOS = fit.RATIOS
 TEMPERATURE_ENDS = (-40.0, 105.0)
+SUPPLY_ENDS = (0.665, 0.735)
+HELD_ENDS = tuple((temp, vdd) for temp in TEMPERATURE_ENDS for vdd in SUPPLY_ENDS)
 BANDWIDTH_ROW = (8.0, 12.0)  # MHz, the specification's bandwidth row
 WINDOW = (0.2, 0.5)  # V, the control window
 MODEL = sim.ROOT / "model" / "pll_core.sv"
@@ -96,13 +98,16 @@ def bandwidth_hz(gain, resistance, c1, c2, ratio, delay=TREF / 2):
     return float(np.sqrt(low * high) / (2 * np.pi))
 
 
-def worst_against(values, low, high):
-    """The value that lies worst against a row of LOW to HIGH: least margin inside, or furthest outside."""
+def worst_index(values, low, high):
+    """Index of the value that lies worst against a row of LOW to HIGH: least margin inside, or furthest outside."""
     values = np.asarray(values, float)
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise measure.MeasureError("no value, or a value that is not a number")
-    margins = np.minimum(values - low, high - values)
-    return float(values[np.argmin(margins)])
+    return int(np.argmin(np.minimum(values - low, high - values)))
+
+
+def worst_against(values, low, high):
+    return float(np.asarray(values, float)[worst_index(values, low, high)])
 
 
 # LOCK POINTS FROM THE FITTED MODEL
@@ -120,23 +125,24 @@ class Fitted:
         self.charges = np.array([parameters[f"pfd_charge_fc_{i:02d}"] for i in range(count)]) * 1e-15
         self.taps = [parameters[f"preset_tap_{i}"] for i in range(5)]
 
-    def frequency(self, band, vctrl, temp):
-        return float(fit.ring_frequency(self.coefficients, band, vctrl, temp, self.vdd, self.span))
+    def frequency(self, band, vctrl, temp, vdd=None):
+        vdd = self.vdd if vdd is None else vdd
+        return float(fit.ring_frequency(self.coefficients, band, vctrl, temp, vdd, self.span))
 
-    def kvco(self, band, vctrl, temp, step=1e-4):
-        return (self.frequency(band, vctrl + step, temp) - self.frequency(band, vctrl - step, temp)) / (2 * step)
+    def kvco(self, band, vctrl, temp, vdd=None, step=1e-4):
+        return (self.frequency(band, vctrl + step, temp, vdd) - self.frequency(band, vctrl - step, temp, vdd)) / (2 * step)
 
     def band(self, target, temp):
         return fit.search_choice(self.coefficients, target, temp, self.vdd)
 
-    def lock_voltage(self, band, target, temp):
+    def lock_voltage(self, band, target, temp, vdd=None):
         """vctrl at which the band runs at the target, or None outside the fitted span."""
         low, high = self.span
-        if not self.frequency(band, high, temp) >= target >= self.frequency(band, low, temp):
+        if not self.frequency(band, high, temp, vdd) >= target >= self.frequency(band, low, temp, vdd):
             return None
         for _ in range(60):
             middle = (low + high) / 2
-            if self.frequency(band, middle, temp) < target:
+            if self.frequency(band, middle, temp, vdd) < target:
                 low = middle
             else:
                 high = middle
@@ -156,13 +162,15 @@ class Fitted:
         return float((charge[1] - charge[0]) / SLOPE_SPAN * scale)
 
 
-def loop_point(fitted, ratio, band, code, temp):
-    """Bandwidth and margin at TEMP with the band and trim code held."""
+def loop_point(fitted, ratio, band, code, temp, vdd=None):
+    """Bandwidth and margin at TEMP and VDD (the fit's supply when None) with the band and trim code held. The
+    model's pump has no supply term."""
     target = ratio * FREF
-    vlock = fitted.lock_voltage(band, target, temp)
+    vlock = fitted.lock_voltage(band, target, temp, vdd)
     if vlock is None:
-        raise measure.MeasureError(f"band {band} does not hold N = {ratio} at {temp:g} C inside the fitted span")
-    kvco = fitted.kvco(band, vlock, temp)
+        where = f"{temp:g} C" + (f" and {vdd:g} V" if vdd is not None else "")
+        raise measure.MeasureError(f"band {band} does not hold N = {ratio} at {where} inside the fitted span")
+    kvco = fitted.kvco(band, vlock, temp, vdd)
     p = fitted.parameters
     values = (fitted.pfd_gain(code, temp) * kvco, p["filter_r_ohm"], p["filter_c1_pf"] * 1e-12,
               p["filter_c2_pf"] * 1e-12, ratio)
@@ -181,6 +189,41 @@ def trimmed_loops(fitted, chosen, ratios=RATIOS, ends=TEMPERATURE_ENDS):
                 row = loop_point(fitted, ratio, picked["band"], picked["trim"], temp)
                 rows.append({**row, "calibration_temp": calibration_temp, "temp": temp})
     return rows
+
+
+def held_loops(fitted, chosen, ratios=RATIOS, ends=HELD_ENDS):
+    """Loop points at every (temperature, supply) end of ENDS with the band and trim that the logic chose at each
+    end, the same end included. CHOSEN maps (N, temperature, supply) to the logic's summary."""
+    missing = [(ratio, *end) for ratio in ratios for end in ends if (ratio, *end) not in chosen]
+    if missing:
+        raise measure.MeasureError("no logic run at " + ", ".join(f"N = {ratio}, {temp:g} C, {vdd:g} V"
+                                                                  for ratio, temp, vdd in missing))
+    rows = []
+    for ratio in ratios:
+        for trim_temp, trim_vdd in ends:
+            picked = chosen[ratio, trim_temp, trim_vdd]
+            for temp, vdd in ends:
+                row = loop_point(fitted, ratio, picked["band"], picked["trim"], temp, vdd)
+                rows.append({**row, "trim_temp": trim_temp, "trim_vdd": trim_vdd, "temp": temp, "vdd": vdd})
+    return rows
+
+
+def held_worst(rows, low=BANDWIDTH_ROW[0], high=BANDWIDTH_ROW[1]):
+    """{figure: row} for the held figures: the bandwidth that lies worst against LOW to HIGH, the lowest and
+    highest bandwidth and the least margin."""
+    if not rows:
+        raise measure.MeasureError("no held loop point")
+    bandwidths = np.array([row["bw_mhz"] for row in rows], float)
+    margins = np.array([row["pm_deg"] for row in rows], float)
+    if not np.all(np.isfinite(bandwidths)) or not np.all(np.isfinite(margins)):
+        raise measure.MeasureError("a held loop point's bandwidth or margin is not a number")
+    return {"bw_held_mhz": rows[worst_index(bandwidths, low, high)], "bw_held_low_mhz": rows[int(np.argmin(bandwidths))],
+            "bw_held_high_mhz": rows[int(np.argmax(bandwidths))], "pm_held_deg": rows[int(np.argmin(margins))]}
+
+
+def held_pair(row):
+    return (f"N = {row['ratio']}, trimmed at {row['trim_temp']:g} C and {row['trim_vdd']:g} V, run at "
+            f"{row['temp']:g} C and {row['vdd']:g} V")
 
 
 def noise_loop(fitted, row, temp):
@@ -356,46 +399,72 @@ def main(point, name):
              f"{result.residual_pct:.2f}%, block runs {result.cpu_s:.0f} CPU s")
     spent["fit"] = cpu_seconds() - mark
 
-    # cold starts of the logic at both temperature ends and the corner's own, ramps from the cold end
+    # cold starts of the logic at both temperature ends and the corner's own at the corner's supply, ramps from
+    # the cold end, and cold starts at the supply ends for the held figures
     mark = cpu_seconds()
     runs = point.folder / "logic"
     binary = build_harness(runs / "harness")
     temps = sorted(set(TEMPERATURE_ENDS) | {point.temp})
-    keys = [(ratio, temp) for temp in temps for ratio in RATIOS]
-    jobs = [lambda ratio=ratio, temp=temp: logic_run(binary, runs / f"n{ratio}_t{temp:g}", path, ratio, temp,
-                                                     point.vdd, temp == TEMPERATURE_ENDS[0])
-            for ratio, temp in keys]
+    keys = [(ratio, temp, point.vdd) for temp in temps for ratio in RATIOS]
+    keys += [(ratio, *end) for end in HELD_ENDS for ratio in RATIOS if (ratio, *end) not in keys]
+    jobs = [lambda ratio=ratio, temp=temp, vdd=vdd: logic_run(
+                binary, runs / f"n{ratio}_t{temp:g}_v{vdd * 1000:.0f}", path, ratio, temp, vdd,
+                temp == TEMPERATURE_ENDS[0] and vdd == point.vdd)
+            for ratio, temp, vdd in keys]
     found = dict(zip(keys, run_all(jobs)))
     spent["logic"] = cpu_seconds() - mark
 
-    starts, drops, margins = {}, {}, {}
-    for (ratio, temp), (summary, trace_path) in found.items():
-        trace = read_trace(trace_path)
+    starts, drops, margins, unlocked = {}, {}, {}, []
+    for (ratio, temp, vdd), (summary, trace_path) in found.items():
         if not summary["locked"]:
-            raise measure.MeasureError(f"the logic did not lock the model at N = {ratio} and {temp:g} C, state "
-                                       f"{summary['state']}, flags {summary['flags']:02x}")
-        starts[ratio, temp] = cold_start_us(trace)
-        sim.note(f"logic at N = {ratio}, {temp:g} C, {point.vdd:g} V: lock {starts[ratio, temp]:.3f} us after reset, "
+            unlocked.append(f"N = {ratio}, {temp:g} C, {vdd:g} V (state {summary['state']}, band {summary['band']}, "
+                            f"trim {summary['trim']}, gain count {summary['gain']}, flags {summary['flags']:02x})")
+            continue
+        trace = read_trace(trace_path)
+        starts[ratio, temp, vdd] = cold_start_us(trace)
+        sim.note(f"logic at N = {ratio}, {temp:g} C, {vdd:g} V: lock {starts[ratio, temp, vdd]:.3f} us after reset, "
                  f"band {summary['band']}, trim {summary['trim']}, gain count {summary['gain']}, flags "
                  f"{summary['flags']:02x}")
-        if temp == TEMPERATURE_ENDS[0]:
+        if temp == TEMPERATURE_ENDS[0] and vdd == point.vdd:
             drops[ratio], margins[ratio] = ramp_figures(trace)
             sim.note(f"ramp at N = {ratio}: {drops[ratio]} falls of lock-detect, least vctrl margin "
                      f"{margins[ratio]:.1f} mV")
+    if unlocked:
+        raise measure.MeasureError("the logic did not lock the model at " + "; ".join(unlocked))
+    chosen = {key: summary for key, (summary, _) in found.items()}
+    slowest = max(starts, key=starts.get)
+    sim.note(f"longest cold start over every run, supply ends included: {starts[slowest]:.3f} us at N = {slowest[0]}, "
+             f"{slowest[1]:g} C, {slowest[2]:g} V")
 
     # The loop trimmed and run at the same end is judged too, because the calibration chord's gain does not move
     # with temperature as the loop's own gain does.
-    rows = trimmed_loops(fitted, {key: summary for key, (summary, _) in found.items()})
+    rows = trimmed_loops(fitted, {(ratio, temp): chosen[ratio, temp, point.vdd] for ratio in RATIOS
+                                  for temp in TEMPERATURE_ENDS})
     for row in rows:
         sim.note(f"N = {row['ratio']}, trimmed by the logic at {row['calibration_temp']:g} C and run at "
                  f"{row['temp']:g} C: band {row['band']}, trim {row['trim']}, lock {row['vlock']:.3f} V, Kvco "
                  f"{row['kvco'] / 1e9:.2f} GHz/V, {row['bw_mhz']:.2f} MHz, {row['pm_deg']:.1f} deg")
     bandwidths = [row["bw_mhz"] for row in rows]
 
+    # a band that does not hold its N at another end leaves the held figures unprinted, so their rows fail as not
+    # measured while the others stand
+    try:
+        held = held_loops(fitted, chosen)
+        held_worst_rows = held_worst(held)
+    except measure.MeasureError as error:
+        held, held_worst_rows = [], {}
+        sim.note(f"held figures FAILED: {error}")
+    for row in held:
+        sim.note(f"held {held_pair(row)}: band {row['band']}, trim {row['trim']}, lock {row['vlock']:.3f} V, Kvco/f "
+                 f"{row['kvco'] / (row['ratio'] * FREF):.3f} /V, {row['bw_mhz']:.2f} MHz, {row['pm_deg']:.1f} deg")
+    for name, row in held_worst_rows.items():
+        value = row["pm_deg"] if name == "pm_held_deg" else row["bw_mhz"]
+        sim.note(f"{name} {value:.2f} from {held_pair(row)}")
+
     # jitter at the corner's temperature, for the N of least bandwidth there
     mark = cpu_seconds()
-    here = [loop_point(fitted, ratio, found[ratio, point.temp][0]["band"], found[ratio, point.temp][0]["trim"],
-                       point.temp) for ratio in RATIOS]
+    here = [loop_point(fitted, ratio, chosen[ratio, point.temp, point.vdd]["band"],
+                       chosen[ratio, point.temp, point.vdd]["trim"], point.temp) for ratio in RATIOS]
     worst = min(here, key=lambda row: (row["bw_mhz"], -row["ratio"]))
     # a failed estimate leaves jitter_ps unprinted, so its row fails as not measured while the others stand
     try:
@@ -416,12 +485,14 @@ def main(point, name):
     sim.figure("bw_low_mhz", min(bandwidths))
     sim.figure("bw_high_mhz", max(bandwidths))
     sim.figure("pm_deg", min(row["pm_deg"] for row in rows))
+    for name, row in held_worst_rows.items():
+        sim.figure(name, row["pm_deg"] if name == "pm_held_deg" else row["bw_mhz"])
     if jitter is not None:
         sim.figure("jitter_ps", jitter["jitter_ps"])
         sim.figure("jitter_n", worst["ratio"])
     sim.figure("ramp_lock_drops", sum(drops.values()))
     sim.figure("ramp_margin_mv", min(margins.values()))
-    sim.figure("cold_start_us", max(starts.values()))
+    sim.figure("cold_start_us", max(seconds for (_, _, vdd), seconds in starts.items() if vdd == point.vdd))
     sim.figure("model_locked", locked)
     sim.figure("fit_error_pct", result.held_out_error_pct)
     for part, seconds in spent.items():

@@ -452,17 +452,21 @@ def temperature_law(temps, values, centre=TCENTRE):
 
 
 # BIAS LEVELS
-# One operating point for each preset code, on the bias copy without its clock whose switched capacitor is the
+# One short transient for each preset code, on the bias copy without its clock whose switched capacitor is the
 # resistor that it averages to. The clocked cell's operating point fails at ff and -40 C, and so do five copies in
 # one deck.
 
 TAP_CODES = range(5)
+TAP_RUN = 150e-9  # the 0.425 V tap settles within 0.1 mV in 100 ns from the code 2 state
+TAP_STEP = 0.1e-9
+TAP_DRIFT = 0.1e-3  # most that a level may move over the last third of its run
 
 
 def bias_levels(point, state):
-    """Preset taps and window thresholds. The operating point of each code starts from the bias state of code 2,
-    because it fails from a cold guess at ff and -40 C."""
-    guess = ic_card(state).replace(".ic ", ".nodeset ", 1)
+    """Preset taps and window thresholds. Every code starts from the bias state of code 2 as .ic and settles in a
+    transient. An operating point from that state as .nodeset fails gmin and source stepping at the 0.425 V tap
+    at ff with R and C at +20%."""
+    card = ic_card(state)
     taps, low, high = [], None, None
     for code in TAP_CODES:
         bits = " ".join("vdd" if code >> bit & 1 else "0" for bit in (2, 1, 0))
@@ -472,15 +476,37 @@ Vsupply vdd 0 {{vdd}}
 {loop.bias_at_dc(point.netlist)}
 xbias vdd 0 0 iref vbn vbp {bits} vref vlo vhi bias_dc
 Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
-{guess}
+{card}
+.tran {TAP_STEP:.3e} {TAP_RUN:.3e} 0 {TAP_STEP:.3e}
 """
-        found = operating_point(point, f"bias_levels_{code}", body, ["vref", "vlo", "vhi"])
+        table, _ = sim.simulate(point, f"bias_levels_{code}", body, ["v(vref)", "v(vlo)", "v(vhi)"])
+        found = settled_levels(table, ["vref", "vlo", "vhi"], f"tap code {code}")
         taps.append(found["vref"])
         if code == 0:
             low, high = found["vlo"], found["vhi"]
     if any(later <= earlier for earlier, later in zip(taps, taps[1:])):
         raise measure.MeasureError(f"the preset taps do not rise with the code: {taps}")
     return taps, low, high
+
+
+def settled_levels(table, nodes, name, drift=TAP_DRIFT):
+    """{node: volts} at the end of a run; fails on a missing node or one that still moves by more than DRIFT over
+    the last third of the run."""
+    time = table.get("time")
+    if time is None or len(time) < 2:
+        raise sim.SimulationError(f"{name}: no transient")
+    since = time[0] + 2 * (time[-1] - time[0]) / 3
+    found = {}
+    for node in nodes:
+        values = table.get(f"v({node})")
+        if values is None:
+            raise sim.SimulationError(f"{name}: no value for {node}")
+        tail = values[time >= since]
+        if not np.all(np.isfinite(tail)) or np.ptp(tail) > drift:
+            raise measure.MeasureError(f"{name}: {node} still moves by {np.ptp(tail) * 1e3:.3g} mV at the end of "
+                                       "its run")
+        found[node] = float(values[-1])
+    return found
 
 
 # FILTER
