@@ -128,6 +128,66 @@ def test_operating_point_is_the_first_point_of_a_one_step_transient(tmp_path, mo
         fit.operating_point(Point(tmp_path), "op", "R1 a 0 1k", ["a", "c"])
 
 
+# BIAS LEVELS
+
+def tap_table(final, tau, stop=fit.TAP_RUN):
+    """Every level starts 50 mV away and settles to FINAL with time constant TAU."""
+    time = np.linspace(0, stop, 1501)
+    return {"time": time, **{f"v({node})": value - 0.05 * np.exp(-time / tau) for node, value in final.items()}}
+
+
+def test_settled_levels_take_the_end_of_the_run():
+    final = {"vref": 0.425, "vlo": 0.2, "vhi": 0.5}
+    found = fit.settled_levels(tap_table(final, 10e-9), list(final), "tap")
+    assert found == pytest.approx(final, abs=1e-6)
+
+
+def test_a_level_still_moving_fails():
+    final = {"vref": 0.425, "vlo": 0.2}
+    table = tap_table(final, 10e-9)
+    table["v(vref)"] = 0.425 - 0.05 * np.exp(-table["time"] / 40e-9)
+    with pytest.raises(measure.MeasureError, match="vref still moves"):
+        fit.settled_levels(table, list(final), "tap")
+
+
+@pytest.mark.parametrize("drop", ["v(vlo)", "time"])
+def test_a_missing_level_fails(drop):
+    final = {"vref": 0.425, "vlo": 0.2}
+    table = tap_table(final, 10e-9)
+    del table[drop]
+    with pytest.raises(sim.SimulationError):
+        fit.settled_levels(table, list(final), "tap")
+
+
+def test_taps_start_from_the_bias_state_in_a_transient(tmp_path, monkeypatch):
+    seen = []
+
+    def simulate(point, name, body, probes, **options):
+        code = int(name.rsplit("_", 1)[1])
+        seen.append(body)
+        return tap_table({"vref": 0.2 + 0.075 * code, "vlo": 0.19, "vhi": 0.51}, 10e-9), 0.0
+
+    monkeypatch.setattr(fit.sim, "simulate", simulate)
+    monkeypatch.setattr(fit.loop, "bias_at_dc", lambda netlist: "* bias_dc")
+    taps, low, high = fit.bias_levels(Point(tmp_path), {"xbias.vg": 0.3, "iref": 0.25})
+    assert taps == pytest.approx([0.2, 0.275, 0.35, 0.425, 0.5], abs=1e-6)
+    assert (low, high) == pytest.approx((0.19, 0.51), abs=1e-6)
+    assert len(seen) == 5
+    for body in seen:
+        assert ".ic v(xbias.vg)=0.3 v(iref)=0.25 v(vdd)={vdd}" in body and ".nodeset" not in body
+        assert re.search(r"^\.tran \S+ 1\.500e-07 0 \S+$", body, re.M)
+    # code 3 drives sel2..sel0 to 0, 1, 1
+    assert "xbias vdd 0 0 iref vbn vbp 0 vdd vdd vref vlo vhi bias_dc" in seen[3]
+
+
+def test_taps_that_do_not_rise_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit.sim, "simulate", lambda point, name, body, probes, **options: (
+        tap_table({"vref": 0.3, "vlo": 0.19, "vhi": 0.51}, 10e-9), 0.0))
+    monkeypatch.setattr(fit.loop, "bias_at_dc", lambda netlist: "* bias_dc")
+    with pytest.raises(measure.MeasureError, match="do not rise"):
+        fit.bias_levels(Point(tmp_path), {"xbias.vg": 0.3})
+
+
 # PFD-PUMP TABLE
 
 GAIN = 15e-6  # A, the pump current in each error's pulse

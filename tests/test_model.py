@@ -14,6 +14,7 @@ import model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 HAND = ROOT / "tests" / "cases" / "model_hand_tt.params"
+CASES = ROOT / "tests" / "cases"
 
 # a type-II loop: gain 15 uA times 6 GHz/V, R 8.6 kOhm, C1 11 pF, N = 19
 GAIN = 15e-6 * 6e9
@@ -196,6 +197,88 @@ def test_trimmed_loops_need_both_ends():
     fitted = model.Fitted(fit.read_parameters(HAND), 0.7)
     with pytest.raises(KeyError):
         model.trimmed_loops(fitted, {(19, -40.0): {"band": 1, "trim": 16}}, ratios=(19,))
+
+
+# HELD ACROSS SUPPLY AND TEMPERATURE
+
+def held_choice():
+    return {(19, -40.0, 0.665): {"band": 1, "trim": 12}, (19, -40.0, 0.735): {"band": 1, "trim": 14},
+            (19, 105.0, 0.665): {"band": 0, "trim": 20}, (19, 105.0, 0.735): {"band": 1, "trim": 18}}
+
+
+def test_held_ends_are_the_four_temperature_and_supply_ends():
+    assert sorted(model.HELD_ENDS) == [(-40.0, 0.665), (-40.0, 0.735), (105.0, 0.665), (105.0, 0.735)]
+
+
+def test_held_loops_take_the_trim_end_and_run_at_the_run_end():
+    fitted = model.Fitted(fit.read_parameters(CASES / "model_tt.params"), 0.7)
+    chosen = held_choice()
+    rows = model.held_loops(fitted, chosen, ratios=(19,))
+    assert len(rows) == 16
+    for row in rows:
+        picked = chosen[19, row["trim_temp"], row["trim_vdd"]]
+        assert (row["band"], row["trim"]) == (picked["band"], picked["trim"])
+        alone = model.loop_point(fitted, 19, picked["band"], picked["trim"], row["temp"], row["vdd"])
+        assert row["bw_mhz"] == pytest.approx(alone["bw_mhz"]) and row["vlock"] == pytest.approx(alone["vlock"])
+        # the lock voltage is the run end's, not the fit's or the trim end's
+        frequency = fit.ring_frequency(fit.coefficients_of(fitted.parameters), row["band"], row["vlock"], row["temp"],
+                                       row["vdd"])
+        assert frequency == pytest.approx(19 * 250e6, rel=1e-6)
+    assert len({round(row["vlock"], 6) for row in rows if row["band"] == 1}) == 4
+
+
+def test_loop_point_at_another_supply_moves_the_lock_voltage():
+    fitted = model.Fitted(fit.read_parameters(CASES / "model_tt.params"), 0.7)
+    at_fit = model.loop_point(fitted, 19, 1, 16, 25.0)
+    assert model.loop_point(fitted, 19, 1, 16, 25.0, 0.7)["vlock"] == pytest.approx(at_fit["vlock"])
+    coefficients = fit.coefficients_of(fitted.parameters)
+    for vdd in (0.665, 0.735):
+        moved = model.loop_point(fitted, 19, 1, 16, 25.0, vdd)
+        assert abs(moved["vlock"] - at_fit["vlock"]) > 2e-3
+        assert fit.ring_frequency(coefficients, 1, moved["vlock"], 25.0, vdd) == pytest.approx(19 * 250e6, rel=1e-6)
+        step = 1e-4
+        kvco = (fit.ring_frequency(coefficients, 1, moved["vlock"] + step, 25.0, vdd)
+                - fit.ring_frequency(coefficients, 1, moved["vlock"] - step, 25.0, vdd)) / (2 * step)
+        assert moved["kvco"] == pytest.approx(kvco, rel=1e-4)
+
+
+def test_a_missing_held_run_fails():
+    fitted = model.Fitted(fit.read_parameters(CASES / "model_tt.params"), 0.7)
+    chosen = held_choice()
+    del chosen[19, 105.0, 0.735]
+    with pytest.raises(measure.MeasureError, match="105 C, 0.735 V"):
+        model.held_loops(fitted, chosen, ratios=(19,))
+    with pytest.raises(measure.MeasureError, match="N = 12"):
+        model.held_loops(fitted, held_choice(), ratios=(12, 19))
+
+
+def held_row(bandwidth, margin, label):
+    return {"ratio": 19, "bw_mhz": bandwidth, "pm_deg": margin, "label": label}
+
+
+def test_held_worst_in_both_orders():
+    rows = [held_row(9.0, 60.0, "a"), held_row(12.6, 57.0, "b"), held_row(7.9, 58.0, "c"), held_row(10.0, 62.0, "d")]
+    for order in (rows, rows[::-1]):
+        worst = model.held_worst(order)
+        # 12.6 lies 0.6 MHz outside, 7.9 only 0.1 MHz
+        assert worst["bw_held_mhz"]["label"] == "b"
+        assert worst["bw_held_low_mhz"]["label"] == "c"
+        assert worst["bw_held_high_mhz"]["label"] == "b"
+        assert worst["pm_held_deg"]["label"] == "b"
+    inside = [held_row(8.5, 56.0, "low"), held_row(11.0, 55.5, "high")]
+    for order in (inside, inside[::-1]):
+        worst = model.held_worst(order)
+        assert worst["bw_held_mhz"]["label"] == "low"
+        assert worst["pm_held_deg"]["label"] == "high"
+
+
+def test_held_worst_without_rows_or_with_a_bad_value_fails():
+    with pytest.raises(measure.MeasureError):
+        model.held_worst([])
+    with pytest.raises(measure.MeasureError):
+        model.held_worst([held_row(9.0, 60.0, "a"), held_row(float("nan"), 60.0, "b")])
+    with pytest.raises(measure.MeasureError):
+        model.held_worst([held_row(9.0, float("nan"), "a")])
 
 
 # LOGIC RUNS

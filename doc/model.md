@@ -92,7 +92,7 @@ buffer and prescaler as in the core.
   and 24.
 - PFD-pump charge per cycle at 13 phase errors with vctrl held at 0.35 V, after one cycle of lead-in and two at
   zero error.
-- Bias taps and window thresholds from one operating point a preset code, the filter values from the `lpf`
+- Bias taps and window thresholds from one short transient a preset code, the filter values from the `lpf`
   netlist and the divider delay from one prescaler and counter run at 4.75 GHz, which stops at the first pause
   after fb's edge.
 
@@ -107,7 +107,12 @@ The bias cell's operating point with its clock stopped fails at -40 C at ss and 
 starts from the bias state. An operating point of the unclocked copy (`bias_dc`, whose switched capacitor is the
 resistor it averages to) with `rshunt=1e12` is taken at each temperature, as the first point of a one-step
 transient because ngspice in batch mode runs an `.op` card twice. The ring runs use that copy with its state as
-`.ic`, and the bias levels use it as `.nodeset`.
+`.ic`, and so do the bias levels.
+
+Each preset code's levels come from a 150 ns transient of the unclocked copy, started from the state of code 2
+as `.ic`. An operating point from that state as `.nodeset` failed gmin and source stepping at the 0.425 V tap at ff
+with R and C at +20%, while the transient settles there within 0.1 mV in 100 ns. A level that still moves by more
+than 0.1 mV over the last 50 ns stops the fit.
 
 The pump runs use the clocked cell. From the bias state its pump reference rings for some 40 cycles towards its
 clocked state, so the run at the corner's temperature counts from the 41st cycle. That run also samples the bias
@@ -181,6 +186,10 @@ and greatest vctrl over the cycle, sampled at every ring edge.
 | cold start and ramp, N = 12 to 19 | -40 C, then ramped | the corner's, then ramped | band and trim at -40 C, cold start, ramp figures |
 | cold start, N = 12 to 19 | 105 C | the corner's | band and trim at 105 C, cold start |
 | cold start, N = 12 to 19 (tt only) | 25 C | 0.7 V | band and trim for the noise estimate |
+| cold start, N = 12 to 19 | -40 and 105 C | 0.665 and 0.735 V | band and trim at the four ends, for the held figures |
+
+A run at the four ends that coincides with one above is not repeated, so ss (0.665 V) and ff (0.735 V) add 16
+runs and tt adds 32. Every run must lock. Otherwise the bench names every run that did not and stops.
 
 After lock and 64 more cycles the ramp takes the temperature from -40 to 105 C at 5 C/us, holds it for 4 us,
 brings it back at the same rate and holds it for 4 us more, while the supply runs a triangle between 0.665 and
@@ -197,18 +206,24 @@ ramp as it would a real one. The supply's 35 mV/us is likewise slow for the loop
 The loop at each temperature end is the PFD-pump gain (the table's slope over plus and minus 5 ps, at the trim
 code and temperature), the filter and Kvco from the fitted curve at the lock voltage, with the PFD's half-period
 sampling delay. Bandwidth is the closed-loop -3 dB point of the output-to-reference phase transfer, and phase
-margin is taken at the open loop's crossover. Each N gives four loops: the band and trim that the logic chose at
-either temperature end, run at either end.
+margin is taken at the open loop's crossover. Each N gives four loops at the corner's supply: the band and trim
+that the logic chose at either temperature end, run at either end. The held figures do the same over the four ends
+of temperature and supply, so each N gives 16 loops. The ring's lock voltage and Kvco then come from the fitted
+curve at the run end's temperature and supply. The model's pump has no supply term, so the pump current moves with
+temperature alone.
 
 | Figure | Meaning |
 |---|---|
 | bw_mhz | the bandwidth, over N and both temperature ends, that lies worst against the 8 to 12 MHz row |
 | bw_low_mhz, bw_high_mhz | lowest and highest bandwidth |
 | pm_deg | least phase margin |
+| bw_held_mhz | the bandwidth, over N and every pair of trim end and run end among the four ends of temperature and supply, that lies worst against the 8 to 12 MHz row |
+| bw_held_low_mhz, bw_held_high_mhz | lowest and highest held bandwidth |
+| pm_held_deg | least held phase margin |
 | jitter_ps, jitter_n | integrated jitter from 10 kHz to 125 MHz at the corner's temperature, and its N |
 | ramp_lock_drops | falls of `locked` over every ramp, a ramp that starts unlocked counting as one |
 | ramp_margin_mv | least distance of vctrl inside 0.2 to 0.5 V over every ramp, negative outside |
-| cold_start_us | longest time from reset release to the first cycle with `locked` high, over every run |
+| cold_start_us | longest time from reset release to the first cycle with `locked` high, over every run at the corner's supply |
 | model_locked | 1 when the model with the fitted file locks at N = 19 in Icarus from the 0.35 V preset |
 | fit_error_pct | largest frequency error of the fitted ring in the held-out band |
 | fit_cpu_s, logic_cpu_s, noise_cpu_s, smoke_cpu_s | CPU of the fit, the harness build and runs, the noise estimate and the Icarus run |
@@ -219,7 +234,10 @@ a noise simulation. It is made once, at the N whose loop has the least bandwidth
 the logic's band and trim there, because the ring's share grows as the bandwidth falls. Its pump current is the
 model's trimmed current at that code and temperature.
 
-A run that does not lock stops the bench, since no band, trim or cold start can then be read.
+A run that does not lock stops the bench, since no band, trim or cold start can then be read. A band that does not
+reach its N inside the fitted span at another end leaves the held figures unprinted, so their rows fail as not
+measured while the others stand. The bench notes each held loop and the pair of ends that gave each held figure,
+and the longest cold start over every run with the supply ends included.
 
 ## Results
 
