@@ -346,6 +346,17 @@ def ramp_figures(trace, window=WINDOW):
     return drops, float(np.min(margin) * 1e3)
 
 
+def locked_runs(summaries, vdd):
+    """The summaries of the runs that locked, keyed by (N, temperature, supply), and a note of each run that did
+    not. Fails, naming every run that did not lock, when one of them ran at the corner's supply VDD."""
+    unlocked = {key: (f"N = {key[0]}, {key[1]:g} C, {key[2]:g} V (state {summary['state']}, band {summary['band']}, "
+                      f"trim {summary['trim']}, gain count {summary['gain']}, flags {summary['flags']:02x})")
+                for key, summary in summaries.items() if not summary["locked"]}
+    if any(key[2] == vdd for key in unlocked):
+        raise measure.MeasureError("the logic did not lock the model at " + "; ".join(unlocked.values()))
+    return {key: summary for key, summary in summaries.items() if key not in unlocked}, unlocked
+
+
 def run_all(jobs, workers=RUN_WORKERS):
     with ThreadPoolExecutor(workers) as pool:
         return list(pool.map(lambda job: job(), jobs))
@@ -416,11 +427,9 @@ def main(point, name):
     found = dict(zip(keys, run_all(jobs)))
     spent["logic"] = cpu_seconds() - mark
 
-    starts, drops, margins, unlocked = {}, {}, {}, []
+    starts, drops, margins = {}, {}, {}
     for (ratio, temp, vdd), (summary, trace_path) in found.items():
         if not summary["locked"]:
-            unlocked.append(f"N = {ratio}, {temp:g} C, {vdd:g} V (state {summary['state']}, band {summary['band']}, "
-                            f"trim {summary['trim']}, gain count {summary['gain']}, flags {summary['flags']:02x})")
             continue
         trace = read_trace(trace_path)
         starts[ratio, temp, vdd] = cold_start_us(trace)
@@ -431,9 +440,7 @@ def main(point, name):
             drops[ratio], margins[ratio] = ramp_figures(trace)
             sim.note(f"ramp at N = {ratio}: {drops[ratio]} falls of lock-detect, least vctrl margin "
                      f"{margins[ratio]:.1f} mV")
-    if unlocked:
-        raise measure.MeasureError("the logic did not lock the model at " + "; ".join(unlocked))
-    chosen = {key: summary for key, (summary, _) in found.items()}
+    chosen, unlocked = locked_runs({key: summary for key, (summary, _) in found.items()}, point.vdd)
     slowest = max(starts, key=starts.get)
     sim.note(f"longest cold start over every run, supply ends included: {starts[slowest]:.3f} us at N = {slowest[0]}, "
              f"{slowest[1]:g} C, {slowest[2]:g} V")
@@ -448,9 +455,11 @@ def main(point, name):
                  f"{row['kvco'] / 1e9:.2f} GHz/V, {row['bw_mhz']:.2f} MHz, {row['pm_deg']:.1f} deg")
     bandwidths = [row["bw_mhz"] for row in rows]
 
-    # a band that does not hold its N at another end leaves the held figures unprinted, so their rows fail as not
-    # measured while the others stand
+    # a run that did not lock at a supply end, or a band that does not hold its N at another end, leaves the held
+    # figures unprinted, so their rows fail as not measured while the others stand
     try:
+        if unlocked:
+            raise measure.MeasureError("the logic did not lock the model at " + "; ".join(unlocked.values()))
         held = held_loops(fitted, chosen)
         held_worst_rows = held_worst(held)
     except measure.MeasureError as error:

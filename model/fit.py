@@ -457,8 +457,8 @@ def temperature_law(temps, values, centre=TCENTRE):
 # one deck.
 
 TAP_CODES = range(5)
-TAP_RUN = 150e-9  # the 0.425 V tap settles within 0.1 mV in 100 ns from the code 2 state
-TAP_STEP = 0.1e-9
+TAP_RUN = 1e-6  # the 0.5 V tap at ss settles within 0.1 mV in 150 ns from the code 2 state
+TAP_STEP = 2e-9
 TAP_DRIFT = 0.1e-3  # most that a level may move over the last third of its run
 
 
@@ -477,7 +477,7 @@ Vsupply vdd 0 {{vdd}}
 xbias vdd 0 0 iref vbn vbp {bits} vref vlo vhi bias_dc
 Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
 {card}
-.tran {TAP_STEP:.3e} {TAP_RUN:.3e} 0 {TAP_STEP:.3e}
+.tran 0.1n {TAP_RUN:.3e} 0 {TAP_STEP:.3e}
 """
         table, _ = sim.simulate(point, f"bias_levels_{code}", body, ["v(vref)", "v(vlo)", "v(vhi)"])
         found = settled_levels(table, ["vref", "vlo", "vhi"], f"tap code {code}")

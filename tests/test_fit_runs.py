@@ -138,14 +138,15 @@ def tap_table(final, tau, stop=fit.TAP_RUN):
 
 def test_settled_levels_take_the_end_of_the_run():
     final = {"vref": 0.425, "vlo": 0.2, "vhi": 0.5}
-    found = fit.settled_levels(tap_table(final, 10e-9), list(final), "tap")
+    found = fit.settled_levels(tap_table(final, fit.TAP_RUN / 15), list(final), "tap")
     assert found == pytest.approx(final, abs=1e-6)
 
 
 def test_a_level_still_moving_fails():
     final = {"vref": 0.425, "vlo": 0.2}
-    table = tap_table(final, 10e-9)
-    table["v(vref)"] = 0.425 - 0.05 * np.exp(-table["time"] / 40e-9)
+    table = tap_table(final, fit.TAP_RUN / 15)
+    # 50 mV with a time constant of a quarter of the run still moves by 2.6 mV over its last third
+    table["v(vref)"] = 0.425 - 0.05 * np.exp(-table["time"] / (fit.TAP_RUN / 4))
     with pytest.raises(measure.MeasureError, match="vref still moves"):
         fit.settled_levels(table, list(final), "tap")
 
@@ -153,7 +154,7 @@ def test_a_level_still_moving_fails():
 @pytest.mark.parametrize("drop", ["v(vlo)", "time"])
 def test_a_missing_level_fails(drop):
     final = {"vref": 0.425, "vlo": 0.2}
-    table = tap_table(final, 10e-9)
+    table = tap_table(final, fit.TAP_RUN / 15)
     del table[drop]
     with pytest.raises(sim.SimulationError):
         fit.settled_levels(table, list(final), "tap")
@@ -165,7 +166,7 @@ def test_taps_start_from_the_bias_state_in_a_transient(tmp_path, monkeypatch):
     def simulate(point, name, body, probes, **options):
         code = int(name.rsplit("_", 1)[1])
         seen.append(body)
-        return tap_table({"vref": 0.2 + 0.075 * code, "vlo": 0.19, "vhi": 0.51}, 10e-9), 0.0
+        return tap_table({"vref": 0.2 + 0.075 * code, "vlo": 0.19, "vhi": 0.51}, fit.TAP_RUN / 15), 0.0
 
     monkeypatch.setattr(fit.sim, "simulate", simulate)
     monkeypatch.setattr(fit.loop, "bias_at_dc", lambda netlist: "* bias_dc")
@@ -175,14 +176,14 @@ def test_taps_start_from_the_bias_state_in_a_transient(tmp_path, monkeypatch):
     assert len(seen) == 5
     for body in seen:
         assert ".ic v(xbias.vg)=0.3 v(iref)=0.25 v(vdd)={vdd}" in body and ".nodeset" not in body
-        assert re.search(r"^\.tran \S+ 1\.500e-07 0 \S+$", body, re.M)
+        assert re.search(r"^\.tran \S+ 1\.000e-06 0 \S+$", body, re.M)
     # code 3 drives sel2..sel0 to 0, 1, 1
     assert "xbias vdd 0 0 iref vbn vbp 0 vdd vdd vref vlo vhi bias_dc" in seen[3]
 
 
 def test_taps_that_do_not_rise_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(fit.sim, "simulate", lambda point, name, body, probes, **options: (
-        tap_table({"vref": 0.3, "vlo": 0.19, "vhi": 0.51}, 10e-9), 0.0))
+        tap_table({"vref": 0.3, "vlo": 0.19, "vhi": 0.51}, fit.TAP_RUN / 15), 0.0))
     monkeypatch.setattr(fit.loop, "bias_at_dc", lambda netlist: "* bias_dc")
     with pytest.raises(measure.MeasureError, match="do not rise"):
         fit.bias_levels(Point(tmp_path), {"xbias.vg": 0.3})

@@ -252,6 +252,30 @@ def test_a_missing_held_run_fails():
         model.held_loops(fitted, held_choice(), ratios=(12, 19))
 
 
+def summary_at(locked, state=7):
+    return {"locked": locked, "state": state, "band": 3, "trim": 9, "gain": 60, "flags": 1 if locked else 0x24}
+
+
+def test_a_supply_end_that_does_not_lock_is_set_aside():
+    summaries = {(19, -40.0, 0.665): summary_at(1), (19, 105.0, 0.665): summary_at(1),
+                 (19, -40.0, 0.735): summary_at(1), (19, 105.0, 0.735): summary_at(0, 8)}
+    chosen, unlocked = model.locked_runs(summaries, 0.665)
+    assert sorted(chosen) == [(19, -40.0, 0.665), (19, -40.0, 0.735), (19, 105.0, 0.665)]
+    assert list(unlocked) == [(19, 105.0, 0.735)] and "state 8" in unlocked[19, 105.0, 0.735]
+    fitted = model.Fitted(fit.read_parameters(CASES / "model_tt.params"), 0.7)
+    with pytest.raises(measure.MeasureError, match="105 C, 0.735 V"):
+        model.held_loops(fitted, chosen, ratios=(19,))
+
+
+def test_a_run_at_the_corner_supply_that_does_not_lock_stops_the_bench():
+    summaries = {(19, -40.0, 0.735): summary_at(1), (19, 105.0, 0.735): summary_at(0, 8),
+                 (19, 105.0, 0.665): summary_at(0, 8)}
+    with pytest.raises(measure.MeasureError, match="105 C, 0.735 V.*105 C, 0.665 V"):
+        model.locked_runs(summaries, 0.735)
+    chosen, unlocked = model.locked_runs({(19, -40.0, 0.735): summary_at(1)}, 0.735)
+    assert list(chosen) == [(19, -40.0, 0.735)] and unlocked == {}
+
+
 def held_row(bandwidth, margin, label):
     return {"ratio": 19, "bw_mhz": bandwidth, "pm_deg": margin, "label": label}
 

@@ -109,10 +109,11 @@ resistor it averages to) with `rshunt=1e12` is taken at each temperature, as the
 transient because ngspice in batch mode runs an `.op` card twice. The ring runs use that copy with its state as
 `.ic`, and so do the bias levels.
 
-Each preset code's levels come from a 150 ns transient of the unclocked copy, started from the state of code 2
-as `.ic`. An operating point from that state as `.nodeset` failed gmin and source stepping at the 0.425 V tap at ff
-with R and C at +20%, while the transient settles there within 0.1 mV in 100 ns. A level that still moves by more
-than 0.1 mV over the last 50 ns stops the fit.
+Each preset code's levels come from a 1 us transient of the unclocked copy, started from the state of code 2 as
+`.ic`, with time steps of at most 2 ns. An operating point from that state as `.nodeset` failed gmin and source
+stepping at the 0.425 V tap at ff with R and C at +20%. The transient settles within 0.1 mV in about 150 ns at the
+slowest tap seen (0.5 V at ss) and then drifts by about 0.1 mV/us. A level that still moves by more than 0.1 mV
+over the last third of the run stops the fit.
 
 The pump runs use the clocked cell. From the bias state its pump reference rings for some 40 cycles towards its
 clocked state, so the run at the corner's temperature counts from the 41st cycle. That run also samples the bias
@@ -189,7 +190,7 @@ and greatest vctrl over the cycle, sampled at every ring edge.
 | cold start, N = 12 to 19 | -40 and 105 C | 0.665 and 0.735 V | band and trim at the four ends, for the held figures |
 
 A run at the four ends that coincides with one above is not repeated, so ss (0.665 V) and ff (0.735 V) add 16
-runs and tt adds 32. Every run must lock. Otherwise the bench names every run that did not and stops.
+runs and tt adds 32.
 
 After lock and 64 more cycles the ramp takes the temperature from -40 to 105 C at 5 C/us, holds it for 4 us,
 brings it back at the same rate and holds it for 4 us more, while the supply runs a triangle between 0.665 and
@@ -234,10 +235,11 @@ a noise simulation. It is made once, at the N whose loop has the least bandwidth
 the logic's band and trim there, because the ring's share grows as the bandwidth falls. Its pump current is the
 model's trimmed current at that code and temperature.
 
-A run that does not lock stops the bench, since no band, trim or cold start can then be read. A band that does not
-reach its N inside the fitted span at another end leaves the held figures unprinted, so their rows fail as not
-measured while the others stand. The bench notes each held loop and the pair of ends that gave each held figure,
-and the longest cold start over every run with the supply ends included.
+A run at the corner's supply that does not lock stops the bench, since no band, trim or cold start can then be
+read, and the bench names every run that did not lock. A run at another supply end that does not lock, or a band
+that does not reach its N inside the fitted span at another end, leaves the held figures unprinted, so their rows
+fail as not measured while the others stand. The bench notes each held loop and the pair of ends that gave each
+held figure, and the longest cold start over every run with the supply ends included.
 
 ## Results
 
