@@ -262,10 +262,22 @@ RING_NODES = ("r1", "r2", "r3", "vbpr", "vbnr")
 PROBE = "xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc r1 r2 r3 vbpr vbnr vco_probe"
 
 
-def ring_deck(point, loop, stop, kicked):
+def bias_start(point):
+    """.nodeset card of the bias nodes at the operating point of the unclocked copy, for the decks whose bias has
+    its clock stopped, and its CPU seconds."""
+    card, seconds = loop_bench.bias_state(point, "noise_bias_state")
+    return card.replace(".ic ", ".nodeset ", 1), seconds
+
+
+def ring_deck(point, loop, stop, kicked, start=""):
     """The ring in its band at the lock voltage, loaded by the output buffer and prescaler, started from its
-    bias operating point as the loop bench starts it, and with charge kicks into r1 when KICKED."""
+    bias operating point as the loop bench starts it, and with charge kicks into r1 when KICKED. START is the
+    bias's .nodeset card."""
+    # The operating point of the bias with its clock stopped fails gmin and source stepping at ss and -40 C from
+    # a cold guess, and converges from the unclocked copy's state with the shunt.
     return f"""
+.options rshunt=1e12
+{start}
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {loop['vctrl_v']:.6g}
 {band_sources(int(loop['band']))}
@@ -303,12 +315,12 @@ def ring_edges(table, vdd, start):
     return measure.crossings(table["time"], table["v(xvco.r2)"], vdd / 2, "rise", start)
 
 
-def kick_run(point, loop):
+def kick_run(point, loop, start=""):
     """A short run for the period and one clean cycle of the bias points, then one run with KICKS kicks that
     step through the cycle."""
     probes = ["v(vbn)"] + [f"v(xvco.{node})" for node in loop_bench.inner_nodes(point.netlist, "vco")]
     guess = 1 / (loop["n"] * loop["fref_hz"])
-    table, spent = simulate(point, "isf_free", ring_deck(point, loop, SETTLE + 4.5 * guess, False), probes)
+    table, spent = simulate(point, "isf_free", ring_deck(point, loop, SETTLE + 4.5 * guess, False, start), probes)
     edges = ring_edges(table, point.vdd, SETTLE - guess)
     if edges.size < 4:
         raise NoiseError(f"the free ring gave {edges.size} edges after settling, fewer than 4")
@@ -317,7 +329,7 @@ def kick_run(point, loop):
 
     kicks = SETTLE + period * (3.5 + (KICK_SPACING + 1 / KICKS) * np.arange(KICKS))
     stop = kicks[-1] + (KICK_SPACING + 0.5) * period
-    kicked, seconds = simulate(point, "isf_kicks", ring_deck(point, loop, stop, True), ["v(xvco.r2)"],
+    kicked, seconds = simulate(point, "isf_kicks", ring_deck(point, loop, stop, True, start), ["v(xvco.r2)"],
                                includes=[kick_file(point, kicks)])
     steps, phases, _ = phase_steps(ring_edges(kicked, point.vdd, SETTLE), kicks)
     return table, cycle, period, steps, phases, spent + seconds
@@ -452,7 +464,7 @@ vbias vbn 0 {vbn:.9g}
     return {device: white[device] for device in active}, {device: flicker[device] for device in active}, seconds
 
 
-def bias_noise(point, loop, table, cycle):
+def bias_noise(point, loop, table, cycle, start=""):
     """Noise of the V-I converter, its mirrors and the bias cell, referred to vctrl (V^2/Hz). Each starving
     line is taken to carry half of the control gain, and the correlation of the two lines comes from the
     noise of their difference."""
@@ -461,7 +473,8 @@ def bias_noise(point, loop, table, cycle):
     # source stepping fails here at ff with the switched-capacitor bias, so gmin stepping is left on and the
     # held currents are checked
     body = f"""
-.options sparse
+.options sparse rshunt=1e12
+{start}
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 dc {loop['vctrl_v']:.6g} ac 1
 {band_sources(int(loop['band']))}
@@ -534,15 +547,15 @@ def sources(point, loop):
     """The simulated noise sources at the loop's band and lock voltage: the ring's free-running phase spectra
     (rad^2/Hz) and the pump's output current noise in lock (A^2/Hz, at the pump current of the run), on the
     integration grid."""
-    seconds = 0.0
-    table, cycle, period, steps, phases, spent = kick_run(point, loop)
+    start, seconds = bias_start(point)
+    table, cycle, period, steps, phases, spent = kick_run(point, loop, start)
     seconds += spent
     phases, sens = sensitivity(steps, phases, period, KICK_CHARGE)
     if np.any(np.diff(phases) <= 0):
         raise NoiseError("two kicks fell at the same phase")
     white, flicker, spent = held_noise(point, loop, table, cycle[0] + phases * (cycle[1] - cycle[0]))
     seconds += spent
-    referred, spent = bias_noise(point, loop, table, cycle)
+    referred, spent = bias_noise(point, loop, table, cycle, start)
     seconds += spent
     pump_white, pump_flicker, width, spent = pump_noise(point, loop)
     seconds += spent

@@ -379,3 +379,26 @@ def test_every_noise_deck_asks_for_sturdy_pivots_before_its_first_analysis():
 def test_nodeset_names_the_probe_ports_at_the_top():
     text = noise.nodeset({"vbpr": 0.28, "ns1": 0.03, "r1": 0.1}, ["vbpr", "ns1", "r1"])
     assert text == ".nodeset v(vbpr)=0.28 v(xvco.ns1)=0.03 v(r1)=0.1\n"
+
+
+BIAS_CELL = ".subckt bias vdd vss ref iref vbn vbp sel2 sel1 sel0 vref vlo vhi\n.ends\n"
+
+
+def test_ring_deck_starts_its_bias_from_the_given_state(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(BIAS_CELL)
+
+    class Point:
+        pass
+
+    point = Point()
+    point.netlist = netlist
+    deck = noise.ring_deck(point, LOOP, 1e-9, False, ".nodeset v(xbias.vg)=0.3 v(vbn)=0.33")
+    lines = deck.splitlines()
+    assert ".options rshunt=1e12" in lines and ".nodeset v(xbias.vg)=0.3 v(vbn)=0.33" in lines
+    assert lines.index(".nodeset v(xbias.vg)=0.3 v(vbn)=0.33") < lines.index(".tran 1p 1.000000000e-09 0 1e-12")
+
+
+def test_bias_start_is_the_unclocked_state_as_a_nodeset(monkeypatch):
+    monkeypatch.setattr(noise.loop_bench, "bias_state", lambda point, name: (".ic v(xbias.vg)=0.3 v(vdd)={vdd}", 1.5))
+    assert noise.bias_start(None) == (".nodeset v(xbias.vg)=0.3 v(vdd)={vdd}", 1.5)
