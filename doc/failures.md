@@ -276,6 +276,23 @@ simulations.
   one deck failed at ff. The fit takes one operating point per temperature of the unclocked copy with `rshunt`, and
   every deck starts from it. The ring and hold benches' decks failed the same way at ss and -40 C in a whole run and
   now carry `rshunt` too.
+- **The fit stopped at ff with R and C at +20%.** The operating point of the 0.425 V tap, from the code-2 bias
+  state as `.nodeset`, failed gmin and source stepping. Each tap now settles in a transient from that state held
+  as `.ic`. A first run of 150 ns left the 0.5 V tap at ss still moving by 0.25 mV, which the settling check
+  caught, so the run is 1 us with a 2 ns step.
+- **The jitter estimate's ring deck found no operating point at ss and -40 C,** the bias with its clock stopped
+  failing every stepping method. The ring and bias noise decks now carry `rshunt` and start the bias from the
+  unclocked copy's state as `.nodeset`. The estimate at ss did not move (3.678 ps).
+- **The held bandwidth leaves 8 to 12 MHz at tt and in the ss crossing (6.14 to 14.30 MHz there).** The ring's
+  Kvco/f moves by 1.18 to 1.54 times over the four ends of temperature and supply, and a trim set at one end
+  carries that change to the other. Open: the ring's gain must move less with supply and temperature.
+- **The gain calibration runs out of codes at the supply ends.** At ss, -40 C and 0.735 V (N = 14 to 16) and at ff
+  with R and C at +20%, 105 C and 0.735 V (N = 17), the code falls below 0 and the logic fails calibration. Open
+  (finding G1).
+- **The band check fails at ff, 105 C and 0.665 V for N = 12** in the fitted model, band 15 reaching only 2.92 GHz
+  at the 0.2 V tap. A scratch ring run there gives 2.898 GHz, 3.4% under 3 GHz against the guard's 3.1%, so the
+  transistor ring passes by 0.3% and the model, 0.8% fast at that point, fails. Open: the ring bench judges
+  range_low at 0.735 V alone, and the fit's other-temperature runs need more levels.
 
 ## Logic
 

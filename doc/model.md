@@ -288,3 +288,71 @@ under the fin law.
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`) on these files and the hand-written sets gives
 2 failures, both in `edge_inside_n16_slow_ring` as above, with `unreachable_flagged` 1 and
 `reset_unknown_outputs` 0. The six lock cases of the fitted sets pass, locking 4.73 to 4.87 us after START.
+
+### Held across supply and temperature
+
+These runs are `signoff sim signoff/pll.toml model --corner CORNER` at commit be9fbad on the schematic netlists,
+the passive crossings with `--at res_scale=X --at cap_scale=X`. Every figure is a model figure.
+`tests/cases/model_ff_rc_high.params` and `model_ss_rc_low.params` come from the two crossing runs.
+
+| Run | Bandwidth | Margin | Held bandwidth | Held margin | Cold start | Bench CPU s |
+|---|---|---|---|---|---|---|
+| tt | 9.04 to 11.01 MHz | 62.1 deg | 8.04 to 12.63 MHz | 61.7 deg | 5.24 us | 304 |
+| ss | 8.03 to 11.91 MHz | 62.2 deg | not printed | not printed | 5.28 us | 238 |
+| ff | 8.67 to 10.81 MHz | 56.3 deg | not printed | not printed | 4.98 us | 347 |
+| ss, R and C -20% | 7.75 to 11.60 MHz | 54.7 deg | 6.14 to 14.30 MHz | 50.6 deg | 5.02 us | 320 |
+| ff, R and C +20% | stopped | stopped | stopped | stopped | | 170 (fit) |
+
+The fit ran to the end in every run, and the noise estimate in every run that reached it. The runs that stopped
+short did so in the logic:
+
+- At ss the gain calibration fails at -40 C and 0.735 V for N = 14, 15 and 16 (the code falls below 0), so the
+  held figures are not printed. The same loops over the five N that lock at all four ends, computed from the run's
+  notes and parameter file, span 6.90 to 14.40 MHz.
+- At ff the band check fails at 105 C and 0.665 V for N = 12, because band 15 of the fitted ring reaches only
+  2.92 GHz at the 0.2 V tap there, 2.6% under 3 GHz against a guard of 3.1%. Over N = 13 to 19, computed in the same
+  way, the held loops span 8.90 to 11.80 MHz with 56.6 deg. A scratch ring run at that point gives 2.898 GHz, which
+  passes the guard by 0.3%, so the model's 0.8% error there decides it. The ring bench runs range_low at 0.735 V
+  alone.
+- At ff with R and C at +20% the calibration fails at N = 17, 105 C and 0.735 V, a run at the corner's supply, so
+  the bench stops. The other runs trim at codes 0 to 8 (finding G1).
+
+At tt and in the ss crossing the held bandwidth is highest where the trim is set hot at the low supply and the
+loop runs cold at the high supply, and lowest the other way round.
+
+| Run | Highest held bandwidth from | Lowest held bandwidth from |
+|---|---|---|
+| tt | N = 17, 105 C and 0.665 V to -40 C and 0.735 V (12.63 MHz) | N = 15, -40 C and 0.735 V to 105 C and 0.665 V (8.04 MHz) |
+| ss, R and C -20% | N = 13, 105 C and 0.665 V to -40 C and 0.735 V (14.30 MHz) | N = 19, -40 C and 0.735 V to 105 C and 0.665 V (6.14 MHz) |
+
+The cause is the ring's gain. Kvco/f of the fitted ring at 0.35 V in the band of N = 19 is given below. It rises
+15 to 25% from 0.665 to 0.735 V at either temperature and falls 2 to 23% from -40 to 105 C, while the pump moves
+by 3% at most over temperature. The calibration follows the chord from the 0.275 V tap at the end where it runs,
+so the loop carries the whole change from that end to the other. In the ss crossing the worst pair's Kvco/f at the
+lock point goes from 1.450 to 0.793 /V (0.55 times), since band 3 locks at 0.410 V when hot, in the bend of the
+curve.
+
+| Run | -40 C, 0.665 V | -40 C, 0.735 V | 105 C, 0.665 V | 105 C, 0.735 V | Highest over lowest |
+|---|---|---|---|---|---|
+| tt | 1.320 /V | 1.533 /V | 1.168 /V | 1.382 /V | 1.31 |
+| ss | 1.221 /V | 1.429 /V | 1.049 /V | 1.257 /V | 1.36 |
+| ff | 1.327 /V | 1.524 /V | 1.211 /V | 1.408 /V | 1.26 |
+| ss, R and C -20% | 1.245 /V | 1.481 /V | 0.962 /V | 1.198 /V | 1.54 |
+| ff, R and C +20% | 1.181 /V | 1.360 /V | 1.151 /V | 1.330 /V | 1.18 |
+
+The fitted ring understates this spread. Scratch ring runs at tt and ss at the four ends (the fit's own ring decks
+at 0.25, 0.35 and 0.45 V, in the bands of N = 12 and 19, outside any bench) give a chord Kvco/f over 0.25 to
+0.45 V in the band of N = 19 of 0.97 to 1.44 /V at tt (1.49 times) against 1.08 to 1.46 /V from the fitted form
+(1.36 times), and of 0.96 to 1.44 /V at ss (1.50 times) against 0.99 to 1.38 /V (1.40 times). The fitted chord is
+10 to 12% off at one temperature end, where the fit samples three levels only (105 C at tt, already at 0.7 V, and
+-40 C at 0.665 V at ss), and the supply ends move the error by up to 7%. The bands of N = 12 and 19 agree within 2.5%, so
+more bands would not help. Five levels at the other temperatures and the supply ends at both temperature ends
+would, for about five more ring runs a corner. The held figures above are therefore optimistic.
+
+The logic runs, the new cold starts included, took 40 to 49 CPU s a corner. The longest cold start over every run
+is 5.29 us at tt (N = 13, -40 C, 0.735 V).
+
+The start decks of the fit (the bias state at -40, 25 and 105 C and the five taps) and of the noise estimate (the
+ring's and the bias noise deck's operating points, the pump deck's and the pulse run's bias state) were run on
+their own at all 48 crossings of tt, ss and ff, -40 and 105 C, 0.665 and 0.735 V and res_scale and cap_scale at
+0.8 or 1.2, by a scratch script at commit be9fbad, and every one started.
