@@ -320,10 +320,12 @@ short did so in the logic:
 At tt and in the ss crossing the held bandwidth is highest where the trim is set hot at the low supply and the
 loop runs cold at the high supply, and lowest the other way round.
 
-| Run | Highest held bandwidth from | Lowest held bandwidth from |
-|---|---|---|
-| tt | N = 17, 105 C and 0.665 V to -40 C and 0.735 V (12.63 MHz) | N = 15, -40 C and 0.735 V to 105 C and 0.665 V (8.04 MHz) |
-| ss, R and C -20% | N = 13, 105 C and 0.665 V to -40 C and 0.735 V (14.30 MHz) | N = 19, -40 C and 0.735 V to 105 C and 0.665 V (6.14 MHz) |
+| Run | Held bandwidth | N | Trimmed at | Run at | Kvco/f at the lock point |
+|---|---|---|---|---|---|
+| tt | 12.63 MHz | 17 | 105 C, 0.665 V | -40 C, 0.735 V | 1.200 to 1.546 /V |
+| tt | 8.04 MHz | 15 | -40 C, 0.735 V | 105 C, 0.665 V | 1.547 to 1.216 /V |
+| ss, R and C -20% | 14.30 MHz | 13 | 105 C, 0.665 V | -40 C, 0.735 V | 0.907 to 1.471 /V |
+| ss, R and C -20% | 6.14 MHz | 19 | -40 C, 0.735 V | 105 C, 0.665 V | 1.450 to 0.793 /V |
 
 The cause is the ring's gain. Kvco/f of the fitted ring at 0.35 V in the band of N = 19 is given below. It rises
 15 to 25% from 0.665 to 0.735 V at either temperature and falls 2 to 23% from -40 to 105 C, while the pump moves
