@@ -343,13 +343,14 @@ curve.
 | ff, R and C +20% | 1.181 /V | 1.360 /V | 1.151 /V | 1.330 /V | 1.18 |
 
 The fitted ring understates this spread. Scratch ring runs at tt and ss at the four ends (the fit's own ring decks
-at 0.25, 0.35 and 0.45 V, in the bands of N = 12 and 19, outside any bench) give a chord Kvco/f over 0.25 to
-0.45 V in the band of N = 19 of 0.97 to 1.44 /V at tt (1.49 times) against 1.08 to 1.46 /V from the fitted form
-(1.36 times), and of 0.96 to 1.44 /V at ss (1.50 times) against 0.99 to 1.38 /V (1.40 times). The fitted chord is
-10 to 12% off at one temperature end, where the fit samples three levels only (105 C at tt, already at 0.7 V, and
--40 C at 0.665 V at ss), and the supply ends move the error by up to 7%. The bands of N = 12 and 19 agree within 2.5%, so
-more bands would not help. Five levels at the other temperatures and the supply ends at both temperature ends
-would, for about five more ring runs a corner. The held figures above are therefore optimistic.
+at 0.25, 0.35 and 0.45 V, in bands 0 and 10 at tt and 0 and 6 at ss, which the fit takes for N = 19 and 12, outside
+any bench) give a chord Kvco/f over 0.25 to 0.45 V in band 0 of 0.97 to 1.44 /V at tt (1.49 times) against 1.08
+to 1.46 /V from the fitted form (1.36 times), and of 0.96 to 1.44 /V at ss (1.50 times) against 0.99 to 1.38 /V
+(1.40 times). The fitted chord is 10 to 12% off at one temperature end, where the fit samples three levels only
+(105 C at tt, already at 0.7 V, and -40 C at 0.665 V at ss), and the supply ends move the error by up to 7%. The
+two bands agree within 2.5%, so more bands would not help. Five levels at the other temperatures and the supply
+ends at both temperature ends would, for about five more ring runs a corner. The held figures above are therefore
+optimistic.
 
 The logic runs, the new cold starts included, took 40 to 49 CPU s a corner. The longest cold start over every run
 is 5.29 us at tt (N = 13, -40 C, 0.735 V).
