@@ -412,8 +412,7 @@ def main(point, name):
              f"{result.residual_pct:.2f}%, block runs {result.cpu_s:.0f} CPU s")
     spent["fit"] = cpu_seconds() - mark
 
-    # cold starts of the logic at both temperature ends and the corner's own at the corner's supply, ramps from
-    # the cold end, and cold starts at the supply ends for the held figures
+    # logic cold starts at every end, ramps from the cold end
     mark = cpu_seconds()
     runs = point.folder / "logic"
     binary = build_harness(runs / "harness")
