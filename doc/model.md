@@ -110,7 +110,7 @@ buffer and prescaler as in the core.
   measures it, well inside the 37 ns that settles to 0.1% within the 64-cycle BIAS wait.
 - PFD-pump charge per cycle at 13 phase errors with vctrl held at 0.35 V, after one cycle of lead-in and two at
   zero error.
-- Bias taps and window thresholds from one operating point a preset code, the filter values from the `lpf`
+- Bias taps and window thresholds from one short transient a preset code, the filter values from the `lpf`
   netlist and the divider delay from one prescaler and counter run at 4.75 GHz, which stops at the first pause
   after fb's edge.
 
@@ -125,7 +125,13 @@ The bias cell's operating point with its clock stopped fails at -40 C at ss and 
 starts from the bias state. An operating point of the unclocked copy (`bias_dc`, whose switched capacitor is the
 resistor it averages to) with `rshunt=1e12` is taken at each temperature, as the first point of a one-step
 transient because ngspice in batch mode runs an `.op` card twice. The ring runs use that copy with its state as
-`.ic`, and the bias levels use it as `.nodeset`.
+`.ic`, and so do the bias levels.
+
+Each preset code's levels come from a 1 us transient of the unclocked copy, started from the state of code 2 as
+`.ic`, with time steps of at most 2 ns. An operating point from that state as `.nodeset` failed gmin and source
+stepping at the 0.425 V tap at ff with R and C at +20%. The transient settles within 0.1 mV in about 150 ns at the
+slowest tap seen (0.5 V at ss) and then drifts by about 0.1 mV/us. A level that still moves by more than 0.1 mV
+over the last third of the run stops the fit.
 
 The pump runs use the clocked cell. From the bias state its pump reference rings for some 40 cycles towards its
 clocked state, so the run at the corner's temperature counts from the 41st cycle. That run also samples the bias
@@ -199,6 +205,10 @@ and greatest vctrl over the cycle, sampled at every ring edge.
 | cold start and ramp, N = 12 to 19 | -40 C, then ramped | the corner's, then ramped | band and trim at -40 C, cold start, ramp figures |
 | cold start, N = 12 to 19 | 105 C | the corner's | band and trim at 105 C, cold start |
 | cold start, N = 12 to 19 (tt only) | 25 C | 0.7 V | band and trim for the noise estimate |
+| cold start, N = 12 to 19 | -40 and 105 C | 0.665 and 0.735 V | band and trim at the four ends, for the held figures |
+
+A run at the four ends that coincides with one above is not repeated, so ss (0.665 V) and ff (0.735 V) add 16
+runs and tt adds 32.
 
 After lock and 64 more cycles the ramp takes the temperature from -40 to 105 C at 5 C/us, holds it for 4 us,
 brings it back at the same rate and holds it for 4 us more, while the supply runs a triangle between 0.665 and
@@ -215,18 +225,24 @@ ramp as it would a real one. The supply's 35 mV/us is likewise slow for the loop
 The loop at each temperature end is the PFD-pump gain (the table's slope over plus and minus 5 ps, at the trim
 code and temperature), the filter and Kvco from the fitted curve at the lock voltage, with the PFD's half-period
 sampling delay. Bandwidth is the closed-loop -3 dB point of the output-to-reference phase transfer, and phase
-margin is taken at the open loop's crossover. Each N gives four loops: the band and trim that the logic chose at
-either temperature end, run at either end.
+margin is taken at the open loop's crossover. Each N gives four loops at the corner's supply: the band and trim
+that the logic chose at either temperature end, run at either end. The held figures do the same over the four ends
+of temperature and supply, so each N gives 16 loops. The ring's lock voltage and Kvco then come from the fitted
+curve at the run end's temperature and supply. The model's pump has no supply term, so the pump current moves with
+temperature alone.
 
 | Figure | Meaning |
 |---|---|
 | bw_mhz | the bandwidth, over N and both temperature ends, that lies worst against the 8 to 12 MHz row |
 | bw_low_mhz, bw_high_mhz | lowest and highest bandwidth |
 | pm_deg | least phase margin |
+| bw_held_mhz | the bandwidth, over N and every pair of trim end and run end among the four ends of temperature and supply, that lies worst against the 8 to 12 MHz row |
+| bw_held_low_mhz, bw_held_high_mhz | lowest and highest held bandwidth |
+| pm_held_deg | least held phase margin |
 | jitter_ps, jitter_n | integrated jitter from 10 kHz to 125 MHz at the corner's temperature, and its N |
 | ramp_lock_drops | falls of `locked` over every ramp, a ramp that starts unlocked counting as one |
 | ramp_margin_mv | least distance of vctrl inside 0.2 to 0.5 V over every ramp, negative outside |
-| cold_start_us | longest time from reset release to the first cycle with `locked` high, over every run |
+| cold_start_us | longest time from reset release to the first cycle with `locked` high, over every run at the corner's supply |
 | model_locked | 1 when the model with the fitted file locks at N = 19 in Icarus from the 0.35 V preset |
 | fit_error_pct | largest frequency error of the fitted ring in the held-out band |
 | fit_cpu_s, logic_cpu_s, noise_cpu_s, smoke_cpu_s | CPU of the fit, the harness build and runs, the noise estimate and the Icarus run |
@@ -237,7 +253,11 @@ a noise simulation. It is made once, at the N whose loop has the least bandwidth
 the logic's band and trim there, because the ring's share grows as the bandwidth falls. Its pump current is the
 model's trimmed current at that code and temperature.
 
-A run that does not lock stops the bench, since no band, trim or cold start can then be read.
+A run at the corner's supply that does not lock stops the bench, since no band, trim or cold start can then be
+read, and the bench names every run that did not lock. A run at another supply end that does not lock, or a band
+that does not reach its N inside the fitted span at another end, leaves the held figures unprinted, so their rows
+fail as not measured while the others stand. The bench notes each held loop and the pair of ends that gave each
+held figure, and the longest cold start over every run with the supply ends included.
 
 ## Results
 
@@ -286,3 +306,74 @@ under the fin law.
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`) on these files and the hand-written sets gives
 2 failures, both in `edge_inside_n16_slow_ring` as above, with `unreachable_flagged` 1 and
 `reset_unknown_outputs` 0. The six lock cases of the fitted sets pass, locking 4.73 to 4.87 us after START.
+
+### Held across supply and temperature
+
+These runs are `signoff sim signoff/pll.toml model --corner CORNER` at commit be9fbad on the schematic netlists,
+the passive crossings with `--at res_scale=X --at cap_scale=X`. Every figure is a model figure.
+`tests/cases/model_ff_rc_high.params` and `model_ss_rc_low.params` come from the two crossing runs.
+
+| Run | Bandwidth | Margin | Held bandwidth | Held margin | Cold start | Bench CPU s |
+|---|---|---|---|---|---|---|
+| tt | 9.04 to 11.01 MHz | 62.1 deg | 8.04 to 12.63 MHz | 61.7 deg | 5.24 us | 304 |
+| ss | 8.03 to 11.91 MHz | 62.2 deg | not printed | not printed | 5.28 us | 238 |
+| ff | 8.67 to 10.81 MHz | 56.3 deg | not printed | not printed | 4.98 us | 347 |
+| ss, R and C -20% | 7.75 to 11.60 MHz | 54.7 deg | 6.14 to 14.30 MHz | 50.6 deg | 5.02 us | 320 |
+| ff, R and C +20% | stopped | stopped | stopped | stopped | | 170 (fit) |
+
+The fit ran to the end in every run, and the noise estimate in every run that reached it. The runs that stopped
+short did so in the logic:
+
+- At ss the gain calibration fails at -40 C and 0.735 V for N = 14, 15 and 16 (the code falls below 0), so the
+  held figures are not printed. The same loops over the five N that lock at all four ends, computed from the run's
+  notes and parameter file, span 6.90 to 14.40 MHz.
+- At ff the band check fails at 105 C and 0.665 V for N = 12, because band 15 of the fitted ring reaches only
+  2.92 GHz at the 0.2 V tap there, 2.6% under 3 GHz against a guard of 3.1%. Over N = 13 to 19, computed in the same
+  way, the held loops span 8.90 to 11.80 MHz with 56.6 deg. A scratch ring run at that point gives 2.898 GHz, which
+  passes the guard by 0.3%, so the model's 0.8% error there decides it. The ring bench runs range_low at 0.735 V
+  alone.
+- At ff with R and C at +20% the calibration fails at N = 17, 105 C and 0.735 V, a run at the corner's supply, so
+  the bench stops. The other runs trim at codes 0 to 8 (finding G1).
+
+At tt and in the ss crossing the held bandwidth is highest where the trim is set hot at the low supply and the
+loop runs cold at the high supply, and lowest the other way round.
+
+| Run | Held bandwidth | N | Trimmed at | Run at | Kvco/f at the lock point |
+|---|---|---|---|---|---|
+| tt | 12.63 MHz | 17 | 105 C, 0.665 V | -40 C, 0.735 V | 1.200 to 1.546 /V |
+| tt | 8.04 MHz | 15 | -40 C, 0.735 V | 105 C, 0.665 V | 1.547 to 1.216 /V |
+| ss, R and C -20% | 14.30 MHz | 13 | 105 C, 0.665 V | -40 C, 0.735 V | 0.907 to 1.471 /V |
+| ss, R and C -20% | 6.14 MHz | 19 | -40 C, 0.735 V | 105 C, 0.665 V | 1.450 to 0.793 /V |
+
+The cause is the ring's gain. Kvco/f of the fitted ring at 0.35 V in the band of N = 19 is given below. It rises
+15 to 25% from 0.665 to 0.735 V at either temperature and falls 2 to 23% from -40 to 105 C, while the pump moves
+by 3% at most over temperature. The calibration follows the chord from the 0.275 V tap at the end where it runs,
+so the loop carries the whole change from that end to the other. In the ss crossing the worst pair's Kvco/f at the
+lock point goes from 1.450 to 0.793 /V (0.55 times), since band 3 locks at 0.410 V when hot, in the bend of the
+curve.
+
+| Run | -40 C, 0.665 V | -40 C, 0.735 V | 105 C, 0.665 V | 105 C, 0.735 V | Highest over lowest |
+|---|---|---|---|---|---|
+| tt | 1.320 /V | 1.533 /V | 1.168 /V | 1.382 /V | 1.31 |
+| ss | 1.221 /V | 1.429 /V | 1.049 /V | 1.257 /V | 1.36 |
+| ff | 1.327 /V | 1.524 /V | 1.211 /V | 1.408 /V | 1.26 |
+| ss, R and C -20% | 1.245 /V | 1.481 /V | 0.962 /V | 1.198 /V | 1.54 |
+| ff, R and C +20% | 1.181 /V | 1.360 /V | 1.151 /V | 1.330 /V | 1.18 |
+
+The fitted ring understates this spread. Scratch ring runs at tt and ss at the four ends (the fit's own ring decks
+at 0.25, 0.35 and 0.45 V, in bands 0 and 10 at tt and 0 and 6 at ss, which the fit takes for N = 19 and 12, outside
+any bench) give a chord Kvco/f over 0.25 to 0.45 V in band 0 of 0.97 to 1.44 /V at tt (1.49 times) against 1.08
+to 1.46 /V from the fitted form (1.36 times), and of 0.96 to 1.44 /V at ss (1.50 times) against 0.99 to 1.38 /V
+(1.40 times). The fitted chord is 10 to 12% off at one temperature end, where the fit samples three levels only
+(105 C at tt, already at 0.7 V, and -40 C at 0.665 V at ss), and the supply ends move the error by up to 7%. The
+two bands agree within 2.5%, so more bands would not help. Five levels at the other temperatures and the supply
+ends at both temperature ends would, for about five more ring runs a corner. The held figures above are therefore
+optimistic.
+
+The logic runs, the new cold starts included, took 40 to 49 CPU s a corner. The longest cold start over every run
+is 5.29 us at tt (N = 13, -40 C, 0.735 V).
+
+The start decks of the fit (the bias state at -40, 25 and 105 C and the five taps) and of the noise estimate (the
+ring's and the bias noise deck's operating points, the pump deck's and the pulse run's bias state) were run on
+their own at all 48 crossings of tt, ss and ff, -40 and 105 C, 0.665 and 0.735 V and res_scale and cap_scale at
+0.8 or 1.2, by a scratch script at commit be9fbad, and every one started.
