@@ -21,7 +21,7 @@ Rfb edge fb 200
 .ends
 
 * OSCILLATOR ALONE, same ports as vco
-.subckt bvco vdd vss vctrl vbn band3 band2 band1 band0 out c0=4.75e9 c1=4e9 c2=0 c3=0
+.subckt bvco vdd vss vctrl vbn band3 band2 band1 band0 out bias_fast c0=4.75e9 c1=4e9 c2=0 c3=0
 Bphi vss phi I = 1e-9*(c0 + c1*v(vctrl) + c2*v(vctrl)**2 + c3*v(vctrl)**3)
 Cphi phi vss 1n
 Bout edge vss V = v(vdd, vss)*0.5*(1 + tanh(8*sin(2*pi*v(phi, vss))))

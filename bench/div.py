@@ -123,7 +123,7 @@ def ring_max(point):
 Vsupply vdd 0 {{vdd}}
 Xbias vdd 0 0 iref vbn vbp 0 vdd 0 vref vlo vhi bias
 Npump iref iref 0 0 nmos_lvt nfin=2 l=42n
-Xvco vdd 0 vdd vbn 0 0 0 0 ring vco
+Xvco vdd 0 vdd vbn 0 0 0 0 ring 0 vco
 Xpresc vdd 0 ring 0 ring_div presc
 Xbuffer ring vdd gate
 Xdivload ring_div vdd gate

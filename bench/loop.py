@@ -85,7 +85,7 @@ vctrl vctrl 0 {vctrl}
 vmc mc 0 0
 xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
 Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
-xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc vco
+xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc 0 vco
 xobuf vdd 0 osc clk_out obuf
 xpresc vdd 0 osc mc pout presc
 Cload clk_out 0 50f
@@ -244,7 +244,7 @@ vctrl vctrl 0 {vctrl}
 {bias_at_dc(point.netlist)}
 xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias_dc
 Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
-xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc vco
+xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc 0 vco
 .ic v(xvco.r1)=0 v(xvco.r2)={{vdd}}
 .op
 """
@@ -360,7 +360,7 @@ xrefdrv vdrv 0 refin ref clkdrv
 vrst rst_n 0 pwl(0 0 {release} 0 {release + 10e-12} {{vdd}})
 {sources(levels(band, extra))}
 xcore vdd 0 ref clk_out vctrl vint band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 cp_en force_up
-+ preset_en vctrl_en sel2 sel1 sel0 rst_n p2 p1 p0 s1 s0 below above pcnt3 pcnt2 pcnt1 pcnt0 pll_core
++ preset_en vctrl_en sel2 sel1 sel0 rst_n p2 p1 p0 s1 s0 below above pcnt3 pcnt2 pcnt1 pcnt0 0 pll_core
 Cload clk_out 0 50f
 {state}
 {settings}.tran 1p {stop} 0 2p uic

@@ -259,7 +259,7 @@ def band_sources(band):
 
 
 RING_NODES = ("r1", "r2", "r3", "vbpr", "vbnr")
-PROBE = "xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc r1 r2 r3 vbpr vbnr vco_probe"
+PROBE = "xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc 0 r1 r2 r3 vbpr vbnr vco_probe"
 
 
 def ring_deck(point, loop, stop, kicked):
@@ -272,7 +272,7 @@ vctrl vctrl 0 {loop['vctrl_v']:.6g}
 vmc mc 0 0
 {bias_line(point)}
 Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
-xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc {'vco_kick' if kicked else 'vco'}
+xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc 0 {'vco_kick' if kicked else 'vco'}
 xobuf vdd 0 osc clk_out obuf
 xpresc vdd 0 osc mc pout presc
 Cload clk_out 0 50f

@@ -135,7 +135,7 @@ def body(band, vdd, analysis, points, guess=""):
                   f"Vc{i} drive{i} 0 {CONTROLS[i]}",
                   f"Rc{i} drive{i} vctrl{i} {{12k*res_scale}}",
                   f"Cc{i} vctrl{i} 0 {{0.44p*cap_scale}}",
-                  f"Xvco{i} ring{i} 0 vctrl{i} vbn band3 band2 band1 band0 out{i} vco",
+                  f"Xvco{i} ring{i} 0 vctrl{i} vbn band3 band2 band1 band0 out{i} 0 vco",
                   f"Npp{i} clkb{i} out{i} load load pmos_slvt nfin=2 l=21n",
                   f"Npn{i} clkb{i} out{i} 0 0 nmos_slvt nfin=2 l=21n",
                   f"Nbp{i} bufb{i} out{i} load load pmos_rvt nfin=2 l=21n",

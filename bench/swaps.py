@@ -20,7 +20,7 @@ BLOCKS = {
            "xpreset vdd 0 vctrl vint vref preset_en vctrl_en preset\n"
            "xwin vdd 0 vint vlo vhi vbn below above win",
            "xcp vdd 0 upb dn vctrl iref trim4 trim3 trim2 trim1 trim0 cp_en force_up bcp"),
-    "vco": ("xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc vco\nxobuf vdd 0 osc clk_out obuf\nCload clk_out 0 50f\n"
+    "vco": ("xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc 0 vco\nxobuf vdd 0 osc clk_out obuf\nCload clk_out 0 50f\n"
             "xdiv vdd 0 osc fb bdiv n={n}", None),
 }
 STEPS = {

@@ -70,7 +70,7 @@ vmc mc 0 0
 {loop.bias_at_dc(netlist)}
 xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias_dc
 Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
-xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc vco
+xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc 0 vco
 xobuf vdd 0 osc clk_out obuf
 xpresc vdd 0 osc mc pout presc
 Cload clk_out 0 50f

@@ -13,6 +13,7 @@ C {ipin.sym} -300 -250 0 0 {name=p6 lab=band2}
 C {ipin.sym} -300 -220 0 0 {name=p7 lab=band1}
 C {ipin.sym} -300 -190 0 0 {name=p8 lab=band0}
 C {opin.sym} -300 -160 0 0 {name=p9 lab=out}
+C {ipin.sym} -300 -130 0 0 {name=p10 lab=bias_fast}
 C {sym/nfet.sym} 0 200 0 0 {name=Nvi model=nmos_lvt nfin=156 l=42n}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=vbpr}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=vctrl}
@@ -399,3 +400,9 @@ C {lab_pin.sym} 520 2650 0 0 {name=l272 lab=vss}
 C {sym/cap.sym} 780 2620 0 0 {name=Cw31 value=\{wire_cap\}}
 C {lab_pin.sym} 780 2590 0 0 {name=l273 lab=vbnf}
 C {lab_pin.sym} 780 2650 0 0 {name=l274 lab=vss}
+C {sym/nfet.sym} 1040 2620 0 0 {name=Nfast model=nmos_slvt nfin=16 l=21n}
+C {lab_pin.sym} 1060 2590 0 0 {name=l275 lab=vbn}
+C {lab_pin.sym} 1020 2620 0 0 {name=l276 lab=bias_fast}
+C {lab_pin.sym} 1060 2650 0 0 {name=l277 lab=vbnf}
+C {lab_pin.sym} 1060 2620 0 0 {name=l278 lab=vss}
+T {slvt, 16 fins, under 1k on at ss and -40 C, so the bias sees Cvbn directly while bias_fast is high} 1080 2600 0 0 0.2 0.2 {}
