@@ -8,7 +8,7 @@ import time
 import measure
 import sim
 
-MODULES = {"ring": "ring", "hold": "ring", "pfdcp": "pfdcp", "div": "div", "bias": "bias", "win": "win",
+MODULES = {"ring": "ring", "hold": "ring", "start": "start", "pfdcp": "pfdcp", "div": "div", "bias": "bias", "win": "win",
            "loop": "loop", "model": "model", "cal": "cal"}
 
 

@@ -1,0 +1,77 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import start  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def rising(tau, final=0.33, stop=400e-9):
+    t = np.linspace(0, stop, 40001)
+    return t, final * (1 - np.exp(-t / tau))
+
+
+def table(fixed=(160e-6, 160e-6, 160e-6, 160e-6, 80e-6), back=-250e-6, points=3):
+    probes = start.current_probes()
+    rows = {probe: np.full(points, value) for probe, value in zip(probes, fixed)}
+    rows[probes[-1]] = np.full(points, back)
+    return rows
+
+
+# SETTLING ERROR
+
+def test_settling_error_of_an_exponential():
+    # 30 ns: e^(-256/30) is 0.0197%, and the window's mean lies a little further out
+    t, v = rising(30e-9)
+    error = start.settling_error_pct(t, v, 0.33, 256e-9, 320e-9, 4e-9)
+    exact = np.exp(-252e-9 / 30e-9) * 30e-9 / 4e-9 * (1 - np.exp(-4e-9 / 30e-9)) * 100
+    assert error == pytest.approx(exact, rel=1e-3)
+    assert 0.019 < error < 0.0215
+
+
+def test_settling_error_catches_twice_the_time_constant():
+    t, v = rising(60e-9)
+    assert start.settling_error_pct(t, v, 0.33, 256e-9, 320e-9) > 1.0
+
+
+def test_settling_error_takes_the_worst_window_either_way():
+    t = np.linspace(0, 400e-9, 4001)
+    kick = np.where((t > 300e-9) & (t < 304e-9), 0.01, 0.0)
+    for sign in (1, -1):
+        v = 0.33 + sign * kick
+        assert start.settling_error_pct(t, v, 0.33, 256e-9, 320e-9) == pytest.approx(0.01 / 0.33 * 100, rel=0.02)
+    # a final value set too high shows as an error, not as zero
+    assert start.settling_error_pct(t, np.full_like(t, 0.33), 0.66, 256e-9, 320e-9) == pytest.approx(50.0)
+
+
+def test_settling_error_fails_on_bad_input():
+    t, v = rising(30e-9)
+    for final, first, last in ((0.0, 256e-9, 320e-9), (float("nan"), 256e-9, 320e-9), (0.33, 256e-9, 500e-9),
+                               (0.33, 1e-9, 320e-9)):
+        with pytest.raises(MeasureError):
+            start.settling_error_pct(t, v, final, first, last)
+    with pytest.raises(MeasureError):
+        start.settling_error_pct(t, np.where(t > 300e-9, np.nan, v), 0.33, 256e-9, 320e-9)
+
+
+# FIXED CURRENT
+
+def test_fixed_current_nets_the_return():
+    assert start.fixed_current(table())[0] == pytest.approx(470e-6)
+
+
+def test_fixed_current_fails_on_a_missing_or_garbled_device():
+    rows = table()
+    del rows["@n.xvco.nfix3[ids]"]
+    with pytest.raises(MeasureError):
+        start.fixed_current(rows)
+    with pytest.raises(MeasureError):
+        start.fixed_current(table(back=250e-6))
+    rows = table()
+    rows["@n.xvco.nfix0[ids]"][1] = np.nan
+    with pytest.raises(MeasureError):
+        start.fixed_current(rows)
