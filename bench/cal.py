@@ -8,13 +8,29 @@ import sim
 
 PERIOD = 1 / loop.FREF
 EDGE = 20e-12
-TAP = 0.35  # sel 010
-TRIM = 16
-OPEN = 40e-9  # vctrl switch opens
-FORCE = 250e-9  # force_up rises; the buffer takes about 200 ns to settle from the start, and longer after the step at ss
-STOP = 700e-9
-WINDOW = 20e-9  # each level is the mean over the last WINDOW before FORCE and before STOP
+FROM_TAP = 0.35  # sel 010, where the band search leaves the preset; the counts run at sel 001 (0.275 V)
+TRIM = 8
+LEAD = 50 * PERIOD  # the buffer takes about 200 ns to settle from the start state
+FIRST_EDGE = 1e-9  # of the bias clock
+DELAY = 100e-12  # logic outputs after the clock edge
+
+# Reference cycles from the move to the 0.275 V tap, as the gain calibration counts them
+OPEN = 24  # vctrl switch opens
+OFF_WINDOW = (30, 158)  # pump off
+FORCE = 158  # cp_en and force_up rise
+ON_WINDOW = (164, 292)
+CURRENT_WINDOW = 20e-9  # pump current, at the end of the force_up window
 MAX_STEP = 100e-12
+
+
+def edge_time(cycle):
+    """Time of the clock edge CYCLE reference cycles after the move to the tap."""
+    return FIRST_EDGE + LEAD + cycle * PERIOD
+
+
+def windows():
+    """(start, stop) of the pump-off and force_up count windows, in seconds."""
+    return tuple((edge_time(first), edge_time(last)) for first, last in (OFF_WINDOW, ON_WINDOW))
 
 
 def filter_resistor(netlist, res_scale):
@@ -44,27 +60,37 @@ def step_error_pct(before, after, current, resistance):
     return float(abs((after - before) / (current * resistance) - 1) * 100)
 
 
+def step_source(name, cycle, rising):
+    """PWL source that moves NAME one DELAY after the clock edge CYCLE cycles after the move."""
+    time = edge_time(cycle) + DELAY
+    before, after = ("0", "{vdd}") if rising else ("{vdd}", "0")
+    return f"V{name} {name} 0 PWL(0 {before} {time:.6e} {before} {time + EDGE:.6e} {after})"
+
+
 def deck(point):
-    """Preset holding vint at the 0.35 V tap with both switches closed, then the vctrl switch opened at OPEN and
-    force_up raised at FORCE. The bias starts at its operating point and its clock runs throughout."""
+    """Preset holding vint at the 0.35 V tap with both switches closed and the pump off, then the gain calibration's
+    sequence at the 0.275 V tap and code 8. The bias starts at its operating point and its clock runs throughout."""
     state, spent = loop.bias_state(point, "cal_bias")
     trim = loop.tied(TRIM, 5)
+    stop = edge_time(ON_WINDOW[1]) + 1e-9
+    sources = "\n".join([step_source("sel1", 0, False), step_source("sel0", 0, True),
+                         step_source("vctrl_en", OPEN, False), step_source("cp_en", FORCE, True),
+                         step_source("force_up", FORCE, True)])
 
     body = f"""
 .options rshunt=1e12
 Vsupply vdd 0 {{vdd}}
-Vclock_source clock_source 0 PULSE(0 {{vdd}} {1e-9 - EDGE / 2:.6e} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
+Vclock_source clock_source 0 PULSE(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.6e} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
 Xclock_drive vdd 0 clock_source clock clkdrv
-Xbias vdd 0 clock iref vbn vbp 0 vdd 0 vref vlo vhi bias
-Xcp vdd 0 vdd 0 pump iref {trim} vdd force_up cp
+Xbias vdd 0 clock iref vbn vbp 0 sel1 sel0 vref vlo vhi bias
+Xcp vdd 0 vdd 0 pump iref {trim} cp_en force_up cp
 * ammeter: the pump current into the filter
 Vpump pump vctrl 0
 Xlpf vctrl vint 0 lpf
 Xpreset vdd 0 vctrl vint vref vdd vctrl_en preset
-Vvctrl_en vctrl_en 0 PWL(0 {{vdd}} {OPEN:.6e} {{vdd}} {OPEN + EDGE:.6e} 0)
-Vforce force_up 0 PWL(0 0 {FORCE:.6e} 0 {FORCE + EDGE:.6e} {{vdd}})
-{state} v(vint)={TAP} v(vctrl)={TAP} v(pump)={TAP}
-.tran 1p {STOP:.6e} 0 {MAX_STEP:.3e} uic
+{sources}
+{state} v(vint)={FROM_TAP} v(vctrl)={FROM_TAP} v(pump)={FROM_TAP}
+.tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic
 """
     return body, spent
 
@@ -74,13 +100,14 @@ def main(point, name):
     table, seconds = sim.simulate(point, "cal_step", body, ["v(vctrl)", "v(vint)", "i(vpump)"],
                                   includes=[sim.ROOT / "bench" / "drivers.spice"])
     t = table["time"]
-    before = {node: window_mean(t, table[f"v({node})"], FORCE - WINDOW, FORCE) for node in ("vctrl", "vint")}
-    after = {node: window_mean(t, table[f"v({node})"], STOP - WINDOW, STOP) for node in ("vctrl", "vint")}
-    current = window_mean(t, table["i(vpump)"], STOP - WINDOW, STOP)
+    off, on = windows()
+    before = {node: window_mean(t, table[f"v({node})"], *off) for node in ("vctrl", "vint")}
+    after = {node: window_mean(t, table[f"v({node})"], *on) for node in ("vctrl", "vint")}
+    current = window_mean(t, table["i(vpump)"], on[1] - CURRENT_WINDOW, on[1])
     resistance = filter_resistor(point.netlist, point.params["res_scale"])
     error = step_error_pct(before["vctrl"], after["vctrl"], current, resistance)
     sim.note(f"vint {before['vint'] * 1e3:.2f} to {after['vint'] * 1e3:.2f} mV, vctrl {before['vctrl'] * 1e3:.2f} to "
-             f"{after['vctrl'] * 1e3:.2f} mV, pump {current * 1e6:.3f} uA into {resistance / 1e3:.3f} kOhm, "
+             f"{after['vctrl'] * 1e3:.2f} mV, pump {current * 1e6:.3f} uA at code {TRIM} into {resistance / 1e3:.3f} kOhm, "
              f"{spent + seconds:.1f} s")
 
     sim.figure("force_up_step_error_pct", error)

@@ -61,3 +61,33 @@ def test_step_error_rejects_no_current_or_a_garbled_level():
     for args in ((0.35, 0.48, 0.0, 8.6e3), (0.35, 0.48, 15e-6, -1.0), (0.35, float("nan"), 15e-6, 8.6e3)):
         with pytest.raises(measure.MeasureError):
             cal.step_error_pct(*args)
+
+
+def test_windows_follow_the_gain_calibration():
+    # 24 cycles to open, 6 to settle, 128 pump off, 6 with force_up, 128 with force_up
+    off, on = cal.windows()
+    assert off[1] - off[0] == pytest.approx(128 * 4e-9)
+    assert on[1] - on[0] == pytest.approx(128 * 4e-9)
+    assert off[0] - cal.edge_time(0) == pytest.approx(30 * 4e-9)
+    assert on[0] - off[1] == pytest.approx(6 * 4e-9)
+    assert cal.edge_time(cal.FORCE) == pytest.approx(off[1])
+    assert cal.edge_time(cal.OPEN) < off[0] < off[1] < on[0] < on[1]
+
+
+def test_step_sources_move_after_their_edge():
+    rising = cal.step_source("force_up", cal.FORCE, True)
+    falling = cal.step_source("vctrl_en", cal.OPEN, False)
+    time = cal.edge_time(cal.FORCE) + cal.DELAY
+    assert rising == (f"Vforce_up force_up 0 PWL(0 0 {time:.6e} 0 {time + cal.EDGE:.6e} {{vdd}})")
+    assert falling.startswith("Vvctrl_en vctrl_en 0 PWL(0 {vdd} ")
+    assert falling.endswith(" 0)")
+
+
+def test_step_error_over_the_count_windows():
+    # vctrl 275 mV with the pump off, then 275 mV + Icp R over the force_up window
+    off, on = cal.windows()
+    t = np.concatenate([np.linspace(0, off[1], 400), np.linspace(on[0], on[1] + 1e-9, 400)])
+    v = np.where(t < off[1] + 1e-12, 0.275, 0.275 + 10.5e-6 * 8.6e3)
+    before, after = cal.window_mean(t, v, *off), cal.window_mean(t, v, *on)
+    assert cal.step_error_pct(before, after, 10.5e-6, 8.6e3) == pytest.approx(0.0, abs=1e-6)
+    assert cal.step_error_pct(after, before, 10.5e-6, 8.6e3) == pytest.approx(200.0, rel=1e-6)
