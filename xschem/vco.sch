@@ -393,7 +393,7 @@ C {lab_pin.sym} 0 2650 0 0 {name=l268 lab=vss}
 C {sym/res.sym} 260 2620 0 0 {name=Rvbn value=\{10k*res_scale\}}
 C {lab_pin.sym} 260 2590 0 0 {name=l269 lab=vbn}
 C {lab_pin.sym} 260 2650 0 0 {name=l270 lab=vbnf}
-T {10k with Cvbn: a 0.5 MHz low-pass on vbn, so the bias cell's noise is cut before the 13x fixed current copies it into every stage. vbnf settles about 1.7 us after vbn} 280 2610 0 0 0.2 0.2 {}
+T {10k with Cvbn: a 0.5 MHz low-pass on vbn, so the bias cell's noise is cut before the 13x fixed current copies it into every stage. Cvbn charges from the bias's 5 uA vbn diode, so at a cold start vbnf takes microseconds} 280 2610 0 0 0.2 0.2 {}
 C {sym/cap.sym} 520 2620 0 0 {name=Cvbn value=\{32p*cap_scale\}}
 C {lab_pin.sym} 520 2590 0 0 {name=l271 lab=vbnf}
 C {lab_pin.sym} 520 2650 0 0 {name=l272 lab=vss}
@@ -405,4 +405,4 @@ C {lab_pin.sym} 1060 2590 0 0 {name=l275 lab=vbn}
 C {lab_pin.sym} 1020 2620 0 0 {name=l276 lab=bias_fast}
 C {lab_pin.sym} 1060 2650 0 0 {name=l277 lab=vbnf}
 C {lab_pin.sym} 1060 2620 0 0 {name=l278 lab=vss}
-T {slvt, 16 fins, under 1k on at ss and -40 C, so the bias sees Cvbn directly while bias_fast is high} 1080 2600 0 0 0.2 0.2 {}
+T {slvt, 16 fins: 0.7 to 0.8k on at ss and 0.665 V, far below the 11k of the bias's vbn diode; 2.5G or more off, across Rvbn} 1080 2600 0 0 0.2 0.2 {}

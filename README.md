@@ -138,6 +138,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | preset_en, sel2..sel0 | in | the tap buffer holds vint at the tap that sel picks: 0.200, 0.275, 0.350, 0.425 or 0.500 V |
 | vctrl_en | in | closes the switch from the tap buffer onto vctrl, with preset_en at start-up only; held low during gain calibration |
 | rst_n | in | holds the counters in reset with fb low |
+| bias_fast | in | closes the switch across the ring's bias filter resistor, so that the ring's fixed current starts with the bias. The logic holds it high from reset through the BIAS wait. |
 | p2..p0, s1..s0 | in | N = 4P + S, P = 3 or 4 (p2 alone selects 4), S = 0 to 3 |
 | below, above | out | vint below 0.2 V or above 0.5 V, continuous-time |
 | pcnt3..pcnt0 | out | Gray count of the prescaler output, for the logic's frequency counts |
@@ -151,7 +152,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `cp` | vdd vss upb dn vctrl iref trim4..0 cp_en force_up | Source-switched pump with the switch at the source of each current device, low-Vt devices for headroom at 0.2 and 0.5 V, and replica switches that keep both sides at the same density. The trim switches fins off the diode side of the input mirror (46 minus the code, against 30 fins out), so the steps grow with the code. Every fin group has a source switch of its own size, so the switch drops match. At tt, into 0.35 V, the current is 10.2 uA at code 0, 15.0 uA at code 16 and 26.7 uA at code 31 (0.68 to 1.78 times), with steps of 2.0% at code 0, 3% either side of code 16 and 5.2% at code 31 (schematic, short force_up runs of the pfdcp bench's deck). The top falls short of the 2.0 that the fin ratio gives because the mirrors compress at twice the current. |
 | `lpf` | vctrl vint vss | R 8.6 kOhm in series with C1 11 pF, C2 0.44 pF across both, scaled by the corner. R was lowered from the plan's 12 kOhm because the ring's measured Kvco/f is about 1.25 /V, not 0.9. |
 | `preset` | vdd vss vctrl vint vref preset_en vctrl_en | Two-stage tap buffer with n and p input pairs, so it works from the 0.2 V tap to the 0.5 V tap. It senses vint itself and drives it through a switch that lies inside its feedback, so the switch carries no error into the held level. A second switch from the buffer's output onto vctrl has its own enable, which the gain calibration keeps open. The buffer draws current only while preset_en is high, and its output then floats, so nothing leaks into vint. |
-| `vco` | vdd vss vctrl vbn band3..0 out | Three current-starved inverters with equal loads. A two-branch degenerated V-I converter plus a temperature-flat fixed current from the bias sets the starving current. Four graded switched capacitors per stage give 16 bands, with steps of at most 6% at tt and 8% at ss. For jitter the converter is 13 times and the stages twice the first cut, and the fixed current's gates take vbn through a 0.5 MHz low-pass. |
+| `vco` | vdd vss vctrl vbn band3..0 out bias_fast | Three current-starved inverters with equal loads. A two-branch degenerated V-I converter plus a temperature-flat fixed current from the bias sets the starving current. Four graded switched capacitors per stage give 16 bands, with steps of at most 6% at tt and 8% at ss. For jitter the converter is 13 times and the stages twice the first cut, and the fixed current's gates take vbn through a 0.5 MHz low-pass (Rvbn, Cvbn). An slvt switch of 16 fins across Rvbn is closed while `bias_fast` is high. Even so, vbnf ends the BIAS wait 19 to 56% short of its final value, because Cvbn charges through the bias's 5 uA vbn diode (`start` bench, open). |
 | `presc` | vdd vss clk mc out | TSPC 4/5 prescaler; mc high divides by 5, sampled on the rising output edge. |
 | `cnt` | vdd vss clk rst_n p2..0 s1..0 mc fb pcnt3..0 | Swallow and program counters of resettable flip-flops, fb from a flip-flop so it cannot glitch, and a 4-bit Gray counter of the prescaler output. |
 | `obuf` | vdd vss in out | Four inverters tapered by 3 into 50 fF, 27 ps edges at 4.75 GHz. |
@@ -176,6 +177,8 @@ and appear only in the settling run of the loop bench and in `bench/swaps.py`.
 | `div` | presc, cnt, vco, bias | speed_ratio, ring_max_ghz, div_max_ghz, gray_ok |
 | `bias` | bias | started, the preset taps, iref_ua, tap_error_mv |
 | `win` | win, bias | trip_error_mv and the four trip points |
+| `start` | vco, bias | vbnf_error_pct, the largest distance of vbnf from its operating point over the 64 ns after a cold start's BIAS wait (bias_fast high for 256 ns, then low), and the same for the ring's fixed current, vbn and iref |
+| `cal` | preset, cp, lpf, bias | force_up_step_error_pct, the force_up step at the 0.275 V tap and code 8 over the gain calibration's count windows against the pump current times R, and step_mv, icp_ua, vint_shift_mv, tap_mv |
 | `loop` | all ten | locked, spur_dbc, power_mw and the figures of its two runs (below) |
 | `model` | all ten | bw_mhz, pm_deg, model_locked and fit_error_pct of the real-number model fitted at the corner (see "Real-number model" in `doc/`) |
 
