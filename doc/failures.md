@@ -67,6 +67,18 @@ simulations.
   rms.
 - **At ff the scaled ring with the switched-capacitor bias ran out of Newton steps** in the loop bench's fit deck.
   Every deck allows 500 iterations for its first operating point.
+- **The ring's bias filter held back the whole bias at a cold start.** Cvbn (32 pF) hangs on the bias's vbn
+  through Rvbn, and vbn comes from a 5 uA diode of 87 uS at tt. With bias_fast low, the `start` bench at tt ends the
+  64-cycle BIAS wait with vbn 37% low, iref under 1 uA and vbnf 66% low, where the bias alone has settled by 200 ns.
+  The bias_fast switch across Rvbn halves the vbnf error (33% at tt), but the charge must still come through the
+  bias's vbn branch, whose time constant with Cvbn is about 0.38 us. The row `ring_bias_start` stays open. In a
+  scratch deck (not committed), a vbn leg of its own for the ring in the bias, 16 times its vbn branch, left vbnf
+  0.37% high at the end of the wait at tt and freed the shared vbn. Its gate load on vp slowed the bias core,
+  though, so iref was still 9% off, and a leg of 32 times was worse (vbnf 0.97%). That leg needs a sizing of its
+  own in the bias cell, with less gate area on vp.
+- **The start bench stopped on a tiny step at the bias core's diode node** with trapezoidal integration, at 10 ps
+  and at 5 ps, at tt with the sparse solver and at ff with KLU. It runs with Gear and KLU at 5 ps, which at tt gave
+  the same vbnf error as trapezoidal integration to 1e-4 of a percent.
 
 ## PFD and pump
 
@@ -106,6 +118,13 @@ simulations.
   cycle after 20 cycles. It causes no row to fail. The loop bench's state run takes 40 cycles for it.
 - **The preset buffer was too slow for the calibration step.** With 2 pF compensation and about 2.5 uA it had not
   settled when read (6.6% at tt, 8.6% at ss). It has 6 pF and about 8 uA, and the step is read 450 ns after force_up.
+- **At the logic's own timing the calibration step misses 3% at ss.** The `cal` bench read the step at the 0.35 V
+  tap and code 16, 450 ns after force_up, while the logic counts at the 0.275 V tap and code 8 from 24 ns after
+  force_up. Following the logic's windows, the step is 1.93% high at tt, 4.26% at ss and 0.59% at ff. At ss the
+  buffer is still 11 mV above its settled level when the pump-off window opens, the pump's first charge lifts vint
+  by up to 18 mV after force_up rises, and the buffer then holds vint 2.4 mV high under the pump's 11.7 uA. vint is
+  thus 5.5 mV higher over the force_up window than over the pump-off window, and the count step carries it. Not
+  fixed yet. Longer settling waits in `pll_trim` or a faster buffer at ss would cure it.
 
 ## Divider
 
