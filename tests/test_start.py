@@ -75,3 +75,14 @@ def test_fixed_current_fails_on_a_missing_or_garbled_device():
     rows["@n.xvco.nfix0[ids]"][1] = np.nan
     with pytest.raises(MeasureError):
         start.fixed_current(rows)
+
+
+# DECK
+
+def test_bias_fast_falls_at_the_end_of_the_bias_wait():
+    assert start.BIAS_WAIT == pytest.approx(64 * 4e-9)
+    deck = start.body("{vdd}", "pwl(0 {vdd} 2.56e-07 {vdd} 2.5602e-07 0)", ".op")
+    assert "Xfast_drive vdd 0 fast_source bias_fast clkdrv" in deck
+    assert "Xvco vdd 0 vctrl vbn band3 band2 band1 band0 out bias_fast vco" in deck
+    # band 8, the logic's reset band
+    assert "Vband3 band3 0 {vdd}" in deck and "Vband0 band0 0 0" in deck
