@@ -49,7 +49,8 @@ def settling_error_pct(t, v, final, start, stop, window=WINDOW):
         raise measure.MeasureError("the final value must be positive")
     if window <= 0 or not t[0] <= start - window or not start <= stop <= t[-1]:
         raise measure.MeasureError("windows outside the waveform")
-    ends = np.arange(start, stop + window / 2, window)
+    count = int(np.floor((stop - start) / window + 1e-6))
+    ends = np.minimum(start + window * np.arange(count + 1), stop)
     edges = np.concatenate([[start - window], ends])
     means = measure.charges(t, v, edges) / window
     return float(np.max(np.abs(means - final)) / final * 100)

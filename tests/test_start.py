@@ -86,3 +86,11 @@ def test_bias_fast_falls_at_the_end_of_the_bias_wait():
     assert "Xvco vdd 0 vctrl vbn band3 band2 band1 band0 out bias_fast vco" in deck
     # band 8, the logic's reset band
     assert "Vband3 band3 0 {vdd}" in deck and "Vband0 band0 0 0" in deck
+
+
+def test_settling_error_reaches_a_stop_at_the_waveform_end():
+    # 1.256 us + 16 windows of 4 ns rounds past 1.32 us in floating point
+    t = np.linspace(0, 1.32e-6, 132001)
+    v = np.where(t > 1.318e-6, 0.34, 0.33)
+    error = start.settling_error_pct(t, v, 0.33, 1.256e-6, 1.32e-6)
+    assert error == pytest.approx(0.01 / 0.33 * 100 / 2, rel=0.02)
