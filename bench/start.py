@@ -12,8 +12,8 @@ WINDOW = 4e-9  # at least two ring periods at vctrl 0
 SNAP = 10e-12
 BAND = 8  # the logic's reset band
 # The ring at vctrl 0 runs at 1.3 to 2 ns, so 5 ps is far below its 50 steps a cycle. Trap integration stopped on a
-# tiny step at the bias core's diode node at tt and ff (at 10 ps, and at 5 ps with either solver), so the run uses
-# gear with KLU. At tt the two methods gave the same vbnf error to 1e-4 of a percent.
+# tiny step at the bias core's diode node (at 10 ps at tt, and at 5 ps at tt with the sparse solver and at ff with
+# KLU), so the run uses gear with KLU. At tt the two methods gave the same vbnf error to 1e-4 of a percent.
 MAX_STEP = 5e-12
 FIXED = ("nfix0", "nfix1", "nfix2", "nfix3", "nfix4")
 RETURN = "nsubm"  # returns the lvt copy's current into vbpr
@@ -82,8 +82,8 @@ PROBES = ["v(vbn)", "v(xvco.vbnf)", "i(viref)"] + current_probes()
 
 
 def final_state(point):
-    """Every probe at the operating point of the same cells with bias_fast low. The bias alone guides it, since
-    the cells' own operating point needs stepping or fails at some crossings."""
+    """Every probe at the operating point of the same cells with bias_fast low, guided by the bias alone's operating
+    point as in the ring bench."""
     guess = ring.bias_guess(point, point.vdd, point.temp, "start")
     table, seconds = sim.simulate(point, "start_op", body("{vdd}", "0", ".op", guess), PROBES,
                                   includes=[sim.ROOT / "bench" / "drivers.spice"])

@@ -212,6 +212,27 @@ commit 9a26e88, the seeded zeros moved by at most
 0.08 ps at tt and 0.23 ps at ff (seed 2 at 0.5 V, where that run's own two fine runs gave charges 3.4 aC apart at the
 same error), which is the size of the integration error in one cycle's charge.
 
+The start bench powers the bias and ring up from 0 V in 10 ps with every node at 0 V, the ring in band 8 at the 0 V
+control voltage of a cold start, and bias_fast driven through two FinFET inverters, high for the 64 cycles of the
+BIAS wait and low after. The final values come from an operating point of the same cells with bias_fast low. The row
+reads vbnf, the node that the switch and filter set and the figure that the review asked for. The ring's fixed
+current, taken from the device currents, lies 2 to 3 times further off in share, because a drain current's share of
+change is gm·V/I times that of its gate voltage. In `signoff sim` runs at commit 84187b9 (schematic) vbnf ended the
+wait 33.3% short at tt, 56.3% at ss and 18.6% at ff. At the crossings, run once outside CI, it was 42.2% at ss and
+-40 C, 36.8% at ff, 105 C and 0.665 V, and 35.3% and 30.1% at tt with R and C at +20% and -20%. A scratch deck from
+the bias bench's 1 us supply ramp, with the wait counted from the ramp's end, gave 23.4% at tt. Each corner costs
+1.5 to 2.7 CPU minutes. The ring bench at tt moved by at most 0.15 points of overlap and 0.02% of range with the
+switch added (commit d098a95 against 4edeb06), and the jitter estimate at tt (`bench/noise.py`, commit 84187b9
+against 4edeb06) gave 2.540 ps for the ring with the switch and 2.541 ps without.
+
+The cal bench follows the gain calibration itself. The preset first holds vint at the 0.35 V tap, where the band
+search leaves it, with the pump off. It then moves to the 0.275 V tap, the vctrl switch opens 24 reference cycles
+later, and the pump-off window of 128 cycles starts 6 cycles after that. cp_en and force_up rise at its end at code
+8, and the force_up window of 128 cycles starts 6 cycles later. The step is the mean vctrl over the force_up window
+less that over the pump-off window, against the pump current at the end of the force_up window times R. At commit
+0a6d7fa it read 1.93% at tt, 4.26% at ss and 0.59% at ff (schematic, 99 to 124 CPU s a corner), so the row is open
+at ss.
+
 ## Lock on transistors
 
 The whole core holds 526 FinFETs. At tt it costs about 9 CPU seconds for each simulated nanosecond at the 2 ps step
