@@ -138,7 +138,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | preset_en, sel2..sel0 | in | the tap buffer holds vint at the tap that sel picks: 0.200, 0.275, 0.350, 0.425 or 0.500 V |
 | vctrl_en | in | closes the switch from the tap buffer onto vctrl, with preset_en at start-up only; held low during gain calibration |
 | rst_n | in | holds the counters in reset with fb low |
-| bias_fast | in | closes the switch across the ring's bias filter resistor, so that the ring's fixed current starts with the bias. The logic holds it high from reset through the BIAS wait. |
+| bias_fast | in | closes the switch across the ring's bias filter resistor, so that the ring's fixed current starts with the bias. The logic holds it high from reset through the BIAS wait. Every bench deck but `start` ties it low. |
 | p2..p0, s1..s0 | in | N = 4P + S, P = 3 or 4 (p2 alone selects 4), S = 0 to 3 |
 | below, above | out | vint below 0.2 V or above 0.5 V, continuous-time |
 | pcnt3..pcnt0 | out | Gray count of the prescaler output, for the logic's frequency counts |
