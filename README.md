@@ -138,6 +138,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | preset_en, sel2..sel0 | in | the tap buffer holds vint at the tap that sel picks: 0.200, 0.275, 0.350, 0.425 or 0.500 V |
 | vctrl_en | in | closes the switch from the tap buffer onto vctrl, with preset_en at start-up only; held low during gain calibration |
 | rst_n | in | holds the counters in reset with fb low |
+| bias_fast | in | closes the switch across the ring's bias filter resistor, so that the ring's fixed current starts with the bias. The logic holds it high from reset through the BIAS wait. Every bench deck but `start` ties it low. |
 | p2..p0, s1..s0 | in | N = 4P + S, P = 3 or 4 (p2 alone selects 4), S = 0 to 3 |
 | below, above | out | vint below 0.2 V or above 0.5 V, continuous-time |
 | pcnt3..pcnt0 | out | Gray count of the prescaler output, for the logic's frequency counts |
@@ -151,7 +152,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `cp` | vdd vss upb dn vctrl iref trim4..0 cp_en force_up | Source-switched pump with the switch at the source of each current device, low-Vt devices for headroom at 0.2 and 0.5 V, and replica switches that keep both sides at the same density. The trim switches fins off the diode side of the input mirror (46 minus the code, against 30 fins out), so the steps grow with the code. Every fin group has a source switch of its own size, so the switch drops match. At tt, into 0.35 V, the current is 10.2 uA at code 0, 15.0 uA at code 16 and 26.7 uA at code 31 (0.68 to 1.78 times), with steps of 2.0% at code 0, 3% either side of code 16 and 5.2% at code 31 (schematic, short force_up runs of the pfdcp bench's deck). The top falls short of the 2.0 that the fin ratio gives because the mirrors compress at twice the current. |
 | `lpf` | vctrl vint vss | R 8.6 kOhm in series with C1 11 pF, C2 0.44 pF across both, scaled by the corner. R was lowered from the plan's 12 kOhm because the ring's measured Kvco/f is about 1.25 /V, not 0.9. |
 | `preset` | vdd vss vctrl vint vref preset_en vctrl_en | Two-stage tap buffer with n and p input pairs, so it works from the 0.2 V tap to the 0.5 V tap. It senses vint itself and drives it through a switch that lies inside its feedback, so the switch carries no error into the held level. A second switch from the buffer's output onto vctrl has its own enable, which the gain calibration keeps open. The buffer draws current only while preset_en is high, and its output then floats, so nothing leaks into vint. |
-| `vco` | vdd vss vctrl vbn band3..0 out | Three current-starved inverters with equal loads. A two-branch degenerated V-I converter plus a temperature-flat fixed current from the bias sets the starving current. Four graded switched capacitors per stage give 16 bands, with steps of at most 6% at tt and 8% at ss. For jitter the converter is 13 times and the stages twice the first cut, and the fixed current's gates take vbn through a 0.5 MHz low-pass. |
+| `vco` | vdd vss vctrl vbn band3..0 out bias_fast | Three current-starved inverters with equal loads. A two-branch degenerated V-I converter plus a temperature-flat fixed current from the bias sets the starving current. Four graded switched capacitors per stage give 16 bands, with steps of at most 6% at tt and 8% at ss. For jitter the converter is 13 times and the stages twice the first cut, and the fixed current's gates take vbn through a 0.5 MHz low-pass (Rvbn, Cvbn). An slvt switch of 16 fins across Rvbn is closed while `bias_fast` is high. Even so, vbnf ends the BIAS wait 19 to 56% short of its final value, because Cvbn charges through the bias's 5 uA vbn diode (`start` bench, open). |
 | `presc` | vdd vss clk mc out | TSPC 4/5 prescaler; mc high divides by 5, sampled on the rising output edge. |
 | `cnt` | vdd vss clk rst_n p2..0 s1..0 mc fb pcnt3..0 | Swallow and program counters of resettable flip-flops, fb from a flip-flop so it cannot glitch, and a 4-bit Gray counter of the prescaler output. |
 | `obuf` | vdd vss in out | Four inverters tapered by 3 into 50 fF, 27 ps edges at 4.75 GHz. |
@@ -176,6 +177,8 @@ and appear only in the settling run of the loop bench and in `bench/swaps.py`.
 | `div` | presc, cnt, vco, bias | speed_ratio, ring_max_ghz, div_max_ghz, gray_ok |
 | `bias` | bias | started, the preset taps, iref_ua, tap_error_mv |
 | `win` | win, bias | trip_error_mv and the four trip points |
+| `start` | vco, bias | vbnf_error_pct, the largest distance of vbnf from its operating point over the 64 ns after a cold start's BIAS wait (bias_fast high for 256 ns, then low), and the same for the ring's fixed current, vbn and iref |
+| `cal` | preset, cp, lpf, bias | force_up_step_error_pct, the force_up step at the 0.275 V tap and code 8 over the gain calibration's count windows against the pump current times R, and step_mv, icp_ua, vint_shift_mv, tap_mv |
 | `loop` | all ten | locked, spur_dbc, power_mw and the figures of its two runs (below) |
 | `model` | all ten | bw_mhz, pm_deg, model_locked and fit_error_pct of the real-number model fitted at the corner (see "Real-number model" in `doc/`) |
 
@@ -208,6 +211,27 @@ there. In `signoff sim` runs of this bench on the schematic, against the two-run
 commit 9a26e88, the seeded zeros moved by at most
 0.08 ps at tt and 0.23 ps at ff (seed 2 at 0.5 V, where that run's own two fine runs gave charges 3.4 aC apart at the
 same error), which is the size of the integration error in one cycle's charge.
+
+The start bench powers the bias and ring up from 0 V in 10 ps with every node at 0 V, the ring in band 8 at the 0 V
+control voltage of a cold start, and bias_fast driven through two FinFET inverters, high for the 64 cycles of the
+BIAS wait and low after. The final values come from an operating point of the same cells with bias_fast low. The row
+reads vbnf, the node that the switch and filter set and the figure that the review asked for. The ring's fixed
+current, taken from the device currents, lies 2 to 3 times further off in share, because a drain current's share of
+change is gm·V/I times that of its gate voltage. In `signoff sim` runs at commit 84187b9 (schematic) vbnf ended the
+wait 33.3% short at tt, 56.3% at ss and 18.6% at ff. At the crossings, run once outside CI, it was 42.2% at ss and
+-40 C, 36.8% at ff, 105 C and 0.665 V, and 35.3% and 30.1% at tt with R and C at +20% and -20%. A scratch deck from
+the bias bench's 1 us supply ramp, with the wait counted from the ramp's end, gave 23.4% at tt. Each corner costs
+1.5 to 2.7 CPU minutes. The ring bench at tt moved by at most 0.15 points of overlap and 0.02% of range with the
+switch added (commit d098a95 against 4edeb06), and the jitter estimate at tt (`bench/noise.py`, commit 84187b9
+against 4edeb06) gave 2.540 ps for the ring with the switch and 2.541 ps without.
+
+The cal bench follows the gain calibration itself. The preset first holds vint at the 0.35 V tap, where the band
+search leaves it, with the pump off. It then moves to the 0.275 V tap, the vctrl switch opens 24 reference cycles
+later, and the pump-off window of 128 cycles starts 6 cycles after that. cp_en and force_up rise at its end at code
+8, and the force_up window of 128 cycles starts 6 cycles later. The step is the mean vctrl over the force_up window
+less that over the pump-off window, against the pump current at the end of the force_up window times R. At commit
+0a6d7fa it read 1.93% at tt, 4.26% at ss and 0.59% at ff (schematic, 99 to 124 CPU s a corner), so the row is open
+at ss.
 
 ## Lock on transistors
 
