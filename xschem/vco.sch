@@ -13,69 +13,69 @@ C {ipin.sym} -300 -250 0 0 {name=p6 lab=band2}
 C {ipin.sym} -300 -220 0 0 {name=p7 lab=band1}
 C {ipin.sym} -300 -190 0 0 {name=p8 lab=band0}
 C {opin.sym} -300 -160 0 0 {name=p9 lab=out}
-C {sym/nfet.sym} 0 200 0 0 {name=Nvi model=nmos_lvt nfin=157 l=42n}
+C {sym/nfet.sym} 0 200 0 0 {name=Nvi model=nmos_lvt nfin=176 l=42n}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=vbpr}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=vctrl}
 C {lab_pin.sym} 20 230 0 0 {name=l3 lab=vis}
 C {lab_pin.sym} 20 200 0 0 {name=l4 lab=vss}
-T {lvt V-I branch, takes over toward the top of the window. With 157 fins and 1.22k the two branches give about 1.2 mS, which keeps Kvco/f near 1.25 /V} 40 180 0 0 0.2 0.2 {}
-C {sym/res.sym} 260 200 0 0 {name=Rdeg value=\{1.22k*res_scale\}}
+T {lvt V-I branch, takes over toward the top of the window. With 176 fins and 1.09k the two branches give about 1.35 mS, which sets Kvco/f near 1.35 /V} 40 180 0 0 0.2 0.2 {}
+C {sym/res.sym} 260 200 0 0 {name=Rdeg value=\{1.09k*res_scale\}}
 C {lab_pin.sym} 260 170 0 0 {name=l5 lab=vis}
 C {lab_pin.sym} 260 230 0 0 {name=l6 lab=vss}
-T {each branch adds a little under 1/(1.22k) of transconductance} 280 190 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 520 200 0 0 {name=Nvib model=nmos_slvt nfin=157 l=42n}
+T {each branch adds a little under 1/(1.09k) of transconductance} 280 190 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 520 200 0 0 {name=Nvib model=nmos_slvt nfin=176 l=42n}
 C {lab_pin.sym} 540 170 0 0 {name=l7 lab=vbpr}
 C {lab_pin.sym} 500 200 0 0 {name=l8 lab=vctrl}
 C {lab_pin.sym} 540 230 0 0 {name=l9 lab=visb}
 C {lab_pin.sym} 540 200 0 0 {name=l10 lab=vss}
 T {slvt V-I branch, carries the gain at the low end} 560 180 0 0 0.2 0.2 {}
-C {sym/res.sym} 780 200 0 0 {name=Rdegb value=\{1.22k*res_scale\}}
+C {sym/res.sym} 780 200 0 0 {name=Rdegb value=\{1.09k*res_scale\}}
 C {lab_pin.sym} 780 170 0 0 {name=l11 lab=visb}
 C {lab_pin.sym} 780 230 0 0 {name=l12 lab=vss}
-T {1.22k, as Rdeg} 800 190 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1040 200 0 0 {name=Nfix0 model=nmos_slvt nfin=65 l=42n}
+T {1.09k, as Rdeg} 800 190 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1040 200 0 0 {name=Nfix0 model=nmos_slvt nfin=63 l=42n}
 C {lab_pin.sym} 1060 170 0 0 {name=l13 lab=vbpr}
 C {lab_pin.sym} 1020 200 0 0 {name=l14 lab=vbnf}
 C {lab_pin.sym} 1060 230 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1060 200 0 0 {name=l16 lab=vss}
-T {slvt copy of vbnf, about 0.37 mA, rises 13% from -40 to 105 C} 1080 180 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1300 200 0 0 {name=Nsup model=nmos_lvt nfin=31 l=168n}
+T {slvt copy of vbnf, about 0.36 mA, rises 16% from -40 to 105 C} 1080 180 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1300 200 0 0 {name=Nsup model=nmos_lvt nfin=32 l=168n}
 C {lab_pin.sym} 1320 170 0 0 {name=l17 lab=vbpr}
 C {lab_pin.sym} 1280 200 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 1320 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1320 200 0 0 {name=l20 lab=vss}
-T {lvt with its gate on vdd, about 0.37 mA. Its current rises 25% from 0.665 to 0.735 V and falls 24% from -40 to 105 C, which cancels the rise of the stages' Kvco/f with supply and the converter's fall when hot. 168n for matching} 1340 180 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 260 420 0 0 {name=Nsub model=nmos_lvt nfin=50 l=42n}
+T {lvt with its gate on vdd, about 0.4 mA. Its current rises 22% from 0.665 to 0.735 V and falls 18% from -40 to 105 C, which cancels the rise of the stages' Kvco/f with supply and the converter's fall when hot. 168n for matching} 1340 180 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 260 420 0 0 {name=Nsub model=nmos_lvt nfin=60 l=42n}
 C {lab_pin.sym} 280 390 0 0 {name=l33 lab=vsub}
 C {lab_pin.sym} 240 420 0 0 {name=l34 lab=vbnf}
 C {lab_pin.sym} 280 450 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 280 420 0 0 {name=l36 lab=vss}
-T {lvt copy of vbnf, about 0.09 mA, rises 60% and is taken back out through Nsubd and Nsubm} 300 400 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 520 420 0 0 {name=Nsubd model=pmos_lvt nfin=25 l=42n}
+T {lvt copy of vbnf, about 0.11 mA, rises 53% from -40 to 105 C and is taken back out through Nsubd and Nsubm} 300 400 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 520 420 0 0 {name=Nsubd model=pmos_lvt nfin=30 l=42n}
 C {lab_pin.sym} 540 390 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 500 420 0 0 {name=l38 lab=vsub}
 C {lab_pin.sym} 540 450 0 0 {name=l39 lab=vsub}
 C {lab_pin.sym} 540 420 0 0 {name=l40 lab=vdd}
 T {1:1 mirror of the subtracted current} 560 400 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 780 420 0 0 {name=Nsubm model=pmos_lvt nfin=25 l=42n}
+C {sym/pfet.sym} 780 420 0 0 {name=Nsubm model=pmos_lvt nfin=30 l=42n}
 C {lab_pin.sym} 800 390 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 760 420 0 0 {name=l42 lab=vsub}
 C {lab_pin.sym} 800 450 0 0 {name=l43 lab=vbpr}
 C {lab_pin.sym} 800 420 0 0 {name=l44 lab=vdd}
 T {returns it into vbpr} 820 400 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1040 420 0 0 {name=Npd model=pmos_lvt nfin=420 l=42n}
+C {sym/pfet.sym} 1040 420 0 0 {name=Npd model=pmos_lvt nfin=416 l=42n}
 C {lab_pin.sym} 1060 390 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1020 420 0 0 {name=l46 lab=vbpr}
 C {lab_pin.sym} 1060 450 0 0 {name=l47 lab=vbpr}
 C {lab_pin.sym} 1060 420 0 0 {name=l48 lab=vdd}
-T {420 fins against 374 in each starving device, so every stage carries 0.89 of the converter current. This ratio centres the bands between the range limits} 1080 400 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1300 420 0 0 {name=Npm model=pmos_lvt nfin=420 l=42n}
+T {416 fins against 374 in each starving device, so every stage carries 0.9 of the converter current. This ratio centres the bands between the range limits} 1080 400 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1300 420 0 0 {name=Npm model=pmos_lvt nfin=416 l=42n}
 C {lab_pin.sym} 1320 390 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 1280 420 0 0 {name=l50 lab=vbpr}
 C {lab_pin.sym} 1320 450 0 0 {name=l51 lab=vbnr}
 C {lab_pin.sym} 1320 420 0 0 {name=l52 lab=vdd}
 T {copies vbpr to the n-side diode} 1340 400 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1560 420 0 0 {name=Nnd model=nmos_lvt nfin=420 l=42n}
+C {sym/nfet.sym} 1560 420 0 0 {name=Nnd model=nmos_lvt nfin=416 l=42n}
 C {lab_pin.sym} 1580 390 0 0 {name=l53 lab=vbnr}
 C {lab_pin.sym} 1540 420 0 0 {name=l54 lab=vbnr}
 C {lab_pin.sym} 1580 450 0 0 {name=l55 lab=vss}
@@ -86,13 +86,13 @@ C {lab_pin.sym} 1840 390 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1800 420 0 0 {name=l58 lab=vbpr}
 C {lab_pin.sym} 1840 450 0 0 {name=l59 lab=ps1}
 C {lab_pin.sym} 1840 420 0 0 {name=l60 lab=vdd}
-T {starving device at 0.89 of the diode. Low current density keeps it in saturation over more of the swing, which holds Kvco/f when hot} 1860 400 0 0 0.2 0.2 {}
+T {starving device at 0.9 of the diode. Low current density keeps it in saturation over more of the swing, which holds Kvco/f when hot} 1860 400 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 640 0 0 {name=Npi1 model=pmos_lvt nfin=230 l=21n}
 C {lab_pin.sym} 20 610 0 0 {name=l61 lab=ps1}
 C {lab_pin.sym} -20 640 0 0 {name=l62 lab=r3}
 C {lab_pin.sym} 20 670 0 0 {name=l63 lab=r1}
 C {lab_pin.sym} 20 640 0 0 {name=l64 lab=vdd}
-T {minimum length, so the inverter's own delay is a small share of the period and Kvco/f moves less with temperature and supply. The whole cell is 1.8 times the first cut of this topology for the ring's jitter} 40 620 0 0 0.2 0.2 {}
+T {minimum length, so the inverter's own delay is a small share of the period and Kvco/f moves less with temperature and supply. The cell is sized 1.8 times its first cut for the ring's jitter} 40 620 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 260 640 0 0 {name=Nni1 model=nmos_lvt nfin=230 l=21n}
 C {lab_pin.sym} 280 610 0 0 {name=l65 lab=r1}
 C {lab_pin.sym} 240 640 0 0 {name=l66 lab=r3}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 540 610 0 0 {name=l69 lab=ns1}
 C {lab_pin.sym} 500 640 0 0 {name=l70 lab=vbnr}
 C {lab_pin.sym} 540 670 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 540 640 0 0 {name=l72 lab=vss}
-T {starving device at 0.89 of the diode} 560 620 0 0 0.2 0.2 {}
+T {starving device at 0.9 of the diode} 560 620 0 0 0.2 0.2 {}
 C {sym/cap.sym} 780 640 0 0 {name=Cb10 value=\{5.44f*cap_scale\}}
 C {lab_pin.sym} 780 610 0 0 {name=l73 lab=r1}
 C {lab_pin.sym} 780 670 0 0 {name=l74 lab=x10}

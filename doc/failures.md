@@ -67,6 +67,82 @@ simulations.
   rms.
 - **At ff the scaled ring with the switched-capacitor bias ran out of Newton steps** in the loop bench's fit deck.
   Every deck allows 500 iterations for its first operating point.
+- **Kvco/f moved 1.4 times between the supply and temperature ends (G2).** The trim is set once, so Kvco/f at the
+  lock point should stay within 1.15 between any two of the four ends (-40 and 105 C, 0.665 and 0.735 V). We ran
+  scratch copies of the ring bench's band deck with the bias cell and took Kvco/f at 0.35 V from the central
+  difference over +-25 mV. On the cell of commit 4edeb06 (schematic, bands 0 and 15) they gave these.
+
+  | Corner | -40 C, 0.665 V | -40 C, 0.735 V | 105 C, 0.665 V | 105 C, 0.735 V | Largest ratio |
+  |---|---|---|---|---|---|
+  | tt | 1.40, 1.44 | 1.49, 1.51 | 1.06, 1.08 | 1.22, 1.24 | 1.40 |
+  | ss | 1.41, 1.46 | 1.51, 1.54 | 1.05, 1.08 | 1.21, 1.24 | 1.43 |
+  | ff | 1.39, 1.43 | 1.49, 1.51 | 1.07, 1.09 | 1.23, 1.24 | 1.39 |
+
+  We split the gain into the converter's gm/I, from a dc sweep of vctrl, and the share of the period that the
+  starving current sets (d ln f / d ln I), from the ring fed by an ideal current in a scratch deck. At tt the
+  converter's gm/I was 1.89, 1.87, 1.59 and 1.63 /V at the four ends in the order above. It fell 16% when hot,
+  because the V-I branches' current rose 35% while their gm fell 10%, and it held with supply. The stages' share was
+  0.74, 0.80, 0.68 and 0.77, so the stages carried the whole supply term and a third of the temperature term. At low
+  supply and when hot the starving devices leave saturation earlier in each swing and the inverters' own delay is a
+  larger part of the period. Note that at a fixed current the period also grows with the swing, so part of the supply
+  term stays whatever the stage. These stage changes were tried on the ideal current (tt, band 0).
+
+  | Stage change | Share at the four ends | Largest ratio |
+  |---|---|---|
+  | as drawn | 0.74, 0.80, 0.68, 0.77 | 1.19 |
+  | starving devices and diodes at 84n | 0.70, 0.78, 0.62, 0.72 | 1.26 |
+  | starving devices and diodes at twice the fins | 0.76, 0.82, 0.73, 0.82 | 1.13 |
+  | inverters at twice the fins | 0.81, 0.89, 0.81, 0.90 | 1.11 |
+  | inverters at 21n | 0.79, 0.87, 0.78, 0.87 | 1.12 |
+  | starving devices at 1.44 times the fins, inverters at 21n, 0.72 of the current | 0.87, 0.97, 0.91, 0.99 | 1.14 |
+
+- **Attempt 1, low-density stages and a supply-following fixed current.** The stages took the last row above. The
+  converter went to 0.56 times (87 fins, 2.2k) to keep Kvco/f near 1.25 /V at the lower current. The fixed current
+  became an slvt copy of vbnf (36 fins) and an lvt device with its gate on vdd (17 fins at 168n), less an lvt copy
+  of vbnf (28 fins). The vdd-gated current rises about 22% over the supply step and falls when hot, so the total
+  current follows the stages' supply term and the converter's gm/I no longer falls hot. The fin counts came from a
+  fit of the converter's dc currents at the four ends, and the diodes went to 231 fins to centre the bands between
+  the range limits. The largest ratio over the four ends was 1.025 and 1.031 at tt, 1.052 and 1.060 at ss and 1.036
+  and 1.035 at ff (bands 0 and 15). The gain held, but the cell drew about 2.0 mA at 4.75 GHz against 2.71 mA, and
+  the jitter estimate at tt (`bench/noise.py tt`) rose from 3.21 to 3.84 ps, with the ring's white share from 1.58
+  to 2.24 ps and its bias lines from 1.98 to 2.53 ps. Not landed.
+- **Attempt 2, the same cell at 1.8 times.** Every device and band cell was scaled 1.8 times and the degeneration
+  went to 1.22k, with the diodes at 420 fins. The jitter estimate at tt fell to 3.07 ps (diodes at 416 fins), and
+  the largest ratio stayed at or below 1.06. The band steps were larger than before (7.3% at tt, 10.3% at ss, against
+  5.9% and 8%), because minimum-length inverters load each stage less, so the band cells weigh more. The worst overlap
+  was 74.5% (ss, -40 C) against 76.0%, and the supply hold margin at ss was 64.7 mV against 86.6 mV at worst before.
+  The limiting target was 4.75 GHz in band 0 at ss, 105 C and 0.735 V, which sat at 0.435 V. Committed as d2139d4,
+  then replaced by attempt 3.
+- **Attempt 3, Kvco/f raised to about 1.35 /V.** The converter went to 1.12 times (176 fins, 1.09k), and the fixed
+  current was fitted again at the same total (slvt 63 fins, vdd-gated 32 fins, subtracted 60 fins). Each band then
+  spans more, so the worst targets sit nearer the centre. The diodes are 416 fins, which balances the supply hold
+  margins at ss (4.75 GHz in band 0) and ff (3.0 GHz in band 15). This cell landed. Kvco/f at the four ends, bands 0
+  and 15, scratch decks as above:
+
+  | Corner | -40 C, 0.665 V | -40 C, 0.735 V | 105 C, 0.665 V | 105 C, 0.735 V | Largest ratio |
+  |---|---|---|---|---|---|
+  | tt | 1.38, 1.39 | 1.34, 1.34 | 1.39, 1.38 | 1.36, 1.35 | 1.035, 1.035 |
+  | ss | 1.44, 1.46 | 1.40, 1.40 | 1.40, 1.42 | 1.38, 1.38 | 1.045, 1.053 |
+  | ff | 1.34, 1.35 | 1.31, 1.30 | 1.37, 1.36 | 1.34, 1.33 | 1.046, 1.044 |
+
+  The rows that the ring and hold benches give (`signoff sim signoff/pll.toml ring` and `hold` at each corner, on
+  this cell), against the clean-clone run of commit 1253797:
+
+  | Row | Before | Now |
+  |---|---|---|
+  | range_low | 2.787 GHz (ff, 105 C) | 2.773 GHz (ff, -40 C) |
+  | range_high | 5.074 GHz (ss, 105 C) | 5.238 GHz (ss, 105 C) |
+  | band_overlap | 76.01% (ss, 105 C) | 77.54% (ss, -40 C) |
+  | range_low_2x | 2.784 GHz | 2.772 GHz |
+  | range_high_2x | 5.0 GHz | 5.189 GHz |
+  | band_overlap_2x | 76.83% | 78.18% |
+  | band_hold | 56.23 mV (ff) | 76.69 mV (ff) |
+  | band_hold_supply | 86.59 mV (ff) | 76.69 mV (ff) |
+
+  The supply hold margin is 9.9 mV smaller, because the frequency now rises slightly with supply and falls when hot,
+  which widens the spread between the fast cold end at ff and the slow hot end at ss. The cell draws 3.73 mA at
+  4.75 GHz at tt (band 1, scratch deck) against 2.71 mA, about 0.7 mW more. The jitter estimate at tt
+  (`bench/noise.py tt`, untrimmed) is 3.11 ps against 3.21 ps, with the ring's share at 2.32 ps against 2.54 ps.
 
 ## PFD and pump
 
