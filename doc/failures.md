@@ -143,6 +143,9 @@ simulations.
   which widens the spread between the fast cold end at ff and the slow hot end at ss. The cell draws 3.73 mA at
   4.75 GHz at tt (band 1, scratch deck) against 2.71 mA, about 0.7 mW more. The jitter estimate at tt
   (`bench/noise.py tt`, untrimmed) is 3.11 ps against 3.21 ps, with the ring's share at 2.32 ps against 2.54 ps.
+  At ss the trimmed estimate is worse, 4.00 ps against 3.39 ps. The ring's share is 2.72 ps against 2.59 ps, but the
+  ring now keeps its gain at the ss lock point (Kvco/f 1.28 /V at 0.42 V, against 0.88 /V at 0.40 V), so the trim
+  sets the pump to 12.2 uA instead of 17.8 uA and the pump's share rises from 1.92 to 2.49 ps.
 
 ## PFD and pump
 
