@@ -103,7 +103,7 @@ simulations.
   current follows the stages' supply term and the converter's gm/I no longer falls hot. The fin counts came from a
   fit of the converter's dc currents at the four ends, and the diodes went to 231 fins to centre the bands between
   the range limits. The largest ratio over the four ends was 1.025 and 1.031 at tt, 1.052 and 1.060 at ss and 1.036
-  and 1.035 at ff (bands 0 and 15). The gain held, but the cell drew about 2.0 mA at 4.75 GHz against 2.71 mA, and
+  and 1.035 at ff (bands 0 and 15). The gain held, but the cell drew about 2.0 mA at 4.75 GHz (with 225-fin diodes) against 2.71 mA, and
   the jitter estimate at tt (`bench/noise.py tt`) rose from 3.21 to 3.84 ps, with the ring's white share from 1.58
   to 2.24 ps and its bias lines from 1.98 to 2.53 ps. Not landed.
 - **Attempt 2, the same cell at 1.8 times.** Every device and band cell was scaled 1.8 times and the degeneration
@@ -142,7 +142,7 @@ simulations.
   The supply hold margin is 9.9 mV smaller, because the frequency now rises slightly with supply and falls when hot,
   which widens the spread between the fast cold end at ff and the slow hot end at ss. The cell draws 3.73 mA at
   4.75 GHz at tt (band 1, scratch deck) against 2.71 mA, about 0.7 mW more. The jitter estimate at tt
-  (`bench/noise.py tt`, untrimmed) is 3.11 ps against 3.21 ps, with the ring's share at 2.32 ps against 2.54 ps.
+  (`bench/noise.py tt`, untrimmed) is 3.11 ps against 3.21 ps on the cell of 4edeb06, with the ring's share at 2.32 ps against 2.54 ps.
   At ss the trimmed estimate is worse, 4.00 ps against 3.39 ps. The ring's share is 2.72 ps against 2.59 ps, but the
   ring now keeps its gain at the ss lock point (Kvco/f 1.28 /V at 0.42 V, against 0.88 /V at 0.40 V), so the trim
   sets the pump to 12.2 uA instead of 17.8 uA and the pump's share rises from 1.92 to 2.49 ps.
