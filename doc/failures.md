@@ -98,26 +98,29 @@ simulations.
 
 - **Attempt 1, low-density stages and a supply-following fixed current.** The stages took the last row above. The
   converter went to 0.56 times (87 fins, 2.2k) to keep Kvco/f near 1.25 /V at the lower current. The fixed current
-  became an slvt copy of vbnf (36 fins) and an lvt device with its gate on vdd (17 fins at 168n), less an lvt copy
-  of vbnf (28 fins). The vdd-gated current rises about 22% over the supply step and falls when hot, so the total
-  current follows the stages' supply term and the converter's gm/I no longer falls hot. The fin counts came from a
-  fit of the converter's dc currents at the four ends, and the diodes went to 231 fins to centre the bands between
-  the range limits. The largest ratio over the four ends was 1.025 and 1.031 at tt, 1.052 and 1.060 at ss and 1.036
-  and 1.035 at ff (bands 0 and 15). The gain held, but the cell drew about 2.0 mA at 4.75 GHz (with 225-fin diodes) against 2.71 mA, and
-  the jitter estimate at tt (`bench/noise.py tt`) rose from 3.21 to 3.84 ps, with the ring's white share from 1.58
-  to 2.24 ps and its bias lines from 1.98 to 2.53 ps. Not landed.
+  became an slvt copy of vbnf (36 fins) and an lvt device with its gate on vdd (17 fins at 168n), less an lvt copy of
+  vbnf (28 fins). The vdd-gated current rises about 22% over the supply step and falls when hot, so the total current
+  follows the stages' supply term and the converter's gm/I no longer falls hot. The fin counts came from a fit of the
+  converter's dc currents at the four ends, and the diodes went to 231 fins to centre the bands between the range
+  limits. The largest ratio over the four ends was 1.025 and 1.031 at tt, 1.052 and 1.060 at ss and 1.036 and 1.035
+  at ff (bands 0 and 15). The gain held, but the cell drew about 2.0 mA at 4.75 GHz (with 225-fin diodes) against
+  2.71 mA, and the jitter estimate at tt (`bench/noise.py tt`) rose from 3.21 to 3.84 ps, with the ring's white share
+  from 1.58 to 2.24 ps and its bias lines from 1.98 to 2.53 ps. Not landed.
 - **Attempt 2, the same cell at 1.8 times.** Every device and band cell was scaled 1.8 times and the degeneration
   went to 1.22k, with the diodes at 420 fins. The jitter estimate at tt fell to 3.07 ps (diodes at 416 fins), and
   the largest ratio stayed at or below 1.06. The band steps were larger than before (7.3% at tt, 10.3% at ss, against
   5.9% and 8%), because minimum-length inverters load each stage less, so the band cells weigh more. The worst overlap
   was 74.5% (ss, -40 C) against 76.0%, and the supply hold margin at ss was 64.7 mV against 86.6 mV at worst before.
-  The limiting target was 4.75 GHz in band 0 at ss, 105 C and 0.735 V, which sat at 0.435 V. Committed as d2139d4,
-  then replaced by attempt 3.
+  The limiting target was 4.75 GHz in band 0 at ss, 105 C and 0.735 V, which sat at 0.435 V. The model bench at ss
+  met every row (bandwidth 8.77 to 11.32 MHz, 62.6 deg, jitter 4.07 ps against 3.68 ps, cold start 4.90 us). At ff it
+  missed two, 7.59 MHz of bandwidth and 54.4 deg (both met before). At N = 12 and -40 C the target lies in band 15 at
+  0.280 V, low in the window where the gain is below that of the calibration's chord, and the trim set at 105 C then
+  leaves the loop gain short. Not landed. The cell is at commit d2139d4.
 - **Attempt 3, Kvco/f raised to about 1.35 /V.** The converter went to 1.12 times (176 fins, 1.09k), and the fixed
   current was fitted again at the same total (slvt 63 fins, vdd-gated 32 fins, subtracted 60 fins). Each band then
   spans more, so the worst targets sit nearer the centre. The diodes are 416 fins, which balances the supply hold
-  margins at ss (4.75 GHz in band 0) and ff (3.0 GHz in band 15). This cell landed. Kvco/f at the four ends, bands 0
-  and 15, scratch decks as above:
+  margins at ss (4.75 GHz in band 0) and ff (3.0 GHz in band 15). Kvco/f at the four ends, bands 0 and 15,
+  scratch decks as above:
 
   | Corner | -40 C, 0.665 V | -40 C, 0.735 V | 105 C, 0.665 V | 105 C, 0.735 V | Largest ratio |
   |---|---|---|---|---|---|
@@ -126,9 +129,9 @@ simulations.
   | ff | 1.34, 1.35 | 1.31, 1.30 | 1.37, 1.36 | 1.34, 1.33 | 1.046, 1.044 |
 
   The rows that the ring and hold benches give (`signoff sim signoff/pll.toml ring` and `hold` at each corner, on
-  this cell), against the clean-clone run of commit 1253797:
+  this cell), against the clean-clone run of commit 1253797.
 
-  | Row | Before | Now |
+  | Row | Before | Attempt 3 |
   |---|---|---|
   | range_low | 2.787 GHz (ff, 105 C) | 2.773 GHz (ff, -40 C) |
   | range_high | 5.074 GHz (ss, 105 C) | 5.238 GHz (ss, 105 C) |
@@ -139,13 +142,23 @@ simulations.
   | band_hold | 56.23 mV (ff) | 76.69 mV (ff) |
   | band_hold_supply | 86.59 mV (ff) | 76.69 mV (ff) |
 
-  The supply hold margin is 9.9 mV smaller, because the frequency now rises slightly with supply and falls when hot,
-  which widens the spread between the fast cold end at ff and the slow hot end at ss. The cell draws 3.73 mA at
-  4.75 GHz at tt (band 1, scratch deck) against 2.71 mA, about 0.7 mW more. The jitter estimate at tt
-  (`bench/noise.py tt`, untrimmed) is 3.11 ps against 3.21 ps on the cell of 4edeb06, with the ring's share at 2.32 ps against 2.54 ps.
-  At ss the trimmed estimate is worse, 4.00 ps against 3.39 ps. The ring's share is 2.72 ps against 2.59 ps, but the
-  ring now keeps its gain at the ss lock point (Kvco/f 1.28 /V at 0.42 V, against 0.88 /V at 0.40 V), so the trim
-  sets the pump to 12.2 uA instead of 17.8 uA and the pump's share rises from 1.92 to 2.49 ps.
+  The supply hold margin is 9.9 mV smaller, because the frequency rises slightly with supply and falls when hot,
+  which widens the spread between the fast cold end at ff and the slow hot end at ss. The cell drew 3.73 mA at 4.75
+  GHz at tt (band 1, scratch deck) against 2.71 mA, about 0.7 mW more. The jitter estimate at tt (`bench/noise.py
+  tt`, untrimmed) was 3.11 ps against 3.21 ps on the cell of 4edeb06, with the ring's share at 2.32 ps against 2.54
+  ps. At ss the trimmed estimate was worse, 4.00 ps against 3.39 ps. The ring's share was 2.72 ps against 2.59 ps,
+  but the ring kept its gain at the ss lock point (Kvco/f 1.28 /V at 0.42 V, against 0.88 /V at 0.40 V), so the trim
+  set the pump to 12.2 uA instead of 17.8 uA and the pump's share rose from 1.92 to 2.49 ps. The model bench then
+  failed at ss, because the logic found no trim code at N = 17 and 105 C (code 0 was still too strong, so calibration
+  failed). At ff it missed bandwidth and phase margin as attempt 2 did (7.66 MHz, 54.5 deg). Not landed. The cell is
+  at commit 8a64c38.
+- **No attempt landed, so the cell stays as in commit 4edeb06.** Every attempt holds Kvco/f at 0.35 V within 1.06
+  over the four ends, but the gain calibration and the band plan were set for the old curve. The trim spans 0.68 to
+  1.78 of the code-16 current around the old ring, whose gain at the ss lock point was 0.88 /V, and the faster cold
+  end at ff puts the lock point for N = 12 low in band 15. A ring with this gain needs the calibration target
+  (`TARGET_Q4`) and the pump's centre current set again, and bands that put 3.0 GHz nearer the centre at ff and -40
+  C. These lie outside the cell, so the rows that hold the trim across supply stay pending with the figures of the
+  first note.
 
 ## PFD and pump
 
