@@ -1,4 +1,5 @@
 import re
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -8,19 +9,54 @@ import sim
 
 PERIOD = 1 / loop.FREF
 EDGE = 20e-12
-FROM_TAP = 0.35  # sel 010, where the band search leaves the preset; the counts run at sel 001 (0.275 V)
-TRIM = 8
+FROM_TAP = 0.35  # sel 010, where the band search leaves the preset
+CHORD_TAP = 1  # sel 001, the 0.275 V tap of the source moves below
 LEAD = 50 * PERIOD  # the buffer takes about 200 ns to settle from the start state
 FIRST_EDGE = 1e-9  # of the bias clock
 DELAY = 100e-12  # logic outputs after the clock edge
-
-# Reference cycles from the move to the 0.275 V tap, as the gain calibration counts them
-OPEN = 24  # vctrl switch opens
-OFF_WINDOW = (30, 158)  # pump off
-FORCE = 158  # cp_en and force_up rise
-ON_WINDOW = (164, 292)
 CURRENT_WINDOW = 20e-9  # pump current, at the end of the force_up window
 MAX_STEP = 100e-12
+
+TRIM_RTL = sim.ROOT / "rtl" / "pll_trim.sv"
+TRIM_PARAMETERS = ("WINDOW", "TAP_SETTLE", "FORCE_SETTLE", "CHORD_TAP", "CHORD_CODE")
+
+
+@dataclass(frozen=True)
+class Schedule:
+    """Reference cycles from the move to the chord tap, as the gain calibration counts them."""
+    open: int  # vctrl switch opens
+    off_window: tuple  # pump off
+    force: int  # cp_en and force_up rise
+    on_window: tuple
+    code: int
+
+
+def trim_parameters(path=TRIM_RTL):
+    """The gain calibration's parameter defaults in pll_trim, as {name: value}."""
+    text = path.read_text()
+    values = {}
+    for name in TRIM_PARAMETERS:
+        pattern = rf"(?m)^\s*parameter\s+(?:int|logic\s*\[\d+:\d+\])\s+{name}\s*=\s*(?:\d+'d)?(\d+)\s*,?\s*(?://.*)?$"
+        found = re.findall(pattern, text)
+        if len(found) != 1:
+            raise sim.SimulationError(f"no single parameter {name} of a plain decimal value in {path}")
+        values[name] = int(found[0])
+    return values
+
+
+def schedule(path=TRIM_RTL):
+    """The count schedule that pll_trim runs with its own parameter values."""
+    values = trim_parameters(path)
+    if values["CHORD_TAP"] != CHORD_TAP:
+        raise sim.SimulationError(f"pll_trim counts at tap {values['CHORD_TAP']}, the bench at tap {CHORD_TAP}")
+    counts = [values[name] for name in ("WINDOW", "TAP_SETTLE", "FORCE_SETTLE")]
+    if not all(1 <= count <= 256 for count in counts) or not 0 <= values["CHORD_CODE"] <= 16:
+        raise sim.SimulationError(f"pll_trim parameters out of range in {path}: {values}")
+    opening = values["TAP_SETTLE"]
+    force = opening + values["FORCE_SETTLE"] + values["WINDOW"]
+    start = force + values["FORCE_SETTLE"]
+    return Schedule(opening, (force - values["WINDOW"], force), force, (start, start + values["WINDOW"]),
+                    values["CHORD_CODE"])
 
 
 def edge_time(cycle):
@@ -28,9 +64,9 @@ def edge_time(cycle):
     return FIRST_EDGE + LEAD + cycle * PERIOD
 
 
-def windows():
+def windows(plan):
     """(start, stop) of the pump-off and force_up count windows, in seconds."""
-    return tuple((edge_time(first), edge_time(last)) for first, last in (OFF_WINDOW, ON_WINDOW))
+    return tuple((edge_time(first), edge_time(last)) for first, last in (plan.off_window, plan.on_window))
 
 
 def filter_resistor(netlist, res_scale):
@@ -67,15 +103,15 @@ def step_source(name, cycle, rising):
     return f"V{name} {name} 0 PWL(0 {before} {time:.6e} {before} {time + EDGE:.6e} {after})"
 
 
-def deck(point):
+def deck(point, plan):
     """Preset holding vint at the 0.35 V tap with both switches closed and the pump off, then the gain calibration's
-    sequence at the 0.275 V tap and code 8. The bias starts at its operating point and its clock runs throughout."""
+    sequence at the 0.275 V tap and the chord code. The bias starts at its operating point and its clock runs throughout."""
     state, spent = loop.bias_state(point, "cal_bias")
-    trim = loop.tied(TRIM, 5)
-    stop = edge_time(ON_WINDOW[1]) + 1e-9
+    trim = loop.tied(plan.code, 5)
+    stop = edge_time(plan.on_window[1]) + 1e-9
     sources = "\n".join([step_source("sel1", 0, False), step_source("sel0", 0, True),
-                         step_source("vctrl_en", OPEN, False), step_source("cp_en", FORCE, True),
-                         step_source("force_up", FORCE, True)])
+                         step_source("vctrl_en", plan.open, False), step_source("cp_en", plan.force, True),
+                         step_source("force_up", plan.force, True)])
 
     body = f"""
 .options rshunt=1e12
@@ -96,19 +132,20 @@ Xpreset vdd 0 vctrl vint vref vdd vctrl_en preset
 
 
 def main(point, name):
-    body, spent = deck(point)
+    plan = schedule()
+    body, spent = deck(point, plan)
     table, seconds = sim.simulate(point, "cal_step", body, ["v(vctrl)", "v(vint)", "i(vpump)"],
                                   includes=[sim.ROOT / "bench" / "drivers.spice"])
     t = table["time"]
-    off, on = windows()
+    off, on = windows(plan)
     before = {node: window_mean(t, table[f"v({node})"], *off) for node in ("vctrl", "vint")}
     after = {node: window_mean(t, table[f"v({node})"], *on) for node in ("vctrl", "vint")}
     current = window_mean(t, table["i(vpump)"], on[1] - CURRENT_WINDOW, on[1])
     resistance = filter_resistor(point.netlist, point.params["res_scale"])
     error = step_error_pct(before["vctrl"], after["vctrl"], current, resistance)
     sim.note(f"vint {before['vint'] * 1e3:.2f} to {after['vint'] * 1e3:.2f} mV, vctrl {before['vctrl'] * 1e3:.2f} to "
-             f"{after['vctrl'] * 1e3:.2f} mV, pump {current * 1e6:.3f} uA at code {TRIM} into {resistance / 1e3:.3f} kOhm, "
-             f"{spent + seconds:.1f} s")
+             f"{after['vctrl'] * 1e3:.2f} mV, pump {current * 1e6:.3f} uA at code {plan.code} into "
+             f"{resistance / 1e3:.3f} kOhm, {spent + seconds:.1f} s")
 
     sim.figure("force_up_step_error_pct", error)
     sim.figure("step_mv", (after["vctrl"] - before["vctrl"]) * 1e3)

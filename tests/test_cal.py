@@ -63,21 +63,76 @@ def test_step_error_rejects_no_current_or_a_garbled_level():
             cal.step_error_pct(*args)
 
 
-def test_windows_follow_the_gain_calibration():
+TRIM_HEAD = """module pll_trim #(
+  parameter int         WINDOW       = 128,  // reference cycles per count
+  parameter int         TAP_SETTLE   = 24,
+  parameter int         FORCE_SETTLE = 6,    // R*C2 and the synchroniser latency
+  parameter int         TARGET_Q4    = 288,
+  parameter logic [2:0] CHORD_TAP    = 3'd1, // vint during the two counts
+  parameter int         CHORD_CODE   = 8     // pump trim during the force_up count, at most 16
+) (
+"""
+
+
+def trim_file(tmp_path, text):
+    path = tmp_path / "pll_trim.sv"
+    path.write_text(text)
+    return path
+
+
+def test_schedule_from_the_trim_parameters(tmp_path):
     # 24 cycles to open, 6 to settle, 128 pump off, 6 with force_up, 128 with force_up
-    off, on = cal.windows()
+    plan = cal.schedule(trim_file(tmp_path, TRIM_HEAD))
+    assert plan == cal.Schedule(24, (30, 158), 158, (164, 292), 8)
+
+    # unequal settle counts in both orders, so a swap shows
+    text = TRIM_HEAD.replace("= 24,", "= 40,").replace("= 6, ", "= 11,")
+    assert cal.schedule(trim_file(tmp_path, text)) == cal.Schedule(40, (51, 179), 179, (190, 318), 8)
+    text = TRIM_HEAD.replace("= 24,", "= 11,").replace("= 6, ", "= 40,")
+    assert cal.schedule(trim_file(tmp_path, text)) == cal.Schedule(11, (51, 179), 179, (219, 347), 8)
+
+
+def test_schedule_of_the_logic_itself():
+    values = cal.trim_parameters()
+    plan = cal.schedule()
+    assert plan.open == values["TAP_SETTLE"]
+    assert plan.off_window[0] - plan.open == plan.on_window[0] - plan.force == values["FORCE_SETTLE"]
+    assert plan.code == values["CHORD_CODE"]
+
+
+@pytest.mark.parametrize("change", [
+    ("  parameter int         TAP_SETTLE   = 24,\n", ""),
+    ("FORCE_SETTLE = 6,", "FORCE_SETTLE = six,"),
+    ("WINDOW       = 128,", "WINDOW       = 12.8,"),
+    ("CHORD_CODE   = 8 ", "CHORD_CODE   = 8 + 1 "),
+    ("TAP_SETTLE   = 24,", "TAP_SETTLE   = 24,\n  parameter int TAP_SETTLE = 30,"),
+    ("CHORD_TAP    = 3'd1", "CHORD_TAP    = 3'd2"),
+    ("FORCE_SETTLE = 6,", "FORCE_SETTLE = 0,"),
+    ("TAP_SETTLE   = 24,", "TAP_SETTLE   = 300,"),
+    ("CHORD_CODE   = 8 ", "CHORD_CODE   = 17 "),
+])
+def test_schedule_fails_on_a_missing_or_garbled_parameter(tmp_path, change):
+    text = TRIM_HEAD.replace(*change)
+    assert text != TRIM_HEAD
+    with pytest.raises(cal.sim.SimulationError):
+        cal.schedule(trim_file(tmp_path, text))
+
+
+def test_windows_follow_the_schedule():
+    plan = cal.Schedule(24, (30, 158), 158, (164, 292), 8)
+    off, on = cal.windows(plan)
     assert off[1] - off[0] == pytest.approx(128 * 4e-9)
     assert on[1] - on[0] == pytest.approx(128 * 4e-9)
     assert off[0] - cal.edge_time(0) == pytest.approx(30 * 4e-9)
     assert on[0] - off[1] == pytest.approx(6 * 4e-9)
-    assert cal.edge_time(cal.FORCE) == pytest.approx(off[1])
-    assert cal.edge_time(cal.OPEN) < off[0] < off[1] < on[0] < on[1]
+    assert cal.edge_time(plan.force) == pytest.approx(off[1])
+    assert cal.edge_time(plan.open) < off[0] < off[1] < on[0] < on[1]
 
 
 def test_step_sources_move_after_their_edge():
-    rising = cal.step_source("force_up", cal.FORCE, True)
-    falling = cal.step_source("vctrl_en", cal.OPEN, False)
-    time = cal.edge_time(cal.FORCE) + cal.DELAY
+    rising = cal.step_source("force_up", 158, True)
+    falling = cal.step_source("vctrl_en", 24, False)
+    time = cal.edge_time(158) + cal.DELAY
     assert rising == (f"Vforce_up force_up 0 PWL(0 0 {time:.6e} 0 {time + cal.EDGE:.6e} {{vdd}})")
     assert falling.startswith("Vvctrl_en vctrl_en 0 PWL(0 {vdd} ")
     assert falling.endswith(" 0)")
@@ -85,7 +140,7 @@ def test_step_sources_move_after_their_edge():
 
 def test_step_error_over_the_count_windows():
     # vctrl 275 mV with the pump off, then 275 mV + Icp R over the force_up window
-    off, on = cal.windows()
+    off, on = cal.windows(cal.Schedule(24, (30, 158), 158, (164, 292), 8))
     t = np.concatenate([np.linspace(0, off[1], 400), np.linspace(on[0], on[1] + 1e-9, 400)])
     v = np.where(t < off[1] + 1e-12, 0.275, 0.275 + 10.5e-6 * 8.6e3)
     before, after = cal.window_mean(t, v, *off), cal.window_mean(t, v, *on)
