@@ -114,18 +114,18 @@ C {lab_pin.sym} 420 1070 0 0 {name=l75 lab=o1}
 C {lab_pin.sym} 420 1130 0 0 {name=l76 lab=vss}
 C {lab_pin.sym} 380 1100 0 0 {name=l77 lab=ap}
 C {lab_pin.sym} 420 1100 0 0 {name=l78 lab=vss}
-C {sym/nfet.sym} 800 1100 0 0 {name=No1 model=nmos_lvt nfin=16 l=42n}
+C {sym/nfet.sym} 800 1100 0 0 {name=No1 model=nmos_lvt nfin=48 l=42n}
 C {lab_pin.sym} 820 1070 0 0 {name=l79 lab=bo}
 C {lab_pin.sym} 820 1130 0 0 {name=l80 lab=vss}
 C {lab_pin.sym} 780 1100 0 0 {name=l81 lab=o1}
 C {lab_pin.sym} 820 1100 0 0 {name=l82 lab=vss}
 T {sinks the forced pump current, 30 uA at the top code} 840 1040 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1200 1100 0 0 {name=No2 model=pmos_lvt nfin=32 l=84n}
+C {sym/pfet.sym} 1200 1100 0 0 {name=No2 model=pmos_lvt nfin=96 l=84n}
 C {lab_pin.sym} 1220 1070 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 1220 1130 0 0 {name=l84 lab=bo}
 C {lab_pin.sym} 1180 1100 0 0 {name=l85 lab=pb}
 C {lab_pin.sym} 1220 1100 0 0 {name=l86 lab=vdd}
-T {16 times the bias current, to slew 11 pF} 1240 1040 0 0 0.2 0.2 {}
+T {48 times the bias current, so the forced pump current moves No1 little and vint stays within 1 mV} 1240 1040 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1600 1100 0 0 {name=No3 model=nmos_lvt nfin=2 l=21n}
 C {lab_pin.sym} 1620 1070 0 0 {name=l87 lab=o1}
 C {lab_pin.sym} 1620 1130 0 0 {name=l88 lab=vss}
@@ -139,13 +139,13 @@ T {cancels the right-half-plane zero} 2040 1040 0 0 0.2 0.2 {}
 C {sym/cap.sym} 0 1400 0 0 {name=Cc value=\{6p*cap_scale\}}
 C {lab_pin.sym} 0 1370 0 0 {name=l93 lab=oz}
 C {lab_pin.sym} 0 1430 0 0 {name=l94 lab=bo}
-C {sym/nfet.sym} 400 1400 0 0 {name=Ns1 model=nmos_lvt nfin=8 l=21n}
+C {sym/nfet.sym} 400 1400 0 0 {name=Ns1 model=nmos_lvt nfin=32 l=21n}
 C {lab_pin.sym} 420 1370 0 0 {name=l95 lab=bo}
 C {lab_pin.sym} 420 1430 0 0 {name=l96 lab=vint}
 C {lab_pin.sym} 380 1400 0 0 {name=l97 lab=preset_en}
 C {lab_pin.sym} 420 1400 0 0 {name=l98 lab=vss}
-T {inside the loop: its resistance never reaches vint at DC} 440 1340 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 800 1400 0 0 {name=Ns2 model=pmos_lvt nfin=8 l=21n}
+T {inside the loop: its resistance never reaches vint at DC, but with C1 it sets how far the forced pump lifts vint} 440 1340 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 800 1400 0 0 {name=Ns2 model=pmos_lvt nfin=32 l=21n}
 C {lab_pin.sym} 820 1370 0 0 {name=l99 lab=vint}
 C {lab_pin.sym} 820 1430 0 0 {name=l100 lab=bo}
 C {lab_pin.sym} 780 1400 0 0 {name=l101 lab=enb}
