@@ -125,7 +125,7 @@ C {lab_pin.sym} 1220 1070 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 1220 1130 0 0 {name=l84 lab=bo}
 C {lab_pin.sym} 1180 1100 0 0 {name=l85 lab=pb}
 C {lab_pin.sym} 1220 1100 0 0 {name=l86 lab=vdd}
-T {48 times the bias current, so the forced pump current moves No1 little and vint stays within 1 mV} 1240 1040 0 0 0.2 0.2 {}
+T {48 times the bias current, so the forced pump current moves vint by under 1 mV} 1240 1040 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1600 1100 0 0 {name=No3 model=nmos_lvt nfin=2 l=21n}
 C {lab_pin.sym} 1620 1070 0 0 {name=l87 lab=o1}
 C {lab_pin.sym} 1620 1130 0 0 {name=l88 lab=vss}

@@ -225,13 +225,32 @@ the bias bench's 1 us supply ramp, with the wait counted from the ramp's end, ga
 switch added (commit d098a95 against 4edeb06), and the jitter estimate at tt (`bench/noise.py`, commit 84187b9
 against 4edeb06) gave 2.540 ps for the ring with the switch and 2.541 ps without.
 
-The cal bench follows the gain calibration itself. The preset first holds vint at the 0.35 V tap, where the band
-search leaves it, with the pump off. It then moves to the 0.275 V tap, the vctrl switch opens 24 reference cycles
-later, and the pump-off window of 128 cycles starts 6 cycles after that. cp_en and force_up rise at its end at code
-8, and the force_up window of 128 cycles starts 6 cycles later. The step is the mean vctrl over the force_up window
-less that over the pump-off window, against the pump current at the end of the force_up window times R. At commit
-0a6d7fa it read 1.93% at tt, 4.26% at ss and 0.59% at ff (schematic, 99 to 124 CPU s a corner), so the row is open
-at ss.
+The cal bench follows the gain calibration itself, and it reads the schedule and the chord code from the
+parameters of `rtl/pll_trim.sv`, so the two cannot drift apart. The bench fails if a parameter is missing or not a plain
+number. The preset first holds vint at the 0.35 V tap, where the band search leaves it, with the pump off. It then
+moves to the 0.275 V tap, the vctrl switch opens TAP_SETTLE (24) reference cycles later, and the pump-off window of
+WINDOW (128) cycles starts FORCE_SETTLE (6) cycles after that. cp_en and force_up rise at its end at code CHORD_CODE
+(8), and the force_up window starts FORCE_SETTLE cycles later. The step is the mean vctrl over the force_up window
+less that over the pump-off window, against the pump current at the end of the force_up window times R.
+
+At commit 0a6d7fa the step read 1.93% at tt, 4.26% at ss and 0.59% at ff, because the pump's first charge lifted vint
+by up to 18 mV through the preset's switch and the output stage then held it 2.4 mV high at ss. The preset now has a
+32-fin switch and an output stage three times as wide, with the logic's settle counts unchanged. The figures below
+are schematic figures of the cal bench at commit 83936e5.
+
+| Corner | Step error | Step | vint shift | CPU |
+|---|---|---|---|---|
+| tt | 0.33% | 103.8 mV | 0.34 mV | 118 s |
+| ss | 0.02% | 120.3 mV | 0.19 mV | 108 s |
+| ff | 0.17% | 86.9 mV | 0.14 mV | 142 s |
+| ss, -40 C | 0.01% | 121.3 mV | 0.08 mV | 134 s |
+| ff, 105 C, 0.665 V | 0.66% | 83.8 mV | 0.58 mV | 113 s |
+| tt, R and C +20% | 0.08% | 125.0 mV | 0.15 mV | 125 s |
+| tt, R and C -20% | 0.46% | 85.8 mV | 0.38 mV | 134 s |
+
+At ss vint still sits 1.3 mV above its end over the pump-off window and 0.8 mV over the force_up window, and the
+preset holds it 0.7 mV high under the pump, so the pump-off window's tail cancels most of the rest. Without that
+cancellation the error at ss would be about 1.3%.
 
 ## Lock on transistors
 

@@ -123,8 +123,31 @@ simulations.
   force_up. Following the logic's windows, the step is 1.93% high at tt, 4.26% at ss and 0.59% at ff. At ss the
   buffer is still 11 mV above its settled level when the pump-off window opens, the pump's first charge lifts vint
   by up to 18 mV after force_up rises, and the buffer then holds vint 2.4 mV high under the pump's 11.7 uA. vint is
-  thus 5.5 mV higher over the force_up window than over the pump-off window, and the count step carries it. Not
-  fixed yet. Longer settling waits in `pll_trim` or a faster buffer at ss would cure it.
+  thus 5.5 mV higher over the force_up window than over the pump-off window, and the count step carries it.
+- **Longer settling waits alone left the calibration step near 3% at ss.** With the vctrl switch opened 48 cycles
+  after the move and the force_up window started 24 cycles after force_up, a scratch run at ss read 2.90%. Since the
+  logic waits out each settle count twice, this would have added 84 reference cycles (0.34 us) to the cold start. The
+  lift had not decayed by then, and the 2.4 mV held under the pump is not a settling error at all. The lift comes from
+  the 8-fin switch between the buffer and vint, whose resistance the pump's current crosses before the loop can
+  answer. The held error comes from the output stage, whose standing current must grow by the pump's 11.7 uA. Scratch
+  runs at ss with the logic's own timing changed one part each, as listed below.
+
+  | Change to the preset | Step error at ss |
+  |---|---|
+  | none | 4.26% |
+  | half the bias resistor, both stages at twice the current | 5.10% |
+  | 32-fin switch | 2.47% |
+  | output stage twice as wide | 2.28% |
+  | 32-fin switch, output stage twice as wide | 0.58% |
+  | 32-fin switch, output stage three times as wide | 0.02% |
+
+  Halving the bias resistor made it worse, because the first stage lost gain. The preset now has the 32-fin switch
+  and the output stage three times as wide (No1 48 fins, No2 96 fins at 48 times the bias mirror), and the logic's
+  settle counts are unchanged, so the cold start takes no longer. The cal bench now takes its schedule from the
+  parameters in `rtl/pll_trim.sv`. At ss vint still sits 1.3 mV above its end over the pump-off window and 0.8 mV
+  over the force_up window, and 0.7 mV is held under the pump, so the tails cancel in part. Without the
+  cancellation the error would be about 1.3%. The README gives the cal bench's figures at every corner and
+  crossing.
 
 ## Divider
 
