@@ -132,7 +132,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | ref | in | 250 MHz reference |
 | clk_out | out | fabric clock, N times ref, into 50 fF |
 | band3..band0 | in | ring band, 0 fastest and 15 slowest |
-| trim4..trim0 | in | pump current, code 16 gives 15 uA, about 3% a step near code 16 |
+| trim4..trim0 | in | pump current, code 16 gives 15 uA, 0.43 to 2.15 times that over the codes (see `cp`) |
 | cp_en | in | pump enable |
 | force_up | in | holds UP on and DN off for the gain calibration, whatever the PFD does |
 | preset_en, sel2..sel0 | in | the tap buffer holds vint at the tap that sel picks: 0.200, 0.275, 0.350, 0.425 or 0.500 V |
@@ -148,7 +148,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | Cell | Ports | Design |
 |---|---|---|
 | `pfd` | vdd vss ref fb up upb dn dnb | Static set-reset flip-flops with D high and an AND reset through a delay. The reset drives two symmetric XOR gates whose other inputs come through matching buffers, so the reset overlap is cancelled on UP and DN. The matching path is shorter than the reset path by a designed skew (29 ps at tt, 38 ps at ss), so UP and DN always carry equal minimum pulses and the transfer has gain through zero. |
-| `cp` | vdd vss upb dn vctrl iref trim4..0 cp_en force_up | Source-switched pump with the switch at the source of each current device, low-Vt devices for headroom at 0.2 and 0.5 V, and replica switches that keep both sides at the same density. The trim switches fins off the diode side of the input mirror (46 minus the code, against 30 fins out), so the steps grow with the code. Every fin group has a source switch of its own size, so the switch drops match. At tt, into 0.35 V, the current is 10.2 uA at code 0, 15.0 uA at code 16 and 26.7 uA at code 31 (0.68 to 1.78 times), with steps of 2.0% at code 0, 3% either side of code 16 and 5.2% at code 31 (schematic, short force_up runs of the pfdcp bench's deck). The top falls short of the 2.0 that the fin ratio gives because the mirrors compress at twice the current. |
+| `cp` | vdd vss upb dn vctrl iref trim4..0 cp_en force_up | Source-switched pump with the switch at the source of each current device, low-Vt devices for headroom at 0.2 and 0.5 V, and replica switches that keep both sides at the same density. The 5 uA of iref enters a trim mirror of 336 nm devices whose load is a PMOS diode. The UP source is three times that diode, and a second copy of the same size feeds the DN reference, so the UP path has two mirrors and the DN path three. The trim has two segments that meet at code 16. Below it, fins are added on the output side of the trim mirror (12 fixed, 1, 2, 4 and 8 for trim0..3 while trim4 is low, and 16 for trim4), so code k gives (12 + k)/28 of code 16. From code 16 up, fins are taken off the diode side (13 fixed, and 1, 2, 4 and 8 that stay in unless trim4 and their bit are both high), so code k gives 28/(44 - k). Every fin group has a source switch of its own size, so the switch drops match, and small static gates decode the groups from the trim bits and their complements. iref rises about 40 mV towards code 31, so slvt cascodes whose gates sit on iref hold the drains on both sides of the trim mirror alike. |
 | `lpf` | vctrl vint vss | R 8.6 kOhm in series with C1 11 pF, C2 0.44 pF across both, scaled by the corner. R was lowered from the plan's 12 kOhm because the ring's measured Kvco/f is about 1.25 /V, not 0.9. |
 | `preset` | vdd vss vctrl vint vref preset_en vctrl_en | Two-stage tap buffer with n and p input pairs, so it works from the 0.2 V tap to the 0.5 V tap. It senses vint itself and drives it through a switch that lies inside its feedback, so the switch carries no error into the held level. A second switch from the buffer's output onto vctrl has its own enable, which the gain calibration keeps open. The buffer draws current only while preset_en is high, and its output then floats, so nothing leaks into vint. |
 | `vco` | vdd vss vctrl vbn band3..0 out | Three current-starved inverters with equal loads. A two-branch degenerated V-I converter plus a temperature-flat fixed current from the bias sets the starving current. Four graded switched capacitors per stage give 16 bands, with steps of at most 6% at tt and 8% at ss. For jitter the converter is 13 times and the stages twice the first cut, and the fixed current's gates take vbn through a 0.5 MHz low-pass. |
@@ -160,6 +160,35 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 The V-I converter of `vco` and the comparator tails take `vbn` from the bias, so `vco` and `win` have a `vbn` port
 beyond the plan's port list.
+
+### Pump trim law
+
+The nominal law follows from the fin counts alone:
+
+| Codes | Diode side | Output side | Current over code 16 |
+|---|---|---|---|
+| 0 to 16 | 28 fins | 12 + k fins | (12 + k)/28 |
+| 16 to 31 | 44 - k fins | 28 fins | 28/(44 - k) |
+
+Nominally code 0 gives 0.43 and code 31 gives 2.15 times code 16. The steps are 8.3% at code 0, 3.7% either side of
+code 16 and 7.7% at code 31, and the steps from code 12 to 13 and from 19 to 20 are 4.2%. The measured currents
+below are schematic figures from runs of the pump and the clocked bias alone, with force_up high into vctrl held by a
+source, at commit 0fdd460. Each run starts from the bias's operating point, waits 40 reference cycles at code 16,
+and then counts the charge over five reference cycles at each code after two settling cycles. The bias supplies
+iref, so the figures include its own output resistance.
+
+| Code | tt, 0.2 V | tt, 0.35 V | tt, 0.5 V | ss, 0.35 V | ff, 0.35 V | Nominal |
+|---|---|---|---|---|---|---|
+| 0 | 0.445 | 0.442 | 0.442 | 0.455 | 0.440 | 0.429 |
+| 8 | 0.724 | 0.723 | 0.724 | 0.728 | 0.722 | 0.714 |
+| 16 | 15.34 uA | 14.96 uA | 14.35 uA | 15.27 uA | 15.27 uA | 1 |
+| 24 | 1.377 | 1.379 | 1.374 | 1.364 | 1.383 | 1.400 |
+| 31 | 2.075 | 2.077 | 2.050 | 2.017 | 2.095 | 2.154 |
+
+At tt into 0.35 V the current rises at every code. Its steps are 7.8% at code 0, 3.6% and 3.5% either side of code
+16 and 7.3% at code 31, and the largest step between codes 12 and 20 is 4.0% (codes 12 to 13). The mirrors still
+compress a little at the top, by 3.6% at code 31 at tt and 6.4% at ss, where the 0.665 V supply leaves the least
+headroom.
 
 ## Benches
 

@@ -106,6 +106,20 @@ simulations.
   cycle after 20 cycles. It causes no row to fail. The loop bench's state run takes 40 cycles for it.
 - **The preset buffer was too slow for the calibration step.** With 2 pF compensation and about 2.5 uA it had not
   settled when read (6.6% at tt, 8.6% at ss). It has 6 pF and about 8 uA, and the step is read 450 ns after force_up.
+- **The trim range did not cover the gain spread.** Fins taken off the diode side of the input mirror (46 minus the
+  code, against 30 out) gave 0.68 to 1.78 times code 16, which left the gain calibration without a code at ff with R
+  and C at +20%. The trim now has two segments that meet at code 16, fins added on the output side below it and taken
+  off the diode side above it, for 0.43 to 2.15 times code 16 from the same five pins.
+- **The new law compressed at the top through the old mirror chain.** With only the trim groups changed, code 31 gave
+  1.90 times code 16 against the 2.15 of the fins, and code 0 gave 0.46 against 0.43 (static runs at tt with 5 uA
+  forced into iref). Every mirror was saturated. The loss came from their output resistance, because in each stage the
+  copy's drain falls with the current while its diode's gate rises (pt fell 70 mV and iref rose 37 mV from code 16 to
+  code 31), and each of the four mirrors on the UP path lost 1.8 to 4.3%. Wider and longer mirrors did not cure it.
+  The kit's FinFETs change about 3% per 100 mV of drain voltage at every length from 42 to 672 nm, and four times the
+  fins reached only 2.01 while code 16 moved by up to 11%. The UP source now copies the PMOS diode that loads the trim
+  mirror, which takes two mirrors out of the UP path, and slvt cascodes on iref hold the trim mirror's drains alike.
+  Code 31 is 2.08 times code 16 at tt and 2.02 at ss, where the bias's own output resistance and the 0.665 V supply
+  take the rest.
 
 ## Divider
 
