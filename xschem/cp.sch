@@ -369,312 +369,262 @@ C {lab_pin.sym} 2820 2970 0 0 {name=l1169 lab=trimb3}
 C {lab_pin.sym} 2820 3030 0 0 {name=l1170 lab=vss}
 C {lab_pin.sym} 2780 3000 0 0 {name=l1171 lab=trim3}
 C {lab_pin.sym} 2820 3000 0 0 {name=l1172 lab=vss}
-C {sym/pfet.sym} 0 3250 0 0 {name=Nk0a model=pmos_rvt nfin=2 l=21n}
+C {sym/pfet.sym} 0 3250 0 0 {name=Ni4p model=pmos_rvt nfin=2 l=21n}
 C {lab_pin.sym} 20 3220 0 0 {name=l1173 lab=vdd}
-C {lab_pin.sym} 20 3280 0 0 {name=l1174 lab=keep0}
+C {lab_pin.sym} 20 3280 0 0 {name=l1174 lab=trimb4}
 C {lab_pin.sym} -20 3250 0 0 {name=l1175 lab=trim4}
 C {lab_pin.sym} 20 3250 0 0 {name=l1176 lab=vdd}
-T {keep = NAND(trim4, trim)} 40 3190 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 400 3250 0 0 {name=Nk0b model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 420 3220 0 0 {name=l1177 lab=vdd}
-C {lab_pin.sym} 420 3280 0 0 {name=l1178 lab=keep0}
-C {lab_pin.sym} 380 3250 0 0 {name=l1179 lab=trim0}
-C {lab_pin.sym} 420 3250 0 0 {name=l1180 lab=vdd}
-C {sym/nfet.sym} 800 3250 0 0 {name=Nk0c model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 820 3220 0 0 {name=l1181 lab=keep0}
-C {lab_pin.sym} 820 3280 0 0 {name=l1182 lab=keep0_n}
-C {lab_pin.sym} 780 3250 0 0 {name=l1183 lab=trim4}
-C {lab_pin.sym} 820 3250 0 0 {name=l1184 lab=vss}
-C {sym/nfet.sym} 1200 3250 0 0 {name=Nk0d model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 1220 3220 0 0 {name=l1185 lab=keep0_n}
-C {lab_pin.sym} 1220 3280 0 0 {name=l1186 lab=vss}
-C {lab_pin.sym} 1180 3250 0 0 {name=l1187 lab=trim0}
-C {lab_pin.sym} 1220 3250 0 0 {name=l1188 lab=vss}
-C {sym/pfet.sym} 1600 3250 0 0 {name=Na0a model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 1620 3220 0 0 {name=l1189 lab=vdd}
-C {lab_pin.sym} 1620 3280 0 0 {name=l1190 lab=add0_p}
-C {lab_pin.sym} 1580 3250 0 0 {name=l1191 lab=trim4}
-C {lab_pin.sym} 1620 3250 0 0 {name=l1192 lab=vdd}
-T {add = NOR(trim4, trimb)} 1640 3190 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2000 3250 0 0 {name=Na0b model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 2020 3220 0 0 {name=l1193 lab=add0_p}
-C {lab_pin.sym} 2020 3280 0 0 {name=l1194 lab=add0}
-C {lab_pin.sym} 1980 3250 0 0 {name=l1195 lab=trimb0}
-C {lab_pin.sym} 2020 3250 0 0 {name=l1196 lab=vdd}
-C {sym/nfet.sym} 2400 3250 0 0 {name=Na0c model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 2420 3220 0 0 {name=l1197 lab=add0}
-C {lab_pin.sym} 2420 3280 0 0 {name=l1198 lab=vss}
-C {lab_pin.sym} 2380 3250 0 0 {name=l1199 lab=trim4}
-C {lab_pin.sym} 2420 3250 0 0 {name=l1200 lab=vss}
-C {sym/nfet.sym} 2800 3250 0 0 {name=Na0d model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 2820 3220 0 0 {name=l1201 lab=add0}
-C {lab_pin.sym} 2820 3280 0 0 {name=l1202 lab=vss}
-C {lab_pin.sym} 2780 3250 0 0 {name=l1203 lab=trimb0}
-C {lab_pin.sym} 2820 3250 0 0 {name=l1204 lab=vss}
-C {sym/pfet.sym} 0 3500 0 0 {name=Nk1a model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 20 3470 0 0 {name=l1205 lab=vdd}
-C {lab_pin.sym} 20 3530 0 0 {name=l1206 lab=keep1}
-C {lab_pin.sym} -20 3500 0 0 {name=l1207 lab=trim4}
-C {lab_pin.sym} 20 3500 0 0 {name=l1208 lab=vdd}
-C {sym/pfet.sym} 400 3500 0 0 {name=Nk1b model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 420 3470 0 0 {name=l1209 lab=vdd}
-C {lab_pin.sym} 420 3530 0 0 {name=l1210 lab=keep1}
-C {lab_pin.sym} 380 3500 0 0 {name=l1211 lab=trim1}
-C {lab_pin.sym} 420 3500 0 0 {name=l1212 lab=vdd}
-C {sym/nfet.sym} 800 3500 0 0 {name=Nk1c model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 820 3470 0 0 {name=l1213 lab=keep1}
-C {lab_pin.sym} 820 3530 0 0 {name=l1214 lab=keep1_n}
-C {lab_pin.sym} 780 3500 0 0 {name=l1215 lab=trim4}
-C {lab_pin.sym} 820 3500 0 0 {name=l1216 lab=vss}
-C {sym/nfet.sym} 1200 3500 0 0 {name=Nk1d model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 1220 3470 0 0 {name=l1217 lab=keep1_n}
-C {lab_pin.sym} 1220 3530 0 0 {name=l1218 lab=vss}
-C {lab_pin.sym} 1180 3500 0 0 {name=l1219 lab=trim1}
-C {lab_pin.sym} 1220 3500 0 0 {name=l1220 lab=vss}
-C {sym/pfet.sym} 1600 3500 0 0 {name=Na1a model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 1620 3470 0 0 {name=l1221 lab=vdd}
-C {lab_pin.sym} 1620 3530 0 0 {name=l1222 lab=add1_p}
-C {lab_pin.sym} 1580 3500 0 0 {name=l1223 lab=trim4}
-C {lab_pin.sym} 1620 3500 0 0 {name=l1224 lab=vdd}
-C {sym/pfet.sym} 2000 3500 0 0 {name=Na1b model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 2020 3470 0 0 {name=l1225 lab=add1_p}
-C {lab_pin.sym} 2020 3530 0 0 {name=l1226 lab=add1}
-C {lab_pin.sym} 1980 3500 0 0 {name=l1227 lab=trimb1}
-C {lab_pin.sym} 2020 3500 0 0 {name=l1228 lab=vdd}
-C {sym/nfet.sym} 2400 3500 0 0 {name=Na1c model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 2420 3470 0 0 {name=l1229 lab=add1}
-C {lab_pin.sym} 2420 3530 0 0 {name=l1230 lab=vss}
-C {lab_pin.sym} 2380 3500 0 0 {name=l1231 lab=trim4}
-C {lab_pin.sym} 2420 3500 0 0 {name=l1232 lab=vss}
-C {sym/nfet.sym} 2800 3500 0 0 {name=Na1d model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 2820 3470 0 0 {name=l1233 lab=add1}
-C {lab_pin.sym} 2820 3530 0 0 {name=l1234 lab=vss}
-C {lab_pin.sym} 2780 3500 0 0 {name=l1235 lab=trimb1}
-C {lab_pin.sym} 2820 3500 0 0 {name=l1236 lab=vss}
-C {sym/pfet.sym} 0 3750 0 0 {name=Nk2a model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 20 3720 0 0 {name=l1237 lab=vdd}
-C {lab_pin.sym} 20 3780 0 0 {name=l1238 lab=keep2}
-C {lab_pin.sym} -20 3750 0 0 {name=l1239 lab=trim4}
-C {lab_pin.sym} 20 3750 0 0 {name=l1240 lab=vdd}
-C {sym/pfet.sym} 400 3750 0 0 {name=Nk2b model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 420 3720 0 0 {name=l1241 lab=vdd}
-C {lab_pin.sym} 420 3780 0 0 {name=l1242 lab=keep2}
-C {lab_pin.sym} 380 3750 0 0 {name=l1243 lab=trim2}
-C {lab_pin.sym} 420 3750 0 0 {name=l1244 lab=vdd}
-C {sym/nfet.sym} 800 3750 0 0 {name=Nk2c model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 820 3720 0 0 {name=l1245 lab=keep2}
-C {lab_pin.sym} 820 3780 0 0 {name=l1246 lab=keep2_n}
-C {lab_pin.sym} 780 3750 0 0 {name=l1247 lab=trim4}
-C {lab_pin.sym} 820 3750 0 0 {name=l1248 lab=vss}
-C {sym/nfet.sym} 1200 3750 0 0 {name=Nk2d model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 1220 3720 0 0 {name=l1249 lab=keep2_n}
-C {lab_pin.sym} 1220 3780 0 0 {name=l1250 lab=vss}
-C {lab_pin.sym} 1180 3750 0 0 {name=l1251 lab=trim2}
-C {lab_pin.sym} 1220 3750 0 0 {name=l1252 lab=vss}
-C {sym/pfet.sym} 1600 3750 0 0 {name=Na2a model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 1620 3720 0 0 {name=l1253 lab=vdd}
-C {lab_pin.sym} 1620 3780 0 0 {name=l1254 lab=add2_p}
-C {lab_pin.sym} 1580 3750 0 0 {name=l1255 lab=trim4}
-C {lab_pin.sym} 1620 3750 0 0 {name=l1256 lab=vdd}
-C {sym/pfet.sym} 2000 3750 0 0 {name=Na2b model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 2020 3720 0 0 {name=l1257 lab=add2_p}
-C {lab_pin.sym} 2020 3780 0 0 {name=l1258 lab=add2}
-C {lab_pin.sym} 1980 3750 0 0 {name=l1259 lab=trimb2}
-C {lab_pin.sym} 2020 3750 0 0 {name=l1260 lab=vdd}
-C {sym/nfet.sym} 2400 3750 0 0 {name=Na2c model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 2420 3720 0 0 {name=l1261 lab=add2}
-C {lab_pin.sym} 2420 3780 0 0 {name=l1262 lab=vss}
-C {lab_pin.sym} 2380 3750 0 0 {name=l1263 lab=trim4}
-C {lab_pin.sym} 2420 3750 0 0 {name=l1264 lab=vss}
-C {sym/nfet.sym} 2800 3750 0 0 {name=Na2d model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 2820 3720 0 0 {name=l1265 lab=add2}
-C {lab_pin.sym} 2820 3780 0 0 {name=l1266 lab=vss}
-C {lab_pin.sym} 2780 3750 0 0 {name=l1267 lab=trimb2}
-C {lab_pin.sym} 2820 3750 0 0 {name=l1268 lab=vss}
-C {sym/pfet.sym} 0 4000 0 0 {name=Nk3a model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 20 3970 0 0 {name=l1269 lab=vdd}
-C {lab_pin.sym} 20 4030 0 0 {name=l1270 lab=keep3}
-C {lab_pin.sym} -20 4000 0 0 {name=l1271 lab=trim4}
-C {lab_pin.sym} 20 4000 0 0 {name=l1272 lab=vdd}
-C {sym/pfet.sym} 400 4000 0 0 {name=Nk3b model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 420 3970 0 0 {name=l1273 lab=vdd}
-C {lab_pin.sym} 420 4030 0 0 {name=l1274 lab=keep3}
-C {lab_pin.sym} 380 4000 0 0 {name=l1275 lab=trim3}
-C {lab_pin.sym} 420 4000 0 0 {name=l1276 lab=vdd}
-C {sym/nfet.sym} 800 4000 0 0 {name=Nk3c model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 820 3970 0 0 {name=l1277 lab=keep3}
-C {lab_pin.sym} 820 4030 0 0 {name=l1278 lab=keep3_n}
-C {lab_pin.sym} 780 4000 0 0 {name=l1279 lab=trim4}
-C {lab_pin.sym} 820 4000 0 0 {name=l1280 lab=vss}
-C {sym/nfet.sym} 1200 4000 0 0 {name=Nk3d model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 1220 3970 0 0 {name=l1281 lab=keep3_n}
-C {lab_pin.sym} 1220 4030 0 0 {name=l1282 lab=vss}
-C {lab_pin.sym} 1180 4000 0 0 {name=l1283 lab=trim3}
-C {lab_pin.sym} 1220 4000 0 0 {name=l1284 lab=vss}
-C {sym/pfet.sym} 1600 4000 0 0 {name=Na3a model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 1620 3970 0 0 {name=l1285 lab=vdd}
-C {lab_pin.sym} 1620 4030 0 0 {name=l1286 lab=add3_p}
-C {lab_pin.sym} 1580 4000 0 0 {name=l1287 lab=trim4}
-C {lab_pin.sym} 1620 4000 0 0 {name=l1288 lab=vdd}
-C {sym/pfet.sym} 2000 4000 0 0 {name=Na3b model=pmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 2020 3970 0 0 {name=l1289 lab=add3_p}
-C {lab_pin.sym} 2020 4030 0 0 {name=l1290 lab=add3}
-C {lab_pin.sym} 1980 4000 0 0 {name=l1291 lab=trimb3}
-C {lab_pin.sym} 2020 4000 0 0 {name=l1292 lab=vdd}
-C {sym/nfet.sym} 2400 4000 0 0 {name=Na3c model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 2420 3970 0 0 {name=l1293 lab=add3}
-C {lab_pin.sym} 2420 4030 0 0 {name=l1294 lab=vss}
-C {lab_pin.sym} 2380 4000 0 0 {name=l1295 lab=trim4}
-C {lab_pin.sym} 2420 4000 0 0 {name=l1296 lab=vss}
-C {sym/nfet.sym} 2800 4000 0 0 {name=Na3d model=nmos_rvt nfin=2 l=21n}
-C {lab_pin.sym} 2820 3970 0 0 {name=l1297 lab=add3}
-C {lab_pin.sym} 2820 4030 0 0 {name=l1298 lab=vss}
-C {lab_pin.sym} 2780 4000 0 0 {name=l1299 lab=trimb3}
-C {lab_pin.sym} 2820 4000 0 0 {name=l1300 lab=vss}
-C {sym/cap.sym} 0 4250 0 0 {name=C3 value=\{wire_cap\}}
-C {lab_pin.sym} 0 4220 0 0 {name=l1301 lab=en}
-C {lab_pin.sym} 0 4280 0 0 {name=l1302 lab=vss}
-C {sym/cap.sym} 400 4250 0 0 {name=C4 value=\{wire_cap\}}
-C {lab_pin.sym} 400 4220 0 0 {name=l1303 lab=enb}
-C {lab_pin.sym} 400 4280 0 0 {name=l1304 lab=vss}
-C {sym/cap.sym} 800 4250 0 0 {name=C5 value=\{wire_cap\}}
-C {lab_pin.sym} 800 4220 0 0 {name=l1305 lab=enb_n}
-C {lab_pin.sym} 800 4280 0 0 {name=l1306 lab=vss}
-C {sym/cap.sym} 1200 4250 0 0 {name=C6 value=\{wire_cap\}}
-C {lab_pin.sym} 1200 4220 0 0 {name=l1307 lab=fon}
-C {lab_pin.sym} 1200 4280 0 0 {name=l1308 lab=vss}
-C {sym/cap.sym} 1600 4250 0 0 {name=C7 value=\{wire_cap\}}
-C {lab_pin.sym} 1600 4220 0 0 {name=l1309 lab=fonb}
-C {lab_pin.sym} 1600 4280 0 0 {name=l1310 lab=vss}
-C {sym/cap.sym} 2000 4250 0 0 {name=C8 value=\{wire_cap\}}
-C {lab_pin.sym} 2000 4220 0 0 {name=l1311 lab=fonb_n}
-C {lab_pin.sym} 2000 4280 0 0 {name=l1312 lab=vss}
-C {sym/cap.sym} 2400 4250 0 0 {name=C9 value=\{wire_cap\}}
-C {lab_pin.sym} 2400 4220 0 0 {name=l1313 lab=fub}
-C {lab_pin.sym} 2400 4280 0 0 {name=l1314 lab=vss}
-C {sym/cap.sym} 2800 4250 0 0 {name=C10 value=\{wire_cap\}}
-C {lab_pin.sym} 2800 4220 0 0 {name=l1315 lab=swu}
-C {lab_pin.sym} 2800 4280 0 0 {name=l1316 lab=vss}
-C {sym/cap.sym} 0 4500 0 0 {name=C11 value=\{wire_cap\}}
-C {lab_pin.sym} 0 4470 0 0 {name=l1317 lab=swd}
-C {lab_pin.sym} 0 4530 0 0 {name=l1318 lab=vss}
-C {sym/cap.sym} 400 4500 0 0 {name=C12 value=\{wire_cap\}}
-C {lab_pin.sym} 400 4470 0 0 {name=l1319 lab=ps}
-C {lab_pin.sym} 400 4530 0 0 {name=l1320 lab=vss}
-C {sym/cap.sym} 800 4500 0 0 {name=C13 value=\{wire_cap\}}
-C {lab_pin.sym} 800 4470 0 0 {name=l1321 lab=ns}
-C {lab_pin.sym} 800 4530 0 0 {name=l1322 lab=vss}
-C {sym/cap.sym} 1200 4500 0 0 {name=C14 value=\{wire_cap\}}
-C {lab_pin.sym} 1200 4470 0 0 {name=l1323 lab=pr1}
-C {lab_pin.sym} 1200 4530 0 0 {name=l1324 lab=vss}
-C {sym/cap.sym} 1600 4500 0 0 {name=C15 value=\{wire_cap\}}
-C {lab_pin.sym} 1600 4470 0 0 {name=l1325 lab=pr2}
-C {lab_pin.sym} 1600 4530 0 0 {name=l1326 lab=vss}
-C {sym/cap.sym} 2000 4500 0 0 {name=C16 value=\{wire_cap\}}
-C {lab_pin.sym} 2000 4470 0 0 {name=l1327 lab=pt}
-C {lab_pin.sym} 2000 4530 0 0 {name=l1328 lab=vss}
-C {sym/cap.sym} 2400 4500 0 0 {name=C17 value=\{wire_cap\}}
-C {lab_pin.sym} 2400 4470 0 0 {name=l1329 lab=itrim}
-C {lab_pin.sym} 2400 4530 0 0 {name=l1330 lab=vss}
-C {sym/cap.sym} 2800 4500 0 0 {name=C18 value=\{wire_cap\}}
-C {lab_pin.sym} 2800 4470 0 0 {name=l1331 lab=nr1}
-C {lab_pin.sym} 2800 4530 0 0 {name=l1332 lab=vss}
-C {sym/cap.sym} 0 4750 0 0 {name=C19 value=\{wire_cap\}}
-C {lab_pin.sym} 0 4720 0 0 {name=l1333 lab=pd}
-C {lab_pin.sym} 0 4780 0 0 {name=l1334 lab=vss}
-C {sym/cap.sym} 400 4750 0 0 {name=C20 value=\{wire_cap\}}
-C {lab_pin.sym} 400 4720 0 0 {name=l1335 lab=po}
-C {lab_pin.sym} 400 4780 0 0 {name=l1336 lab=vss}
-C {sym/cap.sym} 800 4750 0 0 {name=C21 value=\{wire_cap\}}
-C {lab_pin.sym} 800 4720 0 0 {name=l1337 lab=sd0}
-C {lab_pin.sym} 800 4780 0 0 {name=l1338 lab=vss}
-C {sym/cap.sym} 1200 4750 0 0 {name=C22 value=\{wire_cap\}}
-C {lab_pin.sym} 1200 4720 0 0 {name=l1339 lab=sd1}
-C {lab_pin.sym} 1200 4780 0 0 {name=l1340 lab=vss}
-C {sym/cap.sym} 1600 4750 0 0 {name=C23 value=\{wire_cap\}}
-C {lab_pin.sym} 1600 4720 0 0 {name=l1341 lab=sd2}
-C {lab_pin.sym} 1600 4780 0 0 {name=l1342 lab=vss}
-C {sym/cap.sym} 2000 4750 0 0 {name=C24 value=\{wire_cap\}}
-C {lab_pin.sym} 2000 4720 0 0 {name=l1343 lab=sd3}
-C {lab_pin.sym} 2000 4780 0 0 {name=l1344 lab=vss}
-C {sym/cap.sym} 2400 4750 0 0 {name=C25 value=\{wire_cap\}}
-C {lab_pin.sym} 2400 4720 0 0 {name=l1345 lab=sd4}
-C {lab_pin.sym} 2400 4780 0 0 {name=l1346 lab=vss}
-C {sym/cap.sym} 2800 4750 0 0 {name=C26 value=\{wire_cap\}}
-C {lab_pin.sym} 2800 4720 0 0 {name=l1347 lab=so0}
-C {lab_pin.sym} 2800 4780 0 0 {name=l1348 lab=vss}
-C {sym/cap.sym} 0 5000 0 0 {name=C27 value=\{wire_cap\}}
-C {lab_pin.sym} 0 4970 0 0 {name=l1349 lab=so1}
-C {lab_pin.sym} 0 5030 0 0 {name=l1350 lab=vss}
-C {sym/cap.sym} 400 5000 0 0 {name=C28 value=\{wire_cap\}}
-C {lab_pin.sym} 400 4970 0 0 {name=l1351 lab=so2}
-C {lab_pin.sym} 400 5030 0 0 {name=l1352 lab=vss}
-C {sym/cap.sym} 800 5000 0 0 {name=C29 value=\{wire_cap\}}
-C {lab_pin.sym} 800 4970 0 0 {name=l1353 lab=so3}
-C {lab_pin.sym} 800 5030 0 0 {name=l1354 lab=vss}
-C {sym/cap.sym} 1200 5000 0 0 {name=C30 value=\{wire_cap\}}
-C {lab_pin.sym} 1200 4970 0 0 {name=l1355 lab=so4}
-C {lab_pin.sym} 1200 5030 0 0 {name=l1356 lab=vss}
-C {sym/cap.sym} 1600 5000 0 0 {name=C31 value=\{wire_cap\}}
-C {lab_pin.sym} 1600 4970 0 0 {name=l1357 lab=so5}
-C {lab_pin.sym} 1600 5030 0 0 {name=l1358 lab=vss}
-C {sym/cap.sym} 2000 5000 0 0 {name=C32 value=\{wire_cap\}}
-C {lab_pin.sym} 2000 4970 0 0 {name=l1359 lab=trimb0}
-C {lab_pin.sym} 2000 5030 0 0 {name=l1360 lab=vss}
-C {sym/cap.sym} 2400 5000 0 0 {name=C33 value=\{wire_cap\}}
-C {lab_pin.sym} 2400 4970 0 0 {name=l1361 lab=trimb1}
-C {lab_pin.sym} 2400 5030 0 0 {name=l1362 lab=vss}
-C {sym/cap.sym} 2800 5000 0 0 {name=C34 value=\{wire_cap\}}
-C {lab_pin.sym} 2800 4970 0 0 {name=l1363 lab=trimb2}
-C {lab_pin.sym} 2800 5030 0 0 {name=l1364 lab=vss}
-C {sym/cap.sym} 0 5250 0 0 {name=C35 value=\{wire_cap\}}
-C {lab_pin.sym} 0 5220 0 0 {name=l1365 lab=trimb3}
-C {lab_pin.sym} 0 5280 0 0 {name=l1366 lab=vss}
-C {sym/cap.sym} 400 5250 0 0 {name=C36 value=\{wire_cap\}}
-C {lab_pin.sym} 400 5220 0 0 {name=l1367 lab=keep0}
-C {lab_pin.sym} 400 5280 0 0 {name=l1368 lab=vss}
-C {sym/cap.sym} 800 5250 0 0 {name=C37 value=\{wire_cap\}}
-C {lab_pin.sym} 800 5220 0 0 {name=l1369 lab=keep1}
-C {lab_pin.sym} 800 5280 0 0 {name=l1370 lab=vss}
-C {sym/cap.sym} 1200 5250 0 0 {name=C38 value=\{wire_cap\}}
-C {lab_pin.sym} 1200 5220 0 0 {name=l1371 lab=keep2}
-C {lab_pin.sym} 1200 5280 0 0 {name=l1372 lab=vss}
-C {sym/cap.sym} 1600 5250 0 0 {name=C39 value=\{wire_cap\}}
-C {lab_pin.sym} 1600 5220 0 0 {name=l1373 lab=keep3}
-C {lab_pin.sym} 1600 5280 0 0 {name=l1374 lab=vss}
-C {sym/cap.sym} 2000 5250 0 0 {name=C40 value=\{wire_cap\}}
-C {lab_pin.sym} 2000 5220 0 0 {name=l1375 lab=keep0_n}
-C {lab_pin.sym} 2000 5280 0 0 {name=l1376 lab=vss}
-C {sym/cap.sym} 2400 5250 0 0 {name=C41 value=\{wire_cap\}}
-C {lab_pin.sym} 2400 5220 0 0 {name=l1377 lab=keep1_n}
-C {lab_pin.sym} 2400 5280 0 0 {name=l1378 lab=vss}
-C {sym/cap.sym} 2800 5250 0 0 {name=C42 value=\{wire_cap\}}
-C {lab_pin.sym} 2800 5220 0 0 {name=l1379 lab=keep2_n}
-C {lab_pin.sym} 2800 5280 0 0 {name=l1380 lab=vss}
-C {sym/cap.sym} 0 5500 0 0 {name=C43 value=\{wire_cap\}}
-C {lab_pin.sym} 0 5470 0 0 {name=l1381 lab=keep3_n}
-C {lab_pin.sym} 0 5530 0 0 {name=l1382 lab=vss}
-C {sym/cap.sym} 400 5500 0 0 {name=C44 value=\{wire_cap\}}
-C {lab_pin.sym} 400 5470 0 0 {name=l1383 lab=add0}
-C {lab_pin.sym} 400 5530 0 0 {name=l1384 lab=vss}
-C {sym/cap.sym} 800 5500 0 0 {name=C45 value=\{wire_cap\}}
-C {lab_pin.sym} 800 5470 0 0 {name=l1385 lab=add1}
-C {lab_pin.sym} 800 5530 0 0 {name=l1386 lab=vss}
-C {sym/cap.sym} 1200 5500 0 0 {name=C46 value=\{wire_cap\}}
-C {lab_pin.sym} 1200 5470 0 0 {name=l1387 lab=add2}
-C {lab_pin.sym} 1200 5530 0 0 {name=l1388 lab=vss}
-C {sym/cap.sym} 1600 5500 0 0 {name=C47 value=\{wire_cap\}}
-C {lab_pin.sym} 1600 5470 0 0 {name=l1389 lab=add3}
-C {lab_pin.sym} 1600 5530 0 0 {name=l1390 lab=vss}
-C {sym/cap.sym} 2000 5500 0 0 {name=C48 value=\{wire_cap\}}
-C {lab_pin.sym} 2000 5470 0 0 {name=l1391 lab=add0_p}
-C {lab_pin.sym} 2000 5530 0 0 {name=l1392 lab=vss}
-C {sym/cap.sym} 2400 5500 0 0 {name=C49 value=\{wire_cap\}}
-C {lab_pin.sym} 2400 5470 0 0 {name=l1393 lab=add1_p}
-C {lab_pin.sym} 2400 5530 0 0 {name=l1394 lab=vss}
-C {sym/cap.sym} 2800 5500 0 0 {name=C50 value=\{wire_cap\}}
-C {lab_pin.sym} 2800 5470 0 0 {name=l1395 lab=add2_p}
-C {lab_pin.sym} 2800 5530 0 0 {name=l1396 lab=vss}
-C {sym/cap.sym} 0 5750 0 0 {name=C51 value=\{wire_cap\}}
-C {lab_pin.sym} 0 5720 0 0 {name=l1397 lab=add3_p}
-C {lab_pin.sym} 0 5780 0 0 {name=l1398 lab=vss}
+C {sym/nfet.sym} 400 3250 0 0 {name=Ni4n model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 420 3220 0 0 {name=l1177 lab=trimb4}
+C {lab_pin.sym} 420 3280 0 0 {name=l1178 lab=vss}
+C {lab_pin.sym} 380 3250 0 0 {name=l1179 lab=trim4}
+C {lab_pin.sym} 420 3250 0 0 {name=l1180 lab=vss}
+C {sym/pfet.sym} 0 3500 0 0 {name=Nk0u model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 20 3470 0 0 {name=l1181 lab=vdd}
+C {lab_pin.sym} 20 3530 0 0 {name=l1182 lab=keep0}
+C {lab_pin.sym} -20 3500 0 0 {name=l1183 lab=trim4}
+C {lab_pin.sym} 20 3500 0 0 {name=l1184 lab=vdd}
+T {keep: high while trim4 is low, else trimb} 40 3440 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 400 3500 0 0 {name=Nk0n model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 420 3470 0 0 {name=l1185 lab=keep0}
+C {lab_pin.sym} 420 3530 0 0 {name=l1186 lab=trimb0}
+C {lab_pin.sym} 380 3500 0 0 {name=l1187 lab=trim4}
+C {lab_pin.sym} 420 3500 0 0 {name=l1188 lab=vss}
+T {transmission gates, not NAND and NOR, leave no stacked node floating} 440 3440 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 800 3500 0 0 {name=Nk0p model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 820 3470 0 0 {name=l1189 lab=trimb0}
+C {lab_pin.sym} 820 3530 0 0 {name=l1190 lab=keep0}
+C {lab_pin.sym} 780 3500 0 0 {name=l1191 lab=trimb4}
+C {lab_pin.sym} 820 3500 0 0 {name=l1192 lab=vdd}
+C {sym/nfet.sym} 1200 3500 0 0 {name=Na0d model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 1220 3470 0 0 {name=l1193 lab=add0}
+C {lab_pin.sym} 1220 3530 0 0 {name=l1194 lab=vss}
+C {lab_pin.sym} 1180 3500 0 0 {name=l1195 lab=trim4}
+C {lab_pin.sym} 1220 3500 0 0 {name=l1196 lab=vss}
+T {add: low while trim4 is high, else trim} 1240 3440 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1600 3500 0 0 {name=Na0n model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 1620 3470 0 0 {name=l1197 lab=add0}
+C {lab_pin.sym} 1620 3530 0 0 {name=l1198 lab=trim0}
+C {lab_pin.sym} 1580 3500 0 0 {name=l1199 lab=trimb4}
+C {lab_pin.sym} 1620 3500 0 0 {name=l1200 lab=vss}
+C {sym/pfet.sym} 2000 3500 0 0 {name=Na0p model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 2020 3470 0 0 {name=l1201 lab=trim0}
+C {lab_pin.sym} 2020 3530 0 0 {name=l1202 lab=add0}
+C {lab_pin.sym} 1980 3500 0 0 {name=l1203 lab=trim4}
+C {lab_pin.sym} 2020 3500 0 0 {name=l1204 lab=vdd}
+C {sym/pfet.sym} 0 3750 0 0 {name=Nk1u model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 20 3720 0 0 {name=l1205 lab=vdd}
+C {lab_pin.sym} 20 3780 0 0 {name=l1206 lab=keep1}
+C {lab_pin.sym} -20 3750 0 0 {name=l1207 lab=trim4}
+C {lab_pin.sym} 20 3750 0 0 {name=l1208 lab=vdd}
+C {sym/nfet.sym} 400 3750 0 0 {name=Nk1n model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 420 3720 0 0 {name=l1209 lab=keep1}
+C {lab_pin.sym} 420 3780 0 0 {name=l1210 lab=trimb1}
+C {lab_pin.sym} 380 3750 0 0 {name=l1211 lab=trim4}
+C {lab_pin.sym} 420 3750 0 0 {name=l1212 lab=vss}
+C {sym/pfet.sym} 800 3750 0 0 {name=Nk1p model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 820 3720 0 0 {name=l1213 lab=trimb1}
+C {lab_pin.sym} 820 3780 0 0 {name=l1214 lab=keep1}
+C {lab_pin.sym} 780 3750 0 0 {name=l1215 lab=trimb4}
+C {lab_pin.sym} 820 3750 0 0 {name=l1216 lab=vdd}
+C {sym/nfet.sym} 1200 3750 0 0 {name=Na1d model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 1220 3720 0 0 {name=l1217 lab=add1}
+C {lab_pin.sym} 1220 3780 0 0 {name=l1218 lab=vss}
+C {lab_pin.sym} 1180 3750 0 0 {name=l1219 lab=trim4}
+C {lab_pin.sym} 1220 3750 0 0 {name=l1220 lab=vss}
+C {sym/nfet.sym} 1600 3750 0 0 {name=Na1n model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 1620 3720 0 0 {name=l1221 lab=add1}
+C {lab_pin.sym} 1620 3780 0 0 {name=l1222 lab=trim1}
+C {lab_pin.sym} 1580 3750 0 0 {name=l1223 lab=trimb4}
+C {lab_pin.sym} 1620 3750 0 0 {name=l1224 lab=vss}
+C {sym/pfet.sym} 2000 3750 0 0 {name=Na1p model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 2020 3720 0 0 {name=l1225 lab=trim1}
+C {lab_pin.sym} 2020 3780 0 0 {name=l1226 lab=add1}
+C {lab_pin.sym} 1980 3750 0 0 {name=l1227 lab=trim4}
+C {lab_pin.sym} 2020 3750 0 0 {name=l1228 lab=vdd}
+C {sym/pfet.sym} 0 4000 0 0 {name=Nk2u model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 20 3970 0 0 {name=l1229 lab=vdd}
+C {lab_pin.sym} 20 4030 0 0 {name=l1230 lab=keep2}
+C {lab_pin.sym} -20 4000 0 0 {name=l1231 lab=trim4}
+C {lab_pin.sym} 20 4000 0 0 {name=l1232 lab=vdd}
+C {sym/nfet.sym} 400 4000 0 0 {name=Nk2n model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 420 3970 0 0 {name=l1233 lab=keep2}
+C {lab_pin.sym} 420 4030 0 0 {name=l1234 lab=trimb2}
+C {lab_pin.sym} 380 4000 0 0 {name=l1235 lab=trim4}
+C {lab_pin.sym} 420 4000 0 0 {name=l1236 lab=vss}
+C {sym/pfet.sym} 800 4000 0 0 {name=Nk2p model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 820 3970 0 0 {name=l1237 lab=trimb2}
+C {lab_pin.sym} 820 4030 0 0 {name=l1238 lab=keep2}
+C {lab_pin.sym} 780 4000 0 0 {name=l1239 lab=trimb4}
+C {lab_pin.sym} 820 4000 0 0 {name=l1240 lab=vdd}
+C {sym/nfet.sym} 1200 4000 0 0 {name=Na2d model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 1220 3970 0 0 {name=l1241 lab=add2}
+C {lab_pin.sym} 1220 4030 0 0 {name=l1242 lab=vss}
+C {lab_pin.sym} 1180 4000 0 0 {name=l1243 lab=trim4}
+C {lab_pin.sym} 1220 4000 0 0 {name=l1244 lab=vss}
+C {sym/nfet.sym} 1600 4000 0 0 {name=Na2n model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 1620 3970 0 0 {name=l1245 lab=add2}
+C {lab_pin.sym} 1620 4030 0 0 {name=l1246 lab=trim2}
+C {lab_pin.sym} 1580 4000 0 0 {name=l1247 lab=trimb4}
+C {lab_pin.sym} 1620 4000 0 0 {name=l1248 lab=vss}
+C {sym/pfet.sym} 2000 4000 0 0 {name=Na2p model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 2020 3970 0 0 {name=l1249 lab=trim2}
+C {lab_pin.sym} 2020 4030 0 0 {name=l1250 lab=add2}
+C {lab_pin.sym} 1980 4000 0 0 {name=l1251 lab=trim4}
+C {lab_pin.sym} 2020 4000 0 0 {name=l1252 lab=vdd}
+C {sym/pfet.sym} 0 4250 0 0 {name=Nk3u model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 20 4220 0 0 {name=l1253 lab=vdd}
+C {lab_pin.sym} 20 4280 0 0 {name=l1254 lab=keep3}
+C {lab_pin.sym} -20 4250 0 0 {name=l1255 lab=trim4}
+C {lab_pin.sym} 20 4250 0 0 {name=l1256 lab=vdd}
+C {sym/nfet.sym} 400 4250 0 0 {name=Nk3n model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 420 4220 0 0 {name=l1257 lab=keep3}
+C {lab_pin.sym} 420 4280 0 0 {name=l1258 lab=trimb3}
+C {lab_pin.sym} 380 4250 0 0 {name=l1259 lab=trim4}
+C {lab_pin.sym} 420 4250 0 0 {name=l1260 lab=vss}
+C {sym/pfet.sym} 800 4250 0 0 {name=Nk3p model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 820 4220 0 0 {name=l1261 lab=trimb3}
+C {lab_pin.sym} 820 4280 0 0 {name=l1262 lab=keep3}
+C {lab_pin.sym} 780 4250 0 0 {name=l1263 lab=trimb4}
+C {lab_pin.sym} 820 4250 0 0 {name=l1264 lab=vdd}
+C {sym/nfet.sym} 1200 4250 0 0 {name=Na3d model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 1220 4220 0 0 {name=l1265 lab=add3}
+C {lab_pin.sym} 1220 4280 0 0 {name=l1266 lab=vss}
+C {lab_pin.sym} 1180 4250 0 0 {name=l1267 lab=trim4}
+C {lab_pin.sym} 1220 4250 0 0 {name=l1268 lab=vss}
+C {sym/nfet.sym} 1600 4250 0 0 {name=Na3n model=nmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 1620 4220 0 0 {name=l1269 lab=add3}
+C {lab_pin.sym} 1620 4280 0 0 {name=l1270 lab=trim3}
+C {lab_pin.sym} 1580 4250 0 0 {name=l1271 lab=trimb4}
+C {lab_pin.sym} 1620 4250 0 0 {name=l1272 lab=vss}
+C {sym/pfet.sym} 2000 4250 0 0 {name=Na3p model=pmos_rvt nfin=2 l=21n}
+C {lab_pin.sym} 2020 4220 0 0 {name=l1273 lab=trim3}
+C {lab_pin.sym} 2020 4280 0 0 {name=l1274 lab=add3}
+C {lab_pin.sym} 1980 4250 0 0 {name=l1275 lab=trim4}
+C {lab_pin.sym} 2020 4250 0 0 {name=l1276 lab=vdd}
+C {sym/cap.sym} 0 4500 0 0 {name=C3 value=\{wire_cap\}}
+C {lab_pin.sym} 0 4470 0 0 {name=l1277 lab=en}
+C {lab_pin.sym} 0 4530 0 0 {name=l1278 lab=vss}
+C {sym/cap.sym} 400 4500 0 0 {name=C4 value=\{wire_cap\}}
+C {lab_pin.sym} 400 4470 0 0 {name=l1279 lab=enb}
+C {lab_pin.sym} 400 4530 0 0 {name=l1280 lab=vss}
+C {sym/cap.sym} 800 4500 0 0 {name=C5 value=\{wire_cap\}}
+C {lab_pin.sym} 800 4470 0 0 {name=l1281 lab=enb_n}
+C {lab_pin.sym} 800 4530 0 0 {name=l1282 lab=vss}
+C {sym/cap.sym} 1200 4500 0 0 {name=C6 value=\{wire_cap\}}
+C {lab_pin.sym} 1200 4470 0 0 {name=l1283 lab=fon}
+C {lab_pin.sym} 1200 4530 0 0 {name=l1284 lab=vss}
+C {sym/cap.sym} 1600 4500 0 0 {name=C7 value=\{wire_cap\}}
+C {lab_pin.sym} 1600 4470 0 0 {name=l1285 lab=fonb}
+C {lab_pin.sym} 1600 4530 0 0 {name=l1286 lab=vss}
+C {sym/cap.sym} 2000 4500 0 0 {name=C8 value=\{wire_cap\}}
+C {lab_pin.sym} 2000 4470 0 0 {name=l1287 lab=fonb_n}
+C {lab_pin.sym} 2000 4530 0 0 {name=l1288 lab=vss}
+C {sym/cap.sym} 2400 4500 0 0 {name=C9 value=\{wire_cap\}}
+C {lab_pin.sym} 2400 4470 0 0 {name=l1289 lab=fub}
+C {lab_pin.sym} 2400 4530 0 0 {name=l1290 lab=vss}
+C {sym/cap.sym} 2800 4500 0 0 {name=C10 value=\{wire_cap\}}
+C {lab_pin.sym} 2800 4470 0 0 {name=l1291 lab=swu}
+C {lab_pin.sym} 2800 4530 0 0 {name=l1292 lab=vss}
+C {sym/cap.sym} 0 4750 0 0 {name=C11 value=\{wire_cap\}}
+C {lab_pin.sym} 0 4720 0 0 {name=l1293 lab=swd}
+C {lab_pin.sym} 0 4780 0 0 {name=l1294 lab=vss}
+C {sym/cap.sym} 400 4750 0 0 {name=C12 value=\{wire_cap\}}
+C {lab_pin.sym} 400 4720 0 0 {name=l1295 lab=ps}
+C {lab_pin.sym} 400 4780 0 0 {name=l1296 lab=vss}
+C {sym/cap.sym} 800 4750 0 0 {name=C13 value=\{wire_cap\}}
+C {lab_pin.sym} 800 4720 0 0 {name=l1297 lab=ns}
+C {lab_pin.sym} 800 4780 0 0 {name=l1298 lab=vss}
+C {sym/cap.sym} 1200 4750 0 0 {name=C14 value=\{wire_cap\}}
+C {lab_pin.sym} 1200 4720 0 0 {name=l1299 lab=pr1}
+C {lab_pin.sym} 1200 4780 0 0 {name=l1300 lab=vss}
+C {sym/cap.sym} 1600 4750 0 0 {name=C15 value=\{wire_cap\}}
+C {lab_pin.sym} 1600 4720 0 0 {name=l1301 lab=pr2}
+C {lab_pin.sym} 1600 4780 0 0 {name=l1302 lab=vss}
+C {sym/cap.sym} 2000 4750 0 0 {name=C16 value=\{wire_cap\}}
+C {lab_pin.sym} 2000 4720 0 0 {name=l1303 lab=pt}
+C {lab_pin.sym} 2000 4780 0 0 {name=l1304 lab=vss}
+C {sym/cap.sym} 2400 4750 0 0 {name=C17 value=\{wire_cap\}}
+C {lab_pin.sym} 2400 4720 0 0 {name=l1305 lab=itrim}
+C {lab_pin.sym} 2400 4780 0 0 {name=l1306 lab=vss}
+C {sym/cap.sym} 2800 4750 0 0 {name=C18 value=\{wire_cap\}}
+C {lab_pin.sym} 2800 4720 0 0 {name=l1307 lab=nr1}
+C {lab_pin.sym} 2800 4780 0 0 {name=l1308 lab=vss}
+C {sym/cap.sym} 0 5000 0 0 {name=C19 value=\{wire_cap\}}
+C {lab_pin.sym} 0 4970 0 0 {name=l1309 lab=pd}
+C {lab_pin.sym} 0 5030 0 0 {name=l1310 lab=vss}
+C {sym/cap.sym} 400 5000 0 0 {name=C20 value=\{wire_cap\}}
+C {lab_pin.sym} 400 4970 0 0 {name=l1311 lab=po}
+C {lab_pin.sym} 400 5030 0 0 {name=l1312 lab=vss}
+C {sym/cap.sym} 800 5000 0 0 {name=C21 value=\{wire_cap\}}
+C {lab_pin.sym} 800 4970 0 0 {name=l1313 lab=sd0}
+C {lab_pin.sym} 800 5030 0 0 {name=l1314 lab=vss}
+C {sym/cap.sym} 1200 5000 0 0 {name=C22 value=\{wire_cap\}}
+C {lab_pin.sym} 1200 4970 0 0 {name=l1315 lab=sd1}
+C {lab_pin.sym} 1200 5030 0 0 {name=l1316 lab=vss}
+C {sym/cap.sym} 1600 5000 0 0 {name=C23 value=\{wire_cap\}}
+C {lab_pin.sym} 1600 4970 0 0 {name=l1317 lab=sd2}
+C {lab_pin.sym} 1600 5030 0 0 {name=l1318 lab=vss}
+C {sym/cap.sym} 2000 5000 0 0 {name=C24 value=\{wire_cap\}}
+C {lab_pin.sym} 2000 4970 0 0 {name=l1319 lab=sd3}
+C {lab_pin.sym} 2000 5030 0 0 {name=l1320 lab=vss}
+C {sym/cap.sym} 2400 5000 0 0 {name=C25 value=\{wire_cap\}}
+C {lab_pin.sym} 2400 4970 0 0 {name=l1321 lab=sd4}
+C {lab_pin.sym} 2400 5030 0 0 {name=l1322 lab=vss}
+C {sym/cap.sym} 2800 5000 0 0 {name=C26 value=\{wire_cap\}}
+C {lab_pin.sym} 2800 4970 0 0 {name=l1323 lab=so0}
+C {lab_pin.sym} 2800 5030 0 0 {name=l1324 lab=vss}
+C {sym/cap.sym} 0 5250 0 0 {name=C27 value=\{wire_cap\}}
+C {lab_pin.sym} 0 5220 0 0 {name=l1325 lab=so1}
+C {lab_pin.sym} 0 5280 0 0 {name=l1326 lab=vss}
+C {sym/cap.sym} 400 5250 0 0 {name=C28 value=\{wire_cap\}}
+C {lab_pin.sym} 400 5220 0 0 {name=l1327 lab=so2}
+C {lab_pin.sym} 400 5280 0 0 {name=l1328 lab=vss}
+C {sym/cap.sym} 800 5250 0 0 {name=C29 value=\{wire_cap\}}
+C {lab_pin.sym} 800 5220 0 0 {name=l1329 lab=so3}
+C {lab_pin.sym} 800 5280 0 0 {name=l1330 lab=vss}
+C {sym/cap.sym} 1200 5250 0 0 {name=C30 value=\{wire_cap\}}
+C {lab_pin.sym} 1200 5220 0 0 {name=l1331 lab=so4}
+C {lab_pin.sym} 1200 5280 0 0 {name=l1332 lab=vss}
+C {sym/cap.sym} 1600 5250 0 0 {name=C31 value=\{wire_cap\}}
+C {lab_pin.sym} 1600 5220 0 0 {name=l1333 lab=so5}
+C {lab_pin.sym} 1600 5280 0 0 {name=l1334 lab=vss}
+C {sym/cap.sym} 2000 5250 0 0 {name=C32 value=\{wire_cap\}}
+C {lab_pin.sym} 2000 5220 0 0 {name=l1335 lab=trimb0}
+C {lab_pin.sym} 2000 5280 0 0 {name=l1336 lab=vss}
+C {sym/cap.sym} 2400 5250 0 0 {name=C33 value=\{wire_cap\}}
+C {lab_pin.sym} 2400 5220 0 0 {name=l1337 lab=trimb1}
+C {lab_pin.sym} 2400 5280 0 0 {name=l1338 lab=vss}
+C {sym/cap.sym} 2800 5250 0 0 {name=C34 value=\{wire_cap\}}
+C {lab_pin.sym} 2800 5220 0 0 {name=l1339 lab=trimb2}
+C {lab_pin.sym} 2800 5280 0 0 {name=l1340 lab=vss}
+C {sym/cap.sym} 0 5500 0 0 {name=C35 value=\{wire_cap\}}
+C {lab_pin.sym} 0 5470 0 0 {name=l1341 lab=trimb3}
+C {lab_pin.sym} 0 5530 0 0 {name=l1342 lab=vss}
+C {sym/cap.sym} 400 5500 0 0 {name=C36 value=\{wire_cap\}}
+C {lab_pin.sym} 400 5470 0 0 {name=l1343 lab=trimb4}
+C {lab_pin.sym} 400 5530 0 0 {name=l1344 lab=vss}
+C {sym/cap.sym} 800 5500 0 0 {name=C37 value=\{wire_cap\}}
+C {lab_pin.sym} 800 5470 0 0 {name=l1345 lab=keep0}
+C {lab_pin.sym} 800 5530 0 0 {name=l1346 lab=vss}
+C {sym/cap.sym} 1200 5500 0 0 {name=C38 value=\{wire_cap\}}
+C {lab_pin.sym} 1200 5470 0 0 {name=l1347 lab=keep1}
+C {lab_pin.sym} 1200 5530 0 0 {name=l1348 lab=vss}
+C {sym/cap.sym} 1600 5500 0 0 {name=C39 value=\{wire_cap\}}
+C {lab_pin.sym} 1600 5470 0 0 {name=l1349 lab=keep2}
+C {lab_pin.sym} 1600 5530 0 0 {name=l1350 lab=vss}
+C {sym/cap.sym} 2000 5500 0 0 {name=C40 value=\{wire_cap\}}
+C {lab_pin.sym} 2000 5470 0 0 {name=l1351 lab=keep3}
+C {lab_pin.sym} 2000 5530 0 0 {name=l1352 lab=vss}
+C {sym/cap.sym} 2400 5500 0 0 {name=C41 value=\{wire_cap\}}
+C {lab_pin.sym} 2400 5470 0 0 {name=l1353 lab=add0}
+C {lab_pin.sym} 2400 5530 0 0 {name=l1354 lab=vss}
+C {sym/cap.sym} 2800 5500 0 0 {name=C42 value=\{wire_cap\}}
+C {lab_pin.sym} 2800 5470 0 0 {name=l1355 lab=add1}
+C {lab_pin.sym} 2800 5530 0 0 {name=l1356 lab=vss}
+C {sym/cap.sym} 0 5750 0 0 {name=C43 value=\{wire_cap\}}
+C {lab_pin.sym} 0 5720 0 0 {name=l1357 lab=add2}
+C {lab_pin.sym} 0 5780 0 0 {name=l1358 lab=vss}
+C {sym/cap.sym} 400 5750 0 0 {name=C44 value=\{wire_cap\}}
+C {lab_pin.sym} 400 5720 0 0 {name=l1359 lab=add3}
+C {lab_pin.sym} 400 5780 0 0 {name=l1360 lab=vss}
