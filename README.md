@@ -148,7 +148,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | Cell | Ports | Design |
 |---|---|---|
 | `pfd` | vdd vss ref fb up upb dn dnb | Static set-reset flip-flops with D high and an AND reset through a delay. The reset drives two symmetric XOR gates whose other inputs come through matching buffers, so the reset overlap is cancelled on UP and DN. The matching path is shorter than the reset path by a designed skew (29 ps at tt, 38 ps at ss), so UP and DN always carry equal minimum pulses and the transfer has gain through zero. |
-| `cp` | vdd vss upb dn vctrl iref trim4..0 cp_en force_up | Source-switched pump with the switch at the source of each current device, low-Vt devices for headroom at 0.2 and 0.5 V, and replica switches that keep both sides at the same density. The 5 uA of iref enters a trim mirror of 336 nm devices whose load is a PMOS diode. The UP source is three times that diode, and a second copy of the same size feeds the DN reference, so the UP path has two mirrors and the DN path three. The trim has two segments that meet at code 16. Below it, fins are added on the output side of the trim mirror (12 fixed, 1, 2, 4 and 8 for trim0..3 while trim4 is low, and 16 for trim4), so code k gives (12 + k)/28 of code 16. From code 16 up, fins are taken off the diode side (13 fixed, and 1, 2, 4 and 8 that stay in unless trim4 and their bit are both high), so code k gives 28/(44 - k). Every fin group has a source switch of its own size, so the switch drops match, and small static gates decode the groups from the trim bits and their complements. iref rises about 40 mV towards code 31, so slvt cascodes whose gates sit on iref hold the drains on both sides of the trim mirror alike. |
+| `cp` | vdd vss upb dn vctrl iref trim4..0 cp_en force_up | Source-switched pump with the switch at the source of each current device, low-Vt devices for headroom at 0.2 and 0.5 V, and replica switches that keep both sides at the same density. The 5 uA of iref enters a trim mirror of 336 nm devices whose load is a PMOS diode. The UP source (26 fins) copies that diode (8 fins), and a second copy of the same size feeds the DN reference, so the UP path has two mirrors and the DN path three. The trim has two segments that meet at code 16. Below it, fins are added on the output side of the trim mirror (12 fixed, 1, 2, 4 and 8 for trim0..3 while trim4 is low, and 16 for trim4), so code k gives (12 + k)/28 of code 16. From code 16 up, fins are taken off the diode side (13 fixed, and 1, 2, 4 and 8 that stay in unless trim4 and their bit are both high), so code k gives 28/(44 - k). Every fin group has a source switch of its own size, so the switch drops match. Transmission gates with a pull-up or pull-down decode the groups from the trim bits and their complements. iref rises about 40 mV towards code 31, and an slvt cascode whose gate sits on iref makes the output side's drains follow it. Those drains sit about 150 mV below the diode's, so the output runs about 5% short at code 16, which the 26 fins in place of 24 make up. |
 | `lpf` | vctrl vint vss | R 8.6 kOhm in series with C1 11 pF, C2 0.44 pF across both, scaled by the corner. R was lowered from the plan's 12 kOhm because the ring's measured Kvco/f is about 1.25 /V, not 0.9. |
 | `preset` | vdd vss vctrl vint vref preset_en vctrl_en | Two-stage tap buffer with n and p input pairs, so it works from the 0.2 V tap to the 0.5 V tap. It senses vint itself and drives it through a switch that lies inside its feedback, so the switch carries no error into the held level. A second switch from the buffer's output onto vctrl has its own enable, which the gain calibration keeps open. The buffer draws current only while preset_en is high, and its output then floats, so nothing leaks into vint. |
 | `vco` | vdd vss vctrl vbn band3..0 out | Three current-starved inverters with equal loads. A two-branch degenerated V-I converter plus a temperature-flat fixed current from the bias sets the starving current. Four graded switched capacitors per stage give 16 bands, with steps of at most 6% at tt and 8% at ss. For jitter the converter is 13 times and the stages twice the first cut, and the fixed current's gates take vbn through a 0.5 MHz low-pass. |
@@ -171,24 +171,23 @@ The nominal law follows from the fin counts alone:
 | 16 to 31 | 44 - k fins | 28 fins | 28/(44 - k) |
 
 Nominally code 0 gives 0.43 and code 31 gives 2.15 times code 16. The steps are 8.3% at code 0, 3.7% either side of
-code 16 and 7.7% at code 31, and the steps from code 12 to 13 and from 19 to 20 are 4.2%. The measured currents
-below are schematic figures from runs of the pump and the clocked bias alone, with force_up high into vctrl held by a
-source, at commit 0fdd460. Each run starts from the bias's operating point, waits 40 reference cycles at code 16,
-and then counts the charge over five reference cycles at each code after two settling cycles. The bias supplies
-iref, so the figures include its own output resistance.
+code 16 and 7.7% at code 31, and the steps from code 12 to 13 and from 19 to 20 are 4.2%. The measured currents below
+are schematic figures from runs of the pump and the clocked bias alone, with force_up high into vctrl held by a
+source, at commit 4e41264. Each run starts from the bias's operating point, waits 40 reference cycles at code 16, and
+then counts the charge over five reference cycles at each code after two settling cycles. The bias supplies iref, so
+the figures include its own output resistance. Code 16 is given in uA and the other codes as ratios to it.
 
 | Code | tt, 0.2 V | tt, 0.35 V | tt, 0.5 V | ss, 0.35 V | ff, 0.35 V | Nominal |
 |---|---|---|---|---|---|---|
-| 0 | 0.445 | 0.442 | 0.442 | 0.455 | 0.440 | 0.429 |
-| 8 | 0.724 | 0.723 | 0.724 | 0.728 | 0.722 | 0.714 |
-| 16 | 15.34 uA | 14.96 uA | 14.35 uA | 15.27 uA | 15.27 uA | 1 |
-| 24 | 1.377 | 1.379 | 1.374 | 1.364 | 1.383 | 1.400 |
-| 31 | 2.075 | 2.077 | 2.050 | 2.017 | 2.095 | 2.154 |
+| 0 | 0.450 | 0.446 | 0.445 | 0.459 | 0.445 | 0.429 |
+| 8 | 0.727 | 0.726 | 0.725 | 0.730 | 0.725 | 0.714 |
+| 16 | 15.27 uA | 14.90 uA | 14.35 uA | 15.30 uA | 15.09 uA | 1 |
+| 24 | 1.376 | 1.379 | 1.378 | 1.367 | 1.382 | 1.400 |
+| 31 | 2.072 | 2.079 | 2.067 | 2.030 | 2.091 | 2.154 |
 
-At tt into 0.35 V the current rises at every code. Its steps are 7.8% at code 0, 3.6% and 3.5% either side of code
-16 and 7.3% at code 31, and the largest step between codes 12 and 20 is 4.0% (codes 12 to 13). The mirrors still
-compress a little at the top, by 3.6% at code 31 at tt and 6.4% at ss, where the 0.665 V supply leaves the least
-headroom.
+At tt into 0.35 V the current rises at every code. Its steps are 7.7% at code 0, 3.5% either side of code 16 and 7.3%
+at code 31, and the largest step between codes 12 and 20 is 4.0% (codes 19 to 20). The mirrors still compress a
+little at the top, by 3.5% at code 31 at tt and 5.7% at ss, where the 0.665 V supply leaves the least headroom.
 
 ## Benches
 

@@ -117,9 +117,17 @@ simulations.
   code 31), and each of the four mirrors on the UP path lost 1.8 to 4.3%. Wider and longer mirrors did not cure it.
   The kit's FinFETs change about 3% per 100 mV of drain voltage at every length from 42 to 672 nm, and four times the
   fins reached only 2.01 while code 16 moved by up to 11%. The UP source now copies the PMOS diode that loads the trim
-  mirror, which takes two mirrors out of the UP path, and slvt cascodes on iref hold the trim mirror's drains alike.
-  Code 31 is 2.08 times code 16 at tt and 2.02 at ss, where the bias's own output resistance and the 0.665 V supply
-  take the rest.
+  mirror, which takes two mirrors out of the UP path, and an slvt cascode on iref makes the output side's drains
+  follow iref. Code 31 is 2.08 times code 16 at tt and 2.03 at ss, where the bias's own output resistance and the
+  0.665 V supply take the rest.
+- **The seeded starts at ff found no operating point.** Two causes were found. With NAND and NOR decode gates, some
+  stacked nodes sat between two off devices at most codes, and static runs at ff and -40 C failed at 9 of the 32 codes
+  with the whole matrix at NaN. The enables now come from transmission gates with a pull-up or pull-down, which leave
+  no node floating. The PFD-pump bench's seeded start still failed on seed 1 at ff, at both wire loads, because of an
+  slvt cascode stacked on the diode side of the trim mirror. That cascode was dropped and only the output side keeps
+  one. Its drains then sit about 150 mV below the diode's and the output runs about 5% short at code 16, so the UP
+  source and the DN copy are 26 fins over an 8-fin reference in place of 24. The seeded start converges at tt, ss and
+  ff for seeds 1 to 10 at both wire loads.
 
 ## Divider
 
