@@ -390,13 +390,14 @@ C {lab_pin.sym} 1820 2430 0 0 {name=l266 lab=vss}
 C {sym/cap.sym} 0 2620 0 0 {name=Cw30 value=\{wire_cap\}}
 C {lab_pin.sym} 0 2590 0 0 {name=l267 lab=out}
 C {lab_pin.sym} 0 2650 0 0 {name=l268 lab=vss}
-C {sym/res.sym} 260 2620 0 0 {name=Rvbn value=\{10k*res_scale\}}
+C {sym/res.sym} 260 2620 0 0 {name=Rvbn value=\{2.56meg*res_scale\}}
 C {lab_pin.sym} 260 2590 0 0 {name=l269 lab=vbn}
 C {lab_pin.sym} 260 2650 0 0 {name=l270 lab=vbnf}
-T {10k with Cvbn: a 0.5 MHz low-pass on vbn, so the bias cell's noise is cut before the 13x fixed current copies it into every stage. Cvbn charges from the bias's 5 uA vbn diode, so at a cold start vbnf takes microseconds} 280 2610 0 0 0.2 0.2 {}
-C {sym/cap.sym} 520 2620 0 0 {name=Cvbn value=\{32p*cap_scale\}}
+T {2.56M with Cvbn: a 31 kHz low-pass on vbn, so the bias cell's noise is cut before the 13x fixed current copies it into every stage. Rvbn is this large because its own noise above the corner falls as 1/(R C^2), and Cvbn must stay small} 280 2610 0 0 0.2 0.2 {}
+C {sym/cap.sym} 520 2620 0 0 {name=Cvbn value=\{2p*cap_scale\}}
 C {lab_pin.sym} 520 2590 0 0 {name=l271 lab=vbnf}
 C {lab_pin.sym} 520 2650 0 0 {name=l272 lab=vss}
+T {2 pF: bias_fast charges it through the bias's vbn diode, about 36 ns with the bias's own 1 pF} 540 2670 0 0 0.2 0.2 {}
 C {sym/cap.sym} 780 2620 0 0 {name=Cw31 value=\{wire_cap\}}
 C {lab_pin.sym} 780 2590 0 0 {name=l273 lab=vbnf}
 C {lab_pin.sym} 780 2650 0 0 {name=l274 lab=vss}
@@ -405,4 +406,4 @@ C {lab_pin.sym} 1060 2590 0 0 {name=l275 lab=vbn}
 C {lab_pin.sym} 1020 2620 0 0 {name=l276 lab=bias_fast}
 C {lab_pin.sym} 1060 2650 0 0 {name=l277 lab=vbnf}
 C {lab_pin.sym} 1060 2620 0 0 {name=l278 lab=vss}
-T {slvt, 16 fins: 0.7 to 0.8k on at ss and 0.665 V, far below the 11k of the bias's vbn diode; 2.5G or more off, across Rvbn} 1080 2600 0 0 0.2 0.2 {}
+T {slvt, 16 fins: 0.7 to 0.8k on at ss and 0.665 V, far below the 11k of the bias's vbn diode, and 2.5G or more off} 1080 2600 0 0 0.2 0.2 {}
