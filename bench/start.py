@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 import loop
@@ -81,10 +83,19 @@ def body(supply, fast, analysis, guess=""):
 PROBES = ["v(vbn)", "v(xvco.vbnf)", "i(viref)"] + current_probes()
 
 
+def filter_guess(guess):
+    """GUESS, a .nodeset card, with vbnf at its vbn."""
+    found = re.search(r"\bv\(vbn\)=(\S+)", guess)
+    if not guess.startswith(".nodeset ") or not found:
+        raise measure.MeasureError("the bias guess sets no vbn")
+    return f"{guess} v(xvco.vbnf)={found[1]}"
+
+
 def final_state(point):
     """Every probe at the operating point of the same cells with bias_fast low, guided by the bias alone's operating
     point as in the ring bench."""
-    guess = ring.bias_guess(point, point.vdd, point.temp, "start")
+    # Without vbnf in the guess, gmin and source stepping both failed at ss and -40 C behind the 2.56 MOhm Rvbn.
+    guess = filter_guess(ring.bias_guess(point, point.vdd, point.temp, "start"))
     table, seconds = sim.simulate(point, "start_op", body("{vdd}", "0", ".op", guess), PROBES,
                                   includes=[sim.ROOT / "bench" / "drivers.spice"])
     return {probe: float(table[probe][0]) for probe in PROBES}, fixed_current(table)[0], seconds

@@ -94,3 +94,22 @@ def test_settling_error_reaches_a_stop_at_the_waveform_end():
     v = np.where(t > 1.318e-6, 0.34, 0.33)
     error = start.settling_error_pct(t, v, 0.33, 1.256e-6, 1.32e-6)
     assert error == pytest.approx(0.01 / 0.33 * 100 / 2, rel=0.02)
+
+
+# OPERATING POINT GUESS
+
+def test_filter_guess_copies_vbn():
+    guess = start.filter_guess(".nodeset v(xbias.vn)=0.21 v(vbn)=0.3256 v(vbp)=0.41")
+    assert guess.endswith(" v(xvco.vbnf)=0.3256")
+    assert "v(xbias.vn)=0.21" in guess
+
+
+def test_filter_guess_takes_vbn_not_a_neighbour():
+    guess = start.filter_guess(".nodeset v(xbias.vbn2)=0.5 v(vbn)=0.33 v(vbnx)=0.6")
+    assert guess.endswith(" v(xvco.vbnf)=0.33")
+
+
+def test_filter_guess_fails_without_vbn():
+    for guess in (".nodeset v(vbp)=0.41", "", "v(vbn)=0.33", ".ic v(vbn)=0.33"):
+        with pytest.raises(MeasureError):
+            start.filter_guess(guess)
