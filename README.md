@@ -152,7 +152,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `cp` | vdd vss upb dn vctrl iref trim4..0 cp_en force_up | Source-switched pump with the switch at the source of each current device, low-Vt devices for headroom at 0.2 and 0.5 V, and replica switches that keep both sides at the same density. The trim switches fins off the diode side of the input mirror (46 minus the code, against 30 fins out), so the steps grow with the code. Every fin group has a source switch of its own size, so the switch drops match. At tt, into 0.35 V, the current is 10.2 uA at code 0, 15.0 uA at code 16 and 26.7 uA at code 31 (0.68 to 1.78 times), with steps of 2.0% at code 0, 3% either side of code 16 and 5.2% at code 31 (schematic, short force_up runs of the pfdcp bench's deck). The top falls short of the 2.0 that the fin ratio gives because the mirrors compress at twice the current. |
 | `lpf` | vctrl vint vss | R 8.6 kOhm in series with C1 11 pF, C2 0.44 pF across both, scaled by the corner. R was lowered from the plan's 12 kOhm because the ring's measured Kvco/f is about 1.25 /V, not 0.9. |
 | `preset` | vdd vss vctrl vint vref preset_en vctrl_en | Two-stage tap buffer with n and p input pairs, so it works from the 0.2 V tap to the 0.5 V tap. It senses vint itself and drives it through a switch that lies inside its feedback, so the switch carries no error into the held level. A second switch from the buffer's output onto vctrl has its own enable, which the gain calibration keeps open. The buffer draws current only while preset_en is high, and its output then floats, so nothing leaks into vint. |
-| `vco` | vdd vss vctrl vbn band3..0 out bias_fast | Three current-starved inverters with equal loads. A two-branch degenerated V-I converter plus a temperature-flat fixed current from the bias sets the starving current. Four graded switched capacitors per stage give 16 bands, with steps of at most 6% at tt and 8% at ss. For jitter the converter is 13 times and the stages twice the first cut, and the fixed current's gates take vbn through a 0.5 MHz low-pass (Rvbn, Cvbn). An slvt switch of 16 fins across Rvbn is closed while `bias_fast` is high. Even so, vbnf ends the BIAS wait 19 to 56% short of its final value, because Cvbn charges through the bias's 5 uA vbn diode (`start` bench, open). |
+| `vco` | vdd vss vctrl vbn band3..0 out bias_fast | Three current-starved inverters with equal loads. A two-branch degenerated V-I converter plus a temperature-flat fixed current from the bias sets the starving current. Four graded switched capacitors per stage give 16 bands, with steps of at most 6% at tt and 8% at ss. For jitter the converter is 13 times and the stages twice the first cut, and the fixed current's gates take vbn through a 31 kHz low-pass (Rvbn 2.56 MOhm, Cvbn 2 pF). An slvt switch of 16 fins across Rvbn is closed while `bias_fast` is high, and Cvbn is small enough to charge through the bias's 5 uA vbn diode within the BIAS wait. |
 | `presc` | vdd vss clk mc out | TSPC 4/5 prescaler; mc high divides by 5, sampled on the rising output edge. |
 | `cnt` | vdd vss clk rst_n p2..0 s1..0 mc fb pcnt3..0 | Swallow and program counters of resettable flip-flops, fb from a flip-flop so it cannot glitch, and a 4-bit Gray counter of the prescaler output. |
 | `obuf` | vdd vss in out | Four inverters tapered by 3 into 50 fF, 27 ps edges at 4.75 GHz. |
@@ -217,13 +217,27 @@ control voltage of a cold start, and bias_fast driven through two FinFET inverte
 BIAS wait and low after. The final values come from an operating point of the same cells with bias_fast low. The row
 reads vbnf, the node that the switch and filter set and the figure that the review asked for. The ring's fixed
 current, taken from the device currents, lies 2 to 3 times further off in share, because a drain current's share of
-change is gm·V/I times that of its gate voltage. In `signoff sim` runs at commit 84187b9 (schematic) vbnf ended the
-wait 33.3% short at tt, 56.3% at ss and 18.6% at ff. At the crossings, run once outside CI, it was 42.2% at ss and
--40 C, 36.8% at ff, 105 C and 0.665 V, and 35.3% and 30.1% at tt with R and C at +20% and -20%. A scratch deck from
-the bias bench's 1 us supply ramp, with the wait counted from the ramp's end, gave 23.4% at tt. Each corner costs
-1.5 to 2.7 CPU minutes. The ring bench at tt moved by at most 0.15 points of overlap and 0.02% of range with the
-switch added (commit d098a95 against 4edeb06), and the jitter estimate at tt (`bench/noise.py`, commit 84187b9
-against 4edeb06) gave 2.540 ps for the ring with the switch and 2.541 ps without.
+change is gm·V/I times that of its gate voltage. With bias_fast high, Cvbn and the bias's own 1 pF charge through
+the bias's vbn diode, which at tt settles with about 36 ns after the bias core's overshoot of 2% near 80 ns. Once
+bias_fast falls, vbnf holds what is left for Rvbn Cvbn (5.1 us).
+
+| Point | vbnf error | Run |
+|---|---|---|
+| tt | 0.055% | `signoff sim`, commit 75501e6 |
+| ss | 0.041% | `signoff sim`, commit f70b1e9 |
+| ff | 0.036% | `signoff sim`, commit f70b1e9 |
+| ss, -40 C | 0.346% | `signoff sim`, commit 75501e6 |
+| ff, 105 C, 0.665 V | 0.022% | `signoff sim`, commit 75501e6 |
+| tt, R and C +20% | 0.242% | `signoff sim`, commit 75501e6 |
+| tt, R and C -20% | 0.020% | `signoff sim`, commit 75501e6 |
+
+These are schematic figures. The row is met at its three corners, but two crossings miss it, because vbn itself is
+still 0.23 to 0.33% off at the end of the wait. In scratch runs with a 96-cycle wait (bench constant only, the logic
+unchanged) they read 0.039% at ss and -40 C and 0.026% at tt with R and C at +20%. Each corner costs 3.5 to 8 CPU
+minutes. The jitter estimate at tt (`bench/noise.py`) gave 2.514 ps for the ring and 3.186 ps in all with the
+netlists of f70b1e9, against 2.561 and 3.222 ps at 7c984f1. The ring bench at tt (commit 75501e6) moved by at most 0.03% of range and
+0.14 points of overlap against a scratch run of the 10 kOhm, 32 pF filter. The bias bench, which has no `vco`, still
+starts at ss (started 1).
 
 The cal bench follows the gain calibration itself. The preset first holds vint at the 0.35 V tap, where the band
 search leaves it, with the pump off. It then moves to the 0.275 V tap, the vctrl switch opens 24 reference cycles
@@ -437,8 +451,8 @@ skipped.
 
 `bias_fast` is high from reset through IDLE and BIAS and low from PRESET on, so it is low whenever the band search
 counts and whenever the loop runs. While it is high the ring's fixed current follows the bias at once. The filter
-that keeps the bias's noise out of the ring (10 kOhm and 32 pF at the typical scales) would otherwise settle about
-1.7 us after the bias, long after the 64-cycle BIAS wait. Like every other core control it comes from a flip-flop,
+that keeps the bias's noise out of the ring (2.56 MOhm and 2 pF at the typical scales, 5.1 us) would otherwise
+settle long after the 64-cycle BIAS wait. Like every other core control it comes from a flip-flop,
 which reset sets.
 
 ### Band search and check

@@ -71,11 +71,36 @@ simulations.
   through Rvbn, and vbn comes from a 5 uA diode of 87 uS at tt. With bias_fast low, the `start` bench at tt ends the
   64-cycle BIAS wait with vbn 37% low, iref under 1 uA and vbnf 66% low, where the bias alone has settled by 200 ns.
   The bias_fast switch across Rvbn halves the vbnf error (33% at tt), but the charge must still come through the
-  bias's vbn branch, whose time constant with Cvbn is about 0.38 us. The row `ring_bias_start` stays open. In a
+  bias's vbn branch, whose time constant with Cvbn is about 0.38 us. The row `ring_bias_start` stayed open. In a
   scratch deck (not committed), a vbn leg of its own for the ring in the bias, 16 times its vbn branch, left vbnf
   0.37% high at the end of the wait at tt and freed the shared vbn. Its gate load on vp slowed the bias core,
   though, so iref was still 9% off, and a leg of 32 times was worse (vbnf 0.97%). That leg needs a sizing of its
   own in the bias cell, with less gate area on vp.
+- **A smaller Cvbn at the same 0.5 MHz made the ring noisier.** With bias_fast high, Cvbn charges through the
+  bias's vbn diode (about 11.5 kOhm at tt) together with the bias's own 1 pF on vbn, so the filter's capacitor sets
+  the start and its resistor does not. We tried three filters on edited copies of the netlists (start bench, and
+  `bench/noise.py` at tt, against 2.561 ps for the ring and 3.222 ps in all at 7c984f1):
+
+  | Rvbn, Cvbn | vbnf at tt | vbnf at ss | ring, total jitter at tt |
+  |---|---|---|---|
+  | 80 kOhm, 4 pF | 0.41% | not run | not run |
+  | 160 kOhm, 2 pF | 0.046% | 0.025% | 3.439 ps, 3.957 ps |
+  | 640 kOhm, 0.5 pF | 0.095% | not run | not run |
+
+  At 4 pF vbn itself was still 0.40% off, settling with 57 ns. At 0.5 pF most of the error came after bias_fast
+  fell, from the switch's charge on the small capacitor. The 2 pF filter met the row but the ring's bias share rose
+  from 1.98 to 3.04 ps, because above the corner Rvbn's own noise on vbnf goes as 1/(R C^2) and so grows with R at
+  a fixed corner. The filter is now 2.56 MOhm and 2 pF, which keeps R C^2 and moves the corner to 31 kHz, where the
+  loop removes the resistor's low-frequency noise. It gives 2.514 ps for the ring and 3.186 ps in all at tt.
+- **The start bench's operating point failed at ss and -40 C behind the 2.56 MOhm Rvbn.** Gmin and source stepping
+  both failed at the bias core's nodes, where 10 kOhm, 160 kOhm and 1 MOhm converged from the same guess. The guess
+  now sets vbnf at vbn as well.
+- **At two crossings vbnf still ends the BIAS wait off by more than 0.1%.** It reads 0.35% at ss and -40 C and
+  0.24% at tt with R and C at +20%. The bias core overshoots vbn by about 2% (near 130 ns at ss and -40 C), and with
+  Cvbn on it vbn comes back with about 60 ns there, against 36 ns at tt. Once bias_fast falls, vbnf holds its error
+  for Rvbn Cvbn (5.1 us). With the start bench's wait set to 96 cycles in a scratch copy (the logic unchanged), the
+  two crossings read 0.039% and 0.026%. A 96-cycle BIAS wait in the logic would close them at a cost of 128 ns of
+  cold start. Neither crossing is among the row's corners, and both stay open.
 - **The start bench stopped on a tiny step at the bias core's diode node** with trapezoidal integration, at 10 ps
   and at 5 ps, at tt with the sparse solver and at ff with KLU. It runs with Gear and KLU at 5 ps, which at tt gave
   the same vbnf error as trapezoidal integration to 1e-4 of a percent.

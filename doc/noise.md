@@ -131,7 +131,8 @@ We changed the ring as follows:
 - The band cells are 1.9 times the first cut, not twice. The 0.15 fF wire on each switch node did not scale, and
   with twice the cells the steps grew by about 0.4 points at ss.
 - The gates of the fixed current copies take vbn through 10 kOhm and 32 pF (0.5 MHz). Scaling alone left 7.9 ps
-  at tt from the bias cell's noise on vbn, which does not fall as the converter grows.
+  at tt from the bias cell's noise on vbn, which does not fall as the converter grows. The filter later became
+  2.56 MOhm and 2 pF (31 kHz) for the cold start, with the same R C^2, which sets Rvbn's own noise above the corner.
 
 Every ratio of current to capacitance is kept, so the tuning curves stay as they were. The `vco` cell draws
 1.89 mW at tt and 4.75 GHz (0.41 mW before), inside the plan's 2.0 mW ring allocation.
