@@ -33,15 +33,7 @@ class Schedule:
 
 def trim_parameters(path=TRIM_RTL):
     """The gain calibration's parameter defaults in pll_trim, as {name: value}."""
-    text = path.read_text()
-    values = {}
-    for name in TRIM_PARAMETERS:
-        pattern = rf"(?m)^\s*parameter\s+(?:int|logic\s*\[\d+:\d+\])\s+{name}\s*=\s*(?:\d+'d)?(\d+)\s*,?\s*(?://.*)?$"
-        found = re.findall(pattern, text)
-        if len(found) != 1:
-            raise sim.SimulationError(f"no single parameter {name} of a plain decimal value in {path}")
-        values[name] = int(found[0])
-    return values
+    return sim.rtl_parameters(path, TRIM_PARAMETERS)
 
 
 def schedule(path=TRIM_RTL):

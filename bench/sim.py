@@ -222,6 +222,19 @@ def simulate_paused(point, name, body, probes, watch, first, decide, **options):
     return read(path.with_suffix(".dat")), seconds
 
 
+def rtl_parameters(path, names):
+    """Default values of the named plain decimal parameters of an RTL file, as {name: value}."""
+    text = path.read_text()
+    values = {}
+    for name in names:
+        pattern = rf"(?m)^\s*parameter\s+(?:int|logic\s*\[\d+:\d+\])\s+{name}\s*=\s*(?:\d+'d)?(\d+)\s*,?\s*(?://.*)?$"
+        found = re.findall(pattern, text)
+        if len(found) != 1:
+            raise SimulationError(f"no single parameter {name} of a plain decimal value in {path}")
+        values[name] = int(found[0])
+    return values
+
+
 def figure(name, value):
     """One figure as signoff reads it."""
     print(f"{name} = {value:.6g}")

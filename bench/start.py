@@ -7,7 +7,8 @@ import measure
 import ring
 import sim
 
-BIAS_WAIT = 64 / loop.FREF  # the sequencer's BIAS state, bias_fast high throughout
+SEQUENCER_RTL = sim.ROOT / "rtl" / "pll_seq.sv"
+BIAS_WAIT = sim.rtl_parameters(SEQUENCER_RTL, ("BIAS_CYCLES",))["BIAS_CYCLES"] / loop.FREF  # bias_fast high throughout
 EDGE = 20e-12
 TAIL = 64e-9  # after bias_fast falls, for its charge injection
 WINDOW = 4e-9  # at least two ring periods at vctrl 0

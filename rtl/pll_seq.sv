@@ -1,6 +1,6 @@
 // Start-up sequencer from bias wait to lock.
 module pll_seq #(
-  parameter int         BIAS_CYCLES   = 64,
+  parameter int         BIAS_CYCLES   = 96,   // the bias core settles in 60 ns at ss and -40 C, vbnf follows
   parameter int         PRESET_CYCLES = 64,
   parameter int         SEARCH_LIMIT  = 1024,
   parameter int         TRIM_LIMIT    = 512,

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
+import sim  # noqa: E402
 import start  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -80,7 +81,7 @@ def test_fixed_current_fails_on_a_missing_or_garbled_device():
 # DECK
 
 def test_bias_fast_falls_at_the_end_of_the_bias_wait():
-    assert start.BIAS_WAIT == pytest.approx(64 * 4e-9)
+    assert start.BIAS_WAIT == pytest.approx(96 * 4e-9)
     deck = start.body("{vdd}", "pwl(0 {vdd} 2.56e-07 {vdd} 2.5602e-07 0)", ".op")
     assert "Xfast_drive vdd 0 fast_source bias_fast clkdrv" in deck
     assert "Xvco vdd 0 vctrl vbn band3 band2 band1 band0 out bias_fast vco" in deck
@@ -113,3 +114,14 @@ def test_filter_guess_fails_without_vbn():
     for guess in (".nodeset v(vbp)=0.41", "", "v(vbn)=0.33", ".ic v(vbn)=0.33"):
         with pytest.raises(MeasureError):
             start.filter_guess(guess)
+
+
+def test_bias_wait_comes_from_the_sequencer(tmp_path):
+    rtl = tmp_path / "pll_seq.sv"
+    rtl.write_text("module pll_seq #(\n  parameter int BIAS_CYCLES = 40,  // wait\n  parameter int PRESET_CYCLES = 64\n);\n")
+    assert sim.rtl_parameters(rtl, ("BIAS_CYCLES", "PRESET_CYCLES")) == {"BIAS_CYCLES": 40, "PRESET_CYCLES": 64}
+    rtl.write_text("module pll_seq #(\n  parameter int BIAS_CYCLES = 4'hA\n);\n")
+    with pytest.raises(sim.SimulationError):
+        sim.rtl_parameters(rtl, ("BIAS_CYCLES",))
+    with pytest.raises(sim.SimulationError):
+        sim.rtl_parameters(rtl, ("PRESET_CYCLES",))

@@ -205,7 +205,7 @@ and appear only in the settling run of the loop bench and in `bench/swaps.py`.
 | `div` | presc, cnt, vco, bias | speed_ratio, ring_max_ghz, div_max_ghz, gray_ok |
 | `bias` | bias | started, the preset taps, iref_ua, tap_error_mv |
 | `win` | win, bias | trip_error_mv and the four trip points |
-| `start` | vco, bias | vbnf_error_pct, the largest distance of vbnf from its operating point over the 64 ns after a cold start's BIAS wait (bias_fast high for 256 ns, then low), and the same for the ring's fixed current, vbn and iref |
+| `start` | vco, bias | vbnf_error_pct, the largest distance of vbnf from its operating point over the 64 ns after a cold start's BIAS wait (bias_fast high for the 96 cycles of the wait, then low), and the same for the ring's fixed current, vbn and iref |
 | `cal` | preset, cp, lpf, bias | force_up_step_error_pct, the force_up step at the 0.275 V tap and code 8 over the gain calibration's count windows against the pump current times R, and step_mv, icp_ua, vint_shift_mv, tap_mv |
 | `loop` | all ten | locked, spur_dbc, power_mw and the figures of its two runs (below) |
 | `model` | all ten | bw_mhz, pm_deg, model_locked and fit_error_pct of the real-number model fitted at the corner (see "Real-number model" in `doc/`) |
@@ -241,8 +241,8 @@ commit 9a26e88, the seeded zeros moved by at most
 same error), which is the size of the integration error in one cycle's charge.
 
 The start bench powers the bias and ring up from 0 V in 10 ps with every node at 0 V, the ring in band 8 at the 0 V
-control voltage of a cold start, and bias_fast driven through two FinFET inverters, high for the 64 cycles of the
-BIAS wait and low after. The final values come from an operating point of the same cells with bias_fast low. The row
+control voltage of a cold start, and bias_fast driven through two FinFET inverters, high for the 96 cycles of the
+BIAS wait and low after. The bench reads the wait from `rtl/pll_seq.sv`. The final values come from an operating point of the same cells with bias_fast low. The row
 reads vbnf, the node that the switch and filter set and the figure that the review asked for. The ring's fixed
 current, taken from the device currents, lies 2 to 3 times further off in share, because a drain current's share of
 change is gm·V/I times that of its gate voltage. With bias_fast high, Cvbn and the bias's own 1 pF charge through
@@ -483,7 +483,7 @@ core comes from a flip-flop, so the divider reset in particular cannot glitch.
 | State | Core controls | Leaves after | Failure |
 |---|---|---|---|
 | IDLE (0) | all off, divider in reset, `bias_fast` high | START | |
-| BIAS (1) | all off, divider in reset, `bias_fast` high | 64 cycles | |
+| BIAS (1) | all off, divider in reset, `bias_fast` high | 96 cycles | |
 | PRESET (2) | `preset_en` and `vctrl_en` at the 0.35 V tap, divider running | 64 cycles | |
 | SEARCH (3) | preset at the search and check taps, trial bands | band check, about 610 cycles | band check fails, or 1024 cycles |
 | CALIBRATE (4) | `preset_en` at the 0.275 V tap, `vctrl_en` low, pump off, then `cp_en` and `force_up` at code 8, then the preset at the lock tap | trim chosen, about 330 cycles | no count step, or 512 cycles |
