@@ -195,7 +195,7 @@ Where a finding is not fixed yet its row or project key stays in ``signoff/pendi
      - High
      - 44% of the reference from a flat level across R and 56% across a switched capacitor, and a 5-bit trim of
        0.68 to 1.78 times the design current with 2.9% steps near code 16.
-     - Row ``pfdcp_slope`` at every corner; ``trim_range`` in ``signoff/pending`` for the top of the range.
+     - Row ``pfdcp_slope`` at every corner. The trim's range was widened under G1.
    * - F7
      - Cutting only the seeded sweeps and the settling run still leaves about 208 CPU minutes before the model,
        which then runs twice.
@@ -230,3 +230,85 @@ Where a finding is not fixed yet its row or project key stays in ``signoff/pendi
        (clean-clone run of commit f13e2b4), from the core's loads, and the transistor cycles place their
        reference from the ring's own frequency in the same run.
      - Rows ``lock_typical`` and ``lock`` (transistor cycles without drift), the clamp tests of the loop bench.
+
+Review of the corners, model and logic
+--------------------------------------
+
+The design with its corners, model and logic was read from its netlists, model, logic and the logs of one
+clean-clone run, with short runs outside CI at points that CI never runs. G1 to G4 were worked by hand from that
+reading, and G5 to G8 come from the landed notes and pending list and from the runs named in each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The pump's trim reached only 0.65 to 1.78 of the design current, and calibration failed with the pump off
+       when the needed code fell outside it. At ff with R and C at +20% the needed code lies below 0, because
+       Icp*R there is 1.56 times its value with R and C at -20%.
+     - High
+     - The pump's trim is two segments that meet at code 16: (12 + k)/28 below it by fins added on the trim
+       mirror's output side, and 28/(44 - k) above it by fins taken off its diode side, 0.45 to 2.08 of the
+       design current at tt. A gain beyond the range saturates at code 0 or 31 with the TRIM_SAT flag and the
+       loop still closes, and calibration fails only on a count step of zero or less.
+     - Logic bench cases ``saturate_low``, ``saturate_high`` and the lock cases of the fitted and hand-written
+       sets at ff with R and C at +20% and ss with R and C at -20%, each with its trimmed bandwidth held to
+       8 to 12 MHz; the model bench at those two crossings (``model_ff_rc_high``, ``model_ss_rc_low`` in
+       ``signoff/pending``).
+   * - G2
+     - The bandwidth was judged with the trim held across temperature only. The ring's Kvco/f at the lock point
+       moves 1.42 times between -40 C at 0.735 V and 105 C at 0.665 V, so a loop trimmed at one end leaves
+       8 to 12 MHz at the other.
+     - High
+     - The model bench judges bandwidth and margin with the band and trim held from each of the four ends of
+       temperature and supply, run at each of the four. The ring's gain is still the term that moves. Three
+       attempts on the ring held its Kvco/f within 1.06 over the four ends, but moved band 15 at ff into the low
+       bend of its curve, which failed the bandwidth row there (``doc/failures.md``, Oscillator).
+     - Project rows ``bandwidth_held`` and ``phase_margin_held`` (``model`` bench), in ``signoff/pending`` with
+       their figures.
+   * - G3
+     - The model's step rows compare it with a settling run whose ring and divider come from the same fit, so
+       a wrong ring gain in the fit moves both responses together.
+     - Medium
+     - Not built yet. The ten transistor cycles are to be rerun on the model from the same state and edges.
+     - ``model_ring_comparison`` in ``signoff/pending``.
+   * - G4
+     - The pump reference's amplifier has about 10 degrees of loop margin, so the reference rings for tens of
+       reference cycles and the pump's noise peaks near 30 MHz.
+     - Medium
+     - Not built yet. The amplifier is to be compensated and its loop gain checked in an ac run.
+     - ``pump_reference_margin`` and ``pump_reference_noise`` in ``signoff/pending``.
+   * - G5
+     - The ring's fixed-current gates take vbn through a 0.32 us low-pass, while the band search starts 0.26 us
+       after the bias, so a cold start can pick a band for a ring that is still speeding up.
+     - High
+     - A ``bias_fast`` pin closes a switch across the ring's filter resistor from reset through the BIAS wait,
+       which is 96 cycles. The filter is 2 pF behind 2.56 MOhm, so the bypass charges it through the bias's own
+       vbn diode within the wait. The model carries the filter's settling and the pin.
+     - Project row ``ring_bias_start`` (``start`` bench, a cold start of the bias and ring); the logic bench's
+       ``slow_start_n19_hand_tt`` case, a listed miss since the band check recounts with the ring settled.
+   * - G6
+     - The reference's mismatch gives vhi a sigma of about 36 mV over 20 seeds at tt, against the 20 mV that
+       the band check's guard and the window thresholds allow.
+     - High
+     - Not built yet. The core and the scaling amplifiers are to be sized for matching.
+     - ``reference_mismatch`` in ``signoff/pending``.
+   * - G7
+     - ``calibration_step`` read the step at the 0.35 V tap and code 16, 450 ns after force_up, while the logic
+       counts at the 0.275 V tap and code 8 from 24 ns after force_up.
+     - Low
+     - The ``cal`` bench follows the logic's own tap, code and count windows, which it reads from
+       ``rtl/pll_trim.sv``. The preset buffer's switch and output stage were enlarged, because at ss it held
+       vint 2.4 mV high under the pump and recovered slowly from the pump's first charge.
+     - Project row ``calibration_step`` (``cal`` bench).
+   * - G8
+     - The benches import each other in a circle through the start-state and fixture helpers of
+       ``bench/loop.py``.
+     - Low
+     - Not built yet. The decks' shared pieces are to move into one module below every bench.
+     - ``bench_imports`` in ``signoff/pending``.

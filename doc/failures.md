@@ -197,6 +197,12 @@ simulations.
   C. These lie outside the cell, so the rows that hold the trim across supply stay pending with the figures of the
   first note.
 
+- **The ring's fixed-current bias missed 0.1% at two crossings after a 64-cycle BIAS wait.** With the 2 pF filter,
+  vbnf read 0.35% at ss and -40 C and 0.24% at tt with R and C at +20%, because vbn itself was still settling from
+  the bias core's 2% overshoot. The wait is now 96 cycles, which adds 128 ns to a cold start. The start bench reads
+  the wait from the sequencer and gave 0.016% at tt, 0.039% at ss and -40 C and 0.026% at tt with R and C at +20%
+  (`signoff sim` runs outside CI, schematic).
+
 ## PFD and pump
 
 - **A skew of about 15 ps at ss left the gain near zero 1.6 times the large-error gain.** The XOR and output stages
