@@ -207,8 +207,8 @@ simulations.
   curve with temperature. The fix is a band plan that keeps every lock point at ff above the bend (3.0 GHz nearer
   the centre of band 15 at -40 C), which lies in the cell. The target stays at 288. The other rows hold. The
   model bench gives a jitter estimate of 3.15, 3.88 and 2.49 ps at tt, ss and ff, no ramp fall and a ramp margin of
-  72.4 mV at worst (ss). The loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`, cells of commit
-  aa78825, trim held at code 16) locks, with a spur of -73.7 dBc, 2.78 mW against 2.11 mW on main, and
+  72.4 mV at worst (ss). The loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`, the ring of commit 8a64c38 with its
+  bias_fast switch, trim held at code 16) locks, with a spur of -73.7 dBc, 2.78 mW against 2.11 mW on main, and
   model step errors of 3.5% (phase) and 1.7% (frequency). The loop bench was not run at ss or ff.
 - **The jitter estimate stopped at ss with a target of 286.** The least bandwidth at 105 C moved to N = 16, and
   that stage deck's operating point carried -6.45e6 A through vdd, a false solution that the estimate rejects.
