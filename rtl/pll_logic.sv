@@ -186,15 +186,6 @@ module pll_logic (
     .fail       (trim_fail)
   );
 
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n)
-      trim_saturated_last <= 1'b0;
-    else
-      trim_saturated_last <= trim_saturated;
-  end
-
-  assign trim_sat_event = trim_saturated & ~trim_saturated_last;
-
   // LOCK DETECT
   pll_lock_detect u_lock_detect (
     .clk     (clk),
@@ -205,13 +196,18 @@ module pll_logic (
     .locked  (locked)
   );
 
+  // FLAG EDGES
   always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n)
-      locked_last <= 1'b0;
-    else
-      locked_last <= locked;
+    if (!reset_n) begin
+      trim_saturated_last <= 1'b0;
+      locked_last         <= 1'b0;
+    end else begin
+      trim_saturated_last <= trim_saturated;
+      locked_last         <= locked;
+    end
   end
 
+  assign trim_sat_event  = trim_saturated & ~trim_saturated_last;
   assign lock_event      = locked & ~locked_last;
   assign lost_lock_event = ~locked & locked_last & run_lock;
 
