@@ -20,33 +20,41 @@ models unless it says otherwise.
 
 ## Results
 
-The last whole run is a clean-clone `.ci/run` of commit 1253797 with an empty HOME, on the schematic netlists. It
-exited 0 and ended SIGNOFF OPEN: spec passed 28 of its 31 items, and the three that failed (the logic's OpenROAD
-flow rows) are in `signoff/pending`. Only SIGNOFF PASS is signed off, so this design is not. The stretch row
-`cold_start` is missed at ss (5.28 us) and tt (5.24 us), model figures.
+The last whole run is a clean-clone `.ci/run` of commit ff77e3b with an empty HOME, on the schematic netlists, with
+nothing else running on the machine. It exited 0 and ended SIGNOFF OPEN: spec passed 28 of its 34 items, and the six
+that failed are in `signoff/pending`. They are the logic's three OpenROAD flow rows, the bandwidth at ss (7.56 MHz
+against 8), and the two project rows that hold the trim across supply as well as temperature, which miss at tt and
+ss and are not printed at ff. Only SIGNOFF PASS is signed off, so this design is not. The stretch row `cold_start`
+is missed at every corner (5.10 to 5.44 us), model figures.
+
+The bandwidth row at ss was met before at 8.03 MHz with no margin. At ss the trimmed bandwidth, with the trim held
+from one temperature end to the other, spans 1.50 times, the whole width of the 8 to 12 MHz window, so the trim's
+step decides the row. The two-segment trim of this run has steps of about 4.5% where ss lands (codes 9 to 12),
+against about 2.9% for the old fin law there, and the worst loop moved from 8.03 to 7.56 MHz. The fix is the ring's gain
+over temperature, which the held rows also need.
 
 | Row | Limit | Worst | Corner | Over the corners | Bench, source | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 3 GHz | 2.787 GHz | ff temp=105 | 1.595 to 2.787 | ring, schematic | met |
+| range_low | at most 3 GHz | 2.786 GHz | ff temp=105 | 1.595 to 2.786 | ring, schematic | met |
 | range_high | at least 4.75 GHz | 5.074 GHz | ss temp=105 | 5.074 to 6.37 | ring, schematic | met |
-| band_overlap | at least 30 % | 76.01 % | ss temp=105 | 76.01 to 92 | ring, schematic | met |
-| band_hold | at least 0 mV | 56.23 mV | ff | 56.23 to 108.3 | hold, schematic | met |
+| band_overlap | at least 30 % | 76.01 % | ss temp=105 | 76.01 to 92.03 | ring, schematic | met |
+| band_hold | at least 0 mV | 56.48 mV | ff | 56.48 to 108.4 | hold, schematic | met |
 | ramp_lock | at most 0 | 0 | tt |  | model, model | met |
-| ramp_window | at least 0 mV | 20.85 mV | ff | 20.85 to 106.7 | model, model | met |
+| ramp_window | at least 0 mV | 20.84 mV | ff | 20.84 to 106.9 | model, model | met |
 | lock_typical | at least 1 | 1 | tt |  | loop, schematic | met |
 | lock | at least 1 | 1 | tt |  | loop, schematic | met |
-| ref_spur | at most -35 dBc | -74.54 dBc | ss | -83.09 to -74.54 | loop, schematic | met |
-| ref_spur_stretch (stretch) | at most -45 dBc | -74.54 dBc | ss | -83.09 to -74.54 | loop, schematic | met |
-| power | at most 12.5 mW | 2.112 mW | tt |  | loop, schematic | met |
-| model_phase_step | at most 20 % | 18.02 % | ss | 3.903 to 18.02 | loop, schematic | met |
-| model_freq_step | at most 20 % | 3.654 % | ss | 2.102 to 3.654 | loop, schematic | met |
-| static_phase_error | at most 60 ps | 15 ps | ss | 12.61 to 15 | pfdcp, schematic | met |
+| ref_spur | at most -35 dBc | -73.32 dBc | ff | -74.26 to -73.32 | loop, schematic | met |
+| ref_spur_stretch (stretch) | at most -45 dBc | -73.32 dBc | ff | -74.26 to -73.32 | loop, schematic | met |
+| power | at most 12.5 mW | 2.101 mW | tt |  | loop, schematic | met |
+| model_phase_step | at most 20 % | 17.5 % | ss | 2.994 to 17.5 | loop, schematic | met |
+| model_freq_step | at most 20 % | 3 % | ss | 1.423 to 3 | loop, schematic | met |
+| static_phase_error | at most 60 ps | 15.81 ps | ss | 12.03 to 15.81 | pfdcp, schematic | met |
 | pfdcp_monotonic | at least 1 | 1 | tt |  | pfdcp, schematic | met |
-| pfdcp_slope | at most 25 % | 16.29 % | ss | 6.886 to 16.29 | pfdcp, schematic | met |
-| bandwidth | at least 8 and at most 12 MHz | 8.033 MHz | ss | 8.033 to 11.01 | model, model | met |
-| phase_margin | at least 55 deg | 56.26 deg | ff | 56.26 to 62.24 | model, model | met |
-| jitter | at most 5 ps | 3.678 ps | ss | 3.276 to 3.678 | model, model | met |
-| cold_start (stretch) | at most 5 us | 5.28 us | ss | 4.976 to 5.28 | model, model | missed |
+| pfdcp_slope | at most 25 % | 10.66 % | ss | 6.394 to 10.66 | pfdcp, schematic | met |
+| bandwidth | at least 8 and at most 12 MHz | 7.556 MHz | ss | 7.556 to 11.38 | model, model | pending |
+| phase_margin | at least 55 deg | 56.85 deg | ff | 56.85 to 62.27 | model, model | met |
+| jitter | at most 5 ps | 3.254 ps | tt | 3.112 to 3.254 | model, model | met |
+| cold_start (stretch) | at most 5 us | 5.44 us | ss | 5.104 to 5.44 | model, model | missed |
 | divider_speed | at least 1.1 | 6.169 | ss | 6.169 to 7.497 | div, schematic | met |
 | bias_startup | at least 1 | 1 | tt |  | bias, schematic | met |
 | window_trip | at most 25 mV | 11.46 mV | ss | 1.557 to 11.46 | win, schematic | met |
@@ -56,47 +64,47 @@ flow rows) are in `signoff/pending`. Only SIGNOFF PASS is signed off, so this de
 | logic_routing | at most 0 | not measured | | | flow | pending |
 | logic_setup | at least 0 ns | not measured | | | flow | pending |
 | logic_hold | at least 0 ns | not measured | | | flow | pending |
-| range_low_2x (stretch) | at most 3 GHz | 2.784 GHz | ff temp=105 wire_cap=3e-16 | 1.594 to 2.784 | ring, schematic | met |
-| range_high_2x (stretch) | at least 4.75 GHz | 5 GHz | ss temp=105 wire_cap=3e-16 | 5 to 6.308 | ring, schematic | met |
-| band_overlap_2x (stretch) | at least 30 % | 76.83 % | ss temp=105 wire_cap=3e-16 | 76.83 to 91.35 | ring, schematic | met |
-| static_phase_error_2x (stretch) | at most 60 ps | 17.49 ps | ss wire_cap=3e-16 | 14.19 to 17.49 | pfdcp, schematic | met |
+| range_low_2x (stretch) | at most 3 GHz | 2.783 GHz | ff temp=105 wire_cap=3e-16 | 1.594 to 2.783 | ring, schematic | met |
+| range_high_2x (stretch) | at least 4.75 GHz | 4.998 GHz | ss temp=105 wire_cap=3e-16 | 4.998 to 6.307 | ring, schematic | met |
+| band_overlap_2x (stretch) | at least 30 % | 76.88 % | ss temp=105 wire_cap=3e-16 | 76.88 to 91.3 | ring, schematic | met |
+| static_phase_error_2x (stretch) | at most 60 ps | 17.63 ps | ss wire_cap=3e-16 | 12.56 to 17.63 | pfdcp, schematic | met |
 | pfdcp_monotonic_2x (stretch) | at least 1 | 1 | tt wire_cap=3e-16 |  | pfdcp, schematic | met |
-| pfdcp_slope_2x (stretch) | at most 25 % | 16.39 % | ss wire_cap=3e-16 | 7.424 to 16.39 | pfdcp, schematic | met |
-| force_up (project) | at most 3 % | 1.894 % | ss | 0.1156 to 1.894 | pfdcp, schematic | met |
-| band_hold_supply (project) | at least 0 mV | 86.59 mV | ff | 86.59 to 120.9 | hold, schematic | met |
-| icpr_drift (project) | at most 5 % | 2.769 % | ff | 1.017 to 2.769 | pfdcp, schematic | met |
-| calibration_step (project) | at most 3 % | 2.135 % | ss | 0.2116 to 2.135 | cal, schematic | met |
+| pfdcp_slope_2x (stretch) | at most 25 % | 13.05 % | ss wire_cap=3e-16 | 7.613 to 13.05 | pfdcp, schematic | met |
+| force_up (project) | at most 3 % | 0.461 % | ss | 0.4054 to 0.461 | pfdcp, schematic | met |
+| band_hold_supply (project) | at least 0 mV | 86.52 mV | ff | 86.52 to 120.8 | hold, schematic | met |
+| icpr_drift (project) | at most 5 % | 1.809 % | ff | 0.2487 to 1.809 | pfdcp, schematic | met |
+| calibration_step (project) | at most 3 % | 0.3091 % | tt | 0.09182 to 0.3091 | cal, schematic | met |
+| bandwidth_held (project) | at least 8 and at most 12 MHz | 14.64 MHz | ss | tt 8.073 to 12.99, ss 6.863 to 14.64, not printed at ff | model, model | pending |
+| phase_margin_held (project) | at least 55 deg | 60.4 deg | ss | tt 61.68, ss 60.4, not printed at ff | model, model | pending |
+| ring_bias_start (project) | at most 0.1 % | 0.03624 % | ff | 0.01636 to 0.03624 | start, schematic | met |
 
 Rows still open stand in `signoff/pending` with their figures. Noise figures are estimates from simulated
 sensitivities, not a noiseless run's jitter.
 
 ### Simulation cost
 
-The bench CPU of that run was 175.0 CPU minutes over its 40 points, under the 240 CPU minutes that CI on two cores
-can afford and under the aim of 200. The `.ci/run` took about 30 minutes on the 8 cores, where the load average read 6 to 8 when sampled. The
-previous whole run (commit 9a26e88) spent 387 CPU minutes at a load of 9 to 13, and a good part of the drop is that
-load: the settling-run deck, which did not change, took 908 CPU s at tt here against 1,645 s there. The cuts,
-measured against main at equal load, are these. The loop bench fits its own corner alone (its fit about a third of
-the full fit's CPU), and the full fit starts its pump table and pump runs from a clocked state (about 0.77). Each
-PFD-pump seed searches in one paused run, with force_up in the nominal sweep's run (0.87 of the bench). The ring
-bench runs only the window ends in bands 1 to 14, and the hold bench only the points that its targets reach (about
-0.43 of each). The transistor cycles run with KLU and a looser truncation error (about 0.7). The settling run is
-the largest part left, at 800 to 1,040 CPU s a point. The `model` bench counts once in the table, and the loop
-bench's own fit is shown beside its figure.
+The bench CPU of that run was 224.3 CPU minutes over its 43 points, under the 240 CPU minutes that CI on two cores
+can afford but over the aim of 200. The machine ran nothing else during the run, and the `.ci/run` took about 38
+minutes on the 8 cores. Against the run of commit 1253797 (175.0 CPU minutes at a load of 6 to 8), the new `start`
+bench adds 23 minutes, the loop bench 14, the PFD-pump bench 12 and the `cal` bench 5, which now runs the logic's
+whole count schedule. The pump has 31 more FinFETs and the ring's bias filter a 2.56 MOhm node, and the loop and
+PFD-pump benches' growth was not split between them. The settling run is still the largest part, at about 1,000 CPU s a point. The `model`
+bench counts once in the table, and the loop bench's own fit is shown beside its figure.
 
 | Bench | Points | CPU minutes |
 |---|---|---|
-| ring | 12 | 11.4 |
-| hold | 3 | 8.2 |
-| pfdcp | 6 | 47.5 |
-| div | 3 | 9.7 |
-| bias | 3 | 3.7 |
-| win | 3 | 1.8 |
-| cal | 3 | 2.9 |
-| model | 3 | 18.3 |
-| loop | 3 | 71.2 (of which the model's fit 4.2) |
-| logic | 1 | 0.4 |
-| all | 40 | 175.0 |
+| ring | 12 | 10.3 |
+| hold | 3 | 6.7 |
+| pfdcp | 6 | 59.3 |
+| div | 3 | 10.0 |
+| bias | 3 | 4.0 |
+| win | 3 | 1.9 |
+| cal | 3 | 7.6 |
+| start | 3 | 23.0 |
+| model | 3 | 15.9 |
+| loop | 3 | 85.0 (of which the model's fit 4.0) |
+| logic | 1 | 0.5 |
+| all | 43 | 224.3 |
 
 ## Use
 
@@ -251,21 +259,21 @@ bias_fast falls, vbnf holds what is left for Rvbn Cvbn (5.1 us).
 
 | Point | vbnf error | Run |
 |---|---|---|
-| tt | 0.055% | `signoff sim`, commit 75501e6 |
-| ss | 0.041% | `signoff sim`, commit f70b1e9 |
-| ff | 0.036% | `signoff sim`, commit f70b1e9 |
-| ss, -40 C | 0.346% | `signoff sim`, commit 75501e6 |
-| ff, 105 C, 0.665 V | 0.022% | `signoff sim`, commit 75501e6 |
-| tt, R and C +20% | 0.242% | `signoff sim`, commit 75501e6 |
-| tt, R and C -20% | 0.020% | `signoff sim`, commit 75501e6 |
+| tt | 0.016% | clean-clone run of commit ff77e3b |
+| ss | 0.029% | clean-clone run of commit ff77e3b |
+| ff | 0.036% | clean-clone run of commit ff77e3b |
+| ss, -40 C | 0.039% | `signoff sim` outside CI, cells and sequencer of commit c0b0dc0 |
+| tt, R and C +20% | 0.026% | `signoff sim` outside CI, cells and sequencer of commit c0b0dc0 |
+| ff, 105 C, 0.665 V | 0.022% | `signoff sim` outside CI, commit 75501e6, 64-cycle wait |
+| tt, R and C -20% | 0.020% | `signoff sim` outside CI, commit 75501e6, 64-cycle wait |
 
-These are schematic figures. The row is met at its three corners, but two crossings miss it, because vbn itself is
-still 0.23 to 0.33% off at the end of the wait. In scratch runs with a 96-cycle wait (bench constant only, the logic
-unchanged) they read 0.039% at ss and -40 C and 0.026% at tt with R and C at +20%. Each corner costs 3.5 to 8 CPU
-minutes. The jitter estimate at tt (`bench/noise.py`) gave 2.514 ps for the ring and 3.186 ps in all with the
-netlists of f70b1e9, against 2.561 and 3.222 ps at 7c984f1. The ring bench at tt (commit 75501e6) moved by at most 0.03% of range and
-0.14 points of overlap against a scratch run of the 10 kOhm, 32 pF filter. The bias bench, which has no `vco`, still
-starts at ss (started 1).
+These are schematic figures. With a 64-cycle wait two crossings missed the row (0.346% at ss and -40 C, 0.242% at
+tt with R and C at +20%), because vbn itself was still settling from the bias core's overshoot, so the wait is now
+96 cycles. The two crossings at the 64-cycle wait were not run again, since a longer wait only lets vbnf settle
+further. Each corner costs 5 to 10.5 CPU minutes. The jitter estimate at tt (`bench/noise.py`) gave 2.514 ps for the
+ring and 3.186 ps in all with the netlists of f70b1e9, against 2.561 and 3.222 ps at 7c984f1. The ring bench at tt
+(commit 75501e6) moved by at most 0.03% of range and 0.14 points of overlap against a scratch run of the 10 kOhm,
+32 pF filter. The bias bench, which has no `vco`, still starts at ss (started 1).
 
 The cal bench follows the gain calibration itself, and it reads the schedule and the chord code from the
 parameters of `rtl/pll_trim.sv`, so the two cannot drift apart. The bench fails if a parameter is missing or not a plain
@@ -337,11 +345,11 @@ transistor cycles, with the output buffer driving 50 fF.
 
 | Corner | Band | Settling run: cycles, lock time, static error, vctrl | Transistor cycles: count, cycles judged late and early, correction | Spur | Power |
 |---|---|---|---|---|---|
-| tt | 0 | 266, 0.36 us, -4.1 ps, 0.329 V | 19 every cycle, 3 and 4, right sign | -89.8 dBc nominal, -82.4 dBc seed 4 | 2.11 mW |
-| ss | 0 | 342, 0.54 us, -1.7 ps, 0.399 V | 19 every cycle, 3 and 5, right sign | -81.6 dBc nominal, -74.5 dBc seed 4 | 1.85 mW |
-| ff | 2 | 214, 0.28 us, -4.0 ps, 0.339 V | 19 every cycle, 3 and 4, right sign | -115.3 dBc nominal, -83.1 dBc seed 4 | 2.71 mW |
+| tt | 0 | 265, 0.36 us, -5.6 ps, 0.329 V | 19 every cycle, 3 and 4, right sign | -79.9 dBc nominal, -74.3 dBc seed 4 | 2.10 mW |
+| ss | 0 | 350, 0.54 us, -4.3 ps, 0.399 V | 19 every cycle, 3 and 5, right sign | -84.6 dBc nominal, -73.7 dBc seed 4 | 1.84 mW |
+| ff | 2 | 217, 0.29 us, -5.3 ps, 0.338 V | 19 every cycle, 3 and 5, right sign | -74.8 dBc nominal, -73.3 dBc seed 4 | 2.70 mW |
 
-These figures are from the clean-clone run of commit 1253797 named under Results. The lock plot in `doc/` shows
+These figures are from the clean-clone run of commit ff77e3b named under Results. The lock plot in `doc/` shows
 the settling run at tt of the earlier clean-clone run of commit 3452952, on the schematic. The tuning plot beside it was drawn from the first cut's ring,
 which has not changed since, at tt.
 
@@ -418,11 +426,11 @@ out to -2.15 ns against -1.56 ns in the model (27.6%).
 
 | Corner | Step after edge | Phase step: transistors, model peak | phase_step_error_pct | Frequency step: transistors, model peak | freq_step_error_pct |
 |---|---|---|---|---|---|
-| tt | 96 | 1.64 ns, 1.58 ns | 3.9% | 0.99 ns, 1.02 ns | 2.7% |
-| ss | 128 | 0.52 ns, 0.52 ns | 18.0% | 1.23 ns, 1.21 ns | 3.7% |
-| ff | 64 | 1.28 ns, 1.24 ns | 3.9% | 0.98 ns, 1.00 ns | 2.1% |
+| tt | 96 | 1.64 ns, 1.58 ns | 3.8% | 1.00 ns, 1.02 ns | 1.8% |
+| ss | 136 | 0.52 ns, 0.52 ns | 17.5% | 1.18 ns, 1.16 ns | 3.0% |
+| ff | 64 | 1.32 ns, 1.29 ns | 3.0% | 1.02 ns, 1.04 ns | 1.4% |
 
-These are from the clean-clone run of commit 1253797, on the schematic against the model. At ss the largest
+These are from the clean-clone run of commit ff77e3b, on the schematic against the model. At ss the largest
 phase error is the first, which both runs share, and the difference is largest on the swing that follows (-435 ps
 in the transistors against -342 ps in the model in a `signoff sim` run of commit 5652889), where the transistors
 pull about 12% harder each cycle. About
@@ -660,60 +668,62 @@ flags not cleared at loop close (every lock case fails its window check).
 
 ### Results
 
-From `signoff sim signoff/pll.toml logic --corner tt -j 2` at commit d0e2f91, on the model with the fitted,
-hand-written and hand-derived sets, from a clean `build/logic`. The fitted sets carry the nominal trim law, not a
-fitted one, until the two-segment pump is refitted.
+From the `logic` bench of the clean-clone run of commit ff77e3b named under Results, on the model with the fitted
+sets of `tests/cases` (fitted on the two-segment pump), the hand-written sets and the hand-derived crossings.
 
 | Figure | Row | Value |
 |---|---|---|
-| failures | at most 0 | 0 (33 cases) |
+| failures | at most 0 | 0 (37 cases) |
 | unreachable_flagged | at least 1 | 1 |
-| listed_misses | | 1 (slow_start_n19_hand_tt) |
+| listed_misses | | 2 (slow_start_n19_hand_tt, lock_n12_model_ss_rc_low) |
 | reset_unknown_outputs | at most 0 | 0 |
-| cpu_s | | 26.6 |
+| cpu_s | | 27.0 |
 
 | Case | Lock after start | Band | Trim (bench) | Flags | vint | Trimmed bandwidth |
 |---|---|---|---|---|---|---|
-| lock_n12_model_tt | 5.24 µs | 10 | 12 (12) | 01 | 0.354 V | 10.45 MHz |
-| lock_n19_model_tt | 5.17 µs | 0 | 11 (11) | 01 | 0.331 V | 9.84 MHz |
-| lock_n12_model_ss | 4.79 µs | 6 | 10 (10) | 01 | 0.378 V | 11.08 MHz |
-| lock_n19_model_ss | 4.79 µs | 0 | 12 (12) | 01 | 0.411 V | 11.26 MHz |
-| lock_n12_model_ff | 4.78 µs | 15 | 14 (14) | 01 | 0.286 V | 8.59 MHz |
-| lock_n19_model_ff | 4.88 µs | 3 | 16 (16) | 01 | 0.350 V | 9.42 MHz |
-| lock_n12_model_hand_ff_rc_high | 4.81 µs | 15 | 4 (4) | 01 | 0.310 V | 8.06 MHz |
-| lock_n19_model_hand_ff_rc_high | 4.85 µs | 3 | 5 (5) | 01 | 0.366 V | 9.07 MHz |
-| lock_n12_model_hand_ss_rc_low | 4.79 µs | 6 | 24 (23) | 01 | 0.346 V | 11.39 MHz |
-| lock_n19_model_hand_ss_rc_low | 4.77 µs | 0 | 25 (25) | 01 | 0.399 V | 10.45 MHz |
-| lock_n12_hand_tt | 4.84 µs | 11 | 13 (13) | 01 | 0.358 V | 9.06 MHz |
-| lock_n19_hand_tt | 4.82 µs | 1 | 12 (13) | 01 | 0.364 V | 8.67 MHz |
-| lock_n19_hand_tt_105c_0v665 | 5.18 µs | 0 | 12 (12) | 01 | 0.347 V | 8.71 MHz |
-| lock_n12_hand_tt_m40c_0v735 | 4.78 µs | 12 | 13 (13) | 01 | 0.366 V | 9.04 MHz |
-| cold starts at N = 19 (fb 544 to 2466 ps after ref) | 4.75 to 4.85 µs | 1 | 12 (13) | 01 | 0.364 V | 8.67 MHz |
-| cold_n17_fb_1p5ns | 5.20 µs | 3 | 13 (13) | 01 | 0.359 V | 9.06 MHz |
-| restart_n12_to_n19 (relock) | 4.75 µs | 1 | 13 | 01 | 0.364 V | 9.04 MHz |
-| edge_inside_n16_slow_ring | 4.81 µs | 0 | 21 (21) | 01 | 0.431 V | 8.79 MHz |
-| saturate_low_n19_gain_high | 4.81 µs | 1 | 0 (0) | 81, cleared to 01 | 0.364 V | 10.98 MHz |
-| saturate_high_n19_gain_low | 4.87 µs | 1 | 31 (31) | 81, cleared to 01 | 0.364 V | 7.63 MHz |
-| slow_start_n19_hand_tt | 4.82 µs | 1 | 13 | 01 | 0.364 V | |
+| lock_n12_model_tt | 4.91 µs | 11 | 11 (12) | 01 | 0.364 V | 9.90 MHz |
+| lock_n19_model_tt | 4.95 µs | 1 | 12 (12) | 01 | 0.371 V | 10.11 MHz |
+| lock_n12_model_ss | 4.91 µs | 6 | 8 (8) | 01 | 0.364 V | 10.16 MHz |
+| lock_n19_model_ss | 5.42 µs | 0 | 9 (10) | 01 | 0.410 V | 9.64 MHz |
+| lock_n12_model_ff | 5.07 µs | 15 | 14 (14) | 01 | 0.271 V | 8.96 MHz |
+| lock_n19_model_ff | 5.01 µs | 3 | 17 (17) | 01 | 0.346 V | 10.41 MHz |
+| lock_n12_model_ff_rc_high | 4.92 µs | 8 | 9 (8) | 01 | 0.368 V | 11.09 MHz |
+| lock_n19_model_ff_rc_high | 4.93 µs | 0 | 10 (10) | 01 | 0.409 V | 11.26 MHz |
+| lock_n12_model_ss_rc_low | 4.92 µs | 14 | 22 (23) | 01 | 0.359 V | 9.45 MHz, listed miss |
+| lock_n19_model_ss_rc_low | 4.94 µs | 2 | 23 (24) | 01 | 0.360 V | 9.65 MHz |
+| lock_n12_model_hand_ff_rc_high | 4.94 µs | 15 | 4 (4) | 01 | 0.310 V | 8.06 MHz |
+| lock_n19_model_hand_ff_rc_high | 4.98 µs | 3 | 5 (5) | 01 | 0.366 V | 9.07 MHz |
+| lock_n12_model_hand_ss_rc_low | 4.92 µs | 6 | 24 (23) | 01 | 0.346 V | 11.39 MHz |
+| lock_n19_model_hand_ss_rc_low | 4.90 µs | 0 | 25 (25) | 01 | 0.399 V | 10.45 MHz |
+| lock_n12_hand_tt | 4.97 µs | 11 | 13 (13) | 01 | 0.358 V | 9.06 MHz |
+| lock_n19_hand_tt | 4.95 µs | 1 | 12 (13) | 01 | 0.364 V | 8.67 MHz |
+| lock_n19_hand_tt_105c_0v665 | 5.31 µs | 0 | 12 (12) | 01 | 0.347 V | 8.71 MHz |
+| lock_n12_hand_tt_m40c_0v735 | 4.91 µs | 12 | 13 (13) | 01 | 0.366 V | 9.04 MHz |
+| cold starts at N = 19 (fb 395 to 3271 ps after ref) | 4.88 to 4.99 µs | 1 | 12 (13) | 01 | 0.364 V | 8.67 MHz |
+| cold_n17_fb_1p5ns | 5.34 µs | 3 | 13 (13) | 01 | 0.359 V | 9.06 MHz |
+| restart_n12_to_n19 (relock) | 4.95 µs | 1 | 13 | 01 | 0.364 V | 9.04 MHz |
+| edge_inside_n16_slow_ring | 4.94 µs | 0 | 21 (21) | 01 | 0.431 V | 8.79 MHz |
+| saturate_low_n19_gain_high | 4.94 µs | 1 | 0 (0) | 81, cleared to 01 | 0.364 V | 10.98 MHz |
+| saturate_high_n19_gain_low | 5.00 µs | 1 | 31 (31) | 81, cleared to 01 | 0.364 V | 7.63 MHz |
+| slow_start_n19_hand_tt | 4.88 µs | 1 | 13 | 01 | 0.364 V | |
 
-The flags are FLAGS in hex at lock (01 is LOCKED alone, 81 adds TRIM_SAT). The trimmed gain lies within 2.8% of
-the target in every case that does not saturate. The strong pump reads a gain of 0.426 at code 16, so code 0 leaves
-the loop 1.30 times the target gain, and the weak pump reads 0.054, so code 31 leaves it at 0.83 times. Both close
-the loop and lock. The margins of the trimmed loops are 56.2 to 63.9 degrees. The failing cases end in the FAILED
+The flags are FLAGS in hex at lock (01 is LOCKED alone, 81 adds TRIM_SAT). The trimmed gain lies within 4.1% of
+the target in every case that does not saturate, except the listed miss `lock_n12_model_ss_rc_low` at 6.3% under.
+Its count step at code 8 is 30 at P = 3, which resolves 3.3%, and the trim's steps are 4.5% near code 22. The strong
+pump reads a gain of 0.426 at code 16, so code 0 leaves the loop 1.30 times the target gain, and the weak pump
+reads 0.054, so code 31 leaves it at 0.83 times. Both close the loop and lock. The failing cases end in the FAILED
 state after 2.97 µs (band check, flags 24) and 4.65 µs (timeout, flags 48). The loop forced into band 7 slipped one
 reference cycle in 148 and never locked, and on a slipping count the lock dropped 111 cycles after the slip began.
-These are model figures. Four cold starts exceed the 5 µs of the stretch row (lock_n12_model_tt, lock_n19_model_tt,
-lock_n19_hand_tt_105c_0v665 and cold_n17_fb_1p5ns).
+These are model figures. Every lock comes 4.88 µs or more after START, with the 96-cycle BIAS wait, and five exceed
+the 5 µs of the stretch row.
 
-The slow start shows what the model can show of G5. With the fixed current missing 55% of its share at time 0 and
-rising with 320 ns, the ring runs 9% slow as the search begins and well under that by its last bit, about a
-microsecond later. The band check then counts both candidate bands again with the ring settled, so the search still
-lands in band 1 and locks at 4.82 µs, and the case stays a listed miss. Outside the bench, the same start at N = 12,
-14, 16 and 19 with the typical, tt, ss and ff sets never failed, and it moved the lock time by −0.40 to +0.11 µs
-against the start with `bias_fast`, within the spread that the start phase gives anyway. Only N = 12 with the ss set
-(share 0.63, 461 ns) changed band, from 6 to 5 (vint 0.331 V against 0.378 V). The crossing sets are derived by hand from the corner sets and
-keep the corner's ring, although the ring's band capacitors and converter resistors also move with the scales. They
-are replaced by the model bench's fits at the crossings.
+The slow start shows what the model can show of G5. With `bias_fast` held low the ring's fixed current rises from
+time 0 with the filter's own time constant, and the ring runs slow as the search begins. The band check then counts
+both candidate bands again, so the search still lands in band 1 and locks at 4.88 µs with the hand-written set, whose
+filter constant (320 ns) is that of the earlier 10 kOhm and 32 pF filter. The case stays a listed miss. The fitted
+sets carry the 2 pF and 2.56 MOhm filter's constant (3.3 to 7.4 us at the corners). The hand-derived crossing sets
+keep the corner's ring, although the ring's band capacitors and converter resistors also move with the scales,
+and the fitted crossing sets stand beside them.
 
 Yosys (`read_slang rtl/*.sv; synth -top pll_logic`) maps the logic to 2741 generic cells, 272 of them flip-flops,
 with no latch. The trim table's multiplier accounts for most of the growth from 2294 cells.
