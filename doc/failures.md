@@ -349,6 +349,14 @@ simulations.
   source and the DN copy are 26 fins over an 8-fin reference in place of 24. The seeded start converges at tt, ss and
   ff for seeds 1 to 10 at both wire loads.
 
+- **The two-segment trim cost the bandwidth row at ss.** With the trim held from one temperature end to the other,
+  the trimmed bandwidth at ss spans 1.50 times, the whole 8 to 12 MHz window, so the trim's step decides the row.
+  The old fin law had steps of about 2.9% near code 10, where ss lands, and gave 8.03 MHz. The new lower segment adds
+  one fin a code, so its steps are 1/(12 + k), 4.5% at code 10, and the worst loop fell to 7.56 MHz in the clean-clone
+  run of commit ff77e3b (model figure). A replay of the model bench's logic runs over targets of 280 to 310 found none
+  that meets both ends at ss. A finer lower segment would narrow the range that G1 needs, so the row stays open
+  until the ring's gain moves less with temperature.
+
 ## Divider
 
 - **fb glitched to 21% of the supply during its low phase.** The counter's clock edge was slow (15 ps), so the
