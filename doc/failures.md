@@ -214,44 +214,6 @@ simulations.
   that stage deck's operating point carried -6.45e6 A through vdd, a false solution that the estimate rejects.
   Open, since 288 does not reach that bias point.
 
-## PFD and pump
-
-- **A skew of about 15 ps at ss left the gain near zero 1.6 times the large-error gain.** The XOR and output stages
-  compress pulses shorter than about 35 ps at ss, so the slope error was 31% there. The reset path was lengthened
-  to a skew of 29 ps at tt and 38 ps at ss. A trial with 12 ps of skew produced no pulses at all, the dead zone of R3.
-- **Gates between the PFD and the pump switches distorted the pulses.** NAND and NOR gating for cp_en and force_up
-  shortened DN by 7 ps, about 12 ps of static error. They were replaced by pass gates with static overrides.
-- **2-fin XORs and output stages gave runt pulses** of about 0.5 V. They are now 4 fins.
-- **Charge on the pump's source nodes decays over nanoseconds,** so the pump has some memory from cycle to cycle.
-  This is not fixed. The sweep steps the error slowly, so it adds little to the measured transfer.
-
-- **The pump current followed T/R.** It read 11.7 uA at tt and -40 C and 19.3 uA at 105 C, hidden at the CI corners
-  by their pairing of temperature with resistor spread. The pump reference is now a temperature-flat level held
-  across a resistor and a capacitor switched at the reference rate, and stays within 2% of 15 uA at the crossings.
-- **Icp*R drifted 6.3% at tt and 8.8% at ff over temperature** with a flat reference level, because the pump's four
-  mirrors rise with temperature. The mirrors are longer and the level is taken from an 80% tap of the PTAT
-  resistor, so it falls slightly and cancels the rise.
-- **The trim pins floated.** The instance lines carried `{vdd}` as a node, which ngspice reads as a new node name,
-  so every code read as 0 (10.2 uA). The pins are tied to the vdd node.
-- **The reference OTA's systematic offset grew to about 4 mV at 105 C.** The pass device is now driven through an
-  NMOS at the load mirror's density and a PMOS diode.
-- **Switched-capacitor switches of 2 fins left the capacitor 2.7% short of full charge** in each phase. They are
-  8-fin devices now.
-- **A 41 ns lead-in was too short for the clocked reference.** After the uic kick the pump current stayed near zero
-  for 30 ns, and a seed failed its monotonic check. The PFD-pump lead-in became 161 ns, and the seeded runs use the
-  bias copy whose capacitor is the resistor that it averages to, with its clock held.
-- **The 161 ns lead-in left the bias unsettled at ss and at -40 C.** After the uic kick, the clocked pump reference
-  was still decaying at ss and 105 C (0.9% high 40 cycles in) and rang by 1.5% at ff and -40 C. The seeded runs at
-  ss and ff still carried their start in their zeros (0.35 ps at ss, 2 ps at ff), and so did the force_up and
-  Icp*R drift figures of the run of commit f13e2b4. Every PFD-pump run now starts from the operating point of the
-  bias and pump, held by clamps for the first nanosecond, and a seeded run takes its own sample's operating point
-  from a deck with the same devices in the same order, since ngspice draws the mismatch in netlist order. The
-  clocked runs count from the 21st bias clock cycle, by which time the pump current is within 0.2% at every corner.
-- **The pump reference rings at ff and -40 C.** Started from the operating point of its unclocked copy, its loop
-  rings with a period of about seven reference cycles and halves its swing every seven, so iref still moves 4 mV a
-  cycle after 20 cycles. It causes no row to fail. The loop bench's state run takes 40 cycles for it.
-- **The preset buffer was too slow for the calibration step.** With 2 pF compensation and about 2.5 uA it had not
-  settled when read (6.6% at tt, 8.6% at ss). It has 6 pF and about 8 uA, and the step is read 450 ns after force_up.
 - **The ring's fixed-current bias missed 0.1% at two crossings after a 64-cycle BIAS wait.** With the 2 pF filter,
   vbnf read 0.35% at ss and -40 C and 0.24% at tt with R and C at +20%, because vbn itself was still settling from
   the bias core's 2% overshoot. The wait is now 96 cycles, which adds 128 ns to a cold start. The start bench reads
