@@ -85,7 +85,9 @@ sensitivities, not a noiseless run's jitter.
 
 The bench CPU of that run was 224.3 CPU minutes over its 43 points, under the 240 CPU minutes that CI on two cores
 can afford but over the aim of 200. The machine ran nothing else during the run, and the `.ci/run` took about 38
-minutes on the 8 cores. Against the run of commit 1253797 (175.0 CPU minutes at a load of 6 to 8), the new `start`
+minutes on the 8 cores. A second clean-clone run, of commit 1954227 (text and a refactor of two logic flops after
+ff77e3b), gave the same row figures and 200.0 CPU minutes, so the figure moves by about a tenth from run to run on
+an idle machine. Against the run of commit 1253797 (175.0 CPU minutes at a load of 6 to 8), the new `start`
 bench adds 23 minutes, the loop bench 14, the PFD-pump bench 12 and the `cal` bench 5, which now runs the logic's
 whole count schedule. The pump has 31 more FinFETs and the ring's bias filter a 2.56 MOhm node, and the loop and
 PFD-pump benches' growth was not split between them. The settling run is still the largest part, at about 1,000 CPU s a point. The `model`
