@@ -26,6 +26,9 @@ def current_probes(instance="xvco"):
     return [f"@n.{instance}.{device}[ids]" for device in FIXED + (RETURN,)]
 
 
+PROBES = ["v(vbn)", "v(xvco.vbnf)", "i(viref)"] + current_probes()
+
+
 # MEASUREMENTS
 
 def fixed_current(table, instance="xvco"):
@@ -76,12 +79,10 @@ def body(supply, fast, analysis, guess=""):
               "Npp clkb out vdd vdd pmos_slvt nfin=2 l=21n",
               "Npn clkb out 0 0 nmos_slvt nfin=2 l=21n",
               "Cpl clkb 0 {wire_cap}",
-              f".save v(vbn) v(xvco.vbnf) i(viref) {' '.join(current_probes())}",
+              f".save {' '.join(PROBES)}",
               guess, analysis]
     return "\n".join(lines)
 
-
-PROBES = ["v(vbn)", "v(xvco.vbnf)", "i(viref)"] + current_probes()
 
 
 def filter_guess(guess):
