@@ -3,11 +3,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-import loop
+import decks
 import measure
 import sim
 
-PERIOD = 1 / loop.FREF
+PERIOD = 1 / decks.FREF
 EDGE = 20e-12
 FROM_TAP = 0.35  # sel 010, where the band search leaves the preset
 CHORD_TAP = 1  # sel 001, the 0.275 V tap of the source moves below
@@ -98,8 +98,8 @@ def step_source(name, cycle, rising):
 def deck(point, plan):
     """Preset holding vint at the 0.35 V tap with both switches closed and the pump off, then the gain calibration's
     sequence at the 0.275 V tap and the chord code. The bias starts at its operating point and its clock runs throughout."""
-    state, spent = loop.bias_state(point, "cal_bias")
-    trim = loop.tied(plan.code, 5)
+    state, spent = decks.bias_state(point, "cal_bias")
+    trim = decks.tied(plan.code, 5)
     stop = edge_time(plan.on_window[1]) + 1e-9
     sources = "\n".join([step_source("sel1", 0, False), step_source("sel0", 0, True),
                          step_source("vctrl_en", plan.open, False), step_source("cp_en", plan.force, True),

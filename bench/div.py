@@ -4,35 +4,17 @@ import numpy as np
 
 import measure
 import sim
+from decks import DIVIDER_MAX_STEP as MAX_STEP, DRIVE, EDGE_SHARE, RESET_CYCLES, STEPS_PER_CYCLE
 
 SETTINGS = [(4, 3), (3, 1), (4, 1), (3, 3), (3, 0), (4, 2), (3, 2), (4, 0)]  # (P, S), N = 4P + S, likely misses first
 SEARCH = (1.0, 8.0)  # bracket, in multiples of the ring's highest frequency
 TRIES = 5  # bisection steps in each round
 ROUNDS = 2
 INTERVALS = 2  # fb periods checked after the first fb edge
-RESET_CYCLES = 3
-STEPS_PER_CYCLE = 25
-MAX_STEP = 2e-12  # longer steps end in 'timestep too small' on the kit's models
-EDGE_SHARE = 0.2  # source rise and fall, as a share of the period
 RING_START = 0.5e-9
 RING_STOP = 2.5e-9
 RING_STEP = 1e-12
 GRAY_LEAST = 8  # pcnt changes that the Gray check needs
-
-DRIVE = """
-.subckt drive in out vdd
-Nfirst_p mid in vdd vdd pmos_lvt nfin=2 l=21n
-Nfirst_n mid in 0 0 nmos_lvt nfin=2 l=21n
-Nsecond_p out mid vdd vdd pmos_lvt nfin=4 l=21n
-Nsecond_n out mid 0 0 nmos_lvt nfin=4 l=21n
-Cmid mid 0 {wire_cap}
-.ends drive
-.subckt gate in vdd
-Nload_p out in vdd vdd pmos_lvt nfin=2 l=21n
-Nload_n out in 0 0 nmos_lvt nfin=2 l=21n
-Cout out 0 {wire_cap}
-.ends gate
-"""
 
 
 # MEASUREMENTS

@@ -7,11 +7,14 @@ from types import SimpleNamespace
 
 import numpy as np
 
-import lock_full
-import loop
+import decks
 import measure
-import model
 import sim
+from fitted import Fitted
+
+sys.path.insert(0, str(sim.ROOT / "model"))
+
+import fit  # noqa: E402
 
 TYPICAL = sim.ROOT / "tests" / "cases" / "model_tt.params"
 
@@ -19,18 +22,18 @@ TYPICAL = sim.ROOT / "tests" / "cases" / "model_tt.params"
 def main(folder, path):
     point = SimpleNamespace(folder=Path(folder).resolve(), temp=25.0, vdd=0.7)
     point.folder.mkdir(parents=True, exist_ok=True)
-    fitted = model.Fitted(model.fit.read_parameters(path), point.vdd)
-    band = fitted.band(loop.N * loop.FREF, point.temp)
-    ref, fb = loop.model_steps(point, path, band, lock_full.PHASE_ERROR, lock_full.CYCLES, lock_full.CYCLES,
-                               first_ratio=loop.N)
-    errors = loop.response(ref, fb)
+    fitted = Fitted(fit.read_parameters(path), point.vdd)
+    band = fitted.band(decks.N * decks.FREF, point.temp)
+    ref, fb = decks.model_steps(point, path, band, decks.FULL_PHASE_ERROR, decks.FULL_CYCLES, decks.FULL_CYCLES,
+                                first_ratio=decks.N)
+    errors = decks.response(ref, fb)
     final = float(np.mean(errors[-16:]))
-    away = np.nonzero(np.abs(errors - final) > loop.LOCK_SPREAD)[0]
+    away = np.nonzero(np.abs(errors - final) > decks.LOCK_SPREAD)[0]
     lock_time = float(ref[min(away[-1] + 1, ref.size - 1)] - ref[0]) if away.size else 0.0
     vctrl = [line.split()[1] for line in (point.folder / "model_steps.log").read_text().splitlines()
              if line.startswith("vctrl ")]
     print(f"band = {band}")
-    print(f"locked = {int(loop.holds(ref, fb))}")
+    print(f"locked = {int(decks.holds(ref, fb))}")
     print(f"lock_time_us = {lock_time * 1e6:.6g}")
     print(f"phase_error_ps = {final * 1e12:.6g}")
     print(f"vctrl_v = {float(vctrl[-1]):.6g}")

@@ -45,6 +45,18 @@ def frequency(t, v, level, start=0.0, least=3):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def pulse_widths(t, v, level, start, stop):
+    """Widths of the high pulses of v that both begin and end inside [start, stop]."""
+    rises = crossings(t, v, level, "rise", start)
+    falls = crossings(t, v, level, "fall", start)
+    widths = []
+    for rise in rises[rises < stop]:
+        later = falls[(falls > rise) & (falls <= stop)]
+        if later.size:
+            widths.append(later[0] - rise)
+    return np.array(widths)
+
+
 def phase_errors(ref_edges, fb_edges):
     """fb minus ref for each reference edge that has a feedback edge within half a reference period."""
     ref, fb = np.asarray(ref_edges, float), np.asarray(fb_edges, float)
@@ -205,3 +217,16 @@ def control_for(curve_v, curve_f, target):
     if not f[0] <= target <= f[-1]:
         return None
     return float(np.interp(target, f, v))
+
+
+# STATES
+
+def state_samples(table, nodes, times):
+    """Each node's value at each of TIMES, interpolated, as an array (times by nodes)."""
+    t = table["time"]
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise MeasureError("a sample time lies outside the run")
+    missing = [node for node in nodes if f"v({node})" not in table]
+    if missing:
+        raise MeasureError(f"the state run lacks {', '.join(missing)}")
+    return np.array([[np.interp(time, t, table[f"v({node})"]) for node in nodes] for time in times])

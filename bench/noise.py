@@ -7,9 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-import loop as loop_bench
+import decks
 import measure
-import pfdcp
 import sim
 
 BOLTZMANN = 1.380649e-23
@@ -251,7 +250,7 @@ def bias_line(point, running=False):
     line = instance(point.netlist, "bias", "xbias", connections)
     if not running:
         return line
-    return loop_bench.bias_at_dc(point.netlist) + "\n" + line[:-len(" bias")] + " bias_dc"
+    return decks.bias_at_dc(point.netlist) + "\n" + line[:-len(" bias")] + " bias_dc"
 
 
 def band_sources(band):
@@ -265,7 +264,7 @@ PROBE = "xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc 0 r1 r2 r3 vbpr vbnr v
 def bias_start(point):
     """.nodeset card of the bias nodes at the operating point of the unclocked copy, for the decks whose bias has
     its clock stopped, and its CPU seconds."""
-    card, seconds = loop_bench.bias_state(point, "noise_bias_state")
+    card, seconds = decks.bias_state(point, "noise_bias_state")
     return card.replace(".ic ", ".nodeset ", 1), seconds
 
 
@@ -318,7 +317,7 @@ def ring_edges(table, vdd, start):
 def kick_run(point, loop, start=""):
     """A short run for the period and one clean cycle of the bias points, then one run with KICKS kicks that
     step through the cycle."""
-    probes = ["v(vbn)"] + [f"v(xvco.{node})" for node in loop_bench.inner_nodes(point.netlist, "vco")]
+    probes = ["v(vbn)"] + [f"v(xvco.{node})" for node in decks.inner_nodes(point.netlist, "vco")]
     guess = 1 / (loop["n"] * loop["fref_hz"])
     table, spent = simulate(point, "isf_free", ring_deck(point, loop, SETTLE + 4.5 * guess, False, start), probes)
     edges = ring_edges(table, point.vdd, SETTLE - guess)
@@ -435,7 +434,7 @@ def held_noise(point, loop, table, times):
     starving lines held at their values there. The held lines carry no bias noise, which enters separately
     through the control gain (bias_noise), so vbn is a source at its value in the run and the bias cell is left
     out. Each bias point is a deck of its own."""
-    inner = [node for node in loop_bench.inner_nodes(point.netlist, "vco") if node not in RING_NODES]
+    inner = [node for node in decks.inner_nodes(point.netlist, "vco") if node not in RING_NODES]
     held = [f"vhold_{node}" for node in RING_NODES]
     white, flicker, seconds = {}, {}, 0.0
     for index, time in enumerate(times):
@@ -468,7 +467,7 @@ def bias_noise(point, loop, table, cycle, start=""):
     """Noise of the V-I converter, its mirrors and the bias cell, referred to vctrl (V^2/Hz). Each starving
     line is taken to carry half of the control gain, and the correlation of the two lines comes from the
     noise of their difference."""
-    free = [node for node in loop_bench.inner_nodes(point.netlist, "vco") if node not in RING_NODES[:3]]
+    free = [node for node in decks.inner_nodes(point.netlist, "vco") if node not in RING_NODES[:3]]
     level = {node: float(np.interp(cycle[0], table["time"], table[f"v(xvco.{node})"])) for node in RING_NODES[:3] + tuple(free)}
     # source stepping fails here at ff with the switched-capacitor bias, so gmin stepping is left on and the
     # held currents are checked
@@ -523,19 +522,19 @@ def narrowest_pulse(point, loop):
     """Narrowest UP or DN pulse with ref and fb together, on the PFD-pump fixture."""
     period = 1 / loop["fref_hz"]
     edges = PULSE_START + period * np.arange(PULSE_CYCLES)
-    clock = pfdcp.clock_pwl(edges, period / 2, point.vdd)
-    state, spent = loop_bench.bias_state(point, "noise_pulse_bias")
-    body = "\n".join([pfdcp.fixture(state), "Vforce force_up 0 0", pfdcp.bias_clock(),
-                      pfdcp.pwl("Vref_source", "ref_source", clock), pfdcp.pwl("Vfb_source", "fb_source", clock),
+    clock = decks.clock_pwl(edges, period / 2, point.vdd)
+    state, spent = decks.bias_state(point, "noise_pulse_bias")
+    body = "\n".join([decks.fixture(state), "Vforce force_up 0 0", decks.bias_clock(),
+                      decks.pwl("Vref_source", "ref_source", clock), decks.pwl("Vfb_source", "fb_source", clock),
                       f"Vhold vctrl 0 {loop['vctrl_v']:.6g}", f"Vfilter vint 0 {loop['vctrl_v']:.6g}",
-                      f".tran 1p {edges[-1] + period / 2:.6e} 0 {pfdcp.MAX_STEP:.3e} uic"])
+                      f".tran 1p {edges[-1] + period / 2:.6e} 0 {decks.PUMP_MAX_STEP:.3e} uic"])
     table, seconds = sim.simulate(point, "noise_pulse", body, ["v(up)", "v(dn)"])
     seconds += spent
     widths = []
     for edge in edges[1:]:
         for node in ("v(up)", "v(dn)"):
-            widths += list(pfdcp.pulse_widths(table["time"], table[node], point.vdd / 2, edge - period / 4,
-                                              edge + period / 2))
+            widths += list(measure.pulse_widths(table["time"], table[node], point.vdd / 2, edge - period / 4,
+                                                edge + period / 2))
     if len(widths) < 2:
         raise NoiseError("no UP and DN pulse with ref and fb together")
     return min(widths), seconds
@@ -660,22 +659,22 @@ def main(argv):
         return 2
     netlists = Path(argv[3]) if len(argv) == 4 else sim.ROOT / "build" / "netlist"
     point = corner_point(argv[1], Path(argv[2]).resolve(), netlists)
-    target = loop_bench.N * loop_bench.FREF
+    target = decks.N * decks.FREF
 
     # band and fit on a copy of the header with rshunt, as the loop bench fits, since without it the bias finds
     # no operating point in some of those decks
     header = point.folder / "header_fit.spice"
     header.write_text(point.header.read_text() + "\n.options rshunt=1e12\n")
     fitting = dataclasses.replace(point, header=header)
-    band, _ = loop_bench.choose_band(fitting, target)
-    coefficients, frequencies, _ = loop_bench.fit(fitting, band)
-    vlock = measure.control_for(loop_bench.FIT_POINTS, frequencies, target)
+    band, _ = decks.choose_band(fitting, target)
+    coefficients, frequencies, _ = decks.fit(fitting, band)
+    vlock = measure.control_for(decks.FIT_POINTS, frequencies, target)
     if vlock is None:
         raise NoiseError(f"band {band} does not reach {target / 1e9:.3f} GHz over the fit points")
     kvco = float(np.polynomial.polynomial.polyval(vlock, np.polynomial.polynomial.polyder(coefficients)))
-    c1, c2 = loop_bench.filter_capacitors(point.netlist, point.params["cap_scale"])
+    c1, c2 = decks.filter_capacitors(point.netlist, point.params["cap_scale"])
     parameters = {"icp_a": 15e-6, "r_ohm": 8.6e3 * point.params["res_scale"], "c1_f": c1, "c2_f": c2,
-                  "kvco_hz_per_v": kvco, "n": loop_bench.N, "fref_hz": loop_bench.FREF, "band": band, "vctrl_v": vlock}
+                  "kvco_hz_per_v": kvco, "n": decks.N, "fref_hz": decks.FREF, "band": band, "vctrl_v": vlock}
     sim.note(f"{point.name}: band {band}, lock at {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V "
              f"(Kvco/f {kvco / target:.3f} /V)")
     sim.note("estimate from simulated sensitivities (kick ISF, .noise at the cycle's bias points), not a noise run")

@@ -1,45 +1,28 @@
 import numpy as np
 
-import loop
+import decks
 import measure
 import sim
+from decks import (CHARGE_TOLERANCE, CLOCK_START, EDGE, FORCE_LEVEL, PERIOD, PUMP_MAX_STEP as MAX_STEP,
+                   PUMP_WARMUP as WARMUP, START, TRIM, bias_clock, clock_pwl, current_of, cycle_charges, fixture,
+                   narrowest_pulse, pwl, schedule)
 
-PERIOD = 4e-9
-EDGE = 20e-12
-CLOCK_START = 2e-9  # first edge of the bias clock, 1 ns after the clamps let go
-START = CLOCK_START + 18 * PERIOD  # first reference edge of the clocked decks, on a bias clock edge
 SEED_START = 5e-9
 DESIGN_CURRENT = 15e-6
 LEVELS = (0.2, 0.35, 0.5)
-FORCE_LEVEL = 0.35
 SEEDS = range(1, 11)
 BRACKET = 6e-12  # seeded runs: the first point lies this far from the nominal zero, away from zero error
 FINE_POINTS = 3  # then 1 ps steps around the estimate
 FINE_TRIES = 3
 SLOPE_RANGE = (25e-12, 200e-12)
-WARMUP = 2
 SEED_WARMUP = 1  # near zero one cycle after a level change is enough: seed 3 at tt moved 0.0004 ps
 ANCHOR_DELAY = 0.15e-9  # seeded runs: a flat PWL corner this long after each pause, more than MAX_STEP
 LEVEL_DELAY = 0.2e-9  # and a level ramp begins this long into its cycle, after that corner
 FORCE_CYCLES = 8
 FB_RATIO = 1.1
-MAX_STEP = 100e-12  # larger steps miss the start-up edges at ff
-CHARGE_TOLERANCE = 1e-17
-TRIM = 16  # the default code
 DRIFT_TEMPS = (-40, 105)
 DRIFT_CYCLES = 10
 
-# The model's fit starts its pump runs from the bias state without clamps, with the bias clock from 1 ns, and
-# counts the pump current from DRIFT_SETTLE cycles later.
-UNCLAMPED_CLOCK = 1e-9
-DRIFT_SETTLE = 40
-
-# The charge tolerance is lowered from the default of 10 fC, which lets ngspice step across whole edges on
-# femtofarad nodes and then fail to converge. The shunt gives nodes between two off FinFETs a path to ground,
-# because the compiled device model adds no gmin.
-# Every transient skips the operating point (uic). The flops start cleared by .ic, because the reset loop has a
-# metastable operating point that otherwise resolves at a random time between large steps, and because the
-# operating point itself fails at ff once the flops are pinned.
 # The bias and the pump start at their operating point (start_state), with the pump reference's switched capacitor
 # standing in as the resistor that it averages to. Under uic the FinFETs' internal nodes start at 0 V whatever the
 # .ic card says, and the charge that they took on the first step dropped the pump current below 1 uA and left it
@@ -50,36 +33,12 @@ DRIFT_SETTLE = 40
 # The seeded runs keep the stand-in in place of the clocked capacitor, with no clock. They only look for the zero
 # of the net charge, which the pump's mismatch sets and not its absolute current. Their operating point must come
 # from a deck with the same devices in the same order, because ngspice draws the mismatch in netlist order.
-FIXTURE = """
-.options method=trap chgtol={tolerance} rshunt=1e12
-.subckt drive in out vdd
-Nfirst_p mid in vdd vdd pmos_rvt nfin=4 l=21n
-Nfirst_n mid in 0 0 nmos_rvt nfin=4 l=21n
-Nsecond_p out mid vdd vdd pmos_rvt nfin=4 l=21n
-Nsecond_n out mid 0 0 nmos_rvt nfin=4 l=21n
-Cmid mid 0 {{wire_cap}}
-.ends drive
-Vsupply vdd 0 {{vdd}}
-Xref_drive ref_source ref vdd drive
-Xfb_drive fb_source fb vdd drive
-Xclock_drive clock_source clock vdd drive
-{pfd}
-Xcp vdd 0 upb dn vctrl iref {trim} vdd force_up cp
-Xlpf vctrl vint 0 lpf
-Xbias vdd 0 clock iref vbn vbp 0 vdd 0 vref vlo vhi {bias}
-"""
-PFD = """Xpfd vdd 0 ref fb up upb dn dnb pfd
-.ic v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.fu_qb)={vdd} v(xpfd.fd_qb)={vdd} v(xpfd.r1)={vdd} v(xpfd.rstb)={vdd} v(xpfd.rst)=0"""
+
 # unpowered, with the pump's inputs held idle; it stays so that the mismatch draws, which ngspice makes in the order of
 # the netlist, fall on the same devices as in the transient runs
 IDLE_PFD = """Xpfd 0 0 0 0 0 0 0 0 pfd
 Vupb upb 0 {vdd}
 Vdn dn 0 0"""
-
-
-def fixture(state="", bias="bias", pfd=PFD):
-    trim = loop.tied(TRIM, 5)
-    return FIXTURE.format(tolerance=f"{CHARGE_TOLERANCE:g}", trim=trim, bias=bias, pfd=pfd) + state
 
 
 # STIMULUS
@@ -115,45 +74,12 @@ def linear_zero(errors, charge):
     return float(-offset / slope)
 
 
-def clock_pwl(rises, high, vdd):
-    """PWL points of a clock with the given rising edges, each held high for HIGH seconds."""
-    points = [(0.0, 0.0)]
-    for edge in rises:
-        points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd), (edge + high - EDGE / 2, vdd),
-                   (edge + high + EDGE / 2, 0.0)]
-    return points
-
-
 def level_pwl(starts, levels, ramp=0.5e-9):
     """PWL points of the held control voltage: each level reached by a ramp that begins at its start time."""
     points = [(0.0, levels[0])]
     for start, level in zip(starts[1:], levels[1:]):
         points += [(start, points[-1][1]), (start + ramp, level)]
     return points
-
-
-def pwl(name, node, points):
-    pairs = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
-    return f"{name} {node} 0 PWL({pairs})"
-
-
-def bias_clock(first=UNCLAMPED_CLOCK):
-    """The bias's own reference clock: rising edges at FIRST and every PERIOD after, in step with a reference that
-    starts on one of them."""
-    return f"Vclock_source clock_source 0 PULSE(0 {{vdd}} {first - EDGE / 2:.6e} {EDGE:g} {EDGE:g} " \
-           f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})"
-
-
-def schedule(levels, errors, warmup=WARMUP, start=START):
-    """Cycles of one transient: for each level, WARMUP cycles at zero error, then one cycle per error. ERRORS
-    serves every level, or maps each level to its own. Returns (ref edges, fb edges, [(level, error or None)])."""
-    plan = errors if isinstance(errors, dict) else dict.fromkeys(levels, errors)
-    cycles = []
-    for level in levels:
-        cycles += [(level, None)] * warmup + [(level, float(error)) for error in plan[level]]
-    ref = start + PERIOD * np.arange(len(cycles))
-    fb = ref + np.array([0.0 if error is None else error for _, error in cycles])
-    return ref, fb, cycles
 
 
 def sweep_deck(point, levels, errors, warmup=WARMUP, state="", clocked=True, start=START):
@@ -165,7 +91,7 @@ def sweep_deck(point, levels, errors, warmup=WARMUP, state="", clocked=True, sta
     starts = [ref[index] - PERIOD / 4 for index in firsts]
     stop = ref[-1] + 3 * PERIOD / 4 + 10e-12
     body = "\n".join([
-        fixture(state) if clocked else loop.bias_at_dc(point.netlist) + fixture(state, "bias_dc"),
+        fixture(state) if clocked else decks.bias_at_dc(point.netlist) + fixture(state, "bias_dc"),
         "Vforce force_up 0 0",
         bias_clock(start % PERIOD) if clocked else "Vclock_source clock_source 0 0",
         pwl("Vref_source", "ref_source", clock_pwl(ref, PERIOD / 2, point.vdd)),
@@ -206,11 +132,11 @@ def nominal_deck(point, state):
 def start_state(point, name, level, force=False, seed=None, temp=None):
     """.ic card that puts the bias and the pump at the operating point of the fixture into the held LEVEL (force_up
     high if FORCE), with the bias copy whose switched capacitor is a resistor and the PFD idle, followed by the clamps
-    that hold those nodes through loop.HOLD; and its CPU seconds."""
-    nodes = [f"xbias.{node}" for node in loop.inner_nodes(point.netlist, "bias")] + list(loop.BIAS_NETS)
-    nodes += [f"xcp.{node}" for node in loop.inner_nodes(point.netlist, "cp")]
+    that hold those nodes through decks.HOLD; and its CPU seconds."""
+    nodes = [f"xbias.{node}" for node in decks.inner_nodes(point.netlist, "bias")] + list(decks.BIAS_NETS)
+    nodes += [f"xcp.{node}" for node in decks.inner_nodes(point.netlist, "cp")]
     body = "\n".join([
-        loop.bias_at_dc(point.netlist) + fixture("", "bias_dc", IDLE_PFD),
+        decks.bias_at_dc(point.netlist) + fixture("", "bias_dc", IDLE_PFD),
         f"Vforce force_up 0 {'{vdd}' if force else 0}",
         "Vclock_source clock_source 0 0",
         "Vref_source ref_source 0 0",
@@ -229,7 +155,7 @@ def start_state(point, name, level, force=False, seed=None, temp=None):
     pairs = [(node, f"{table[probe][0]:.6g}") for node, probe in zip(nodes, probes)]
     # under uic a capacitor to a supply that is not listed starts as if the supply were at 0 V
     card = ".ic " + " ".join(f"v({node})={value}" for node, value in pairs + [("vdd", "{vdd}")])
-    return card + "\n" + loop.clamps(pairs), seconds
+    return card + "\n" + decks.clamps(pairs), seconds
 
 
 def held_current(point, temp):
@@ -238,7 +164,7 @@ def held_current(point, temp):
     state, spent = start_state(point, f"pfdcp_drift{temp}_start", FORCE_LEVEL, force=True, temp=temp)
     start = START + WARMUP * PERIOD
     stop = start + DRIFT_CYCLES * PERIOD
-    trim = loop.tied(TRIM, 5)
+    trim = decks.tied(TRIM, 5)
     body = f"""
 .options method=trap chgtol={CHARGE_TOLERANCE:g} rshunt=1e12
 Vsupply vdd 0 {{vdd}}
@@ -257,19 +183,6 @@ Vhold vctrl 0 {FORCE_LEVEL}
 
 
 # MEASUREMENTS
-
-def cycle_charges(t, current, ref, cycles):
-    """Net charge into the held node over each counted reference cycle, as {level: (errors, charges)}."""
-    edges = np.append(ref - PERIOD / 4, ref[-1] + 3 * PERIOD / 4)
-    charge = measure.charges(t, current, edges)
-    groups = {}
-    for (level, error), value in zip(cycles, charge):
-        if error is not None:
-            errors, values = groups.setdefault(level, ([], []))
-            errors.append(error)
-            values.append(value)
-    return {level: (np.array(errors), np.array(values)) for level, (errors, values) in groups.items()}
-
 
 def pump_current(errors, charge):
     """Large-signal gain: charge difference between the widest errors of either sign over their span."""
@@ -295,42 +208,11 @@ def force_error_pct(charge, current, period):
     return float(abs(np.mean(charge) / (current * period) - 1) * 100)
 
 
-def pulse_widths(t, v, level, start, stop):
-    """Widths of the high pulses of v that both begin and end inside [start, stop]."""
-    rises = measure.crossings(t, v, level, "rise", start)
-    falls = measure.crossings(t, v, level, "fall", start)
-    widths = []
-    for rise in rises[rises < stop]:
-        later = falls[(falls > rise) & (falls <= stop)]
-        if later.size:
-            widths.append(later[0] - rise)
-    return np.array(widths)
-
-
 def largest_magnitude(values):
     values = np.asarray(values, float)
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise measure.MeasureError("no value, or a value that is not a number")
     return float(np.max(np.abs(values)))
-
-
-def current_of(table):
-    if "i(vhold)" not in table:
-        raise sim.SimulationError("the held node's current is missing from the results")
-    return table["i(vhold)"]
-
-
-def narrowest_pulse(table, ref, cycles, vdd):
-    """Narrowest UP or DN pulse over the zero-error cycles at FORCE_LEVEL."""
-    widths = []
-    for index, (level, error) in enumerate(cycles):
-        if level == FORCE_LEVEL and error == 0.0:
-            for node in ("v(up)", "v(dn)"):
-                widths += list(pulse_widths(table["time"], table[node], vdd / 2, ref[index] - PERIOD / 4,
-                                            ref[index] + PERIOD / 2))
-    if len(widths) < 2:
-        raise measure.MeasureError("no UP and DN pulse at zero error")
-    return min(widths)
 
 
 def anchored(points, anchors):
@@ -351,7 +233,7 @@ def seeded_deck(point, state, first_level):
     # chain, and every alter keeps it.
     anchors = ref[1:] - PERIOD / 4 + ANCHOR_DELAY
     body = "\n".join([
-        loop.bias_at_dc(point.netlist) + fixture(state, "bias_dc"),
+        decks.bias_at_dc(point.netlist) + fixture(state, "bias_dc"),
         "Vforce force_up 0 0",
         "Vclock_source clock_source 0 0",
         pwl("Vref_source", "ref_source", clock_pwl(ref, PERIOD / 2, point.vdd)),

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-import loop
+import decks
 import measure
 import sim
 
@@ -150,10 +150,10 @@ def body(band, vdd, analysis, points, guess=""):
 def free_nodes(netlist, points):
     """Nodes of a band deck that no source, band code or kick holds."""
     nodes = ["iref", "vbn", "vbp", "vref", "vlo", "vhi"]
-    nodes += [f"xbias.{node}" for node in loop.inner_nodes(netlist, "bias")]
+    nodes += [f"xbias.{node}" for node in decks.inner_nodes(netlist, "bias")]
     for i in points:
         nodes += [f"vctrl{i}", f"out{i}", f"clkb{i}", f"bufb{i}"]
-        nodes += [f"xvco{i}.{node}" for node in loop.inner_nodes(netlist, "vco") if node not in ("r1", "r2")]
+        nodes += [f"xvco{i}.{node}" for node in decks.inner_nodes(netlist, "vco") if node not in ("r1", "r2")]
     return nodes
 
 
@@ -162,12 +162,6 @@ def nodeset_card(state, nodes):
     words = [f"v({node})={state[node]:.6g}" for node in nodes]
     return "\n".join(("+ " if first else ".nodeset ") + " ".join(words[first:first + 8])
                      for first in range(0, len(words), 8))
-
-
-def bias_guess(point, vdd, temp, tag):
-    """.nodeset card of the bias nodes at the operating point of the bias alone."""
-    state, _ = loop.bias_state(point, f"{tag}_bias", temp=temp, vdd=vdd)
-    return ".nodeset " + " ".join(pair for pair in state.split()[1:] if not pair.startswith("v(vdd)="))
 
 
 def start_state(point, vdd, temp, tag):
@@ -180,7 +174,7 @@ def start_state(point, vdd, temp, tag):
     points = range(len(CONTROLS))
     nodes = free_nodes(point.netlist, points)
     table, _ = sim.simulate(point, f"{tag}_op", body(0, vdd, ".tran 3p 3p 0 3p", points,
-                                                      bias_guess(point, vdd, temp, tag)),
+                                                      decks.bias_guess(point, vdd, temp, tag)),
                             [f"v({node})" for node in nodes], temp=temp, vdd=vdd)
     return {node: table[f"v({node})"][0] for node in nodes}
 

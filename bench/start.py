@@ -2,13 +2,12 @@ import re
 
 import numpy as np
 
-import loop
+import decks
 import measure
-import ring
 import sim
 
 SEQUENCER_RTL = sim.ROOT / "rtl" / "pll_seq.sv"
-BIAS_WAIT = sim.rtl_parameters(SEQUENCER_RTL, ("BIAS_CYCLES",))["BIAS_CYCLES"] / loop.FREF  # bias_fast high throughout
+BIAS_WAIT = sim.rtl_parameters(SEQUENCER_RTL, ("BIAS_CYCLES",))["BIAS_CYCLES"] / decks.FREF  # bias_fast high throughout
 EDGE = 20e-12
 TAIL = 64e-9  # after bias_fast falls, for its charge injection
 WINDOW = 4e-9  # at least two ring periods at vctrl 0
@@ -97,7 +96,7 @@ def final_state(point):
     """Every probe at the operating point of the same cells with bias_fast low, guided by the bias alone's operating
     point as in the ring bench."""
     # Without vbnf in the guess, gmin and source stepping both failed at ss and -40 C behind the 2.56 MOhm Rvbn.
-    guess = filter_guess(ring.bias_guess(point, point.vdd, point.temp, "start"))
+    guess = filter_guess(decks.bias_guess(point, point.vdd, point.temp, "start"))
     table, seconds = sim.simulate(point, "start_op", body("{vdd}", "0", ".op", guess), PROBES,
                                   includes=[sim.ROOT / "bench" / "drivers.spice"])
     return {probe: float(table[probe][0]) for probe in PROBES}, fixed_current(table)[0], seconds

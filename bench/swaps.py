@@ -4,8 +4,7 @@ python3 bench/swaps.py FOLDER [STEP ...]. The last step, every block on transist
 import sys
 from pathlib import Path
 
-import lock_full
-import loop
+import decks
 import measure
 import sim
 
@@ -32,25 +31,25 @@ STEPS = {
 
 
 def deck(band, coefficients, delay, chosen, state):
-    start = loop.WARMUP + 4e-9
+    start = decks.WARMUP + 4e-9
     c0, c1, c2, c3 = coefficients
     lines = [BLOCKS[name][0 if transistor else 1] for name, transistor in chosen.items() if transistor is not None]
     if chosen["vco"] is None:
         lines.append(f"xosc vdd 0 vctrl en p2 p1 p0 s1 s0 fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} td={delay}")
         lines.append(f"ven en 0 pwl(0 0 {start - 0.5e-9} 0 {start - 0.49e-9} {{vdd}})")
-    control = loop.levels(band, loop.release())
+    control = decks.levels(band, decks.release())
     body = f"""
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
-vrefin refin 0 pulse(0 {{vdd}} {start} 15p 15p {loop.TREF / 2 - 15e-12} {loop.TREF})
+vrefin refin 0 pulse(0 {{vdd}} {start} 15p 15p {decks.TREF / 2 - 15e-12} {decks.TREF})
 xrefdrv vdrv 0 refin ref clkdrv
-{loop.sources(control)}
+{decks.sources(control)}
 xlpf vctrl vint 0 lpf
-{chr(10).join(lines).replace("{n}", str(loop.N))}
-.ic v(vint)={loop.PRESET_TAP} v(vctrl)={loop.PRESET_TAP}{' v(xosc.phi)=-0.25' if chosen['vco'] is None else ''}
+{chr(10).join(lines).replace("{n}", str(decks.N))}
+.ic v(vint)={decks.PRESET_TAP} v(vctrl)={decks.PRESET_TAP}{' v(xosc.phi)=-0.25' if chosen['vco'] is None else ''}
 {state}
 .options method=gear
-.tran 10p {start + CYCLES * loop.TREF} 0 {'2p' if chosen['vco'] else '10p'} uic
+.tran 10p {start + CYCLES * decks.TREF} 0 {'2p' if chosen['vco'] else '10p'} uic
 """
     return body
 
@@ -59,21 +58,21 @@ def state(point, band, chosen):
     """Starting state of the transistor blocks of a step."""
     present = ["xpfd"] * bool(chosen["pfd"]) + ["xbias", "xcp", "xpreset", "xwin"] * bool(chosen["cp"])
     present += ["xvco"] * bool(chosen["vco"])
-    return loop.start_state(point, band, loop.PRESET_TAP, "", tuple(present))
+    return decks.start_state(point, band, decks.PRESET_TAP, "", tuple(present))
 
 
 def main(folder, steps):
-    point = lock_full.typical(Path(folder).resolve())
-    band, _ = loop.choose_band(point, loop.N * loop.FREF)
-    coefficients, frequencies, _ = loop.fit(point, band)
-    vlock = measure.control_for(loop.FIT_POINTS, frequencies, loop.N * loop.FREF)
-    _, delay, _, _ = loop.divider(point, band, loop.start_state(point, band, vlock, "xcore.", tuple(loop.ANALOG) + ("xpfd",)))
+    point = decks.typical(Path(folder).resolve())
+    band, _ = decks.choose_band(point, decks.N * decks.FREF)
+    coefficients, frequencies, _ = decks.fit(point, band)
+    vlock = measure.control_for(decks.FIT_POINTS, frequencies, decks.N * decks.FREF)
+    _, delay, _, _ = decks.divider(point, band, decks.start_state(point, band, vlock, "xcore.", tuple(decks.ANALOG) + ("xpfd",)))
 
     for step in steps:
         table, seconds = sim.simulate(point, f"step{step}", deck(band, coefficients, delay, STEPS[step], state(point, band, STEPS[step])),
                                       ["v(ref)", "v(fb)", "v(vctrl)", "v(vint)"],
                                       includes=[sim.ROOT / "bench" / "behavioural.spice", sim.ROOT / "bench" / "drivers.spice"])
-        found = loop.judge_settle(table, point.vdd, coefficients)
+        found = decks.judge_settle(table, point.vdd, coefficients)
         transistors = ", ".join(name for name, transistor in STEPS[step].items() if transistor) or "none"
         print(f"step {step} (transistors: {transistors}): locked {found['locked']}, lock time {found['lock_time_us']:.3f} us, "
               f"phase error {found['phase_error_ps']:.1f} ps, vctrl {found['vctrl_v']:.4f} V, cpu {seconds:.0f} s")

@@ -14,8 +14,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
-import lock_full  # noqa: E402
-import loop  # noqa: E402
+import decks  # noqa: E402
+import measure  # noqa: E402
 import noise  # noqa: E402
 import sim  # noqa: E402
 
@@ -24,12 +24,12 @@ FOLDER = ROOT / "build" / "plots"
 
 
 def point_for(band):
-    return lock_full.typical(FOLDER / f"band{band}")
+    return decks.typical(FOLDER / f"band{band}")
 
 
 def curve(band):
     point = point_for(band)
-    return [loop.oscillator(point, band, vctrl, f"v{int(vctrl * 1000)}")[0] for vctrl in CONTROL]
+    return [decks.oscillator(point, band, vctrl, f"v{int(vctrl * 1000)}")[0] for vctrl in CONTROL]
 
 
 def tuning():
@@ -50,8 +50,8 @@ def tuning():
 def lock(settle_dat):
     table = sim.read(Path(settle_dat))
     t = table["time"]
-    ref = loop.measure.crossings(t, table["v(ref)"], 0.35, "rise")
-    fb = loop.measure.crossings(t, table["v(fb)"], 0.35, "rise")
+    ref = measure.crossings(t, table["v(ref)"], 0.35, "rise")
+    fb = measure.crossings(t, table["v(fb)"], 0.35, "rise")
     nearest = np.array([fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref])
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     top.plot(t * 1e6, table["v(vctrl)"], linewidth=0.6, label="vctrl")
@@ -71,7 +71,7 @@ def phase_noise(data):
     title = Path(data).read_text().split("\n")[1]
     corner = title.split(",")[1].strip() if title.startswith("#") else "?"
     f = table["frequency"]
-    carrier = loop.N * loop.FREF
+    carrier = decks.N * decks.FREF
     figure, axes = plt.subplots(figsize=(6, 4), dpi=90)
     for name, label, style in (("total", "total", "k-"), ("ring", "ring", "C0-"), ("resistor", "filter R", "C1-"),
                                ("pump", "pump", "C2-"), ("ring_free", "ring, free-running", "C0:")):

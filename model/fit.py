@@ -10,13 +10,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
-import div  # noqa: E402
-import loop  # noqa: E402
+import decks  # noqa: E402
 import measure  # noqa: E402
-import pfdcp  # noqa: E402
 import sim  # noqa: E402
+from decks import FREF  # noqa: E402
 
-FREF = 250e6
 RATIOS = tuple(range(12, 20))
 TEMPERATURES = (-40.0, 25.0, 105.0)
 SUPPLIES = (0.665, 0.735)
@@ -60,14 +58,14 @@ def ring_body(netlist, band, levels, holds, step, state):
     for index, (level, hold) in enumerate(zip(levels, holds)):
         points += [f"{start + (STEP_EDGE if index else 0):.4e} {level}", f"{start + hold:.4e} {level}"]
         start += hold
-    controls = loop.only(loop.levels(band), ("band3", "band2", "band1", "band0", "sel2", "sel1", "sel0"))
+    controls = decks.only(decks.levels(band), ("band3", "band2", "band1", "band0", "sel2", "sel1", "sel0"))
     return f"""
 .options rshunt=1e12
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 pwl({' '.join(points)})
-{loop.sources(controls)}
+{decks.sources(controls)}
 vmc mc 0 0
-{loop.bias_at_dc(netlist)}
+{decks.bias_at_dc(netlist)}
 xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias_dc
 Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
 xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc 0 vco
@@ -256,9 +254,9 @@ def search_choice(coefficients, target, temp, vdd):
 # PFD AND PUMP
 
 PFD_ERRORS = np.array([-200, -100, -50, -25, -10, -5, 0, 5, 10, 25, 50, 100, 200]) * 1e-12
-PFD_LEVEL = pfdcp.FORCE_LEVEL
+PFD_LEVEL = decks.FORCE_LEVEL
 PFD_LEAD = 1  # bias clock cycles from the pump run's state to the first reference edge
-PFD_WARMUP = pfdcp.WARMUP
+PFD_WARMUP = decks.PUMP_WARMUP
 PFD_REST = 0.5e-9  # from the cleared flops to the PFD's state at rest
 DEFAULT_TRIM = 16
 TRIM_CODES = (8, 24)  # either side of the default, for the trim law
@@ -266,14 +264,14 @@ TRIM_CODES = (8, 24)  # either side of the default, for the trim law
 
 def pfd_state(point):
     """{node: volts} of the PFD at rest with both inputs low, from its flops cleared by .ic."""
-    nodes = [f"xpfd.{node}" for node in loop.inner_nodes(point.netlist, "pfd")] + ["up", "upb", "dn", "dnb"]
-    cleared = " ".join(f"v(xpfd.{node})={'{vdd}' if high else 0}" for node, high in loop.PFD_CLEARED.items())
+    nodes = [f"xpfd.{node}" for node in decks.inner_nodes(point.netlist, "pfd")] + ["up", "upb", "dn", "dnb"]
+    cleared = " ".join(f"v(xpfd.{node})={'{vdd}' if high else 0}" for node, high in decks.PFD_CLEARED.items())
     body = f"""
 .options rshunt=1e12
 Vsupply vdd 0 {{vdd}}
 Xpfd vdd 0 0 0 up upb dn dnb pfd
 .ic {cleared}
-.tran 1p {PFD_REST:.4e} 0 {pfdcp.MAX_STEP:.3e} uic
+.tran 1p {PFD_REST:.4e} 0 {decks.PUMP_MAX_STEP:.3e} uic
 """
     table, _ = sim.simulate(point, "pfd_state", body, [f"v({node})" for node in nodes])
     missing = [node for node in nodes if f"v({node})" not in table]
@@ -290,22 +288,22 @@ def pfd_table(point, settled):
     # FinFETs' internal nodes start at 0 V, and even with the bench clamps that kick left the pump reference ringing
     # by 2 mV on its servo's gate for 50 ns, which moved the first charges of the table by 1%. With only the flops
     # held, the operating point fails at ff, and with the flops as a nodeset it lands on their metastable point.
-    ref, fb, cycles = pfdcp.schedule((PFD_LEVEL,), PFD_ERRORS, PFD_WARMUP, 1e-9 + PFD_LEAD * pfdcp.PERIOD)
+    ref, fb, cycles = decks.schedule((PFD_LEVEL,), PFD_ERRORS, PFD_WARMUP, 1e-9 + PFD_LEAD * decks.PERIOD)
     body = "\n".join([
-        pfdcp.fixture(ic_card({**settled, **pfd_state(point)})),
+        decks.fixture(ic_card({**settled, **pfd_state(point)})),
         "Vforce force_up 0 0",
-        pfdcp.bias_clock(),
-        pfdcp.pwl("Vref_source", "ref_source", pfdcp.clock_pwl(ref, pfdcp.PERIOD / 2, point.vdd)),
-        pfdcp.pwl("Vfb_source", "fb_source", pfdcp.clock_pwl(fb, pfdcp.PERIOD / 2, point.vdd)),
+        decks.bias_clock(),
+        decks.pwl("Vref_source", "ref_source", decks.clock_pwl(ref, decks.PERIOD / 2, point.vdd)),
+        decks.pwl("Vfb_source", "fb_source", decks.clock_pwl(fb, decks.PERIOD / 2, point.vdd)),
         f"Vhold vctrl 0 {PFD_LEVEL}",
         f"Vfilter vint 0 {PFD_LEVEL}",
-        f".tran 1p {ref[-1] + 3 * pfdcp.PERIOD / 4 + 10e-12:.6e} 0 {pfdcp.MAX_STEP:.3e}",
+        f".tran 1p {ref[-1] + 3 * decks.PERIOD / 4 + 10e-12:.6e} 0 {decks.PUMP_MAX_STEP:.3e}",
     ])
     table, _ = sim.simulate(point, "pfd_table", body, ["i(vhold)", "v(up)", "v(dn)"])
-    errors, charges = pfdcp.cycle_charges(table["time"], pfdcp.current_of(table), ref, cycles)[PFD_LEVEL]
+    errors, charges = decks.cycle_charges(table["time"], decks.current_of(table), ref, cycles)[PFD_LEVEL]
     if not measure.monotonic(errors, charges):
         raise measure.MeasureError("the PFD-pump charge does not rise with the phase error")
-    pulse = pfdcp.narrowest_pulse(table, ref, cycles, point.vdd)
+    pulse = decks.narrowest_pulse(table, ref, cycles, point.vdd)
     return errors, charges, pulse
 
 
@@ -327,11 +325,11 @@ def ic_card(state):
 def bias_state(point, temp):
     """{node: volts} of the bias nodes at their operating point at TEMP, the switched capacitor standing in as its
     resistor. The operating point fails at ss and -40 C without the shunt."""
-    nodes = [f"xbias.{node}" for node in loop.inner_nodes(point.netlist, "bias")] + list(loop.BIAS_NETS)
+    nodes = [f"xbias.{node}" for node in decks.inner_nodes(point.netlist, "bias")] + list(decks.BIAS_NETS)
     body = f"""
 .options rshunt=1e12
 Vsupply vdd 0 {{vdd}}
-{loop.bias_at_dc(point.netlist)}
+{decks.bias_at_dc(point.netlist)}
 Xbias vdd 0 0 iref vbn vbp 0 vdd 0 vref vlo vhi bias_dc
 Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
 """
@@ -350,7 +348,7 @@ PUMP_IDLE = 3  # reference cycles after force_up falls, before the state that th
 
 def pump_nodes(netlist):
     return [f"{instance}.{node}" for instance, cell in (("xbias", "bias"), ("xcp", "cp"))
-            for node in loop.inner_nodes(netlist, cell)] + list(loop.BIAS_NETS)
+            for node in decks.inner_nodes(netlist, cell)] + list(decks.BIAS_NETS)
 
 
 def held_pump(point, temp, codes, state, settle, sampled=False, idle=0):
@@ -359,21 +357,21 @@ def held_pump(point, temp, codes, state, settle, sampled=False, idle=0):
     for the bias's reference to settle, and each later one CODE_SETTLE cycles. When SAMPLED, also {node: volts} of
     the bias and pump 1 ns before a rising edge of the bias clock: at the end of the first code's window, and IDLE
     cycles after the last window, where force_up has fallen and the code is back at the default. Each sample fails
-    unless the bias in it agrees within loop.STATE_DRIFT with the same phase a cycle before; a stacked node of the
+    unless the bias in it agrees within decks.STATE_DRIFT with the same phase a cycle before; a stacked node of the
     pump's logic drifts by leakage."""
     windows, changes = [], []
-    time = 1e-9 + settle * pfdcp.PERIOD
+    time = 1e-9 + settle * decks.PERIOD
     for index, code in enumerate(codes):
         if index:
             changes.append((time, code))
-            time += CODE_SETTLE * pfdcp.PERIOD
-        windows.append((time, time + PUMP_CYCLES * pfdcp.PERIOD))
-        time += PUMP_CYCLES * pfdcp.PERIOD
+            time += CODE_SETTLE * decks.PERIOD
+        windows.append((time, time + PUMP_CYCLES * decks.PERIOD))
+        time += PUMP_CYCLES * decks.PERIOD
     force = "{vdd}"
     if idle:
         changes.append((time, DEFAULT_TRIM))
         force = f"PWL(0 {{vdd}} {time:.6e} {{vdd}} {time + 20e-12:.6e} 0)"
-        time += idle * pfdcp.PERIOD
+        time += idle * decks.PERIOD
     sources = []
     for bit in range(5):
         level = lambda code: "{vdd}" if code >> bit & 1 else "0"  # noqa: E731
@@ -384,17 +382,17 @@ def held_pump(point, temp, codes, state, settle, sampled=False, idle=0):
             previous = code
         sources.append(f"Vtrim{bit} trim{bit} 0 PWL({' '.join(points)})")
     body = f"""
-.options method=trap chgtol={pfdcp.CHARGE_TOLERANCE:g} rshunt=1e12
+.options method=trap chgtol={decks.CHARGE_TOLERANCE:g} rshunt=1e12
 Vsupply vdd 0 {{vdd}}
 Xclock_drive vdd 0 clock_source clock clkdrv
 Xbias vdd 0 clock iref vbn vbp 0 vdd 0 vref vlo vhi bias
 Xcp vdd 0 vdd 0 vctrl iref trim4 trim3 trim2 trim1 trim0 vdd force_up cp
 {chr(10).join(sources)}
 Vforce force_up 0 {force}
-{pfdcp.bias_clock()}
+{decks.bias_clock()}
 Vhold vctrl 0 {PFD_LEVEL}
 {state}
-.tran 1p {time + 10e-12:.6e} 0 {pfdcp.MAX_STEP:.3e}
+.tran 1p {time + 10e-12:.6e} 0 {decks.PUMP_MAX_STEP:.3e}
 """
     nodes = pump_nodes(point.netlist) if sampled else []
     # Newton meets a singular matrix on the way to this operating point at -40 C, which gmin stepping resolves
@@ -404,7 +402,7 @@ Vhold vctrl 0 {PFD_LEVEL}
     table = sim.read(deck.with_suffix(".dat"))
     currents = []
     for code, (begin, end) in zip(codes, windows):
-        charge = measure.charges(table["time"], pfdcp.current_of(table), np.array([begin, end]))
+        charge = measure.charges(table["time"], decks.current_of(table), np.array([begin, end]))
         currents.append(float(charge[0] / (end - begin)))
         if not currents[-1] > 0:
             raise measure.MeasureError(f"no pump current at code {code} and {temp:g} C")
@@ -413,9 +411,9 @@ Vhold vctrl 0 {PFD_LEVEL}
     found = []
     judged = [index for index, node in enumerate(nodes) if not node.startswith("xcp.")]
     for at in [windows[0][1] - 1e-9] + [time - 1e-9] * bool(idle):
-        last, before = loop.state_samples(table, nodes, [at, at - pfdcp.PERIOD])
+        last, before = measure.state_samples(table, nodes, [at, at - decks.PERIOD])
         moved = np.abs(last - before)[judged]
-        if moved.max() > loop.STATE_DRIFT:
+        if moved.max() > decks.STATE_DRIFT:
             worst = judged[int(np.argmax(moved))]
             raise measure.MeasureError(f"{nodes[worst]} still moves {moved.max() * 1e3:.2f} mV a cycle at "
                                        f"{at * 1e9:.0f} ns in the pump run at {temp:g} C")
@@ -491,7 +489,7 @@ def bias_levels(point, state):
         body = f"""
 .options rshunt=1e12
 Vsupply vdd 0 {{vdd}}
-{loop.bias_at_dc(point.netlist)}
+{decks.bias_at_dc(point.netlist)}
 xbias vdd 0 0 iref vbn vbp {bits} vref vlo vhi bias_dc
 Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
 {card}
@@ -595,22 +593,22 @@ def divider_delay(point, frequency):
     """Delay from the clock edge that ends an fb count to the fb edge, at N = 19 near FREQUENCY, counters
     released from reset after three cycles."""
     period = 1 / frequency
-    edge = div.EDGE_SHARE * period
-    release = div.RESET_CYCLES * period
+    edge = decks.EDGE_SHARE * period
+    release = decks.RESET_CYCLES * period
     stop = release + (19 + 4) * period
     body = f"""
-{div.DRIVE}
+{decks.DRIVE}
 Vsupply vdd 0 {{vdd}}
 Vclock clock_source 0 PULSE(0 {point.vdd} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})
 Xclock clock_source clk vdd drive
 Vreset reset_source 0 PWL(0 0 {release:.4e} 0 {release + edge:.4e} {point.vdd})
 Xreset reset_source rst_n vdd drive
-{loop.sources({"p2": 1, "p1": 0, "p0": 0, "s1": 1, "s0": 1})}
+{decks.sources({"p2": 1, "p1": 0, "p0": 0, "s1": 1, "s0": 1})}
 Xpresc vdd 0 clk mc pout presc
 Xcnt vdd 0 pout rst_n p2 p1 p0 s1 s0 mc fb pcnt3 pcnt2 pcnt1 pcnt0 cnt
 Xpfd fb vdd gate
 .options method=trap
-.tran {min(period / div.STEPS_PER_CYCLE, div.MAX_STEP):.4e} {stop:.4e} uic
+.tran {min(period / decks.STEPS_PER_CYCLE, decks.DIVIDER_MAX_STEP):.4e} {stop:.4e} uic
 """
 
     # The run stops at the first pause after fb's edge, which comes some 17 cycles after the release. A pause is a
@@ -683,7 +681,7 @@ def corner_fit(point):
         # the fastest band, then the bisections that reach the highest and lowest targets; the slowest band
         # only where the bands run so far leave a bit weight open
         ring(0)
-        searches = [pool.submit(loop.search_band, at_search_tap, ratio * FREF) for ratio in (RATIOS[-1], RATIOS[0])]
+        searches = [pool.submit(decks.search_band, at_search_tap, ratio * FREF) for ratio in (RATIOS[-1], RATIOS[0])]
         for search in searches:
             search.result()
         rows = np.array([[1, *band_bits(band)] for band, _, _ in runs])
@@ -694,7 +692,7 @@ def corner_fit(point):
         # the PFD-pump table and the pump runs at the other temperatures start.
         def pump_then_table():
             currents, (forced, idle) = held_pump(point, temp, (DEFAULT_TRIM,) + TRIM_CODES, ic_card(states[temp]),
-                                                 pfdcp.DRIFT_SETTLE, sampled=True, idle=PUMP_IDLE)
+                                                 decks.DRIFT_SETTLE, sampled=True, idle=PUMP_IDLE)
             others = {other: pool.submit(held_pump, point, other, (DEFAULT_TRIM,),
                                          shifted_state(forced, states[other], states[temp]), SHIFTED_SETTLE)
                       for other in TEMPERATURES if other != temp}
@@ -843,7 +841,7 @@ def loop_fit(point, target):
         return band, probed, first if band == 0 else ring_run(point, band, temp, vdd, timing, card)
 
     def pump_then_table():
-        (current,), (_, idle) = held_pump(point, temp, (DEFAULT_TRIM,), card, pfdcp.DRIFT_SETTLE, sampled=True,
+        (current,), (_, idle) = held_pump(point, temp, (DEFAULT_TRIM,), card, decks.DRIFT_SETTLE, sampled=True,
                                           idle=PUMP_IDLE)
         return current, pfd_table(point, idle)
 

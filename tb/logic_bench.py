@@ -12,11 +12,13 @@ HAND = "model_hand_tt"
 SLOW_RING = "model_hand_unreachable"
 
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "model"))
 
+import fit  # noqa: E402
 import measure  # noqa: E402
-import model  # noqa: E402
+from fitted import BANDWIDTH_ROW, Fitted, loop_point  # noqa: E402
 
-BANDWIDTH = model.BANDWIDTH_ROW  # MHz
+BANDWIDTH = BANDWIDTH_ROW  # MHz
 CROSSINGS = ("_rc_high", "_rc_low")  # passive spread against the corner's own
 CORNER_ENDS = {"tt": {"temp": 25, "vdd": 0.7}, "ss": {"temp": 105, "vdd": 0.665}, "ff": {"temp": -40, "vdd": 0.735}}
 LOOP_LINE = re.compile(r"^logic: (\S+): loop divide (\d+) band (\d+) trim (\d+) vint (\S+) flags ([0-9a-f]+)$")
@@ -103,8 +105,8 @@ def loop_figures(text):
 
 def trimmed_bandwidth(parameters, vdd, temp, divide, band, trim, vint):
     """The loop point of the fitted form at the case's band and trim, and its lock voltage against VINT."""
-    fitted = model.Fitted(parameters, vdd)
-    row = model.loop_point(fitted, divide, band, trim, temp)
+    fitted = Fitted(parameters, vdd)
+    row = loop_point(fitted, divide, band, trim, temp)
     if abs(row["vlock"] - vint) > LOCK_VOLTAGE_TOLERANCE:
         raise BenchError(f"vint {vint:.3f} V in lock, {row['vlock']:.3f} V by the fitted form")
     return row
@@ -113,7 +115,7 @@ def trimmed_bandwidth(parameters, vdd, temp, divide, band, trim, vint):
 def bandwidth_check(name, path, extra, figures):
     """Failed checks of the trimmed bandwidth of each lock in FIGURES, printed."""
     failed = 0
-    parameters = model.fit.read_parameters(path)
+    parameters = fit.read_parameters(path)
     for divide, band, trim, vint in figures:
         try:
             row = trimmed_bandwidth(parameters, extra.get("vdd", 0.7), extra.get("temp", 25.0), divide, band, trim,

@@ -169,7 +169,7 @@ def test_taps_start_from_the_bias_state_in_a_transient(tmp_path, monkeypatch):
         return tap_table({"vref": 0.2 + 0.075 * code, "vlo": 0.19, "vhi": 0.51}, fit.TAP_RUN / 15), 0.0
 
     monkeypatch.setattr(fit.sim, "simulate", simulate)
-    monkeypatch.setattr(fit.loop, "bias_at_dc", lambda netlist: "* bias_dc")
+    monkeypatch.setattr(fit.decks, "bias_at_dc", lambda netlist: "* bias_dc")
     taps, low, high = fit.bias_levels(Point(tmp_path), {"xbias.vg": 0.3, "iref": 0.25})
     assert taps == pytest.approx([0.2, 0.275, 0.35, 0.425, 0.5], abs=1e-6)
     assert (low, high) == pytest.approx((0.19, 0.51), abs=1e-6)
@@ -184,7 +184,7 @@ def test_taps_start_from_the_bias_state_in_a_transient(tmp_path, monkeypatch):
 def test_taps_that_do_not_rise_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(fit.sim, "simulate", lambda point, name, body, probes, **options: (
         tap_table({"vref": 0.3, "vlo": 0.19, "vhi": 0.51}, fit.TAP_RUN / 15), 0.0))
-    monkeypatch.setattr(fit.loop, "bias_at_dc", lambda netlist: "* bias_dc")
+    monkeypatch.setattr(fit.decks, "bias_at_dc", lambda netlist: "* bias_dc")
     with pytest.raises(measure.MeasureError, match="do not rise"):
         fit.bias_levels(Point(tmp_path), {"xbias.vg": 0.3})
 

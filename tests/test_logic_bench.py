@@ -125,7 +125,7 @@ def test_loop_figures_read_every_loop_line():
 
 
 def hand_parameters():
-    return logic_bench.model.fit.read_parameters(Path(logic_bench.SETS) / "model_hand_tt.params")
+    return logic_bench.fit.read_parameters(Path(logic_bench.SETS) / "model_hand_tt.params")
 
 
 def test_trimmed_bandwidth_grows_with_the_trim():

@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
+import decks  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 
@@ -254,10 +255,10 @@ def test_choose_band_runs_the_oscillator_at_the_tap(monkeypatch):
         calls.append((band, vctrl, name))
         return BANDS[band], 3.0
 
-    monkeypatch.setattr(loop, "oscillator", oscillator)
-    band, seconds = loop.choose_band(None, BANDS[9] * 0.99)
+    monkeypatch.setattr(decks, "oscillator", oscillator)
+    band, seconds = decks.choose_band(None, BANDS[9] * 0.99)
     assert band == 9 and seconds == 3.0 * len(calls)
-    assert all(vctrl == loop.PRESET_TAP and name == f"band{code}" for code, vctrl, name in calls)
+    assert all(vctrl == decks.PRESET_TAP and name == f"band{code}" for code, vctrl, name in calls)
 
 
 def test_tied_pins_of_a_code():

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import fit  # noqa: E402
+import fitted  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 import sim  # noqa: E402
@@ -35,7 +36,7 @@ def test_bandwidth_of_second_order_loop_without_delay():
     natural, damping, _ = second_order()
     a = 1 + 2 * damping ** 2
     expected = natural * math.sqrt(a + math.sqrt(a * a + 1)) / (2 * math.pi)
-    assert model.bandwidth_hz(GAIN, R, C1, NO_C2, N, delay=0) == pytest.approx(expected, rel=1e-3)
+    assert fitted.bandwidth_hz(GAIN, R, C1, NO_C2, N, delay=0) == pytest.approx(expected, rel=1e-3)
 
 
 def test_margin_of_second_order_loop_without_delay():
@@ -43,7 +44,7 @@ def test_margin_of_second_order_loop_without_delay():
     tau = R * C1
     omega = math.sqrt((k * k * tau * tau + math.sqrt(k ** 4 * tau ** 4 + 4 * k * k)) / 2)
     expected = math.degrees(math.atan(omega * tau))
-    assert model.phase_margin_deg(GAIN, R, C1, NO_C2, N, delay=0) == pytest.approx(expected, abs=0.01)
+    assert fitted.phase_margin_deg(GAIN, R, C1, NO_C2, N, delay=0) == pytest.approx(expected, abs=0.01)
 
 
 def test_delay_takes_its_phase_at_crossover():
@@ -52,24 +53,24 @@ def test_delay_takes_its_phase_at_crossover():
     omega = math.sqrt((k * k * tau * tau + math.sqrt(k ** 4 * tau ** 4 + 4 * k * k)) / 2)
     delay = 2e-9
     expected = math.degrees(math.atan(omega * tau) - omega * delay)
-    assert model.phase_margin_deg(GAIN, R, C1, NO_C2, N, delay=delay) == pytest.approx(expected, abs=0.01)
+    assert fitted.phase_margin_deg(GAIN, R, C1, NO_C2, N, delay=delay) == pytest.approx(expected, abs=0.01)
 
 
 def test_third_order_loop_of_the_plan():
     # the plan's loop: Kvco/f 1.25 /V at 4.75 GHz gives about 6.3 MHz crossover, 9.8 MHz and 62 degrees
     gain = 15e-6 * 1.25 * 4.75e9
-    bandwidth = model.bandwidth_hz(gain, R, C1, 0.44e-12, N)
-    margin = model.phase_margin_deg(gain, R, C1, 0.44e-12, N)
+    bandwidth = fitted.bandwidth_hz(gain, R, C1, 0.44e-12, N)
+    margin = fitted.phase_margin_deg(gain, R, C1, 0.44e-12, N)
     assert bandwidth / 1e6 == pytest.approx(9.8, abs=0.5)
     assert margin == pytest.approx(62, abs=2)
     # C2 and the delay each take phase
-    assert model.phase_margin_deg(gain, R, C1, 0.44e-12, N, delay=0) > margin
-    assert model.phase_margin_deg(gain, R, C1, NO_C2, N) > margin
+    assert fitted.phase_margin_deg(gain, R, C1, 0.44e-12, N, delay=0) > margin
+    assert fitted.phase_margin_deg(gain, R, C1, NO_C2, N) > margin
 
 
 def test_bandwidth_grows_with_gain():
-    low = model.bandwidth_hz(GAIN, R, C1, 0.44e-12, N)
-    high = model.bandwidth_hz(2 * GAIN, R, C1, 0.44e-12, N)
+    low = fitted.bandwidth_hz(GAIN, R, C1, 0.44e-12, N)
+    high = fitted.bandwidth_hz(2 * GAIN, R, C1, 0.44e-12, N)
     assert 1.5 < high / low < 2.5
 
 
@@ -86,7 +87,7 @@ def test_worst_against_a_range_in_both_orders():
 
 def test_no_crossover_fails():
     with pytest.raises(measure.MeasureError):
-        model.crossover(lambda s: 0.5 + 0 * s)
+        fitted.crossover(lambda s: 0.5 + 0 * s)
 
 
 # RING FIT

@@ -400,5 +400,5 @@ def test_ring_deck_starts_its_bias_from_the_given_state(tmp_path):
 
 
 def test_bias_start_is_the_unclocked_state_as_a_nodeset(monkeypatch):
-    monkeypatch.setattr(noise.loop_bench, "bias_state", lambda point, name: (".ic v(xbias.vg)=0.3 v(vdd)={vdd}", 1.5))
+    monkeypatch.setattr(noise.decks, "bias_state", lambda point, name: (".ic v(xbias.vg)=0.3 v(vdd)={vdd}", 1.5))
     assert noise.bias_start(None) == (".nodeset v(xbias.vg)=0.3 v(vdd)={vdd}", 1.5)

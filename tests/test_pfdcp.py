@@ -178,20 +178,20 @@ def square(t, pulses, high=0.7):
 def test_pulse_widths_known_pulses():
     t = np.arange(0, 1e-9, 0.1e-12)
     v = square(t, [(100e-12, 12e-12), (400e-12, 30e-12)])
-    widths = pfdcp.pulse_widths(t, v, 0.35, 0.0, 1e-9)
+    widths = measure.pulse_widths(t, v, 0.35, 0.0, 1e-9)
     assert np.allclose(widths, [12e-12, 30e-12], atol=0.2e-12)
 
 
 def test_pulse_widths_skips_pulses_cut_by_the_window():
     t = np.arange(0, 1e-9, 0.1e-12)
     v = square(t, [(100e-12, 12e-12), (400e-12, 30e-12)])
-    widths = pfdcp.pulse_widths(t, v, 0.35, 105e-12, 420e-12)
+    widths = measure.pulse_widths(t, v, 0.35, 105e-12, 420e-12)
     assert widths.size == 0
 
 
 def test_pulse_widths_rejects_garbled_input():
     with pytest.raises(measure.MeasureError):
-        pfdcp.pulse_widths([0.0, 1.0, 0.5], [0.0, 1.0, 0.0], 0.5, 0.0, 1.0)
+        measure.pulse_widths([0.0, 1.0, 0.5], [0.0, 1.0, 0.0], 0.5, 0.0, 1.0)
 
 
 def test_narrowest_pulse_over_zero_error_cycles():
@@ -347,7 +347,7 @@ def fake_paused_run(monkeypatch, zeros, gain=15e-6):
 
     monkeypatch.setattr(pfdcp, "start_state", start_state)
     monkeypatch.setattr(pfdcp.sim, "simulate_paused", simulate_paused)
-    monkeypatch.setattr(pfdcp.loop, "bias_at_dc", lambda netlist: ".subckt bias_dc\n.ends\n")
+    monkeypatch.setattr(pfdcp.decks, "bias_at_dc", lambda netlist: ".subckt bias_dc\n.ends\n")
     return type("Point", (), {"vdd": 0.7, "netlist": None})(), record
 
 
@@ -437,11 +437,11 @@ def first_clock_edge(line):
 
 def test_bias_clock_is_in_step_with_the_reference_from_start():
     first, period = first_clock_edge(pfdcp.bias_clock(pfdcp.CLOCK_START))
-    assert first == pytest.approx(pfdcp.CLOCK_START) and first > pfdcp.loop.HOLD
+    assert first == pytest.approx(pfdcp.CLOCK_START) and first > pfdcp.decks.HOLD
     assert period == pytest.approx(pfdcp.PERIOD)
     assert (pfdcp.START - first) / period == pytest.approx(round((pfdcp.START - first) / period))
     first, _ = first_clock_edge(pfdcp.bias_clock())
-    assert first == pytest.approx(pfdcp.UNCLAMPED_CLOCK)
+    assert first == pytest.approx(pfdcp.decks.UNCLAMPED_CLOCK)
 
 
 def test_sweep_deck_starts_the_bias_clock_on_a_reference_edge():
@@ -456,7 +456,7 @@ def test_sweep_deck_starts_the_bias_clock_on_a_reference_edge():
 
 
 def test_seeded_deck_uses_the_resistor_copy_of_the_bias_and_holds_its_clock(monkeypatch):
-    monkeypatch.setattr(pfdcp.loop, "bias_at_dc", lambda netlist: ".subckt bias_dc\n.ends\n")
+    monkeypatch.setattr(pfdcp.decks, "bias_at_dc", lambda netlist: ".subckt bias_dc\n.ends\n")
     point = type("Point", (), {"vdd": 0.7, "netlist": None})()
     body, ref, _ = pfdcp.sweep_deck(point, (0.35,), np.array([0.0]), clocked=False, start=pfdcp.SEED_START)
     bias = next(line for line in body.splitlines() if line.startswith("Xbias"))
@@ -506,12 +506,12 @@ def test_start_state_holds_every_bias_and_pump_node_at_the_first_point(monkeypat
     assert seconds == 0.25
     card, *clamps = state.splitlines()
     values = dict(pair.split("=") for pair in card.split()[1:])
-    nodes = ["xbias.phx", "xbias.sc", "xbias.vn", "xbias.vx2"] + list(pfdcp.loop.BIAS_NETS)
+    nodes = ["xbias.phx", "xbias.sc", "xbias.vn", "xbias.vx2"] + list(pfdcp.decks.BIAS_NETS)
     nodes += ["xcp.pr", "xcp.ps", "xcp.swu"]
     assert list(values) == [f"v({node})" for node in nodes] + ["v(vdd)"]
     assert values["v(xbias.phx)"] == "0.1" and values["v(xcp.swu)"] == "0.22" and values["v(vdd)"] == "{vdd}"
     assert len(clamps) == len(nodes)
-    assert "v(xcp.swu) - 0.22" in clamps[-1] and f"time < {pfdcp.loop.HOLD:.6g}" in clamps[-1]
+    assert "v(xcp.swu) - 0.22" in clamps[-1] and f"time < {pfdcp.decks.HOLD:.6g}" in clamps[-1]
     _, body, options = decks[0]
     assert options == {"seed": 4, "temp": -40}
     assert "Vhold vctrl 0 0.5" in body and "Vforce force_up 0 0" in body
@@ -529,7 +529,7 @@ def test_start_state_keeps_the_fixture_devices_in_order_with_the_pfd_idle(monkey
     point, decks = fake_operating_point(monkeypatch, tmp_path)
     pfdcp.start_state(point, "start", 0.2, seed=3)
     body = decks[0][1]
-    running = pfdcp.loop.bias_at_dc(point.netlist) + pfdcp.fixture("", "bias_dc")
+    running = pfdcp.decks.bias_at_dc(point.netlist) + pfdcp.fixture("", "bias_dc")
 
     def instances(text):
         return [line.split()[0] for line in text.splitlines() if line and line[0] in "XN"]
