@@ -207,6 +207,13 @@ signoff netlists for it, runs them on one thread each and prints its figures. Th
 FinFET inverters and load each block with its next stage. Behavioural stand-ins live in `bench/behavioural.spice`
 and appear only in the settling run of the loop bench and in `bench/swaps.py`.
 
+The pieces that more than one bench puts into its decks are kept in `bench/decks.py`: the code pins and sources,
+the start states and clamps, the bias copy whose switched capacitor is its averaged resistor, the band search and
+ring fit, the whole-core deck, the PFD-pump fixture and bias clock, the divider drive, the model's step bench, the
+lock test and the shared constants (FREF, TREF, N). The fitted model's loop arithmetic (`Fitted`, `loop_point`) is
+in `bench/fitted.py`. No bench imports another. `model/fit.py` and `bench/noise.py` may be imported by a bench only
+while they import no bench themselves, and `tests/test_bench_imports.py` checks this from the source.
+
 | Bench | Cells | Figures |
 |---|---|---|
 | `ring` | vco, bias | cover_low_ghz, cover_high_ghz, overlap_min_pct at -40 and 105 C, local Kvco/f and its spread in bands 0 and 15 |
@@ -630,7 +637,7 @@ code nearest the target, the trimmed gain within 6% of the target, TRIM_SAT must
 must lie within three counts of the bench's figure. A saturating case must instead end at its end code, which must
 also be the bench's nearest code, with TRIM_SAT set in FLAGS and STATUS, and writing 1 to the flag must clear it
 alone. The runner then takes each lock's band, trim and vint and computes the trimmed bandwidth with the loop
-functions of `bench/model.py` (`loop_point`), at the case's temperature and supply. The fitted form's lock voltage
+functions of `bench/fitted.py` (`loop_point`), at the case's temperature and supply. The fitted form's lock voltage
 in that band must lie within 10 mV of vint, and the bandwidth must lie inside 8 to 12 MHz. The saturating cases are
 not held to that window, since their gain lies outside the trim's range by design.
 
