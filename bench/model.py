@@ -37,7 +37,7 @@ LOCK_CYCLES = 3100  # reset release to lock or failure, with the harness's own r
 RUN_WORKERS = 2
 
 
-# LOOP
+# ROWS
 
 def worst_index(values, low, high):
     """Index of the value that lies worst against a row of LOW to HIGH: least margin inside, or furthest outside."""
