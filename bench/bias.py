@@ -1,5 +1,9 @@
+import math
+import re
+
 import numpy as np
 
+import loop
 import measure
 import sim
 
@@ -18,6 +22,13 @@ HELD = 0.9
 MAX_STEP = 0.1e-9  # longer steps end in "timestep too small" on the kit models
 EDGE = 20e-9
 DEAD_CHECK = 3e-9  # the held core carries no current yet here
+
+# pump reference loop
+LOOP_DEVICE = "Nv3"  # the amplifier's input pair device on vx2
+LOOP_NODE = "vx2"
+LOOP_SWEEP = ".ac dec 20 1 10g"
+LOOP_PROBES = [f"{part}(v(xbias.{node}))" for node in (LOOP_NODE, f"{LOOP_NODE}_loop") for part in ("real", "imag")]
+START_PHASE = 45.0  # most that the loop gain's phase may sit off 0 at the sweep's start
 
 LOADS = """
 Npump iref_load iref_load 0 0 nmos_lvt nfin=2 l=42n
@@ -71,6 +82,63 @@ def within(value, settled, share):
     if settled <= 0:
         raise measure.MeasureError("the settled value must be positive")
     return abs(value - settled) <= share * settled
+
+
+def loop_margin(frequency, gain):
+    """Phase margin (deg) and crossover (Hz) of a loop gain sampled at rising frequencies, as complex values whose
+    phase starts near 0, so negative feedback. Every crossing of unity counts, and the least margin is returned
+    with its frequency."""
+    f, gain = np.asarray(frequency, float), np.asarray(gain, complex)
+    if f.ndim != 1 or f.shape != gain.shape or f.size < 3:
+        raise measure.MeasureError("frequency and loop gain must be equal 1-D arrays of three points or more")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(gain))) or np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise measure.MeasureError("frequencies must be positive and rising, and every value a number")
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise measure.MeasureError("the loop gain is zero at a frequency")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude[0] <= 1:
+        raise measure.MeasureError(f"the loop gain is {magnitude[0]:.3g} at {f[0]:.3g} Hz, so it has no crossover")
+    if abs(phase[0]) > START_PHASE:
+        raise measure.MeasureError(f"the loop gain's phase is {phase[0]:.1f} deg at {f[0]:.3g} Hz: positive feedback "
+                                   "or the ratio taken the wrong way round")
+    if magnitude[-1] >= 1:
+        raise measure.MeasureError(f"the loop gain is still {magnitude[-1]:.3g} at {f[-1]:.3g} Hz")
+
+    level, spot = np.log(magnitude), np.log(f)
+    found = []
+    for index in np.nonzero((level[:-1] >= 0) != (level[1:] >= 0))[0]:
+        share = level[index] / (level[index] - level[index + 1])
+        crossing = math.exp(spot[index] + share * (spot[index + 1] - spot[index]))
+        found.append((180 + phase[index] + share * (phase[index + 1] - phase[index]), crossing))
+    margin, crossing = min(found)
+    return float(margin), float(crossing)
+
+
+def open_loop(cell, device=LOOP_DEVICE, node=LOOP_NODE):
+    """The subcircuit text CELL with DEVICE's gate taken off NODE onto NODE_loop, and a source Vloop from NODE to
+    NODE_loop that carries the ac test voltage."""
+    pattern = re.compile(rf"(?m)^({device} \S+ )(\S+)( .*)$")
+    found = pattern.findall(cell)
+    if len(found) != 1 or found[0][1] != node:
+        raise sim.SimulationError(f"no single device {device} with its gate on {node} in the cell")
+    cell = pattern.sub(rf"\g<1>{node}_loop\g<3>", cell)
+    ends = cell.rfind("\n.ends")
+    if ends < 0:
+        raise sim.SimulationError("the cell has no .ends")
+    return f"{cell[:ends]}\nVloop {node}_loop {node} dc 0 ac 1{cell[ends:]}"
+
+
+def loop_gain(table, node=LOOP_NODE):
+    """Frequencies and the loop gain, minus the returned voltage over the injected one, from the ac run's table."""
+    missing = [probe for probe in LOOP_PROBES if probe not in table] + ["frequency"] * ("frequency" not in table)
+    if missing:
+        raise measure.MeasureError(f"the loop run lacks {', '.join(missing)}")
+    returned = table[f"real(v(xbias.{node}))"] + 1j * table[f"imag(v(xbias.{node}))"]
+    injected = table[f"real(v(xbias.{node}_loop))"] + 1j * table[f"imag(v(xbias.{node}_loop))"]
+    if np.any(injected == 0):
+        raise measure.MeasureError("the injected voltage is zero at a frequency")
+    return table["frequency"], -returned / injected
 
 
 # BENCH
@@ -132,6 +200,22 @@ Viref iref iref_load 0
     return float(table["i(viref)"][0])
 
 
+def pump_loop(point):
+    """Phase margin (deg) and crossover (Hz) of the pump reference's amplifier loop, broken at its input on vx2 in
+    the averaged copy of the cell, whose switched capacitor is the resistor that it averages to."""
+    body = f"""
+.options rshunt=1e12
+Vdd vdd 0 {{vdd}}
+{open_loop(loop.bias_at_dc(point.netlist))}
+Xbias vdd 0 0 iref vbn vbp 0 0 0 vref vlo vhi bias_dc
+Viref iref iref_load 0
+{LOADS}
+{LOOP_SWEEP}
+"""
+    table, _ = sim.simulate(point, "bias_loop", body, LOOP_PROBES)
+    return loop_margin(*loop_gain(table))
+
+
 def main(point, name):
     settled = settled_current(point)
     if settled < IREF_LEAST:
@@ -165,3 +249,8 @@ def main(point, name):
     sim.figure("start_us", settle_time(t, table["i(viref)"], float(t[0]), FIRST - 1e-9, IREF_BAND * settled) * 1e6)
     sim.figure("vref_settle_us", settle_time(t, table["v(vint)"], FIRST, FIRST + HOLD - 1e-9, SETTLE_BAND) * 1e6)
     sim.figure("started", int(started))
+
+    margin, crossing = pump_loop(point)
+    sim.note(f"pump reference loop, averaged copy: crossover {crossing / 1e6:.2f} MHz, margin {margin:.1f} deg")
+    sim.figure("pump_ref_margin_deg", margin)
+    sim.figure("pump_ref_crossover_mhz", crossing / 1e6)

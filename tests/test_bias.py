@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -126,3 +127,106 @@ def test_taps_cover_every_code():
     assert sorted(bias.TAPS) == list(range(8))
     assert sorted(set(bias.SEQUENCE)) == list(range(8))
     assert [bias.TAPS[code] for code in range(5)] == [0.2, 0.275, 0.35, 0.425, 0.5]
+
+
+# PUMP REFERENCE LOOP
+
+GRID = np.logspace(0, 10, 201)  # the bench's sweep, 20 points a decade
+
+
+def two_pole(f, dc, first, second):
+    s = 1j * np.asarray(f)
+    return dc / ((1 + s / first) * (1 + s / second))
+
+
+def two_pole_answer(dc, first, second):
+    """Exact margin and crossover of two_pole, from |T|^2 = 1 as a quadratic in f^2."""
+    a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - dc ** 2
+    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return 180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second)), crossing
+
+
+@pytest.mark.parametrize("second", [1e6, 3e6, 0.3e6])
+def test_margin_of_a_two_pole_loop(second):
+    margin, crossing = bias.loop_margin(GRID, two_pole(GRID, 1000, 1e3, second))
+    expected, at = two_pole_answer(1000, 1e3, second)
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert crossing == pytest.approx(at, rel=0.01)
+
+
+def test_margin_of_the_two_pole_loop_by_hand():
+    # 1000 at DC, poles at 1 kHz and 1 MHz: crossover near 786 kHz, 38 deg from the second pole
+    margin, crossing = bias.loop_margin(GRID, two_pole(GRID, 1000, 1e3, 1e6))
+    assert crossing == pytest.approx(786e3, rel=0.01)
+    assert margin == pytest.approx(51.9, abs=0.3)
+
+
+def test_margin_falls_as_the_second_pole_comes_in():
+    wide, _ = bias.loop_margin(GRID, two_pole(GRID, 1000, 1e3, 3e6))
+    narrow, _ = bias.loop_margin(GRID, two_pole(GRID, 1000, 1e3, 0.3e6))
+    assert wide > 65 and narrow < 35
+
+
+def test_margin_takes_the_worst_crossing_in_either_order():
+    spot = np.log10(GRID[:161])
+    level = np.interp(spot, [0, 3, 5, 8], [2, -0.5, 0.5, -2])  # through 1 at 10^2.4, 10^4 and 10^5.6 Hz
+    for phases, margin, at in (([0, -150, -120, -100, -170], 30, 10 ** 2.4),
+                               ([0, -100, -120, -150, -170], 30, 10 ** 5.6)):
+        phase = np.radians(np.interp(spot, [0, 2.4, 4, 5.6, 8], phases))
+        found, crossing = bias.loop_margin(GRID[:161], 10 ** level * np.exp(1j * phase))
+        assert found == pytest.approx(margin, abs=0.5)
+        assert crossing == pytest.approx(at, rel=0.02)
+
+
+def test_positive_feedback_or_inverted_ratio_fails():
+    gain = two_pole(GRID, 1000, 1e3, 1e6)
+    for wrong in (-gain, 1 / gain):
+        with pytest.raises(MeasureError):
+            bias.loop_margin(GRID, wrong)
+
+
+def test_loop_without_crossover_fails():
+    with pytest.raises(MeasureError):
+        bias.loop_margin(GRID, two_pole(GRID, 0.5, 1e3, 1e6))
+    short = GRID[GRID <= 1e5]  # the sweep ends above unity
+    with pytest.raises(MeasureError):
+        bias.loop_margin(short, two_pole(short, 1000, 1e3, 1e6))
+
+
+def test_garbled_loop_table_fails():
+    gain = two_pole(GRID, 1000, 1e3, 1e6)
+    spoiled = gain.copy()
+    spoiled[50] = np.nan
+    for f, g in ((GRID, spoiled), (GRID[::-1], gain), (GRID[:-1], gain), (GRID[:2], gain[:2]),
+                 (GRID, np.where(GRID > 1e8, 0, gain))):
+        with pytest.raises(MeasureError):
+            bias.loop_margin(f, g)
+
+
+CELL = ".subckt bias_dc vdd vss\nNv2 vmir vt vtail vdd pmos_lvt nfin=16 l=672n\nNv3 vo vx2 vtail vdd pmos_lvt nfin=16 l=672n\n.ends"
+
+
+def test_open_loop_moves_the_input_gate_only():
+    cell = bias.open_loop(CELL)
+    lines = cell.splitlines()
+    assert "Nv3 vo vx2_loop vtail vdd pmos_lvt nfin=16 l=672n" in lines
+    assert "Nv2 vmir vt vtail vdd pmos_lvt nfin=16 l=672n" in lines
+    assert lines[-2:] == ["Vloop vx2_loop vx2 dc 0 ac 1", ".ends"]
+
+
+def test_open_loop_fails_without_its_device():
+    for text in (CELL.replace("Nv3 vo vx2", "Nv3 vo vt"), CELL.replace("Nv3 ", "Nv33 "), CELL + "\n" + CELL.splitlines()[2]):
+        with pytest.raises(bias.sim.SimulationError):
+            bias.open_loop(text)
+
+
+def test_loop_gain_is_minus_the_return_over_the_injection():
+    table = {"frequency": np.array([1.0, 10.0]),
+             "real(v(xbias.vx2))": np.array([-0.99, -0.5]), "imag(v(xbias.vx2))": np.array([0.0, 0.1]),
+             "real(v(xbias.vx2_loop))": np.array([0.01, 0.5]), "imag(v(xbias.vx2_loop))": np.array([0.0, 0.1])}
+    f, gain = bias.loop_gain(table)
+    assert gain[0] == pytest.approx(99)
+    assert gain[1] == pytest.approx(-(-0.5 + 0.1j) / (0.5 + 0.1j))
+    del table["imag(v(xbias.vx2_loop))"]
+    with pytest.raises(MeasureError):
+        bias.loop_gain(table)

@@ -616,6 +616,17 @@ C {lab_pin.sym} 420 5930 0 0 {name=l422 lab=iref}
 C {lab_pin.sym} 380 5900 0 0 {name=l423 lab=vg}
 C {lab_pin.sym} 420 5900 0 0 {name=l424 lab=vdd}
 T {5 uA to the pump, flat with temperature} 440 5840 0 0 0.2 0.2 {}
+C {sym/res.sym} 2400 5600 0 0 {name=Rz value=\{300k*res_scale\}}
+C {lab_pin.sym} 2400 5570 0 0 {name=lz1 lab=vo}
+T {300 kOhm: Rz times the amplifier's gm sets the loop's crossover, 5 to 21 MHz over the corners} 2440 5540 0 0 0.2 0.2 {}
+N 2400 5630 2400 5670 {lab=vzero}
+C {lab_pin.sym} 2400 5650 0 0 {name=lz5 lab=vzero}
+C {sym/cap.sym} 2400 5700 0 0 {name=Cz value=\{1p*cap_scale\}}
+C {lab_pin.sym} 2400 5730 0 0 {name=lz2 lab=vss}
+T {1 pF: the zero sits near 0.5 MHz, far under crossover, for about 67 deg or more} 2440 5680 0 0 0.2 0.2 {}
+C {sym/cap.sym} 2400 5900 0 0 {name=CWz value=\{wire_cap\}}
+C {lab_pin.sym} 2400 5870 0 0 {name=lz3 lab=vzero}
+C {lab_pin.sym} 2400 5930 0 0 {name=lz4 lab=vss}
 C {sym/cap.sym} 800 5900 0 0 {name=CW38 value=\{wire_cap\}}
 C {lab_pin.sym} 800 5870 0 0 {name=l425 lab=refb1}
 C {lab_pin.sym} 800 5930 0 0 {name=l426 lab=vss}
