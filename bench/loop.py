@@ -465,7 +465,7 @@ CLOCK_LEAD = 1e-9  # first rising edge of the bias clock in the clocked runs
 BIAS_CLOCK_CYCLES = 2
 PRESET_LEAD = 4e-9
 SETTLE_START = CLOCK_LEAD + BIAS_CLOCK_CYCLES * TREF
-STATE_CYCLES = 40  # the pump reference rings for some 30 cycles at ff and -40 C
+STATE_CYCLES = 24  # the pump reference settles in about 16 cycles at ss and 10 at tt and ff
 STATE_DRIFT = 1e-3  # most that any node may move between the state run's last two samples
 SETTLE_INCLUDES = (sim.ROOT / "bench" / "behavioural.spice", sim.ROOT / "bench" / "drivers.spice")
 
