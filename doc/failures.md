@@ -34,6 +34,25 @@ simulations.
 - **Reference mismatch.** Over 20 seeds at tt the first cut gave an iref sigma of 31% and a vhi sigma of 77 mV,
   because the PMOS mirrors ran in weak inversion. Longer, wider mirrors bring them to 7.7% and 36 mV. The vhi figure
   is still over the 20 mV budget and stays listed in `signoff/pending`.
+- **The pump reference's loop had 13 deg of margin at ff.** Its amplifier (Nv1 to Nv5) drives vo, which reaches vx2
+  through Nv8, Nv9 and Nv6, and both vo (its output resistance against about 35 fF) and vx2 (20 pF) integrate above a
+  few hundred kHz. In an ac run of the averaged copy, broken at Nv3's gate, the loop crossed over at 25.7 MHz with
+  30 deg at tt, 38 MHz with 13 deg at ff and 13.6 MHz with 61 deg at ss. Started from the averaged copy's operating
+  point, the clocked cell's iref rang with a period of about seven reference cycles and took 43 cycles at ff and 21 at
+  tt to settle to 0.1%, and the pump's output noise at tt peaked at 44 pA/rtHz near 30 MHz against a 3.4 pA/rtHz
+  floor. Rz (300 kOhm) and Cz (1 pF) in series from vo to ground now put a zero near 0.5 MHz, so vo is resistive at
+  crossover and vx2's 20 pF stays the switched capacitor's filter. The operating point is unchanged. The loop now
+  crosses over at 5.2 MHz with 85 deg at ss, 11.0 MHz with 78 deg at tt and 20.9 MHz with 67 deg at ff, with 66.7 to
+  83.2 deg at the six crossings, and iref settles to 0.1% in 5 cycles at ff, 11 at tt and 20 at ss. The pump's noise
+  near 30 MHz fell to 9 to 11 pA/rtHz, and its share of the jitter estimate to 0.44 ps at tt (0.94 ps before), 0.39 ps
+  at ss and 0.36 ps at ff. Above crossover the noise of vt (N12 and R3b) now reaches iref through Rz with a flat gain
+  up to about 100 MHz, which leaves 12 to 14 pA/rtHz from 56 to 100 MHz (17 pA/rtHz at tt before). The loop bench's
+  state run is cut from 40 to 24 cycles. From a cold start the amplifier still saturates while vx2 charges, and the
+  charge left on Cz then decays through the compensation's pole-zero pair, so the bias bench's start at ss (clock held
+  low) is 0.46 us against 0.35 us before, with iref still 3.6% high at 0.7 us. A 4 pF Cz gave 0.41 us, too little for
+  four times the area, so Cz stays 1 pF. Schematic figures of commit f814f9e, and of 814b9c9 for the figures before:
+  margins from `signoff sim` of the bias bench, the rest from scratch transients of the clocked cell and
+  `bench/noise.py` runs, all outside CI.
 
 ## Oscillator
 
@@ -255,7 +274,7 @@ simulations.
   clocked runs count from the 21st bias clock cycle, by which time the pump current is within 0.2% at every corner.
 - **The pump reference rings at ff and -40 C.** Started from the operating point of its unclocked copy, its loop
   rings with a period of about seven reference cycles and halves its swing every seven, so iref still moves 4 mV a
-  cycle after 20 cycles. It causes no row to fail. The loop bench's state run takes 40 cycles for it.
+  cycle after 20 cycles. It causes no row to fail. Fixed by compensation (see Bias and reference).
 - **The preset buffer was too slow for the calibration step.** With 2 pF compensation and about 2.5 uA it had not
   settled when read (6.6% at tt, 8.6% at ss). It has 6 pF and about 8 uA, and the step is read 450 ns after force_up.
 - **At the logic's own timing the calibration step misses 3% at ss.** The `cal` bench read the step at the 0.35 V
