@@ -181,7 +181,7 @@ xosc vdd 0 vctrl en p2 p1 p0 s1 s0 fb bvcodiv c0={c0} c1={c1} c2={c2} c3={c3} td
 CLOCK_LEAD = 1e-9  # first rising edge of the bias clock in the clocked runs
 BIAS_CLOCK_CYCLES = 2
 SETTLE_START = CLOCK_LEAD + BIAS_CLOCK_CYCLES * TREF
-STATE_CYCLES = 40  # the pump reference rings for some 30 cycles at ff and -40 C
+STATE_CYCLES = 24  # the pump reference settles in about 16 cycles at ss and 10 at tt and ff
 STATE_DRIFT = 1e-3  # most that any node may move between the state run's last two samples
 SETTLE_INCLUDES = (sim.ROOT / "bench" / "behavioural.spice", sim.ROOT / "bench" / "drivers.spice")
 
