@@ -2,7 +2,7 @@ CELLS := pfd cp lpf preset vco presc cnt obuf bias win
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists lock lock-full test unit signoff plots noise-plot clean
+.PHONY: all netlists lock lock-full model-full test unit signoff plots noise-plot clean
 
 all: netlists lock
 
@@ -19,6 +19,14 @@ lock: netlists
 
 lock-full: netlists
 	python3 bench/lock_full.py build/lock-full
+
+# the whole core's lock at tt, then the model from the same start; the model runs even when the lock fails
+FULL_DIR := build/model-full
+FULL_CYCLES := 150
+
+model-full: netlists
+	python3 bench/lock_full.py $(FULL_DIR) $(FULL_CYCLES); status=$$?; \
+	python3 bench/lock_full_model.py $(FULL_DIR) && exit $$status
 
 unit:
 	python3 -m pytest -q tests
