@@ -119,6 +119,7 @@ Two commands do all the set-up from a clean clone:
 | `make logic` | builds and runs the logic bench and the reset test (`logic` bench), about 30 CPU seconds |
 
 Other targets: `make lock-full` runs the whole loop on transistors at typical for 150 reference cycles (2 CPU hours),
+`make model-full` runs the same lock and then the model from the same start and compares the two,
 `make plots` redraws the plots in `doc/` from the settling run that `make` leaves (needs matplotlib),
 `make noise-plot` runs the jitter estimate at typical and redraws `doc/phase_noise.png` (about 3 CPU minutes), and
 `python3 bench/swaps.py build/swaps` repeats the loop at typical with blocks swapped from behavioural to transistors
@@ -217,7 +218,7 @@ and appear only in the settling run of the loop bench and in `bench/swaps.py`.
 | `win` | win, bias | trip_error_mv and the four trip points |
 | `start` | vco, bias | vbnf_error_pct, the largest distance of vbnf from its operating point over the 64 ns after a cold start's BIAS wait (bias_fast high for the 96 cycles of the wait, then low), and the same for the ring's fixed current, vbn and iref |
 | `cal` | preset, cp, lpf, bias | force_up_step_error_pct, the force_up step at the 0.275 V tap and code 8 over the gain calibration's count windows against the pump current times R, and step_mv, icp_ua, vint_shift_mv, tap_mv |
-| `loop` | all ten | locked, spur_dbc, power_mw and the figures of its two runs (below) |
+| `loop` | all ten | locked, spur_dbc, power_mw, the figures of its two runs and their comparisons with the model (below) |
 | `model` | all ten | bw_mhz, pm_deg, model_locked and fit_error_pct of the real-number model fitted at the corner (see "Real-number model" in `doc/`) |
 
 Each bench prints `cpu_s`, its CPU time with that of its simulations.
@@ -392,6 +393,23 @@ whole-transistor run was not repeated.
 
 ### Model against transistors
 
+The model is compared with three transistor runs, which hold different blocks as transistors. In every one the
+other side is `model/pll_core.sv` with the parameter file that the run's own fit writes (`loop_fit` in
+`model/fit.py`, at the corner's temperature and supply), and the reference reaches the core through two FinFET
+inverters.
+
+| Comparison | Figure | Transistors | Fitted stand-ins | Where |
+|---|---|---|---|---|
+| Settling run | `phase_step_error_pct`, `freq_step_error_pct` | PFD, pump, filter, preset, comparators, bias | ring and divider (`bvcodiv`, from the same fit that the model reads) | `loop` bench, every corner |
+| Ten transistor cycles | `cycles_model_error_pct` | the whole `pll_core`: PFD, pump, filter, preset, comparators, bias, ring, divider, output buffer | none | `loop` bench, every corner |
+| Whole-transistor lock | `step_error_pct_same_frequency` | the whole `pll_core` | none | `make model-full`, tt only, outside CI |
+
+Since the settling run's ring and divider come from the model's own fit, its two rows check only the PFD, pump,
+filter, preset and bias. A ring gain halved in the parameter file moves both of its responses together. The ring's
+and divider's transistors are compared with the model only in the ten cycles and the whole-transistor lock.
+
+#### Settling run
+
 The `loop` bench compares the model with the settling run on the response to the preset's phase error and to the
 step of N. The model is `pll_core` with the parameter file that the bench's own fit writes, run in Icarus by
 `model/step_tb.sv` with the same band, trim code 16 and 0.35 V tap. Its pump is enabled and its preset opened 4 ns
@@ -437,6 +455,55 @@ phase error is the first, which both runs share, and the difference is largest o
 in the transistors against -342 ps in the model in a `signoff sim` run of commit 5652889), where the transistors
 pull about 12% harder each cycle. About
 half of that is the preset buffer's 2 mV offset above the tap, which the model does not carry.
+
+#### Ten transistor cycles
+
+The `loop` bench runs the ten transistor cycles again on the model, in Icarus with `model/edges_tb.sv`, which reads
+the reference edges from a file and starts both filter nodes at one voltage. The loop's state is the filter's two
+voltages, the phase and the ring's frequency, and the model takes each of them from the transistor run:
+
+- The filter's nodes start equal, as the transistor run's do, with the pump off until fb's first edge.
+- The phase is set by fb's first edge. A model run with the pump off and no reference finds that edge, and every
+  reference edge (the one that clears the PFD, then the eleven placed edges) and the pump's enable come at the same
+  time after it as in the transistor run.
+- The ring's frequency is the one that the core's ring had before fb's first edge, from which the transistor run
+  placed its reference. The model's filter therefore starts at the voltage where the fitted ring runs at that
+  frequency, not at the fitted lock voltage.
+
+The model is not started at the lock voltage because at one control voltage the fitted ring and the core's ring
+differ by the fit's error (0.40% at tt), and over ten cycles a 0.1% frequency error alone moves the phase by 40 ps,
+the size of the whole response. With the frequency matched, the figure holds the ring's gain, the pump, the filter
+and the divide ratio, and the ring's absolute frequency is left to the `model` bench's `fit_error_pct`. A model
+whose divider counts other than N fails the bench, because its fb period then lies more than 0.001% off N periods
+of the core's ring. No comparison sees the divider's delay, which moves every fb edge alike, the first included.
+
+`cycles_model_error_pct` is the largest difference between the model's and the transistors' per-cycle errors (fb
+minus ref), as a share of the transistors' largest error. The bench writes both responses to
+`cycles_responses.txt` and the transistor run's edges to `cycles_transistor.txt`, and
+`python3 bench/cycles_model.py FOLDER [PARAMETER_FILE [N]]` runs the model side again from that folder in seconds.
+
+| Corner | Transistor errors | Model errors | Model start | cycles_model_error_pct |
+|---|---|---|---|---|
+| tt | 61.8 to -57.4 ps | 60.8 to -68.4 ps | 0.3330 V (lock estimate 0.3300 V) | 19.3% |
+
+These are schematic figures against the model, from `signoff sim` runs of the loop bench at commit 55ee6d3,
+outside CI. The model corrects harder while fb is late: its error falls about 23 ps a cycle over the first three
+cycles against 19 ps in the transistors, and the gap of about 11 ps then holds while fb is early. Over those first
+cycles the core's pump put 0.62, 0.66 and 0.86 of the fitted PFD-pump table's charge into the filter, and 0.91 to
+1.18 of it in the later cycles (doc/failures.md, Model).
+
+To check that the figure sees a wrong model, the model side was run again at tt with the bench's parameter file
+edited in `build/`:
+
+| Model | cycles_model_error_pct |
+|---|---|
+| as fitted | 19.3% |
+| pump current and PFD-pump charge table doubled | 40.0% |
+| pump current and PFD-pump charge table halved | 30.0% |
+| ring gain doubled (the period's slope in vctrl, the period at 0.35 V kept) | 39.6% |
+| ring gain halved | 29.9% |
+| divider delay doubled or halved | 19.3%, 19.2% |
+| divider at N = 18 | fails, fb period 5.6% off |
 
 ## Jitter estimate
 

@@ -505,6 +505,15 @@ simulations.
   at the 0.2 V tap. A scratch ring run there gives 2.898 GHz, 3.4% under 3 GHz against the guard's 3.1%, so the
   transistor ring passes by 0.3% and the model, 0.8% fast at that point, fails. Open: the ring bench judges
   range_low at 0.735 V alone, and the fit's other-temperature runs need more levels.
+- **The model started at the fitted lock voltage would miss the ten transistor cycles by its frequency alone.** At
+  tt the core's ring runs 0.40% faster at 0.330 V than the fitted ring, which moves fb by about 16 ps a cycle against
+  errors of 40 ps. The model now starts where its ring runs at the core's measured frequency (0.333 V at tt).
+- **The model's pump corrects harder than the core's in the first cycles after cp_en rises.** In the ten transistor
+  cycles at tt the core's pump put 0.62, 0.66 and 0.86 of the fitted PFD-pump table's charge into the filter over
+  the first three cycles (fb late by 62 to 23 ps), and 0.91 to 1.18 of it over the later ones, so
+  cycles_model_error_pct came to 19.3% against 20. The model's pump gives its full charge from cp_en's rise. No run
+  has yet told apart a pump that takes cycles to recover after its enable from an UP side that is weaker in the core
+  than in the PFD-pump bench. Open.
 
 ## Logic
 
