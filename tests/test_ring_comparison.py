@@ -205,3 +205,17 @@ def test_lock_comparison_of_the_model_with_itself(tmp_path, capsys):
 def test_lock_comparison_without_its_record_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         lock_full_model.main(tmp_path, TYPICAL)
+
+
+def test_cycles_model_reruns_a_bench_folder(made, tmp_path, capsys):
+    import cycles_model
+
+    _, record, _ = made
+    loop.write_record(tmp_path / "cycles_transistor.txt", record)
+    (tmp_path / "model.params").write_text(TYPICAL.read_text())
+    assert cycles_model.main(tmp_path) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["cycles_model_error_pct"]) < 0.01
+    (tmp_path / "cycles_transistor.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        cycles_model.main(tmp_path)

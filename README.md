@@ -78,7 +78,10 @@ over temperature, which the held rows also need.
 | phase_margin_held (project) | at least 55 deg | 60.4 deg | ss | tt 61.68, ss 60.4, not printed at ff | model, model | pending |
 | ring_bias_start (project) | at most 0.1 % | 0.03624 % | ff | 0.01636 to 0.03624 | start, schematic | met |
 
-Rows still open stand in `signoff/pending` with their figures. Noise figures are estimates from simulated
+The project row `model_ring_comparison`, the ten transistor cycles against the model, came after that run. In
+`signoff sim` runs of the loop bench on the schematic (commits 55ee6d3 and 37c8f50, the same bench) it read 19.3%
+at tt, 50.0% at ss and 13.0% at ff against 20%, so it stands in `signoff/pending`. Rows still open stand in
+`signoff/pending` with their figures. Noise figures are estimates from simulated
 sensitivities, not a noiseless run's jitter.
 
 ### Simulation cost
@@ -378,18 +381,14 @@ The loop was first closed on behavioural blocks and then rerun at tt with blocks
 Step 4 settles at the same vctrl as the whole transistor core below. The 18 mV difference from the settling run of
 that time was the divider run's correction, made while the bias recovered from the uic kick.
 
-`make lock-full` runs the whole core on transistors from the 0.35 V tap, with the reference 0.25 ns ahead of fb,
-for 150 reference cycles, and judges it as the settling run is judged. Its one run at tt (commit a025480, cells as
-they are now) locked after 0.31 us with a static error of -1.7 ps and a spur of -95.2 dBc. It settled at vctrl
-0.364 V, 18 mV below the settling run of that time, whose lock estimate the uic kick had moved. The ring's fit
-without that correction predicts 0.3646 V. The lock run took 6,853 CPU
-seconds and the whole target 7,245 (2.0 CPU hours), on a loaded 8-core machine.
-
-The model was run once from the same start with `python3 bench/lock_full_model.py FOLDER`, which takes the tt
-parameter file in `tests/cases/` (fitted to the same cells as that run) and places the model's reference so that
-its first error is 0.25 ns. It locked after 0.29 us with a static error of -0.5 ps and settled at vctrl 0.369 V.
-Against the transistor run, the model's lock time is 6% shorter and its vctrl 4.6 mV higher. These are model figures set against the recorded transistor figures, since the
-whole-transistor run was not repeated.
+`make lock-full` runs the whole core on transistors at tt from the 0.35 V tap, with the reference 0.25 ns ahead of
+fb, for 150 reference cycles, and judges it as the settling run is judged. It takes its band and its model from
+the loop bench's own fit (`loop_fit`, one ngspice run at a time), so the model can start from the same state, and
+`make model-full` runs it and then the model (below). The run of commit 55ee6d3 chose band 0, where the core's
+ring runs at 4.898 GHz at the tap. It locked after 0.332 us with a static error of -2.86 ps and a spur of
+-75.3 dBc, and settled at vctrl 0.3275 V. The lock run took 5,259 CPU seconds and the whole target 5,461 (1.5 CPU
+hours), on one core of a machine shared with other work. An earlier run (commit a025480), whose band was the one
+nearest the target at the tap, settled at 0.364 V.
 
 ### Model against transistors
 
@@ -484,13 +483,20 @@ minus ref), as a share of the transistors' largest error. The bench writes both 
 
 | Corner | Transistor errors | Model errors | Model start | cycles_model_error_pct |
 |---|---|---|---|---|
-| tt | 61.8 to -57.4 ps | 60.8 to -68.4 ps | 0.3330 V (lock estimate 0.3300 V) | 19.3% |
+| tt | 61.8 to -57.4 ps | 60.8 to -68.4 ps | 0.3330 V (lock estimate 0.3300 V, core's ring +0.40%) | 19.3% |
+| ss | 49.6 to -40.7 ps | 47.2 to -65.5 ps | 0.4019 V (lock estimate 0.3991 V, core's ring +0.26%) | 50.0% |
+| ff | 80.1 to -79.6 ps | 79.5 to -84.0 ps | 0.3432 V (lock estimate 0.3391 V, core's ring +0.61%) | 13.0% |
 
-These are schematic figures against the model, from `signoff sim` runs of the loop bench at commit 55ee6d3,
-outside CI. The model corrects harder while fb is late: its error falls about 23 ps a cycle over the first three
-cycles against 19 ps in the transistors, and the gap of about 11 ps then holds while fb is early. Over those first
-cycles the core's pump put 0.62, 0.66 and 0.86 of the fitted PFD-pump table's charge into the filter, and 0.91 to
-1.18 of it in the later cycles (doc/failures.md, Model).
+These are schematic figures against the model, from `signoff sim` runs of the loop bench outside CI (tt at commit
+55ee6d3, ss and ff at 37c8f50, the same bench). At tt and ss the model corrects harder while fb is late. At ss its
+error falls 13 to 15 ps a cycle against 10 to 11 ps in the transistors, and the gap of about 25 ps then holds
+while fb is early. The cause lies on the transistor side. The core's bias is clocked by ref, which is silent until
+fb's first edge, so the pump reference's switched capacitor starts from the unclocked state of `bias_at_dc` and
+is kicked as the reference starts. A scratch rerun of the cycles with iref probed showed it at 266 mV at the
+first cycle at tt, 297 mV at the fifth and 286 mV at the ninth, and at ss rising from 268 to 287 mV over the first
+six. Over the first cycles the core's pump put only 0.62 to 0.86 of the fitted PFD-pump table's charge into the
+filter at tt and 0.71 to 0.86 at ss, and 0.91 to 1.18 of it in the later cycles. The settling run avoids this by
+starting from the bias's clocked state (`clocked_state`), which the ten cycles do not yet do.
 
 To check that the figure sees a wrong model, the model side was run again at tt with the bench's parameter file
 edited in `build/`:
@@ -504,6 +510,27 @@ edited in `build/`:
 | ring gain halved | 29.9% |
 | divider delay doubled or halved | 19.3%, 19.2% |
 | divider at N = 18 | fails, fb period 5.6% off |
+
+#### Whole-transistor lock
+
+`make model-full` runs `bench/lock_full.py` and then `bench/lock_full_model.py` on its folder, which runs the
+model from the same start twice and writes the three responses (fb minus ref, each reference cycle) to
+`responses.txt` there. Both model runs start with the pump on and the PFD idle, both filter nodes at one voltage,
+and the reference as far ahead of the model's first fb edge (found with the pump off and no reference) as the
+transistor run's was, each later edge at the transistor run's spacing. The first run starts where the fitted ring
+runs at the core ring's frequency at the tap, for the reason given for the ten cycles, and is the comparison. The
+second starts at the tap itself and carries the fit's frequency error. Each figure is `step_error_pct` over the
+whole response, from the first cycle until the transistors' error stays within 5% of its peak (585 ps), as a
+share of that peak.
+
+| Run | Start | Lock time | Static error | vctrl | step_error_pct |
+|---|---|---|---|---|---|
+| transistors | 0.35 V, ring 4.898 GHz | 0.332 us | -2.86 ps | 0.3275 V | |
+| model, same frequency | 0.3527 V | 0.328 us | -2.47 ps | 0.3300 V | 5.9% |
+| model, same voltage | 0.35 V, ring 4.880 GHz | 0.324 us | -2.45 ps | 0.3300 V | 11.2% |
+
+These are from one run at tt of commit 55ee6d3 (schematic against model), outside CI. The model's end voltage is
+its filter's at the end of the run, and the transistors' the mean over the last 16 cycles.
 
 ## Jitter estimate
 

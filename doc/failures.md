@@ -508,12 +508,14 @@ simulations.
 - **The model started at the fitted lock voltage would miss the ten transistor cycles by its frequency alone.** At
   tt the core's ring runs 0.40% faster at 0.330 V than the fitted ring, which moves fb by about 16 ps a cycle against
   errors of 40 ps. The model now starts where its ring runs at the core's measured frequency (0.333 V at tt).
-- **The model's pump corrects harder than the core's in the first cycles after cp_en rises.** In the ten transistor
-  cycles at tt the core's pump put 0.62, 0.66 and 0.86 of the fitted PFD-pump table's charge into the filter over
-  the first three cycles (fb late by 62 to 23 ps), and 0.91 to 1.18 of it over the later ones, so
-  cycles_model_error_pct came to 19.3% against 20. The model's pump gives its full charge from cp_en's rise. No run
-  has yet told apart a pump that takes cycles to recover after its enable from an UP side that is weaker in the core
-  than in the PFD-pump bench. Open.
+- **The ten transistor cycles run with the pump reference still settling, so the model missed them at ss (50.0%
+  against 20).** The core's bias is clocked by ref, which stays silent until fb's first edge, so the switched-capacitor
+  reference starts from the unclocked state of `bias_at_dc` and is kicked as the reference starts. In scratch reruns
+  of the cycles with iref probed, iref went from 266 mV at the first cycle to 297 mV at the fifth and 286 mV at the
+  ninth at tt, and from 268 to 287 mV over the first six at ss. The core's pump then put 0.62 to 0.86 of the fitted
+  PFD-pump table's charge into the filter over the first cycles (fb late), against 0.91 to 1.18 later, and the model,
+  whose pump is at its running current, corrected harder (19.3% at tt, 13.0% at ff). Open: the cycles should start
+  from the clocked state of the bias, pump, preset and comparators, as the settling run does.
 
 ## Logic
 
