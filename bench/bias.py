@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-import loop
+import decks
 import measure
 import sim
 
@@ -206,7 +206,7 @@ def pump_loop(point):
     body = f"""
 .options rshunt=1e12
 Vdd vdd 0 {{vdd}}
-{open_loop(loop.bias_at_dc(point.netlist))}
+{open_loop(decks.bias_at_dc(point.netlist))}
 Xbias vdd 0 0 iref vbn vbp 0 0 0 vref vlo vhi bias_dc
 Viref iref iref_load 0
 {LOADS}

@@ -19,6 +19,9 @@ from decks import (
     TRIM, WARMUP, bias_at_dc, bias_state, bits, choose_band, clamps, core_deck, divider, edges_of,
     filter_capacitors, fit, holds, inner_nodes, judge_settle, levels, model_run, model_steps, only, oscillator,
     release, response, search_band, sources, spur, start_state, tied)
+from compare import (
+    CYCLES, CYCLES_RELEASE, EDGES_RELEASE, MODEL_RING_TOLERANCE, SETTLED_SHARE, WINDOW, compare_cycles, cycles_record, fitted_oscillator,
+    settled_at, step_error_pct, write_record)
 from fitted import Fitted
 from measure import state_samples
 
@@ -32,11 +35,9 @@ STEP_MARGIN = 1.25  # the step follows the model's settling from the preset by t
 PROBE_CYCLES = 200
 PROBE_ERROR = 0.45e-9  # the settling run's first error is near this
 PAUSE_CYCLES = 8
-WINDOW = (0.2, 0.5)  # where the settling run's cubic is fitted to the model's ring, which holds the loop
 SPUR_SEED = 4  # the PFD-pump bench's seed whose zero moved furthest from the nominal one at tt
 SPUR_CYCLES = 48
 OFFSET = 40e-12  # fb late, then early, in the transistor cycles
-CYCLES = 10
 JUDGED_ERROR = 20e-12  # least error at which a transistor cycle's correction is judged
 LEAST_JUDGED = 5
 
@@ -250,39 +251,6 @@ def judge_seeded(table, vdd, coefficients):
 # Both responses are the phase error of each reference cycle, fb minus ref, with the edges paired in order from
 # the first of each, so a response can run past half a period.
 
-SETTLED_SHARE = 0.05
-STAY_CYCLES = 4  # the least run of settled cycles that counts as staying
-
-
-def settled_at(errors, start, stop):
-    """Peak magnitude of ERRORS from START to STOP and the first cycle from which they stay within SETTLED_SHARE of
-    it; fails unless they stay so for STAY_CYCLES before STOP."""
-    errors = np.asarray(errors, float)
-    if stop > errors.size or stop - start <= STAY_CYCLES:
-        raise measure.MeasureError(f"the response holds {errors.size} cycles, not {stop}")
-    part = np.abs(errors[start:stop])
-    peak = float(part.max())
-    if not peak > 0:
-        raise measure.MeasureError("the response has no error to compare")
-    outside = np.nonzero(part > SETTLED_SHARE * peak)[0]
-    settled = start + int(outside[-1]) + 1
-    if stop - settled < STAY_CYCLES:
-        raise measure.MeasureError(f"the response does not stay within {SETTLED_SHARE:.0%} of its peak before cycle {stop}")
-    return peak, settled
-
-
-def step_error_pct(transistor, model, start, stop=None):
-    """Largest difference of the model's response from the transistors' from cycle START until the transistors'
-    stays within SETTLED_SHARE of its peak (sought before STOP), as a percentage of that peak."""
-    transistor, model = np.asarray(transistor, float), np.asarray(model, float)
-    stop = transistor.size if stop is None else stop
-    peak, settled = settled_at(transistor, start, stop)
-    if model.size <= settled or not np.all(np.isfinite(model[start:settled + 1])):
-        raise measure.MeasureError(f"the model's response does not reach cycle {settled}")
-    difference = np.abs(model[start:settled + 1] - transistor[start:settled + 1])
-    return float(100 * difference.max() / peak), settled
-
-
 def step_edge(errors):
     """Reference edge after which N steps, from the model's response to the preset: the cycle from which it stays
     within SETTLED_SHARE of its peak, times STEP_MARGIN, plus one pause, in whole pauses and no earlier than
@@ -296,7 +264,6 @@ def step_edge(errors):
 CYCLE_PROBES = ("v(ref)", "v(xcore.fb)", "v(xcore.osc)", "v(vint)", "v(vctrl)", "i(vdd)")
 
 
-CYCLES_RELEASE = 4e-9  # the clamps let go at 1 ns, and the pump is off until the reference is placed
 FIRST_LOOK = CYCLES_RELEASE + 2e-9  # fb's first edge comes about 3.5 ns after the counters' release
 LOOK_STEP = 0.25e-9
 CLEAR_DELAY = 0.2e-9  # a reference edge this long after the pause clears the PFD, which fb's first edge has set
@@ -405,20 +372,6 @@ def judge_cycles(table, vdd, capacitors, since=0.0):
             "charges_fc": [round(float(q) * 1e15, 2) for q in charges], "power_mw": float(power) * 1e3}
 
 
-def fitted_oscillator(fitted, band, temp, points=31):
-    """Cubic f(vctrl) of the band in the fitted model over the window, for the settling run's oscillator, with its
-    largest relative error against the model there and over the fitted span."""
-    window = np.linspace(*WINDOW, points)
-    frequencies = np.array([fitted.frequency(band, v, temp) for v in window])
-    coefficients = np.polynomial.polynomial.polyfit(window, frequencies, 3)
-    span = np.linspace(*fitted.span, 2 * points)
-    errors = []
-    for vctrl in (window, span):
-        exact = np.array([fitted.frequency(band, v, temp) for v in vctrl])
-        errors.append(float(np.max(np.abs(np.polynomial.polynomial.polyval(vctrl, coefficients) / exact - 1))))
-    return coefficients, *errors
-
-
 def main(point, name):
     target = N * FREF
 
@@ -483,6 +436,19 @@ def main(point, name):
              f"{(plan['frequency'] / target - 1) * 100:+.2f}% from the fit, fb's first edge at {plan['first'] * 1e9:.3f} ns")
     sim.note(f"transistor cycles: {counted}")
 
+    # TEN CYCLES ON THE MODEL
+    record = cycles_record(table, point.vdd, plan, band, point.temp)
+    write_record(point.folder / "cycles_transistor.txt", record)
+    before = sim.children_cpu()
+    compared = compare_cycles(point.folder, path, record)
+    spent_model += sim.children_cpu() - before
+    np.savetxt(point.folder / "cycles_responses.txt", np.column_stack((compared["transistor"], compared["model"])) * 1e12,
+               fmt="%.3f", header="phase error per reference cycle in ps (fb minus ref): transistor cycles, model")
+    sim.note(f"model cycles from {compared['vstart']:.4f} V, where its ring runs at {compared['ring'] / 1e9:.5f} GHz "
+             f"({compared['vstart'] - vlock:+.4f} V from the lock estimate): errors "
+             f"{[round(float(e) * 1e12, 1) for e in compared['model']]} ps against "
+             f"{[round(float(e) * 1e12, 1) for e in compared['transistor']]} ps")
+
     sim.figure("band", band)
     sim.figure("settle_locked", settled["locked"])
     sim.figure("settle_cycles", settled["cycles"])
@@ -516,3 +482,4 @@ def main(point, name):
     sim.figure("freq_step_settled_cycle", freq_settled)
     sim.figure("phase_step_error_pct", phase_pct)
     sim.figure("freq_step_error_pct", freq_pct)
+    sim.figure("cycles_model_error_pct", compared["error_pct"])

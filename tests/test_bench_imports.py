@@ -9,9 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # the benches that signoff runs, the scripts that lean on them and the model's fit
 BENCHES = {name: f"bench/{name}.py" for name in ("ring", "pfdcp", "div", "bias", "win", "model", "start", "cal", "loop",
-                                                 "noise", "swaps", "lock_full", "lock_full_model")}
+                                                 "noise", "swaps", "lock_full", "lock_full_model", "cycles_model")}
 BENCHES |= {"logic_bench": "tb/logic_bench.py", "fit": "model/fit.py"}
-SHARED = {name: f"bench/{name}.py" for name in ("decks", "fitted", "measure", "sim")}
+SHARED = {name: f"bench/{name}.py" for name in ("compare", "decks", "fitted", "measure", "sim")}
 LOWER = ("fit", "noise")  # a bench may import these while they import no bench
 COMMANDS = {"make -s logic": "logic_bench"}
 RUN_COMMAND = re.compile(r"^python3 bench/run\.py (\w+)$")

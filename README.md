@@ -78,7 +78,10 @@ over temperature, which the held rows also need.
 | phase_margin_held (project) | at least 55 deg | 60.4 deg | ss | tt 61.68, ss 60.4, not printed at ff | model, model | pending |
 | ring_bias_start (project) | at most 0.1 % | 0.03624 % | ff | 0.01636 to 0.03624 | start, schematic | met |
 
-Rows still open stand in `signoff/pending` with their figures. Noise figures are estimates from simulated
+The project row `model_ring_comparison`, the ten transistor cycles against the model, came after that run. In
+`signoff sim` runs of the loop bench on the schematic (commits 55ee6d3 and 37c8f50, the same bench) it read 19.3%
+at tt, 50.0% at ss and 13.0% at ff against 20%, so it stands in `signoff/pending`. Rows still open stand in
+`signoff/pending` with their figures. Noise figures are estimates from simulated
 sensitivities, not a noiseless run's jitter.
 
 ### Simulation cost
@@ -119,6 +122,7 @@ Two commands do all the set-up from a clean clone:
 | `make logic` | builds and runs the logic bench and the reset test (`logic` bench), about 30 CPU seconds |
 
 Other targets: `make lock-full` runs the whole loop on transistors at typical for 150 reference cycles (2 CPU hours),
+`make model-full` runs the same lock and then the model from the same start and compares the two,
 `make plots` redraws the plots in `doc/` from the settling run that `make` leaves (needs matplotlib),
 `make noise-plot` runs the jitter estimate at typical and redraws `doc/phase_noise.png` (about 3 CPU minutes), and
 `python3 bench/swaps.py build/swaps` repeats the loop at typical with blocks swapped from behavioural to transistors
@@ -224,7 +228,7 @@ while they import no bench themselves, and `tests/test_bench_imports.py` checks 
 | `win` | win, bias | trip_error_mv and the four trip points |
 | `start` | vco, bias | vbnf_error_pct, the largest distance of vbnf from its operating point over the 64 ns after a cold start's BIAS wait (bias_fast high for the 96 cycles of the wait, then low), and the same for the ring's fixed current, vbn and iref |
 | `cal` | preset, cp, lpf, bias | force_up_step_error_pct, the force_up step at the 0.275 V tap and code 8 over the gain calibration's count windows against the pump current times R, and step_mv, icp_ua, vint_shift_mv, tap_mv |
-| `loop` | all ten | locked, spur_dbc, power_mw and the figures of its two runs (below) |
+| `loop` | all ten | locked, spur_dbc, power_mw, the figures of its two runs and their comparisons with the model (below) |
 | `model` | all ten | bw_mhz, pm_deg, model_locked and fit_error_pct of the real-number model fitted at the corner (see "Real-number model" in `doc/`) |
 
 Each bench prints `cpu_s`, its CPU time with that of its simulations.
@@ -384,20 +388,33 @@ The loop was first closed on behavioural blocks and then rerun at tt with blocks
 Step 4 settles at the same vctrl as the whole transistor core below. The 18 mV difference from the settling run of
 that time was the divider run's correction, made while the bias recovered from the uic kick.
 
-`make lock-full` runs the whole core on transistors from the 0.35 V tap, with the reference 0.25 ns ahead of fb,
-for 150 reference cycles, and judges it as the settling run is judged. Its one run at tt (commit a025480, cells as
-they are now) locked after 0.31 us with a static error of -1.7 ps and a spur of -95.2 dBc. It settled at vctrl
-0.364 V, 18 mV below the settling run of that time, whose lock estimate the uic kick had moved. The ring's fit
-without that correction predicts 0.3646 V. The lock run took 6,853 CPU
-seconds and the whole target 7,245 (2.0 CPU hours), on a loaded 8-core machine.
-
-The model was run once from the same start with `python3 bench/lock_full_model.py FOLDER`, which takes the tt
-parameter file in `tests/cases/` (fitted to the same cells as that run) and places the model's reference so that
-its first error is 0.25 ns. It locked after 0.29 us with a static error of -0.5 ps and settled at vctrl 0.369 V.
-Against the transistor run, the model's lock time is 6% shorter and its vctrl 4.6 mV higher. These are model figures set against the recorded transistor figures, since the
-whole-transistor run was not repeated.
+`make lock-full` runs the whole core on transistors at tt from the 0.35 V tap, with the reference 0.25 ns ahead of
+fb, for 150 reference cycles, and judges it as the settling run is judged. It takes its band and its model from
+the loop bench's own fit (`loop_fit`, one ngspice run at a time), so the model can start from the same state, and
+`make model-full` runs it and then the model (below). The run of commit 55ee6d3 chose band 0, where the core's
+ring runs at 4.898 GHz at the tap. It locked after 0.332 us with a static error of -2.86 ps and a spur of
+-75.3 dBc, and settled at vctrl 0.3275 V. The lock run took 5,259 CPU seconds and the whole target 5,461 (1.5 CPU
+hours), on one core of a machine shared with other work. An earlier run (commit a025480), whose band was the one
+nearest the target at the tap, settled at 0.364 V.
 
 ### Model against transistors
+
+The model is compared with three transistor runs, which hold different blocks as transistors. In every one the
+other side is `model/pll_core.sv` with the parameter file that the run's own fit writes (`loop_fit` in
+`model/fit.py`, at the corner's temperature and supply), and the reference reaches the core through two FinFET
+inverters.
+
+| Comparison | Figure | Transistors | Fitted stand-ins | Where |
+|---|---|---|---|---|
+| Settling run | `phase_step_error_pct`, `freq_step_error_pct` | PFD, pump, filter, preset, comparators, bias | ring and divider (`bvcodiv`, from the same fit that the model reads) | `loop` bench, every corner |
+| Ten transistor cycles | `cycles_model_error_pct` | the whole `pll_core`: PFD, pump, filter, preset, comparators, bias, ring, divider, output buffer | none | `loop` bench, every corner |
+| Whole-transistor lock | `step_error_pct_same_frequency` | the whole `pll_core` | none | `make model-full`, tt only, outside CI |
+
+Since the settling run's ring and divider come from the model's own fit, its two rows check only the PFD, pump,
+filter, preset and bias. A ring gain halved in the parameter file moves both of its responses together. The ring's
+and divider's transistors are compared with the model only in the ten cycles and the whole-transistor lock.
+
+#### Settling run
 
 The `loop` bench compares the model with the settling run on the response to the preset's phase error and to the
 step of N. The model is `pll_core` with the parameter file that the bench's own fit writes, run in Icarus by
@@ -444,6 +461,83 @@ phase error is the first, which both runs share, and the difference is largest o
 in the transistors against -342 ps in the model in a `signoff sim` run of commit 5652889), where the transistors
 pull about 12% harder each cycle. About
 half of that is the preset buffer's 2 mV offset above the tap, which the model does not carry.
+
+#### Ten transistor cycles
+
+The `loop` bench runs the ten transistor cycles again on the model, in Icarus with `model/edges_tb.sv`, which reads
+the reference edges from a file and starts both filter nodes at one voltage. The loop's state is the filter's two
+voltages, the phase and the ring's frequency, and the model takes each of them from the transistor run:
+
+- The filter's nodes start equal, as the transistor run's do, with the pump off until fb's first edge.
+- The phase is set by fb's first edge. A model run with the pump off and no reference finds that edge, and every
+  reference edge (the one that clears the PFD, then the eleven placed edges) and the pump's enable come at the same
+  time after it as in the transistor run.
+- The ring's frequency is the one that the core's ring had before fb's first edge, from which the transistor run
+  placed its reference. The model's filter therefore starts at the voltage where the fitted ring runs at that
+  frequency, not at the fitted lock voltage.
+
+The model is not started at the lock voltage because at one control voltage the fitted ring and the core's ring
+differ by the fit's error (0.40% at tt), and over ten cycles a 0.1% frequency error alone moves the phase by 40 ps,
+the size of the whole response. With the frequency matched, the figure holds the ring's gain, the pump, the filter
+and the divide ratio, and the ring's absolute frequency is left to the `model` bench's `fit_error_pct`. A model
+whose divider counts other than N fails the bench, because its fb period then lies more than 0.001% off N periods
+of the core's ring. No comparison sees the divider's delay, which moves every fb edge alike, the first included.
+
+`cycles_model_error_pct` is the largest difference between the model's and the transistors' per-cycle errors (fb
+minus ref), as a share of the transistors' largest error. The bench writes both responses to
+`cycles_responses.txt` and the transistor run's edges to `cycles_transistor.txt`, and
+`python3 bench/cycles_model.py FOLDER [PARAMETER_FILE [N]]` runs the model side again from that folder in seconds.
+
+| Corner | Transistor errors | Model errors | Model start | cycles_model_error_pct |
+|---|---|---|---|---|
+| tt | 61.8 to -57.4 ps | 60.8 to -68.4 ps | 0.3330 V (lock estimate 0.3300 V, core's ring +0.40%) | 19.3% |
+| ss | 49.6 to -40.7 ps | 47.2 to -65.5 ps | 0.4019 V (lock estimate 0.3991 V, core's ring +0.26%) | 50.0% |
+| ff | 80.1 to -79.6 ps | 79.5 to -84.0 ps | 0.3432 V (lock estimate 0.3391 V, core's ring +0.61%) | 13.0% |
+
+These are schematic figures against the model, from `signoff sim` runs of the loop bench outside CI (tt at commit
+55ee6d3, ss and ff at 37c8f50, the same bench). At tt and ss the model corrects harder while fb is late. At ss its
+error falls 13 to 15 ps a cycle against 10 to 11 ps in the transistors, and the gap of about 25 ps then holds
+while fb is early. The cause lies on the transistor side. The core's bias is clocked by ref, which is silent until
+fb's first edge, so the pump reference's switched capacitor starts from the unclocked state of `bias_at_dc` and
+is kicked as the reference starts. A scratch rerun of the cycles with iref probed showed it at 266 mV at the
+first cycle at tt, 297 mV at the fifth and 286 mV at the ninth, and at ss rising from 268 to 287 mV over the first
+six. Over the first cycles the core's pump put only 0.62 to 0.86 of the fitted PFD-pump table's charge into the
+filter at tt and 0.71 to 0.86 at ss, and 0.91 to 1.18 of it in the later cycles. The settling run avoids this by
+starting from the bias's clocked state (`clocked_state`), which the ten cycles do not yet do.
+
+To check that the figure sees a wrong model, the model side was run again at tt with the bench's parameter file
+edited in `build/`:
+
+| Model | cycles_model_error_pct |
+|---|---|
+| as fitted | 19.3% |
+| pump current and PFD-pump charge table doubled | 40.0% |
+| pump current and PFD-pump charge table halved | 30.0% |
+| ring gain doubled (the period's slope in vctrl, the period at 0.35 V kept) | 39.6% |
+| ring gain halved | 29.9% |
+| divider delay doubled or halved | 19.3%, 19.2% |
+| divider at N = 18 | fails, fb period 5.6% off |
+
+#### Whole-transistor lock
+
+`make model-full` runs `bench/lock_full.py` and then `bench/lock_full_model.py` on its folder, which runs the
+model from the same start twice and writes the three responses (fb minus ref, each reference cycle) to
+`responses.txt` there. Both model runs start with the pump on and the PFD idle, both filter nodes at one voltage,
+and the reference as far ahead of the model's first fb edge (found with the pump off and no reference) as the
+transistor run's was, each later edge at the transistor run's spacing. The first run starts where the fitted ring
+runs at the core ring's frequency at the tap, for the reason given for the ten cycles, and is the comparison. The
+second starts at the tap itself and carries the fit's frequency error. Each figure is `step_error_pct` over the
+whole response, from the first cycle until the transistors' error stays within 5% of its peak (585 ps), as a
+share of that peak.
+
+| Run | Start | Lock time | Static error | vctrl | step_error_pct |
+|---|---|---|---|---|---|
+| transistors | 0.35 V, ring 4.898 GHz | 0.332 us | -2.86 ps | 0.3275 V | |
+| model, same frequency | 0.3527 V | 0.328 us | -2.47 ps | 0.3300 V | 5.9% |
+| model, same voltage | 0.35 V, ring 4.880 GHz | 0.324 us | -2.45 ps | 0.3300 V | 11.2% |
+
+These are from one run at tt of commit 55ee6d3 (schematic against model), outside CI. The model's end voltage is
+its filter's at the end of the run, and the transistors' the mean over the last 16 cycles.
 
 ## Jitter estimate
 
