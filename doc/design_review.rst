@@ -275,14 +275,20 @@ reading, and G5 to G8 come from the landed notes and pending list and from the r
      - The model's step rows compare it with a settling run whose ring and divider come from the same fit, so
        a wrong ring gain in the fit moves both responses together.
      - Medium
-     - Not built yet. The ten transistor cycles are to be rerun on the model from the same state and edges.
-     - ``model_ring_comparison`` in ``signoff/pending``.
+     - The loop bench reruns the ten transistor cycles (ring and divider on transistors) on the model from the
+       same ring frequency, filter state and reference edges, and ``make model-full`` sets the whole-transistor
+       lock at tt against the model (5.9% on the step rows' metric, commit 55ee6d3).
+     - Project row ``model_ring_comparison`` (``loop`` bench): 19.3% at tt and 13.0% at ff, 50.0% at ss in
+       runs before the pump reference's compensation, so it stands in ``signoff/pending``.
    * - G4
      - The pump reference's amplifier has about 10 degrees of loop margin, so the reference rings for tens of
        reference cycles and the pump's noise peaks near 30 MHz.
      - Medium
-     - Not built yet. The amplifier is to be compensated and its loop gain checked in an ac run.
-     - ``pump_reference_margin`` and ``pump_reference_noise`` in ``signoff/pending``.
+     - Rz (300 kOhm) and Cz (1 pF) in series from the amplifier's output to ground put a zero near 0.5 MHz.
+       The loop crosses over at 5 to 21 MHz with 67 to 85 degrees at the corners and 66.7 degrees or more at
+       six crossings, the 30 MHz noise peak is gone and the loop bench's state run is 24 cycles.
+     - Project row ``pump_reference_margin`` (``bias`` bench, ac run of the averaged copy); the jitter row's
+       pump share (0.36 to 0.44 ps in ``bench/noise.py`` runs of commit f814f9e).
    * - G5
      - The ring's fixed-current gates take vbn through a 0.32 us low-pass, while the band search starts 0.26 us
        after the bias, so a cold start can pick a band for a ring that is still speeding up.
@@ -310,5 +316,6 @@ reading, and G5 to G8 come from the landed notes and pending list and from the r
      - The benches import each other in a circle through the start-state and fixture helpers of
        ``bench/loop.py``.
      - Low
-     - Not built yet. The decks' shared pieces are to move into one module below every bench.
-     - ``bench_imports`` in ``signoff/pending``.
+     - The decks' shared pieces live in ``bench/decks.py``, the fitted loop arithmetic in ``bench/fitted.py``
+       and the model comparison in ``bench/compare.py``, below every bench.
+     - ``tests/test_bench_imports.py``, which reads the imports of every bench and script.
