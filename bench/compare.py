@@ -1,12 +1,10 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 import measure
 import sim
-from decks import MODEL, N, P, TREF, TRIM, edges_of
+from decks import N, P, TREF, TRIM, edges_of, model_run
 from fitted import Fitted, fit
 
 
@@ -157,21 +155,9 @@ def cycles_error_pct(transistor, model):
 def edges_run(folder, name, settings):
     """Build and run the edge bench in Icarus with SETTINGS as its parameters; returns the reference and fb edges
     in seconds and the bench's closing line."""
-    tools = [shutil.which(tool) for tool in ("iverilog", "vvp")]
-    if None in tools:
-        raise sim.SimulationError("iverilog or vvp is not installed")
-    binary = (folder / f"{name}.vvp").resolve()
-    built = subprocess.run([tools[0], "-g2012", "-s", "edges_tb", "-o", str(binary),
-                            *[f"-Pedges_tb.{key}={value}" for key, value in settings.items()], str(MODEL), str(EDGE_BENCH)],
-                           capture_output=True, text=True)
-    if built.returncode:
-        raise sim.SimulationError(f"iverilog failed: {built.stderr.strip()}")
-    done = subprocess.run([tools[1], "-n", str(binary)], capture_output=True, text=True, cwd=folder, timeout=600)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or "FATAL" in done.stdout + done.stderr:
-        raise sim.SimulationError(f"the model's edge bench failed; see {folder / name}.log")
-    closing = [line for line in done.stdout.splitlines() if line.startswith("vctrl ")]
-    return (*edges_of(done.stdout), closing[-1] if closing else "")
+    output = model_run(folder, name, settings, "edges_tb", EDGE_BENCH)
+    closing = [line for line in output.splitlines() if line.startswith("vctrl ")]
+    return (*edges_of(output), closing[-1] if closing else "")
 
 
 def model_edges(folder, name, path, band, temp, vdd, vstart, reference=(), pump_on=None, stop=None, ratio=N):

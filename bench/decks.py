@@ -395,21 +395,22 @@ def edges_of(text):
     return np.array(found["ref"]), np.array(found["fb"])
 
 
-def model_run(folder, name, settings):
-    """Build and run the step bench in Icarus with SETTINGS as its parameters; returns its output."""
+def model_run(folder, name, settings, top="step_tb", bench=STEP_BENCH):
+    """Build and run the model's bench TOP (file BENCH, the step bench unless given) in Icarus with SETTINGS as its
+    parameters; returns its output."""
     tools = [shutil.which(tool) for tool in ("iverilog", "vvp")]
     if None in tools:
         raise sim.SimulationError("iverilog or vvp is not installed")
     binary = (folder / f"{name}.vvp").resolve()
-    built = subprocess.run([tools[0], "-g2012", "-s", "step_tb", "-o", str(binary),
-                            *[f"-Pstep_tb.{key}={value}" for key, value in settings.items()], str(MODEL), str(STEP_BENCH)],
+    built = subprocess.run([tools[0], "-g2012", "-s", top, "-o", str(binary),
+                            *[f"-P{top}.{key}={value}" for key, value in settings.items()], str(MODEL), str(bench)],
                            capture_output=True, text=True)
     if built.returncode:
         raise sim.SimulationError(f"iverilog failed: {built.stderr.strip()}")
     done = subprocess.run([tools[1], "-n", str(binary)], capture_output=True, text=True, cwd=folder, timeout=600)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode or "FATAL" in done.stdout + done.stderr:
-        raise sim.SimulationError(f"the model's step bench failed; see {folder / name}.log")
+        raise sim.SimulationError(f"the model's bench {top} failed; see {folder / name}.log")
     return done.stdout
 
 
