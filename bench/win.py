@@ -54,28 +54,48 @@ def trip_error(trips, nominal):
 
 # BENCH
 
-def sweep(point, name, first, last):
-    """Slow ramp of the source from FIRST to LAST, swept in DC. Every point starts from the one before, so
-    hysteresis would show as on a real ramp. A transient ramp with steps long enough to cover microseconds
-    stops at the first trip with 'timestep too small' on the kit models, so the bench uses the DC limit."""
-    step = STEP if last > first else -STEP
-    body = f"""
-Vdd vdd 0 {{vdd}}
+BIAS = """
+Vdd vdd 0 {vdd}
 Xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
 Rsel2 sel2 0 1k
 Rsel1 sel1 0 1k
 Rsel0 sel0 0 1k
 Npump iref iref 0 0 nmos_lvt nfin=2 l=42n
 Rvref vref vref_load 1.5k
-Cvref vref_load 0 {{11p*cap_scale}}
+Cvref vref_load 0 {11p*cap_scale}
+"""
+
+
+def bias_levels(point):
+    """The bias's taps and the comparator's tail bias at the bias's operating point. The comparator's gates draw
+    no current at DC, so these are the levels that it sees all through the sweep. With the bias core in the
+    sweep's own solve, the Newton steps at a trip stopped on 'trouble with node xbias.vn' at tt, ff and ss at
+    -40 C once the pump reference's compensation was in, so the sweep takes them as sources."""
+    body = BIAS + ".options rshunt=1e12\n.op\n"
+    table, _ = sim.simulate(point, "win_bias", body, ["v(vlo)", "v(vhi)", "v(vbn)"])
+    return {node: float(table[f"v({node})"][0]) for node in ("vlo", "vhi", "vbn")}
+
+
+def sweep(point, name, first, last, levels):
+    """Slow ramp of the source from FIRST to LAST, swept in DC, with the bias's LEVELS (bias_levels). Every point
+    starts from the one before, so hysteresis would show as on a real ramp. A transient ramp with steps long enough
+    to cover microseconds stops at the first trip with 'timestep too small' on the kit models, so the bench uses
+    the DC limit."""
+    step = STEP if last > first else -STEP
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vlo vlo 0 {levels['vlo']:.9g}
+Vhi vhi 0 {levels['vhi']:.9g}
+Vbn vbn 0 {levels['vbn']:.9g}
 Vramp ramp 0 {first}
 Rsource ramp vint {{12k*res_scale}}
 Cfilter vint 0 {{11p*cap_scale}}
 Xwin vdd 0 vint vlo vhi vbn below above win
 {LOADS}
 * The default limit of 50 iterations a point gives up at the trip and falls back on gmin and source
-* stepping, which fails there with the bias attached; 500 lets the continuation cross the trip.
-.option itl2=500
+* stepping; 1000 lets the continuation cross the trip. The compiled model adds no gmin, so the comparator's
+* high-gain nodes get one from rshunt: without it the up sweep stopped at the lower trip at -40 C and 0.665 V.
+.option itl2=1000 rshunt=1e12
 .dc Vramp {first} {last} {step:g}
 """
     table, _ = sim.simulate(point, name, body, ["v(vint)", "v(below)", "v(above)", "v(vlo)", "v(vhi)"])
@@ -83,8 +103,9 @@ Xwin vdd 0 vint vlo vhi vbn below above win
 
 
 def main(point, name):
-    up = sweep(point, "win_up", BOTTOM, TOP)
-    down = sweep(point, "win_down", TOP, BOTTOM)
+    levels = bias_levels(point)
+    up = sweep(point, "win_up", BOTTOM, TOP, levels)
+    down = sweep(point, "win_down", TOP, BOTTOM, levels)
     trips = {}
     for label, table, below_edge, above_edge in (("rising", up, "fall", "rise"), ("falling", down, "rise", "fall")):
         vint = table["v(vint)"]

@@ -22,6 +22,13 @@ simulations.
   80 ns to reach its working point while the ring's fixed current was still wrong. At ff the pump's mirrors also
   pulled the bias down for tens of nanoseconds. The transistor runs now start every analog cell at an operating point
   of those cells alone, with the ring kicked and the pump off, and only the divider and PFD start from zero.
+- **The window bench's DC sweep stopped at a trip.** After the pump reference's compensation went in, the sweep
+  stopped with "trouble with node xbias.vn" near the lower trip at tt and ff (clean-clone CI of 57ca552), and at
+  -40 C near both trips. The bias core sat in the same Newton solve as the comparator's trip. The bench now takes
+  the bias's taps and tail bias from an operating point of the bias alone (the comparator's gates draw no current
+  at DC) and sweeps the comparator with them as sources, with `rshunt=1e12` and 1000 iterations a point. It runs at
+  all twelve corner, temperature and supply ends and at both passive ends (signoff sim, outside CI), at about a
+  quarter of the CPU.
 
 ## Bias and reference
 
