@@ -57,21 +57,27 @@ def only(chosen, names):
 
 # OSCILLATOR
 
+def loaded_ring(band, bias="bias"):
+    """The bias (cell BIAS) and the ring in BAND, loaded by the output buffer and prescaler as in the core, with
+    the .ic that kicks the ring off its metastable point. vdd and vctrl come from the deck."""
+    return f"""{sources(only(levels(band), ('band3', 'band2', 'band1', 'band0', 'sel2', 'sel1', 'sel0')))}
+vmc mc 0 0
+xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi {bias}
+Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
+xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc 0 vco
+xobuf vdd 0 osc clk_out obuf
+xpresc vdd 0 osc mc pout presc
+Cload clk_out 0 50f
+.ic v(xvco.r1)=0 v(xvco.r2)={{vdd}}"""
+
+
 def oscillator(point, band, vctrl, name):
     """Frequency of the ring in one band at one control voltage, loaded by the output buffer and prescaler.
     The bias starts at its operating point; the .ic only kicks the ring off its metastable point."""
     body = f"""
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {vctrl}
-{sources(only(levels(band), ('band3', 'band2', 'band1', 'band0', 'sel2', 'sel1', 'sel0')))}
-vmc mc 0 0
-xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias
-Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
-xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc 0 vco
-xobuf vdd 0 osc clk_out obuf
-xpresc vdd 0 osc mc pout presc
-Cload clk_out 0 50f
-.ic v(xvco.r1)=0 v(xvco.r2)={{vdd}}
+{loaded_ring(band)}
 .tran 1p 4n 0 2p
 """
     table, seconds = sim.simulate(point, name, body, ["v(osc)"])

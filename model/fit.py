@@ -58,21 +58,12 @@ def ring_body(netlist, band, levels, holds, step, state):
     for index, (level, hold) in enumerate(zip(levels, holds)):
         points += [f"{start + (STEP_EDGE if index else 0):.4e} {level}", f"{start + hold:.4e} {level}"]
         start += hold
-    controls = decks.only(decks.levels(band), ("band3", "band2", "band1", "band0", "sel2", "sel1", "sel0"))
     return f"""
 .options rshunt=1e12
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 pwl({' '.join(points)})
-{decks.sources(controls)}
-vmc mc 0 0
 {decks.bias_at_dc(netlist)}
-xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias_dc
-Nload iref iref 0 0 nmos_lvt nfin=2 l=42n
-xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc 0 vco
-xobuf vdd 0 osc clk_out obuf
-xpresc vdd 0 osc mc pout presc
-Cload clk_out 0 50f
-.ic v(xvco.r1)=0 v(xvco.r2)={{vdd}}
+{decks.loaded_ring(band, "bias_dc")}
 {state}
 .tran 1p {start:.4e} 0 {step:.3e}
 """
