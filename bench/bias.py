@@ -30,6 +30,11 @@ LOOP_SWEEP = ".ac dec 20 1 10g"
 LOOP_PROBES = [f"{part}(v(xbias.{node}))" for node in (LOOP_NODE, f"{LOOP_NODE}_loop") for part in ("real", "imag")]
 START_PHASE = 45.0  # most that the loop gain's phase may sit off 0 at the sweep's start
 
+# mismatch
+SEEDS = range(1, 25)
+PRESETS = {0: "tap_200", 1: "tap_275", 2: "tap_350", 3: "tap_425", 4: "tap_500"}
+LEVELS = {**{name: TAPS[code] for code, name in PRESETS.items()}, "vlo": VLO, "vhi": VHI}
+
 LOADS = """
 Npump iref_load iref_load 0 0 nmos_lvt nfin=2 l=42n
 Nmirror_n vdd vbn 0 0 nmos_lvt nfin=2 l=42n
@@ -216,6 +221,61 @@ Viref iref iref_load 0
     return loop_margin(*loop_gain(table))
 
 
+def seeded_levels(point, seed):
+    """vref at each preset code, and vlo and vhi, from operating points of the averaged copy of the cell with
+    mismatch sample SEED. The five codes are solved in turn in one deck, so they share its draws."""
+    switching = []
+    for code in PRESETS:
+        switching += [f"alter esel{bit} gain={code >> bit & 1}" for bit in (2, 1, 0)]
+        switching += ["op", f"wrdata bias_seed{seed}_code{code}.dat v(vref) v(vlo) v(vhi)"]
+    settings = "\n".join(sim.WRDATA_SETTINGS)
+    # The select bits are copies of vdd whose gains are altered between operating points. A changed
+    # parameter or source value would need a reset, which reads the netlist again and draws a new sample.
+    body = f"""
+.options rshunt=1e12
+Vdd vdd 0 {{vdd}}
+{decks.bias_at_dc(point.netlist)}
+Xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias_dc
+Viref iref iref_load 0
+Esel2 sel2_source 0 vdd 0 0
+Rsel2 sel2_source sel2 1k
+Esel1 sel1_source 0 vdd 0 0
+Rsel1 sel1_source sel1 1k
+Esel0 sel0_source 0 vdd 0 0
+Rsel0 sel0_source sel0 1k
+{LOADS}
+.control
+{settings}
+{chr(10).join(switching)}
+.endc
+"""
+    path = sim.deck(point, f"bias_seed{seed}", body, None, seed=seed)
+    for code in PRESETS:
+        point.folder.joinpath(f"bias_seed{seed}_code{code}.dat").unlink(missing_ok=True)
+    seconds = sim.run(path)
+    levels = {}
+    for code, name in PRESETS.items():
+        table = sim.read(point.folder / f"bias_seed{seed}_code{code}.dat")
+        levels[name] = float(table["v(vref)"][0])
+        if code == 0:
+            levels["vlo"], levels["vhi"] = float(table["v(vlo)"][0]), float(table["v(vhi)"][0])
+    return levels, seconds
+
+
+def mismatch(point):
+    """Worst level error at 3 sigma over the seeds (V), with its level's name, the spread of every level and the
+    CPU seconds. A seed whose operating point fails stops the bench."""
+    samples = {name: [] for name in LEVELS}
+    spent = 0.0
+    for seed in SEEDS:
+        levels, seconds = seeded_levels(point, seed)
+        spent += seconds
+        for name, value in levels.items():
+            samples[name].append(value)
+    worst, level, spread = measure.seeded_spread(samples, LEVELS)
+    return worst, level, spread, spent
+
+
 def main(point, name):
     settled = settled_current(point)
     if settled < IREF_LEAST:
@@ -254,3 +314,10 @@ def main(point, name):
     sim.note(f"pump reference loop, averaged copy: crossover {crossing / 1e6:.2f} MHz, margin {margin:.1f} deg")
     sim.figure("pump_ref_margin_deg", margin)
     sim.figure("pump_ref_crossover_mhz", crossing / 1e6)
+
+    worst, level, spread, spent = mismatch(point)
+    sim.note(f"mismatch over seeds {SEEDS.start} to {SEEDS.stop - 1}, mean and sigma in mV: "
+             + ", ".join(f"{key} {mean * 1e3:.1f} {sigma * 1e3:.2f}" for key, (mean, sigma) in spread.items()))
+    sim.note(f"worst level at 3 sigma: {level}")
+    sim.figure("tap_mismatch_mv", worst * 1e3)
+    sim.figure("mismatch_cpu_s", spent)

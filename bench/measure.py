@@ -230,3 +230,25 @@ def state_samples(table, nodes, times):
     if missing:
         raise MeasureError(f"the state run lacks {', '.join(missing)}")
     return np.array([[np.interp(time, t, table[f"v({node})"]) for node in nodes] for time in times])
+
+
+# MISMATCH
+
+def seeded_spread(samples, nominal, sigmas=3):
+    """Worst of |mean - nominal| + SIGMAS sample sigmas (ddof=1) over the levels of SAMPLES, which maps each level
+    to its values over the seeds, in the seeds' order. Returns the worst value, its level's name and
+    {level: (mean, sigma)}. Every level must hold the same number of values, at least two."""
+    if not samples or set(samples) != set(nominal):
+        raise MeasureError("the seeded values and the nominal levels do not name the same levels")
+    counts = {len(values) for values in samples.values()}
+    if len(counts) != 1 or min(counts) < 2:
+        raise MeasureError("every level needs a value from each seed, and at least two seeds")
+    spread = {}
+    for name, values in samples.items():
+        values = np.asarray(values, float)
+        if values.ndim != 1 or not np.all(np.isfinite(values)) or not math.isfinite(nominal[name]):
+            raise MeasureError(f"{name}: a seeded value or its nominal level is not a number")
+        spread[name] = (float(values.mean()), float(values.std(ddof=1)))
+    worst = max(spread, key=lambda name: abs(spread[name][0] - nominal[name]) + sigmas * spread[name][1])
+    mean, sigma = spread[worst]
+    return abs(mean - nominal[worst]) + sigmas * sigma, worst, spread

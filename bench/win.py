@@ -6,6 +6,9 @@ import sim
 LOW, HIGH = 0.2, 0.5  # thresholds of below and above
 BOTTOM, TOP = 0.1, 0.6  # ramp ends
 STEP = 0.1e-3  # sweep step, V
+SEEDS = range(1, 25)  # mismatch samples
+REACH = 0.05  # seeded sweeps run this far either side of the seed's own threshold
+TRIPS = ("below_rising", "below_falling", "above_rising", "above_falling")
 
 LOADS = """
 .subckt gate in vdd
@@ -52,6 +55,17 @@ def trip_error(trips, nominal):
     return worst
 
 
+def window_trip(table, output, edge):
+    """Trip level of OUTPUT ('below' or 'above') on EDGE in one windowed sweep's table, and how many trips the
+    window holds. Where it holds more than one, the one farthest from the output's threshold is taken."""
+    if output not in ("below", "above") or "v(vint)" not in table or f"v({output})" not in table:
+        raise measure.MeasureError(f"the sweep lacks v(vint) or v({output})")
+    order = np.arange(np.size(table["v(vint)"]), dtype=float)  # sweep index stands in for time
+    found = trip_levels(order, table["v(vint)"], table[f"v({output})"], edge, order[0], order[-1])
+    threshold = LOW if output == "below" else HIGH
+    return float(found[np.argmax(np.abs(found - threshold))]), int(found.size)
+
+
 # BENCH
 
 BIAS = """
@@ -66,13 +80,14 @@ Cvref vref_load 0 {11p*cap_scale}
 """
 
 
-def bias_levels(point):
+def bias_levels(point, seed=None):
     """The bias's taps and the comparator's tail bias at the bias's operating point. The comparator's gates draw
     no current at DC, so these are the levels that it sees all through the sweep. With the bias core in the
     sweep's own solve, the Newton steps at a trip stopped on 'trouble with node xbias.vn' at tt, ff and ss at
     -40 C once the pump reference's compensation was in, so the sweep takes them as sources."""
     body = BIAS + ".options rshunt=1e12\n.op\n"
-    table, _ = sim.simulate(point, "win_bias", body, ["v(vlo)", "v(vhi)", "v(vbn)"])
+    name = "win_bias" if seed is None else f"win_bias_seed{seed}"
+    table, _ = sim.simulate(point, name, body, ["v(vlo)", "v(vhi)", "v(vbn)"], seed=seed)
     return {node: float(table[f"v({node})"][0]) for node in ("vlo", "vhi", "vbn")}
 
 
@@ -102,6 +117,57 @@ Xwin vdd 0 vint vlo vhi vbn below above win
     return table
 
 
+def seeded_trips(point, seed):
+    """The four trip levels with mismatch sample SEED in both the bias and the comparators. The sweeps cover
+    REACH either side of the seed's own vlo and vhi, rising then falling, in one deck, so they share its draws.
+    A trip that is not inside its window fails the bench."""
+    levels = bias_levels(point, seed)
+    windows = {"below_rising": (levels["vlo"] - REACH, levels["vlo"] + REACH, "below", "fall"),
+               "above_rising": (levels["vhi"] - REACH, levels["vhi"] + REACH, "above", "rise"),
+               "above_falling": (levels["vhi"] + REACH, levels["vhi"] - REACH, "above", "fall"),
+               "below_falling": (levels["vlo"] + REACH, levels["vlo"] - REACH, "below", "rise")}
+    sweeps = []
+    for key, (first, last, _, _) in windows.items():
+        step = STEP if last > first else -STEP
+        sweeps += [f"dc Vramp {first:.6f} {last:.6f} {step:g}", f"wrdata win_seed{seed}_{key}.dat v(vint) v(below) v(above)"]
+    settings = "\n".join(sim.WRDATA_SETTINGS)
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vlo vlo 0 {levels['vlo']:.9g}
+Vhi vhi 0 {levels['vhi']:.9g}
+Vbn vbn 0 {levels['vbn']:.9g}
+Vramp ramp 0 0
+Rsource ramp vint {{12k*res_scale}}
+Cfilter vint 0 {{11p*cap_scale}}
+Xwin vdd 0 vint vlo vhi vbn below above win
+{LOADS}
+* The nominal sweep's options are kept. Most trips still end in gmin stepping after the thousand iterations, so a
+* seed costs 6 to 10 CPU s. With itl2=100 the sweeps ran three times as fast, but seed 10 at tt then failed at its
+* lower trip in gmin and source stepping.
+.option itl2=1000 rshunt=1e12
+.control
+{settings}
+{chr(10).join(sweeps)}
+.endc
+"""
+    path = sim.deck(point, f"win_seed{seed}", body, None, seed=seed)
+    for key in windows:
+        point.folder.joinpath(f"win_seed{seed}_{key}.dat").unlink(missing_ok=True)
+    sim.run(path)
+
+    trips = {}
+    for key, (first, last, output, edge) in windows.items():
+        table = sim.read(point.folder / f"win_seed{seed}_{key}.dat")
+        try:
+            trips[key], count = window_trip(table, output, edge)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"seed {seed}, {key}: no trip from {first * 1e3:.1f} to {last * 1e3:.1f} mV "
+                                       f"({error})") from None
+        if count > 1:
+            sim.note(f"seed {seed}, {key}: {count} trips, the one farthest from its threshold taken")
+    return trips
+
+
 def main(point, name):
     levels = bias_levels(point)
     up = sweep(point, "win_up", BOTTOM, TOP, levels)
@@ -119,3 +185,15 @@ def main(point, name):
     for key in ("below_rising", "below_falling", "above_rising", "above_falling"):
         sim.figure(f"trip_{key}_mv", trips[key][0] * 1e3)
     sim.figure("trip_error_mv", trip_error(trips, nominal) * 1e3)
+
+    before = sim.children_cpu()
+    samples = {key: [] for key in TRIPS}
+    for seed in SEEDS:
+        for key, level in seeded_trips(point, seed).items():
+            samples[key].append(level)
+    worst, trip, spread = measure.seeded_spread(samples, {key: LOW if key.startswith("below") else HIGH for key in TRIPS})
+    sim.note(f"mismatch over seeds {SEEDS.start} to {SEEDS.stop - 1}, mean and sigma in mV: "
+             + ", ".join(f"{key} {mean * 1e3:.1f} {sigma * 1e3:.2f}" for key, (mean, sigma) in spread.items()))
+    sim.note(f"worst trip at 3 sigma: {trip}")
+    sim.figure("trip_mismatch_mv", worst * 1e3)
+    sim.figure("mismatch_cpu_s", sim.children_cpu() - before)

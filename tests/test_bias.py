@@ -230,3 +230,49 @@ def test_loop_gain_is_minus_the_return_over_the_injection():
     del table["imag(v(xbias.vx2_loop))"]
     with pytest.raises(MeasureError):
         bias.loop_gain(table)
+
+
+# MISMATCH OVER SEEDS
+
+def test_seeded_spread_of_a_known_set():
+    # mean 0.23 V, sample sigma 0.02 V (population sigma 0.0163 V), so 30 mV + 3 x 20 mV
+    worst, level, spread = bias.measure.seeded_spread({"tap_200": [0.21, 0.23, 0.25]}, {"tap_200": 0.2})
+    assert worst == pytest.approx(0.09)
+    assert level == "tap_200"
+    assert spread["tap_200"] == pytest.approx((0.23, 0.02))
+
+
+def test_seeded_spread_counts_an_offset_below_nominal():
+    worst, _, spread = bias.measure.seeded_spread({"vhi": [0.45, 0.47, 0.49]}, {"vhi": 0.5})
+    assert worst == pytest.approx(0.09)
+    assert spread["vhi"][0] == pytest.approx(0.47)
+
+
+def test_seeded_spread_picks_the_worst_level_in_either_order():
+    nominal = {"vlo": 0.2, "vhi": 0.5}
+    wide = [0.48, 0.50, 0.52]  # offset 0, sigma 20 mV: 60 mV
+    shifted = [0.25, 0.25, 0.25]  # offset 50 mV, no spread: 50 mV
+    for samples in ({"vlo": shifted, "vhi": wide}, {"vhi": wide, "vlo": shifted}):
+        worst, level, _ = bias.measure.seeded_spread(samples, nominal)
+        assert (worst, level) == (pytest.approx(0.06), "vhi")
+    worst, level, _ = bias.measure.seeded_spread({"vlo": [0.25, 0.25, 0.25], "vhi": [0.49, 0.50, 0.51]}, nominal)
+    assert (worst, level) == (pytest.approx(0.05), "vlo")
+
+
+def test_seeded_spread_missing_or_garbled_fails():
+    nominal = {"vlo": 0.2, "vhi": 0.5}
+    for samples in ({"vlo": [0.2, 0.21]},
+                    {"vlo": [], "vhi": []},
+                    {"vlo": [0.2], "vhi": [0.5]},
+                    {"vlo": [0.2, 0.21, 0.19], "vhi": [0.5, 0.51]},
+                    {"vlo": [0.2, float("nan")], "vhi": [0.5, 0.51]},
+                    {}):
+        with pytest.raises(MeasureError):
+            bias.measure.seeded_spread(samples, nominal)
+
+
+def test_levels_cover_the_presets_and_thresholds():
+    assert list(bias.PRESETS) == [0, 1, 2, 3, 4]
+    assert bias.LEVELS == {"tap_200": 0.2, "tap_275": 0.275, "tap_350": 0.35, "tap_425": 0.425, "tap_500": 0.5,
+                           "vlo": 0.2, "vhi": 0.5}
+    assert list(bias.SEEDS) == list(range(1, 25))

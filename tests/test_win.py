@@ -96,3 +96,81 @@ def test_trip_error_missing_or_garbled_fails():
         win.trip_error({"below": []}, {"below": 0.2})
     with pytest.raises(MeasureError):
         win.trip_error({"below": [float("nan")]}, {"below": 0.2})
+
+
+# WINDOWED TRIPS
+
+def window(first, last, threshold, output, points=1001):
+    vin = np.linspace(first, last, points)
+    return {"v(vint)": vin, f"v({output})": comparator(vin, threshold, output == "below")}
+
+
+def test_window_trip_on_each_edge():
+    assert win.window_trip(window(0.15, 0.25, 0.2123, "below"), "below", "fall") == (pytest.approx(0.2123, abs=1e-4), 1)
+    assert win.window_trip(window(0.25, 0.15, 0.1877, "below"), "below", "rise") == (pytest.approx(0.1877, abs=1e-4), 1)
+    assert win.window_trip(window(0.45, 0.55, 0.5311, "above"), "above", "rise") == (pytest.approx(0.5311, abs=1e-4), 1)
+    assert win.window_trip(window(0.55, 0.45, 0.4689, "above"), "above", "fall") == (pytest.approx(0.4689, abs=1e-4), 1)
+
+
+def test_window_trip_takes_the_farthest_of_several():
+    vin = np.linspace(0.15, 0.25, 1001)
+    for first, second, farthest in ((0.19, 0.23, 0.23), (0.17, 0.21, 0.17)):
+        out = np.where((vin > first) & (vin < first + 0.005) | (vin > second), VDD, 0.0)
+        assert win.window_trip({"v(vint)": vin, "v(below)": VDD - out}, "below", "fall") == (pytest.approx(farthest, abs=1e-4), 2)
+
+
+def test_trip_outside_the_window_fails():
+    with pytest.raises(MeasureError):
+        win.window_trip(window(0.15, 0.25, 0.27, "below"), "below", "fall")
+    with pytest.raises(MeasureError):
+        win.window_trip(window(0.15, 0.25, 0.12, "below"), "below", "fall")
+
+
+def test_window_trip_garbled_fails():
+    table = window(0.15, 0.25, 0.2, "below")
+    with pytest.raises(MeasureError):
+        win.window_trip(table, "above", "rise")
+    with pytest.raises(MeasureError):
+        win.window_trip({"v(below)": table["v(below)"]}, "below", "fall")
+    table["v(vint)"][10] = np.nan
+    with pytest.raises(MeasureError):
+        win.window_trip(table, "below", "fall")
+
+
+# MISMATCH OVER SEEDS
+
+NOMINAL = {"below_rising": 0.2, "below_falling": 0.2, "above_rising": 0.5, "above_falling": 0.5}
+
+
+def trips(**changes):
+    samples = {key: [level - 0.001, level, level + 0.001] for key, level in NOMINAL.items()}
+    samples.update(changes)
+    return samples
+
+
+def test_trip_mismatch_of_a_known_set():
+    # above_falling: mean 0.48 V, sample sigma 0.01 V, so 20 mV + 3 x 10 mV
+    worst, trip, spread = win.measure.seeded_spread(trips(above_falling=[0.47, 0.48, 0.49]), NOMINAL)
+    assert worst == pytest.approx(0.05)
+    assert trip == "above_falling"
+    assert spread["above_falling"] == pytest.approx((0.48, 0.01))
+    worst, trip, _ = win.measure.seeded_spread(trips(below_rising=[0.22, 0.23, 0.24]), NOMINAL)
+    assert (worst, trip) == (pytest.approx(0.06), "below_rising")
+
+
+def test_trip_mismatch_worst_in_either_order():
+    wide, shifted = [0.18, 0.20, 0.22], [0.52, 0.52, 0.52]  # 60 mV and 20 mV
+    worst, trip, _ = win.measure.seeded_spread(trips(below_rising=wide, above_falling=shifted), NOMINAL)
+    assert (worst, trip) == (pytest.approx(0.06), "below_rising")
+    wide, shifted = [0.48, 0.50, 0.52], [0.22, 0.22, 0.22]
+    worst, trip, _ = win.measure.seeded_spread(trips(below_rising=shifted, above_falling=wide), NOMINAL)
+    assert (worst, trip) == (pytest.approx(0.06), "above_falling")
+
+
+def test_trip_mismatch_missing_or_garbled_fails():
+    samples = trips()
+    del samples["above_falling"]
+    for wrong in (samples, trips(below_rising=[]), trips(above_rising=[0.5, float("nan"), 0.5]),
+                  {key: [level] for key, level in NOMINAL.items()}):
+        with pytest.raises(MeasureError):
+            win.measure.seeded_spread(wrong, NOMINAL)
