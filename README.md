@@ -80,7 +80,16 @@ over temperature, which the held rows also need.
 
 The project row `model_ring_comparison`, the ten transistor cycles against the model, came after that run. In
 `signoff sim` runs of the loop bench on the schematic (commits 55ee6d3 and 37c8f50, the same bench) it read 19.3%
-at tt, 50.0% at ss and 13.0% at ff against 20%, so it stands in `signoff/pending`. Rows still open stand in
+at tt, 50.0% at ss and 13.0% at ff against 20%, so it stands in `signoff/pending`. The seeded rows of the bias
+and window benches came after it. In `signoff sim` runs of commit adbe8d4 on the schematic they read as below, and
+both stand in `signoff/pending` while the bias cell is resized for matching.
+
+| Row | Limit | tt | ss | ff | Worst level |
+|---|---|---|---|---|---|
+| reference_mismatch (project) | at most 20 mV | 122.9 mV | 113.7 mV | 136.9 mV | vhi |
+| window_trip_mismatch (project) | at most 25 mV | 117.3 mV | 108.6 mV | 131.4 mV | upper trip |
+
+Rows still open stand in
 `signoff/pending` with their figures. Noise figures are estimates from simulated
 sensitivities, not a noiseless run's jitter.
 
@@ -224,14 +233,24 @@ while they import no bench themselves, and `tests/test_bench_imports.py` checks 
 | `hold` | vco, bias | margin_mv (band chosen at one temperature end, checked at the other), supply_margin_mv (band chosen at one supply end, checked at the other) |
 | `pfdcp` | pfd, cp, lpf, bias | static_error_ps over three control voltages, nominal and ten seeds, monotonic, slope_error_pct, force_up_error_pct, min_pulse_ps |
 | `div` | presc, cnt, vco, bias | speed_ratio, ring_max_ghz, div_max_ghz, gray_ok |
-| `bias` | bias | started, the preset taps, iref_ua, tap_error_mv |
-| `win` | win, bias | trip_error_mv and the four trip points |
+| `bias` | bias | started, the preset taps, iref_ua, tap_error_mv, pump_ref_margin_deg, and tap_mismatch_mv, the worst tap or threshold at 3 sigma over seeds 1 to 24 |
+| `win` | win, bias | trip_error_mv and the four trip points, and trip_mismatch_mv, the worst trip at 3 sigma over seeds 1 to 24 |
 | `start` | vco, bias | vbnf_error_pct, the largest distance of vbnf from its operating point over the 64 ns after a cold start's BIAS wait (bias_fast high for the 96 cycles of the wait, then low), and the same for the ring's fixed current, vbn and iref |
 | `cal` | preset, cp, lpf, bias | force_up_step_error_pct, the force_up step at the 0.275 V tap and code 8 over the gain calibration's count windows against the pump current times R, and step_mv, icp_ua, vint_shift_mv, tap_mv |
 | `loop` | all ten | locked, spur_dbc, power_mw, the figures of its two runs and their comparisons with the model (below) |
 | `model` | all ten | bw_mhz, pm_deg, model_locked and fit_error_pct of the real-number model fitted at the corner (see "Real-number model" in `doc/`) |
 
 Each bench prints `cpu_s`, its CPU time with that of its simulations.
+
+The bias and window benches repeat their levels with mismatch at seeds 1 to 24, and each prints the largest
+|mean - nominal| + 3 sample sigmas over its levels. The bias bench solves the averaged copy of the cell at the five
+preset codes in one deck a seed. Its select bits are copies of vdd whose gains change between operating points, so
+the five codes share one draw. A check at seed 3 and tt found every device's threshold shift the same at all five. The window
+bench takes each seed's vlo, vhi and vbn from the bias's operating point with that seed, and sweeps vint 50 mV either
+side of that vlo and vhi in 0.1 mV steps, rising and falling, with the same seed. A trip outside its window fails the
+bench. The seeded part costs 35 to 46 CPU s a corner in the bias bench and 151 to 207 CPU s in the window bench
+(commit adbe8d4), because most trips end in gmin stepping after the sweep's 1000 iterations, and the points near
+the upper threshold need tens of iterations each.
 
 The ring bench runs each band as one deck of two rings, at 0.2 and 0.5 V, which is all that the range and overlap
 rows read. Bands 0 and 15 run all five points as before, in a deck of the three slow rings and a deck of the two
