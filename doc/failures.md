@@ -46,10 +46,10 @@ simulations.
   is still over the 20 mV budget and stays listed in `signoff/pending`. The seeded row on the bias bench (seeds 1 to
   24, operating points of the averaged copy) gives vhi sigmas of 39.3 mV at tt, 36.0 mV at ss and 42.0 mV at ff, and
   every tap's sigma is 7 to 9% of its level, so the error is in the common reference level. One-sigma shifts of each
-  device alone at tt predict 35.4 mV on vhi, led by the core's PMOS mirror N4 (23 mV), its copy N12 (16 mV), the
-  core's N1 (14 mV) and N3 (8 mV). The threshold amplifier's pair and mirror (Na2 to Na5) add 5 to 8 mV each. The
-  fix is matching in the core and its copy first (schematic, commit adbe8d4, `signoff sim` and scratch operating
-  points outside CI).
+  device alone at tt add up to 35.4 mV on vhi in root sum of squares, led by the core's PMOS mirror N4 (23 mV), its
+  copy N12 (16 mV), the core's N1 (14 mV) and N3 (8 mV). The threshold amplifier's pair and mirror (Na2 to Na5) add 5
+  to 8 mV each. The fix is matching in the core and its copy first (schematic, commit adbe8d4, `signoff sim` and
+  scratch operating points outside CI).
 - **The pump reference's loop had 13 deg of margin at ff.** Its amplifier (Nv1 to Nv5) drives vo, which reaches vx2
   through Nv8, Nv9 and Nv6, and both vo (its output resistance against about 35 fF) and vx2 (20 pF) integrate above a
   few hundred kHz. In an ac run of the averaged copy, broken at Nv3's gate, the loop crossed over at 25.7 MHz with
