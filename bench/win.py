@@ -7,7 +7,6 @@ LOW, HIGH = 0.2, 0.5  # thresholds of below and above
 BOTTOM, TOP = 0.1, 0.6  # ramp ends
 STEP = 0.1e-3  # sweep step, V
 SEEDS = range(1, 25)  # mismatch samples
-REACH = 0.05  # seeded sweeps run this far either side of the seed's own threshold
 TRIPS = ("below_rising", "below_falling", "above_rising", "above_falling")
 
 LOADS = """
@@ -55,9 +54,9 @@ def trip_error(trips, nominal):
     return worst
 
 
-def window_trip(table, output, edge):
-    """Trip level of OUTPUT ('below' or 'above') on EDGE in one windowed sweep's table, and how many trips the
-    window holds. Where it holds more than one, the one farthest from the output's threshold is taken."""
+def sweep_trip(table, output, edge):
+    """Trip level of OUTPUT ('below' or 'above') on EDGE in one sweep's table, and how many trips the sweep holds.
+    Where it holds more than one, the one farthest from the output's threshold is taken."""
     if output not in ("below", "above") or "v(vint)" not in table or f"v({output})" not in table:
         raise measure.MeasureError(f"the sweep lacks v(vint) or v({output})")
     order = np.arange(np.size(table["v(vint)"]), dtype=float)  # sweep index stands in for time
@@ -91,7 +90,7 @@ def bias_levels(point, seed=None):
     return {node: float(table[f"v({node})"][0]) for node in ("vlo", "vhi", "vbn")}
 
 
-def sweep(point, name, first, last, levels):
+def sweep(point, name, first, last, levels, seed=None):
     """Slow ramp of the source from FIRST to LAST, swept in DC, with the bias's LEVELS (bias_levels). Every point
     starts from the one before, so hysteresis would show as on a real ramp. A transient ramp with steps long enough
     to cover microseconds stops at the first trip with 'timestep too small' on the kit models, so the bench uses
@@ -113,58 +112,27 @@ Xwin vdd 0 vint vlo vhi vbn below above win
 .option itl2=1000 rshunt=1e12
 .dc Vramp {first} {last} {step:g}
 """
-    table, _ = sim.simulate(point, name, body, ["v(vint)", "v(below)", "v(above)", "v(vlo)", "v(vhi)"])
+    table, _ = sim.simulate(point, name, body, ["v(vint)", "v(below)", "v(above)", "v(vlo)", "v(vhi)"], seed=seed)
     return table
 
 
 def seeded_trips(point, seed):
-    """The four trip levels with mismatch sample SEED in both the bias and the comparators. The sweeps cover
-    REACH either side of the seed's own vlo and vhi, rising then falling, in one deck, so they share its draws.
-    A trip that is not inside its window fails the bench."""
+    """The four trip levels with mismatch sample SEED in both the bias and the comparators, from the nominal sweeps
+    run with that seed. The two decks differ only in their ramp, so they draw the same sample. A missing trip fails
+    the bench."""
     levels = bias_levels(point, seed)
-    windows = {"below_rising": (levels["vlo"] - REACH, levels["vlo"] + REACH, "below", "fall"),
-               "above_rising": (levels["vhi"] - REACH, levels["vhi"] + REACH, "above", "rise"),
-               "above_falling": (levels["vhi"] + REACH, levels["vhi"] - REACH, "above", "fall"),
-               "below_falling": (levels["vlo"] + REACH, levels["vlo"] - REACH, "below", "rise")}
-    sweeps = []
-    for key, (first, last, _, _) in windows.items():
-        step = STEP if last > first else -STEP
-        sweeps += [f"dc Vramp {first:.6f} {last:.6f} {step:g}", f"wrdata win_seed{seed}_{key}.dat v(vint) v(below) v(above)"]
-    settings = "\n".join(sim.WRDATA_SETTINGS)
-    body = f"""
-Vdd vdd 0 {{vdd}}
-Vlo vlo 0 {levels['vlo']:.9g}
-Vhi vhi 0 {levels['vhi']:.9g}
-Vbn vbn 0 {levels['vbn']:.9g}
-Vramp ramp 0 0
-Rsource ramp vint {{12k*res_scale}}
-Cfilter vint 0 {{11p*cap_scale}}
-Xwin vdd 0 vint vlo vhi vbn below above win
-{LOADS}
-* The nominal sweep's options are kept. Most trips still end in gmin stepping after the thousand iterations, so a
-* seed costs 6 to 10 CPU s. With itl2=100 the sweeps ran three times as fast, but seed 10 at tt then failed at its
-* lower trip in gmin and source stepping.
-.option itl2=1000 rshunt=1e12
-.control
-{settings}
-{chr(10).join(sweeps)}
-.endc
-"""
-    path = sim.deck(point, f"win_seed{seed}", body, None, seed=seed)
-    for key in windows:
-        point.folder.joinpath(f"win_seed{seed}_{key}.dat").unlink(missing_ok=True)
-    sim.run(path)
-
+    up = sweep(point, f"win_up_seed{seed}", BOTTOM, TOP, levels, seed)
+    down = sweep(point, f"win_down_seed{seed}", TOP, BOTTOM, levels, seed)
     trips = {}
-    for key, (first, last, output, edge) in windows.items():
-        table = sim.read(point.folder / f"win_seed{seed}_{key}.dat")
-        try:
-            trips[key], count = window_trip(table, output, edge)
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"seed {seed}, {key}: no trip from {first * 1e3:.1f} to {last * 1e3:.1f} mV "
-                                       f"({error})") from None
-        if count > 1:
-            sim.note(f"seed {seed}, {key}: {count} trips, the one farthest from its threshold taken")
+    for label, table, below_edge, above_edge in (("rising", up, "fall", "rise"), ("falling", down, "rise", "fall")):
+        for output, edge in (("below", below_edge), ("above", above_edge)):
+            key = f"{output}_{label}"
+            try:
+                trips[key], count = sweep_trip(table, output, edge)
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"seed {seed}, {key}: {error}") from None
+            if count > 1:
+                sim.note(f"seed {seed}, {key}: {count} trips, the one farthest from its threshold taken")
     return trips
 
 

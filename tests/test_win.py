@@ -98,43 +98,43 @@ def test_trip_error_missing_or_garbled_fails():
         win.trip_error({"below": [float("nan")]}, {"below": 0.2})
 
 
-# WINDOWED TRIPS
+# TRIPS OF ONE SWEEP
 
 def window(first, last, threshold, output, points=1001):
     vin = np.linspace(first, last, points)
     return {"v(vint)": vin, f"v({output})": comparator(vin, threshold, output == "below")}
 
 
-def test_window_trip_on_each_edge():
-    assert win.window_trip(window(0.15, 0.25, 0.2123, "below"), "below", "fall") == (pytest.approx(0.2123, abs=1e-4), 1)
-    assert win.window_trip(window(0.25, 0.15, 0.1877, "below"), "below", "rise") == (pytest.approx(0.1877, abs=1e-4), 1)
-    assert win.window_trip(window(0.45, 0.55, 0.5311, "above"), "above", "rise") == (pytest.approx(0.5311, abs=1e-4), 1)
-    assert win.window_trip(window(0.55, 0.45, 0.4689, "above"), "above", "fall") == (pytest.approx(0.4689, abs=1e-4), 1)
+def test_sweep_trip_on_each_edge():
+    assert win.sweep_trip(window(0.15, 0.25, 0.2123, "below"), "below", "fall") == (pytest.approx(0.2123, abs=1e-4), 1)
+    assert win.sweep_trip(window(0.25, 0.15, 0.1877, "below"), "below", "rise") == (pytest.approx(0.1877, abs=1e-4), 1)
+    assert win.sweep_trip(window(0.45, 0.55, 0.5311, "above"), "above", "rise") == (pytest.approx(0.5311, abs=1e-4), 1)
+    assert win.sweep_trip(window(0.55, 0.45, 0.4689, "above"), "above", "fall") == (pytest.approx(0.4689, abs=1e-4), 1)
 
 
-def test_window_trip_takes_the_farthest_of_several():
+def test_sweep_trip_takes_the_farthest_of_several():
     vin = np.linspace(0.15, 0.25, 1001)
     for first, second, farthest in ((0.19, 0.23, 0.23), (0.17, 0.21, 0.17)):
         out = np.where((vin > first) & (vin < first + 0.005) | (vin > second), VDD, 0.0)
-        assert win.window_trip({"v(vint)": vin, "v(below)": VDD - out}, "below", "fall") == (pytest.approx(farthest, abs=1e-4), 2)
+        assert win.sweep_trip({"v(vint)": vin, "v(below)": VDD - out}, "below", "fall") == (pytest.approx(farthest, abs=1e-4), 2)
 
 
-def test_trip_outside_the_window_fails():
+def test_trip_outside_the_sweep_fails():
     with pytest.raises(MeasureError):
-        win.window_trip(window(0.15, 0.25, 0.27, "below"), "below", "fall")
+        win.sweep_trip(window(0.15, 0.25, 0.27, "below"), "below", "fall")
     with pytest.raises(MeasureError):
-        win.window_trip(window(0.15, 0.25, 0.12, "below"), "below", "fall")
+        win.sweep_trip(window(0.15, 0.25, 0.12, "below"), "below", "fall")
 
 
-def test_window_trip_garbled_fails():
+def test_sweep_trip_garbled_fails():
     table = window(0.15, 0.25, 0.2, "below")
     with pytest.raises(MeasureError):
-        win.window_trip(table, "above", "rise")
+        win.sweep_trip(table, "above", "rise")
     with pytest.raises(MeasureError):
-        win.window_trip({"v(below)": table["v(below)"]}, "below", "fall")
+        win.sweep_trip({"v(below)": table["v(below)"]}, "below", "fall")
     table["v(vint)"][10] = np.nan
     with pytest.raises(MeasureError):
-        win.window_trip(table, "below", "fall")
+        win.sweep_trip(table, "below", "fall")
 
 
 # MISMATCH OVER SEEDS
