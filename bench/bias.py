@@ -221,13 +221,14 @@ Viref iref iref_load 0
     return loop_margin(*loop_gain(table))
 
 
-def seeded_levels(point, seed):
+def seeded_levels(point, seed, guess):
     """vref at each preset code, and vlo and vhi, from operating points of the averaged copy of the cell with
-    mismatch sample SEED. The five codes are solved in turn in one deck, so they share its draws."""
+    mismatch sample SEED, starting from GUESS (a .nodeset card). The five codes are solved in turn in one deck, so
+    they share its draws. An operating point in the dead state fails."""
     switching = []
     for code in PRESETS:
         switching += [f"alter esel{bit} gain={code >> bit & 1}" for bit in (2, 1, 0)]
-        switching += ["op", f"wrdata bias_seed{seed}_code{code}.dat v(vref) v(vlo) v(vhi)"]
+        switching += ["op", f"wrdata bias_seed{seed}_code{code}.dat v(vref) v(vlo) v(vhi) i(viref)"]
     settings = "\n".join(sim.WRDATA_SETTINGS)
     # The select bits are copies of vdd whose gains are altered between operating points. A changed
     # parameter or source value would need a reset, which reads the netlist again and draws a new sample.
@@ -244,6 +245,8 @@ Rsel1 sel1_source sel1 1k
 Esel0 sel0_source 0 vdd 0 0
 Rsel0 sel0_source sel0 1k
 {LOADS}
+* Seed 8 found no operating point from scratch at ss and -40 C.
+{guess}
 .control
 {settings}
 {chr(10).join(switching)}
@@ -256,6 +259,8 @@ Rsel0 sel0_source sel0 1k
     levels = {}
     for code, name in PRESETS.items():
         table = sim.read(point.folder / f"bias_seed{seed}_code{code}.dat")
+        if table["i(viref)"][0] < IREF_LEAST:
+            raise measure.MeasureError(f"seed {seed}, code {code}: iref {table['i(viref)'][0]:.3g} A, the dead state")
         levels[name] = float(table["v(vref)"][0])
         if code == 0:
             levels["vlo"], levels["vhi"] = float(table["v(vlo)"][0]), float(table["v(vhi)"][0])
@@ -266,9 +271,11 @@ def mismatch(point):
     """Worst level error at 3 sigma over the seeds (V), with its level's name, the spread of every level and the
     CPU seconds. A seed whose operating point fails stops the bench."""
     samples = {name: [] for name in LEVELS}
-    spent = 0.0
+    before = sim.children_cpu()
+    guess = decks.bias_guess(point, None, None, "bias_nominal")
+    spent = sim.children_cpu() - before
     for seed in SEEDS:
-        levels, seconds = seeded_levels(point, seed)
+        levels, seconds = seeded_levels(point, seed, guess)
         spent += seconds
         for name, value in levels.items():
             samples[name].append(value)

@@ -1,5 +1,6 @@
 import numpy as np
 
+import decks
 import measure
 import sim
 
@@ -7,6 +8,7 @@ LOW, HIGH = 0.2, 0.5  # thresholds of below and above
 BOTTOM, TOP = 0.1, 0.6  # ramp ends
 STEP = 0.1e-3  # sweep step, V
 SEEDS = range(1, 25)  # mismatch samples
+REACH = 0.05  # seeded sweeps run this far either side of the seed's own threshold
 TRIPS = ("below_rising", "below_falling", "above_rising", "above_falling")
 
 LOADS = """
@@ -79,18 +81,18 @@ Cvref vref_load 0 {11p*cap_scale}
 """
 
 
-def bias_levels(point, seed=None):
+def bias_levels(point, seed=None, guess=""):
     """The bias's taps and the comparator's tail bias at the bias's operating point. The comparator's gates draw
     no current at DC, so these are the levels that it sees all through the sweep. With the bias core in the
     sweep's own solve, the Newton steps at a trip stopped on 'trouble with node xbias.vn' at tt, ff and ss at
     -40 C once the pump reference's compensation was in, so the sweep takes them as sources."""
-    body = BIAS + ".options rshunt=1e12\n.op\n"
+    body = BIAS + f".options rshunt=1e12\n{guess}\n.op\n"
     name = "win_bias" if seed is None else f"win_bias_seed{seed}"
     table, _ = sim.simulate(point, name, body, ["v(vlo)", "v(vhi)", "v(vbn)"], seed=seed)
     return {node: float(table[f"v({node})"][0]) for node in ("vlo", "vhi", "vbn")}
 
 
-def sweep(point, name, first, last, levels, seed=None):
+def sweep(point, name, first, last, levels):
     """Slow ramp of the source from FIRST to LAST, swept in DC, with the bias's LEVELS (bias_levels). Every point
     starts from the one before, so hysteresis would show as on a real ramp. A transient ramp with steps long enough
     to cover microseconds stops at the first trip with 'timestep too small' on the kit models, so the bench uses
@@ -112,27 +114,57 @@ Xwin vdd 0 vint vlo vhi vbn below above win
 .option itl2=1000 rshunt=1e12
 .dc Vramp {first} {last} {step:g}
 """
-    table, _ = sim.simulate(point, name, body, ["v(vint)", "v(below)", "v(above)", "v(vlo)", "v(vhi)"], seed=seed)
+    table, _ = sim.simulate(point, name, body, ["v(vint)", "v(below)", "v(above)", "v(vlo)", "v(vhi)"])
     return table
 
 
-def seeded_trips(point, seed):
-    """The four trip levels with mismatch sample SEED in both the bias and the comparators, from the nominal sweeps
-    run with that seed. The two decks differ only in their ramp, so they draw the same sample. A missing trip fails
-    the bench."""
-    levels = bias_levels(point, seed)
-    up = sweep(point, f"win_up_seed{seed}", BOTTOM, TOP, levels, seed)
-    down = sweep(point, f"win_down_seed{seed}", TOP, BOTTOM, levels, seed)
+def seeded_trips(point, seed, guess):
+    """The four trip levels with mismatch sample SEED in both the bias and the comparators. The bias's operating
+    point starts from GUESS, a .nodeset card. The sweeps cover REACH either side of the seed's own vlo and vhi,
+    rising then falling, in one deck, so they share its draws. A trip that is not inside its window fails the
+    bench."""
+    levels = bias_levels(point, seed, guess)
+    windows = {"below_rising": (levels["vlo"] - REACH, levels["vlo"] + REACH, "below", "fall"),
+               "above_rising": (levels["vhi"] - REACH, levels["vhi"] + REACH, "above", "rise"),
+               "above_falling": (levels["vhi"] + REACH, levels["vhi"] - REACH, "above", "fall"),
+               "below_falling": (levels["vlo"] + REACH, levels["vlo"] - REACH, "below", "rise")}
+    sweeps = []
+    for key, (first, last, _, _) in windows.items():
+        step = STEP if last > first else -STEP
+        sweeps += [f"dc Vramp {first:.6f} {last:.6f} {step:g}", f"wrdata win_seed{seed}_{key}.dat v(vint) v(below) v(above)"]
+    settings = "\n".join(sim.WRDATA_SETTINGS)
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vlo vlo 0 {levels['vlo']:.9g}
+Vhi vhi 0 {levels['vhi']:.9g}
+Vbn vbn 0 {levels['vbn']:.9g}
+Vramp ramp 0 0
+Rsource ramp vint {{12k*res_scale}}
+Cfilter vint 0 {{11p*cap_scale}}
+Xwin vdd 0 vint vlo vhi vbn below above win
+{LOADS}
+* the nominal sweep's options
+.option itl2=1000 rshunt=1e12
+.control
+{settings}
+{chr(10).join(sweeps)}
+.endc
+"""
+    path = sim.deck(point, f"win_seed{seed}", body, None, seed=seed)
+    for key in windows:
+        point.folder.joinpath(f"win_seed{seed}_{key}.dat").unlink(missing_ok=True)
+    sim.run(path)
+
     trips = {}
-    for label, table, below_edge, above_edge in (("rising", up, "fall", "rise"), ("falling", down, "rise", "fall")):
-        for output, edge in (("below", below_edge), ("above", above_edge)):
-            key = f"{output}_{label}"
-            try:
-                trips[key], count = sweep_trip(table, output, edge)
-            except measure.MeasureError as error:
-                raise measure.MeasureError(f"seed {seed}, {key}: {error}") from None
-            if count > 1:
-                sim.note(f"seed {seed}, {key}: {count} trips, the one farthest from its threshold taken")
+    for key, (first, last, output, edge) in windows.items():
+        table = sim.read(point.folder / f"win_seed{seed}_{key}.dat")
+        try:
+            trips[key], count = sweep_trip(table, output, edge)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"seed {seed}, {key}: no trip from {first * 1e3:.1f} to {last * 1e3:.1f} mV "
+                                       f"({error})") from None
+        if count > 1:
+            sim.note(f"seed {seed}, {key}: {count} trips, the one farthest from its threshold taken")
     return trips
 
 
@@ -155,9 +187,10 @@ def main(point, name):
     sim.figure("trip_error_mv", trip_error(trips, nominal) * 1e3)
 
     before = sim.children_cpu()
+    guess = decks.bias_guess(point, None, None, "win_nominal")
     samples = {key: [] for key in TRIPS}
     for seed in SEEDS:
-        for key, level in seeded_trips(point, seed).items():
+        for key, level in seeded_trips(point, seed, guess).items():
             samples[key].append(level)
     worst, trip, spread = measure.seeded_spread(samples, {key: LOW if key.startswith("below") else HIGH for key in TRIPS})
     sim.note(f"mismatch over seeds {SEEDS.start} to {SEEDS.stop - 1}, mean and sigma in mV: "

@@ -29,9 +29,12 @@ simulations.
   at DC) and sweeps the comparator with them as sources, with `rshunt=1e12` and 1000 iterations a point. It runs at
   all twelve corner, temperature and supply ends and at both passive ends (signoff sim, outside CI), at about a
   quarter of the CPU.
-- **A seeded window sweep stopped at a trip with fewer Newton iterations.** With `itl2=100` in place of the nominal
-  sweep's 1000, the seeded sweeps ran three times as fast at tt, but seed 10's lower trip then failed in gmin and
-  source stepping. The seeded sweeps keep 1000 and cost 151 to 207 CPU s a corner.
+- **Seeded window sweeps narrowed to each threshold were no cheaper and lost an operating point.** Sweeps 50 mV
+  either side of each seed's vlo and vhi cost 151 to 207 CPU s a corner over 24 seeds, as much as the whole ramps,
+  because each window began with its own operating point (gmin stepping after 500 failed Newton steps) and most
+  trips end in gmin stepping after the sweep's 1000 iterations. At ss and -40 C the falling window's first point,
+  above vhi, found no operating point for seed 3. With `itl2=100` the windows ran three times as fast at tt, but
+  seed 10's lower trip then failed. Each seed now runs the nominal ramps from 0.1 and 0.6 V with its own sample.
 
 ## Bias and reference
 
