@@ -221,61 +221,62 @@ Viref iref iref_load 0
     return loop_margin(*loop_gain(table))
 
 
-def seeded_levels(point, seed, guess):
-    """vref at each preset code, and vlo and vhi, from operating points of the averaged copy of the cell with
-    mismatch sample SEED, starting from GUESS (a .nodeset card). The five codes are solved in turn in one deck, so
-    they share its draws. An operating point in the dead state fails."""
-    switching = []
-    for code in PRESETS:
-        switching += [f"alter esel{bit} gain={code >> bit & 1}" for bit in (2, 1, 0)]
-        switching += ["op", f"wrdata bias_seed{seed}_code{code}.dat v(vref) v(vlo) v(vhi) i(viref)"]
-    settings = "\n".join(sim.WRDATA_SETTINGS)
-    # The select bits are copies of vdd whose gains are altered between operating points. A changed
-    # parameter or source value would need a reset, which reads the netlist again and draws a new sample.
+def preset_point(point, name, code, probes, seed=None, guess=""):
+    """PROBES at the operating point of the averaged copy of the cell at preset CODE, with mismatch sample SEED
+    (none by default), starting from GUESS, a .nodeset card. Returns (table, CPU seconds)."""
+    selects = "\n".join(f"Vsel{bit} sel{bit}_source 0 {'{vdd}' if code >> bit & 1 else '0'}\nRsel{bit} sel{bit}_source sel{bit} 1k"
+                        for bit in (2, 1, 0))
     body = f"""
 .options rshunt=1e12
 Vdd vdd 0 {{vdd}}
 {decks.bias_at_dc(point.netlist)}
 Xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias_dc
 Viref iref iref_load 0
-Esel2 sel2_source 0 vdd 0 0
-Rsel2 sel2_source sel2 1k
-Esel1 sel1_source 0 vdd 0 0
-Rsel1 sel1_source sel1 1k
-Esel0 sel0_source 0 vdd 0 0
-Rsel0 sel0_source sel0 1k
+{selects}
 {LOADS}
-* Seed 8 found no operating point from scratch at ss and -40 C.
 {guess}
-.control
-{settings}
-{chr(10).join(switching)}
-.endc
+.op
 """
-    path = sim.deck(point, f"bias_seed{seed}", body, None, seed=seed)
-    for code in PRESETS:
-        point.folder.joinpath(f"bias_seed{seed}_code{code}.dat").unlink(missing_ok=True)
-    seconds = sim.run(path)
-    levels = {}
+    return sim.simulate(point, name, body, probes, seed=seed)
+
+
+def nodeset(table, nodes):
+    return ".nodeset " + " ".join(f"{node}={table[node][0]:.6g}" for node in nodes)
+
+
+def seeded_levels(point, seed, guesses):
+    """vref at each preset code, and vlo and vhi, with mismatch sample SEED, each code from its own deck that starts
+    from that code's nominal operating point (GUESSES). The decks differ only in their select sources and .nodeset
+    cards, so they draw the same sample. An operating point in the dead state fails."""
+    levels, spent = {}, 0.0
     for code, name in PRESETS.items():
-        table = sim.read(point.folder / f"bias_seed{seed}_code{code}.dat")
+        table, seconds = preset_point(point, f"bias_seed{seed}_code{code}", code, ["v(vref)", "v(vlo)", "v(vhi)", "i(viref)"],
+                                      seed, guesses[code])
+        spent += seconds
         if table["i(viref)"][0] < IREF_LEAST:
             raise measure.MeasureError(f"seed {seed}, code {code}: iref {table['i(viref)'][0]:.3g} A, the dead state")
         levels[name] = float(table["v(vref)"][0])
         if code == 0:
             levels["vlo"], levels["vhi"] = float(table["v(vlo)"][0]), float(table["v(vhi)"][0])
-    return levels, seconds
+    return levels, spent
 
 
 def mismatch(point):
     """Worst level error at 3 sigma over the seeds (V), with its level's name, the spread of every level and the
     CPU seconds. A seed whose operating point fails stops the bench."""
-    samples = {name: [] for name in LEVELS}
+    # At ss and -40 C seed 8 found no operating point from scratch, nor did the nominal copy at code 3 from the
+    # other benches' bias state. Code 2 starts from that state, the other nominal codes from code 2, and each seed
+    # from its nominal code.
     before = sim.children_cpu()
-    guess = decks.bias_guess(point, None, None, "bias_nominal")
+    nodes = [f"v(xbias.{node})" for node in decks.inner_nodes(point.netlist, "bias")] + [f"v({net})" for net in decks.BIAS_NETS]
+    start = decks.bias_guess(point, None, None, "bias_nominal")
+    middle = nodeset(preset_point(point, "bias_nominal_code2", 2, nodes, guess=start)[0], nodes)
+    guesses = {code: middle if code == 2 else nodeset(preset_point(point, f"bias_nominal_code{code}", code, nodes, guess=middle)[0], nodes)
+               for code in PRESETS}
     spent = sim.children_cpu() - before
+    samples = {name: [] for name in LEVELS}
     for seed in SEEDS:
-        levels, seconds = seeded_levels(point, seed, guess)
+        levels, seconds = seeded_levels(point, seed, guesses)
         spent += seconds
         for name, value in levels.items():
             samples[name].append(value)

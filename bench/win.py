@@ -82,14 +82,17 @@ Cvref vref_load 0 {11p*cap_scale}
 
 
 def bias_levels(point, seed=None, guess=""):
-    """The bias's taps and the comparator's tail bias at the bias's operating point. The comparator's gates draw
-    no current at DC, so these are the levels that it sees all through the sweep. With the bias core in the
-    sweep's own solve, the Newton steps at a trip stopped on 'trouble with node xbias.vn' at tt, ff and ss at
-    -40 C once the pump reference's compensation was in, so the sweep takes them as sources."""
+    """The bias's taps and the comparator's tail bias at the bias's operating point, and a .nodeset card of that
+    point. The comparator's gates draw no current at DC, so these are the levels that it sees all through the sweep.
+    With the bias core in the sweep's own solve, the Newton steps at a trip stopped on 'trouble with node xbias.vn'
+    at tt, ff and ss at -40 C once the pump reference's compensation was in, so the sweep takes them as sources.
+    SEED draws a mismatch sample, and GUESS is a .nodeset card to start from."""
+    nodes = [f"v(xbias.{node})" for node in decks.inner_nodes(point.netlist, "bias")] + [f"v({net})" for net in decks.BIAS_NETS]
     body = BIAS + f".options rshunt=1e12\n{guess}\n.op\n"
     name = "win_bias" if seed is None else f"win_bias_seed{seed}"
-    table, _ = sim.simulate(point, name, body, ["v(vlo)", "v(vhi)", "v(vbn)"], seed=seed)
-    return {node: float(table[f"v({node})"][0]) for node in ("vlo", "vhi", "vbn")}
+    table, _ = sim.simulate(point, name, body, nodes, seed=seed)
+    state = ".nodeset " + " ".join(f"{node}={table[node][0]:.6g}" for node in nodes)
+    return {node: float(table[f"v({node})"][0]) for node in ("vlo", "vhi", "vbn")}, state
 
 
 def sweep(point, name, first, last, levels):
@@ -123,7 +126,7 @@ def seeded_trips(point, seed, guess):
     point starts from GUESS, a .nodeset card. The sweeps cover REACH either side of the seed's own vlo and vhi,
     rising then falling, in one deck, so they share its draws. A trip that is not inside its window fails the
     bench."""
-    levels = bias_levels(point, seed, guess)
+    levels, _ = bias_levels(point, seed, guess)
     windows = {"below_rising": (levels["vlo"] - REACH, levels["vlo"] + REACH, "below", "fall"),
                "above_rising": (levels["vhi"] - REACH, levels["vhi"] + REACH, "above", "rise"),
                "above_falling": (levels["vhi"] + REACH, levels["vhi"] - REACH, "above", "fall"),
@@ -169,7 +172,7 @@ Xwin vdd 0 vint vlo vhi vbn below above win
 
 
 def main(point, name):
-    levels = bias_levels(point)
+    levels, guess = bias_levels(point)
     up = sweep(point, "win_up", BOTTOM, TOP, levels)
     down = sweep(point, "win_down", TOP, BOTTOM, levels)
     trips = {}
@@ -186,8 +189,8 @@ def main(point, name):
         sim.figure(f"trip_{key}_mv", trips[key][0] * 1e3)
     sim.figure("trip_error_mv", trip_error(trips, nominal) * 1e3)
 
+    # Seed 8 found no bias operating point from scratch at ss and -40 C, so every seed starts from the nominal one.
     before = sim.children_cpu()
-    guess = decks.bias_guess(point, None, None, "win_nominal")
     samples = {key: [] for key in TRIPS}
     for seed in SEEDS:
         for key, level in seeded_trips(point, seed, guess).items():

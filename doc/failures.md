@@ -29,12 +29,16 @@ simulations.
   at DC) and sweeps the comparator with them as sources, with `rshunt=1e12` and 1000 iterations a point. It runs at
   all twelve corner, temperature and supply ends and at both passive ends (signoff sim, outside CI), at about a
   quarter of the CPU.
-- **Seeded window sweeps narrowed to each threshold were no cheaper and lost an operating point.** Sweeps 50 mV
-  either side of each seed's vlo and vhi cost 151 to 207 CPU s a corner over 24 seeds, as much as the whole ramps,
-  because each window began with its own operating point (gmin stepping after 500 failed Newton steps) and most
-  trips end in gmin stepping after the sweep's 1000 iterations. At ss and -40 C the falling window's first point,
-  above vhi, found no operating point for seed 3. With `itl2=100` the windows ran three times as fast at tt, but
-  seed 10's lower trip then failed. Each seed now runs the nominal ramps from 0.1 and 0.6 V with its own sample.
+- **The seeded window sweeps lost an operating point or a trip at one seed in 24.** Each seed sweeps vint 50 mV
+  either side of its own vlo and vhi, rising and falling. Most trips end in gmin stepping after the sweep's 1000
+  iterations, and while vint is far above vlo the lower comparator's input device is off and its mirror node floats,
+  so operating points found from scratch there are fragile. At ss and -40 C the falling upper window's first point
+  (vhi + 50 mV) found no operating point for seed 3. Whole ramps from 0.1 and 0.6 V, as in the nominal sweep, cost
+  as much and failed at the upper trip of seed 23 at ff, so the windows stay. With `itl2=100` the windows ran three
+  times as fast at tt, but seed 10's lower trip then failed. The crossings stay open for this bench.
+- **The seeded bias found no operating point for seed 8 at ss and -40 C,** in both the bias bench's averaged copy
+  and the window bench's bias, where gmin and source stepping both failed. Every seeded operating point now starts
+  from a .nodeset of the nominal averaged copy's operating point at the same corner.
 
 ## Bias and reference
 
