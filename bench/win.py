@@ -121,20 +121,18 @@ Xwin vdd 0 vint vlo vhi vbn below above win
     return table
 
 
-def seeded_trips(point, seed, guess):
-    """The four trip levels with mismatch sample SEED in both the bias and the comparators. The bias's operating
-    point starts from GUESS, a .nodeset card. The sweeps cover REACH either side of the seed's own vlo and vhi,
-    rising then falling, in one deck, so they share its draws. A trip that is not inside its window fails the
-    bench."""
-    levels, _ = bias_levels(point, seed, guess)
-    windows = {"below_rising": (levels["vlo"] - REACH, levels["vlo"] + REACH, "below", "fall"),
-               "above_rising": (levels["vhi"] - REACH, levels["vhi"] + REACH, "above", "rise"),
-               "above_falling": (levels["vhi"] + REACH, levels["vhi"] - REACH, "above", "fall"),
-               "below_falling": (levels["vlo"] + REACH, levels["vlo"] - REACH, "below", "rise")}
+def window_sweeps(point, name, seed, levels, shift=0.0):
+    """DC sweeps of vint REACH either side of vlo and vhi of LEVELS, rising then falling, in one deck with mismatch
+    sample SEED, the grid moved by SHIFT. Returns the windows as {trip: (first, last, output, edge)} and their
+    tables."""
+    windows = {"below_rising": (levels["vlo"] - REACH + shift, levels["vlo"] + REACH + shift, "below", "fall"),
+               "above_rising": (levels["vhi"] - REACH + shift, levels["vhi"] + REACH + shift, "above", "rise"),
+               "above_falling": (levels["vhi"] + REACH + shift, levels["vhi"] - REACH + shift, "above", "fall"),
+               "below_falling": (levels["vlo"] + REACH + shift, levels["vlo"] - REACH + shift, "below", "rise")}
     sweeps = []
     for key, (first, last, _, _) in windows.items():
         step = STEP if last > first else -STEP
-        sweeps += [f"dc Vramp {first:.6f} {last:.6f} {step:g}", f"wrdata win_seed{seed}_{key}.dat v(vint) v(below) v(above)"]
+        sweeps += [f"dc Vramp {first:.7f} {last:.7f} {step:g}", f"wrdata {name}_{key}.dat v(vint) v(below) v(above)"]
     settings = "\n".join(sim.WRDATA_SETTINGS)
     body = f"""
 Vdd vdd 0 {{vdd}}
@@ -153,16 +151,30 @@ Xwin vdd 0 vint vlo vhi vbn below above win
 {chr(10).join(sweeps)}
 .endc
 """
-    path = sim.deck(point, f"win_seed{seed}", body, None, seed=seed)
+    path = sim.deck(point, name, body, None, seed=seed)
     for key in windows:
-        point.folder.joinpath(f"win_seed{seed}_{key}.dat").unlink(missing_ok=True)
+        point.folder.joinpath(f"{name}_{key}.dat").unlink(missing_ok=True)
     sim.run(path)
+    return windows, {key: sim.read(point.folder / f"{name}_{key}.dat") for key in windows}
+
+
+def seeded_trips(point, seed, guess):
+    """The four trip levels with mismatch sample SEED in both the bias and the comparators. The bias's operating
+    point starts from GUESS, a .nodeset card. A trip that is not inside its window fails the bench."""
+    levels, _ = bias_levels(point, seed, guess)
+    try:
+        windows, tables = window_sweeps(point, f"win_seed{seed}", seed, levels)
+    except sim.SimulationError as error:
+        # About one seed in 24 loses a trip or a window's first operating point in the solver, at a point that
+        # lands differently on a grid moved by half a step, as the hold bench reruns a deck at a shorter step. Both
+        # decks draw the same sample, and a second failure fails the bench.
+        sim.note(f"seed {seed}: {error}; swept again on a grid moved by half a step")
+        windows, tables = window_sweeps(point, f"win_seed{seed}_moved", seed, levels, STEP / 2)
 
     trips = {}
     for key, (first, last, output, edge) in windows.items():
-        table = sim.read(point.folder / f"win_seed{seed}_{key}.dat")
         try:
-            trips[key], count = sweep_trip(table, output, edge)
+            trips[key], count = sweep_trip(tables[key], output, edge)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"seed {seed}, {key}: no trip from {first * 1e3:.1f} to {last * 1e3:.1f} mV "
                                        f"({error})") from None

@@ -244,15 +244,15 @@ Each bench prints `cpu_s`, its CPU time with that of its simulations.
 
 The bias and window benches repeat their levels with mismatch at seeds 1 to 24, and each prints, over its levels,
 the largest distance of the seeds' mean from the nominal level plus 3 sample sigmas. The bias bench solves the
-averaged copy of the cell at the five preset codes in one deck a seed. Its select bits are copies of vdd whose gains
-change between operating points, so the five codes share one draw. A check at seed 3 and tt found every device's
-threshold shift the same at all five. The window bench takes each seed's vlo, vhi and vbn from the bias's operating
-point with that seed, and sweeps vint 50 mV either side of that vlo and vhi in 0.1 mV steps, rising and falling,
-with the same seed. A trip outside its window fails the bench. The seeded part costs 35 to 46 CPU s a corner in the
-bias bench and 151 to 207 CPU s in the window bench (commit adbe8d4), because most trips end in gmin stepping after
-the sweep's 1000 iterations. The points of the upper windows also need about 20 iterations each, against 2 near vlo,
+averaged copy of the cell at each preset code in a deck of its own, with the same seed and netlist order for the
+five codes, so they share one draw. Each seeded deck starts from a .nodeset of the nominal operating point at its
+code. The window bench takes each seed's vlo, vhi and vbn from the bias's operating point with that seed, started
+from the nominal one, and sweeps vint 50 mV either side of that vlo and vhi in 0.1 mV steps, rising and falling,
+with the same seed. A trip outside its window fails the bench. The seeded part costs COSTBIAS CPU s a corner in the
+bias bench and COSTWIN CPU s in the window bench (commit COMMIT), because most trips end in gmin stepping after the
+sweep's 1000 iterations. The points of the upper windows also need about 20 iterations each, against 2 near vlo,
 while the lower comparator's input device is off and its mirror node floats (about 4 with vlo moved to 0.7 V in a
-scratch run at tt).
+scratch run at tt). Neither bench runs yet at ss and -40 C (Design failures, Simulation set-up).
 
 The ring bench runs each band as one deck of two rings, at 0.2 and 0.5 V, which is all that the range and overlap
 rows read. Bands 0 and 15 run all five points as before, in a deck of the three slow rings and a deck of the two

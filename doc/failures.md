@@ -29,16 +29,21 @@ simulations.
   at DC) and sweeps the comparator with them as sources, with `rshunt=1e12` and 1000 iterations a point. It runs at
   all twelve corner, temperature and supply ends and at both passive ends (signoff sim, outside CI), at about a
   quarter of the CPU.
-- **The seeded window sweeps lost an operating point or a trip at one seed in 24.** Each seed sweeps vint 50 mV
+- **The seeded window sweeps lose an operating point or a trip at about one seed in 24.** Each seed sweeps vint 50 mV
   either side of its own vlo and vhi, rising and falling. Most trips end in gmin stepping after the sweep's 1000
   iterations, and while vint is far above vlo the lower comparator's input device is off and its mirror node floats,
   so operating points found from scratch there are fragile. At ss and -40 C the falling upper window's first point
-  (vhi + 50 mV) found no operating point for seed 3. Whole ramps from 0.1 and 0.6 V, as in the nominal sweep, cost
-  as much and failed at the upper trip of seed 23 at ff, so the windows stay. With `itl2=100` the windows ran three
-  times as fast at tt, but seed 10's lower trip then failed. The crossings stay open for this bench.
-- **The seeded bias found no operating point for seed 8 at ss and -40 C,** in both the bias bench's averaged copy
-  and the window bench's bias, where gmin and source stepping both failed. Every seeded operating point now starts
-  from a .nodeset of the nominal averaged copy's operating point at the same corner.
+  (vhi + 50 mV) found no operating point for seed 3, and in a later run the rising upper trip of seed 5 failed. Whole
+  ramps from 0.1 and 0.6 V, as in the nominal sweep, cost as much and failed at the upper trip of seed 23 at ff, so
+  the windows stay. With `itl2=100` the windows ran three times as fast at tt, but seed 10's lower trip then failed.
+  The bench passes at tt, ss and ff, and the crossing at ss and -40 C stays open.
+- **Seeded bias operating points failed at ss and -40 C.** From scratch, seed 8 found no operating point in both the
+  bias bench's averaged copy and the window bench's bias. The nominal averaged copy at code 3 failed there too, even
+  from the bias state that the other benches use, but converged from its own operating point at code 2. One .nodeset
+  of that bias state for all five codes made seed 9 fail at ff, so each code now has its own deck, which starts from
+  the nominal operating point at that code, and the seeded part fell from 35 to 46 CPU s a corner to about 8 to 14.
+  Seed 8 still fails at code 2 at ss and -40 C, although a 3 us transient of the same seeded copy from 0 V settles to
+  a normal working point (vref 0.357 V, iref 4.79 uA), so this is the solver and not the design.
 
 ## Bias and reference
 
