@@ -81,13 +81,14 @@ over temperature, which the held rows also need.
 The project row `model_ring_comparison`, the ten transistor cycles against the model, came after that run. In
 `signoff sim` runs of the loop bench on the schematic (commits 55ee6d3 and 37c8f50, the same bench) it read 19.3%
 at tt, 50.0% at ss and 13.0% at ff against 20%, so it stands in `signoff/pending`. The seeded rows of the bias
-and window benches came after it. In `signoff sim` runs of commit adbe8d4 on the schematic they read as below, and
-both stand in `signoff/pending` while the bias cell is resized for matching.
+and window benches came after it. In `signoff sim` runs on the schematic, of commit df2a1b8 (the bias bench at ss and
+ff of 3b0bdeb, with the same bench), they read as below, and both stand in `signoff/pending` while the bias cell is
+resized for matching.
 
 | Row | Limit | tt | ss | ff | Worst level |
 |---|---|---|---|---|---|
-| reference_mismatch (project) | at most 20 mV | 122.9 mV | 113.7 mV | 136.9 mV | vhi |
-| window_trip_mismatch (project) | at most 25 mV | 117.3 mV | 108.6 mV | 131.4 mV | upper trip |
+| reference_mismatch (project) | at most 20 mV | 122.8 mV | 113.7 mV | 136.9 mV | vhi |
+| window_trip_mismatch (project) | at most 25 mV | 117.3 mV | 108.7 mV | 131.4 mV | upper trip |
 
 Rows still open stand in
 `signoff/pending` with their figures. Noise figures are estimates from simulated
@@ -245,14 +246,16 @@ Each bench prints `cpu_s`, its CPU time with that of its simulations.
 The bias and window benches repeat their levels with mismatch at seeds 1 to 24, and each prints, over its levels,
 the largest distance of the seeds' mean from the nominal level plus 3 sample sigmas. The bias bench solves the
 averaged copy of the cell at each preset code in a deck of its own, with the same seed and netlist order for the
-five codes, so they share one draw. Each seeded deck starts from a .nodeset of the nominal operating point at its
-code. The window bench takes each seed's vlo, vhi and vbn from the bias's operating point with that seed, started
-from the nominal one, and sweeps vint 50 mV either side of that vlo and vhi in 0.1 mV steps, rising and falling,
-with the same seed. A trip outside its window fails the bench. The seeded part costs COSTBIAS CPU s a corner in the
-bias bench and COSTWIN CPU s in the window bench (commit COMMIT), because most trips end in gmin stepping after the
-sweep's 1000 iterations. The points of the upper windows also need about 20 iterations each, against 2 near vlo,
-while the lower comparator's input device is off and its mirror node floats (about 4 with vlo moved to 0.7 V in a
-scratch run at tt). Neither bench runs yet at ss and -40 C (Design failures, Simulation set-up).
+five codes, so they share one draw (every device's threshold shift was the same in the code 0 and code 4 decks of
+seed 3 at ss). Each seeded deck starts from a .nodeset of the nominal operating point at its code. The window bench
+takes each seed's vlo, vhi and vbn from the bias's operating point with that seed, started from the nominal one, and
+sweeps vint 50 mV either side of that vlo and vhi in 0.1 mV steps, rising and falling, with the same seed. A trip
+outside its window fails the bench. A seed whose sweeps fail in the solver is swept once more on a grid moved by
+half a step, and a second failure fails the bench. The seeded part costs 8 to 14 CPU s a corner in the bias bench
+and 153 to 234 CPU s in the window bench (commits 3b0bdeb and df2a1b8), because most trips end in gmin stepping
+after the sweep's 1000 iterations. The points of the upper windows also need about 20 iterations each, against 2
+near vlo, while the lower comparator's input device is off and its mirror node floats (about 4 with vlo moved to 0.7
+V in a scratch run at tt). Neither bench runs yet at ss and -40 C (Design failures, Simulation set-up).
 
 The ring bench runs each band as one deck of two rings, at 0.2 and 0.5 V, which is all that the range and overlap
 rows read. Bands 0 and 15 run all five points as before, in a deck of the three slow rings and a deck of the two

@@ -32,11 +32,13 @@ simulations.
 - **The seeded window sweeps lose an operating point or a trip at about one seed in 24.** Each seed sweeps vint 50 mV
   either side of its own vlo and vhi, rising and falling. Most trips end in gmin stepping after the sweep's 1000
   iterations, and while vint is far above vlo the lower comparator's input device is off and its mirror node floats,
-  so operating points found from scratch there are fragile. At ss and -40 C the falling upper window's first point
-  (vhi + 50 mV) found no operating point for seed 3, and in a later run the rising upper trip of seed 5 failed. Whole
-  ramps from 0.1 and 0.6 V, as in the nominal sweep, cost as much and failed at the upper trip of seed 23 at ff, so
-  the windows stay. With `itl2=100` the windows ran three times as fast at tt, but seed 10's lower trip then failed.
-  The bench passes at tt, ss and ff, and the crossing at ss and -40 C stays open.
+  so operating points found from scratch there are fragile. Which seed fails moves with the last digit of a window's
+  end: seed 6 failed at its lower trip at ff with the ends written to 1 uV, and passed with them written to 0.1 uV.
+  Whole ramps from 0.1 and 0.6 V, as in the nominal sweep, cost as much and failed at the upper trip of seed 23 at
+  ff, so the windows stay. With `itl2=100` the windows ran three times as fast at tt, but seed 10's lower trip then
+  failed. A seed whose deck fails is now swept once more on a grid moved by half a step, with the same draws, and a
+  second failure fails the bench. At tt, ss and ff no seed needs it. At ss and -40 C four of the first nine seeds
+  needed it and seed 9 failed twice, so that crossing stays open for this bench.
 - **Seeded bias operating points failed at ss and -40 C.** From scratch, seed 8 found no operating point in both the
   bias bench's averaged copy and the window bench's bias. The nominal averaged copy at code 3 failed there too, even
   from the bias state that the other benches use, but converged from its own operating point at code 2. One .nodeset
