@@ -224,8 +224,8 @@ Viref iref iref_load 0
 def preset_point(point, name, code, probes, seed=None, guess=""):
     """PROBES at the operating point of the averaged copy of the cell at preset CODE, with mismatch sample SEED
     (none by default), starting from GUESS, a .nodeset card. Returns (table, CPU seconds)."""
-    selects = "\n".join(f"Vsel{bit} sel{bit}_source 0 {'{vdd}' if code >> bit & 1 else '0'}\nRsel{bit} sel{bit}_source sel{bit} 1k"
-                        for bit in (2, 1, 0))
+    selects = "\n".join(f"Vsel{bit} sel{bit}_source 0 {'{vdd}' if code >> bit & 1 else '0'}\n"
+                        f"Rsel{bit} sel{bit}_source sel{bit} 1k" for bit in (2, 1, 0))
     body = f"""
 .options rshunt=1e12
 Vdd vdd 0 {{vdd}}
@@ -250,8 +250,8 @@ def seeded_levels(point, seed, guesses):
     cards, so they draw the same sample. An operating point in the dead state fails."""
     levels, spent = {}, 0.0
     for code, name in PRESETS.items():
-        table, seconds = preset_point(point, f"bias_seed{seed}_code{code}", code, ["v(vref)", "v(vlo)", "v(vhi)", "i(viref)"],
-                                      seed, guesses[code])
+        probes = ["v(vref)", "v(vlo)", "v(vhi)", "i(viref)"]
+        table, seconds = preset_point(point, f"bias_seed{seed}_code{code}", code, probes, seed, guesses[code])
         spent += seconds
         if table["i(viref)"][0] < IREF_LEAST:
             raise measure.MeasureError(f"seed {seed}, code {code}: iref {table['i(viref)'][0]:.3g} A, the dead state")
@@ -268,11 +268,12 @@ def mismatch(point):
     # other benches' bias state. Code 2 starts from that state, the other nominal codes from code 2, and each seed
     # from its nominal code.
     before = sim.children_cpu()
-    nodes = [f"v(xbias.{node})" for node in decks.inner_nodes(point.netlist, "bias")] + [f"v({net})" for net in decks.BIAS_NETS]
+    nodes = decks.bias_probes(point.netlist)
     start = decks.bias_guess(point, None, None, "bias_nominal")
     middle = nodeset(preset_point(point, "bias_nominal_code2", 2, nodes, guess=start)[0], nodes)
-    guesses = {code: middle if code == 2 else nodeset(preset_point(point, f"bias_nominal_code{code}", code, nodes, guess=middle)[0], nodes)
-               for code in PRESETS}
+    guesses = {code: nodeset(preset_point(point, f"bias_nominal_code{code}", code, nodes, guess=middle)[0], nodes)
+               for code in PRESETS if code != 2}
+    guesses[2] = middle
     spent = sim.children_cpu() - before
     samples = {name: [] for name in LEVELS}
     for seed in SEEDS:

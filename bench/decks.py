@@ -197,6 +197,11 @@ def bias_at_dc(netlist):
     return cell.replace(".subckt bias ", ".subckt bias_dc ", 1)
 
 
+def bias_probes(netlist):
+    """Voltage probes of every node of the bias instance xbias and of its outputs."""
+    return [f"v(xbias.{node})" for node in inner_nodes(netlist, "bias")] + [f"v({net})" for net in BIAS_NETS]
+
+
 def bias_state(point, name, temp=None, vdd=None):
     """.ic card of the bias nodes at the operating point of bias_at_dc, and its CPU seconds."""
     nodes = [f"xbias.{node}" for node in inner_nodes(point.netlist, "bias")] + list(BIAS_NETS)

@@ -87,7 +87,7 @@ def bias_levels(point, seed=None, guess=""):
     With the bias core in the sweep's own solve, the Newton steps at a trip stopped on 'trouble with node xbias.vn'
     at tt, ff and ss at -40 C once the pump reference's compensation was in, so the sweep takes them as sources.
     SEED draws a mismatch sample, and GUESS is a .nodeset card to start from."""
-    nodes = [f"v(xbias.{node})" for node in decks.inner_nodes(point.netlist, "bias")] + [f"v({net})" for net in decks.BIAS_NETS]
+    nodes = decks.bias_probes(point.netlist)
     body = BIAS + f".options rshunt=1e12\n{guess}\n.op\n"
     name = "win_bias" if seed is None else f"win_bias_seed{seed}"
     table, _ = sim.simulate(point, name, body, nodes, seed=seed)
@@ -207,7 +207,8 @@ def main(point, name):
     for seed in SEEDS:
         for key, level in seeded_trips(point, seed, guess).items():
             samples[key].append(level)
-    worst, trip, spread = measure.seeded_spread(samples, {key: LOW if key.startswith("below") else HIGH for key in TRIPS})
+    thresholds = {key: LOW if key.startswith("below") else HIGH for key in TRIPS}
+    worst, trip, spread = measure.seeded_spread(samples, thresholds)
     sim.note(f"mismatch over seeds {SEEDS.start} to {SEEDS.stop - 1}, mean and sigma in mV: "
              + ", ".join(f"{key} {mean * 1e3:.1f} {sigma * 1e3:.2f}" for key, (mean, sigma) in spread.items()))
     sim.note(f"worst trip at 3 sigma: {trip}")

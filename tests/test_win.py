@@ -116,7 +116,8 @@ def test_sweep_trip_takes_the_farthest_of_several():
     vin = np.linspace(0.15, 0.25, 1001)
     for first, second, farthest in ((0.19, 0.23, 0.23), (0.17, 0.21, 0.17)):
         out = np.where((vin > first) & (vin < first + 0.005) | (vin > second), VDD, 0.0)
-        assert win.sweep_trip({"v(vint)": vin, "v(below)": VDD - out}, "below", "fall") == (pytest.approx(farthest, abs=1e-4), 2)
+        found = win.sweep_trip({"v(vint)": vin, "v(below)": VDD - out}, "below", "fall")
+        assert found == (pytest.approx(farthest, abs=1e-4), 2)
 
 
 def test_trip_outside_the_sweep_fails():
