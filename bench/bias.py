@@ -30,6 +30,11 @@ LOOP_SWEEP = ".ac dec 20 1 10g"
 LOOP_PROBES = [f"{part}(v(xbias.{node}))" for node in (LOOP_NODE, f"{LOOP_NODE}_loop") for part in ("real", "imag")]
 START_PHASE = 45.0  # most that the loop gain's phase may sit off 0 at the sweep's start
 
+# mismatch
+SEEDS = range(1, 25)
+PRESETS = {0: "tap_200", 1: "tap_275", 2: "tap_350", 3: "tap_425", 4: "tap_500"}
+LEVELS = {**{name: TAPS[code] for code, name in PRESETS.items()}, "vlo": VLO, "vhi": VHI}
+
 LOADS = """
 Npump iref_load iref_load 0 0 nmos_lvt nfin=2 l=42n
 Nmirror_n vdd vbn 0 0 nmos_lvt nfin=2 l=42n
@@ -216,6 +221,70 @@ Viref iref iref_load 0
     return loop_margin(*loop_gain(table))
 
 
+def preset_point(point, name, code, probes, seed=None, guess=""):
+    """PROBES at the operating point of the averaged copy of the cell at preset CODE, with mismatch sample SEED
+    (none by default), starting from GUESS, a .nodeset card. Returns (table, CPU seconds)."""
+    selects = "\n".join(f"Vsel{bit} sel{bit}_source 0 {'{vdd}' if code >> bit & 1 else '0'}\n"
+                        f"Rsel{bit} sel{bit}_source sel{bit} 1k" for bit in (2, 1, 0))
+    body = f"""
+.options rshunt=1e12
+Vdd vdd 0 {{vdd}}
+{decks.bias_at_dc(point.netlist)}
+Xbias vdd 0 0 iref vbn vbp sel2 sel1 sel0 vref vlo vhi bias_dc
+Viref iref iref_load 0
+{selects}
+{LOADS}
+{guess}
+.op
+"""
+    return sim.simulate(point, name, body, probes, seed=seed)
+
+
+def nodeset(table, nodes):
+    return ".nodeset " + " ".join(f"{node}={table[node][0]:.6g}" for node in nodes)
+
+
+def seeded_levels(point, seed, guesses):
+    """vref at each preset code, and vlo and vhi, with mismatch sample SEED, each code from its own deck that starts
+    from that code's nominal operating point (GUESSES). The decks differ only in their select sources and .nodeset
+    cards, so they draw the same sample. An operating point in the dead state fails."""
+    levels, spent = {}, 0.0
+    for code, name in PRESETS.items():
+        probes = ["v(vref)", "v(vlo)", "v(vhi)", "i(viref)"]
+        table, seconds = preset_point(point, f"bias_seed{seed}_code{code}", code, probes, seed, guesses[code])
+        spent += seconds
+        if table["i(viref)"][0] < IREF_LEAST:
+            raise measure.MeasureError(f"seed {seed}, code {code}: iref {table['i(viref)'][0]:.3g} A, the dead state")
+        levels[name] = float(table["v(vref)"][0])
+        if code == 0:
+            levels["vlo"], levels["vhi"] = float(table["v(vlo)"][0]), float(table["v(vhi)"][0])
+    return levels, spent
+
+
+def mismatch(point):
+    """Worst level error at 3 sigma over the seeds (V), with its level's name, the spread of every level and the
+    CPU seconds. A seed whose operating point fails stops the bench."""
+    # At ss and -40 C seed 8 found no operating point from scratch, nor did the nominal copy at code 3 from the
+    # other benches' bias state. Code 2 starts from that state, the other nominal codes from code 2, and each seed
+    # from its nominal code.
+    before = sim.children_cpu()
+    nodes = decks.bias_probes(point.netlist)
+    start = decks.bias_guess(point, None, None, "bias_nominal")
+    middle = nodeset(preset_point(point, "bias_nominal_code2", 2, nodes, guess=start)[0], nodes)
+    guesses = {code: nodeset(preset_point(point, f"bias_nominal_code{code}", code, nodes, guess=middle)[0], nodes)
+               for code in PRESETS if code != 2}
+    guesses[2] = middle
+    spent = sim.children_cpu() - before
+    samples = {name: [] for name in LEVELS}
+    for seed in SEEDS:
+        levels, seconds = seeded_levels(point, seed, guesses)
+        spent += seconds
+        for name, value in levels.items():
+            samples[name].append(value)
+    worst, level, spread = measure.seeded_spread(samples, LEVELS)
+    return worst, level, spread, spent
+
+
 def main(point, name):
     settled = settled_current(point)
     if settled < IREF_LEAST:
@@ -254,3 +323,10 @@ def main(point, name):
     sim.note(f"pump reference loop, averaged copy: crossover {crossing / 1e6:.2f} MHz, margin {margin:.1f} deg")
     sim.figure("pump_ref_margin_deg", margin)
     sim.figure("pump_ref_crossover_mhz", crossing / 1e6)
+
+    worst, level, spread, spent = mismatch(point)
+    sim.note(f"mismatch over seeds {SEEDS.start} to {SEEDS.stop - 1}, mean and sigma in mV: "
+             + ", ".join(f"{key} {mean * 1e3:.1f} {sigma * 1e3:.2f}" for key, (mean, sigma) in spread.items()))
+    sim.note(f"worst level at 3 sigma: {level}")
+    sim.figure("tap_mismatch_mv", worst * 1e3)
+    sim.figure("mismatch_cpu_s", spent)

@@ -1,11 +1,15 @@
 import numpy as np
 
+import decks
 import measure
 import sim
 
 LOW, HIGH = 0.2, 0.5  # thresholds of below and above
 BOTTOM, TOP = 0.1, 0.6  # ramp ends
 STEP = 0.1e-3  # sweep step, V
+SEEDS = range(1, 25)  # mismatch samples
+REACH = 0.05  # seeded sweeps run this far either side of the seed's own threshold
+TRIPS = ("below_rising", "below_falling", "above_rising", "above_falling")
 
 LOADS = """
 .subckt gate in vdd
@@ -52,6 +56,17 @@ def trip_error(trips, nominal):
     return worst
 
 
+def sweep_trip(table, output, edge):
+    """Trip level of OUTPUT ('below' or 'above') on EDGE in one sweep's table, and how many trips the sweep holds.
+    Where it holds more than one, the one farthest from the output's threshold is taken."""
+    if output not in ("below", "above") or "v(vint)" not in table or f"v({output})" not in table:
+        raise measure.MeasureError(f"the sweep lacks v(vint) or v({output})")
+    order = np.arange(np.size(table["v(vint)"]), dtype=float)  # sweep index stands in for time
+    found = trip_levels(order, table["v(vint)"], table[f"v({output})"], edge, order[0], order[-1])
+    threshold = LOW if output == "below" else HIGH
+    return float(found[np.argmax(np.abs(found - threshold))]), int(found.size)
+
+
 # BENCH
 
 BIAS = """
@@ -66,14 +81,18 @@ Cvref vref_load 0 {11p*cap_scale}
 """
 
 
-def bias_levels(point):
-    """The bias's taps and the comparator's tail bias at the bias's operating point. The comparator's gates draw
-    no current at DC, so these are the levels that it sees all through the sweep. With the bias core in the
-    sweep's own solve, the Newton steps at a trip stopped on 'trouble with node xbias.vn' at tt, ff and ss at
-    -40 C once the pump reference's compensation was in, so the sweep takes them as sources."""
-    body = BIAS + ".options rshunt=1e12\n.op\n"
-    table, _ = sim.simulate(point, "win_bias", body, ["v(vlo)", "v(vhi)", "v(vbn)"])
-    return {node: float(table[f"v({node})"][0]) for node in ("vlo", "vhi", "vbn")}
+def bias_levels(point, seed=None, guess=""):
+    """The bias's taps and the comparator's tail bias at the bias's operating point, and a .nodeset card of that
+    point. The comparator's gates draw no current at DC, so these are the levels that it sees all through the sweep.
+    With the bias core in the sweep's own solve, the Newton steps at a trip stopped on 'trouble with node xbias.vn'
+    at tt, ff and ss at -40 C once the pump reference's compensation was in, so the sweep takes them as sources.
+    SEED draws a mismatch sample, and GUESS is a .nodeset card to start from."""
+    nodes = decks.bias_probes(point.netlist)
+    body = BIAS + f".options rshunt=1e12\n{guess}\n.op\n"
+    name = "win_bias" if seed is None else f"win_bias_seed{seed}"
+    table, _ = sim.simulate(point, name, body, nodes, seed=seed)
+    state = ".nodeset " + " ".join(f"{node}={table[node][0]:.6g}" for node in nodes)
+    return {node: float(table[f"v({node})"][0]) for node in ("vlo", "vhi", "vbn")}, state
 
 
 def sweep(point, name, first, last, levels):
@@ -102,8 +121,70 @@ Xwin vdd 0 vint vlo vhi vbn below above win
     return table
 
 
+def window_sweeps(point, name, seed, levels, shift=0.0):
+    """DC sweeps of vint REACH either side of vlo and vhi of LEVELS, rising then falling, in one deck with mismatch
+    sample SEED, the grid moved by SHIFT. Returns the windows as {trip: (first, last, output, edge)} and their
+    tables."""
+    windows = {"below_rising": (levels["vlo"] - REACH + shift, levels["vlo"] + REACH + shift, "below", "fall"),
+               "above_rising": (levels["vhi"] - REACH + shift, levels["vhi"] + REACH + shift, "above", "rise"),
+               "above_falling": (levels["vhi"] + REACH + shift, levels["vhi"] - REACH + shift, "above", "fall"),
+               "below_falling": (levels["vlo"] + REACH + shift, levels["vlo"] - REACH + shift, "below", "rise")}
+    sweeps = []
+    for key, (first, last, _, _) in windows.items():
+        step = STEP if last > first else -STEP
+        sweeps += [f"dc Vramp {first:.7f} {last:.7f} {step:g}", f"wrdata {name}_{key}.dat v(vint) v(below) v(above)"]
+    settings = "\n".join(sim.WRDATA_SETTINGS)
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vlo vlo 0 {levels['vlo']:.9g}
+Vhi vhi 0 {levels['vhi']:.9g}
+Vbn vbn 0 {levels['vbn']:.9g}
+Vramp ramp 0 0
+Rsource ramp vint {{12k*res_scale}}
+Cfilter vint 0 {{11p*cap_scale}}
+Xwin vdd 0 vint vlo vhi vbn below above win
+{LOADS}
+* the nominal sweep's options
+.option itl2=1000 rshunt=1e12
+.control
+{settings}
+{chr(10).join(sweeps)}
+.endc
+"""
+    path = sim.deck(point, name, body, None, seed=seed)
+    for key in windows:
+        point.folder.joinpath(f"{name}_{key}.dat").unlink(missing_ok=True)
+    sim.run(path)
+    return windows, {key: sim.read(point.folder / f"{name}_{key}.dat") for key in windows}
+
+
+def seeded_trips(point, seed, guess):
+    """The four trip levels with mismatch sample SEED in both the bias and the comparators. The bias's operating
+    point starts from GUESS, a .nodeset card. A trip that is not inside its window fails the bench."""
+    levels, _ = bias_levels(point, seed, guess)
+    try:
+        windows, tables = window_sweeps(point, f"win_seed{seed}", seed, levels)
+    except sim.SimulationError as error:
+        # About one seed in 24 loses a trip or a window's first operating point in the solver, at a point that
+        # lands differently on a grid moved by half a step, as the hold bench reruns a deck at a shorter step. Both
+        # decks draw the same sample, and a second failure fails the bench.
+        sim.note(f"seed {seed}: {error}; swept again on a grid moved by half a step")
+        windows, tables = window_sweeps(point, f"win_seed{seed}_moved", seed, levels, STEP / 2)
+
+    trips = {}
+    for key, (first, last, output, edge) in windows.items():
+        try:
+            trips[key], count = sweep_trip(tables[key], output, edge)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"seed {seed}, {key}: no trip from {first * 1e3:.1f} to {last * 1e3:.1f} mV "
+                                       f"({error})") from None
+        if count > 1:
+            sim.note(f"seed {seed}, {key}: {count} trips, the one farthest from its threshold taken")
+    return trips
+
+
 def main(point, name):
-    levels = bias_levels(point)
+    levels, guess = bias_levels(point)
     up = sweep(point, "win_up", BOTTOM, TOP, levels)
     down = sweep(point, "win_down", TOP, BOTTOM, levels)
     trips = {}
@@ -119,3 +200,17 @@ def main(point, name):
     for key in ("below_rising", "below_falling", "above_rising", "above_falling"):
         sim.figure(f"trip_{key}_mv", trips[key][0] * 1e3)
     sim.figure("trip_error_mv", trip_error(trips, nominal) * 1e3)
+
+    # Seed 8 found no bias operating point from scratch at ss and -40 C, so every seed starts from the nominal one.
+    before = sim.children_cpu()
+    samples = {key: [] for key in TRIPS}
+    for seed in SEEDS:
+        for key, level in seeded_trips(point, seed, guess).items():
+            samples[key].append(level)
+    thresholds = {key: LOW if key.startswith("below") else HIGH for key in TRIPS}
+    worst, trip, spread = measure.seeded_spread(samples, thresholds)
+    sim.note(f"mismatch over seeds {SEEDS.start} to {SEEDS.stop - 1}, mean and sigma in mV: "
+             + ", ".join(f"{key} {mean * 1e3:.1f} {sigma * 1e3:.2f}" for key, (mean, sigma) in spread.items()))
+    sim.note(f"worst trip at 3 sigma: {trip}")
+    sim.figure("trip_mismatch_mv", worst * 1e3)
+    sim.figure("mismatch_cpu_s", sim.children_cpu() - before)

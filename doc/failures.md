@@ -29,6 +29,23 @@ simulations.
   at DC) and sweeps the comparator with them as sources, with `rshunt=1e12` and 1000 iterations a point. It runs at
   all twelve corner, temperature and supply ends and at both passive ends (signoff sim, outside CI), at about a
   quarter of the CPU.
+- **The seeded window sweeps lose an operating point or a trip at about one seed in 24.** Each seed sweeps vint 50 mV
+  either side of its own vlo and vhi, rising and falling. Most trips end in gmin stepping after the sweep's 1000
+  iterations, and while vint is far above vlo the lower comparator's input device is off and its mirror node floats,
+  so operating points found from scratch there are fragile. Which seed fails moves with the last digit of a window's
+  end: seed 6 failed at its lower trip at ff with the ends written to 1 uV, and passed with them written to 0.1 uV.
+  Whole ramps from 0.1 and 0.6 V, as in the nominal sweep, cost as much and failed at the upper trip of seed 23 at
+  ff, so the windows stay. With `itl2=100` the windows ran three times as fast at tt, but seed 10's lower trip then
+  failed. A seed whose deck fails is now swept once more on a grid moved by half a step, with the same draws, and a
+  second failure fails the bench. At tt, ss and ff no seed needs it. At ss and -40 C four of the first nine seeds
+  needed it and seed 9 failed twice, so that crossing stays open for this bench.
+- **Seeded bias operating points failed at ss and -40 C.** From scratch, seed 8 found no operating point in both the
+  bias bench's averaged copy and the window bench's bias. The nominal averaged copy at code 3 failed there too, even
+  from the bias state that the other benches use, but converged from its own operating point at code 2. One .nodeset
+  of that bias state for all five codes made seed 9 fail at ff, so each code now has its own deck, which starts from
+  the nominal operating point at that code, and the seeded part fell from 35 to 46 CPU s a corner to about 8 to 14.
+  Seed 8 still fails at code 2 at ss and -40 C, although a 3 us transient of the same seeded copy from 0 V settles to
+  a normal working point (vref 0.357 V, iref 4.79 uA), so this is the solver and not the design.
 
 ## Bias and reference
 
@@ -40,7 +57,13 @@ simulations.
   It was rebalanced for zero temperature coefficient, and all five points now lie within 12.7 mV.
 - **Reference mismatch.** Over 20 seeds at tt the first cut gave an iref sigma of 31% and a vhi sigma of 77 mV,
   because the PMOS mirrors ran in weak inversion. Longer, wider mirrors bring them to 7.7% and 36 mV. The vhi figure
-  is still over the 20 mV budget and stays listed in `signoff/pending`.
+  is still over the 20 mV budget and stays listed in `signoff/pending`. The seeded row on the bias bench (seeds 1 to
+  24, operating points of the averaged copy) gives vhi sigmas of 39.3 mV at tt, 36.0 mV at ss and 42.0 mV at ff, and
+  every tap's sigma is 7 to 9% of its level, so the error is in the common reference level. One-sigma shifts of each
+  device alone at tt add up to 35.4 mV on vhi in root sum of squares, led by the core's PMOS mirror N4 (23 mV), its
+  copy N12 (16 mV), the core's N1 (14 mV) and N3 (8 mV). The threshold amplifier's pair and mirror (Na2 to Na5) add 5
+  to 8 mV each. The fix is matching in the core and its copy first (schematic, commit adbe8d4, `signoff sim` and
+  scratch operating points outside CI).
 - **The pump reference's loop had 13 deg of margin at ff.** Its amplifier (Nv1 to Nv5) drives vo, which reaches vx2
   through Nv8, Nv9 and Nv6, and both vo (its output resistance against about 35 fF) and vx2 (20 pF) integrate above a
   few hundred kHz. In an ac run of the averaged copy, broken at Nv3's gate, the loop crossed over at 25.7 MHz with
