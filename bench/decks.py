@@ -214,10 +214,9 @@ Nload iref iref 0 0 nmos_lvt nfin=30 l=84n
     return ".ic " + " ".join(pairs), seconds
 
 
-def start_state(point, band, vctrl, prefix, instances):
-    """.ic card that puts the bias (and the ring's converter when "xvco" is listed) of the instances under PREFIX
-    (such as "xcore.") at their operating point, with the filter at VCTRL, and clears the PFD's flops when "xpfd"
-    is listed; the clamps that hold those analog nodes through the first HOLD follow it."""
+def operating_point(point, band, vctrl, instances):
+    """(node, volts) of the bias (and of the ring's converter when "xvco" is listed) at the operating point of
+    bias_at_dc, with the filter at VCTRL and the ring held at a kick."""
     nodes = [f"{instance}.{node}" for instance in instances if instance in ANALOG
              for node in inner_nodes(point.netlist, ANALOG[instance]) if (instance, node) not in RING_KICK]
     nodes += list(BIAS_NETS) * ("xbias" in instances)
@@ -233,13 +232,26 @@ xvco vdd 0 vctrl vbn band3 band2 band1 band0 osc 0 vco
 .op
 """
     table, _ = sim.simulate(point, "start_op", body, [f"v({node})" for node in nodes])
-    pairs = [(f"{prefix}{node}", f"{table[f'v({node})'][0]:.6g}") for node in nodes]
+    return [(node, f"{table[f'v({node})'][0]:.6g}") for node in nodes]
+
+
+def start_state(point, band, vctrl, prefix, instances):
+    """.ic card that puts the bias (and the ring's converter when "xvco" is listed) of the instances under PREFIX
+    (such as "xcore.") at their operating point, with the filter at VCTRL, and clears the PFD's flops when "xpfd"
+    is listed; the clamps that hold those analog nodes through the first HOLD follow it."""
+    pairs = [(f"{prefix}{node}", value) for node, value in operating_point(point, band, vctrl, instances)]
     pairs += [(node, f"{vctrl:.6g}") for node in ("vctrl", "vint")]  # brought out of the core to the bench
+    return state_card(pairs, prefix if "xpfd" in instances else None)
+
+
+def state_card(pairs, pfd_prefix=None):
+    """.ic card of the (node, volts) PAIRS and vdd, with the PFD's flops cleared under PFD_PREFIX unless it is None,
+    and the clamps that hold PAIRS through the first HOLD."""
     held = clamps(pairs)
     # under uic a capacitor to a supply that is not listed starts as if the supply were at 0 V
-    pairs.append(("vdd", "{vdd}"))
-    if "xpfd" in instances:
-        pairs += [(f"{prefix}xpfd.{node}", "{vdd}" if high else "0") for node, high in PFD_CLEARED.items()]
+    pairs = pairs + [("vdd", "{vdd}")]
+    if pfd_prefix is not None:
+        pairs += [(f"{pfd_prefix}xpfd.{node}", "{vdd}" if high else "0") for node, high in PFD_CLEARED.items()]
     return ".ic " + " ".join(f"v({node})={value}" for node, value in pairs) + "\n" + held
 
 

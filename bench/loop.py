@@ -18,7 +18,7 @@ from decks import (
     PRESET_LEAD, PRESET_TAP, PROBE_RELEASE, RELEASE, RING_KICK, S, SCALES, STEP_BENCH, STEP_DELAY, SWITCHED, TREF,
     TRIM, WARMUP, bias_at_dc, bias_state, bits, choose_band, clamps, core_deck, divider, edges_of,
     filter_capacitors, fit, holds, inner_nodes, judge_settle, levels, model_run, model_steps, only, oscillator,
-    release, response, search_band, sources, spur, start_state, tied)
+    operating_point, release, response, search_band, sources, spur, start_state, state_card, tied)
 from compare import (
     CYCLES, CYCLES_RELEASE, EDGES_RELEASE, MODEL_RING_TOLERANCE, SETTLED_SHARE, WINDOW, compare_cycles, cycles_record, fitted_oscillator,
     settled_at, step_error_pct, write_record)
@@ -67,12 +67,14 @@ xpreset vdd 0 vctrl vint vref preset_en vctrl_en preset
     return {node: float(table[f"v({node})"][0]) for node in nodes}, seconds
 
 
-def clocked_state(point, band, vctrl, preset, name):
+def clocked_state(point, band, vctrl, preset, name, prefix="", ring=False):
     """.ic card and clamps of the bias, pump, preset, comparators and filter as they run with the bias clock, at
     the phase that a run whose clock first rises at CLOCK_LEAD has at t = 0. The cells run alone for STATE_CYCLES
     from the operating point of bias_at_dc, the pump off and the filter held at VCTRL by bench clamps, with the
     preset buffer on when PRESET, and then takes the preset's own state from preset_state; fails unless the last
-    two samples of every node outside the preset agree within STATE_DRIFT."""
+    two samples of every node outside the preset agree within STATE_DRIFT. Every node but the filter's two bench
+    nodes goes under PREFIX (such as "xcore."), and with RING the card also holds the ring's converter at its
+    operating point at VCTRL."""
     nodes = [f"{instance}.{node}" for instance, cell in CLOCKED.items() for node in inner_nodes(point.netlist, cell)]
     nodes += list(BIAS_NETS) + ["vctrl", "vint"]
     stop = STATE_CYCLES * TREF + 10e-12
@@ -81,6 +83,8 @@ def clocked_state(point, band, vctrl, preset, name):
     chosen = only(levels(band, {"cp_en": 0, "preset_en": int(preset), "vctrl_en": int(preset)}),
                   ("trim4", "trim3", "trim2", "trim1", "trim0", "cp_en", "force_up", "preset_en", "vctrl_en",
                    "sel2", "sel1", "sel0"))
+    dc = operating_point(point, band, vctrl, ("xbias", "xvco") if ring else ("xbias",))
+    bias = [pair for pair in dc if not pair[0].startswith("xvco.")]
     body = f"""
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
@@ -94,7 +98,7 @@ xcp vdd 0 upb dn vctrl iref trim4 trim3 trim2 trim1 trim0 cp_en force_up cp
 xlpf vctrl vint 0 lpf
 xpreset vdd 0 vctrl vint vref preset_en vctrl_en preset
 xwin vdd 0 vint vlo vhi vbn below above win
-{start_state(point, band, vctrl, "", ("xbias",))}
+{state_card(bias + [(node, f"{vctrl:.6g}") for node in ("vctrl", "vint")])}
 {held}
 .options method=gear
 .tran 10p {stop:.6e} 0 10p uic
@@ -113,11 +117,9 @@ xwin vdd 0 vint vlo vhi vbn below above win
         held_op, spent = preset_state(point, found["vref"], f"{name}_preset")
         found.update(held_op)
         seconds += spent
-    pairs = [(node, f"{value:.6g}") for node, value in found.items()]
-    clamped = clamps(pairs)
-    pairs.append(("vdd", "{vdd}"))
-    pairs += [(f"xpfd.{node}", "{vdd}" if high else "0") for node, high in PFD_CLEARED.items()]
-    return ".ic " + " ".join(f"v({node})={value}" for node, value in pairs) + "\n" + clamped, seconds
+    pairs = [(node if node in ("vctrl", "vint") else f"{prefix}{node}", f"{value:.6g}") for node, value in found.items()]
+    pairs += [(f"{prefix}{node}", value) for node, value in dc if node.startswith("xvco.")]
+    return state_card(pairs, prefix), seconds
 
 
 # SETTLING RUN: transistor phase detector, pump, filter, bias; fitted oscillator and divider
@@ -330,9 +332,21 @@ def cycles(point, band, state):
             return plan["edges"][-1] + CYCLES_TAIL, [f"alter vcp_en dc = {point.vdd:.6g}"]
         return None
 
-    table, seconds = sim.simulate_paused(point, "cycles", body, list(CYCLE_PROBES), ["v(xcore.fb)", "v(xcore.osc)"],
+    table, seconds = sim.simulate_paused(point, "cycles", body, list(CYCLE_PROBES) + ["v(xcore.iref)"],
+                                         ["v(xcore.fb)", "v(xcore.osc)"],
                                          FIRST_LOOK, next_pause, includes=CORE_INCLUDES)
     return table, seconds, plan
+
+
+def reference_levels(table, vdd, since):
+    """The core's pump reference (iref) at each reference edge after SINCE, as the cycles run left it."""
+    for name in ("v(ref)", "v(xcore.iref)"):
+        if name not in table:
+            raise measure.MeasureError(f"the cycles run lacks {name}")
+    ref = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise", start=since)
+    if ref.size == 0:
+        raise measure.MeasureError("no reference edge after the pump came on")
+    return np.interp(ref, table["time"], table["v(xcore.iref)"])
 
 
 def judge_cycles(table, vdd, capacitors, since=0.0):
@@ -429,9 +443,15 @@ def main(point, name):
 
     # TEN CYCLES ON THE WHOLE CORE
     capacitors = filter_capacitors(point.netlist, point.params["cap_scale"])
-    core = start_state(point, band, vlock, "xcore.", ("xbias", "xcp", "xpreset", "xwin", "xvco", "xpfd"))
+    # The core's bias is clocked by ref, which stays low from t = 0 until the edge that clears the PFD, so its state
+    # is the one taken in the low half of the bias clock, as the settling run's. The switched capacitor then misses
+    # about two charges before that edge, against the 60 mV that bias_at_dc's state put on iref.
+    core, spent_state = clocked_state(point, band, vlock, False, "state_cycles", "xcore.", ring=True)
     table, spent_cycles, plan = cycles(point, band, core)
+    spent_cycles += spent_state
     counted = judge_cycles(table, point.vdd, capacitors, plan["pump"])
+    sim.note("pump reference at the cycles' reference edges: "
+             f"{[round(level * 1e3, 1) for level in reference_levels(table, point.vdd, plan['pump'])]} mV")
     sim.note(f"ring in the core {plan['frequency'] / 1e9:.4f} GHz at {vlock:.4f} V, "
              f"{(plan['frequency'] / target - 1) * 100:+.2f}% from the fit, fb's first edge at {plan['first'] * 1e9:.3f} ns")
     sim.note(f"transistor cycles: {counted}")
