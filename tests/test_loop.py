@@ -662,3 +662,69 @@ def test_core_deck_puts_the_cycles_options_before_the_analysis():
     lines = loop.core_deck(0, 4e-9, "0", 50e-9, "", options=loop.CYCLES_OPTIONS).strip().splitlines()
     assert lines[-2:] == [f".options {loop.CYCLES_OPTIONS}", ".tran 1p 5e-08 0 2p uic"]
     assert ".options" not in loop.core_deck(0, 4e-9, "0", 50e-9, "")
+
+
+# CLOCKED START OF THE TRANSISTOR CYCLES
+
+def clocked_card(monkeypatch, prefix, ring, drift=0.0):
+    """clocked_state against stand-ins: one inner node a cell, every node at 0.3 V (iref 0.28 V) at the last
+    sample and DRIFT lower a cycle before, and a ring converter node at 0.41 V in the operating point."""
+    monkeypatch.setattr(loop, "inner_nodes", lambda netlist, cell: ["inner"])
+    asked = []
+
+    def operating_point(point, band, vctrl, instances):
+        asked.append(instances)
+        return [("xbias.inner", "0.25"), ("iref", "0.26")] + [("xvco.inner", "0.41")] * ("xvco" in instances)
+
+    def simulate(point, name, body, probes, **options):
+        t = np.array([0.0, (loop.STATE_CYCLES - 1) * TREF, loop.STATE_CYCLES * TREF + 10e-12])
+        table = {"time": t}
+        for probe in probes:
+            level = 0.28 if probe == "v(iref)" else 0.3
+            table[probe] = np.array([level, level - drift, level])
+        return table, 2.0
+
+    monkeypatch.setattr(loop, "operating_point", operating_point)
+    monkeypatch.setattr(loop.sim, "simulate", simulate)
+    card, seconds = loop.clocked_state(SimpleNamespace(netlist=None), 0, 0.33, False, "state", prefix, ring)
+    return card, asked
+
+
+def test_clocked_state_under_the_core_keeps_the_filter_on_the_bench(monkeypatch):
+    card, asked = clocked_card(monkeypatch, "xcore.", True)
+    start = card.splitlines()[0].split()
+    assert asked == [("xbias", "xvco")]
+    assert "v(xcore.iref)=0.28" in start and "v(xcore.xbias.inner)=0.3" in start and "v(xcore.xlpf.inner)=0.3" in start
+    assert "v(vctrl)=0.3" in start and "v(vint)=0.3" in start and "v(vdd)={vdd}" in start
+    assert "v(xcore.xvco.inner)=0.41" in start and "v(xcore.xpfd.qu)=0" in start and "v(xcore.xpfd.rstb)={vdd}" in start
+    assert not any(pair.startswith(("v(iref)", "v(xbias.", "v(xpfd.", "v(xcore.vctrl)")) for pair in start)
+    assert "bhold0 xcore.xbias.inner 0" in card and " xcore.xvco.inner 0 " in card
+
+
+def test_clocked_state_for_the_settling_run_has_no_ring_or_prefix(monkeypatch):
+    card, asked = clocked_card(monkeypatch, "", False)
+    start = card.splitlines()[0].split()
+    assert asked == [("xbias",)]
+    assert "v(iref)=0.28" in start and "v(xpfd.qu)=0" in start
+    assert not any("xvco" in pair or "xcore" in pair for pair in start)
+
+
+def test_clocked_state_fails_while_a_node_still_moves(monkeypatch):
+    with pytest.raises(measure.MeasureError):
+        clocked_card(monkeypatch, "xcore.", True, drift=2e-3)
+
+
+def test_reference_levels_at_each_edge_after_the_pump():
+    table = cycles_table()
+    table["v(xcore.iref)"] = 0.25 + 1e-3 * table["time"] / TREF  # 1 mV a reference period
+    ref = measure.crossings(table["time"], table["v(ref)"], VDD / 2, "rise")
+    levels = loop.reference_levels(table, VDD, ref[2] - 1e-9)
+    assert levels.size == ref.size - 2
+    assert levels == pytest.approx(0.25 + 1e-3 * ref[2:] / TREF, abs=1e-6)
+    del table["v(xcore.iref)"]
+    with pytest.raises(measure.MeasureError):
+        loop.reference_levels(table, VDD, 0.0)
+    table = cycles_table()
+    table["v(xcore.iref)"] = np.full_like(table["time"], 0.25)
+    with pytest.raises(measure.MeasureError):
+        loop.reference_levels(table, VDD, table["time"][-1])
