@@ -4,7 +4,7 @@ import numpy as np
 
 import measure
 import sim
-from decks import N, P, TREF, TRIM, edges_of, model_run
+from decks import HOLD, N, P, TREF, TRIM, edges_of, model_run
 from fitted import Fitted, fit
 
 
@@ -115,14 +115,15 @@ def read_record(path, names=RECORD):
 
 def cycles_record(table, vdd, plan, band, temp):
     """The transistor cycles' edges and state, for the model: fb's first edge, the ring's frequency before it,
-    the time the pump came on, and every reference and fb edge after the counters' release."""
+    the time the pump came on, every reference edge after the start's clamps let go (the bias clock's, then the
+    placed ones) and every fb edge after the counters' release."""
     for name in ("v(ref)", "v(xcore.fb)"):
         if name not in table:
             raise measure.MeasureError(f"the cycles run lacks {name}")
     t = table["time"]
     return {"band": band, "temp": temp, "vdd": vdd, "first": plan["first"], "frequency": plan["frequency"],
             "pump": plan["pump"],
-            "ref": measure.crossings(t, table["v(ref)"], vdd / 2, "rise", start=plan["first"]),
+            "ref": measure.crossings(t, table["v(ref)"], vdd / 2, "rise", start=HOLD),
             "fb": measure.crossings(t, table["v(xcore.fb)"], vdd / 2, "rise", start=CYCLES_RELEASE)}
 
 

@@ -67,9 +67,9 @@ xpreset vdd 0 vctrl vint vref preset_en vctrl_en preset
     return {node: float(table[f"v({node})"][0]) for node in nodes}, seconds
 
 
-def clocked_state(point, band, vctrl, preset, name, prefix="", ring=False):
+def clocked_state(point, band, vctrl, preset, name, prefix="", ring=False, lead=None):
     """.ic card and clamps of the bias, pump, preset, comparators and filter as they run with the bias clock, at
-    the phase that a run whose clock first rises at CLOCK_LEAD has at t = 0. The cells run alone for STATE_CYCLES
+    the phase that a run whose clock first rises at LEAD (CLOCK_LEAD unless given) has at t = 0. The cells run alone for STATE_CYCLES
     from the operating point of bias_at_dc, the pump off and the filter held at VCTRL by bench clamps, with the
     preset buffer on when PRESET, and then takes the preset's own state from preset_state; fails unless the last
     two samples of every node outside the preset agree within STATE_DRIFT. Every node but the filter's two bench
@@ -78,6 +78,9 @@ def clocked_state(point, band, vctrl, preset, name, prefix="", ring=False):
     nodes = [f"{instance}.{node}" for instance, cell in CLOCKED.items() for node in inner_nodes(point.netlist, cell)]
     nodes += list(BIAS_NETS) + ["vctrl", "vint"]
     stop = STATE_CYCLES * TREF + 10e-12
+    lead = CLOCK_LEAD if lead is None else lead
+    if not 0 < lead < TREF / 2:
+        raise measure.MeasureError("the state must be taken while the bias clock is low")
     held = "\n".join(f"bkeep{index} {node} 0 i='(v({node}) - {vctrl:.6g}) * {HOLD_CONDUCTANCE:g}'"
                      for index, node in enumerate(("vctrl", "vint")))
     chosen = only(levels(band, {"cp_en": 0, "preset_en": int(preset), "vctrl_en": int(preset)}),
@@ -88,7 +91,7 @@ def clocked_state(point, band, vctrl, preset, name, prefix="", ring=False):
     body = f"""
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
-vclockin clockin 0 pulse(0 {{vdd}} {CLOCK_LEAD} 15p 15p {TREF / 2 - 15e-12} {TREF})
+vclockin clockin 0 pulse(0 {{vdd}} {lead} 15p 15p {TREF / 2 - 15e-12} {TREF})
 xclockdrv vdrv 0 clockin clock clkdrv
 {sources(chosen)}
 vupb upb 0 {{vdd}}
@@ -268,7 +271,12 @@ CYCLE_PROBES = ("v(ref)", "v(xcore.fb)", "v(xcore.osc)", "v(vint)", "v(vctrl)", 
 
 FIRST_LOOK = CYCLES_RELEASE + 2e-9  # fb's first edge comes about 3.5 ns after the counters' release
 LOOK_STEP = 0.25e-9
-CLEAR_DELAY = 0.2e-9  # a reference edge this long after the pause clears the PFD, which fb's first edge has set
+# The core's bias is clocked by ref. Left silent until fb's first edge, ref starved the pump reference's switched
+# capacitor for two cycles, and iref fell 9.5 mV from its clocked state at tt before the pump came on. So ref
+# carries the bias clock of the cycles' own state until the first look for fb. Its last edge sets UP ahead of fb's
+# first edge, which then clears the PFD, and the bias misses one charge before the first placed edge.
+CYCLES_LEAD = 1.5e-9  # the state is taken half a nanosecond after the clock falls
+PFD_CLEARED_BEFORE = 0.1e-9  # least time from the last bias clock edge to fb's first edge
 PUMP_DELAY = 0.6e-9
 RING_FROM = HOLD + 2e-9  # the ring's frequency is taken from here to fb's first edge
 CYCLES_STOP = CYCLES_RELEASE + 20e-9 + (CYCLES + 2) * TREF  # the run ends at its last pause, long before this
@@ -295,19 +303,33 @@ def placed_reference(first, frequency, driver_delay=DRIVER_DELAY):
     return np.array(edges)
 
 
-def reference_wave(clear, edges):
-    """PWL points of the reference source: the clearing edge, then EDGES, each held high for half a period."""
+def bias_clock_edges(lead=CYCLES_LEAD, before=FIRST_LOOK):
+    """Rising edges of the bias clock that ref carries until the first look for fb: LEAD and every period after,
+    up to BEFORE."""
+    return lead + TREF * np.arange(int(np.ceil((before - lead) / TREF)))
+
+
+def reference_wave(edges):
+    """PWL points of the reference source, rising at each of EDGES and high for half a period or until the next
+    edge's half-way point."""
     points = [(0.0, 0.0)]
-    for edge, high in [(clear, TREF / 4)] + [(edge, TREF / 2) for edge in edges]:
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or edges.size == 0 or np.any(np.diff(edges) <= 30e-12) or edges[0] <= 0:
+        raise measure.MeasureError("the reference edges must rise in time after t = 0")
+    for edge, after in zip(edges, np.append(edges[1:], np.inf)):
+        high = min(TREF / 2, (after - edge) / 2)
         points += [(edge, 0.0), (edge + 15e-12, 1.0), (edge + high, 1.0), (edge + high + 15e-12, 0.0)]
     return points
 
 
 def cycles(point, band, state):
-    """Ten reference cycles on the whole core. The pump stays off and the reference silent until fb's first edge
-    after the counters' release; then an edge clears the PFD, the pump comes on, and the reference takes the edges
-    that placed_reference gives from that fb edge and the ring's frequency so far."""
-    body = core_deck(band, CYCLES_RELEASE, "pwl(0 0 1 0)", CYCLES_STOP, state, {"cp_en": 0}, CYCLES_OPTIONS)
+    """Ten reference cycles on the whole core. The pump stays off until fb's first edge after the counters'
+    release, and ref carries the bias clock of STATE (bias_clock_edges) until the first look for it, which also
+    leaves the PFD cleared by that fb edge. Then the pump comes on and the reference takes the edges that
+    placed_reference gives from that fb edge and the ring's frequency so far."""
+    clock = bias_clock_edges()
+    wave = " ".join(f"{time:.6e} {value * point.vdd:.6g}" for time, value in reference_wave(clock))
+    body = core_deck(band, CYCLES_RELEASE, f"pwl({wave})", CYCLES_STOP, state, {"cp_en": 0}, CYCLES_OPTIONS)
     plan = {}
 
     def next_pause(table):
@@ -321,10 +343,13 @@ def cycles(point, band, state):
             osc = measure.crossings(table["time"], table["v(xcore.osc)"], point.vdd / 2, "rise", start=RING_FROM)
             if osc.size < N:
                 raise measure.MeasureError(f"only {osc.size} ring edges before fb's first edge")
+            if not clock[-1] < fb[0] - PFD_CLEARED_BEFORE:
+                raise measure.MeasureError(f"fb's first edge at {fb[0] * 1e9:.3f} ns does not follow the bias clock's "
+                                           f"last edge at {clock[-1] * 1e9:.3f} ns, so it leaves the PFD set")
             plan["frequency"] = (osc.size - 1) / (osc[-1] - osc[0])
             plan["edges"] = placed_reference(fb[0], plan["frequency"])
             plan["first"] = fb[0]
-            wave = reference_wave(now + CLEAR_DELAY, plan["edges"])
+            wave = reference_wave(np.append(clock, plan["edges"]))
             levels_text = " ".join(f"{time:.6e} {value * point.vdd:.6g}" for time, value in wave)
             return now + PUMP_DELAY, [f"alter @vrefin[pwl] = [ {levels_text} ]"]
         if "pump" not in plan:
@@ -443,10 +468,7 @@ def main(point, name):
 
     # TEN CYCLES ON THE WHOLE CORE
     capacitors = filter_capacitors(point.netlist, point.params["cap_scale"])
-    # The core's bias is clocked by ref, which stays low from t = 0 until the edge that clears the PFD, so its state
-    # is the one taken in the low half of the bias clock, as the settling run's. The switched capacitor then misses
-    # about two charges before that edge, against the 60 mV that bias_at_dc's state put on iref.
-    core, spent_state = clocked_state(point, band, vlock, False, "state_cycles", "xcore.", ring=True)
+    core, spent_state = clocked_state(point, band, vlock, False, "state_cycles", "xcore.", ring=True, lead=CYCLES_LEAD)
     table, spent_cycles, plan = cycles(point, band, core)
     spent_cycles += spent_state
     counted = judge_cycles(table, point.vdd, capacitors, plan["pump"])

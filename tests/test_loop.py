@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -594,13 +595,23 @@ def test_placed_reference_garbled_input_fails(first, frequency):
         loop.placed_reference(first, frequency)
 
 
-def test_reference_wave_rises_at_the_clearing_edge_and_each_placed_edge():
-    edges = np.array([16e-9, 20e-9])
-    points = loop.reference_wave(12e-9, edges)
-    t, v = np.array(points).T
-    rises = measure.crossings(t, v, 0.5, "rise")
-    assert np.allclose(rises, [12e-9 + 7.5e-12, 16e-9 + 7.5e-12, 20e-9 + 7.5e-12])
+def test_reference_wave_rises_at_each_edge_and_falls_before_the_next():
+    edges = np.array([1.5e-9, 5.5e-9, 11.3e-9, 15.3e-9])
+    t, v = np.array(loop.reference_wave(edges)).T
+    assert np.allclose(measure.crossings(t, v, 0.5, "rise"), edges + 7.5e-12)
+    assert np.allclose(measure.crossings(t, v, 0.5, "fall"), edges + TREF / 2 + 7.5e-12)
     assert np.all(np.diff(t) >= 0)
+    t, v = np.array(loop.reference_wave([8e-9, 9e-9])).T
+    assert np.allclose(measure.crossings(t, v, 0.5, "fall"), [8.5e-9 + 7.5e-12, 9e-9 + TREF / 2 + 7.5e-12])
+    for garbled in ([], [2e-9, 1e-9], [0.0, 4e-9]):
+        with pytest.raises(measure.MeasureError):
+            loop.reference_wave(garbled)
+
+
+def test_bias_clock_runs_in_the_state_phase_until_the_first_look():
+    assert loop.bias_clock_edges() == pytest.approx([1.5e-9, 5.5e-9])
+    assert loop.bias_clock_edges(1e-9, 9.5e-9) == pytest.approx([1e-9, 5e-9, 9e-9])
+    assert loop.bias_clock_edges()[-1] < loop.FIRST_LOOK
 
 
 def test_state_samples_interpolate_each_node():
@@ -648,6 +659,22 @@ def test_cycles_end_just_past_the_last_reference_edge(monkeypatch):
     assert loop.DRIVER_DELAY + 7.5e-12 < loop.CYCLES_TAIL < TREF / 4
     assert seen["commands"][-1] == f"alter vcp_en dc = {VDD:.6g}"
     assert plan["pump"] < plan["edges"][0] - TREF / 4
+
+
+def test_cycles_clock_the_bias_on_ref_until_fb_then_place_the_edges(monkeypatch):
+    seen, plan = paused_cycles(monkeypatch, 7.34e-9)
+    source = re.search(r"(?m)^vrefin refin 0 pwl\((.*)\)$", seen["body"])
+    t, v = np.array(source[1].split(), float).reshape(-1, 2).T
+    assert np.allclose(measure.crossings(t, v, VDD / 2, "rise"), loop.bias_clock_edges() + 7.5e-12)
+    replaced = re.search(r"alter @vrefin\[pwl\] = \[ (.*) \]", seen["commands"][0])
+    t, v = np.array(replaced[1].split(), float).reshape(-1, 2).T
+    rises = measure.crossings(t, v, VDD / 2, "rise") - 7.5e-12
+    assert np.allclose(rises, np.append(loop.bias_clock_edges(), plan["edges"]))
+
+
+def test_cycles_fail_when_fb_comes_before_the_bias_clock_stops(monkeypatch):
+    with pytest.raises(measure.MeasureError):
+        paused_cycles(monkeypatch, loop.bias_clock_edges()[-1] + 0.05e-9)
 
 
 def test_cycles_look_for_fb_in_steps_and_fail_without_it(monkeypatch):

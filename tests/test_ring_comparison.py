@@ -107,7 +107,7 @@ def test_cycles_record_from_a_table():
     table = {"time": t, "v(ref)": wave([5e-9] + ref_edges), "v(xcore.fb)": wave(fb_edges)}
     plan = {"first": 8.7e-9, "frequency": 4.75e9, "pump": 9.3e-9}
     record = compare.cycles_record(table, VDD, plan, 2, 25.0)
-    assert record["ref"] == pytest.approx(ref_edges, abs=2e-12) and record["fb"] == pytest.approx(fb_edges[1:], abs=2e-12)
+    assert record["ref"] == pytest.approx([5e-9] + ref_edges, abs=2e-12) and record["fb"] == pytest.approx(fb_edges[1:], abs=2e-12)
     assert record["pump"] == 9.3e-9 and record["band"] == 2
     with pytest.raises(measure.MeasureError):
         compare.cycles_record({"time": t, "v(ref)": table["v(ref)"]}, VDD, plan, 2, 25.0)
@@ -140,7 +140,7 @@ def made(tmp_path_factory):
     _, fb, _ = compare.model_edges(folder, "made_probe", TYPICAL, band, 25.0, VDD, vstart, pump_on=never, stop=never)
     placed = loop.placed_reference(fb[0], frequency, driver_delay=0.0)
     pump = fb[0] + 0.85e-9
-    ref, fb_edges, _ = compare.model_edges(folder, "made", TYPICAL, band, 25.0, VDD, vstart, [fb[0] + 0.45e-9, *placed], pump,
+    ref, fb_edges, _ = compare.model_edges(folder, "made", TYPICAL, band, 25.0, VDD, vstart, [fb[0] - 5.9e-9, fb[0] - 1.9e-9, *placed], pump,
                                         placed[-1] + TREF / 2)
     record = {"band": band, "temp": 25.0, "vdd": VDD, "first": fb[0], "frequency": frequency, "pump": pump, "ref": ref,
               "fb": fb_edges}
