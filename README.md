@@ -332,15 +332,20 @@ specification at every corner, in the `loop` bench, at N = 19:
    the error moves less than 10 ps over them. ngspice runs the deck in pipe mode and pauses every 8 reference
    cycles. Once this test first holds on edges after the step, the run goes on for 16 more cycles, the spur's window,
    and stops. It never runs past 400 cycles.
-2. **Ten transistor cycles.** The whole `pll_core` starts at the fitted lock voltage, with the bias and the ring's
-   converter at their operating point. Under uic the FinFETs' internal nodes start at 0 V whatever the `.ic` says,
-   and their first charge kicks the bias, so 100 Ohm bench clamps hold every node of the start state for the first
-   nanosecond and then let go, before the counters are released at 4 ns. The pump stays off and the reference
-   silent until fb's first edge. ngspice runs the deck in pipe mode and pauses every 0.25 ns from 6 ns. At the pause
-   after fb's first edge the bench places the reference from that edge and the ring's frequency since 3 ns, and
-   alters the reference source: one edge 0.2 ns later clears the PFD, the pump comes on 0.6 ns after the pause, and
-   eleven edges one period apart follow, which put fb 40 ps late at the middle of the first five cycles and 40 ps
-   early at the middle of the last five for a ring that keeps its frequency. There is no separate pump-off run. Each
+2. **Ten transistor cycles.** The whole `pll_core` starts at the fitted lock voltage. The bias, pump, preset,
+   comparators and filter start from their clocked state at that voltage (the state run of the settling run, with
+   the filter held there and the pump off, sampled 0.5 ns after a fall of the bias clock), and the ring's converter
+   from its operating point. Under uic the FinFETs' internal nodes start at 0 V whatever the `.ic` says, and their
+   first charge kicks the bias, so 100 Ohm bench clamps hold every node of the start state for the first
+   nanosecond and then let go, before the counters are released at 4 ns. The core's bias is clocked by ref, so ref
+   carries that state's clock (edges at 1.5 and 5.5 ns) until the first look for fb, and the pump stays off. The
+   last of these edges sets UP, and fb's first edge then clears the PFD. ngspice runs the deck in pipe mode and
+   pauses every 0.25 ns from 6 ns. At the pause after fb's first edge the bench places the reference from that edge
+   and the ring's frequency since 3 ns, and alters the reference source: the pump comes on 0.6 ns after the pause,
+   and eleven edges one period apart follow, which put fb 40 ps late at the middle of the first five cycles and
+   40 ps early at the middle of the last five for a ring that keeps its frequency. The bias misses one charge of its
+   switched capacitor between the clock's last edge and the first placed edge. The bench fails if fb's first edge
+   comes less than 0.1 ns after the clock's last edge, since the PFD would then stay set. There is no separate pump-off run. Each
    cycle's error (fb minus ref) is set against the charge that the pump put into the filter over that cycle, C1
    times the change of vint plus C2 times that of vctrl, taken from a quarter period before its reference edge to a
    quarter period before the next. A cycle whose error is 20 ps or more is judged and must carry charge of the
@@ -470,8 +475,9 @@ voltages, the phase and the ring's frequency, and the model takes each of them f
 
 - The filter's nodes start equal, as the transistor run's do, with the pump off until fb's first edge.
 - The phase is set by fb's first edge. A model run with the pump off and no reference finds that edge, and every
-  reference edge (the one that clears the PFD, then the eleven placed edges) and the pump's enable come at the same
-  time after it as in the transistor run.
+  reference edge (the two of the bias clock, then the eleven placed edges) and the pump's enable come at the same
+  time after it as in the transistor run. The model's bias is not clocked, so the first two serve only to leave its
+  PFD cleared by fb's first edge, as the transistors' is.
 - The ring's frequency is the one that the core's ring had before fb's first edge, from which the transistor run
   placed its reference. The model's filter therefore starts at the voltage where the fitted ring runs at that
   frequency, not at the fitted lock voltage.
