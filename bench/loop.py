@@ -473,7 +473,7 @@ def main(point, name):
     spent_cycles += spent_state
     counted = judge_cycles(table, point.vdd, capacitors, plan["pump"])
     sim.note("pump reference at the cycles' reference edges: "
-             f"{[round(level * 1e3, 1) for level in reference_levels(table, point.vdd, plan['pump'])]} mV")
+             f"{[round(float(level) * 1e3, 1) for level in reference_levels(table, point.vdd, plan['pump'])]} mV")
     sim.note(f"ring in the core {plan['frequency'] / 1e9:.4f} GHz at {vlock:.4f} V, "
              f"{(plan['frequency'] / target - 1) * 100:+.2f}% from the fit, fb's first edge at {plan['first'] * 1e9:.3f} ns")
     sim.note(f"transistor cycles: {counted}")
