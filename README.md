@@ -79,8 +79,8 @@ over temperature, which the held rows also need.
 | ring_bias_start (project) | at most 0.1 % | 0.03624 % | ff | 0.01636 to 0.03624 | start, schematic | met |
 
 The project row `model_ring_comparison`, the ten transistor cycles against the model, came after that run. In
-`signoff sim` runs of the loop bench on the schematic (commits 55ee6d3 and 37c8f50, the same bench) it read 19.3%
-at tt, 50.0% at ss and 13.0% at ff against 20%, so it stands in `signoff/pending`. Rows still open stand in
+`signoff sim` runs of the loop bench on the schematic (tt at commit 87a0a27, ss and ff at 1aba9bd) it read 10.8%
+at tt, 41.2% at ss and 2.8% at ff against 20%, so it stands in `signoff/pending`. Rows still open stand in
 `signoff/pending` with their figures. Noise figures are estimates from simulated
 sensitivities, not a noiseless run's jitter.
 
@@ -494,34 +494,33 @@ minus ref), as a share of the transistors' largest error. The bench writes both 
 `cycles_responses.txt` and the transistor run's edges to `cycles_transistor.txt`, and
 `python3 bench/cycles_model.py FOLDER [PARAMETER_FILE [N]]` runs the model side again from that folder in seconds.
 
-| Corner | Transistor errors | Model errors | Model start | cycles_model_error_pct |
-|---|---|---|---|---|
-| tt | 61.8 to -57.4 ps | 60.8 to -68.4 ps | 0.3330 V (lock estimate 0.3300 V, core's ring +0.40%) | 19.3% |
-| ss | 49.6 to -40.7 ps | 47.2 to -65.5 ps | 0.4019 V (lock estimate 0.3991 V, core's ring +0.26%) | 50.0% |
-| ff | 80.1 to -79.6 ps | 79.5 to -84.0 ps | 0.3432 V (lock estimate 0.3391 V, core's ring +0.61%) | 13.0% |
+| Corner | Transistor errors | Model errors | Model start | iref over the cycles | cycles_model_error_pct |
+|---|---|---|---|---|---|
+| tt | 62.2 to -62.2 ps | 61.4 to -68.9 ps | 0.3331 V (lock estimate 0.3301 V, core's ring +0.41%) | 286.9 to 289.2 mV | 10.8% |
+| ss | 49.4 to -45.1 ps | 47.2 to -65.5 ps | 0.4021 V (lock estimate 0.3993 V, core's ring +0.26%) | 283.7 to 285.2 mV | 41.2% |
+| ff | 83.3 to -85.4 ps | 83.1 to -87.3 ps | 0.3438 V (lock estimate 0.3394 V, core's ring +0.66%) | 289.2 to 292.6 mV | 2.8% |
 
 These are schematic figures against the model, from `signoff sim` runs of the loop bench outside CI (tt at commit
-55ee6d3, ss and ff at 37c8f50, the same bench). At tt and ss the model corrects harder while fb is late. At ss its
-error falls 13 to 15 ps a cycle against 10 to 11 ps in the transistors, and the gap of about 25 ps then holds
-while fb is early. The cause lies on the transistor side. The core's bias is clocked by ref, which is silent until
-fb's first edge, so the pump reference's switched capacitor starts from the unclocked state of `bias_at_dc` and
-is kicked as the reference starts. A scratch rerun of the cycles with iref probed showed it at 266 mV at the
-first cycle at tt, 297 mV at the fifth and 286 mV at the ninth, and at ss rising from 268 to 287 mV over the first
-six. Over the first cycles the core's pump put only 0.62 to 0.86 of the fitted PFD-pump table's charge into the
-filter at tt and 0.71 to 0.86 at ss, and 0.91 to 1.18 of it in the later cycles. The settling run avoids this by
-starting from the bias's clocked state (`clocked_state`), which the ten cycles do not yet do.
+87a0a27, ss and ff at 1aba9bd, the same bench). Before the cycles started from the clocked state, the same runs
+read 19.3%, 50.0% and 13.0% (commits 55ee6d3 and 37c8f50), when iref rose by 20 to 30 mV over the first cycles.
 
-To check that the figure sees a wrong model, the model side was run again at tt with the bench's parameter file
-edited in `build/`:
+At ss the model still corrects harder while fb is late. Its error falls 13 to 15 ps a cycle against 11 to 12 ps in
+the transistors, and the gap of about 20 ps then holds while fb is early. The pump reference no longer accounts for
+it. The core's pump puts 0.94 of the model's PFD-pump charge into the filter at 49 ps and 0.82 at 15 ps. The table
+is taken at 0.35 V, and at the ss lock voltage (0.399 V) a scratch rerun of its deck gave 3 to 6% less UP charge
+between 25 and 50 ps, so only part of the gap lies in the pump.
+
+To check that the figure sees a wrong model, the model side was run again at tt on the record of the tt run above,
+with the bench's parameter file edited in `build/` (`bench/cycles_model.py` with a parameter file):
 
 | Model | cycles_model_error_pct |
 |---|---|
-| as fitted | 19.3% |
-| pump current and PFD-pump charge table doubled | 40.0% |
-| pump current and PFD-pump charge table halved | 30.0% |
-| ring gain doubled (the period's slope in vctrl, the period at 0.35 V kept) | 39.6% |
-| ring gain halved | 29.9% |
-| divider delay doubled or halved | 19.3%, 19.2% |
+| as fitted | 10.8% |
+| pump current and PFD-pump charge table doubled | 30.2% |
+| pump current and PFD-pump charge table halved | 22.7% |
+| ring gain doubled (the period's slope in vctrl, the period at 0.35 V kept) | 29.9% |
+| ring gain halved | 22.6% |
+| divider delay doubled or halved | 10.9%, 10.8% |
 | divider at N = 18 | fails, fb period 5.6% off |
 
 #### Whole-transistor lock

@@ -534,14 +534,27 @@ simulations.
 - **The model started at the fitted lock voltage would miss the ten transistor cycles by its frequency alone.** At
   tt the core's ring runs 0.40% faster at 0.330 V than the fitted ring, which moves fb by about 16 ps a cycle against
   errors of 40 ps. The model now starts where its ring runs at the core's measured frequency (0.333 V at tt).
-- **The ten transistor cycles run with the pump reference still settling, so the model missed them at ss (50.0%
-  against 20).** The core's bias is clocked by ref, which stays silent until fb's first edge, so the switched-capacitor
-  reference starts from the unclocked state of `bias_at_dc` and is kicked as the reference starts. In scratch reruns
-  of the cycles with iref probed, iref went from 266 mV at the first cycle to 297 mV at the fifth and 286 mV at the
-  ninth at tt, and from 268 to 287 mV over the first six at ss. The core's pump then put 0.62 to 0.86 of the fitted
-  PFD-pump table's charge into the filter over the first cycles (fb late), against 0.91 to 1.18 later, and the model,
-  whose pump is at its running current, corrected harder (19.3% at tt, 13.0% at ff). Open: the cycles should start
-  from the clocked state of the bias, pump, preset and comparators, as the settling run does.
+- **The ten transistor cycles ran with the pump reference still settling, so the model missed them at ss (50.0%
+  against 20).** The core's bias is clocked by ref, and the cycles started it from the unclocked state of
+  `bias_at_dc`, some 60 mV off the running state on the switched capacitor's node. In scratch reruns with iref
+  probed, iref went from 266 mV at the first cycle to 297 mV at the fifth at tt and from 268 to 287 mV over the
+  first six at ss, and the core's pump put 0.62 to 0.86 of the fitted PFD-pump table's charge into the filter over
+  the first cycles. Fix: the cycles start the bias, pump, preset, comparators and filter from their clocked state
+  at the lock voltage (`clocked_state` under `xcore.`), with the ring's converter at its operating point.
+- **The clocked start alone still starved the pump reference, because ref was silent until fb's first edge.** With
+  no bias clock for about 10 ns the switched capacitor delivered no charge, and iref fell from 289.7 mV in the
+  state to 280.1 mV at tt before the pump came on (from 286.1 to 279.0 mV at ss), recovering over the ten cycles.
+  The figure read 13.0% at tt (scratch run) and 42.7% at ss (`signoff sim` at commit ee7c94f). Fix: ref carries
+  the state's bias clock (edges at 1.5 and 5.5 ns) until the first look for fb, whose first edge then clears the
+  PFD, so no separate clearing edge is needed. iref now stays within 4 mV of the state at every corner (286.9 to
+  289.2 mV at tt, 283.7 to 285.2 mV at ss), and the figure reads 10.8% at tt and 2.8% at ff.
+- **The ten transistor cycles still miss the model at ss (41.2% against 20) with the pump reference settled.** The
+  model corrects harder while fb is late, 13 to 15 ps a cycle against 11 to 12 ps in the transistors, and the gap
+  of about 20 ps then holds while fb is early. The core's pump now puts 0.94 to 0.82 of the model's PFD-pump table
+  into the filter over the late cycles, falling with the error. The table is taken at 0.35 V, and a scratch rerun
+  of the table's deck at the ss lock voltage (0.399 V) gave 3 to 6% less UP charge and 4 to 9% more DN charge
+  between 25 and 50 ps. That accounts for part of the gap only. Open: the rest lies between the pump's charge and
+  the fb edge (the core ring's gain at 0.40 V, 105 C and 0.665 V against the fit is the next suspect).
 
 ## Logic
 
