@@ -69,12 +69,12 @@ xpreset vdd 0 vctrl vint vref preset_en vctrl_en preset
 
 def clocked_state(point, band, vctrl, preset, name, prefix="", ring=False, lead=None):
     """.ic card and clamps of the bias, pump, preset, comparators and filter as they run with the bias clock, at
-    the phase that a run whose clock first rises at LEAD (CLOCK_LEAD unless given) has at t = 0. The cells run alone for STATE_CYCLES
-    from the operating point of bias_at_dc, the pump off and the filter held at VCTRL by bench clamps, with the
-    preset buffer on when PRESET, and then takes the preset's own state from preset_state; fails unless the last
-    two samples of every node outside the preset agree within STATE_DRIFT. Every node but the filter's two bench
-    nodes goes under PREFIX (such as "xcore."), and with RING the card also holds the ring's converter at its
-    operating point at VCTRL."""
+    the phase that a run whose clock first rises at LEAD (CLOCK_LEAD unless given) has at t = 0. The cells run
+    alone for STATE_CYCLES from the operating point of bias_at_dc, the pump off and the filter held at VCTRL by
+    bench clamps, with the preset buffer on when PRESET, and then takes the preset's own state from preset_state;
+    fails unless the last two samples of every node outside the preset agree within STATE_DRIFT. Every node but
+    the filter's two bench nodes goes under PREFIX (such as "xcore."), and with RING the card also holds the ring's
+    converter at its operating point at VCTRL."""
     nodes = [f"{instance}.{node}" for instance, cell in CLOCKED.items() for node in inner_nodes(point.netlist, cell)]
     nodes += list(BIAS_NETS) + ["vctrl", "vint"]
     stop = STATE_CYCLES * TREF + 10e-12
@@ -120,7 +120,8 @@ xwin vdd 0 vint vlo vhi vbn below above win
         held_op, spent = preset_state(point, found["vref"], f"{name}_preset")
         found.update(held_op)
         seconds += spent
-    pairs = [(node if node in ("vctrl", "vint") else f"{prefix}{node}", f"{value:.6g}") for node, value in found.items()]
+    pairs = [(node if node in ("vctrl", "vint") else f"{prefix}{node}", f"{value:.6g}")
+             for node, value in found.items()]
     pairs += [(f"{prefix}{node}", value) for node, value in dc if node.startswith("xvco.")]
     return state_card(pairs, prefix), seconds
 
@@ -468,7 +469,8 @@ def main(point, name):
 
     # TEN CYCLES ON THE WHOLE CORE
     capacitors = filter_capacitors(point.netlist, point.params["cap_scale"])
-    core, spent_state = clocked_state(point, band, vlock, False, "state_cycles", "xcore.", ring=True, lead=CYCLES_LEAD)
+    core, spent_state = clocked_state(point, band, vlock, False, "state_cycles", "xcore.", ring=True,
+                                      lead=CYCLES_LEAD)
     table, spent_cycles, plan = cycles(point, band, core)
     spent_cycles += spent_state
     counted = judge_cycles(table, point.vdd, capacitors, plan["pump"])

@@ -65,7 +65,7 @@ def test_cycles_error_without_a_transistor_error_fails():
 def test_cycle_errors_take_the_ten_edges_after_the_pump():
     ref = 10e-9 + np.arange(12) * TREF
     errors = np.linspace(40e-12, -40e-12, 12)
-    # the first edge clears the PFD before the pump comes on
+    # the first edge comes before the pump
     assert compare.cycle_errors(ref, ref + errors, ref[0] + 0.4e-9) == pytest.approx(errors[1:11], abs=1e-18)
     with pytest.raises(measure.MeasureError):
         compare.cycle_errors(ref, ref + errors, ref[2] + 0.4e-9)
