@@ -18,7 +18,7 @@ from decks import (
     PRESET_LEAD, PRESET_TAP, PROBE_RELEASE, RELEASE, RING_KICK, S, SCALES, STEP_BENCH, STEP_DELAY, SWITCHED, TREF,
     TRIM, WARMUP, bias_at_dc, bias_state, bits, choose_band, clamps, core_deck, divider, edges_of,
     filter_capacitors, fit, holds, inner_nodes, judge_settle, levels, model_run, model_steps, only, oscillator,
-    release, response, search_band, sources, spur, start_state, tied)
+    operating_point, release, response, search_band, sources, spur, start_state, state_card, tied)
 from compare import (
     CYCLES, CYCLES_RELEASE, EDGES_RELEASE, MODEL_RING_TOLERANCE, SETTLED_SHARE, WINDOW, compare_cycles, cycles_record, fitted_oscillator,
     settled_at, step_error_pct, write_record)
@@ -67,24 +67,31 @@ xpreset vdd 0 vctrl vint vref preset_en vctrl_en preset
     return {node: float(table[f"v({node})"][0]) for node in nodes}, seconds
 
 
-def clocked_state(point, band, vctrl, preset, name):
+def clocked_state(point, band, vctrl, preset, name, prefix="", ring=False, lead=None):
     """.ic card and clamps of the bias, pump, preset, comparators and filter as they run with the bias clock, at
-    the phase that a run whose clock first rises at CLOCK_LEAD has at t = 0. The cells run alone for STATE_CYCLES
-    from the operating point of bias_at_dc, the pump off and the filter held at VCTRL by bench clamps, with the
-    preset buffer on when PRESET, and then takes the preset's own state from preset_state; fails unless the last
-    two samples of every node outside the preset agree within STATE_DRIFT."""
+    the phase that a run whose clock first rises at LEAD (CLOCK_LEAD unless given) has at t = 0. The cells run
+    alone for STATE_CYCLES from the operating point of bias_at_dc, the pump off and the filter held at VCTRL by
+    bench clamps, with the preset buffer on when PRESET, and then takes the preset's own state from preset_state;
+    fails unless the last two samples of every node outside the preset agree within STATE_DRIFT. Every node but
+    the filter's two bench nodes goes under PREFIX (such as "xcore."), and with RING the card also holds the ring's
+    converter at its operating point at VCTRL."""
     nodes = [f"{instance}.{node}" for instance, cell in CLOCKED.items() for node in inner_nodes(point.netlist, cell)]
     nodes += list(BIAS_NETS) + ["vctrl", "vint"]
     stop = STATE_CYCLES * TREF + 10e-12
+    lead = CLOCK_LEAD if lead is None else lead
+    if not 0 < lead < TREF / 2:
+        raise measure.MeasureError("the state must be taken while the bias clock is low")
     held = "\n".join(f"bkeep{index} {node} 0 i='(v({node}) - {vctrl:.6g}) * {HOLD_CONDUCTANCE:g}'"
                      for index, node in enumerate(("vctrl", "vint")))
     chosen = only(levels(band, {"cp_en": 0, "preset_en": int(preset), "vctrl_en": int(preset)}),
                   ("trim4", "trim3", "trim2", "trim1", "trim0", "cp_en", "force_up", "preset_en", "vctrl_en",
                    "sel2", "sel1", "sel0"))
+    dc = operating_point(point, band, vctrl, ("xbias", "xvco") if ring else ("xbias",))
+    bias = [pair for pair in dc if not pair[0].startswith("xvco.")]
     body = f"""
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
-vclockin clockin 0 pulse(0 {{vdd}} {CLOCK_LEAD} 15p 15p {TREF / 2 - 15e-12} {TREF})
+vclockin clockin 0 pulse(0 {{vdd}} {lead} 15p 15p {TREF / 2 - 15e-12} {TREF})
 xclockdrv vdrv 0 clockin clock clkdrv
 {sources(chosen)}
 vupb upb 0 {{vdd}}
@@ -94,7 +101,7 @@ xcp vdd 0 upb dn vctrl iref trim4 trim3 trim2 trim1 trim0 cp_en force_up cp
 xlpf vctrl vint 0 lpf
 xpreset vdd 0 vctrl vint vref preset_en vctrl_en preset
 xwin vdd 0 vint vlo vhi vbn below above win
-{start_state(point, band, vctrl, "", ("xbias",))}
+{state_card(bias + [(node, f"{vctrl:.6g}") for node in ("vctrl", "vint")])}
 {held}
 .options method=gear
 .tran 10p {stop:.6e} 0 10p uic
@@ -113,11 +120,10 @@ xwin vdd 0 vint vlo vhi vbn below above win
         held_op, spent = preset_state(point, found["vref"], f"{name}_preset")
         found.update(held_op)
         seconds += spent
-    pairs = [(node, f"{value:.6g}") for node, value in found.items()]
-    clamped = clamps(pairs)
-    pairs.append(("vdd", "{vdd}"))
-    pairs += [(f"xpfd.{node}", "{vdd}" if high else "0") for node, high in PFD_CLEARED.items()]
-    return ".ic " + " ".join(f"v({node})={value}" for node, value in pairs) + "\n" + clamped, seconds
+    pairs = [(node if node in ("vctrl", "vint") else f"{prefix}{node}", f"{value:.6g}")
+             for node, value in found.items()]
+    pairs += [(f"{prefix}{node}", value) for node, value in dc if node.startswith("xvco.")]
+    return state_card(pairs, prefix), seconds
 
 
 # SETTLING RUN: transistor phase detector, pump, filter, bias; fitted oscillator and divider
@@ -266,7 +272,12 @@ CYCLE_PROBES = ("v(ref)", "v(xcore.fb)", "v(xcore.osc)", "v(vint)", "v(vctrl)", 
 
 FIRST_LOOK = CYCLES_RELEASE + 2e-9  # fb's first edge comes about 3.5 ns after the counters' release
 LOOK_STEP = 0.25e-9
-CLEAR_DELAY = 0.2e-9  # a reference edge this long after the pause clears the PFD, which fb's first edge has set
+# The core's bias is clocked by ref. Left silent until fb's first edge, ref starved the pump reference's switched
+# capacitor for two cycles, and iref fell 9.5 mV from its clocked state at tt before the pump came on. So ref
+# carries the bias clock of the cycles' own state until the first look for fb. Its last edge sets UP ahead of fb's
+# first edge, which then clears the PFD, and the bias misses one charge before the first placed edge.
+CYCLES_LEAD = 1.5e-9  # the state is taken half a nanosecond after the clock falls
+PFD_CLEARED_BEFORE = 0.1e-9  # least time from the last bias clock edge to fb's first edge
 PUMP_DELAY = 0.6e-9
 RING_FROM = HOLD + 2e-9  # the ring's frequency is taken from here to fb's first edge
 CYCLES_STOP = CYCLES_RELEASE + 20e-9 + (CYCLES + 2) * TREF  # the run ends at its last pause, long before this
@@ -293,19 +304,33 @@ def placed_reference(first, frequency, driver_delay=DRIVER_DELAY):
     return np.array(edges)
 
 
-def reference_wave(clear, edges):
-    """PWL points of the reference source: the clearing edge, then EDGES, each held high for half a period."""
+def bias_clock_edges(lead=CYCLES_LEAD, before=FIRST_LOOK):
+    """Rising edges of the bias clock that ref carries until the first look for fb: LEAD and every period after,
+    up to BEFORE."""
+    return lead + TREF * np.arange(int(np.ceil((before - lead) / TREF)))
+
+
+def reference_wave(edges):
+    """PWL points of the reference source, rising at each of EDGES and high for half a period or until the next
+    edge's half-way point."""
     points = [(0.0, 0.0)]
-    for edge, high in [(clear, TREF / 4)] + [(edge, TREF / 2) for edge in edges]:
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or edges.size == 0 or np.any(np.diff(edges) <= 30e-12) or edges[0] <= 0:
+        raise measure.MeasureError("the reference edges must rise in time after t = 0")
+    for edge, after in zip(edges, np.append(edges[1:], np.inf)):
+        high = min(TREF / 2, (after - edge) / 2)
         points += [(edge, 0.0), (edge + 15e-12, 1.0), (edge + high, 1.0), (edge + high + 15e-12, 0.0)]
     return points
 
 
 def cycles(point, band, state):
-    """Ten reference cycles on the whole core. The pump stays off and the reference silent until fb's first edge
-    after the counters' release; then an edge clears the PFD, the pump comes on, and the reference takes the edges
-    that placed_reference gives from that fb edge and the ring's frequency so far."""
-    body = core_deck(band, CYCLES_RELEASE, "pwl(0 0 1 0)", CYCLES_STOP, state, {"cp_en": 0}, CYCLES_OPTIONS)
+    """Ten reference cycles on the whole core. The pump stays off until fb's first edge after the counters'
+    release, and ref carries the bias clock of STATE (bias_clock_edges) until the first look for it, which also
+    leaves the PFD cleared by that fb edge. Then the pump comes on and the reference takes the edges that
+    placed_reference gives from that fb edge and the ring's frequency so far."""
+    clock = bias_clock_edges()
+    wave = " ".join(f"{time:.6e} {value * point.vdd:.6g}" for time, value in reference_wave(clock))
+    body = core_deck(band, CYCLES_RELEASE, f"pwl({wave})", CYCLES_STOP, state, {"cp_en": 0}, CYCLES_OPTIONS)
     plan = {}
 
     def next_pause(table):
@@ -319,10 +344,13 @@ def cycles(point, band, state):
             osc = measure.crossings(table["time"], table["v(xcore.osc)"], point.vdd / 2, "rise", start=RING_FROM)
             if osc.size < N:
                 raise measure.MeasureError(f"only {osc.size} ring edges before fb's first edge")
+            if not clock[-1] < fb[0] - PFD_CLEARED_BEFORE:
+                raise measure.MeasureError(f"fb's first edge at {fb[0] * 1e9:.3f} ns does not follow the bias clock's "
+                                           f"last edge at {clock[-1] * 1e9:.3f} ns, so it leaves the PFD set")
             plan["frequency"] = (osc.size - 1) / (osc[-1] - osc[0])
             plan["edges"] = placed_reference(fb[0], plan["frequency"])
             plan["first"] = fb[0]
-            wave = reference_wave(now + CLEAR_DELAY, plan["edges"])
+            wave = reference_wave(np.append(clock, plan["edges"]))
             levels_text = " ".join(f"{time:.6e} {value * point.vdd:.6g}" for time, value in wave)
             return now + PUMP_DELAY, [f"alter @vrefin[pwl] = [ {levels_text} ]"]
         if "pump" not in plan:
@@ -330,9 +358,21 @@ def cycles(point, band, state):
             return plan["edges"][-1] + CYCLES_TAIL, [f"alter vcp_en dc = {point.vdd:.6g}"]
         return None
 
-    table, seconds = sim.simulate_paused(point, "cycles", body, list(CYCLE_PROBES), ["v(xcore.fb)", "v(xcore.osc)"],
+    table, seconds = sim.simulate_paused(point, "cycles", body, list(CYCLE_PROBES) + ["v(xcore.iref)"],
+                                         ["v(xcore.fb)", "v(xcore.osc)"],
                                          FIRST_LOOK, next_pause, includes=CORE_INCLUDES)
     return table, seconds, plan
+
+
+def reference_levels(table, vdd, since):
+    """The core's pump reference (iref) at each reference edge after SINCE, as the cycles run left it."""
+    for name in ("v(ref)", "v(xcore.iref)"):
+        if name not in table:
+            raise measure.MeasureError(f"the cycles run lacks {name}")
+    ref = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise", start=since)
+    if ref.size == 0:
+        raise measure.MeasureError("no reference edge after the pump came on")
+    return np.interp(ref, table["time"], table["v(xcore.iref)"])
 
 
 def judge_cycles(table, vdd, capacitors, since=0.0):
@@ -429,9 +469,13 @@ def main(point, name):
 
     # TEN CYCLES ON THE WHOLE CORE
     capacitors = filter_capacitors(point.netlist, point.params["cap_scale"])
-    core = start_state(point, band, vlock, "xcore.", ("xbias", "xcp", "xpreset", "xwin", "xvco", "xpfd"))
+    core, spent_state = clocked_state(point, band, vlock, False, "state_cycles", "xcore.", ring=True,
+                                      lead=CYCLES_LEAD)
     table, spent_cycles, plan = cycles(point, band, core)
+    spent_cycles += spent_state
     counted = judge_cycles(table, point.vdd, capacitors, plan["pump"])
+    sim.note("pump reference at the cycles' reference edges: "
+             f"{[round(float(level) * 1e3, 1) for level in reference_levels(table, point.vdd, plan['pump'])]} mV")
     sim.note(f"ring in the core {plan['frequency'] / 1e9:.4f} GHz at {vlock:.4f} V, "
              f"{(plan['frequency'] / target - 1) * 100:+.2f}% from the fit, fb's first edge at {plan['first'] * 1e9:.3f} ns")
     sim.note(f"transistor cycles: {counted}")

@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -594,13 +595,23 @@ def test_placed_reference_garbled_input_fails(first, frequency):
         loop.placed_reference(first, frequency)
 
 
-def test_reference_wave_rises_at_the_clearing_edge_and_each_placed_edge():
-    edges = np.array([16e-9, 20e-9])
-    points = loop.reference_wave(12e-9, edges)
-    t, v = np.array(points).T
-    rises = measure.crossings(t, v, 0.5, "rise")
-    assert np.allclose(rises, [12e-9 + 7.5e-12, 16e-9 + 7.5e-12, 20e-9 + 7.5e-12])
+def test_reference_wave_rises_at_each_edge_and_falls_before_the_next():
+    edges = np.array([1.5e-9, 5.5e-9, 11.3e-9, 15.3e-9])
+    t, v = np.array(loop.reference_wave(edges)).T
+    assert np.allclose(measure.crossings(t, v, 0.5, "rise"), edges + 7.5e-12)
+    assert np.allclose(measure.crossings(t, v, 0.5, "fall"), edges + TREF / 2 + 7.5e-12)
     assert np.all(np.diff(t) >= 0)
+    t, v = np.array(loop.reference_wave([8e-9, 9e-9])).T
+    assert np.allclose(measure.crossings(t, v, 0.5, "fall"), [8.5e-9 + 7.5e-12, 9e-9 + TREF / 2 + 7.5e-12])
+    for garbled in ([], [2e-9, 1e-9], [0.0, 4e-9]):
+        with pytest.raises(measure.MeasureError):
+            loop.reference_wave(garbled)
+
+
+def test_bias_clock_runs_in_the_state_phase_until_the_first_look():
+    assert loop.bias_clock_edges() == pytest.approx([1.5e-9, 5.5e-9])
+    assert loop.bias_clock_edges(1e-9, 9.5e-9) == pytest.approx([1e-9, 5e-9, 9e-9])
+    assert loop.bias_clock_edges()[-1] < loop.FIRST_LOOK
 
 
 def test_state_samples_interpolate_each_node():
@@ -650,6 +661,22 @@ def test_cycles_end_just_past_the_last_reference_edge(monkeypatch):
     assert plan["pump"] < plan["edges"][0] - TREF / 4
 
 
+def test_cycles_clock_the_bias_on_ref_until_fb_then_place_the_edges(monkeypatch):
+    seen, plan = paused_cycles(monkeypatch, 7.34e-9)
+    source = re.search(r"(?m)^vrefin refin 0 pwl\((.*)\)$", seen["body"])
+    t, v = np.array(source[1].split(), float).reshape(-1, 2).T
+    assert np.allclose(measure.crossings(t, v, VDD / 2, "rise"), loop.bias_clock_edges() + 7.5e-12)
+    replaced = re.search(r"alter @vrefin\[pwl\] = \[ (.*) \]", seen["commands"][0])
+    t, v = np.array(replaced[1].split(), float).reshape(-1, 2).T
+    rises = measure.crossings(t, v, VDD / 2, "rise") - 7.5e-12
+    assert np.allclose(rises, np.append(loop.bias_clock_edges(), plan["edges"]))
+
+
+def test_cycles_fail_when_fb_comes_before_the_bias_clock_stops(monkeypatch):
+    with pytest.raises(measure.MeasureError):
+        paused_cycles(monkeypatch, loop.bias_clock_edges()[-1] + 0.05e-9)
+
+
 def test_cycles_look_for_fb_in_steps_and_fail_without_it(monkeypatch):
     seen, plan = paused_cycles(monkeypatch, 7.34e-9)
     looks = [pause for pause in seen["pauses"] if pause <= plan["first"] + loop.LOOK_STEP]
@@ -662,3 +689,69 @@ def test_core_deck_puts_the_cycles_options_before_the_analysis():
     lines = loop.core_deck(0, 4e-9, "0", 50e-9, "", options=loop.CYCLES_OPTIONS).strip().splitlines()
     assert lines[-2:] == [f".options {loop.CYCLES_OPTIONS}", ".tran 1p 5e-08 0 2p uic"]
     assert ".options" not in loop.core_deck(0, 4e-9, "0", 50e-9, "")
+
+
+# CLOCKED START OF THE TRANSISTOR CYCLES
+
+def clocked_card(monkeypatch, prefix, ring, drift=0.0):
+    """clocked_state against stand-ins: one inner node a cell, every node at 0.3 V (iref 0.28 V) at the last
+    sample and DRIFT lower a cycle before, and a ring converter node at 0.41 V in the operating point."""
+    monkeypatch.setattr(loop, "inner_nodes", lambda netlist, cell: ["inner"])
+    asked = []
+
+    def operating_point(point, band, vctrl, instances):
+        asked.append(instances)
+        return [("xbias.inner", "0.25"), ("iref", "0.26")] + [("xvco.inner", "0.41")] * ("xvco" in instances)
+
+    def simulate(point, name, body, probes, **options):
+        t = np.array([0.0, (loop.STATE_CYCLES - 1) * TREF, loop.STATE_CYCLES * TREF + 10e-12])
+        table = {"time": t}
+        for probe in probes:
+            level = 0.28 if probe == "v(iref)" else 0.3
+            table[probe] = np.array([level, level - drift, level])
+        return table, 2.0
+
+    monkeypatch.setattr(loop, "operating_point", operating_point)
+    monkeypatch.setattr(loop.sim, "simulate", simulate)
+    card, seconds = loop.clocked_state(SimpleNamespace(netlist=None), 0, 0.33, False, "state", prefix, ring)
+    return card, asked
+
+
+def test_clocked_state_under_the_core_keeps_the_filter_on_the_bench(monkeypatch):
+    card, asked = clocked_card(monkeypatch, "xcore.", True)
+    start = card.splitlines()[0].split()
+    assert asked == [("xbias", "xvco")]
+    assert "v(xcore.iref)=0.28" in start and "v(xcore.xbias.inner)=0.3" in start and "v(xcore.xlpf.inner)=0.3" in start
+    assert "v(vctrl)=0.3" in start and "v(vint)=0.3" in start and "v(vdd)={vdd}" in start
+    assert "v(xcore.xvco.inner)=0.41" in start and "v(xcore.xpfd.qu)=0" in start and "v(xcore.xpfd.rstb)={vdd}" in start
+    assert not any(pair.startswith(("v(iref)", "v(xbias.", "v(xpfd.", "v(xcore.vctrl)")) for pair in start)
+    assert "bhold0 xcore.xbias.inner 0" in card and " xcore.xvco.inner 0 " in card
+
+
+def test_clocked_state_for_the_settling_run_has_no_ring_or_prefix(monkeypatch):
+    card, asked = clocked_card(monkeypatch, "", False)
+    start = card.splitlines()[0].split()
+    assert asked == [("xbias",)]
+    assert "v(iref)=0.28" in start and "v(xpfd.qu)=0" in start
+    assert not any("xvco" in pair or "xcore" in pair for pair in start)
+
+
+def test_clocked_state_fails_while_a_node_still_moves(monkeypatch):
+    with pytest.raises(measure.MeasureError):
+        clocked_card(monkeypatch, "xcore.", True, drift=2e-3)
+
+
+def test_reference_levels_at_each_edge_after_the_pump():
+    table = cycles_table()
+    table["v(xcore.iref)"] = 0.25 + 1e-3 * table["time"] / TREF  # 1 mV a reference period
+    ref = measure.crossings(table["time"], table["v(ref)"], VDD / 2, "rise")
+    levels = loop.reference_levels(table, VDD, ref[2] - 1e-9)
+    assert levels.size == ref.size - 2
+    assert levels == pytest.approx(0.25 + 1e-3 * ref[2:] / TREF, abs=1e-6)
+    del table["v(xcore.iref)"]
+    with pytest.raises(measure.MeasureError):
+        loop.reference_levels(table, VDD, 0.0)
+    table = cycles_table()
+    table["v(xcore.iref)"] = np.full_like(table["time"], 0.25)
+    with pytest.raises(measure.MeasureError):
+        loop.reference_levels(table, VDD, table["time"][-1])
