@@ -16,39 +16,39 @@ C {ipin.sym} -200 -90 0 0 {name=p8 lab=sel0}
 C {opin.sym} -200 -60 0 0 {name=p9 lab=vref}
 C {opin.sym} -200 -30 0 0 {name=p10 lab=vlo}
 C {opin.sym} -200 0 0 0 {name=p11 lab=vhi}
-C {sym/nfet.sym} 0 200 0 0 {name=N1 model=nmos_lvt nfin=32 l=168n}
+C {sym/nfet.sym} 0 200 0 0 {name=N1 model=nmos_lvt nfin=256 l=168n}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=vn}
 C {lab_pin.sym} 20 230 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l3 lab=vn}
 C {lab_pin.sym} 20 200 0 0 {name=l4 lab=vss}
-T {32 fins: weak inversion, fins for matching} 40 140 0 0 0.2 0.2 {}
+T {two of 256 fins at 20 uA: deep weak inversion, fins for matching} 40 140 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 400 200 0 0 {name=N2 model=nmos_lvt nfin=256 l=168n}
 C {lab_pin.sym} 420 170 0 0 {name=l5 lab=vp}
 C {lab_pin.sym} 420 230 0 0 {name=l6 lab=rs}
 C {lab_pin.sym} 380 200 0 0 {name=l7 lab=vn}
 C {lab_pin.sym} 420 200 0 0 {name=l8 lab=vss}
-T {256 fins: K = 8 puts 59 mV on R1} 440 140 0 0 0.2 0.2 {}
+T {two of 256 fins at 2.4 uA: density 8 times below N1, so 57 mV on R1} 440 140 0 0 0.2 0.2 {}
 C {sym/res.sym} 800 200 0 0 {name=R1 value=\{23.7k*res_scale\}}
 C {lab_pin.sym} 800 170 0 0 {name=l9 lab=rs}
 C {lab_pin.sym} 800 230 0 0 {name=l10 lab=vss}
-T {23.7 kOhm: 2.5 uA core at 25 C} 840 140 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1200 200 0 0 {name=N3 model=pmos_lvt nfin=16 l=840n}
-C {lab_pin.sym} 1220 170 0 0 {name=l11 lab=vdd}
+T {23.7 kOhm: 2.4 uA in the resistor branch at 25 C} 840 140 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1200 200 0 0 {name=N3 model=pmos_lvt nfin=256 l=84n}
+C {lab_pin.sym} 1220 170 0 0 {name=l11 lab=s3}
 C {lab_pin.sym} 1220 230 0 0 {name=l12 lab=vn}
 C {lab_pin.sym} 1180 200 0 0 {name=l13 lab=vp}
 C {lab_pin.sym} 1220 200 0 0 {name=l14 lab=vdd}
-T {16 fins, 840 nm: more overdrive so the mirrors match} 1240 140 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1600 200 0 0 {name=N4 model=pmos_lvt nfin=16 l=840n}
-C {lab_pin.sym} 1620 170 0 0 {name=l15 lab=vdd}
+T {four of 256 fins, 5 uA and 30 kOhm each: the same cell as N4 at twice the current, 150 mV of degeneration for matching} 1240 140 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1600 200 0 0 {name=N4 model=pmos_lvt nfin=128 l=84n}
+C {lab_pin.sym} 1620 170 0 0 {name=l15 lab=s4}
 C {lab_pin.sym} 1620 230 0 0 {name=l16 lab=vp}
 C {lab_pin.sym} 1580 200 0 0 {name=l17 lab=vp}
 C {lab_pin.sym} 1620 200 0 0 {name=l18 lab=vdd}
-C {sym/pfet.sym} 0 500 0 0 {name=N6 model=pmos_lvt nfin=32 l=840n}
-C {lab_pin.sym} 20 470 0 0 {name=l23 lab=vdd}
+C {sym/pfet.sym} 0 500 0 0 {name=N6 model=pmos_lvt nfin=256 l=84n}
+C {lab_pin.sym} 20 470 0 0 {name=l23 lab=s6}
 C {lab_pin.sym} 20 530 0 0 {name=l24 lab=vbn}
 C {lab_pin.sym} -20 500 0 0 {name=l25 lab=vp}
 C {lab_pin.sym} 20 500 0 0 {name=l26 lab=vdd}
-T {32 fins: 5 uA} 40 440 0 0 0.2 0.2 {}
+T {256 fins on 30 kOhm: 5 uA} 40 440 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 400 500 0 0 {name=N7 model=nmos_lvt nfin=2 l=42n}
 C {lab_pin.sym} 420 470 0 0 {name=l27 lab=vbn}
 C {lab_pin.sym} 420 530 0 0 {name=l28 lab=vss}
@@ -95,60 +95,60 @@ C {sym/cap.sym} 1200 800 0 0 {name=C3 value=\{1p*cap_scale\}}
 C {lab_pin.sym} 1200 770 0 0 {name=l53 lab=vbp}
 C {lab_pin.sym} 1200 830 0 0 {name=l54 lab=vdd}
 T {1 pF: bias line decoupling} 1240 740 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1600 800 0 0 {name=N12 model=pmos_lvt nfin=16 l=840n}
-C {lab_pin.sym} 1620 770 0 0 {name=l55 lab=vdd}
+C {sym/pfet.sym} 1600 800 0 0 {name=N12 model=pmos_lvt nfin=256 l=84n}
+C {lab_pin.sym} 1620 770 0 0 {name=l55 lab=s12}
 C {lab_pin.sym} 1620 830 0 0 {name=l56 lab=vx}
 C {lab_pin.sym} 1580 800 0 0 {name=l57 lab=vp}
 C {lab_pin.sym} 1620 800 0 0 {name=l58 lab=vdd}
-T {16 fins: 2.5 uA PTAT} 1640 740 0 0 0.2 0.2 {}
-C {sym/res.sym} 2000 800 0 0 {name=R3 value=\{10.9k*res_scale\}}
+T {256 fins on 30 kOhm: 4.8 uA PTAT, degenerated so the copy matches} 1640 740 0 0 0.2 0.2 {}
+C {sym/res.sym} 2000 800 0 0 {name=R3 value=\{3.67k*res_scale\}}
 C {lab_pin.sym} 2000 770 0 0 {name=l59 lab=vx}
 C {lab_pin.sym} 2000 830 0 0 {name=l60 lab=vt}
-T {54.5 kOhm with R3b: PTAT term cancels the drift of N13 over corners} 2040 740 0 0 0.2 0.2 {}
-C {sym/res.sym} 2200 800 0 0 {name=R3b value=\{43.6k*res_scale\}}
+T {27.25 kOhm with R3b: PTAT term that makes vx flat with temperature} 2040 740 0 0 0.2 0.2 {}
+C {sym/res.sym} 2200 800 0 0 {name=R3b value=\{23.58k*res_scale\}}
 C {lab_pin.sym} 2200 770 0 0 {name=l455 lab=vt}
 C {lab_pin.sym} 2200 830 0 0 {name=l456 lab=vd}
 T {tap at 80%: slightly CTAT, so the pump reference cancels the pump mirrors' rise with temperature} 2240 860 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 1100 0 0 {name=N13 model=nmos_slvt nfin=64 l=42n}
+C {sym/nfet.sym} 0 1100 0 0 {name=N13 model=nmos_slvt nfin=256 l=84n}
 C {lab_pin.sym} 20 1070 0 0 {name=l61 lab=vd}
 C {lab_pin.sym} 20 1130 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} -20 1100 0 0 {name=l63 lab=vd}
 C {lab_pin.sym} 20 1100 0 0 {name=l64 lab=vss}
-T {64 fins: weak inversion CTAT term} 40 1040 0 0 0.2 0.2 {}
+T {256 fins, 84 nm: weak inversion CTAT term at the first cut's density} 40 1040 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 400 1100 0 0 {name=Na1 model=pmos_lvt nfin=2 l=42n}
 C {lab_pin.sym} 420 1070 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 420 1130 0 0 {name=l66 lab=atail}
 C {lab_pin.sym} 380 1100 0 0 {name=l67 lab=vbp}
 C {lab_pin.sym} 420 1100 0 0 {name=l68 lab=vdd}
 T {5 uA tail} 440 1040 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 800 1100 0 0 {name=Na2 model=pmos_lvt nfin=32 l=168n}
+C {sym/pfet.sym} 800 1100 0 0 {name=Na2 model=pmos_lvt nfin=256 l=168n}
 C {lab_pin.sym} 820 1070 0 0 {name=l69 lab=atail}
 C {lab_pin.sym} 820 1130 0 0 {name=l70 lab=amir}
 C {lab_pin.sym} 780 1100 0 0 {name=l71 lab=vfb}
 C {lab_pin.sym} 820 1100 0 0 {name=l72 lab=vdd}
-T {32 fins, 168 nm: offset, doubled at vhi} 840 1040 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1200 1100 0 0 {name=Na3 model=pmos_lvt nfin=32 l=168n}
+T {256 fins, 168 nm: offset, doubled at vhi} 840 1040 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1200 1100 0 0 {name=Na3 model=pmos_lvt nfin=256 l=168n}
 C {lab_pin.sym} 1220 1070 0 0 {name=l73 lab=atail}
 C {lab_pin.sym} 1220 1130 0 0 {name=l74 lab=ao1}
 C {lab_pin.sym} 1180 1100 0 0 {name=l75 lab=vx}
 C {lab_pin.sym} 1220 1100 0 0 {name=l76 lab=vdd}
-C {sym/nfet.sym} 1600 1100 0 0 {name=Na4 model=nmos_lvt nfin=16 l=168n}
+C {sym/nfet.sym} 1600 1100 0 0 {name=Na4 model=nmos_lvt nfin=64 l=168n}
 C {lab_pin.sym} 1620 1070 0 0 {name=l77 lab=amir}
-C {lab_pin.sym} 1620 1130 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 1620 1130 0 0 {name=l78 lab=sa4}
 C {lab_pin.sym} 1580 1100 0 0 {name=l79 lab=amir}
 C {lab_pin.sym} 1620 1100 0 0 {name=l80 lab=vss}
-C {sym/nfet.sym} 2000 1100 0 0 {name=Na5 model=nmos_lvt nfin=16 l=168n}
+C {sym/nfet.sym} 2000 1100 0 0 {name=Na5 model=nmos_lvt nfin=64 l=168n}
 C {lab_pin.sym} 2020 1070 0 0 {name=l81 lab=ao1}
-C {lab_pin.sym} 2020 1130 0 0 {name=l82 lab=vss}
+C {lab_pin.sym} 2020 1130 0 0 {name=l82 lab=sa5}
 C {lab_pin.sym} 1980 1100 0 0 {name=l83 lab=amir}
 C {lab_pin.sym} 2020 1100 0 0 {name=l84 lab=vss}
-C {sym/nfet.sym} 0 1400 0 0 {name=Na6 model=nmos_lvt nfin=32 l=168n}
+C {sym/nfet.sym} 0 1400 0 0 {name=Na6 model=nmos_lvt nfin=200 l=168n}
 C {lab_pin.sym} 20 1370 0 0 {name=l85 lab=vhi}
-C {lab_pin.sym} 20 1430 0 0 {name=l86 lab=vss}
+C {lab_pin.sym} 20 1430 0 0 {name=l86 lab=sa6}
 C {lab_pin.sym} -20 1400 0 0 {name=l87 lab=ao1}
 C {lab_pin.sym} 20 1400 0 0 {name=l88 lab=vss}
-T {balanced with the load mirror} 40 1340 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 400 1400 0 0 {name=Na7 model=pmos_lvt nfin=2 l=42n}
+T {200 fins on 8.2 kOhm: the loads' density, so ao1 sits at amir} 40 1340 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 400 1400 0 0 {name=Na7 model=pmos_lvt nfin=4 l=42n}
 C {lab_pin.sym} 420 1370 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 420 1430 0 0 {name=l90 lab=vhi}
 C {lab_pin.sym} 380 1400 0 0 {name=l91 lab=vbp}
@@ -156,14 +156,14 @@ C {lab_pin.sym} 420 1400 0 0 {name=l92 lab=vdd}
 C {sym/cap.sym} 800 1400 0 0 {name=Cac value=\{0.2p*cap_scale\}}
 C {lab_pin.sym} 800 1370 0 0 {name=l93 lab=ao1}
 C {lab_pin.sym} 800 1430 0 0 {name=l94 lab=vhi}
-C {sym/res.sym} 1200 1400 0 0 {name=R4 value=\{241.3k*res_scale\}}
+C {sym/res.sym} 1200 1400 0 0 {name=R4 value=\{125.1k*res_scale\}}
 C {lab_pin.sym} 1200 1370 0 0 {name=l95 lab=vhi}
 C {lab_pin.sym} 1200 1430 0 0 {name=l96 lab=vfb}
-T {ladder, 1 uA} 1240 1340 0 0 0.2 0.2 {}
-C {sym/res.sym} 1600 1400 0 0 {name=R5 value=\{58.7k*res_scale\}}
+T {ladder, 2 uA, low enough that the pair's gate leakage does not shift vfb} 1240 1340 0 0 0.2 0.2 {}
+C {sym/res.sym} 1600 1400 0 0 {name=R5 value=\{24.9k*res_scale\}}
 C {lab_pin.sym} 1600 1370 0 0 {name=l97 lab=vfb}
 C {lab_pin.sym} 1600 1430 0 0 {name=l98 lab=vlo}
-C {sym/res.sym} 2000 1400 0 0 {name=R6 value=\{200k*res_scale\}}
+C {sym/res.sym} 2000 1400 0 0 {name=R6 value=\{100k*res_scale\}}
 C {lab_pin.sym} 2000 1370 0 0 {name=l99 lab=vlo}
 C {lab_pin.sym} 2000 1430 0 0 {name=l100 lab=vss}
 C {sym/pfet.sym} 0 1700 0 0 {name=Nb1 model=pmos_lvt nfin=4 l=42n}
@@ -172,23 +172,23 @@ C {lab_pin.sym} 20 1730 0 0 {name=l102 lab=btail}
 C {lab_pin.sym} -20 1700 0 0 {name=l103 lab=vbp}
 C {lab_pin.sym} 20 1700 0 0 {name=l104 lab=vdd}
 T {10 uA tail} 40 1640 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 400 1700 0 0 {name=Nb2 model=pmos_lvt nfin=64 l=168n}
+C {sym/pfet.sym} 400 1700 0 0 {name=Nb2 model=pmos_lvt nfin=256 l=168n}
 C {lab_pin.sym} 420 1670 0 0 {name=l105 lab=btail}
 C {lab_pin.sym} 420 1730 0 0 {name=l106 lab=bmir}
 C {lab_pin.sym} 380 1700 0 0 {name=l107 lab=fb}
 C {lab_pin.sym} 420 1700 0 0 {name=l108 lab=vdd}
-T {64 fins, 168 nm: offset, up to 2.5x at vref} 440 1640 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 800 1700 0 0 {name=Nb3 model=pmos_lvt nfin=64 l=168n}
+T {256 fins, 168 nm: offset, up to 2.5x at vref} 440 1640 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 800 1700 0 0 {name=Nb3 model=pmos_lvt nfin=256 l=168n}
 C {lab_pin.sym} 820 1670 0 0 {name=l109 lab=btail}
 C {lab_pin.sym} 820 1730 0 0 {name=l110 lab=bo1}
 C {lab_pin.sym} 780 1700 0 0 {name=l111 lab=vlo}
 C {lab_pin.sym} 820 1700 0 0 {name=l112 lab=vdd}
-C {sym/nfet.sym} 1200 1700 0 0 {name=Nb4 model=nmos_lvt nfin=16 l=168n}
+C {sym/nfet.sym} 1200 1700 0 0 {name=Nb4 model=nmos_lvt nfin=64 l=336n}
 C {lab_pin.sym} 1220 1670 0 0 {name=l113 lab=bmir}
 C {lab_pin.sym} 1220 1730 0 0 {name=l114 lab=vss}
 C {lab_pin.sym} 1180 1700 0 0 {name=l115 lab=bmir}
 C {lab_pin.sym} 1220 1700 0 0 {name=l116 lab=vss}
-C {sym/nfet.sym} 1600 1700 0 0 {name=Nb5 model=nmos_lvt nfin=16 l=168n}
+C {sym/nfet.sym} 1600 1700 0 0 {name=Nb5 model=nmos_lvt nfin=64 l=336n}
 C {lab_pin.sym} 1620 1670 0 0 {name=l117 lab=bo1}
 C {lab_pin.sym} 1620 1730 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 1580 1700 0 0 {name=l119 lab=bmir}
@@ -215,20 +215,20 @@ C {sym/cap.sym} 1200 2000 0 0 {name=Cbc value=\{0.5p*cap_scale\}}
 C {lab_pin.sym} 1200 1970 0 0 {name=l133 lab=bo1}
 C {lab_pin.sym} 1200 2030 0 0 {name=l134 lab=vref}
 T {0.5 pF: no peaking with 11 pF or unloaded} 1240 1940 0 0 0.2 0.2 {}
-C {sym/res.sym} 1600 2000 0 0 {name=R7 value=\{109.1k*res_scale\}}
+C {sym/res.sym} 1600 2000 0 0 {name=R7 value=\{54.55k*res_scale\}}
 C {lab_pin.sym} 1600 1970 0 0 {name=l135 lab=vref}
 C {lab_pin.sym} 1600 2030 0 0 {name=l136 lab=f275}
 T {feedback divider, fractions 0.2/tap} 1640 1940 0 0 0.2 0.2 {}
-C {sym/res.sym} 2000 2000 0 0 {name=R8 value=\{62.34k*res_scale\}}
+C {sym/res.sym} 2000 2000 0 0 {name=R8 value=\{31.17k*res_scale\}}
 C {lab_pin.sym} 2000 1970 0 0 {name=l137 lab=f275}
 C {lab_pin.sym} 2000 2030 0 0 {name=l138 lab=f350}
-C {sym/res.sym} 0 2300 0 0 {name=R9 value=\{40.34k*res_scale\}}
+C {sym/res.sym} 0 2300 0 0 {name=R9 value=\{20.17k*res_scale\}}
 C {lab_pin.sym} 0 2270 0 0 {name=l139 lab=f350}
 C {lab_pin.sym} 0 2330 0 0 {name=l140 lab=f425}
-C {sym/res.sym} 400 2300 0 0 {name=R10 value=\{28.24k*res_scale\}}
+C {sym/res.sym} 400 2300 0 0 {name=R10 value=\{14.12k*res_scale\}}
 C {lab_pin.sym} 400 2270 0 0 {name=l141 lab=f425}
 C {lab_pin.sym} 400 2330 0 0 {name=l142 lab=f500}
-C {sym/res.sym} 800 2300 0 0 {name=R11 value=\{160k*res_scale\}}
+C {sym/res.sym} 800 2300 0 0 {name=R11 value=\{80k*res_scale\}}
 C {lab_pin.sym} 800 2270 0 0 {name=l143 lab=f500}
 C {lab_pin.sym} 800 2330 0 0 {name=l144 lab=vss}
 C {sym/pfet.sym} 1200 2300 0 0 {name=Ns0p model=pmos_lvt nfin=2 l=21n}
@@ -675,3 +675,93 @@ C {lab_pin.sym} 1600 6530 0 0 {name=l454 lab=vss}
 C {sym/cap.sym} 2400 800 0 0 {name=CW53 value=\{wire_cap\}}
 C {lab_pin.sym} 2400 770 0 0 {name=l457 lab=vt}
 C {lab_pin.sym} 2400 830 0 0 {name=l458 lab=vss}
+
+C {sym/nfet.sym} 0 7100 0 0 {name=N1b model=nmos_lvt nfin=256 l=168n}
+C {lab_pin.sym} 20 7070 0 0 {name=l1001 lab=vn}
+C {lab_pin.sym} 20 7130 0 0 {name=l1002 lab=vss}
+C {lab_pin.sym} -20 7100 0 0 {name=l1003 lab=vn}
+C {lab_pin.sym} 20 7100 0 0 {name=l1004 lab=vss}
+C {sym/nfet.sym} 400 7100 0 0 {name=N2b model=nmos_lvt nfin=256 l=168n}
+C {lab_pin.sym} 420 7070 0 0 {name=l1005 lab=vp}
+C {lab_pin.sym} 420 7130 0 0 {name=l1006 lab=rs}
+C {lab_pin.sym} 380 7100 0 0 {name=l1007 lab=vn}
+C {lab_pin.sym} 420 7100 0 0 {name=l1008 lab=vss}
+C {sym/pfet.sym} 800 7100 0 0 {name=N3b model=pmos_lvt nfin=256 l=84n}
+C {lab_pin.sym} 820 7070 0 0 {name=l1009 lab=s3b}
+C {lab_pin.sym} 820 7130 0 0 {name=l1010 lab=vn}
+C {lab_pin.sym} 780 7100 0 0 {name=l1011 lab=vp}
+C {lab_pin.sym} 820 7100 0 0 {name=l1012 lab=vdd}
+C {sym/res.sym} 1200 7100 0 0 {name=Rs3b value=\{30k*res_scale\}}
+C {lab_pin.sym} 1200 7070 0 0 {name=l1013 lab=vdd}
+C {lab_pin.sym} 1200 7130 0 0 {name=l1014 lab=s3b}
+C {sym/pfet.sym} 1600 7100 0 0 {name=N3c model=pmos_lvt nfin=256 l=84n}
+C {lab_pin.sym} 1620 7070 0 0 {name=l1015 lab=s3c}
+C {lab_pin.sym} 1620 7130 0 0 {name=l1016 lab=vn}
+C {lab_pin.sym} 1580 7100 0 0 {name=l1017 lab=vp}
+C {lab_pin.sym} 1620 7100 0 0 {name=l1018 lab=vdd}
+C {sym/res.sym} 2000 7100 0 0 {name=Rs3c value=\{30k*res_scale\}}
+C {lab_pin.sym} 2000 7070 0 0 {name=l1019 lab=vdd}
+C {lab_pin.sym} 2000 7130 0 0 {name=l1020 lab=s3c}
+C {sym/pfet.sym} 2400 7100 0 0 {name=N3d model=pmos_lvt nfin=256 l=84n}
+C {lab_pin.sym} 2420 7070 0 0 {name=l1021 lab=s3d}
+C {lab_pin.sym} 2420 7130 0 0 {name=l1022 lab=vn}
+C {lab_pin.sym} 2380 7100 0 0 {name=l1023 lab=vp}
+C {lab_pin.sym} 2420 7100 0 0 {name=l1024 lab=vdd}
+C {sym/res.sym} 0 7400 0 0 {name=Rs3d value=\{30k*res_scale\}}
+C {lab_pin.sym} 0 7370 0 0 {name=l1025 lab=vdd}
+C {lab_pin.sym} 0 7430 0 0 {name=l1026 lab=s3d}
+C {sym/res.sym} 400 7400 0 0 {name=Rs3 value=\{30k*res_scale\}}
+C {lab_pin.sym} 400 7370 0 0 {name=l1027 lab=vdd}
+C {lab_pin.sym} 400 7430 0 0 {name=l1028 lab=s3}
+T {128 fins on 60 kOhm: the diode that every copy follows} 1640 140 0 0 0.2 0.2 {}
+C {sym/res.sym} 800 7400 0 0 {name=Rs4 value=\{60k*res_scale\}}
+C {lab_pin.sym} 800 7370 0 0 {name=l1029 lab=vdd}
+C {lab_pin.sym} 800 7430 0 0 {name=l1030 lab=s4}
+C {sym/res.sym} 1200 7400 0 0 {name=Rs6 value=\{30k*res_scale\}}
+C {lab_pin.sym} 1200 7370 0 0 {name=l1031 lab=vdd}
+C {lab_pin.sym} 1200 7430 0 0 {name=l1032 lab=s6}
+C {sym/res.sym} 1600 7400 0 0 {name=Rs12 value=\{30k*res_scale\}}
+C {lab_pin.sym} 1600 7370 0 0 {name=l1033 lab=vdd}
+C {lab_pin.sym} 1600 7430 0 0 {name=l1034 lab=s12}
+T {64 fins on 25 kOhm: 60 mV of degeneration cuts the load's share of the offset} 1640 1040 0 0 0.2 0.2 {}
+C {sym/res.sym} 2000 7400 0 0 {name=Ra4 value=\{25k*res_scale\}}
+C {lab_pin.sym} 2000 7370 0 0 {name=l1035 lab=sa4}
+C {lab_pin.sym} 2000 7430 0 0 {name=l1036 lab=vss}
+C {sym/res.sym} 2400 7400 0 0 {name=Ra5 value=\{25k*res_scale\}}
+C {lab_pin.sym} 2400 7370 0 0 {name=l1037 lab=sa5}
+C {lab_pin.sym} 2400 7430 0 0 {name=l1038 lab=vss}
+C {sym/res.sym} 0 7700 0 0 {name=Ra6 value=\{8.2k*res_scale\}}
+C {lab_pin.sym} 0 7670 0 0 {name=l1039 lab=sa6}
+C {lab_pin.sym} 0 7730 0 0 {name=l1040 lab=vss}
+T {4 fins: 9 uA, enough for the 2 uA ladder at every corner} 440 1340 0 0 0.2 0.2 {}
+T {64 fins, 336 nm: lower gm than the pair, so a small share of the offset} 1240 1640 0 0 0.2 0.2 {}
+C {sym/cap.sym} 400 7700 0 0 {name=CW54 value=\{wire_cap\}}
+C {lab_pin.sym} 400 7670 0 0 {name=l1041 lab=s3}
+C {lab_pin.sym} 400 7730 0 0 {name=l1042 lab=vss}
+C {sym/cap.sym} 800 7700 0 0 {name=CW55 value=\{wire_cap\}}
+C {lab_pin.sym} 800 7670 0 0 {name=l1043 lab=s3b}
+C {lab_pin.sym} 800 7730 0 0 {name=l1044 lab=vss}
+C {sym/cap.sym} 1200 7700 0 0 {name=CW56 value=\{wire_cap\}}
+C {lab_pin.sym} 1200 7670 0 0 {name=l1045 lab=s3c}
+C {lab_pin.sym} 1200 7730 0 0 {name=l1046 lab=vss}
+C {sym/cap.sym} 1600 7700 0 0 {name=CW57 value=\{wire_cap\}}
+C {lab_pin.sym} 1600 7670 0 0 {name=l1047 lab=s3d}
+C {lab_pin.sym} 1600 7730 0 0 {name=l1048 lab=vss}
+C {sym/cap.sym} 2000 7700 0 0 {name=CW58 value=\{wire_cap\}}
+C {lab_pin.sym} 2000 7670 0 0 {name=l1049 lab=s4}
+C {lab_pin.sym} 2000 7730 0 0 {name=l1050 lab=vss}
+C {sym/cap.sym} 2400 7700 0 0 {name=CW59 value=\{wire_cap\}}
+C {lab_pin.sym} 2400 7670 0 0 {name=l1051 lab=s6}
+C {lab_pin.sym} 2400 7730 0 0 {name=l1052 lab=vss}
+C {sym/cap.sym} 0 8000 0 0 {name=CW60 value=\{wire_cap\}}
+C {lab_pin.sym} 0 7970 0 0 {name=l1053 lab=s12}
+C {lab_pin.sym} 0 8030 0 0 {name=l1054 lab=vss}
+C {sym/cap.sym} 400 8000 0 0 {name=CW61 value=\{wire_cap\}}
+C {lab_pin.sym} 400 7970 0 0 {name=l1055 lab=sa4}
+C {lab_pin.sym} 400 8030 0 0 {name=l1056 lab=vss}
+C {sym/cap.sym} 800 8000 0 0 {name=CW62 value=\{wire_cap\}}
+C {lab_pin.sym} 800 7970 0 0 {name=l1057 lab=sa5}
+C {lab_pin.sym} 800 8030 0 0 {name=l1058 lab=vss}
+C {sym/cap.sym} 1200 8000 0 0 {name=CW63 value=\{wire_cap\}}
+C {lab_pin.sym} 1200 7970 0 0 {name=l1059 lab=sa6}
+C {lab_pin.sym} 1200 8030 0 0 {name=l1060 lab=vss}
