@@ -21,24 +21,24 @@ C {lab_pin.sym} 20 170 0 0 {name=l1 lab=vn}
 C {lab_pin.sym} 20 230 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l3 lab=vn}
 C {lab_pin.sym} 20 200 0 0 {name=l4 lab=vss}
-T {two of 256 fins at 20 uA: deep weak inversion, fins for matching} 40 140 0 0 0.2 0.2 {}
+T {two of 256 fins at 19 uA: weak inversion, fins for matching} 40 140 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 400 200 0 0 {name=N2 model=nmos_lvt nfin=256 l=168n}
 C {lab_pin.sym} 420 170 0 0 {name=l5 lab=vp}
 C {lab_pin.sym} 420 230 0 0 {name=l6 lab=rs}
 C {lab_pin.sym} 380 200 0 0 {name=l7 lab=vn}
 C {lab_pin.sym} 420 200 0 0 {name=l8 lab=vss}
-T {two of 256 fins at 2.4 uA: density 8 times below N1, so 57 mV on R1} 440 140 0 0 0.2 0.2 {}
-C {sym/res.sym} 800 200 0 0 {name=R1 value=\{23.7k*res_scale\}}
+T {four of 256 fins at 2.4 uA: 16 times below N1's density, so 75 mV on R1 and a small share of offset} 440 140 0 0 0.2 0.2 {}
+C {sym/res.sym} 800 200 0 0 {name=R1 value=\{31k*res_scale\}}
 C {lab_pin.sym} 800 170 0 0 {name=l9 lab=rs}
 C {lab_pin.sym} 800 230 0 0 {name=l10 lab=vss}
-T {23.7 kOhm: 2.4 uA in the resistor branch at 25 C} 840 140 0 0 0.2 0.2 {}
+T {31 kOhm: 2.4 uA in the resistor branch at 25 C} 840 140 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1200 200 0 0 {name=N3 model=pmos_lvt nfin=256 l=84n}
 C {lab_pin.sym} 1220 170 0 0 {name=l11 lab=s3}
 C {lab_pin.sym} 1220 230 0 0 {name=l12 lab=vn}
 C {lab_pin.sym} 1180 200 0 0 {name=l13 lab=vp}
 C {lab_pin.sym} 1220 200 0 0 {name=l14 lab=vdd}
-T {four of 256 fins, 5 uA and 30 kOhm each: the same cell as N4 at twice the current, 150 mV of degeneration for matching} 1240 140 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1600 200 0 0 {name=N4 model=pmos_lvt nfin=128 l=84n}
+T {four of 256 fins on 20.8 kOhm, 4.8 uA each: 100 mV of degeneration sets the copy error, not the fins' threshold} 1240 140 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1600 200 0 0 {name=N4 model=pmos_lvt nfin=256 l=84n}
 C {lab_pin.sym} 1620 170 0 0 {name=l15 lab=s4}
 C {lab_pin.sym} 1620 230 0 0 {name=l16 lab=vp}
 C {lab_pin.sym} 1580 200 0 0 {name=l17 lab=vp}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 20 470 0 0 {name=l23 lab=s6}
 C {lab_pin.sym} 20 530 0 0 {name=l24 lab=vbn}
 C {lab_pin.sym} -20 500 0 0 {name=l25 lab=vp}
 C {lab_pin.sym} 20 500 0 0 {name=l26 lab=vdd}
-T {256 fins on 30 kOhm: 5 uA} 40 440 0 0 0.2 0.2 {}
+T {256 fins on 20.8 kOhm: 5 uA, the same cell as N3} 40 440 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 400 500 0 0 {name=N7 model=nmos_lvt nfin=2 l=42n}
 C {lab_pin.sym} 420 470 0 0 {name=l27 lab=vbn}
 C {lab_pin.sym} 420 530 0 0 {name=l28 lab=vss}
@@ -97,70 +97,28 @@ C {lab_pin.sym} 1200 830 0 0 {name=l54 lab=vdd}
 T {1 pF: bias line decoupling} 1240 740 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1600 800 0 0 {name=N12 model=pmos_lvt nfin=256 l=84n}
 C {lab_pin.sym} 1620 770 0 0 {name=l55 lab=s12}
-C {lab_pin.sym} 1620 830 0 0 {name=l56 lab=vx}
+C {lab_pin.sym} 1620 830 0 0 {name=l56 lab=vt}
 C {lab_pin.sym} 1580 800 0 0 {name=l57 lab=vp}
 C {lab_pin.sym} 1620 800 0 0 {name=l58 lab=vdd}
-T {256 fins on 30 kOhm: 4.8 uA PTAT, degenerated so the copy matches} 1640 740 0 0 0.2 0.2 {}
-C {sym/res.sym} 2000 800 0 0 {name=R3 value=\{3.67k*res_scale\}}
-C {lab_pin.sym} 2000 770 0 0 {name=l59 lab=vx}
-C {lab_pin.sym} 2000 830 0 0 {name=l60 lab=vt}
-T {27.25 kOhm with R3b: PTAT term that makes vx flat with temperature} 2040 740 0 0 0.2 0.2 {}
-C {sym/res.sym} 2200 800 0 0 {name=R3b value=\{23.58k*res_scale\}}
+T {256 fins on 20.8 kOhm: 4.8 uA PTAT into vt, the same cell as N3} 1640 740 0 0 0.2 0.2 {}
+C {sym/res.sym} 2200 800 0 0 {name=R3b value=\{18.8k*res_scale\}}
 C {lab_pin.sym} 2200 770 0 0 {name=l455 lab=vt}
 C {lab_pin.sym} 2200 830 0 0 {name=l456 lab=vd}
 T {tap at 80%: slightly CTAT, so the pump reference cancels the pump mirrors' rise with temperature} 2240 860 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 1100 0 0 {name=N13 model=nmos_slvt nfin=256 l=84n}
+C {sym/nfet.sym} 0 1100 0 0 {name=N13 model=nmos_slvt nfin=228 l=168n}
 C {lab_pin.sym} 20 1070 0 0 {name=l61 lab=vd}
 C {lab_pin.sym} 20 1130 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} -20 1100 0 0 {name=l63 lab=vd}
 C {lab_pin.sym} 20 1100 0 0 {name=l64 lab=vss}
-T {256 fins, 84 nm: weak inversion CTAT term at the first cut's density} 40 1040 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 400 1100 0 0 {name=Na1 model=pmos_lvt nfin=2 l=42n}
-C {lab_pin.sym} 420 1070 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 420 1130 0 0 {name=l66 lab=atail}
-C {lab_pin.sym} 380 1100 0 0 {name=l67 lab=vbp}
-C {lab_pin.sym} 420 1100 0 0 {name=l68 lab=vdd}
-T {5 uA tail} 440 1040 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 800 1100 0 0 {name=Na2 model=pmos_lvt nfin=256 l=168n}
-C {lab_pin.sym} 820 1070 0 0 {name=l69 lab=atail}
-C {lab_pin.sym} 820 1130 0 0 {name=l70 lab=amir}
-C {lab_pin.sym} 780 1100 0 0 {name=l71 lab=vfb}
-C {lab_pin.sym} 820 1100 0 0 {name=l72 lab=vdd}
-T {256 fins, 168 nm: offset, doubled at vhi} 840 1040 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1200 1100 0 0 {name=Na3 model=pmos_lvt nfin=256 l=168n}
-C {lab_pin.sym} 1220 1070 0 0 {name=l73 lab=atail}
-C {lab_pin.sym} 1220 1130 0 0 {name=l74 lab=ao1}
-C {lab_pin.sym} 1180 1100 0 0 {name=l75 lab=vx}
-C {lab_pin.sym} 1220 1100 0 0 {name=l76 lab=vdd}
-C {sym/nfet.sym} 1600 1100 0 0 {name=Na4 model=nmos_lvt nfin=64 l=168n}
-C {lab_pin.sym} 1620 1070 0 0 {name=l77 lab=amir}
-C {lab_pin.sym} 1620 1130 0 0 {name=l78 lab=sa4}
-C {lab_pin.sym} 1580 1100 0 0 {name=l79 lab=amir}
-C {lab_pin.sym} 1620 1100 0 0 {name=l80 lab=vss}
-C {sym/nfet.sym} 2000 1100 0 0 {name=Na5 model=nmos_lvt nfin=64 l=168n}
-C {lab_pin.sym} 2020 1070 0 0 {name=l81 lab=ao1}
-C {lab_pin.sym} 2020 1130 0 0 {name=l82 lab=sa5}
-C {lab_pin.sym} 1980 1100 0 0 {name=l83 lab=amir}
-C {lab_pin.sym} 2020 1100 0 0 {name=l84 lab=vss}
-C {sym/nfet.sym} 0 1400 0 0 {name=Na6 model=nmos_lvt nfin=200 l=168n}
-C {lab_pin.sym} 20 1370 0 0 {name=l85 lab=vhi}
-C {lab_pin.sym} 20 1430 0 0 {name=l86 lab=sa6}
-C {lab_pin.sym} -20 1400 0 0 {name=l87 lab=ao1}
-C {lab_pin.sym} 20 1400 0 0 {name=l88 lab=vss}
-T {200 fins on 8.2 kOhm: the loads' density, so ao1 sits at amir} 40 1340 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 400 1400 0 0 {name=Na7 model=pmos_lvt nfin=4 l=42n}
-C {lab_pin.sym} 420 1370 0 0 {name=l89 lab=vdd}
-C {lab_pin.sym} 420 1430 0 0 {name=l90 lab=vhi}
-C {lab_pin.sym} 380 1400 0 0 {name=l91 lab=vbp}
-C {lab_pin.sym} 420 1400 0 0 {name=l92 lab=vdd}
+T {228 fins, 168 nm: the CTAT term of vt, sized for 232 mV at 25 C} 40 1040 0 0 0.2 0.2 {}
 C {sym/cap.sym} 800 1400 0 0 {name=Cac value=\{0.2p*cap_scale\}}
 C {lab_pin.sym} 800 1370 0 0 {name=l93 lab=ao1}
 C {lab_pin.sym} 800 1430 0 0 {name=l94 lab=vhi}
-C {sym/res.sym} 1200 1400 0 0 {name=R4 value=\{125.1k*res_scale\}}
+C {sym/res.sym} 1200 1400 0 0 {name=R4 value=\{65.5k*res_scale\}}
 C {lab_pin.sym} 1200 1370 0 0 {name=l95 lab=vhi}
 C {lab_pin.sym} 1200 1430 0 0 {name=l96 lab=vfb}
-T {ladder, 2 uA, low enough that the pair's gate leakage does not shift vfb} 1240 1340 0 0 0.2 0.2 {}
-C {sym/res.sym} 1600 1400 0 0 {name=R5 value=\{24.9k*res_scale\}}
+T {ladder, 2 uA: vhi = 1.355 vx and vlo = 0.4 vhi, 6 mV under 0.5 V at tt to centre the spread of R and process} 1240 1340 0 0 0.2 0.2 {}
+C {sym/res.sym} 1600 1400 0 0 {name=R5 value=\{84.5k*res_scale\}}
 C {lab_pin.sym} 1600 1370 0 0 {name=l97 lab=vfb}
 C {lab_pin.sym} 1600 1430 0 0 {name=l98 lab=vlo}
 C {sym/res.sym} 2000 1400 0 0 {name=R6 value=\{100k*res_scale\}}
@@ -172,23 +130,23 @@ C {lab_pin.sym} 20 1730 0 0 {name=l102 lab=btail}
 C {lab_pin.sym} -20 1700 0 0 {name=l103 lab=vbp}
 C {lab_pin.sym} 20 1700 0 0 {name=l104 lab=vdd}
 T {10 uA tail} 40 1640 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 400 1700 0 0 {name=Nb2 model=pmos_lvt nfin=256 l=168n}
+C {sym/pfet.sym} 400 1700 0 0 {name=Nb2 model=pmos_lvt nfin=256 l=336n}
 C {lab_pin.sym} 420 1670 0 0 {name=l105 lab=btail}
 C {lab_pin.sym} 420 1730 0 0 {name=l106 lab=bmir}
 C {lab_pin.sym} 380 1700 0 0 {name=l107 lab=fb}
 C {lab_pin.sym} 420 1700 0 0 {name=l108 lab=vdd}
-T {256 fins, 168 nm: offset, up to 2.5x at vref} 440 1640 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 800 1700 0 0 {name=Nb3 model=pmos_lvt nfin=256 l=168n}
+T {256 fins, 336 nm: offset, up to 2.5x at vref; the length keeps the gain at 105 C} 440 1640 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 800 1700 0 0 {name=Nb3 model=pmos_lvt nfin=256 l=336n}
 C {lab_pin.sym} 820 1670 0 0 {name=l109 lab=btail}
 C {lab_pin.sym} 820 1730 0 0 {name=l110 lab=bo1}
 C {lab_pin.sym} 780 1700 0 0 {name=l111 lab=vlo}
 C {lab_pin.sym} 820 1700 0 0 {name=l112 lab=vdd}
-C {sym/nfet.sym} 1200 1700 0 0 {name=Nb4 model=nmos_lvt nfin=64 l=336n}
+C {sym/nfet.sym} 1200 1700 0 0 {name=Nb4 model=nmos_lvt nfin=128 l=1344n}
 C {lab_pin.sym} 1220 1670 0 0 {name=l113 lab=bmir}
 C {lab_pin.sym} 1220 1730 0 0 {name=l114 lab=vss}
 C {lab_pin.sym} 1180 1700 0 0 {name=l115 lab=bmir}
 C {lab_pin.sym} 1220 1700 0 0 {name=l116 lab=vss}
-C {sym/nfet.sym} 1600 1700 0 0 {name=Nb5 model=nmos_lvt nfin=64 l=336n}
+C {sym/nfet.sym} 1600 1700 0 0 {name=Nb5 model=nmos_lvt nfin=128 l=1344n}
 C {lab_pin.sym} 1620 1670 0 0 {name=l117 lab=bo1}
 C {lab_pin.sym} 1620 1730 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 1580 1700 0 0 {name=l119 lab=bmir}
@@ -198,12 +156,12 @@ C {lab_pin.sym} 2020 1670 0 0 {name=l121 lab=vref}
 C {lab_pin.sym} 2020 1730 0 0 {name=l122 lab=vss}
 C {lab_pin.sym} 1980 1700 0 0 {name=l123 lab=bo1}
 C {lab_pin.sym} 2020 1700 0 0 {name=l124 lab=vss}
-C {sym/pfet.sym} 0 2000 0 0 {name=Nb7 model=pmos_lvt nfin=12 l=42n}
+C {sym/pfet.sym} 0 2000 0 0 {name=Nb7 model=pmos_lvt nfin=24 l=84n}
 C {lab_pin.sym} 20 1970 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 20 2030 0 0 {name=l126 lab=vref}
 C {lab_pin.sym} -20 2000 0 0 {name=l127 lab=bpg}
 C {lab_pin.sym} 20 2000 0 0 {name=l128 lab=vdd}
-T {30 uA: charges 11 pF by 0.3 V in 0.1 us} 40 1940 0 0 0.2 0.2 {}
+T {24 fins, 84 nm: output resistance, so vref holds the 0.5 V tap at 105 C} 40 1940 0 0 0.2 0.2 {}
 C {sym/cap.sym} 400 2000 0 0 {name=Cbb value=\{1p*cap_scale\}}
 C {lab_pin.sym} 400 1970 0 0 {name=l129 lab=bo1}
 C {lab_pin.sym} 400 2030 0 0 {name=l130 lab=bpg}
@@ -215,20 +173,20 @@ C {sym/cap.sym} 1200 2000 0 0 {name=Cbc value=\{0.5p*cap_scale\}}
 C {lab_pin.sym} 1200 1970 0 0 {name=l133 lab=bo1}
 C {lab_pin.sym} 1200 2030 0 0 {name=l134 lab=vref}
 T {0.5 pF: no peaking with 11 pF or unloaded} 1240 1940 0 0 0.2 0.2 {}
-C {sym/res.sym} 1600 2000 0 0 {name=R7 value=\{54.55k*res_scale\}}
+C {sym/res.sym} 1600 2000 0 0 {name=R7 value=\{109.1k*res_scale\}}
 C {lab_pin.sym} 1600 1970 0 0 {name=l135 lab=vref}
 C {lab_pin.sym} 1600 2030 0 0 {name=l136 lab=f275}
 T {feedback divider, fractions 0.2/tap} 1640 1940 0 0 0.2 0.2 {}
-C {sym/res.sym} 2000 2000 0 0 {name=R8 value=\{31.17k*res_scale\}}
+C {sym/res.sym} 2000 2000 0 0 {name=R8 value=\{62.34k*res_scale\}}
 C {lab_pin.sym} 2000 1970 0 0 {name=l137 lab=f275}
 C {lab_pin.sym} 2000 2030 0 0 {name=l138 lab=f350}
-C {sym/res.sym} 0 2300 0 0 {name=R9 value=\{20.17k*res_scale\}}
+C {sym/res.sym} 0 2300 0 0 {name=R9 value=\{40.34k*res_scale\}}
 C {lab_pin.sym} 0 2270 0 0 {name=l139 lab=f350}
 C {lab_pin.sym} 0 2330 0 0 {name=l140 lab=f425}
-C {sym/res.sym} 400 2300 0 0 {name=R10 value=\{14.12k*res_scale\}}
+C {sym/res.sym} 400 2300 0 0 {name=R10 value=\{28.24k*res_scale\}}
 C {lab_pin.sym} 400 2270 0 0 {name=l141 lab=f425}
 C {lab_pin.sym} 400 2330 0 0 {name=l142 lab=f500}
-C {sym/res.sym} 800 2300 0 0 {name=R11 value=\{80k*res_scale\}}
+C {sym/res.sym} 800 2300 0 0 {name=R11 value=\{160k*res_scale\}}
 C {lab_pin.sym} 800 2270 0 0 {name=l143 lab=f500}
 C {lab_pin.sym} 800 2330 0 0 {name=l144 lab=vss}
 C {sym/pfet.sym} 1200 2300 0 0 {name=Ns0p model=pmos_lvt nfin=2 l=21n}
@@ -677,91 +635,195 @@ C {lab_pin.sym} 2400 770 0 0 {name=l457 lab=vt}
 C {lab_pin.sym} 2400 830 0 0 {name=l458 lab=vss}
 
 C {sym/nfet.sym} 0 7100 0 0 {name=N1b model=nmos_lvt nfin=256 l=168n}
-C {lab_pin.sym} 20 7070 0 0 {name=l1001 lab=vn}
-C {lab_pin.sym} 20 7130 0 0 {name=l1002 lab=vss}
-C {lab_pin.sym} -20 7100 0 0 {name=l1003 lab=vn}
-C {lab_pin.sym} 20 7100 0 0 {name=l1004 lab=vss}
+C {lab_pin.sym} 20 7070 0 0 {name=l2001 lab=vn}
+C {lab_pin.sym} 20 7130 0 0 {name=l2002 lab=vss}
+C {lab_pin.sym} -20 7100 0 0 {name=l2003 lab=vn}
+C {lab_pin.sym} 20 7100 0 0 {name=l2004 lab=vss}
+T {second half of N1} 40 7040 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 400 7100 0 0 {name=N2b model=nmos_lvt nfin=256 l=168n}
-C {lab_pin.sym} 420 7070 0 0 {name=l1005 lab=vp}
-C {lab_pin.sym} 420 7130 0 0 {name=l1006 lab=rs}
-C {lab_pin.sym} 380 7100 0 0 {name=l1007 lab=vn}
-C {lab_pin.sym} 420 7100 0 0 {name=l1008 lab=vss}
-C {sym/pfet.sym} 800 7100 0 0 {name=N3b model=pmos_lvt nfin=256 l=84n}
-C {lab_pin.sym} 820 7070 0 0 {name=l1009 lab=s3b}
-C {lab_pin.sym} 820 7130 0 0 {name=l1010 lab=vn}
-C {lab_pin.sym} 780 7100 0 0 {name=l1011 lab=vp}
-C {lab_pin.sym} 820 7100 0 0 {name=l1012 lab=vdd}
-C {sym/res.sym} 1200 7100 0 0 {name=Rs3b value=\{30k*res_scale\}}
-C {lab_pin.sym} 1200 7070 0 0 {name=l1013 lab=vdd}
-C {lab_pin.sym} 1200 7130 0 0 {name=l1014 lab=s3b}
-C {sym/pfet.sym} 1600 7100 0 0 {name=N3c model=pmos_lvt nfin=256 l=84n}
-C {lab_pin.sym} 1620 7070 0 0 {name=l1015 lab=s3c}
-C {lab_pin.sym} 1620 7130 0 0 {name=l1016 lab=vn}
-C {lab_pin.sym} 1580 7100 0 0 {name=l1017 lab=vp}
-C {lab_pin.sym} 1620 7100 0 0 {name=l1018 lab=vdd}
-C {sym/res.sym} 2000 7100 0 0 {name=Rs3c value=\{30k*res_scale\}}
-C {lab_pin.sym} 2000 7070 0 0 {name=l1019 lab=vdd}
-C {lab_pin.sym} 2000 7130 0 0 {name=l1020 lab=s3c}
-C {sym/pfet.sym} 2400 7100 0 0 {name=N3d model=pmos_lvt nfin=256 l=84n}
-C {lab_pin.sym} 2420 7070 0 0 {name=l1021 lab=s3d}
-C {lab_pin.sym} 2420 7130 0 0 {name=l1022 lab=vn}
-C {lab_pin.sym} 2380 7100 0 0 {name=l1023 lab=vp}
-C {lab_pin.sym} 2420 7100 0 0 {name=l1024 lab=vdd}
-C {sym/res.sym} 0 7400 0 0 {name=Rs3d value=\{30k*res_scale\}}
-C {lab_pin.sym} 0 7370 0 0 {name=l1025 lab=vdd}
-C {lab_pin.sym} 0 7430 0 0 {name=l1026 lab=s3d}
-C {sym/res.sym} 400 7400 0 0 {name=Rs3 value=\{30k*res_scale\}}
-C {lab_pin.sym} 400 7370 0 0 {name=l1027 lab=vdd}
-C {lab_pin.sym} 400 7430 0 0 {name=l1028 lab=s3}
-T {128 fins on 60 kOhm: the diode that every copy follows} 1640 140 0 0 0.2 0.2 {}
-C {sym/res.sym} 800 7400 0 0 {name=Rs4 value=\{60k*res_scale\}}
-C {lab_pin.sym} 800 7370 0 0 {name=l1029 lab=vdd}
-C {lab_pin.sym} 800 7430 0 0 {name=l1030 lab=s4}
-C {sym/res.sym} 1200 7400 0 0 {name=Rs6 value=\{30k*res_scale\}}
-C {lab_pin.sym} 1200 7370 0 0 {name=l1031 lab=vdd}
-C {lab_pin.sym} 1200 7430 0 0 {name=l1032 lab=s6}
-C {sym/res.sym} 1600 7400 0 0 {name=Rs12 value=\{30k*res_scale\}}
-C {lab_pin.sym} 1600 7370 0 0 {name=l1033 lab=vdd}
-C {lab_pin.sym} 1600 7430 0 0 {name=l1034 lab=s12}
-T {64 fins on 25 kOhm: 60 mV of degeneration cuts the load's share of the offset} 1640 1040 0 0 0.2 0.2 {}
-C {sym/res.sym} 2000 7400 0 0 {name=Ra4 value=\{25k*res_scale\}}
-C {lab_pin.sym} 2000 7370 0 0 {name=l1035 lab=sa4}
-C {lab_pin.sym} 2000 7430 0 0 {name=l1036 lab=vss}
-C {sym/res.sym} 2400 7400 0 0 {name=Ra5 value=\{25k*res_scale\}}
-C {lab_pin.sym} 2400 7370 0 0 {name=l1037 lab=sa5}
-C {lab_pin.sym} 2400 7430 0 0 {name=l1038 lab=vss}
-C {sym/res.sym} 0 7700 0 0 {name=Ra6 value=\{8.2k*res_scale\}}
-C {lab_pin.sym} 0 7670 0 0 {name=l1039 lab=sa6}
-C {lab_pin.sym} 0 7730 0 0 {name=l1040 lab=vss}
-T {4 fins: 9 uA, enough for the 2 uA ladder at every corner} 440 1340 0 0 0.2 0.2 {}
-T {64 fins, 336 nm: lower gm than the pair, so a small share of the offset} 1240 1640 0 0 0.2 0.2 {}
-C {sym/cap.sym} 400 7700 0 0 {name=CW54 value=\{wire_cap\}}
-C {lab_pin.sym} 400 7670 0 0 {name=l1041 lab=s3}
-C {lab_pin.sym} 400 7730 0 0 {name=l1042 lab=vss}
-C {sym/cap.sym} 800 7700 0 0 {name=CW55 value=\{wire_cap\}}
-C {lab_pin.sym} 800 7670 0 0 {name=l1043 lab=s3b}
-C {lab_pin.sym} 800 7730 0 0 {name=l1044 lab=vss}
-C {sym/cap.sym} 1200 7700 0 0 {name=CW56 value=\{wire_cap\}}
-C {lab_pin.sym} 1200 7670 0 0 {name=l1045 lab=s3c}
-C {lab_pin.sym} 1200 7730 0 0 {name=l1046 lab=vss}
-C {sym/cap.sym} 1600 7700 0 0 {name=CW57 value=\{wire_cap\}}
-C {lab_pin.sym} 1600 7670 0 0 {name=l1047 lab=s3d}
-C {lab_pin.sym} 1600 7730 0 0 {name=l1048 lab=vss}
-C {sym/cap.sym} 2000 7700 0 0 {name=CW58 value=\{wire_cap\}}
-C {lab_pin.sym} 2000 7670 0 0 {name=l1049 lab=s4}
-C {lab_pin.sym} 2000 7730 0 0 {name=l1050 lab=vss}
-C {sym/cap.sym} 2400 7700 0 0 {name=CW59 value=\{wire_cap\}}
-C {lab_pin.sym} 2400 7670 0 0 {name=l1051 lab=s6}
-C {lab_pin.sym} 2400 7730 0 0 {name=l1052 lab=vss}
-C {sym/cap.sym} 0 8000 0 0 {name=CW60 value=\{wire_cap\}}
-C {lab_pin.sym} 0 7970 0 0 {name=l1053 lab=s12}
-C {lab_pin.sym} 0 8030 0 0 {name=l1054 lab=vss}
-C {sym/cap.sym} 400 8000 0 0 {name=CW61 value=\{wire_cap\}}
-C {lab_pin.sym} 400 7970 0 0 {name=l1055 lab=sa4}
-C {lab_pin.sym} 400 8030 0 0 {name=l1056 lab=vss}
-C {sym/cap.sym} 800 8000 0 0 {name=CW62 value=\{wire_cap\}}
-C {lab_pin.sym} 800 7970 0 0 {name=l1057 lab=sa5}
-C {lab_pin.sym} 800 8030 0 0 {name=l1058 lab=vss}
-C {sym/cap.sym} 1200 8000 0 0 {name=CW63 value=\{wire_cap\}}
-C {lab_pin.sym} 1200 7970 0 0 {name=l1059 lab=sa6}
-C {lab_pin.sym} 1200 8030 0 0 {name=l1060 lab=vss}
+C {lab_pin.sym} 420 7070 0 0 {name=l2005 lab=vp}
+C {lab_pin.sym} 420 7130 0 0 {name=l2006 lab=rs}
+C {lab_pin.sym} 380 7100 0 0 {name=l2007 lab=vn}
+C {lab_pin.sym} 420 7100 0 0 {name=l2008 lab=vss}
+T {quarter of N2} 440 7040 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 800 7100 0 0 {name=N2c model=nmos_lvt nfin=256 l=168n}
+C {lab_pin.sym} 820 7070 0 0 {name=l2009 lab=vp}
+C {lab_pin.sym} 820 7130 0 0 {name=l2010 lab=rs}
+C {lab_pin.sym} 780 7100 0 0 {name=l2011 lab=vn}
+C {lab_pin.sym} 820 7100 0 0 {name=l2012 lab=vss}
+T {quarter of N2} 840 7040 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1200 7100 0 0 {name=N2d model=nmos_lvt nfin=256 l=168n}
+C {lab_pin.sym} 1220 7070 0 0 {name=l2013 lab=vp}
+C {lab_pin.sym} 1220 7130 0 0 {name=l2014 lab=rs}
+C {lab_pin.sym} 1180 7100 0 0 {name=l2015 lab=vn}
+C {lab_pin.sym} 1220 7100 0 0 {name=l2016 lab=vss}
+T {quarter of N2} 1240 7040 0 0 0.2 0.2 {}
+C {sym/res.sym} 1600 7100 0 0 {name=Rs3 value=\{20.8k*res_scale\}}
+C {lab_pin.sym} 1600 7070 0 0 {name=l2017 lab=vdd}
+C {lab_pin.sym} 1600 7130 0 0 {name=l2018 lab=s3}
+T {N3's degeneration} 1640 7040 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2000 7100 0 0 {name=N3b model=pmos_lvt nfin=256 l=84n}
+C {lab_pin.sym} 2020 7070 0 0 {name=l2019 lab=s3b}
+C {lab_pin.sym} 2020 7130 0 0 {name=l2020 lab=vn}
+C {lab_pin.sym} 1980 7100 0 0 {name=l2021 lab=vp}
+C {lab_pin.sym} 2020 7100 0 0 {name=l2022 lab=vdd}
+T {quarter of N3} 2040 7040 0 0 0.2 0.2 {}
+C {sym/res.sym} 2400 7100 0 0 {name=Rs3b value=\{20.8k*res_scale\}}
+C {lab_pin.sym} 2400 7070 0 0 {name=l2023 lab=vdd}
+C {lab_pin.sym} 2400 7130 0 0 {name=l2024 lab=s3b}
+C {sym/pfet.sym} 0 7400 0 0 {name=N3c model=pmos_lvt nfin=256 l=84n}
+C {lab_pin.sym} 20 7370 0 0 {name=l2025 lab=s3c}
+C {lab_pin.sym} 20 7430 0 0 {name=l2026 lab=vn}
+C {lab_pin.sym} -20 7400 0 0 {name=l2027 lab=vp}
+C {lab_pin.sym} 20 7400 0 0 {name=l2028 lab=vdd}
+T {quarter of N3} 40 7340 0 0 0.2 0.2 {}
+C {sym/res.sym} 400 7400 0 0 {name=Rs3c value=\{20.8k*res_scale\}}
+C {lab_pin.sym} 400 7370 0 0 {name=l2029 lab=vdd}
+C {lab_pin.sym} 400 7430 0 0 {name=l2030 lab=s3c}
+C {sym/pfet.sym} 800 7400 0 0 {name=N3d model=pmos_lvt nfin=256 l=84n}
+C {lab_pin.sym} 820 7370 0 0 {name=l2031 lab=s3d}
+C {lab_pin.sym} 820 7430 0 0 {name=l2032 lab=vn}
+C {lab_pin.sym} 780 7400 0 0 {name=l2033 lab=vp}
+C {lab_pin.sym} 820 7400 0 0 {name=l2034 lab=vdd}
+T {quarter of N3} 840 7340 0 0 0.2 0.2 {}
+C {sym/res.sym} 1200 7400 0 0 {name=Rs3d value=\{20.8k*res_scale\}}
+C {lab_pin.sym} 1200 7370 0 0 {name=l2035 lab=vdd}
+C {lab_pin.sym} 1200 7430 0 0 {name=l2036 lab=s3d}
+T {two of 256 fins on 114 kOhm at 1.2 uA each: a quarter of N3's density, so 37 mV more drop on the resistor keeps the ratio} 1640 140 0 0 0.2 0.2 {}
+C {sym/res.sym} 1600 7400 0 0 {name=Rs4 value=\{114k*res_scale\}}
+C {lab_pin.sym} 1600 7370 0 0 {name=l2037 lab=vdd}
+C {lab_pin.sym} 1600 7430 0 0 {name=l2038 lab=s4}
+T {N4's degeneration} 1640 7340 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2000 7400 0 0 {name=N4b model=pmos_lvt nfin=256 l=84n}
+C {lab_pin.sym} 2020 7370 0 0 {name=l2039 lab=s4b}
+C {lab_pin.sym} 2020 7430 0 0 {name=l2040 lab=vp}
+C {lab_pin.sym} 1980 7400 0 0 {name=l2041 lab=vp}
+C {lab_pin.sym} 2020 7400 0 0 {name=l2042 lab=vdd}
+T {second half of N4} 2040 7340 0 0 0.2 0.2 {}
+C {sym/res.sym} 2400 7400 0 0 {name=Rs4b value=\{114k*res_scale\}}
+C {lab_pin.sym} 2400 7370 0 0 {name=l2043 lab=vdd}
+C {lab_pin.sym} 2400 7430 0 0 {name=l2044 lab=s4b}
+C {sym/res.sym} 0 7700 0 0 {name=Rs6 value=\{20.8k*res_scale\}}
+C {lab_pin.sym} 0 7670 0 0 {name=l2045 lab=vdd}
+C {lab_pin.sym} 0 7730 0 0 {name=l2046 lab=s6}
+T {N6's degeneration} 40 7640 0 0 0.2 0.2 {}
+C {sym/res.sym} 400 7700 0 0 {name=Rs12 value=\{20.8k*res_scale\}}
+C {lab_pin.sym} 400 7670 0 0 {name=l2047 lab=vdd}
+C {lab_pin.sym} 400 7730 0 0 {name=l2048 lab=s12}
+T {N12's degeneration} 440 7640 0 0 0.2 0.2 {}
+T {18.8 kOhm: vt slightly CTAT, so the pump reference cancels the pump mirrors' rise with temperature} 2240 740 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 800 7700 0 0 {name=N14 model=pmos_lvt nfin=256 l=84n}
+C {lab_pin.sym} 820 7670 0 0 {name=l2049 lab=s14}
+C {lab_pin.sym} 820 7730 0 0 {name=l2050 lab=vx}
+C {lab_pin.sym} 780 7700 0 0 {name=l2051 lab=vp}
+C {lab_pin.sym} 820 7700 0 0 {name=l2052 lab=vdd}
+T {two of 256 fins on 114 kOhm: 2.4 uA, the same cell as N4} 840 7640 0 0 0.2 0.2 {}
+C {sym/res.sym} 1200 7700 0 0 {name=Rs14 value=\{114k*res_scale\}}
+C {lab_pin.sym} 1200 7670 0 0 {name=l2053 lab=vdd}
+C {lab_pin.sym} 1200 7730 0 0 {name=l2054 lab=s14}
+T {N14's degeneration} 1240 7640 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1600 7700 0 0 {name=N14b model=pmos_lvt nfin=256 l=84n}
+C {lab_pin.sym} 1620 7670 0 0 {name=l2055 lab=s14b}
+C {lab_pin.sym} 1620 7730 0 0 {name=l2056 lab=vx}
+C {lab_pin.sym} 1580 7700 0 0 {name=l2057 lab=vp}
+C {lab_pin.sym} 1620 7700 0 0 {name=l2058 lab=vdd}
+T {second half of N14} 1640 7640 0 0 0.2 0.2 {}
+C {sym/res.sym} 2000 7700 0 0 {name=Rs14b value=\{114k*res_scale\}}
+C {lab_pin.sym} 2000 7670 0 0 {name=l2059 lab=vdd}
+C {lab_pin.sym} 2000 7730 0 0 {name=l2060 lab=s14b}
+C {sym/res.sym} 2400 7700 0 0 {name=R3x value=\{91k*res_scale\}}
+C {lab_pin.sym} 2400 7670 0 0 {name=l2061 lab=vx}
+C {lab_pin.sym} 2400 7730 0 0 {name=l2062 lab=vd2}
+T {91 kOhm: PTAT term that makes vx flat with temperature} 2440 7640 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 0 8000 0 0 {name=N15 model=pmos_lvt nfin=256 l=42n}
+C {lab_pin.sym} 20 7970 0 0 {name=l2063 lab=vd2}
+C {lab_pin.sym} 20 8030 0 0 {name=l2064 lab=vss}
+C {lab_pin.sym} -20 8000 0 0 {name=l2065 lab=vss}
+C {lab_pin.sym} 20 8000 0 0 {name=l2066 lab=vdd}
+T {256 fins, PMOS diode: half the process shift of an NMOS for a larger slope, so vx near 0.36 V needs a gain of only 1.36} 40 7940 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 400 8000 0 0 {name=Na1 model=nmos_lvt nfin=2 l=42n}
+C {lab_pin.sym} 420 7970 0 0 {name=l2067 lab=atail}
+C {lab_pin.sym} 420 8030 0 0 {name=l2068 lab=vss}
+C {lab_pin.sym} 380 8000 0 0 {name=l2069 lab=vbn}
+C {lab_pin.sym} 420 8000 0 0 {name=l2070 lab=vss}
+T {5 uA tail; an NMOS pair, because vx sits too high for a PMOS one} 440 7940 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 800 8000 0 0 {name=Na2 model=nmos_lvt nfin=256 l=168n}
+C {lab_pin.sym} 820 7970 0 0 {name=l2071 lab=amir}
+C {lab_pin.sym} 820 8030 0 0 {name=l2072 lab=atail}
+C {lab_pin.sym} 780 8000 0 0 {name=l2073 lab=vfb}
+C {lab_pin.sym} 820 8000 0 0 {name=l2074 lab=vss}
+T {256 fins, 168 nm: offset, 1.36 times at vhi} 840 7940 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1200 8000 0 0 {name=Na3 model=nmos_lvt nfin=256 l=168n}
+C {lab_pin.sym} 1220 7970 0 0 {name=l2075 lab=ao1}
+C {lab_pin.sym} 1220 8030 0 0 {name=l2076 lab=atail}
+C {lab_pin.sym} 1180 8000 0 0 {name=l2077 lab=vx}
+C {lab_pin.sym} 1220 8000 0 0 {name=l2078 lab=vss}
+C {sym/pfet.sym} 1600 8000 0 0 {name=Na4 model=pmos_lvt nfin=64 l=168n}
+C {lab_pin.sym} 1620 7970 0 0 {name=l2079 lab=sa4}
+C {lab_pin.sym} 1620 8030 0 0 {name=l2080 lab=amir}
+C {lab_pin.sym} 1580 8000 0 0 {name=l2081 lab=amir}
+C {lab_pin.sym} 1620 8000 0 0 {name=l2082 lab=vdd}
+T {64 fins on 16 kOhm: 40 mV of degeneration cuts the load's share of the offset} 1640 7940 0 0 0.2 0.2 {}
+C {sym/res.sym} 2000 8000 0 0 {name=Ra4 value=\{16k*res_scale\}}
+C {lab_pin.sym} 2000 7970 0 0 {name=l2083 lab=vdd}
+C {lab_pin.sym} 2000 8030 0 0 {name=l2084 lab=sa4}
+C {sym/pfet.sym} 2400 8000 0 0 {name=Na5 model=pmos_lvt nfin=64 l=168n}
+C {lab_pin.sym} 2420 7970 0 0 {name=l2085 lab=sa5}
+C {lab_pin.sym} 2420 8030 0 0 {name=l2086 lab=ao1}
+C {lab_pin.sym} 2380 8000 0 0 {name=l2087 lab=amir}
+C {lab_pin.sym} 2420 8000 0 0 {name=l2088 lab=vdd}
+C {sym/res.sym} 0 8300 0 0 {name=Ra5 value=\{16k*res_scale\}}
+C {lab_pin.sym} 0 8270 0 0 {name=l2089 lab=vdd}
+C {lab_pin.sym} 0 8330 0 0 {name=l2090 lab=sa5}
+C {sym/pfet.sym} 400 8300 0 0 {name=Na6 model=pmos_lvt nfin=40 l=168n}
+C {lab_pin.sym} 420 8270 0 0 {name=l2091 lab=vdd}
+C {lab_pin.sym} 420 8330 0 0 {name=l2092 lab=vhi}
+C {lab_pin.sym} 380 8300 0 0 {name=l2093 lab=ao1}
+C {lab_pin.sym} 420 8300 0 0 {name=l2094 lab=vdd}
+T {40 fins: at 7 uA its gate sits near amir, so the pair has no systematic offset} 440 8240 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 800 8300 0 0 {name=Na7 model=nmos_lvt nfin=2 l=42n}
+C {lab_pin.sym} 820 8270 0 0 {name=l2095 lab=vhi}
+C {lab_pin.sym} 820 8330 0 0 {name=l2096 lab=vss}
+C {lab_pin.sym} 780 8300 0 0 {name=l2097 lab=vbn}
+C {lab_pin.sym} 820 8300 0 0 {name=l2098 lab=vss}
+T {5 uA pull-down} 840 8240 0 0 0.2 0.2 {}
+T {128 fins, 1344 nm: the density of Nb6, so bo1 sits at bmir} 1240 1640 0 0 0.2 0.2 {}
+C {sym/cap.sym} 1200 8300 0 0 {name=CW54 value=\{wire_cap\}}
+C {lab_pin.sym} 1200 8270 0 0 {name=l2099 lab=s3}
+C {lab_pin.sym} 1200 8330 0 0 {name=l2100 lab=vss}
+C {sym/cap.sym} 1600 8300 0 0 {name=CW55 value=\{wire_cap\}}
+C {lab_pin.sym} 1600 8270 0 0 {name=l2101 lab=s3b}
+C {lab_pin.sym} 1600 8330 0 0 {name=l2102 lab=vss}
+C {sym/cap.sym} 2000 8300 0 0 {name=CW56 value=\{wire_cap\}}
+C {lab_pin.sym} 2000 8270 0 0 {name=l2103 lab=s3c}
+C {lab_pin.sym} 2000 8330 0 0 {name=l2104 lab=vss}
+C {sym/cap.sym} 2400 8300 0 0 {name=CW57 value=\{wire_cap\}}
+C {lab_pin.sym} 2400 8270 0 0 {name=l2105 lab=s3d}
+C {lab_pin.sym} 2400 8330 0 0 {name=l2106 lab=vss}
+C {sym/cap.sym} 0 8600 0 0 {name=CW58 value=\{wire_cap\}}
+C {lab_pin.sym} 0 8570 0 0 {name=l2107 lab=s4}
+C {lab_pin.sym} 0 8630 0 0 {name=l2108 lab=vss}
+C {sym/cap.sym} 400 8600 0 0 {name=CW59 value=\{wire_cap\}}
+C {lab_pin.sym} 400 8570 0 0 {name=l2109 lab=s4b}
+C {lab_pin.sym} 400 8630 0 0 {name=l2110 lab=vss}
+C {sym/cap.sym} 800 8600 0 0 {name=CW60 value=\{wire_cap\}}
+C {lab_pin.sym} 800 8570 0 0 {name=l2111 lab=s6}
+C {lab_pin.sym} 800 8630 0 0 {name=l2112 lab=vss}
+C {sym/cap.sym} 1200 8600 0 0 {name=CW61 value=\{wire_cap\}}
+C {lab_pin.sym} 1200 8570 0 0 {name=l2113 lab=s12}
+C {lab_pin.sym} 1200 8630 0 0 {name=l2114 lab=vss}
+C {sym/cap.sym} 1600 8600 0 0 {name=CW62 value=\{wire_cap\}}
+C {lab_pin.sym} 1600 8570 0 0 {name=l2115 lab=s14}
+C {lab_pin.sym} 1600 8630 0 0 {name=l2116 lab=vss}
+C {sym/cap.sym} 2000 8600 0 0 {name=CW63 value=\{wire_cap\}}
+C {lab_pin.sym} 2000 8570 0 0 {name=l2117 lab=s14b}
+C {lab_pin.sym} 2000 8630 0 0 {name=l2118 lab=vss}
+C {sym/cap.sym} 2400 8600 0 0 {name=CW64 value=\{wire_cap\}}
+C {lab_pin.sym} 2400 8570 0 0 {name=l2119 lab=vd2}
+C {lab_pin.sym} 2400 8630 0 0 {name=l2120 lab=vss}
+C {sym/cap.sym} 0 8900 0 0 {name=CW65 value=\{wire_cap\}}
+C {lab_pin.sym} 0 8870 0 0 {name=l2121 lab=sa4}
+C {lab_pin.sym} 0 8930 0 0 {name=l2122 lab=vss}
+C {sym/cap.sym} 400 8900 0 0 {name=CW66 value=\{wire_cap\}}
+C {lab_pin.sym} 400 8870 0 0 {name=l2123 lab=sa5}
+C {lab_pin.sym} 400 8930 0 0 {name=l2124 lab=vss}
