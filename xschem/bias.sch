@@ -101,16 +101,15 @@ C {lab_pin.sym} 1620 830 0 0 {name=l56 lab=vt}
 C {lab_pin.sym} 1580 800 0 0 {name=l57 lab=vp}
 C {lab_pin.sym} 1620 800 0 0 {name=l58 lab=vdd}
 T {256 fins on 20.8 kOhm: 4.8 uA PTAT into vt, the same cell as N3} 1640 740 0 0 0.2 0.2 {}
-C {sym/res.sym} 2200 800 0 0 {name=R3b value=\{18.8k*res_scale\}}
+C {sym/res.sym} 2200 800 0 0 {name=R3b value=\{14.3k*res_scale\}}
 C {lab_pin.sym} 2200 770 0 0 {name=l455 lab=vt}
 C {lab_pin.sym} 2200 830 0 0 {name=l456 lab=vd}
-T {tap at 80%: slightly CTAT, so the pump reference cancels the pump mirrors' rise with temperature} 2240 860 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 1100 0 0 {name=N13 model=nmos_slvt nfin=228 l=168n}
+C {sym/nfet.sym} 0 1100 0 0 {name=N13 model=nmos_slvt nfin=100 l=168n}
 C {lab_pin.sym} 20 1070 0 0 {name=l61 lab=vd}
 C {lab_pin.sym} 20 1130 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} -20 1100 0 0 {name=l63 lab=vd}
 C {lab_pin.sym} 20 1100 0 0 {name=l64 lab=vss}
-T {228 fins, 168 nm: the CTAT term of vt, sized for 232 mV at 25 C} 40 1040 0 0 0.2 0.2 {}
+T {100 fins, 168 nm: the CTAT term of vt, sized with R3b for 232 mV at 25 C and the first cut's slope} 40 1040 0 0 0.2 0.2 {}
 C {sym/cap.sym} 800 1400 0 0 {name=Cac value=\{0.2p*cap_scale\}}
 C {lab_pin.sym} 800 1370 0 0 {name=l93 lab=ao1}
 C {lab_pin.sym} 800 1430 0 0 {name=l94 lab=vhi}
@@ -711,7 +710,7 @@ C {sym/res.sym} 400 7700 0 0 {name=Rs12 value=\{20.8k*res_scale\}}
 C {lab_pin.sym} 400 7670 0 0 {name=l2047 lab=vdd}
 C {lab_pin.sym} 400 7730 0 0 {name=l2048 lab=s12}
 T {N12's degeneration} 440 7640 0 0 0.2 0.2 {}
-T {18.8 kOhm: vt slightly CTAT, so the pump reference cancels the pump mirrors' rise with temperature} 2240 740 0 0 0.2 0.2 {}
+T {14.3 kOhm: vt slightly CTAT, so the pump reference cancels the pump mirrors' rise with temperature} 2240 740 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 800 7700 0 0 {name=N14 model=pmos_lvt nfin=256 l=84n}
 C {lab_pin.sym} 820 7670 0 0 {name=l2049 lab=s14}
 C {lab_pin.sym} 820 7730 0 0 {name=l2050 lab=vx}
