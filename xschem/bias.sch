@@ -113,11 +113,11 @@ T {100 fins, 168 nm: the CTAT term of vt, sized with R3b for 232 mV at 25 C and 
 C {sym/cap.sym} 800 1400 0 0 {name=Cac value=\{0.2p*cap_scale\}}
 C {lab_pin.sym} 800 1370 0 0 {name=l93 lab=ao1}
 C {lab_pin.sym} 800 1430 0 0 {name=l94 lab=vhi}
-C {sym/res.sym} 1200 1400 0 0 {name=R4 value=\{65.5k*res_scale\}}
+C {sym/res.sym} 1200 1400 0 0 {name=R4 value=\{64.8k*res_scale\}}
 C {lab_pin.sym} 1200 1370 0 0 {name=l95 lab=vhi}
 C {lab_pin.sym} 1200 1430 0 0 {name=l96 lab=vfb}
-T {ladder, 2 uA: vhi = 1.355 vx and vlo = 0.4 vhi, 6 mV under 0.5 V at tt to centre the spread of R and process} 1240 1340 0 0 0.2 0.2 {}
-C {sym/res.sym} 1600 1400 0 0 {name=R5 value=\{84.5k*res_scale\}}
+T {ladder, 2 uA: vhi = 1.35 vx and vlo = 0.4 vhi, 8 mV under 0.5 V at tt to centre the spread of R, process and supply} 1240 1340 0 0 0.2 0.2 {}
+C {sym/res.sym} 1600 1400 0 0 {name=R5 value=\{85.2k*res_scale\}}
 C {lab_pin.sym} 1600 1370 0 0 {name=l97 lab=vfb}
 C {lab_pin.sym} 1600 1430 0 0 {name=l98 lab=vlo}
 C {sym/res.sym} 2000 1400 0 0 {name=R6 value=\{100k*res_scale\}}
