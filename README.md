@@ -170,7 +170,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `presc` | vdd vss clk mc out | TSPC 4/5 prescaler; mc high divides by 5, sampled on the rising output edge. |
 | `cnt` | vdd vss clk rst_n p2..0 s1..0 mc fb pcnt3..0 | Swallow and program counters of resettable flip-flops, fb from a flip-flop so it cannot glitch, and a 4-bit Gray counter of the prescaler output. |
 | `obuf` | vdd vss in out | Four inverters tapered by 3 into 50 fF, 27 ps edges at 4.75 GHz. |
-| `bias` | vdd vss ref iref vbn vbp sel2..0 vref vlo vhi | Weak-inversion constant-gm core with a start-up device, current following T/R, for the ring's converter and the comparator tails. A PTAT current into a diode gives a temperature-flat level that two amplifiers scale into the window thresholds and the buffered preset taps. The pump reference holds a tap of the PTAT resistor (0.24 V) on a node loaded by 52 kOhm and by 95 fF switched at the reference rate from non-overlapping phases of `ref`, so 44% of its current follows 1/R and 56% follows C. The split is uneven because the level itself moves against R by about 2%. The tap sits 80% of the way up from the diode, which leaves the level slightly CTAT and cancels the rise of the pump's mirrors with temperature. iref is half of that current, 5 uA. |
+| `bias` | vdd vss ref iref vbn vbp sel2..0 vref vlo vhi | Weak-inversion constant-gm core with a start-up device, current following T/R, for the ring's converter and the comparator tails. Its PMOS copies carry 100 mV or more of source degeneration, so they match. A PTAT copy into a PMOS diode gives a temperature-flat level vx near 0.36 V, which an NMOS-input amplifier scales by 1.35 into vhi, and its ladder gives vlo. The preset buffer scales vlo into the taps. A second copy into R3b and an NMOS diode gives the pump reference's level vt (0.23 V), slightly CTAT so that it cancels the rise of the pump's mirrors with temperature. The pump reference holds vt on a node loaded by 52 kOhm and by 95 fF switched at the reference rate from non-overlapping phases of `ref`, so 44% of its current follows 1/R and 56% follows C. The split is uneven because the level itself moves against R by about 2%. iref is half of that current, 5 uA. |
 | `win` | vdd vss vint vlo vhi vbn below above | Two continuous-time comparators with gate-only inputs on vint, 5 uA tails from vbn. |
 
 The V-I converter of `vco` and the comparator tails take `vbn` from the bias, so `vco` and `win` have a `vbn` port

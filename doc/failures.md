@@ -61,6 +61,33 @@ simulations.
   margins from `signoff sim` of the bias bench, the rest from scratch transients of the clocked cell and
   `bench/noise.py` runs, all outside CI.
 
+- **Reference mismatch, attempt 1: a larger, degenerated core (G6).** The core went to two 256-fin halves for N1 and
+  for N2, the PMOS copies to degenerated cells of 128 and 256 fins with 150 mV across the resistor (N3 four of them),
+  and both amplifiers to 256-fin pairs with degenerated loads. Over 24 seeds at tt (scratch operating points of the
+  averaged copy) the vhi sigma fell from 39.3 to 7.9 mV and the worst level, |mean - nominal| + 3 sigma, from 122.9 to
+  30.1 mV (0.5 V tap). The systematic error stayed. The averaged copy gave vhi 541 mV at ss, 105 C, 0.665 V with R and
+  C at -20%, and 469 mV at ff, 105 C, 0.735 V with R and C at +20%. The cause is the CTAT diode N13. In this kit an
+  NMOS's gate voltage in weak inversion moves by +12 and -12 mV from tt to ss and ff, and by n VT ln 1.25 (6 mV) when
+  R moves 20%, and the gain of 1.93 from vx to vhi doubles both. Schematic of commit 8a61e2b.
+- **Reference mismatch, attempt 2: a PMOS diode for the window level (G6).** A PMOS diode in weak inversion moves by
+  about 5 mV between the process corners for a slope of -0.8 mV/K, where an NMOS moves 12 mV for -0.6 mV/K. So the
+  window level vx now comes from its own copy (N14) into R3x and a PMOS diode (N15), sits near 0.36 V when flat with
+  temperature, and needs a gain of only 1.35 to vhi. The scaling amplifier takes an NMOS pair for that input. N12, R3b
+  and N13 now give only vt, tuned to the first cut's level and slope. N2 went to four 256-fin quarters (16 times N1's
+  density, 75 mV on R1), and every copy carries at least 100 mV of degeneration, with the lower-density cells dropping
+  more so that their ratios hold. The preset buffer's pair went to 336 nm, its loads to 128 fins at 1344 nm (the
+  density of Nb6) and its pull-up Nb7 to 84 nm, because at 105 C its gain fell and the 0.5 V tap sat about 4 mV off.
+  At the 48 crossings the bias bench now gives tap_error_mv of 19.7 mV at worst (ff, -40 C, 0.665 V, R at +20%, vhi
+  480.3 mV) and 19.3 mV at ss, 105 C, 0.735 V, R at -20% (vhi 518.9 mV), with every start met. Over 24 seeds at tt the
+  vhi sigma is 5.4 mV and the 0.5 V tap's 8.5 mV, so the worst level reads 36.3 mV (0.5 V tap, mean -10.8 mV). It
+  reads 40.8 mV at ss, 105 C, 0.735 V with R and C at -20% and 44.4 mV at ff, -40 C, 0.665 V with R and C at +20%,
+  where seed 7 of 24 found no operating point. The spread that is left has four parts at vhi: R through the diode's
+  current (+9 and -7 mV), process (+6 and -4 mV), supply (up to 8 mV at ss and 105 C), and mismatch, where the core's pairs,
+  the copies, the diode and the amplifier's pair give 1.2 to 2.3 mV each and the preset buffer's offset, times 2.5 at
+  the 0.5 V tap, 5 mV. The 20 mV budget would need the nominal spread and the 3-sigma mismatch each near 10 mV, which
+  this structure does not reach at a few hundred fins a device. Schematic of commit ba9eca5, `signoff sim` of the bias
+  bench at the crossings (outside CI) and scratch seeded operating points.
+
 ## Oscillator
 
 - **The first cut drifted 40% with temperature at 0.2 V.** Its fixed current was a copy of the PTAT bias current.
