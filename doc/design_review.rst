@@ -278,8 +278,11 @@ reading, and G5 to G8 come from the landed notes and pending list and from the r
      - The loop bench reruns the ten transistor cycles (ring and divider on transistors) on the model from the
        same ring frequency, filter state and reference edges, and ``make model-full`` sets the whole-transistor
        lock at tt against the model (5.9% on the step rows' metric, commit 55ee6d3).
-     - Project row ``model_ring_comparison`` (``loop`` bench): 19.3% at tt and 13.0% at ff, 50.0% at ss in
-       runs before the pump reference's compensation, so it stands in ``signoff/pending``.
+     - Project row ``model_ring_comparison`` (``loop`` bench). The ten cycles now start the core's bias, pump,
+       preset, comparators and filter from their clocked state at the lock voltage, with the bias clock on ref
+       until fb's first edge. ``signoff sim`` runs of commits 87a0a27 (tt) and 1aba9bd (ss, ff) read 10.8% at tt,
+       41.2% at ss and 2.8% at ff, so the row stands in ``signoff/pending`` for ss, where the cause is only partly
+       placed.
    * - G4
      - The pump reference's amplifier has about 10 degrees of loop margin, so the reference rings for tens of
        reference cycles and the pump's noise peaks near 30 MHz.
@@ -302,8 +305,15 @@ reading, and G5 to G8 come from the landed notes and pending list and from the r
      - The reference's mismatch gives vhi a sigma of about 36 mV over 20 seeds at tt, against the 20 mV that
        the band check's guard and the window thresholds allow.
      - High
-     - Not built yet. The core and the scaling amplifiers are to be sized for matching.
-     - ``reference_mismatch`` in ``signoff/pending``.
+     - The core runs at a density ratio of 16 with 75 mV across R1 on 256-fin devices, every PMOS copy has
+       100 mV or more of source degeneration, the window level vx comes from its own copy into a resistor and a
+       PMOS diode, so vhi is 1.35 times vx in place of 1.93, and the scaling amplifier has a 256-fin NMOS pair.
+       Two recorded attempts (``doc/failures.md``, Bias and reference) brought the nominal taps within 19.7 mV at
+       all 48 crossings of process, temperature, supply and passive spread, and the seeded figure at tt from
+       122.8 to about 36 mV, still above the 20 mV budget.
+     - Project rows ``reference_mismatch`` (``bias`` bench, operating points of 24 fixed seeds) and
+       ``window_trip_mismatch`` (``win`` bench, DC sweeps of the same seeds), both in ``signoff/pending`` with
+       their figures; the bias bench run once at the 48 crossings outside CI.
    * - G7
      - ``calibration_step`` read the step at the 0.35 V tap and code 16, 450 ns after force_up, while the logic
        counts at the 0.275 V tap and code 8 from 24 ns after force_up.

@@ -83,10 +83,10 @@ C {lab_pin.sym} 20 830 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} -20 800 0 0 {name=l47 lab=start}
 C {lab_pin.sym} 20 800 0 0 {name=l48 lab=vss}
 T {84 nm: start-up kick with low leakage} 40 740 0 0 0.2 0.2 {}
-C {sym/cap.sym} 400 800 0 0 {name=C1 value=\{0.5p*cap_scale\}}
+C {sym/cap.sym} 400 800 0 0 {name=C1 value=\{0.1p*cap_scale\}}
 C {lab_pin.sym} 400 770 0 0 {name=l49 lab=vp}
 C {lab_pin.sym} 400 830 0 0 {name=l50 lab=vdd}
-T {0.5 pF: keeps kick-back off the core loop} 440 740 0 0 0.2 0.2 {}
+T {0.1 pF: keeps kick-back off the core loop; with the copies' gates on vp, 0.5 pF held the start past the BIAS wait} 440 740 0 0 0.2 0.2 {}
 C {sym/cap.sym} 800 800 0 0 {name=C2 value=\{1p*cap_scale\}}
 C {lab_pin.sym} 800 770 0 0 {name=l51 lab=vbn}
 C {lab_pin.sym} 800 830 0 0 {name=l52 lab=vss}

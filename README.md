@@ -587,11 +587,15 @@ The scaled ring (1.9 mW at 4.75 GHz) gives these figures at N = 19 with the plan
 | tt | 2.56 ps | 1.27 ps | 1.70 ps | 3.33 ps | commit 5294c18, switched-capacitor pump reference |
 | ss | 2.79 ps | 1.15 ps | 1.71 ps | 3.47 ps | commit 5294c18, switched-capacitor pump reference |
 | ff | 2.55 ps | 1.21 ps | 1.00 ps | 3.00 ps | commit 5294c18, switched-capacitor pump reference |
+| tt | 2.60 ps | 1.31 ps | 0.44 ps | 2.94 ps | commit 6e9be7a with C1 at 0.1 pF, compensated reference, resized bias |
+| ss | 2.77 ps | 1.16 ps | 0.36 ps | 3.03 ps | commit 6e9be7a, compensated reference, resized bias |
+| ff | 2.51 ps | 1.22 ps | 0.32 ps | 2.81 ps | commit 6e9be7a, compensated reference, resized bias |
 
-With the switched-capacitor pump reference, taken in `.noise` as the bias copy whose capacitor is the resistor that
-it averages to, the pump's output noise peaks near 30 MHz (80 pA/rtHz against a 3 pA/rtHz floor), and its share
-rises over its 1.0 ps allocation. Whether the peak belongs to the reference or to that copy is not found yet. The
-divider and PFD are not in the estimate.
+The switched-capacitor pump reference, taken in `.noise` as the bias copy whose capacitor is the resistor that it
+averages to, first put a peak near 30 MHz into the pump's output noise (80 pA/rtHz against a 3 pA/rtHz floor). It
+came from the reference amplifier's loop, which had about 10 degrees of margin. With the amplifier compensated the
+peak is gone and the pump's share is back under its 1.0 ps allocation. The ring's share is at or a little over its
+2.5 ps allocation (`ring_jitter_share` in `signoff/pending`). The divider and PFD are not in the estimate.
 
 ## Logic
 

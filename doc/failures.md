@@ -110,6 +110,12 @@ simulations.
   the 0.5 V tap, 5 mV. The 20 mV budget would need the nominal spread and the 3-sigma mismatch each near 10 mV, which
   this structure does not reach at a few hundred fins a device. Schematic of commit ba9eca5, `signoff sim` of the bias
   bench at the crossings (outside CI) and scratch seeded operating points.
+- **The resized core started past the BIAS wait.** With ten 256-fin PMOS gates on vp behind the degenerated diode
+  N4, the 0.5 pF kick-back capacitor C1 made vp settle with about 60 ns, and vbn overshot by 12% at 100 ns. The start
+  bench at tt read a vbnf error of 0.20% against the 0.1% of row ring_bias_start (`signoff sim` of commit 6e9be7a).
+  C1 is now 0.1 pF. Scratch transients of the bias alone with 2 pF on vbn then put vbn within 0.011% of its final
+  value at the end of the 384 ns wait at tt, ss and ff and at ss and ff at the other temperature ends, with no
+  overshoot beyond 4.4%.
 
 ## Oscillator
 

@@ -113,8 +113,20 @@ allocation at tt and ss, and the sum of squares with the divider and PFD allowan
 the budget's 3.3 ps. A later run at tt on commit 9049afb, after a second merge of the pump reference, gave 3.20 ps
 (ring 2.53, R 1.27, pump 1.49 ps) in 178 CPU seconds.
 
-`doc/phase_noise.png` shows the output phase noise by source at tt, from the `phase_noise.dat` of the run at
-commit 5294c18. The pump's peak near 30 MHz is visible there.
+With the pump reference's amplifier compensated (Rz and Cz from its output to ground) the 30 MHz peak is gone, and
+the pump's share is at about 0.4 ps, inside its 1.0 ps allocation. The runs below also hold the bias cell resized
+for matching. The ring's share is still at or a little over its 2.5 ps allocation, where the bias's noise on the
+converter's fixed current (ring_bias_ps, about 2.0 ps) is the largest part.
+
+Runs of `bench/noise.py` at commit 6e9be7a (ss, ff) and at tt with the bias's C1 at 0.1 pF (the commit after it):
+
+| Corner | Bandwidth | Ring | R | Pump | Total | Trimmed total, pump | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 11.1 MHz | 2.60 ps | 1.31 ps | 0.44 ps | 2.94 ps | 3.09, 0.42 ps | 62 s |
+| ss | 8.2 MHz | 2.77 ps | 1.16 ps | 0.36 ps | 3.03 ps | 2.82, 0.37 ps | 64 s |
+| ff | 10.2 MHz | 2.51 ps | 1.22 ps | 0.32 ps | 2.81 ps | 2.79, 0.32 ps | 71 s |
+
+`doc/phase_noise.png` shows the output phase noise by source at tt, from the `phase_noise.dat` of that tt run.
 
 ## Ring scaling
 
