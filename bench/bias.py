@@ -34,6 +34,8 @@ START_PHASE = 45.0  # most that the loop gain's phase may sit off 0 at the sweep
 SEEDS = range(1, 25)
 PRESETS = {0: "tap_200", 1: "tap_275", 2: "tap_350", 3: "tap_425", 4: "tap_500"}
 LEVELS = {**{name: TAPS[code] for code, name in PRESETS.items()}, "vlo": VLO, "vhi": VHI}
+SETTLE_RUN = 1e-6  # a seed whose operating point the solver misses settles from the nominal state instead
+SETTLE_DRIFT = 0.1e-3  # most that a level may move over the run's last tenth
 
 LOADS = """
 Npump iref_load iref_load 0 0 nmos_lvt nfin=2 l=42n
@@ -221,9 +223,10 @@ Viref iref iref_load 0
     return loop_margin(*loop_gain(table))
 
 
-def preset_point(point, name, code, probes, seed=None, guess=""):
+def preset_point(point, name, code, probes, seed=None, guess="", analysis=".op"):
     """PROBES at the operating point of the averaged copy of the cell at preset CODE, with mismatch sample SEED
-    (none by default), starting from GUESS, a .nodeset card. Returns (table, CPU seconds)."""
+    (none by default), starting from GUESS, a .nodeset card, or over the transient ANALYSIS. Returns (table, CPU
+    seconds)."""
     selects = "\n".join(f"Vsel{bit} sel{bit}_source 0 {'{vdd}' if code >> bit & 1 else '0'}\n"
                         f"Rsel{bit} sel{bit}_source sel{bit} 1k" for bit in (2, 1, 0))
     body = f"""
@@ -235,9 +238,48 @@ Viref iref iref_load 0
 {selects}
 {LOADS}
 {guess}
-.op
+{analysis}
 """
     return sim.simulate(point, name, body, probes, seed=seed)
+
+
+def settled_levels(table, probes, share=0.1, drift=SETTLE_DRIFT):
+    """Each probe's last value in a transient TABLE; fails unless every probe moved less than DRIFT over the last
+    SHARE of the run."""
+    t = np.asarray(table["time"], float)
+    if t.size < 2 or not np.all(np.diff(t) > 0):
+        raise measure.MeasureError("the settling run has no rising time points")
+    since = t[-1] - share * (t[-1] - t[0])
+    found = {}
+    for probe in probes:
+        if probe not in table:
+            raise measure.MeasureError(f"the settling run lacks {probe}")
+        v = np.asarray(table[probe], float)
+        if not np.all(np.isfinite(v)):
+            raise measure.MeasureError(f"{probe} is not a number in the settling run")
+        tail = v[t >= since]
+        if tail.max() - tail.min() >= drift:
+            raise measure.MeasureError(f"{probe} still moves {(tail.max() - tail.min()) * 1e3:.3f} mV over the "
+                                       f"last {share:.0%} of the settling run")
+        found[probe] = float(v[-1])
+    return found
+
+
+def seeded_point(point, name, code, probes, seed, guess):
+    """PROBES of the averaged copy at CODE with sample SEED, at its operating point from GUESS, or where the
+    solver finds none there (seed 7 at ff), at the end of a transient of SETTLE_RUN from the nominal state GUESS
+    taken as the initial condition. Returns ({probe: value}, CPU seconds)."""
+    try:
+        table, seconds = preset_point(point, name, code, probes, seed, guess)
+        return {probe: float(table[probe][0]) for probe in probes}, seconds
+    except sim.SimulationError as missed:
+        sim.note(f"{name}: {missed}; settled by a transient from the nominal state")
+    start = guess.replace(".nodeset ", ".ic ", 1) + " v(vdd)={vdd}"
+    analysis = f".options method=gear\n.tran 1n {SETTLE_RUN:g} 0 {MAX_STEP:g} uic"
+    table, seconds = preset_point(point, f"{name}_settled", code, probes, seed, start, analysis)
+    found = settled_levels(table, [probe for probe in probes if probe.startswith("v(")])
+    found.update({probe: float(table[probe][-1]) for probe in probes if probe not in found})
+    return found, seconds
 
 
 def nodeset(table, nodes):
@@ -251,13 +293,13 @@ def seeded_levels(point, seed, guesses):
     levels, spent = {}, 0.0
     for code, name in PRESETS.items():
         probes = ["v(vref)", "v(vlo)", "v(vhi)", "i(viref)"]
-        table, seconds = preset_point(point, f"bias_seed{seed}_code{code}", code, probes, seed, guesses[code])
+        found, seconds = seeded_point(point, f"bias_seed{seed}_code{code}", code, probes, seed, guesses[code])
         spent += seconds
-        if table["i(viref)"][0] < IREF_LEAST:
-            raise measure.MeasureError(f"seed {seed}, code {code}: iref {table['i(viref)'][0]:.3g} A, the dead state")
-        levels[name] = float(table["v(vref)"][0])
+        if found["i(viref)"] < IREF_LEAST:
+            raise measure.MeasureError(f"seed {seed}, code {code}: iref {found['i(viref)']:.3g} A, the dead state")
+        levels[name] = found["v(vref)"]
         if code == 0:
-            levels["vlo"], levels["vhi"] = float(table["v(vlo)"][0]), float(table["v(vhi)"][0])
+            levels["vlo"], levels["vhi"] = found["v(vlo)"], found["v(vhi)"]
     return levels, spent
 
 

@@ -276,3 +276,40 @@ def test_levels_cover_the_presets_and_thresholds():
     assert bias.LEVELS == {"tap_200": 0.2, "tap_275": 0.275, "tap_350": 0.35, "tap_425": 0.425, "tap_500": 0.5,
                            "vlo": 0.2, "vhi": 0.5}
     assert list(bias.SEEDS) == list(range(1, 25))
+
+
+# SETTLED LEVELS OF A SEED WITHOUT AN OPERATING POINT
+
+def settling_table(tau=50e-9, final=0.5, stop=1e-6):
+    t = np.linspace(0, stop, 2001)
+    return {"time": t, "v(vref)": final * (1 - np.exp(-t / tau)), "v(vhi)": np.full_like(t, 0.49)}
+
+
+def test_settled_levels_take_the_last_values():
+    found = bias.settled_levels(settling_table(), ["v(vref)", "v(vhi)"])
+    assert found["v(vref)"] == pytest.approx(0.5, abs=1e-6)
+    assert found["v(vhi)"] == pytest.approx(0.49)
+
+
+def test_settled_levels_fail_while_a_level_moves():
+    # tau 300 ns: the last 100 ns still move 0.5 V * (exp(-3) - exp(-3.33)) = 7.1 mV
+    with pytest.raises(MeasureError, match="v\\(vref\\) still moves"):
+        bias.settled_levels(settling_table(tau=300e-9), ["v(vhi)", "v(vref)"])
+
+
+def test_settled_levels_drift_bound():
+    # tau 120 ns: the last 100 ns move 0.5 V * (exp(-7.5) - exp(-8.33)) = 0.16 mV, over 0.1 mV but under 0.2 mV
+    with pytest.raises(MeasureError):
+        bias.settled_levels(settling_table(tau=120e-9), ["v(vref)"])
+    assert bias.settled_levels(settling_table(tau=120e-9), ["v(vref)"], drift=0.2e-3)["v(vref)"] > 0.499
+
+
+def test_settled_levels_missing_or_garbled_fail():
+    table = settling_table()
+    with pytest.raises(MeasureError, match="lacks"):
+        bias.settled_levels(table, ["v(vlo)"])
+    table["v(vhi)"][-5] = np.nan
+    with pytest.raises(MeasureError, match="not a number"):
+        bias.settled_levels(table, ["v(vhi)"])
+    with pytest.raises(MeasureError):
+        bias.settled_levels({"time": np.array([0.0]), "v(vhi)": np.array([0.5])}, ["v(vhi)"])

@@ -110,6 +110,11 @@ simulations.
   the 0.5 V tap, 5 mV. The 20 mV budget would need the nominal spread and the 3-sigma mismatch each near 10 mV, which
   this structure does not reach at a few hundred fins a device. Schematic of commit ba9eca5, `signoff sim` of the bias
   bench at the crossings (outside CI) and scratch seeded operating points.
+- **A seeded operating point of the resized cell diverged at ff.** In the clean-clone run of commit 5919209 seed 7
+  at code 3 ended in NaN node voltages at ff, after gmin, source stepping and the transient operating point all
+  failed, so the bias bench stopped. A seed whose operating point the solver misses now settles instead: a 1 us
+  transient of the same seeded copy from the nominal state, whose levels must move less than 0.1 mV over its last
+  tenth. For seed 7 at code 3 it gave vlo and vhi within 1 uV of that seed's operating points at the other codes.
 - **The resized core started past the BIAS wait.** With ten 256-fin PMOS gates on vp behind the degenerated diode
   N4, the 0.5 pF kick-back capacitor C1 made vp settle with about 60 ns, and vbn overshot by 12% at 100 ns. The start
   bench at tt read a vbnf error of 0.20% against the 0.1% of row ring_bias_start (`signoff sim` of commit 6e9be7a).
