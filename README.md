@@ -20,106 +20,90 @@ models unless it says otherwise.
 
 ## Results
 
-The last whole run is a clean-clone `.ci/run` of commit ff77e3b with an empty HOME, on the schematic netlists, with
-nothing else running on the machine. It exited 0 and ended SIGNOFF OPEN: spec passed 28 of its 34 items, and the six
-that failed are in `signoff/pending`. They are the logic's three OpenROAD flow rows, the bandwidth at ss (7.56 MHz
-against 8), and the two project rows that hold the trim across supply as well as temperature, which miss at tt and
-ss and are not printed at ff. Only SIGNOFF PASS is signed off, so this design is not. The stretch row `cold_start`
-is missed at every corner (5.10 to 5.44 us), model figures.
+The last whole run is a clean-clone `.ci/run` of commit 46ed1b3 with an empty HOME, on the schematic netlists, with
+nothing else running on the machine. It exited 0 and ended SIGNOFF OPEN: spec passed 30 of its 38 items, and the
+eight that failed are in `signoff/pending`. They are the logic's three OpenROAD flow rows, the bandwidth at ss
+(12.03 MHz against 12), the bandwidth with the trim held across temperature and supply, the two seeded rows of the
+bias's taps and the window's trips, and the ten transistor cycles against the model at ss. Only SIGNOFF PASS is signed
+off, so this design is not. The stretch row `cold_start` is missed at every corner (5.10 to 5.32 us), model figures.
 
-The bandwidth row at ss was met before at 8.03 MHz with no margin. At ss the trimmed bandwidth, with the trim held
-from one temperature end to the other, spans 1.50 times, the whole width of the 8 to 12 MHz window, so the trim's
-step decides the row. The two-segment trim of this run has steps of about 4.5% where ss lands (codes 9 to 12),
-against about 2.9% for the old fin law there, and the worst loop moved from 8.03 to 7.56 MHz. The fix is the ring's gain
-over temperature, which the held rows also need.
+The bias cell was resized for matching in this run, and the bandwidth at ss moved from 7.56 MHz (clean-clone run of
+commit ff77e3b) to 12.03 MHz. At ss the bandwidth with the trim held from one temperature end to the other spans about
+1.5 times, the whole width of the 8 to 12 MHz window, so the trim's step and small moves of the pump and ring gain
+decide the row. The fix is the ring's gain over temperature, which the held rows also need.
 
 | Row | Limit | Worst | Corner | Over the corners | Bench, source | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 3 GHz | 2.786 GHz | ff temp=105 | 1.595 to 2.786 | ring, schematic | met |
-| range_high | at least 4.75 GHz | 5.074 GHz | ss temp=105 | 5.074 to 6.37 | ring, schematic | met |
-| band_overlap | at least 30 % | 76.01 % | ss temp=105 | 76.01 to 92.03 | ring, schematic | met |
-| band_hold | at least 0 mV | 56.48 mV | ff | 56.48 to 108.4 | hold, schematic | met |
-| ramp_lock | at most 0 | 0 | tt |  | model, model | met |
-| ramp_window | at least 0 mV | 20.84 mV | ff | 20.84 to 106.9 | model, model | met |
+| range_low | at most 3 GHz | 2.781 GHz | ff temp=105 | 1.586 to 2.781 | ring, schematic | met |
+| range_high | at least 4.75 GHz | 5.088 GHz | ss temp=105 | 5.088 to 6.33 | ring, schematic | met |
+| band_overlap | at least 30 % | 75.7 % | ss temp=105 | 75.7 to 92.22 | ring, schematic | met |
+| band_hold | at least 0 mV | 57.6 mV | ff | 57.6 to 97.36 | hold, schematic | met |
+| ramp_lock | at most 0 | 0 | tt | 0 to 0 | model, model | met |
+| ramp_window | at least 0 mV | 21.24 mV | ff | 21.24 to 93.57 | model, model | met |
 | lock_typical | at least 1 | 1 | tt |  | loop, schematic | met |
-| lock | at least 1 | 1 | tt |  | loop, schematic | met |
-| ref_spur | at most -35 dBc | -73.32 dBc | ff | -74.26 to -73.32 | loop, schematic | met |
-| ref_spur_stretch (stretch) | at most -45 dBc | -73.32 dBc | ff | -74.26 to -73.32 | loop, schematic | met |
-| power | at most 12.5 mW | 2.101 mW | tt |  | loop, schematic | met |
-| model_phase_step | at most 20 % | 17.5 % | ss | 2.994 to 17.5 | loop, schematic | met |
-| model_freq_step | at most 20 % | 3 % | ss | 1.423 to 3 | loop, schematic | met |
-| static_phase_error | at most 60 ps | 15.81 ps | ss | 12.03 to 15.81 | pfdcp, schematic | met |
-| pfdcp_monotonic | at least 1 | 1 | tt |  | pfdcp, schematic | met |
-| pfdcp_slope | at most 25 % | 10.66 % | ss | 6.394 to 10.66 | pfdcp, schematic | met |
-| bandwidth | at least 8 and at most 12 MHz | 7.556 MHz | ss | 7.556 to 11.38 | model, model | pending |
-| phase_margin | at least 55 deg | 56.85 deg | ff | 56.85 to 62.27 | model, model | met |
-| jitter | at most 5 ps | 3.254 ps | tt | 3.112 to 3.254 | model, model | met |
-| cold_start (stretch) | at most 5 us | 5.44 us | ss | 5.104 to 5.44 | model, model | missed |
+| lock | at least 1 | 1 | tt | 1 to 1 | loop, schematic | met |
+| ref_spur | at most -35 dBc | -74.76 dBc | ff | -79.92 to -74.76 | loop, schematic | met |
+| power | at most 12.5 mW | 2.112 mW | tt |  | loop, schematic | met |
+| model_phase_step | at most 20 % | 17.25 % | ss | 3.609 to 17.25 | loop, schematic | met |
+| model_freq_step | at most 20 % | 2.83 % | ss | 1.231 to 2.83 | loop, schematic | met |
+| static_phase_error | at most 60 ps | 15.7 ps | ss | 11.25 to 15.7 | pfdcp, schematic | met |
+| pfdcp_monotonic | at least 1 | 1 | tt | 1 to 1 | pfdcp, schematic | met |
+| pfdcp_slope | at most 25 % | 12.05 % | ss | 6.481 to 12.05 | pfdcp, schematic | met |
+| bandwidth | at least 8 and at most 12 MHz | 12.03 MHz | ss | 11.27 to 12.03 | model, model | pending |
+| phase_margin | at least 55 deg | 56.41 deg | ff | 56.41 to 62.17 | model, model | met |
+| jitter | at most 5 ps | 3.216 ps | tt | 3.053 to 3.216 | model, model | met |
 | divider_speed | at least 1.1 | 6.169 | ss | 6.169 to 7.497 | div, schematic | met |
-| bias_startup | at least 1 | 1 | tt |  | bias, schematic | met |
-| window_trip | at most 25 mV | 11.46 mV | ss | 1.557 to 11.46 | win, schematic | met |
-| logic_bench | at most 0 | 0 | tt |  | logic, logic bench | met |
-| logic_unreachable | at least 1 | 1 | tt |  | logic, logic bench | met |
-| logic_reset | at most 0 | 0 | tt |  | logic, logic bench | met |
-| logic_routing | at most 0 | not measured | | | flow | pending |
-| logic_setup | at least 0 ns | not measured | | | flow | pending |
-| logic_hold | at least 0 ns | not measured | | | flow | pending |
-| range_low_2x (stretch) | at most 3 GHz | 2.783 GHz | ff temp=105 wire_cap=3e-16 | 1.594 to 2.783 | ring, schematic | met |
-| range_high_2x (stretch) | at least 4.75 GHz | 4.998 GHz | ss temp=105 wire_cap=3e-16 | 4.998 to 6.307 | ring, schematic | met |
-| band_overlap_2x (stretch) | at least 30 % | 76.88 % | ss temp=105 wire_cap=3e-16 | 76.88 to 91.3 | ring, schematic | met |
-| static_phase_error_2x (stretch) | at most 60 ps | 17.63 ps | ss wire_cap=3e-16 | 12.56 to 17.63 | pfdcp, schematic | met |
-| pfdcp_monotonic_2x (stretch) | at least 1 | 1 | tt wire_cap=3e-16 |  | pfdcp, schematic | met |
-| pfdcp_slope_2x (stretch) | at most 25 % | 13.05 % | ss wire_cap=3e-16 | 7.613 to 13.05 | pfdcp, schematic | met |
-| force_up (project) | at most 3 % | 0.461 % | ss | 0.4054 to 0.461 | pfdcp, schematic | met |
-| band_hold_supply (project) | at least 0 mV | 86.52 mV | ff | 86.52 to 120.8 | hold, schematic | met |
-| icpr_drift (project) | at most 5 % | 1.809 % | ff | 0.2487 to 1.809 | pfdcp, schematic | met |
-| calibration_step (project) | at most 3 % | 0.3091 % | tt | 0.09182 to 0.3091 | cal, schematic | met |
-| bandwidth_held (project) | at least 8 and at most 12 MHz | 14.64 MHz | ss | tt 8.073 to 12.99, ss 6.863 to 14.64, not printed at ff | model, model | pending |
-| phase_margin_held (project) | at least 55 deg | 60.4 deg | ss | tt 61.68, ss 60.4, not printed at ff | model, model | pending |
-| ring_bias_start (project) | at most 0.1 % | 0.03624 % | ff | 0.01636 to 0.03624 | start, schematic | met |
+| bias_startup | at least 1 | 1 | tt | 1 to 1 | bias, schematic | met |
+| window_trip | at most 25 mV | 8.349 mV | tt | 3.149 to 8.349 | win, schematic | met |
+| logic_bench | at most 0 | 0 | tt |  | logic, RTL | met |
+| logic_unreachable | at least 1 | 1 | tt |  | logic, RTL | met |
+| logic_reset | at most 0 | 0 | tt |  | logic, RTL | met |
+| logic_routing | at most 0 | not printed |  |  | flow, not built | pending |
+| logic_setup | at least 0 ns | not printed |  |  | flow, not built | pending |
+| logic_hold | at least 0 ns | not printed |  |  | flow, not built | pending |
+| force_up (project) | at most 3 % | 0.4072 % | ss | 0.3112 to 0.4072 | pfdcp, schematic | met |
+| band_hold_supply (project) | at least 0 mV | 90.3 mV | ff | 90.3 to 116.7 | hold, schematic | met |
+| icpr_drift (project) | at most 5 % | 1.795 % | ff | 0.2862 to 1.795 | pfdcp, schematic | met |
+| calibration_step (project) | at most 3 % | 0.3392 % | tt | 0.07482 to 0.3392 | cal, schematic | met |
+| pump_reference_margin (project) | at least 60 deg | 68.29 deg | ff | 68.29 to 85.45 | bias, schematic | met |
+| reference_mismatch (project) | at most 20 mV | 36.32 mV | tt | 31.25 to 36.32 | bias, schematic | pending |
+| window_trip_mismatch (project) | at most 25 mV | 26.48 mV | tt | 21.47 to 26.48 | win, schematic | pending |
+| model_ring_comparison (project) | at most 20 % | 40.63 % | ss | 3.439 to 40.63 | loop, schematic | pending |
+| bandwidth_held (project) | at least 8 and at most 12 MHz | 14.48 MHz | ss | 12.56 to 14.48 | model, model | pending |
+| phase_margin_held (project) | at least 55 deg | 55.12 deg | ff | 55.12 to 61.64 | model, model | met |
+| ring_bias_start (project) | at most 0.1 % | 0.04932 % | ss | 0.01792 to 0.04932 | start, schematic | met |
+| ref_spur_stretch (stretch) | at most -45 dBc | -74.76 dBc | ff | -79.92 to -74.76 | loop, schematic | met |
+| cold_start (stretch) | at most 5 us | 5.316 us | tt | 5.104 to 5.316 | model, model | missed |
 
-The project row `model_ring_comparison`, the ten transistor cycles against the model, came after that run. In
-`signoff sim` runs of the loop bench on the schematic (tt at commit 87a0a27, ss and ff at 1aba9bd) it read 10.8%
-at tt, 41.2% at ss and 2.8% at ff against 20%, so it stands in `signoff/pending`. The seeded rows of the bias
-and window benches came after it. In `signoff sim` runs on the schematic, of commit df2a1b8 (the bias bench at ss and
-ff of 3b0bdeb, with the same bench), they read as below, and both stand in `signoff/pending` while the bias cell is
-resized for matching.
-
-| Row | Limit | tt | ss | ff | Worst level |
-|---|---|---|---|---|---|
-| reference_mismatch (project) | at most 20 mV | 122.8 mV | 113.7 mV | 136.9 mV | vhi |
-| window_trip_mismatch (project) | at most 25 mV | 117.3 mV | 108.7 mV | 131.4 mV | upper trip |
-
-Rows still open stand in
-`signoff/pending` with their figures. Noise figures are estimates from simulated
-sensitivities, not a noiseless run's jitter.
+Rows marked (project) are the project's own rows in `signoff/pll.toml`. The seeded rows are the worst |mean -
+nominal| + 3 sigma over seeds 1 to 24. Open rows stand in `signoff/pending` with their figures and reasons. Noise
+figures are estimates from simulated sensitivities, not a noiseless run's jitter.
 
 ### Simulation cost
 
-The bench CPU of that run was 224.3 CPU minutes over its 43 points, under the 240 CPU minutes that CI on two cores
-can afford but over the aim of 200. The machine ran nothing else during the run, and the `.ci/run` took about 38
-minutes on the 8 cores. A second clean-clone run, of commit 1954227 (text and a refactor of two logic flops after
-ff77e3b), gave the same row figures and 200.0 CPU minutes, so the figure moves by about a tenth from run to run on
-an idle machine. Against the run of commit 1253797 (175.0 CPU minutes at a load of 6 to 8), the new `start`
-bench adds 23 minutes, the loop bench 14, the PFD-pump bench 12 and the `cal` bench 5, which now runs the logic's
-whole count schedule. The pump has 31 more FinFETs and the ring's bias filter a 2.56 MOhm node, and the loop and
-PFD-pump benches' growth was not split between them. The settling run is still the largest part, at about 1,000 CPU s a point. The `model`
-bench counts once in the table, and the loop bench's own fit is shown beside its figure.
+The bench CPU of that run (the sum of every point's `cpu_s`) was 212.6 CPU minutes over its 43 points, under the 240
+CPU minutes that CI on two cores can afford. The machine ran nothing else during the run, and the `.ci/run` took
+about 39 minutes on the 8 cores. Against the clean-clone run of commit ff77e3b (224.3 CPU minutes), the loop bench
+fell from 85.0 to 73.5 minutes (the state run is 24 cycles in place of 40, with the pump reference compensated), and
+the window bench rose from 1.9 to 9.5 minutes with its 24 seeded sweeps. The settling run is still the largest part,
+at about 1,000 CPU s a point. The `model` bench counts once in the table, and the loop bench's own fit is inside its
+figure.
 
 | Bench | Points | CPU minutes |
 |---|---|---|
-| ring | 12 | 10.3 |
-| hold | 3 | 6.7 |
-| pfdcp | 6 | 59.3 |
-| div | 3 | 10.0 |
-| bias | 3 | 4.0 |
-| win | 3 | 1.9 |
-| cal | 3 | 7.6 |
+| Bench | Points | CPU minutes |
+| bias | 3 | 5.4 |
+| cal | 3 | 6.6 |
+| div | 3 | 8.2 |
+| hold | 3 | 6.9 |
+| logic | 1 | 0.4 |
+| loop | 3 | 73.5 |
+| model | 3 | 15.3 |
+| pfdcp | 6 | 53.3 |
+| ring | 12 | 10.5 |
 | start | 3 | 23.0 |
-| model | 3 | 15.9 |
-| loop | 3 | 85.0 (of which the model's fit 4.0) |
-| logic | 1 | 0.5 |
-| all | 43 | 224.3 |
+| win | 3 | 9.5 |
+| all | 43 | 212.6 |
 
 ## Use
 
