@@ -282,10 +282,6 @@ def seeded_point(point, name, code, probes, seed, guess):
     return found, seconds
 
 
-def nodeset(table, nodes):
-    return ".nodeset " + " ".join(f"{node}={table[node][0]:.6g}" for node in nodes)
-
-
 def seeded_levels(point, seed, guesses):
     """vref at each preset code, and vlo and vhi, with mismatch sample SEED, each code from its own deck that starts
     from that code's nominal operating point (GUESSES). The decks differ only in their select sources and .nodeset
@@ -312,8 +308,8 @@ def mismatch(point):
     before = sim.children_cpu()
     nodes = decks.bias_probes(point.netlist)
     start = decks.bias_guess(point, None, None, "bias_nominal")
-    middle = nodeset(preset_point(point, "bias_nominal_code2", 2, nodes, guess=start)[0], nodes)
-    guesses = {code: nodeset(preset_point(point, f"bias_nominal_code{code}", code, nodes, guess=middle)[0], nodes)
+    middle = decks.nodeset_card(preset_point(point, "bias_nominal_code2", 2, nodes, guess=start)[0], nodes)
+    guesses = {code: decks.nodeset_card(preset_point(point, f"bias_nominal_code{code}", code, nodes, guess=middle)[0], nodes)
                for code in PRESETS if code != 2}
     guesses[2] = middle
     spent = sim.children_cpu() - before

@@ -208,6 +208,11 @@ def bias_probes(netlist):
     return [f"v(xbias.{node})" for node in inner_nodes(netlist, "bias")] + [f"v({net})" for net in BIAS_NETS]
 
 
+def nodeset_card(table, probes):
+    """.nodeset card of the PROBES (such as "v(xbias.vn)") at the first point of an operating point's TABLE."""
+    return ".nodeset " + " ".join(f"{probe}={table[probe][0]:.6g}" for probe in probes)
+
+
 def bias_state(point, name, temp=None, vdd=None):
     """.ic card of the bias nodes at the operating point of bias_at_dc, and its CPU seconds."""
     nodes = [f"xbias.{node}" for node in inner_nodes(point.netlist, "bias")] + list(BIAS_NETS)

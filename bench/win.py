@@ -91,8 +91,7 @@ def bias_levels(point, seed=None, guess=""):
     body = BIAS + f".options rshunt=1e12\n{guess}\n.op\n"
     name = "win_bias" if seed is None else f"win_bias_seed{seed}"
     table, _ = sim.simulate(point, name, body, nodes, seed=seed)
-    state = ".nodeset " + " ".join(f"{node}={table[node][0]:.6g}" for node in nodes)
-    return {node: float(table[f"v({node})"][0]) for node in ("vlo", "vhi", "vbn")}, state
+    return {node: float(table[f"v({node})"][0]) for node in ("vlo", "vhi", "vbn")}, decks.nodeset_card(table, nodes)
 
 
 def sweep(point, name, first, last, levels):
