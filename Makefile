@@ -2,7 +2,7 @@ CELLS := pfd cp lpf preset vco presc cnt obuf bias win
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists lock lock-full model-full test unit signoff plots noise-plot clean
+.PHONY: all netlists lock lock-full model-full test unit signoff plots noise-plot schematic-plot clean
 
 all: netlists lock
 
@@ -47,6 +47,14 @@ plots: netlists
 noise-plot: netlists
 	python3 bench/noise.py tt build/noise/tt
 	python3 doc/plots.py --noise build/noise/tt/phase_noise.dat
+
+# xschem's SVG in its light colours, redrawn as a PNG by doc/plots.py
+schematic-plot:
+	@mkdir -p build $(XSCHEM_HOME)/.xschem
+	rm -f build/pfd.svg
+	HOME=$(XSCHEM_HOME) xschem -q -x --rcfile xschem/xschemrc --preinit 'set dark_colorscheme 0' \
+	  --svg --plotfile build/pfd.svg xschem/pfd.sch
+	python3 doc/plots.py --schematic build/pfd.svg
 
 clean:
 	rm -rf build

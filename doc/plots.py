@@ -1,7 +1,10 @@
-"""Makes doc/tuning.png and doc/lock.png (python3 doc/plots.py SETTLE_DAT), or doc/phase_noise.png
-(python3 doc/plots.py --noise PHASE_NOISE_DAT)."""
+"""Makes doc/tuning.png and doc/lock.png (python3 doc/plots.py SETTLE_DAT), doc/phase_noise.png
+(python3 doc/plots.py --noise PHASE_NOISE_DAT) or doc/pfd_schematic.png (python3 doc/plots.py --schematic SVG)."""
 
+import io
+import re
 import sys
+import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -10,6 +13,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from matplotlib.patches import Polygon  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
@@ -91,12 +96,85 @@ def phase_noise(data):
     figure.savefig(ROOT / "doc" / "phase_noise.png")
 
 
+def svg_styles(root):
+    styles = {}
+    for block in root.iter("{http://www.w3.org/2000/svg}style"):
+        for name, body in re.findall(r"\.(l\d+)\s*\{([^}]*)\}", block.text or ""):
+            fields = dict(re.findall(r"([\w-]+):\s*([^;]+);", body))
+            styles[name] = fields
+    return styles
+
+
+def schematic(svg, png=ROOT / "doc" / "pfd_schematic.png", width_px=5000):
+    # xschem's SVG export holds only straight paths, filled pin shapes and plain text, so matplotlib
+    # draws it again; ImageMagick's own renderer stops on the nesting depth of a large sheet.
+    ns = "{http://www.w3.org/2000/svg}"
+    root = ElementTree.parse(svg).getroot()
+    styles = svg_styles(root)
+    shapes, xs, ys = [], [], []
+    for path in root.iter(ns + "path"):
+        numbers = [float(v) for v in re.findall(r"-?[\d.]+(?:e-?\d+)?", path.get("d"))]
+        points = list(zip(numbers[0::2], numbers[1::2]))
+        if not points:
+            raise ValueError(f"{svg}: empty path")
+        style = styles[path.get("class")]
+        shapes.append((points, path.get("d").rstrip().endswith("z"), style))
+        xs += [p[0] for p in points]
+        ys += [p[1] for p in points]
+    labels = []
+    for item in root.iter(ns + "text"):
+        transform = item.get("transform")
+        found = re.search(r"translate\(([-\d.e]+),\s*([-\d.e]+)\)(?:\s*rotate\(([-\d.e]+)\))?", transform)
+        if found is None:
+            raise ValueError(f"{svg}: text without a position")
+        x, y, angle = float(found.group(1)), float(found.group(2)), -float(found.group(3) or 0)
+        labels.append((x, y, angle, item.text or "", float(item.get("font-size")), item.get("fill")))
+    if not shapes:
+        raise ValueError(f"{svg}: no drawing")
+    margin = 0.02 * (max(xs) - min(xs))
+    left, right, top, bottom = min(xs) - margin, max(xs) + margin, min(ys) - margin, max(ys) + margin
+    for x, y, *_ in labels:
+        left, right, top, bottom = min(left, x), max(right, x + margin), min(top, y - margin), max(bottom, y)
+    dpi = 100
+    scale = width_px / (right - left)
+    figure = plt.figure(figsize=(width_px / dpi, (bottom - top) * scale / dpi), dpi=dpi)
+    axes = figure.add_axes((0, 0, 1, 1))
+    axes.set_xlim(left, right)
+    axes.set_ylim(bottom, top)
+    axes.axis("off")
+    # xschem leaves the junction dots out of its SVG, so a dot goes wherever three wire ends meet
+    ends = {}
+    for points, closed, style in shapes:
+        if not closed and style is styles["l1"]:
+            for x, y in (points[0], points[-1]):
+                key = (round(x, 2), round(y, 2))
+                ends[key] = ends.get(key, 0) + 1
+    junctions = [key for key, count in ends.items() if count >= 3]
+    if junctions:
+        axes.scatter(*zip(*junctions), s=9, color=styles["l1"]["stroke"], zorder=3, linewidths=0)
+    for points, closed, style in shapes:
+        if closed:
+            axes.add_patch(Polygon(points, facecolor=style["fill"], edgecolor=style["stroke"], linewidth=0.5))
+        else:
+            axes.plot(*zip(*points), color=style["stroke"], linewidth=1.0, solid_capstyle="round")
+    for x, y, angle, content, size, colour in labels:
+        axes.text(x, y, content, rotation=angle, rotation_mode="anchor", fontsize=size * scale * 72 / dpi,
+                  color=colour, ha="left", va="baseline", family="DejaVu Sans")
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=dpi, facecolor="white")
+    plt.close(figure)
+    Image.open(buffer).convert("RGB").quantize(colors=16).save(png, optimize=True)
+
+
 if __name__ == "__main__":
     if len(sys.argv) == 3 and sys.argv[1] == "--noise":
         phase_noise(sys.argv[2])
+    elif len(sys.argv) == 3 and sys.argv[1] == "--schematic":
+        schematic(sys.argv[2])
     elif len(sys.argv) == 2:
         lock(sys.argv[1])
         tuning()
     else:
-        print("usage: plots.py SETTLE_DAT | plots.py --noise PHASE_NOISE_DAT", file=sys.stderr)
+        print("usage: plots.py SETTLE_DAT | plots.py --noise PHASE_NOISE_DAT | plots.py --schematic SVG",
+              file=sys.stderr)
         sys.exit(2)
