@@ -592,8 +592,14 @@ T {copies vbpr to the
 n-side diode} 3320 -910 0 0 0.2 0.2 {}
 T {n-side diode, same ratio} 3320 -535 0 0 0.2 0.2 {}
 T {STAGE 1} 680 -80 0 0 0.4 0.4 {}
+T {BAND BANK} 1120 80 0 0 0.3 0.3 {}
+T {BUFFER} 2300 80 0 0 0.3 0.3 {}
 T {STAGE 2} 2660 -80 0 0 0.4 0.4 {}
+T {BAND BANK} 3100 80 0 0 0.3 0.3 {}
+T {BUFFER} 4280 80 0 0 0.3 0.3 {}
 T {STAGE 3} 4640 -80 0 0 0.4 0.4 {}
+T {BAND BANK} 5080 80 0 0 0.3 0.3 {}
+T {BUFFER} 6260 80 0 0 0.3 0.3 {}
 T {144 fins: starving device,
 12/13 of the diode} 560 -20 0 1 0.2 0.2 {}
 T {128 fins at twice minimum length: strong
