@@ -299,6 +299,50 @@ Cload clk_out 0 50f
 
 
 CORE_INCLUDES = (sim.CORE, sim.ROOT / "bench" / "drivers.spice")
+
+
+# SUPPLY METERS
+
+METERED_BLOCKS = ("bias", "pfd", "cp", "preset", "win", "vco", "obuf", "presc", "cnt")
+
+
+def metered_core(text):
+    """The core's text with a 0 V source between vdd and each block's supply pin, so that a run reads the power of
+    every block. The sources sum to the core's own supply current."""
+    lines, found = [], []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower().startswith("x") and fields[1] == "vdd":
+            block = fields[-1]
+            if block in found:
+                raise ValueError(f"the core places {block} twice")
+            found.append(block)
+            lines.append(f"vmeter_{block} vdd vdd_{block} 0")
+            line = " ".join([fields[0], f"vdd_{block}", *fields[2:]])
+        lines.append(line)
+    if sorted(found) != sorted(METERED_BLOCKS):
+        raise ValueError(f"the core's supplied blocks are {', '.join(found) or 'none'}, not {', '.join(METERED_BLOCKS)}")
+    return "\n".join(lines) + "\n"
+
+
+def meter_probes():
+    return [f"i(v.xcore.vmeter_{block})" for block in METERED_BLOCKS]
+
+
+def metered_state(state):
+    """STATE (a start_state card) for the metered core: the blocks' supply nodes at vdd in place of vdd itself.
+    Under uic a capacitor to an unlisted supply starts as if it were at 0 V, and under KLU an .ic needs a matrix
+    entry at its node, which vdd no longer has once it joins only voltage sources."""
+    if " v(vdd)={vdd}" not in state:
+        raise ValueError("the state card does not hold vdd")
+    return state.replace(" v(vdd)={vdd}", "".join(f" v(xcore.vdd_{block})={{vdd}}" for block in METERED_BLOCKS))
+
+
+def metered_includes(folder):
+    """CORE_INCLUDES with the metered core in place of the core."""
+    path = Path(folder) / "pll_core_metered.spice"
+    path.write_text(metered_core(sim.CORE.read_text()))
+    return (path, *CORE_INCLUDES[1:])
 RELEASE = WARMUP
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+import decks
 import measure
 import sim
 # every name that moved to decks stays reachable as loop.NAME
@@ -330,7 +331,8 @@ def cycles(point, band, state):
     placed_reference gives from that fb edge and the ring's frequency so far."""
     clock = bias_clock_edges()
     wave = " ".join(f"{time:.6e} {value * point.vdd:.6g}" for time, value in reference_wave(clock))
-    body = core_deck(band, CYCLES_RELEASE, f"pwl({wave})", CYCLES_STOP, state, {"cp_en": 0}, CYCLES_OPTIONS)
+    body = core_deck(band, CYCLES_RELEASE, f"pwl({wave})", CYCLES_STOP, decks.metered_state(state),
+                     {"cp_en": 0}, CYCLES_OPTIONS)
     plan = {}
 
     def next_pause(table):
@@ -358,9 +360,10 @@ def cycles(point, band, state):
             return plan["edges"][-1] + CYCLES_TAIL, [f"alter vcp_en dc = {point.vdd:.6g}"]
         return None
 
-    table, seconds = sim.simulate_paused(point, "cycles", body, list(CYCLE_PROBES) + ["v(xcore.iref)"],
+    table, seconds = sim.simulate_paused(point, "cycles", body,
+                                         list(CYCLE_PROBES) + ["v(xcore.iref)"] + decks.meter_probes(),
                                          ["v(xcore.fb)", "v(xcore.osc)"],
-                                         FIRST_LOOK, next_pause, includes=CORE_INCLUDES)
+                                         FIRST_LOOK, next_pause, includes=decks.metered_includes(point.folder))
     return table, seconds, plan
 
 
@@ -406,10 +409,26 @@ def judge_cycles(table, vdd, capacitors, since=0.0):
     half = CYCLES // 2
     window = (ref[half], ref[-1])
     power = measure.mean_power(t, table["i(vdd)"], vdd, *window)
+    blocks = block_power(table, vdd, window, power)
     return {"count_ok": int(all(count == N for count in counts)), "counts": counts, "sign_ok": int(sign_ok),
             "judged": int(np.count_nonzero(judged)), "late": int(np.count_nonzero(judged & (errors > 0))),
             "early": int(np.count_nonzero(judged & (errors < 0))), "errors_ps": [round(float(e) * 1e12, 1) for e in errors],
-            "charges_fc": [round(float(q) * 1e15, 2) for q in charges], "power_mw": float(power) * 1e3}
+            "charges_fc": [round(float(q) * 1e15, 2) for q in charges], "power_mw": float(power) * 1e3,
+            "block_power_mw": {block: float(watts) * 1e3 for block, watts in blocks.items()}}
+
+
+def block_power(table, vdd, window, total):
+    """Each block's mean power over WINDOW from its supply meter. The meters must add up to the core's TOTAL,
+    else a block is unmetered or a meter is misread."""
+    found = {}
+    for block, probe in zip(decks.METERED_BLOCKS, decks.meter_probes()):
+        if probe not in table:
+            raise measure.MeasureError(f"the cycles run lacks {probe}")
+        found[block] = measure.mean_power(table["time"], -table[probe], vdd, *window)
+    if abs(sum(found.values()) - total) > 0.01 * abs(total):
+        raise measure.MeasureError(f"the blocks draw {sum(found.values()) * 1e3:.4f} mW against the core's "
+                                   f"{total * 1e3:.4f} mW")
+    return found
 
 
 def main(point, name):
@@ -511,6 +530,8 @@ def main(point, name):
     sim.figure("seeded_cpu_s", spent_seeded)
     sim.figure("spur_dbc", max(settled["spur_dbc"], seeded["spur_dbc"]))
     sim.figure("power_mw", counted["power_mw"])
+    for block, milliwatts in counted["block_power_mw"].items():
+        sim.figure(f"power_{block}_mw", milliwatts)
     sim.figure("fit_cpu_s", result.cpu_s)
     sim.figure("model_cpu_s", spent_model)
 

@@ -375,6 +375,10 @@ def main(point, name):
     if jitter is not None:
         sim.figure("jitter_ps", jitter["jitter_ps"])
         sim.figure("jitter_n", worst["ratio"])
+        for source, value in jitter["shares_ps"].items():
+            sim.figure(f"jitter_{source}_ps", value)
+        for part, value in jitter["ring_parts_ps"].items():
+            sim.figure(f"jitter_ring_{part}_ps", value)
     sim.figure("ramp_lock_drops", sum(drops.values()))
     sim.figure("ramp_margin_mv", min(margins.values()))
     sim.figure("cold_start_us", max(seconds for (_, _, vdd), seconds in starts.items() if vdd == point.vdd))

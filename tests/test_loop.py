@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import decks  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
+import sim  # noqa: E402
 
 VDD = 0.7
 TREF = 4e-9
@@ -102,7 +103,12 @@ def cycles_table(per_fb=19, errors=PLANNED, steps=None):
     grid = np.union1d(np.union1d(ref[0], fb[0]), np.union1d(osc[0], np.linspace(0, stop, 4000)))
     ramp = sum(step * np.clip((grid - min(r, f)) / 100e-12, 0, 1) for step, r, f in zip(steps, ref_edges, fb_edges))
     return {"time": grid, "v(ref)": on_grid(grid, ref), "v(xcore.fb)": on_grid(grid, fb), "v(xcore.osc)": on_grid(grid, osc),
-            "v(vint)": 0.35 + 1e-3 * ramp, "v(vctrl)": 0.36 + 2e-3 * ramp, "i(vdd)": np.full_like(grid, -2e-3)}
+            "v(vint)": 0.35 + 1e-3 * ramp, "v(vctrl)": 0.36 + 2e-3 * ramp, "i(vdd)": np.full_like(grid, -2e-3),
+            **{probe: np.full_like(grid, share * 2e-3) for probe, share in zip(decks.meter_probes(), METER_SHARES)}}
+
+
+# each block's share of the 2 mA, unequal so that a swapped meter shows
+METER_SHARES = (0.05, 0.02, 0.03, 0.04, 0.01, 0.6, 0.2, 0.03, 0.02)
 
 
 def test_cycles_right_count_and_sign_and_power():
@@ -112,6 +118,45 @@ def test_cycles_right_count_and_sign_and_power():
     assert found["errors_ps"] == pytest.approx([40] * 5 + [-40] * 5, abs=0.5)
     assert found["charges_fc"] == pytest.approx([STEP_CHARGE * 1e15] * 5 + [-STEP_CHARGE * 1e15] * 5, rel=1e-3)
     assert found["power_mw"] == pytest.approx(1.4, rel=1e-3)
+    expected = {block: 1.4 * share for block, share in zip(decks.METERED_BLOCKS, METER_SHARES)}
+    assert found["block_power_mw"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_cycles_meters_must_add_up_to_the_core():
+    table = cycles_table()
+    table["i(v.xcore.vmeter_vco)"] = table["i(v.xcore.vmeter_vco)"] * 0.9
+    with pytest.raises(measure.MeasureError, match="blocks draw"):
+        loop.judge_cycles(table, VDD, CAPACITORS)
+
+
+def test_cycles_missing_meter_fails():
+    table = cycles_table()
+    del table["i(v.xcore.vmeter_obuf)"]
+    with pytest.raises(measure.MeasureError, match="vmeter_obuf"):
+        loop.judge_cycles(table, VDD, CAPACITORS)
+
+
+def test_metered_core_meters_every_supplied_block_once():
+    text = decks.metered_core(sim.CORE.read_text())
+    for block in decks.METERED_BLOCKS:
+        assert f"vmeter_{block} vdd vdd_{block} 0" in text
+        assert re.search(rf"(?m)^x{block} vdd_{block} vss .* {block}$", text)
+    assert "xlpf vctrl vint vss lpf" in text
+    assert not re.search(r"(?m)^x\w+ vdd ", text)
+
+
+def test_metered_state_moves_the_supply_to_every_block():
+    card = decks.metered_state(".ic v(xcore.vbn)=0.3 v(vdd)={vdd} v(vctrl)=0.33")
+    assert card.startswith(".ic v(xcore.vbn)=0.3 v(xcore.vdd_bias)={vdd}") and card.endswith(" v(vctrl)=0.33")
+    assert card.count("={vdd}") == len(decks.METERED_BLOCKS) and "v(vdd)" not in card
+    with pytest.raises(ValueError):
+        decks.metered_state(".ic v(xcore.vbn)=0.3")
+
+
+def test_metered_core_refuses_a_core_without_a_block():
+    text = "\n".join(line for line in sim.CORE.read_text().splitlines() if not line.startswith("xobuf"))
+    with pytest.raises(ValueError, match="not bias"):
+        decks.metered_core(text)
 
 
 def test_cycles_wrong_count():
@@ -647,7 +692,8 @@ def paused_cycles(monkeypatch, fb_edge, ring=loop.N * loop.FREF * 1.005):
         return {}, 0.0
 
     monkeypatch.setattr(loop.sim, "simulate_paused", simulate_paused)
-    _, _, plan = loop.cycles(SimpleNamespace(vdd=VDD), 0, "")
+    monkeypatch.setattr(loop.decks, "metered_includes", lambda folder: ())
+    _, _, plan = loop.cycles(SimpleNamespace(vdd=VDD, folder=None), 0, ".ic v(xcore.vbn)=0.3 v(vdd)={vdd}")
     return seen, plan
 
 
@@ -659,6 +705,7 @@ def test_cycles_end_just_past_the_last_reference_edge(monkeypatch):
     assert loop.DRIVER_DELAY + 7.5e-12 < loop.CYCLES_TAIL < TREF / 4
     assert seen["commands"][-1] == f"alter vcp_en dc = {VDD:.6g}"
     assert plan["pump"] < plan["edges"][0] - TREF / 4
+    assert " v(xcore.vdd_obuf)={vdd}" in seen["body"] and " v(vdd)=" not in seen["body"]
 
 
 def test_cycles_clock_the_bias_on_ref_until_fb_then_place_the_edges(monkeypatch):

@@ -91,7 +91,6 @@ figure.
 
 | Bench | Points | CPU minutes |
 |---|---|---|
-| Bench | Points | CPU minutes |
 | bias | 3 | 5.4 |
 | cal | 3 | 6.6 |
 | div | 3 | 8.2 |
@@ -118,7 +117,10 @@ Two commands do all the set-up from a clean clone:
 Other targets: `make lock-full` runs the whole loop on transistors at typical for 150 reference cycles (2 CPU hours),
 `make model-full` runs the same lock and then the model from the same start and compares the two,
 `make plots` redraws the plots in `doc/` from the settling run that `make` leaves (needs matplotlib),
-`make noise-plot` runs the jitter estimate at typical and redraws `doc/phase_noise.png` (about 3 CPU minutes), and
+`make noise-plot` runs the jitter estimate at typical and redraws `doc/phase_noise.png` (about 3 CPU minutes),
+`make schematic-plot` exports the PFD schematic from xschem and redraws `doc/pfd_schematic.png` (needs matplotlib),
+`make crossings` runs each block's shortest bench at the crossings outside CI (below),
+`python3 doc/datasheet.py RUN_FOLDER RUN_NAME` writes `doc/datasheet.md` from a whole run's figures, and
 `python3 bench/swaps.py build/swaps` repeats the loop at typical with blocks swapped from behavioural to transistors
 one group at a time.
 
