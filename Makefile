@@ -2,7 +2,7 @@ CELLS := pfd cp lpf preset vco presc cnt obuf bias win
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists lock lock-full model-full test unit signoff plots noise-plot clean
+.PHONY: all netlists lock lock-full model-full test unit signoff plots noise-plot crossings clean
 
 all: netlists lock
 
@@ -47,6 +47,26 @@ plots: netlists
 noise-plot: netlists
 	python3 bench/noise.py tt build/noise/tt
 	python3 doc/plots.py --noise build/noise/tt/phase_noise.dat
+
+# CROSSINGS
+# The ends of the specification's ranges that the three CI corners never reach, outside CI. Every crossing runs
+# before the target fails, and it fails on a run without figures or a missed row.
+CROSS_BENCHES := pfdcp ring div cal win bias model
+CROSS_JOBS := 5
+CROSSINGS := ss-cold ff-hot-low ss-rc-low ff-rc-high
+CROSS_AT_ss-cold := --corner ss --at temp=-40
+CROSS_AT_ff-hot-low := --corner ff --at temp=105 --at vdd=0.665
+CROSS_AT_ss-rc-low := --corner ss --at res_scale=0.8 --at cap_scale=0.8
+CROSS_AT_ff-rc-high := --corner ff --at res_scale=1.2 --at cap_scale=1.2
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@status=0; \
+	$(foreach crossing,$(CROSSINGS),echo "$(crossing): signoff sim $(CROSS_AT_$(crossing))"; \
+	  signoff sim signoff/pll.toml $(CROSS_BENCHES) $(CROSS_AT_$(crossing)) -j $(CROSS_JOBS) \
+	    --out build/crossings/$(crossing) > build/crossings/$(crossing).log 2>&1 || status=1; \
+	  cat build/crossings/$(crossing).log;) \
+	exit $$status
 
 clean:
 	rm -rf build
