@@ -52,7 +52,7 @@ noise-plot: netlists
 # The ends of the specification's ranges that the three CI corners never reach, outside CI. Every crossing runs
 # before the target fails, and it fails on a run without figures or a missed row.
 CROSS_BENCHES := pfdcp ring div cal win bias model
-CROSS_JOBS := 5
+CROSS_JOBS := 4  # the model bench runs two ngspice at once
 CROSSINGS := ss-cold ff-hot-low ss-rc-low ff-rc-high
 CROSS_AT_ss-cold := --corner ss --at temp=-40
 CROSS_AT_ff-hot-low := --corner ff --at temp=105 --at vdd=0.665

@@ -282,6 +282,12 @@ def seeded_point(point, name, code, probes, seed, guess):
     return found, seconds
 
 
+def nominal_guess(point, code, nodes, guess):
+    """.nodeset card of the NODES at the nominal operating point of the averaged copy at CODE, found from GUESS."""
+    found, _ = seeded_point(point, f"bias_nominal_code{code}", code, nodes, None, guess)
+    return ".nodeset " + " ".join(f"{probe}={value:.6g}" for probe, value in found.items())
+
+
 def seeded_levels(point, seed, guesses):
     """vref at each preset code, and vlo and vhi, with mismatch sample SEED, each code from its own deck that starts
     from that code's nominal operating point (GUESSES). The decks differ only in their select sources and .nodeset
@@ -304,13 +310,13 @@ def mismatch(point):
     CPU seconds. A seed whose operating point fails stops the bench."""
     # At ss and -40 C seed 8 found no operating point from scratch, nor did the nominal copy at code 3 from the
     # other benches' bias state. Code 2 starts from that state, the other nominal codes from code 2, and each seed
-    # from its nominal code.
+    # from its nominal code. A nominal code that still misses (code 3 at ss, -40 C with R and C at +20%) settles
+    # by a transient from its guess, as a seed does.
     before = sim.children_cpu()
     nodes = decks.bias_probes(point.netlist)
     start = decks.bias_guess(point, None, None, "bias_nominal")
-    middle = decks.nodeset_card(preset_point(point, "bias_nominal_code2", 2, nodes, guess=start)[0], nodes)
-    guesses = {code: decks.nodeset_card(preset_point(point, f"bias_nominal_code{code}", code, nodes, guess=middle)[0], nodes)
-               for code in PRESETS if code != 2}
+    middle = nominal_guess(point, 2, nodes, start)
+    guesses = {code: nominal_guess(point, code, nodes, middle) for code in PRESETS if code != 2}
     guesses[2] = middle
     spent = sim.children_cpu() - before
     samples = {name: [] for name in LEVELS}

@@ -464,7 +464,9 @@ def temperature_law(temps, values, centre=TCENTRE):
 # one deck.
 
 TAP_CODES = range(5)
-TAP_RUN = 1e-6  # the 0.5 V tap at ss settles within 0.1 mV in 150 ns from the code 2 state
+# The 0.5 V tap at ss with R and C at -20% settles on a tail of about 0.9 us, and still moved 0.101 mV over the
+# last third of a 1 us run, so the run is 3 us.
+TAP_RUN = 3e-6
 TAP_STEP = 2e-9
 TAP_DRIFT = 0.1e-3  # most that a level may move over the last third of its run
 

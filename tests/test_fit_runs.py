@@ -176,7 +176,7 @@ def test_taps_start_from_the_bias_state_in_a_transient(tmp_path, monkeypatch):
     assert len(seen) == 5
     for body in seen:
         assert ".ic v(xbias.vg)=0.3 v(iref)=0.25 v(vdd)={vdd}" in body and ".nodeset" not in body
-        assert re.search(r"^\.tran \S+ 1\.000e-06 0 \S+$", body, re.M)
+        assert re.search(r"^\.tran \S+ 3\.000e-06 0 \S+$", body, re.M)
     # code 3 drives sel2..sel0 to 0, 1, 1
     assert "xbias vdd 0 0 iref vbn vbp 0 vdd vdd vref vlo vhi bias_dc" in seen[3]
 
