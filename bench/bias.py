@@ -283,9 +283,20 @@ def seeded_point(point, name, code, probes, seed, guess):
 
 
 def nominal_guess(point, code, nodes, guess):
-    """.nodeset card of the NODES at the nominal operating point of the averaged copy at CODE, found from GUESS."""
-    found, _ = seeded_point(point, f"bias_nominal_code{code}", code, nodes, None, guess)
-    return ".nodeset " + " ".join(f"{probe}={value:.6g}" for probe, value in found.items())
+    """.nodeset card of the NODES at the nominal operating point of the averaged copy at CODE, found from GUESS, or
+    where the solver finds none there, at the end of a transient of SETTLE_RUN from GUESS."""
+    name = f"bias_nominal_code{code}"
+    try:
+        return decks.nodeset_card(preset_point(point, name, code, nodes, guess=guess)[0], nodes)
+    except sim.SimulationError as missed:
+        sim.note(f"{name}: {missed}; settled by a transient from the guess")
+    # Only the outputs must settle. The select logic's inner nodes between off devices drift on rshunt, and the
+    # operating point does not depend on their start.
+    start = guess.replace(".nodeset ", ".ic ", 1) + " v(vdd)={vdd}"
+    analysis = f".options method=gear\n.tran 1n {SETTLE_RUN:g} 0 {MAX_STEP:g} uic"
+    table, _ = preset_point(point, f"{name}_settled", code, nodes, None, start, analysis)
+    settled_levels(table, [f"v({net})" for net in decks.BIAS_NETS])
+    return ".nodeset " + " ".join(f"{probe}={table[probe][-1]:.6g}" for probe in nodes)
 
 
 def seeded_levels(point, seed, guesses):
