@@ -282,6 +282,23 @@ def seeded_point(point, name, code, probes, seed, guess):
     return found, seconds
 
 
+def nominal_guess(point, code, nodes, guess):
+    """.nodeset card of the NODES at the nominal operating point of the averaged copy at CODE, found from GUESS, or
+    where the solver finds none there, at the end of a transient of SETTLE_RUN from GUESS."""
+    name = f"bias_nominal_code{code}"
+    try:
+        return decks.nodeset_card(preset_point(point, name, code, nodes, guess=guess)[0], nodes)
+    except sim.SimulationError as missed:
+        sim.note(f"{name}: {missed}; settled by a transient from the guess")
+    # Only the outputs must settle. The select logic's inner nodes between off devices drift on rshunt, and the
+    # operating point does not depend on their start.
+    start = guess.replace(".nodeset ", ".ic ", 1) + " v(vdd)={vdd}"
+    analysis = f".options method=gear\n.tran 1n {SETTLE_RUN:g} 0 {MAX_STEP:g} uic"
+    table, _ = preset_point(point, f"{name}_settled", code, nodes, None, start, analysis)
+    settled_levels(table, [f"v({net})" for net in decks.BIAS_NETS])
+    return ".nodeset " + " ".join(f"{probe}={table[probe][-1]:.6g}" for probe in nodes)
+
+
 def seeded_levels(point, seed, guesses):
     """vref at each preset code, and vlo and vhi, with mismatch sample SEED, each code from its own deck that starts
     from that code's nominal operating point (GUESSES). The decks differ only in their select sources and .nodeset
@@ -304,13 +321,13 @@ def mismatch(point):
     CPU seconds. A seed whose operating point fails stops the bench."""
     # At ss and -40 C seed 8 found no operating point from scratch, nor did the nominal copy at code 3 from the
     # other benches' bias state. Code 2 starts from that state, the other nominal codes from code 2, and each seed
-    # from its nominal code.
+    # from its nominal code. A nominal code that still misses (code 3 at ss, -40 C with R and C at +20%) settles
+    # by a transient from its guess, as a seed does.
     before = sim.children_cpu()
     nodes = decks.bias_probes(point.netlist)
     start = decks.bias_guess(point, None, None, "bias_nominal")
-    middle = decks.nodeset_card(preset_point(point, "bias_nominal_code2", 2, nodes, guess=start)[0], nodes)
-    guesses = {code: decks.nodeset_card(preset_point(point, f"bias_nominal_code{code}", code, nodes, guess=middle)[0], nodes)
-               for code in PRESETS if code != 2}
+    middle = nominal_guess(point, 2, nodes, start)
+    guesses = {code: nominal_guess(point, code, nodes, middle) for code in PRESETS if code != 2}
     guesses[2] = middle
     spent = sim.children_cpu() - before
     samples = {name: [] for name in LEVELS}
