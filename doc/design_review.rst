@@ -32,7 +32,9 @@ First review
      - High
      - The pump reference comes from the constant-gm bias in weak inversion (current follows T/R). Calibration
        measures the whole product Icp*R*Kvco/f.
-     - Row ``pfdcp_slope`` at every corner (``pfdcp`` bench). The crossing runs are listed as pending.
+     - Row ``pfdcp_slope`` at every corner (``pfdcp`` bench), and the crossing runs of ``make crossings``
+       (commit 3d3d479), which the datasheet records: the pump current at the default code stays within -0.6%
+       to +7.1% of design and the slope error at 15.2% or less.
    * - R3
      - With the reset overlap fully cancelled, pulses under about 10 ps never open the pump's source switch, so
        the transfer is flat near zero and the loop has no gain at lock.

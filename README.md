@@ -241,7 +241,8 @@ half a step, and a second failure fails the bench. The seeded part costs 8 to 14
 and 153 to 234 CPU s in the window bench (commits 3b0bdeb and df2a1b8), because most trips end in gmin stepping
 after the sweep's 1000 iterations. The points of the upper windows also need about 20 iterations each, against 2
 near vlo, while the lower comparator's input device is off and its mirror node floats (about 4 with vlo moved to 0.7
-V in a scratch run at tt). Neither bench runs yet at ss and -40 C (Design failures, Simulation set-up).
+V in a scratch run at tt). The bias bench runs at ss and -40 C since commit cd2924f, and the window bench does not yet
+(Crossings).
 
 The ring bench runs each band as one deck of two rings, at 0.2 and 0.5 V, which is all that the range and overlap
 rows read. Bands 0 and 15 run all five points as before, in a deck of the three slow rings and a deck of the two
@@ -583,6 +584,82 @@ came from the reference amplifier's loop, which had about 10 degrees of margin. 
 peak is gone and the pump's share is back under its 1.0 ps allocation. The ring's share is at or a little over its
 2.5 ps allocation (`ring_jitter_share` in `signoff/pending`). The divider and PFD are not in the estimate.
 
+## Crossings
+
+The three CI corners pair slow devices with heat, low supply and R and C at +20%, and fast devices with cold, high
+supply and R and C at -20%. `make crossings` runs the shortest bench of every block once at the four crossings of
+the specification's ranges that those pairs never reach, outside CI, and leaves every log and figure under
+`build/crossings/`. It runs all four before it fails, and it fails on a run without figures or on a missed row. The
+benches are `pfdcp` (pfd, cp, lpf), `ring` (vco), `div` (presc, cnt), `cal` (preset), `win`, `bias` and `model`
+(obuf sits only in `model` and `loop`, and `model` also fits the ring and pump there). `--at temp=...` replaces
+the ring rows' own pair of temperatures, so at the two temperature crossings the ring runs at that temperature only,
+and at the passive crossings it runs at both. The doubled-wire rows run too.
+
+The figures come from `make crossings` at commit 3d3d479 on the schematic netlists (52 minutes on 8 cores, 148 CPU
+minutes in the points that printed figures). The model rows are model figures. The bias line at ss and -40 C and
+the model line at ss with R and C at -20% come from reruns after the two mends below (`signoff sim` of commits
+cd2924f and 6b8b2d3).
+
+| Crossing | Bench | Rows |
+|---|---|---|
+| ss, -40 C, 0.665 V, R and C +20% | pfdcp | static error 11.44 ps, monotonic, slope 10.47%, force_up 0.24%, icpr_drift 0.29%, all met; doubled wire 12.97 ps and 11.18%, met |
+| | ring | cover 1.586 to 5.258 GHz, overlap 80.7%, met; doubled wire 1.585 to 5.178 GHz, 81.7%, met |
+| | div | speed ratio 6.58, met |
+| | cal | calibration step 0.014%, met |
+| | win | no figure: seed 9's sweep fails in the solver on both grids |
+| | bias | started, margin 78.0 deg, met; tap mismatch 35.3 mV, missed |
+| | model | bandwidth 11.96 MHz, margin 62.2 deg, jitter 3.38 ps, ramp 0 drops and 94.4 mV, met; held bandwidth 14.06 MHz, missed; cold start 5.44 us (stretch), missed |
+| ff, 105 C, 0.665 V, R and C -20% | pfdcp | 15.03 ps, monotonic, 7.64%, 1.15%, 1.46%, met; doubled wire 16.18 ps and 9.35%, met |
+| | ring | cover 2.880 to 6.139 GHz, overlap 87.9%, met; doubled wire 2.876 to 6.074 GHz, 86.9%, met |
+| | div | 7.03, met |
+| | cal | 0.63%, met |
+| | win | trip error 5.05 mV and trip mismatch 22.5 mV, met |
+| | bias | started, 79.8 deg, met; tap mismatch 32.3 mV, missed |
+| | model | bandwidth 8.68 MHz, 56.3 deg, jitter 3.37 ps, ramp 0 drops and 31.5 mV, met; held bandwidth 13.23 MHz, missed; cold start 5.10 us (stretch), missed |
+| ss, 105 C, 0.665 V, R and C -20% | pfdcp | 15.34 ps, monotonic, 15.22%, 0.19%, 1.80%, met; doubled wire 17.0 ps and 17.64%, met |
+| | ring | worst of both temperatures: cover 2.481 to 5.731 GHz, overlap 82.0%, met; doubled wire 2.478 to 5.648 GHz, 81.1%, met |
+| | div | 5.42, met |
+| | cal | 1.42%, met |
+| | win | 11.45 mV and 23.6 mV, met |
+| | bias | started, 83.3 deg, met; tap mismatch 31.7 mV, missed |
+| | model | margin 55.4 deg, jitter 2.61 ps, ramp 0 drops and 103.6 mV, met; bandwidth 8.13 to 12.70 MHz, held bandwidth 7.02 to 15.36 MHz and held margin 53.1 deg, missed; cold start 5.14 us (stretch), missed |
+| ff, -40 C, 0.735 V, R and C +20% | pfdcp | 11.50 ps, monotonic, 6.26%, 0.54%, 0.26%, met; doubled wire 11.88 ps and 6.43%, met |
+| | ring | worst of both temperatures: cover 1.952 to 5.179 GHz, overlap 86.3%, met; doubled wire 1.951 to 5.125 GHz, 86.8%, met |
+| | div | 8.0, met |
+| | cal | 0.047%, met |
+| | win | trip error 16.05 mV, met; trip mismatch 34.4 mV, missed |
+| | bias | started, 68.2 deg, met; tap mismatch 44.4 mV, missed |
+| | model | bandwidth 9.50 to 11.05 MHz, 62.7 deg, jitter 3.49 ps, ramp 0 drops and 57.6 mV, met; held bandwidth 7.93 MHz, missed; cold start 5.02 us (stretch), missed |
+
+The pump current and the ring's coverage moved most in the first cut. The pump's large-signal current at the
+default code into 0.35 V (`icp_ua` of the `pfdcp` bench, design value 15 uA) reads 14.92 uA at tt and stays within
+-0.6% to +7.1% of the design value at the crossings:
+
+| Crossing | Pump current | Doubled wire |
+|---|---|---|
+| ss, -40 C | 15.51 uA | 15.56 uA |
+| ff, 105 C, 0.665 V | 14.99 uA | 15.02 uA |
+| ss, R and C -20% | 16.01 uA | 16.07 uA |
+| ff, R and C +20% | 14.91 uA | 14.91 uA |
+
+The high end is ss with R at -20%, which costs that crossing's slope error (15.2%, 17.6% with doubled wire), still
+within the 25% limit. The ring's low end lies nearest its limit at ff, 105 C and 0.665 V (2.880 GHz against 3 GHz),
+so that point is kept as the project row `range_low_hot_low_supply` in CI (about 1 CPU minute). Its high end is
+nearest at the CI corner ss and 105 C (5.088 GHz).
+
+Every miss is a row already open in `signoff/pending`, and no cell changed. The held bandwidth and the bandwidth
+at ss with R and C at -20% follow the ring's gain over temperature (`bandwidth_held`), the tap and trip mismatch
+follow `reference_mismatch`, and `cold_start` is a stretch row. Two benches stopped for reasons of their own and
+were mended:
+- The bias bench at ss and -40 C found no nominal operating point at code 3 from code 2's `.nodeset`. A nominal
+  code that misses now settles by a 1 us transient from that guess, as a seed already does, and only the six
+  outputs must settle, since the select logic's inner nodes drift on rshunt.
+- The model bench at ss with R and C at -20% stopped on its own check that the 0.5 V tap has settled, which moved
+  0.101 mV over the last third of its 1 us run against 0.1 mV. The run is now 3 us, and the tt figures did not
+  move.
+
+The `hold`, `start` and `loop` benches were not run at the crossings.
+
 ## Logic
 
 The control logic is synthesisable SystemVerilog in `rtl/`, clocked by the 250 MHz reference alone. The divider's
@@ -864,5 +941,5 @@ cannot give today, because with `cp_en` high and `force_up` low the PFD drives t
 | `tb/` | the logic bench, its runner and the reset test |
 | `bench/` | bench scripts and decks; `behavioural.spice` holds the stand-ins used only in benches |
 | `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
-| `doc/` | design review, failure notes and plots |
+| `doc/` | datasheet and its generator, design review, failure notes, noise notes and plots |
 | `tests/` | unit tests of the project's measurements and bench code |

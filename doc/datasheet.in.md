@@ -84,6 +84,23 @@ The table gives each of their rows at both loads at every point of the run and t
 
 @DOUBLED_MISSES@
 
+## Crossings
+
+`make crossings` runs the shortest bench of every block at the four crossings of the specification's ranges that
+the CI corners never reach (commit 3d3d479, schematic; the README gives every figure). Every PFD-pump row is met
+there at both wire loads, and the pump's current at the default code into 0.35 V (design value 15 uA, 14.92 uA at
+tt) stays within -0.6% to +7.1% of its design value:
+
+| Crossing | Pump current | Slope error | Static error | Ring cover, GHz |
+|---|---|---|---|---|
+| ss, -40 C, 0.665 V, R and C +20% | 15.51 uA | 10.47% | 11.44 ps | 1.586 to 5.258 |
+| ff, 105 C, 0.665 V, R and C -20% | 14.99 uA | 7.64% | 15.03 ps | 2.880 to 6.139 |
+| ss, 105 C, 0.665 V, R and C -20% | 16.01 uA | 15.22% | 15.34 ps | 2.481 to 5.731 |
+| ff, -40 C, 0.735 V, R and C +20% | 14.91 uA | 6.26% | 11.50 ps | 1.952 to 5.179 |
+
+The ring's low end lies nearest its limit at ff, 105 C and 0.665 V, which CI keeps as the project row
+`range_low_hot_low_supply`.
+
 ## Plots
 
 Tuning curves of the 16 bands at tt (ring bench, schematic):
@@ -97,3 +114,7 @@ Lock from the preset band and control voltage at tt (settling run of the `loop` 
 Output phase noise by source at tt (estimate of `bench/noise.py`):
 
 ![phase noise by source](phase_noise.png)
+
+The PFD's schematic, with the reset path and the cancelling XOR gates:
+
+![PFD schematic](pfd_schematic.png)

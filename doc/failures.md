@@ -46,6 +46,11 @@ simulations.
   the nominal operating point at that code, and the seeded part fell from 35 to 46 CPU s a corner to about 8 to 14.
   Seed 8 still fails at code 2 at ss and -40 C, although a 3 us transient of the same seeded copy from 0 V settles to
   a normal working point (vref 0.357 V, iref 4.79 uA), so this is the solver and not the design.
+- **The bias bench stopped at ss and -40 C on the nominal operating point at code 3** (`make crossings` at commit
+  3d3d479). gmin and source stepping failed from code 2's `.nodeset`. A nominal code that misses now settles by a
+  1 us transient from its guess, as a seed already does. Only the six outputs must settle there, because the select
+  logic's inner nodes between off devices drift on rshunt (1.6 mV on `nor`). The bench runs there from commit
+  cd2924f, and at tt it takes the old path and gives the same figures.
 
 ## Bias and reference
 
@@ -616,6 +621,10 @@ simulations.
   of the table's deck at the ss lock voltage (0.399 V) gave 3 to 6% less UP charge and 4 to 9% more DN charge
   between 25 and 50 ps. That accounts for part of the gap only. Open: the rest lies between the pump's charge and
   the fb edge (the core ring's gain at 0.40 V, 105 C and 0.665 V against the fit is the next suspect).
+- **The fit's tap runs ended before the 0.5 V tap settled at ss with R and C at -20%** (`make crossings` at commit
+  3d3d479). The tap settles on a tail of about 0.9 us and moved 0.101 mV over the last third of the 1 us run, against
+  the fit's own 0.1 mV check, so the model bench stopped there. The runs are now 3 us with the check unchanged, and
+  the tt figures did not move (commit 6b8b2d3).
 
 ## Logic
 
