@@ -103,15 +103,15 @@ The ring's low end lies nearest its limit at ff, 105 C and 0.665 V, which CI kee
 
 ## Plots
 
-Tuning curves of the 16 bands at tt (ring bench, schematic):
+Tuning curves of the 16 bands at tt, from ring decks of the schematic at commit 4479c8c (`doc/plots.py`):
 
 ![tuning curves](tuning.png)
 
-Lock from the preset band and control voltage at tt (settling run of the `loop` bench):
+Lock from the preset band and control voltage at tt, from the settling run of the `loop` bench in @RUN@:
 
 ![lock transient](lock.png)
 
-Output phase noise by source at tt (estimate of `bench/noise.py`):
+Output phase noise by source at tt, an estimate of `bench/noise.py` at commit 6e9be7a with the bias's C1 at 0.1 pF:
 
 ![phase noise by source](phase_noise.png)
 
