@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 import decks
@@ -10,6 +12,15 @@ STEP = 0.1e-3  # sweep step, V
 SEEDS = range(1, 25)  # mismatch samples
 REACH = 0.05  # seeded sweeps run this far either side of the seed's own threshold
 TRIPS = ("below_rising", "below_falling", "above_rising", "above_falling")
+SHIFTS = (0.0, STEP / 2)  # grids of a failed window's sweeps alone
+LOAD_NODES = ("xload_below.out", "xload_above.out")
+
+# lines that a DC sweep's lost operating point leaves in the log, and nothing else
+ABORTED_SWEEP = re.compile(r"^(Error: Transient op failed, timestep too small|Error: The operating point could not be "
+                           r"simulated successfully\.|\s*Any of the following steps may fail\.!|doAnalyses: DC: .*|"
+                           r"dc simulation\(s\) aborted|Error: no such vector v\(vint\)|Warning: singular matrix:.*|"
+                           r"Error: incomplete or empty netlist|\s*or no \"\.plot\", \"\.print\", or \"\.fourier\" "
+                           r"lines in batch mode;|no simulations run!)$", re.M)
 
 LOADS = """
 .subckt gate in vdd
@@ -67,6 +78,45 @@ def sweep_trip(table, output, edge):
     return float(found[np.argmax(np.abs(found - threshold))]), int(found.size)
 
 
+def covers(table, first, last):
+    """Whether a sweep's TABLE runs the whole way from FIRST to LAST. An aborted DC sweep still writes the points
+    that it reached, so a table counts only when it reaches both ends."""
+    if "v-sweep" not in table:
+        raise measure.MeasureError("the sweep lacks its sweep values")
+    swept = np.asarray(table["v-sweep"], float)
+    if swept.ndim != 1 or swept.size < 2 or not np.all(np.isfinite(swept)):
+        raise measure.MeasureError("the sweep values are not a list of numbers")
+    direction = np.sign(last - first)
+    return bool(direction and np.all(np.diff(swept) * direction > 0)
+                and abs(swept[0] - first) < STEP / 10 and abs(swept[-1] - last) < STEP / 10)
+
+
+def lost_points_only(log):
+    """Whether every error in an ngspice LOG comes from a DC sweep that lost an operating point."""
+    if not ABORTED_SWEEP.search(log):
+        return False
+    return not sim.FAILURE.search(ABORTED_SWEEP.sub("", log))
+
+
+def nearest_state(table, level, nodes):
+    """.nodeset card of NODES at the point of a sweep's TABLE where vint lies nearest LEVEL."""
+    probes = ["v(vint)"] + [f"v({node})" for node in nodes]
+    missing = [probe for probe in probes if probe not in table]
+    if missing or not nodes:
+        raise measure.MeasureError(f"the sweep lacks {', '.join(missing) or 'nodes'}")
+    columns = [np.asarray(table[probe], float) for probe in probes]
+    if len({column.shape for column in columns}) != 1 or columns[0].ndim != 1 or columns[0].size < 2:
+        raise measure.MeasureError("the sweep's columns are not equal lists")
+    columns = np.array(columns)
+    if not np.all(np.isfinite(columns)):
+        raise measure.MeasureError("the sweep holds a value that is not a number")
+    vint = columns[0]
+    if not vint.min() <= level <= vint.max():
+        raise measure.MeasureError(f"{level * 1e3:.1f} mV is outside the sweep")
+    index = int(np.argmin(np.abs(vint - level)))
+    return ".nodeset " + " ".join(f"{probe}={column[index]:.9g}" for probe, column in zip(probes[1:], columns[1:]))
+
+
 # BENCH
 
 BIAS = """
@@ -94,11 +144,11 @@ def bias_levels(point, seed=None, guess=""):
     return {node: float(table[f"v({node})"][0]) for node in ("vlo", "vhi", "vbn")}, decks.nodeset_card(table, nodes)
 
 
-def sweep(point, name, first, last, levels):
+def sweep(point, name, first, last, levels, nodes):
     """Slow ramp of the source from FIRST to LAST, swept in DC, with the bias's LEVELS (bias_levels). Every point
     starts from the one before, so hysteresis would show as on a real ramp. A transient ramp with steps long enough
     to cover microseconds stops at the first trip with 'timestep too small' on the kit models, so the bench uses
-    the DC limit."""
+    the DC limit. The table also holds NODES, the states that start the seeded sweeps that fail."""
     step = STEP if last > first else -STEP
     body = f"""
 Vdd vdd 0 {{vdd}}
@@ -116,18 +166,24 @@ Xwin vdd 0 vint vlo vhi vbn below above win
 .option itl2=1000 rshunt=1e12
 .dc Vramp {first} {last} {step:g}
 """
-    table, _ = sim.simulate(point, name, body, ["v(vint)", "v(below)", "v(above)", "v(vlo)", "v(vhi)"])
+    probes = ["v(vint)", "v(below)", "v(above)", "v(vlo)", "v(vhi)"] + [f"v({node})" for node in nodes]
+    table, _ = sim.simulate(point, name, body, list(dict.fromkeys(probes)))
     return table
 
 
-def window_sweeps(point, name, seed, levels, shift=0.0):
-    """DC sweeps of vint REACH either side of vlo and vhi of LEVELS, rising then falling, in one deck with mismatch
-    sample SEED, the grid moved by SHIFT. Returns the windows as {trip: (first, last, output, edge)} and their
-    tables."""
-    windows = {"below_rising": (levels["vlo"] - REACH + shift, levels["vlo"] + REACH + shift, "below", "fall"),
-               "above_rising": (levels["vhi"] - REACH + shift, levels["vhi"] + REACH + shift, "above", "rise"),
-               "above_falling": (levels["vhi"] + REACH + shift, levels["vhi"] - REACH + shift, "above", "fall"),
-               "below_falling": (levels["vlo"] + REACH + shift, levels["vlo"] - REACH + shift, "below", "rise")}
+def window_plan(levels, shift=0.0):
+    """The four windows, REACH either side of vlo and vhi of LEVELS, rising then falling, on a grid moved by SHIFT, as
+    {trip: (first, last, output, edge)}."""
+    return {"below_rising": (levels["vlo"] - REACH + shift, levels["vlo"] + REACH + shift, "below", "fall"),
+            "above_rising": (levels["vhi"] - REACH + shift, levels["vhi"] + REACH + shift, "above", "rise"),
+            "above_falling": (levels["vhi"] + REACH + shift, levels["vhi"] - REACH + shift, "above", "fall"),
+            "below_falling": (levels["vlo"] + REACH + shift, levels["vlo"] - REACH + shift, "below", "rise")}
+
+
+def window_sweeps(point, name, seed, levels, windows, guess=""):
+    """DC sweeps of vint over WINDOWS (window_plan) in one deck with mismatch sample SEED, the bias's LEVELS and the
+    .nodeset card GUESS. Returns the tables of the windows that swept from end to end. A sweep that loses an
+    operating point is left out, and any other error in the log fails the deck."""
     sweeps = []
     for key, (first, last, _, _) in windows.items():
         step = STEP if last > first else -STEP
@@ -145,6 +201,7 @@ Xwin vdd 0 vint vlo vhi vbn below above win
 {LOADS}
 * the nominal sweep's options
 .option itl2=1000 rshunt=1e12
+{guess}
 .control
 {settings}
 {chr(10).join(sweeps)}
@@ -153,22 +210,45 @@ Xwin vdd 0 vint vlo vhi vbn below above win
     path = sim.deck(point, name, body, None, seed=seed)
     for key in windows:
         point.folder.joinpath(f"{name}_{key}.dat").unlink(missing_ok=True)
-    sim.run(path)
-    return windows, {key: sim.read(point.folder / f"{name}_{key}.dat") for key in windows}
-
-
-def seeded_trips(point, seed, guess):
-    """The four trip levels with mismatch sample SEED in both the bias and the comparators. The bias's operating
-    point starts from GUESS, a .nodeset card. A trip that is not inside its window fails the bench."""
-    levels, _ = bias_levels(point, seed, guess)
     try:
-        windows, tables = window_sweeps(point, f"win_seed{seed}", seed, levels)
-    except sim.SimulationError as error:
-        # About one seed in 24 loses a trip or a window's first operating point in the solver, at a point that
-        # lands differently on a grid moved by half a step, as the hold bench reruns a deck at a shorter step. Both
-        # decks draw the same sample, and a second failure fails the bench.
-        sim.note(f"seed {seed}: {error}; swept again on a grid moved by half a step")
-        windows, tables = window_sweeps(point, f"win_seed{seed}_moved", seed, levels, STEP / 2)
+        sim.run(path)
+    except sim.SimulationError:
+        if not lost_points_only(path.with_suffix(".log").read_text(errors="replace")):
+            raise
+    tables = {}
+    for key, (first, last, _, _) in windows.items():
+        data = point.folder / f"{name}_{key}.dat"
+        if data.exists():
+            table = sim.read(data)
+            if covers(table, first, last):
+                tables[key] = table
+    return tables
+
+
+def seeded_trips(point, seed, guess, nominal, nodes):
+    """The four trip levels with mismatch sample SEED in both the bias and the comparators. The bias's operating
+    point starts from GUESS, a .nodeset card. NOMINAL holds the nominal rising and falling sweeps with the states of
+    NODES. A trip that is not inside its window fails the bench."""
+    levels, _ = bias_levels(point, seed, guess)
+    windows = window_plan(levels)
+    tables = window_sweeps(point, f"win_seed{seed}", seed, levels, windows)
+
+    # About one window in 24 at ss and -40 C loses an operating point, most often the first one, which the sweep
+    # finds from scratch while one comparator's input pair is off. Such a window is swept again alone from the
+    # nominal sweep's state at its first point, and then once more on a grid moved by half a step. The comparator
+    # has a single operating point at each vint, so the start changes only the solver's path.
+    for key in [key for key in windows if key not in tables]:
+        for attempt, shift in enumerate(SHIFTS, start=1):
+            first, last, output, edge = window_plan(levels, shift)[key]
+            start = nearest_state(nominal["rising" if last > first else "falling"], first, nodes)
+            sim.note(f"seed {seed}, {key}: swept again from the nominal state at {first * 1e3:.2f} mV")
+            found = window_sweeps(point, f"win_seed{seed}_{key}_{attempt}", seed, levels,
+                                  {key: (first, last, output, edge)}, start)
+            if key in found:
+                windows[key], tables[key] = (first, last, output, edge), found[key]
+                break
+        else:
+            raise sim.SimulationError(f"seed {seed}, {key}: no sweep ran from end to end in {len(SHIFTS) + 1} tries")
 
     trips = {}
     for key, (first, last, output, edge) in windows.items():
@@ -184,8 +264,9 @@ def seeded_trips(point, seed, guess):
 
 def main(point, name):
     levels, guess = bias_levels(point)
-    up = sweep(point, "win_up", BOTTOM, TOP, levels)
-    down = sweep(point, "win_down", TOP, BOTTOM, levels)
+    nodes = [f"xwin.{node}" for node in decks.inner_nodes(point.netlist, "win")] + ["below", "above", *LOAD_NODES]
+    up = sweep(point, "win_up", BOTTOM, TOP, levels, nodes)
+    down = sweep(point, "win_down", TOP, BOTTOM, levels, nodes)
     trips = {}
     for label, table, below_edge, above_edge in (("rising", up, "fall", "rise"), ("falling", down, "rise", "fall")):
         vint = table["v(vint)"]
@@ -204,7 +285,7 @@ def main(point, name):
     before = sim.children_cpu()
     samples = {key: [] for key in TRIPS}
     for seed in SEEDS:
-        for key, level in seeded_trips(point, seed, guess).items():
+        for key, level in seeded_trips(point, seed, guess, {"rising": up, "falling": down}, nodes).items():
             samples[key].append(level)
     thresholds = {key: LOW if key.startswith("below") else HIGH for key in TRIPS}
     worst, trip, spread = measure.seeded_spread(samples, thresholds)

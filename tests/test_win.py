@@ -175,3 +175,67 @@ def test_trip_mismatch_missing_or_garbled_fails():
                   {key: [level] for key, level in NOMINAL.items()}):
         with pytest.raises(MeasureError):
             win.measure.seeded_spread(wrong, NOMINAL)
+
+
+# SWEEPS AGAIN OF A LOST WINDOW
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_covers_only_a_whole_window():
+    rising = {"v-sweep": np.linspace(0.15, 0.25, 1001)}
+    falling = {"v-sweep": np.linspace(0.25, 0.15, 1001)}
+    assert win.covers(rising, 0.15, 0.25)
+    assert win.covers(falling, 0.25, 0.15)
+    assert not win.covers(rising, 0.25, 0.15)
+    assert not win.covers(falling, 0.15, 0.25)
+    assert not win.covers({"v-sweep": rising["v-sweep"][:443]}, 0.15, 0.25)  # aborted at 0.1942 V
+    assert not win.covers({"v-sweep": rising["v-sweep"][1:]}, 0.15, 0.25)
+
+
+def test_covers_garbled_fails():
+    with pytest.raises(MeasureError):
+        win.covers({"v(vint)": np.linspace(0.15, 0.25, 11)}, 0.15, 0.25)
+    swept = np.linspace(0.15, 0.25, 11)
+    swept[3] = np.nan
+    with pytest.raises(MeasureError):
+        win.covers({"v-sweep": swept}, 0.15, 0.25)
+
+
+def states(first, last):
+    vint = np.linspace(first, last, 5001)
+    return {"v(vint)": vint, "v(xwin.lmir)": 2 * vint, "v(below)": np.where(vint < 0.2, VDD, 0.0)}
+
+
+def test_nearest_state_of_a_known_sweep():
+    card = win.nearest_state(states(0.1, 0.6), 0.15003, ["xwin.lmir", "below"])
+    assert card == ".nodeset v(xwin.lmir)=0.3 v(below)=0.7"
+    card = win.nearest_state(states(0.1, 0.6), 0.44996, ["below", "xwin.lmir"])
+    assert card == ".nodeset v(below)=0 v(xwin.lmir)=0.9"
+
+
+def test_nearest_state_in_either_order():
+    for level in (0.1999, 0.2001, 0.5449):
+        rising = win.nearest_state(states(0.1, 0.6), level, ["xwin.lmir", "below"])
+        falling = win.nearest_state(states(0.6, 0.1), level, ["xwin.lmir", "below"])
+        assert rising == falling
+
+
+def test_nearest_state_missing_or_garbled_fails():
+    table = states(0.1, 0.6)
+    for nodes, level in ((["xwin.lo1"], 0.2), ([], 0.2), (["below"], 0.65), (["below"], 0.05)):
+        with pytest.raises(MeasureError):
+            win.nearest_state(table, level, nodes)
+    with pytest.raises(MeasureError):
+        win.nearest_state(table | {"v(below)": table["v(below)"][:-1]}, 0.2, ["below"])
+    table["v(xwin.lmir)"][2000] = np.nan
+    with pytest.raises(MeasureError):
+        win.nearest_state(table, 0.2, ["xwin.lmir"])
+
+
+def test_lost_points_only_of_a_real_log():
+    log = (CASES / "win_lost_point.log").read_text()
+    assert win.lost_points_only(log)
+    assert not win.lost_points_only(log + "Error: unknown parameter (w)\n")
+    assert not win.lost_points_only(log.replace("dc simulation(s) aborted", "Fatal error: out of memory"))
+    assert not win.lost_points_only("Circuit: * win_seed9\nNo. of Data Rows : 1001\n")
