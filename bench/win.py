@@ -12,7 +12,7 @@ STEP = 0.1e-3  # sweep step, V
 SEEDS = range(1, 25)  # mismatch samples
 REACH = 0.05  # seeded sweeps run this far either side of the seed's own threshold
 TRIPS = ("below_rising", "below_falling", "above_rising", "above_falling")
-SHIFTS = (0.0, STEP / 2)  # grids of a failed window's sweeps alone
+STEPS_AGAIN = (STEP, STEP / 10)  # steps of a lost window's sweeps alone
 LOAD_NODES = ("xload_below.out", "xload_above.out")
 
 # lines that a DC sweep's lost operating point leaves in the log, and nothing else
@@ -171,23 +171,22 @@ Xwin vdd 0 vint vlo vhi vbn below above win
     return table
 
 
-def window_plan(levels, shift=0.0):
-    """The four windows, REACH either side of vlo and vhi of LEVELS, rising then falling, on a grid moved by SHIFT, as
+def window_plan(levels):
+    """The four windows, REACH either side of vlo and vhi of LEVELS, rising then falling, as
     {trip: (first, last, output, edge)}."""
-    return {"below_rising": (levels["vlo"] - REACH + shift, levels["vlo"] + REACH + shift, "below", "fall"),
-            "above_rising": (levels["vhi"] - REACH + shift, levels["vhi"] + REACH + shift, "above", "rise"),
-            "above_falling": (levels["vhi"] + REACH + shift, levels["vhi"] - REACH + shift, "above", "fall"),
-            "below_falling": (levels["vlo"] + REACH + shift, levels["vlo"] - REACH + shift, "below", "rise")}
+    return {"below_rising": (levels["vlo"] - REACH, levels["vlo"] + REACH, "below", "fall"),
+            "above_rising": (levels["vhi"] - REACH, levels["vhi"] + REACH, "above", "rise"),
+            "above_falling": (levels["vhi"] + REACH, levels["vhi"] - REACH, "above", "fall"),
+            "below_falling": (levels["vlo"] + REACH, levels["vlo"] - REACH, "below", "rise")}
 
 
-def window_sweeps(point, name, seed, levels, windows, guess=""):
-    """DC sweeps of vint over WINDOWS (window_plan) in one deck with mismatch sample SEED, the bias's LEVELS and the
-    .nodeset card GUESS. Returns the tables of the windows that swept from end to end. A sweep that loses an
-    operating point is left out, and any other error in the log fails the deck."""
+def window_sweeps(point, name, seed, levels, windows, guess="", step=STEP):
+    """DC sweeps of vint over WINDOWS (window_plan) in STEP in one deck with mismatch sample SEED, the bias's LEVELS
+    and the .nodeset card GUESS. Returns the tables of the windows that swept from end to end. A sweep that loses
+    an operating point is left out, and any other error in the log fails the deck."""
     sweeps = []
     for key, (first, last, _, _) in windows.items():
-        step = STEP if last > first else -STEP
-        sweeps += [f"dc Vramp {first:.7f} {last:.7f} {step:g}", f"wrdata {name}_{key}.dat v(vint) v(below) v(above)"]
+        sweeps += [f"dc Vramp {first:.7f} {last:.7f} {step if last > first else -step:g}", f"wrdata {name}_{key}.dat v(vint) v(below) v(above)"]
     settings = "\n".join(sim.WRDATA_SETTINGS)
     body = f"""
 Vdd vdd 0 {{vdd}}
@@ -233,22 +232,25 @@ def seeded_trips(point, seed, guess, nominal, nodes):
     windows = window_plan(levels)
     tables = window_sweeps(point, f"win_seed{seed}", seed, levels, windows)
 
-    # About one window in 24 at ss and -40 C loses an operating point, most often the first one, which the sweep
-    # finds from scratch while one comparator's input pair is off. Such a window is swept again alone from the
-    # nominal sweep's state at its first point, and then once more on a grid moved by half a step. The comparator
-    # has a single operating point at each vint, so the start changes only the solver's path.
+    # At ss and -40 C about one seed in three loses a window. Most often it is the first one, which each
+    # dc command finds from scratch while one comparator's input pair is off, and such a window is swept again alone
+    # from the nominal sweep's state at its first point. A window that loses its trip on that grid as well is swept
+    # in steps ten times finer, which crossed it where gmin stepping failed. The comparator has a single operating
+    # point at each vint, so the start and the step change only the solver's path.
     for key in [key for key in windows if key not in tables]:
-        for attempt, shift in enumerate(SHIFTS, start=1):
-            first, last, output, edge = window_plan(levels, shift)[key]
-            start = nearest_state(nominal["rising" if last > first else "falling"], first, nodes)
-            sim.note(f"seed {seed}, {key}: swept again from the nominal state at {first * 1e3:.2f} mV")
-            found = window_sweeps(point, f"win_seed{seed}_{key}_{attempt}", seed, levels,
-                                  {key: (first, last, output, edge)}, start)
+        first, last, output, edge = windows[key]
+        start = nearest_state(nominal["rising" if last > first else "falling"], first, nodes)
+        for attempt, step in enumerate(STEPS_AGAIN, start=1):
+            sim.note(f"seed {seed}, {key}: swept again in {step * 1e3:g} mV steps from the nominal state at "
+                     f"{first * 1e3:.2f} mV")
+            found = window_sweeps(point, f"win_seed{seed}_{key}_{attempt}", seed, levels, {key: windows[key]}, start,
+                                  step)
             if key in found:
-                windows[key], tables[key] = (first, last, output, edge), found[key]
+                tables[key] = found[key]
                 break
         else:
-            raise sim.SimulationError(f"seed {seed}, {key}: no sweep ran from end to end in {len(SHIFTS) + 1} tries")
+            raise sim.SimulationError(f"seed {seed}, {key}: no sweep ran from end to end in {len(STEPS_AGAIN) + 1} "
+                                      "tries")
 
     trips = {}
     for key, (first, last, output, edge) in windows.items():
