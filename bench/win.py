@@ -13,6 +13,7 @@ SEEDS = range(1, 25)  # mismatch samples
 REACH = 0.05  # seeded sweeps run this far either side of the seed's own threshold
 TRIPS = ("below_rising", "below_falling", "above_rising", "above_falling")
 STEPS_AGAIN = (STEP, STEP / 10)  # steps of a lost window's sweeps alone
+BRIDGES = 5  # lost points that a window's last sweep may step over
 LOAD_NODES = ("xload_below.out", "xload_above.out")
 
 # lines that a DC sweep's lost operating point leaves in the log, and nothing else
@@ -96,6 +97,14 @@ def lost_points_only(log):
     if not ABORTED_SWEEP.search(log):
         return False
     return not sim.FAILURE.search(ABORTED_SWEEP.sub("", log))
+
+
+def lost_point(log):
+    """The swept level at which the first DC sweep of an ngspice LOG lost its operating point."""
+    found = re.search(r"^doAnalyses: DC: .*; +vramp = ([-+0-9.e]+):", log, re.M)
+    if not found:
+        raise measure.MeasureError("the log names no point where a sweep stopped")
+    return float(found[1])
 
 
 def nearest_state(table, level, nodes):
@@ -224,6 +233,35 @@ Xwin vdd 0 vint vlo vhi vbn below above win
     return tables
 
 
+def bridged_sweep(point, name, seed, levels, window, states, nodes, step):
+    """The sweep of WINDOW in STEP, stepping over each point where it loses the operating point, BRIDGES of them at
+    most. Each piece starts from the nominal state (STATES, a nominal sweep of NODES) at its first point. Returns
+    the pieces joined, with gaps of at most BRIDGES + 1 steps."""
+    first, last, output, edge = window
+    direction = 1.0 if last > first else -1.0
+    pieces, start = [], first
+    for bridge in range(BRIDGES + 1):
+        label = f"{name}{bridge}"
+        found = window_sweeps(point, label, seed, levels, {"part": (start, last, output, edge)},
+                              nearest_state(states, start, nodes), step)
+        if "part" in found:
+            pieces.append(found["part"])
+            return {probe: np.concatenate([table[probe] for table in pieces]) for probe in pieces[0]}
+        lost = lost_point(point.folder.joinpath(f"{label}.log").read_text(errors="replace"))
+        lost = first + direction * step * round((lost - first) * direction / step)
+        if not 0 <= (lost - start) * direction < (last - start) * direction:
+            raise sim.SimulationError(f"{label}: lost a point outside its sweep")
+        if (lost - start) * direction > 1.5 * step:
+            kept = window_sweeps(point, f"{label}_kept", seed, levels,
+                                 {"part": (start, lost - direction * step, output, edge)},
+                                 nearest_state(states, start, nodes), step)
+            if "part" not in kept:
+                raise sim.SimulationError(f"{label}: the sweep up to its lost point did not run again")
+            pieces.append(kept["part"])
+        start = lost + direction * step
+    raise sim.SimulationError(f"{name}: more than {BRIDGES} lost points")
+
+
 def seeded_trips(point, seed, guess, nominal, nodes):
     """The four trip levels with mismatch sample SEED in both the bias and the comparators. The bias's operating
     point starts from GUESS, a .nodeset card. NOMINAL holds the nominal rising and falling sweeps with the states of
@@ -249,8 +287,11 @@ def seeded_trips(point, seed, guess, nominal, nodes):
                 tables[key] = found[key]
                 break
         else:
-            raise sim.SimulationError(f"seed {seed}, {key}: no sweep ran from end to end in {len(STEPS_AGAIN) + 1} "
-                                      "tries")
+            # Seed 23's upper falling trip at ss and -40 C has no operating point on either grid, in DC or in a
+            # transient ramp, although the rising sweep crosses it.
+            sim.note(f"seed {seed}, {key}: swept in {STEPS_AGAIN[-1] * 1e3:g} mV steps over points that it loses")
+            tables[key] = bridged_sweep(point, f"win_seed{seed}_{key}_bridged", seed, levels, windows[key],
+                                        nominal["rising" if last > first else "falling"], nodes, STEPS_AGAIN[-1])
 
     trips = {}
     for key, (first, last, output, edge) in windows.items():

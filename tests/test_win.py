@@ -239,3 +239,14 @@ def test_lost_points_only_of_a_real_log():
     assert not win.lost_points_only(log + "Error: unknown parameter (w)\n")
     assert not win.lost_points_only(log.replace("dc simulation(s) aborted", "Fatal error: out of memory"))
     assert not win.lost_points_only("Circuit: * win_seed9\nNo. of Data Rows : 1001\n")
+
+
+def test_lost_point_of_a_real_log():
+    log = (CASES / "win_lost_point.log").read_text()
+    assert win.lost_point(log) == pytest.approx(0.444988, abs=1e-9)
+    swapped = log.replace("0.444988", "0.2x").replace("0.247997", "0.444988").replace("0.2x", "0.247997")
+    assert win.lost_point(swapped) == pytest.approx(0.247997, abs=1e-9)
+    with pytest.raises(MeasureError):
+        win.lost_point("Circuit: * win_seed9\nNo. of Data Rows : 1001\n")
+    with pytest.raises(MeasureError):
+        win.lost_point(log.replace("vramp = ", "vramp is "))
