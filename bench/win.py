@@ -270,7 +270,7 @@ def seeded_trips(point, seed, guess, nominal, nodes):
     windows = window_plan(levels)
     tables = window_sweeps(point, f"win_seed{seed}", seed, levels, windows)
 
-    # At ss and -40 C about one seed in three loses a window. Most often it is the first one, which each
+    # At ss and -40 C about one seed in four loses a window. Most often it is the first one, which each
     # dc command finds from scratch while one comparator's input pair is off, and such a window is swept again alone
     # from the nominal sweep's state at its first point. A window that loses its trip on that grid as well is swept
     # in steps ten times finer, which crossed it where gmin stepping failed. The comparator has a single operating
@@ -288,7 +288,8 @@ def seeded_trips(point, seed, guess, nominal, nodes):
                 break
         else:
             # Seed 23's upper falling trip at ss and -40 C has no operating point on either grid, in DC or in a
-            # transient ramp, although the rising sweep crosses it.
+            # transient ramp, although the rising sweep crosses it. The trip is then read across a gap of a few
+            # 0.01 mV steps, well inside the 0.1 mV of the seed's own grid.
             sim.note(f"seed {seed}, {key}: swept in {STEPS_AGAIN[-1] * 1e3:g} mV steps over points that it loses")
             tables[key] = bridged_sweep(point, f"win_seed{seed}_{key}_bridged", seed, levels, windows[key],
                                         nominal["rising" if last > first else "falling"], nodes, STEPS_AGAIN[-1])

@@ -36,9 +36,18 @@ simulations.
   end: seed 6 failed at its lower trip at ff with the ends written to 1 uV, and passed with them written to 0.1 uV.
   Whole ramps from 0.1 and 0.6 V, as in the nominal sweep, cost as much and failed at the upper trip of seed 23 at
   ff, so the windows stay. With `itl2=100` the windows ran three times as fast at tt, but seed 10's lower trip then
-  failed. A seed whose deck fails is now swept once more on a grid moved by half a step, with the same draws, and a
-  second failure fails the bench. At tt, ss and ff no seed needs it. At ss and -40 C four of the first nine seeds
-  needed it and seed 9 failed twice, so that crossing stays open for this bench.
+  failed. A seed whose deck failed was then swept once more on a grid moved by half a step, but at ss and -40 C
+  seed 9 failed on both grids (`make crossings` at 3d3d479), so that crossing gave no window figures.
+- **At ss and -40 C the seeded window sweeps lost first points and trips.** Most lost points were a window's first,
+  which ngspice finds from scratch for every `dc` command (seeds 3, 6 and 9), and the rest were trips (seeds 11, 17
+  and 23). The comparator has a single operating point at each vint, so we now change only the solver's path. A
+  window that loses a point is swept again alone from a `.nodeset` of the comparators' nodes at the nearest point of
+  the nominal sweep in the same direction, then in 0.01 mV steps, and then in 0.01 mV pieces that step over each
+  point without an operating point (five at most) and start afresh one step on. Seed 23's upper falling trip needed
+  the pieces: it has no operating point on either grid, and a 20 us transient ramp across it stopped there with
+  "timestep too small" too. Where both methods run they agree: seed 9's upper falling trip read the same from
+  scratch and from the nominal state, and 0.015 mV apart in 0.1 and 0.01 mV steps. At tt, ss, ff and ff with R and
+  C at +20% the figures are unchanged.
 - **Seeded bias operating points failed at ss and -40 C.** From scratch, seed 8 found no operating point in both the
   bias bench's averaged copy and the window bench's bias. The nominal averaged copy at code 3 failed there too, even
   from the bias state that the other benches use, but converged from its own operating point at code 2. One .nodeset
