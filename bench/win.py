@@ -12,8 +12,8 @@ STEP = 0.1e-3  # sweep step, V
 SEEDS = range(1, 25)  # mismatch samples
 REACH = 0.05  # seeded sweeps run this far either side of the seed's own threshold
 TRIPS = ("below_rising", "below_falling", "above_rising", "above_falling")
-STEPS_AGAIN = (STEP, STEP / 10)  # steps of a lost window's sweeps alone
-BRIDGES = 5  # lost points that a window's last sweep may step over
+FINE = STEP / 10  # step of a lost window's last sweep
+BRIDGES = 5  # lost points that the last sweep may step over
 LOAD_NODES = ("xload_below.out", "xload_above.out")
 
 # lines that a DC sweep's lost operating point leaves in the log, and nothing else
@@ -270,29 +270,27 @@ def seeded_trips(point, seed, guess, nominal, nodes):
     windows = window_plan(levels)
     tables = window_sweeps(point, f"win_seed{seed}", seed, levels, windows)
 
-    # At ss and -40 C about one seed in four loses a window. Most often it is the first one, which each
+    # At ss and -40 C about one seed in four loses a window. Most often it is the first point, which each
     # dc command finds from scratch while one comparator's input pair is off, and such a window is swept again alone
     # from the nominal sweep's state at its first point. A window that loses its trip on that grid as well is swept
     # in steps ten times finer, which crossed it where gmin stepping failed. The comparator has a single operating
     # point at each vint, so the start and the step change only the solver's path.
     for key in [key for key in windows if key not in tables]:
         first, last, output, edge = windows[key]
-        start = nearest_state(nominal["rising" if last > first else "falling"], first, nodes)
-        for attempt, step in enumerate(STEPS_AGAIN, start=1):
-            sim.note(f"seed {seed}, {key}: swept again in {step * 1e3:g} mV steps from the nominal state at "
-                     f"{first * 1e3:.2f} mV")
-            found = window_sweeps(point, f"win_seed{seed}_{key}_{attempt}", seed, levels, {key: windows[key]}, start,
-                                  step)
-            if key in found:
-                tables[key] = found[key]
-                break
-        else:
-            # Seed 23's upper falling trip at ss and -40 C has no operating point on either grid, in DC or in a
-            # transient ramp, although the rising sweep crosses it. The trip is then read across a gap of a few
-            # 0.01 mV steps, well inside the 0.1 mV of the seed's own grid.
-            sim.note(f"seed {seed}, {key}: swept in {STEPS_AGAIN[-1] * 1e3:g} mV steps over points that it loses")
-            tables[key] = bridged_sweep(point, f"win_seed{seed}_{key}_bridged", seed, levels, windows[key],
-                                        nominal["rising" if last > first else "falling"], nodes, STEPS_AGAIN[-1])
+        states = nominal["rising" if last > first else "falling"]
+        sim.note(f"seed {seed}, {key}: swept again from the nominal state at {first * 1e3:.2f} mV")
+        found = window_sweeps(point, f"win_seed{seed}_{key}_again", seed, levels, {key: windows[key]},
+                              nearest_state(states, first, nodes))
+        if key in found:
+            tables[key] = found[key]
+            continue
+
+        # Seed 23's upper falling trip at ss and -40 C has no operating point on either grid, in DC or in a
+        # transient ramp, although the rising sweep crosses it. The trip is then read across a gap of a few fine
+        # steps, well inside the seed's own grid.
+        sim.note(f"seed {seed}, {key}: swept in {FINE * 1e3:g} mV steps, over any point that it loses")
+        tables[key] = bridged_sweep(point, f"win_seed{seed}_{key}_fine", seed, levels, windows[key], states, nodes,
+                                    FINE)
 
     trips = {}
     for key, (first, last, output, edge) in windows.items():
