@@ -38,16 +38,20 @@ simulations.
   ff, so the windows stay. With `itl2=100` the windows ran three times as fast at tt, but seed 10's lower trip then
   failed. A seed whose deck failed was then swept once more on a grid moved by half a step, but at ss and -40 C
   seed 9 failed on both grids (`make crossings` at 3d3d479), so that crossing gave no window figures.
-- **At ss and -40 C the seeded window sweeps lost first points and trips.** Most lost points were a window's first,
-  which ngspice finds from scratch for every `dc` command (seeds 3, 6 and 9), and the rest were trips (seeds 11, 17
-  and 23). The comparator has a single operating point at each vint, so we now change only the solver's path. A
-  window that loses a point is swept again alone from a `.nodeset` of the comparators' nodes at the nearest point of
-  the nominal sweep in the same direction, then in 0.01 mV steps, and then in 0.01 mV pieces that step over each
-  point without an operating point (five at most) and start afresh one step on. Seed 23's upper falling trip needed
-  the pieces: it has no operating point on either grid, and a 20 us transient ramp across it stopped there with
-  "timestep too small" too. Where both methods run they agree: seed 9's upper falling trip read the same from
-  scratch and from the nominal state, and 0.015 mV apart in 0.1 and 0.01 mV steps. At tt, ss, ff and ff with R and
-  C at +20% the figures are unchanged.
+- **At ss and -40 C the seeded window sweeps lost first points and trips.** Seven windows of six seeds lost a point
+  there. Five were a window's first point, which ngspice finds from scratch for every `dc` command (seeds 3, 6, 9
+  and 23), and two were lower trips (seeds 11 and 17). The comparator has a single operating point at each vint, so
+  only the solver's path is changed. A window that loses a point is swept again alone from a `.nodeset` of the
+  comparators' nodes at the nearest point of the nominal sweep in the same direction, which ran every first point
+  and one lost trip. A window lost again is swept in 0.01 mV steps, in pieces that step over each point without an
+  operating point (five at most) and start afresh one step on. Seeds 11 and 17 ran in the fine steps without a gap.
+  Seed 23's upper falling trip has no operating point in 0.1 or 0.01 mV steps, and a 20 us transient ramp across it
+  stopped there with "timestep too small" too, so its pieces step over one point and read 495.49 mV, against
+  495.48 mV on the rising sweep. Seed 9's upper falling trip read the same from scratch and from the nominal state,
+  and 0.015 mV apart in 0.1 and 0.01 mV steps. The bench now gives figures at this crossing (schematic, commit
+  21518c1, `signoff sim signoff/pll.toml win --corner ss --at temp=-40`): trip error 7.15 mV and trip mismatch
+  25.48 mV, in 305 CPU s, of which the seeds' own decks take about 250 s and the windows swept again about 43 s. At
+  tt, ss, ff and ff with R and C at +20% its figures are unchanged, in 150 to 210 CPU s.
 - **Seeded bias operating points failed at ss and -40 C.** From scratch, seed 8 found no operating point in both the
   bias bench's averaged copy and the window bench's bias. The nominal averaged copy at code 3 failed there too, even
   from the bias state that the other benches use, but converged from its own operating point at code 2. One .nodeset
