@@ -236,13 +236,13 @@ five codes, so they share one draw (every device's threshold shift was the same 
 seed 3 at ss). Each seeded deck starts from a .nodeset of the nominal operating point at its code. The window bench
 takes each seed's vlo, vhi and vbn from the bias's operating point with that seed, started from the nominal one, and
 sweeps vint 50 mV either side of that vlo and vhi in 0.1 mV steps, rising and falling, with the same seed. A trip
-outside its window fails the bench. A seed whose sweeps fail in the solver is swept once more on a grid moved by
-half a step, and a second failure fails the bench. The seeded part costs 8 to 14 CPU s a corner in the bias bench
+outside its window fails the bench. A window that loses an operating point in the solver is swept again alone from
+the nominal sweep's state at its first point, and then in 0.01 mV steps that step over at most five lost points, so
+a trip that no sweep crosses fails the bench. The seeded part costs 8 to 14 CPU s a corner in the bias bench
 and 153 to 234 CPU s in the window bench (commits 3b0bdeb and df2a1b8), because most trips end in gmin stepping
 after the sweep's 1000 iterations. The points of the upper windows also need about 20 iterations each, against 2
 near vlo, while the lower comparator's input device is off and its mirror node floats (about 4 with vlo moved to 0.7
-V in a scratch run at tt). The bias bench runs at ss and -40 C since commit cd2924f, and the window bench does not yet
-(Crossings).
+V in a scratch run at tt). Both benches run at ss and -40 C (Crossings).
 
 The ring bench runs each band as one deck of two rings, at 0.2 and 0.5 V, which is all that the range and overlap
 rows read. Bands 0 and 15 run all five points as before, in a deck of the three slow rings and a deck of the two
@@ -596,9 +596,9 @@ the ring rows' own pair of temperatures, so at the two temperature crossings the
 and at the passive crossings it runs at both. The doubled-wire rows run too.
 
 The figures come from `make crossings` at commit 3d3d479 on the schematic netlists (52 minutes on 8 cores, 148 CPU
-minutes in the points that printed figures). The model rows are model figures. The bias line at ss and -40 C and
-the model line at ss with R and C at -20% come from reruns after the two mends below (`signoff sim` of commits
-cd2924f and 6b8b2d3).
+minutes in the points that printed figures). The model rows are model figures. The bias and window lines at ss and -40 C and
+the model line at ss with R and C at -20% come from reruns after the three mends below (`signoff sim` of commits
+cd2924f, 21518c1 and 6b8b2d3).
 
 | Crossing | Bench | Rows |
 |---|---|---|
@@ -606,7 +606,7 @@ cd2924f and 6b8b2d3).
 | | ring | cover 1.586 to 5.258 GHz, overlap 80.7%, met; doubled wire 1.585 to 5.178 GHz, 81.7%, met |
 | | div | speed ratio 6.58, met |
 | | cal | calibration step 0.014%, met |
-| | win | no figure: seed 9's sweep fails in the solver on both grids |
+| | win | trip error 7.15 mV, met; trip mismatch 25.48 mV, missed (rerun, see below) |
 | | bias | started, margin 78.0 deg, met; tap mismatch 35.3 mV, missed |
 | | model | bandwidth 11.96 MHz, margin 62.2 deg, jitter 3.38 ps, ramp 0 drops and 94.4 mV, met; held bandwidth 14.06 MHz, missed; cold start 5.44 us (stretch), missed |
 | ff, 105 C, 0.665 V, R and C -20% | pfdcp | 15.03 ps, monotonic, 7.64%, 1.15%, 1.46%, met; doubled wire 16.18 ps and 9.35%, met |
@@ -649,11 +649,16 @@ nearest at the CI corner ss and 105 C (5.088 GHz).
 
 Every miss is a row already open in `signoff/pending`, and no cell changed. The held bandwidth and the bandwidth
 at ss with R and C at -20% follow the ring's gain over temperature (`bandwidth_held`), the tap and trip mismatch
-follow `reference_mismatch`, and `cold_start` is a stretch row. Two benches stopped for reasons of their own and
-were mended:
+follow `reference_mismatch`, and `cold_start` is a stretch row. Three benches stopped in the solver and were
+mended:
 - The bias bench at ss and -40 C found no nominal operating point at code 3 from code 2's `.nodeset`. A nominal
   code that misses now settles by a 1 us transient from that guess, as a seed already does, and only the six
   outputs must settle, since the select logic's inner nodes drift on rshunt.
+- The window bench at ss and -40 C lost operating points in 7 windows of 6 seeds, five of them a window's first
+  point and one an upper trip that has no operating point in 0.1 or 0.01 mV steps, nor in a transient ramp. A lost
+  window is now swept again alone from the nominal sweep's state at its first point, and then in 0.01 mV steps in
+  pieces that step over at most five lost points. The figures elsewhere are unchanged, and the bench takes 305 CPU s
+  there against 150 to 216 s at the other points.
 - The model bench at ss with R and C at -20% stopped on its own check that the 0.5 V tap has settled, which moved
   0.101 mV over the last third of its 1 us run against 0.1 mV. The run is now 3 us, and the tt figures did not
   move.
