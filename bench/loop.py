@@ -324,6 +324,11 @@ def reference_wave(edges):
     return points
 
 
+# The supply meters stay at the corner where power is judged. At ss and ff the PFD's metered supply stopped the
+# cycles run on a timestep too small.
+POWER_CORNER = "tt"
+
+
 def cycles(point, band, state):
     """Ten reference cycles on the whole core. The pump stays off until fb's first edge after the counters'
     release, and ref carries the bias clock of STATE (bias_clock_edges) until the first look for it, which also
@@ -331,8 +336,9 @@ def cycles(point, band, state):
     placed_reference gives from that fb edge and the ring's frequency so far."""
     clock = bias_clock_edges()
     wave = " ".join(f"{time:.6e} {value * point.vdd:.6g}" for time, value in reference_wave(clock))
-    body = core_deck(band, CYCLES_RELEASE, f"pwl({wave})", CYCLES_STOP, decks.metered_state(state),
-                     {"cp_en": 0}, CYCLES_OPTIONS)
+    metered = point.name == POWER_CORNER
+    body = core_deck(band, CYCLES_RELEASE, f"pwl({wave})", CYCLES_STOP,
+                     decks.metered_state(state) if metered else state, {"cp_en": 0}, CYCLES_OPTIONS)
     plan = {}
 
     def next_pause(table):
@@ -360,10 +366,10 @@ def cycles(point, band, state):
             return plan["edges"][-1] + CYCLES_TAIL, [f"alter vcp_en dc = {point.vdd:.6g}"]
         return None
 
-    table, seconds = sim.simulate_paused(point, "cycles", body,
-                                         list(CYCLE_PROBES) + ["v(xcore.iref)"] + decks.meter_probes(),
-                                         ["v(xcore.fb)", "v(xcore.osc)"],
-                                         FIRST_LOOK, next_pause, includes=decks.metered_includes(point.folder))
+    probes = list(CYCLE_PROBES) + ["v(xcore.iref)"] + (decks.meter_probes() if metered else [])
+    includes = decks.metered_includes(point.folder) if metered else CORE_INCLUDES
+    table, seconds = sim.simulate_paused(point, "cycles", body, probes, ["v(xcore.fb)", "v(xcore.osc)"],
+                                         FIRST_LOOK, next_pause, includes=includes)
     return table, seconds, plan
 
 
@@ -378,7 +384,7 @@ def reference_levels(table, vdd, since):
     return np.interp(ref, table["time"], table["v(xcore.iref)"])
 
 
-def judge_cycles(table, vdd, capacitors, since=0.0):
+def judge_cycles(table, vdd, capacitors, since=0.0, metered=False):
     """Count, per-cycle correction and power of the transistor cycles, from the first reference edge after SINCE.
     Each cycle's error is fb minus ref, and its correction the charge into the filter (C1, C2 = CAPACITORS) from a
     quarter period before its reference edge to a quarter period before the next."""
@@ -409,7 +415,7 @@ def judge_cycles(table, vdd, capacitors, since=0.0):
     half = CYCLES // 2
     window = (ref[half], ref[-1])
     power = measure.mean_power(t, table["i(vdd)"], vdd, *window)
-    blocks = block_power(table, vdd, window, power)
+    blocks = block_power(table, vdd, window, power) if metered else {}
     return {"count_ok": int(all(count == N for count in counts)), "counts": counts, "sign_ok": int(sign_ok),
             "judged": int(np.count_nonzero(judged)), "late": int(np.count_nonzero(judged & (errors > 0))),
             "early": int(np.count_nonzero(judged & (errors < 0))), "errors_ps": [round(float(e) * 1e12, 1) for e in errors],
@@ -492,7 +498,7 @@ def main(point, name):
                                       lead=CYCLES_LEAD)
     table, spent_cycles, plan = cycles(point, band, core)
     spent_cycles += spent_state
-    counted = judge_cycles(table, point.vdd, capacitors, plan["pump"])
+    counted = judge_cycles(table, point.vdd, capacitors, plan["pump"], point.name == POWER_CORNER)
     sim.note("pump reference at the cycles' reference edges: "
              f"{[round(float(level) * 1e3, 1) for level in reference_levels(table, point.vdd, plan['pump'])]} mV")
     sim.note(f"ring in the core {plan['frequency'] / 1e9:.4f} GHz at {vlock:.4f} V, "

@@ -112,7 +112,7 @@ METER_SHARES = (0.05, 0.02, 0.03, 0.04, 0.01, 0.6, 0.2, 0.03, 0.02)
 
 
 def test_cycles_right_count_and_sign_and_power():
-    found = loop.judge_cycles(cycles_table(), VDD, CAPACITORS)
+    found = loop.judge_cycles(cycles_table(), VDD, CAPACITORS, metered=True)
     assert found["count_ok"] == 1 and found["sign_ok"] == 1 and found["judged"] == 10
     assert found["late"] == 5 and found["early"] == 5
     assert found["errors_ps"] == pytest.approx([40] * 5 + [-40] * 5, abs=0.5)
@@ -120,20 +120,21 @@ def test_cycles_right_count_and_sign_and_power():
     assert found["power_mw"] == pytest.approx(1.4, rel=1e-3)
     expected = {block: 1.4 * share for block, share in zip(decks.METERED_BLOCKS, METER_SHARES)}
     assert found["block_power_mw"] == pytest.approx(expected, rel=1e-3)
+    assert loop.judge_cycles(cycles_table(), VDD, CAPACITORS)["block_power_mw"] == {}
 
 
 def test_cycles_meters_must_add_up_to_the_core():
     table = cycles_table()
     table["i(v.xcore.vmeter_vco)"] = table["i(v.xcore.vmeter_vco)"] * 0.9
     with pytest.raises(measure.MeasureError, match="blocks draw"):
-        loop.judge_cycles(table, VDD, CAPACITORS)
+        loop.judge_cycles(table, VDD, CAPACITORS, metered=True)
 
 
 def test_cycles_missing_meter_fails():
     table = cycles_table()
     del table["i(v.xcore.vmeter_obuf)"]
     with pytest.raises(measure.MeasureError, match="vmeter_obuf"):
-        loop.judge_cycles(table, VDD, CAPACITORS)
+        loop.judge_cycles(table, VDD, CAPACITORS, metered=True)
 
 
 def test_metered_core_meters_every_supplied_block_once():
@@ -670,14 +671,14 @@ def test_state_samples_interpolate_each_node():
 
 # TRANSISTOR CYCLES: PAUSES AND END
 
-def paused_cycles(monkeypatch, fb_edge, ring=loop.N * loop.FREF * 1.005):
+def paused_cycles(monkeypatch, fb_edge, ring=loop.N * loop.FREF * 1.005, corner="tt"):
     """Run loop.cycles against a stand-in for the paused run, whose ring is steady at RING and whose fb rises once
     at FB_EDGE. Returns what the stand-in saw (pauses, the commands given at them, the deck's body) and the plan."""
     seen = {"pauses": [], "commands": []}
     osc_edges = np.arange(0.1e-9, 80e-9, 1 / ring)
 
     def simulate_paused(point, name, body, probes, watch, first, decide, includes=()):
-        seen["body"] = body
+        seen["body"], seen["probes"], seen["includes"] = body, probes, includes
         now = first
         while now is not None and now < loop.CYCLES_STOP:
             seen["pauses"].append(now)
@@ -693,7 +694,8 @@ def paused_cycles(monkeypatch, fb_edge, ring=loop.N * loop.FREF * 1.005):
 
     monkeypatch.setattr(loop.sim, "simulate_paused", simulate_paused)
     monkeypatch.setattr(loop.decks, "metered_includes", lambda folder: ())
-    _, _, plan = loop.cycles(SimpleNamespace(vdd=VDD, folder=None), 0, ".ic v(xcore.vbn)=0.3 v(vdd)={vdd}")
+    point = SimpleNamespace(name=corner, vdd=VDD, folder=None)
+    _, _, plan = loop.cycles(point, 0, ".ic v(xcore.vbn)=0.3 v(vdd)={vdd}")
     return seen, plan
 
 
@@ -706,6 +708,13 @@ def test_cycles_end_just_past_the_last_reference_edge(monkeypatch):
     assert seen["commands"][-1] == f"alter vcp_en dc = {VDD:.6g}"
     assert plan["pump"] < plan["edges"][0] - TREF / 4
     assert " v(xcore.vdd_obuf)={vdd}" in seen["body"] and " v(vdd)=" not in seen["body"]
+    assert "i(v.xcore.vmeter_pfd)" in seen["probes"]
+
+
+def test_cycles_meter_the_supply_at_tt_only(monkeypatch):
+    seen, _ = paused_cycles(monkeypatch, 7.34e-9, corner="ss")
+    assert " v(vdd)={vdd}" in seen["body"] and "vdd_obuf" not in seen["body"]
+    assert not any("vmeter" in probe for probe in seen["probes"]) and seen["includes"] == loop.CORE_INCLUDES
 
 
 def test_cycles_clock_the_bias_on_ref_until_fb_then_place_the_edges(monkeypatch):

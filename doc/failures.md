@@ -477,6 +477,12 @@ simulations.
 - **The frequency step made the settling run about 115 cycles longer,** since the lock test must hold again after
   the step. At tt the loop bench went from about 1,360 to 2,900 CPU s on a loaded machine, which breaks the CI
   budget. Not fixed yet.
+- **The supply meters stopped the cycles run at ss and ff.** For power by block, the cycles run took a copy of the
+  core with a 0 V source in each block's supply, with those supply nodes in its `.ic` card in place of vdd (under KLU
+  an `.ic` needs a matrix entry at its node, and vdd then joins only sources). It ran at tt, but the clean-clone run
+  of commit 4505dfd stopped on a timestep too small in the PFD and pump, at 10.7 ps at ff and 7.8 ns at ss. The same
+  ff deck with the plain core runs. The meters now stay at tt, where the power row is judged, and the ss and ff
+  decks are the plain ones again.
 
 ## Simulation cost
 
