@@ -20,15 +20,17 @@ models unless it says otherwise.
 
 ## Results
 
-The last whole run is a clean-clone `.ci/run` of commit 46ed1b3 with an empty HOME, on the schematic netlists, with
-nothing else running on the machine. It exited 0 and ended SIGNOFF OPEN: spec passed 30 of its 38 items, and the
+The last whole run is a clean-clone `.ci/run` of commit a2ee050 with an empty HOME, on the schematic netlists, with
+nothing else running on the machine. It exited 0 and ended SIGNOFF OPEN: spec passed 31 of its 39 items, and the
 eight that failed are in `signoff/pending`. They are the logic's three OpenROAD flow rows, the bandwidth at ss
 (12.03 MHz against 12), the bandwidth with the trim held across temperature and supply, the two seeded rows of the
 bias's taps and the window's trips, and the ten transistor cycles against the model at ss. Only SIGNOFF PASS is signed
 off, so this design is not. The stretch row `cold_start` is missed at every corner (5.10 to 5.32 us), model figures.
 
-The bias cell was resized for matching in this run, and the bandwidth at ss moved from 7.56 MHz (clean-clone run of
-commit ff77e3b) to 12.03 MHz. At ss the bandwidth with the trim held from one temperature end to the other spans about
+Every figure that the earlier clean-clone run of commit 46ed1b3 also gave is the same to its last printed digit. The
+new project row `range_low_hot_low_supply` comes from the crossing runs (below). The bias cell was resized for
+matching before that run, and the bandwidth at ss moved from 7.56 MHz (clean-clone run of commit ff77e3b) to
+12.03 MHz. At ss the bandwidth with the trim held from one temperature end to the other spans about
 1.5 times, the whole width of the 8 to 12 MHz window, so the trim's step and small moves of the pump and ring gain
 decide the row. The fix is the ring's gain over temperature, which the held rows also need.
 
@@ -72,6 +74,7 @@ decide the row. The fix is the ring's gain over temperature, which the held rows
 | bandwidth_held (project) | at least 8 and at most 12 MHz | 14.48 MHz | ss | 12.56 to 14.48 | model, model | pending |
 | phase_margin_held (project) | at least 55 deg | 55.12 deg | ff | 55.12 to 61.64 | model, model | met |
 | ring_bias_start (project) | at most 0.1 % | 0.04932 % | ss | 0.01792 to 0.04932 | start, schematic | met |
+| range_low_hot_low_supply (project) | at most 3 GHz | 2.88 GHz | ff temp=105 vdd=0.665 |  | ring, schematic | met |
 | ref_spur_stretch (stretch) | at most -45 dBc | -74.76 dBc | ff | -79.92 to -74.76 | loop, schematic | met |
 | cold_start (stretch) | at most 5 us | 5.316 us | tt | 5.104 to 5.316 | model, model | missed |
 
@@ -81,28 +84,27 @@ figures are estimates from simulated sensitivities, not a noiseless run's jitter
 
 ### Simulation cost
 
-The bench CPU of that run (the sum of every point's `cpu_s`) was 212.6 CPU minutes over its 43 points, under the 240
+The bench CPU of that run (the sum of every point's `cpu_s`) was 214.8 CPU minutes over its 44 points, under the 240
 CPU minutes that CI on two cores can afford. The machine ran nothing else during the run, and the `.ci/run` took
-about 39 minutes on the 8 cores. Against the clean-clone run of commit ff77e3b (224.3 CPU minutes), the loop bench
-fell from 85.0 to 73.5 minutes (the state run is 24 cycles in place of 40, with the pump reference compensated), and
-the window bench rose from 1.9 to 9.5 minutes with its 24 seeded sweeps. The settling run is still the largest part,
-at about 1,000 CPU s a point. The `model` bench counts once in the table, and the loop bench's own fit is inside its
-figure.
+about 35 minutes on the 8 cores. Against the clean-clone run of commit 46ed1b3 (212.6 CPU minutes over 43 points),
+the ring bench has one point more for `range_low_hot_low_supply` (about 45 CPU s), and the other benches moved by
+a minute or less. The settling run is still the largest part, at about 1,000 CPU s a point. The `model` bench
+counts once in the table, and the loop bench's own fit is inside its figure.
 
 | Bench | Points | CPU minutes |
 |---|---|---|
 | bias | 3 | 5.4 |
-| cal | 3 | 6.6 |
+| cal | 3 | 7.7 |
 | div | 3 | 8.2 |
-| hold | 3 | 6.9 |
+| hold | 3 | 6.4 |
 | logic | 1 | 0.4 |
-| loop | 3 | 73.5 |
-| model | 3 | 15.3 |
-| pfdcp | 6 | 53.3 |
-| ring | 12 | 10.5 |
-| start | 3 | 23.0 |
-| win | 3 | 9.5 |
-| all | 43 | 212.6 |
+| loop | 3 | 74.4 |
+| model | 3 | 15.1 |
+| pfdcp | 6 | 54.3 |
+| ring | 13 | 10.7 |
+| start | 3 | 23.2 |
+| win | 3 | 9.0 |
+| all | 44 | 214.8 |
 
 ## Use
 
@@ -370,7 +372,10 @@ With nominal devices the UP and DN pulses cancel, so the settling run is continu
 its phase error) for 48 cycles with the mismatch of the PFD-pump bench's seed 4, the seed whose zero moved furthest
 from the nominal one at tt. The seeded spur is still falling after 48 cycles, since it follows the loop's slow tail
 (about 24 cycles for R times C1), so the row's figure errs high. `power_mw` is the supply power over the last five
-transistor cycles, with the output buffer driving 50 fF.
+transistor cycles, with the output buffer driving 50 fF. At tt, where the power row is judged, the cycles run takes
+a copy of the core with a 0 V source in each block's supply and prints each block's power (`power_vco_mw` and so
+on), which must add up to the core's within 1%. In the run of commit a2ee050 the ring takes 1.82 of the 2.11 mW
+and the output buffer 0.15 mW (the datasheet has every block).
 
 | Corner | Band | Settling run: cycles, lock time, static error, vctrl | Transistor cycles: count, cycles judged late and early, correction | Spur | Power |
 |---|---|---|---|---|---|
@@ -584,6 +589,11 @@ came from the reference amplifier's loop, which had about 10 degrees of margin. 
 peak is gone and the pump's share is back under its 1.0 ps allocation. The ring's share is at or a little over its
 2.5 ps allocation (`ring_jitter_share` in `signoff/pending`). The divider and PFD are not in the estimate.
 
+The `model` bench prints the same split as figures (`jitter_ring_ps` and so on) at the N of least bandwidth at its
+corner, with the logic's trim. In the clean-clone run of commit a2ee050 it gives 3.22, 3.16 and 3.05 ps at tt, ss
+and ff, with the ring's share at 2.85, 2.88 and 2.76 ps, most of it the bias's noise on the fixed current
+(2.05 to 2.25 ps). The datasheet has every share.
+
 ## Crossings
 
 The three CI corners pair slow devices with heat, low supply and R and C at +20%, and fast devices with cold, high
@@ -664,6 +674,16 @@ mended:
   move.
 
 The `hold`, `start` and `loop` benches were not run at the crossings.
+
+## Datasheet and wire load
+
+`doc/datasheet.md` gives the design, its ports and operating range, every row at its worst point, power by block,
+jitter by source, the wire-load table and the plots. `doc/datasheet.py` writes it from `doc/datasheet.in.md` and
+the figures of one whole run (`spec/values.csv` and `report.json` under `build/signoff/pll/`, and the `loop` and
+`model` benches' logs). No analog block is drawn on ASAP7, so the ring and PFD-pump rows run again in CI with every
+wire load doubled (0.3 fF against 0.15 fF), the ring's at both temperature ends of every corner and the PFD-pump's
+at each corner's own point, as their rows give them. The datasheet lists each of those rows at both loads and the
+change.
 
 ## Logic
 

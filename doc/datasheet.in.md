@@ -82,7 +82,11 @@ The table gives each of their rows at both loads at every point of the run and t
 
 @WIRE_LOAD@
 
-@DOUBLED_MISSES@
+@DOUBLED_MISSES@ Doubling the wire load lowers the ring's top frequency by 1.0 to 1.5% and its bottom by about
+0.1%, since the band capacitors outweigh the wiring in the slow bands, and moves the least overlap by about 1%
+either way. In the PFD-pump it adds 0.4 to 1.8 ps of static error and 0.6 to 2.2 points of slope error, most at ss.
+The rows nearest their limits at doubled load are range_high (5.011 GHz at ss and 105 C, against 4.75 GHz) and the
+slope (14.3% at ss, against 25%).
 
 ## Crossings
 
@@ -118,3 +122,5 @@ Output phase noise by source at tt, an estimate of `bench/noise.py` at commit 6e
 The PFD's schematic, with the reset path and the cancelling XOR gates:
 
 ![PFD schematic](pfd_schematic.png)
+
+`doc/datasheet.py` writes this file from `doc/datasheet.in.md` and the figures of the run named above, so changes go into those two.
