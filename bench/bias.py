@@ -296,7 +296,7 @@ def nominal_guess(point, code, nodes, guess):
     analysis = f".options method=gear\n.tran 1n {SETTLE_RUN:g} 0 {MAX_STEP:g} uic"
     table, _ = preset_point(point, f"{name}_settled", code, nodes, None, start, analysis)
     settled_levels(table, [f"v({net})" for net in decks.BIAS_NETS])
-    return ".nodeset " + " ".join(f"{probe}={table[probe][-1]:.6g}" for probe in nodes)
+    return decks.nodeset_card(table, nodes, -1)
 
 
 def seeded_levels(point, seed, guesses):

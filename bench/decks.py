@@ -208,9 +208,10 @@ def bias_probes(netlist):
     return [f"v(xbias.{node})" for node in inner_nodes(netlist, "bias")] + [f"v({net})" for net in BIAS_NETS]
 
 
-def nodeset_card(table, probes):
-    """.nodeset card of the PROBES (such as "v(xbias.vn)") at the first point of an operating point's TABLE."""
-    return ".nodeset " + " ".join(f"{probe}={table[probe][0]:.6g}" for probe in probes)
+def nodeset_card(table, probes, index=0):
+    """.nodeset card of the PROBES (such as "v(xbias.vn)") at point INDEX of TABLE, by default its first, as of an
+    operating point."""
+    return ".nodeset " + " ".join(f"{probe}={table[probe][index]:.6g}" for probe in probes)
 
 
 def bias_state(point, name, temp=None, vdd=None):
@@ -299,6 +300,7 @@ Cload clk_out 0 50f
 
 
 CORE_INCLUDES = (sim.CORE, sim.ROOT / "bench" / "drivers.spice")
+RELEASE = WARMUP
 
 
 # SUPPLY METERS
@@ -343,7 +345,6 @@ def metered_includes(folder):
     path = Path(folder) / "pll_core_metered.spice"
     path.write_text(metered_core(sim.CORE.read_text()))
     return (path, *CORE_INCLUDES[1:])
-RELEASE = WARMUP
 
 
 def divider(point, band, state):

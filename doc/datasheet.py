@@ -222,8 +222,13 @@ def build(run, run_name, template=TEMPLATE, configs=CONFIGS):
     if unexplained:
         raise DatasheetError(f"{', '.join(unexplained)} missed at doubled load, and the template gives no cause")
     if misses:
-        listed = [f"- `{name}`: {number(worst(rows[name], values[name])[1])} at {worst(rows[name], values[name])[0]}"
-                  if name in values else f"- `{name}`: not measured" for name in misses]
+        listed = []
+        for name in misses:
+            if name in values:
+                where, value, _ = worst(rows[name], values[name])
+                listed.append(f"- `{name}`: {number(value)} at {where}")
+            else:
+                listed.append(f"- `{name}`: not measured")
         missed = "These rows are missed at the doubled load:\n\n" + "\n".join(listed)
     else:
         missed = "Every row is met at the doubled load."
