@@ -27,7 +27,9 @@ eight that failed are in `signoff/pending`. They are the logic's three OpenROAD 
 bias's taps and the window's trips, and the ten transistor cycles against the model at ss. Only SIGNOFF PASS is signed
 off, so this design is not. The stretch row `cold_start` is missed at every corner (5.10 to 5.32 us), model figures.
 
-Every figure that the earlier clean-clone run of commit 46ed1b3 also gave is the same to its last printed digit. The
+Every figure that the earlier clean-clone run of commit 46ed1b3 also gave is the same to its last printed digit. A later clean-clone run of commit 7d55f5e, which tidies bench code without changing a deck, gave every
+row the same figure and ended SIGNOFF OPEN too, in 213.1 CPU minutes of bench CPU over 44 points, again with
+nothing else running. The
 new project row `range_low_hot_low_supply` comes from the crossing runs (below). The bias cell was resized for
 matching before that run, and the bandwidth at ss moved from 7.56 MHz (clean-clone run of commit ff77e3b) to
 12.03 MHz. At ss the bandwidth with the trim held from one temperature end to the other spans about
